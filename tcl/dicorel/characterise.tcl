@@ -1,0 +1,722 @@
+namespace eval dicorel::char {
+  variable pushout 1.1        ;# clock to Q growth allowed at a constraint
+  variable widen_limit 3      ;# widenings of a bracket around a committed value
+  variable committed_window 64e-12
+  variable resolution 1e-12   ;# a search closes at this bracket width
+  variable tstep 10e-12
+}
+
+################################################################
+# CORNER AND CELL CONTEXT
+
+proc dicorel::char::context {corner} {
+  set file [dicorel::kit_liberty $corner]
+  set header [dicorel::liberty::read_header $file]
+  set ctx [dict create corner $corner header $header kit_file $file]
+  dict set ctx vdd [dict get $header nom_voltage]
+  dict set ctx temp [dict get $header nom_temperature]
+  dict set ctx section [dicorel::corner $corner section]
+  dict set ctx models [dicorel::netlist::models_file [dict get $ctx section]]
+  dict set ctx ramp_share [ramp_share $header]
+  check_units $header
+  return $ctx
+}
+
+# Tables are measured in seconds and farads and written in ns and pF.
+proc dicorel::char::check_units {header} {
+  set file [dict get $header file]
+  if {[dict get $header time_unit] ne "1ns"} {
+    dicorel::fail 606 "$file: time_unit [dict get $header time_unit] is not handled (1ns is)"
+  }
+  set cap [dict get $header capacitive_load_unit]
+  if {[llength $cap] != 2 || [lindex $cap 0] != 1 || [string tolower [lindex $cap 1]] ne "pf"} {
+    dicorel::fail 607 "$file: capacitive_load_unit ($cap) is not handled (1 pf is)"
+  }
+  if {[dict get $header voltage_unit] ne "1V"} {
+    dicorel::fail 608 "$file: voltage_unit [dict get $header voltage_unit] is not handled (1V is)"
+  }
+}
+
+# Share of the slew index that the full rail-to-rail ramp takes, from the
+# kit's driver waveform, which must be a straight ramp.
+proc dicorel::char::ramp_share {header} {
+  set wave [dict get $header driver_waveform]
+  set file [dict get $header file]
+  set volts [dict get $wave index_2]
+  if {[lindex $volts 0] != 0.0 || [lindex $volts end] != 1.0} {
+    dicorel::fail 601 "$file: driver waveform does not run from 0 to 1"
+  }
+  set share ""
+  foreach slew [dict get $wave index_1] row [dict get $wave values] {
+    set full [lindex $row end]
+    if {$full <= 0} {
+      dicorel::fail 602 "$file: driver waveform has a non-positive ramp time at slew $slew"
+    }
+    foreach v $volts t $row {
+      if {abs($t - $full*$v) > 1e-6*$full + 1e-9} {
+        dicorel::fail 603 "$file: driver waveform is not a straight ramp at slew $slew"
+      }
+    }
+    set s [expr {$slew/$full}]
+    if {$share eq ""} {
+      set share $s
+    } elseif {abs($s - $share) > 1e-5*$share} {
+      dicorel::fail 604 "$file: driver waveform ramps differ in share ($share and $s)"
+    }
+  }
+  set derate [dict get $header slew_derate_from_library]
+  set span [expr {([dict get $header slew_upper_threshold_pct_rise]
+                   - [dict get $header slew_lower_threshold_pct_rise])/100.0/$derate}]
+  if {abs($span - $share) > 1e-3*$share} {
+    dicorel::fail 605 "$file: driver waveform share $share disagrees with the slew thresholds ($span)"
+  }
+  return $share
+}
+
+# Net of each subckt port: signal pins by their own name, supplies on two rails.
+proc dicorel::char::pin_nodes {ports} {
+  set out {}
+  foreach port $ports {
+    switch -- $port {
+      VGND - VNB { lappend out vgnd }
+      VPWR - VPB { lappend out vpwr }
+      default { lappend out [string tolower $port] }
+    }
+  }
+  return $out
+}
+
+proc dicorel::char::cell_context {ctx cell} {
+  set node [dicorel::liberty::read_cell [dict get $ctx kit_file] $cell]
+  set netlist [dicorel::netlist::extracted $cell]
+  set ports [dicorel::netlist::subckt_ports $netlist $cell]
+  set view [dicorel::cellview::read $cell]
+  dict set ctx cell $cell
+  dict set ctx kit_cell $node
+  dict set ctx netlist $netlist
+  dict set ctx ports $ports
+  dict set ctx pins [join [pin_nodes $ports] " "]
+  dict set ctx view $view
+  return $ctx
+}
+
+proc dicorel::char::pct {ctx name} {
+  return [dict get $ctx header $name]
+}
+
+proc dicorel::char::job_name {ctx what} {
+  return "[dict get $ctx corner]/[dict get $ctx cell]/$what"
+}
+
+################################################################
+# CLOCK TO Q GRID
+
+proc dicorel::char::clk_to_q_job {ctx clock out} {
+  variable tstep
+  set kit [dict get $ctx kit_cell]
+  set rise [dicorel::liberty::find_table $kit $out $clock rising_edge cell_rise]
+  set slews [dict get $rise index_1]
+  set loads [dict get $rise index_2]
+  foreach table {cell_fall rise_transition fall_transition} {
+    set t [dicorel::liberty::find_table $kit $out $clock rising_edge $table]
+    if {[dict get $t index_1] ne $slews || [dict get $t index_2] ne $loads} {
+      dicorel::fail 610 "[dict get $ctx cell]: $table of $out has other indices than cell_rise"
+    }
+  }
+  set share [dict get $ctx ramp_share]
+  set params [dict create \
+    cell [dict get $ctx cell] corner [dict get $ctx corner] \
+    models [dict get $ctx models] netlist [dict get $ctx netlist] \
+    temp [dict get $ctx temp] vdd [dict get $ctx vdd] \
+    slew0 [lindex $slews 0]n load0 [lindex $loads 0]p ramp_share $share \
+    pins [dict get $ctx pins] \
+    slews [dicorel::deck::list_of $slews n] loads [dicorel::deck::list_of $loads p] \
+    input_pct [pct $ctx input_threshold_pct_rise] \
+    output_rise_pct [pct $ctx output_threshold_pct_rise] \
+    output_fall_pct [pct $ctx output_threshold_pct_fall] \
+    slew_lower_rise_pct [pct $ctx slew_lower_threshold_pct_rise] \
+    slew_upper_rise_pct [pct $ctx slew_upper_threshold_pct_rise] \
+    slew_lower_fall_pct [pct $ctx slew_lower_threshold_pct_fall] \
+    slew_upper_fall_pct [pct $ctx slew_upper_threshold_pct_fall] \
+    tstep [format %g $tstep]]
+  set expect {}
+  for {set i 1} {$i <= [llength $slews]} {incr i} {
+    for {set j 1} {$j <= [llength $loads]} {incr j} {
+      foreach table {cell_rise cell_fall rise_transition fall_transition} {
+        lappend expect ${table}_[expr {100*$i + $j}]
+      }
+    }
+  }
+  return [dict create name [job_name $ctx clk_to_q] \
+            deck [dicorel::deck::expand clk_to_q_grid $params] \
+            section [dict get $ctx section] expect $expect \
+            index_1 $slews index_2 $loads]
+}
+
+# Tables in Liberty units (ns) from a grid run, transitions divided by the derate.
+proc dicorel::char::grid_tables {ctx job results} {
+  set derate [dict get $ctx header slew_derate_from_library]
+  set tables {}
+  foreach table {cell_rise cell_fall rise_transition fall_transition} {
+    set scale [expr {[string match *transition $table] ? 1e9/$derate : 1e9}]
+    set values {}
+    for {set i 1} {$i <= [llength [dict get $job index_1]]} {incr i} {
+      set row {}
+      for {set j 1} {$j <= [llength [dict get $job index_2]]} {incr j} {
+        set v [lindex [dict get $results ${table}_[expr {100*$i + $j}]] end]
+        if {$v <= 0} {
+          dicorel::fail 611 "[dict get $job name]: $table at row $i column $j is not positive ($v)"
+        }
+        lappend row [expr {$v*$scale}]
+      }
+      lappend values $row
+    }
+    dict set tables $table [dict create index_1 [dict get $job index_1] \
+                              index_2 [dict get $job index_2] values $values]
+  }
+  return $tables
+}
+
+################################################################
+# CONSTRAINT SEARCH
+
+proc dicorel::char::steps_for {width} {
+  variable resolution
+  if {$width <= $resolution} {
+    return 0
+  }
+  return [expr {int(ceil(log($width/$resolution)/log(2.0) - 1e-9))}]
+}
+
+# The deck prints the final bracket width itself, because its other
+# numbers carry only six digits.
+proc dicorel::char::search_closed {width} {
+  variable resolution
+  return [expr {$width >= 0 && $width <= $resolution*(1 + 1e-6)}]
+}
+
+# Kinds of constraint search: which level Q starts at, the data levels and
+# whether x is taken before (setup) or after (hold) the clock.
+proc dicorel::char::search_kind {timing_type table} {
+  switch -- $timing_type/$table {
+    setup_rising/rise_constraint { return {sense -1 qinit 0 v0 0 v1 0 v2 1} }
+    setup_rising/fall_constraint { return {sense -1 qinit 1 v0 1 v1 1 v2 0} }
+    hold_rising/rise_constraint  { return {sense 1 qinit 1 v0 1 v1 0 v2 1} }
+    hold_rising/fall_constraint  { return {sense 1 qinit 0 v0 0 v1 1 v2 0} }
+  }
+  dicorel::fail 620 "no constraint search for $timing_type $table"
+}
+
+# committed: optional table of values (ns) to bracket around
+proc dicorel::char::constraint_job {ctx pin clock out load timing_type table {committed ""}} {
+  variable tstep
+  variable widen_limit
+  variable committed_window
+  variable pushout
+  set kit [dict get $ctx kit_cell]
+  set grid [dicorel::liberty::find_table $kit $pin $clock $timing_type $table]
+  set cslews [dict get $grid index_1]
+  set dslews [dict get $grid index_2]
+  set kind [search_kind $timing_type $table]
+  set share [dict get $ctx ramp_share]
+  set vdd [dict get $ctx vdd]
+
+  set los {}
+  set his {}
+  set spans {}
+  set steps {}
+  set limit 0
+  if {$committed ne ""} {
+    set limit $widen_limit
+  }
+  set i 0
+  foreach cs $cslews {
+    set j 0
+    foreach ds $dslews {
+      set rc [expr {$cs*1e-9/$share}]
+      set rd [expr {$ds*1e-9/$share}]
+      set xref [expr {$rc + $rd + 1e-9}]
+      if {$committed eq ""} {
+        set lo [expr {-($rc + $rd) - 1e-9}]
+        set hi $xref
+      } else {
+        set c [expr {[lindex $committed $i $j]*1e-9}]
+        set lo [expr {$c - $committed_window/2}]
+        set hi [expr {$c + $committed_window/2}]
+      }
+      set width [expr {$hi - $lo}]
+      set reach [expr {max(abs($lo), abs($hi), $xref) + $width*(2**($limit + 1))}]
+      lappend los [format (%.6e) $lo]
+      lappend his [format (%.6e) $hi]
+      lappend spans [format %.6e [expr {$reach + 0.2e-9}]]
+      lappend steps [steps_for $width]
+      incr j
+    }
+    incr i
+  }
+
+  set clock_frac [expr {[pct $ctx input_threshold_pct_rise]/100.0}]
+  if {[dict get $kind v2] == 1} {
+    set data_frac [expr {[pct $ctx input_threshold_pct_rise]/100.0}]
+  } else {
+    set data_frac [expr {1 - [pct $ctx input_threshold_pct_fall]/100.0}]
+  }
+  set out_pct [pct $ctx [expr {[dict get $kind qinit] ? "output_threshold_pct_fall" : "output_threshold_pct_rise"}]]
+  set params [dict create \
+    cell [dict get $ctx cell] corner [dict get $ctx corner] \
+    timing_type $timing_type table $table pin $pin clock $clock \
+    models [dict get $ctx models] netlist [dict get $ctx netlist] \
+    temp [dict get $ctx temp] vdd $vdd ramp_share $share \
+    sense [dict get $kind sense] qinit [dict get $kind qinit] \
+    v0 [expr {[dict get $kind v0]*$vdd}] v1 [expr {[dict get $kind v1]*$vdd}] \
+    v2 [expr {[dict get $kind v2]*$vdd}] \
+    cslew0 [lindex $cslews 0]n dslew0 [lindex $dslews 0]n span0 [lindex $spans 0] \
+    clock_frac $clock_frac data_frac $data_frac \
+    clock_node [string tolower $clock] pin_node [string tolower $pin] \
+    out_node [string tolower $out] side_sources "" \
+    pins [dict get $ctx pins] load ${load}p \
+    cslews [dicorel::deck::list_of $cslews n] dslews [dicorel::deck::list_of $dslews n] \
+    los $los his $his spans $spans steps $steps \
+    clock_pct [pct $ctx input_threshold_pct_rise] out_pct $out_pct \
+    pushout $pushout xref "rc + rd + 1n" settle "3n + rc" \
+    tstep [format %g $tstep] widen_limit $limit]
+  set expect {}
+  for {set i 1} {$i <= [llength $cslews]} {incr i} {
+    for {set j 1} {$j <= [llength $dslews]} {incr j} {
+      set k [expr {100*$i + $j}]
+      lappend expect lo_$k hi_$k width_$k reference_$k
+    }
+  }
+  return [dict create name [job_name $ctx $timing_type.$table] \
+            deck [dicorel::deck::expand constraint_search $params] \
+            section [dict get $ctx section] expect $expect \
+            index_1 $cslews index_2 $dslews]
+}
+
+proc dicorel::char::constraint_table {job results} {
+  set values {}
+  for {set i 1} {$i <= [llength [dict get $job index_1]]} {incr i} {
+    set row {}
+    for {set j 1} {$j <= [llength [dict get $job index_2]]} {incr j} {
+      set k [expr {100*$i + $j}]
+      set hi [lindex [dict get $results hi_$k] end]
+      set width [lindex [dict get $results width_$k] end]
+      if {![search_closed $width]} {
+        dicorel::fail 621 "[dict get $job name]: search at row $i column $j did not close (bracket $width s)"
+      }
+      lappend row [expr {$hi*1e9}]
+    }
+    lappend values $row
+  }
+  return [dict create index_1 [dict get $job index_1] index_2 [dict get $job index_2] values $values]
+}
+
+################################################################
+# MINIMUM PULSE WIDTH
+
+proc dicorel::char::pulse_width_job {ctx clock data out load table} {
+  variable tstep
+  variable pushout
+  foreach name {input_threshold_pct_rise input_threshold_pct_fall} {
+    if {[pct $ctx $name] != 50} {
+      dicorel::fail 630 "[dict get $ctx kit_file]: pulse width search wants $name at 50, not [pct $ctx $name]"
+    }
+  }
+  set kit [dict get $ctx kit_cell]
+  set grid [dicorel::liberty::find_table $kit $clock $clock min_pulse_width $table]
+  set cslews [dict get $grid index_1]
+  set share [dict get $ctx ramp_share]
+  set wrefs {}
+  set his {}
+  set steps {}
+  foreach cs $cslews {
+    set rc [expr {$cs*1e-9/$share}]
+    set hi [expr {$rc + 1e-9}]
+    lappend wrefs [format %.6e $hi]
+    lappend his [format %.6e $hi]
+    lappend steps [steps_for [expr {$hi - $rc}]]
+  }
+  switch -- $table {
+    rise_constraint {
+      set pulse high
+      set pwl {0 0 {t1s} 0 {t1s+rc} {vdd} {t1f} {vdd} {t1f+rc} 0 {t2s} 0 {t2s+rc} {vdd} {t2s+w} {vdd} {t2s+w+rc} 0}
+    }
+    fall_constraint {
+      set pulse low
+      set pwl {0 0 {t1s} 0 {t1s+rc} {vdd} {t2s-w} {vdd} {t2s-w+rc} 0 {t2s} 0 {t2s+rc} {vdd}}
+    }
+    default {
+      dicorel::fail 631 "min_pulse_width has no table $table"
+    }
+  }
+  set params [dict create \
+    cell [dict get $ctx cell] corner [dict get $ctx corner] table $table clock $clock pulse $pulse \
+    models [dict get $ctx models] netlist [dict get $ctx netlist] \
+    temp [dict get $ctx temp] vdd [dict get $ctx vdd] ramp_share $share \
+    cslew0 [lindex $cslews 0]n data_slew [lindex $cslews 0]n settle 3n \
+    clock_node [string tolower $clock] data_node [string tolower $data] \
+    out_node [string tolower $out] clock_pwl $pwl \
+    pins [dict get $ctx pins] load ${load}p \
+    cslews [dicorel::deck::list_of $cslews n] wrefs $wrefs his $his steps $steps \
+    clock_pct [pct $ctx input_threshold_pct_rise] \
+    out_pct [pct $ctx output_threshold_pct_rise] \
+    pushout $pushout tstep [format %g $tstep]]
+  set expect {}
+  for {set i 1} {$i <= [llength $cslews]} {incr i} {
+    foreach q {1 2} {
+      set k [expr {100*$i + $q}]
+      lappend expect hi_$k width_$k reference_$k
+    }
+  }
+  return [dict create name [job_name $ctx min_pulse_width.$table] \
+            deck [dicorel::deck::expand pulse_width_search $params] \
+            section [dict get $ctx section] expect $expect index_1 $cslews]
+}
+
+# The wider of the two Q directions at each slew
+proc dicorel::char::pulse_width_table {job results} {
+  set values {}
+  for {set i 1} {$i <= [llength [dict get $job index_1]]} {incr i} {
+    set worst ""
+    foreach q {1 2} {
+      set k [expr {100*$i + $q}]
+      set width [lindex [dict get $results width_$k] end]
+      if {![search_closed $width]} {
+        dicorel::fail 632 "[dict get $job name]: search at row $i did not close (bracket $width s)"
+      }
+      set hi [lindex [dict get $results hi_$k] end]
+      if {$worst eq "" || $hi > $worst} {
+        set worst $hi
+      }
+    }
+    lappend values [expr {$worst*1e9}]
+  }
+  return [dict create index_1 [dict get $job index_1] values [list $values]]
+}
+
+################################################################
+# PIN CAPACITANCE
+
+proc dicorel::char::side_sources {ctx pin levels} {
+  set lines {}
+  foreach port [dict get $ctx ports] {
+    if {$port eq $pin || $port in {VGND VNB VPWR VPB}} { continue }
+    set direction [pin_direction $ctx $port]
+    if {$direction ne "input"} { continue }
+    set level 0
+    if {[dict exists $levels $port]} {
+      set level [dict get $levels $port]
+    }
+    lappend lines "VSIDE_[string tolower $port] [string tolower $port] 0 [expr {$level*[dict get $ctx vdd]}]"
+  }
+  return [join $lines \n]
+}
+
+proc dicorel::char::pin_direction {ctx pin} {
+  foreach p [dict get $ctx view pins] {
+    if {[dict get $p name] eq $pin} {
+      return [dict get $p direction]
+    }
+  }
+  dicorel::fail 640 "[dict get $ctx cell] has no pin $pin in its cell view"
+}
+
+proc dicorel::char::capacitance_job {ctx pin} {
+  variable tstep
+  set ramp 100e-12
+  set params [dict create \
+    cell [dict get $ctx cell] corner [dict get $ctx corner] pin $pin \
+    models [dict get $ctx models] netlist [dict get $ctx netlist] \
+    temp [dict get $ctx temp] vdd [dict get $ctx vdd] ramp [format %g $ramp] settle 2n \
+    pin_node [string tolower $pin] side_sources [side_sources $ctx $pin {}] \
+    pins [dict get $ctx pins] tstep [format %g [expr {$tstep/10}]]]
+  return [dict create name [job_name $ctx capacitance.$pin] \
+            deck [dicorel::deck::expand pin_capacitance $params] \
+            section [dict get $ctx section] expect {rise_charge fall_charge} pin $pin]
+}
+
+# Capacitances in pF: the source delivers negative current into the pin.
+proc dicorel::char::capacitance {ctx job results} {
+  set vdd [dict get $ctx vdd]
+  set rise [expr {-[lindex [dict get $results rise_charge] end]/$vdd*1e12}]
+  set fall [expr {[lindex [dict get $results fall_charge] end]/$vdd*1e12}]
+  foreach value [list $rise $fall] {
+    if {$value <= 0} {
+      dicorel::fail 641 "[dict get $job name]: capacitance is not positive ($value pF)"
+    }
+  }
+  return [dict create rise_capacitance $rise fall_capacitance $fall \
+            capacitance [expr {($rise + $fall)/2}]]
+}
+
+################################################################
+# LEAKAGE
+
+# Levels of CLK, D and Q in a leakage 'when' such as "!CLK&D&Q"
+proc dicorel::char::state_levels {when names} {
+  set levels [dict create]
+  foreach term [split [string map {" " ""} $when] &] {
+    set level 1
+    if {[string index $term 0] eq "!"} {
+      set level 0
+      set term [string range $term 1 end]
+    }
+    if {$term ni $names} {
+      dicorel::fail 650 "leakage state '$when' names $term, which is not one of $names"
+    }
+    dict set levels $term $level
+  }
+  foreach name $names {
+    if {![dict exists $levels $name]} {
+      dicorel::fail 651 "leakage state '$when' does not set $name"
+    }
+  }
+  return $levels
+}
+
+proc dicorel::char::leakage_job {ctx clock data out} {
+  set states [dicorel::liberty::leakage_states [dict get $ctx kit_cell]]
+  if {[llength $states] == 0} {
+    dicorel::fail 652 "[dict get $ctx kit_file]: [dict get $ctx cell] lists no leakage states"
+  }
+  set clk_levels {}
+  set d_levels {}
+  set q_levels {}
+  foreach when $states {
+    set levels [state_levels $when [list $clock $data $out]]
+    lappend clk_levels [dict get $levels $clock]
+    lappend d_levels [dict get $levels $data]
+    lappend q_levels [dict get $levels $out]
+  }
+  set params [dict create \
+    cell [dict get $ctx cell] corner [dict get $ctx corner] \
+    models [dict get $ctx models] netlist [dict get $ctx netlist] \
+    temp [dict get $ctx temp] vdd [dict get $ctx vdd] \
+    clock_node [string tolower $clock] data_node [string tolower $data] out_node [string tolower $out] \
+    pins [dict get $ctx pins] clk_levels $clk_levels d_levels $d_levels q_levels $q_levels \
+    window_start 0.9m tstop 1m max_step 10u]
+  set expect {}
+  for {set n 1} {$n <= [llength $states]} {incr n} {
+    lappend expect supply_current_$n q_$n
+  }
+  return [dict create name [job_name $ctx leakage] \
+            deck [dicorel::deck::expand leakage $params] \
+            section [dict get $ctx section] expect $expect \
+            states $states q_levels $q_levels]
+}
+
+# Leakage power in the header's unit (nW): supply current times VDD.
+proc dicorel::char::leakage {ctx job results} {
+  set vdd [dict get $ctx vdd]
+  set unit [dict get $ctx header leakage_power_unit]
+  if {![regexp {^1(nW|pW|uW|mW)$} $unit -> prefix]} {
+    dicorel::fail 653 "[dict get $ctx kit_file]: leakage_power_unit '$unit' is not handled"
+  }
+  set scale [dict get {pW 1e12 nW 1e9 uW 1e6 mW 1e3} $prefix]
+  set out {}
+  set n 0
+  foreach when [dict get $job states] q [dict get $job q_levels] {
+    incr n
+    set qv [lindex [dict get $results q_$n] end]
+    if {abs($qv - $q*$vdd) > 0.1*$vdd} {
+      dicorel::fail 654 "[dict get $job name]: state '$when' did not hold Q at $q (Q = $qv V)"
+    }
+    set current [expr {-[lindex [dict get $results supply_current_$n] end]}]
+    if {$current <= 0} {
+      dicorel::fail 655 "[dict get $job name]: supply current in state '$when' is not positive ($current A)"
+    }
+    lappend out [dict create when $when value [expr {$current*$vdd*$scale}]]
+  }
+  return $out
+}
+
+################################################################
+# WHOLE CELL
+
+# Pins that the searches need, from the cell view's ff group and functions.
+proc dicorel::char::flop_pins {ctx} {
+  set view [dict get $ctx view]
+  if {![dict exists $view ff]} {
+    dicorel::fail 660 "[dict get $ctx cell]: only flip-flops are characterised so far"
+  }
+  set clock [dict get $view ff clocked_on]
+  set data [dict get $view ff next_state]
+  set out ""
+  dict for {pin function} [dict get $view functions] {
+    if {$function eq [dict get $view ff state]} {
+      set out $pin
+    }
+  }
+  if {$out eq "" || ![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $data]} {
+    dicorel::fail 661 "[dict get $ctx cell]: no plain D to Q flop in its cell view"
+  }
+  return [list $clock $data $out]
+}
+
+# committed: a cell node of our committed library, or "" for a full search
+proc dicorel::char::cell_jobs {ctx {committed ""}} {
+  lassign [flop_pins $ctx] clock data out
+  set kit [dict get $ctx kit_cell]
+  set load [lindex [dict get [dicorel::liberty::find_table $kit $out $clock rising_edge cell_rise] index_2] 0]
+  set jobs [list [clk_to_q_job $ctx $clock $out]]
+  foreach timing_type {setup_rising hold_rising} {
+    foreach table {rise_constraint fall_constraint} {
+      set start ""
+      if {$committed ne ""} {
+        set start [dict get [dicorel::liberty::find_table $committed $data $clock $timing_type $table] values]
+      }
+      lappend jobs [constraint_job $ctx $data $clock $out $load $timing_type $table $start]
+    }
+  }
+  foreach table {rise_constraint fall_constraint} {
+    lappend jobs [pulse_width_job $ctx $clock $data $out $load $table]
+  }
+  foreach pin [dict get $ctx view pins] {
+    if {[dict get $pin direction] eq "input"} {
+      lappend jobs [capacitance_job $ctx [dict get $pin name]]
+    }
+  }
+  lappend jobs [leakage_job $ctx $clock $data $out]
+  return $jobs
+}
+
+# The cell dict that the writer takes, from the finished jobs.
+proc dicorel::char::cell_result {ctx jobs results} {
+  lassign [flop_pins $ctx] clock data out
+  set view [dict get $ctx view]
+  set by_name [dict create]
+  foreach job $jobs {
+    dict set by_name [lindex [split [dict get $job name] /] end] $job
+  }
+  set get {{name} {
+    upvar by_name by_name results results
+    set job [dict get $by_name $name]
+    return [list $job [dict get $results [dict get $job name]]]
+  }}
+
+  lassign [apply $get clk_to_q] job res
+  set delay [dict create related_pin $clock timing_type rising_edge timing_sense non_unate \
+               tables [grid_tables $ctx $job $res]]
+
+  set constraints {}
+  foreach timing_type {setup_rising hold_rising} {
+    set tables [dict create]
+    foreach table {rise_constraint fall_constraint} {
+      lassign [apply $get $timing_type.$table] job res
+      dict set tables $table [constraint_table $job $res]
+    }
+    lappend constraints [dict create related_pin $clock timing_type $timing_type tables $tables]
+  }
+
+  set tables [dict create]
+  foreach table {rise_constraint fall_constraint} {
+    lassign [apply $get min_pulse_width.$table] job res
+    dict set tables $table [pulse_width_table $job $res]
+  }
+  set pulse [dict create related_pin $clock timing_type min_pulse_width tables $tables]
+
+  set pins {}
+  foreach pin [dict get $view pins] {
+    set name [dict get $pin name]
+    set entry [dict create name $name direction [dict get $pin direction] \
+                 clock [dict get $pin clock] related_power_pin VPWR related_ground_pin VGND timing {}]
+    if {[dict get $pin direction] eq "input"} {
+      lassign [apply $get capacitance.$name] job res
+      set entry [dict merge $entry [capacitance $ctx $job $res]]
+      if {$name eq $clock} {
+        dict set entry timing [list $pulse]
+      } elseif {$name eq $data} {
+        dict set entry timing $constraints
+      }
+    } else {
+      dict set entry function [dict get $view functions $name]
+      if {$name eq $out} {
+        dict set entry timing [list $delay]
+      }
+    }
+    lappend pins $entry
+  }
+
+  lassign [apply $get leakage] job res
+  set leakage [leakage $ctx $job $res]
+  set total 0.0
+  foreach state $leakage {
+    set total [expr {$total + [dict get $state value]}]
+  }
+
+  set cell [dict create name [dict get $ctx cell] area [dict get $view area] \
+              pg_pins [dict get $view pg_pins] pins $pins leakage $leakage \
+              cell_leakage_power [expr {$total/[llength $leakage]}]]
+  if {[dict exists $view ff]} {
+    dict set cell ff [dict get $view ff]
+  }
+  return $cell
+}
+
+################################################################
+# LIBRARY BUILD
+
+# Characterise cells at corners and write one Liberty file a corner into
+# out_dir. committed_dir, when given, holds our committed library, whose
+# constraint values start the bracketed searches.
+proc dicorel::char::build_library {corners cells out_dir {committed_dir ""} {note ""}} {
+  set all_jobs {}
+  set plan {}
+  foreach corner $corners {
+    set ctx [context $corner]
+    set committed_file ""
+    if {$committed_dir ne ""} {
+      set committed_file [file join $committed_dir [library_file_name $ctx]]
+    }
+    foreach cell $cells {
+      set cell_ctx [cell_context $ctx $cell]
+      set committed ""
+      if {$committed_file ne ""} {
+        set committed [committed_cell $committed_file $cell]
+      }
+      set jobs [cell_jobs $cell_ctx $committed]
+      lappend plan [list $corner $cell_ctx $jobs]
+      set all_jobs [concat $all_jobs $jobs]
+    }
+  }
+
+  set results [dicorel::run::batch $all_jobs]
+
+  set written {}
+  foreach corner $corners {
+    set cell_dicts {}
+    set header ""
+    foreach entry $plan {
+      lassign $entry c cell_ctx jobs
+      if {$c ne $corner} { continue }
+      set header [dict get $cell_ctx header]
+      lappend cell_dicts [cell_result $cell_ctx $jobs $results]
+    }
+    set path [file join $out_dir [library_file_name [dict create header $header]]]
+    dicorel::writer::write $path $header $cell_dicts $note
+    lappend written $path
+  }
+  return $written
+}
+
+proc dicorel::char::library_file_name {ctx} {
+  set library [dict get $ctx header library]
+  if {![regexp {^sky130_fd_sc_hd__(.+)$} $library -> kit_corner]} {
+    dicorel::fail 670 "kit library name '$library' is not a sky130_fd_sc_hd corner"
+  }
+  return dicorel_$kit_corner.lib
+}
+
+proc dicorel::char::committed_cell {file cell} {
+  if {![file exists $file]} {
+    dicorel::fail 671 "no committed library $file to start the searches from"
+  }
+  set tree [lindex [dicorel::liberty::parse_text [dicorel::read_file $file] $file] 0]
+  set node [dicorel::liberty::groups $tree cell $cell]
+  if {[llength $node] != 1} {
+    dicorel::fail 672 "$file has no cell $cell"
+  }
+  set node [lindex $node 0]
+  lappend node $file
+  return $node
+}

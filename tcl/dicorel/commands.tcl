@@ -1,0 +1,54 @@
+################################################################
+# USER COMMANDS
+
+sta::define_cmd_args "dicorel_write_lib" {-out_dir dir\
+                                          [-committed_dir dir]\
+                                          [-corners corners]\
+                                          [-cells cells]\
+                                          [-jobs count]\
+                                          [-note text]}
+
+proc dicorel_write_lib {args} {
+  sta::parse_key_args "dicorel_write_lib" args \
+    keys {-out_dir -committed_dir -corners -cells -jobs -note} flags {} 1
+  if {$args ne ""} {
+    dicorel::fail 901 "dicorel_write_lib: unexpected argument '$args'"
+  }
+  if {![info exists keys(-out_dir)]} {
+    dicorel::fail 902 "dicorel_write_lib: -out_dir is required"
+  }
+  set corners [dict keys $dicorel::corners]
+  if {[info exists keys(-corners)]} {
+    set corners $keys(-corners)
+    foreach corner $corners {
+      dicorel::corner $corner
+    }
+  }
+  set cells $dicorel::built_cells
+  if {[info exists keys(-cells)]} {
+    set cells $keys(-cells)
+    foreach cell $cells {
+      if {$cell ni $dicorel::cells} {
+        dicorel::fail 903 "dicorel_write_lib: $cell is not one of the cells of the plan"
+      }
+    }
+  }
+  if {[info exists keys(-jobs)]} {
+    dicorel::run::set_jobs $keys(-jobs)
+  }
+  set committed ""
+  if {[info exists keys(-committed_dir)]} {
+    set committed $keys(-committed_dir)
+  }
+  set note ""
+  if {[info exists keys(-note)]} {
+    set note $keys(-note)
+  }
+  set start [clock seconds]
+  set written [dicorel::char::build_library $corners $cells $keys(-out_dir) $committed $note]
+  foreach path $written {
+    puts "wrote $path"
+  }
+  puts "library build took [expr {[clock seconds] - $start}] s on [dicorel::run::jobs] workers"
+  return $written
+}

@@ -1,0 +1,8 @@
+// One dfxtp_1 between ports, for the subckt scan test.
+module dfxtp_scan (clk, d, q);
+  input clk;
+  input d;
+  output q;
+
+  sky130_fd_sc_hd__dfxtp_1 flop (.CLK(clk), .D(d), .Q(q));
+endmodule

@@ -1,0 +1,19 @@
+package require tcltest
+namespace import -force tcltest::*
+set ::cases [file join [file dirname [file normalize [info script]]] cases]
+set ::fixtures [file join [file dirname [file normalize [info script]]] fixtures]
+
+# Temporary build folder for a test file
+proc test_build_dir {name} {
+  set dir [file join [dicorel::build_dir] test $name]
+  file delete -force $dir
+  file mkdir $dir
+  return $dir
+}
+
+proc error_code {script} {
+  if {[catch {uplevel 1 $script} msg opts]} {
+    return [lindex [dict get $opts -errorcode] 1]
+  }
+  return ok
+}

@@ -1,0 +1,72 @@
+source [file join [file dirname [info script]] common.tcl]
+
+# A small RC deck keeps these tests free of device models.
+set run_saved_build [expr {[info exists ::env(DICOREL_BUILD)] ? $::env(DICOREL_BUILD) : ""}]
+set run_dir [test_build_dir run]
+set ::env(DICOREL_BUILD) $run_dir
+set run_include [file join $run_dir rc.spice]
+dicorel::write_file $run_include "R1 in out 1k\nC1 out 0 1p\n"
+
+proc rc_deck {include {measure "meas tran t50 when v(out)=0.5 rise=1"}} {
+  return "* rc step\n.option noinit\nV1 in 0 PWL(0 0 0.1n 1)\n.include $include\n.control\ntran 10p 5n\n$measure\n.endc\n.end\n"
+}
+
+test run-1.1 {a run gives its measurement and is cached} -body {
+  set r [dicorel::run::batch [list [dict create name rc/a deck [rc_deck $run_include] section tt expect t50]]]
+  set t50 [lindex [dict get $r rc/a t50] 0]
+  file delete -force [dicorel::run::run_dir rc/a]
+  set again [dicorel::run::batch [list [dict create name rc/a deck [rc_deck $run_include] section tt expect t50]]]
+  list [expr {abs($t50 - 0.743e-9) < 0.01e-9}] [file exists [dicorel::run::run_dir rc/a]] \
+    [expr {[lindex [dict get $again rc/a t50] 0] == $t50}]
+} -result {1 0 1}
+
+test run-1.2 {the key follows the content of an included file} -body {
+  set before [dicorel::run::cache_key [rc_deck $run_include] tt]
+  dicorel::write_file $run_include "R1 in out 2k\nC1 out 0 1p\n"
+  file mtime $run_include [expr {[file mtime $run_include] + 2}]
+  set after [dicorel::run::cache_key [rc_deck $run_include] tt]
+  set r [dicorel::run::batch [list [dict create name rc/b deck [rc_deck $run_include] section tt expect t50]]]
+  dicorel::write_file $run_include "R1 in out 1k\nC1 out 0 1p\n"
+  file mtime $run_include [expr {[file mtime $run_include] + 4}]
+  list [expr {$before ne $after}] [expr {abs([lindex [dict get $r rc/b t50] 0] - 1.436e-9) < 0.01e-9}]
+} -result {1 1}
+
+test run-1.3 {the key follows the section name and the deck text} -body {
+  set a [dicorel::run::cache_key [rc_deck $run_include] tt]
+  set b [dicorel::run::cache_key [rc_deck $run_include] ss]
+  set c [dicorel::run::cache_key "[rc_deck $run_include]\n" tt]
+  list [expr {$a ne $b}] [expr {$a ne $c}]
+} -result {1 1}
+
+test run-1.4 {a failed run is reported and never cached} -body {
+  set deck [rc_deck $run_include "meas tran t50 when v(out)=5 rise=1"]
+  set code [error_code {dicorel::run::batch [list [dict create name rc/c deck $deck section tt expect t50]]}]
+  set key [dicorel::run::cache_key $deck tt]
+  list $code [file exists [file join [dicorel::run::cache_dir] $key.tsv]]
+} -result {505 0}
+
+test run-1.5 {a deck including a missing file fails before it runs} -body {
+  error_code {dicorel::run::batch [list [dict create name rc/d deck [rc_deck [file join $run_dir none.spice]] section tt expect t50]]}
+} -result 503
+
+test run-1.6 {a damaged cache entry fails} -body {
+  set deck [rc_deck $run_include "meas tran t40 when v(out)=0.4 rise=1"]
+  set key [dicorel::run::cache_key $deck tt]
+  dicorel::write_file [file join [dicorel::run::cache_dir] $key.tsv] "t40\n"
+  error_code {dicorel::run::batch [list [dict create name rc/e deck $deck section tt expect t40]]}
+} -result 504
+
+test run-1.7 {a file is written whole under its own name} -body {
+  dicorel::write_file [file join $run_dir out.txt] "abc"
+  list [dicorel::read_file [file join $run_dir out.txt]] [llength [glob -nocomplain -directory $run_dir *.tmp*]]
+} -result {abc 0}
+
+test run-1.8 {jobs wants a positive count} -body {
+  list [error_code {dicorel::run::set_jobs 0}] [error_code {dicorel::run::set_jobs two}]
+} -result {501 501}
+
+if {$run_saved_build eq ""} {
+  unset ::env(DICOREL_BUILD)
+} else {
+  set ::env(DICOREL_BUILD) $run_saved_build
+}
