@@ -1,5 +1,6 @@
 * %{cell} CLK to Q delay and slew grid, %{corner}
-* Q starts low; the second CLK edge launches Q rise, the third Q fall.
+* Edge 1 stores a low; the second CLK edge launches Q rise, the third Q fall.
+* Measures take the last Q edge, since Q may start high and fall on edge 1.
 * Measure names end in 100*row + column, both counted from 1. The largest
 * step shrinks with the load, so a 20 ps output edge gets a few ps.
 
@@ -48,10 +49,10 @@ foreach s $slews
     end
     let k = 100*row + col
     tran $&tstep $&tstop
-    meas tran cell_rise_$&k trig v(clk) val=$&vmid_in rise=2 targ v(q) val=$&vrise_out rise=1
-    meas tran cell_fall_$&k trig v(clk) val=$&vmid_in rise=3 targ v(q) val=$&vfall_out fall=1
-    meas tran rise_transition_$&k trig v(q) val=$&vlow_rise rise=1 targ v(q) val=$&vhigh_rise rise=1
-    meas tran fall_transition_$&k trig v(q) val=$&vhigh_fall fall=1 targ v(q) val=$&vlow_fall fall=1
+    meas tran cell_rise_$&k trig v(clk) val=$&vmid_in rise=2 targ v(q) val=$&vrise_out rise=last
+    meas tran cell_fall_$&k trig v(clk) val=$&vmid_in rise=3 targ v(q) val=$&vfall_out fall=last
+    meas tran rise_transition_$&k trig v(q) val=$&vlow_rise rise=last targ v(q) val=$&vhigh_rise rise=last
+    meas tran fall_transition_$&k trig v(q) val=$&vhigh_fall fall=last targ v(q) val=$&vlow_fall fall=last
     destroy all
     let col = col + 1
   end

@@ -4,7 +4,8 @@
 * Setup (sense -1) moves D to the new level x before edge 2; hold (sense +1)
 * moves D to the new level early and back x after edge 2. A point passes when
 * Q settles at the new level within 10% of the rail and its clock to Q delay
-* is at most %{pushout} times the delay with x = xref.
+* is at most %{pushout} times the delay with x = xref. The largest time step
+* grows with the ramps, as a 5 ns ramp needs no 10 ps steps.
 
 .include %{models}
 .include %{netlist}
@@ -60,7 +61,7 @@ while i < length(cslews)
     let settle = %{settle}
     let t2s = 0.2n + 2*rc + 2n + 2*rd + 2*sp + 1n
     let tstop = t2s + rc + sp + rd + settle
-    let tstep = %{tstep}
+    let tstep = %{tstep} + (rc + rd)/400
     let phase = 0
     let widened = 0
     let refdelay = 0

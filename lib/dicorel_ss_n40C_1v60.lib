@@ -167,16 +167,16 @@ library ("dicorel_ss_n40C_1v60") {
         rise_constraint ("dicorel_constraint_3x3_1") {
           index_1 ("0.01, 2.5, 5");
           index_2 ("0.01, 2.5, 5");
-          values ("0.15944, 0.864311, 1.31941", \
-                  "-0.297384, 0.356608, 0.77948", \
-                  "-0.529019, 0.107941, 0.523509");
+          values ("0.159847, 0.862738, 1.31649", \
+                  "-0.297392, 0.356974, 0.779694", \
+                  "-0.53064, 0.107086, 0.525798");
         }
         fall_constraint ("dicorel_constraint_3x3_1") {
           index_1 ("0.01, 2.5, 5");
           index_2 ("0.01, 2.5, 5");
-          values ("0.263883, 1.69192, 2.90704", \
-                  "-0.437217, 0.957031, 2.15881", \
-                  "-0.865149, 0.520752, 1.71232");
+          values ("0.264095, 1.69226, 2.90841", \
+                  "-0.43552, 0.957398, 2.15942", \
+                  "-0.862289, 0.522156, 1.71297");
         }
       }
       timing () {
@@ -185,16 +185,16 @@ library ("dicorel_ss_n40C_1v60") {
         rise_constraint ("dicorel_constraint_3x3_1") {
           index_1 ("0.01, 2.5, 5");
           index_2 ("0.01, 2.5, 5");
-          values ("-0.0610514, -0.689044, -1.05975", \
-                  "0.347369, -0.263184, -0.645996", \
-                  "0.575815, -0.0280151, -0.411906");
+          values ("-0.0605632, -0.688379, -1.06002", \
+                  "0.347209, -0.263631, -0.646942", \
+                  "0.577386, -0.0283203, -0.413005");
         }
         fall_constraint ("dicorel_constraint_3x3_1") {
           index_1 ("0.01, 2.5, 5");
           index_2 ("0.01, 2.5, 5");
-          values ("-0.0454101, -1.26546, -2.2051", \
-                  "0.635895, -0.72347, -1.81604", \
-                  "1.0569, -0.327942, -1.4379");
+          values ("-0.0446777, -1.26429, -2.20721", \
+                  "0.632524, -0.72467, -1.81604", \
+                  "1.05496, -0.330109, -1.43441");
         }
       }
     }

@@ -164,16 +164,16 @@ library ("dicorel_tt_100C_1v80") {
         rise_constraint ("dicorel_constraint_3x3_1") {
           index_1 ("0.01, 0.5, 1.5");
           index_2 ("0.01, 0.5, 1.5");
-          values ("0.0731608, 0.174341, 0.229236", \
-                  "0.00541992, 0.09375, 0.133301", \
-                  "-0.00429281, 0.0788167, 0.113525");
+          values ("0.0734701, 0.17395, 0.228259", \
+                  "0.00556641, 0.0939941, 0.133464", \
+                  "-0.00441081, 0.0787761, 0.113647");
         }
         fall_constraint ("dicorel_constraint_3x3_1") {
           index_1 ("0.01, 0.5, 1.5");
           index_2 ("0.01, 0.5, 1.5");
-          values ("0.104443, 0.302612, 0.567509", \
-                  "0.0045166, 0.197917, 0.462321", \
-                  "-0.0583822, 0.131714, 0.394043");
+          values ("0.105241, 0.301978, 0.56734", \
+                  "0.0041748, 0.197835, 0.46224", \
+                  "-0.0567891, 0.13151, 0.393921");
         }
       }
       timing () {
@@ -182,16 +182,16 @@ library ("dicorel_tt_100C_1v80") {
         rise_constraint ("dicorel_constraint_3x3_1") {
           index_1 ("0.01, 0.5, 1.5");
           index_2 ("0.01, 0.5, 1.5");
-          values ("-0.0327962, -0.118335, -0.14338", \
-                  "0.019873, -0.0605469, -0.0851644", \
-                  "0.021464, -0.0576579, -0.0827637");
+          values ("-0.0327637, -0.118286, -0.143351", \
+                  "0.0194824, -0.0608724, -0.0859375", \
+                  "0.0215027, -0.0579427, -0.0828857");
         }
         fall_constraint ("dicorel_constraint_3x3_1") {
           index_1 ("0.01, 0.5, 1.5");
           index_2 ("0.01, 0.5, 1.5");
-          values ("-0.030778, -0.210474, -0.425846", \
-                  "0.0641357, -0.119141, -0.350708", \
-                  "0.118481, -0.0603027, -0.293701");
+          values ("-0.030778, -0.210132, -0.426194", \
+                  "0.0633179, -0.119059, -0.350912", \
+                  "0.117438, -0.0605469, -0.293945");
         }
       }
     }

@@ -11,7 +11,8 @@ set grid [dicorel::char::clk_to_q_job $ctx $clock $out]
 set points [expr {[llength [dict get $grid index_1]]*[llength [dict get $grid index_2]]}]
 
 set load_deck [dicorel::deck::expand model_load \
-  [dict create models [dict get $ctx models] netlist [dict get $ctx netlist] cell $cell]]
+  [dict create models [dict get $ctx models] netlist [dict get $ctx netlist] cell $cell pins [dict get $ctx pins] \
+    ties [dicorel::char::side_sources $ctx "" {}]]]
 set loads {}
 set grids {}
 foreach round {1 2 3} {

@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] common.tcl]
 
 proc deck_params {} {
-  dict create cell sky130_fd_sc_hd__dfxtp_1 models /dev/null netlist /dev/null
+  dict create cell sky130_fd_sc_hd__dfxtp_1 models /dev/null netlist /dev/null pins "clk d vgnd vgnd vpwr vpwr q" ties ""
 }
 
 test deck-1.1 {every parameter is filled in} -body {

@@ -111,7 +111,8 @@ proc dicorel::char::job_name {ctx what} {
 ################################################################
 # CLOCK TO Q GRID
 
-proc dicorel::char::clk_to_q_job {ctx clock out} {
+# points: optional {slews loads} in place of the kit's indices
+proc dicorel::char::clk_to_q_job {ctx clock out {points ""} {what clk_to_q}} {
   variable tstep
   set kit [dict get $ctx kit_cell]
   set rise [dicorel::liberty::find_table $kit $out $clock rising_edge cell_rise]
@@ -122,6 +123,9 @@ proc dicorel::char::clk_to_q_job {ctx clock out} {
     if {[dict get $t index_1] ne $slews || [dict get $t index_2] ne $loads} {
       dicorel::fail 610 "[dict get $ctx cell]: $table of $out has other indices than cell_rise"
     }
+  }
+  if {$points ne ""} {
+    lassign $points slews loads
   }
   set share [dict get $ctx ramp_share]
   set params [dict create \
@@ -147,7 +151,7 @@ proc dicorel::char::clk_to_q_job {ctx clock out} {
       }
     }
   }
-  return [dict create name [job_name $ctx clk_to_q] \
+  return [dict create name [job_name $ctx $what] \
             deck [dicorel::deck::expand clk_to_q_grid $params] \
             section [dict get $ctx section] expect $expect \
             index_1 $slews index_2 $loads]
@@ -235,9 +239,9 @@ proc dicorel::char::constraint_job {ctx pin clock out load timing_type table {co
     foreach ds $dslews {
       set rc [expr {$cs*1e-9/$share}]
       set rd [expr {$ds*1e-9/$share}]
-      set xref [expr {$rc + $rd + 1e-9}]
+      set xref [expr {($rc + $rd)/2 + 1e-9}]
       if {$committed eq ""} {
-        set lo [expr {-($rc + $rd) - 1e-9}]
+        set lo [expr {-$xref}]
         set hi $xref
       } else {
         set c [expr {[lindex $committed $i $j]*1e-9}]
@@ -278,7 +282,7 @@ proc dicorel::char::constraint_job {ctx pin clock out load timing_type table {co
     cslews [dicorel::deck::list_of $cslews n] dslews [dicorel::deck::list_of $dslews n] \
     los $los his $his spans $spans steps $steps \
     clock_pct [pct $ctx input_threshold_pct_rise] out_pct $out_pct \
-    pushout $pushout xref "rc + rd + 1n" settle "3n + rc" \
+    pushout $pushout xref "(rc + rd)/2 + 1n" settle "3n + rc" \
     tstep [format %g $tstep] widen_limit $limit]
   set expect {}
   for {set i 1} {$i <= [llength $cslews]} {incr i} {

@@ -52,3 +52,32 @@ proc dicorel_write_lib {args} {
   puts "library build took [expr {[clock seconds] - $start}] s on [dicorel::run::jobs] workers"
   return $written
 }
+
+sta::define_cmd_args "dicorel_report_between" {-lib_dir dir\
+                                               -out file\
+                                               [-corners corners]\
+                                               [-jobs count]}
+
+proc dicorel_report_between {args} {
+  sta::parse_key_args "dicorel_report_between" args \
+    keys {-lib_dir -out -corners -jobs} flags {} 1
+  foreach key {-lib_dir -out} {
+    if {![info exists keys($key)]} {
+      dicorel::fail 904 "dicorel_report_between: $key is required"
+    }
+  }
+  set corners [dict keys $dicorel::corners]
+  if {[info exists keys(-corners)]} {
+    set corners $keys(-corners)
+  }
+  if {[info exists keys(-jobs)]} {
+    dicorel::run::set_jobs $keys(-jobs)
+  }
+  set rows {}
+  foreach cell $dicorel::built_cells {
+    set rows [concat $rows [dicorel::report::between_points $keys(-lib_dir) $corners $cell]]
+  }
+  set command "bin/dicorel scripts/report_between.tcl -lib_dir $keys(-lib_dir) -out $keys(-out)"
+  dicorel::write_file $keys(-out) [dicorel::report::between_text $rows $command]
+  puts "wrote $keys(-out)"
+}
