@@ -6,11 +6,12 @@ sta::define_cmd_args "dicorel_write_lib" {-out_dir dir\
                                           [-corners corners]\
                                           [-cells cells]\
                                           [-jobs count]\
-                                          [-note text]}
+                                          [-note text]\
+                                          [-report file]}
 
 proc dicorel_write_lib {args} {
   sta::parse_key_args "dicorel_write_lib" args \
-    keys {-out_dir -committed_dir -corners -cells -jobs -note} flags {} 1
+    keys {-out_dir -committed_dir -corners -cells -jobs -note -report} flags {} 1
   if {$args ne ""} {
     dicorel::fail 901 "dicorel_write_lib: unexpected argument '$args'"
   }
@@ -49,7 +50,13 @@ proc dicorel_write_lib {args} {
   foreach path $written {
     puts "wrote $path"
   }
-  puts "library build took [expr {[clock seconds] - $start}] s on [dicorel::run::jobs] workers"
+  set seconds [expr {[clock seconds] - $start}]
+  puts "library build took $seconds s on [dicorel::run::jobs] workers"
+  if {[info exists keys(-report)]} {
+    dicorel::write_file $keys(-report) [dicorel::report::build_text $note $corners $cells \
+      $written $seconds [dicorel::run::jobs] $dicorel::run::last_stats]
+    puts "wrote $keys(-report)"
+  }
   return $written
 }
 
@@ -77,7 +84,7 @@ proc dicorel_report_between {args} {
   foreach cell $dicorel::built_cells {
     set rows [concat $rows [dicorel::report::between_points $keys(-lib_dir) $corners $cell]]
   }
-  set command "bin/dicorel scripts/report_between.tcl -lib_dir $keys(-lib_dir) -out $keys(-out)"
+  set command "make report (bin/dicorel scripts/report_between.tcl -lib_dir $keys(-lib_dir) -out $keys(-out))"
   dicorel::write_file $keys(-out) [dicorel::report::between_text $rows $command]
   puts "wrote $keys(-out)"
 }

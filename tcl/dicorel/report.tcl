@@ -59,15 +59,40 @@ proc dicorel::report::between_points {lib_dir corners cell} {
 
 proc dicorel::report::between_text {rows command} {
   set text "# Between-point error of the CLK to Q tables\n\n"
-  append text "Made by `$command`. Each table was simulated at the geometric midpoints\n"
-  append text "between its index points and compared with bilinear interpolation in the\n"
-  append text "written table. The limit of the arcs check is 5% or 2 ps, whichever is larger.\n\n"
+  append text "Made by `$command`.\n\n"
+  append text "Each table was simulated at the geometric midpoints between its index points\n"
+  append text "and compared with bilinear interpolation in the written table. The limit of\n"
+  append text "signoff's arcs check is 5% or 2 ps, whichever is larger.\n\n"
   append text "| cell | corner | table | points | worst error (%) | there (ps) | at |\n"
   append text "|---|---|---|---|---|---|---|\n"
   foreach row $rows {
     append text [format "| %s | %s | %s | %d | %.2f | %.2f | %s |\n" [dict get $row cell] [dict get $row corner] \
       [dict get $row table] [dict get $row points] [dict get $row worst_pct] \
       [dict get $row worst_ps] [dict get $row where]]
+  }
+  return $text
+}
+
+################################################################
+# LIBRARY BUILD
+
+proc dicorel::report::build_text {note corners cells written seconds workers stats} {
+  set text "# Library build\n\n"
+  append text "The library was $note.\n"
+  append text "Corners [join $corners {, }], cells [join $cells {, }], written to [join $written {, }].\n\n"
+  append text "| figure | value |\n|---|---|\n"
+  append text "| wall time (s) | $seconds |\n"
+  append text "| workers | $workers |\n"
+  append text "| runs simulated | [dict get $stats simulated] |\n"
+  append text "| runs taken from the cache | [dict get $stats cached] |\n"
+  set total 0.0
+  dict for {name value} [dict get $stats seconds] {
+    set total [expr {$total + $value}]
+  }
+  append text "| ngspice time, all runs (s) | [format %.0f $total] |\n\n"
+  append text "| run | seconds |\n|---|---|\n"
+  foreach {name value} [lsort -stride 2 -index 1 -real -decreasing [dict get $stats seconds]] {
+    append text "| $name | [format %.1f $value] |\n"
   }
   return $text
 }

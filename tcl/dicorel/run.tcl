@@ -1,5 +1,6 @@
 namespace eval dicorel::run {
   variable jobs_limit 0
+  variable last_stats {}
   variable file_hashes
   variable ngspice_version ""
   variable spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\n"
@@ -120,6 +121,8 @@ proc dicorel::run::batch {jobs_list} {
   set state(done) 0
   set state(failures) {}
   set state(results) [dict create]
+  set state(seconds) [dict create]
+  variable last_stats
 
   foreach job $jobs_list {
     set key [cache_key [dict get $job deck] [dict get $job section]]
@@ -132,12 +135,14 @@ proc dicorel::run::batch {jobs_list} {
     lappend state(queue) $job
   }
   set state(total) [llength $state(queue)]
+  set state(cached) [expr {[llength $jobs_list] - $state(total)}]
   if {$state(total) > 0} {
     fill_pool
     while {$state(done) < $state(total)} {
       vwait dicorel::run::state(done)
     }
   }
+  set last_stats [dict create cached $state(cached) simulated $state(total) seconds $state(seconds)]
   if {$state(failures) ne ""} {
     dicorel::fail 505 "[llength $state(failures)] of [llength $jobs_list] runs failed:\n[join $state(failures) \n]"
   }
@@ -175,6 +180,7 @@ proc dicorel::run::start {job} {
     return
   }
   incr state(running)
+  set state(start,$channel) [clock milliseconds]
   set state(log,$channel) [open [file join $dir run.log] w]
   fconfigure $channel -blocking 0
   fileevent $channel readable [list dicorel::run::finish $channel $job]
@@ -194,6 +200,8 @@ proc dicorel::run::finish {channel job} {
   set log [file join [run_dir $name] run.log]
   close $state(log,$channel)
   unset state(log,$channel)
+  dict set state(seconds) [dict get $job name] [expr {([clock milliseconds] - $state(start,$channel))/1000.0}]
+  unset state(start,$channel)
   if {$status} {
     lappend state(failures) "$name: ngspice exited with an error ($out), see $log"
   } elseif {[catch {dicorel::measure::parse $log [dict get $job expect]} results]} {

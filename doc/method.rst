@@ -1,0 +1,58 @@
+Characterisation method
+=======================
+
+Decks and runs
+--------------
+
+Every deck is expanded from a template in ``decks/``; a parameter that is
+not given, or one the template does not have, stops the build. Models enter
+as the ``.param`` and ``.include`` lines of the corner's section of
+``libs.tech/combined/sky130.lib.spice``, written once to
+``build/models/SECTION.spice``, which loads in about 0.3 s against about 6 s
+through ``.lib``. A run is one ngspice process with one thread in its own
+folder under ``build/runs/``, and the pool runs ``nproc`` of them, or
+``-jobs N``. Each process measures a whole table in a ``.control`` loop, so
+the model load is paid once a table.
+
+A finished run is cached under ``build/cache/`` by the SHA-256 of the deck,
+of every file it includes (followed through nested includes), of the model
+section and of ``ngspice --version``. A failed run is never cached, and an
+entry is written under a temporary name and renamed.
+
+The log parser reads the whole log. A line must be a result
+(``name = value``), listed ngspice chatter or a listed warning. Any other
+line, a measure that printed ``failed``, a missing expected name, a value
+that is not a finite number or a log that ends before the control section
+stops the run with the log's line number.
+
+Tables
+------
+
+- The input is a straight ramp whose full swing takes slew / 0.6, which is
+  the kit's driver waveform and its 20 to 80% thresholds; the build stops if
+  the waveform is not a straight ramp.
+- CLK to Q: edge 1 stores a low, edge 2 launches Q rise and edge 3 Q fall,
+  measured at the header's thresholds. The largest time step is
+  1 ps + 2 ps/fF of load, at most 10 ps.
+- Setup and hold: one bisection per table point on the 50% to 50% offset of
+  D against CLK. Q starts at the level the edge must move it from. Setup
+  moves D to the new level before the edge, hold moves D back after it. A
+  point passes when Q settles within 10% of the rail at the new level and
+  its clock to Q delay is at most 1.1 times the delay with D far from the
+  edge. A full search starts from a bracket of (clock ramp + data ramp) +
+  2 ns and halves it ceil(log2(W / 1 ps)) times; the written value is the
+  passing end of a bracket of at most 1 ps. With a committed value, the
+  search confirms a 64 ps bracket around it with two transients, widens it
+  at most three times, and halves six times.
+- Minimum pulse width: the same rule on a high (``rise_constraint``) or low
+  (``fall_constraint``) clock pulse that ends in edge 2, for both Q
+  directions, the wider written. The search starts at a full-swing pulse,
+  so at slow slews the value is the ramp time.
+- Pin capacitance: charge drawn over a 100 ps rising and falling ramp,
+  divided by VDD, with the other input low.
+- Leakage: each state of the kit's ``leakage_power`` list is stored by a
+  clock edge and held for 1 ms with steps up to 10 us; the VPWR current over
+  the last 0.1 ms times VDD is written. Floating inner nodes take
+  microseconds to settle, and a 10 ns window read up to 12 times high.
+- Function, pins, ``ff`` group, supply pins and area come from the kit's
+  Verilog model and LEF.

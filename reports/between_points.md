@@ -1,8 +1,10 @@
 # Between-point error of the CLK to Q tables
 
-Made by `bin/dicorel scripts/report_between.tcl -lib_dir lib -out reports/between_points.md`. Each table was simulated at the geometric midpoints
-between its index points and compared with bilinear interpolation in the
-written table. The limit of the arcs check is 5% or 2 ps, whichever is larger.
+Made by `make report (bin/dicorel scripts/report_between.tcl -lib_dir lib -out reports/between_points.md)`.
+
+Each table was simulated at the geometric midpoints between its index points
+and compared with bilinear interpolation in the written table. The limit of
+signoff's arcs check is 5% or 2 ps, whichever is larger.
 
 | cell | corner | table | points | worst error (%) | there (ps) | at |
 |---|---|---|---|---|---|---|

@@ -1,0 +1,74 @@
+# Dicorel
+
+Dicorel shows where sky130 Liberty tables, and the LVF sigma added to them,
+part from transistor-level truth on sequential paths at a hot and a cold
+corner. It is a Tcl package that runs inside OpenSTA (`sta`) and drives
+ngspice 45 in batch mode. The characteriser writes our own Liberty for the
+sequential cells of a small test design from ngspice runs on the kit's
+C-extracted cell netlists; the correlator (not built yet) times that design
+with the kit's Liberty and with ours and compares arc by arc and path by path.
+
+Today the characteriser covers sky130_fd_sc_hd__dfxtp_1 at both corners:
+CLK to Q delay and slew on the kit's 7x7 indices, setup and hold of D on the
+kit's 3x3 indices, minimum pulse width of CLK, pin capacitances and leakage
+in the kit's listed states. Everything else of the plan stands in
+`signoff/pending`.
+
+| corner | kit Liberty | models | VDD (V) | temperature (C) |
+|---|---|---|---|---|
+| hot | sky130_fd_sc_hd__tt_100C_1v80 | tt | 1.80 | 100 |
+| cold | sky130_fd_sc_hd__ss_n40C_1v60 | ss | 1.60 | -40 |
+
+## Commands
+
+```
+make          # main job: dfxtp_1 at both corners into build/lib
+make test     # unit tests, main job, signoff on build/lib and on lib/
+```
+
+`make` starts each constraint search from a 64 ps bracket around the value in
+the committed library `lib/`. Other targets: `make lib` rebuilds `lib/` with
+full searches and writes `reports/lib_build.md`, `make report` writes
+`reports/between_points.md`, and `make bench` times one 7x7 grid. Inside
+`sta`, the same work is `dicorel_write_lib` (see `help dicorel_write_lib`
+after `package require dicorel`).
+
+## Required tools
+
+- OpenSTA 3.1.0 (`sta`), ngspice 45, tcllib, Magic and Netgen.
+- The sky130A kit under `$PDK_ROOT`.
+- `signoff`, the sign-off command. It judges what we build: `make test` runs
+  `signoff run signoff/dicorel.toml` on the fresh build and again with
+  `-D variant=committed -D libdir=lib` on the committed library. Only a last
+  line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure
+  stands in `signoff/pending`, which CI prints.
+
+## Results
+
+sky130_fd_sc_hd__dfxtp_1, committed library `lib/` made by `make lib`.
+
+| figure | hot | cold | run |
+|---|---|---|---|
+| median error against the kit's delay and slew tables | 4.30% | 6.17% | signoff reference check, `signoff run signoff/dicorel.toml -D variant=committed -D libdir=lib` |
+| worst grid-point error, delay and slew | 0.42% (0.10 ps) | 0.25% (3.5 ps) | signoff arcs check, same run |
+| worst between-point error, signoff's point | 1.43% (7.0 ps) | 1.35% (14.0 ps) | signoff arcs check, same run |
+| worst between-point error, all 36 midpoints | 1.53% (7.3 ps) | 1.97% (26.8 ps) | `make report`, `reports/between_points.md` |
+
+The arcs limit is 5% or 2 ps, whichever is larger, so no index point was
+added to the kit's grids. Setup, hold and pulse width are 11 to 12% from the
+kit's at the median, which signoff reports and does not judge, because
+definitions differ (ours allow 10% clock to Q push-out).
+
+## Layout
+
+| path | contents |
+|---|---|
+| `bin/dicorel` | runs a Tcl script in `sta` with the package on `auto_path` |
+| `tcl/dicorel/` | the package, one file per part |
+| `decks/` | ngspice deck templates, parameters written `%{name}` |
+| `scripts/` | entry scripts for `make` |
+| `tests/` | tcltest files; `cases/` holds inputs we write |
+| `lib/` | committed Liberty, one file a corner |
+| `reports/` | short committed reports, each naming the command that made it |
+| `signoff/` | `dicorel.toml`, the locked limits, `pending` |
+| `doc/` | method notes and `design_review.rst` |
