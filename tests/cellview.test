@@ -72,7 +72,7 @@ test cellview-kit-cached {a second read comes from the cache} -body {
 ################################################################
 # CASE CELLS
 
-test cellview-case-flop {flip-flop with both outputs, the specify variant skipped} -body {
+test cellview-case-flop {flip-flop with both outputs, the specify variant passed over} -body {
   set view [case_view case_flop]
   list [dict get $view area] [pin_summary $view] [dict get $view ff] [dict get $view functions]
 } -result {10.0096 {CLK input true D input false Q output false Q_N output false} {state IQ state_n IQ_N clocked_on CLK next_state D} {Q IQ Q_N !IQ}}
