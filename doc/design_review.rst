@@ -103,8 +103,11 @@ exist. A finding whose part is not built yet points at its row in
      - Not built yet. The rule is written into the pending row: the budget
        is set from a timed deck holding all six cells before build step 4,
        and each Monte Carlo constraint search is cut to about 5 transients.
-       The nominal bracketed search already takes 9 transients a point
-       (reference, two bracket checks, six halvings).
+       The nominal bracketed search that ``make`` runs takes 9 transients a
+       point (reference, two bracket checks, six halvings) and 15.5 to 20.7 s
+       for the 9 points of a dfxtp_1 table (``build/lib/build.md`` of a CI
+       run on 8 cores), 1.7 to 2.3 s a point. A deck with 38 reference
+       points would take 65 to 87 s, so the case holds.
      - ``plan:lvf:ci_monte_carlo``.
    * - SR-2
      - With fixed seeds a correct sigma that misses the seed rule misses on

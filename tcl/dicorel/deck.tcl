@@ -10,10 +10,7 @@ proc dicorel::deck::read_template {name} {
   if {![file readable $path]} {
     dicorel::fail 201 "no deck template $path"
   }
-  set f [open $path r]
-  set text [read $f]
-  close $f
-  return $text
+  return [dicorel::read_file $path]
 }
 
 proc dicorel::deck::parameters {text} {

@@ -29,32 +29,45 @@ proc dicorel::report::between_points {lib_dir corners cell} {
     set measured [dicorel::char::grid_tables $ctx $job [dict get $results [dict get $job name]]]
     foreach table {cell_rise cell_fall rise_transition fall_transition} {
       set written [dicorel::liberty::find_table $ours $out $clock rising_edge $table]
-      set worst_pct 0.0
-      set worst_ps 0.0
-      set where ""
+      set points {}
       set i 0
       foreach slew [dict get $job index_1] {
         set j 0
         foreach load [dict get $job index_2] {
-          set sim [lindex [dict get $measured $table values] $i $j]
-          set lut [dicorel::table::lookup $written $slew $load]
-          set ps [expr {abs($lut - $sim)*1000}]
-          set pct [expr {100*abs($lut - $sim)/$sim}]
-          if {$pct > $worst_pct} {
-            set worst_pct $pct
-            set worst_ps $ps
-            set where [format "slew %.4g ns, load %.4g pF" $slew $load]
-          }
+          lappend points [list [lindex [dict get $measured $table values] $i $j] \
+                            [dicorel::table::lookup $written $slew $load] \
+                            [format "slew %.4g ns, load %.4g pF" $slew $load]]
           incr j
         }
         incr i
       }
+      lassign [worst_point $points] worst_pct worst_ps where
       lappend rows [dict create cell $cell corner $corner table $table file $file \
                       points [expr {[llength [dict get $job index_1]]*[llength [dict get $job index_2]]}] \
                       worst_pct $worst_pct worst_ps $worst_ps where $where]
     }
   }
   return $rows
+}
+
+# points: {simulated table_value where} in ns; the largest error in %, with
+# its error in ps and where it lies
+proc dicorel::report::worst_point {points} {
+  if {[llength $points] == 0} {
+    dicorel::fail 1101 "no between points to judge"
+  }
+  set worst ""
+  foreach point $points {
+    lassign $point sim lut where
+    if {![string is double -strict $sim] || $sim <= 0} {
+      dicorel::fail 1102 "simulated value at $where is not positive ($sim)"
+    }
+    set pct [expr {100*abs($lut - $sim)/$sim}]
+    if {$worst eq "" || $pct > [lindex $worst 0]} {
+      set worst [list $pct [expr {abs($lut - $sim)*1000}] $where]
+    }
+  }
+  return $worst
 }
 
 proc dicorel::report::between_text {rows command} {
