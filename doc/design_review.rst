@@ -61,8 +61,11 @@ exist. A finding whose part is not built yet points at its row in
        and Q must keep the stored level; both allow 10% clock to Q push-out.
      - ``tests/simulate.test`` sim-2.1 and sim-2.2: plain waveforms 5 ps on
        the safe side of the committed setup and hold pass, 30 ps on the
-       other side fail. signoff's arcs check also simulates each setup, hold
-       and pulse width at one grid point.
+       other side fail. sim-3.1: 2 ps past either end of a search's final
+       bracket, a separate deck sees Q cross 50% within 1.1 clock to Q
+       delays on the passing side and not on the other. signoff's arcs
+       check also simulates each setup, hold and pulse width at one grid
+       point.
    * - DR-6
      - Twelve halvings of an 8.33 ns bracket leave 2.03 ps, so every 5 ns
        point fails.

@@ -101,3 +101,22 @@ test sim-2.2 {hold: D rising 5 ps after the table's time keeps the stored low, 3
 test sim-2.3 {the hold time lies after the setup time, so the window has positive width} -body {
   expr {$sim_setup + $sim_hold > 0}
 } -result 1
+
+################################################################
+# PUSH-OUT LIMIT AT THE SEARCH'S OWN BRACKET
+
+test sim-3.1 {setup: 2 ps past the bracket's passing end meets the 10% push-out, 2 ps short of its failing end does not} -body {
+  set file [file join $dicorel::root lib dicorel_tt_100C_1v80.lib]
+  set committed [dicorel::char::committed_cell $file $sim_cell]
+  set start [dict get [dicorel::liberty::find_table $committed D CLK setup_rising rise_constraint] values]
+  set job [dicorel::char::constraint_job $sim_ctx D CLK Q 0.0005 setup_rising rise_constraint $start]
+  set r [dict get [dicorel::run::batch [list $job]] [dict get $job name]]
+  set lo [lindex [dict get $r lo_102] end]
+  set hi [lindex [dict get $r hi_102] end]
+  set ref [lindex [dict get $r reference_102] end]
+  set ctx [dict replace $sim_ctx check_delay [expr {1.1*$ref}]]
+  set jobs [list [capture_run $ctx limit_pass 0 1 [expr {$sim_edge_mid - $hi - 2e-12}] "" 0.01 0.5] \
+                 [capture_run $ctx limit_fail 0 1 [expr {$sim_edge_mid - $lo + 2e-12}] "" 0.01 0.5]]
+  set results [dicorel::run::batch $jobs]
+  list [q_levels $results limit_pass] [lindex [q_levels $results limit_fail] 1]
+} -result {{1 1} 0}
