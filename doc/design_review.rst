@@ -51,7 +51,8 @@ exist. A finding whose part is not built yet points at its row in
      - serious
      - Read-back check of every written ``ocv_sigma`` table against its
        statistics file.
-     - Not built yet: ``plan:lvf:readback``, ``plan:fault:early_into_late``.
+     - Not built yet: ``plan:lvf:sky130_fd_sc_hd__dfxtp_1``,
+       ``plan:fault:early_into_late``.
    * - DR-5
      - dfxtp_1 hold_rising searched with the setup rule lands on the setup
        boundary.
@@ -120,7 +121,7 @@ exist. A finding whose part is not built yet points at its row in
        settled once by a run fixed in advance (about 1000 fresh samples a
        side, judged by the unchanged 50-sample bound) whose result CI takes
        as final.
-     - ``plan:lvf:seed_rule_misses``.
+     - ``plan:lvf:miss_settlement_run``.
    * - SR-3
      - Pin capacitance, leakage, pulse width and nominal constraints had no
        second source, so a leakage written without VDD or a doubled
