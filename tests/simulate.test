@@ -106,9 +106,7 @@ test sim-2.3 {the hold time lies after the setup time, so the window has positiv
 # PUSH-OUT LIMIT AT THE SEARCH'S OWN BRACKET
 
 test sim-3.1 {setup: 2 ps past the bracket's passing end meets the 10% push-out, 2 ps short of its failing end does not} -body {
-  set file [file join $dicorel::root lib dicorel_tt_100C_1v80.lib]
-  set committed [dicorel::char::committed_cell $file $sim_cell]
-  set start [dict get [dicorel::liberty::find_table $committed D CLK setup_rising rise_constraint] values]
+  set start [committed_table D CLK setup_rising rise_constraint]
   set job [dicorel::char::constraint_job $sim_ctx D CLK Q 0.0005 setup_rising rise_constraint $start]
   set r [dict get [dicorel::run::batch [list $job]] [dict get $job name]]
   set lo [lindex [dict get $r lo_102] end]

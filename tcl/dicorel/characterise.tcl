@@ -704,11 +704,7 @@ proc dicorel::char::build_library {corners cells out_dir {committed_dir ""} {not
 }
 
 proc dicorel::char::library_file_name {ctx} {
-  set library [dict get $ctx header library]
-  if {![regexp {^sky130_fd_sc_hd__(.+)$} $library -> kit_corner]} {
-    dicorel::fail 670 "kit library name '$library' is not a sky130_fd_sc_hd corner"
-  }
-  return dicorel_$kit_corner.lib
+  return [dicorel::writer::library_name [dict get $ctx header]].lib
 }
 
 proc dicorel::char::committed_cell {file cell} {
