@@ -5,28 +5,76 @@ set hot_header [dicorel::liberty::read_header [dicorel::kit_liberty hot]]
 ################################################################
 # SEARCH STEPS
 
+# Halve a lattice bracket of width ps, keeping the wider half each time as
+# the deck's floor midpoint can, and return the width that is left.
+proc worst_bisection {width halvings} {
+  set lo 0
+  set hi $width
+  for {set n 0} {$n < $halvings && $hi - $lo > 1} {incr n} {
+    set mid [expr {($lo + $hi)/2}]
+    if {$hi - $mid >= $mid - $lo} {
+      set lo $mid
+    } else {
+      set hi $mid
+    }
+  }
+  expr {$hi - $lo}
+}
+
 test char-1.1 {a bracket just over 2^10 ps needs 11 halvings and does not close in 10} -body {
-  set width 1024.5e-12
-  list [dicorel::char::steps_for $width] [dicorel::char::search_closed [expr {$width/2**10}]] \
-    [dicorel::char::search_closed [expr {$width/2**11}]]
-} -result {11 0 1}
+  list [dicorel::char::steps_for 1025e-12] [worst_bisection 1025 10] [worst_bisection 1025 11]
+} -result {11 2 1}
 
-test char-1.2 {a bracket just under 2^10 ps closes in 10 halvings} -body {
-  set width 1023.5e-12
-  list [dicorel::char::steps_for $width] [dicorel::char::search_closed [expr {$width/2**10}]]
-} -result {10 1}
+test char-1.2 {a bracket of 2^10 ps closes in 10 halvings} -body {
+  list [dicorel::char::steps_for 1024e-12] [worst_bisection 1024 10] [worst_bisection 1024 9]
+} -result {10 1 2}
 
-test char-1.3 {the 5 ns ramp bracket of the cold corner closes in its own count} -body {
-  set width [expr {2*(5e-9/0.6 + 5e-9/0.6) + 2e-9}]
-  set steps [dicorel::char::steps_for $width]
-  list $steps [dicorel::char::search_closed [expr {$width/2**$steps}]] \
-    [dicorel::char::search_closed [expr {$width/2**($steps - 1)}]]
-} -result {16 1 0}
+test char-1.3 {the cold 5 ns by 5 ns point of a setup table closes in its own halving count} -body {
+  set ctx [dicorel::char::cell_context [dicorel::char::context cold] sky130_fd_sc_hd__dfxtp_1]
+  set job [dicorel::char::constraint_job $ctx D CLK Q 0.0005 setup_rising rise_constraint]
+  set point [dict get $job points 303]
+  set width [expr {2*[dict get $point reach]}]
+  set steps [dict get $point halving_limit]
+  list [lindex [dict get $job index_1] end] [lindex [dict get $job index_2] end] \
+    [expr {$width > 16384}] $steps [worst_bisection $width $steps] [worst_bisection $width [expr {$steps - 1}]]
+} -result {5.0 5.0 1 15 1 2}
 
-test char-1.4 {a closed bracket is at most 1 ps and never negative} -body {
-  list [dicorel::char::search_closed 1.001e-12] [dicorel::char::search_closed 0.999e-12] \
-    [dicorel::char::search_closed -1e-15]
-} -result {0 1 0}
+test char-1.4 {a bracket is closed when its ends are exactly one lattice step apart} -body {
+  list [dicorel::char::search_closed 41 42] [dicorel::char::search_closed -3 -2] \
+    [dicorel::char::search_closed 41 43] [dicorel::char::search_closed 42 42] \
+    [dicorel::char::search_closed 42 41]
+} -result {1 1 0 0 0}
+
+test char-1.5 {a grid point's schedule does not depend on where its search starts} -body {
+  set ctx [dicorel::char::cell_context [dicorel::char::context hot] sky130_fd_sc_hd__dfxtp_1]
+  set full [dicorel::char::constraint_job $ctx D CLK Q 0.0005 hold_rising fall_constraint]
+  set start {{0.2 -0.3 0.4} {-0.5 0.6 -0.7} {0.8 -0.9 1.0}}
+  set bracketed [dicorel::char::constraint_job $ctx D CLK Q 0.0005 hold_rising fall_constraint $start]
+  set same 1
+  foreach {label point} [dict get $full points] {
+    if {[dict remove $point start] ne [dict remove [dict get $bracketed points $label] start]} {
+      set same 0
+    }
+  }
+  list $same [dict get $full points 203 start] [dict get $bracketed points 203 start]
+} -result {1 {} -700}
+
+test char-1.6 {every schedule time is a whole ps and every stop time a whole 10 ps} -body {
+  set share 0.6
+  set bad {}
+  foreach clock_slew {0.01 0.5 5} {
+    foreach data_slew {0.01 0.5 5} {
+      set point [dicorel::char::constraint_schedule $clock_slew $data_slew $share]
+      foreach name {first_fall data_start edge} {
+        set ps [expr {[dict get $point $name]/1e-12}]
+        if {abs($ps - round($ps)) > 1e-6} { lappend bad $name }
+      }
+      set tens [expr {[dict get $point stop]/1e-11}]
+      if {abs($tens - round($tens)) > 1e-6} { lappend bad stop }
+    }
+  }
+  set bad
+} -result {}
 
 ################################################################
 # DRIVER WAVEFORM AND UNITS
@@ -105,21 +153,23 @@ test char-3.5 {grid values go to ns and a non-positive one fails} -body {
   list [dict get $tables cell_fall values] [error_code {dicorel::char::grid_tables [synthetic_ctx 1.8 1nW] $job $results}]
 } -result {{0.1 0.2} 611}
 
-test char-3.6 {a constraint takes the passing end, and an open bracket fails} -body {
+test char-3.6 {a constraint takes the passing end in ps, and a bracket that is open or off the lattice fails} -body {
   set job [dict create name setup index_1 {0.01} index_2 {0.01 0.5}]
-  set results {lo_101 1.0e-10 hi_101 1.009e-10 width_101 0.9e-12 lo_102 2e-10 hi_102 2.0008e-10 width_102 0.8e-12}
+  set results {lo_101 100 hi_101 101 lo_102 -201 hi_102 -200}
   set table [dicorel::char::constraint_table $job $results]
-  dict set results width_102 1.5e-12
-  set row [lmap v [lindex [dict get $table values] 0] {format %.6g $v}]
-  list $row [error_code {dicorel::char::constraint_table $job $results}]
-} -result {{0.1009 0.20008} 621}
+  set open [dict replace $results lo_102 -202]
+  set off [dict replace $results lo_101 100.5 hi_101 101.5]
+  list [dict get $table values] [error_code {dicorel::char::constraint_table $job $open}] \
+    [error_code {dicorel::char::constraint_table $job $off}]
+} -result {{{0.101 -0.2}} 621 621}
 
 test char-3.7 {pulse width takes the wider Q direction in either order} -body {
   set job [dict create name mpw index_1 {0.01}]
-  set a [dicorel::char::pulse_width_table $job {hi_101 2e-10 width_101 0 hi_102 3e-10 width_102 0}]
-  set b [dicorel::char::pulse_width_table $job {hi_101 3e-10 width_101 0 hi_102 2e-10 width_102 0}]
-  list [dict get $a values] [dict get $b values]
-} -result {0.3 0.3}
+  set a [dicorel::char::pulse_width_table $job {lo_101 199 hi_101 200 lo_102 299 hi_102 300}]
+  set b [dicorel::char::pulse_width_table $job {lo_101 299 hi_101 300 lo_102 199 hi_102 200}]
+  set open [error_code {dicorel::char::pulse_width_table $job {lo_101 197 hi_101 200 lo_102 299 hi_102 300}}]
+  list [dict get $a values] [dict get $b values] $open
+} -result {0.3 0.3 632}
 
 ################################################################
 # STATES AND KINDS

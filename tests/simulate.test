@@ -109,8 +109,8 @@ test sim-3.1 {setup: 2 ps past the bracket's passing end meets the 10% push-out,
   set start [committed_table D CLK setup_rising rise_constraint]
   set job [dicorel::char::constraint_job $sim_ctx D CLK Q 0.0005 setup_rising rise_constraint $start]
   set r [dict get [dicorel::run::batch [list $job]] [dict get $job name]]
-  set lo [lindex [dict get $r lo_102] end]
-  set hi [lindex [dict get $r hi_102] end]
+  set lo [expr {[lindex [dict get $r lo_102] end]*1e-12}]
+  set hi [expr {[lindex [dict get $r hi_102] end]*1e-12}]
   set ref [lindex [dict get $r reference_102] end]
   set ctx [dict replace $sim_ctx check_delay [expr {1.1*$ref}]]
   set jobs [list [capture_run $ctx limit_pass 0 1 [expr {$sim_edge_mid - $hi - 2e-12}] "" 0.01 0.5] \
@@ -118,3 +118,36 @@ test sim-3.1 {setup: 2 ps past the bracket's passing end meets the 10% push-out,
   set results [dicorel::run::batch $jobs]
   list [q_levels $results limit_pass] [lindex [q_levels $results limit_fail] 1]
 } -result {{1 1} 0}
+
+################################################################
+# FULL AND BRACKETED SEARCHES
+
+# Cold hold of a falling D, where the two searches once differed by 3 ps
+test sim-4.1 {a full search and searches started on and off its answer give the same lattice points} -body {
+  set ctx [dicorel::char::cell_context [dicorel::char::context cold] $sim_cell]
+  set full [dicorel::char::constraint_job $ctx D CLK Q 0.0005 hold_rising fall_constraint]
+  set result [dicorel::run::batch [list $full]]
+  set values [dict get [dicorel::char::constraint_table $full [dict get $result [dict get $full name]]] values]
+  set shifted {}
+  set sign 1
+  foreach row $values {
+    set new {}
+    foreach value $row {
+      lappend new [expr {$value + $sign*0.021}]
+      set sign [expr {-$sign}]
+    }
+    lappend shifted $new
+  }
+  set on [dicorel::char::constraint_job $ctx D CLK Q 0.0005 hold_rising fall_constraint $values]
+  set off [dicorel::char::constraint_job $ctx D CLK Q 0.0005 hold_rising fall_constraint $shifted]
+  dict set on name test/simulate/hold_on_start
+  dict set off name test/simulate/hold_off_start
+  set results [dicorel::run::batch [list $on $off]]
+  set transients {}
+  foreach {label point} [dict get $on points] {
+    lappend transients [dict get $results test/simulate/hold_on_start transients_$label]
+  }
+  list [expr {[dict get [dicorel::char::constraint_table $on [dict get $results test/simulate/hold_on_start]] values] eq $values}] \
+    [expr {[dict get [dicorel::char::constraint_table $off [dict get $results test/simulate/hold_off_start]] values] eq $values}] \
+    [lsort -unique $transients]
+} -result {1 1 3.0}

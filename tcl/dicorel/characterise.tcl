@@ -1,8 +1,7 @@
 namespace eval dicorel::char {
   variable pushout 1.1        ;# clock to Q growth allowed at a constraint
-  variable widen_limit 3      ;# widenings of a bracket around a committed value
-  variable committed_window 64e-12
-  variable resolution 1e-12   ;# a search closes at this bracket width
+  variable widen_limit 5      ;# widenings of a bracket from a committed value
+  variable resolution 1e-12   ;# lattice step of every search
   variable tstep 10e-12
 }
 
@@ -108,12 +107,30 @@ proc dicorel::char::job_name {ctx what} {
   return "[dict get $ctx corner]/[dict get $ctx cell]/$what"
 }
 
+# Schedule times go to ngspice through vectors, which print six digits, so
+# they are kept to whole ps. A stop time on a whole 10 ps also avoids an
+# ngspice "Timestep too small" at the very end of some runs.
+proc dicorel::char::whole_ps {seconds {grain 1}} {
+  return [expr {$grain*ceil($seconds/($grain*1e-12) - 1e-6)*1e-12}]
+}
+
 ################################################################
 # CLOCK TO Q GRID
 
+# Clock period, stop time and time step of one grid point. The largest
+# step shrinks with the load, so a 20 ps output edge gets a few ps.
+proc dicorel::char::clk_to_q_schedule {slew load share} {
+  variable tstep
+  set ramp [expr {$slew*1e-9/$share}]
+  set capacitance [expr {$load*1e-12}]
+  set period [whole_ps [expr {1e-9 + 3*$ramp + $capacitance*4e4}]]
+  return [dict create ramp $ramp load $capacitance period $period \
+            stop [whole_ps [expr {3*$period + 3*$ramp + 2e-9 + $capacitance*2e4}] 10] \
+            time_step [expr {min(1e-12 + $capacitance*2e3, $tstep)}]]
+}
+
 # points: optional {slews loads} in place of the kit's indices
 proc dicorel::char::clk_to_q_job {ctx clock out {points ""} {what clk_to_q}} {
-  variable tstep
   set kit [dict get $ctx kit_cell]
   set rise [dicorel::liberty::find_table $kit $out $clock rising_edge cell_rise]
   set slews [dict get $rise index_1]
@@ -128,28 +145,44 @@ proc dicorel::char::clk_to_q_job {ctx clock out {points ""} {what clk_to_q}} {
     lassign $points slews loads
   }
   set share [dict get $ctx ramp_share]
+
+  # SCHEDULE OF EACH POINT
+  foreach vector {labels ramps loads periods stops time_steps} {
+    set column($vector) {}
+  }
+  set expect {}
+  set row 0
+  foreach slew $slews {
+    incr row
+    set col 0
+    foreach load $loads {
+      incr col
+      set point [clk_to_q_schedule $slew $load $share]
+      set label [expr {100*$row + $col}]
+      lappend column(labels) $label
+      foreach {name vector} {ramp ramps load loads period periods stop stops time_step time_steps} {
+        lappend column($vector) [format %.12g [dict get $point $name]]
+      }
+      foreach table {cell_rise cell_fall rise_transition fall_transition} {
+        lappend expect ${table}_$label
+      }
+    }
+  }
+
   set params [dict create \
     cell [dict get $ctx cell] corner [dict get $ctx corner] \
     models [dict get $ctx models] netlist [dict get $ctx netlist] \
-    temp [dict get $ctx temp] vdd [dict get $ctx vdd] \
-    slew0 [lindex $slews 0]n load0 [lindex $loads 0]p ramp_share $share \
-    pins [dict get $ctx pins] \
-    slews [dicorel::deck::list_of $slews n] loads [dicorel::deck::list_of $loads p] \
+    temp [dict get $ctx temp] vdd [dict get $ctx vdd] pins [dict get $ctx pins] \
+    ramp [lindex $column(ramps) 0] load [lindex $column(loads) 0] period [lindex $column(periods) 0] \
     input_pct [pct $ctx input_threshold_pct_rise] \
     output_rise_pct [pct $ctx output_threshold_pct_rise] \
     output_fall_pct [pct $ctx output_threshold_pct_fall] \
     slew_lower_rise_pct [pct $ctx slew_lower_threshold_pct_rise] \
     slew_upper_rise_pct [pct $ctx slew_upper_threshold_pct_rise] \
     slew_lower_fall_pct [pct $ctx slew_lower_threshold_pct_fall] \
-    slew_upper_fall_pct [pct $ctx slew_upper_threshold_pct_fall] \
-    tstep [format %g $tstep]]
-  set expect {}
-  for {set i 1} {$i <= [llength $slews]} {incr i} {
-    for {set j 1} {$j <= [llength $loads]} {incr j} {
-      foreach table {cell_rise cell_fall rise_transition fall_transition} {
-        lappend expect ${table}_[expr {100*$i + $j}]
-      }
-    }
+    slew_upper_fall_pct [pct $ctx slew_upper_threshold_pct_fall]]
+  foreach vector [array names column] {
+    dict set params $vector [dicorel::deck::vector $column($vector)]
   }
   return [dict create name [job_name $ctx $what] \
             deck [dicorel::deck::expand clk_to_q_grid $params] \
@@ -192,11 +225,9 @@ proc dicorel::char::steps_for {width} {
   return [expr {int(ceil(log($width/$resolution)/log(2.0) - 1e-9))}]
 }
 
-# The deck prints the final bracket width itself, because its other
-# numbers carry only six digits.
-proc dicorel::char::search_closed {width} {
-  variable resolution
-  return [expr {$width >= 0 && $width <= $resolution*(1 + 1e-6)}]
+# Offsets are whole picoseconds, so a closed bracket is exactly one step wide.
+proc dicorel::char::search_closed {lo hi} {
+  return [expr {$hi - $lo == 1}]
 }
 
 # Kinds of constraint search: which level Q starts at, the data levels and
@@ -211,104 +242,119 @@ proc dicorel::char::search_kind {timing_type table} {
   dicorel::fail 620 "no constraint search for $timing_type $table"
 }
 
-# committed: optional table of values (ns) to bracket around
+# Edge times, stop time, time step and offset range of one grid point, from
+# its two slews alone, so that every search judges an offset the same way.
+# reach is the largest offset tried, in ps, either side of zero.
+proc dicorel::char::constraint_schedule {clock_slew data_slew share} {
+  set clock_ramp [expr {$clock_slew*1e-9/$share}]
+  set data_ramp [expr {$data_slew*1e-9/$share}]
+  set reach [expr {int(ceil(($clock_ramp + $data_ramp)/2e-12 + 1000 - 1e-6))}]
+  set first_fall [whole_ps [expr {0.2e-9 + $clock_ramp + 1e-9}]]
+  set data_start [whole_ps [expr {$first_fall + $clock_ramp + 1e-9}]]
+  set edge [whole_ps [expr {$data_start + 2*$data_ramp + $reach*1e-12 + 1e-9}]]
+  set stop [whole_ps [expr {$edge + 2*$clock_ramp + $data_ramp + $reach*1e-12 + 3e-9}] 10]
+  return [dict create clock_ramp $clock_ramp data_ramp $data_ramp \
+            first_fall $first_fall data_start $data_start edge $edge stop $stop \
+            time_step [expr {10e-12 + ($clock_ramp + $data_ramp)/400}] \
+            reach $reach halving_limit [steps_for [expr {2*$reach*1e-12}]]]
+}
+
+# committed: optional table of values (ns) that each search confirms first
 proc dicorel::char::constraint_job {ctx pin clock out load timing_type table {committed ""}} {
-  variable tstep
   variable widen_limit
-  variable committed_window
   variable pushout
   set kit [dict get $ctx kit_cell]
   set grid [dicorel::liberty::find_table $kit $pin $clock $timing_type $table]
-  set cslews [dict get $grid index_1]
-  set dslews [dict get $grid index_2]
+  set clock_slews [dict get $grid index_1]
+  set data_slews [dict get $grid index_2]
   set kind [search_kind $timing_type $table]
   set share [dict get $ctx ramp_share]
   set vdd [dict get $ctx vdd]
 
-  set los {}
-  set his {}
-  set spans {}
-  set steps {}
-  set limit 0
-  if {$committed ne ""} {
-    set limit $widen_limit
+  # SCHEDULE AND START OF EACH POINT
+  set vectors {clock_ramp clock_ramps data_ramp data_ramps first_fall first_falls
+    data_start data_starts edge edges stop stops time_step time_steps
+    reach reaches halving_limit halving_limits}
+  foreach name [concat [dict values $vectors] labels starts from_start] {
+    set column($name) {}
   }
-  set i 0
-  foreach cs $cslews {
-    set j 0
-    foreach ds $dslews {
-      set rc [expr {$cs*1e-9/$share}]
-      set rd [expr {$ds*1e-9/$share}]
-      set xref [expr {($rc + $rd)/2 + 1e-9}]
-      if {$committed eq ""} {
-        set lo [expr {-$xref}]
-        set hi $xref
-      } else {
-        set c [expr {[lindex $committed $i $j]*1e-9}]
-        set lo [expr {$c - $committed_window/2}]
-        set hi [expr {$c + $committed_window/2}]
+  set points {}
+  set row 0
+  foreach clock_slew $clock_slews {
+    incr row
+    set col 0
+    foreach data_slew $data_slews {
+      incr col
+      set point [constraint_schedule $clock_slew $data_slew $share]
+      dict for {name vector} $vectors {
+        lappend column($vector) [format %.10g [dict get $point $name]]
       }
-      set width [expr {$hi - $lo}]
-      set reach [expr {max(abs($lo), abs($hi), $xref) + $width*(2**($limit + 1))}]
-      lappend los [format (%.6e) $lo]
-      lappend his [format (%.6e) $hi]
-      lappend spans [format %.6e [expr {$reach + 0.2e-9}]]
-      lappend steps [steps_for $width]
-      incr j
+      set label [expr {100*$row + $col}]
+      set start 0
+      set use_start 0
+      if {$committed ne ""} {
+        set start [expr {round([lindex $committed $row-1 $col-1]*1000)}]
+        set use_start [expr {abs($start) < [dict get $point reach]}]
+      }
+      lappend column(labels) $label
+      lappend column(starts) $start
+      lappend column(from_start) $use_start
+      dict set point start [expr {$use_start ? $start : ""}]
+      lappend points $label $point
     }
-    incr i
   }
 
-  set clock_frac [expr {[pct $ctx input_threshold_pct_rise]/100.0}]
   if {[dict get $kind v2] == 1} {
     set data_frac [expr {[pct $ctx input_threshold_pct_rise]/100.0}]
   } else {
     set data_frac [expr {1 - [pct $ctx input_threshold_pct_fall]/100.0}]
   }
   set out_pct [pct $ctx [expr {[dict get $kind qinit] ? "output_threshold_pct_fall" : "output_threshold_pct_rise"}]]
+  set first [lindex $points 1]
   set params [dict create \
     cell [dict get $ctx cell] corner [dict get $ctx corner] \
     timing_type $timing_type table $table pin $pin clock $clock \
     models [dict get $ctx models] netlist [dict get $ctx netlist] \
-    temp [dict get $ctx temp] vdd $vdd ramp_share $share \
+    temp [dict get $ctx temp] vdd $vdd \
     sense [dict get $kind sense] qinit [dict get $kind qinit] \
     v0 [expr {[dict get $kind v0]*$vdd}] v1 [expr {[dict get $kind v1]*$vdd}] \
     v2 [expr {[dict get $kind v2]*$vdd}] \
-    cslew0 [lindex $cslews 0]n dslew0 [lindex $dslews 0]n span0 [lindex $spans 0] \
-    clock_frac $clock_frac data_frac $data_frac \
+    clock_frac [expr {[pct $ctx input_threshold_pct_rise]/100.0}] data_frac $data_frac \
     clock_node [string tolower $clock] pin_node [string tolower $pin] \
     out_node [string tolower $out] side_sources "" \
     pins [dict get $ctx pins] load ${load}p \
-    cslews [dicorel::deck::list_of $cslews n] dslews [dicorel::deck::list_of $dslews n] \
-    los $los his $his spans $spans steps $steps \
     clock_pct [pct $ctx input_threshold_pct_rise] out_pct $out_pct \
-    pushout $pushout xref "(rc + rd)/2 + 1n" settle "3n + rc" \
-    tstep [format %g $tstep] widen_limit $limit]
+    pushout $pushout widen_limit $widen_limit]
+  foreach name {clock_ramp data_ramp first_fall data_start edge} {
+    dict set params $name [format %.10g [dict get $first $name]]
+  }
+  foreach name [array names column] {
+    dict set params $name [dicorel::deck::vector $column($name)]
+  }
+
   set expect {}
-  for {set i 1} {$i <= [llength $cslews]} {incr i} {
-    for {set j 1} {$j <= [llength $dslews]} {incr j} {
-      set k [expr {100*$i + $j}]
-      lappend expect lo_$k hi_$k width_$k reference_$k
-    }
+  foreach label $column(labels) {
+    lappend expect lo_$label hi_$label reference_$label transients_$label
   }
   return [dict create name [job_name $ctx $timing_type.$table] \
             deck [dicorel::deck::expand constraint_search $params] \
             section [dict get $ctx section] expect $expect \
-            index_1 $cslews index_2 $dslews]
+            index_1 $clock_slews index_2 $data_slews points $points]
 }
 
+# Table in ns from the passing end of each closed bracket (ps)
 proc dicorel::char::constraint_table {job results} {
   set values {}
   for {set i 1} {$i <= [llength [dict get $job index_1]]} {incr i} {
     set row {}
     for {set j 1} {$j <= [llength [dict get $job index_2]]} {incr j} {
       set k [expr {100*$i + $j}]
+      set lo [lindex [dict get $results lo_$k] end]
       set hi [lindex [dict get $results hi_$k] end]
-      set width [lindex [dict get $results width_$k] end]
-      if {![search_closed $width]} {
-        dicorel::fail 621 "[dict get $job name]: search at row $i column $j did not close (bracket $width s)"
+      if {$hi != round($hi) || $lo != round($lo) || ![search_closed $lo $hi]} {
+        dicorel::fail 621 "[dict get $job name]: search at row $i column $j did not close on the lattice (lo $lo ps, hi $hi ps)"
       }
-      lappend row [expr {$hi*1e9}]
+      lappend row [expr {round($hi)/1000.0}]
     }
     lappend values $row
   }
@@ -317,6 +363,23 @@ proc dicorel::char::constraint_table {job results} {
 
 ################################################################
 # MINIMUM PULSE WIDTH
+
+# Edge times, stop time and width range of one clock slew. Widths run from
+# the shortest pulse that still swings rail to rail to 1 ns past the ramp.
+proc dicorel::char::pulse_width_schedule {clock_slew data_slew share} {
+  set clock_ramp [expr {$clock_slew*1e-9/$share}]
+  set data_ramp [expr {$data_slew*1e-9/$share}]
+  set shortest [expr {int(floor($clock_ramp/1e-12 + 1e-6)) + 1}]
+  set longest [expr {$shortest + 1000}]
+  set first_fall [whole_ps [expr {0.2e-9 + $clock_ramp + 2e-9}]]
+  set data_change [whole_ps [expr {$first_fall + $clock_ramp + 0.5e-9}]]
+  set edge [whole_ps [expr {$data_change + $data_ramp + 2e-9 + 2*$clock_ramp}]]
+  return [dict create clock_ramp $clock_ramp data_ramp $data_ramp \
+            first_fall $first_fall data_change $data_change edge $edge \
+            stop [whole_ps [expr {$edge + $longest*1e-12 + 2*$clock_ramp + 3e-9}] 10] \
+            shortest $shortest longest $longest \
+            halving_limit [steps_for [expr {($longest - $shortest)*1e-12}]]]
+}
 
 proc dicorel::char::pulse_width_job {ctx clock data out load table} {
   variable tstep
@@ -328,53 +391,63 @@ proc dicorel::char::pulse_width_job {ctx clock data out load table} {
   }
   set kit [dict get $ctx kit_cell]
   set grid [dicorel::liberty::find_table $kit $clock $clock min_pulse_width $table]
-  set cslews [dict get $grid index_1]
+  set clock_slews [dict get $grid index_1]
   set share [dict get $ctx ramp_share]
-  set wrefs {}
-  set his {}
-  set steps {}
-  foreach cs $cslews {
-    set rc [expr {$cs*1e-9/$share}]
-    set hi [expr {$rc + 1e-9}]
-    lappend wrefs [format %.6e $hi]
-    lappend his [format %.6e $hi]
-    lappend steps [steps_for [expr {$hi - $rc}]]
-  }
   switch -- $table {
     rise_constraint {
-      set pulse high
       set pwl {0 0 {t1s} 0 {t1s+rc} {vdd} {t1f} {vdd} {t1f+rc} 0 {t2s} 0 {t2s+rc} {vdd} {t2s+w} {vdd} {t2s+w+rc} 0}
     }
     fall_constraint {
-      set pulse low
       set pwl {0 0 {t1s} 0 {t1s+rc} {vdd} {t2s-w} {vdd} {t2s-w+rc} 0 {t2s} 0 {t2s+rc} {vdd}}
     }
     default {
       dicorel::fail 631 "min_pulse_width has no table $table"
     }
   }
+
+  # SCHEDULE OF EACH SLEW
+  set vectors {clock_ramp clock_ramps first_fall first_falls data_change data_changes
+    edge edges stop stops shortest shortest longest longest halving_limit halving_limits}
+  foreach vector [dict values $vectors] {
+    set column($vector) {}
+  }
+  set points {}
+  foreach clock_slew $clock_slews {
+    set point [pulse_width_schedule $clock_slew [lindex $clock_slews 0] $share]
+    dict for {name vector} $vectors {
+      lappend column($vector) [format %.10g [dict get $point $name]]
+    }
+    lappend points $point
+  }
+
+  set first [lindex $points 0]
   set params [dict create \
-    cell [dict get $ctx cell] corner [dict get $ctx corner] table $table clock $clock pulse $pulse \
+    cell [dict get $ctx cell] corner [dict get $ctx corner] table $table clock $clock \
     models [dict get $ctx models] netlist [dict get $ctx netlist] \
-    temp [dict get $ctx temp] vdd [dict get $ctx vdd] ramp_share $share \
-    cslew0 [lindex $cslews 0]n data_slew [lindex $cslews 0]n settle 3n \
+    temp [dict get $ctx temp] vdd [dict get $ctx vdd] \
     clock_node [string tolower $clock] data_node [string tolower $data] \
     out_node [string tolower $out] clock_pwl $pwl \
     pins [dict get $ctx pins] load ${load}p \
-    cslews [dicorel::deck::list_of $cslews n] wrefs $wrefs his $his steps $steps \
     clock_pct [pct $ctx input_threshold_pct_rise] \
-    out_pct [pct $ctx output_threshold_pct_rise] \
-    pushout $pushout tstep [format %g $tstep]]
+    out_rise_pct [pct $ctx output_threshold_pct_rise] \
+    out_fall_pct [pct $ctx output_threshold_pct_fall] \
+    pushout $pushout time_step [format %g $tstep]]
+  foreach name {clock_ramp data_ramp first_fall data_change edge} {
+    dict set params $name [format %.10g [dict get $first $name]]
+  }
+  foreach vector [array names column] {
+    dict set params $vector [dicorel::deck::vector $column($vector)]
+  }
   set expect {}
-  for {set i 1} {$i <= [llength $cslews]} {incr i} {
+  for {set i 1} {$i <= [llength $clock_slews]} {incr i} {
     foreach q {1 2} {
       set k [expr {100*$i + $q}]
-      lappend expect hi_$k width_$k reference_$k
+      lappend expect lo_$k hi_$k reference_$k transients_$k
     }
   }
   return [dict create name [job_name $ctx min_pulse_width.$table] \
             deck [dicorel::deck::expand pulse_width_search $params] \
-            section [dict get $ctx section] expect $expect index_1 $cslews]
+            section [dict get $ctx section] expect $expect index_1 $clock_slews points $points]
 }
 
 # The wider of the two Q directions at each slew
@@ -384,16 +457,16 @@ proc dicorel::char::pulse_width_table {job results} {
     set worst ""
     foreach q {1 2} {
       set k [expr {100*$i + $q}]
-      set width [lindex [dict get $results width_$k] end]
-      if {![search_closed $width]} {
-        dicorel::fail 632 "[dict get $job name]: search at row $i did not close (bracket $width s)"
-      }
+      set lo [lindex [dict get $results lo_$k] end]
       set hi [lindex [dict get $results hi_$k] end]
+      if {$hi != round($hi) || $lo != round($lo) || ![search_closed $lo $hi]} {
+        dicorel::fail 632 "[dict get $job name]: search at row $i did not close on the lattice (lo $lo ps, hi $hi ps)"
+      }
       if {$worst eq "" || $hi > $worst} {
         set worst $hi
       }
     }
-    lappend values [expr {$worst*1e9}]
+    lappend values [expr {round($worst)/1000.0}]
   }
   return [dict create index_1 [dict get $job index_1] values [list $values]]
 }

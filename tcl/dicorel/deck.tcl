@@ -61,3 +61,12 @@ proc dicorel::deck::list_of {values suffix} {
   }
   return [join $out " "]
 }
+
+# Values for ngspice's compose, which reads "5 -4" as the one value 1
+proc dicorel::deck::vector {values} {
+  set out {}
+  foreach v $values {
+    lappend out [expr {[string index $v 0] eq "-" ? "($v)" : $v}]
+  }
+  return [join $out " "]
+}
