@@ -64,11 +64,25 @@ proc dicorel::char::ramp_share {header} {
       dicorel::fail 604 "$file: driver waveform ramps differ in share ($share and $s)"
     }
   }
+
+  # Falling inputs take the same ramp, so both edges' thresholds must fit it
+  foreach name {slew_derate_from_library slew_lower_threshold_pct_rise slew_upper_threshold_pct_rise
+                slew_lower_threshold_pct_fall slew_upper_threshold_pct_fall} {
+    if {![dict exists $header $name] || ![string is double -strict [dict get $header $name]]} {
+      dicorel::fail 609 "$file: header's $name is missing or not a number"
+    }
+  }
   set derate [dict get $header slew_derate_from_library]
-  set span [expr {([dict get $header slew_upper_threshold_pct_rise]
-                   - [dict get $header slew_lower_threshold_pct_rise])/100.0/$derate}]
-  if {abs($span - $share) > 1e-3*$share} {
-    dicorel::fail 605 "$file: driver waveform share $share disagrees with the slew thresholds ($span)"
+  if {$derate <= 0} {
+    dicorel::fail 609 "$file: header's slew_derate_from_library is not positive ($derate)"
+  }
+  foreach edge {rise fall} {
+    set lower [dict get $header slew_lower_threshold_pct_$edge]
+    set upper [dict get $header slew_upper_threshold_pct_$edge]
+    set span [expr {($upper - $lower)/100.0/$derate}]
+    if {abs($span - $share) > 1e-3*$share} {
+      dicorel::fail 605 "$file: driver waveform share $share disagrees with the $edge slew thresholds ($lower to $upper % give $span)"
+    }
   }
   return $share
 }

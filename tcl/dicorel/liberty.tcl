@@ -1,4 +1,11 @@
-namespace eval dicorel::liberty {}
+namespace eval dicorel::liberty {
+  # Axis variables of each table kind, in the order the callers read them
+  variable axes {
+    delay {input_net_transition total_output_net_capacitance}
+    constraint {related_pin_transition constrained_pin_transition}
+    mpw {related_pin_transition}
+  }
+}
 
 ################################################################
 # TOKENS AND TREE
@@ -325,7 +332,8 @@ proc dicorel::liberty::read_cell {file cell} {
 }
 
 # Timing groups of a pin: a list of dicts with related_pin, timing_type,
-# timing_sense, when and the tables by name (index_1, index_2, values).
+# timing_sense, when and the tables by name (template, line, index_1,
+# index_2, values), each as the file writes it.
 proc dicorel::liberty::timing_groups {cell_node pin} {
   set out {}
   foreach pin_node [groups $cell_node pin $pin] {
@@ -339,7 +347,7 @@ proc dicorel::liberty::timing_groups {cell_node pin} {
       }
       set tables {}
       foreach table [children $timing group] {
-        set t [dict create template [lindex $table 2 0]]
+        set t [dict create template [lindex $table 2 0] line [lindex $table 4]]
         foreach axis {index_1 index_2 values} {
           set value [complex_args $table $axis]
           if {$value ne "\x00"} {
@@ -360,12 +368,18 @@ proc dicorel::liberty::timing_groups {cell_node pin} {
   return $out
 }
 
+# A table of a cell node from read_cell or committed_cell, oriented by its
+# template to the axes of its kind.
 proc dicorel::liberty::find_table {cell_node pin related timing_type table} {
+  set file [lindex $cell_node 5]
+  if {$file eq ""} {
+    dicorel::fail 124 "cell [lindex $cell_node 2 0] carries no file name, so its table templates cannot be read"
+  }
   foreach group [timing_groups $cell_node $pin] {
     if {[dict get $group related_pin] eq $related
         && [dict get $group timing_type] eq $timing_type
         && [dict exists $group tables $table]} {
-      return [dict get $group tables $table]
+      return [orient [dict get $group tables $table] $table $timing_type $file]
     }
   }
   dicorel::fail 116 "no $table of $pin from $related ($timing_type) in cell [lindex $cell_node 2 0]"
@@ -380,5 +394,164 @@ proc dicorel::liberty::leakage_states {cell_node} {
       lappend out $when
     }
   }
+  return $out
+}
+
+################################################################
+# TABLE TEMPLATES
+
+# The lu_table_template groups of a Liberty file by name, each with its
+# line, variables, variable lines and own indices. The cache key holds the
+# file's time and size, because our own library is rewritten in place.
+proc dicorel::liberty::templates {file} {
+  variable template_cache
+  if {![file readable $file]} {
+    dicorel::fail 110 "cannot read Liberty file $file"
+  }
+  set key [list $file [file mtime $file] [file size $file]]
+  if {[info exists template_cache($key)]} {
+    return $template_cache($key)
+  }
+
+  set text [dicorel::read_file $file]
+  if {![regexp -indices {\n\s*cell\s*\(} $text first]} {
+    dicorel::fail 111 "$file has no cell group"
+  }
+  set tree [lindex [parse_text "[string range $text 0 [lindex $first 0]]\n\}" $file] 0]
+  if {[lindex $tree 0] ne "group" || [lindex $tree 1] ne "library"} {
+    dicorel::fail 112 "$file does not start with a library group"
+  }
+
+  set out [dict create]
+  foreach node [children $tree group lu_table_template] {
+    set name [lindex $node 2 0]
+    set line [lindex $node 4]
+    if {[dict exists $out $name]} {
+      dicorel::fail 122 "$file line $line: template $name is defined again (first at line [dict get $out $name line])"
+    }
+    set variables {}
+    set variable_lines {}
+    for {set i 1} {1} {incr i} {
+      set found [children $node simple variable_$i]
+      if {[llength $found] == 0} {
+        break
+      }
+      lappend variables [lindex $found 0 2]
+      lappend variable_lines [lindex $found 0 3]
+    }
+    set entry [dict create line $line variables $variables variable_lines $variable_lines]
+    foreach axis {index_1 index_2} {
+      set value [complex_args $node $axis]
+      if {$value ne "\x00"} {
+        dict set entry $axis [lindex [numbers $value "$file line $line: $axis of template $name"] 0]
+      }
+    }
+    dict set out $name $entry
+  }
+  set template_cache($key) $out
+  return $out
+}
+
+proc dicorel::liberty::table_kind {timing_type table where} {
+  if {$table in {cell_rise cell_fall rise_transition fall_transition}} {
+    return delay
+  }
+  if {$table in {rise_constraint fall_constraint}} {
+    if {$timing_type eq "min_pulse_width"} {
+      return mpw
+    }
+    if {[regexp {^(setup|hold|recovery|removal)_(rising|falling)$} $timing_type]} {
+      return constraint
+    }
+  }
+  dicorel::fail 123 "$where: no axis order is known for $table of a $timing_type group"
+}
+
+proc dicorel::liberty::transpose {rows} {
+  set out {}
+  for {set j 0} {$j < [llength [lindex $rows 0]]} {incr j} {
+    set column {}
+    foreach row $rows {
+      lappend column [lindex $row $j]
+    }
+    lappend out $column
+  }
+  return $out
+}
+
+# A table from timing_groups with index_1 and index_2 on the axes of its
+# kind. A template that lists the two variables the other way round gives
+# the table transposed. An index the table does not write is the template's.
+proc dicorel::liberty::orient {table name timing_type file} {
+  variable axes
+  set line [dict get $table line]
+  set template [dict get $table template]
+  set where "$file line $line: $name"
+  set kind [table_kind $timing_type $name "$file line $line"]
+
+  # Template and its variables
+  set all [templates $file]
+  if {![dict exists $all $template]} {
+    dicorel::fail 118 "$where names template $template, which the file does not define"
+  }
+  set entry [dict get $all $template]
+  set variables [dict get $entry variables]
+  set known [lsort -unique [concat {*}[dict values $axes]]]
+  foreach variable $variables variable_line [dict get $entry variable_lines] {
+    if {$variable ni $known} {
+      dicorel::fail 119 "$file line $variable_line: template $template has unknown variable '$variable' (for $name at line $line)"
+    }
+  }
+  set want [dict get $axes $kind]
+  if {$variables eq $want} {
+    set swap 0
+  } elseif {[llength $want] == 2 && $variables eq [lreverse $want]} {
+    set swap 1
+  } else {
+    set have [expr {[llength $variables] ? [join $variables ", "] : "no variables"}]
+    dicorel::fail 120 "$where is a $kind table on [join $want {, }], but template $template (line [dict get $entry line]) has $have"
+  }
+
+  # Indices and shape
+  set out [dict create template $template]
+  set count [llength $variables]
+  foreach axis {index_1 index_2} n {1 2} {
+    if {$n > $count} {
+      if {[dict exists $table $axis]} {
+        dicorel::fail 121 "$where has $axis, but template $template has no variable_$n"
+      }
+      continue
+    }
+    if {[dict exists $table $axis]} {
+      dict set out $axis [dict get $table $axis]
+    } elseif {[dict exists $entry $axis]} {
+      dict set out $axis [dict get $entry $axis]
+    } else {
+      dicorel::fail 121 "$where has no $axis and template $template gives none"
+    }
+  }
+  if {![dict exists $table values]} {
+    dicorel::fail 121 "$where has no values"
+  }
+  set values [dict get $table values]
+  set rows [expr {$count == 2 ? [llength [dict get $out index_1]] : 1}]
+  set columns [llength [dict get $out index_[expr {$count == 2 ? 2 : 1}]]]
+  set shape_ok [expr {[llength $values] == $rows}]
+  foreach row $values {
+    if {[llength $row] != $columns} {
+      set shape_ok 0
+    }
+  }
+  if {!$shape_ok} {
+    dicorel::fail 121 "$where: values are not $rows rows of $columns, as its indices need"
+  }
+
+  if {$swap} {
+    set index_1 [dict get $out index_1]
+    dict set out index_1 [dict get $out index_2]
+    dict set out index_2 $index_1
+    set values [transpose $values]
+  }
+  dict set out values $values
   return $out
 }

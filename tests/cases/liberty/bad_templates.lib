@@ -1,0 +1,124 @@
+library ("liberty_cases") {
+  delay_model : "table_lookup";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  leakage_power_unit : "1nW";
+  pulling_resistance_unit : "1kohm";
+  capacitive_load_unit (1, "pf");
+
+  lu_table_template ("delay_power") {
+    variable_1 : "input_transition_time";
+    variable_2 : "total_output_net_capacitance";
+    index_1 ("1, 2");
+    index_2 ("1, 2, 3");
+  }
+
+  lu_table_template ("delay_2x3") {
+    variable_1 : "input_net_transition";
+    variable_2 : "total_output_net_capacitance";
+    index_1 ("1, 2");
+    index_2 ("1, 2, 3");
+  }
+
+  lu_table_template ("constraint_2x3") {
+    variable_1 : "related_pin_transition";
+    variable_2 : "constrained_pin_transition";
+    index_1 ("1, 2");
+    index_2 ("1, 2, 3");
+  }
+
+  lu_table_template ("constraint_bare") {
+    variable_1 : "related_pin_transition";
+    variable_2 : "constrained_pin_transition";
+  }
+
+  lu_table_template ("mpw_2") {
+    variable_1 : "related_pin_transition";
+    index_1 ("1, 2");
+  }
+
+  cell ("small_flop") {
+    ff ("IQ", "IQ_N") {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin ("CLK") {
+      direction : "input";
+      clock : "true";
+      timing () {
+        related_pin : "CLK";
+        timing_type : "min_pulse_width";
+        rise_constraint ("constraint_2x3") {
+          index_1 ("0.01, 0.5");
+          values ("0.21, 0.37");
+        }
+        fall_constraint ("mpw_2") {
+          index_1 ("0.01, 0.5");
+          index_2 ("0.02, 0.3, 1.2");
+          values ("0.22, 0.39");
+        }
+      }
+    }
+    pin ("D") {
+      direction : "input";
+      timing () {
+        related_pin : "CLK";
+        timing_type : "setup_rising";
+        rise_constraint ("delay_2x3") {
+          index_1 ("0.01, 0.5");
+          index_2 ("0.02, 0.3, 1.2");
+          values ("0.11, 0.13, 0.17", \
+                  "0.19, 0.23, 0.29");
+        }
+        fall_constraint ("constraint_bare") {
+          values ("0.12, 0.14, 0.18", \
+                  "0.2, 0.24, 0.3");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : "skew_rising";
+        rise_constraint ("constraint_2x3") {
+          index_1 ("0.01, 0.5");
+          index_2 ("0.02, 0.3, 1.2");
+          values ("0.11, 0.13, 0.17", \
+                  "0.19, 0.23, 0.29");
+        }
+      }
+    }
+    pin ("Q") {
+      direction : "output";
+      function : "IQ";
+      timing () {
+        related_pin : "CLK";
+        timing_type : "rising_edge";
+        cell_rise ("delay_power") {
+          index_1 ("0.01, 0.5");
+          index_2 ("0.001, 0.01, 0.1");
+          values ("0.31, 0.37, 0.41", \
+                  "0.43, 0.47, 0.53");
+        }
+        cell_fall ("delay_9x9") {
+          index_1 ("0.01, 0.5");
+          index_2 ("0.001, 0.01, 0.1");
+          values ("0.59, 0.61, 0.67", \
+                  "0.71, 0.73, 0.79");
+        }
+        rise_transition ("constraint_2x3") {
+          index_1 ("0.01, 0.5");
+          index_2 ("0.001, 0.01, 0.1");
+          values ("0.03, 0.05, 0.07", \
+                  "0.09, 0.1, 0.13");
+        }
+        fall_transition ("delay_2x3") {
+          index_1 ("0.01, 0.5");
+          index_2 ("0.001, 0.01, 0.1");
+          values ("0.02, 0.04, 0.06", \
+                  "0.08, 0.11, 0.14", \
+                  "0.15, 0.16, 0.18");
+        }
+      }
+    }
+  }
+}
