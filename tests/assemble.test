@@ -7,12 +7,16 @@ set assemble_jobs [dicorel::char::cell_jobs $assemble_context]
 # SYNTHETIC RESULTS
 
 # Each measure of job n at place m in its expect list reads (1000 n + m)
-# times 1e-17, so no two measures of the cell are equal and every search
-# bracket is closed. Charge and supply current are drawn from their sources,
-# so those are negative, and Q holds the level of its leakage state.
+# times 1e-17, so no two measures of the cell are equal. Bracket ends are
+# whole ps at 1000 n + m, and each hi follows its lo, so every bracket is
+# closed. Charge and supply current are drawn from their sources, so those
+# are negative, and Q holds the level of its leakage state.
 proc synthetic_value {job number place name vdd} {
   set value [expr {(1000*$number + $place)*1e-17}]
   switch -glob -- $name {
+    lo_* - hi_* {
+      return [expr {1000*$number + $place}]
+    }
     rise_charge - supply_current_* {
       return [expr {-$value}]
     }
