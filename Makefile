@@ -2,42 +2,46 @@ DICOREL = bin/dicorel
 JOBS ?= $(shell nproc)
 SIGNOFF = signoff run signoff/dicorel.toml
 
-.PHONY: all lib unit signoff-build signoff-committed test bench report clean
+.PHONY: all setup lib unit test bench report signoff-report clean
 
-# Main job: dfxtp_1 at both corners into build/lib, searches bracketed by lib/
-all:
+# Main job: dfxtp_1 at both corners into build/lib, each search confirming lib/
+all: setup
 	$(DICOREL) scripts/write_lib.tcl -out_dir build/lib -committed_dir lib -jobs $(JOBS) \
 	  -note "made by make (bin/dicorel scripts/write_lib.tcl -out_dir build/lib -committed_dir lib)" \
 	  -report build/lib/build.md
 
+setup:
+	@scripts/setup
+
 # Full characterisation, committed
-lib:
+lib: setup
 	$(DICOREL) scripts/write_lib.tcl -out_dir lib -jobs $(JOBS) \
 	  -note "made by make lib (bin/dicorel scripts/write_lib.tcl -out_dir lib)" \
 	  -report reports/lib_build.md
 
-unit:
+unit: setup
 	$(DICOREL) tests/all.tcl
 
-signoff-build: all
-	$(SIGNOFF)
-
-signoff-committed:
-	$(SIGNOFF) -D variant=committed -D libdir=lib
-
+# signoff judges build/lib, and its [[rebuilt]] check holds lib/ equal to it
 test: unit
 	$(MAKE) all
 	@status=0; \
 	$(SIGNOFF) || status=1; \
-	$(SIGNOFF) -D variant=committed -D libdir=lib || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-bench:
+bench: setup
 	$(DICOREL) scripts/bench.tcl
+
+report: setup
+	$(DICOREL) scripts/report_between.tcl -lib_dir lib -out reports/between_points.md \
+	  -note "make report (bin/dicorel scripts/report_between.tcl -lib_dir lib -out reports/between_points.md)"
+
+# signoff on build/lib, and its arcs figures into a committed report
+signoff-report: all
+	$(SIGNOFF)
+	$(DICOREL) scripts/signoff_figures.tcl -report build/signoff/dicorel-ci/report.json \
+	  -out reports/signoff_arcs.md -note "make signoff-report (signoff run signoff/dicorel.toml, then bin/dicorel scripts/signoff_figures.tcl)"
 
 clean:
 	rm -rf build
-
-report:
-	$(DICOREL) scripts/report_between.tcl -lib_dir lib -out reports/between_points.md

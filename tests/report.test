@@ -17,3 +17,42 @@ test report-1.3 {no points, or a simulated value that is not positive, fails} -b
     [error_code {dicorel::report::worst_point {{0 0.1 here}}}] \
     [error_code {dicorel::report::worst_point {{x 0.1 here}}}]
 } -result {1101 1102 1102}
+
+################################################################
+# SIGNOFF FIGURES
+
+set signoff_cases [file join $::cases signoff]
+
+test report-2.1 {each row takes the ngspice value furthest from the table, in either order, with table less ngspice} -body {
+  set figures [dicorel::report::signoff_figures [file join $signoff_cases good.json]]
+  set out {}
+  foreach row [dict get $figures rows] {
+    lappend out [list [dict get $row edge] [dict get $row point] [dict get $row ngspice_ps] \
+                   [format %.3f [dict get $row error_pct]] [format %.3f [dict get $row error_ps]]]
+  }
+  set out
+} -result {{rise grid 100.0 2.000 2.000} {fall grid 101.0 -1.980 -2.000} {rise between 48.0 4.167 2.000} {fall between 21.0 -4.762 -1.000}}
+
+test report-2.2 {the worst row of a corner and kind of point, by size of the error in % in either order} -body {
+  set rows [dict get [dicorel::report::signoff_figures [file join $signoff_cases good.json]] rows]
+  list [dict get [dicorel::report::worst_row $rows hot grid] edge] \
+    [dict get [dicorel::report::worst_row [lreverse $rows] hot grid] edge] \
+    [dict get [dicorel::report::worst_row $rows hot between] edge] \
+    [dict get [dicorel::report::worst_row [lreverse $rows] hot between] edge] \
+    [dicorel::report::worst_row $rows cold grid]
+} -result {rise rise fall fall {}}
+
+test report-2.3 {medians, other items and the verdict reach the text} -body {
+  set figures [dicorel::report::signoff_figures [file join $signoff_cases good.json]]
+  set text [dicorel::report::signoff_text $figures good.json "make case"]
+  list [regexp {\| hot \| 2.00% \(2.00 ps\) \| -4.76% \(-1.00 ps\) \| 4.50% \| 12.00% \|} $text] \
+    [regexp {cellx/hot/capacitance/A \| pass \| capacitance is 2 fF} $text] [regexp {verdict was OPEN} $text]
+} -result {1 1 1}
+
+test report-2.4 {a missing file, a missing section, a missing figure, a bad name, a truncated file or a zero fails} -body {
+  set out {}
+  foreach name {absent no_arcs no_ngspice bad_name truncated zero_ngspice} {
+    lappend out [error_code {dicorel::report::signoff_figures [file join $signoff_cases $name.json]}]
+  }
+  set out
+} -result {4 1112 1112 1114 1111 1113}

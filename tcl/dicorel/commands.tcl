@@ -63,11 +63,12 @@ proc dicorel_write_lib {args} {
 sta::define_cmd_args "dicorel_report_between" {-lib_dir dir\
                                                -out file\
                                                [-corners corners]\
-                                               [-jobs count]}
+                                               [-jobs count]\
+                                               [-note command]}
 
 proc dicorel_report_between {args} {
   sta::parse_key_args "dicorel_report_between" args \
-    keys {-lib_dir -out -corners -jobs} flags {} 1
+    keys {-lib_dir -out -corners -jobs -note} flags {} 1
   foreach key {-lib_dir -out} {
     if {![info exists keys($key)]} {
       dicorel::fail 904 "dicorel_report_between: $key is required"
@@ -84,7 +85,31 @@ proc dicorel_report_between {args} {
   foreach cell $dicorel::built_cells {
     set rows [concat $rows [dicorel::report::between_points $keys(-lib_dir) $corners $cell]]
   }
-  set command "make report (bin/dicorel scripts/report_between.tcl -lib_dir $keys(-lib_dir) -out $keys(-out))"
+  set command [dicorel::report::command_line]
+  if {[info exists keys(-note)]} {
+    set command $keys(-note)
+  }
   dicorel::write_file $keys(-out) [dicorel::report::between_text $rows $command]
+  puts "wrote $keys(-out)"
+}
+
+sta::define_cmd_args "dicorel_signoff_figures" {-report file\
+                                                -out file\
+                                                [-note command]}
+
+proc dicorel_signoff_figures {args} {
+  sta::parse_key_args "dicorel_signoff_figures" args \
+    keys {-report -out -note} flags {} 1
+  foreach key {-report -out} {
+    if {![info exists keys($key)]} {
+      dicorel::fail 905 "dicorel_signoff_figures: $key is required"
+    }
+  }
+  set command [dicorel::report::command_line]
+  if {[info exists keys(-note)]} {
+    set command $keys(-note)
+  }
+  set figures [dicorel::report::signoff_figures $keys(-report)]
+  dicorel::write_file $keys(-out) [dicorel::report::signoff_text $figures $keys(-report) $command]
   puts "wrote $keys(-out)"
 }

@@ -70,6 +70,14 @@ proc dicorel::report::worst_point {points} {
   return $worst
 }
 
+# The command that is running, as bin/dicorel was given it
+proc dicorel::report::command_line {} {
+  if {![info exists ::argv0]} {
+    return "dicorel inside sta"
+  }
+  return [join [concat bin/dicorel [list $::argv0] $::argv] " "]
+}
+
 proc dicorel::report::between_text {rows command} {
   set text "# Between-point error of the CLK to Q tables\n\n"
   append text "Made by `$command`.\n\n"
@@ -106,6 +114,152 @@ proc dicorel::report::build_text {note corners cells written seconds workers sta
   append text "| run | seconds |\n|---|---|\n"
   foreach {name value} [lsort -stride 2 -index 1 -real -decreasing [dict get $stats seconds]] {
     append text "| $name | [format %.1f $value] |\n"
+  }
+  return $text
+}
+
+################################################################
+# SIGNOFF FIGURES
+
+# The arcs and reference figures of a signoff report.json: a dict with the
+# verdict, the kit medians, one row per delay or slew item and the text of
+# every other arcs item. The error is the table's less ngspice's, at the
+# ngspice value that lies furthest from the table.
+proc dicorel::report::signoff_figures {path} {
+  package require json
+  set text [dicorel::read_file $path]
+  if {[catch {json::json2dict $text} report]} {
+    dicorel::fail 1111 "$path is not JSON: $report"
+  }
+  foreach key {verdict figures checks} {
+    if {![dict exists $report $key]} {
+      dicorel::fail 1112 "$path has no $key"
+    }
+  }
+  if {![dict exists $report checks arcs items]} {
+    dicorel::fail 1112 "$path has no items of the arcs check"
+  }
+
+  set medians {}
+  dict for {name value} [dict get $report figures] {
+    if {[regexp {^kit_median_error_(\w+?)_(extracted|constraints)_pct$} $name -> corner kind]} {
+      if {![string is double -strict $value]} {
+        dicorel::fail 1113 "$path: figure $name is not a number ($value)"
+      }
+      dict set medians $corner $kind $value
+    }
+  }
+
+  set rows {}
+  set others {}
+  foreach item [dict get $report checks arcs items] {
+    foreach key {name status text} {
+      if {![dict exists $item $key]} {
+        dicorel::fail 1112 "$path: an arcs item has no $key"
+      }
+    }
+    set name [dict get $item name]
+    set parts [split $name /]
+    set quantity [lindex $parts 2]
+    if {$quantity ni {delay slew}} {
+      lappend others [list $name [dict get $item status] [dict get $item text]]
+      continue
+    }
+    if {[llength $parts] ni {5 6} || ([llength $parts] == 6 && [lindex $parts 5] ne "between")} {
+      dicorel::fail 1114 "$path: arcs item '$name' is not CELL/CORNER/KIND/ARC/EDGE\[/between\]"
+    }
+    foreach key {table_ps ngspice_ps} {
+      if {![dict exists $item $key]} {
+        dicorel::fail 1112 "$path: arcs item $name has no $key"
+      }
+    }
+    set table [dict get $item table_ps]
+    set simulated [dict get $item ngspice_ps]
+    if {![string is double -strict $table] || [llength $simulated] == 0} {
+      dicorel::fail 1113 "$path: arcs item $name has no usable table_ps or ngspice_ps"
+    }
+    set worst ""
+    foreach value $simulated {
+      if {![string is double -strict $value] || $value <= 0} {
+        dicorel::fail 1113 "$path: arcs item $name has an ngspice value that is not positive ($value)"
+      }
+      if {$worst eq "" || abs($table - $value) > abs($table - $worst)} {
+        set worst $value
+      }
+    }
+    lappend rows [dict create cell [lindex $parts 0] corner [lindex $parts 1] quantity $quantity \
+                    arc [lindex $parts 3] edge [lindex $parts 4] \
+                    point [expr {[llength $parts] == 6 ? "between" : "grid"}] \
+                    status [dict get $item status] table_ps $table ngspice_ps $worst \
+                    error_ps [expr {$table - $worst}] error_pct [expr {100*($table - $worst)/$worst}]]
+  }
+  if {[llength $rows] == 0} {
+    dicorel::fail 1115 "$path: the arcs check holds no delay or slew item"
+  }
+  return [dict create verdict [dict get $report verdict] medians $medians rows $rows others $others]
+}
+
+# Row of the largest error in %, over rows of one corner and kind of point
+proc dicorel::report::worst_row {rows corner point} {
+  set worst ""
+  foreach row $rows {
+    if {[dict get $row corner] ne $corner || [dict get $row point] ne $point} { continue }
+    if {$worst eq "" || abs([dict get $row error_pct]) > abs([dict get $worst error_pct])} {
+      set worst $row
+    }
+  }
+  return $worst
+}
+
+proc dicorel::report::signoff_text {figures source command} {
+  set rows [dict get $figures rows]
+  set text "# Arcs figures of signoff\n\n"
+  append text "Made by `$command` from `$source`, whose verdict was [dict get $figures verdict].\n"
+  append text "signoff simulates each table at one grid point and at one point between\n"
+  append text "grid points. The error is the table's value less ngspice's.\n\n"
+
+  append text "| corner | grid point, worst | between points, worst | kit median, delay and slew | kit median, constraints |\n"
+  append text "|---|---|---|---|---|\n"
+  set corners {}
+  foreach row $rows {
+    if {[dict get $row corner] ni $corners} {
+      lappend corners [dict get $row corner]
+    }
+  }
+  foreach corner $corners {
+    set line "| $corner"
+    foreach point {grid between} {
+      set worst [worst_row $rows $corner $point]
+      if {$worst eq ""} {
+        append line " | none"
+      } else {
+        append line [format " | %.2f%% (%.2f ps)" [dict get $worst error_pct] [dict get $worst error_ps]]
+      }
+    }
+    foreach kind {extracted constraints} {
+      if {[dict exists $figures medians $corner $kind]} {
+        append line [format " | %.2f%%" [dict get $figures medians $corner $kind]]
+      } else {
+        append line " | not given"
+      }
+    }
+    append text "$line |\n"
+  }
+
+  append text "\n| cell | corner | figure | arc | edge | point | table (ps) | ngspice (ps) | error (%) | error (ps) | status |\n"
+  append text "|---|---|---|---|---|---|---|---|---|---|---|\n"
+  foreach row $rows {
+    append text [format "| %s | %s | %s | %s | %s | %s | %.2f | %.2f | %.2f | %.2f | %s |\n" \
+      [dict get $row cell] [dict get $row corner] [dict get $row quantity] [dict get $row arc] \
+      [dict get $row edge] [dict get $row point] [dict get $row table_ps] [dict get $row ngspice_ps] \
+      [dict get $row error_pct] [dict get $row error_ps] [dict get $row status]]
+  }
+
+  append text "\nOther items of the arcs check, as signoff words them:\n\n"
+  append text "| item | status | signoff's text |\n|---|---|---|\n"
+  foreach other [dict get $figures others] {
+    lassign $other name status words
+    append text "| $name | $status | [string map {| /} $words] |\n"
   }
   return $text
 }
