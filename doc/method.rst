@@ -29,25 +29,43 @@ Tables
 ------
 
 - The input is a straight ramp whose full swing takes slew / 0.6, which is
-  the kit's driver waveform and its 20 to 80% thresholds; the build stops if
-  the waveform is not a straight ramp.
+  the kit's driver waveform and its 20 to 80% thresholds. The build stops if
+  the waveform is not a straight ramp, or if the rise or the fall slew
+  thresholds give another share than the waveform.
+- Table axes are read from each table's ``lu_table_template``. A template
+  that lists its two variables the other way round gives the table
+  transposed, and an unknown variable stops the build.
 - CLK to Q: edge 1 stores a low, edge 2 launches Q rise and edge 3 Q fall,
   measured at the header's thresholds. The largest time step is
   1 ps + 2 ps/fF of load, at most 10 ps.
-- Setup and hold: one bisection per table point on the 50% to 50% offset of
-  D against CLK. Q starts at the level the edge must move it from. Setup
-  moves D to the new level before the edge, hold moves D back after it. A
-  point passes when Q settles within 10% of the rail at the new level and
-  its clock to Q delay is at most 1.1 times the delay with D far from the
-  edge. A full search starts from a bracket of (clock ramp + data ramp) +
-  2 ns and halves it ceil(log2(W / 1 ps)) times; the written value is the
-  passing end of a bracket of at most 1 ps. With a committed value, the
-  search confirms a 64 ps bracket around it with two transients, widens it
-  at most three times, and halves six times.
+- Setup and hold: one search per table point on the offset of D against
+  CLK, taken between the input thresholds. Q starts at the level the edge
+  must move it from. Setup moves D to the new level before the edge, hold
+  moves D back after it. A point passes when Q settles within 10% of the
+  rail at the new level and its clock to Q delay is at most 1.1 times the
+  delay at the reference offset, the largest of the point's range.
+- Every search tries offsets on a lattice of whole picoseconds counted from
+  zero and writes the passing end of a bracket one step wide. The range of
+  a point is ±((clock ramp + data ramp)/2 + 1 ns), and its edges, stop time
+  and time step follow from its two slews alone, never from the bracket.
+  Schedules are computed once in ``characterise.tcl`` and reach the deck as
+  vectors, kept to whole ps because ngspice prints a vector to six digits.
+- A full search (``make lib``) tests the low end of the range and halves
+  at most ceil(log2(W / 1 ps)) times for a range of width W. A search that
+  starts from a committed value (``make``) confirms it with two transients,
+  the value passing and the step below failing, besides the reference run.
+  If that fails it widens 16, 128, 1024 and 8192 ps away, then to the range
+  end, and halves from there. A search that does not close fails the build.
 - Minimum pulse width: the same rule on a high (``rise_constraint``) or low
   (``fall_constraint``) clock pulse that ends in edge 2, for both Q
-  directions, the wider written. The search starts at a full-swing pulse,
-  so at slow slews the value is the ramp time.
+  directions, the wider written. Widths run on the same lattice from the
+  shortest pulse longer than the clock ramp to 1 ns past it. The shortest
+  is tried first, and when it passes it is written, with the step below it
+  taken as the failing end without a run, because a pulse no longer than
+  the ramp does not reach the rail. At slews of 0.5 ns and above the
+  written width is therefore the ramp time rounded up to the next ps, as in
+  the kit's tables. Q rising is timed at ``output_threshold_pct_rise`` and
+  Q falling at ``output_threshold_pct_fall``.
 - Pin capacitance: charge drawn over a 100 ps rising and falling ramp,
   divided by VDD, with the other input low.
 - Leakage: each state of the kit's ``leakage_power`` list is stored by a
