@@ -1,21 +1,28 @@
 * %{cell} leakage in each listed state, %{corner}
-* The clock edge at 1 ns stores Q, then D and the clock move to the state's
-* levels. Floating inner nodes take microseconds to settle through leakage, so
-* the transient runs to %{tstop} with large steps and the supply current is
-* averaged near its end. Tight abstol and gmin, because leakage at the cold
-* corner is a few picoamperes.
+* Tight abstol and gmin, because leakage at the cold corner is a few
+* picoamperes.
 
 .include %{models}
 .include %{netlist}
 .option noinit abstol=1e-16 gmin=1e-16
 .temp %{temp}
 
-.param vdd=%{vdd} clk_level=0 d_level=0 q_level=0
+.param vdd=%{vdd} clk_level=0 d_level=0 q_level=0 held=0
+
+* The operating point takes each source at time zero, so held=1 starts the
+* sources at the state's levels.
+.param clk_start={held ? clk_level*vdd : 0}
+.param data_start={held ? d_level*vdd : q_level*vdd}
+
+* Seeds are the inner nodes at the end of the store transient, because an
+* unseeded operating point may pick either state of each latch.
+.param %{seed_params}
+.nodeset %{nodesets}
 
 VVPWR vpwr 0 {vdd}
 VVGND vgnd 0 0
-VCLK %{clock_node} 0 PWL(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n {clk_level*vdd})
-VDATA %{data_node} 0 PWL(0 {q_level*vdd} 3n {q_level*vdd} 3.05n {d_level*vdd})
+VCLK %{clock_node} 0 PWL(0 {clk_start} 1n {clk_start} 1.05n {vdd} 5n {vdd} 5.05n {clk_level*vdd})
+VDATA %{data_node} 0 PWL(0 {data_start} 3n {data_start} 3.05n {d_level*vdd})
 X1 %{pins} %{cell}
 
 .control
@@ -31,11 +38,26 @@ while k < length(clk_levels)
   alterparam clk_level = $&c
   alterparam d_level = $&dv
   alterparam q_level = $&qv
+
+  * store
+  alterparam held = 0
   reset
-  tran 10p %{tstop} 0 %{max_step}
+  tran %{tstep} %{store_time}
+  let seed_index = 0
+  foreach node %{inner_nodes}
+    let seed_index = seed_index + 1
+    let seed = v(x1.$node)[length(time) - 1]
+    alterparam seed_$&seed_index = $&seed
+  end
+
+  * hold at the state's levels
+  alterparam held = 1
+  reset
+  op
   let n = k + 1
-  meas tran supply_current_$&n avg i(vvpwr) from=%{window_start} to=%{tstop}
-  meas tran q_$&n find v(%{out_node}) at=%{tstop}
+  let supply_current_$&n = i(vvpwr)
+  let q_$&n = v(%{out_node})
+  print supply_current_$&n q_$&n
   destroy all
   let k = k + 1
 end

@@ -1,6 +1,4 @@
 * %{cell} input capacitance of %{pin}, %{corner}
-* Charge drawn from the pin's source over a rising and a falling ramp,
-* divided by the swing. Other inputs are held as listed.
 
 .include %{models}
 .include %{netlist}
@@ -21,8 +19,19 @@ set num_threads=1
 let t1 = 1n
 let t2 = t1 + %{ramp} + %{settle}
 let t3 = t2 + %{ramp} + %{settle}
+let rise_end = t1 + %{ramp}
+let fall_end = t2 + %{ramp}
 tran %{tstep} $&t3
-meas tran rise_charge integ i(vpin) from=$&t1 to=$&t2
-meas tran fall_charge integ i(vpin) from=$&t2 to=$&t3
+
+* Charge from a running integral, because meas integ leaves out the first
+* interval when from= falls on a time point, and the current jumps there.
+let charge = integ(i(vpin))
+meas tran rise_start find charge at=$&t1
+meas tran rise_stop find charge at=$&rise_end
+meas tran fall_start find charge at=$&t2
+meas tran fall_stop find charge at=$&fall_end
+let rise_charge = rise_stop - rise_start
+let fall_charge = fall_stop - fall_start
+print rise_charge fall_charge
 .endc
 .end

@@ -48,11 +48,25 @@ Tables
   (``fall_constraint``) clock pulse that ends in edge 2, for both Q
   directions, the wider written. The search starts at a full-swing pulse,
   so at slow slews the value is the ramp time.
-- Pin capacitance: charge drawn over a 100 ps rising and falling ramp,
-  divided by VDD, with the other input low.
-- Leakage: each state of the kit's ``leakage_power`` list is stored by a
-  clock edge and held for 1 ms with steps up to 10 us; the VPWR current over
-  the last 0.1 ms times VDD is written. Floating inner nodes take
-  microseconds to settle, and a 10 ns window read up to 12 times high.
+- Pin capacitance: the pin gets a 100 ps rising ramp and, 2 ns later, a
+  100 ps falling ramp, with the other input low. Each edge's charge is taken
+  over its own ramp, from its start to its end, and divided by VDD to give
+  ``rise_capacitance`` and ``fall_capacitance``. ``capacitance`` is their
+  mean. Charge that the inner nodes draw through the pin after the ramp is
+  not counted, which is why the two edges differ. Over the ramp and 2 ns of
+  settling they were equal to 0.01%, because a pin returns on the fall all
+  the charge it took on the rise.
+- Leakage: each state of the kit's ``leakage_power`` list, in file order,
+  is stored by a clock edge in a 10 ns transient. We then take the DC
+  operating point with the inputs at the state's levels, with a
+  ``.nodeset`` on every inner node of the cell at its voltage at the end of
+  that transient, and write the VPWR current times VDD. Q must lie within
+  10% of VDD of the state's level. The seeds are needed because the
+  operating point may otherwise settle either latch in either state, and a
+  seed on Q alone does not reach the latches behind the output inverter.
+  The operating point is the settled value, which a transient reaches only
+  slowly. A 1 ms trapezoidal transient read state ``!CLK&!D&Q`` 17% high at
+  the hot corner, and its answer moved with the time step. A 10 ms gear
+  transient agrees with the operating point to within 1% in that state.
 - Function, pins, ``ff`` group, supply pins and area come from the kit's
   Verilog model and LEF.

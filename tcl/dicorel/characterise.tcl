@@ -442,6 +442,15 @@ proc dicorel::char::capacitance_job {ctx pin} {
 # Capacitances in pF: the source delivers negative current into the pin.
 proc dicorel::char::capacitance {ctx job results} {
   set vdd [dict get $ctx vdd]
+  foreach name {rise_charge fall_charge} {
+    if {![dict exists $results $name]} {
+      dicorel::fail 642 "[dict get $job name]: no $name in the results"
+    }
+    set charge [lindex [dict get $results $name] end]
+    if {![string is double -strict $charge] || [regexp -nocase {inf|nan} $charge]} {
+      dicorel::fail 642 "[dict get $job name]: $name is not a finite number ($charge)"
+    }
+  }
   set rise [expr {-[lindex [dict get $results rise_charge] end]/$vdd*1e12}]
   set fall [expr {[lindex [dict get $results fall_charge] end]/$vdd*1e12}]
   foreach value [list $rise $fall] {
@@ -478,7 +487,35 @@ proc dicorel::char::state_levels {when names} {
   return $levels
 }
 
+# Nodes of the cell's subckt that are not its ports, which seed the
+# operating point of the leakage deck.
+proc dicorel::char::inner_nodes {netlist ports} {
+  set nodes {}
+  foreach device [dicorel::netlist::devices $netlist] {
+    if {[string match -nocase x* [lindex $device 0]]} {
+      set terminals [lindex $device 1]
+    } else {
+      set terminals [lrange $device 1 2]
+    }
+    foreach node $terminals {
+      if {$node ni $ports && $node ni $nodes} {
+        lappend nodes $node
+      }
+    }
+  }
+  if {$nodes eq ""} {
+    dicorel::fail 656 "$netlist has no inner nodes to hold a state"
+  }
+  foreach node $nodes {
+    if {![regexp {^[A-Za-z0-9_]+$} $node]} {
+      dicorel::fail 657 "$netlist: inner node '$node' is not a plain name"
+    }
+  }
+  return [lsort -dictionary -unique [lmap node $nodes {string tolower $node}]]
+}
+
 proc dicorel::char::leakage_job {ctx clock data out} {
+  variable tstep
   set states [dicorel::liberty::leakage_states [dict get $ctx kit_cell]]
   if {[llength $states] == 0} {
     dicorel::fail 652 "[dict get $ctx kit_file]: [dict get $ctx cell] lists no leakage states"
@@ -492,13 +529,25 @@ proc dicorel::char::leakage_job {ctx clock data out} {
     lappend d_levels [dict get $levels $data]
     lappend q_levels [dict get $levels $out]
   }
+
+  set nodes [inner_nodes [dict get $ctx netlist] [dict get $ctx ports]]
+  set seed_params {}
+  set nodesets {}
+  set index 0
+  foreach node $nodes {
+    incr index
+    lappend seed_params seed_$index=0
+    lappend nodesets "v(x1.$node)=\{seed_$index\}"
+  }
+
   set params [dict create \
     cell [dict get $ctx cell] corner [dict get $ctx corner] \
     models [dict get $ctx models] netlist [dict get $ctx netlist] \
     temp [dict get $ctx temp] vdd [dict get $ctx vdd] \
     clock_node [string tolower $clock] data_node [string tolower $data] out_node [string tolower $out] \
     pins [dict get $ctx pins] clk_levels $clk_levels d_levels $d_levels q_levels $q_levels \
-    window_start 0.9m tstop 1m max_step 10u]
+    seed_params [continued $seed_params] nodesets [continued $nodesets] inner_nodes $nodes \
+    tstep [format %g $tstep] store_time 10n]
   set expect {}
   for {set n 1} {$n <= [llength $states]} {incr n} {
     lappend expect supply_current_$n q_$n
@@ -507,6 +556,15 @@ proc dicorel::char::leakage_job {ctx clock data out} {
             deck [dicorel::deck::expand leakage $params] \
             section [dict get $ctx section] expect $expect \
             states $states q_levels $q_levels]
+}
+
+# Words joined into SPICE lines of at most four words, continued with "+".
+proc dicorel::char::continued {words} {
+  set lines {}
+  for {set i 0} {$i < [llength $words]} {incr i 4} {
+    lappend lines [join [lrange $words $i [expr {$i + 3}]] " "]
+  }
+  return [join $lines "\n+ "]
 }
 
 # Leakage power in the header's unit (nW): supply current times VDD.

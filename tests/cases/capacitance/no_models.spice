@@ -1,0 +1,1 @@
+* the capacitance fixtures use no device models
