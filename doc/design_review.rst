@@ -3,9 +3,11 @@ Design review
 
 The table keeps every finding against the plan with the case that showed it,
 how it was met and what covers it now. Findings DR-1 to DR-9 came from the
-first review of the plan. SR-1 to SR-3 came from a second review, which was
-done by reading the plan and was checked here by running the parts that
-exist. A finding whose part is not built yet points at its row in
+first review of the plan, DR-10 to DR-21 from its second and third rounds.
+SR-1 to SR-3 came from a second review, which was done by reading the plan
+and was checked here by running the parts that exist. R-2 to R-9 came from
+a review of the first cell, which measured dfxtp_1 again with decks of its
+own. A finding whose part is not built yet points at its row in
 ``signoff/pending``.
 
 .. list-table::
@@ -107,11 +109,12 @@ exist. A finding whose part is not built yet points at its row in
      - Not built yet. The rule is written into the pending row: the budget
        is set from a timed deck holding all six cells before build step 4,
        and each Monte Carlo constraint search is cut to about 5 transients.
-       The nominal bracketed search that ``make`` runs takes 9 transients a
-       point (reference, two bracket checks, six halvings) and 15.5 to 20.7 s
-       for the 9 points of a dfxtp_1 table (``build/lib/build.md`` of a CI
-       run on 8 cores), 1.7 to 2.3 s a point. A deck with 38 reference
-       points would take 65 to 87 s, so the case holds.
+       The nominal search that ``make`` runs now confirms a committed point
+       with 3 transients (reference, the value, the step below). A 9-point
+       dfxtp_1 table takes 6.3 to 8.5 s on one core, 0.7 to 0.9 s a point,
+       in ``reports/rebuild.md`` (8 workers, empty cache). A Monte Carlo
+       sample does not start on its own lattice point, so it needs more
+       transients than that, and the case holds.
      - ``plan:lvf:ci_monte_carlo``.
    * - SR-2
      - With fixed seeds a correct sigma that misses the seed rule misses on
@@ -140,6 +143,123 @@ exist. A finding whose part is not built yet points at its row in
        signoff's DC value at the hot corner (1828 pW against 147 pW),
        because floating inner nodes take microseconds to settle.
      - serious
-     - The leakage transient runs to 1 ms with steps of up to 10 us and
-       averages the last 0.1 ms.
-     - signoff arcs items ``leakage`` at both corners.
+     - First a 1 ms transient, which R-3 showed had not settled either. Now
+       the DC operating point of each state (R-3).
+     - signoff arcs items ``leakage`` at both corners;
+       ``tests/cell_figures.test`` figure-2.5.
+   * - DR-11
+     - The second clock edge of a constraint deck moved with the bracket
+       width, so bracketed and full searches of dfxtp_1 differed by up to
+       3 ps (cold hold, D fall), over ``[[rebuilt]]``'s 0.5 ps.
+     - serious
+     - Edges, stop time and time step of a grid point follow from its two
+       slews alone, offsets lie on a lattice of whole ps, and a committed
+       value is confirmed with two transients before any halving.
+       ``make`` now writes ``build/lib`` equal to ``lib/`` past the first
+       line, and the cold hold point that moved is 3 ps from its old value
+       (-1.816 to -1.819 ns).
+     - ``tests/simulate.test`` sim-4.1 (the cold hold table searched in
+       full, from its answer and from 21 ps off it, gives the same lattice
+       points, with 3 transients a point from the answer);
+       ``tests/characterise.test`` char-1.5 (schedules do not depend on the
+       start); signoff ``rebuilt`` in every CI run.
+   * - DR-13
+     - CI passes 60 minutes on 2 cores with six cells.
+     - serious
+     - Constraint points confirmed with two transients on the lattice,
+       signoff run once on ``build/lib`` with ``[[rebuilt]]``. From an
+       empty cache the nominal rebuild of dfxtp_1 takes 52 s and 175 s of
+       ngspice on 8 workers (``reports/rebuild.md``) and 94 s on 2
+       (``taskset -c 0,1``, same command). The code before this change,
+       run the same way on the same machine, took 59 s and 338 s of
+       ngspice on 8 workers and 176 s on 2. The cold CLK to Q grid (42 s
+       on one core) is now the longest run.
+     - CI timed on 8 cores and under ``taskset -c 0,1`` in the closing note
+       of this change. The six-cell budget is checked again when build
+       step 4 lands.
+   * - R-2
+     - Rise and fall capacitance were equal by construction: the deck
+       integrated the pin current over the whole ramp and 2 ns of settling,
+       so the fall returned the charge of the rise (CLK at hot 0.002077033
+       and 0.002077106 pF).
+     - serious
+     - Each edge's charge is read over its own 100 ps ramp. CLK at hot is
+       now 0.001790 pF rise and 0.001671 pF fall.
+     - ``tests/cell_figures.test`` figure-1.1 (a linear capacitor gives
+       Q/V within 0.1% on both edges), figure-1.2 (a capacitor charged
+       through a diode keeps rise and fall apart), figure-1.3 and 1.4
+       (missing, garbled or zero charge fails); signoff arcs items
+       ``capacitance``.
+   * - R-3
+     - Hot leakage of state ``!CLK&!D&Q`` was 17% high (0.1201 nW against
+       0.1025 nW settled). The 1 ms trapezoidal transient had not settled
+       and moved with its step.
+     - serious
+     - DC operating point of each state, seeded from the end of a 10 ns
+       transient that stores it, with Q checked against the state. The
+       state now reads 0.1025 nW.
+     - ``tests/cell_figures.test`` figure-2.5 (a 10 ms gear transient in
+       that state at hot agrees within 1%), figure-2.3 (Q 1 mV either side
+       of the 10% limit); signoff arcs items ``leakage``.
+   * - R-4
+     - Bracketed and full searches differed by up to 3 ps.
+     - serious
+     - DR-11.
+     - DR-11.
+   * - R-5
+     - Fall thresholds and table axes were assumed. The pulse width search
+       timed a falling Q at ``output_threshold_pct_rise``, the ramp share
+       checked only the rise slew thresholds, and index_1 and index_2 were
+       taken in a fixed order without reading the templates.
+     - serious
+     - Q falling is timed at ``output_threshold_pct_fall``. The fall slew
+       thresholds must give the waveform's share or the build stops
+       naming them. Tables are oriented by their template's ``variable_1``
+       and ``variable_2``, and a swapped template gives the table
+       transposed.
+     - ``tests/liberty.test`` liberty-1.1 to 1.4 (fall thresholds 0.061
+       points off fail, 0.059 pass), liberty-2.1 to 2.11 (swapped
+       templates give the usual table, unknown or unfitting variables
+       fail).
+   * - R-6
+     - The step that assembles a cell from its runs had no unit test, so a
+       swap of setup and hold, or Q's timing given to D, passed.
+     - serious
+     - Tests on synthetic results that tell every measure apart.
+     - ``tests/assemble.test`` assemble-1.1 to 1.6. Each break was made in
+       a copy of ``cell_result`` and caught.
+   * - R-7
+     - Claims that the files did not show: test char-1.3 named the cold
+       5 ns bracket but used another width and never called the search
+       code; SR-1 quoted ``build/lib/build.md``, which is not committed;
+       every between-point report named ``make report`` whatever ran; the
+       README's signoff figures stood only in signoff's output.
+     - minor
+     - char-1.3 takes the range from ``constraint_job`` on the cold
+       corner. SR-1 quotes ``reports/rebuild.md``. Reports name the command
+       that ran. ``make signoff-report`` writes ``reports/signoff_arcs.md``
+       from signoff's ``report.json``, and the README cites it. The README
+       and the method notes say that pulse width at slews of 0.5 ns and
+       above is the ramp time.
+     - ``tests/characterise.test`` char-1.3; ``tests/report.test``
+       report-2.1 to 2.4 (row errors in both orders, the worst row in both
+       orders, missing section, figure or file, truncated JSON).
+   * - R-8
+     - On a fresh machine ``make`` stopped when tcllib was missing, because
+       only ``.ci/run`` installed it.
+     - minor
+     - ``scripts/setup`` installs what is missing and checks the tools, and
+       ``make``, ``make test`` and ``.ci/run`` all call it.
+     - ``.ci/run`` on a fresh clone with an empty HOME.
+   * - R-9
+     - Two ngspice habits met while moving the schedules into Tcl.
+       ``compose`` reads "5 -4" as the single value 1, which shortened a
+       list of start values by one. A transient whose stop time was
+       36.295 ns stopped with "Timestep too small" at its very end, where
+       36.29 and 36.30 ns ran.
+     - serious
+     - Negative values reach ``compose`` in parentheses. Schedule times are
+       whole ps and stop times whole 10 ps. The second is a workaround for
+       one case seen, not a proof, and the parser still fails any run that
+       prints that line.
+     - ``tests/deck.test`` deck-2.1; ``tests/characterise.test`` char-1.6.

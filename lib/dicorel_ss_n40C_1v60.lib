@@ -79,38 +79,38 @@ library ("dicorel_ss_n40C_1v60") {
 
   cell ("sky130_fd_sc_hd__dfxtp_1") {
     area : 20.0192;
-    cell_leakage_power : 0.0031221536;
+    cell_leakage_power : 0.003093256;
     leakage_power () {
       when : "CLK&D&!Q";
-      value : 0.0043071712;
+      value : 0.004292352;
     }
     leakage_power () {
       when : "!CLK&!D&!Q";
-      value : 0.0033445664;
+      value : 0.003343408;
     }
     leakage_power () {
       when : "CLK&!D&Q";
-      value : 0.0019275936;
+      value : 0.001894848;
     }
     leakage_power () {
       when : "!CLK&D&Q";
-      value : 0.0028578416;
+      value : 0.002842528;
     }
     leakage_power () {
       when : "!CLK&D&!Q";
-      value : 0.0038124768;
+      value : 0.003793136;
     }
     leakage_power () {
       when : "CLK&!D&!Q";
-      value : 0.0024081936;
+      value : 0.002393248;
     }
     leakage_power () {
       when : "CLK&D&Q";
-      value : 0.0038266752;
+      value : 0.003794048;
     }
     leakage_power () {
       when : "!CLK&!D&Q";
-      value : 0.0024927104;
+      value : 0.00239248;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";
@@ -135,9 +135,9 @@ library ("dicorel_ss_n40C_1v60") {
     pin ("CLK") {
       direction : "input";
       clock : "true";
-      capacitance : 0.001909509375;
-      rise_capacitance : 0.00190951875;
-      fall_capacitance : 0.0019095;
+      capacitance : 0.001530435312;
+      rise_capacitance : 0.00157415;
+      fall_capacitance : 0.001486720625;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -145,20 +145,20 @@ library ("dicorel_ss_n40C_1v60") {
         timing_type : "min_pulse_width";
         rise_constraint ("dicorel_mpw_3_1") {
           index_1 ("0.01, 2.5, 5");
-          values ("0.3146, 4.17093, 8.34177");
+          values ("0.314, 4.167, 8.334");
         }
         fall_constraint ("dicorel_mpw_3_1") {
           index_1 ("0.01, 2.5, 5");
-          values ("0.505008, 4.17093, 8.34177");
+          values ("0.505, 4.167, 8.334");
         }
       }
     }
     pin ("D") {
       direction : "input";
       clock : "false";
-      capacitance : 0.00173215625;
-      rise_capacitance : 0.001732175;
-      fall_capacitance : 0.0017321375;
+      capacitance : 0.001530007812;
+      rise_capacitance : 0.0016096375;
+      fall_capacitance : 0.001450378125;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -167,16 +167,16 @@ library ("dicorel_ss_n40C_1v60") {
         rise_constraint ("dicorel_constraint_3x3_1") {
           index_1 ("0.01, 2.5, 5");
           index_2 ("0.01, 2.5, 5");
-          values ("0.159847, 0.862738, 1.31649", \
-                  "-0.297392, 0.356974, 0.779694", \
-                  "-0.53064, 0.107086, 0.525798");
+          values ("0.16, 0.863, 1.317", \
+                  "-0.297, 0.357, 0.78", \
+                  "-0.53, 0.107, 0.526");
         }
         fall_constraint ("dicorel_constraint_3x3_1") {
           index_1 ("0.01, 2.5, 5");
           index_2 ("0.01, 2.5, 5");
-          values ("0.264095, 1.69226, 2.90841", \
-                  "-0.43552, 0.957398, 2.15942", \
-                  "-0.862289, 0.522156, 1.71297");
+          values ("0.264, 1.692, 2.909", \
+                  "-0.436, 0.957, 2.159", \
+                  "-0.862, 0.522, 1.713");
         }
       }
       timing () {
@@ -185,16 +185,16 @@ library ("dicorel_ss_n40C_1v60") {
         rise_constraint ("dicorel_constraint_3x3_1") {
           index_1 ("0.01, 2.5, 5");
           index_2 ("0.01, 2.5, 5");
-          values ("-0.0605632, -0.688379, -1.06002", \
-                  "0.347209, -0.263631, -0.646942", \
-                  "0.577386, -0.0283203, -0.413005");
+          values ("-0.061, -0.688, -1.06", \
+                  "0.348, -0.263, -0.647", \
+                  "0.578, -0.028, -0.413");
         }
         fall_constraint ("dicorel_constraint_3x3_1") {
           index_1 ("0.01, 2.5, 5");
           index_2 ("0.01, 2.5, 5");
-          values ("-0.0446777, -1.26429, -2.20721", \
-                  "0.632524, -0.72467, -1.81604", \
-                  "1.05496, -0.330109, -1.43441");
+          values ("-0.045, -1.264, -2.207", \
+                  "0.633, -0.725, -1.819", \
+                  "1.055, -0.33, -1.434");
         }
       }
     }
@@ -211,46 +211,46 @@ library ("dicorel_ss_n40C_1v60") {
         cell_rise ("dicorel_delay_7x7_1") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00142079, 0.00403728, 0.0114722, 0.0325992, 0.0926331, 0.263224");
-          values ("0.5035119, 0.5139754, 0.5463429, 0.6501791, 0.9476543, 1.788385, 4.174593", \
-                  "0.5048784, 0.5176286, 0.5538256, 0.6592671, 0.9567899, 1.797523, 4.183732", \
-                  "0.5251903, 0.5393476, 0.577592, 0.6836878, 0.9812099, 1.821947, 4.208159", \
-                  "0.5937568, 0.6079537, 0.6462959, 0.7524012, 1.049935, 1.890674, 4.276886", \
-                  "0.7560598, 0.7702337, 0.8086423, 0.9147685, 1.212298, 2.05304, 4.439254", \
-                  "1.082237, 1.096426, 1.134802, 1.240904, 1.538426, 2.37919, 4.765421", \
-                  "1.732544, 1.746768, 1.785102, 1.891182, 2.188696, 3.029504, 5.41578");
+          values ("0.5035119, 0.5139614, 0.5463292, 0.6501791, 0.9476543, 1.788385, 4.174593", \
+                  "0.504872, 0.5176192, 0.5538192, 0.6592671, 0.9567899, 1.797523, 4.183732", \
+                  "0.5251902, 0.5393475, 0.577592, 0.683688, 0.98121, 1.821947, 4.208158", \
+                  "0.5937568, 0.6079536, 0.6462958, 0.7524011, 1.049935, 1.890674, 4.276886", \
+                  "0.756061, 0.7702348, 0.8086434, 0.9147695, 1.212299, 2.053041, 4.439255", \
+                  "1.082237, 1.096421, 1.134802, 1.240904, 1.538427, 2.37919, 4.765421", \
+                  "1.732543, 1.746768, 1.785096, 1.891181, 2.188696, 3.029503, 5.41578");
         }
         cell_fall ("dicorel_delay_7x7_1") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00142079, 0.00403728, 0.0114722, 0.0325992, 0.0926331, 0.263224");
-          values ("0.5819657, 0.5766307, 0.5831772, 0.6118493, 0.704067, 0.9443601, 1.613102", \
-                  "0.5703675, 0.5757969, 0.588206, 0.6207333, 0.7133555, 0.9538107, 1.623354", \
-                  "0.583745, 0.5909638, 0.6070585, 0.6464843, 0.7376208, 0.9784648, 1.650204", \
-                  "0.6513572, 0.6596597, 0.6778662, 0.7163863, 0.8048561, 1.046368, 1.72331", \
-                  "0.8143532, 0.8223776, 0.8398479, 0.8768035, 0.9648857, 1.206796, 1.891004", \
-                  "1.134888, 1.14293, 1.160527, 1.197874, 1.28644, 1.528453, 2.215352", \
-                  "1.775661, 1.783786, 1.801355, 1.838714, 1.927295, 2.169309, 2.856277");
+          values ("0.5819657, 0.5765957, 0.583148, 0.6118366, 0.7040671, 0.9443631, 1.613103", \
+                  "0.5703559, 0.575779, 0.5881774, 0.6207347, 0.7133557, 0.9538138, 1.623356", \
+                  "0.5837415, 0.5909575, 0.6070564, 0.646487, 0.737621, 0.9784669, 1.650201", \
+                  "0.6513637, 0.6596606, 0.6778692, 0.7163863, 0.8048557, 1.046368, 1.72331", \
+                  "0.8143535, 0.8223782, 0.839848, 0.8768042, 0.9648867, 1.206797, 1.891005", \
+                  "1.134888, 1.142948, 1.160527, 1.197874, 1.286437, 1.528453, 2.215352", \
+                  "1.775656, 1.783785, 1.801357, 1.838714, 1.927295, 2.169309, 2.856277");
         }
         rise_transition ("dicorel_delay_7x7_1") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00142079, 0.00403728, 0.0114722, 0.0325992, 0.0926331, 0.263224");
-          values ("0.0419207, 0.05863137, 0.1073032, 0.2479274, 0.6496304, 1.791593, 5.039025", \
-                  "0.04190332, 0.05865384, 0.1073998, 0.2479706, 0.6494763, 1.791876, 5.039021", \
-                  "0.04186937, 0.05864483, 0.1073801, 0.2479818, 0.649347, 1.792187, 5.039005", \
-                  "0.04188991, 0.05866142, 0.1074046, 0.2479933, 0.6493511, 1.791679, 5.038818", \
-                  "0.04188291, 0.05867055, 0.1073507, 0.2479403, 0.6493673, 1.79168, 5.038589", \
-                  "0.04193064, 0.05870335, 0.1073156, 0.2479459, 0.6493723, 1.791678, 5.038587", \
-                  "0.04206589, 0.05879561, 0.1074715, 0.2479994, 0.6493756, 1.791678, 5.038587");
+          values ("0.0419207, 0.0586303, 0.1072917, 0.2479278, 0.6496302, 1.791594, 5.039025", \
+                  "0.04190309, 0.05865369, 0.1073997, 0.2479692, 0.6494771, 1.791877, 5.039021", \
+                  "0.04186935, 0.05864484, 0.1073801, 0.2479818, 0.649347, 1.792186, 5.039005", \
+                  "0.04188992, 0.05866142, 0.1074046, 0.2479933, 0.6493511, 1.791679, 5.038818", \
+                  "0.04188285, 0.05867054, 0.1073506, 0.2479404, 0.6493673, 1.79168, 5.038589", \
+                  "0.04193063, 0.058659, 0.1073156, 0.2479459, 0.6493704, 1.791678, 5.038587", \
+                  "0.04205814, 0.05879541, 0.1074741, 0.248, 0.6493757, 1.791678, 5.038587");
         }
         fall_transition ("dicorel_delay_7x7_1") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00142079, 0.00403728, 0.0114722, 0.0325992, 0.0926331, 0.263224");
-          values ("0.02632648, 0.03171392, 0.04557529, 0.08085859, 0.1846486, 0.4955481, 1.388327", \
-                  "0.02621775, 0.03165166, 0.04539574, 0.08086698, 0.1846132, 0.4955498, 1.388336", \
-                  "0.02619907, 0.03163046, 0.04570695, 0.08098885, 0.1846423, 0.495529, 1.388338", \
-                  "0.02618687, 0.03169465, 0.04527499, 0.08099438, 0.1845984, 0.4955414, 1.38834", \
-                  "0.02622509, 0.03170595, 0.04571798, 0.08096998, 0.1846139, 0.4955265, 1.38834", \
-                  "0.02624887, 0.03172088, 0.04561444, 0.0808523, 0.1846006, 0.4955426, 1.388333", \
-                  "0.02625226, 0.03172641, 0.04546273, 0.08101388, 0.184652, 0.4955386, 1.38834");
+          values ("0.02632648, 0.03171342, 0.04557137, 0.08085951, 0.1846486, 0.4955481, 1.388327", \
+                  "0.02621732, 0.03165069, 0.04539, 0.0808671, 0.1846132, 0.4955497, 1.388336", \
+                  "0.02619901, 0.03163086, 0.04570696, 0.08098885, 0.1846423, 0.495529, 1.388338", \
+                  "0.026187, 0.03169466, 0.04527575, 0.08099439, 0.1845985, 0.4955414, 1.38834", \
+                  "0.02622502, 0.03170602, 0.04571809, 0.08097004, 0.1846138, 0.4955265, 1.38834", \
+                  "0.02624887, 0.03171015, 0.04561445, 0.0808523, 0.1846364, 0.4955426, 1.388333", \
+                  "0.02626213, 0.03172362, 0.04549223, 0.08101433, 0.1846521, 0.4955386, 1.38834");
         }
       }
     }

@@ -26,3 +26,7 @@ test deck-1.4 {an unknown template fails} -body {
 test deck-1.5 {parameter names are found once each, in order} -body {
   dicorel::deck::parameters "a %{x} b %{y} c %{x}"
 } -result {x y}
+
+test deck-2.1 {negative values reach compose in parentheses, because ngspice reads "5 -4" as 1} -body {
+  dicorel::deck::vector {5 -4 0 -0.5e-12 7}
+} -result {5 (-4) 0 (-0.5e-12) 7}

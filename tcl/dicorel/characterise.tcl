@@ -515,10 +515,16 @@ proc dicorel::char::pin_direction {ctx pin} {
 proc dicorel::char::capacitance_job {ctx pin} {
   variable tstep
   set ramp 100e-12
+  set settle 2e-9
+  set rise_start 1e-9
+  set fall_start [expr {$rise_start + $ramp + $settle}]
   set params [dict create \
     cell [dict get $ctx cell] corner [dict get $ctx corner] pin $pin \
     models [dict get $ctx models] netlist [dict get $ctx netlist] \
-    temp [dict get $ctx temp] vdd [dict get $ctx vdd] ramp [format %g $ramp] settle 2n \
+    temp [dict get $ctx temp] vdd [dict get $ctx vdd] \
+    rise_start [format %g $rise_start] rise_end [format %g [expr {$rise_start + $ramp}]] \
+    fall_start [format %g $fall_start] fall_end [format %g [expr {$fall_start + $ramp}]] \
+    stop [format %g [expr {$fall_start + $ramp + $settle}]] \
     pin_node [string tolower $pin] side_sources [side_sources $ctx $pin {}] \
     pins [dict get $ctx pins] tstep [format %g [expr {$tstep/10}]]]
   return [dict create name [job_name $ctx capacitance.$pin] \

@@ -23,13 +23,21 @@ in the kit's listed states. Everything else of the plan stands in
 
 ```
 make          # main job: dfxtp_1 at both corners into build/lib
-make test     # unit tests, main job, signoff on build/lib and on lib/
+make test     # unit tests, main job, signoff on build/lib
 ```
 
-`make` starts each constraint search from a 64 ps bracket around the value in
-the committed library `lib/`. Other targets: `make lib` rebuilds `lib/` with
-full searches and writes `reports/lib_build.md`, `make report` writes
-`reports/between_points.md`, and `make bench` times one 7x7 grid. Inside
+Both commands first run `scripts/setup`, which installs the Debian packages
+that are missing (tcllib) and stops with a message if `sta`, ngspice,
+`signoff`, Magic, Netgen, Yosys or the kit under `$PDK_ROOT` is not there.
+`.ci/run` calls the same script.
+
+`make` starts each constraint search from the value in the committed
+library `lib/` and confirms it with two transients on the same 1 ps lattice
+that `make lib` searches, so `build/lib` equals `lib/`. Other targets:
+`make lib` rebuilds `lib/` with full searches and writes
+`reports/lib_build.md`, `make report` writes `reports/between_points.md`,
+`make signoff-report` runs signoff and writes its arcs figures to
+`reports/signoff_arcs.md`, and `make bench` times one 7x7 grid. Inside
 `sta`, the same work is `dicorel_write_lib` (see `help dicorel_write_lib`
 after `package require dicorel`).
 
@@ -38,8 +46,8 @@ after `package require dicorel`).
 - OpenSTA 3.1.0 (`sta`), ngspice 45, tcllib, Magic and Netgen.
 - The sky130A kit under `$PDK_ROOT`.
 - `signoff`, the sign-off command. It judges what we build: `make test` runs
-  `signoff run signoff/dicorel.toml` on the fresh build and again with
-  `-D variant=committed -D libdir=lib` on the committed library. Only a last
+  `signoff run signoff/dicorel.toml` on the fresh `build/lib`, and its
+  `[[rebuilt]]` check holds the committed `lib/` equal to it. Only a last
   line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure
   stands in `signoff/pending`, which CI prints.
 
@@ -49,15 +57,28 @@ sky130_fd_sc_hd__dfxtp_1, committed library `lib/` made by `make lib`.
 
 | figure | hot | cold | run |
 |---|---|---|---|
-| median error against the kit's delay and slew tables | 4.30% | 6.17% | signoff reference check, `signoff run signoff/dicorel.toml -D variant=committed -D libdir=lib` |
-| worst grid-point error, delay and slew | 0.42% (0.10 ps) | 0.25% (3.5 ps) | signoff arcs check, same run |
-| worst between-point error, signoff's point | 1.43% (7.0 ps) | 1.35% (14.0 ps) | signoff arcs check, same run |
-| worst between-point error, all 36 midpoints | 1.53% (7.3 ps) | 1.97% (26.8 ps) | `make report`, `reports/between_points.md` |
+| median error against the kit's delay and slew tables | 4.29% | 6.17% | `make signoff-report`, `reports/signoff_arcs.md` |
+| worst grid-point error, delay and slew | 0.42% (0.10 ps) | -0.25% (-3.50 ps) | same |
+| worst between-point error, signoff's point | -1.43% (-6.96 ps) | -1.35% (-13.99 ps) | same |
+| worst between-point error in size, all 36 midpoints | 1.52% (7.28 ps) | 1.97% (26.80 ps) | `make report`, `reports/between_points.md` |
+| full build, 8 workers | 71 s wall, 403 s of ngspice | | `make lib`, `reports/lib_build.md` |
 
-The arcs limit is 5% or 2 ps, whichever is larger, so no index point was
-added to the kit's grids. Setup, hold and pulse width are 11 to 12% from the
-kit's at the median, which signoff reports and does not judge, because
-definitions differ (ours allow 10% clock to Q push-out).
+Errors are the table's value less ngspice's. The arcs limit is 5% or 2 ps,
+whichever is larger, so no index point was added to the kit's grids.
+
+Setup, hold and pulse width are 11 to 12% from the kit's at the median,
+which signoff reports and does not judge, because definitions differ (ours
+allow 10% clock to Q push-out). Minimum pulse width at slews of 0.5 ns and
+above is the clock ramp time rounded up to the next ps, because the search
+starts at the shortest pulse that reaches the rail and that pulse already
+works, as in the kit's tables.
+
+Our leakage is the DC operating point in each of the kit's eight states.
+The kit's leakage of dfxtp_1 is about 27 times ours at the hot corner (24
+to 31 times by state) and 2 to 3 times lower than ours at the cold corner
+(0.32 to 0.75 of ours by state). Ours comes from `make lib` above, and
+signoff's arcs check, which simulates three states itself, passes it at
+both corners (`reports/signoff_arcs.md`).
 
 ## Layout
 
@@ -66,7 +87,7 @@ definitions differ (ours allow 10% clock to Q push-out).
 | `bin/dicorel` | runs a Tcl script in `sta` with the package on `auto_path` |
 | `tcl/dicorel/` | the package, one file per part |
 | `decks/` | ngspice deck templates, parameters written `%{name}` |
-| `scripts/` | entry scripts for `make` |
+| `scripts/` | entry scripts for `make`, and `setup` |
 | `tests/` | tcltest files; `cases/` holds inputs we write |
 | `lib/` | committed Liberty, one file a corner |
 | `reports/` | short committed reports, each naming the command that made it |

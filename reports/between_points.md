@@ -9,9 +9,9 @@ signoff's arcs check is 5% or 2 ps, whichever is larger.
 | cell | corner | table | points | worst error (%) | there (ps) | at |
 |---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__dfxtp_1 | hot | cell_rise | 36 | 1.47 | 6.53 | slew 0.988 ns, load 0.0008132 pF |
-| sky130_fd_sc_hd__dfxtp_1 | hot | cell_fall | 36 | 1.53 | 7.28 | slew 0.988 ns, load 0.005689 pF |
-| sky130_fd_sc_hd__dfxtp_1 | hot | rise_transition | 36 | 0.54 | 0.39 | slew 0.988 ns, load 0.005689 pF |
-| sky130_fd_sc_hd__dfxtp_1 | hot | fall_transition | 36 | 0.91 | 0.40 | slew 0.988 ns, load 0.005689 pF |
+| sky130_fd_sc_hd__dfxtp_1 | hot | cell_fall | 36 | 1.52 | 7.28 | slew 0.988 ns, load 0.005689 pF |
+| sky130_fd_sc_hd__dfxtp_1 | hot | rise_transition | 36 | 0.53 | 0.38 | slew 0.1859 ns, load 0.005689 pF |
+| sky130_fd_sc_hd__dfxtp_1 | hot | fall_transition | 36 | 0.92 | 0.41 | slew 0.988 ns, load 0.005689 pF |
 | sky130_fd_sc_hd__dfxtp_1 | cold | cell_rise | 36 | 1.97 | 26.80 | slew 2.979 ns, load 0.0008428 pF |
 | sky130_fd_sc_hd__dfxtp_1 | cold | cell_fall | 36 | 1.94 | 27.99 | slew 2.979 ns, load 0.006806 pF |
 | sky130_fd_sc_hd__dfxtp_1 | cold | rise_transition | 36 | 0.24 | 0.18 | slew 0.04729 ns, load 0.002395 pF |
