@@ -88,3 +88,98 @@ Tables
   transient agrees with the operating point to within 1% in that state.
 - Function, pins, ``ff`` group, supply pins and area come from the kit's
   Verilog model and LEF.
+
+Per-arc report
+--------------
+
+Each arc and output edge of the test design gets one row, with the delay
+that OpenSTA's ``report_dcalc`` gives and the delay that ngspice measures
+on the same stage. The error is STA less ngspice, in % of the ngspice
+delay and in ps, so a slower ngspice gives a negative error. We keep this
+sign in every table, histogram and list of misses.
+
+The parser reads the whole text of one or more ``report_dcalc -digits N``
+commands and gives one record per arc and edge. A line must be one of the
+forms that OpenSTA 3.1.0 prints for a two-dimensional table lookup: the arc
+header (library, cell, arc sense, arc type), the edge line, the pi model
+line that parasitics add, the PVT line, the table lines, the table value,
+the PVT scale factor, ``Delay``, ``Slew``, ``Check``, the driver waveform
+slew and the closing row of dots. Any other line, a line out of its place,
+a number that does not read, a header without edges and a text that ends
+inside a block stop with the text's name and line. Scalar and
+one-dimensional tables and ``Annotated value`` lines are not accepted
+today, because no arc of the test design has printed them.
+
+Values are taken in the Liberty's units (ns and pF) and the rows hold ps
+and fF. With parasitics read, the printed ``total_output_net_capacitance``
+is the effective capacitance, so the load of a row is C1 + C2 of the pi
+model, the whole net. Without parasitics it is the printed total.
+
+.. list-table:: Row keys
+   :header-rows: 1
+
+   * - key
+     - contents
+   * - ``corner``, ``library``
+     - corner name (``hot``, ``cold``) and the Liberty's library name
+   * - ``instance``, ``cell``, ``from_pin``, ``to_pin``
+     - the arc
+   * - ``edge``
+     - output edge, ``rise`` or ``fall``
+   * - ``class``
+     - arc class, below
+   * - ``load_ff``
+     - total capacitance that OpenSTA sees on the output net (fF)
+   * - ``sta_ps``, ``ngspice_ps``
+     - report_dcalc delay and ngspice delay (ps)
+   * - ``error_pct``, ``error_ps``
+     - STA less ngspice, in % of ngspice and in ps
+
+The class comes from the cell's family and the pins, and a ``report_dcalc``
+arc type, when given, must agree with it. Any other arc stops the report.
+
+.. list-table:: Arc classes
+   :header-rows: 1
+
+   * - class
+     - arcs
+     - report_dcalc arc type
+   * - combinational
+     - inputs to X or Y of inv, buf, nand, nor, and, or, xor and xnor gates
+     - combinational
+   * - clock to Q
+     - CLK to Q of dfxtp, dfrtp, sdfxtp and edfxtp
+     - Reg Clk to Q
+   * - reset
+     - RESET_B to Q of dfrtp
+     - Reg Set/Clr
+   * - latch D to Q
+     - D to Q of dlxtp
+     - Latch D to Q
+   * - latch GATE to Q
+     - GATE to Q of dlxtp
+     - Latch En to Q
+   * - clock gate
+     - CLK to GCLK of dlclkp
+     - combinational
+
+Histograms count rows per class and edge in error bins with edges at -10,
+-5, -2, 0, 2, 5 and 10%, plus the two open ends. An error that lies on an
+edge is counted in the bin above it, so 0% is in the 0 to 2% bin and 10%
+in the top bin. They are written as Markdown tables and as one PNG per
+class and edge, drawn by gnuplot (Debian's ``gnuplot-nox``, which
+``scripts/setup`` installs). A missing gnuplot, a gnuplot that fails or a
+PNG that is not written stops the report.
+
+The arcs limit is 5% or 2 ps, whichever is larger, so a row misses when
+its error passes both 5% and 2 ps. The report ``reports/per_arc.md`` names
+the command that made it and then, for each corner and each library (the
+kit's first, then ours for the cells it holds), gives the per-arc table,
+the histograms, the misses and the median and worst error per class and
+edge. The worst error is the largest in size, in %. Misses of the kit's
+Liberty are findings and are listed, not failed.
+
+The parser's fixtures in ``tests/cases/arcs/`` were printed by ``sta`` with
+the kit's tt_100C_1v80 Liberty on a small design of one nand2_1, dfxtp_1,
+dfrtp_4, dlxtp_1 and dlclkp_2, with and without a SPEF. ``generate.tcl``
+in that folder made them.
