@@ -66,10 +66,10 @@ proc dicorel::paths::parse_checks {text where} {
         continue
       }
     }
-    dicorel::fail 1201 "$where line $number: line of unknown form in a path report: $trimmed"
+    dicorel::fail 1301 "$where line $number: line of unknown form in a path report: $trimmed"
   }
   if {$state ni {idle tail}} {
-    dicorel::fail 1202 "$where: path report ends inside a path (line $number)"
+    dicorel::fail 1302 "$where: path report ends inside a path (line $number)"
   }
   return $paths
 }
@@ -119,7 +119,7 @@ proc dicorel::paths::report_text {args} {
   set status [catch {uplevel 1 $args} message]
   set text [sta::redirect_string_end]
   if {$status} {
-    dicorel::fail 1203 "[lindex $args 0] failed: $message"
+    dicorel::fail 1303 "[lindex $args 0] failed: $message"
   }
   return $text
 }
@@ -166,7 +166,7 @@ proc dicorel::paths::explicit_args {path} {
     }
   }
   if {$first eq ""} {
-    dicorel::fail 1204 "path to [dict get $path endpoint] does not pass its startpoint $start"
+    dicorel::fail 1304 "path to [dict get $path endpoint] does not pass its startpoint $start"
   }
   set args [list -from [dict get $first pin]]
   set seen 0
@@ -201,7 +201,7 @@ proc dicorel::paths::cover_paths {arcs} {
     set path [lindex $found 0]
     set path_arcs [path_arcs $path]
     if {$arc ni $path_arcs} {
-      dicorel::fail 1205 "the path found for [join $arc] does not pass that arc"
+      dicorel::fail 1305 "the path found for [join $arc] does not pass that arc"
     }
     dict set path args [explicit_args $path]
     dict set path report $text
@@ -240,7 +240,7 @@ proc dicorel::paths::net_info {pin_name} {
   foreach kind {Pin Wire Total} {
     set number {[0-9.]+(?:e[-+]?[0-9]+)?}
     if {![regexp -line "^\\s*$kind capacitance: ($number)(?:-($number))?\\s*\$" $text -> low high]} {
-      dicorel::fail 1206 "report_net $name has no $kind capacitance line"
+      dicorel::fail 1306 "report_net $name has no $kind capacitance line"
     }
     if {$high eq ""} {
       set high $low
@@ -278,7 +278,7 @@ proc dicorel::paths::parse_deck {text where} {
     set line [string trimright $line]
     if {$number == 1} {
       if {![regexp {^\* Path from } $line]} {
-        dicorel::fail 1210 "$where line 1: not a write_path_spice deck: $line"
+        dicorel::fail 1310 "$where line 1: not a write_path_spice deck: $line"
       }
       dict set deck title $line
       continue
@@ -293,7 +293,7 @@ proc dicorel::paths::parse_deck {text where} {
         set in_source 0
         continue
       }
-      dicorel::fail 1211 "$where line $number: unexpected line in the input source: $line"
+      dicorel::fail 1311 "$where line $number: unexpected line in the input source: $line"
     }
     if {$line eq "" || [regexp {^\*+$} $line]} { continue }
     if {$subckt eq ""} {
@@ -351,18 +351,18 @@ proc dicorel::paths::parse_deck {text where} {
       set current [dict create ports [regexp -all -inline {\S+} $ports] items {}]
       continue
     }
-    dicorel::fail 1212 "$where line $number: line of unknown form: $line"
+    dicorel::fail 1312 "$where line $number: line of unknown form: $line"
   }
   if {$subckt ne "" || $in_source} {
-    dicorel::fail 1213 "$where: deck ends inside [expr {$in_source ? "the input source" : "subckt $subckt"}]"
+    dicorel::fail 1313 "$where: deck ends inside [expr {$in_source ? "the input source" : "subckt $subckt"}]"
   }
   foreach stage [dict get $deck stages] {
     if {![dict exists $deck subckts [dict get $stage name]]} {
-      dicorel::fail 1214 "$where: stage [dict get $stage name] has no subckt"
+      dicorel::fail 1314 "$where: stage [dict get $stage name] has no subckt"
     }
   }
   if {[dict get $deck source] eq "" || [llength [dict get $deck stages]] == 0} {
-    dicorel::fail 1215 "$where: deck has no input source or no stages"
+    dicorel::fail 1315 "$where: deck has no input source or no stages"
   }
   return $deck
 }
@@ -381,10 +381,10 @@ proc dicorel::paths::evaluate {function levels where} {
       ^ { append expression " ^ " }
       default {
         if {![regexp {^[A-Za-z_]} $token]} {
-          dicorel::fail 1220 "$where: function '$function' has '$token', which is not handled"
+          dicorel::fail 1320 "$where: function '$function' has '$token', which is not handled"
         }
         if {![dict exists $levels $token]} {
-          dicorel::fail 1221 "$where: function '$function' names $token, which has no level"
+          dicorel::fail 1321 "$where: function '$function' names $token, which has no level"
         }
         append expression [dict get $levels $token]
       }
@@ -424,7 +424,7 @@ proc dicorel::paths::enabling_levels {cell_node clock_pin data_pin inputs} {
 
   set groups [concat [dicorel::liberty::groups $cell_node ff] [dicorel::liberty::groups $cell_node latch]]
   if {[llength $groups] != 1} {
-    dicorel::fail 1222 "$where has [llength $groups] ff or latch groups, and one is handled"
+    dicorel::fail 1322 "$where has [llength $groups] ff or latch groups, and one is handled"
   }
   set group [lindex $groups 0]
   set states [lindex $group 2]
@@ -468,7 +468,7 @@ proc dicorel::paths::enabling_levels {cell_node clock_pin data_pin inputs} {
       return $levels
     }
   }
-  dicorel::fail 1223 "$where: no levels of [join $side {, }] pass $data_pin at $clock_pin"
+  dicorel::fail 1323 "$where: no levels of [join $side {, }] pass $data_pin at $clock_pin"
 }
 
 # The data pin of a sequential cell: the first input named in its next
@@ -483,7 +483,7 @@ proc dicorel::paths::data_pin {cell_node clock_pin inputs} {
       return $name
     }
   }
-  dicorel::fail 1224 "cell [lindex $cell_node 2 0]: no data pin passes at $clock_pin"
+  dicorel::fail 1324 "cell [lindex $cell_node 2 0]: no data pin passes at $clock_pin"
 }
 
 proc dicorel::paths::is_sequential {cell_node} {
@@ -518,14 +518,14 @@ proc dicorel::paths::transitions {points} {
 proc dicorel::paths::source_points {points ramp} {
   set transitions [transitions $points]
   if {[llength $transitions] == 0} {
-    dicorel::fail 1230 "the input source never switches"
+    dicorel::fail 1330 "the input source never switches"
   }
   set out [list 0 [lindex $points 1]]
   foreach transition $transitions {
     lassign $transition start end from to
     set middle [expr {($start + $end)/2}]
     if {[expr {$middle - $ramp/2}] <= [lindex $out end-1]} {
-      dicorel::fail 1231 "a ramp of [format %g $ramp] s does not fit between the source's edges"
+      dicorel::fail 1331 "a ramp of [format %g $ramp] s does not fit between the source's edges"
     }
     lappend out [expr {$middle - $ramp/2}] $from [expr {$middle + $ramp/2}] $to
   }
@@ -544,7 +544,7 @@ proc dicorel::paths::launch_time {points edge} {
     }
   }
   if {[llength $times] < 2} {
-    dicorel::fail 1232 "the input source has fewer than two $edge edges"
+    dicorel::fail 1332 "the input source has fewer than two $edge edges"
   }
   return [list [lindex $times 1] [expr {[lindex $times 1] - [lindex $times 0]}]]
 }
@@ -754,7 +754,7 @@ proc dicorel::paths::post_process {deck path setting} {
   }
 
   if {!$launch_done} {
-    dicorel::fail 1233 "path [dict get $path args]: no sequential stage launches it"
+    dicorel::fail 1333 "path [dict get $path args]: no sequential stage launches it"
   }
   set stop [lindex $new_points end-1]
   set params [dict create title [dict get $deck title] models [dict get $setting models] \
@@ -907,7 +907,7 @@ proc dicorel::paths::corner_decks {corner setup dir jobs} {
   dicorel::write_file $script "$setup\ndicorel::write_file [list $plan_file] \[dicorel::paths::plan_design\]\n"
   set result [dict get [run_scripts [dict create plan $script] 1] plan]
   if {[lindex $result 0] != 0 || ![file exists $plan_file]} {
-    dicorel::fail 1240 "planning the paths of corner $corner failed:\n[lindex $result 1]"
+    dicorel::fail 1340 "planning the paths of corner $corner failed:\n[lindex $result 1]"
   }
   set plan [dicorel::read_file $plan_file]
 
@@ -969,7 +969,7 @@ proc dicorel::paths::corner_decks {corner setup dir jobs} {
 # Slew at the arc's input that report_dcalc used, in ns
 proc dicorel::paths::dcalc_input_slew {text where} {
   if {![regexp -line {input_net_transition = ([0-9.]+(?:e[-+]?[0-9]+)?)\s*$} $text -> slew]} {
-    dicorel::fail 1250 "$where: report_dcalc gives no input_net_transition"
+    dicorel::fail 1350 "$where: report_dcalc gives no input_net_transition"
   }
   return $slew
 }
@@ -1027,7 +1027,7 @@ proc dicorel::paths::arc_deck {arc plan setting mode} {
         [format %.6g [expr {$time + $ramp}]] [expr {$level*$vdd}]
     }
   } elseif {[is_sequential $kit_cell]} {
-    dicorel::fail 1251 "$where: a $role arc has no deck of its own"
+    dicorel::fail 1351 "$where: a $role arc has no deck of its own"
   }
   set side_lines {}
   set nodes {}
@@ -1051,7 +1051,7 @@ proc dicorel::paths::arc_deck {arc plan setting mode} {
   # OUTPUT LOAD
   set net_info [value_or [dict get $plan nets] [net_of $plan $instance/$to] ""]
   if {$net_info eq ""} {
-    dicorel::fail 1252 "$where: the plan has no net on $instance/$to"
+    dicorel::fail 1352 "$where: the plan has no net on $instance/$to"
   }
   set load_lines {}
   if {$mode eq "capacitor"} {
