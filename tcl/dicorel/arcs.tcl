@@ -19,7 +19,7 @@ namespace eval dicorel::arcs {
     dlxtp  {{D Q latch_d_to_q {Latch D to Q}} {GATE Q latch_gate_to_q {Latch En to Q}}}
     dlclkp {{CLK GCLK clock_gate combinational}}
   }
-  variable combinational {inv buf nand2 nand3 nand4 nor2 nor3 nor4 and2 and3 and4 or2 or3 or4 xor2 xnor2}
+  variable combinational {inv clkinv buf clkbuf nand2 nand3 nand4 nor2 nor3 nor4 and2 and3 and4 or2 or3 or4 xor2 xnor2}
 }
 
 ################################################################

@@ -113,3 +113,54 @@ proc dicorel_signoff_figures {args} {
   dicorel::write_file $keys(-out) [dicorel::report::signoff_text $figures $keys(-report) $command]
   puts "wrote $keys(-out)"
 }
+
+sta::define_cmd_args "dicorel_correlate" {-out file\
+                                          [-lib_dir dir]\
+                                          [-corners corners]\
+                                          [-jobs count]\
+                                          [-note command]}
+
+proc dicorel_correlate {args} {
+  sta::parse_key_args "dicorel_correlate" args \
+    keys {-out -lib_dir -corners -jobs -note} flags {} 1
+  if {![info exists keys(-out)]} {
+    dicorel::fail 906 "dicorel_correlate: -out is required"
+  }
+  set corners [dict keys $dicorel::corners]
+  if {[info exists keys(-corners)]} {
+    set corners $keys(-corners)
+    foreach corner $corners {
+      dicorel::corner $corner
+    }
+  }
+  if {[info exists keys(-jobs)]} {
+    dicorel::run::set_jobs $keys(-jobs)
+  }
+  set lib_dir [file join $dicorel::root lib]
+  if {[info exists keys(-lib_dir)]} {
+    set lib_dir [file normalize $keys(-lib_dir)]
+  }
+  set command [dicorel::report::command_line]
+  if {[info exists keys(-note)]} {
+    set command $keys(-note)
+  }
+  set dir [file join [dicorel::build_dir] correlate]
+  lassign [dicorel::paths::correlate $corners $lib_dir $dir [dicorel::run::jobs]] rows notes
+  set plots [dict create]
+  foreach corner $corners {
+    foreach library [lsort -unique [lmap row $rows {expr {[dict get $row corner] eq $corner ? [dict get $row library] : ""}}]] {
+      if {$library eq ""} { continue }
+      set selected [lmap row $rows {expr {[dict get $row corner] eq $corner && [dict get $row library] eq $library ? $row : [continue]}}]
+      dict set plots [list $corner $library] [dicorel::arcs::plot_histograms [dicorel::arcs::histograms $selected] \
+                                                [file join $dir plots] ${corner}_$library]
+    }
+  }
+  set text [dicorel::arcs::report_text $rows $command $plots]
+  append text "\n## Decks\n\n"
+  foreach note $notes {
+    append text "- $note\n"
+  }
+  dicorel::write_file $keys(-out) $text
+  puts "wrote $keys(-out)"
+  return $rows
+}

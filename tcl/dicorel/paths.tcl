@@ -16,7 +16,7 @@ proc dicorel::paths::parse_checks {text where} {
   set paths {}
   set number 0
   set state idle
-  foreach line [split $text "\n"] {
+  foreach line [split [string trimright $text "\n"] "\n"] {
     incr number
     set trimmed [string trim $line]
     switch -- $state {
@@ -1157,11 +1157,22 @@ proc dicorel::paths::check_deck {text path plan share} {
       set nodes [dict create]
       set net ""
       set loads [dict create]
-      set capacitance [dict create]
+      set net_of [dict create]
+      set capacitors {}
       continue
     }
     if {$subckt eq ""} { continue }
     if {$line eq ".ends"} {
+      set capacitance [dict create]
+      foreach capacitor $capacitors {
+        lassign $capacitor node value
+        if {![dict exists $net_of $node]} {
+          lappend problems "$subckt: a capacitor on $node, which no net of the stage reaches"
+          continue
+        }
+        set owner [dict get $net_of $node]
+        dict set capacitance $owner [expr {[value_or $capacitance $owner 0.0] + $value}]
+      }
       set next [lindex $stage_inputs $index]
       dict for {net_name net_loads} $loads {
         foreach load $net_loads {
@@ -1195,17 +1206,18 @@ proc dicorel::paths::check_deck {text path plan share} {
       dict set loads $net {}
       continue
     }
-    if {[regexp {^[Rr]\S*\s+\S+\s+(\S+)\s+\S+$} $line -> load]} {
+    if {[regexp {^[Rr]\S*\s+(\S+)\s+(\S+)\s+\S+$} $line -> driver load]} {
       dict lappend loads $net $load
+      dict set net_of $driver $net
+      dict set net_of $load $net
       continue
     }
-    if {[regexp {^[Cc]\S*\s+\S+\s+\S+\s+(\S+)$} $line -> value]} {
+    if {[regexp {^[Cc]\S*\s+(\S+)\s+\S+\s+(\S+)$} $line -> node value]} {
       if {![string is double -strict $value]} {
         set value [dicorel::netlist::spice_number $value]
       }
-      dict set capacitance $net [expr {[value_or $capacitance $net 0.0] + $value}]
+      lappend capacitors [list $node $value]
       if {[regexp {^Cload_(\S+)\s} $line -> port]} {
-        dict lappend loads $net $port
         dict incr nodes $port
       }
       continue
@@ -1217,4 +1229,166 @@ proc dicorel::paths::check_deck {text path plan share} {
     }
   }
   return $problems
+}
+
+################################################################
+# PER-ARC ROWS OF A CORNER
+
+# ngspice delay (ps) of every arc from finished decks. An arc that several
+# decks measure takes the first deck's figure, in deck order.
+proc dicorel::paths::arc_delays {decks results} {
+  set out [dict create]
+  foreach deck $decks {
+    if {![dict exists $deck job]} { continue }
+    set measures [dict get $results [dict get $deck job name]]
+    dict for {measure arc} [dict get $deck processed stages] {
+      if {[dict exists $out $arc]} { continue }
+      dict set out $arc [expr {[lindex [dict get $measures $measure] end]*1e12}]
+    }
+  }
+  return $out
+}
+
+# The report_dcalc record of an arc with the given output edge
+proc dicorel::paths::dcalc_record {text arc} {
+  lassign $arc instance from to edge
+  foreach record [dicorel::arcs::parse_dcalc $text "report_dcalc $instance/$from $instance/$to"] {
+    if {[dict get $record to_edge] eq $edge && [dict exists $record delay]} {
+      return $record
+    }
+  }
+  dicorel::fail 1360 "report_dcalc of $instance/$from to $instance/$to has no $edge output arc"
+}
+
+# Rows of one corner: the kit's plan for every arc, and a second plan when
+# our library is read first, for the arcs of the cells it holds.
+proc dicorel::paths::corner_rows {corner delays kit_plan our_plan} {
+  set rows {}
+  foreach {plan which} [list $kit_plan kit $our_plan ours] {
+    if {$plan eq ""} { continue }
+    dict for {arc ngspice} $delays {
+      lassign $arc instance from to edge
+      set record [dcalc_record [dict get $plan dcalc [list $instance $from $to]] $arc]
+      set library [dict get $record library]
+      if {$which eq "ours" && ![string match dicorel_* $library]} { continue }
+      lappend rows [dicorel::arcs::dcalc_row $record $corner $instance $ngspice]
+    }
+  }
+  return $rows
+}
+
+################################################################
+# CORRELATION
+
+proc dicorel::paths::plan_only {setup dir name} {
+  file mkdir $dir
+  set plan_file [file join $dir $name.dict]
+  set script [file join $dir $name.tcl]
+  dicorel::write_file $script "$setup\ndicorel::write_file [list $plan_file] \[dicorel::paths::plan_design\]\n"
+  lassign [dict get [run_scripts [dict create $name $script] 1] $name] status output
+  if {$status != 0 || ![file exists $plan_file]} {
+    dicorel::fail 1361 "planning $name failed:\n$output"
+  }
+  return [dicorel::read_file $plan_file]
+}
+
+# Per-arc rows of the c17 design at each corner, with the kit's Liberty
+# and with ours from lib_dir. Returns {rows notes}; notes hold the deck
+# counts, ngspice time and any deck that write_path_spice did not write.
+proc dicorel::paths::correlate {corners lib_dir dir jobs} {
+  file mkdir $dir
+  set spef [dicorel::design::make_spef [file join $dir c17_top.spef]]
+  set rows {}
+  set notes {}
+  foreach corner $corners {
+    set corner_dir [file join $dir $corner]
+    set setup "package require dicorel\n[dicorel::design::link_script $corner -spef $spef]"
+    set decks [corner_decks $corner $setup $corner_dir $jobs]
+    set plan [dict get $decks plan]
+    set setting [dict get $decks setting]
+
+    # Arcs of a path whose deck write_path_spice did not write get decks
+    # of their own, and the deck check runs on every path deck.
+    set measured [dict create]
+    set failed {}
+    foreach deck [dict get $decks decks] {
+      if {[dict exists $deck error]} {
+        lappend failed $deck
+        continue
+      }
+      foreach arc [dict values [dict get $deck processed stages]] {
+        dict set measured $arc 1
+      }
+      if {[dict exists $deck path]} {
+        set problems [check_deck [dict get $deck processed text] [dict get $deck path] $plan [dict get $setting share]]
+        if {$problems ne ""} {
+          dicorel::fail 1362 "$corner [dict get $deck name] ([dict get $deck path args]) fails the deck check:\n[join $problems \n]"
+        }
+      }
+    }
+    set all [dict get $decks decks]
+    foreach deck $failed {
+      lappend notes "$corner [dict get $deck name]: [dict get $deck error]"
+      foreach arc [dict get $deck path arcs] {
+        if {[dict exists $measured $arc]} { continue }
+        set name "arc_[join $arc _]"
+        set processed [arc_deck $arc $plan $setting receivers]
+        lappend all [dict create name $name arc $arc processed $processed \
+          job [dict create name $corner/paths/$name deck [dict get $processed text] \
+                 section [dict get $setting section] expect [dict get $processed expect]]]
+        dict set measured $arc 1
+      }
+    }
+
+    set jobs_list {}
+    foreach deck $all {
+      if {[dict exists $deck job]} {
+        lappend jobs_list [dict get $deck job]
+      }
+    }
+    set results [dicorel::run::batch $jobs_list]
+    set seconds 0.0
+    dict for {name value} [dict get $dicorel::run::last_stats seconds] {
+      set seconds [expr {$seconds + $value}]
+    }
+    set path_count [llength [lsearch -all -glob [lmap deck $all {dict exists $deck path}] 1]]
+    lappend notes [format "%s: %d decks (%d from write_path_spice, %d of our own), %d simulated, %.0f s of ngspice" \
+                     $corner [llength $jobs_list] [expr {[llength [dict get $plan paths]] - [llength $failed]}] \
+                     [expr {[llength $jobs_list] - [llength [dict get $plan paths]] + [llength $failed]}] \
+                     [dict get $dicorel::run::last_stats simulated] $seconds]
+
+    set own {}
+    set measured_paths {}
+    foreach deck $all {
+      if {[dict exists $deck arc]} {
+        lappend own [dict get $deck arc]
+      } elseif {![dict exists $deck error]} {
+        lappend measured_paths [dict get $deck path]
+      }
+    }
+    check_cover [lsort [dict keys [dict get $plan arcs]]] $measured_paths $own
+    set delays [arc_delays $all $results]
+
+    set our_plan ""
+    if {$lib_dir ne ""} {
+      set our_setup "package require dicorel\n[dicorel::design::link_script $corner -lib_dir $lib_dir -spef $spef]"
+      set our_plan [plan_only $our_setup $corner_dir ours]
+    }
+    set rows [concat $rows [corner_rows $corner $delays $plan $our_plan]]
+  }
+  return [list $rows $notes]
+}
+
+# Arcs that neither a path nor a deck of our own measures. Fails naming them.
+proc dicorel::paths::check_cover {arcs paths own} {
+  set missing {}
+  foreach arc [uncovered $arcs $paths] {
+    if {$arc ni $own} {
+      lappend missing [join $arc]
+    }
+  }
+  if {$missing ne ""} {
+    dicorel::fail 1364 "no deck measures [join $missing {, }]"
+  }
+  return [llength $arcs]
 }
