@@ -2,7 +2,7 @@ DICOREL = bin/dicorel
 JOBS ?= $(shell nproc)
 SIGNOFF = signoff run signoff/dicorel.toml
 
-.PHONY: all setup lib unit test bench report signoff-report clean
+.PHONY: all setup lib unit correlate per-arc test bench report signoff-report clean
 
 # Main job: dfxtp_1 at both corners into build/lib, each search confirming lib/
 all: setup
@@ -22,9 +22,19 @@ lib: setup
 unit: setup
 	$(DICOREL) tests/all.tcl
 
+# c17 per-arc table with the kit's Liberty and with build/lib
+correlate: all
+	$(DICOREL) scripts/correlate.tcl -lib_dir build/lib -out build/per_arc.md -jobs $(JOBS) \
+	  -note "make correlate (bin/dicorel scripts/correlate.tcl -lib_dir build/lib -out build/per_arc.md)"
+
+# The same with lib/, committed
+per-arc: setup
+	$(DICOREL) scripts/correlate.tcl -lib_dir lib -out reports/per_arc.md -jobs $(JOBS) \
+	  -note "make per-arc (bin/dicorel scripts/correlate.tcl -lib_dir lib -out reports/per_arc.md)"
+
 # signoff judges build/lib, and its [[rebuilt]] check holds lib/ equal to it
 test: unit
-	$(MAKE) all
+	$(MAKE) correlate
 	@status=0; \
 	$(SIGNOFF) || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \

@@ -486,6 +486,32 @@ proc dicorel::paths::data_pin {cell_node clock_pin inputs} {
   dicorel::fail 1324 "cell [lindex $cell_node 2 0]: no data pin passes at $clock_pin"
 }
 
+# Levels of the other inputs of a combinational cell under which the output
+# follows the input pin, the first found counting up from all low.
+proc dicorel::paths::sensitizing_levels {cell_node output input inputs} {
+  set where "cell [lindex $cell_node 2 0]"
+  set node [lindex [dicorel::liberty::groups $cell_node pin $output] 0]
+  set function [dicorel::liberty::attr $node function]
+  if {$function eq "\x00"} {
+    dicorel::fail 1325 "$where: pin $output has no function"
+  }
+  set side [lsearch -all -inline -not -exact $inputs $input]
+  set count [llength $side]
+  for {set code 0} {$code < 2**$count} {incr code} {
+    set levels [dict create]
+    set i 0
+    foreach pin $side {
+      dict set levels $pin [expr {($code >> ($count - 1 - $i)) & 1}]
+      incr i
+    }
+    if {[evaluate $function [dict merge $levels [dict create $input 0]] $where]
+        != [evaluate $function [dict merge $levels [dict create $input 1]] $where]} {
+      return $levels
+    }
+  }
+  dicorel::fail 1326 "$where: no levels of [join $side {, }] make $output follow $input"
+}
+
 proc dicorel::paths::is_sequential {cell_node} {
   expr {[llength [dicorel::liberty::groups $cell_node ff]] + [llength [dicorel::liberty::groups $cell_node latch]] > 0}
 }
@@ -1028,6 +1054,8 @@ proc dicorel::paths::arc_deck {arc plan setting mode} {
     }
   } elseif {[is_sequential $kit_cell]} {
     dicorel::fail 1351 "$where: a $role arc has no deck of its own"
+  } else {
+    set side [sensitizing_levels $kit_cell $to $from $inputs]
   }
   set side_lines {}
   set nodes {}
