@@ -88,3 +88,145 @@ Tables
   transient agrees with the operating point to within 1% in that state.
 - Function, pins, ``ff`` group, supply pins and area come from the kit's
   Verilog model and LEF.
+
+Test design
+-----------
+
+The test design is ``c17_top`` in ``tests/cases/c17/``. It places the
+ISCAS-85 c17 benchmark between launch and capture registers, so that every
+sequential cell of the plan sits on a timed path. c17 is written as six
+behavioural NANDs in ``c17.v`` and mapped by Yosys (``abc -g NAND`` and a
+one-module techmap of ``$_NAND_``) onto exactly six
+sky130_fd_sc_hd__nand2_1, which keeps the benchmark's structure gate by
+gate. ``map_c17.sh`` runs ``map_c17.ys``, flattens the mapped c17 into the
+hand-written ``c17_top.v`` and writes ``c17_top_mapped.v``. The committed
+netlist must equal what the script writes, and a test runs it again to
+check that.
+
+.. list-table::
+   :header-rows: 1
+
+   * - instance
+     - cell
+     - D or data pins
+     - clock
+     - output
+   * - ``u_n1``, ``u_n3``, ``u_n7``
+     - dfxtp_1
+     - ``in1``, ``in3``, ``in7``
+     - ``clk``
+     - N1, N3, N7
+   * - ``u_n2``, ``u_n6``
+     - dfrtp_4
+     - ``in2``, ``in6``, RESET_B from ``rst_n``
+     - ``clk``
+     - N2, N6
+   * - ``g10`` to ``g23``
+     - nand2_1
+     - c17
+     -
+     - N10, N11, N16, N19, N22, N23
+   * - ``u_clock_inverter``
+     - clkinv_1
+     -
+     - ``clk``
+     - ``clk_n``
+   * - ``u_latch``
+     - dlxtp_1
+     - N23
+     - GATE from ``clk_n``
+     - ``latch_q``
+   * - ``u_clock_gate``
+     - dlclkp_2
+     - GATE from ``clock_enable``
+     - ``clk``
+     - ``gclk``
+   * - ``u_n22``
+     - sdfxtp_1
+     - N22, SCD from ``scan_in``, SCE from ``scan_enable``
+     - ``gclk``
+     - ``q22``
+   * - ``u_latch_capture``
+     - edfxtp_1
+     - ``latch_q``, DE from ``data_enable``
+     - ``clk``
+     - ``q23``
+   * - ``u_direct_launch``
+     - dfxtp_1
+     - ``direct_in``
+     - ``clk``
+     - ``direct_launch_q``
+   * - ``u_direct_latch``
+     - dlxtp_1
+     - ``direct_launch_q``
+     - GATE from ``clk_n``
+     - ``direct_latch_q``
+   * - ``u_direct_capture``
+     - sdfxtp_1
+     - ``direct_latch_q``, SCD and SCE as ``u_n22``
+     - ``gclk``
+     - ``direct_q``
+
+The latches are open while ``clk`` is low, so their paths start at the
+falling clock edge. The direct path runs from ``u_direct_launch`` through
+``u_direct_latch`` to ``u_direct_capture`` without any c17 gate.
+
+Constraints
+~~~~~~~~~~~
+
+``c17_top.sdc`` has one clock ``clk`` of 5 ns, propagated. Its ramp comes
+from ``set_input_transition 0.1`` on the clock port, because
+``set_clock_transition`` acts on ideal clocks only. Every other input has an
+input delay of 1.0 ns and a transition of 0.1 ns, and every output an output
+delay of 1.0 ns and ``set_load 0.005`` (pF). No endpoint may be
+unconstrained. We run ``check_setup -verbose``, whose warnings fail the run,
+and ``report_checks -unconstrained`` on each endpoint alone. A single
+``report_checks -unconstrained`` over the whole design leaves out the
+unconstrained group whenever other endpoints are constrained (OpenSTA
+3.1.0), and a test keeps this reproduced.
+
+Parasitics
+~~~~~~~~~~
+
+We write the SPEF ourselves from the linked design, one ``*D_NET`` per net,
+in PF, OHM and NS. The wire capacitance of a net is 1 fF plus 0.5 fF for
+each load pin, where an output port counts as a load. It is written as
+``*CAP`` on the driver pin, or on the port for a net driven by an input
+port, and a 0.001 ohm ``*RES`` runs from the driver to every load pin. Both
+choices avoid losses in OpenSTA. A capacitance on a bare net name is
+dropped with warning 1656, and a net with a load pin that no resistor
+reaches loses its wire capacitance with no warning at all.
+
+OpenSTA must read the SPEF with no warning. For every net, the total
+capacitance that it reports at each edge must equal, within 1 aF, the wire
+rule plus the Liberty ``rise_capacitance`` or ``fall_capacitance`` of each
+load pin plus the ``set_load`` of each output port. On N11 this is 2 fF of
+wire and two nand2_1 B pins, 6.570 fF falling and 6.980 fF rising at the hot
+corner.
+
+Linking and libraries
+~~~~~~~~~~~~~~~~~~~~~
+
+At each corner the design is linked twice, with the kit's Liberty alone and
+with ours read first. OpenSTA 3.1.0 links a cell to the first library read
+that holds it but takes its tables and pin capacitances from the last, so
+reading ours and then the whole kit file links dfxtp_1 to ours and times it
+with the kit's figures. We therefore read ours and then a copy of the kit's
+file without the cells that ours holds (``build/design/liberty/``). The
+library report fails if any cell of the design is held by two libraries.
+Today dfxtp_1 comes from ours and every other cell from the kit.
+
+STA work on the design runs in a child ``sta`` of its own, because the unit
+tests share one ``sta``. A run fails on a non-zero exit or on any line of
+its log that starts with ``Warning`` or ``Error``.
+
+SDF and Yosys
+~~~~~~~~~~~~~
+
+At each corner STA writes an SDF of the design, and a fresh ``sta`` reads it
+back with no warning. ``report_annotated_delay`` and
+``report_annotated_check`` must then show every arc and check annotated.
+
+Yosys reads our Liberty of each corner and maps the four-bit shift register
+in ``tests/cases/yosys/`` onto it with ``dfflibmap``. Its log must hold no
+warning or error, and the mapped netlist must consist of four dfxtp_1.
