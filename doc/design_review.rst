@@ -263,3 +263,76 @@ own. A finding whose part is not built yet points at its row in
        one case seen, not a proof, and the parser still fails any run that
        prints that line.
      - ``tests/deck.test`` deck-2.1; ``tests/characterise.test`` char-1.6.
+   * - DR-10
+     - ``write_path_spice`` sets side pins from the output function and ties
+       pins it cannot decide low, so GATE of dlclkp_2, D and DE of
+       edfxtp_1, D of sdfxtp_1 and RESET_B of dfrtp_4 stop their stage.
+     - serious
+     - Side pins of sequential and clock-gating stages come from the cell's
+       Liberty function (clock gate enabled, clear and preset inactive,
+       next state equal to the data pin), and the launch data pin is a PWL
+       that sets the state before the measured edge.
+     - ``tests/paths.test`` paths-4.1 to 4.4: on dlclkp_2, edfxtp_1,
+       sdfxtp_1 and dfrtp_4 decks the tied-off deck fails its measures and
+       the fixed one runs; paths-2.1 (levels from the functions).
+   * - DR-16
+     - Ideal clocks leave out the dlclkp_2 delay and give the clock slew 0,
+       while the deck's clock source takes the input transition.
+     - serious
+     - Propagated clocks, the clock ramp from ``set_input_transition`` on
+       the clock port, and a deck check of the launch ramp against the slew
+       ``report_checks`` shows at the path's first pin.
+     - ``tests/design.test`` design-3.4; ``tests/paths.test`` paths-3.4
+       (a ramp 20 ps off is rejected), paths-4.1 (the gated clock deck
+       through dlclkp_2).
+   * - DR-17
+     - A SPEF capacitance on a load pin that no resistor reaches is dropped
+       by STA and kept by the deck.
+     - serious
+     - Our SPEF writer puts each net's wire capacitance on its driver and a
+       0.001 ohm resistor to every load pin. OpenSTA's warnings fail the
+       read, and the deck check compares each net's capacitors with STA.
+     - ``tests/design.test`` design-2.1 to 2.6 (every net's total at hot
+       against the rule and the Liberty pins, warning 1656 on a bare net
+       name, a load with no resistor caught); ``tests/paths.test``
+       paths-3.3 and 3.4.
+   * - DR-18
+     - Off-path receivers are already transistor circuits in the deck, so
+       Liberty pin capacitors count them twice and take truth from the
+       Liberty under test.
+     - serious
+     - Capacitors only for ``set_load``. The capture cell and any receiver
+       that ``write_path_spice`` leaves out are instantiated from the
+       netlist copy, and each receiver must appear exactly once.
+     - ``tests/paths.test`` paths-3.3 (every deck of the hot corner passes
+       the check), paths-3.4 (a missing receiver, a doubled one and an
+       extra capacitor are each rejected).
+   * - R-10
+     - OpenSTA 3.1.0 links a cell to the first library read that holds it
+       but times it with the last, so reading ours and then the whole kit
+       times our dfxtp_1 with the kit's tables.
+     - serious
+     - Ours is read with a copy of the kit's Liberty that lacks the cells
+       ours holds, and a cell held by two libraries fails the run.
+     - ``tests/design.test`` design-6.3 and 6.4.
+   * - R-11
+     - ``write_path_spice`` crashes on paths from an input port into
+       RESET_B, SCD or DE, finds no path through a latch from D to Q, and
+       reaches no path through the falling edges of the clock inverter and
+       the clock gate or through RESET_B to Q.
+     - serious
+     - Each deck is written in an ``sta`` of its own, and these arcs are
+       measured on decks of our own template with the same cell, slew and
+       output net.
+     - ``tests/paths.test`` paths-7.1 (the three crashes kept reproduced),
+       paths-7.2, paths-3.1 and 3.2 (cover check, and the eight arcs of
+       our own decks).
+   * - R-12
+     - OpenSTA defects met while building the test design: ``report_checks
+       -unconstrained`` over the whole design leaves out unconstrained
+       outputs, ``-format summary`` names the wrong cell for a startpoint,
+       and ``get_property is_clock`` on a top-level port pin crashes.
+     - minor
+     - Endpoints are checked one at a time with ``check_setup -verbose``,
+       cell names come from the netlist, and the property is not asked.
+     - ``tests/design.test`` design-3.2, 3.3, 8.1 and 8.2.

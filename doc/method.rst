@@ -231,6 +231,75 @@ Yosys reads our Liberty of each corner and maps the four-bit shift register
 in ``tests/cases/yosys/`` onto it with ``dfflibmap``. Its log must hold no
 warning or error, and the mapped netlist must consist of four dfxtp_1.
 
+Path decks
+----------
+
+The ngspice side of the per-arc table comes from path decks of the test
+design, one corner at a time. The decks are the same for the kit's Liberty
+and ours, because the transistor netlist does not depend on the Liberty, so
+each corner is planned and simulated once with the kit's Liberty linked.
+OpenSTA times the design with ours read first only for its ``report_dcalc``
+figures.
+
+- Planning runs in a child ``sta``. Every delay arc of every instance
+  (combinational, register clock to Q, reset, latch D to Q, latch GATE to
+  Q) is listed with each output edge, and arcs are taken in sorted order.
+  For an arc that no path yet covers, ``report_checks -through FROM
+  -rise_through|-fall_through TO -format full_clock_expanded`` gives the
+  worst path, which covers every arc along it, clock network included.
+  The arcs that no timed path reaches get decks of our own (below). The
+  cover check fails a run in which any arc has no deck.
+- ``write_path_spice`` writes each path's deck in an ``sta`` of its own,
+  from explicit path arguments (the startpoint's clock pin, every later pin
+  with its edge, the endpoint), on the scannable netlist copies. It crashes
+  on paths that start at a port with no cell arc before the first pin, so a
+  crash fails that deck alone and its arcs get decks of our own.
+- The post-processor reads the deck back with a parser that fails on any
+  line it does not know, and writes ``decks/path_deck.sp``: the corner's
+  model include list, ``.temp``, a 2 ps maximum step in place of the
+  0.1 ps one, and a measure of every stage from its input pin to its output
+  pin at the Liberty's thresholds, on the path's edges, from the launch
+  edge on.
+- The input source keeps ``write_path_spice``'s edge times, and every ramp
+  is rebuilt from the slew ``report_checks`` shows at the path's first pin
+  (full swing = slew / 0.6). The launch is the second edge of the source in
+  the path's direction.
+- Side pins of sequential and clock-gating stages come from the cell's
+  Liberty function. A clock gate's enable pin is high. For a launch
+  register or latch, the levels of the other inputs are the first, counting
+  up from all low, under which clear and preset are inactive and the next
+  state (or latch data) equals the data pin for either stored state, which
+  gives RESET_B high, SCE and SCD low and DE high. The data pin is a PWL at
+  the opposite level and moves to the path's level a quarter period before
+  the launch edge, so the state before the measured edge is set.
+- Every net after the input source must reach each of its receivers
+  exactly once. Off-path receivers that ``write_path_spice`` leaves out,
+  and the capture cell at the endpoint, are instantiated from the netlist
+  copy with their other inputs low (so clocks are still and scan enable
+  is off). A capacitor is added only for ``set_load`` on an output port,
+  never for a Liberty pin capacitance.
+- The deck check reads the finished deck text and rejects a deck whose
+  launch ramp differs from the ``report_checks`` slew by more than 1%,
+  whose net misses or doubles a receiver, or whose capacitors on a net do
+  not sum to the wire and port capacitance STA sees on it. A stage whose
+  output does not make the path's edge fails its measure, and the run
+  fails with it.
+
+Decks of our own
+~~~~~~~~~~~~~~~~
+
+Latch D to Q (STA splits paths at a transparent latch), reset RESET_B to Q
+(OpenSTA times no path through it) and the falling edges of the clock
+inverter and the clock gate (no path launches from them) are measured on
+``decks/arc_stage.sp``. The input pin is driven by a straight ramp of the
+slew ``report_dcalc`` uses, the latch is held open, a register is first
+clocked to the level that the reset then clears, and side pins of other
+cells are the first levels under which the output follows the input. The
+output net carries its receivers from the netlist copy, its SPEF wire
+capacitance and its port loads. The same template with the output net
+replaced by one capacitor of the STA total is the second source of one arc
+(``tests/paths.test`` paths-6.1).
+
 Per-arc report
 --------------
 

@@ -1380,10 +1380,11 @@ proc dicorel::paths::correlate {corners lib_dir dir jobs} {
       set seconds [expr {$seconds + $value}]
     }
     set path_count [llength [lsearch -all -glob [lmap deck $all {dict exists $deck path}] 1]]
-    lappend notes [format "%s: %d decks (%d from write_path_spice, %d of our own), %d simulated, %.0f s of ngspice" \
+    lappend notes [format "%s: %d decks (%d from write_path_spice, %d of our own), %d simulated in this run with %.0f s of ngspice, %d taken from the cache" \
                      $corner [llength $jobs_list] [expr {[llength [dict get $plan paths]] - [llength $failed]}] \
                      [expr {[llength $jobs_list] - [llength [dict get $plan paths]] + [llength $failed]}] \
-                     [dict get $dicorel::run::last_stats simulated] $seconds]
+                     [dict get $dicorel::run::last_stats simulated] $seconds \
+                     [dict get $dicorel::run::last_stats cached]]
 
     set own {}
     set measured_paths {}

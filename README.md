@@ -5,8 +5,9 @@ part from transistor-level truth on sequential paths at a hot and a cold
 corner. It is a Tcl package that runs inside OpenSTA (`sta`) and drives
 ngspice 45 in batch mode. The characteriser writes our own Liberty for the
 sequential cells of a small test design from ngspice runs on the kit's
-C-extracted cell netlists; the correlator (not built yet) times that design
-with the kit's Liberty and with ours and compares arc by arc and path by path.
+C-extracted cell netlists; the correlator times that design with the kit's
+Liberty and with ours and compares arc by arc (path by path is not built
+yet).
 
 Today the characteriser covers sky130_fd_sc_hd__dfxtp_1 at both corners:
 CLK to Q delay and slew on the kit's 7x7 indices, setup and hold of D on the
@@ -23,11 +24,11 @@ in the kit's listed states. Everything else of the plan stands in
 
 ```
 make          # main job: dfxtp_1 at both corners into build/lib
-make test     # unit tests, main job, signoff on build/lib
+make test     # unit tests, main job, c17 per-arc table, signoff on build/lib
 ```
 
 Both commands first run `scripts/setup`, which installs the Debian packages
-that are missing (tcllib) and stops with a message if `sta`, ngspice,
+that are missing (tcllib, gnuplot-nox) and stops with a message if `sta`, ngspice,
 `signoff`, Magic, Netgen, Yosys or the kit under `$PDK_ROOT` is not there.
 `.ci/run` calls the same script.
 
@@ -37,7 +38,9 @@ that `make lib` searches, so `build/lib` equals `lib/`. Other targets:
 `make lib` rebuilds `lib/` with full searches and writes
 `reports/lib_build.md`, `make report` writes `reports/between_points.md`,
 `make signoff-report` runs signoff and writes its arcs figures to
-`reports/signoff_arcs.md`, and `make bench` times one 7x7 grid. Inside
+`reports/signoff_arcs.md`, `make correlate` writes the c17 per-arc table
+with `build/lib` to `build/per_arc.md`, `make per-arc` writes it with `lib/`
+to `reports/per_arc.md`, and `make bench` times one 7x7 grid. Inside
 `sta`, the same work is `dicorel_write_lib` (see `help dicorel_write_lib`
 after `package require dicorel`).
 
@@ -80,6 +83,25 @@ to 31 times by state) and 2 to 3 times lower than ours at the cold corner
 signoff's arcs check, which simulates three states itself, passes it at
 both corners (`reports/signoff_arcs.md`).
 
+### Per-arc correlation of c17
+
+The test design in `tests/cases/c17/` puts c17 between launch, latch, clock
+gate and capture registers. Its 56 arcs and edges are measured in 36 decks a
+corner (28 from `write_path_spice`, 8 of our own template), which took 163 s
+of ngspice at hot and 162 s at cold in `make per-arc` from an empty cache.
+Errors are report_dcalc less ngspice, medians and worst over each class
+and edge (`reports/per_arc.md`, same run):
+
+| class | hot, kit | cold, kit | hot, ours | cold, ours |
+|---|---|---|---|---|
+| combinational, rise | -14.6%, worst -21.2% | -4.8%, worst -12.8% | | |
+| combinational, fall | -6.2%, worst -12.8% | 15.7%, worst 24.2% | | |
+| clock to Q, rise | -1.4%, worst -5.2% | 18.7%, worst 21.8% | 0.5%, worst 0.9% | 0.5%, worst 1.0% |
+| clock to Q, fall | -3.8%, worst -5.6% | -1.2%, worst 18.4% | 0.4%, worst 1.2% | -0.5%, worst -0.7% |
+
+The kit's misses are findings and stand in the report. Ours, which holds
+dfxtp_1 only, has no miss.
+
 ## Layout
 
 | path | contents |
@@ -88,7 +110,7 @@ both corners (`reports/signoff_arcs.md`).
 | `tcl/dicorel/` | the package, one file per part |
 | `decks/` | ngspice deck templates, parameters written `%{name}` |
 | `scripts/` | entry scripts for `make`, and `setup` |
-| `tests/` | tcltest files; `cases/` holds inputs we write |
+| `tests/` | tcltest files; `cases/` holds inputs we write, `cases/c17/` the test design |
 | `lib/` | committed Liberty, one file a corner |
 | `reports/` | short committed reports, each naming the command that made it |
 | `signoff/` | `dicorel.toml`, the locked limits, `pending` |
