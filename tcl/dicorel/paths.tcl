@@ -393,6 +393,22 @@ proc dicorel::paths::evaluate {function levels where} {
   return [expr "($expression) ? 1 : 0"]
 }
 
+# Every assignment of 0 and 1 to pins, as dicts, counting up from all low
+proc dicorel::paths::assignments {pins} {
+  set count [llength $pins]
+  set out {}
+  for {set code 0} {$code < 2**$count} {incr code} {
+    set levels [dict create]
+    set i 0
+    foreach pin $pins {
+      dict set levels $pin [expr {($code >> ($count - 1 - $i)) & 1}]
+      incr i
+    }
+    lappend out $levels
+  }
+  return $out
+}
+
 # Levels of the side inputs of a sequential or clock-gating cell that make
 # it pass data_pin at clock_pin: clear and preset inactive, the next state
 # (or latch data) equal to the data pin whatever the stored state, and a
@@ -441,14 +457,7 @@ proc dicorel::paths::enabling_levels {cell_node clock_pin data_pin inputs} {
     }
   }
 
-  set count [llength $side]
-  for {set code 0} {$code < 2**$count} {incr code} {
-    set levels [dict create]
-    set i 0
-    foreach pin $side {
-      dict set levels $pin [expr {($code >> ($count - 1 - $i)) & 1}]
-      incr i
-    }
+  foreach levels [assignments $side] {
     set works 1
     foreach data {0 1} {
       foreach state {0 1} {
@@ -496,14 +505,7 @@ proc dicorel::paths::sensitizing_levels {cell_node output input inputs} {
     dicorel::fail 1325 "$where: pin $output has no function"
   }
   set side [lsearch -all -inline -not -exact $inputs $input]
-  set count [llength $side]
-  for {set code 0} {$code < 2**$count} {incr code} {
-    set levels [dict create]
-    set i 0
-    foreach pin $side {
-      dict set levels $pin [expr {($code >> ($count - 1 - $i)) & 1}]
-      incr i
-    }
+  foreach levels [assignments $side] {
     if {[evaluate $function [dict merge $levels [dict create $input 0]] $where]
         != [evaluate $function [dict merge $levels [dict create $input 1]] $where]} {
       return $levels
