@@ -298,3 +298,22 @@ test paths-7.2 {no timed path passes u_latch from D to Q} -body {
   lassign [dict get [dicorel::paths::run_scripts [dict create latch $script] 1] latch] status output
   list $status [string trim $output]
 } -result {0 {No paths found.}}
+
+################################################################
+# LOAD COLUMN
+
+# N11 has a 2 fF wire (1 fF and 0.5 fF for each of its two loads) and the B
+# pins of g16 and g19. A rising Y charges the rise capacitance of each.
+test paths-8.1 {the load of g11 A to Y is the wire rule plus the kit's B pin capacitance of both loads} -body {
+  set kit [dicorel::kit_liberty hot]
+  lassign [dicorel::design::pin_capacitance $kit sky130_fd_sc_hd__nand2_1 B] rise fall
+  set out {}
+  foreach edge {rise fall} pin [list $rise $fall] {
+    set arc [list g11 A Y $edge]
+    set record [dicorel::paths::dcalc_record [dict get $paths_plan dcalc {g11 A Y}] $arc]
+    set row [dicorel::arcs::dcalc_row $record hot g11 50.0]
+    set hand [expr {1000*(0.001 + 2*0.0005 + 2*$pin)}]
+    lappend out [format %.3f $hand] [expr {abs([dict get $row load_ff] - $hand) < 0.002}]
+  }
+  set out
+} -result {6.980 1 6.570 1}
