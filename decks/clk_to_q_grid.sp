@@ -2,7 +2,7 @@
 
 .include %{models}
 .include %{netlist}
-.option noinit
+.option noinit %{options}
 .temp %{temp}
 
 .param vdd=%{vdd}

@@ -117,8 +117,20 @@ proc dicorel::char::pct {ctx name} {
   return [dict get $ctx header $name]
 }
 
+# A Monte Carlo sample gets a run folder and cache entry of its own.
 proc dicorel::char::job_name {ctx what} {
+  if {[dict exists $ctx sample]} {
+    return "[dict get $ctx corner]/[dict get $ctx cell]/[dict get $ctx sample]/$what"
+  }
   return "[dict get $ctx corner]/[dict get $ctx cell]/$what"
+}
+
+# Extra .option words: the seed of a Monte Carlo sample
+proc dicorel::char::options {ctx} {
+  if {[dict exists $ctx options]} {
+    return [dict get $ctx options]
+  }
+  return ""
 }
 
 # Schedule times go to ngspice through vectors, which print six digits, so
@@ -186,7 +198,7 @@ proc dicorel::char::clk_to_q_job {ctx clock out {points ""} {what clk_to_q}} {
   set params [dict create \
     cell [dict get $ctx cell] corner [dict get $ctx corner] \
     models [dict get $ctx models] netlist [dict get $ctx netlist] \
-    temp [dict get $ctx temp] vdd [dict get $ctx vdd] pins [dict get $ctx pins] \
+    temp [dict get $ctx temp] vdd [dict get $ctx vdd] pins [dict get $ctx pins] options [options $ctx] \
     ramp [lindex $column(ramps) 0] load [lindex $column(loads) 0] period [lindex $column(periods) 0] \
     input_pct [pct $ctx input_threshold_pct_rise] \
     output_rise_pct [pct $ctx output_threshold_pct_rise] \
@@ -273,8 +285,9 @@ proc dicorel::char::constraint_schedule {clock_slew data_slew share} {
             reach $reach halving_limit [steps_for [expr {2*$reach*1e-12}]]]
 }
 
-# committed: optional table of values (ns) that each search confirms first
-proc dicorel::char::constraint_job {ctx pin clock out load timing_type table {committed ""}} {
+# committed: optional table of values (ns) that each search confirms first;
+# only: optional labels (100 row + column) of the points to search
+proc dicorel::char::constraint_job {ctx pin clock out load timing_type table {committed ""} {only ""}} {
   variable widen_limit
   variable pushout
   set kit [dict get $ctx kit_cell]
@@ -299,6 +312,7 @@ proc dicorel::char::constraint_job {ctx pin clock out load timing_type table {co
     set col 0
     foreach data_slew $data_slews {
       incr col
+      if {$only ne "" && [expr {100*$row + $col}] ni $only} { continue }
       set point [constraint_schedule $clock_slew $data_slew $share]
       dict for {name vector} $vectors {
         lappend column($vector) [format %.10g [dict get $point $name]]
@@ -338,7 +352,7 @@ proc dicorel::char::constraint_job {ctx pin clock out load timing_type table {co
     out_node [string tolower $out] side_sources "" \
     pins [dict get $ctx pins] load ${load}p \
     clock_pct [pct $ctx input_threshold_pct_rise] out_pct $out_pct \
-    pushout $pushout widen_limit $widen_limit]
+    pushout $pushout widen_limit $widen_limit options [options $ctx]]
   foreach name {clock_ramp data_ramp first_fall data_start edge} {
     dict set params $name [format %.10g [dict get $first $name]]
   }
@@ -356,19 +370,22 @@ proc dicorel::char::constraint_job {ctx pin clock out load timing_type table {co
             index_1 $clock_slews index_2 $data_slews points $points]
 }
 
-# Table in ns from the passing end of each closed bracket (ps)
+# Value in ns of one point: the passing end of its closed bracket (ps)
+proc dicorel::char::constraint_value {job results label} {
+  set lo [lindex [dict get $results lo_$label] end]
+  set hi [lindex [dict get $results hi_$label] end]
+  if {$hi != round($hi) || $lo != round($lo) || ![search_closed $lo $hi]} {
+    dicorel::fail 621 "[dict get $job name]: search at point $label did not close on the lattice (lo $lo ps, hi $hi ps)"
+  }
+  return [expr {round($hi)/1000.0}]
+}
+
 proc dicorel::char::constraint_table {job results} {
   set values {}
   for {set i 1} {$i <= [llength [dict get $job index_1]]} {incr i} {
     set row {}
     for {set j 1} {$j <= [llength [dict get $job index_2]]} {incr j} {
-      set k [expr {100*$i + $j}]
-      set lo [lindex [dict get $results lo_$k] end]
-      set hi [lindex [dict get $results hi_$k] end]
-      if {$hi != round($hi) || $lo != round($lo) || ![search_closed $lo $hi]} {
-        dicorel::fail 621 "[dict get $job name]: search at row $i column $j did not close on the lattice (lo $lo ps, hi $hi ps)"
-      }
-      lappend row [expr {round($hi)/1000.0}]
+      lappend row [constraint_value $job $results [expr {100*$i + $j}]]
     }
     lappend values $row
   }
@@ -814,7 +831,10 @@ proc dicorel::char::cell_result {ctx jobs results} {
 # Characterise cells at corners and write one Liberty file a corner into
 # out_dir. committed_dir, when given, holds our committed library, whose
 # constraint values start the bracketed searches.
-proc dicorel::char::build_library {corners cells out_dir {committed_dir ""} {note ""}} {
+# sigma, when given, is a dict with statistics_dir (the statistics files
+# of the LVF tables) and leave_out ({corner cell pin related_pin
+# timing_type} of the arcs whose sigma is not written).
+proc dicorel::char::build_library {corners cells out_dir {committed_dir ""} {note ""} {sigma ""}} {
   set all_jobs {}
   set plan {}
   foreach corner $corners {
@@ -848,6 +868,16 @@ proc dicorel::char::build_library {corners cells out_dir {committed_dir ""} {not
       lappend cell_dicts [cell_result $cell_ctx $jobs $results]
     }
     set path [file join $out_dir [library_file_name [dict create header $header]]]
+    if {$sigma ne ""} {
+      set statistics [file join [dict get $sigma statistics_dir] [file rootname [file tail $path]].sigma.tsv]
+      set leave_out {}
+      foreach arc [dict get $sigma leave_out] {
+        if {[lindex $arc 0] eq $corner} {
+          lappend leave_out [lrange $arc 1 end]
+        }
+      }
+      set cell_dicts [dicorel::lvf::attach $cell_dicts [dicorel::lvf::read_statistics $statistics] $leave_out]
+    }
     dicorel::writer::write $path $header $cell_dicts $note
     lappend written $path
   }

@@ -3,6 +3,8 @@
 
 sta::define_cmd_args "dicorel_write_lib" {-out_dir dir\
                                           [-committed_dir dir]\
+                                          [-sigma none|committed|full]\
+                                          [-pending file]\
                                           [-corners corners]\
                                           [-cells cells]\
                                           [-jobs count]\
@@ -11,7 +13,7 @@ sta::define_cmd_args "dicorel_write_lib" {-out_dir dir\
 
 proc dicorel_write_lib {args} {
   sta::parse_key_args "dicorel_write_lib" args \
-    keys {-out_dir -committed_dir -corners -cells -jobs -note -report} flags {} 1
+    keys {-out_dir -committed_dir -sigma -pending -corners -cells -jobs -note -report} flags {} 1
   if {$args ne ""} {
     dicorel::fail 901 "dicorel_write_lib: unexpected argument '$args'"
   }
@@ -45,8 +47,46 @@ proc dicorel_write_lib {args} {
   if {[info exists keys(-note)]} {
     set note $keys(-note)
   }
+  set mode none
+  if {[info exists keys(-sigma)]} {
+    set mode $keys(-sigma)
+    if {$mode ni {none committed full}} {
+      dicorel::fail 907 "dicorel_write_lib: -sigma is none, committed or full, not '$mode'"
+    }
+  }
+  set pending [file join $dicorel::root signoff pending]
+  if {[info exists keys(-pending)]} {
+    set pending $keys(-pending)
+  }
   set start [clock seconds]
   set written [dicorel::char::build_library $corners $cells $keys(-out_dir) $committed $note]
+  set stats $dicorel::run::last_stats
+  set statistics_dir [file join $dicorel::root lib]
+  if {$mode eq "full"} {
+    # NOMINAL, THEN SAMPLES, THE CI CHECK AND THE LIBRARY WITH ITS SIGMA
+    lassign [dicorel::montecarlo::full_build $corners $cells $keys(-out_dir) $keys(-out_dir)] files full_stats
+    foreach path $files {
+      puts "wrote $path"
+    }
+    set statistics_dir $keys(-out_dir)
+    set judged [dicorel::montecarlo::ci_run $corners $cells $keys(-out_dir)]
+    set misses [dict create]
+    foreach result $judged {
+      if {![dict get $result pass]} {
+        dict set misses [dicorel::montecarlo::miss_key $result] [dicorel::montecarlo::miss_reason $result]
+      }
+    }
+    dicorel::write_file $pending [dicorel::montecarlo::pending_with $pending $misses]
+    puts "[dict size $misses] CI figures miss the seed rule; their rows are in $pending"
+    set stats [dict create cached [expr {[dict get $stats cached] + [dict get $full_stats cached]}] \
+                 simulated [expr {[dict get $stats simulated] + [dict get $full_stats simulated]}] \
+                 seconds [dict merge [dict get $stats seconds] [dict get $full_stats seconds]]]
+  }
+  if {$mode ne "none"} {
+    set leave_out [dicorel::montecarlo::left_out [dicorel::montecarlo::listed_misses $pending]]
+    set written [dicorel::char::build_library $corners $cells $keys(-out_dir) $committed $note \
+                   [dict create statistics_dir $statistics_dir leave_out $leave_out]]
+  }
   foreach path $written {
     puts "wrote $path"
   }
@@ -54,7 +94,7 @@ proc dicorel_write_lib {args} {
   puts "library build took $seconds s on [dicorel::run::jobs] workers"
   if {[info exists keys(-report)]} {
     dicorel::write_file $keys(-report) [dicorel::report::build_text $note $corners $cells \
-      $written $seconds [dicorel::run::jobs] $dicorel::run::last_stats]
+      $written $seconds [dicorel::run::jobs] $stats]
     puts "wrote $keys(-report)"
   }
   return $written

@@ -15,6 +15,24 @@ namespace eval dicorel {
   }
   # Cells that the library holds today
   variable built_cells {sky130_fd_sc_hd__dfxtp_1}
+
+  # MONTE CARLO
+  # Sample k of a run set uses seed base + k, the bases fixed here before
+  # any run of the set.
+  variable seed_bases {full 1000 ci 5000 settlement 9000 path 13000}
+  variable sample_counts {full 50 reference 200 ci 50 settlement 1000}
+
+  # CI figures of each cell, printed by every run. Points are index
+  # positions counted from 1; an off-grid position lies at the geometric
+  # mean of its two neighbours. The four grid points around the off-grid
+  # point and the reference points get the reference sample count.
+  variable ci_figures {
+    sky130_fd_sc_hd__dfxtp_1 {
+      delay {pin Q related_pin CLK timing_type rising_edge reference {3 3} off_grid {3.5 3.5}}
+      setup {pin D related_pin CLK timing_type setup_rising table rise_constraint reference {1 2}}
+      hold {pin D related_pin CLK timing_type hold_rising table rise_constraint reference {1 2}}
+    }
+  }
 }
 
 proc dicorel::pdk_root {} {

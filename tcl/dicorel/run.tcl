@@ -53,6 +53,16 @@ proc dicorel::run::file_hash {path} {
 
 # Files a deck includes, followed through nested .include and .lib lines.
 proc dicorel::run::included_files {text dir {seen {}}} {
+  foreach path [direct_includes $text $dir] {
+    if {$path in $seen} { continue }
+    lappend seen $path
+    set seen [file_includes $path $seen]
+  }
+  return $seen
+}
+
+proc dicorel::run::direct_includes {text dir} {
+  set out {}
   # a one-word .lib line opens a section of a model library, not a file
   foreach {all inc lib} [regexp -all -inline -line -nocase {^[ \t]*\.(?:include|inc)[ \t]+(\S+)|^[ \t]*\.lib[ \t]+(\S+)[ \t]+\S+} $text] {
     set path [string trim [expr {$inc ne "" ? $inc : $lib}] {"'}]
@@ -60,23 +70,41 @@ proc dicorel::run::included_files {text dir {seen {}}} {
       set path [file join $dir $path]
     }
     set path [file normalize $path]
-    if {$path in $seen} { continue }
     if {![file readable $path]} {
       dicorel::fail 503 "deck includes $path, which cannot be read"
     }
-    lappend seen $path
-    set seen [included_files [dicorel::read_file $path] [file dirname $path] $seen]
+    lappend out $path
+  }
+  return $out
+}
+
+# The includes of an included file are read once while its time and size
+# stay the same, because a model section pulls in megabytes.
+proc dicorel::run::file_includes {path seen} {
+  variable include_lists
+  file stat $path st
+  set stamp [list $st(mtime) $st(size)]
+  if {![info exists include_lists($path)] || [lindex $include_lists($path) 0] ne $stamp} {
+    set include_lists($path) [list $stamp [direct_includes [dicorel::read_file $path] [file dirname $path]]]
+  }
+  foreach child [lindex $include_lists($path) 1] {
+    if {$child in $seen} { continue }
+    lappend seen $child
+    set seen [file_includes $child $seen]
   }
   return $seen
 }
 
+proc dicorel::run::text_hash {text} {
+  return [lindex [exec sha256sum << $text] 0]
+}
+
 proc dicorel::run::cache_key {deck section} {
-  package require sha256
-  set parts [list deck [sha2::sha256 -hex $deck] section $section ngspice [ngspice_version]]
+  set parts [list deck [text_hash $deck] section $section ngspice [ngspice_version]]
   foreach path [lsort [included_files $deck [pwd]]] {
     lappend parts $path [file_hash $path]
   }
-  return [sha2::sha256 -hex [join $parts "\n"]]
+  return [text_hash [join $parts "\n"]]
 }
 
 proc dicorel::run::cache_dir {} {

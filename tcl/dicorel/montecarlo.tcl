@@ -1,0 +1,494 @@
+namespace eval dicorel::montecarlo {
+  variable delay_tables {cell_rise cell_fall rise_transition fall_transition}
+  variable constraint_groups {setup_rising hold_rising}
+}
+
+################################################################
+# SAMPLES
+
+proc dicorel::montecarlo::seed {set k} {
+  if {![dict exists $dicorel::seed_bases $set]} {
+    dicorel::fail 1501 "no seed base for run set '$set' (known: [dict keys $dicorel::seed_bases])"
+  }
+  return [expr {[dict get $dicorel::seed_bases $set] + $k}]
+}
+
+proc dicorel::montecarlo::count {set} {
+  return [dict get $dicorel::sample_counts $set]
+}
+
+# The context of sample k of a run set: the corner's mismatch section in
+# place of its process section, and the sample's seed.
+proc dicorel::montecarlo::sample_context {ctx set k} {
+  set section [dicorel::corner [dict get $ctx corner] mismatch]
+  dict set ctx section $section
+  dict set ctx models [dicorel::netlist::models_file $section]
+  dict set ctx options "seed=[seed $set $k]"
+  dict set ctx sample $set/[format %04d $k]
+  return $ctx
+}
+
+# Index values of a position counted from 1; a half position is the
+# geometric mean of its neighbours.
+proc dicorel::montecarlo::index_value {index position} {
+  set low [expr {int(floor($position))}]
+  if {$low == $position} {
+    return [lindex $index [expr {$low - 1}]]
+  }
+  return [expr {sqrt([lindex $index [expr {$low - 1}]]*[lindex $index $low])}]
+}
+
+# Positions of the four grid points around a position
+proc dicorel::montecarlo::around {position} {
+  lassign $position row column
+  set rows [lsort -unique -integer [list [expr {int(floor($row))}] [expr {int(ceil($row))}]]]
+  set columns [lsort -unique -integer [list [expr {int(floor($column))}] [expr {int(ceil($column))}]]]
+  return [list $rows $columns]
+}
+
+################################################################
+# FULL BUILD
+
+# Jobs of the full build of one cell at one corner: every grid point of
+# the CLK to Q group and of the setup and hold tables for the full count,
+# and the reference points and the grid points around each off-grid CI
+# figure on to the reference count. committed is the cell's nominal node
+# (its constraint values start each search).
+proc dicorel::montecarlo::full_jobs {ctx committed} {
+  set cell [dict get $ctx cell]
+  set figures [dict get $dicorel::ci_figures $cell]
+  lassign [dicorel::char::flop_pins $ctx] clock data out
+  set kit [dict get $ctx kit_cell]
+  set delay_grid [dicorel::liberty::find_table $kit $out $clock rising_edge cell_rise]
+  set load [lindex [dict get $delay_grid index_2] 0]
+  lassign [around [dict get $figures delay off_grid]] rows columns
+  set near_slews [lmap row $rows {lindex [dict get $delay_grid index_1] [expr {$row - 1}]}]
+  set near_loads [lmap column $columns {lindex [dict get $delay_grid index_2] [expr {$column - 1}]}]
+
+  set jobs {}
+  for {set k 1} {$k <= [count reference]} {incr k} {
+    set sample [sample_context $ctx full $k]
+    if {$k <= [count full]} {
+      set job [dicorel::char::clk_to_q_job $sample $clock $out]
+    } else {
+      set job [dicorel::char::clk_to_q_job $sample $clock $out [list $near_slews $near_loads]]
+    }
+    lappend jobs [dict replace $job kind delay]
+    foreach group {setup hold} {
+      set figure [dict get $figures $group]
+      lassign [dict get $figure reference] row column
+      set only [expr {$k <= [count full] ? "" : [expr {100*$row + $column}]}]
+      foreach table {rise_constraint fall_constraint} {
+        set start [dict get [dicorel::liberty::find_table $committed $data $clock [dict get $figure timing_type] $table] values]
+        set job [dicorel::char::constraint_job $sample $data $clock $out $load \
+                   [dict get $figure timing_type] $table $start $only]
+        lappend jobs [dict replace $job kind constraint timing_type [dict get $figure timing_type] table $table]
+      }
+    }
+  }
+  return $jobs
+}
+
+# Samples of every figure from finished jobs: a dict keyed {pin related_pin
+# timing_type table index_1 index_2} of value lists in ns, in job order.
+proc dicorel::montecarlo::collect {ctx jobs results} {
+  lassign [dicorel::char::flop_pins $ctx] clock data out
+  set samples [dict create]
+  foreach job $jobs {
+    set measures [dict get $results [dict get $job name]]
+    switch -- [dict get $job kind] {
+      delay {
+        dict for {table grid} [dicorel::char::grid_tables $ctx $job $measures] {
+          foreach slew [dict get $grid index_1] row [dict get $grid values] {
+            foreach load [dict get $grid index_2] value $row {
+              dict lappend samples [list $out $clock rising_edge $table $slew $load] $value
+            }
+          }
+        }
+      }
+      constraint {
+        foreach label [dict keys [dict get $job points]] {
+          set slew [lindex [dict get $job index_1] [expr {$label/100 - 1}]]
+          set data_slew [lindex [dict get $job index_2] [expr {$label%100 - 1}]]
+          dict lappend samples [list $data $clock [dict get $job timing_type] [dict get $job table] $slew $data_slew] \
+            [dicorel::char::constraint_value $job $measures $label]
+        }
+      }
+    }
+  }
+  return $samples
+}
+
+################################################################
+# STATISTICS
+
+# Rows of the statistics file from collected samples: the sample standard
+# deviation of delays and transitions, and the early and late
+# semi-deviations of constraints.
+proc dicorel::montecarlo::statistics {cell samples set} {
+  set base [dict get $dicorel::seed_bases $set]
+  set rows {}
+  foreach key [lsort [dict keys $samples]] {
+    lassign $key pin related timing_type table index_1 index_2
+    set values [dict get $samples $key]
+    set row [dict create cell $cell pin $pin related_pin $related timing_type $timing_type \
+               table $table index_1 $index_1 index_2 $index_2 seed_base $base]
+    if {[string match *_constraint $table]} {
+      set sides [dicorel::sigma::semi_deviations $values]
+      foreach side {early late} {
+        lappend rows [dict merge $row [dict create sigma_type $side n [dict get $sides ${side}_n] \
+                                         value [format %.6g [dict get $sides $side]]]]
+      }
+    } else {
+      lappend rows [dict merge $row [dict create sigma_type early_and_late n [llength $values] \
+                                       value [format %.6g [dicorel::sigma::standard_deviation $values]]]]
+    }
+  }
+  return $rows
+}
+
+proc dicorel::montecarlo::statistics_file {lib_dir ctx} {
+  return [file join $lib_dir [dicorel::writer::library_name [dict get $ctx header]].sigma.tsv]
+}
+
+################################################################
+# CI MONTE CARLO
+
+# The CI figures of a cell at a corner: a list of dicts with name, pin,
+# related_pin, timing_type, table, sigma_type, index_1, index_2 and
+# off_grid (1 when the point lies between grid points).
+proc dicorel::montecarlo::ci_figure_list {ctx} {
+  set cell [dict get $ctx cell]
+  set figures [dict get $dicorel::ci_figures $cell]
+  lassign [dicorel::char::flop_pins $ctx] clock data out
+  set kit [dict get $ctx kit_cell]
+  set out_list {}
+  set delay [dict get $figures delay]
+  set grid [dicorel::liberty::find_table $kit [dict get $delay pin] [dict get $delay related_pin] \
+              [dict get $delay timing_type] cell_rise]
+  foreach where {reference off_grid} {
+    lassign [dict get $delay $where] row column
+    set slew [index_value [dict get $grid index_1] $row]
+    set load [index_value [dict get $grid index_2] $column]
+    foreach table {cell_rise cell_fall rise_transition fall_transition} {
+      lappend out_list [dict create name "[dict get $delay related_pin] to [dict get $delay pin] $table, $where" \
+        pin [dict get $delay pin] related_pin [dict get $delay related_pin] timing_type [dict get $delay timing_type] \
+        table $table sigma_type early_and_late index_1 $slew index_2 $load \
+        off_grid [expr {$where eq "off_grid"}]]
+    }
+  }
+  foreach group {setup hold} {
+    set figure [dict get $figures $group]
+    set grid [dicorel::liberty::find_table $kit [dict get $figure pin] [dict get $figure related_pin] \
+                [dict get $figure timing_type] [dict get $figure table]]
+    lassign [dict get $figure reference] row column
+    foreach side {early late} {
+      lappend out_list [dict create name "[dict get $figure timing_type] [dict get $figure pin] [dict get $figure table] $side" \
+        pin [dict get $figure pin] related_pin [dict get $figure related_pin] \
+        timing_type [dict get $figure timing_type] table [dict get $figure table] sigma_type $side \
+        index_1 [index_value [dict get $grid index_1] $row] index_2 [index_value [dict get $grid index_2] $column] \
+        off_grid 0]
+    }
+  }
+  return $out_list
+}
+
+# Jobs of the CI Monte Carlo of one cell at one corner. A sample is three
+# decks with one seed, which draws the same devices in each: the CLK to Q
+# figures, the setup search and the hold search.
+proc dicorel::montecarlo::ci_jobs {ctx committed} {
+  set cell [dict get $ctx cell]
+  set figures [dict get $dicorel::ci_figures $cell]
+  lassign [dicorel::char::flop_pins $ctx] clock data out
+  set kit [dict get $ctx kit_cell]
+  set delay [dict get $figures delay]
+  set grid [dicorel::liberty::find_table $kit $out $clock rising_edge cell_rise]
+  set load [lindex [dict get $grid index_2] 0]
+  set slews {}
+  set loads {}
+  foreach where {reference off_grid} {
+    lassign [dict get $delay $where] row column
+    lappend slews [index_value [dict get $grid index_1] $row]
+    lappend loads [index_value [dict get $grid index_2] $column]
+  }
+  set jobs {}
+  for {set k 1} {$k <= [count ci]} {incr k} {
+    set sample [sample_context $ctx ci $k]
+    set job [dicorel::char::clk_to_q_job $sample $clock $out [list $slews $loads]]
+    lappend jobs [dict replace $job kind delay]
+    foreach group {setup hold} {
+      set figure [dict get $figures $group]
+      lassign [dict get $figure reference] row column
+      set start [dict get [dicorel::liberty::find_table $committed $data $clock \
+                             [dict get $figure timing_type] [dict get $figure table]] values]
+      set job [dicorel::char::constraint_job $sample $data $clock $out $load \
+                 [dict get $figure timing_type] [dict get $figure table] $start [expr {100*$row + $column}]]
+      lappend jobs [dict replace $job kind constraint timing_type [dict get $figure timing_type] \
+                      table [dict get $figure table]]
+    }
+  }
+  return $jobs
+}
+
+# The committed sigma of a figure: the statistics row at a grid point, or
+# the bilinear interpolation of the committed table at an off-grid point.
+proc dicorel::montecarlo::committed_sigma {rows figure} {
+  set index_1 {}
+  set index_2 {}
+  set values [dict create]
+  foreach row $rows {
+    set same 1
+    foreach key {pin related_pin timing_type table sigma_type} {
+      if {[dict get $row $key] ne [dict get $figure $key]} {
+        set same 0
+      }
+    }
+    if {!$same} { continue }
+    lappend index_1 [dict get $row index_1]
+    lappend index_2 [dict get $row index_2]
+    dict set values [list [dict get $row index_1] [dict get $row index_2]] [dict get $row value]
+  }
+  set index_1 [lsort -real -unique $index_1]
+  set index_2 [lsort -real -unique $index_2]
+  if {[dict size $values] == 0} {
+    dicorel::fail 1510 "the statistics hold no table for [dict get $figure name]"
+  }
+  set table {}
+  foreach x $index_1 {
+    set line {}
+    foreach y $index_2 {
+      if {![dict exists $values [list $x $y]]} {
+        dicorel::fail 1511 "the statistics table of [dict get $figure name] has no point $x, $y"
+      }
+      lappend line [dict get $values [list $x $y]]
+    }
+    lappend table $line
+  }
+  return [dicorel::table::lookup [dict create index_1 $index_1 index_2 $index_2 values $table] \
+            [dict get $figure index_1] [dict get $figure index_2]]
+}
+
+# Sample values of each CI figure from finished jobs, in sample order
+proc dicorel::montecarlo::ci_values {ctx jobs results} {
+  set samples [collect $ctx $jobs $results]
+  set out [dict create]
+  foreach figure [ci_figure_list $ctx] {
+    set found ""
+    dict for {key values} $samples {
+      lassign $key pin related timing_type table index_1 index_2
+      if {$pin eq [dict get $figure pin] && $related eq [dict get $figure related_pin]
+          && $timing_type eq [dict get $figure timing_type] && $table eq [dict get $figure table]
+          && abs($index_1 - [dict get $figure index_1]) <= 1e-9*abs($index_1)
+          && abs($index_2 - [dict get $figure index_2]) <= 1e-9*abs($index_2)} {
+        set found $values
+      }
+    }
+    if {$found eq ""} {
+      dicorel::fail 1512 "no CI sample measured [dict get $figure name]"
+    }
+    dict set out [dict get $figure name] $found
+  }
+  return $out
+}
+
+# Judge every CI figure of a cell at a corner against the committed
+# statistics. Returns a list of dicts: figure, committed, value, n, low,
+# high, pass.
+proc dicorel::montecarlo::judge_ci {ctx rows samples} {
+  set out {}
+  foreach figure [ci_figure_list $ctx] {
+    set values [dict get $samples [dict get $figure name]]
+    if {[dict get $figure sigma_type] eq "early_and_late"} {
+      set value [dicorel::sigma::standard_deviation $values]
+      set n [llength $values]
+    } else {
+      set sides [dicorel::sigma::semi_deviations $values]
+      set value [dict get $sides [dict get $figure sigma_type]]
+      set n [dict get $sides [dict get $figure sigma_type]_n]
+    }
+    set committed [committed_sigma $rows $figure]
+    set verdict [dicorel::sigma::judge $committed [format %.6g $value] $n]
+    lappend out [dict merge $figure [dict create corner [dict get $ctx corner] cell [dict get $ctx cell] \
+      committed $committed value [format %.6g $value] n $n \
+      low [dict get $verdict low] high [dict get $verdict high] pass [dict get $verdict pass]]]
+  }
+  return $out
+}
+
+################################################################
+# LISTED MISSES
+
+# Key of a figure's pending row, and of its arc
+proc dicorel::montecarlo::miss_key {figure} {
+  set point [expr {[dict get $figure off_grid] ? "off_grid" : "reference"}]
+  return "sigma:[dict get $figure corner]/[dict get $figure cell]/[dict get $figure related_pin]-[dict get $figure pin]/[dict get $figure timing_type]/[dict get $figure table]/[dict get $figure sigma_type]/$point"
+}
+
+proc dicorel::montecarlo::arc_of_key {key} {
+  set parts [split [string range $key [string length sigma:] end] /]
+  if {[llength $parts] != 7} {
+    dicorel::fail 1520 "pending row $key is not sigma:CORNER/CELL/RELATED-PIN/TIMING_TYPE/TABLE/SIGMA_TYPE/POINT"
+  }
+  lassign $parts corner cell pins timing_type
+  lassign [split $pins -] related pin
+  return [list $corner $cell $pin $related $timing_type]
+}
+
+proc dicorel::montecarlo::miss_reason {result} {
+  format "seed-rule miss of %s at %s: CI sigma %s ns (n = %d) against committed %.6g ns, interval %.6g to %.6g ns" \
+    [dict get $result name] [dict get $result corner] [dict get $result value] [dict get $result n] \
+    [dict get $result committed] [dict get $result low] [dict get $result high]
+}
+
+# Listed misses of a pending file: key -> reason
+proc dicorel::montecarlo::listed_misses {pending} {
+  set out [dict create]
+  if {![file exists $pending]} {
+    return $out
+  }
+  set number 0
+  foreach line [split [dicorel::read_file $pending] "\n"] {
+    incr number
+    if {![regexp {^(sigma:\S+)\s+(.*)$} $line -> key reason]} { continue }
+    arc_of_key $key
+    if {[dict exists $out $key]} {
+      dicorel::fail 1521 "$pending line $number: $key is listed twice"
+    }
+    dict set out $key $reason
+  }
+  return $out
+}
+
+# Arcs left out of the written library: {corner cell pin related_pin timing_type}
+proc dicorel::montecarlo::left_out {misses} {
+  set out {}
+  foreach key [dict keys $misses] {
+    set arc [arc_of_key $key]
+    if {$arc ni $out} {
+      lappend out $arc
+    }
+  }
+  return $out
+}
+
+# The pending file with its sigma rows replaced by the given misses
+proc dicorel::montecarlo::pending_with {pending misses} {
+  set lines {}
+  foreach line [split [string trimright [dicorel::read_file $pending] "\n"] "\n"] {
+    if {![string match sigma:* $line]} {
+      lappend lines $line
+    }
+  }
+  dict for {key reason} $misses {
+    lappend lines [format "%-40s %s" $key $reason]
+  }
+  return "[join $lines \n]\n"
+}
+
+# Verdict of the CI check. results: judged CI figures; misses: listed
+# misses; settled: settlements by key. Returns {problems lines}: a problem
+# is a figure whose arc is in the library and misses, or a listed miss
+# that passes.
+proc dicorel::montecarlo::ci_verdict {results misses settled} {
+  set problems {}
+  set lines {}
+  set out [left_out $misses]
+  foreach result $results {
+    set key [miss_key $result]
+    set arc [list [dict get $result corner] [dict get $result cell] [dict get $result pin] \
+               [dict get $result related_pin] [dict get $result timing_type]]
+    set text [format "%s %s: CI %s ns (n = %d), committed %.6g ns, interval %.6g to %.6g ns, %s" \
+                [dict get $result corner] [dict get $result name] [dict get $result value] \
+                [dict get $result n] [dict get $result committed] [dict get $result low] \
+                [dict get $result high] [expr {[dict get $result pass] ? "pass" : "miss"}]]
+    if {[dict exists $settled $key]} {
+      set status [dicorel::sigma::settled_status [dict get $settled $key] [dict get $result value]]
+      if {$status eq "settled"} {
+        append text ", a miss settled by its settlement run"
+        lappend lines $text
+        continue
+      }
+      append text ", settlement reopened by a changed CI value"
+    }
+    if {[dict exists $misses $key]} {
+      if {[dict get $result pass]} {
+        lappend problems "$key is listed as a miss but passes: remove its row and run make lib"
+      }
+      append text ", listed"
+    } elseif {![dict get $result pass]} {
+      if {$arc in $out} {
+        append text ", arc left out by another listed miss"
+        lappend problems "$key misses and is not listed: [miss_reason $result]"
+      } else {
+        lappend problems "$key misses while its arc's sigma is in the library: [miss_reason $result]"
+      }
+    }
+    lappend lines $text
+  }
+  return [list $problems $lines]
+}
+
+################################################################
+# RUN SETS
+
+# Full build of the sigma of every built cell at each corner, into
+# statistics files in out_dir. committed_dir holds the nominal library
+# whose constraint values start the searches.
+proc dicorel::montecarlo::full_build {corners cells out_dir committed_dir} {
+  set jobs {}
+  set plan {}
+  foreach corner $corners {
+    set ctx [dicorel::char::context $corner]
+    set file [file join $committed_dir [dicorel::char::library_file_name $ctx]]
+    foreach cell $cells {
+      set cell_ctx [dicorel::char::cell_context $ctx $cell]
+      set cell_jobs [full_jobs $cell_ctx [dicorel::char::committed_cell $file $cell]]
+      lappend plan [list $corner $cell_ctx $cell_jobs]
+      set jobs [concat $jobs $cell_jobs]
+    }
+  }
+  set results [dicorel::run::batch $jobs]
+  set stats $dicorel::run::last_stats
+  set written {}
+  foreach corner $corners {
+    set rows {}
+    set ctx ""
+    foreach entry $plan {
+      lassign $entry entry_corner cell_ctx cell_jobs
+      if {$entry_corner ne $corner} { continue }
+      set ctx $cell_ctx
+      set samples [collect $cell_ctx $cell_jobs $results]
+      set rows [concat $rows [statistics [dict get $cell_ctx cell] $samples full]]
+    }
+    set path [statistics_file $out_dir $ctx]
+    dicorel::lvf::write_statistics $path $rows
+    lappend written $path
+  }
+  return [list $written $stats]
+}
+
+# The CI Monte Carlo of every built cell at each corner, judged against the
+# statistics files in lib_dir. Returns the judged figures.
+proc dicorel::montecarlo::ci_run {corners cells lib_dir} {
+  set jobs {}
+  set plan {}
+  foreach corner $corners {
+    set ctx [dicorel::char::context $corner]
+    set file [file join $lib_dir [dicorel::char::library_file_name $ctx]]
+    foreach cell $cells {
+      set cell_ctx [dicorel::char::cell_context $ctx $cell]
+      set cell_jobs [ci_jobs $cell_ctx [dicorel::char::committed_cell $file $cell]]
+      lappend plan [list $cell_ctx $cell_jobs]
+      set jobs [concat $jobs $cell_jobs]
+    }
+  }
+  set results [dicorel::run::batch $jobs]
+  set judged {}
+  foreach entry $plan {
+    lassign $entry cell_ctx cell_jobs
+    set rows [dicorel::lvf::read_statistics [statistics_file $lib_dir $cell_ctx]]
+    set rows [lmap row $rows {expr {[dict get $row cell] eq [dict get $cell_ctx cell] ? $row : [continue]}}]
+    set judged [concat $judged [judge_ci $cell_ctx $rows [ci_values $cell_ctx $cell_jobs $results]]]
+  }
+  return $judged
+}
