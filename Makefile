@@ -2,12 +2,12 @@ DICOREL = bin/dicorel
 JOBS ?= $(shell nproc)
 SIGNOFF = signoff run signoff/dicorel.toml
 
-.PHONY: all setup lib unit correlate per-arc test bench report signoff-report clean
+.PHONY: all setup lib unit correlate per-arc check-sigma check-lvf settle test bench report signoff-report clean
 
 # Main job: dfxtp_1 at both corners into build/lib, each search confirming lib/
 all: setup
-	$(DICOREL) scripts/write_lib.tcl -out_dir build/lib -committed_dir lib -jobs $(JOBS) \
-	  -note "made by make (bin/dicorel scripts/write_lib.tcl -out_dir build/lib -committed_dir lib)" \
+	$(DICOREL) scripts/write_lib.tcl -out_dir build/lib -committed_dir lib -sigma committed -jobs $(JOBS) \
+	  -note "made by make (bin/dicorel scripts/write_lib.tcl -out_dir build/lib -committed_dir lib -sigma committed)" \
 	  -report build/lib/build.md
 
 setup:
@@ -15,8 +15,8 @@ setup:
 
 # Full characterisation, committed
 lib: setup
-	$(DICOREL) scripts/write_lib.tcl -out_dir lib -jobs $(JOBS) \
-	  -note "made by make lib (bin/dicorel scripts/write_lib.tcl -out_dir lib)" \
+	$(DICOREL) scripts/write_lib.tcl -out_dir lib -sigma full -jobs $(JOBS) \
+	  -note "made by make lib (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full)" \
 	  -report reports/lib_build.md
 
 unit: setup
@@ -32,9 +32,23 @@ per-arc: setup
 	$(DICOREL) scripts/correlate.tcl -lib_dir lib -out reports/per_arc.md -jobs $(JOBS) \
 	  -note "make per-arc (bin/dicorel scripts/correlate.tcl -lib_dir lib -out reports/per_arc.md)"
 
+# CI Monte Carlo against the committed statistics
+check-sigma: setup
+	$(DICOREL) scripts/check_sigma.tcl -lib_dir lib -jobs $(JOBS) -report build/sigma_ci.md
+
+# Every written sigma table of build/lib against the statistics in lib/
+check-lvf: all
+	$(DICOREL) scripts/check_lvf.tcl -lib_dir build/lib
+
+# One settlement run for each listed sigma miss
+settle: setup
+	$(DICOREL) scripts/settle.tcl -lib_dir lib -jobs $(JOBS)
+
 # signoff judges build/lib, and its [[rebuilt]] check holds lib/ equal to it
 test: unit
 	$(MAKE) correlate
+	$(MAKE) check-lvf
+	$(MAKE) check-sigma
 	@status=0; \
 	$(SIGNOFF) || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \

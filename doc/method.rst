@@ -394,3 +394,70 @@ The parser's fixtures in ``tests/cases/arcs/`` were printed by ``sta`` with
 the kit's tt_100C_1v80 Liberty on a small design of one nand2_1, dfxtp_1,
 dfrtp_4, dlxtp_1 and dlclkp_2, with and without a SPEF. ``generate.tcl``
 in that folder made them.
+
+Monte Carlo
+-----------
+
+Sigma comes from mismatch alone: a sample reads the corner's ``tt_mm`` or
+``ss_mm`` section of ``sky130.lib.spice`` (``MC_MM_SWITCH=1``,
+``MC_PR_SWITCH=0``) through its include list, with ``.option seed`` set to
+the run set's base plus the sample number. The bases are fixed in
+``tcl/dicorel/config.tcl``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run set
+     - seed base
+     - samples
+   * - full build (``make lib``)
+     - 1000
+     - 50 at every grid point, 200 at the reference points and the four
+       grid points around each off-grid CI figure
+   * - CI check (``make check-sigma``)
+     - 5000
+     - 50 a corner
+   * - settlement (``make settle``)
+     - 9000
+     - 1000 at the point of each listed miss
+   * - path Monte Carlo
+     - 13000
+     - not built yet
+
+A sample runs the same deck templates as the nominal tables. A deck keeps
+its draw across ``alterparam``, ``tran`` and ``reset`` (test mc-1.3), and
+decks with one seed draw the same devices, so the CLK to Q grid and the
+four constraint tables of sample k are one device draw in five decks. The
+CI check runs three decks a sample with one seed (the CLK to Q points, the
+setup search and the hold search), where the plan has one deck.
+
+Constraint searches in a sample start from the committed nominal value on
+the 1 ps lattice, as in ``make``. Mismatch moves the boundary by tens of ps
+at the slow slews, so a search takes 7 to 12 transients a point
+(reference, the start value, one or two widenings and the halvings), more
+than the five the plan allows for.
+
+Delay and transition sigma is the sample standard deviation. Constraint
+sigma is written twice, early as the semi-deviation of the samples below
+the sample mean and late as that of the samples above it, each with its own
+count. The full build writes the statistics next to the Liberty as
+``lib/dicorel_KITCORNER.sigma.tsv``, and every build, ``make lib`` and
+``make`` alike, writes the LVF tables from that file alone.
+
+The CI check judges the CI figures of ``config.tcl`` (CLK to Q at the
+reference point (3, 3) and the off-grid point (3.5, 3.5), both edges,
+delay and transition, and setup and hold of D rising at (1, 2), early and
+late) against the committed statistics by the seed rule, off the grid
+against the committed table interpolated. A figure that misses takes its
+arc's sigma tables out of the written library and stands in
+``signoff/pending`` as ``sigma:CORNER/CELL/RELATED-PIN/TIMING_TYPE/TABLE/
+SIGMA_TYPE/POINT`` with both values and the interval. ``make lib`` runs the
+check and writes those rows itself. CI fails when a figure whose arc is in
+the library misses and when a listed miss passes. ``make settle`` runs the
+settlement of each listed miss and commits a pass in ``lib/settled.tsv``,
+which CI accepts while the figure's CI value is unchanged.
+
+signoff simulates one sigma again: ``benches/clk_to_q_sigma.sp`` measures
+dfxtp_1 CLK to Q at the reference point, and two ``[[spec]]`` rows take
+its sigma over 50 mismatch samples at the hot corner with bounds from the
+committed value by the seed rule.

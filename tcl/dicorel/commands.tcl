@@ -204,3 +204,135 @@ proc dicorel_correlate {args} {
   puts "wrote $keys(-out)"
   return $rows
 }
+
+sta::define_cmd_args "dicorel_check_sigma" {[-lib_dir dir]\
+                                            [-pending file]\
+                                            [-settled file]\
+                                            [-corners corners]\
+                                            [-jobs count]\
+                                            [-report file]}
+
+# The CI Monte Carlo against the committed statistics. Fails when a figure
+# whose arc's sigma is in the library misses, or a listed miss passes.
+proc dicorel_check_sigma {args} {
+  sta::parse_key_args "dicorel_check_sigma" args \
+    keys {-lib_dir -pending -settled -corners -jobs -report} flags {} 1
+  set lib_dir [file join $dicorel::root lib]
+  if {[info exists keys(-lib_dir)]} {
+    set lib_dir $keys(-lib_dir)
+  }
+  set pending [file join $dicorel::root signoff pending]
+  if {[info exists keys(-pending)]} {
+    set pending $keys(-pending)
+  }
+  set settled_file [file join $lib_dir settled.tsv]
+  if {[info exists keys(-settled)]} {
+    set settled_file $keys(-settled)
+  }
+  set corners [dict keys $dicorel::corners]
+  if {[info exists keys(-corners)]} {
+    set corners $keys(-corners)
+  }
+  if {[info exists keys(-jobs)]} {
+    dicorel::run::set_jobs $keys(-jobs)
+  }
+  set settled [dict create]
+  foreach settlement [dicorel::sigma::read_settled $settled_file] {
+    dict set settled [dicorel::montecarlo::settlement_miss_key $settlement] $settlement
+  }
+  set judged [dicorel::montecarlo::ci_run $corners $dicorel::built_cells $lib_dir]
+  lassign [dicorel::montecarlo::ci_verdict $judged [dicorel::montecarlo::listed_misses $pending] $settled] problems lines
+  set text "# CI Monte Carlo\n\n[dicorel::montecarlo::count ci] samples a corner, seed base [dict get $dicorel::seed_bases ci].\n\n"
+  foreach line $lines {
+    append text "- $line\n"
+    puts "sigma: $line"
+  }
+  if {[info exists keys(-report)]} {
+    dicorel::write_file $keys(-report) $text
+  }
+  if {$problems ne ""} {
+    dicorel::fail 908 "the CI Monte Carlo fails:\n[join $problems \n]"
+  }
+  puts "sigma: [llength $judged] CI figures checked"
+}
+
+sta::define_cmd_args "dicorel_settle" {[-lib_dir dir]\
+                                       [-pending file]\
+                                       [-jobs count]}
+
+# One settlement run for each listed miss: fresh samples at the figure's
+# point with the settlement seed base, judged against the committed value
+# by the interval of the CI run that missed. A pass goes into
+# lib/settled.tsv with the CI value it settles, and its pending row goes.
+proc dicorel_settle {args} {
+  sta::parse_key_args "dicorel_settle" args keys {-lib_dir -pending -jobs} flags {} 1
+  set lib_dir [file join $dicorel::root lib]
+  if {[info exists keys(-lib_dir)]} {
+    set lib_dir $keys(-lib_dir)
+  }
+  set pending [file join $dicorel::root signoff pending]
+  if {[info exists keys(-pending)]} {
+    set pending $keys(-pending)
+  }
+  if {[info exists keys(-jobs)]} {
+    dicorel::run::set_jobs $keys(-jobs)
+  }
+  set misses [dicorel::montecarlo::listed_misses $pending]
+  if {[dict size $misses] == 0} {
+    puts "settle: no listed miss"
+    return
+  }
+  set corners [dict keys $dicorel::corners]
+  set judged [dicorel::montecarlo::ci_run $corners $dicorel::built_cells $lib_dir]
+  set jobs {}
+  set plan {}
+  foreach result $judged {
+    set key [dicorel::montecarlo::miss_key $result]
+    if {![dict exists $misses $key]} { continue }
+    set ctx [dicorel::char::cell_context [dicorel::char::context [dict get $result corner]] [dict get $result cell]]
+    set file [file join $lib_dir [dicorel::char::library_file_name $ctx]]
+    set figure_jobs [dicorel::montecarlo::settlement_jobs $ctx \
+                       [dicorel::char::committed_cell $file [dict get $result cell]] $result]
+    lappend plan [list $key $result $ctx $figure_jobs]
+    set jobs [concat $jobs $figure_jobs]
+  }
+  set results [dicorel::run::batch $jobs]
+
+  set settled_file [file join $lib_dir settled.tsv]
+  set columns {cell arc edge table sigma_type index_1 index_2 ci_value ci_n settlement_value settlement_n seed_base committed low high}
+  set text "[join $columns \t]\n"
+  foreach row [dicorel::sigma::read_settled $settled_file] {
+    append text [join [lmap column $columns {dict get $row $column}] \t] "\n"
+  }
+  foreach entry $plan {
+    lassign $entry key result ctx figure_jobs
+    set samples [dict values [dicorel::montecarlo::collect $ctx $figure_jobs $results]]
+    set samples [lindex [lmap values $samples {expr {[llength $values] == [dicorel::montecarlo::count settlement] ? $values : [continue]}}] 0]
+    if {[dict get $result sigma_type] eq "early_and_late"} {
+      set value [dicorel::sigma::standard_deviation $samples]
+      set n [llength $samples]
+    } else {
+      set sides [dicorel::sigma::semi_deviations $samples]
+      set value [dict get $sides [dict get $result sigma_type]]
+      set n [dict get $sides [dict get $result sigma_type]_n]
+    }
+    set point [expr {[dict get $result off_grid] ? "off_grid" : "reference"}]
+    set row [dict create cell [dict get $result cell] \
+      arc "[dict get $result corner]/[dict get $result related_pin]-[dict get $result pin]/[dict get $result timing_type]" \
+      edge $point table [dict get $result table] sigma_type [dict get $result sigma_type] \
+      index_1 [dict get $result index_1] index_2 [dict get $result index_2] \
+      ci_value [dict get $result value] ci_n [dict get $result n] \
+      settlement_value [format %.6g $value] settlement_n $n \
+      seed_base [dict get $dicorel::seed_bases settlement] committed [format %.6g [dict get $result committed]] \
+      low [format %.6g [dict get $result low]] high [format %.6g [dict get $result high]]]
+    if {[dicorel::sigma::settlement_passes $row]} {
+      append text [join [lmap column $columns {dict get $row $column}] \t] "\n"
+      dict unset misses $key
+      puts "settle: $key settled, [format %.6g $value] ns from $n samples within [dict get $row low] to [dict get $row high] ns"
+    } else {
+      puts "settle: $key stays a miss, [format %.6g $value] ns from $n samples outside [dict get $row low] to [dict get $row high] ns"
+    }
+  }
+  dicorel::write_file $settled_file $text
+  dicorel::write_file $pending [dicorel::montecarlo::pending_with $pending $misses]
+}

@@ -492,3 +492,47 @@ proc dicorel::montecarlo::ci_run {corners cells lib_dir} {
   }
   return $judged
 }
+
+################################################################
+# SETTLEMENT
+
+# Jobs of the settlement run of one CI figure: its point alone in every
+# sample of the settlement seed base.
+proc dicorel::montecarlo::settlement_jobs {ctx committed figure} {
+  lassign [dicorel::char::flop_pins $ctx] clock data out
+  set kit [dict get $ctx kit_cell]
+  set grid [dicorel::liberty::find_table $kit $out $clock rising_edge cell_rise]
+  set load [lindex [dict get $grid index_2] 0]
+  set jobs {}
+  for {set k 1} {$k <= [count settlement]} {incr k} {
+    set sample [sample_context $ctx settlement $k]
+    if {[dict get $figure sigma_type] eq "early_and_late"} {
+      set job [dicorel::char::clk_to_q_job $sample $clock $out \
+                 [list [list [dict get $figure index_1]] [list [dict get $figure index_2]]]]
+      lappend jobs [dict replace $job kind delay]
+    } else {
+      set constraint [dicorel::liberty::find_table $kit $data $clock [dict get $figure timing_type] [dict get $figure table]]
+      set row [expr {[lsearch -real [dict get $constraint index_1] [dict get $figure index_1]] + 1}]
+      set column [expr {[lsearch -real [dict get $constraint index_2] [dict get $figure index_2]] + 1}]
+      set start [dict get [dicorel::liberty::find_table $committed $data $clock \
+                             [dict get $figure timing_type] [dict get $figure table]] values]
+      set job [dicorel::char::constraint_job $sample $data $clock $out $load \
+                 [dict get $figure timing_type] [dict get $figure table] $start [expr {100*$row + $column}]]
+      lappend jobs [dict replace $job kind constraint timing_type [dict get $figure timing_type] \
+                      table [dict get $figure table]]
+    }
+  }
+  return $jobs
+}
+
+# A row of lib/settled.tsv names its figure by cell, arc (CORNER/RELATED-PIN/
+# TIMING_TYPE), edge (the point: reference or off_grid), table and
+# sigma_type; this is the key of the figure's pending row.
+proc dicorel::montecarlo::settlement_miss_key {settlement} {
+  set parts [split [dict get $settlement arc] /]
+  if {[llength $parts] != 3} {
+    dicorel::fail 1530 "settlement of [dict get $settlement cell]: arc '[dict get $settlement arc]' is not CORNER/RELATED-PIN/TIMING_TYPE"
+  }
+  lassign $parts corner pins timing_type
+  return "sigma:$corner/[dict get $settlement cell]/$pins/$timing_type/[dict get $settlement table]/[dict get $settlement sigma_type]/[dict get $settlement edge]"
+}
