@@ -394,3 +394,119 @@ The parser's fixtures in ``tests/cases/arcs/`` were printed by ``sta`` with
 the kit's tt_100C_1v80 Liberty on a small design of one nand2_1, dfxtp_1,
 dfrtp_4, dlxtp_1 and dlclkp_2, with and without a SPEF. ``generate.tcl``
 in that folder made them.
+
+Sigma statistics
+----------------
+
+Sigma is taken from the Monte Carlo samples of one figure in
+``tcl/dicorel/sigma.tcl``. Delay and transition sigma is the sample
+standard deviation (n - 1). Constraint sigma is split into an early and a
+late semi-deviation, each over the samples on its own side of the sample
+mean, sqrt(sum((x - mean)^2) / (n_side - 1)). A sample equal to the mean
+joins neither side. Fewer than 2 samples, a side with fewer than 2, or a
+sample that is not a finite number stops the run.
+
+Seed rule
+~~~~~~~~~
+
+A CI sigma of n samples passes against the committed sigma s when it lies
+inside s times sqrt(chi2(0.025, n - 1) / (n - 1)) to
+s times sqrt(chi2(0.975, n - 1) / (n - 1)), ends included, or within 0.5 ps
+of s. For early and late sigma, n is the count on that side. At an off-grid
+CI figure, s is the committed table interpolated by
+``dicorel::table::lookup``.
+
+.. list-table:: Interval as a share of the committed sigma
+   :header-rows: 1
+
+   * - n
+     - low
+     - high
+   * - 50
+     - 0.8025
+     - 1.1971
+   * - 200
+     - 0.9018
+     - 1.0981
+
+The chi-square quantile is found by bisection on tcllib's
+``math::statistics::cdf-chisquare``, the regularized incomplete gamma
+function, and matches the published chi2(0.025, 49) = 31.555,
+chi2(0.975, 49) = 70.222, chi2(0.025, 199) = 161.826 and
+chi2(0.975, 199) = 239.960 to 0.001. OpenSTA's handler for unknown commands
+runs the result of an autoloaded command as a command, which breaks
+tcllib's autoloaded ``math::ln_Gamma``, so we load it explicitly before the
+first quantile.
+
+A correct table still misses now and then. ``tests/sigma.test`` (sigma-4.1)
+judges 2000 drawn cases of a 10 ps sigma with a fixed seed, 50 CI samples
+against 200 committed ones:
+
+.. list-table:: False-miss rate of a correct table, 2000 draws
+   :header-rows: 1
+
+   * - point
+     - misses
+     - rate
+   * - reference point
+     - 145
+     - 7.25%
+   * - off-grid point, four grid points of 200 samples
+     - 113
+     - 5.65%
+
+The test accepts 5 to 11% for each. Its four grid points are drawn
+independently, so the interpolated value scatters less than one grid point
+and the off-grid rate comes out below the reference rate. In the full build
+one deck covers the whole grid of an arc group, so neighbouring grid points
+share their device draws and the off-grid rate will lie closer to the
+reference rate.
+
+Settlements
+~~~~~~~~~~~
+
+A miss can be settled once by 1000 fresh samples whose seed base is fixed
+before they are run. The settlement value is judged against the committed
+value with the interval of the CI run that missed, not with the interval of
+1000 samples, or by the same 0.5 ps. Settlements are kept in
+``lib/settled.tsv``, tab separated, with a header line of these columns in
+any order:
+
+.. list-table:: Columns of lib/settled.tsv
+   :header-rows: 1
+
+   * - column
+     - contents
+   * - ``cell``, ``arc``, ``edge``, ``table``, ``sigma_type``
+     - the figure, ``edge`` rise or fall, ``table`` one of the six nominal
+       table names, ``sigma_type`` early_and_late, early or late
+   * - ``index_1``, ``index_2``
+     - the point of the figure
+   * - ``ci_value``, ``ci_n``
+     - the CI sigma that missed (ns) and its sample count
+   * - ``settlement_value``, ``settlement_n``, ``seed_base``
+     - the settlement sigma (ns), its sample count and seed base
+   * - ``committed``, ``low``, ``high``
+     - the committed sigma and the CI run's interval around it (ns)
+
+Values are written with ``%.6g``. The first seven columns are the key, with
+index values compared as numbers. The reader stops with the file and line
+on an unknown, missing or repeated column, a row with the wrong number of
+fields, a value that is not a number or not in its list, a repeated key and
+``low`` or ``high`` that is not the interval of ``committed`` at ``ci_n``. A
+missing file holds no settlement.
+
+A settled figure stays settled while its CI value, written with ``%.6g``,
+equals the settled ``ci_value``. Any change that moves the written CI value
+reopens the miss.
+
+Planted fault
+~~~~~~~~~~~~~
+
+``tests/faults/clamped_lookup.patch`` makes ``dicorel::table::lookup``
+return the nearest grid point instead of interpolating. The interpolation
+tests of ``tests/table.test`` catch it (table-1.2, 1.3, 1.5 and 1.6 fail),
+and the ``clamped_lookup`` entry in ``signoff/dicorel.toml`` runs them. The
+off-grid CI figure is not credited with it, because at the midpoint of
+neighbours 40% apart the clamped value still lies inside 0.80 to 1.20 of the
+interpolated one.
