@@ -131,7 +131,7 @@ test mc-3.3 {listed misses name their arc, and a garbled or doubled row fails} -
 
 test mc-3.4 {a settled miss holds while its CI value is unchanged and reopens when it moves} -body {
   set misses [dict create $mc_key reason]
-  set settlement [dict create cell sky130_fd_sc_hd__dfxtp_1 arc hot/CLK-Q/rising_edge edge reference \
+  set settlement [dict create cell sky130_fd_sc_hd__dfxtp_1 arc hot/CLK-Q/rising_edge/reference edge rise \
     table cell_rise sigma_type early_and_late index_1 0.0531 index_2 0.0035 ci_value 0.002 ci_n 50 \
     settlement_value 0.0026 settlement_n 1000 seed_base 9000 committed 0.0025 low 0.002 high 0.003]
   set settled [dict create [dicorel::montecarlo::settlement_miss_key $settlement] $settlement]

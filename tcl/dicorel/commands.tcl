@@ -237,7 +237,7 @@ proc dicorel_check_sigma {args} {
     dicorel::run::set_jobs $keys(-jobs)
   }
   set settled [dict create]
-  foreach settlement [dicorel::sigma::read_settled $settled_file] {
+  dict for {key settlement} [dicorel::sigma::read_settled $settled_file] {
     dict set settled [dicorel::montecarlo::settlement_miss_key $settlement] $settlement
   }
   set judged [dicorel::montecarlo::ci_run $corners $dicorel::built_cells $lib_dir]
@@ -301,7 +301,7 @@ proc dicorel_settle {args} {
   set settled_file [file join $lib_dir settled.tsv]
   set columns {cell arc edge table sigma_type index_1 index_2 ci_value ci_n settlement_value settlement_n seed_base committed low high}
   set text "[join $columns \t]\n"
-  foreach row [dicorel::sigma::read_settled $settled_file] {
+  dict for {key row} [dicorel::sigma::read_settled $settled_file] {
     append text [join [lmap column $columns {dict get $row $column}] \t] "\n"
   }
   foreach entry $plan {
@@ -317,9 +317,10 @@ proc dicorel_settle {args} {
       set n [dict get $sides [dict get $result sigma_type]_n]
     }
     set point [expr {[dict get $result off_grid] ? "off_grid" : "reference"}]
+    set edge [expr {[string match *rise* [dict get $result table]] ? "rise" : "fall"}]
     set row [dict create cell [dict get $result cell] \
-      arc "[dict get $result corner]/[dict get $result related_pin]-[dict get $result pin]/[dict get $result timing_type]" \
-      edge $point table [dict get $result table] sigma_type [dict get $result sigma_type] \
+      arc "[dict get $result corner]/[dict get $result related_pin]-[dict get $result pin]/[dict get $result timing_type]/$point" \
+      edge $edge table [dict get $result table] sigma_type [dict get $result sigma_type] \
       index_1 [dict get $result index_1] index_2 [dict get $result index_2] \
       ci_value [dict get $result value] ci_n [dict get $result n] \
       settlement_value [format %.6g $value] settlement_n $n \

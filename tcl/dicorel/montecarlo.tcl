@@ -526,13 +526,13 @@ proc dicorel::montecarlo::settlement_jobs {ctx committed figure} {
 }
 
 # A row of lib/settled.tsv names its figure by cell, arc (CORNER/RELATED-PIN/
-# TIMING_TYPE), edge (the point: reference or off_grid), table and
+# TIMING_TYPE/POINT, the point reference or off_grid), edge, table and
 # sigma_type; this is the key of the figure's pending row.
 proc dicorel::montecarlo::settlement_miss_key {settlement} {
   set parts [split [dict get $settlement arc] /]
-  if {[llength $parts] != 3} {
-    dicorel::fail 1530 "settlement of [dict get $settlement cell]: arc '[dict get $settlement arc]' is not CORNER/RELATED-PIN/TIMING_TYPE"
+  if {[llength $parts] != 4} {
+    dicorel::fail 1530 "settlement of [dict get $settlement cell]: arc '[dict get $settlement arc]' is not CORNER/RELATED-PIN/TIMING_TYPE/POINT"
   }
-  lassign $parts corner pins timing_type
-  return "sigma:$corner/[dict get $settlement cell]/$pins/$timing_type/[dict get $settlement table]/[dict get $settlement sigma_type]/[dict get $settlement edge]"
+  lassign $parts corner pins timing_type point
+  return "sigma:$corner/[dict get $settlement cell]/$pins/$timing_type/[dict get $settlement table]/[dict get $settlement sigma_type]/$point"
 }
