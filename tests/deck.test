@@ -30,3 +30,7 @@ test deck-1.5 {parameter names are found once each, in order} -body {
 test deck-2.1 {negative values reach compose in parentheses, because ngspice reads "5 -4" as 1} -body {
   dicorel::deck::vector {5 -4 0 -0.5e-12 7}
 } -result {5 (-4) 0 (-0.5e-12) 7}
+
+test deck-2.2 {a lone value is written twice, because ngspice cannot index a vector of one} -body {
+  list [dicorel::deck::vector {-3}] [dicorel::deck::vector {1 2}]
+} -result {{(-3) (-3)} {1 2}}

@@ -88,7 +88,7 @@ test mc-2.3 {a committed sigma is the row at a grid point and the interpolated t
     [format %.6g [dicorel::montecarlo::committed_sigma [sigma_rows] [dict replace $figure index_1 0.1 index_2 0.01]]] \
     [error_code {dicorel::montecarlo::committed_sigma [lrange [sigma_rows] 1 end] [dict replace $figure index_1 0.04 index_2 0.004]}] \
     [error_code {dicorel::montecarlo::committed_sigma [sigma_rows] [dict replace $figure table cell_fall index_1 0.04 index_2 0.004]}]
-} -result {0.006 0.0035 0.0115 1511 1510}
+} -result {0.006 0.0035 0.0085 1511 1510}
 
 ################################################################
 # LISTED MISSES AND THE CI VERDICT

@@ -62,8 +62,13 @@ proc dicorel::deck::list_of {values suffix} {
   return [join $out " "]
 }
 
-# Values for ngspice's compose, which reads "5 -4" as the one value 1
+# Values for ngspice's compose, which reads "5 -4" as the one value 1.
+# ngspice cannot index a vector of one value, so a lone value is written
+# twice and the deck's loop measures its point twice.
 proc dicorel::deck::vector {values} {
+  if {[llength $values] == 1} {
+    set values [concat $values $values]
+  }
   set out {}
   foreach v $values {
     lappend out [expr {[string index $v 0] eq "-" ? "($v)" : $v}]
