@@ -394,3 +394,133 @@ The parser's fixtures in ``tests/cases/arcs/`` were printed by ``sta`` with
 the kit's tt_100C_1v80 Liberty on a small design of one nand2_1, dfxtp_1,
 dfrtp_4, dlxtp_1 and dlclkp_2, with and without a SPEF. ``generate.tcl``
 in that folder made them.
+
+LVF
+---
+
+Our Liberty carries the sigma of each nominal table as an LVF table on the
+same grid, taken from a statistics file beside the library,
+``lib/dicorel_KITCORNER.sigma.tsv``. The writer reads nothing else for
+sigma. ``dicorel::lvf::attach`` adds the tables to the cell dicts of the
+characteriser, and ``dicorel::writer`` writes them after the nominal tables
+of their timing group:
+
+- ``ocv_sigma_cell_rise``, ``ocv_sigma_cell_fall``,
+  ``ocv_sigma_rise_transition`` and ``ocv_sigma_fall_transition`` with
+  ``sigma_type : "early_and_late"``;
+- ``ocv_sigma_rise_constraint`` and ``ocv_sigma_fall_constraint`` twice,
+  first with ``sigma_type : "early"`` and then with ``"late"``.
+
+The sigma tables name templates of our own (``dicorel_sigma_delay_7x7_1``,
+``dicorel_sigma_constraint_3x3_1``) with the variables and the kit's index
+values of the nominal template. A table is attached only when the file
+holds every point of its grid, and a cell, arc or table on the leave-out
+list is not attached. An entry of that list is ``{cell}``,
+``{cell pin related_pin timing_type}`` or the same with the table name.
+With no rows the writer gives the nominal library byte for byte as before.
+
+We write the Liberty names only. OpenSTA 3.1.0 looks for constraint sigma
+under ``ocv_sigma_rise_constraiint`` and ``ocv_sigma_fall_constraiint``,
+which are not Liberty, so it does not apply ours (below).
+
+Statistics file
+~~~~~~~~~~~~~~~
+
+The file is tab separated with the column names on the first line, in any
+order. One row holds one grid point of one table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - contents
+   * - ``cell``, ``pin``, ``related_pin``
+     - the timing group, with ``pin`` the pin that holds it (Q for CLK to
+       Q, D for setup and hold)
+   * - ``timing_type``
+     - ``rising_edge``, ``setup_rising``, ``hold_rising``
+   * - ``table``
+     - the nominal table that the sigma belongs to
+   * - ``sigma_type``
+     - ``early_and_late`` for delay and transition, ``early`` or ``late``
+       for constraints
+   * - ``index_1``, ``index_2``
+     - the grid point, as the kit's index values (ns, pF)
+   * - ``n``
+     - samples behind the value, for early and late the count on that side
+   * - ``value``
+     - sigma in ns, written with ``%.6g``
+   * - ``seed_base``
+     - seed base of the run set
+
+``read_statistics`` stops with the file and line on a missing, unknown or
+repeated column, a row with the wrong number of fields, a number that is
+garbled or not positive, ``n`` below 2, a table or ``sigma_type`` that does
+not fit the timing type, a repeated grid point and a table that misses a
+point of its grid. The grid is the set of ``index_1`` and ``index_2``
+values that the table's own rows carry. ``write_statistics`` reads its
+text back before it writes the file.
+
+Read-back check
+~~~~~~~~~~~~~~~
+
+``dicorel::lvf::check_readback`` reads a written library back and compares
+every ``ocv_sigma`` table with the statistics file, keyed by cell, pin,
+related pin, timing type, table and ``sigma_type``. Values must agree at
+``%.6g``, the precision of the file, and index values at ``%.10g``, the
+precision of the writer. It fails on a differing value, a grid point on
+one side only, a table in the file that is not written, a written table
+that the file lacks and a left-out table that is written anyway. The
+message names the first five differences and the count. The check catches
+a swapped table whatever its values, which the seed rule cannot, because
+the early and late sides of a near-normal spread are alike.
+
+``bin/dicorel scripts/check_lvf.tcl -lib_dir DIR`` runs the check on every
+``dicorel_*.lib`` in DIR against ``lib/``, or ``-statistics_dir``, with an
+optional ``-leave_out`` list. It prints one line a corner and exits 1 when
+any corner fails, when a statistics file has no Liberty in DIR, and when
+DIR holds no library.
+
+OpenSTA and POCV
+~~~~~~~~~~~~~~~~
+
+OpenSTA 3.1.0 takes the POCV mode from the variable ``sta_pocv_mode``
+(``scalar``, ``normal`` or ``skew_normal``), which ``sta::set_pocv_mode``
+sets. We set ``set sta_pocv_mode normal`` before ``read_liberty``. It then
+reads our LVF without a warning, ``report_dcalc`` prints the delay and
+slew sigma of CLK to Q, and ``report_slack -report_variance PIN`` prints
+each slack as ``mean[sigma]``. The setup and hold arcs show no
+``Check sigma``.
+
+Test ``lvf-4.2`` times a dfxtp_1 into a dfxtp_1 (``tests/cases/lvf/``) in a
+child ``sta`` with every constraint sigma at 0 and at 0.1 ns. The slack
+sigmas at the capture D pin are equal. With the 0.1 ns tables renamed to
+the misspelled names, every slack sigma grows, so the test can see a
+constraint sigma that OpenSTA reads. Our own slack sigma must add the
+constraint sigma from our table.
+
+Switching the mode after a timing update:
+
+- from ``scalar`` to ``normal`` prints nothing, and the next report stops
+  ``sta`` with a segmentation fault (``lvf-4.3``), so the mode must be set
+  before the design is read;
+- from ``normal`` to ``scalar`` prints nothing, and the next report gives
+  the slack without sigma (``lvf-4.4``).
+
+Planted fault
+~~~~~~~~~~~~~
+
+``tests/faults/early_into_late.patch`` makes the writer put the early hold
+sigma into the late table. Its ``[[fault]]`` entry rebuilds ``build/lib``
+with ``make`` and runs ``scripts/check_lvf.tcl -lib_dir build/lib``, which
+prints ``ocv_sigma read-back differs from`` on the patched copy. Until
+``lib/*.sigma.tsv`` is committed and ``make`` writes the LVF, the check
+fails on a clean copy too, so the entry catches nothing yet. Test
+``lvf-5.1`` applies the patch to a scratch copy with the fixture
+statistics, where the clean copy passes and the patched one fails on the
+late hold table.
+
+The fixture ``tests/cases/lvf/dicorel_tt_100C_1v80.sigma.tsv`` is written
+by ``generate.tcl`` in that folder on the grids of ``lib/``. Its sigmas
+follow made-up formulas, with every table different and each late hold
+sigma twice the early one, and come from no run.

@@ -32,6 +32,12 @@ namespace eval dicorel::writer {
     mpw {related_pin_transition}
   }
   variable pg_types {primary_power primary_ground nwell pwell}
+
+  # sigma_type of the ocv_sigma tables of each table kind
+  variable sigma_types {
+    delay {early_and_late}
+    constraint {early late}
+  }
 }
 
 ################################################################
@@ -215,7 +221,7 @@ proc dicorel::writer::canonical_timing {timing cell pin names} {
   if {![dict exists $kinds $type]} {
     dicorel::fail 808 "$where: timing_type $type is not one the writer knows ([join [dict keys $kinds] {, }])"
   }
-  known_keys $timing {related_pin timing_type timing_sense tables} $where
+  known_keys $timing {related_pin timing_type timing_sense tables sigma} $where
   set kind [dict get $kinds $type]
   set out [dict create related_pin $related timing_type $type]
   if {[dict exists $timing timing_sense]} {
@@ -243,6 +249,63 @@ proc dicorel::writer::canonical_timing {timing cell pin names} {
     }
   }
   dict set out tables $canonical
+  if {[dict exists $timing sigma]} {
+    set sigma [canonical_sigma [dict get $timing sigma] $kind $canonical $dims $where]
+    if {[dict size $sigma] > 0} {
+      dict set out sigma $sigma
+    }
+  }
+  return $out
+}
+
+# LVF of a timing group: table name, then sigma_type, then a table on the
+# grid of the nominal table of that name.
+proc dicorel::writer::canonical_sigma {sigma kind nominal dims where} {
+  variable tables
+  variable sigma_types
+  if {![dict exists $sigma_types $kind]} {
+    dicorel::fail 811 "$where: the writer has no ocv_sigma tables for tables of kind $kind"
+  }
+  set types [dict get $sigma_types $kind]
+  foreach name [dict keys $sigma] {
+    if {![dict exists $nominal $name]} {
+      dicorel::fail 811 "$where: ocv_sigma_$name has no $name table beside it"
+    }
+    foreach type [dict keys [dict get $sigma $name]] {
+      if {$type ni $types} {
+        dicorel::fail 811 "$where: ocv_sigma_$name has sigma_type $type, where a $kind table takes [join $types { or }]"
+      }
+    }
+  }
+
+  set out {}
+  foreach name [dict get $tables $kind] {
+    if {![dict exists $sigma $name]} {
+      continue
+    }
+    foreach type $types {
+      if {![dict exists $sigma $name $type]} {
+        continue
+      }
+      set table_where "$where ocv_sigma_$name ($type)"
+      set table [canonical_table [dict get $sigma $name $type] $dims $table_where]
+      foreach axis {index_1 index_2} {
+        set want [expr {[dict exists $nominal $name $axis] ? [dict get $nominal $name $axis] : ""}]
+        set have [expr {[dict exists $table $axis] ? [dict get $table $axis] : ""}]
+        if {$have ne $want} {
+          dicorel::fail 812 "$table_where $axis ($have) is not the $axis of $name ($want)"
+        }
+      }
+      foreach row [dict get $table values] {
+        foreach value $row {
+          if {$value < 0} {
+            dicorel::fail 813 "$table_where has a negative sigma ($value)"
+          }
+        }
+      }
+      dict set out $name $type $table
+    }
+  }
   return $out
 }
 
@@ -386,8 +449,19 @@ proc dicorel::writer::templates {cells} {
     foreach pin [dict get $cell pins] {
       foreach timing [dict get $pin timing] {
         set kind [dict get $kinds [dict get $timing timing_type]]
+        set entries {}
         foreach table [dict values [dict get $timing tables]] {
-          set key [template_key $kind $table]
+          lappend entries $kind $table
+        }
+        if {[dict exists $timing sigma]} {
+          foreach types [dict values [dict get $timing sigma]] {
+            foreach table [dict values $types] {
+              lappend entries sigma_$kind $table
+            }
+          }
+        }
+        foreach {template_kind table} $entries {
+          set key [template_key $template_kind $table]
           if {[dict exists $out $key]} {
             continue
           }
@@ -395,8 +469,8 @@ proc dicorel::writer::templates {cells} {
           if {[dict exists $table index_2]} {
             append size x[llength [dict get $table index_2]]
           }
-          dict incr counts $kind/$size
-          dict set out $key dicorel_${kind}_${size}_[dict get $counts $kind/$size]
+          dict incr counts $template_kind/$size
+          dict set out $key dicorel_${template_kind}_${size}_[dict get $counts $template_kind/$size]
         }
       }
     }
@@ -471,8 +545,9 @@ proc dicorel::writer::header_text {header templates} {
     lassign $key kind index_1 index_2
     append text "\n  lu_table_template (\"$name\") \{\n"
     set axes [expr {$index_2 eq "" ? 1 : 2}]
+    set variable_kind [string map {sigma_ ""} $kind]
     for {set i 1} {$i <= $axes} {incr i} {
-      append text "    variable_$i : \"[lindex [dict get $variables $kind] [expr {$i - 1}]]\";\n"
+      append text "    variable_$i : \"[lindex [dict get $variables $variable_kind] [expr {$i - 1}]]\";\n"
     }
     append text "    index_1 ([quoted $index_1]);\n"
     if {$axes == 2} {
@@ -532,6 +607,14 @@ proc dicorel::writer::cell_text {cell templates} {
       }
       dict for {name table} [dict get $timing tables] {
         append text [table_text $name [dict get $templates [template_key $kind $table]] $table 8]
+      }
+      if {[dict exists $timing sigma]} {
+        dict for {name types} [dict get $timing sigma] {
+          dict for {sigma_type table} $types {
+            set template [dict get $templates [template_key sigma_$kind $table]]
+            append text [table_text ocv_sigma_$name $template $table 8 [list "sigma_type : \"$sigma_type\";"]]
+          }
+        }
       }
       append text "      \}\n"
     }
@@ -715,10 +798,24 @@ proc dicorel::writer::read_back {path} {
           dict set entry timing_sense $sense
         }
         set found {}
+        set sigma {}
         foreach table [dicorel::liberty::children $group group] {
-          dict set found [lindex $table 1] [table_of $table $path]
+          set name [lindex $table 1]
+          if {[string match ocv_sigma_* $name]} {
+            set name [string range $name [string length ocv_sigma_] end]
+            set sigma_type [simple $table sigma_type $path]
+            if {[dict exists $sigma $name $sigma_type]} {
+              dicorel::fail 842 "$path line [lindex $table 4]: ocv_sigma_$name ($sigma_type) is written twice in one timing group"
+            }
+            dict set sigma $name $sigma_type [table_of $table $path]
+          } else {
+            dict set found $name [table_of $table $path]
+          }
         }
         dict set entry tables $found
+        if {[dict size $sigma] > 0} {
+          dict set entry sigma $sigma
+        }
         lappend timing $entry
       }
       dict set pin timing $timing

@@ -1,0 +1,5 @@
+create_clock -name clk -period 5 [get_ports clk]
+set_input_transition 0.1 [get_ports {clk d}]
+set_input_delay 0.5 -clock clk [get_ports d]
+set_output_delay 0.5 -clock clk [get_ports q]
+set_load 0.005 [get_ports q]
