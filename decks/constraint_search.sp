@@ -42,7 +42,7 @@ let band = 0.1*%{vdd}
 let vclock = %{vdd}*%{clock_pct}/100
 let vout = %{vdd}*%{out_pct}/100
 let i = 0
-while i < length(labels)
+while i < %{count}
   let k = labels[i]
   let value = clock_ramps[i]
   alterparam rc = $&value

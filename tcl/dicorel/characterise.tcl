@@ -352,7 +352,8 @@ proc dicorel::char::constraint_job {ctx pin clock out load timing_type table {co
     out_node [string tolower $out] side_sources "" \
     pins [dict get $ctx pins] load ${load}p \
     clock_pct [pct $ctx input_threshold_pct_rise] out_pct $out_pct \
-    pushout $pushout widen_limit $widen_limit options [options $ctx]]
+    pushout $pushout widen_limit $widen_limit options [options $ctx] \
+    count [llength $column(labels)]]
   foreach name {clock_ramp data_ramp first_fall data_start edge} {
     dict set params $name [format %.10g [dict get $first $name]]
   }

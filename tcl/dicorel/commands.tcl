@@ -93,8 +93,11 @@ proc dicorel_write_lib {args} {
   set seconds [expr {[clock seconds] - $start}]
   puts "library build took $seconds s on [dicorel::run::jobs] workers"
   if {[info exists keys(-report)]} {
-    dicorel::write_file $keys(-report) [dicorel::report::build_text $note $corners $cells \
-      $written $seconds [dicorel::run::jobs] $stats]
+    set text [dicorel::report::build_text $note $corners $cells $written $seconds [dicorel::run::jobs] $stats]
+    if {$mode eq "full"} {
+      set text [string map [list "\n| run | seconds |" [dicorel::montecarlo::build_counts_text]\n| run | seconds |] $text]
+    }
+    dicorel::write_file $keys(-report) $text
     puts "wrote $keys(-report)"
   }
   return $written

@@ -64,7 +64,8 @@ proc dicorel::deck::list_of {values suffix} {
 
 # Values for ngspice's compose, which reads "5 -4" as the one value 1.
 # ngspice cannot index a vector of one value, so a lone value is written
-# twice and the deck's loop measures its point twice.
+# twice, and a deck whose loop runs to the vector's length measures its
+# point twice.
 proc dicorel::deck::vector {values} {
   if {[llength $values] == 1} {
     set values [concat $values $values]

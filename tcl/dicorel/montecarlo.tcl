@@ -536,3 +536,12 @@ proc dicorel::montecarlo::settlement_miss_key {settlement} {
   lassign $parts corner pins timing_type point
   return "sigma:$corner/[dict get $settlement cell]/$pins/$timing_type/[dict get $settlement table]/[dict get $settlement sigma_type]/$point"
 }
+
+# Sample counts and seed bases of the full build, for its report
+proc dicorel::montecarlo::build_counts_text {} {
+  set text "Sigma comes from [count full] mismatch samples at every grid point of the CLK to Q group and of\n"
+  append text "the setup and hold tables, and [count reference] at the reference points and the four grid points\n"
+  append text "around each off-grid CI figure, seed base [dict get $dicorel::seed_bases full] (sample k has seed base + k).\n"
+  append text "The CI check then ran [count ci] samples a corner, seed base [dict get $dicorel::seed_bases ci].\n"
+  return $text
+}
