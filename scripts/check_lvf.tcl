@@ -1,6 +1,6 @@
 package require dicorel
 
-sta::parse_key_args "check_lvf.tcl" argv keys {-lib_dir -statistics_dir -leave_out} flags {} 1
+sta::parse_key_args "check_lvf.tcl" argv keys {-lib_dir -statistics_dir -leave_out -pending} flags {} 1
 if {$argv ne ""} {
   dicorel::fail 1814 "check_lvf.tcl: unexpected argument '$argv'"
 }
@@ -15,4 +15,13 @@ set leave_out {}
 if {[info exists keys(-leave_out)]} {
   set leave_out $keys(-leave_out)
 }
-dicorel::lvf::check_directory $keys(-lib_dir) $statistics_dir $leave_out
+# arcs whose sigma misses the seed rule, from their rows in signoff/pending
+set pending [file join $dicorel::root signoff pending]
+if {[info exists keys(-pending)]} {
+  set pending $keys(-pending)
+}
+set by_corner [dict create]
+foreach arc [dicorel::montecarlo::left_out [dicorel::montecarlo::listed_misses $pending]] {
+  dict lappend by_corner [lindex $arc 0] [lrange $arc 1 end]
+}
+dicorel::lvf::check_directory $keys(-lib_dir) $statistics_dir $leave_out $by_corner

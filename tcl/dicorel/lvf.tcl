@@ -394,7 +394,8 @@ proc dicorel::lvf::check_readback {liberty_file statistics_file {leave_out {}}} 
 
 # Every dicorel_*.lib in LIB_DIR against its statistics file in
 # STATISTICS_DIR; one line a corner, and a failure when any fails.
-proc dicorel::lvf::check_directory {lib_dir statistics_dir {leave_out {}}} {
+# by_corner: arcs left out at one corner only, corner -> leave-out list
+proc dicorel::lvf::check_directory {lib_dir statistics_dir {leave_out {}} {by_corner {}}} {
   if {![file isdirectory $lib_dir]} {
     dicorel::fail 1812 "no Liberty folder $lib_dir"
   }
@@ -419,7 +420,8 @@ proc dicorel::lvf::check_directory {lib_dir statistics_dir {leave_out {}}} {
     if {![dict exists $corners $name]} {
       puts "$corner $name: FAIL, $name is no corner of dicorel::corners"
       incr failed
-    } elseif {[catch {check_readback $liberty $statistics $leave_out} result]} {
+    } elseif {[catch {check_readback $liberty $statistics \
+                        [concat $leave_out [expr {[dict exists $by_corner $corner] ? [dict get $by_corner $corner] : {}}]]} result]} {
       puts "$corner $name: FAIL, $result"
       incr failed
     } else {

@@ -545,3 +545,23 @@ proc dicorel::montecarlo::build_counts_text {} {
   append text "The CI check then ran [count ci] samples a corner, seed base [dict get $dicorel::seed_bases ci].\n"
   return $text
 }
+
+################################################################
+# SIGMA BENCH OF SIGNOFF
+
+# Bounds of the signoff [[spec]] rows that take the sigma of dfxtp_1 CLK
+# to Q at the reference point from signoff's own samples: the seed rule's
+# interval for that sample count around the committed value, or 0.5 ps
+# either side where that is wider. Returns {table {min max}} per table.
+proc dicorel::montecarlo::bench_bounds {rows samples} {
+  set ctx [dicorel::char::cell_context [dicorel::char::context hot] sky130_fd_sc_hd__dfxtp_1]
+  set out [dict create]
+  foreach figure [ci_figure_list $ctx] {
+    if {[dict get $figure off_grid] || [dict get $figure table] ni {cell_rise cell_fall}} { continue }
+    set committed [committed_sigma $rows $figure]
+    lassign [dicorel::sigma::interval $committed $samples] low high
+    dict set out [dict get $figure table] [list [format %.4g [expr {min($low, $committed - 0.0005)}]] \
+                                              [format %.4g [expr {max($high, $committed + 0.0005)}]]]
+  }
+  return $out
+}
