@@ -309,8 +309,15 @@ proc dicorel_settle {args} {
   }
   foreach entry $plan {
     lassign $entry key result ctx figure_jobs
-    set samples [dict values [dicorel::montecarlo::collect $ctx $figure_jobs $results]]
-    set samples [lindex [lmap values $samples {expr {[llength $values] == [dicorel::montecarlo::count settlement] ? $values : [continue]}}] 0]
+    set samples ""
+    dict for {key values} [dicorel::montecarlo::collect $ctx $figure_jobs $results] {
+      if {[lindex $key 3] eq [dict get $result table]} {
+        set samples $values
+      }
+    }
+    if {[llength $samples] != [dicorel::montecarlo::count settlement]} {
+      dicorel::fail 909 "settlement of $key has [llength $samples] samples, not [dicorel::montecarlo::count settlement]"
+    }
     if {[dict get $result sigma_type] eq "early_and_late"} {
       set value [dicorel::sigma::standard_deviation $samples]
       set n [llength $samples]
