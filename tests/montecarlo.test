@@ -139,3 +139,22 @@ test mc-3.4 {a settled miss holds while its CI value is unchanged and reopens wh
     [llength [lindex [dicorel::montecarlo::ci_verdict [list [judged 0 cell_rise 0.0019]] {} $settled] 0]] \
     [llength [lindex [dicorel::montecarlo::ci_verdict [list [judged 0 cell_rise 0.0019]] $misses $settled] 0]]
 } -result {0 1 0}
+
+test mc-4.1 {a settlement runs its figure's point alone in every sample of the settlement seed base} -body {
+  set committed [dicorel::char::committed_cell [file join $dicorel::root lib dicorel_tt_100C_1v80.lib] sky130_fd_sc_hd__dfxtp_1]
+  set figures [dicorel::montecarlo::ci_figure_list [dict replace $mc_ctx corner hot]]
+  set delay [lindex $figures 4]
+  set hold [lindex $figures 11]
+  set out {}
+  foreach figure [list $delay $hold] {
+    set jobs [dicorel::montecarlo::settlement_jobs $mc_ctx $committed $figure]
+    set last [lindex $jobs end]
+    lappend out [llength $jobs] [dict get $last kind] [regexp {seed=(\d+)} [dict get $last deck] -> seed] $seed
+    if {[dict get $last kind] eq "constraint"} {
+      lappend out [dict keys [dict get $last points]]
+    } else {
+      lappend out [format %.4g [dict get $last index_1]] [format %.4g [dict get $last index_2]]
+    }
+  }
+  set out
+} -result [list 1000 delay 1 [expr {[dict get $dicorel::seed_bases settlement] + 1000}] 0.08067 0.005689 1000 constraint 1 [expr {[dict get $dicorel::seed_bases settlement] + 1000}] 102]
