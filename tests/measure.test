@@ -38,3 +38,10 @@ test measure-1.7 {a search that could not bracket fails} -body {
 test measure-1.8 {a missing log fails} -body {
   error_code {dicorel::measure::parse [file join $measure_cases no_such.log]}
 } -result 401
+
+test measure-2.1 {gmin stepping that ngspice reports complete is known chatter} -body {
+  set dir [test_build_dir measure]
+  set log [file join $dir gmin.log]
+  dicorel::write_file $log "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nx_1 = 1.5e-10\nNote: Simulation executed from .control section\n"
+  dict get [dicorel::measure::parse $log x_1] x_1
+} -result 1.5e-10

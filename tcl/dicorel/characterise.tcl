@@ -143,13 +143,15 @@ proc dicorel::char::whole_ps {seconds {grain 1}} {
 ################################################################
 # CLOCK TO Q GRID
 
-# Clock period, stop time and time step of one grid point. The largest
-# step shrinks with the load, so a 20 ps output edge gets a few ps.
+# Clock period, stop time and time step of one grid point. D moves 0.3
+# periods ahead of each clock edge, and the 2 ns floor of the period keeps
+# that above the setup time of mismatch samples at the cold corner. The
+# largest step shrinks with the load, so a 20 ps output edge gets a few ps.
 proc dicorel::char::clk_to_q_schedule {slew load share} {
   variable tstep
   set ramp [expr {$slew*1e-9/$share}]
   set capacitance [expr {$load*1e-12}]
-  set period [whole_ps [expr {1e-9 + 3*$ramp + $capacitance*4e4}]]
+  set period [whole_ps [expr {2e-9 + 3*$ramp + $capacitance*4e4}]]
   return [dict create ramp $ramp load $capacitance period $period \
             stop [whole_ps [expr {3*$period + 3*$ramp + 2e-9 + $capacitance*2e4}] 10] \
             time_step [expr {min(1e-12 + $capacitance*2e3, $tstep)}]]

@@ -13,6 +13,10 @@ namespace eval dicorel::measure {
     {^(Reference value :\s*[-+0-9.e]+\s*)+$}
     {^binary raw file "[^"]*"$}
   }
+  # Some mismatch samples at the cold corner reach their initial operating
+  # point only through gmin stepping, which ngspice announces and then
+  # reports complete. A stepping that does not complete prints other lines.
+  lappend chatter {^Note: Starting dynamic gmin stepping$} {^Note: Dynamic gmin stepping completed$}
   # Warnings that are known and harmless, each with its reason
   variable warnings {}
 }
