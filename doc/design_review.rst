@@ -40,21 +40,6 @@ own. A finding whose part is not built yet points at its row in
        equal the extracted netlist; a changed width, a dropped capacitor and
        a changed model each fail; OpenSTA scans the copy and refuses the raw
        netlist.
-   * - DR-3
-     - Correct 50-sample sigmas fail a seed rule built from the first run
-       17% of the time, a 200-sample interval 36 to 39%.
-     - serious
-     - Interval for the CI run's own count, centred on the committed
-       200-sample value.
-     - Not built yet: ``plan:lvf:sky130_fd_sc_hd__dfxtp_1``.
-   * - DR-4
-     - Early hold sigma written into the late table passes the seed rule in
-       87 to 88% of seed pairs.
-     - serious
-     - Read-back check of every written ``ocv_sigma`` table against its
-       statistics file.
-     - Not built yet: ``plan:lvf:sky130_fd_sc_hd__dfxtp_1``,
-       ``plan:fault:early_into_late``.
    * - DR-5
      - dfxtp_1 hold_rising searched with the setup rule lands on the setup
        boundary.
@@ -82,25 +67,18 @@ own. A finding whose part is not built yet points at its row in
      - CI ran past 60 minutes on 2 cores.
      - serious
      - Constraint searches in CI start from the committed value, models load
-       through the include list, the Monte Carlo is one deck per sample and
-       corner.
+       through the include list. The CI Monte Carlo runs three decks a
+       sample with one seed, where the plan has one deck
+       (``plan:lvf:ci_one_deck_a_sample``).
      - CI timed on 8 cores and under ``taskset -c 0,1``, given in the closing
-       note of each issue that adds simulations. The Monte Carlo part is not
-       built yet: ``plan:lvf:ci_monte_carlo``.
-   * - DR-8
-     - Both LVF writer faults patch the writer, which never runs on a clean
-       clone.
-     - serious
-     - CI writes the LVF of its fixed sample afresh.
-     - Not built yet: ``plan:fault:early_into_late``,
-       ``plan:fault:clamped_lookup``.
+       note of each issue that adds simulations.
    * - DR-9
      - The full build was budgeted 3 to 11 times too low.
      - serious
      - Bracketed search, include-list load, 200 samples only at reference
        points.
-     - ``reports/lib_build.md`` records the nominal full build. The LVF part
-       is not built yet.
+     - ``reports/lib_build.md`` records the full build, nominal and Monte
+       Carlo, with its sample counts and time.
    * - SR-1
      - The CI Monte Carlo holds all 38 constraint reference points of a
        corner, about 60 s a deck, so 50 samples at two corners take 50
@@ -336,3 +314,61 @@ own. A finding whose part is not built yet points at its row in
      - Endpoints are checked one at a time with ``check_setup -verbose``,
        cell names come from the netlist, and the property is not asked.
      - ``tests/design.test`` design-3.2, 3.3, 8.1 and 8.2.
+   * - R-13
+     - Two Monte Carlo samples of the full build failed at the cold
+       corner: a CLK to Q grid whose D moved 0.3 ns ahead of the clock at
+       the 10 ps point, inside the setup time of those samples, and
+       samples whose initial operating point needed gmin stepping, whose
+       notes the log parser did not know.
+     - serious
+     - The CLK to Q period has a 2 ns floor, so D leads each edge by at
+       least 0.6 ns, and gmin stepping that ngspice reports complete is
+       listed chatter. Neither run was given a value.
+     - the full build of ``make lib``; ``tests/measure.test`` measure-2.1.
+   * - DR-3
+     - Correct 50-sample sigmas fail a seed rule built from the first run
+       17% of the time, a 200-sample interval 36 to 39%.
+     - serious
+     - The interval is the chi-square 95% interval for the CI run's own
+       count, centred on the committed value, which comes from 200 samples
+       at the reference points.
+     - ``tests/sigma.test`` sigma-1.1 to 1.6 (quantiles at n = 50 and 200
+       against the published values, values just inside and outside each
+       end, 0.5 ps), sigma-4.1 (drawn samples: 7.25% false misses at a
+       reference point, 5.65% off the grid, 2000 draws).
+   * - DR-4
+     - Early hold sigma written into the late table passes the seed rule in
+       87 to 88% of seed pairs.
+     - serious
+     - Every written ``ocv_sigma`` table is compared with the statistics
+       file it came from, by cell, pin, related pin, timing type, table
+       and ``sigma_type``, in ``make test``.
+     - ``tests/lvf.test`` lvf-2.1 (early and late differ by a factor of 2
+       and read back unswapped), lvf-3.1 to 3.12, lvf-5.1; the
+       ``early_into_late`` ``[[fault]]`` entry in every signoff run.
+   * - DR-8
+     - Both LVF writer faults patch the writer, which never runs on a clean
+       clone.
+     - serious
+     - CI writes ``build/lib`` with the writer from its nominal rebuild and
+       the committed statistics, so a fault's build on the copy is one
+       ``make`` from the copied cache.
+     - the ``early_into_late`` ``[[fault]]`` entry.
+   * - DR-12
+     - Off-grid figures judged against a table interpolated from 50-sample
+       grid points miss twice as often.
+     - serious
+     - The four grid points around each off-grid CI figure are committed
+       from 200 samples. With the grid points of one sample drawn in one
+       deck their errors are shared, which is the case DR-12 worked; drawn
+       independently, as in sigma-4.1, the rate is lower (5.65%).
+     - the full build's sample counts in ``reports/lib_build.md``;
+       ``tests/sigma.test`` sigma-4.1.
+   * - DR-15
+     - A clamped lookup is caught by the off-grid figure only where
+       neighbours differ by a factor of 1.9 or more.
+     - minor
+     - Only the interpolation tests are credited.
+     - ``tests/table.test`` table-1.2 and 1.3 (off the grid in both axes,
+       last interval, all corners different); the ``clamped_lookup``
+       ``[[fault]]`` entry runs them on the patched copy.
