@@ -323,7 +323,11 @@ own. A finding whose part is not built yet points at its row in
      - serious
      - The CLK to Q period has a 2 ns floor, so D leads each edge by at
        least 0.6 ns, and gmin stepping that ngspice reports complete is
-       listed chatter. Neither run was given a value.
+       listed chatter. Neither run was given a value. The short lead had
+       also pushed out the nominal cold CLK to Q at the 10 ps, 0.5 fF
+       point: with the floor, cell_fall there is 5.0% lower and cell_rise
+       2.2% lower, and no other point of either corner moved by more than
+       1%.
      - the full build of ``make lib``; ``tests/measure.test`` measure-2.1.
    * - DR-3
      - Correct 50-sample sigmas fail a seed rule built from the first run

@@ -1,4 +1,4 @@
-/* made by make lib (bin/dicorel scripts/write_lib.tcl -out_dir lib) */
+/* made by make lib (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full) */
 library ("dicorel_ss_n40C_1v60") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -64,6 +64,13 @@ library ("dicorel_ss_n40C_1v60") {
   }
 
   lu_table_template ("dicorel_constraint_3x3_1") {
+    variable_1 : "related_pin_transition";
+    variable_2 : "constrained_pin_transition";
+    index_1 ("0.01, 2.5, 5");
+    index_2 ("0.01, 2.5, 5");
+  }
+
+  lu_table_template ("dicorel_sigma_constraint_3x3_1") {
     variable_1 : "related_pin_transition";
     variable_2 : "constrained_pin_transition";
     index_1 ("0.01, 2.5, 5");
@@ -178,6 +185,38 @@ library ("dicorel_ss_n40C_1v60") {
                   "-0.436, 0.957, 2.159", \
                   "-0.862, 0.522, 1.713");
         }
+        ocv_sigma_rise_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "early";
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("0.0126931, 0.161501, 0.378345", \
+                  "0.151131, 0.255372, 0.421585", \
+                  "0.303247, 0.350595, 0.509173");
+        }
+        ocv_sigma_rise_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "late";
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("0.0117752, 0.145575, 0.317358", \
+                  "0.14472, 0.196661, 0.324736", \
+                  "0.289353, 0.327391, 0.393603");
+        }
+        ocv_sigma_fall_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "early";
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("0.0264751, 0.0565464, 0.10413", \
+                  "0.156178, 0.166564, 0.177253", \
+                  "0.31065, 0.30916, 0.325789");
+        }
+        ocv_sigma_fall_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "late";
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("0.0252855, 0.0528034, 0.0969958", \
+                  "0.142589, 0.135678, 0.154173", \
+                  "0.281058, 0.27193, 0.266439");
+        }
       }
       timing () {
         related_pin : "CLK";
@@ -196,6 +235,38 @@ library ("dicorel_ss_n40C_1v60") {
                   "0.633, -0.725, -1.819", \
                   "1.055, -0.33, -1.434");
         }
+        ocv_sigma_rise_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "early";
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("0.0062565, 0.143719, 0.316081", \
+                  "0.141371, 0.197109, 0.32236", \
+                  "0.275366, 0.316832, 0.391598");
+        }
+        ocv_sigma_rise_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "late";
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("0.0069133, 0.161, 0.375616", \
+                  "0.150089, 0.247443, 0.418471", \
+                  "0.30371, 0.343437, 0.489556");
+        }
+        ocv_sigma_fall_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "early";
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("0.00866713, 0.0497513, 0.100771", \
+                  "0.129755, 0.120061, 0.140964", \
+                  "0.24948, 0.236939, 0.228684");
+        }
+        ocv_sigma_fall_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "late";
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("0.0111247, 0.0527341, 0.104879", \
+                  "0.147446, 0.159459, 0.16184", \
+                  "0.289501, 0.285511, 0.284698");
+        }
       }
     }
     pin ("Q") {
@@ -211,46 +282,46 @@ library ("dicorel_ss_n40C_1v60") {
         cell_rise ("dicorel_delay_7x7_1") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00142079, 0.00403728, 0.0114722, 0.0325992, 0.0926331, 0.263224");
-          values ("0.5035119, 0.5139614, 0.5463292, 0.6501791, 0.9476543, 1.788385, 4.174593", \
-                  "0.504872, 0.5176192, 0.5538192, 0.6592671, 0.9567899, 1.797523, 4.183732", \
-                  "0.5251902, 0.5393475, 0.577592, 0.683688, 0.98121, 1.821947, 4.208158", \
-                  "0.5937568, 0.6079536, 0.6462958, 0.7524011, 1.049935, 1.890674, 4.276886", \
-                  "0.756061, 0.7702348, 0.8086434, 0.9147695, 1.212299, 2.053041, 4.439255", \
-                  "1.082237, 1.096421, 1.134802, 1.240904, 1.538427, 2.37919, 4.765421", \
-                  "1.732543, 1.746768, 1.785096, 1.891181, 2.188696, 3.029503, 5.41578");
+          values ("0.4922645, 0.5063567, 0.544104, 0.6501185, 0.9476521, 1.788385, 4.174593", \
+                  "0.5009161, 0.5150761, 0.5531405, 0.6592479, 0.9567879, 1.797523, 4.183732", \
+                  "0.5251087, 0.5392983, 0.5775793, 0.683679, 0.9812089, 1.821947, 4.208158", \
+                  "0.5937383, 0.6079364, 0.6462822, 0.7523961, 1.049935, 1.890674, 4.276886", \
+                  "0.7560615, 0.7702354, 0.8086443, 0.9147705, 1.212299, 2.053041, 4.439255", \
+                  "1.082239, 1.096422, 1.134803, 1.240905, 1.538427, 2.37919, 4.765421", \
+                  "1.732543, 1.746768, 1.785097, 1.891181, 2.188694, 3.029503, 5.41578");
         }
         cell_fall ("dicorel_delay_7x7_1") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00142079, 0.00403728, 0.0114722, 0.0325992, 0.0926331, 0.263224");
-          values ("0.5819657, 0.5765957, 0.583148, 0.6118366, 0.7040671, 0.9443631, 1.613103", \
-                  "0.5703559, 0.575779, 0.5881774, 0.6207347, 0.7133557, 0.9538138, 1.623356", \
-                  "0.5837415, 0.5909575, 0.6070564, 0.646487, 0.737621, 0.9784669, 1.650201", \
-                  "0.6513637, 0.6596606, 0.6778692, 0.7163863, 0.8048557, 1.046368, 1.72331", \
-                  "0.8143535, 0.8223782, 0.839848, 0.8768042, 0.9648867, 1.206797, 1.891005", \
-                  "1.134888, 1.142948, 1.160527, 1.197874, 1.286437, 1.528453, 2.215352", \
-                  "1.775656, 1.783785, 1.801357, 1.838714, 1.927295, 2.169309, 2.856277");
+          values ("0.5528141, 0.5608678, 0.5780369, 0.6157522, 0.7047096, 0.9464142, 1.622954", \
+                  "0.5617458, 0.5698537, 0.5872732, 0.6249558, 0.7138099, 0.95555, 1.632652", \
+                  "0.5861196, 0.5942158, 0.6116889, 0.6490943, 0.7377294, 0.9795575, 1.658095", \
+                  "0.6534702, 0.6615188, 0.6789954, 0.7162307, 0.8047085, 1.046664, 1.72828", \
+                  "0.8133742, 0.8214197, 0.839021, 0.8762736, 0.9647964, 1.206805, 1.892338", \
+                  "1.134855, 1.142919, 1.160504, 1.197862, 1.286434, 1.528452, 2.215384", \
+                  "1.775654, 1.783778, 1.801362, 1.838712, 1.92729, 2.169308, 2.856276");
         }
         rise_transition ("dicorel_delay_7x7_1") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00142079, 0.00403728, 0.0114722, 0.0325992, 0.0926331, 0.263224");
-          values ("0.0419207, 0.0586303, 0.1072917, 0.2479278, 0.6496302, 1.791594, 5.039025", \
-                  "0.04190309, 0.05865369, 0.1073997, 0.2479692, 0.6494771, 1.791877, 5.039021", \
-                  "0.04186935, 0.05864484, 0.1073801, 0.2479818, 0.649347, 1.792186, 5.039005", \
-                  "0.04188992, 0.05866142, 0.1074046, 0.2479933, 0.6493511, 1.791679, 5.038818", \
-                  "0.04188285, 0.05867054, 0.1073506, 0.2479404, 0.6493673, 1.79168, 5.038589", \
-                  "0.04193063, 0.058659, 0.1073156, 0.2479459, 0.6493704, 1.791678, 5.038587", \
-                  "0.04205814, 0.05879541, 0.1074741, 0.248, 0.6493757, 1.791678, 5.038587");
+          values ("0.04188921, 0.05864338, 0.1072897, 0.2479613, 0.6493551, 1.791676, 5.038875", \
+                  "0.04188218, 0.0586596, 0.1073813, 0.2479925, 0.649349, 1.791685, 5.038828", \
+                  "0.04186574, 0.05864572, 0.1073795, 0.2479819, 0.6493568, 1.791683, 5.038554", \
+                  "0.04188933, 0.05866106, 0.1074048, 0.2479933, 0.6493511, 1.791684, 5.038702", \
+                  "0.04188288, 0.05867055, 0.1073506, 0.2479404, 0.6493673, 1.79168, 5.038587", \
+                  "0.04193071, 0.05865908, 0.1073155, 0.2479459, 0.6493704, 1.791678, 5.038587", \
+                  "0.04205814, 0.05879175, 0.1074804, 0.248, 0.6493842, 1.791678, 5.038587");
         }
         fall_transition ("dicorel_delay_7x7_1") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00142079, 0.00403728, 0.0114722, 0.0325992, 0.0926331, 0.263224");
-          values ("0.02632648, 0.03171342, 0.04557137, 0.08085951, 0.1846486, 0.4955481, 1.388327", \
-                  "0.02621732, 0.03165069, 0.04539, 0.0808671, 0.1846132, 0.4955497, 1.388336", \
-                  "0.02619901, 0.03163086, 0.04570696, 0.08098885, 0.1846423, 0.495529, 1.388338", \
-                  "0.026187, 0.03169466, 0.04527575, 0.08099439, 0.1845985, 0.4955414, 1.38834", \
-                  "0.02622502, 0.03170602, 0.04571809, 0.08097004, 0.1846138, 0.4955265, 1.38834", \
-                  "0.02624887, 0.03171015, 0.04561445, 0.0808523, 0.1846364, 0.4955426, 1.388333", \
-                  "0.02626213, 0.03172362, 0.04549223, 0.08101433, 0.1846521, 0.4955386, 1.38834");
+          values ("0.02619513, 0.03164373, 0.04564931, 0.08088515, 0.1846398, 0.4955425, 1.388327", \
+                  "0.0262046, 0.03169304, 0.0452339, 0.08097396, 0.184623, 0.4955259, 1.388337", \
+                  "0.02621554, 0.0316807, 0.04525753, 0.08090785, 0.1846434, 0.4955154, 1.388332", \
+                  "0.02620639, 0.03164191, 0.04551166, 0.08099636, 0.1846031, 0.4955381, 1.388332", \
+                  "0.0262274, 0.03172256, 0.04574078, 0.0809885, 0.1846117, 0.4955264, 1.38834", \
+                  "0.02625108, 0.0317141, 0.04561906, 0.08085209, 0.1846366, 0.4955426, 1.388333", \
+                  "0.02626311, 0.03170359, 0.04558221, 0.08101471, 0.18465, 0.4955386, 1.38834");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* made by make lib (bin/dicorel scripts/write_lib.tcl -out_dir lib) */
+/* made by make lib (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full) */
 library ("dicorel_tt_100C_1v80") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -61,6 +61,13 @@ library ("dicorel_tt_100C_1v80") {
   }
 
   lu_table_template ("dicorel_constraint_3x3_1") {
+    variable_1 : "related_pin_transition";
+    variable_2 : "constrained_pin_transition";
+    index_1 ("0.01, 0.5, 1.5");
+    index_2 ("0.01, 0.5, 1.5");
+  }
+
+  lu_table_template ("dicorel_sigma_constraint_3x3_1") {
     variable_1 : "related_pin_transition";
     variable_2 : "constrained_pin_transition";
     index_1 ("0.01, 0.5, 1.5");
@@ -175,6 +182,38 @@ library ("dicorel_tt_100C_1v80") {
                   "0.005, 0.198, 0.462", \
                   "-0.057, 0.132, 0.394");
         }
+        ocv_sigma_rise_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "early";
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("0.00630938, 0.0288491, 0.0901594", \
+                  "0.0273016, 0.0450359, 0.0918356", \
+                  "0.0738979, 0.085302, 0.121299");
+        }
+        ocv_sigma_rise_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "late";
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("0.00570628, 0.026587, 0.0769919", \
+                  "0.0256651, 0.0346052, 0.0793859", \
+                  "0.0691777, 0.0695856, 0.0949059");
+        }
+        ocv_sigma_fall_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "early";
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("0.00785665, 0.0102136, 0.0270055", \
+                  "0.0281595, 0.0280016, 0.030371", \
+                  "0.0762422, 0.0739102, 0.0732905");
+        }
+        ocv_sigma_fall_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "late";
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("0.00745306, 0.0113997, 0.0224938", \
+                  "0.0260468, 0.0266624, 0.0393324", \
+                  "0.0662225, 0.0676031, 0.0726364");
+        }
       }
       timing () {
         related_pin : "CLK";
@@ -193,6 +232,38 @@ library ("dicorel_tt_100C_1v80") {
                   "0.064, -0.118, -0.35", \
                   "0.118, -0.06, -0.293");
         }
+        ocv_sigma_rise_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "early";
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("0.00361761, 0.0256254, 0.0751824", \
+                  "0.0236937, 0.0328118, 0.0744848", \
+                  "0.0641735, 0.0627579, 0.0892883");
+        }
+        ocv_sigma_rise_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "late";
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("0.00427946, 0.027736, 0.0881016", \
+                  "0.0260991, 0.043664, 0.0941541", \
+                  "0.0696932, 0.0822364, 0.116556");
+        }
+        ocv_sigma_fall_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "early";
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("0.00344602, 0.00786048, 0.02859", \
+                  "0.0229901, 0.0226273, 0.0393178", \
+                  "0.0604462, 0.0588993, 0.0676573");
+        }
+        ocv_sigma_fall_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "late";
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("0.00547077, 0.00834069, 0.0264751", \
+                  "0.0258436, 0.0253957, 0.027899", \
+                  "0.0707002, 0.0686948, 0.0620773");
+        }
       }
     }
     pin ("Q") {
@@ -208,46 +279,46 @@ library ("dicorel_tt_100C_1v80") {
         cell_rise ("dicorel_delay_7x7_1") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00132251, 0.00349805, 0.00925239, 0.0244727, 0.0647307, 0.171214");
-          values ("0.2704972, 0.2776287, 0.2943096, 0.3347955, 0.4387112, 0.7108974, 1.429159", \
-                  "0.27495, 0.2821286, 0.2988462, 0.3392831, 0.4431611, 0.715336, 1.433622", \
-                  "0.2853385, 0.292536, 0.3093672, 0.349769, 0.4537006, 0.7258643, 1.44415", \
-                  "0.309217, 0.3164209, 0.3332639, 0.3737214, 0.4776026, 0.7497864, 1.468071", \
-                  "0.352256, 0.3594666, 0.3763491, 0.416852, 0.5207319, 0.792922, 1.511217", \
-                  "0.409721, 0.416945, 0.4338413, 0.4743069, 0.578201, 0.8504005, 1.568711", \
-                  "0.4761244, 0.4833681, 0.5002829, 0.5407506, 0.6446203, 0.9168473, 1.635182");
+          values ("0.2705165, 0.2776495, 0.2943139, 0.3347917, 0.4387059, 0.7108926, 1.429155", \
+                  "0.2749615, 0.2821364, 0.2988476, 0.339279, 0.4431558, 0.7153311, 1.433618", \
+                  "0.2853409, 0.2925368, 0.3093651, 0.3497641, 0.4536954, 0.7258596, 1.444146", \
+                  "0.3092138, 0.3164174, 0.3332653, 0.3737172, 0.4775983, 0.7497821, 1.468068", \
+                  "0.3522538, 0.3594644, 0.3763468, 0.4168497, 0.5207297, 0.7929199, 1.511215", \
+                  "0.4097216, 0.4169456, 0.4338419, 0.4743075, 0.5782016, 0.8504007, 1.568712", \
+                  "0.4761264, 0.4833702, 0.5002851, 0.5407526, 0.6446223, 0.9168492, 1.635184");
         }
         cell_fall ("dicorel_delay_7x7_1") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00132251, 0.00349805, 0.00925239, 0.0244727, 0.0647307, 0.171214");
-          values ("0.2842643, 0.2898955, 0.3020247, 0.3274181, 0.3842029, 0.5282117, 0.9079012", \
-                  "0.2887658, 0.2944362, 0.3065404, 0.3318367, 0.3886193, 0.5325854, 0.9123108", \
-                  "0.29915, 0.3048304, 0.317013, 0.3423068, 0.3990363, 0.5430179, 0.9227549", \
-                  "0.3227026, 0.328366, 0.3406228, 0.3658555, 0.4226001, 0.5665594, 0.9463252", \
-                  "0.3643199, 0.3699974, 0.3822693, 0.4075654, 0.4643368, 0.6083019, 0.988091", \
-                  "0.4188586, 0.4245462, 0.4368563, 0.4621892, 0.5189745, 0.6629528, 1.04275", \
-                  "0.4789968, 0.4846891, 0.4969968, 0.522308, 0.5791111, 0.7230793, 1.10288");
+          values ("0.284379, 0.2899943, 0.3020709, 0.327425, 0.3842072, 0.5282211, 0.9079773", \
+                  "0.2887875, 0.2944463, 0.3065319, 0.3318209, 0.3886212, 0.5325936, 0.9123805", \
+                  "0.2990446, 0.30473, 0.3169293, 0.3422617, 0.399034, 0.5430242, 0.9228118", \
+                  "0.3225272, 0.3282094, 0.3404631, 0.365799, 0.4225963, 0.5665634, 0.9463609", \
+                  "0.3642254, 0.3699145, 0.3822067, 0.4075379, 0.4643353, 0.608304, 0.9881036", \
+                  "0.4188526, 0.4245416, 0.4368536, 0.4621886, 0.5189752, 0.6629539, 1.042752", \
+                  "0.4789959, 0.4846888, 0.4969952, 0.5223087, 0.5791119, 0.7230802, 1.102881");
         }
         rise_transition ("dicorel_delay_7x7_1") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00132251, 0.00349805, 0.00925239, 0.0244727, 0.0647307, 0.171214");
-          values ("0.0265214, 0.03362862, 0.05299293, 0.1068462, 0.2542138, 0.6465635, 1.685184", \
-                  "0.02649999, 0.03364767, 0.05303288, 0.1068795, 0.2542801, 0.646538, 1.685181", \
-                  "0.02650352, 0.03367583, 0.05313529, 0.1067969, 0.2542182, 0.6465646, 1.685196", \
-                  "0.02650045, 0.03361211, 0.05302724, 0.1068298, 0.2542786, 0.6465514, 1.685185", \
-                  "0.02653848, 0.03368309, 0.05304447, 0.1068333, 0.2542795, 0.6465509, 1.685185", \
-                  "0.02660055, 0.03375259, 0.05315809, 0.1068686, 0.2542818, 0.6465561, 1.68519", \
-                  "0.02679453, 0.03385506, 0.05320142, 0.1069231, 0.2543001, 0.6465448, 1.685186");
+          values ("0.02652159, 0.0336302, 0.05299252, 0.106846, 0.2542137, 0.6465635, 1.685184", \
+                  "0.02650056, 0.03364691, 0.0530329, 0.1068796, 0.2542801, 0.646538, 1.685182", \
+                  "0.02650313, 0.03367567, 0.05313509, 0.1067965, 0.2542183, 0.6465645, 1.685196", \
+                  "0.02650054, 0.03361197, 0.05298153, 0.1068299, 0.2542786, 0.6465513, 1.685185", \
+                  "0.02653837, 0.03368292, 0.05304448, 0.1068333, 0.2542795, 0.6465509, 1.685185", \
+                  "0.02660054, 0.03375256, 0.05315811, 0.1068686, 0.2542818, 0.6465561, 1.68519", \
+                  "0.02679459, 0.03385484, 0.05312665, 0.106923, 0.2543001, 0.6465448, 1.685186");
         }
         fall_transition ("dicorel_delay_7x7_1") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00132251, 0.00349805, 0.00925239, 0.0244727, 0.0647307, 0.171214");
-          values ("0.0193609, 0.02368748, 0.03419806, 0.05950563, 0.127459, 0.3167242, 0.823291", \
-                  "0.01937779, 0.02370833, 0.03432611, 0.0593218, 0.12752, 0.3166798, 0.8233045", \
-                  "0.01940571, 0.02365533, 0.03430934, 0.05945839, 0.1274844, 0.3167257, 0.8232983", \
-                  "0.01941011, 0.02371118, 0.03414319, 0.05915549, 0.1275525, 0.3166744, 0.8233081", \
-                  "0.01941197, 0.02371086, 0.03408192, 0.05936169, 0.127507, 0.3166865, 0.8233031", \
-                  "0.01941273, 0.02370937, 0.03404046, 0.05909647, 0.1274208, 0.3167198, 0.8232853", \
-                  "0.01944438, 0.02373582, 0.0341603, 0.0593792, 0.1275166, 0.3166877, 0.8233039");
+          values ("0.01938064, 0.0236908, 0.0342168, 0.0595081, 0.1274596, 0.3167242, 0.8232904", \
+                  "0.01938559, 0.02371686, 0.03433223, 0.05932626, 0.1275206, 0.3166796, 0.8233049", \
+                  "0.0194162, 0.02365069, 0.03431946, 0.05945814, 0.127485, 0.3167257, 0.823298", \
+                  "0.01941413, 0.02371728, 0.03428654, 0.05916727, 0.127553, 0.3166746, 0.8233081", \
+                  "0.01941396, 0.02371355, 0.03409611, 0.05936668, 0.1275074, 0.3166865, 0.8233032", \
+                  "0.0194168, 0.02371328, 0.03404302, 0.05909771, 0.1274211, 0.3167198, 0.8232853", \
+                  "0.01944633, 0.0237379, 0.03409806, 0.05937982, 0.1275168, 0.3166877, 0.8233039");
         }
       }
     }

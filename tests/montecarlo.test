@@ -158,3 +158,16 @@ test mc-4.1 {a settlement runs its figure's point alone in every sample of the s
   }
   set out
 } -result [list 1000 delay 1 [expr {[dict get $dicorel::seed_bases settlement] + 1000}] 0.08067 0.005689 1000 constraint 1 [expr {[dict get $dicorel::seed_bases settlement] + 1000}] 102]
+
+test mc-5.1 {the bounds of signoff's sigma rows are the seed rule's interval around the committed statistics} -body {
+  set toml [dicorel::read_file [file join $dicorel::root signoff dicorel.toml]]
+  set ctx [dicorel::char::cell_context [dicorel::char::context hot] sky130_fd_sc_hd__dfxtp_1]
+  set bounds [dicorel::montecarlo::bench_bounds \
+                [dicorel::lvf::read_statistics [dicorel::montecarlo::statistics_file [file join $dicorel::root lib] $ctx]] 50]
+  set out {}
+  foreach {table edge} {cell_rise rise cell_fall fall} {
+    regexp "name = \"clk_to_q_${edge}_sigma\"\[^\\\[\]*samples = (\\d+)\[^\\\[\]*min = (\[0-9.e-\]+)\\s*max = (\[0-9.e-\]+)" $toml -> samples min max
+    lappend out [expr {$samples == 50}] [expr {[list $min $max] eq [dict get $bounds $table]}]
+  }
+  set out
+} -result {1 1 1 1}

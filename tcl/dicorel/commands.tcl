@@ -95,7 +95,7 @@ proc dicorel_write_lib {args} {
   if {[info exists keys(-report)]} {
     set text [dicorel::report::build_text $note $corners $cells $written $seconds [dicorel::run::jobs] $stats]
     if {$mode eq "full"} {
-      set text [string map [list "\n| run | seconds |" [dicorel::montecarlo::build_counts_text]\n| run | seconds |] $text]
+      set text [string map [list "\n| run | seconds |" "\n[dicorel::montecarlo::build_counts_text]\n| run | seconds |"] $text]
     }
     dicorel::write_file $keys(-report) $text
     puts "wrote $keys(-report)"

@@ -12,7 +12,8 @@ yet).
 Today the characteriser covers sky130_fd_sc_hd__dfxtp_1 at both corners:
 CLK to Q delay and slew on the kit's 7x7 indices, setup and hold of D on the
 kit's 3x3 indices, minimum pulse width of CLK, pin capacitances and leakage
-in the kit's listed states. Everything else of the plan stands in
+in the kit's listed states, and LVF sigma of the CLK to Q, setup and hold
+tables from mismatch Monte Carlo. Everything else of the plan stands in
 `signoff/pending`.
 
 | corner | kit Liberty | models | VDD (V) | temperature (C) |
@@ -34,9 +35,15 @@ that are missing (tcllib, gnuplot-nox) and stops with a message if `sta`, ngspic
 
 `make` starts each constraint search from the value in the committed
 library `lib/` and confirms it with two transients on the same 1 ps lattice
-that `make lib` searches, so `build/lib` equals `lib/`. Other targets:
-`make lib` rebuilds `lib/` with full searches and writes
-`reports/lib_build.md`, `make report` writes `reports/between_points.md`,
+that `make lib` searches, and writes the LVF tables from the committed
+statistics `lib/*.sigma.tsv`, so `build/lib` equals `lib/`. `make test`
+also checks every written sigma table against those statistics
+(`make check-lvf`) and runs the CI Monte Carlo against them
+(`make check-sigma`). Other targets: `make lib` rebuilds `lib/` with full
+searches and the full Monte Carlo (about an hour on 8 cores), runs the CI
+Monte Carlo and writes a `signoff/pending` row for each sigma that misses
+the seed rule, and writes `reports/lib_build.md`; `make settle` runs one
+settlement for each such row; `make report` writes `reports/between_points.md`,
 `make signoff-report` runs signoff and writes its arcs figures to
 `reports/signoff_arcs.md`, `make correlate` writes the c17 per-arc table
 with `build/lib` to `build/per_arc.md`, `make per-arc` writes it with `lib/`
@@ -60,11 +67,11 @@ sky130_fd_sc_hd__dfxtp_1, committed library `lib/` made by `make lib`.
 
 | figure | hot | cold | run |
 |---|---|---|---|
-| median error against the kit's delay and slew tables | 4.29% | 6.17% | `make signoff-report`, `reports/signoff_arcs.md` |
-| worst grid-point error, delay and slew | 0.42% (0.10 ps) | -0.25% (-3.50 ps) | same |
-| worst between-point error, signoff's point | -1.43% (-6.96 ps) | -1.35% (-13.99 ps) | same |
-| worst between-point error in size, all 36 midpoints | 1.52% (7.28 ps) | 1.97% (26.80 ps) | `make report`, `reports/between_points.md` |
-| full build, 8 workers | 71 s wall, 403 s of ngspice | | `make lib`, `reports/lib_build.md` |
+| median error against the kit's delay and slew tables | 4.28% | 6.16% | `make signoff-report`, `reports/signoff_arcs.md` |
+| worst grid-point error, delay and slew | 0.43% (0.10 ps) | -0.25% (-3.52 ps) | same |
+| worst between-point error, signoff's point | -1.43% (-6.96 ps) | -1.35% (-13.98 ps) | same |
+| worst between-point error in size, all 36 midpoints | 1.53% (7.29 ps) | 1.97% (26.80 ps) | `make report`, `reports/between_points.md` |
+| full build, 8 workers | 33 s wall with every run in the cache; those runs took 16474 s (hot) and 11042 s (cold) of ngspice when made, the hot ones beside other work | | `make lib`, `reports/lib_build.md`, and the run folders of its samples |
 
 Errors are the table's value less ngspice's. The arcs limit is 5% or 2 ps,
 whichever is larger, so no index point was added to the kit's grids.
@@ -83,12 +90,38 @@ to 31 times by state) and 2 to 3 times lower than ours at the cold corner
 signoff's arcs check, which simulates three states itself, passes it at
 both corners (`reports/signoff_arcs.md`).
 
+### Sigma of dfxtp_1
+
+Sigma at the reference points from `lib/*.sigma.tsv`, made by `make lib`
+(ps, samples in parentheses; constraint sigma is early below the sample
+mean and late above it):
+
+| figure | hot | cold |
+|---|---|---|
+| CLK to Q cell_rise, CLK 0.0531 ns, 3.5 fF | 8.54 (200) | 23.24 (200) |
+| CLK to Q cell_fall | 6.81 (200) | 17.70 (200) |
+| CLK to Q rise_transition | 0.76 (200) | 4.34 (200) |
+| CLK to Q fall_transition | 0.84 (200) | 1.43 (200) |
+| setup of D rising, CLK 0.01 ns, D 0.5 ns, early | 28.85 (95) | 161.50 (94) |
+| setup of D rising, late | 26.59 (105) | 145.58 (106) |
+| hold of D rising, early | 25.63 (105) | 143.72 (107) |
+| hold of D rising, late | 27.74 (95) | 161.00 (93) |
+
+The CI Monte Carlo of that `make lib` (50 samples a corner, seed base 5000)
+found CLK to Q cell_rise 20 to 22% above the committed value at both corners and
+at both CI points, just past the 0.80 to 1.20 interval, so the CLK to Q
+sigma tables are left out of `lib/` at both corners and the four figures
+stand in `signoff/pending` with both values. No settlement has been run.
+The setup and hold sigma is in `lib/`. signoff's own 50 mismatch samples
+give 8.91 ps (rise) and 6.93 ps (fall) at the hot reference point, inside
+the seed rule's bounds around ours (`signoff run`, spec check).
+
 ### Per-arc correlation of c17
 
 The test design in `tests/cases/c17/` puts c17 between launch, latch, clock
 gate and capture registers. Its 56 arcs and edges are measured in 36 decks a
-corner (28 from `write_path_spice`, 8 of our own template), which took 163 s
-of ngspice at hot and 162 s at cold in `make per-arc` from an empty cache.
+corner (28 from `write_path_spice`, 8 of our own template), which took 148 s
+of ngspice at hot and 153 s at cold in `make per-arc` from an empty build folder.
 Errors are report_dcalc less ngspice, medians and worst over each class
 and edge (`reports/per_arc.md`, same run):
 
@@ -97,7 +130,7 @@ and edge (`reports/per_arc.md`, same run):
 | combinational, rise | -14.6%, worst -21.2% | -4.8%, worst -12.8% | | |
 | combinational, fall | -6.2%, worst -12.8% | 15.7%, worst 24.2% | | |
 | clock to Q, rise | -1.4%, worst -5.2% | 18.7%, worst 21.8% | 0.5%, worst 0.9% | 0.5%, worst 1.0% |
-| clock to Q, fall | -3.8%, worst -5.6% | -1.2%, worst 18.4% | 0.4%, worst 1.2% | -0.5%, worst -0.7% |
+| clock to Q, fall | -3.8%, worst -5.6% | -1.2%, worst 18.4% | 0.4%, worst 1.2% | 0.2%, worst 0.6% |
 
 The kit's misses are findings and stand in the report. Ours, which holds
 dfxtp_1 only, has no miss.

@@ -87,7 +87,7 @@ Arcs per error bin (%).
 | clock gate | rise | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 |
 | clock gate | fall | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 0 |
 
-Plots: `build/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_combinational_rise.png` `build/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_combinational_fall.png` `build/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_clock_to_q_rise.png` `build/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_clock_to_q_fall.png` `build/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_reset_fall.png` `build/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_latch_d_to_q_rise.png` `build/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_latch_d_to_q_fall.png` `build/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_latch_gate_to_q_rise.png` `build/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_latch_gate_to_q_fall.png` `build/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_clock_gate_rise.png` `build/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_clock_gate_fall.png`
+Plots: `build/fresh/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_combinational_rise.png` `build/fresh/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_combinational_fall.png` `build/fresh/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_clock_to_q_rise.png` `build/fresh/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_clock_to_q_fall.png` `build/fresh/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_reset_fall.png` `build/fresh/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_latch_d_to_q_rise.png` `build/fresh/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_latch_d_to_q_fall.png` `build/fresh/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_latch_gate_to_q_rise.png` `build/fresh/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_latch_gate_to_q_fall.png` `build/fresh/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_clock_gate_rise.png` `build/fresh/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_clock_gate_fall.png`
 
 ### Misses
 
@@ -145,12 +145,12 @@ Misses of the kit's Liberty are findings. They are listed here and fail nothing.
 | instance | load (fF) | arc | edge | report_dcalc (ps) | ngspice (ps) | error (%) |
 |---|---|---|---|---|---|---|
 | u_n3 (dfxtp_1) | 6.84 | CLK to Q | rise | 349.0 | 345.9 | 0.90 |
-| u_n3 (dfxtp_1) | 6.65 | CLK to Q | fall | 346.8 | 342.6 | 1.23 |
+| u_n3 (dfxtp_1) | 6.65 | CLK to Q | fall | 346.7 | 342.6 | 1.20 |
 | u_n1 (dfxtp_1) | 3.99 | CLK to Q | rise | 329.0 | 327.4 | 0.49 |
-| u_n1 (dfxtp_1) | 3.79 | CLK to Q | fall | 334.2 | 333.1 | 0.34 |
+| u_n1 (dfxtp_1) | 3.79 | CLK to Q | fall | 334.1 | 333.1 | 0.30 |
 | u_n7 (dfxtp_1) | 3.92 | CLK to Q | rise | 328.5 | 327.0 | 0.46 |
-| u_n7 (dfxtp_1) | 3.82 | CLK to Q | fall | 334.4 | 332.8 | 0.47 |
-| u_direct_launch (dfxtp_1) | 3.27 | CLK to Q | fall | 331.7 | 330.6 | 0.32 |
+| u_n7 (dfxtp_1) | 3.82 | CLK to Q | fall | 334.3 | 332.8 | 0.43 |
+| u_direct_launch (dfxtp_1) | 3.27 | CLK to Q | fall | 331.5 | 330.6 | 0.28 |
 | u_direct_launch (dfxtp_1) | 3.38 | CLK to Q | rise | 324.6 | 323.0 | 0.50 |
 
 ### Histograms
@@ -162,7 +162,7 @@ Arcs per error bin (%).
 | clock to Q | rise | 0 | 0 | 0 | 0 | 4 | 0 | 0 | 0 |
 | clock to Q | fall | 0 | 0 | 0 | 0 | 4 | 0 | 0 | 0 |
 
-Plots: `build/correlate/plots/hot_dicorel_tt_100C_1v80_clock_to_q_rise.png` `build/correlate/plots/hot_dicorel_tt_100C_1v80_clock_to_q_fall.png`
+Plots: `build/fresh/correlate/plots/hot_dicorel_tt_100C_1v80_clock_to_q_rise.png` `build/fresh/correlate/plots/hot_dicorel_tt_100C_1v80_clock_to_q_fall.png`
 
 ### Misses
 
@@ -173,7 +173,7 @@ No arc misses.
 | class | edge | arcs | median (%) | worst (%) | worst (ps) | worst arc |
 |---|---|---|---|---|---|---|
 | clock to Q | rise | 4 | 0.49 | 0.90 | 3.1 | u_n3 CLK to Q |
-| clock to Q | fall | 4 | 0.41 | 1.23 | 4.2 | u_n3 CLK to Q |
+| clock to Q | fall | 4 | 0.37 | 1.20 | 4.1 | u_n3 CLK to Q |
 
 ## cold, sky130_fd_sc_hd__ss_n40C_1v60 (kit)
 
@@ -254,7 +254,7 @@ Arcs per error bin (%).
 | clock gate | rise | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 |
 | clock gate | fall | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 |
 
-Plots: `build/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_combinational_rise.png` `build/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_combinational_fall.png` `build/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_clock_to_q_rise.png` `build/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_clock_to_q_fall.png` `build/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_reset_fall.png` `build/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_latch_d_to_q_rise.png` `build/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_latch_d_to_q_fall.png` `build/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_latch_gate_to_q_rise.png` `build/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_latch_gate_to_q_fall.png` `build/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_clock_gate_rise.png` `build/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_clock_gate_fall.png`
+Plots: `build/fresh/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_combinational_rise.png` `build/fresh/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_combinational_fall.png` `build/fresh/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_clock_to_q_rise.png` `build/fresh/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_clock_to_q_fall.png` `build/fresh/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_reset_fall.png` `build/fresh/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_latch_d_to_q_rise.png` `build/fresh/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_latch_d_to_q_fall.png` `build/fresh/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_latch_gate_to_q_rise.png` `build/fresh/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_latch_gate_to_q_fall.png` `build/fresh/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_clock_gate_rise.png` `build/fresh/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_clock_gate_fall.png`
 
 ### Misses
 
@@ -322,12 +322,12 @@ Misses of the kit's Liberty are findings. They are listed here and fail nothing.
 | instance | load (fF) | arc | edge | report_dcalc (ps) | ngspice (ps) | error (%) |
 |---|---|---|---|---|---|---|
 | u_n3 (dfxtp_1) | 6.44 | CLK to Q | rise | 621.8 | 615.7 | 0.98 |
-| u_n3 (dfxtp_1) | 6.17 | CLK to Q | fall | 628.5 | 628.1 | 0.07 |
+| u_n3 (dfxtp_1) | 6.17 | CLK to Q | fall | 632.1 | 628.1 | 0.64 |
 | u_n1 (dfxtp_1) | 3.75 | CLK to Q | rise | 583.2 | 580.0 | 0.55 |
-| u_n1 (dfxtp_1) | 3.57 | CLK to Q | fall | 614.2 | 617.4 | -0.51 |
+| u_n1 (dfxtp_1) | 3.57 | CLK to Q | fall | 618.2 | 617.4 | 0.13 |
 | u_n7 (dfxtp_1) | 3.72 | CLK to Q | rise | 582.8 | 579.8 | 0.52 |
-| u_n7 (dfxtp_1) | 3.59 | CLK to Q | fall | 614.4 | 617.1 | -0.45 |
-| u_direct_launch (dfxtp_1) | 2.94 | CLK to Q | fall | 610.3 | 614.6 | -0.69 |
+| u_n7 (dfxtp_1) | 3.59 | CLK to Q | fall | 618.3 | 617.1 | 0.19 |
+| u_direct_launch (dfxtp_1) | 2.94 | CLK to Q | fall | 614.0 | 614.6 | -0.09 |
 | u_direct_launch (dfxtp_1) | 3.06 | CLK to Q | rise | 573.1 | 572.4 | 0.13 |
 
 ### Histograms
@@ -337,9 +337,9 @@ Arcs per error bin (%).
 | class | edge | < -10 | -10 to -5 | -5 to -2 | -2 to 0 | 0 to 2 | 2 to 5 | 5 to 10 | >= 10 |
 |---|---|---|---|---|---|---|---|---|---|
 | clock to Q | rise | 0 | 0 | 0 | 0 | 4 | 0 | 0 | 0 |
-| clock to Q | fall | 0 | 0 | 0 | 3 | 1 | 0 | 0 | 0 |
+| clock to Q | fall | 0 | 0 | 0 | 1 | 3 | 0 | 0 | 0 |
 
-Plots: `build/correlate/plots/cold_dicorel_ss_n40C_1v60_clock_to_q_rise.png` `build/correlate/plots/cold_dicorel_ss_n40C_1v60_clock_to_q_fall.png`
+Plots: `build/fresh/correlate/plots/cold_dicorel_ss_n40C_1v60_clock_to_q_rise.png` `build/fresh/correlate/plots/cold_dicorel_ss_n40C_1v60_clock_to_q_fall.png`
 
 ### Misses
 
@@ -350,9 +350,9 @@ No arc misses.
 | class | edge | arcs | median (%) | worst (%) | worst (ps) | worst arc |
 |---|---|---|---|---|---|---|
 | clock to Q | rise | 4 | 0.54 | 0.98 | 6.0 | u_n3 CLK to Q |
-| clock to Q | fall | 4 | -0.48 | -0.69 | -4.2 | u_direct_launch CLK to Q |
+| clock to Q | fall | 4 | 0.16 | 0.64 | 4.0 | u_n3 CLK to Q |
 
 ## Decks
 
-- hot: 36 decks (28 from write_path_spice, 8 of our own), 36 simulated in this run with 163 s of ngspice, 0 taken from the cache
-- cold: 36 decks (28 from write_path_spice, 8 of our own), 36 simulated in this run with 162 s of ngspice, 0 taken from the cache
+- hot: 36 decks (28 from write_path_spice, 8 of our own), 36 simulated in this run with 148 s of ngspice, 0 taken from the cache
+- cold: 36 decks (28 from write_path_spice, 8 of our own), 36 simulated in this run with 153 s of ngspice, 0 taken from the cache

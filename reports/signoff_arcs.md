@@ -6,26 +6,26 @@ grid points. The error is the table's value less ngspice's.
 
 | corner | grid point, worst | between points, worst | kit median, delay and slew | kit median, constraints |
 |---|---|---|---|---|
-| hot | 0.42% (0.10 ps) | -1.43% (-6.96 ps) | 4.29% | 12.28% |
-| cold | -0.25% (-3.50 ps) | -1.35% (-13.99 ps) | 6.17% | 11.43% |
+| hot | 0.43% (0.10 ps) | -1.43% (-6.96 ps) | 4.28% | 12.28% |
+| cold | -0.25% (-3.52 ps) | -1.35% (-13.98 ps) | 6.16% | 11.43% |
 
 | cell | corner | figure | arc | edge | point | table (ps) | ngspice (ps) | error (%) | error (ps) | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfxtp_1 | hot | delay | CLK-Q | fall | grid | 370.00 | 369.90 | 0.03 | 0.10 | pass |
-| sky130_fd_sc_hd__dfxtp_1 | hot | slew | CLK-Q | fall | grid | 23.71 | 23.61 | 0.42 | 0.10 | pass |
+| sky130_fd_sc_hd__dfxtp_1 | hot | delay | CLK-Q | fall | grid | 369.91 | 369.90 | 0.01 | 0.02 | pass |
+| sky130_fd_sc_hd__dfxtp_1 | hot | slew | CLK-Q | fall | grid | 23.71 | 23.61 | 0.43 | 0.10 | pass |
 | sky130_fd_sc_hd__dfxtp_1 | hot | delay | CLK-Q | fall | between | 479.59 | 486.54 | -1.43 | -6.96 | pass |
-| sky130_fd_sc_hd__dfxtp_1 | hot | slew | CLK-Q | fall | between | 46.67 | 46.42 | 0.53 | 0.25 | pass |
-| sky130_fd_sc_hd__dfxtp_1 | hot | delay | CLK-Q | rise | grid | 274.95 | 274.97 | -0.01 | -0.02 | pass |
-| sky130_fd_sc_hd__dfxtp_1 | hot | slew | CLK-Q | rise | grid | 26.50 | 26.57 | -0.24 | -0.07 | pass |
+| sky130_fd_sc_hd__dfxtp_1 | hot | slew | CLK-Q | fall | between | 46.65 | 46.42 | 0.50 | 0.23 | pass |
+| sky130_fd_sc_hd__dfxtp_1 | hot | delay | CLK-Q | rise | grid | 274.96 | 274.97 | -0.00 | -0.00 | pass |
+| sky130_fd_sc_hd__dfxtp_1 | hot | slew | CLK-Q | rise | grid | 26.50 | 26.57 | -0.24 | -0.06 | pass |
 | sky130_fd_sc_hd__dfxtp_1 | hot | delay | CLK-Q | rise | between | 316.81 | 317.13 | -0.10 | -0.33 | pass |
 | sky130_fd_sc_hd__dfxtp_1 | hot | slew | CLK-Q | rise | between | 79.94 | 79.45 | 0.61 | 0.48 | pass |
-| sky130_fd_sc_hd__dfxtp_1 | cold | delay | CLK-Q | fall | grid | 2215.35 | 2216.98 | -0.07 | -1.62 | pass |
-| sky130_fd_sc_hd__dfxtp_1 | cold | slew | CLK-Q | fall | grid | 1388.33 | 1391.84 | -0.25 | -3.50 | pass |
-| sky130_fd_sc_hd__dfxtp_1 | cold | delay | CLK-Q | fall | between | 633.89 | 637.04 | -0.50 | -3.16 | pass |
-| sky130_fd_sc_hd__dfxtp_1 | cold | slew | CLK-Q | fall | between | 38.58 | 38.61 | -0.09 | -0.04 | pass |
-| sky130_fd_sc_hd__dfxtp_1 | cold | delay | CLK-Q | rise | grid | 947.65 | 948.84 | -0.13 | -1.19 | pass |
-| sky130_fd_sc_hd__dfxtp_1 | cold | slew | CLK-Q | rise | grid | 649.63 | 650.76 | -0.17 | -1.13 | pass |
-| sky130_fd_sc_hd__dfxtp_1 | cold | delay | CLK-Q | rise | between | 1024.78 | 1038.77 | -1.35 | -13.99 | pass |
+| sky130_fd_sc_hd__dfxtp_1 | cold | delay | CLK-Q | fall | grid | 2215.38 | 2216.83 | -0.07 | -1.45 | pass |
+| sky130_fd_sc_hd__dfxtp_1 | cold | slew | CLK-Q | fall | grid | 1388.33 | 1391.85 | -0.25 | -3.52 | pass |
+| sky130_fd_sc_hd__dfxtp_1 | cold | delay | CLK-Q | fall | between | 636.60 | 637.04 | -0.07 | -0.44 | pass |
+| sky130_fd_sc_hd__dfxtp_1 | cold | slew | CLK-Q | fall | between | 38.52 | 38.61 | -0.24 | -0.09 | pass |
+| sky130_fd_sc_hd__dfxtp_1 | cold | delay | CLK-Q | rise | grid | 947.65 | 948.82 | -0.12 | -1.17 | pass |
+| sky130_fd_sc_hd__dfxtp_1 | cold | slew | CLK-Q | rise | grid | 649.36 | 650.80 | -0.22 | -1.44 | pass |
+| sky130_fd_sc_hd__dfxtp_1 | cold | delay | CLK-Q | rise | between | 1024.78 | 1038.76 | -1.35 | -13.98 | pass |
 | sky130_fd_sc_hd__dfxtp_1 | cold | slew | CLK-Q | rise | between | 177.64 | 177.88 | -0.13 | -0.24 | pass |
 
 Other items of the arcs check, as signoff words them:
@@ -50,8 +50,8 @@ Other items of the arcs check, as signoff words them:
 | sky130_fd_sc_hd__dfxtp_1/cold/leakage/CLK&!D&Q | pass | Liberty gives 1.895 pW; all sources in ngspice give 35.44 pW at the configured gmin and 1.924 pW at 1e-15 |
 | sky130_fd_sc_hd__dfxtp_1/cold/leakage/CLK&D&!Q | pass | Liberty gives 4.292 pW; all sources in ngspice give 38.16 pW at the configured gmin and 4.323 pW at 1e-15 |
 | sky130_fd_sc_hd__dfxtp_1/cold/pulse/CLK-CLK/fall | pass | the table gives 505 ps at slews CLK 10 ps; the cell works at 530.2 ps and is disturbed at 353.5 ps |
-| sky130_fd_sc_hd__dfxtp_1/cold/pulse/CLK-CLK/rise | pass | the table gives 314 ps at slews CLK 10 ps; the cell works at 331.5 ps and is disturbed at 219.8 ps |
+| sky130_fd_sc_hd__dfxtp_1/cold/pulse/CLK-CLK/rise | pass | the table gives 314 ps at slews CLK 10 ps; the cell works at 330.6 ps and is disturbed at 219.8 ps |
 | sky130_fd_sc_hd__dfxtp_1/cold/setup/CLK-D/fall | pass | the table gives -436 ps at slews CLK 2500 ps, D 10 ps; the cell works at -414.2 ps and is disturbed at -644.3 ps |
 | sky130_fd_sc_hd__dfxtp_1/cold/setup/CLK-D/rise | pass | the table gives 863 ps at slews CLK 10 ps, D 2500 ps; the cell works at 906.1 ps and is disturbed at 604.1 ps |
 | sky130_fd_sc_hd__dfxtp_1/cold/hold/CLK-D/fall | pass | the table gives -1264 ps at slews CLK 10 ps, D 2500 ps; the cell works at -1201 ps and is disturbed at -1643 ps |
-| sky130_fd_sc_hd__dfxtp_1/cold/hold/CLK-D/rise | pass | the table gives 348 ps at slews CLK 2500 ps, D 10 ps; the cell works at 365.5 ps and is disturbed at 139.7 ps |
+| sky130_fd_sc_hd__dfxtp_1/cold/hold/CLK-D/rise | pass | the table gives 348 ps at slews CLK 2500 ps, D 10 ps; the cell works at 365.4 ps and is disturbed at 139.7 ps |
