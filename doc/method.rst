@@ -467,7 +467,7 @@ setup search and the hold search), where the plan has one deck.
 
 Constraint searches in a sample start from the committed nominal value on
 the 1 ps lattice, as in ``make``. Mismatch moves the boundary by tens of ps
-at the slow slews, so a search takes 7 to 12 transients a point
+at the slow slews, so a search takes 7 to 16 transients a point
 (reference, the start value, one or two widenings and the halvings), more
 than the five the plan allows for.
 
