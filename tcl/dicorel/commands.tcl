@@ -318,14 +318,7 @@ proc dicorel_settle {args} {
     if {[llength $samples] != [dicorel::montecarlo::count settlement]} {
       dicorel::fail 909 "settlement of $key has [llength $samples] samples, not [dicorel::montecarlo::count settlement]"
     }
-    if {[dict get $result sigma_type] eq "early_and_late"} {
-      set value [dicorel::sigma::standard_deviation $samples]
-      set n [llength $samples]
-    } else {
-      set sides [dicorel::sigma::semi_deviations $samples]
-      set value [dict get $sides [dict get $result sigma_type]]
-      set n [dict get $sides [dict get $result sigma_type]_n]
-    }
+    lassign [dicorel::montecarlo::figure_sigma $result $samples] value n
     set point [expr {[dict get $result off_grid] ? "off_grid" : "reference"}]
     set edge [expr {[string match *rise* [dict get $result table]] ? "rise" : "fall"}]
     set row [dict create cell [dict get $result cell] \

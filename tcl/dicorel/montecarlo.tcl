@@ -193,6 +193,17 @@ proc dicorel::montecarlo::ci_figure_list {ctx} {
   return $out_list
 }
 
+# The constraint search of one sample at one point of a figure's table,
+# started from the committed nominal value
+proc dicorel::montecarlo::constraint_sample_job {sample committed figure label load} {
+  lassign [dicorel::char::flop_pins $sample] clock data out
+  set start [dict get [dicorel::liberty::find_table $committed $data $clock \
+                         [dict get $figure timing_type] [dict get $figure table]] values]
+  set job [dicorel::char::constraint_job $sample $data $clock $out $load \
+             [dict get $figure timing_type] [dict get $figure table] $start $label]
+  return [dict replace $job kind constraint timing_type [dict get $figure timing_type] table [dict get $figure table]]
+}
+
 # Jobs of the CI Monte Carlo of one cell at one corner. A sample is three
 # decks with one seed, which draws the same devices in each: the CLK to Q
 # figures, the setup search and the hold search.
@@ -219,12 +230,7 @@ proc dicorel::montecarlo::ci_jobs {ctx committed} {
     foreach group {setup hold} {
       set figure [dict get $figures $group]
       lassign [dict get $figure reference] row column
-      set start [dict get [dicorel::liberty::find_table $committed $data $clock \
-                             [dict get $figure timing_type] [dict get $figure table]] values]
-      set job [dicorel::char::constraint_job $sample $data $clock $out $load \
-                 [dict get $figure timing_type] [dict get $figure table] $start [expr {100*$row + $column}]]
-      lappend jobs [dict replace $job kind constraint timing_type [dict get $figure timing_type] \
-                      table [dict get $figure table]]
+      lappend jobs [constraint_sample_job $sample $committed $figure [expr {100*$row + $column}] $load]
     }
   }
   return $jobs
@@ -291,21 +297,23 @@ proc dicorel::montecarlo::ci_values {ctx jobs results} {
   return $out
 }
 
+# Sigma of a figure from its samples, and the count it rests on: the
+# standard deviation, or the semi-deviation of the figure's side.
+proc dicorel::montecarlo::figure_sigma {figure values} {
+  if {[dict get $figure sigma_type] eq "early_and_late"} {
+    return [list [dicorel::sigma::standard_deviation $values] [llength $values]]
+  }
+  set sides [dicorel::sigma::semi_deviations $values]
+  return [list [dict get $sides [dict get $figure sigma_type]] [dict get $sides [dict get $figure sigma_type]_n]]
+}
+
 # Judge every CI figure of a cell at a corner against the committed
 # statistics. Returns a list of dicts: figure, committed, value, n, low,
 # high, pass.
 proc dicorel::montecarlo::judge_ci {ctx rows samples} {
   set out {}
   foreach figure [ci_figure_list $ctx] {
-    set values [dict get $samples [dict get $figure name]]
-    if {[dict get $figure sigma_type] eq "early_and_late"} {
-      set value [dicorel::sigma::standard_deviation $values]
-      set n [llength $values]
-    } else {
-      set sides [dicorel::sigma::semi_deviations $values]
-      set value [dict get $sides [dict get $figure sigma_type]]
-      set n [dict get $sides [dict get $figure sigma_type]_n]
-    }
+    lassign [figure_sigma $figure [dict get $samples [dict get $figure name]]] value n
     set committed [committed_sigma $rows $figure]
     set verdict [dicorel::sigma::judge $committed [format %.6g $value] $n]
     lappend out [dict merge $figure [dict create corner [dict get $ctx corner] cell [dict get $ctx cell] \
@@ -514,12 +522,7 @@ proc dicorel::montecarlo::settlement_jobs {ctx committed figure} {
       set constraint [dicorel::liberty::find_table $kit $data $clock [dict get $figure timing_type] [dict get $figure table]]
       set row [expr {[lsearch -real [dict get $constraint index_1] [dict get $figure index_1]] + 1}]
       set column [expr {[lsearch -real [dict get $constraint index_2] [dict get $figure index_2]] + 1}]
-      set start [dict get [dicorel::liberty::find_table $committed $data $clock \
-                             [dict get $figure timing_type] [dict get $figure table]] values]
-      set job [dicorel::char::constraint_job $sample $data $clock $out $load \
-                 [dict get $figure timing_type] [dict get $figure table] $start [expr {100*$row + $column}]]
-      lappend jobs [dict replace $job kind constraint timing_type [dict get $figure timing_type] \
-                      table [dict get $figure table]]
+      lappend jobs [constraint_sample_job $sample $committed $figure [expr {100*$row + $column}] $load]
     }
   }
   return $jobs
