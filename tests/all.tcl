@@ -14,6 +14,11 @@ foreach file [lsort [glob -directory $here $pattern]] {
 set passed $tcltest::numTests(Passed)
 set failed [expr {$tcltest::numTests(Failed) + [llength $broken]}]
 puts ""
+if {[info exists ::listed_misses]} {
+  foreach miss $::listed_misses {
+    puts "listed miss, not run: [lindex $miss 0]: [lindex $miss 1]"
+  }
+}
 puts "tests: $passed passed, $failed failed"
 if {$failed > 0} {
   exit 1

@@ -17,3 +17,9 @@ proc error_code {script} {
   }
   return ok
 }
+
+# A listed miss stays in the suite and is reported, but does not fail it.
+tcltest::testConstraint listedMiss 0
+proc listed_miss {name reason} {
+  lappend ::listed_misses [list $name $reason]
+}

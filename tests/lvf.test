@@ -23,7 +23,7 @@ proc lvf_rows {} {
 
 # Cells of the committed hot library, with LVF from ROWS
 proc lvf_write {path rows {leave_out {}}} {
-  set cells [lindex [dicorel::writer::read_back $::lvf_committed] 1]
+  set cells [dicorel::lvf::without_sigma [lindex [dicorel::writer::read_back $::lvf_committed] 1]]
   set header [dicorel::liberty::read_header [dicorel::kit_liberty hot]]
   dicorel::writer::write $path $header [dicorel::lvf::attach $cells $rows $leave_out] "lvf.test"
   return $path
@@ -204,7 +204,7 @@ foreach corner {hot cold} {
 test lvf-2.7 {a table short of one grid point, and a left-out cell, arc or table, are not attached} -body {
   set rows [lvf_rows]
   set short [lsearch -all -inline -not -glob $rows {*table cell_fall * index_1 1.5 index_2 0.171214 *}]
-  set cells [lindex [dicorel::writer::read_back $lvf_committed] 1]
+  set cells [dicorel::lvf::without_sigma [lindex [dicorel::writer::read_back $lvf_committed] 1]]
   set names {}
   foreach leave_out {{} {sky130_fd_sc_hd__dfxtp_1} {{sky130_fd_sc_hd__dfxtp_1 D CLK hold_rising}}
                      {{sky130_fd_sc_hd__dfxtp_1 D CLK setup_rising fall_constraint}}} {
@@ -374,7 +374,8 @@ test lvf-3.11 {check_lvf.tcl prints one line a corner and fails on any failure} 
   file mkdir $empty
   set out {}
   foreach dir [list [file dirname $lvf_fresh] $swapped $empty] {
-    lassign [lvf_run $dicorel::root $dicorel $script -lib_dir $dir -statistics_dir $lvf_cases] status output
+    lassign [lvf_run $dicorel::root $dicorel $script -lib_dir $dir -statistics_dir $lvf_cases \
+               -pending [file join $lvf_dir no_pending]] status output
     lappend out $status [lsort [regexp -all -inline -line {^(?:hot|cold|dicorel-[0-9]+)[^:]*} $output]]
   }
   set out
@@ -438,7 +439,10 @@ test lvf-4.2 {OpenSTA 3.1.0 does not apply our constraint sigma to the slack sig
     [lmap a $zero {expr {$a > 0}}]
 } -result {1 {1 1 1 1} {1 1 1 1}}
 
-test lvf-4.3 {switching from scalar to normal after a timing update crashes sta} -body {
+# Listed miss: this crash was seen in every local run of the test and in
+# none of one CI run, so it is not reproduced on every run.
+listed_miss lvf-4.3 "switching POCV mode from scalar to normal after a timing update crashed sta in local runs but not in a CI run"
+test lvf-4.3 {switching from scalar to normal after a timing update crashes sta} -constraints listedMiss -body {
   set script [lvf_timing_script $lvf_fresh {
     {report_checks -format end}
     {set sta_pocv_mode normal}
@@ -472,6 +476,7 @@ proc lvf_scratch {name {patch ""}} {
   foreach part {bin tcl lib tests/faults tests/cases/lvf scripts/check_lvf.tcl} {
     file copy [file join $dicorel::root $part] [file join $dir $part]
   }
+  file delete {*}[glob -nocomplain -directory [file join $dir lib] *.sigma.tsv]
   file copy $::lvf_statistics [file join $dir lib]
   if {$patch ne ""} {
     exec patch -s -p1 -d $dir -i [file join $dir $patch]

@@ -453,6 +453,8 @@ proc dicorel::liberty::templates {file} {
 }
 
 proc dicorel::liberty::table_kind {timing_type table where} {
+  # a sigma table lies on the axes of its nominal table
+  regsub {^ocv_sigma_} $table {} table
   if {$table in {cell_rise cell_fall rise_transition fall_transition}} {
     return delay
   }

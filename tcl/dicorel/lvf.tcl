@@ -253,6 +253,21 @@ proc dicorel::lvf::grid_table {nominal points} {
   return [dict create index_1 $index_1 index_2 $index_2 values $values]
 }
 
+# Cell dicts with every sigma table taken off, as written without LVF
+proc dicorel::lvf::without_sigma {cells} {
+  set out {}
+  foreach cell $cells {
+    set pins {}
+    foreach pin [dict get $cell pins] {
+      dict set pin timing [lmap group [dict get $pin timing] {dict remove $group sigma}]
+      lappend pins $pin
+    }
+    dict set cell pins $pins
+    lappend out $cell
+  }
+  return $out
+}
+
 proc dicorel::lvf::attach {cells rows {leave_out {}}} {
   check_leave_out $leave_out
   set statistics [statistics_tables $rows]

@@ -16,7 +16,7 @@ if {$found eq ""} {
 }
 foreach statistics $found {
   set name [string range [file tail $statistics] 0 end-[string length .sigma.tsv]]
-  set cells [lindex [dicorel::writer::read_back [file join $keys(-lib_dir) $name.lib]] 1]
+  set cells [dicorel::lvf::without_sigma [lindex [dicorel::writer::read_back [file join $keys(-lib_dir) $name.lib]] 1]]
   set header [dicorel::liberty::read_header [dicorel::kit_liberty [dict get $kits $name]]]
   set cells [dicorel::lvf::attach $cells [dicorel::lvf::read_statistics $statistics]]
   set path [file join $keys(-out_dir) $name.lib]
