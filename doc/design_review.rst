@@ -329,6 +329,17 @@ own. A finding whose part is not built yet points at its row in
        2.2% lower, and no other point of either corner moved by more than
        1%.
      - the full build of ``make lib``; ``tests/measure.test`` measure-2.1.
+   * - R-14
+     - The test that keeps OpenSTA's crash on a switch of POCV mode from
+       scalar to normal after a timing update reproduced passed in a CI
+       run, where sta did not crash, after it had crashed in every local
+       run.
+     - minor
+     - No fix in the product, which sets the mode before it reads a
+       design. The test stays in ``tests/lvf.test`` as the listed miss
+       lvf-4.3, which every test run prints and which does not run.
+     - ``tests/lvf.test`` lvf-4.1 (the mode set first reads our LVF with
+       no warning); the listed miss in every test run's output.
    * - DR-3
      - Correct 50-sample sigmas fail a seed rule built from the first run
        17% of the time, a 200-sample interval 36 to 39%.
