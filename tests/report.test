@@ -56,3 +56,12 @@ test report-2.4 {a missing file, a missing section, a missing figure, a bad name
   }
   set out
 } -result {4 1112 1112 1114 1111 1113}
+
+test report-3.1 {a -corners option gives its corners, no option all of them, and an unknown corner fails} -body {
+  set keys(-corners) {cold}
+  set given [dicorel::option_corners keys]
+  set keys(-corners) {hot nokit}
+  set bad [error_code {dicorel::option_corners keys}]
+  unset keys
+  list $given [dicorel::option_corners keys] $bad
+} -result {cold {hot cold} 3}

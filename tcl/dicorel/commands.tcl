@@ -1,6 +1,18 @@
 ################################################################
 # USER COMMANDS
 
+# Corners named by a -corners option, each checked, or all of the plan
+proc dicorel::option_corners {keys_name} {
+  upvar 1 $keys_name keys
+  if {![info exists keys(-corners)]} {
+    return [dict keys $dicorel::corners]
+  }
+  foreach corner $keys(-corners) {
+    dicorel::corner $corner
+  }
+  return $keys(-corners)
+}
+
 sta::define_cmd_args "dicorel_write_lib" {-out_dir dir\
                                           [-committed_dir dir]\
                                           [-sigma none|committed|full]\
@@ -20,13 +32,7 @@ proc dicorel_write_lib {args} {
   if {![info exists keys(-out_dir)]} {
     dicorel::fail 902 "dicorel_write_lib: -out_dir is required"
   }
-  set corners [dict keys $dicorel::corners]
-  if {[info exists keys(-corners)]} {
-    set corners $keys(-corners)
-    foreach corner $corners {
-      dicorel::corner $corner
-    }
-  }
+  set corners [dicorel::option_corners keys]
   set cells $dicorel::built_cells
   if {[info exists keys(-cells)]} {
     set cells $keys(-cells)
@@ -117,10 +123,7 @@ proc dicorel_report_between {args} {
       dicorel::fail 904 "dicorel_report_between: $key is required"
     }
   }
-  set corners [dict keys $dicorel::corners]
-  if {[info exists keys(-corners)]} {
-    set corners $keys(-corners)
-  }
+  set corners [dicorel::option_corners keys]
   if {[info exists keys(-jobs)]} {
     dicorel::run::set_jobs $keys(-jobs)
   }
@@ -169,13 +172,7 @@ proc dicorel_correlate {args} {
   if {![info exists keys(-out)]} {
     dicorel::fail 906 "dicorel_correlate: -out is required"
   }
-  set corners [dict keys $dicorel::corners]
-  if {[info exists keys(-corners)]} {
-    set corners $keys(-corners)
-    foreach corner $corners {
-      dicorel::corner $corner
-    }
-  }
+  set corners [dicorel::option_corners keys]
   if {[info exists keys(-jobs)]} {
     dicorel::run::set_jobs $keys(-jobs)
   }
@@ -232,10 +229,7 @@ proc dicorel_check_sigma {args} {
   if {[info exists keys(-settled)]} {
     set settled_file $keys(-settled)
   }
-  set corners [dict keys $dicorel::corners]
-  if {[info exists keys(-corners)]} {
-    set corners $keys(-corners)
-  }
+  set corners [dicorel::option_corners keys]
   if {[info exists keys(-jobs)]} {
     dicorel::run::set_jobs $keys(-jobs)
   }

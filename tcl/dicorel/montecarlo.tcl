@@ -442,19 +442,27 @@ proc dicorel::montecarlo::ci_verdict {results misses settled} {
 # Full build of the sigma of every built cell at each corner, into
 # statistics files in out_dir. committed_dir holds the nominal library
 # whose constraint values start the searches.
-proc dicorel::montecarlo::full_build {corners cells out_dir committed_dir} {
+# Jobs of one run set for every cell at each corner, each cell's made by
+# maker from its context and its node in the nominal library of lib_dir.
+# Returns {plan jobs}; plan holds {corner context jobs} a cell.
+proc dicorel::montecarlo::run_set {corners cells lib_dir maker} {
   set jobs {}
   set plan {}
   foreach corner $corners {
     set ctx [dicorel::char::context $corner]
-    set file [file join $committed_dir [dicorel::char::library_file_name $ctx]]
+    set file [file join $lib_dir [dicorel::char::library_file_name $ctx]]
     foreach cell $cells {
       set cell_ctx [dicorel::char::cell_context $ctx $cell]
-      set cell_jobs [full_jobs $cell_ctx [dicorel::char::committed_cell $file $cell]]
+      set cell_jobs [$maker $cell_ctx [dicorel::char::committed_cell $file $cell]]
       lappend plan [list $corner $cell_ctx $cell_jobs]
       set jobs [concat $jobs $cell_jobs]
     }
   }
+  return [list $plan $jobs]
+}
+
+proc dicorel::montecarlo::full_build {corners cells out_dir committed_dir} {
+  lassign [run_set $corners $cells $committed_dir dicorel::montecarlo::full_jobs] plan jobs
   set results [dicorel::run::batch $jobs]
   set stats $dicorel::run::last_stats
   set written {}
@@ -478,22 +486,11 @@ proc dicorel::montecarlo::full_build {corners cells out_dir committed_dir} {
 # The CI Monte Carlo of every built cell at each corner, judged against the
 # statistics files in lib_dir. Returns the judged figures.
 proc dicorel::montecarlo::ci_run {corners cells lib_dir} {
-  set jobs {}
-  set plan {}
-  foreach corner $corners {
-    set ctx [dicorel::char::context $corner]
-    set file [file join $lib_dir [dicorel::char::library_file_name $ctx]]
-    foreach cell $cells {
-      set cell_ctx [dicorel::char::cell_context $ctx $cell]
-      set cell_jobs [ci_jobs $cell_ctx [dicorel::char::committed_cell $file $cell]]
-      lappend plan [list $cell_ctx $cell_jobs]
-      set jobs [concat $jobs $cell_jobs]
-    }
-  }
+  lassign [run_set $corners $cells $lib_dir dicorel::montecarlo::ci_jobs] plan jobs
   set results [dicorel::run::batch $jobs]
   set judged {}
   foreach entry $plan {
-    lassign $entry cell_ctx cell_jobs
+    lassign $entry corner cell_ctx cell_jobs
     set rows [dicorel::lvf::read_statistics [statistics_file $lib_dir $cell_ctx]]
     set rows [lmap row $rows {expr {[dict get $row cell] eq [dict get $cell_ctx cell] ? $row : [continue]}}]
     set judged [concat $judged [judge_ci $cell_ctx $rows [ci_values $cell_ctx $cell_jobs $results]]]
