@@ -6,8 +6,7 @@ set ::env(DICOREL_BUILD) [file join $dicorel::root build bench]
 file delete -force $::env(DICOREL_BUILD)
 set cell sky130_fd_sc_hd__dfxtp_1
 set ctx [dicorel::char::cell_context [dicorel::char::context hot] $cell]
-lassign [dicorel::char::flop_pins $ctx] clock data out
-set grid [dicorel::char::clk_to_q_job $ctx $clock $out]
+set grid [dicorel::char::clk_to_q_job $ctx [dicorel::char::flop_pins $ctx]]
 set points [expr {[llength [dict get $grid index_1]]*[llength [dict get $grid index_2]]}]
 
 set load_deck [dicorel::deck::expand model_load \

@@ -16,7 +16,7 @@ set failed [expr {$tcltest::numTests(Failed) + [llength $broken]}]
 puts ""
 if {[info exists ::listed_misses]} {
   foreach miss $::listed_misses {
-    puts "listed miss, not run: [lindex $miss 0]: [lindex $miss 1]"
+    puts "listed miss, [lindex $miss 0], [lindex $miss 1]"
   }
 }
 puts "tests: $passed passed, $failed failed"

@@ -31,7 +31,7 @@ test char-1.2 {a bracket of 2^10 ps closes in 10 halvings} -body {
 
 test char-1.3 {the cold 5 ns by 5 ns point of a setup table closes in its own halving count} -body {
   set ctx [dicorel::char::cell_context [dicorel::char::context cold] sky130_fd_sc_hd__dfxtp_1]
-  set job [dicorel::char::constraint_job $ctx D CLK Q 0.0005 setup_rising rise_constraint]
+  set job [dicorel::char::constraint_job $ctx {CLK D Q} 0.0005 setup_rising rise_constraint]
   set point [dict get $job points 303]
   set width [expr {2*[dict get $point reach]}]
   set steps [dict get $point halving_limit]
@@ -47,9 +47,9 @@ test char-1.4 {a bracket is closed when its ends are exactly one lattice step ap
 
 test char-1.5 {a grid point's schedule does not depend on where its search starts} -body {
   set ctx [dicorel::char::cell_context [dicorel::char::context hot] sky130_fd_sc_hd__dfxtp_1]
-  set full [dicorel::char::constraint_job $ctx D CLK Q 0.0005 hold_rising fall_constraint]
+  set full [dicorel::char::constraint_job $ctx {CLK D Q} 0.0005 hold_rising fall_constraint]
   set start {{0.2 -0.3 0.4} {-0.5 0.6 -0.7} {0.8 -0.9 1.0}}
-  set bracketed [dicorel::char::constraint_job $ctx D CLK Q 0.0005 hold_rising fall_constraint $start]
+  set bracketed [dicorel::char::constraint_job $ctx {CLK D Q} 0.0005 hold_rising fall_constraint $start]
   set same 1
   foreach {label point} [dict get $full points] {
     if {[dict remove $point start] ne [dict remove [dict get $bracketed points $label] start]} {

@@ -21,5 +21,18 @@ proc error_code {script} {
 # A listed miss stays in the suite and is reported, but does not fail it.
 tcltest::testConstraint listedMiss 0
 proc listed_miss {name reason} {
-  lappend ::listed_misses [list $name $reason]
+  lappend ::listed_misses [list $name "not run: $reason"]
+}
+
+# A listed miss that runs on every test run and prints what it gave
+proc listed_miss_run {name reason script expected} {
+  if {[catch {uplevel 1 $script} result]} {
+    set result "error: $result"
+  }
+  if {$result eq $expected} {
+    set outcome "now gives the expected {$expected}: remove it from the list"
+  } else {
+    set outcome "gives {$result}, expected {$expected}"
+  }
+  lappend ::listed_misses [list $name "ran: $reason; $outcome"]
 }

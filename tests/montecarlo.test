@@ -23,10 +23,10 @@ test mc-1.3 {mismatch stays fixed inside a deck across alterparam, tran and rese
   set jobs {}
   foreach k {1 2} {
     set sample [dicorel::montecarlo::sample_context $mc_ctx ci $k]
-    set job [dicorel::char::clk_to_q_job $sample CLK Q {{0.0531 0.0531} {0.0035}}]
+    set job [dicorel::char::clk_to_q_job $sample {CLK D Q} {{0.0531 0.0531} {0.0035}}]
     lappend jobs [dict replace $job name test/mc/seed_$k]
   }
-  set nominal [dicorel::char::clk_to_q_job $mc_ctx CLK Q {{0.0531} {0.0035}}]
+  set nominal [dicorel::char::clk_to_q_job $mc_ctx {CLK D Q} {{0.0531} {0.0035}}]
   lappend jobs [dict replace $nominal name test/mc/nominal]
   set results [dicorel::run::batch $jobs]
   set first [dict get $results test/mc/seed_1]
@@ -42,7 +42,7 @@ test mc-1.3 {mismatch stays fixed inside a deck across alterparam, tran and rese
 
 test mc-1.4 {a sample whose run fails fails the whole set} -body {
   set sample [dicorel::montecarlo::sample_context $mc_ctx ci 3]
-  set good [dict replace [dicorel::char::clk_to_q_job $sample CLK Q {{0.0531} {0.0035}}] name test/mc/good]
+  set good [dict replace [dicorel::char::clk_to_q_job $sample {CLK D Q} {{0.0531} {0.0035}}] name test/mc/good]
   set bad [dict replace $good name test/mc/bad deck [string map {"tran $&tstep" "bogus $&tstep"} [dict get $good deck]]]
   error_code {dicorel::run::batch [list $good $bad]}
 } -result 505
@@ -142,22 +142,26 @@ test mc-3.4 {a settled miss holds while its CI value is unchanged and reopens wh
 
 test mc-4.1 {a settlement runs its figure's point alone in every sample of the settlement seed base} -body {
   set committed [dicorel::char::committed_cell [file join $dicorel::root lib dicorel_tt_100C_1v80.lib] sky130_fd_sc_hd__dfxtp_1]
+  set rows [dicorel::lvf::read_statistics [dicorel::montecarlo::statistics_file [file join $dicorel::root lib] $mc_ctx]]
   set figures [dicorel::montecarlo::ci_figure_list [dict replace $mc_ctx corner hot]]
   set delay [lindex $figures 4]
   set hold [lindex $figures 11]
   set out {}
   foreach figure [list $delay $hold] {
-    set jobs [dicorel::montecarlo::settlement_jobs $mc_ctx $committed $figure]
+    set jobs [dicorel::montecarlo::settlement_jobs $mc_ctx $committed $rows $figure]
     set last [lindex $jobs end]
-    lappend out [llength $jobs] [dict get $last kind] [regexp {seed=(\d+)} [dict get $last deck] -> seed] $seed
-    if {[dict get $last kind] eq "constraint"} {
-      lappend out [dict keys [dict get $last points]]
+    set entry [lindex [dict get $last entries] 0]
+    lappend out [llength $jobs] [llength [dict get $last entries]] [dict get $entry kind] \
+      [regexp {seed=(\d+)} [dict get $last deck] -> seed] $seed
+    if {[dict get $entry kind] == 1} {
+      lappend out [dict get $entry mode] [dict get $entry clock_slew] [dict get $entry data_slew]
     } else {
-      lappend out [format %.4g [dict get $last index_1]] [format %.4g [dict get $last index_2]]
+      lappend out [format %.4g [dict get $entry slew]] [format %.4g [dict get $entry load_index]]
     }
   }
   set out
-} -result [list 1000 delay 1 [expr {[dict get $dicorel::seed_bases settlement] + 1000}] 0.08067 0.005689 1000 constraint 1 [expr {[dict get $dicorel::seed_bases settlement] + 1000}] 102]
+} -result [list 1000 1 0 1 [expr {[dict get $dicorel::seed_bases settlement] + 1000}] 0.08067 0.005689 \
+             1000 1 1 1 [expr {[dict get $dicorel::seed_bases settlement] + 1000}] 2 0.01 0.5]
 
 test mc-5.1 {the bounds of signoff's sigma rows are the seed rule's interval around the committed statistics} -body {
   set toml [dicorel::read_file [file join $dicorel::root signoff dicorel.toml]]
@@ -171,3 +175,139 @@ test mc-5.1 {the bounds of signoff's sigma rows are the seed rule's interval aro
   }
   set out
 } -result {1 1 1 1}
+
+################################################################
+# ONE DECK A SAMPLE
+
+proc mc_committed {corner} {
+  set ctx [dicorel::char::cell_context [dicorel::char::context $corner] sky130_fd_sc_hd__dfxtp_1]
+  set lib [file join $dicorel::root lib]
+  set committed [dicorel::char::committed_cell [file join $lib [dicorel::char::library_file_name $ctx]] \
+                   sky130_fd_sc_hd__dfxtp_1]
+  set rows [dicorel::lvf::read_statistics [dicorel::montecarlo::statistics_file $lib $ctx]]
+  return [list $ctx $committed $rows]
+}
+
+test mc-6.1 {a CI sample is one deck with one instance of the cell that holds every CI figure} -body {
+  lassign [mc_committed hot] ctx committed rows
+  set jobs [dicorel::montecarlo::ci_jobs $ctx $committed $rows]
+  set last [lindex $jobs end]
+  set entries [dict get $last entries]
+  list [llength $jobs] [regexp -all -line {^X} [dict get $last deck]] \
+    [lmap entry $entries {dict get $entry kind}] [lmap entry [lrange $entries 2 end] {dict get $entry mode}] \
+    [lmap entry [lrange $entries 2 end] {list [dict get $entry timing_type] [dict get $entry start] [dict get $entry probe_step]}] \
+    [regexp {seed=(\d+)} [dict get $last deck] -> seed] $seed
+} -result [list 50 1 {0 0 1 1} {2 2} {{setup_rising 174 27} {hold_rising -118 28}} 1 [expr {[dict get $dicorel::seed_bases ci] + 50}]]
+
+# The CI deck of samples 1 to 5 at each corner with a whole-range bisection
+# of each search and the reference delay point again behind it
+proc mc_same_deck_runs {} {
+  if {[info exists ::mc_same_deck]} {
+    return $::mc_same_deck
+  }
+  set jobs {}
+  set plan {}
+  foreach corner {hot cold} {
+    lassign [mc_committed $corner] ctx committed rows
+    set entries [dicorel::montecarlo::ci_entries $ctx $committed $rows]
+    set label [llength $entries]
+    foreach entry [lrange $entries 2 3] {
+      lappend entries [dict replace $entry label [incr label] mode 0 start 0 probe_step 0]
+    }
+    lappend entries [dict replace [lindex $entries 0] label [incr label]]
+    for {set k 1} {$k <= 5} {incr k} {
+      set job [dicorel::char::timing_job [dicorel::montecarlo::sample_context $ctx ci $k] \
+                 [dicorel::char::flop_pins $ctx] $entries same_deck]
+      lappend jobs $job
+      lappend plan $corner $ctx $job
+    }
+  }
+  set results [dicorel::run::batch $jobs]
+  set ::mc_same_deck [list $plan $results]
+  return $::mc_same_deck
+}
+
+test mc-6.2 {the device draw stays fixed through the deck: CLK to Q first and last agree within 0.1 ps} -body {
+  lassign [mc_same_deck_runs] plan results
+  set worst 0
+  foreach {corner ctx job} $plan {
+    set measures [dict get $results [dict get $job name]]
+    set first [dicorel::char::delay_values $ctx $job $measures 1]
+    set last [dicorel::char::delay_values $ctx $job $measures 7]
+    foreach table {cell_rise cell_fall} {
+      set worst [expr {max($worst, abs([dict get $first $table] - [dict get $last $table]))}]
+    }
+  }
+  expr {$worst < 0.0001}
+} -result 1
+
+test mc-6.3 {short searches and whole-range bisections give the same lattice points in the same deck, 5 samples a corner} -body {
+  lassign [mc_same_deck_runs] plan results
+  set out {}
+  foreach {corner ctx job} $plan {
+    set measures [dict get $results [dict get $job name]]
+    foreach short {3 4} full {5 6} {
+      lappend out [expr {[dicorel::char::constraint_value $job $measures $short]
+                         == [dicorel::char::constraint_value $job $measures $full]}]
+    }
+  }
+  set out
+} -result [lrepeat 20 1]
+
+# The answer goes into the method notes: a changed .control section keeps
+# the draw, so a new committed nominal value leaves the samples as they are.
+test mc-6.4 {a CI deck with another start list in its .control section draws the same devices} -body {
+  lassign [mc_committed hot] ctx committed rows
+  set entries [dicorel::montecarlo::ci_entries $ctx $committed $rows]
+  set moved [lmap entry $entries {
+    expr {[dict get $entry kind] == 1 ? [dict replace $entry start [expr {[dict get $entry start] + 20}]] : $entry}
+  }]
+  set sample [dicorel::montecarlo::sample_context $ctx ci 1]
+  set pins [dicorel::char::flop_pins $ctx]
+  set a [dicorel::char::timing_job $sample $pins $entries start_list_a]
+  set b [dicorel::char::timing_job $sample $pins $moved start_list_b]
+  set results [dicorel::run::batch [list $a $b]]
+  set out [expr {[dict get $a deck] ne [dict get $b deck]}]
+  foreach label {1 2} {
+    lappend out [expr {[dicorel::char::delay_values $ctx $a [dict get $results [dict get $a name]] $label]
+                       eq [dicorel::char::delay_values $ctx $b [dict get $results [dict get $b name]] $label]}]
+  }
+  set out
+} -result {1 1 1}
+
+################################################################
+# REPORTS AND INPUTS OF THE SAMPLE DECKS
+
+test mc-7.1 {transients a search: mean, least and greatest whatever the order} -setup {
+  set saved $dicorel::montecarlo::last_transients
+} -body {
+  set dicorel::montecarlo::last_transients [list {hot c setup_rising rise_constraint} {5 9 6} \
+                                                {cold c hold_rising rise_constraint} {9 5 7 11}]
+  dicorel::montecarlo::transients_text
+} -cleanup {
+  set dicorel::montecarlo::last_transients $saved
+} -result {{hot c setup_rising rise_constraint: 6.67 transients a search, 5 to 9, 3 searches} {cold c hold_rising rise_constraint: 8.00 transients a search, 5 to 11, 4 searches}}
+
+test mc-7.2 {sample deck times by corner and cell, and the count found in the cache} -body {
+  dicorel::montecarlo::deck_times_text [dict create cached 3 seconds \
+    [dict create hot/c/ci/0001/sample 4.0 hot/c/ci/0002/sample 6.0 cold/c/ci/0001/sample 9.5]]
+} -result {{hot c: 2 sample decks simulated, 5.0 s of ngspice each on average, 10 s in all} {cold c: 1 sample decks simulated, 9.5 s of ngspice each on average, 10 s in all} {3 sample decks came from the cache}}
+
+test mc-7.3 {a late sigma table needs every grid point, and a CI search needs that table} -body {
+  lassign [mc_committed hot] ctx committed rows
+  set grid [dicorel::liberty::find_table [dict get $ctx kit_cell] D CLK setup_rising rise_constraint]
+  set table [dicorel::montecarlo::late_sigma_table $rows {CLK D Q} setup_rising rise_constraint $grid]
+  set short [lmap row $rows {
+    expr {[dict get $row timing_type] eq "setup_rising" && [dict get $row table] eq "rise_constraint"
+          && [dict get $row sigma_type] eq "late" && [dict get $row index_1] == 0.01
+          && [dict get $row index_2] == 0.5 ? [continue] : $row}
+  }]
+  list [format %.5f [lindex $table 0 1]] [llength $table] \
+    [dicorel::montecarlo::late_sigma_table $short {CLK D Q} setup_rising rise_constraint $grid] \
+    [error_code {dicorel::montecarlo::ci_entries $ctx $committed $short}]
+} -result {0.02659 3 {} 1513}
+
+test mc-7.4 {an edge time that six digits cannot carry stops the deck} -body {
+  list [dicorel::char::check_six_digits 3.4867e-9 edge] [error_code {dicorel::char::check_six_digits 3.486712e-9 edge}] \
+    [error_code {dicorel::char::check_six_digits 12.3456e-9 edge}] [error_code {dicorel::char::check_six_digits 123.4567e-9 edge}]
+} -result {3.4867e-9 612 ok 612}

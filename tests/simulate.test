@@ -8,7 +8,7 @@ set sim_ctx [dicorel::char::cell_context [dicorel::char::context hot] $sim_cell]
 # CLOCK TO Q AGAINST A SINGLE-POINT DECK
 
 test sim-1.1 {the grid deck and a one-point deck agree at a grid point, edge by edge} -body {
-  set grid [dicorel::char::clk_to_q_job $sim_ctx CLK Q]
+  set grid [dicorel::char::clk_to_q_job $sim_ctx {CLK D Q}]
   set row 5
   set col 5
   set slew [lindex [dict get $grid index_1] [expr {$row - 1}]]
@@ -107,7 +107,7 @@ test sim-2.3 {the hold time lies after the setup time, so the window has positiv
 
 test sim-3.1 {setup: 2 ps past the bracket's passing end meets the 10% push-out, 2 ps short of its failing end does not} -body {
   set start [committed_table D CLK setup_rising rise_constraint]
-  set job [dicorel::char::constraint_job $sim_ctx D CLK Q 0.0005 setup_rising rise_constraint $start]
+  set job [dicorel::char::constraint_job $sim_ctx {CLK D Q} 0.0005 setup_rising rise_constraint $start]
   set r [dict get [dicorel::run::batch [list $job]] [dict get $job name]]
   set lo [expr {[lindex [dict get $r lo_102] end]*1e-12}]
   set hi [expr {[lindex [dict get $r hi_102] end]*1e-12}]
@@ -125,7 +125,7 @@ test sim-3.1 {setup: 2 ps past the bracket's passing end meets the 10% push-out,
 # Cold hold of a falling D, where the two searches once differed by 3 ps
 test sim-4.1 {a full search and searches started on and off its answer give the same lattice points} -body {
   set ctx [dicorel::char::cell_context [dicorel::char::context cold] $sim_cell]
-  set full [dicorel::char::constraint_job $ctx D CLK Q 0.0005 hold_rising fall_constraint]
+  set full [dicorel::char::constraint_job $ctx {CLK D Q} 0.0005 hold_rising fall_constraint]
   set result [dicorel::run::batch [list $full]]
   set values [dict get [dicorel::char::constraint_table $full [dict get $result [dict get $full name]]] values]
   set shifted {}
@@ -138,8 +138,8 @@ test sim-4.1 {a full search and searches started on and off its answer give the 
     }
     lappend shifted $new
   }
-  set on [dicorel::char::constraint_job $ctx D CLK Q 0.0005 hold_rising fall_constraint $values]
-  set off [dicorel::char::constraint_job $ctx D CLK Q 0.0005 hold_rising fall_constraint $shifted]
+  set on [dicorel::char::constraint_job $ctx {CLK D Q} 0.0005 hold_rising fall_constraint $values]
+  set off [dicorel::char::constraint_job $ctx {CLK D Q} 0.0005 hold_rising fall_constraint $shifted]
   dict set on name test/simulate/hold_on_start
   dict set off name test/simulate/hold_off_start
   set results [dicorel::run::batch [list $on $off]]

@@ -141,7 +141,96 @@ proc dicorel::char::whole_ps {seconds {grain 1}} {
 }
 
 ################################################################
-# CLOCK TO Q GRID
+# TIMING DECK
+
+# Entry key and deck vector of every value of a delay point or search
+namespace eval dicorel::char {
+  variable entry_vectors {
+    label labels kind kinds clock_ramp clock_ramps data_ramp data_ramps load loads
+    first_rise first_rises first_fall first_falls second_rise second_rises
+    second_fall second_falls third_rise third_rises data_start data_starts
+    first_level first_levels middle_level middle_levels last_level last_levels
+    sense senses clock_frac clock_fracs data_frac data_fracs offset offsets
+    stop stops time_step time_steps initial_q initial_q out_level out_levels
+    reach reaches start starts mode modes probe_step probe_steps halving_limit halving_limits
+  }
+  variable guess_limit 8      ;# guessed offsets before a search halves
+  variable growth_floor 0.005 ;# clock to Q growth below this is noise to a guess
+}
+
+# Edge times pass through alterparam, which prints six digits.
+proc dicorel::char::check_six_digits {value what} {
+  if {$value != 0 && abs([format %.6g $value] - $value) > 1e-9*abs($value)} {
+    dicorel::fail 612 "$what [format %.12g $value] s does not pass through six digits"
+  }
+  return $value
+}
+
+# One deck with one instance of the cell for a list of delay points and
+# constraint searches. A seeded context draws its devices once for all.
+proc dicorel::char::timing_job {ctx pins entries what} {
+  variable entry_vectors
+  variable pushout
+  variable widen_limit
+  variable guess_limit
+  variable growth_floor
+  lassign $pins clock data out
+  foreach {key vector} $entry_vectors {
+    set column($vector) {}
+  }
+  set expect {}
+  foreach entry $entries {
+    foreach {key vector} $entry_vectors {
+      set value [dict get $entry $key]
+      if {$key in {first_rise first_fall second_rise second_fall third_rise data_start offset}} {
+        check_six_digits $value "[dict get $ctx cell] entry [dict get $entry label] $key"
+      }
+      lappend column($vector) [format %.12g $value]
+    }
+    set label [dict get $entry label]
+    if {[dict get $entry kind] == 0} {
+      foreach table {cell_rise cell_fall rise_transition fall_transition} {
+        lappend expect ${table}_$label
+      }
+    } else {
+      lappend expect lo_$label hi_$label reference_$label transients_$label
+    }
+  }
+
+  set vdd [dict get $ctx vdd]
+  set params [dict create \
+    cell [dict get $ctx cell] corner [dict get $ctx corner] \
+    models [dict get $ctx models] netlist [dict get $ctx netlist] options [options $ctx] \
+    temp [dict get $ctx temp] vdd $vdd pins [dict get $ctx pins] \
+    clock_node [string tolower $clock] data_node [string tolower $data] out_node [string tolower $out] \
+    side_sources "" count [llength $entries] \
+    clock_pct [pct $ctx input_threshold_pct_rise] \
+    output_rise_pct [pct $ctx output_threshold_pct_rise] \
+    output_fall_pct [pct $ctx output_threshold_pct_fall] \
+    slew_lower_rise_pct [pct $ctx slew_lower_threshold_pct_rise] \
+    slew_upper_rise_pct [pct $ctx slew_upper_threshold_pct_rise] \
+    slew_lower_fall_pct [pct $ctx slew_lower_threshold_pct_fall] \
+    slew_upper_fall_pct [pct $ctx slew_upper_threshold_pct_fall] \
+    pushout $pushout widen_limit $widen_limit guess_limit $guess_limit growth_floor $growth_floor]
+  foreach vector [array names column] {
+    dict set params $vector [dicorel::deck::vector $column($vector)]
+  }
+  return [dict create name [job_name $ctx $what] \
+            deck [dicorel::deck::expand timing $params] \
+            section [dict get $ctx section] expect $expect entries $entries]
+}
+
+proc dicorel::char::blank_entry {label kind} {
+  variable entry_vectors
+  set entry [dict create]
+  foreach {key vector} $entry_vectors {
+    dict set entry $key 0
+  }
+  return [dict replace $entry label $label kind $kind]
+}
+
+################################################################
+# CLOCK TO Q
 
 # Clock period, stop time and time step of one grid point. D moves 0.3
 # periods ahead of each clock edge, and the 2 ns floor of the period keeps
@@ -157,84 +246,88 @@ proc dicorel::char::clk_to_q_schedule {slew load share} {
             time_step [expr {min(1e-12 + $capacitance*2e3, $tstep)}]]
 }
 
-# points: optional {slews loads} in place of the kit's indices
-proc dicorel::char::clk_to_q_job {ctx clock out {points ""} {what clk_to_q}} {
+# Clock edges at 1, 1.5, 2, 2.5 and 3 periods; D rises at 1.7 and falls at
+# 2.7 periods, its fall placed through the offset x from the second edge.
+proc dicorel::char::delay_entry {ctx pins label slew load} {
+  lassign $pins clock data out
+  set point [clk_to_q_schedule $slew $load [dict get $ctx ramp_share]]
+  set period [dict get $point period]
+  set vdd [dict get $ctx vdd]
+  return [dict replace [blank_entry $label 0] \
+    clock_ramp [dict get $point ramp] data_ramp [dict get $point ramp] load [dict get $point load] \
+    first_rise $period first_fall [expr {1.5*$period}] second_rise [expr {2*$period}] \
+    second_fall [expr {2.5*$period}] third_rise [expr {3*$period}] \
+    data_start [expr {1.7*$period}] first_level 0 middle_level $vdd last_level 0 \
+    sense 1 clock_frac 0 data_frac 0 offset [expr {0.7*$period}] \
+    stop [dict get $point stop] time_step [dict get $point time_step] \
+    pin $out related_pin $clock slew $slew load_index $load]
+}
+
+proc dicorel::char::check_delay_indices {ctx clock out} {
   set kit [dict get $ctx kit_cell]
   set rise [dicorel::liberty::find_table $kit $out $clock rising_edge cell_rise]
-  set slews [dict get $rise index_1]
-  set loads [dict get $rise index_2]
   foreach table {cell_fall rise_transition fall_transition} {
     set t [dicorel::liberty::find_table $kit $out $clock rising_edge $table]
-    if {[dict get $t index_1] ne $slews || [dict get $t index_2] ne $loads} {
+    if {[dict get $t index_1] ne [dict get $rise index_1] || [dict get $t index_2] ne [dict get $rise index_2]} {
       dicorel::fail 610 "[dict get $ctx cell]: $table of $out has other indices than cell_rise"
     }
   }
+  return $rise
+}
+
+# points: optional {slews loads} in place of the kit's indices
+proc dicorel::char::clk_to_q_job {ctx pins {points ""} {what clk_to_q}} {
+  lassign $pins clock data out
+  set rise [check_delay_indices $ctx $clock $out]
+  set slews [dict get $rise index_1]
+  set loads [dict get $rise index_2]
   if {$points ne ""} {
     lassign $points slews loads
   }
-  set share [dict get $ctx ramp_share]
-
-  # SCHEDULE OF EACH POINT
-  foreach vector {labels ramps loads periods stops time_steps} {
-    set column($vector) {}
-  }
-  set expect {}
+  set entries {}
   set row 0
   foreach slew $slews {
     incr row
-    set col 0
+    set column 0
     foreach load $loads {
-      incr col
-      set point [clk_to_q_schedule $slew $load $share]
-      set label [expr {100*$row + $col}]
-      lappend column(labels) $label
-      foreach {name vector} {ramp ramps load loads period periods stop stops time_step time_steps} {
-        lappend column($vector) [format %.12g [dict get $point $name]]
-      }
-      foreach table {cell_rise cell_fall rise_transition fall_transition} {
-        lappend expect ${table}_$label
+      incr column
+      lappend entries [delay_entry $ctx $pins [expr {100*$row + $column}] $slew $load]
+    }
+  }
+  set job [timing_job $ctx $pins $entries $what]
+  return [dict replace $job index_1 $slews index_2 $loads]
+}
+
+# Delay and transition of one point in Liberty units (ns), transitions
+# divided by the derate
+proc dicorel::char::delay_values {ctx job results label} {
+  set derate [dict get $ctx header slew_derate_from_library]
+  set values [dict create]
+  foreach table {cell_rise cell_fall rise_transition fall_transition} {
+    set scale [expr {[string match *transition $table] ? 1e9/$derate : 1e9}]
+    set v [lindex [dict get $results ${table}_$label] end]
+    if {$v <= 0} {
+      dicorel::fail 611 "[dict get $job name]: $table at point $label is not positive ($v)"
+    }
+    dict set values $table [expr {$v*$scale}]
+  }
+  return $values
+}
+
+proc dicorel::char::grid_tables {ctx job results} {
+  set grid [dict create]
+  for {set i 1} {$i <= [llength [dict get $job index_1]]} {incr i} {
+    for {set j 1} {$j <= [llength [dict get $job index_2]]} {incr j} {
+      dict for {table value} [delay_values $ctx $job $results [expr {100*$i + $j}]] {
+        dict lappend rows $table,$i $value
       }
     }
   }
-
-  set params [dict create \
-    cell [dict get $ctx cell] corner [dict get $ctx corner] \
-    models [dict get $ctx models] netlist [dict get $ctx netlist] \
-    temp [dict get $ctx temp] vdd [dict get $ctx vdd] pins [dict get $ctx pins] options [options $ctx] \
-    ramp [lindex $column(ramps) 0] load [lindex $column(loads) 0] period [lindex $column(periods) 0] \
-    input_pct [pct $ctx input_threshold_pct_rise] \
-    output_rise_pct [pct $ctx output_threshold_pct_rise] \
-    output_fall_pct [pct $ctx output_threshold_pct_fall] \
-    slew_lower_rise_pct [pct $ctx slew_lower_threshold_pct_rise] \
-    slew_upper_rise_pct [pct $ctx slew_upper_threshold_pct_rise] \
-    slew_lower_fall_pct [pct $ctx slew_lower_threshold_pct_fall] \
-    slew_upper_fall_pct [pct $ctx slew_upper_threshold_pct_fall]]
-  foreach vector [array names column] {
-    dict set params $vector [dicorel::deck::vector $column($vector)]
-  }
-  return [dict create name [job_name $ctx $what] \
-            deck [dicorel::deck::expand clk_to_q_grid $params] \
-            section [dict get $ctx section] expect $expect \
-            index_1 $slews index_2 $loads]
-}
-
-# Tables in Liberty units (ns) from a grid run, transitions divided by the derate.
-proc dicorel::char::grid_tables {ctx job results} {
-  set derate [dict get $ctx header slew_derate_from_library]
   set tables {}
   foreach table {cell_rise cell_fall rise_transition fall_transition} {
-    set scale [expr {[string match *transition $table] ? 1e9/$derate : 1e9}]
     set values {}
     for {set i 1} {$i <= [llength [dict get $job index_1]]} {incr i} {
-      set row {}
-      for {set j 1} {$j <= [llength [dict get $job index_2]]} {incr j} {
-        set v [lindex [dict get $results ${table}_[expr {100*$i + $j}]] end]
-        if {$v <= 0} {
-          dicorel::fail 611 "[dict get $job name]: $table at row $i column $j is not positive ($v)"
-        }
-        lappend row [expr {$v*$scale}]
-      }
-      lappend values $row
+      lappend values [dict get $rows $table,$i]
     }
     dict set tables $table [dict create index_1 [dict get $job index_1] \
                               index_2 [dict get $job index_2] values $values]
@@ -287,90 +380,87 @@ proc dicorel::char::constraint_schedule {clock_slew data_slew share} {
             reach $reach halving_limit [steps_for [expr {2*$reach*1e-12}]]]
 }
 
-# committed: optional table of values (ns) that each search confirms first;
-# only: optional labels (100 row + column) of the points to search
-proc dicorel::char::constraint_job {ctx pin clock out load timing_type table {committed ""} {only ""}} {
-  variable widen_limit
-  variable pushout
-  set kit [dict get $ctx kit_cell]
-  set grid [dicorel::liberty::find_table $kit $pin $clock $timing_type $table]
-  set clock_slews [dict get $grid index_1]
-  set data_slews [dict get $grid index_2]
+# One search at one point. start is the committed value in ns or ""; probe
+# the committed late sigma in ns or "", which makes it a short search.
+# The third clock edge lies past the stop time.
+proc dicorel::char::search_entry {ctx pins label timing_type table clock_slew data_slew load {start ""} {probe ""}} {
+  lassign $pins clock pin out
   set kind [search_kind $timing_type $table]
-  set share [dict get $ctx ramp_share]
+  set point [constraint_schedule $clock_slew $data_slew [dict get $ctx ramp_share]]
   set vdd [dict get $ctx vdd]
-
-  # SCHEDULE AND START OF EACH POINT
-  set vectors {clock_ramp clock_ramps data_ramp data_ramps first_fall first_falls
-    data_start data_starts edge edges stop stops time_step time_steps
-    reach reaches halving_limit halving_limits}
-  foreach name [concat [dict values $vectors] labels starts from_start] {
-    set column($name) {}
-  }
-  set points {}
-  set row 0
-  foreach clock_slew $clock_slews {
-    incr row
-    set col 0
-    foreach data_slew $data_slews {
-      incr col
-      if {$only ne "" && [expr {100*$row + $col}] ni $only} { continue }
-      set point [constraint_schedule $clock_slew $data_slew $share]
-      dict for {name vector} $vectors {
-        lappend column($vector) [format %.10g [dict get $point $name]]
-      }
-      set label [expr {100*$row + $col}]
-      set start 0
-      set use_start 0
-      if {$committed ne ""} {
-        set start [expr {round([lindex $committed $row-1 $col-1]*1000)}]
-        set use_start [expr {abs($start) < [dict get $point reach]}]
-      }
-      lappend column(labels) $label
-      lappend column(starts) $start
-      lappend column(from_start) $use_start
-      dict set point start [expr {$use_start ? $start : ""}]
-      lappend points $label $point
-    }
-  }
-
   if {[dict get $kind v2] == 1} {
     set data_frac [expr {[pct $ctx input_threshold_pct_rise]/100.0}]
   } else {
     set data_frac [expr {1 - [pct $ctx input_threshold_pct_fall]/100.0}]
   }
   set out_pct [pct $ctx [expr {[dict get $kind qinit] ? "output_threshold_pct_fall" : "output_threshold_pct_rise"}]]
-  set first [lindex $points 1]
-  set params [dict create \
-    cell [dict get $ctx cell] corner [dict get $ctx corner] \
-    timing_type $timing_type table $table pin $pin clock $clock \
-    models [dict get $ctx models] netlist [dict get $ctx netlist] \
-    temp [dict get $ctx temp] vdd $vdd \
-    sense [dict get $kind sense] qinit [dict get $kind qinit] \
-    v0 [expr {[dict get $kind v0]*$vdd}] v1 [expr {[dict get $kind v1]*$vdd}] \
-    v2 [expr {[dict get $kind v2]*$vdd}] \
-    clock_frac [expr {[pct $ctx input_threshold_pct_rise]/100.0}] data_frac $data_frac \
-    clock_node [string tolower $clock] pin_node [string tolower $pin] \
-    out_node [string tolower $out] side_sources "" \
-    pins [dict get $ctx pins] load ${load}p \
-    clock_pct [pct $ctx input_threshold_pct_rise] out_pct $out_pct \
-    pushout $pushout widen_limit $widen_limit options [options $ctx] \
-    count [llength $column(labels)]]
-  foreach name {clock_ramp data_ramp first_fall data_start edge} {
-    dict set params $name [format %.10g [dict get $first $name]]
-  }
-  foreach name [array names column] {
-    dict set params $name [dicorel::deck::vector $column($name)]
-  }
+  set reach [dict get $point reach]
 
-  set expect {}
-  foreach label $column(labels) {
-    lappend expect lo_$label hi_$label reference_$label transients_$label
+  set mode 0
+  set start_ps 0
+  set probe_ps 0
+  if {$start ne ""} {
+    set start_ps [expr {round($start*1000)}]
+    if {abs($start_ps) < $reach} {
+      set mode 1
+      if {$probe ne ""} {
+        set mode 2
+        set probe_ps [expr {max(1, round($probe*1000))}]
+      }
+    }
   }
-  return [dict create name [job_name $ctx $timing_type.$table] \
-            deck [dicorel::deck::expand constraint_search $params] \
-            section [dict get $ctx section] expect $expect \
-            index_1 $clock_slews index_2 $data_slews points $points]
+  set second_fall [expr {[dict get $point stop] + 1e-9}]
+  return [dict replace [blank_entry $label 1] \
+    clock_ramp [dict get $point clock_ramp] data_ramp [dict get $point data_ramp] load [expr {$load*1e-12}] \
+    first_rise 0.2e-9 first_fall [dict get $point first_fall] second_rise [dict get $point edge] \
+    second_fall $second_fall third_rise [whole_ps [expr {$second_fall + [dict get $point clock_ramp] + 1e-9}]] \
+    data_start [dict get $point data_start] first_level [expr {[dict get $kind v0]*$vdd}] \
+    middle_level [expr {[dict get $kind v1]*$vdd}] last_level [expr {[dict get $kind v2]*$vdd}] \
+    sense [dict get $kind sense] clock_frac [expr {[pct $ctx input_threshold_pct_rise]/100.0}] \
+    data_frac $data_frac stop [dict get $point stop] time_step [dict get $point time_step] \
+    initial_q [dict get $kind qinit] out_level [expr {$vdd*$out_pct/100.0}] \
+    reach $reach start $start_ps mode $mode probe_step $probe_ps \
+    halving_limit [dict get $point halving_limit] \
+    pin $pin related_pin $clock timing_type $timing_type table $table \
+    clock_slew $clock_slew data_slew $data_slew]
+}
+
+# committed: optional table of values (ns) that each search starts from;
+# probes: optional table of late sigmas (ns) for short searches; only:
+# optional labels (100 row + column) of the points to search
+proc dicorel::char::constraint_job {ctx pins load timing_type table {committed ""} {only ""} {probes ""}} {
+  lassign $pins clock pin out
+  set grid [dicorel::liberty::find_table [dict get $ctx kit_cell] $pin $clock $timing_type $table]
+  set entries {}
+  set points {}
+  set row 0
+  foreach clock_slew [dict get $grid index_1] {
+    incr row
+    set column 0
+    foreach data_slew [dict get $grid index_2] {
+      incr column
+      set label [expr {100*$row + $column}]
+      if {$only ne "" && $label ni $only} { continue }
+      set start ""
+      set probe ""
+      if {$committed ne ""} {
+        set start [lindex $committed $row-1 $column-1]
+      }
+      if {$probes ne ""} {
+        set probe [lindex $probes $row-1 $column-1]
+      }
+      set entry [search_entry $ctx $pins $label $timing_type $table $clock_slew $data_slew $load $start $probe]
+      lappend entries $entry
+      lappend points $label [constraint_schedule $clock_slew $data_slew [dict get $ctx ramp_share]]
+      if {[dict get $entry mode] > 0} {
+        dict set points $label start [dict get $entry start]
+      } else {
+        dict set points $label start ""
+      }
+    }
+  }
+  set job [timing_job $ctx $pins $entries $timing_type.$table]
+  return [dict replace $job index_1 [dict get $grid index_1] index_2 [dict get $grid index_2] points $points]
 }
 
 # Value in ns of one point: the passing end of its closed bracket (ps)
@@ -733,14 +823,15 @@ proc dicorel::char::cell_jobs {ctx {committed ""}} {
   lassign [flop_pins $ctx] clock data out
   set kit [dict get $ctx kit_cell]
   set load [lindex [dict get [dicorel::liberty::find_table $kit $out $clock rising_edge cell_rise] index_2] 0]
-  set jobs [list [clk_to_q_job $ctx $clock $out]]
+  set pins [list $clock $data $out]
+  set jobs [list [clk_to_q_job $ctx $pins]]
   foreach timing_type {setup_rising hold_rising} {
     foreach table {rise_constraint fall_constraint} {
       set start ""
       if {$committed ne ""} {
         set start [dict get [dicorel::liberty::find_table $committed $data $clock $timing_type $table] values]
       }
-      lappend jobs [constraint_job $ctx $data $clock $out $load $timing_type $table $start]
+      lappend jobs [constraint_job $ctx $pins $load $timing_type $table $start]
     }
   }
   foreach table {rise_constraint fall_constraint} {

@@ -237,10 +237,24 @@ proc dicorel_check_sigma {args} {
   dict for {key settlement} [dicorel::sigma::read_settled $settled_file] {
     dict set settled [dicorel::montecarlo::settlement_miss_key $settlement] $settlement
   }
+  set start [clock seconds]
   set judged [dicorel::montecarlo::ci_run $corners $dicorel::built_cells $lib_dir]
+  set seconds [expr {[clock seconds] - $start}]
+  set stats $dicorel::run::last_stats
   lassign [dicorel::montecarlo::ci_verdict $judged [dicorel::montecarlo::listed_misses $pending] $settled] problems lines
   set text "# CI Monte Carlo\n\n[dicorel::montecarlo::count ci] samples a corner, seed base [dict get $dicorel::seed_bases ci].\n\n"
   foreach line $lines {
+    append text "- $line\n"
+    puts "sigma: $line"
+  }
+  append text "\nTransients of the constraint searches:\n\n"
+  foreach line [dicorel::montecarlo::transients_text] {
+    append text "- $line\n"
+    puts "sigma: $line"
+  }
+  append text "\nTime, $seconds s on [dicorel::run::jobs] workers:\n\n"
+  puts "sigma: CI Monte Carlo took $seconds s on [dicorel::run::jobs] workers"
+  foreach line [dicorel::montecarlo::deck_times_text $stats] {
     append text "- $line\n"
     puts "sigma: $line"
   }
@@ -288,8 +302,9 @@ proc dicorel_settle {args} {
     if {![dict exists $misses $key]} { continue }
     set ctx [dicorel::char::cell_context [dicorel::char::context [dict get $result corner]] [dict get $result cell]]
     set file [file join $lib_dir [dicorel::char::library_file_name $ctx]]
+    set rows [dicorel::lvf::read_statistics [dicorel::montecarlo::statistics_file $lib_dir $ctx]]
     set figure_jobs [dicorel::montecarlo::settlement_jobs $ctx \
-                       [dicorel::char::committed_cell $file [dict get $result cell]] $result]
+                       [dicorel::char::committed_cell $file [dict get $result cell]] $rows $result]
     lappend plan [list $key $result $ctx $figure_jobs]
     set jobs [concat $jobs $figure_jobs]
   }
@@ -304,8 +319,8 @@ proc dicorel_settle {args} {
   foreach entry $plan {
     lassign $entry key result ctx figure_jobs
     set samples ""
-    dict for {key values} [dicorel::montecarlo::collect $ctx $figure_jobs $results] {
-      if {[lindex $key 3] eq [dict get $result table]} {
+    dict for {sample_key values} [dicorel::montecarlo::collect $ctx $figure_jobs $results] {
+      if {[lindex $sample_key 3] eq [dict get $result table]} {
         set samples $values
       }
     }

@@ -1,6 +1,5 @@
 namespace eval dicorel::montecarlo {
-  variable delay_tables {cell_rise cell_fall rise_transition fall_transition}
-  variable constraint_groups {setup_rising hold_rising}
+  variable last_transients {}
 }
 
 ################################################################
@@ -47,43 +46,87 @@ proc dicorel::montecarlo::around {position} {
 }
 
 ################################################################
+# COMMITTED SIGMA AS PROBE STEPS
+
+# Late sigma (ns) of a constraint table at every point of its kit grid,
+# from the committed statistics rows, or "" where any point is missing.
+proc dicorel::montecarlo::late_sigma_table {rows pins timing_type table grid} {
+  lassign $pins clock data out
+  set values {}
+  foreach clock_slew [dict get $grid index_1] {
+    set line {}
+    foreach data_slew [dict get $grid index_2] {
+      set found ""
+      foreach row $rows {
+        if {[dict get $row pin] eq $data && [dict get $row related_pin] eq $clock
+            && [dict get $row timing_type] eq $timing_type && [dict get $row table] eq $table
+            && [dict get $row sigma_type] eq "late"
+            && abs([dict get $row index_1] - $clock_slew) <= 1e-9*abs($clock_slew)
+            && abs([dict get $row index_2] - $data_slew) <= 1e-9*abs($data_slew)} {
+          set found [dict get $row value]
+        }
+      }
+      if {$found eq ""} {
+        return ""
+      }
+      lappend line $found
+    }
+    lappend values $line
+  }
+  return $values
+}
+
+# The committed nominal table and late sigma table of one constraint
+proc dicorel::montecarlo::search_tables {ctx committed rows timing_type table} {
+  set pins [dicorel::char::flop_pins $ctx]
+  lassign $pins clock data out
+  set start [dict get [dicorel::liberty::find_table $committed $data $clock $timing_type $table] values]
+  set grid [dicorel::liberty::find_table [dict get $ctx kit_cell] $data $clock $timing_type $table]
+  return [list $start [late_sigma_table $rows $pins $timing_type $table $grid]]
+}
+
+################################################################
 # FULL BUILD
 
 # Jobs of the full build of one cell at one corner: every grid point of
 # the CLK to Q group and of the setup and hold tables for the full count,
 # and the reference points and the grid points around each off-grid CI
 # figure on to the reference count. committed is the cell's nominal node
-# (its constraint values start each search).
-proc dicorel::montecarlo::full_jobs {ctx committed} {
+# and rows its committed statistics: each search starts from the
+# committed value and probes one and two committed late sigmas out.
+proc dicorel::montecarlo::full_jobs {ctx committed rows} {
   set cell [dict get $ctx cell]
   set figures [dict get $dicorel::ci_figures $cell]
-  lassign [dicorel::char::flop_pins $ctx] clock data out
-  set kit [dict get $ctx kit_cell]
-  set delay_grid [dicorel::liberty::find_table $kit $out $clock rising_edge cell_rise]
+  set pins [dicorel::char::flop_pins $ctx]
+  lassign $pins clock data out
+  set delay_grid [dicorel::liberty::find_table [dict get $ctx kit_cell] $out $clock rising_edge cell_rise]
   set load [lindex [dict get $delay_grid index_2] 0]
-  lassign [around [dict get $figures delay off_grid]] rows columns
-  set near_slews [lmap row $rows {lindex [dict get $delay_grid index_1] [expr {$row - 1}]}]
-  set near_loads [lmap column $columns {lindex [dict get $delay_grid index_2] [expr {$column - 1}]}]
+  lassign [around [dict get $figures delay off_grid]] rows_around columns_around
+  set near_slews [lmap row $rows_around {lindex [dict get $delay_grid index_1] [expr {$row - 1}]}]
+  set near_loads [lmap column $columns_around {lindex [dict get $delay_grid index_2] [expr {$column - 1}]}]
+
+  set searches {}
+  foreach group {setup hold} {
+    set figure [dict get $figures $group]
+    foreach table {rise_constraint fall_constraint} {
+      lappend searches [dict get $figure timing_type] $table [dict get $figure reference] \
+        [search_tables $ctx $committed $rows [dict get $figure timing_type] $table]
+    }
+  }
 
   set jobs {}
   for {set k 1} {$k <= [count reference]} {incr k} {
     set sample [sample_context $ctx full $k]
     if {$k <= [count full]} {
-      set job [dicorel::char::clk_to_q_job $sample $clock $out]
+      lappend jobs [dicorel::char::clk_to_q_job $sample $pins]
     } else {
-      set job [dicorel::char::clk_to_q_job $sample $clock $out [list $near_slews $near_loads]]
+      lappend jobs [dicorel::char::clk_to_q_job $sample $pins [list $near_slews $near_loads]]
     }
-    lappend jobs [dict replace $job kind delay]
-    foreach group {setup hold} {
-      set figure [dict get $figures $group]
-      lassign [dict get $figure reference] row column
+    foreach {timing_type table reference tables} $searches {
+      lassign $reference row column
       set only [expr {$k <= [count full] ? "" : [expr {100*$row + $column}]}]
-      foreach table {rise_constraint fall_constraint} {
-        set start [dict get [dicorel::liberty::find_table $committed $data $clock [dict get $figure timing_type] $table] values]
-        set job [dicorel::char::constraint_job $sample $data $clock $out $load \
-                   [dict get $figure timing_type] $table $start $only]
-        lappend jobs [dict replace $job kind constraint timing_type [dict get $figure timing_type] table $table]
-      }
+      lassign $tables start probes
+      lappend jobs [dicorel::char::constraint_job $sample $pins $load $timing_type $table $start $only $probes]
     }
   }
   return $jobs
@@ -92,31 +135,39 @@ proc dicorel::montecarlo::full_jobs {ctx committed} {
 # Samples of every figure from finished jobs: a dict keyed {pin related_pin
 # timing_type table index_1 index_2} of value lists in ns, in job order.
 proc dicorel::montecarlo::collect {ctx jobs results} {
-  lassign [dicorel::char::flop_pins $ctx] clock data out
   set samples [dict create]
   foreach job $jobs {
     set measures [dict get $results [dict get $job name]]
-    switch -- [dict get $job kind] {
-      delay {
-        dict for {table grid} [dicorel::char::grid_tables $ctx $job $measures] {
-          foreach slew [dict get $grid index_1] row [dict get $grid values] {
-            foreach load [dict get $grid index_2] value $row {
-              dict lappend samples [list $out $clock rising_edge $table $slew $load] $value
-            }
-          }
+    foreach entry [dict get $job entries] {
+      set label [dict get $entry label]
+      if {[dict get $entry kind] == 0} {
+        dict for {table value} [dicorel::char::delay_values $ctx $job $measures $label] {
+          dict lappend samples [list [dict get $entry pin] [dict get $entry related_pin] rising_edge $table \
+                                  [dict get $entry slew] [dict get $entry load_index]] $value
         }
-      }
-      constraint {
-        foreach label [dict keys [dict get $job points]] {
-          set slew [lindex [dict get $job index_1] [expr {$label/100 - 1}]]
-          set data_slew [lindex [dict get $job index_2] [expr {$label%100 - 1}]]
-          dict lappend samples [list $data $clock [dict get $job timing_type] [dict get $job table] $slew $data_slew] \
-            [dicorel::char::constraint_value $job $measures $label]
-        }
+      } else {
+        dict lappend samples [list [dict get $entry pin] [dict get $entry related_pin] \
+                                [dict get $entry timing_type] [dict get $entry table] \
+                                [dict get $entry clock_slew] [dict get $entry data_slew]] \
+          [dicorel::char::constraint_value $job $measures $label]
       }
     }
   }
   return $samples
+}
+
+# Transients of each search, by timing type and table: {timing_type table} -> counts
+proc dicorel::montecarlo::search_transients {jobs results} {
+  set out [dict create]
+  foreach job $jobs {
+    set measures [dict get $results [dict get $job name]]
+    foreach entry [dict get $job entries] {
+      if {[dict get $entry kind] != 1} { continue }
+      dict lappend out [list [dict get $entry timing_type] [dict get $entry table]] \
+        [expr {int([lindex [dict get $measures transients_[dict get $entry label]] end])}]
+    }
+  }
+  return $out
 }
 
 ################################################################
@@ -193,45 +244,55 @@ proc dicorel::montecarlo::ci_figure_list {ctx} {
   return $out_list
 }
 
-# The constraint search of one sample at one point of a figure's table,
-# started from the committed nominal value
-proc dicorel::montecarlo::constraint_sample_job {sample committed figure label load} {
-  lassign [dicorel::char::flop_pins $sample] clock data out
-  set start [dict get [dicorel::liberty::find_table $committed $data $clock \
-                         [dict get $figure timing_type] [dict get $figure table]] values]
-  set job [dicorel::char::constraint_job $sample $data $clock $out $load \
-             [dict get $figure timing_type] [dict get $figure table] $start $label]
-  return [dict replace $job kind constraint timing_type [dict get $figure timing_type] table [dict get $figure table]]
-}
-
-# Jobs of the CI Monte Carlo of one cell at one corner. A sample is three
-# decks with one seed, which draws the same devices in each: the CLK to Q
-# figures, the setup search and the hold search.
-proc dicorel::montecarlo::ci_jobs {ctx committed} {
-  set cell [dict get $ctx cell]
-  set figures [dict get $dicorel::ci_figures $cell]
-  lassign [dicorel::char::flop_pins $ctx] clock data out
+# Entries of the CI deck of a cell, delay points first: each figure's point
+# once, searches started from the committed value and probed by the
+# committed late sigma.
+proc dicorel::montecarlo::ci_entries {ctx committed rows} {
+  set figures [dict get $dicorel::ci_figures [dict get $ctx cell]]
+  set pins [dicorel::char::flop_pins $ctx]
+  lassign $pins clock data out
   set kit [dict get $ctx kit_cell]
   set delay [dict get $figures delay]
   set grid [dicorel::liberty::find_table $kit $out $clock rising_edge cell_rise]
   set load [lindex [dict get $grid index_2] 0]
-  set slews {}
-  set loads {}
+  set entries {}
+  set label 0
   foreach where {reference off_grid} {
     lassign [dict get $delay $where] row column
-    lappend slews [index_value [dict get $grid index_1] $row]
-    lappend loads [index_value [dict get $grid index_2] $column]
+    lappend entries [dicorel::char::delay_entry $ctx $pins [incr label] \
+                       [index_value [dict get $grid index_1] $row] [index_value [dict get $grid index_2] $column]]
   }
+  foreach group {setup hold} {
+    set figure [dict get $figures $group]
+    set timing_type [dict get $figure timing_type]
+    set table [dict get $figure table]
+    lappend entries [search_point $ctx $committed $rows [incr label] $timing_type $table [dict get $figure reference] $load]
+  }
+  return $entries
+}
+
+# A short search at a grid position {row column} of a constraint table
+proc dicorel::montecarlo::search_point {ctx committed rows label timing_type table position load} {
+  set pins [dicorel::char::flop_pins $ctx]
+  lassign $pins clock data out
+  set grid [dicorel::liberty::find_table [dict get $ctx kit_cell] $data $clock $timing_type $table]
+  lassign $position row column
+  lassign [search_tables $ctx $committed $rows $timing_type $table] start probes
+  if {$probes eq ""} {
+    dicorel::fail 1513 "[dict get $ctx cell] at [dict get $ctx corner]: the committed statistics lack a late sigma of $timing_type $table"
+  }
+  return [dicorel::char::search_entry $ctx $pins $label $timing_type $table \
+            [lindex [dict get $grid index_1] $row-1] [lindex [dict get $grid index_2] $column-1] $load \
+            [lindex $start $row-1 $column-1] [lindex $probes $row-1 $column-1]]
+}
+
+# Jobs of the CI Monte Carlo of one cell at one corner, one deck a sample
+proc dicorel::montecarlo::ci_jobs {ctx committed rows} {
+  set entries [ci_entries $ctx $committed $rows]
+  set pins [dicorel::char::flop_pins $ctx]
   set jobs {}
   for {set k 1} {$k <= [count ci]} {incr k} {
-    set sample [sample_context $ctx ci $k]
-    set job [dicorel::char::clk_to_q_job $sample $clock $out [list $slews $loads]]
-    lappend jobs [dict replace $job kind delay]
-    foreach group {setup hold} {
-      set figure [dict get $figures $group]
-      lassign [dict get $figure reference] row column
-      lappend jobs [constraint_sample_job $sample $committed $figure [expr {100*$row + $column}] $load]
-    }
+    lappend jobs [dicorel::char::timing_job [sample_context $ctx ci $k] $pins $entries sample]
   }
   return $jobs
 }
@@ -439,22 +500,26 @@ proc dicorel::montecarlo::ci_verdict {results misses settled} {
 ################################################################
 # RUN SETS
 
-# Full build of the sigma of every built cell at each corner, into
-# statistics files in out_dir. committed_dir holds the nominal library
-# whose constraint values start the searches.
 # Jobs of one run set for every cell at each corner, each cell's made by
-# maker from its context and its node in the nominal library of lib_dir.
-# Returns {plan jobs}; plan holds {corner context jobs} a cell.
+# maker from its context, its node in the nominal library of lib_dir and
+# its rows of the statistics there (none where the file is missing).
+# Returns {plan jobs}; plan holds {corner context jobs rows} a cell.
 proc dicorel::montecarlo::run_set {corners cells lib_dir maker} {
   set jobs {}
   set plan {}
   foreach corner $corners {
     set ctx [dicorel::char::context $corner]
     set file [file join $lib_dir [dicorel::char::library_file_name $ctx]]
+    set statistics [statistics_file $lib_dir $ctx]
+    set rows {}
+    if {[file exists $statistics]} {
+      set rows [dicorel::lvf::read_statistics $statistics]
+    }
     foreach cell $cells {
       set cell_ctx [dicorel::char::cell_context $ctx $cell]
-      set cell_jobs [$maker $cell_ctx [dicorel::char::committed_cell $file $cell]]
-      lappend plan [list $corner $cell_ctx $cell_jobs]
+      set cell_rows [lmap row $rows {expr {[dict get $row cell] eq $cell ? $row : [continue]}}]
+      set cell_jobs [$maker $cell_ctx [dicorel::char::committed_cell $file $cell] $cell_rows]
+      lappend plan [list $corner $cell_ctx $cell_jobs $cell_rows]
       set jobs [concat $jobs $cell_jobs]
     }
   }
@@ -486,16 +551,57 @@ proc dicorel::montecarlo::full_build {corners cells out_dir committed_dir} {
 # The CI Monte Carlo of every built cell at each corner, judged against the
 # statistics files in lib_dir. Returns the judged figures.
 proc dicorel::montecarlo::ci_run {corners cells lib_dir} {
+  variable last_transients
   lassign [run_set $corners $cells $lib_dir dicorel::montecarlo::ci_jobs] plan jobs
   set results [dicorel::run::batch $jobs]
   set judged {}
+  set last_transients {}
   foreach entry $plan {
-    lassign $entry corner cell_ctx cell_jobs
-    set rows [dicorel::lvf::read_statistics [statistics_file $lib_dir $cell_ctx]]
-    set rows [lmap row $rows {expr {[dict get $row cell] eq [dict get $cell_ctx cell] ? $row : [continue]}}]
+    lassign $entry corner cell_ctx cell_jobs rows
     set judged [concat $judged [judge_ci $cell_ctx $rows [ci_values $cell_ctx $cell_jobs $results]]]
+    dict for {search counts} [search_transients $cell_jobs $results] {
+      lappend last_transients [list $corner [dict get $cell_ctx cell] {*}$search] $counts
+    }
   }
   return $judged
+}
+
+# Lines of the ngspice time of the sample decks of a batch, by corner and
+# cell, from its run statistics (runs found in the cache have none)
+proc dicorel::montecarlo::deck_times_text {stats} {
+  set times [dict create]
+  dict for {name seconds} [dict get $stats seconds] {
+    lassign [split $name /] corner cell
+    dict lappend times "$corner $cell" $seconds
+  }
+  set lines {}
+  dict for {key values} $times {
+    set total 0.0
+    foreach value $values {
+      set total [expr {$total + $value}]
+    }
+    lappend lines [format "%s: %d sample decks simulated, %.1f s of ngspice each on average, %.0f s in all" \
+                     $key [llength $values] [expr {$total/[llength $values]}] $total]
+  }
+  if {[dict get $stats cached] > 0} {
+    lappend lines "[dict get $stats cached] sample decks came from the cache"
+  }
+  return $lines
+}
+
+# Lines of the transients a search took in the last CI run
+proc dicorel::montecarlo::transients_text {} {
+  variable last_transients
+  set lines {}
+  foreach {key counts} $last_transients {
+    lassign $key corner cell timing_type table
+    set total 0
+    foreach count $counts {
+      incr total $count
+    }
+    lappend lines [format "%s %s %s %s: %.2f transients a search, %d to %d, %d searches"                      $corner $cell $timing_type $table [expr {double($total)/[llength $counts]}]                      [tcl::mathfunc::min {*}$counts] [tcl::mathfunc::max {*}$counts] [llength $counts]]
+  }
+  return $lines
 }
 
 ################################################################
@@ -503,24 +609,23 @@ proc dicorel::montecarlo::ci_run {corners cells lib_dir} {
 
 # Jobs of the settlement run of one CI figure: its point alone in every
 # sample of the settlement seed base.
-proc dicorel::montecarlo::settlement_jobs {ctx committed figure} {
-  lassign [dicorel::char::flop_pins $ctx] clock data out
+proc dicorel::montecarlo::settlement_jobs {ctx committed rows figure} {
+  set pins [dicorel::char::flop_pins $ctx]
+  lassign $pins clock data out
   set kit [dict get $ctx kit_cell]
   set grid [dicorel::liberty::find_table $kit $out $clock rising_edge cell_rise]
-  set load [lindex [dict get $grid index_2] 0]
+  if {[dict get $figure sigma_type] eq "early_and_late"} {
+    set entry [dicorel::char::delay_entry $ctx $pins 1 [dict get $figure index_1] [dict get $figure index_2]]
+  } else {
+    set constraint [dicorel::liberty::find_table $kit $data $clock [dict get $figure timing_type] [dict get $figure table]]
+    set row [expr {[lsearch -real [dict get $constraint index_1] [dict get $figure index_1]] + 1}]
+    set column [expr {[lsearch -real [dict get $constraint index_2] [dict get $figure index_2]] + 1}]
+    set entry [search_point $ctx $committed $rows 1 [dict get $figure timing_type] [dict get $figure table] \
+                 [list $row $column] [lindex [dict get $grid index_2] 0]]
+  }
   set jobs {}
   for {set k 1} {$k <= [count settlement]} {incr k} {
-    set sample [sample_context $ctx settlement $k]
-    if {[dict get $figure sigma_type] eq "early_and_late"} {
-      set job [dicorel::char::clk_to_q_job $sample $clock $out \
-                 [list [list [dict get $figure index_1]] [list [dict get $figure index_2]]]]
-      lappend jobs [dict replace $job kind delay]
-    } else {
-      set constraint [dicorel::liberty::find_table $kit $data $clock [dict get $figure timing_type] [dict get $figure table]]
-      set row [expr {[lsearch -real [dict get $constraint index_1] [dict get $figure index_1]] + 1}]
-      set column [expr {[lsearch -real [dict get $constraint index_2] [dict get $figure index_2]] + 1}]
-      lappend jobs [constraint_sample_job $sample $committed $figure [expr {100*$row + $column}] $load]
-    }
+    lappend jobs [dicorel::char::timing_job [sample_context $ctx settlement $k] $pins [list $entry] sample]
   }
   return $jobs
 }

@@ -17,7 +17,7 @@ proc dicorel::report::between_points {lib_dir corners cell} {
     set grid [dicorel::liberty::find_table $ours $out $clock rising_edge cell_rise]
     set slews [dicorel::table::between [dict get $grid index_1]]
     set loads [dicorel::table::between [dict get $grid index_2]]
-    set job [dicorel::char::clk_to_q_job $ctx $clock $out [list $slews $loads] clk_to_q_between]
+    set job [dicorel::char::clk_to_q_job $ctx [list $clock $data $out] [list $slews $loads] clk_to_q_between]
     lappend jobs $job
     lappend plan [list $corner $ctx $ours $job $clock $out $file]
   }
