@@ -46,8 +46,12 @@ test run-1.4 {a failed run is reported and never cached} -body {
 } -result {505 0}
 
 test run-1.5 {a deck including a missing file fails before it runs} -body {
-  error_code {dicorel::run::batch [list [dict create name rc/d deck [rc_deck [file join $run_dir none.spice]] section tt expect t50]]}
-} -result 503
+  set deck [rc_deck [file join $run_dir none.spice]]
+  catch {dicorel::run::batch [list [dict create name rc/d deck $deck section tt expect t50]]} message options
+  list [lindex [dict get $options -errorcode] 1] \
+    [string match "*deck of rc/d line 4 includes *none.spice, which cannot be read" $message] \
+    [file exists [dicorel::run::run_dir rc/d]]
+} -result {503 1 0}
 
 test run-1.6 {a damaged cache entry fails} -body {
   set deck [rc_deck $run_include "meas tran t40 when v(out)=0.4 rise=1"]
@@ -64,6 +68,32 @@ test run-1.7 {a file is written whole under its own name} -body {
 test run-1.8 {jobs wants a positive count} -body {
   list [error_code {dicorel::run::set_jobs 0}] [error_code {dicorel::run::set_jobs two}]
 } -result {501 501}
+
+test run-1.9 {the key follows the content of the included files, not their folders} -body {
+  foreach folder {one two} {
+    file mkdir [file join $run_dir $folder]
+    dicorel::write_file [file join $run_dir $folder rc.spice] "R1 in out 1k\nC1 out 0 1p\n"
+    dicorel::write_file [file join $run_dir $folder top.spice] ".include [file join $run_dir $folder rc.spice]\n"
+    set flat($folder) [dicorel::run::cache_key [rc_deck [file join $run_dir $folder rc.spice]] tt]
+    set nested($folder) [dicorel::run::cache_key [rc_deck [file join $run_dir $folder top.spice]] tt]
+  }
+  dicorel::write_file [file join $run_dir two rc.spice] "R1 in out 2k\nC1 out 0 1p\n"
+  file mtime [file join $run_dir two rc.spice] [expr {[file mtime [file join $run_dir two rc.spice]] + 2}]
+  set changed [dicorel::run::cache_key [rc_deck [file join $run_dir two top.spice]] tt]
+  list [expr {$flat(one) eq $flat(two)}] [expr {$nested(one) eq $nested(two)}] \
+    [expr {$flat(one) ne $nested(one)}] [expr {$changed ne $nested(one)}]
+} -result {1 1 1 1}
+
+test run-1.10 {an include that leads back to itself fails, a .lib section of the same file does not} -body {
+  set loop [file join $run_dir loop.spice]
+  dicorel::write_file $loop "* loop\n.include $loop\n"
+  set sections [file join $run_dir sections.spice]
+  dicorel::write_file $sections ".lib one\n.lib $sections two\n.endl one\n.lib two\nR1 in out 1k\nC1 out 0 1p\n.endl two\n"
+  set deck "* sections\n.lib $sections one\n.end\n"
+  catch {dicorel::run::cache_key [rc_deck $loop] tt} message options
+  list [lindex [dict get $options -errorcode] 1] [string match "*$loop line 2 includes $loop,*" $message] \
+    [string length [dicorel::run::cache_key $deck tt]]
+} -result {506 1 64}
 
 if {$run_saved_build eq ""} {
   unset ::env(DICOREL_BUILD)

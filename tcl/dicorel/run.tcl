@@ -39,72 +39,94 @@ proc dicorel::run::ngspice_version {} {
   return $ngspice_version
 }
 
-proc dicorel::run::file_hash {path} {
-  variable file_hashes
-  file stat $path st
-  set stamp [list $st(mtime) $st(size)]
-  if {[info exists file_hashes($path)] && [lindex $file_hashes($path) 0] eq $stamp} {
-    return [lindex $file_hashes($path) 1]
-  }
-  set hash [lindex [exec sha256sum $path] 0]
-  set file_hashes($path) [list $stamp $hash]
-  return $hash
-}
-
-# Files a deck includes, followed through nested .include and .lib lines.
-proc dicorel::run::included_files {text dir {seen {}}} {
-  foreach path [direct_includes $text $dir] {
-    if {$path in $seen} { continue }
-    lappend seen $path
-    set seen [file_includes $path $seen]
-  }
-  return $seen
-}
-
-proc dicorel::run::direct_includes {text dir} {
-  set out {}
-  # a one-word .lib line opens a section of a model library, not a file
-  foreach {all inc lib} [regexp -all -inline -line -nocase {^[ \t]*\.(?:include|inc)[ \t]+(\S+)|^[ \t]*\.lib[ \t]+(\S+)[ \t]+\S+} $text] {
-    set path [string trim [expr {$inc ne "" ? $inc : $lib}] {"'}]
-    if {[file pathtype $path] ne "absolute"} {
-      set path [file join $dir $path]
-    }
-    set path [file normalize $path]
-    if {![file readable $path]} {
-      dicorel::fail 503 "deck includes $path, which cannot be read"
-    }
-    lappend out $path
-  }
-  return $out
-}
-
-# The includes of an included file are read once while its time and size
-# stay the same, because a model section pulls in megabytes.
-proc dicorel::run::file_includes {path seen} {
-  variable include_lists
-  file stat $path st
-  set stamp [list $st(mtime) $st(size)]
-  if {![info exists include_lists($path)] || [lindex $include_lists($path) 0] ne $stamp} {
-    set include_lists($path) [list $stamp [direct_includes [dicorel::read_file $path] [file dirname $path]]]
-  }
-  foreach child [lindex $include_lists($path) 1] {
-    if {$child in $seen} { continue }
-    lappend seen $child
-    set seen [file_includes $child $seen]
-  }
-  return $seen
+# The key holds no path: each include path in the deck is replaced by the
+# hash of its file, whose own includes are replaced the same way, so a
+# copied project and build folder find their runs in the copied cache.
+proc dicorel::run::cache_key {deck section {where deck}} {
+  set parts [list deck [text_hash [hashed_text $deck [pwd] $where {}]] section $section ngspice [ngspice_version]]
+  return [text_hash [join $parts "\n"]]
 }
 
 proc dicorel::run::text_hash {text} {
   return [lindex [exec sha256sum << $text] 0]
 }
 
-proc dicorel::run::cache_key {deck section} {
-  set parts [list deck [text_hash $deck] section $section ngspice [ngspice_version]]
-  foreach path [lsort [included_files $deck [pwd]]] {
-    lappend parts $path [file_hash $path]
+# Text with each include path replaced by the content hash of its file.
+# A .lib line may name a section of a file that its includes come from.
+# That file's hash already covers it, so the line gets the file's place
+# in the chain of includes instead.
+proc dicorel::run::hashed_text {text dir where stack} {
+  set lines {}
+  set number 0
+  foreach line [split $text "\n"] {
+    incr number
+    set kind [include_line $line head name tail]
+    if {$kind ne ""} {
+      set path [include_path $name $dir "$where line $number"]
+      set level [lsearch -exact $stack $path]
+      if {$level < 0} {
+        set line "$head[content_hash $path $stack]$tail"
+      } elseif {$kind eq "lib"} {
+        set line "${head}level-$level$tail"
+      } else {
+        dicorel::fail 506 "$where line $number includes $path, whose includes lead to this line, so they never end"
+      }
+    }
+    lappend lines $line
   }
-  return [text_hash [join $parts "\n"]]
+  return [join $lines "\n"]
+}
+
+# Kind of an include line, include or lib, or "" for any other line. A
+# one-word .lib line opens a section of a model library, not a file.
+proc dicorel::run::include_line {line head_name name_name tail_name} {
+  upvar 1 $head_name head $name_name name $tail_name tail
+  if {[regexp -nocase {^([ \t]*\.(?:include|inc)[ \t]+)(\S+)(.*)$} $line -> head name tail]} {
+    return include
+  }
+  if {[regexp -nocase {^([ \t]*\.lib[ \t]+)(\S+)([ \t]+\S.*)$} $line -> head name tail]} {
+    return lib
+  }
+  return ""
+}
+
+proc dicorel::run::include_path {name dir where} {
+  set path [string trim $name {"'}]
+  if {[file pathtype $path] ne "absolute"} {
+    set path [file join $dir $path]
+  }
+  set path [file normalize $path]
+  if {![file readable $path]} {
+    dicorel::fail 503 "$where includes $path, which cannot be read"
+  }
+  return $path
+}
+
+# A file without includes is hashed as it stands and read once while its
+# time and size stay the same, because a model section pulls in megabytes.
+# A file with includes keeps its text, and its hash follows theirs.
+proc dicorel::run::content_hash {path stack} {
+  variable file_hashes
+  file stat $path st
+  set stamp [list $st(mtime) $st(size)]
+  if {![info exists file_hashes($path)] || [dict get $file_hashes($path) stamp] ne $stamp} {
+    set text [dicorel::read_file $path]
+    if {[regexp -nocase -line {^[ \t]*\.(?:include|inc|lib)[ \t]} $text]} {
+      set file_hashes($path) [dict create stamp $stamp text $text hashed "" hash ""]
+    } else {
+      set file_hashes($path) [dict create stamp $stamp text "" hashed "" hash [lindex [exec sha256sum $path] 0]]
+    }
+  }
+  set text [dict get $file_hashes($path) text]
+  if {$text eq ""} {
+    return [dict get $file_hashes($path) hash]
+  }
+  set hashed [hashed_text $text [file dirname $path] $path [concat $stack [list $path]]]
+  if {$hashed ne [dict get $file_hashes($path) hashed]} {
+    dict set file_hashes($path) hashed $hashed
+    dict set file_hashes($path) hash [text_hash $hashed]
+  }
+  return [dict get $file_hashes($path) hash]
 }
 
 proc dicorel::run::cache_dir {} {
@@ -153,7 +175,7 @@ proc dicorel::run::batch {jobs_list} {
   variable last_stats
 
   foreach job $jobs_list {
-    set key [cache_key [dict get $job deck] [dict get $job section]]
+    set key [cache_key [dict get $job deck] [dict get $job section] "deck of [dict get $job name]"]
     dict set job key $key
     set hit [cache_get $key]
     if {$hit ne ""} {
