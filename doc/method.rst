@@ -15,9 +15,13 @@ folder under ``build/runs/``, and the pool runs ``nproc`` of them, or
 the model load is paid once a table.
 
 A finished run is cached under ``build/cache/`` by the SHA-256 of the deck,
-of every file it includes (followed through nested includes), of the model
-section and of ``ngspice --version``. A failed run is never cached, and an
-entry is written under a temporary name and renamed.
+of the model section and of ``ngspice --version``. Before the deck is
+hashed, each include path in it is replaced by the hash of the file it
+names, whose own include paths are replaced the same way, so the key holds
+content and no path: a copy of the project and its build folder, such as
+the one a ``[[fault]]`` build runs in, finds every run in the copied cache.
+A failed run is never cached, and an entry is written under a temporary
+name and renamed.
 
 The log parser reads the whole log. A line must be a result
 (``name = value``), listed ngspice chatter or a listed warning. Any other
