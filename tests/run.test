@@ -95,6 +95,48 @@ test run-1.10 {an include that leads back to itself fails, a .lib section of the
     [string length [dicorel::run::cache_key $deck tt]]
 } -result {506 1 64}
 
+test run-2.1 {a progress line is due after 30 s or another 5% of the runs} -body {
+  lmap case {
+    {29.9 0 1 0 1000} {30 0 1 0 1000} {10 0 49 0 1000} {10 0 50 0 1000}
+    {75.4 45.5 120 100 1000} {75.5 45.5 120 100 1000} {50 45.5 149 100 1000} {50 45.5 150 100 1000}
+    {100 0 0 0 0}
+  } {
+    dicorel::run::progress_due {*}$case
+  }
+} -result {0 1 0 1 0 1 0 1 0}
+
+test run-2.2 {a progress line counts runs, hits, failures, time and the time left} -body {
+  list [dicorel::run::progress_text 50 200 20 0 62.4 60.0] \
+    [dicorel::run::progress_text 200 200 20 2 250.2 248] \
+    [dicorel::run::progress_text 0 0 5 0 0.3 0]
+} -result {{runs: 70 of 220 done, 20 from the cache, 62 s, about 180 s left} {runs: 220 of 220 done, 20 from the cache, 2 failed, 250 s} {runs: 5 of 5 done, 5 from the cache, 0 s}}
+
+test run-2.3 {a batch of cache hits prints its last line only} -setup {
+  set job [dict create name rc/f deck [rc_deck $run_include "meas tran t20 when v(out)=0.2 rise=1"] section tt expect t20]
+  dicorel::run::batch [list $job]
+  dicorel::run::set_progress 1
+} -body {
+  dicorel::run::batch [list $job]
+  return
+} -cleanup {
+  dicorel::run::set_progress 0
+} -match glob -errorOutput "runs: 1 of 1 done, 1 from the cache, * s\n"
+
+test run-2.4 {a simulated batch prints a line as runs finish and a last line} -setup {
+  dicorel::run::set_progress 1
+} -body {
+  dicorel::run::batch [list \
+    [dict create name rc/g deck [rc_deck $run_include "meas tran t30 when v(out)=0.3 rise=1"] section tt expect t30] \
+    [dict create name rc/h deck [rc_deck $run_include "meas tran t60 when v(out)=0.6 rise=1"] section tt expect t60]]
+  return
+} -cleanup {
+  dicorel::run::set_progress 0
+} -match glob -errorOutput "runs: 1 of 2 done, 0 from the cache, * s, about * s left\nruns: 2 of 2 done, 0 from the cache, * s\n"
+
+test run-2.5 {progress is switched by a boolean} -body {
+  error_code {dicorel::run::set_progress maybe}
+} -result 507
+
 if {$run_saved_build eq ""} {
   unset ::env(DICOREL_BUILD)
 } else {

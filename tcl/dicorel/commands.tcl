@@ -45,6 +45,7 @@ proc dicorel_write_lib {args} {
   if {[info exists keys(-jobs)]} {
     dicorel::run::set_jobs $keys(-jobs)
   }
+  dicorel::run::set_progress 1
   set committed ""
   if {[info exists keys(-committed_dir)]} {
     set committed $keys(-committed_dir)
@@ -233,6 +234,7 @@ proc dicorel_check_sigma {args} {
   if {[info exists keys(-jobs)]} {
     dicorel::run::set_jobs $keys(-jobs)
   }
+  dicorel::run::set_progress 1
   set settled [dict create]
   dict for {key settlement} [dicorel::sigma::read_settled $settled_file] {
     dict set settled [dicorel::montecarlo::settlement_miss_key $settlement] $settlement
@@ -274,6 +276,7 @@ proc dicorel_settle {args} {
   if {[info exists keys(-jobs)]} {
     dicorel::run::set_jobs $keys(-jobs)
   }
+  dicorel::run::set_progress 1
   set misses [dicorel::montecarlo::listed_misses $pending]
   if {[dict size $misses] == 0} {
     puts "settle: no listed miss"

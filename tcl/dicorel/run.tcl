@@ -1,5 +1,6 @@
 namespace eval dicorel::run {
   variable jobs_limit 0
+  variable progress 0
   variable last_stats {}
   variable file_hashes
   variable ngspice_version ""
@@ -23,6 +24,14 @@ proc dicorel::run::jobs {} {
     return 1
   }
   return $n
+}
+
+proc dicorel::run::set_progress {on} {
+  variable progress
+  if {![string is boolean -strict $on]} {
+    dicorel::fail 507 "progress is switched on or off by a boolean, not '$on'"
+  }
+  set progress [string is true $on]
 }
 
 ################################################################
@@ -172,7 +181,11 @@ proc dicorel::run::batch {jobs_list} {
   set state(failures) {}
   set state(results) [dict create]
   set state(seconds) [dict create]
+  set state(started) [clock milliseconds]
+  set state(line_seconds) 0
+  set state(line_done) 0
   variable last_stats
+  variable progress
 
   foreach job $jobs_list {
     set key [cache_key [dict get $job deck] [dict get $job section] "deck of [dict get $job name]"]
@@ -186,11 +199,16 @@ proc dicorel::run::batch {jobs_list} {
   }
   set state(total) [llength $state(queue)]
   set state(cached) [expr {[llength $jobs_list] - $state(total)}]
+  set state(pool_started) [clock milliseconds]
   if {$state(total) > 0} {
     fill_pool
     while {$state(done) < $state(total)} {
       vwait dicorel::run::state(done)
     }
+  }
+  if {$progress} {
+    puts stderr [progress_text $state(done) $state(total) $state(cached) [llength $state(failures)] \
+                   [elapsed $state(started)] [elapsed $state(pool_started)]]
   }
   set last_stats [dict create cached $state(cached) simulated $state(total) seconds $state(seconds)]
   if {$state(failures) ne ""} {
@@ -262,4 +280,53 @@ proc dicorel::run::finish {channel job} {
   }
   fill_pool
   incr state(done)
+  report_progress
+}
+
+################################################################
+# PROGRESS
+
+proc dicorel::run::elapsed {since} {
+  return [expr {([clock milliseconds] - $since)/1000.0}]
+}
+
+# A line while runs are left, when one is due; the batch prints the last
+proc dicorel::run::report_progress {} {
+  variable progress
+  variable state
+  if {!$progress || $state(done) >= $state(total)} {
+    return
+  }
+  set seconds [elapsed $state(started)]
+  if {![progress_due $seconds $state(line_seconds) $state(done) $state(line_done) $state(total)]} {
+    return
+  }
+  puts stderr [progress_text $state(done) $state(total) $state(cached) [llength $state(failures)] \
+                 $seconds [elapsed $state(pool_started)]]
+  set state(line_seconds) $seconds
+  set state(line_done) $state(done)
+}
+
+# Due 30 s after the last line, or once another 5% of the runs to
+# simulate have finished since it
+proc dicorel::run::progress_due {seconds line_seconds done line_done total} {
+  if {$total == 0} {
+    return 0
+  }
+  return [expr {$seconds - $line_seconds >= 30 || ($done - $line_done) * 20 >= $total}]
+}
+
+# done and total count the runs to simulate, and the time left is taken
+# from the pool's time alone because looking up thousands of cache hits
+# can take a while. The line adds the hits to both counts.
+proc dicorel::run::progress_text {done total cached failed seconds pool_seconds} {
+  set text "runs: [expr {$cached + $done}] of [expr {$cached + $total}] done, $cached from the cache"
+  if {$failed > 0} {
+    append text ", $failed failed"
+  }
+  append text ", [format %.0f $seconds] s"
+  if {$done > 0 && $done < $total} {
+    append text ", about [format %.0f [expr {$pool_seconds / $done * ($total - $done)}]] s left"
+  }
+  return $text
 }
