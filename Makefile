@@ -44,13 +44,15 @@ check-lvf: all
 settle: setup
 	$(DICOREL) scripts/settle.tcl -lib_dir lib -jobs $(JOBS)
 
-# signoff judges build/lib, and its [[rebuilt]] check holds lib/ equal to it
-test: unit
-	$(MAKE) correlate
-	$(MAKE) check-lvf
-	$(MAKE) check-sigma
+# Each stage prints its time. signoff judges build/lib, and its [[rebuilt]]
+# check holds lib/ equal to it.
+test: setup
+	@scripts/stage "unit tests" $(MAKE) unit
+	@scripts/stage "nominal build" $(MAKE) all
+	@scripts/stage correlation $(MAKE) correlate
+	@scripts/stage "sigma checks" $(MAKE) check-lvf check-sigma
 	@status=0; \
-	$(SIGNOFF) || status=1; \
+	scripts/stage signoff $(SIGNOFF) || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 

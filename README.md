@@ -29,12 +29,15 @@ make test     # unit tests, main job, c17 per-arc table, signoff on build/lib
 ```
 
 Both commands first run `scripts/setup`, which installs the Debian packages
-that are missing (tcllib, gnuplot-nox) and stops with a message if `sta`, ngspice,
-`signoff`, Magic, Netgen, Yosys or the kit under `$PDK_ROOT` is not there.
-`.ci/run` calls the same script. `make`, `make lib`, `make settle` and
-`make check-sigma` print a line to stderr as runs finish, once 30 s or 5%
-of the runs have passed since the last one, and a last line for each batch:
-runs done, cache hits, the time so far and an estimate of the time left.
+that are missing (make, tcllib, gnuplot-nox) and stops with a message if
+`sta`, ngspice, `signoff`, Magic, Netgen, Yosys or the kit under
+`$PDK_ROOT` is not there. `.ci/run` calls the same script and prints the
+time of the set-up, and `make test` prints that of each of its stages (unit
+tests, nominal build, correlation, sigma checks, signoff) as
+`stage NAME: N s`. `make`, `make lib`, `make settle` and `make check-sigma`
+print a line to stderr as runs finish, once 30 s or 5% of the runs have
+passed since the last one, and a last line for each batch: runs done, cache
+hits, the time so far and an estimate of the time left.
 
 `make` starts each constraint search from the value in the committed
 library `lib/` and confirms it with two transients on the same 1 ps lattice
