@@ -1,5 +1,6 @@
 namespace eval dicorel::run {
   variable jobs_limit 0
+  variable progress 0
   variable last_stats {}
   variable file_hashes
   variable ngspice_version ""
@@ -25,6 +26,14 @@ proc dicorel::run::jobs {} {
   return $n
 }
 
+proc dicorel::run::set_progress {on} {
+  variable progress
+  if {![string is boolean -strict $on]} {
+    dicorel::fail 507 "progress is switched on or off by a boolean, not '$on'"
+  }
+  set progress [string is true $on]
+}
+
 ################################################################
 # CACHE KEY
 
@@ -39,72 +48,94 @@ proc dicorel::run::ngspice_version {} {
   return $ngspice_version
 }
 
-proc dicorel::run::file_hash {path} {
-  variable file_hashes
-  file stat $path st
-  set stamp [list $st(mtime) $st(size)]
-  if {[info exists file_hashes($path)] && [lindex $file_hashes($path) 0] eq $stamp} {
-    return [lindex $file_hashes($path) 1]
-  }
-  set hash [lindex [exec sha256sum $path] 0]
-  set file_hashes($path) [list $stamp $hash]
-  return $hash
-}
-
-# Files a deck includes, followed through nested .include and .lib lines.
-proc dicorel::run::included_files {text dir {seen {}}} {
-  foreach path [direct_includes $text $dir] {
-    if {$path in $seen} { continue }
-    lappend seen $path
-    set seen [file_includes $path $seen]
-  }
-  return $seen
-}
-
-proc dicorel::run::direct_includes {text dir} {
-  set out {}
-  # a one-word .lib line opens a section of a model library, not a file
-  foreach {all inc lib} [regexp -all -inline -line -nocase {^[ \t]*\.(?:include|inc)[ \t]+(\S+)|^[ \t]*\.lib[ \t]+(\S+)[ \t]+\S+} $text] {
-    set path [string trim [expr {$inc ne "" ? $inc : $lib}] {"'}]
-    if {[file pathtype $path] ne "absolute"} {
-      set path [file join $dir $path]
-    }
-    set path [file normalize $path]
-    if {![file readable $path]} {
-      dicorel::fail 503 "deck includes $path, which cannot be read"
-    }
-    lappend out $path
-  }
-  return $out
-}
-
-# The includes of an included file are read once while its time and size
-# stay the same, because a model section pulls in megabytes.
-proc dicorel::run::file_includes {path seen} {
-  variable include_lists
-  file stat $path st
-  set stamp [list $st(mtime) $st(size)]
-  if {![info exists include_lists($path)] || [lindex $include_lists($path) 0] ne $stamp} {
-    set include_lists($path) [list $stamp [direct_includes [dicorel::read_file $path] [file dirname $path]]]
-  }
-  foreach child [lindex $include_lists($path) 1] {
-    if {$child in $seen} { continue }
-    lappend seen $child
-    set seen [file_includes $child $seen]
-  }
-  return $seen
+# The key holds no path: each include path in the deck is replaced by the
+# hash of its file, whose own includes are replaced the same way, so a
+# copied project and build folder find their runs in the copied cache.
+proc dicorel::run::cache_key {deck section {where deck}} {
+  set parts [list deck [text_hash [hashed_text $deck [pwd] $where {}]] section $section ngspice [ngspice_version]]
+  return [text_hash [join $parts "\n"]]
 }
 
 proc dicorel::run::text_hash {text} {
   return [lindex [exec sha256sum << $text] 0]
 }
 
-proc dicorel::run::cache_key {deck section} {
-  set parts [list deck [text_hash $deck] section $section ngspice [ngspice_version]]
-  foreach path [lsort [included_files $deck [pwd]]] {
-    lappend parts $path [file_hash $path]
+# Text with each include path replaced by the content hash of its file.
+# A .lib line may name a section of a file that its includes come from.
+# That file's hash already covers it, so the line gets the file's place
+# in the chain of includes instead.
+proc dicorel::run::hashed_text {text dir where stack} {
+  set lines {}
+  set number 0
+  foreach line [split $text "\n"] {
+    incr number
+    set kind [include_line $line head name tail]
+    if {$kind ne ""} {
+      set path [include_path $name $dir "$where line $number"]
+      set level [lsearch -exact $stack $path]
+      if {$level < 0} {
+        set line "$head[content_hash $path $stack]$tail"
+      } elseif {$kind eq "lib"} {
+        set line "${head}level-$level$tail"
+      } else {
+        dicorel::fail 506 "$where line $number includes $path, whose includes lead to this line, so they never end"
+      }
+    }
+    lappend lines $line
   }
-  return [text_hash [join $parts "\n"]]
+  return [join $lines "\n"]
+}
+
+# Kind of an include line, include or lib, or "" for any other line. A
+# one-word .lib line opens a section of a model library, not a file.
+proc dicorel::run::include_line {line head_name name_name tail_name} {
+  upvar 1 $head_name head $name_name name $tail_name tail
+  if {[regexp -nocase {^([ \t]*\.(?:include|inc)[ \t]+)(\S+)(.*)$} $line -> head name tail]} {
+    return include
+  }
+  if {[regexp -nocase {^([ \t]*\.lib[ \t]+)(\S+)([ \t]+\S.*)$} $line -> head name tail]} {
+    return lib
+  }
+  return ""
+}
+
+proc dicorel::run::include_path {name dir where} {
+  set path [string trim $name {"'}]
+  if {[file pathtype $path] ne "absolute"} {
+    set path [file join $dir $path]
+  }
+  set path [file normalize $path]
+  if {![file readable $path]} {
+    dicorel::fail 503 "$where includes $path, which cannot be read"
+  }
+  return $path
+}
+
+# A file without includes is hashed as it stands and read once while its
+# time and size stay the same, because a model section pulls in megabytes.
+# A file with includes keeps its text, and its hash follows theirs.
+proc dicorel::run::content_hash {path stack} {
+  variable file_hashes
+  file stat $path st
+  set stamp [list $st(mtime) $st(size)]
+  if {![info exists file_hashes($path)] || [dict get $file_hashes($path) stamp] ne $stamp} {
+    set text [dicorel::read_file $path]
+    if {[regexp -nocase -line {^[ \t]*\.(?:include|inc|lib)[ \t]} $text]} {
+      set file_hashes($path) [dict create stamp $stamp text $text hashed "" hash ""]
+    } else {
+      set file_hashes($path) [dict create stamp $stamp text "" hashed "" hash [lindex [exec sha256sum $path] 0]]
+    }
+  }
+  set text [dict get $file_hashes($path) text]
+  if {$text eq ""} {
+    return [dict get $file_hashes($path) hash]
+  }
+  set hashed [hashed_text $text [file dirname $path] $path [concat $stack [list $path]]]
+  if {$hashed ne [dict get $file_hashes($path) hashed]} {
+    dict set file_hashes($path) hashed $hashed
+    dict set file_hashes($path) hash [text_hash $hashed]
+  }
+  return [dict get $file_hashes($path) hash]
 }
 
 proc dicorel::run::cache_dir {} {
@@ -150,10 +181,14 @@ proc dicorel::run::batch {jobs_list} {
   set state(failures) {}
   set state(results) [dict create]
   set state(seconds) [dict create]
+  set state(started) [clock milliseconds]
+  set state(line_seconds) 0
+  set state(line_done) 0
   variable last_stats
+  variable progress
 
   foreach job $jobs_list {
-    set key [cache_key [dict get $job deck] [dict get $job section]]
+    set key [cache_key [dict get $job deck] [dict get $job section] "deck of [dict get $job name]"]
     dict set job key $key
     set hit [cache_get $key]
     if {$hit ne ""} {
@@ -164,11 +199,16 @@ proc dicorel::run::batch {jobs_list} {
   }
   set state(total) [llength $state(queue)]
   set state(cached) [expr {[llength $jobs_list] - $state(total)}]
+  set state(pool_started) [clock milliseconds]
   if {$state(total) > 0} {
     fill_pool
     while {$state(done) < $state(total)} {
       vwait dicorel::run::state(done)
     }
+  }
+  if {$progress} {
+    puts stderr [progress_text $state(done) $state(total) $state(cached) [llength $state(failures)] \
+                   [elapsed $state(started)] [elapsed $state(pool_started)]]
   }
   set last_stats [dict create cached $state(cached) simulated $state(total) seconds $state(seconds)]
   if {$state(failures) ne ""} {
@@ -240,4 +280,53 @@ proc dicorel::run::finish {channel job} {
   }
   fill_pool
   incr state(done)
+  report_progress
+}
+
+################################################################
+# PROGRESS
+
+proc dicorel::run::elapsed {since} {
+  return [expr {([clock milliseconds] - $since)/1000.0}]
+}
+
+# A line while runs are left, when one is due; the batch prints the last
+proc dicorel::run::report_progress {} {
+  variable progress
+  variable state
+  if {!$progress || $state(done) >= $state(total)} {
+    return
+  }
+  set seconds [elapsed $state(started)]
+  if {![progress_due $seconds $state(line_seconds) $state(done) $state(line_done) $state(total)]} {
+    return
+  }
+  puts stderr [progress_text $state(done) $state(total) $state(cached) [llength $state(failures)] \
+                 $seconds [elapsed $state(pool_started)]]
+  set state(line_seconds) $seconds
+  set state(line_done) $state(done)
+}
+
+# Due 30 s after the last line, or once another 5% of the runs to
+# simulate have finished since it
+proc dicorel::run::progress_due {seconds line_seconds done line_done total} {
+  if {$total == 0} {
+    return 0
+  }
+  return [expr {$seconds - $line_seconds >= 30 || ($done - $line_done) * 20 >= $total}]
+}
+
+# done and total count the runs to simulate, and the time left is taken
+# from the pool's time alone because looking up thousands of cache hits
+# can take a while. The line adds the hits to both counts.
+proc dicorel::run::progress_text {done total cached failed seconds pool_seconds} {
+  set text "runs: [expr {$cached + $done}] of [expr {$cached + $total}] done, $cached from the cache"
+  if {$failed > 0} {
+    append text ", $failed failed"
+  }
+  append text ", [format %.0f $seconds] s"
+  if {$done > 0 && $done < $total} {
+    append text ", about [format %.0f [expr {$pool_seconds / $done * ($total - $done)}]] s left"
+  }
+  return $text
 }
