@@ -24,7 +24,7 @@ CLOAD %{out_node} 0 {load}
 .control
 set num_threads=1
 
-* SCHEDULE, ONE ENTRY A DELAY POINT OR SEARCH (kind 0 or 1)
+* SCHEDULE, ONE ENTRY A DELAY POINT (KIND 0) OR SEARCH (KIND 1)
 compose labels values %{labels}
 compose kinds values %{kinds}
 compose clock_ramps values %{clock_ramps}
@@ -46,7 +46,7 @@ compose offsets values %{offsets}
 compose stops values %{stops}
 compose time_steps values %{time_steps}
 
-* SEARCHES: modes 0 whole range, 1 bracket from start, 2 probes from start
+* SEARCHES, MODE 0 WHOLE RANGE, 1 BRACKET FROM START, 2 PROBES FROM START
 compose initial_q values %{initial_q}
 compose out_levels values %{out_levels}
 compose reaches values %{reaches}
@@ -66,7 +66,8 @@ let band = 0.1*%{vdd}
 let limit = %{pushout} - 1
 let noise = %{growth_floor}
 
-* search state lives in the const plot, which destroy all keeps
+* State is created here, in the const plot, because a vector first made
+* after a tran lives in that tran's plot and goes with destroy all.
 let k = 0
 let value = 0
 let edge = 0
@@ -238,10 +239,8 @@ while i < %{count}
       end
 
       * GUESS
-      * log-linear growth beyond the two nearest passing offsets, at most
-      * two probe steps down, or else between the nearest failing and
-      * passing offsets; growth under the noise floor only steps down by
-      * one probe step, or halve the bracket once a failing offset is known
+      * Growth under the noise floor gives no guess of its own, so the
+      * search steps down one probe step, or halves a known bracket.
       if phase eq 12
         let run = 0
         if (hi - lo le 1) & (lo_tried eq 1)
@@ -392,7 +391,7 @@ while i < %{count}
           let halvings = halvings + 1
         end
 
-        * probes and guesses keep the two lowest passing offsets
+        * two lowest passing offsets
         if was ge 10
           if pass eq 1
             if xps le lo

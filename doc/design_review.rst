@@ -3,7 +3,8 @@ Design review
 
 The table keeps every finding against the plan with the case that showed it,
 how it was met and what covers it now. Findings DR-1 to DR-9 came from the
-first review of the plan, DR-10 to DR-21 from its second and third rounds.
+first review of the plan, DR-10 to DR-21 from its second and third rounds,
+DR-22 to DR-26 from its fourth, on one deck a sample and short searches.
 SR-1 to SR-3 came from a second review, which was done by reading the plan
 and was checked here by running the parts that exist. R-2 to R-9 came from
 a review of the first cell, which measured dfxtp_1 again with decks of its
@@ -67,9 +68,8 @@ own. A finding whose part is not built yet points at its row in
      - CI ran past 60 minutes on 2 cores.
      - serious
      - Constraint searches in CI start from the committed value, models load
-       through the include list. The CI Monte Carlo runs three decks a
-       sample with one seed, where the plan has one deck
-       (``plan:lvf:ci_one_deck_a_sample``).
+       through the include list, and the CI Monte Carlo runs one deck a cell
+       and sample with short searches (DR-22, DR-25).
      - CI timed on 8 cores and under ``taskset -c 0,1``, given in the closing
        note of each issue that adds simulations.
    * - DR-9
@@ -387,3 +387,70 @@ own. A finding whose part is not built yet points at its row in
      - ``tests/table.test`` table-1.2 and 1.3 (off the grid in both axes,
        last interval, all corners different); the ``clamped_lookup``
        ``[[fault]]`` entry runs them on the patched copy.
+   * - DR-22
+     - Six cells in one sample deck make each transient up to 6.8 times
+       dearer, and the CI Monte Carlo about 104 min on 2 cores.
+     - serious
+     - One deck a cell and sample, ``decks/timing.sp``, with one instance of
+       the cell and every CI figure of it: for dfxtp_1 the two CLK to Q
+       points and the setup and hold searches. The CI check ran @CI8@.
+     - ``tests/montecarlo.test`` mc-6.1 (one deck a sample, one X line,
+       four entries); the CI times in the closing note of issue 12.
+   * - DR-23
+     - A shared deck couples the verdicts of the cells: a change in one
+       cell's schedule draws every cell anew.
+     - serious
+     - One deck a cell (DR-22). Search starts and schedules are vectors in
+       the ``.control`` section. A changed start list keeps the draw, so a
+       new committed nominal value leaves samples and settlements as they
+       are. Any change of a cell's netlist part is taken as a new draw.
+     - mc-6.2 (CLK to Q first and last in one deck agree, 10 decks),
+       mc-6.4 (20 ps moved starts give equal CLK to Q values).
+   * - DR-24
+     - Latch setup, latch hold and removal have no clock to Q growth.
+     - serious
+     - Not built: the cells come in build step 4. The timing deck's search
+       has a pass-or-fail mode that brackets from the committed value
+       (mode 1), and the short search is used only where a delay exists.
+     - the pending rows of dfrtp_4, dlxtp_1 and dlclkp_2.
+   * - DR-25
+     - A five-transient search fails at the cold reference point, where a
+       sample's boundary lies about 150 ps from the committed start.
+     - serious
+     - Probes one and two committed late sigmas out, then guesses from the
+       clock to Q growth (extrapolated, interpolated, or one probe step and
+       halving where growth is noise), at most eight, then halving within
+       the full count. Measured a search at the reference points in the CI
+       run: @TRANSIENTS@. Hold, and setup at the cold corner, grow only near
+       the boundary, so the count stays above five there.
+     - ``tests/search.test`` search-1.1 to 1.8 on a behavioural flop (listed
+       miss search-1.9, a fail island at a probe); mc-6.3 (short search and
+       whole-range bisection agree in the same deck, setup and hold, 5
+       samples a corner); the full build with the short search, @FULL@.
+   * - DR-26
+     - CI reached 73 min on 2 cores with a setup and a hold table on six
+       cells.
+     - serious
+     - The CI list of ``config.tcl`` holds dfxtp_1's CLK to Q at the
+       reference and off-grid points and setup and hold of D at the
+       reference point. Measured for dfxtp_1: @DECKS@. CI on 2 cores:
+       @CI2@.
+     - CI timed on 8 cores and under ``taskset -c 0,1`` (closing note of
+       issue 12).
+   * - R-15
+     - ``dicorel_settle`` reused the loop variable of its settlement key in
+       the loop over collected samples, so a settled miss kept its pending
+       row.
+     - minor
+     - The samples' key has a name of its own.
+     - None run: ``make settle`` has not been run (issue 13 runs it).
+   * - R-16
+     - The run cache keyed a deck by its text with absolute paths and by
+       the paths of its includes, so signoff's copy of the project
+       simulated the nominal library again for the early-into-late fault
+       (86 s of the faults check on 3 workers).
+     - minor
+     - Each include path is replaced by the hash of its file before the
+       deck is hashed. The faults check then took 5 s.
+     - ``tests/run.test`` run-1.9 (one deck with its include in two folders
+       gives one key), run-1.10; the faults check time in every signoff run.

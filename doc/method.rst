@@ -60,6 +60,18 @@ Tables
   the value passing and the step below failing, besides the reference run.
   If that fails it widens 16, 128, 1024 and 8192 ps away, then to the range
   end, and halves from there. A search that does not close fails the build.
+- A short search (Monte Carlo samples) starts from the committed value too,
+  with the committed late sigma of its point as the probe step, rounded to
+  a whole ps. It is described under Monte Carlo below.
+- Delay points and searches of a cell run in one template,
+  ``decks/timing.sp``, with one instance of the cell. Its clock has three
+  rising edges and its data source two changes, every time a parameter set
+  from the entry's schedule before each transient. A delay point uses all
+  three clock edges (CLK to Q above). A search puts the third edge past the
+  stop time, so the circuit it simulates is the one a search deck of its
+  own would hold. ``make`` wrote ``build/lib`` byte for byte equal to the
+  committed ``lib/`` past its first line when the grid and search decks
+  moved to this template.
 - Minimum pulse width: the same rule on a high (``rise_constraint``) or low
   (``fall_constraint``) clock pulse that ends in edge 2, for both Q
   directions, the wider written. Widths run on the same lattice from the
@@ -462,18 +474,68 @@ order. One row holds one grid point of one table.
      - 13000
      - not built yet
 
-A sample runs the same deck templates as the nominal tables. A deck keeps
-its draw across ``alterparam``, ``tran`` and ``reset`` (test mc-1.3), and
-decks with one seed draw the same devices, so the CLK to Q grid and the
-four constraint tables of sample k are one device draw in five decks. The
-CI check runs three decks a sample with one seed (the CLK to Q points, the
-setup search and the hold search), where the plan has one deck.
+A sample runs the same template as the nominal tables. In the full build
+a sample is one deck a table: the CLK to Q grid, or one constraint table.
+A CI sample is one deck a cell and corner that holds every CI figure of
+the cell, its delay points first and its searches behind them (for
+dfxtp_1 two delay points and two searches), and a settlement sample is one
+deck with its figure alone.
 
-Constraint searches in a sample start from the committed nominal value on
-the 1 ps lattice, as in ``make``. Mismatch moves the boundary by tens of ps
-at the slow slews, so a search takes 7 to 16 transients a point
-(reference, the start value, one or two widenings and the halvings), more
-than the five the plan allows for.
+The draw of a seed is fixed through the deck. The CI deck of samples 1 to
+5 at each corner, with a whole-range bisection of each search and the
+reference delay point again at its end, gives the same CLK to Q delays
+first and last (test mc-6.2 allows 0.1 ps). A change of the ``.control``
+section keeps the draw as well: the CI deck of sample 1 at the hot corner
+with every search start moved 20 ps gives CLK to Q values equal to the last
+written digit (mc-6.4). A new committed nominal value therefore leaves the
+samples of a settlement as they are. We take any change of a cell's
+netlist part as a new draw, which reopens every settlement of that cell.
+
+Short search
+~~~~~~~~~~~~
+
+A search inside a sample starts with the reference run at the top of the
+point's range, then tries the committed nominal value plus one and two
+committed late sigmas, where nearly every sample passes. Every later try
+is one guess:
+
+- with two passing offsets whose clock to Q growth over the reference is
+  at least 0.5% and falls with the offset, the growth is extrapolated
+  log-linearly to 10%, but at most two probe steps below the lower one;
+- else, with a failing offset that captured (growth over 10%) and a passing
+  one with growth of at least 0.5%, log-linear interpolation between them;
+- else one probe step below the lowest passing offset, or half the bracket
+  once a failing offset is known.
+
+A guess is rounded up to the lattice and kept strictly inside the bracket,
+so the search ends, like the others, on a passing point whose lower
+neighbour failed. After eight guesses it halves what is left within the
+full search's halving count. A passing offset below a failing one fails
+the run, as does a sample that does not capture at the reference offset.
+Growth under 0.5% is left out because it is noise far from the boundary:
+in the cold decks of mc-6.3, hold delays 1 and 2 late sigmas out lay 0.8%
+below to 0.4% above the reference.
+
+The growth near the boundary differs by kind (decks of mc-6.3). Hot setup
+growth of sample 1 ran from 0.4% at 228 ps to 8.7% at 148 ps, one e-fold
+in about 27 ps, so the probes put the crossing within 4 ps of the answer
+(145 ps). Hold growth at both corners stays within noise until some 10 to
+30 ps from the boundary (cold sample 1: 0.3% at 27 ps, 3.4% at 7 ps), and
+cold setup growth of sample 1 was 0.05% at 174 ps and 5.6% at 28 ps from
+it. There the search steps down by probe steps and halves before it can
+interpolate.
+
+The short search and a whole-range bisection of the same point in the same
+deck gave the same lattice point for setup and hold at the reference point
+of both corners in all 5 samples a corner (mc-6.3). Behavioural cases in
+``tests/search.test`` drive the choices with a stand-in flop whose growth
+is set per case: log-linear growth, a crossing just past and just below
+the interpolated point, probe growths in the wrong order, a run out of
+guesses, no capture at the reference and a failing offset above a passing
+one. One case is a listed miss: a fail island on the passing side that
+takes in the first probe is taken for the crossing (search-1.9). The
+bisection does not see such an island either when none of its tries lands
+on it.
 
 Delay and transition sigma is the sample standard deviation. Constraint
 sigma is written twice, early as the semi-deviation of the samples below

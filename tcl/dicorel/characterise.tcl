@@ -143,7 +143,7 @@ proc dicorel::char::whole_ps {seconds {grain 1}} {
 ################################################################
 # TIMING DECK
 
-# Entry key and deck vector of every value of a delay point or search
+# Entry key and deck vector
 namespace eval dicorel::char {
   variable entry_vectors {
     label labels kind kinds clock_ramp clock_ramps data_ramp data_ramps load loads
@@ -158,7 +158,8 @@ namespace eval dicorel::char {
   variable growth_floor 0.005 ;# clock to Q growth below this is noise to a guess
 }
 
-# Edge times pass through alterparam, which prints six digits.
+# Edge times reach the circuit through alterparam, which prints six
+# digits, so one that needs more stops the deck.
 proc dicorel::char::check_six_digits {value what} {
   if {$value != 0 && abs([format %.6g $value] - $value) > 1e-9*abs($value)} {
     dicorel::fail 612 "$what [format %.12g $value] s does not pass through six digits"
@@ -166,8 +167,7 @@ proc dicorel::char::check_six_digits {value what} {
   return $value
 }
 
-# One deck with one instance of the cell for a list of delay points and
-# constraint searches. A seeded context draws its devices once for all.
+# One deck, one instance, many entries
 proc dicorel::char::timing_job {ctx pins entries what} {
   variable entry_vectors
   variable pushout
@@ -247,7 +247,7 @@ proc dicorel::char::clk_to_q_schedule {slew load share} {
 }
 
 # Clock edges at 1, 1.5, 2, 2.5 and 3 periods; D rises at 1.7 and falls at
-# 2.7 periods, its fall placed through the offset x from the second edge.
+# 2.7 periods, the fall set through the offset x from the second edge
 proc dicorel::char::delay_entry {ctx pins label slew load} {
   lassign $pins clock data out
   set point [clk_to_q_schedule $slew $load [dict get $ctx ramp_share]]
@@ -298,8 +298,7 @@ proc dicorel::char::clk_to_q_job {ctx pins {points ""} {what clk_to_q}} {
   return [dict replace $job index_1 $slews index_2 $loads]
 }
 
-# Delay and transition of one point in Liberty units (ns), transitions
-# divided by the derate
+# One point in ns, transitions derated
 proc dicorel::char::delay_values {ctx job results label} {
   set derate [dict get $ctx header slew_derate_from_library]
   set values [dict create]
@@ -351,8 +350,7 @@ proc dicorel::char::search_closed {lo hi} {
   return [expr {$hi - $lo == 1}]
 }
 
-# Kinds of constraint search: which level Q starts at, the data levels and
-# whether x is taken before (setup) or after (hold) the clock.
+# Search kinds: Q start, data levels, offset sense
 proc dicorel::char::search_kind {timing_type table} {
   switch -- $timing_type/$table {
     setup_rising/rise_constraint { return {sense -1 qinit 0 v0 0 v1 0 v2 1} }
@@ -380,9 +378,8 @@ proc dicorel::char::constraint_schedule {clock_slew data_slew share} {
             reach $reach halving_limit [steps_for [expr {2*$reach*1e-12}]]]
 }
 
-# One search at one point. start is the committed value in ns or ""; probe
-# the committed late sigma in ns or "", which makes it a short search.
-# The third clock edge lies past the stop time.
+# One search; start and probe (committed value and late sigma, ns) make
+# it a short search. The third clock edge lies past the stop time.
 proc dicorel::char::search_entry {ctx pins label timing_type table clock_slew data_slew load {start ""} {probe ""}} {
   lassign $pins clock pin out
   set kind [search_kind $timing_type $table]
@@ -425,9 +422,7 @@ proc dicorel::char::search_entry {ctx pins label timing_type table clock_slew da
     clock_slew $clock_slew data_slew $data_slew]
 }
 
-# committed: optional table of values (ns) that each search starts from;
-# probes: optional table of late sigmas (ns) for short searches; only:
-# optional labels (100 row + column) of the points to search
+# Tables of starts and probes are optional; only lists labels (100 row + column)
 proc dicorel::char::constraint_job {ctx pins load timing_type table {committed ""} {only ""} {probes ""}} {
   lassign $pins clock pin out
   set grid [dicorel::liberty::find_table [dict get $ctx kit_cell] $pin $clock $timing_type $table]
@@ -463,7 +458,7 @@ proc dicorel::char::constraint_job {ctx pins load timing_type table {committed "
   return [dict replace $job index_1 [dict get $grid index_1] index_2 [dict get $grid index_2] points $points]
 }
 
-# Value in ns of one point: the passing end of its closed bracket (ps)
+# Passing end of a closed bracket, ns
 proc dicorel::char::constraint_value {job results label} {
   set lo [lindex [dict get $results lo_$label] end]
   set hi [lindex [dict get $results hi_$label] end]

@@ -16,8 +16,7 @@ proc dicorel::montecarlo::count {set} {
   return [dict get $dicorel::sample_counts $set]
 }
 
-# The context of sample k of a run set: the corner's mismatch section in
-# place of its process section, and the sample's seed.
+# Sample k: mismatch section and seed
 proc dicorel::montecarlo::sample_context {ctx set k} {
   set section [dicorel::corner [dict get $ctx corner] mismatch]
   dict set ctx section $section
@@ -27,8 +26,7 @@ proc dicorel::montecarlo::sample_context {ctx set k} {
   return $ctx
 }
 
-# Index values of a position counted from 1; a half position is the
-# geometric mean of its neighbours.
+# Position counted from 1; a half position takes the geometric mean
 proc dicorel::montecarlo::index_value {index position} {
   set low [expr {int(floor($position))}]
   if {$low == $position} {
@@ -48,8 +46,7 @@ proc dicorel::montecarlo::around {position} {
 ################################################################
 # COMMITTED SIGMA AS PROBE STEPS
 
-# Late sigma (ns) of a constraint table at every point of its kit grid,
-# from the committed statistics rows, or "" where any point is missing.
+# Late sigma table (ns), or "" with a point missing
 proc dicorel::montecarlo::late_sigma_table {rows pins timing_type table grid} {
   lassign $pins clock data out
   set values {}
@@ -76,7 +73,7 @@ proc dicorel::montecarlo::late_sigma_table {rows pins timing_type table grid} {
   return $values
 }
 
-# The committed nominal table and late sigma table of one constraint
+# Committed value and late sigma tables
 proc dicorel::montecarlo::search_tables {ctx committed rows timing_type table} {
   set pins [dicorel::char::flop_pins $ctx]
   lassign $pins clock data out
@@ -88,12 +85,8 @@ proc dicorel::montecarlo::search_tables {ctx committed rows timing_type table} {
 ################################################################
 # FULL BUILD
 
-# Jobs of the full build of one cell at one corner: every grid point of
-# the CLK to Q group and of the setup and hold tables for the full count,
-# and the reference points and the grid points around each off-grid CI
-# figure on to the reference count. committed is the cell's nominal node
-# and rows its committed statistics: each search starts from the
-# committed value and probes one and two committed late sigmas out.
+# Full build of one cell at one corner. The reference points and the grid
+# points around the off-grid CI figure go on to the reference count.
 proc dicorel::montecarlo::full_jobs {ctx committed rows} {
   set cell [dict get $ctx cell]
   set figures [dict get $dicorel::ci_figures $cell]
@@ -132,8 +125,7 @@ proc dicorel::montecarlo::full_jobs {ctx committed rows} {
   return $jobs
 }
 
-# Samples of every figure from finished jobs: a dict keyed {pin related_pin
-# timing_type table index_1 index_2} of value lists in ns, in job order.
+# Samples (ns) by {pin related_pin timing_type table index_1 index_2}
 proc dicorel::montecarlo::collect {ctx jobs results} {
   set samples [dict create]
   foreach job $jobs {
@@ -156,7 +148,7 @@ proc dicorel::montecarlo::collect {ctx jobs results} {
   return $samples
 }
 
-# Transients of each search, by timing type and table: {timing_type table} -> counts
+# Transients by {timing_type table}
 proc dicorel::montecarlo::search_transients {jobs results} {
   set out [dict create]
   foreach job $jobs {
@@ -173,9 +165,7 @@ proc dicorel::montecarlo::search_transients {jobs results} {
 ################################################################
 # STATISTICS
 
-# Rows of the statistics file from collected samples: the sample standard
-# deviation of delays and transitions, and the early and late
-# semi-deviations of constraints.
+# Statistics rows of collected samples
 proc dicorel::montecarlo::statistics {cell samples set} {
   set base [dict get $dicorel::seed_bases $set]
   set rows {}
@@ -205,9 +195,7 @@ proc dicorel::montecarlo::statistics_file {lib_dir ctx} {
 ################################################################
 # CI MONTE CARLO
 
-# The CI figures of a cell at a corner: a list of dicts with name, pin,
-# related_pin, timing_type, table, sigma_type, index_1, index_2 and
-# off_grid (1 when the point lies between grid points).
+# CI figures of a cell at a corner
 proc dicorel::montecarlo::ci_figure_list {ctx} {
   set cell [dict get $ctx cell]
   set figures [dict get $dicorel::ci_figures $cell]
@@ -244,9 +232,7 @@ proc dicorel::montecarlo::ci_figure_list {ctx} {
   return $out_list
 }
 
-# Entries of the CI deck of a cell, delay points first: each figure's point
-# once, searches started from the committed value and probed by the
-# committed late sigma.
+# Entries of a cell's CI deck, delay points first
 proc dicorel::montecarlo::ci_entries {ctx committed rows} {
   set figures [dict get $dicorel::ci_figures [dict get $ctx cell]]
   set pins [dicorel::char::flop_pins $ctx]
@@ -271,7 +257,7 @@ proc dicorel::montecarlo::ci_entries {ctx committed rows} {
   return $entries
 }
 
-# A short search at a grid position {row column} of a constraint table
+# Short search at a grid position {row column}
 proc dicorel::montecarlo::search_point {ctx committed rows label timing_type table position load} {
   set pins [dicorel::char::flop_pins $ctx]
   lassign $pins clock data out
@@ -286,7 +272,7 @@ proc dicorel::montecarlo::search_point {ctx committed rows label timing_type tab
             [lindex $start $row-1 $column-1] [lindex $probes $row-1 $column-1]]
 }
 
-# Jobs of the CI Monte Carlo of one cell at one corner, one deck a sample
+# One deck a sample
 proc dicorel::montecarlo::ci_jobs {ctx committed rows} {
   set entries [ci_entries $ctx $committed $rows]
   set pins [dicorel::char::flop_pins $ctx]
@@ -297,8 +283,7 @@ proc dicorel::montecarlo::ci_jobs {ctx committed rows} {
   return $jobs
 }
 
-# The committed sigma of a figure: the statistics row at a grid point, or
-# the bilinear interpolation of the committed table at an off-grid point.
+# Committed sigma, interpolated off the grid
 proc dicorel::montecarlo::committed_sigma {rows figure} {
   set index_1 {}
   set index_2 {}
@@ -335,7 +320,7 @@ proc dicorel::montecarlo::committed_sigma {rows figure} {
             [dict get $figure index_1] [dict get $figure index_2]]
 }
 
-# Sample values of each CI figure from finished jobs, in sample order
+# Samples of each CI figure
 proc dicorel::montecarlo::ci_values {ctx jobs results} {
   set samples [collect $ctx $jobs $results]
   set out [dict create]
@@ -358,8 +343,7 @@ proc dicorel::montecarlo::ci_values {ctx jobs results} {
   return $out
 }
 
-# Sigma of a figure from its samples, and the count it rests on: the
-# standard deviation, or the semi-deviation of the figure's side.
+# Sigma of a figure and its count
 proc dicorel::montecarlo::figure_sigma {figure values} {
   if {[dict get $figure sigma_type] eq "early_and_late"} {
     return [list [dicorel::sigma::standard_deviation $values] [llength $values]]
@@ -368,9 +352,7 @@ proc dicorel::montecarlo::figure_sigma {figure values} {
   return [list [dict get $sides [dict get $figure sigma_type]] [dict get $sides [dict get $figure sigma_type]_n]]
 }
 
-# Judge every CI figure of a cell at a corner against the committed
-# statistics. Returns a list of dicts: figure, committed, value, n, low,
-# high, pass.
+# CI figures against the committed statistics
 proc dicorel::montecarlo::judge_ci {ctx rows samples} {
   set out {}
   foreach figure [ci_figure_list $ctx] {
@@ -387,7 +369,7 @@ proc dicorel::montecarlo::judge_ci {ctx rows samples} {
 ################################################################
 # LISTED MISSES
 
-# Key of a figure's pending row, and of its arc
+# Pending row key of a figure
 proc dicorel::montecarlo::miss_key {figure} {
   set point [expr {[dict get $figure off_grid] ? "off_grid" : "reference"}]
   return "sigma:[dict get $figure corner]/[dict get $figure cell]/[dict get $figure related_pin]-[dict get $figure pin]/[dict get $figure timing_type]/[dict get $figure table]/[dict get $figure sigma_type]/$point"
@@ -409,7 +391,7 @@ proc dicorel::montecarlo::miss_reason {result} {
     [dict get $result committed] [dict get $result low] [dict get $result high]
 }
 
-# Listed misses of a pending file: key -> reason
+# Listed misses: key -> reason
 proc dicorel::montecarlo::listed_misses {pending} {
   set out [dict create]
   if {![file exists $pending]} {
@@ -428,7 +410,7 @@ proc dicorel::montecarlo::listed_misses {pending} {
   return $out
 }
 
-# Arcs left out of the written library: {corner cell pin related_pin timing_type}
+# Arcs left out: {corner cell pin related_pin timing_type}
 proc dicorel::montecarlo::left_out {misses} {
   set out {}
   foreach key [dict keys $misses] {
@@ -440,7 +422,7 @@ proc dicorel::montecarlo::left_out {misses} {
   return $out
 }
 
-# The pending file with its sigma rows replaced by the given misses
+# Pending text with new sigma rows
 proc dicorel::montecarlo::pending_with {pending misses} {
   set lines {}
   foreach line [split [string trimright [dicorel::read_file $pending] "\n"] "\n"] {
@@ -454,10 +436,8 @@ proc dicorel::montecarlo::pending_with {pending misses} {
   return "[join $lines \n]\n"
 }
 
-# Verdict of the CI check. results: judged CI figures; misses: listed
-# misses; settled: settlements by key. Returns {problems lines}: a problem
-# is a figure whose arc is in the library and misses, or a listed miss
-# that passes.
+# Verdict of the CI check: {problems lines}. A problem is a figure whose
+# arc is in the library and misses, or a listed miss that passes.
 proc dicorel::montecarlo::ci_verdict {results misses settled} {
   set problems {}
   set lines {}
@@ -500,10 +480,8 @@ proc dicorel::montecarlo::ci_verdict {results misses settled} {
 ################################################################
 # RUN SETS
 
-# Jobs of one run set for every cell at each corner, each cell's made by
-# maker from its context, its node in the nominal library of lib_dir and
-# its rows of the statistics there (none where the file is missing).
-# Returns {plan jobs}; plan holds {corner context jobs rows} a cell.
+# Run set of every cell at each corner: {plan jobs}, with
+# {corner context jobs rows} a cell in plan
 proc dicorel::montecarlo::run_set {corners cells lib_dir maker} {
   set jobs {}
   set plan {}
@@ -548,8 +526,7 @@ proc dicorel::montecarlo::full_build {corners cells out_dir committed_dir} {
   return [list $written $stats]
 }
 
-# The CI Monte Carlo of every built cell at each corner, judged against the
-# statistics files in lib_dir. Returns the judged figures.
+# CI Monte Carlo against the statistics in lib_dir
 proc dicorel::montecarlo::ci_run {corners cells lib_dir} {
   variable last_transients
   lassign [run_set $corners $cells $lib_dir dicorel::montecarlo::ci_jobs] plan jobs
@@ -566,8 +543,7 @@ proc dicorel::montecarlo::ci_run {corners cells lib_dir} {
   return $judged
 }
 
-# Lines of the ngspice time of the sample decks of a batch, by corner and
-# cell, from its run statistics (runs found in the cache have none)
+# ngspice time of sample decks by corner and cell
 proc dicorel::montecarlo::deck_times_text {stats} {
   set times [dict create]
   dict for {name seconds} [dict get $stats seconds] {
@@ -589,7 +565,7 @@ proc dicorel::montecarlo::deck_times_text {stats} {
   return $lines
 }
 
-# Lines of the transients a search took in the last CI run
+# Transients of the last CI run's searches
 proc dicorel::montecarlo::transients_text {} {
   variable last_transients
   set lines {}
@@ -607,8 +583,7 @@ proc dicorel::montecarlo::transients_text {} {
 ################################################################
 # SETTLEMENT
 
-# Jobs of the settlement run of one CI figure: its point alone in every
-# sample of the settlement seed base.
+# Settlement decks: the figure's point alone
 proc dicorel::montecarlo::settlement_jobs {ctx committed rows figure} {
   set pins [dicorel::char::flop_pins $ctx]
   lassign $pins clock data out
@@ -642,7 +617,7 @@ proc dicorel::montecarlo::settlement_miss_key {settlement} {
   return "sigma:$corner/[dict get $settlement cell]/$pins/$timing_type/[dict get $settlement table]/[dict get $settlement sigma_type]/$point"
 }
 
-# Sample counts and seed bases of the full build, for its report
+# Counts and seed bases for the build report
 proc dicorel::montecarlo::build_counts_text {} {
   set text "Sigma comes from [count full] mismatch samples at every grid point of the CLK to Q group and of\n"
   append text "the setup and hold tables, and [count reference] at the reference points and the four grid points\n"
