@@ -426,7 +426,9 @@ own. A finding whose part is not built yet points at its row in
      - ``tests/search.test`` search-1.1 to 1.8 on a behavioural flop (listed
        miss search-1.9, a fail island at a probe); mc-6.3 (short search and
        whole-range bisection agree in the same deck, setup and hold, 5
-       samples a corner); the full build with the short search, @FULL@.
+       samples a corner); the full build with the short search
+       (``make lib``, ``reports/lib_build.md``), which moved the cold
+       statistics at five points by 0.05% at most (R-17).
    * - DR-26
      - CI reached 73 min on 2 cores with a setup and a hold table on six
        cells.
@@ -454,3 +456,20 @@ own. A finding whose part is not built yet points at its row in
        deck is hashed. The faults check then took 5 s.
      - ``tests/run.test`` run-1.9 (one deck with its include in two folders
        gives one key), run-1.10; the faults check time in every signoff run.
+   * - R-17
+     - At the cold corner with slow data ramps the 10% rule changes sense
+       more than once within a few ps: setup of D rising at CLK 0.01 ns,
+       D 5 ns, full-build sample 24 passes at 1847 and 1849 ps and fails at
+       1848. Searches that take other paths end on other crossings.
+     - minor
+     - None yet. The full build with the short search moved the cold
+       statistics at five points, by 0.05% at most (hold of D falling at
+       CLK 0.01 ns, D 5 ns, early sigma 0.100771 to 0.10082 ns); there the
+       short search and the whole-range bisection differ in 5 of 250
+       searches, by 2 to 5 ps, and the short search and the earlier
+       build's bracketed search in 6. The row
+       ``plan:lvf:short_search_equals_bisection`` stays until the rule is
+       monotonic or the searches agree.
+     - ``tests/search.test`` listed miss search-2.1 (two searches of
+       sample 24 started 2 ps apart end on 1.847 and 1.849 ns);
+       ``dicorel_compare_searches`` at the five points.

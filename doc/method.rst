@@ -537,6 +537,22 @@ takes in the first probe is taken for the crossing (search-1.9). The
 bisection does not see such an island either when none of its tries lands
 on it.
 
+The full build uses the short search too. A run of it (``make lib``,
+``reports/lib_build.md``) gave the statistics committed before it again at
+the hot corner to the last digit, and at the cold corner at all but five
+points, where they moved by 0.05% at most. At those five points
+``dicorel_compare_searches`` (``scripts/compare_searches.tcl``) ran the
+short search, the bracketed search of the earlier build and a whole-range
+bisection in one deck for each of the 50 samples. The short search and the
+bisection differ in 5 of the 250 searches, by 2 to 5 ps, and the short and
+bracketed searches in 6. With 5 ns data ramps at the cold corner the 10%
+rule changes sense more than once within a few ps (setup of D rising at
+CLK 0.01 ns and D 5 ns, full-build sample 24, passes at 1847 and at 1849
+ps and fails at 1848), so searches that take other paths end on other
+crossings. The new statistics are committed, and the disagreement stands
+in ``signoff/pending`` (``plan:lvf:short_search_equals_bisection``, listed
+miss search-2.1).
+
 Delay and transition sigma is the sample standard deviation. Constraint
 sigma is written twice, early as the semi-deviation of the samples below
 the sample mean and late as that of the samples above it, each with its own

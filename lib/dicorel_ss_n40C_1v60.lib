@@ -189,7 +189,7 @@ library ("dicorel_ss_n40C_1v60") {
           sigma_type : "early";
           index_1 ("0.01, 2.5, 5");
           index_2 ("0.01, 2.5, 5");
-          values ("0.0126931, 0.161501, 0.378345", \
+          values ("0.0126931, 0.161501, 0.378378", \
                   "0.151131, 0.255372, 0.421585", \
                   "0.303247, 0.350595, 0.509173");
         }
@@ -197,7 +197,7 @@ library ("dicorel_ss_n40C_1v60") {
           sigma_type : "late";
           index_1 ("0.01, 2.5, 5");
           index_2 ("0.01, 2.5, 5");
-          values ("0.0117752, 0.145575, 0.317358", \
+          values ("0.0117752, 0.145575, 0.317452", \
                   "0.14472, 0.196661, 0.324736", \
                   "0.289353, 0.327391, 0.393603");
         }
@@ -206,7 +206,7 @@ library ("dicorel_ss_n40C_1v60") {
           index_1 ("0.01, 2.5, 5");
           index_2 ("0.01, 2.5, 5");
           values ("0.0264751, 0.0565464, 0.10413", \
-                  "0.156178, 0.166564, 0.177253", \
+                  "0.156203, 0.166564, 0.177253", \
                   "0.31065, 0.30916, 0.325789");
         }
         ocv_sigma_fall_constraint ("dicorel_sigma_constraint_3x3_1") {
@@ -214,7 +214,7 @@ library ("dicorel_ss_n40C_1v60") {
           index_1 ("0.01, 2.5, 5");
           index_2 ("0.01, 2.5, 5");
           values ("0.0252855, 0.0528034, 0.0969958", \
-                  "0.142589, 0.135678, 0.154173", \
+                  "0.142623, 0.135678, 0.154173", \
                   "0.281058, 0.27193, 0.266439");
         }
       }
@@ -255,17 +255,17 @@ library ("dicorel_ss_n40C_1v60") {
           sigma_type : "early";
           index_1 ("0.01, 2.5, 5");
           index_2 ("0.01, 2.5, 5");
-          values ("0.00866713, 0.0497513, 0.100771", \
+          values ("0.00866713, 0.0497563, 0.10082", \
                   "0.129755, 0.120061, 0.140964", \
-                  "0.24948, 0.236939, 0.228684");
+                  "0.24948, 0.236939, 0.228769");
         }
         ocv_sigma_fall_constraint ("dicorel_sigma_constraint_3x3_1") {
           sigma_type : "late";
           index_1 ("0.01, 2.5, 5");
           index_2 ("0.01, 2.5, 5");
-          values ("0.0111247, 0.0527341, 0.104879", \
+          values ("0.0111247, 0.0527228, 0.104911", \
                   "0.147446, 0.159459, 0.16184", \
-                  "0.289501, 0.285511, 0.284698");
+                  "0.289501, 0.285511, 0.284702");
         }
       }
     }

@@ -311,3 +311,34 @@ test mc-7.4 {an edge time that six digits cannot carry stops the deck} -body {
   list [dicorel::char::check_six_digits 3.4867e-9 edge] [error_code {dicorel::char::check_six_digits 3.486712e-9 edge}] \
     [error_code {dicorel::char::check_six_digits 12.3456e-9 edge}] [error_code {dicorel::char::check_six_digits 123.4567e-9 edge}]
 } -result {3.4867e-9 612 ok 612}
+
+################################################################
+# SEARCH COMPARISON
+
+test mc-8.1 {each point is searched short, bracketed and over the whole range in one deck a sample} -body {
+  lassign [mc_committed cold] ctx committed rows
+  set jobs [dicorel::montecarlo::comparison_jobs $ctx $committed $rows full \
+              {setup_rising rise_constraint 1 3 hold_rising fall_constraint 3 3} 2]
+  set entries [dict get [lindex $jobs 1] entries]
+  list [llength $jobs] [lmap entry $entries {dict get $entry mode}] \
+    [lmap entry $entries {dict get $entry start}] [regexp {seed=1002} [dict get [lindex $jobs 1] deck]]
+} -result {2 {2 1 0 2 1 0} {1317 1317 0 -1434 -1434 0} 1}
+
+test mc-8.2 {search values are read per point, unequal in either order} -body {
+  set short [dict create label 1 kind 1 timing_type setup_rising table rise_constraint clock_slew 0.01 data_slew 5.0]
+  set job [dict create name comparison entries [list $short [dict replace $short label 2] [dict replace $short label 3]]]
+  set results [dict create comparison {lo_1 1848 hi_1 1849 lo_2 1846 hi_2 1847 lo_3 1846 hi_3 1847}]
+  set other [dict create comparison {lo_1 1846 hi_1 1847 lo_2 1848 hi_2 1849 lo_3 1846 hi_3 1847}]
+  list [lmap key {short bracketed whole} {dict get [lindex [dicorel::montecarlo::comparison_rows [list $job] $results] 0] $key}] \
+    [lmap key {short bracketed whole} {dict get [lindex [dicorel::montecarlo::comparison_rows [list $job] $other] 0] $key}] \
+    [error_code {dicorel::montecarlo::comparison_rows [list $job] [dict create comparison {lo_1 1846 hi_1 1849}]}]
+} -result {{1.849 1.847 1.847} {1.847 1.849 1.847} 621}
+
+test mc-8.3 {a point off the grid, a short point list or an unknown run set stops the comparison} -body {
+  lassign [mc_committed cold] ctx committed rows
+  list [error_code {dicorel::montecarlo::comparison_jobs $ctx $committed $rows full {setup_rising rise_constraint 4 1} 1}] \
+    [error_code {dicorel::montecarlo::comparison_jobs $ctx $committed $rows full {setup_rising rise_constraint 0 1} 1}] \
+    [error_code {dicorel_compare_searches -corner cold -points {setup_rising rise_constraint 1}}] \
+    [error_code {dicorel_compare_searches -corner cold -points {setup_rising rise_constraint 1 1} -set nokit}] \
+    [error_code {dicorel_compare_searches -corner nokit -points {setup_rising rise_constraint 1 1}}]
+} -result {1514 1514 911 1501 3}

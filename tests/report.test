@@ -65,3 +65,24 @@ test report-3.1 {a -corners option gives its corners, no option all of them, and
   unset keys
   list $given [dicorel::option_corners keys] $bad
 } -result {cold {hot cold} 3}
+
+test report-4.1 {the build report sums runs by corner and kind and lists the slowest ten, in either order} -body {
+  set seconds [dict create hot/c/full/0001/clk_to_q 4.0 hot/c/full/0002/clk_to_q 2.0 cold/c/full/0001/clk_to_q 9.0 \
+                 hot/c/full/0001/setup_rising.rise_constraint 1.0]
+  for {set k 1} {$k <= 12} {incr k} {
+    dict set seconds hot/c/leakage.$k [expr {0.1*$k}]
+  }
+  set text [dicorel::report::build_text "made here" {hot cold} {c} {a.lib} 10 2 \
+              [dict create simulated 16 cached 0 seconds $seconds]]
+  set reversed [dict create]
+  foreach name [lreverse [dict keys $seconds]] {
+    dict set reversed $name [dict get $seconds $name]
+  }
+  set again [dicorel::report::build_text "made here" {hot cold} {c} {a.lib} 10 2 \
+               [dict create simulated 16 cached 0 seconds $reversed]]
+  list [regexp -line {^\| hot \| clk_to_q \| 2 \| 6 \| 3.00 \| 4.0 \|$} $text] \
+    [regexp -line {^\| cold \| clk_to_q \| 1 \| 9 \| 9.00 \| 9.0 \|$} $text] \
+    [llength [regexp -all -inline -line {^\| [a-z]+/c/\S+ \| [0-9.]+ \|$} $text]] \
+    [regexp {slowest runs \| seconds \|\n\|---\|---\|\n\| cold/c/full/0001/clk_to_q \| 9.0 \|\n\| hot/c/full/0001/clk_to_q \| 4.0 \|} $text] \
+    [expr {$text eq $again}]
+} -result {1 1 10 1 1}

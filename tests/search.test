@@ -94,3 +94,29 @@ test search-1.8 {a short search needs a start, and a start outside the range giv
     [dict get [dicorel::char::search_entry $ctx $pins 1 setup_rising rise_constraint 0.01 0.5 0.0005 0.174 0.0002] probe_step] \
     [dict get [dicorel::char::search_entry $ctx $pins 1 setup_rising rise_constraint 0.01 0.5 0.0005 5.0 0.027] mode]
 } -result {0 1 1 0}
+
+################################################################
+# PASS RULE OF THE CELL
+
+# Two searches of one sample from starts two steps apart, each confirming
+# its start: both should close on the same lattice point.
+proc bracket_pair {corner sample timing_type table row column first second} {
+  set ctx [dicorel::char::cell_context [dicorel::char::context $corner] sky130_fd_sc_hd__dfxtp_1]
+  set pins [dicorel::char::flop_pins $ctx]
+  set grid [dicorel::liberty::find_table [dict get $ctx kit_cell] D CLK $timing_type $table]
+  set clock_slew [lindex [dict get $grid index_1] $row-1]
+  set data_slew [lindex [dict get $grid index_2] $column-1]
+  set entries {}
+  foreach label {1 2} start [list $first $second] {
+    lappend entries [dicorel::char::search_entry $ctx $pins $label $timing_type $table $clock_slew $data_slew 0.0005 $start]
+  }
+  set job [dicorel::char::timing_job [dicorel::montecarlo::sample_context $ctx full $sample] $pins $entries bracket_pair]
+  set results [dict get [dicorel::run::batch [list $job]] [dict get $job name]]
+  list [dicorel::char::constraint_value $job $results 1] [dicorel::char::constraint_value $job $results 2]
+}
+
+# At a 5 ns data ramp the rule passes at 1847 ps, fails at 1848 and passes
+# from 1849 on, so searches that take other paths end 2 ps apart.
+listed_miss_run search-2.1 "the 10% rule changes sense twice within 3 ps at the cold corner, CLK 0.01 ns, D 5 ns, setup of D rising, full-build sample 24" {
+  bracket_pair cold 24 setup_rising rise_constraint 1 3 1.849 1.847
+} {1.849 1.849}

@@ -100,10 +100,8 @@ proc dicorel_write_lib {args} {
   set seconds [expr {[clock seconds] - $start}]
   puts "library build took $seconds s on [dicorel::run::jobs] workers"
   if {[info exists keys(-report)]} {
-    set text [dicorel::report::build_text $note $corners $cells $written $seconds [dicorel::run::jobs] $stats]
-    if {$mode eq "full"} {
-      set text [string map [list "\n| run | seconds |" "\n[dicorel::montecarlo::build_counts_text]\n| run | seconds |"] $text]
-    }
+    set counts [expr {$mode eq "full" ? [dicorel::montecarlo::build_counts_text] : ""}]
+    set text [dicorel::report::build_text $note $corners $cells $written $seconds [dicorel::run::jobs] $stats $counts]
     dicorel::write_file $keys(-report) $text
     puts "wrote $keys(-report)"
   }
@@ -351,4 +349,60 @@ proc dicorel_settle {args} {
   }
   dicorel::write_file $settled_file $text
   dicorel::write_file $pending [dicorel::montecarlo::pending_with $pending $misses]
+}
+
+sta::define_cmd_args "dicorel_compare_searches" {-corner corner\
+                                                 -points {timing_type table row column ...}\
+                                                 [-samples count]\
+                                                 [-set full|ci|settlement]\
+                                                 [-lib_dir dir]\
+                                                 [-jobs count]}
+
+# Short, bracketed and whole-range searches of the same samples in one deck
+proc dicorel_compare_searches {args} {
+  sta::parse_key_args "dicorel_compare_searches" args \
+    keys {-corner -points -samples -set -lib_dir -jobs} flags {} 1
+  foreach key {-corner -points} {
+    if {![info exists keys($key)]} {
+      dicorel::fail 910 "dicorel_compare_searches: $key is required"
+    }
+  }
+  if {[llength $keys(-points)] == 0 || [llength $keys(-points)] % 4 != 0} {
+    dicorel::fail 911 "dicorel_compare_searches: -points takes timing_type table row column, four words a point"
+  }
+  dicorel::corner $keys(-corner)
+  set samples [expr {[info exists keys(-samples)] ? $keys(-samples) : [dicorel::montecarlo::count full]}]
+  if {![string is integer -strict $samples] || $samples < 1} {
+    dicorel::fail 912 "dicorel_compare_searches: -samples wants a positive whole number, not '$samples'"
+  }
+  set set [expr {[info exists keys(-set)] ? $keys(-set) : "full"}]
+  dicorel::montecarlo::seed $set 0
+  set lib_dir [expr {[info exists keys(-lib_dir)] ? $keys(-lib_dir) : [file join $dicorel::root lib]}]
+  if {[info exists keys(-jobs)]} {
+    dicorel::run::set_jobs $keys(-jobs)
+  }
+  dicorel::run::set_progress 1
+
+  set ctx [dicorel::char::context $keys(-corner)]
+  set cell sky130_fd_sc_hd__dfxtp_1
+  set cell_ctx [dicorel::char::cell_context $ctx $cell]
+  set committed [dicorel::char::committed_cell [file join $lib_dir [dicorel::char::library_file_name $ctx]] $cell]
+  set rows [dicorel::lvf::read_statistics [dicorel::montecarlo::statistics_file $lib_dir $ctx]]
+  set rows [lmap row $rows {expr {[dict get $row cell] eq $cell ? $row : [continue]}}]
+  set jobs [dicorel::montecarlo::comparison_jobs $cell_ctx $committed $rows $set $keys(-points) $samples]
+  set results [dicorel::run::batch $jobs]
+  set compared [dicorel::montecarlo::comparison_rows $jobs $results]
+  set whole 0
+  set bracketed 0
+  foreach row $compared {
+    if {[dict get $row short] != [dict get $row whole] || [dict get $row short] != [dict get $row bracketed]} {
+      puts [format "compare: sample %d %s %s at %s, %s: short %s, bracketed %s, whole range %s ns" \
+              [dict get $row sample] [dict get $row timing_type] [dict get $row table] [dict get $row clock_slew] \
+              [dict get $row data_slew] [dict get $row short] [dict get $row bracketed] [dict get $row whole]]
+    }
+    incr whole [expr {[dict get $row short] != [dict get $row whole]}]
+    incr bracketed [expr {[dict get $row short] != [dict get $row bracketed]}]
+  }
+  puts "compare: [llength $compared] searches of $set samples; the short search differs from the whole range in $whole, from the bracketed search in $bracketed"
+  return $compared
 }

@@ -581,6 +581,55 @@ proc dicorel::montecarlo::transients_text {} {
 }
 
 ################################################################
+# SEARCH COMPARISON
+
+# Decks of one run set, one a sample: each point {timing_type table row
+# column} searched short, bracketed from the committed value and over the
+# whole range, in that order
+proc dicorel::montecarlo::comparison_jobs {ctx committed rows set points samples} {
+  set pins [dicorel::char::flop_pins $ctx]
+  lassign $pins clock data out
+  set load [lindex [dict get [dicorel::liberty::find_table [dict get $ctx kit_cell] $out $clock rising_edge cell_rise] index_2] 0]
+  set entries {}
+  set label 0
+  foreach {timing_type table row column} $points {
+    set grid [dicorel::liberty::find_table [dict get $ctx kit_cell] $data $clock $timing_type $table]
+    set clock_slew [lindex [dict get $grid index_1] $row-1]
+    set data_slew [lindex [dict get $grid index_2] $column-1]
+    if {![string is integer -strict $row] || ![string is integer -strict $column]
+        || $clock_slew eq "" || $data_slew eq "" || $row < 1 || $column < 1} {
+      dicorel::fail 1514 "$timing_type $table has no grid point at row $row, column $column"
+    }
+    set short [search_point $ctx $committed $rows [incr label] $timing_type $table [list $row $column] $load]
+    lappend entries $short [dict replace $short label [incr label] mode 1 probe_step 0] \
+      [dict replace $short label [incr label] mode 0 start 0 probe_step 0]
+  }
+  set jobs {}
+  for {set k 1} {$k <= $samples} {incr k} {
+    lappend jobs [dicorel::char::timing_job [sample_context $ctx $set $k] $pins $entries comparison]
+  }
+  return $jobs
+}
+
+# Values (ns) of the three searches of each point and sample
+proc dicorel::montecarlo::comparison_rows {jobs results} {
+  set out {}
+  set sample 0
+  foreach job $jobs {
+    incr sample
+    set measures [dict get $results [dict get $job name]]
+    foreach {short bracketed whole} [dict get $job entries] {
+      lappend out [dict create sample $sample timing_type [dict get $short timing_type] table [dict get $short table] \
+        clock_slew [dict get $short clock_slew] data_slew [dict get $short data_slew] \
+        short [dicorel::char::constraint_value $job $measures [dict get $short label]] \
+        bracketed [dicorel::char::constraint_value $job $measures [dict get $bracketed label]] \
+        whole [dicorel::char::constraint_value $job $measures [dict get $whole label]]]
+    }
+  }
+  return $out
+}
+
+################################################################
 # SETTLEMENT
 
 # Settlement decks: the figure's point alone

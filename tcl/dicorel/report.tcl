@@ -97,7 +97,7 @@ proc dicorel::report::between_text {rows command} {
 ################################################################
 # LIBRARY BUILD
 
-proc dicorel::report::build_text {note corners cells written seconds workers stats} {
+proc dicorel::report::build_text {note corners cells written seconds workers stats {counts ""}} {
   set text "# Library build\n\n"
   append text "The library was $note.\n"
   append text "Corners [join $corners {, }], cells [join $cells {, }], written to [join $written {, }].\n\n"
@@ -111,8 +111,30 @@ proc dicorel::report::build_text {note corners cells written seconds workers sta
     set total [expr {$total + $value}]
   }
   append text "| ngspice time, all runs (s) | [format %.0f $total] |\n\n"
-  append text "| run | seconds |\n|---|---|\n"
-  foreach {name value} [lsort -stride 2 -index 1 -real -decreasing [dict get $stats seconds]] {
+  if {$counts ne ""} {
+    append text "$counts\n"
+  }
+
+  # BY CORNER AND KIND OF RUN
+  set kinds [dict create]
+  dict for {name value} [dict get $stats seconds] {
+    set parts [split $name /]
+    dict lappend kinds [list [lindex $parts 0] [lindex $parts end]] $value
+  }
+  append text "| corner | run | runs | ngspice (s) | mean (s) | longest (s) |\n|---|---|---|---|---|---|\n"
+  foreach key [lsort [dict keys $kinds]] {
+    set values [dict get $kinds $key]
+    set sum 0.0
+    foreach value $values {
+      set sum [expr {$sum + $value}]
+    }
+    append text [format "| %s | %s | %d | %.0f | %.2f | %.1f |\n" [lindex $key 0] [lindex $key 1] \
+                   [llength $values] $sum [expr {$sum/[llength $values]}] [tcl::mathfunc::max {*}$values]]
+  }
+
+  append text "\n| slowest runs | seconds |\n|---|---|\n"
+  set by_name [lsort -stride 2 -index 0 [dict get $stats seconds]]
+  foreach {name value} [lrange [lsort -stride 2 -index 1 -real -decreasing $by_name] 0 19] {
     append text "| $name | [format %.1f $value] |\n"
   }
   return $text

@@ -46,7 +46,7 @@ statistics `lib/*.sigma.tsv`, so `build/lib` equals `lib/`. `make test`
 also checks every written sigma table against those statistics
 (`make check-lvf`) and runs the CI Monte Carlo against them
 (`make check-sigma`). Other targets: `make lib` rebuilds `lib/` with full
-searches and the full Monte Carlo (about an hour on 8 cores), runs the CI
+searches and the full Monte Carlo (about 1.5 hours on 6 cores), runs the CI
 Monte Carlo and writes a `signoff/pending` row for each sigma that misses
 the seed rule, and writes `reports/lib_build.md`; `make settle` runs one
 settlement for each such row; `make report` writes `reports/between_points.md`,
@@ -77,7 +77,7 @@ sky130_fd_sc_hd__dfxtp_1, committed library `lib/` made by `make lib`.
 | worst grid-point error, delay and slew | 0.43% (0.10 ps) | -0.25% (-3.52 ps) | same |
 | worst between-point error, signoff's point | -1.43% (-6.96 ps) | -1.35% (-13.98 ps) | same |
 | worst between-point error in size, all 36 midpoints | 1.53% (7.29 ps) | 1.97% (26.80 ps) | `make report`, `reports/between_points.md` |
-| full build, 8 workers | 33 s wall with every run in the cache; those runs took 16474 s (hot) and 11042 s (cold) of ngspice when made, the hot ones beside other work | | `make lib`, `reports/lib_build.md`, and the run folders of its samples |
+| full build with the short search, 6 workers | 5911 s wall, 2010 runs, 33,620 s of ngspice at both corners together, 35 min of it beside a 2-worker comparison run | | `make lib`, `reports/lib_build.md` |
 
 Errors are the table's value less ngspice's. The arcs limit is 5% or 2 ps,
 whichever is larger, so no index point was added to the kit's grids.
@@ -113,11 +113,22 @@ mean and late above it):
 | hold of D rising, early | 25.63 (105) | 143.72 (107) |
 | hold of D rising, late | 27.74 (95) | 161.00 (93) |
 
+A Monte Carlo sample of a cell is one deck with one instance of the cell.
+In the full build that deck holds one table, in CI every CI figure of the
+cell at that corner: for dfxtp_1 CLK to Q at the reference and the
+off-grid point and the setup and hold searches of D rising at the
+reference point. A search inside a sample is a short search from the
+committed value, with probes one and two committed late sigmas out and
+guesses from the clock to Q growth (`doc/method.rst`, "Short search").
+
 The CI Monte Carlo of that `make lib` (50 samples a corner, seed base 5000)
 found CLK to Q cell_rise 20 to 22% above the committed value at both corners and
 at both CI points, just past the 0.80 to 1.20 interval, so the CLK to Q
 sigma tables are left out of `lib/` at both corners and the four figures
-stand in `signoff/pending` with both values. No settlement has been run.
+stand in `signoff/pending` with both values. The one-deck samples gave
+these four CI values again to the last written digit, as the three decks a
+sample before them had. No settlement has been run.
+@CIRUN@
 The setup and hold sigma is in `lib/`. signoff's own 50 mismatch samples
 give 8.91 ps (rise) and 6.93 ps (fall) at the hot reference point, inside
 the seed rule's bounds around ours (`signoff run`, spec check).
