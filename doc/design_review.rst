@@ -393,7 +393,10 @@ own. A finding whose part is not built yet points at its row in
      - serious
      - One deck a cell and sample, ``decks/timing.sp``, with one instance of
        the cell and every CI figure of it: for dfxtp_1 the two CLK to Q
-       points and the setup and hold searches. The CI check ran @CI8@.
+       points and the setup and hold searches. ``make check-sigma`` on a
+       fresh clone with 8 workers took 114 s and 737 s of CPU, against
+       214 s and 1231 s for the three decks a sample of 3df4dbf run the
+       same way, and gave the same 24 CI values to the last digit.
      - ``tests/montecarlo.test`` mc-6.1 (one deck a sample, one X line,
        four entries); the CI times in the closing note of issue 12.
    * - DR-23
@@ -421,7 +424,9 @@ own. A finding whose part is not built yet points at its row in
        clock to Q growth (extrapolated, interpolated, or one probe step and
        halving where growth is noise), at most eight, then halving within
        the full count. Measured a search at the reference points in the CI
-       run: @TRANSIENTS@. Hold, and setup at the cold corner, grow only near
+       run, 50 searches each: setup 6.14 (5 to 9) hot and 7.70 (5 to 11)
+       cold, hold 8.44 (6 to 12) hot and 10.44 (8 to 16) cold. Hold, and
+       setup at the cold corner, grow only near
        the boundary, so the count stays above five there.
      - ``tests/search.test`` search-1.1 to 1.8 on a behavioural flop (listed
        miss search-1.9, a fail island at a probe); mc-6.3 (short search and
@@ -435,8 +440,11 @@ own. A finding whose part is not built yet points at its row in
      - serious
      - The CI list of ``config.tcl`` holds dfxtp_1's CLK to Q at the
        reference and off-grid points and setup and hold of D at the
-       reference point. Measured for dfxtp_1: @DECKS@. CI on 2 cores:
-       @CI2@.
+       reference point. Measured for dfxtp_1: a sample deck takes 6.3 s of
+       ngspice at the hot corner and 9.6 s at the cold, and the CI Monte
+       Carlo 792 s of ngspice in all, about 6 min on 2 cores where the
+       plan budgets about 2 for dfxtp_1's share. The whole CI on 2 cores is
+       in the closing note of issue 12.
      - CI timed on 8 cores and under ``taskset -c 0,1`` (closing note of
        issue 12).
    * - R-15

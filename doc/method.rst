@@ -525,6 +525,12 @@ cold setup growth of sample 1 was 0.05% at 174 ps and 5.6% at 28 ps from
 it. There the search steps down by probe steps and halves before it can
 interpolate.
 
+In the CI Monte Carlo (``make check-sigma``, 50 samples a corner) a search
+took on average 6.14 transients for setup and 8.44 for hold at the hot
+reference point, and 7.70 and 10.44 at the cold one, the reference run and
+both probes included. The command prints these counts with the ngspice
+time of the sample decks.
+
 The short search and a whole-range bisection of the same point in the same
 deck gave the same lattice point for setup and hold at the reference point
 of both corners in all 5 samples a corner (mc-6.3). Behavioural cases in

@@ -128,7 +128,11 @@ sigma tables are left out of `lib/` at both corners and the four figures
 stand in `signoff/pending` with both values. The one-deck samples gave
 these four CI values again to the last written digit, as the three decks a
 sample before them had. No settlement has been run.
-@CIRUN@
+In CI (`make check-sigma`, 8 workers on a fresh clone) the 100 sample
+decks took 114 s, 6.3 s of ngspice a deck at the hot corner and 9.6 s at
+the cold, and a short search took 6.1 transients on average for setup and
+8.4 for hold at the hot reference point, 7.7 and 10.4 at the cold one.
+The three decks a sample before them took 214 s run the same way.
 The setup and hold sigma is in `lib/`. signoff's own 50 mismatch samples
 give 8.91 ps (rise) and 6.93 ps (fall) at the hot reference point, inside
 the seed rule's bounds around ours (`signoff run`, spec check).
