@@ -440,11 +440,11 @@ own. A finding whose part is not built yet points at its row in
      - serious
      - The CI list of ``config.tcl`` holds dfxtp_1's CLK to Q at the
        reference and off-grid points and setup and hold of D at the
-       reference point. Measured for dfxtp_1: a sample deck takes 6.3 s of
-       ngspice at the hot corner and 9.6 s at the cold, and the CI Monte
-       Carlo 792 s of ngspice in all, about 6 min on 2 cores where the
-       plan budgets about 2 for dfxtp_1's share. The whole CI on 2 cores is
-       in the closing note of issue 12.
+       reference point. Measured for dfxtp_1 under ``taskset -c 0,1`` in
+       ``.ci/run``: a sample deck takes 4.4 s of ngspice at the hot corner
+       and 5.4 s at the cold, and the CI Monte Carlo 252 s, where the plan
+       budgets about 2 min for dfxtp_1's share. The whole CI took 1213 s on
+       2 cores.
      - CI timed on 8 cores and under ``taskset -c 0,1`` (closing note of
        issue 12).
    * - R-15

@@ -132,7 +132,8 @@ In CI (`make check-sigma`, 8 workers on a fresh clone) the 100 sample
 decks took 114 s, 6.3 s of ngspice a deck at the hot corner and 9.6 s at
 the cold, and a short search took 6.1 transients on average for setup and
 8.4 for hold at the hot reference point, 7.7 and 10.4 at the cold one.
-The three decks a sample before them took 214 s run the same way.
+The three decks a sample before them took 214 s run the same way. On 2
+cores (`taskset -c 0,1`, in `.ci/run`) the CI Monte Carlo took 252 s.
 The setup and hold sigma is in `lib/`. signoff's own 50 mismatch samples
 give 8.91 ps (rise) and 6.93 ps (fall) at the hot reference point, inside
 the seed rule's bounds around ours (`signoff run`, spec check).
