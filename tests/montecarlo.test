@@ -338,7 +338,8 @@ test mc-8.3 {a point off the grid, a short point list or an unknown run set stop
   lassign [mc_committed cold] ctx committed rows
   list [error_code {dicorel::montecarlo::comparison_jobs $ctx $committed $rows full {setup_rising rise_constraint 4 1} 1}] \
     [error_code {dicorel::montecarlo::comparison_jobs $ctx $committed $rows full {setup_rising rise_constraint 0 1} 1}] \
+    [error_code {dicorel::montecarlo::comparison_jobs $ctx $committed $rows full {setup_rising rise_constraint one 1} 1}] \
     [error_code {dicorel_compare_searches -corner cold -points {setup_rising rise_constraint 1}}] \
     [error_code {dicorel_compare_searches -corner cold -points {setup_rising rise_constraint 1 1} -set nokit}] \
     [error_code {dicorel_compare_searches -corner nokit -points {setup_rising rise_constraint 1 1}}]
-} -result {1514 1514 911 1501 3}
+} -result {1514 1514 1514 911 1501 3}

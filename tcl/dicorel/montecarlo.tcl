@@ -594,10 +594,9 @@ proc dicorel::montecarlo::comparison_jobs {ctx committed rows set points samples
   set label 0
   foreach {timing_type table row column} $points {
     set grid [dicorel::liberty::find_table [dict get $ctx kit_cell] $data $clock $timing_type $table]
-    set clock_slew [lindex [dict get $grid index_1] $row-1]
-    set data_slew [lindex [dict get $grid index_2] $column-1]
     if {![string is integer -strict $row] || ![string is integer -strict $column]
-        || $clock_slew eq "" || $data_slew eq "" || $row < 1 || $column < 1} {
+        || $row < 1 || $column < 1 || $row > [llength [dict get $grid index_1]]
+        || $column > [llength [dict get $grid index_2]]} {
       dicorel::fail 1514 "$timing_type $table has no grid point at row $row, column $column"
     }
     set short [search_point $ctx $committed $rows [incr label] $timing_type $table [list $row $column] $load]
