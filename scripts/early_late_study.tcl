@@ -1,0 +1,2 @@
+package require dicorel
+dicorel_early_late_study {*}$argv
