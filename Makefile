@@ -2,7 +2,7 @@ DICOREL = bin/dicorel
 JOBS ?= $(shell nproc)
 SIGNOFF = signoff run signoff/dicorel.toml
 
-.PHONY: all setup lib unit correlate per-arc check-sigma check-lvf settle test bench report signoff-report clean
+.PHONY: all setup lib unit correlate per-arc check-sigma check-lvf settle second-source test bench report signoff-report clean
 
 # Main job: dfxtp_1 at both corners into build/lib, each search confirming lib/
 all: setup
@@ -43,6 +43,18 @@ check-lvf: all
 # One settlement run for each listed sigma miss
 settle: setup
 	$(DICOREL) scripts/settle.tcl -lib_dir lib -jobs $(JOBS)
+
+# Second source of constraint sigma at the reference point, one report a
+# corner. Both corners run before a miss fails the target.
+second-source: setup
+	@status=0; \
+	for corner in cold hot; do \
+	  $(DICOREL) scripts/second_constraint.tcl -corner $$corner -samples 50 -jobs $(JOBS) \
+	    -out reports/second_constraint_$$corner.md \
+	    -note "make second-source (bin/dicorel scripts/second_constraint.tcl -corner $$corner -samples 50 -out reports/second_constraint_$$corner.md)" \
+	    || status=1; \
+	done; \
+	exit $$status
 
 # Each stage prints its time. signoff judges build/lib, and its [[rebuilt]]
 # check holds lib/ equal to it.

@@ -4,7 +4,9 @@ Design review
 The table keeps every finding against the plan with the case that showed it,
 how it was met and what covers it now. Findings DR-1 to DR-9 came from the
 first review of the plan, DR-10 to DR-21 from its second and third rounds,
-DR-22 to DR-26 from its fourth, on one deck a sample and short searches.
+DR-22 to DR-26 from its fourth, on one deck a sample and short searches,
+and DR-27 to DR-30 from its fifth, on early and late sigma, second seeds
+and settlements.
 SR-1 to SR-3 came from a second review, which was done by reading the plan
 and was checked here by running the parts that exist. R-2 to R-9 came from
 a review of the first cell, which measured dfxtp_1 again with decks of its
@@ -89,8 +91,9 @@ own. A finding whose part is not built yet points at its row in
        and each Monte Carlo constraint search is cut to about 5 transients.
        The nominal search that ``make`` runs now confirms a committed point
        with 3 transients (reference, the value, the step below). A 9-point
-       dfxtp_1 table takes 6.3 to 8.5 s on one core, 0.7 to 0.9 s a point,
-       in ``reports/rebuild.md`` (8 workers, empty cache). A Monte Carlo
+       dfxtp_1 table takes 6.3 to 8.1 s on one core, 0.7 to 0.9 s a point,
+       in ``reports/rebuild.md`` (8 workers, empty cache, rerun in issue 13
+       on the one-deck template). A Monte Carlo
        sample does not start on its own lattice point, so it needs more
        transients than that, and the case holds.
      - ``plan:lvf:ci_monte_carlo``.
@@ -146,11 +149,11 @@ own. A finding whose part is not built yet points at its row in
      - serious
      - Constraint points confirmed with two transients on the lattice,
        signoff run once on ``build/lib`` with ``[[rebuilt]]``. From an
-       empty cache the nominal rebuild of dfxtp_1 takes 52 s and 175 s of
-       ngspice on 8 workers (``reports/rebuild.md``) and 94 s on 2
-       (``taskset -c 0,1``, same command). The code before this change,
+       empty cache the nominal rebuild of dfxtp_1 takes 53 s and 182 s of
+       ngspice on 8 workers (``reports/rebuild.md``, rerun in issue 13) and
+       93 s on 2 (``taskset -c 0,1``, same command). The code before this change,
        run the same way on the same machine, took 59 s and 338 s of
-       ngspice on 8 workers and 176 s on 2. The cold CLK to Q grid (42 s
+       ngspice on 8 workers and 176 s on 2. The cold CLK to Q grid (46 s
        on one core) is now the longest run.
      - CI timed on 8 cores and under ``taskset -c 0,1`` in the closing note
        of this change. The six-cell budget is checked again when build
@@ -336,8 +339,9 @@ own. A finding whose part is not built yet points at its row in
        run.
      - minor
      - No fix in the product, which sets the mode before it reads a
-       design. The test stays in ``tests/lvf.test`` as the listed miss
-       lvf-4.3, which every test run prints and which does not run.
+       design. The case stays in ``tests/lvf.test`` as the listed miss
+       lvf-4.3, which every test run runs in a child sta and prints with
+       what the child gave, without failing the run.
      - ``tests/lvf.test`` lvf-4.1 (the mode set first reads our LVF with
        no warning); the listed miss in every test run's output.
    * - DR-3
@@ -447,13 +451,86 @@ own. A finding whose part is not built yet points at its row in
        2 cores.
      - CI timed on 8 cores and under ``taskset -c 0,1`` (closing note of
        issue 12).
+   * - DR-27
+     - At the cold reference point of setup and hold of D rising (CLK
+       0.01 ns, D 2.5 ns) an independent Monte Carlo of 200 samples leaned
+       the other way from the committed statistics: setup early 145.7 ps and
+       late 167.0 ps against the committed 161.50 and 145.58 ps, about 2.4
+       standard errors of the early to late ratio apart.
+     - minor
+     - No fault in our method, and the statistics are kept. In one deck a
+       sample on 200 fresh draws (seed base 17000), the short search, a
+       whole-range bisection and a reference offset 2 ns further out gave
+       the same value in 200 of 200 samples for setup and hold. A 3.5 fF Q
+       load moved setup by -4.5 ps on average (6 ps at most) and hold by at
+       most 1 ps, with sigma 153.13 against 153.09 ps. Those 200 samples
+       lean like the independent run (setup early to late 0.904, hold
+       1.045). 1000 samples give 0.973 (bootstrap 95% 0.900 to 1.053) and
+       1.026 (0.945 to 1.105) with a skewness of 0.02 and -0.01, so the
+       spread is symmetric and both leans are the scatter of a 200-sample
+       split. The sample mean of every set lies within its tolerance of the
+       nominal value, so no sample carries a sign error.
+     - ``reports/early_late_cold_paired.md`` and
+       ``reports/early_late_cold_1000.md``
+       (``scripts/early_late_study.tcl``); ``tests/study.test``.
+   * - DR-28
+     - Nothing caught early and late swapped where the spread is near
+       symmetric, as it is at both reference points (DR-27): the seed rule
+       passes the swapped values and the read-back check only compares the
+       writer with the statistics.
+     - serious
+     - The sample mean of every constraint point must lie within 3 standard
+       errors plus 2 ps of the committed nominal value, in the full build,
+       the CI check and the seed rule of ``make lib``. Negated samples,
+       which swap early and late, fail it wherever the nominal value lies
+       more than half the tolerance from zero. A second simulation of its
+       own deck and whole-range bisection (``decks/second_constraint.sp``,
+       ``make second-source``, 50 samples, seed base 21000) gives setup and
+       hold of D rising at the reference point of both corners within the
+       seed rule of the committed early and late, all 8 figures, and passes
+       the mean check.
+     - ``tests/sigma.test`` sigma-6.1 to 6.4, ``tests/montecarlo.test``
+       mc-9.1 to 9.5 (committed early and late swapped miss, negated
+       samples fail), ``tests/second.test`` second-1.2 and 1.3;
+       ``reports/second_constraint_hot.md`` and ``_cold.md``; the mean
+       lines of ``reports/lib_build.md`` and of every CI run.
+   * - DR-29
+     - The sigma tables outside the CI list (dfxtp_1 setup and hold of D
+       falling) went into the library on one seed.
+     - serious
+     - ``make lib`` runs the seed rule at the reference point of every
+       table the CI list leaves out, 50 samples on CI's seed base, one deck
+       a cell and sample, and lists a miss like a CI miss. All 8 figures
+       pass. The nearest to an end of its interval is cold setup of D
+       falling, late, 68.58 ps (n = 20) against 52.80 ps committed, with the
+       interval ending at 69.43 ps.
+     - ``tests/montecarlo.test`` mc-9.6 to 9.8 (a seed-rule miss is listed
+       by name and its arc left out); ``reports/lib_build.md``.
+   * - DR-30
+     - Four CI figures missed the seed rule (CLK to Q cell_rise at the
+       reference and off-grid points of both corners, 20 to 22% above the
+       committed value, all from one set of 50 draws).
+     - minor
+     - Settled by ``make settle``, 1000 samples each on seed base 9000,
+       judged by the interval of the CI run: hot reference 9.22 ps against
+       8.54 ps committed (interval 6.85 to 10.22 ps), hot off-grid 9.81
+       against 9.19 (7.38 to 11.01), cold reference 24.31 against 23.24
+       (18.65 to 27.82), cold off-grid 25.41 against 24.61 (19.75 to
+       29.47). The CLK to Q sigma tables are back in ``lib/`` at both
+       corners. A failed settlement is kept in ``lib/settled.tsv`` too and
+       its figure stays listed with all three values, and ``make lib``
+       honours the settlements, so it and CI leave out the same arcs.
+     - ``lib/settled.tsv``; ``make check-sigma`` in every CI run (settled
+       figures printed as such); mc-9.9 (reopened by a change in the last
+       written digit), mc-9.10 and 9.13 (a failed settlement stays listed).
    * - R-15
      - ``dicorel_settle`` reused the loop variable of its settlement key in
        the loop over collected samples, so a settled miss kept its pending
        row.
      - minor
      - The samples' key has a name of its own.
-     - None run: ``make settle`` has not been run (issue 13 runs it).
+     - ``make settle`` settled the four CLK to Q misses and took their rows
+       out of ``signoff/pending`` (DR-30).
    * - R-16
      - The run cache keyed a deck by its text with absolute paths and by
        the paths of its includes, so signoff's copy of the project
@@ -481,3 +558,57 @@ own. A finding whose part is not built yet points at its row in
      - ``tests/search.test`` listed miss search-2.1 (two searches of
        sample 24 started 2 ps apart end on 1.847 and 1.849 ns);
        ``dicorel_compare_searches`` at the five points.
+   * - R-18
+     - The settlement decks of two figures of one cell at one corner had
+       the same job names, so their runs shared a folder and one figure's
+       results replaced the other's.
+     - serious
+     - Settlement decks are named by the figure's point, and equal decks
+       (two tables of one point) run once.
+     - mc-9.12.
+   * - R-19
+     - ``make lib`` listed every CI miss again whether or not it was
+       settled, and a failed settlement left no record.
+     - serious
+     - ``make lib`` reads ``lib/settled.tsv``. Every settlement is kept
+       there, and a failed one stays listed with its value.
+     - mc-9.9, mc-9.10, mc-9.13.
+   * - R-20
+     - A settlement row off the grid carried the interval of the committed
+       value before rounding, which the reader of ``lib/settled.tsv``
+       rejects (seen on the first ``make lib`` after ``make settle``).
+     - minor
+     - The row's interval is taken around the committed value as written.
+     - mc-9.14.
+   * - R-21
+     - ``dicorel::table::lookup`` divided as integers when the index values
+       and the point were whole numbers (2 between 1 and 3 gave the lower
+       value). Liberty indices are decimals, so no table was affected.
+     - minor
+     - The weight is computed in floating point.
+     - ``tests/table.test`` table-1.10.
+   * - R-22
+     - Mutants that survived the tests: ``relative`` with ``!=``,
+       the yrange, ytics and ``2>@1`` of ``plot_histogram``, the edge in
+       error 1213's message, and ``>=`` in ``table::segment``.
+     - minor
+     - Tests added. The segment mutant cannot change a value: at an inner
+       grid point both intervals give the whole table's value to the last
+       bit.
+     - ``tests/arcs.test`` arcs-2.6, 3.6, 4.5 to 4.7;
+       ``tests/table.test`` table-1.9.
+   * - R-23
+     - Listed miss lvf-4.3 (sta crashes when ``sta_pocv_mode`` goes from
+       scalar to normal after a timing update) never ran.
+     - minor
+     - It runs in a child ``sta`` on every test run and prints what it gave
+       against the slack report it should give. The child has no time
+       limit, so a hang would stop the test run.
+     - ``tests/lvf.test`` lvf-4.3 (SIGSEGV in every run so far).
+   * - R-24
+     - The build report of ``make lib`` counted no run of the CI check or
+       the seed rule.
+     - minor
+     - The report adds the counts and times of every batch, and says that
+       runs from the cache are not timed again.
+     - ``tests/run.test`` run-2.6; ``reports/lib_build.md``.

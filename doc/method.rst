@@ -47,10 +47,14 @@ Tables
   must move it from. Setup moves D to the new level before the edge, hold
   moves D back after it. A point passes when Q settles within 10% of the
   rail at the new level and its clock to Q delay is at most 1.1 times the
-  delay at the reference offset, the largest of the point's range.
+  delay at the reference offset, the largest of the point's range. Q is
+  loaded by the first load index of the kit's CLK to Q table, 0.5 fF at
+  both corners, in the nominal searches and in every Monte Carlo search.
 - Every search tries offsets on a lattice of whole picoseconds counted from
   zero and writes the passing end of a bracket one step wide. The range of
-  a point is ±((clock ramp + data ramp)/2 + 1 ns), and its edges, stop time
+  a point is ±((clock ramp + data ramp)/2 + 1 ns), rounded up to a whole ps
+  (the kit's driver waveform gives a 20 to 80% share of 0.59999998, so the
+  hot reference range is ±1426 ps), and its edges, stop time
   and time step follow from its two slews alone, never from the bracket.
   Schedules are computed once in ``characterise.tcl`` and reach the deck as
   vectors, kept to whole ps because ngspice prints a vector to six digits.
@@ -420,41 +424,7 @@ Sigma comes from mismatch alone: a sample reads the corner's ``tt_mm`` or
 the run set's base plus the sample number. The bases are fixed in
 ``tcl/dicorel/config.tcl``:
 
-LVF
----
-
-Our Liberty carries the sigma of each nominal table as an LVF table on the
-same grid, taken from a statistics file beside the library,
-``lib/dicorel_KITCORNER.sigma.tsv``. The writer reads nothing else for
-sigma. ``dicorel::lvf::attach`` adds the tables to the cell dicts of the
-characteriser, and ``dicorel::writer`` writes them after the nominal tables
-of their timing group:
-
-- ``ocv_sigma_cell_rise``, ``ocv_sigma_cell_fall``,
-  ``ocv_sigma_rise_transition`` and ``ocv_sigma_fall_transition`` with
-  ``sigma_type : "early_and_late"``;
-- ``ocv_sigma_rise_constraint`` and ``ocv_sigma_fall_constraint`` twice,
-  first with ``sigma_type : "early"`` and then with ``"late"``.
-
-The sigma tables name templates of our own (``dicorel_sigma_delay_7x7_1``,
-``dicorel_sigma_constraint_3x3_1``) with the variables and the kit's index
-values of the nominal template. A table is attached only when the file
-holds every point of its grid, and a cell, arc or table on the leave-out
-list is not attached. An entry of that list is ``{cell}``,
-``{cell pin related_pin timing_type}`` or the same with the table name.
-With no rows the writer gives the nominal library byte for byte as before.
-
-We write the Liberty names only. OpenSTA 3.1.0 looks for constraint sigma
-under ``ocv_sigma_rise_constraiint`` and ``ocv_sigma_fall_constraiint``,
-which are not Liberty, so it does not apply ours (below).
-
-Statistics file
-~~~~~~~~~~~~~~~
-
-The file is tab separated with the column names on the first line, in any
-order. One row holds one grid point of one table.
-
-.. list-table::
+.. list-table:: Seed bases
    :header-rows: 1
 
    * - run set
@@ -464,7 +434,7 @@ order. One row holds one grid point of one table.
      - 1000
      - 50 at every grid point, 200 at the reference points and the four
        grid points around each off-grid CI figure
-   * - CI check (``make check-sigma``)
+   * - CI check (``make check-sigma``), and the seed rule of ``make lib``
      - 5000
      - 50 a corner
    * - settlement (``make settle``)
@@ -473,6 +443,12 @@ order. One row holds one grid point of one table.
    * - path Monte Carlo
      - 13000
      - not built yet
+   * - early and late study (``scripts/early_late_study.tcl``)
+     - 17000
+     - 200 and 1000 at the cold reference point
+   * - second source of constraint sigma (``make second-source``)
+     - 21000
+     - 50 a corner at the reference point
 
 A sample runs the same template as the nominal tables. In the full build
 a sample is one deck a table: the CLK to Q grid, or one constraint table.
@@ -576,8 +552,67 @@ arc's sigma tables out of the written library and stands in
 SIGMA_TYPE/POINT`` with both values and the interval. ``make lib`` runs the
 check and writes those rows itself. CI fails when a figure whose arc is in
 the library misses and when a listed miss passes. ``make settle`` runs the
-settlement of each listed miss and commits a pass in ``lib/settled.tsv``,
-which CI accepts while the figure's CI value is unchanged.
+settlement of each listed miss and commits it in ``lib/settled.tsv``; CI
+accepts a passing settlement while the figure's CI value is unchanged.
+
+``make lib`` also gives every other sigma table a second seed. At the
+reference point of each table the CI list leaves out (for dfxtp_1 the
+``fall_constraint`` tables of setup and hold, early and late) it runs 50
+samples on CI's seed base, one deck a cell and sample holding one short
+search a table. A miss there is listed and left out like a CI miss and is
+settled the same way. CI cannot run it again, so it stays listed until it
+is settled. ``make lib`` reads ``lib/settled.tsv`` too, so that it and CI
+leave out the same arcs: a settled figure whose value is unchanged is not
+listed, and a failed settlement stays listed with its value in the reason.
+A figure is settled once, and ``make settle`` refuses one that
+``lib/settled.tsv`` already holds. After ``make settle``, ``make lib``
+(every run then comes from the cache) writes the settled tables back.
+
+The sample mean of every constraint point is checked against the
+committed nominal value: it must lie within 3 standard errors plus 2 ps
+(``dicorel::sigma::mean_agrees``). A mean that close to a nominal value
+farther than that from zero has the nominal value's sign, so samples that
+were negated, which would swap early and late, fail wherever the nominal
+value lies more than half the tolerance from zero. ``make lib`` checks
+every grid point of the full build and writes no statistics when one
+fails; the CI check and the seed rule of ``make lib`` check their own
+points and fail on a miss, whether or not the figure is listed. In the
+full build (``make lib``, ``reports/lib_build.md``) the largest distance
+was 0.53 of the tolerance at the hot corner (setup of D falling at CLK
+0.01 ns, D 1.5 ns) and 0.29 at the cold corner, over 36 points a corner.
+
+Second source of constraint sigma
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make second-source`` (``dicorel_second_constraint``,
+``tcl/dicorel/second.tcl``) measures setup and hold of D rising at the
+reference point of each corner again with a deck and a search of its own,
+``decks/second_constraint.sp``: plain PWL sources, the same 0.5 fF on Q
+and the same pass rule, with a whole-range bisection on the 1 ps lattice
+in place of the short search. It runs 50 mismatch samples a corner on seed
+base 21000 and judges early and late against the committed statistics by
+the seed rule, and the sample mean against the committed nominal value.
+The run in ``reports/second_constraint_hot.md`` and
+``reports/second_constraint_cold.md`` passes all 8 figures and both mean
+checks at each corner. With the nominal models the deck gives the
+committed 174 ps and -118 ps at the hot point (``tests/second.test``
+second-3.2).
+
+Early and late at the cold reference point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The committed setup sigma of D rising at the cold reference point is
+161.50 ps early and 145.58 ps late, hold 143.72 and 161.00 ps, from 200
+samples. ``scripts/early_late_study.tcl`` runs variants of a search in one
+deck a sample, so each variant sees the same draw (seed base 17000). On
+200 samples the whole-range bisection and a reference offset 2 ns further
+out gave the short search's value in every sample, and a 3.5 fF load on Q
+moved setup by 4.5 ps on average and hold by at most 1 ps, leaving sigma
+and the split as they were (``reports/early_late_cold_paired.md``). On
+1000 samples the spread is symmetric, with early to late 0.973 for setup
+and 1.026 for hold and a bootstrap interval of about ±8%
+(``reports/early_late_cold_1000.md``). A 200-sample split scatters by
+about ±20% at 95%, which covers the committed lean of about 10%.
 
 signoff simulates one sigma again: ``benches/clk_to_q_sigma.sp`` measures
 dfxtp_1 CLK to Q at the reference point, and two ``[[spec]]`` rows take
@@ -688,6 +723,43 @@ missing file holds no settlement.
 A settled figure stays settled while its CI value, written with ``%.6g``,
 equals the settled ``ci_value``. Any change that moves the written CI value
 reopens the miss.
+
+LVF
+---
+
+Our Liberty carries the sigma of each nominal table as an LVF table on the
+same grid, taken from a statistics file beside the library,
+``lib/dicorel_KITCORNER.sigma.tsv``. The writer reads nothing else for
+sigma. ``dicorel::lvf::attach`` adds the tables to the cell dicts of the
+characteriser, and ``dicorel::writer`` writes them after the nominal tables
+of their timing group:
+
+- ``ocv_sigma_cell_rise``, ``ocv_sigma_cell_fall``,
+  ``ocv_sigma_rise_transition`` and ``ocv_sigma_fall_transition`` with
+  ``sigma_type : "early_and_late"``;
+- ``ocv_sigma_rise_constraint`` and ``ocv_sigma_fall_constraint`` twice,
+  first with ``sigma_type : "early"`` and then with ``"late"``.
+
+The sigma tables name templates of our own (``dicorel_sigma_delay_7x7_1``,
+``dicorel_sigma_constraint_3x3_1``) with the variables and the kit's index
+values of the nominal template. A table is attached only when the file
+holds every point of its grid, and a cell, arc or table on the leave-out
+list is not attached. An entry of that list is ``{cell}``,
+``{cell pin related_pin timing_type}`` or the same with the table name.
+With no rows the writer gives the nominal library byte for byte as before.
+
+We write the Liberty names only. OpenSTA 3.1.0 looks for constraint sigma
+under ``ocv_sigma_rise_constraiint`` and ``ocv_sigma_fall_constraiint``,
+which are not Liberty, so it does not apply ours (below).
+
+Statistics file
+~~~~~~~~~~~~~~~
+
+The file is tab separated with the column names on the first line, in any
+order. One row holds one grid point of one table.
+
+.. list-table:: Columns of the statistics file
+   :header-rows: 1
 
    * - column
      - contents

@@ -81,6 +81,13 @@ library ("dicorel_tt_100C_1v80") {
     index_2 ("0.0005, 0.00132251, 0.00349805, 0.00925239, 0.0244727, 0.0647307, 0.171214");
   }
 
+  lu_table_template ("dicorel_sigma_delay_7x7_1") {
+    variable_1 : "input_net_transition";
+    variable_2 : "total_output_net_capacitance";
+    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+    index_2 ("0.0005, 0.00132251, 0.00349805, 0.00925239, 0.0244727, 0.0647307, 0.171214");
+  }
+
   cell ("sky130_fd_sc_hd__dfxtp_1") {
     area : 20.0192;
     cell_leakage_power : 0.0994450275;
@@ -319,6 +326,54 @@ library ("dicorel_tt_100C_1v80") {
                   "0.01941396, 0.02371355, 0.03409611, 0.05936668, 0.1275074, 0.3166865, 0.8233032", \
                   "0.0194168, 0.02371328, 0.03404302, 0.05909771, 0.1274211, 0.3167198, 0.8232853", \
                   "0.01944633, 0.0237379, 0.03409806, 0.05937982, 0.1275168, 0.3166877, 0.8233039");
+        }
+        ocv_sigma_cell_rise ("dicorel_sigma_delay_7x7_1") {
+          sigma_type : "early_and_late";
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00132251, 0.00349805, 0.00925239, 0.0244727, 0.0647307, 0.171214");
+          values ("0.00741414, 0.00743614, 0.00743148, 0.00744748, 0.00780367, 0.0105503, 0.0221876", \
+                  "0.00760237, 0.00762929, 0.00764604, 0.00763904, 0.00797515, 0.0106364, 0.0222041", \
+                  "0.00807537, 0.00809796, 0.00854012, 0.00868014, 0.00840283, 0.0109061, 0.0222618", \
+                  "0.00957677, 0.0095903, 0.0100611, 0.0101824, 0.00975216, 0.0118361, 0.0225345", \
+                  "0.0162401, 0.0162341, 0.0162085, 0.0161381, 0.0160976, 0.0170808, 0.0250288", \
+                  "0.0332262, 0.0332088, 0.033161, 0.033057, 0.0328728, 0.0329267, 0.0366252", \
+                  "0.0695583, 0.069534, 0.0694841, 0.0693626, 0.0691049, 0.068685, 0.0693633");
+        }
+        ocv_sigma_cell_fall ("dicorel_sigma_delay_7x7_1") {
+          sigma_type : "early_and_late";
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00132251, 0.00349805, 0.00925239, 0.0244727, 0.0647307, 0.171214");
+          values ("0.0055807, 0.00560792, 0.00566252, 0.0059363, 0.00718077, 0.0124733, 0.0291457", \
+                  "0.00580251, 0.00583416, 0.00590848, 0.00614677, 0.00732947, 0.0125092, 0.0291241", \
+                  "0.00636468, 0.00639037, 0.00680745, 0.00708936, 0.00772365, 0.0126523, 0.0290802", \
+                  "0.00812173, 0.00813691, 0.00850372, 0.00871497, 0.00903838, 0.0132486, 0.0290446", \
+                  "0.0152752, 0.0152723, 0.0152599, 0.0152324, 0.0153749, 0.0175083, 0.0301983", \
+                  "0.0322908, 0.0322786, 0.0322395, 0.0321311, 0.0319129, 0.0322106, 0.038823", \
+                  "0.0680929, 0.0680792, 0.0680278, 0.0678836, 0.0675023, 0.066861, 0.0682678");
+        }
+        ocv_sigma_rise_transition ("dicorel_sigma_delay_7x7_1") {
+          sigma_type : "early_and_late";
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00132251, 0.00349805, 0.00925239, 0.0244727, 0.0647307, 0.171214");
+          values ("0.000370505, 0.000434376, 0.000742789, 0.00173435, 0.00436766, 0.0112012, 0.0292899", \
+                  "0.000372639, 0.000437561, 0.000735587, 0.00174911, 0.00435553, 0.0112037, 0.0292899", \
+                  "0.000371987, 0.00043316, 0.000760269, 0.00178482, 0.00436889, 0.0112007, 0.0292897", \
+                  "0.000372368, 0.000434341, 0.000752699, 0.00178555, 0.0043624, 0.0112021, 0.0292895", \
+                  "0.000374997, 0.000443189, 0.000723792, 0.00174731, 0.00436365, 0.0111997, 0.0292899", \
+                  "0.000365734, 0.000429333, 0.000727444, 0.0017518, 0.00436074, 0.0112036, 0.0292896", \
+                  "0.00034971, 0.000417424, 0.000716298, 0.00174295, 0.00436046, 0.0112016, 0.0292891");
+        }
+        ocv_sigma_fall_transition ("dicorel_sigma_delay_7x7_1") {
+          sigma_type : "early_and_late";
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00132251, 0.00349805, 0.00925239, 0.0244727, 0.0647307, 0.171214");
+          values ("0.000343767, 0.000466547, 0.000863572, 0.00203399, 0.0054081, 0.0143378, 0.037486", \
+                  "0.000343143, 0.000479143, 0.000835529, 0.00200497, 0.00541574, 0.0143374, 0.037486", \
+                  "0.000339267, 0.000477338, 0.000838356, 0.00199542, 0.00541626, 0.0143361, 0.0374866", \
+                  "0.000342035, 0.000475995, 0.000841331, 0.00198276, 0.00540854, 0.0143346, 0.0374861", \
+                  "0.000341984, 0.000471981, 0.00084499, 0.00200777, 0.00540985, 0.0143381, 0.0374878", \
+                  "0.000346092, 0.000473289, 0.000857811, 0.0020155, 0.00541984, 0.0143352, 0.0374865", \
+                  "0.000345105, 0.000467448, 0.000844803, 0.00202048, 0.00541644, 0.0143406, 0.0374871");
         }
       }
     }

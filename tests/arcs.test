@@ -138,6 +138,14 @@ test arcs-2.5 {a garbled row of a rows file fails with its line} -body {
   list [error_code {dicorel::arcs::read_rows [arcs_case bad_rows.tsv]}] [regexp {bad_rows.tsv line 3: sta_ps is not a number \(9O\)} $msg]
 } -result {1203 1}
 
+test arcs-2.6 {a bad edge is named in its message, after the row's place when there is one} -body {
+  set fields [dict create corner hot library sky130_fd_sc_hd__tt_100C_1v80 instance flop \
+    cell sky130_fd_sc_hd__dfxtp_1 from_pin CLK to_pin Q edge up load_ff 3.2 sta_ps 100 ngspice_ps 90]
+  catch {dicorel::arcs::row $fields} bare
+  catch {dicorel::arcs::row $fields "rows.tsv line 4"} placed
+  list $bare $placed
+} -result {{dicorel-1213: edge 'up' is neither rise nor fall} {dicorel-1213: rows.tsv line 4: edge 'up' is neither rise nor fall}}
+
 ################################################################
 # HISTOGRAMS, MISSES, MEDIANS
 
@@ -191,6 +199,14 @@ test arcs-3.5 {the report holds a section per library, kit first, with misses an
     [regexp {No arc misses} $text]
 } -result {1 1 1 1 1 1 1}
 
+test arcs-3.6 {plot paths under the package root are given from it, others in full} -body {
+  set root $dicorel::root
+  set plots [dict create "hot sky130_fd_sc_hd__tt_100C_1v80" [list [file join $root build arcs hot_kit_combinational_fall.png] \
+    /tmp/arcs/hot_kit_clock_to_q_rise.png ${root}_copy/hot_kit_clock_to_q_fall.png]]
+  set text [dicorel::arcs::report_text [dicorel::arcs::read_rows [arcs_case rows.tsv]] "make case" $plots]
+  regexp -all -inline -line {^Plots:.*$} $text
+} -result [list "Plots: `build/arcs/hot_kit_combinational_fall.png` `/tmp/arcs/hot_kit_clock_to_q_rise.png` `${dicorel::root}_copy/hot_kit_clock_to_q_fall.png`"]
+
 ################################################################
 # PLOTS
 
@@ -242,3 +258,31 @@ test arcs-4.4 {a gnuplot that fails, or that writes no PNG, fails} -body {
 } -cleanup {
   set ::env(PATH) $arcs_path
 } -result {1222 1223}
+
+test arcs-4.5 {the y axis runs to one above the tallest bar, with a tick per arc below 10 arcs and a tenth of the top, rounded up, from 10} -body {
+  set out {}
+  foreach {name counts} {empty {0 0 0 0 0 0 0 0} short {1 0 2 5 3 0 0 1} tall {0 3 12 25 7 0 0 0}} {
+    dicorel::arcs::plot_histogram $counts "hot kit: $name" [file join $arcs_build axis_$name.png]
+    lappend out {*}[regexp -all -inline -line {^set y(?:range|tics) .*$} [dicorel::read_file [file join $arcs_build axis_$name.gp]]]
+  }
+  set out
+} -result {{set yrange [0:2]} {set ytics 1} {set yrange [0:6]} {set ytics 1} {set yrange [0:26]} {set ytics 3}}
+
+test arcs-4.6 {a gnuplot that fails gives its own error text} -body {
+  fake_gnuplot [file join $arcs_build failing] "echo 'line 1: unknown command' >&2; exit 1"
+  set ::env(PATH) [file join $arcs_build failing]:$arcs_path
+  catch {dicorel::arcs::plot_histogram {0 0 0 1 0 0 0 0} failing [file join $arcs_build failing.png]} message
+  lindex [split [regsub { on \S+/} $message " on "] \n] 0
+} -cleanup {
+  set ::env(PATH) $arcs_path
+} -result {dicorel-1222: gnuplot failed on failing.gp: line 1: unknown command}
+
+# Text on stderr alone must not fail a plot, as gnuplot prints warnings there.
+test arcs-4.7 {a gnuplot that warns on stderr and writes its PNG passes} -body {
+  fake_gnuplot [file join $arcs_build warning] "echo 'warning: font not found' >&2; exec [dicorel::arcs::gnuplot] \"\$@\""
+  set ::env(PATH) [file join $arcs_build warning]:$arcs_path
+  set png [file join $arcs_build warning.png]
+  expr {[dicorel::arcs::plot_histogram {0 0 0 1 0 0 0 0} warning $png] eq $png && [file size $png] > 1000}
+} -cleanup {
+  set ::env(PATH) $arcs_path
+} -result 1

@@ -18,13 +18,8 @@ proc error_code {script} {
   return ok
 }
 
-# A listed miss stays in the suite and is reported, but does not fail it.
-tcltest::testConstraint listedMiss 0
-proc listed_miss {name reason} {
-  lappend ::listed_misses [list $name "not run: $reason"]
-}
-
-# A listed miss that runs on every test run and prints what it gave
+# A listed miss runs on every test run and prints what it gave, but does
+# not fail the run.
 proc listed_miss_run {name reason script expected} {
   if {[catch {uplevel 1 $script} result]} {
     set result "error: $result"

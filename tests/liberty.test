@@ -152,12 +152,12 @@ foreach corner {hot cold} {
   } -result {10 {}}
 }
 
-# Ten nominal tables and four sigma table names: setup and hold each carry
-# ocv_sigma_rise_constraint and ocv_sigma_fall_constraint (early and late
-# share a name), and the CLK to Q sigma is left out at both corners.
+# Ten nominal tables and eight sigma table names: four of CLK to Q, and
+# ocv_sigma_rise_constraint and ocv_sigma_fall_constraint of setup and of
+# hold, where early and late share a name.
 foreach name {dicorel_tt_100C_1v80 dicorel_ss_n40C_1v60} {
   test liberty-3.2-$name "our committed dfxtp_1 tables come back as the file writes them ($name)" -body {
     set file [file join $dicorel::root lib $name.lib]
     unoriented_differences [dicorel::char::committed_cell $file sky130_fd_sc_hd__dfxtp_1]
-  } -result {14 {}}
+  } -result {18 {}}
 }

@@ -439,17 +439,25 @@ test lvf-4.2 {OpenSTA 3.1.0 does not apply our constraint sigma to the slack sig
     [lmap a $zero {expr {$a > 0}}]
 } -result {1 {1 1 1 1} {1 1 1 1}}
 
-# Listed miss: this crash was seen in every local run of the test and in
-# none of one CI run, so it is not reproduced on every run.
-listed_miss lvf-4.3 "switching POCV mode from scalar to normal after a timing update crashed sta in local runs but not in a CI run"
-test lvf-4.3 {switching from scalar to normal after a timing update crashes sta} -constraints listedMiss -body {
+# Listed miss. A child sta reads our LVF in scalar mode, reports checks,
+# switches to normal and reports the slack with its variance. The child
+# crashed with SIGSEGV in every local run and not in one CI run, so it runs
+# on every test run and prints what it gave against a report without a
+# crash. Only the first clause of a failure is kept, as the rest names the
+# script, the log and its text. sta_run puts no time limit on the child, so
+# a hang stops the test run.
+listed_miss_run lvf-4.3 "switching POCV mode from scalar to normal after a timing update, in a child sta" {
   set script [lvf_timing_script $lvf_fresh {
     {report_checks -format end}
     {set sta_pocv_mode normal}
     {report_slack -report_variance capture/D}
   } scalar]
-  lvf_failure {dicorel::design::sta_run lvf_scalar_to_normal $script}
-} -match glob -result {1403 {*sta run lvf_scalar_to_normal was killed by SIGSEGV*}}
+  if {[catch {dicorel::design::sta_run lvf_scalar_to_normal $script} message]} {
+    lindex [split $message ,] 0
+  } else {
+    set report "slack reported"
+  }
+} {slack reported}
 
 test lvf-4.4 {switching from normal to scalar after a timing update prints nothing and drops the sigma} -body {
   set script [lvf_timing_script $lvf_fresh {

@@ -96,7 +96,7 @@ test mc-2.3 {a committed sigma is the row at a grid point and the interpolated t
 proc judged {pass {table cell_rise} {value 0.002}} {
   dict create corner hot cell sky130_fd_sc_hd__dfxtp_1 name "CLK to Q $table, reference" pin Q related_pin CLK \
     timing_type rising_edge table $table sigma_type early_and_late index_1 0.0531 index_2 0.0035 off_grid 0 \
-    committed 0.0025 value $value n 50 low 0.002 high 0.003 pass $pass
+    committed 0.0025 value $value n 50 low 0.002 high 0.003 pass $pass mean_pass 1
 }
 
 set mc_key sigma:hot/sky130_fd_sc_hd__dfxtp_1/CLK-Q/rising_edge/cell_rise/early_and_late/reference
@@ -343,3 +343,201 @@ test mc-8.3 {a point off the grid, a short point list or an unknown run set stop
     [error_code {dicorel_compare_searches -corner cold -points {setup_rising rise_constraint 1 1} -set nokit}] \
     [error_code {dicorel_compare_searches -corner nokit -points {setup_rising rise_constraint 1 1}}]
 } -result {1514 1514 1514 911 1501 3}
+
+################################################################
+# EARLY AND LATE, SECOND SEED AND SETTLEMENT
+
+# Committed early and late sigma of setup D rise at every grid point of the
+# hot table, and samples on exponential quantiles around the committed
+# nominal value (174 ps at the reference point), so the late side is about
+# twice the early side
+proc mc_sided_rows {early late} {
+  set rows {}
+  foreach x {0.01 0.5 1.5} {
+    foreach y {0.01 0.5 1.5} {
+      foreach {side value} [list early $early late $late] {
+        lappend rows [dict create pin D related_pin CLK timing_type setup_rising table rise_constraint \
+                        sigma_type $side index_1 $x index_2 $y value $value]
+      }
+    }
+  }
+  return $rows
+}
+
+proc mc_sided_samples {} {
+  set out {}
+  for {set k 0} {$k < 50} {incr k} {
+    lappend out [expr {0.174 + 0.01*(-log(1 - ($k + 0.5)/50.0) - 1)}]
+  }
+  return $out
+}
+
+proc mc_setup_figures {} {
+  set out {}
+  foreach side {early late} {
+    lappend out [dict create name "setup_rising D rise_constraint $side" pin D related_pin CLK \
+                   timing_type setup_rising table rise_constraint sigma_type $side index_1 0.01 index_2 0.5 off_grid 0]
+  }
+  return $out
+}
+
+proc mc_judge {rows samples} {
+  lassign [mc_committed hot] ctx committed
+  set figures [mc_setup_figures]
+  set values [dict create]
+  foreach figure $figures {
+    dict set values [dict get $figure name] $samples
+  }
+  dicorel::montecarlo::judge_figures $ctx $rows $committed $figures $values
+}
+
+proc mc_outcome {results} {
+  lmap result $results {list [dict get $result sigma_type] [dict get $result pass] [dict get $result mean_pass]}
+}
+
+test mc-9.1 {sided samples pass against their committed early and late, and the sides' values are those of the list} -body {
+  set sides [dicorel::sigma::semi_deviations [mc_sided_samples]]
+  list [format %.3g [dict get $sides early]] [dict get $sides early_n] [format %.3g [dict get $sides late]] \
+    [dict get $sides late_n] [mc_outcome [mc_judge [mc_sided_rows 0.00657 0.0136] [mc_sided_samples]]]
+} -result {0.00657 31 0.0136 19 {{early 1 1} {late 1 1}}}
+
+test mc-9.2 {committed early and late swapped miss the seed rule} -body {
+  mc_outcome [mc_judge [mc_sided_rows 0.0136 0.00657] [mc_sided_samples]]
+} -result {{early 0 1} {late 0 1}}
+
+test mc-9.3 {negated samples fail the mean check, swap early and late and fail the CI verdict} -body {
+  set results [mc_judge [mc_sided_rows 0.00657 0.0136] [lmap sample [mc_sided_samples] {expr {-$sample}}]]
+  lassign [dicorel::montecarlo::ci_verdict $results {} {}] problems
+  list [mc_outcome $results] [llength $problems] [string match "*sample mean -0.1739* ns of 50 samples lies off the committed nominal 0.174 ns*" [lindex $problems 0]]
+} -result {{{early 0 0} {late 0 0}} 4 1}
+
+test mc-9.4 {samples just inside and just outside the mean tolerance of the nominal value} -body {
+  set samples [mc_sided_samples]
+  set check [dicorel::sigma::mean_agrees 0.174 $samples]
+  set tolerance [dict get $check tolerance]
+  set centre [expr {0.174 - [dict get $check mean]}]
+  set out {}
+  foreach shift [list [expr {$tolerance - 2e-6}] [expr {$tolerance + 2e-6}] [expr {-$tolerance + 2e-6}] [expr {-$tolerance - 2e-6}]] {
+    set moved [lmap sample $samples {expr {$sample + $centre + $shift}}]
+    lappend out [lindex [mc_outcome [mc_judge [mc_sided_rows 0.00657 0.0136] $moved]] 0 2]
+  }
+  set out
+} -result {1 0 1 0}
+
+test mc-9.5 {the full build checks every constraint point's mean, and names a point off its nominal value} -body {
+  lassign [mc_committed hot] ctx committed
+  set key {D CLK setup_rising rise_constraint 0.01 0.5}
+  set good [dicorel::montecarlo::mean_check $ctx $committed [dict create $key [mc_sided_samples]]]
+  set bad [dicorel::montecarlo::mean_check $ctx $committed \
+             [dict create $key [lmap sample [mc_sided_samples] {expr {-$sample}}] \
+                {Q CLK rising_edge cell_rise 0.0531329 0.00349805} {0.3 0.31}]]
+  list [llength [lindex $good 1]] [llength [lindex $bad 1]] [string match "hot * 1 constraint points, 1 off*" [lindex $bad 0]] \
+    [string match "*setup_rising D rise_constraint at 0.01, 0.5: sample mean -0.1739* ns*" [lindex $bad 1 0]]
+} -result {0 1 1 1}
+
+test mc-9.6 {make lib's seed rule takes every table that CI leaves out at its reference point} -body {
+  lassign [mc_committed hot] ctx committed rows
+  set figures [dicorel::montecarlo::seed_rule_figure_list $ctx $rows]
+  set jobs [dicorel::montecarlo::seed_rule_jobs $ctx $committed $rows]
+  set last [lindex $jobs end]
+  list [lmap figure $figures {list [dict get $figure timing_type] [dict get $figure table] [dict get $figure sigma_type] \
+                               [dict get $figure index_1] [dict get $figure index_2] [dict get $figure run]}] \
+    [llength $jobs] [lmap entry [dict get $last entries] {list [dict get $entry timing_type] [dict get $entry table] [dict get $entry mode]}] \
+    [regexp {seed=(\d+)} [dict get $last deck] -> seed] $seed [file tail [dict get $last name]]
+} -result [list {{hold_rising fall_constraint early 0.01 0.5 seed_rule} {hold_rising fall_constraint late 0.01 0.5 seed_rule} {setup_rising fall_constraint early 0.01 0.5 seed_rule} {setup_rising fall_constraint late 0.01 0.5 seed_rule}} \
+             50 {{hold_rising fall_constraint 2} {setup_rising fall_constraint 2}} 1 [expr {[dict get $dicorel::seed_bases ci] + 50}] seed_rule]
+
+test mc-9.7 {a delay table outside the CI list, or a timing type without a reference point, fails} -body {
+  lassign [mc_committed hot] ctx committed rows
+  set delay [dict create cell sky130_fd_sc_hd__dfxtp_1 pin Q related_pin CLK timing_type falling_edge table cell_rise \
+               sigma_type early_and_late index_1 0.01 index_2 0.001 value 0.001]
+  set removal [dict create cell sky130_fd_sc_hd__dfxtp_1 pin D related_pin CLK timing_type removal_rising table rise_constraint \
+                 sigma_type early index_1 0.01 index_2 0.01 value 0.001]
+  list [error_code {dicorel::montecarlo::seed_rule_figure_list $ctx [concat $rows [list $delay]]}] \
+    [error_code {dicorel::montecarlo::seed_rule_figure_list $ctx [concat $rows [list $removal]]}]
+} -result {1517 1516}
+
+test mc-9.8 {a miss of make lib's seed rule is listed by name with its run and leaves its arc out} -body {
+  set miss [dict merge [judged 0] [dict create name "setup_rising D fall_constraint late" pin D timing_type setup_rising \
+              table fall_constraint sigma_type late run seed_rule mean_pass 1]]
+  set misses [dicorel::montecarlo::open_misses [list $miss [judged 1]] {}]
+  set dir [test_build_dir mc_seed_rule]
+  set pending [file join $dir pending]
+  dicorel::write_file $pending "plan:x  not built\n"
+  dicorel::write_file $pending [dicorel::montecarlo::pending_with $pending $misses]
+  set listed [dicorel::montecarlo::listed_misses $pending]
+  list [dict keys $listed] [string match "seed-rule miss of setup_rising D fall_constraint late at hot: make lib's seed rule, sigma 0.002 ns (n = 50)*" \
+                              [dict get $listed [lindex [dict keys $listed] 0]]] \
+    [dicorel::montecarlo::left_out $listed]
+} -result {sigma:hot/sky130_fd_sc_hd__dfxtp_1/CLK-D/setup_rising/fall_constraint/late/reference 1 {{hot sky130_fd_sc_hd__dfxtp_1 D CLK setup_rising}}}
+
+# Interval 0.00200621 to 0.00299281 ns around 0.0025 ns at n = 50
+proc mc_settlement {ci_value settlement_value} {
+  lassign [dicorel::sigma::interval 0.0025 50] low high
+  dict create cell sky130_fd_sc_hd__dfxtp_1 arc hot/CLK-Q/rising_edge/reference edge rise \
+    table cell_rise sigma_type early_and_late index_1 0.0531 index_2 0.0035 ci_value $ci_value ci_n 50 \
+    settlement_value $settlement_value settlement_n 1000 seed_base 9000 committed 0.0025 \
+    low [format %.6g $low] high [format %.6g $high]
+}
+
+test mc-9.9 {a settled miss reopens when its CI value moves in the last written digit} -body {
+  set settled [dict create $mc_key [mc_settlement 0.00193859 0.0026]]
+  list [dict keys [dicorel::montecarlo::open_misses [list [judged 0 cell_rise 0.00193859]] $settled]] \
+    [dict keys [dicorel::montecarlo::open_misses [list [judged 0 cell_rise 0.00193858]] $settled]] \
+    [llength [lindex [dicorel::montecarlo::ci_verdict [list [judged 0 cell_rise 0.00193858]] {} $settled] 0]]
+} -result [list {} $mc_key 1]
+
+test mc-9.10 {a failing settlement keeps its row, its arc out and its value in the reason; a passing one clears both} -body {
+  set other sigma:cold/sky130_fd_sc_hd__dfxtp_1/CLK-Q/rising_edge/cell_rise/early_and_late/reference
+  set misses [dict create $mc_key reason $other reason]
+  lassign [dicorel::montecarlo::apply_settlements $misses \
+             [list $mc_key [mc_settlement 0.0019 0.0031] $other [mc_settlement 0.0019 0.0029]]] left rows
+  list [dict keys $left] [dict get $left $mc_key] [dicorel::montecarlo::left_out $left] [llength $rows] \
+    [error_code {dicorel::montecarlo::apply_settlements [dict create] [list $mc_key [mc_settlement 0.0019 0.0029]]}]
+} -result [list [list $mc_key] {reason; settlement failed, 0.0031 ns (n = 1000, seed base 9000) outside 0.00200621 to 0.00299281 ns} \
+             {{hot sky130_fd_sc_hd__dfxtp_1 Q CLK rising_edge}} 2 1531]
+
+test mc-9.13 {a failed settlement keeps the figure listed in make lib and in the CI verdict} -body {
+  set settled [dict create $mc_key [mc_settlement 0.0019 0.0031]]
+  set misses [dicorel::montecarlo::open_misses [list [judged 0 cell_rise 0.0019]] $settled]
+  lassign [dicorel::montecarlo::ci_verdict [list [judged 0 cell_rise 0.0019]] {} $settled] unlisted
+  lassign [dicorel::montecarlo::ci_verdict [list [judged 0 cell_rise 0.0019]] $misses $settled] listed lines
+  list [string match "*; settlement failed, 0.0031 ns*" [dict get $misses $mc_key]] [llength $unlisted] [llength $listed] \
+    [string match "*, settlement failed, 0.0031 ns*, listed" [lindex $lines 0]]
+} -result {1 1 0 1}
+
+test mc-9.11 {settlement rows carry the run that missed, and the file keeps earlier rows first} -body {
+  lassign [dicorel::sigma::interval 0.0025 50] low high
+  set row [dicorel::montecarlo::settlement_row [dict replace [judged 0 cell_fall] low $low high $high] 0.00261234567 1000]
+  set dir [test_build_dir mc_settled]
+  set path [file join $dir settled.tsv]
+  file delete $path
+  dicorel::write_file $path [dicorel::montecarlo::settled_text $path [list [mc_settlement 0.0019 0.0029]]]
+  set text [dicorel::montecarlo::settled_text $path [list $row]]
+  dicorel::write_file $path $text
+  list [dict get $row arc] [dict get $row edge] [dict get $row settlement_value] [dict get $row ci_value] [dict get $row low] \
+    [llength [split [string trim $text] \n]] [dict size [dicorel::sigma::read_settled $path]]
+} -result {hot/CLK-Q/rising_edge/reference fall 0.00261235 0.002 0.00200621 3 2}
+
+test mc-9.12 {settlements of two points of a cell run in folders of their own; equal decks run once} -body {
+  lassign [mc_committed hot] ctx committed rows
+  set figures [dicorel::montecarlo::ci_figure_list $ctx]
+  set reference [lindex [dicorel::montecarlo::settlement_jobs $ctx $committed $rows [lindex $figures 0]] 0]
+  set off_grid [lindex [dicorel::montecarlo::settlement_jobs $ctx $committed $rows [lindex $figures 4]] 0]
+  set fall [lindex [dicorel::montecarlo::settlement_jobs $ctx $committed $rows [lindex $figures 1]] 0]
+  list [file tail [dict get $reference name]] [file tail [dict get $off_grid name]] \
+    [llength [dicorel::montecarlo::unique_jobs [list $reference $off_grid $fall]]] \
+    [error_code {dicorel::montecarlo::unique_jobs [list $reference [dict replace $fall deck x]]}]
+} -result {delay.reference delay.off_grid 2 1532}
+
+test mc-9.14 {a settlement of an off-grid figure takes its interval around the committed value as written, which the reader accepts} -body {
+  set result [dict merge [judged 0] [dict create off_grid 1 committed 0.009194594321 index_1 0.08066844980907963 \
+                                       index_2 0.005689052894770798]]
+  lassign [dicorel::sigma::interval 0.009194594321 50] low high
+  set row [dicorel::montecarlo::settlement_row [dict replace $result low $low high $high] 0.0098 1000]
+  set dir [test_build_dir mc_off_grid]
+  set path [file join $dir settled.tsv]
+  dicorel::write_file $path [dicorel::montecarlo::settled_text $path [list $row]]
+  list [dict get $row committed] [dict get $row low] [dict get $row index_1] [dict get $row index_2] \
+    [dict size [dicorel::sigma::read_settled $path]]
+} -result {0.00919459 0.0073785 0.0806684 0.00568905 1}

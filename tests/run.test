@@ -142,3 +142,10 @@ if {$run_saved_build eq ""} {
 } else {
   set ::env(DICOREL_BUILD) $run_saved_build
 }
+
+test run-2.6 {the stats of two batches add their counts and keep the times of both} -body {
+  set first [dict create cached 3 simulated 2 seconds {a 1.5 b 2.0}]
+  set second [dict create cached 0 simulated 1 seconds {c 4.0}]
+  set both [dicorel::run::add_stats $first $second]
+  list [dict get $both cached] [dict get $both simulated] [dict get $both seconds]
+} -result {3 3 {a 1.5 b 2.0 c 4.0}}

@@ -249,3 +249,33 @@ test sigma-5.6 {a garbled CI value, or a settlement short of a figure, fails} -b
     [error_code {dicorel::sigma::settled_status [dict remove $row ci_value] 0.00812}] \
     [error_code {dicorel::sigma::settlement_passes [dict remove $row low]}]
 } -result {1716 1716 1716}
+
+################################################################
+# MEAN AGAINST NOMINAL
+
+# Mean 0.174 ns, standard error 1.4142 ps, so the tolerance is 6.2426 ps.
+set centred {0.170 0.172 0.174 0.176 0.178}
+
+test sigma-6.1 {a mean just inside the tolerance either side passes, just outside fails} -body {
+  lmap nominal {0.1802 0.1803 0.1678 0.1677} {dict get [dicorel::sigma::mean_agrees $nominal $centred] pass}
+} -result {1 0 1 0}
+
+test sigma-6.2 {the tolerance is 3 standard errors plus 2 ps} -body {
+  set check [dicorel::sigma::mean_agrees 0.174 $centred]
+  list [format %.6g [dict get $check mean]] [format %.6g [dict get $check tolerance]] [dict get $check n]
+} -result {0.174 0.00624264 5}
+
+test sigma-6.3 {negated samples fail, unless the nominal value lies within half the tolerance of zero} -body {
+  set negated [lmap sample $centred {expr {-$sample}}]
+  set small [lmap sample $centred {expr {$sample - 0.172}}]
+  list [dict get [dicorel::sigma::mean_agrees 0.174 $negated] pass] \
+    [dict get [dicorel::sigma::mean_agrees 0.002 $small] pass] \
+    [dict get [dicorel::sigma::mean_agrees 0.002 [lmap sample $small {expr {-$sample}}]] pass]
+} -result {0 1 1}
+
+test sigma-6.4 {a garbled sample or nominal value, or one sample, fails} -body {
+  list [error_code {dicorel::sigma::mean_agrees 0.174 {0.17 x 0.18}}] \
+    [error_code {dicorel::sigma::mean_agrees nan $centred}] \
+    [error_code {dicorel::sigma::mean_agrees "" $centred}] \
+    [error_code {dicorel::sigma::mean_agrees 0.174 {0.17}}]
+} -result {1702 1717 1717 1701}

@@ -47,3 +47,63 @@ test table-1.7 {a table whose index falls, or whose values are short, fails} -bo
 test table-1.8 {between points are geometric means} -body {
   lmap v [dicorel::table::between {0.01 0.04 0.16}] {format %.6g $v}
 } -result {0.02 0.08}
+
+# At an inner grid point segment keeps the lower interval, where u is
+# (x1 - x0)/(x1 - x0), exactly 1. Taking the upper interval gives
+# u = 0/(x2 - x1), exactly 0. Both give the values at the point a weight of
+# exactly 1 and the others exactly 0, and the zero terms add nothing, so `>`
+# and `>=` in segment are equivalent there. The two can differ only in the
+# sign of a zero result, for a table that holds -0.0.
+proc table_interval {table axis first} {
+  set last [expr {$first + 1}]
+  dict set table $axis [lrange [dict get $table $axis] $first $last]
+  if {$axis eq "index_1"} {
+    dict set table values [lrange [dict get $table values] $first $last]
+  } else {
+    dict set table values [lmap row [dict get $table values] {lrange $row $first $last}]
+  }
+  return $table
+}
+
+set uneven [dict create index_1 {0.01 0.0523 0.2734 1.5} index_2 {0.0005 0.0019 0.0071 0.0265 0.1} values {
+  {0.2113 0.2287 0.2741 0.3962 0.8519}
+  {0.2236 0.2419 0.2893 0.4127 0.8702}
+  {0.2651 0.2874 0.3398 0.4716 0.9334}
+  {0.3378 0.3802 0.4617 0.6259 1.1171}
+}]
+
+test table-1.9 {at each inner grid point both intervals give the whole table's value to the last bit} -body {
+  set checked 0
+  set differ {}
+  set apart 0
+  foreach axis {index_1 index_2} other {index_2 index_1} {
+    set points [dict get $uneven $axis]
+    set across [concat [dict get $uneven $other] [dicorel::table::between [dict get $uneven $other]]]
+    for {set i 1} {$i < [llength $points] - 1} {incr i} {
+      set lower [table_interval $uneven $axis [expr {$i - 1}]]
+      set upper [table_interval $uneven $axis $i]
+      set at [lindex $points $i]
+      set near [expr {1.1*$at}]
+      foreach position $across {
+        set point [expr {$axis eq "index_1" ? [list $at $position] : [list $position $at]}]
+        set whole [dicorel::table::lookup $uneven {*}$point]
+        set from_lower [dicorel::table::lookup $lower {*}$point]
+        set from_upper [dicorel::table::lookup $upper {*}$point]
+        incr checked
+        if {$from_lower ne $whole || $from_upper ne $whole} {
+          lappend differ [list $axis $point $whole $from_lower $from_upper]
+        }
+        set point [expr {$axis eq "index_1" ? [list $near $position] : [list $position $near]}]
+        if {[dicorel::table::lookup $lower {*}$point] != [dicorel::table::lookup $upper {*}$point]} {
+          incr apart
+        }
+      }
+    }
+  }
+  list $checked $differ $apart
+} -result {39 {} 39}
+
+test table-1.10 {whole-number index values and points interpolate in floating point} -body {
+  list [dicorel::table::lookup {index_1 {0 1 3} values {{0 10 30}}} 2] \
+    [dicorel::table::lookup {index_1 {0 1 3} index_2 {0 2} values {{0 0} {10 20} {30 60}}} 2 1]
+} -result {20.0 30.0}

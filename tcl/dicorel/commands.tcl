@@ -66,6 +66,7 @@ proc dicorel_write_lib {args} {
     set pending $keys(-pending)
   }
   set start [clock seconds]
+  set sigma_lines {}
   set written [dicorel::char::build_library $corners $cells $keys(-out_dir) $committed $note]
   set stats $dicorel::run::last_stats
   set statistics_dir [file join $dicorel::root lib]
@@ -77,17 +78,29 @@ proc dicorel_write_lib {args} {
     }
     set statistics_dir $keys(-out_dir)
     set judged [dicorel::montecarlo::ci_run $corners $cells $keys(-out_dir)]
-    set misses [dict create]
+    set ci_stats $dicorel::run::last_stats
+    set judged [concat $judged [dicorel::montecarlo::seed_rule_run $corners $cells $keys(-out_dir)]]
+    foreach more [list $ci_stats $dicorel::run::last_stats] {
+      set full_stats [dicorel::run::add_stats $full_stats $more]
+    }
+    set problems [dicorel::montecarlo::mean_problems $judged]
+    if {$problems ne ""} {
+      dicorel::fail 914 "dicorel_write_lib: constraint samples off their nominal values:\n[join $problems \n]"
+    }
+    set settled [dicorel::montecarlo::settled_misses [file join $keys(-out_dir) settled.tsv]]
+    set misses [dicorel::montecarlo::open_misses $judged $settled]
     foreach result $judged {
-      if {![dict get $result pass]} {
-        dict set misses [dicorel::montecarlo::miss_key $result] [dicorel::montecarlo::miss_reason $result]
+      set line [dicorel::montecarlo::result_text $result]
+      set key [dicorel::montecarlo::miss_key $result]
+      if {![dict get $result pass] && ![dict exists $misses $key]} {
+        append line ", a miss settled by its settlement run"
       }
+      lappend sigma_lines $line
+      puts "sigma: $line"
     }
     dicorel::write_file $pending [dicorel::montecarlo::pending_with $pending $misses]
-    puts "[dict size $misses] CI figures miss the seed rule; their rows are in $pending"
-    set stats [dict create cached [expr {[dict get $stats cached] + [dict get $full_stats cached]}] \
-                 simulated [expr {[dict get $stats simulated] + [dict get $full_stats simulated]}] \
-                 seconds [dict merge [dict get $stats seconds] [dict get $full_stats seconds]]]
+    puts "[dict size $misses] sigma figures miss the seed rule unsettled; their rows are in $pending"
+    set stats [dicorel::run::add_stats $stats $full_stats]
   }
   if {$mode ne "none"} {
     set leave_out [dicorel::montecarlo::left_out [dicorel::montecarlo::listed_misses $pending]]
@@ -100,7 +113,18 @@ proc dicorel_write_lib {args} {
   set seconds [expr {[clock seconds] - $start}]
   puts "library build took $seconds s on [dicorel::run::jobs] workers"
   if {[info exists keys(-report)]} {
-    set counts [expr {$mode eq "full" ? [dicorel::montecarlo::build_counts_text] : ""}]
+    set counts ""
+    if {$mode eq "full"} {
+      set counts [dicorel::montecarlo::build_counts_text]
+      append counts "\nSample means of every constraint point against the nominal tables:\n\n"
+      foreach line $dicorel::montecarlo::last_mean_lines {
+        append counts "- $line\n"
+      }
+      append counts "\nCI figures and make lib's seed rule:\n\n"
+      foreach line $sigma_lines {
+        append counts "- $line\n"
+      }
+    }
     set text [dicorel::report::build_text $note $corners $cells $written $seconds [dicorel::run::jobs] $stats $counts]
     dicorel::write_file $keys(-report) $text
     puts "wrote $keys(-report)"
@@ -233,10 +257,7 @@ proc dicorel_check_sigma {args} {
     dicorel::run::set_jobs $keys(-jobs)
   }
   dicorel::run::set_progress 1
-  set settled [dict create]
-  dict for {key settlement} [dicorel::sigma::read_settled $settled_file] {
-    dict set settled [dicorel::montecarlo::settlement_miss_key $settlement] $settlement
-  }
+  set settled [dicorel::montecarlo::settled_misses $settled_file]
   set start [clock seconds]
   set judged [dicorel::montecarlo::ci_run $corners $dicorel::built_cells $lib_dir]
   set seconds [expr {[clock seconds] - $start}]
@@ -273,8 +294,9 @@ sta::define_cmd_args "dicorel_settle" {[-lib_dir dir]\
 
 # One settlement run for each listed miss: fresh samples at the figure's
 # point with the settlement seed base, judged against the committed value
-# by the interval of the CI run that missed. A pass goes into
-# lib/settled.tsv with the CI value it settles, and its pending row goes.
+# by the interval of the run that missed. Every settlement goes into
+# lib/settled.tsv with the value it settles; a pass takes its pending row
+# away.
 proc dicorel_settle {args} {
   sta::parse_key_args "dicorel_settle" args keys {-lib_dir -pending -jobs} flags {} 1
   set lib_dir [file join $dicorel::root lib]
@@ -294,61 +316,60 @@ proc dicorel_settle {args} {
     puts "settle: no listed miss"
     return
   }
+  set settled_file [file join $lib_dir settled.tsv]
+  set settled [dicorel::montecarlo::settled_misses $settled_file]
   set corners [dict keys $dicorel::corners]
-  set judged [dicorel::montecarlo::ci_run $corners $dicorel::built_cells $lib_dir]
+  set judged [concat [dicorel::montecarlo::ci_run $corners $dicorel::built_cells $lib_dir] \
+                [dicorel::montecarlo::seed_rule_run $corners $dicorel::built_cells $lib_dir]]
+  set found {}
   set jobs {}
   set plan {}
   foreach result $judged {
     set key [dicorel::montecarlo::miss_key $result]
     if {![dict exists $misses $key]} { continue }
+    lappend found $key
+    if {[dict get $result pass]} {
+      dicorel::fail 915 "settle: $key is listed but passes now; run make lib to remove its row"
+    }
+    if {[dict exists $settled $key]} {
+      dicorel::fail 916 "settle: $key was settled once and reopened; it stays listed"
+    }
     set ctx [dicorel::char::cell_context [dicorel::char::context [dict get $result corner]] [dict get $result cell]]
     set file [file join $lib_dir [dicorel::char::library_file_name $ctx]]
     set rows [dicorel::lvf::read_statistics [dicorel::montecarlo::statistics_file $lib_dir $ctx]]
+    set rows [lmap row $rows {expr {[dict get $row cell] eq [dict get $result cell] ? $row : [continue]}}]
     set figure_jobs [dicorel::montecarlo::settlement_jobs $ctx \
                        [dicorel::char::committed_cell $file [dict get $result cell]] $rows $result]
     lappend plan [list $key $result $ctx $figure_jobs]
     set jobs [concat $jobs $figure_jobs]
   }
-  set results [dicorel::run::batch $jobs]
-
-  set settled_file [file join $lib_dir settled.tsv]
-  set columns {cell arc edge table sigma_type index_1 index_2 ci_value ci_n settlement_value settlement_n seed_base committed low high}
-  set text "[join $columns \t]\n"
-  dict for {key row} [dicorel::sigma::read_settled $settled_file] {
-    append text [join [lmap column $columns {dict get $row $column}] \t] "\n"
+  foreach key [dict keys $misses] {
+    if {$key ni $found} {
+      dicorel::fail 913 "settle: listed miss $key is no figure of the CI list or of make lib's seed rule"
+    }
   }
+  set results [dicorel::run::batch [dicorel::montecarlo::unique_jobs $jobs]]
+
+  set outcomes {}
   foreach entry $plan {
     lassign $entry key result ctx figure_jobs
-    set samples ""
-    dict for {sample_key values} [dicorel::montecarlo::collect $ctx $figure_jobs $results] {
-      if {[lindex $sample_key 3] eq [dict get $result table]} {
-        set samples $values
-      }
-    }
+    set samples [dicorel::montecarlo::figure_values $ctx [list $result] $figure_jobs $results]
+    set samples [dict get $samples [dict get $result name]]
     if {[llength $samples] != [dicorel::montecarlo::count settlement]} {
       dicorel::fail 909 "settlement of $key has [llength $samples] samples, not [dicorel::montecarlo::count settlement]"
     }
     lassign [dicorel::montecarlo::figure_sigma $result $samples] value n
-    set point [expr {[dict get $result off_grid] ? "off_grid" : "reference"}]
-    set edge [expr {[string match *rise* [dict get $result table]] ? "rise" : "fall"}]
-    set row [dict create cell [dict get $result cell] \
-      arc "[dict get $result corner]/[dict get $result related_pin]-[dict get $result pin]/[dict get $result timing_type]/$point" \
-      edge $edge table [dict get $result table] sigma_type [dict get $result sigma_type] \
-      index_1 [dict get $result index_1] index_2 [dict get $result index_2] \
-      ci_value [dict get $result value] ci_n [dict get $result n] \
-      settlement_value [format %.6g $value] settlement_n $n \
-      seed_base [dict get $dicorel::seed_bases settlement] committed [format %.6g [dict get $result committed]] \
-      low [format %.6g [dict get $result low]] high [format %.6g [dict get $result high]]]
-    if {[dicorel::sigma::settlement_passes $row]} {
-      append text [join [lmap column $columns {dict get $row $column}] \t] "\n"
-      dict unset misses $key
-      puts "settle: $key settled, [format %.6g $value] ns from $n samples within [dict get $row low] to [dict get $row high] ns"
-    } else {
-      puts "settle: $key stays a miss, [format %.6g $value] ns from $n samples outside [dict get $row low] to [dict get $row high] ns"
-    }
+    set row [dicorel::montecarlo::settlement_row $result $value $n]
+    lappend outcomes $key $row
+    set verdict [expr {[dicorel::sigma::settlement_passes $row] ? "settled" : "stays a miss"}]
+    puts "settle: $key $verdict, [dict get $row settlement_value] ns from $n samples against committed\
+      [dict get $row committed] ns, interval [dict get $row low] to [dict get $row high] ns (CI [dict get $row ci_value] ns)"
   }
-  dicorel::write_file $settled_file $text
+  lassign [dicorel::montecarlo::apply_settlements $misses $outcomes] misses rows
+  dicorel::write_file $settled_file [dicorel::montecarlo::settled_text $settled_file $rows]
   dicorel::write_file $pending [dicorel::montecarlo::pending_with $pending $misses]
+  set passed [llength [lmap row $rows {expr {[dicorel::sigma::settlement_passes $row] ? 1 : [continue]}}]]
+  puts "settle: $passed of [llength $rows] settled, [dict size $misses] listed; make lib writes the settled tables back"
 }
 
 sta::define_cmd_args "dicorel_compare_searches" {-corner corner\

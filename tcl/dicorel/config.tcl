@@ -19,7 +19,7 @@ namespace eval dicorel {
   # MONTE CARLO
   # Sample k of a run set uses seed base + k, the bases fixed here before
   # any run of the set.
-  variable seed_bases {full 1000 ci 5000 settlement 9000 path 13000 study 17000}
+  variable seed_bases {full 1000 ci 5000 settlement 9000 path 13000 study 17000 second 21000}
   variable sample_counts {full 50 reference 200 ci 50 settlement 1000}
 
   # CI figures of each cell, printed by every run. Points are index

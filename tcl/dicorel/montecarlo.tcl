@@ -1,5 +1,6 @@
 namespace eval dicorel::montecarlo {
   variable last_transients {}
+  variable last_mean_lines {}
 }
 
 ################################################################
@@ -320,11 +321,11 @@ proc dicorel::montecarlo::committed_sigma {rows figure} {
             [dict get $figure index_1] [dict get $figure index_2]]
 }
 
-# Samples of each CI figure
-proc dicorel::montecarlo::ci_values {ctx jobs results} {
+# Samples of each figure
+proc dicorel::montecarlo::figure_values {ctx figures jobs results} {
   set samples [collect $ctx $jobs $results]
   set out [dict create]
-  foreach figure [ci_figure_list $ctx] {
+  foreach figure $figures {
     set found ""
     dict for {key values} $samples {
       lassign $key pin related timing_type table index_1 index_2
@@ -336,7 +337,7 @@ proc dicorel::montecarlo::ci_values {ctx jobs results} {
       }
     }
     if {$found eq ""} {
-      dicorel::fail 1512 "no CI sample measured [dict get $figure name]"
+      dicorel::fail 1512 "no sample measured [dict get $figure name]"
     }
     dict set out [dict get $figure name] $found
   }
@@ -352,16 +353,34 @@ proc dicorel::montecarlo::figure_sigma {figure values} {
   return [list [dict get $sides [dict get $figure sigma_type]] [dict get $sides [dict get $figure sigma_type]_n]]
 }
 
-# CI figures against the committed statistics
-proc dicorel::montecarlo::judge_ci {ctx rows samples} {
+# Committed nominal value at a figure's point
+proc dicorel::montecarlo::nominal_value {committed figure} {
+  set table [dicorel::liberty::find_table $committed [dict get $figure pin] [dict get $figure related_pin] \
+               [dict get $figure timing_type] [dict get $figure table]]
+  return [dicorel::table::lookup $table [dict get $figure index_1] [dict get $figure index_2]]
+}
+
+# Figures against the committed statistics by the seed rule; constraint
+# figures also against the committed nominal value by their sample mean
+proc dicorel::montecarlo::judge_figures {ctx rows committed figures samples} {
   set out {}
-  foreach figure [ci_figure_list $ctx] {
-    lassign [figure_sigma $figure [dict get $samples [dict get $figure name]]] value n
-    set committed [committed_sigma $rows $figure]
-    set verdict [dicorel::sigma::judge $committed [format %.6g $value] $n]
-    lappend out [dict merge $figure [dict create corner [dict get $ctx corner] cell [dict get $ctx cell] \
-      committed $committed value [format %.6g $value] n $n \
-      low [dict get $verdict low] high [dict get $verdict high] pass [dict get $verdict pass]]]
+  foreach figure $figures {
+    set values [dict get $samples [dict get $figure name]]
+    lassign [figure_sigma $figure $values] value n
+    set reference [committed_sigma $rows $figure]
+    set verdict [dicorel::sigma::judge $reference [format %.6g $value] $n]
+    set result [dict merge $figure [dict create corner [dict get $ctx corner] cell [dict get $ctx cell] \
+      committed $reference value [format %.6g $value] n $n \
+      low [dict get $verdict low] high [dict get $verdict high] pass [dict get $verdict pass] mean_pass 1]]
+    if {[dict get $figure sigma_type] ne "early_and_late"} {
+      set centre [dicorel::sigma::mean_agrees [nominal_value $committed $figure] $values]
+      dict set result mean_pass [dict get $centre pass]
+      foreach key {mean nominal tolerance} {
+        dict set result $key [format %.6g [dict get $centre $key]]
+      }
+      dict set result samples [llength $values]
+    }
+    lappend out $result
   }
   return $out
 }
@@ -386,9 +405,46 @@ proc dicorel::montecarlo::arc_of_key {key} {
 }
 
 proc dicorel::montecarlo::miss_reason {result} {
-  format "seed-rule miss of %s at %s: CI sigma %s ns (n = %d) against committed %.6g ns, interval %.6g to %.6g ns" \
-    [dict get $result name] [dict get $result corner] [dict get $result value] [dict get $result n] \
+  set run CI
+  if {[dict exists $result run] && [dict get $result run] eq "seed_rule"} {
+    set run "make lib's seed rule, sigma"
+  }
+  format "seed-rule miss of %s at %s: %s %s ns (n = %d) against committed %.6g ns, interval %.6g to %.6g ns" \
+    [dict get $result name] [dict get $result corner] [expr {$run eq "CI" ? "CI sigma" : $run}] \
+    [dict get $result value] [dict get $result n] \
     [dict get $result committed] [dict get $result low] [dict get $result high]
+}
+
+# A constraint figure whose samples do not centre on the nominal value
+proc dicorel::montecarlo::mean_reason {result} {
+  format "%s at %s: sample mean %s ns of %d samples lies off the committed nominal %s ns by more than %s ns, or on the other side of zero" \
+    [dict get $result name] [dict get $result corner] [dict get $result mean] [dict get $result samples] \
+    [dict get $result nominal] [dict get $result tolerance]
+}
+
+# Misses of judged figures that no passing settlement holds: key -> reason
+proc dicorel::montecarlo::open_misses {results settled} {
+  set out [dict create]
+  foreach result $results {
+    if {[dict get $result pass]} { continue }
+    set key [miss_key $result]
+    set reason [miss_reason $result]
+    if {[dict exists $settled $key]
+        && [dicorel::sigma::settled_status [dict get $settled $key] [dict get $result value]] eq "settled"} {
+      if {[dicorel::sigma::settlement_passes [dict get $settled $key]]} {
+        continue
+      }
+      append reason "; [failed_text [dict get $settled $key]]"
+    }
+    dict set out $key $reason
+  }
+  return $out
+}
+
+proc dicorel::montecarlo::failed_text {settlement} {
+  format "settlement failed, %s ns (n = %d, seed base %d) outside %s to %s ns" \
+    [dict get $settlement settlement_value] [dict get $settlement settlement_n] \
+    [dict get $settlement seed_base] [dict get $settlement low] [dict get $settlement high]
 }
 
 # Listed misses: key -> reason
@@ -436,28 +492,62 @@ proc dicorel::montecarlo::pending_with {pending misses} {
   return "[join $lines \n]\n"
 }
 
+# Settlements of lib/settled.tsv by the key of their pending row
+proc dicorel::montecarlo::settled_misses {path} {
+  set out [dict create]
+  dict for {key settlement} [dicorel::sigma::read_settled $path] {
+    dict set out [settlement_miss_key $settlement] $settlement
+  }
+  return $out
+}
+
+proc dicorel::montecarlo::result_text {result} {
+  set run [expr {[dict exists $result run] && [dict get $result run] eq "seed_rule" ? "seed rule" : "CI"}]
+  set text [format "%s %s: %s %s ns (n = %d), committed %.6g ns, interval %.6g to %.6g ns, %s" \
+              [dict get $result corner] [dict get $result name] $run [dict get $result value] \
+              [dict get $result n] [dict get $result committed] [dict get $result low] \
+              [dict get $result high] [expr {[dict get $result pass] ? "pass" : "miss"}]]
+  if {[dict exists $result mean]} {
+    append text [format ", sample mean %s ns against nominal %s ns within %s ns, %s" [dict get $result mean] \
+                   [dict get $result nominal] [dict get $result tolerance] \
+                   [expr {[dict get $result mean_pass] ? "pass" : "miss"}]]
+  }
+  return $text
+}
+
+proc dicorel::montecarlo::mean_problems {results} {
+  set out {}
+  foreach result $results {
+    if {![dict get $result mean_pass]} {
+      lappend out [mean_reason $result]
+    }
+  }
+  return $out
+}
+
 # Verdict of the CI check: {problems lines}. A problem is a figure whose
-# arc is in the library and misses, or a listed miss that passes.
+# arc is in the library and misses, a listed miss that passes, or
+# constraint samples off their nominal value.
 proc dicorel::montecarlo::ci_verdict {results misses settled} {
-  set problems {}
+  set problems [mean_problems $results]
   set lines {}
   set out [left_out $misses]
   foreach result $results {
     set key [miss_key $result]
     set arc [list [dict get $result corner] [dict get $result cell] [dict get $result pin] \
                [dict get $result related_pin] [dict get $result timing_type]]
-    set text [format "%s %s: CI %s ns (n = %d), committed %.6g ns, interval %.6g to %.6g ns, %s" \
-                [dict get $result corner] [dict get $result name] [dict get $result value] \
-                [dict get $result n] [dict get $result committed] [dict get $result low] \
-                [dict get $result high] [expr {[dict get $result pass] ? "pass" : "miss"}]]
+    set text [result_text $result]
     if {[dict exists $settled $key]} {
-      set status [dicorel::sigma::settled_status [dict get $settled $key] [dict get $result value]]
-      if {$status eq "settled"} {
+      set settlement [dict get $settled $key]
+      if {[dicorel::sigma::settled_status $settlement [dict get $result value]] eq "reopened"} {
+        append text ", settlement reopened by a changed CI value"
+      } elseif {[dicorel::sigma::settlement_passes $settlement]} {
         append text ", a miss settled by its settlement run"
         lappend lines $text
         continue
+      } else {
+        append text ", [failed_text $settlement]"
       }
-      append text ", settlement reopened by a changed CI value"
     }
     if {[dict exists $misses $key]} {
       if {[dict get $result pass]} {
@@ -481,7 +571,7 @@ proc dicorel::montecarlo::ci_verdict {results misses settled} {
 # RUN SETS
 
 # Run set of every cell at each corner: {plan jobs}, with
-# {corner context jobs rows} a cell in plan
+# {corner context jobs rows committed} a cell in plan
 proc dicorel::montecarlo::run_set {corners cells lib_dir maker} {
   set jobs {}
   set plan {}
@@ -496,8 +586,9 @@ proc dicorel::montecarlo::run_set {corners cells lib_dir maker} {
     foreach cell $cells {
       set cell_ctx [dicorel::char::cell_context $ctx $cell]
       set cell_rows [lmap row $rows {expr {[dict get $row cell] eq $cell ? $row : [continue]}}]
-      set cell_jobs [$maker $cell_ctx [dicorel::char::committed_cell $file $cell] $cell_rows]
-      lappend plan [list $corner $cell_ctx $cell_jobs $cell_rows]
+      set committed [dicorel::char::committed_cell $file $cell]
+      set cell_jobs [$maker $cell_ctx $committed $cell_rows]
+      lappend plan [list $corner $cell_ctx $cell_jobs $cell_rows $committed]
       set jobs [concat $jobs $cell_jobs]
     }
   }
@@ -505,25 +596,65 @@ proc dicorel::montecarlo::run_set {corners cells lib_dir maker} {
 }
 
 proc dicorel::montecarlo::full_build {corners cells out_dir committed_dir} {
+  variable last_mean_lines
   lassign [run_set $corners $cells $committed_dir dicorel::montecarlo::full_jobs] plan jobs
   set results [dicorel::run::batch $jobs]
   set stats $dicorel::run::last_stats
-  set written {}
+  set last_mean_lines {}
+  set off {}
+  set files [dict create]
   foreach corner $corners {
     set rows {}
     set ctx ""
     foreach entry $plan {
-      lassign $entry entry_corner cell_ctx cell_jobs
+      lassign $entry entry_corner cell_ctx cell_jobs cell_rows committed
       if {$entry_corner ne $corner} { continue }
       set ctx $cell_ctx
       set samples [collect $cell_ctx $cell_jobs $results]
+      lassign [mean_check $cell_ctx $committed $samples] line failures
+      lappend last_mean_lines $line
+      set off [concat $off $failures]
       set rows [concat $rows [statistics [dict get $cell_ctx cell] $samples full]]
     }
-    set path [statistics_file $out_dir $ctx]
-    dicorel::lvf::write_statistics $path $rows
-    lappend written $path
+    dict set files [statistics_file $out_dir $ctx] $rows
   }
-  return [list $written $stats]
+  if {$off ne ""} {
+    dicorel::fail 1515 "constraint samples off their nominal values, so no statistics were written:\n[join $off \n]"
+  }
+  dict for {path rows} $files {
+    dicorel::lvf::write_statistics $path $rows
+  }
+  return [list [dict keys $files] $stats]
+}
+
+# Every constraint point of a cell's samples against its committed
+# nominal value: {summary failures}
+proc dicorel::montecarlo::mean_check {ctx committed samples} {
+  set failures {}
+  set points 0
+  set worst 0.0
+  set worst_name ""
+  foreach key [lsort [dict keys $samples]] {
+    lassign $key pin related timing_type table index_1 index_2
+    if {![string match *_constraint $table]} { continue }
+    set figure [dict create pin $pin related_pin $related timing_type $timing_type table $table \
+                  index_1 $index_1 index_2 $index_2]
+    set centre [dicorel::sigma::mean_agrees [nominal_value $committed $figure] [dict get $samples $key]]
+    incr points
+    set name "[dict get $ctx corner] [dict get $ctx cell] $timing_type $pin $table at $index_1, $index_2"
+    set ratio [expr {abs([dict get $centre mean] - [dict get $centre nominal])/[dict get $centre tolerance]}]
+    if {$ratio > $worst} {
+      set worst $ratio
+      set worst_name $name
+    }
+    if {![dict get $centre pass]} {
+      lappend failures [format "%s: sample mean %.6g ns of %d samples, nominal %.6g ns, tolerance %.6g ns" $name \
+                          [dict get $centre mean] [dict get $centre n] [dict get $centre nominal] [dict get $centre tolerance]]
+    }
+  }
+  set line [format "%s %s: %d constraint points, %d off their nominal value; largest distance %.2f of the tolerance, %s" \
+              [dict get $ctx corner] [dict get $ctx cell] $points [llength $failures] $worst $worst_name]
+  return [list $line $failures]
 }
 
 # CI Monte Carlo against the statistics in lib_dir
@@ -534,11 +665,97 @@ proc dicorel::montecarlo::ci_run {corners cells lib_dir} {
   set judged {}
   set last_transients {}
   foreach entry $plan {
-    lassign $entry corner cell_ctx cell_jobs rows
-    set judged [concat $judged [judge_ci $cell_ctx $rows [ci_values $cell_ctx $cell_jobs $results]]]
+    lassign $entry corner cell_ctx cell_jobs rows committed
+    set figures [ci_figure_list $cell_ctx]
+    set samples [figure_values $cell_ctx $figures $cell_jobs $results]
+    set judged [concat $judged [judge_figures $cell_ctx $rows $committed $figures $samples]]
     dict for {search counts} [search_transients $cell_jobs $results] {
       lappend last_transients [list $corner [dict get $cell_ctx cell] {*}$search] $counts
     }
+  }
+  return $judged
+}
+
+################################################################
+# SEED RULE OF MAKE LIB
+
+proc dicorel::montecarlo::reference_position {cell timing_type} {
+  dict for {group figure} [dict get $dicorel::ci_figures $cell] {
+    if {[dict get $figure timing_type] eq $timing_type} {
+      return [dict get $figure reference]
+    }
+  }
+  dicorel::fail 1516 "$cell has no reference point for $timing_type among its CI figures"
+}
+
+# Every sigma table of the statistics that the CI list leaves out, at the
+# reference point of its timing type. Delay tables are all CI figures.
+proc dicorel::montecarlo::seed_rule_figure_list {ctx rows} {
+  set cell [dict get $ctx cell]
+  set checked {}
+  foreach figure [ci_figure_list $ctx] {
+    lappend checked [list [dict get $figure pin] [dict get $figure related_pin] [dict get $figure timing_type] \
+                       [dict get $figure table] [dict get $figure sigma_type]]
+  }
+  set tables {}
+  foreach row $rows {
+    set key [list [dict get $row pin] [dict get $row related_pin] [dict get $row timing_type] \
+               [dict get $row table] [dict get $row sigma_type]]
+    if {$key ni $checked && $key ni $tables} {
+      lappend tables $key
+    }
+  }
+  set out {}
+  foreach key [lsort $tables] {
+    lassign $key pin related timing_type table sigma_type
+    if {$sigma_type eq "early_and_late"} {
+      dicorel::fail 1517 "$cell $related to $pin $table has sigma but is no CI figure"
+    }
+    lassign [reference_position $cell $timing_type] row column
+    set grid [dicorel::liberty::find_table [dict get $ctx kit_cell] $pin $related $timing_type $table]
+    lappend out [dict create name "$timing_type $pin $table $sigma_type" pin $pin related_pin $related \
+      timing_type $timing_type table $table sigma_type $sigma_type \
+      index_1 [index_value [dict get $grid index_1] $row] index_2 [index_value [dict get $grid index_2] $column] \
+      off_grid 0 run seed_rule]
+  }
+  return $out
+}
+
+# One deck a sample with CI's seed base, each table searched once
+proc dicorel::montecarlo::seed_rule_jobs {ctx committed rows} {
+  set pins [dicorel::char::flop_pins $ctx]
+  lassign $pins clock data out
+  set load [lindex [dict get [dicorel::liberty::find_table [dict get $ctx kit_cell] $out $clock rising_edge cell_rise] index_2] 0]
+  set entries {}
+  set searched {}
+  set label 0
+  foreach figure [seed_rule_figure_list $ctx $rows] {
+    set search [list [dict get $figure timing_type] [dict get $figure table]]
+    if {$search in $searched} { continue }
+    lappend searched $search
+    lappend entries [search_point $ctx $committed $rows [incr label] {*}$search \
+                       [reference_position [dict get $ctx cell] [dict get $figure timing_type]] $load]
+  }
+  if {$entries eq ""} {
+    return {}
+  }
+  set jobs {}
+  for {set k 1} {$k <= [count ci]} {incr k} {
+    lappend jobs [dicorel::char::timing_job [sample_context $ctx ci $k] $pins $entries seed_rule]
+  }
+  return $jobs
+}
+
+proc dicorel::montecarlo::seed_rule_run {corners cells lib_dir} {
+  lassign [run_set $corners $cells $lib_dir dicorel::montecarlo::seed_rule_jobs] plan jobs
+  set results [dicorel::run::batch $jobs]
+  set judged {}
+  foreach entry $plan {
+    lassign $entry corner cell_ctx cell_jobs rows committed
+    set figures [seed_rule_figure_list $cell_ctx $rows]
+    if {$figures eq ""} { continue }
+    set samples [figure_values $cell_ctx $figures $cell_jobs $results]
+    set judged [concat $judged [judge_figures $cell_ctx $rows $committed $figures $samples]]
   }
   return $judged
 }
@@ -631,7 +848,8 @@ proc dicorel::montecarlo::comparison_rows {jobs results} {
 ################################################################
 # SETTLEMENT
 
-# Settlement decks: the figure's point alone
+# Settlement decks: the figure's point alone, named by its point so that
+# two figures of a cell never share a run folder
 proc dicorel::montecarlo::settlement_jobs {ctx committed rows figure} {
   set pins [dicorel::char::flop_pins $ctx]
   lassign $pins clock data out
@@ -646,11 +864,83 @@ proc dicorel::montecarlo::settlement_jobs {ctx committed rows figure} {
     set entry [search_point $ctx $committed $rows 1 [dict get $figure timing_type] [dict get $figure table] \
                  [list $row $column] [lindex [dict get $grid index_2] 0]]
   }
+  set point [expr {[dict get $figure off_grid] ? "off_grid" : "reference"}]
+  set what [expr {[dict get $figure sigma_type] eq "early_and_late" ? "delay.$point"
+                  : "[dict get $figure timing_type].[dict get $figure table].$point"}]
   set jobs {}
   for {set k 1} {$k <= [count settlement]} {incr k} {
-    lappend jobs [dicorel::char::timing_job [sample_context $ctx settlement $k] $pins [list $entry] sample]
+    lappend jobs [dicorel::char::timing_job [sample_context $ctx settlement $k] $pins [list $entry] $what]
   }
   return $jobs
+}
+
+# Figures at one point share their settlement decks, so a name comes once
+proc dicorel::montecarlo::unique_jobs {jobs} {
+  set decks [dict create]
+  set out {}
+  foreach job $jobs {
+    set name [dict get $job name]
+    if {[dict exists $decks $name]} {
+      if {[dict get $decks $name] ne [dict get $job deck]} {
+        dicorel::fail 1532 "two different decks are named $name"
+      }
+      continue
+    }
+    dict set decks $name [dict get $job deck]
+    lappend out $job
+  }
+  return $out
+}
+
+# Row of lib/settled.tsv for a settlement run of a missed figure. The
+# interval is taken around the committed value as written, which the reader
+# checks; off the grid that value is interpolated and has more digits.
+proc dicorel::montecarlo::settlement_row {result value n} {
+  set committed [format %.6g [dict get $result committed]]
+  lassign [dicorel::sigma::interval $committed [dict get $result n]] low high
+  set point [expr {[dict get $result off_grid] ? "off_grid" : "reference"}]
+  set edge [expr {[string match *rise* [dict get $result table]] ? "rise" : "fall"}]
+  return [dict create cell [dict get $result cell] \
+    arc "[dict get $result corner]/[dict get $result related_pin]-[dict get $result pin]/[dict get $result timing_type]/$point" \
+    edge $edge table [dict get $result table] sigma_type [dict get $result sigma_type] \
+    index_1 [format %.6g [dict get $result index_1]] index_2 [format %.6g [dict get $result index_2]] \
+    ci_value [dict get $result value] ci_n [dict get $result n] \
+    settlement_value [format %.6g $value] settlement_n $n \
+    seed_base [dict get $dicorel::seed_bases settlement] committed $committed \
+    low [format %.6g $low] high [format %.6g $high]]
+}
+
+# Outcomes {key row ...}: a passing settlement leaves the listed misses, a
+# failing one stays with its arc left out and the settlement in its reason.
+# Both are kept in lib/settled.tsv, as a figure is settled once. Returns
+# {misses rows}.
+proc dicorel::montecarlo::apply_settlements {misses outcomes} {
+  set rows {}
+  foreach {key row} $outcomes {
+    if {![dict exists $misses $key]} {
+      dicorel::fail 1531 "settlement of $key, which is not listed"
+    }
+    if {[dicorel::sigma::settlement_passes $row]} {
+      dict unset misses $key
+    } else {
+      dict set misses $key "[dict get $misses $key]; [failed_text $row]"
+    }
+    lappend rows $row
+  }
+  return [list $misses $rows]
+}
+
+# lib/settled.tsv with new rows after the ones it holds
+proc dicorel::montecarlo::settled_text {path rows} {
+  set columns $dicorel::sigma::columns
+  set text "[join $columns \t]\n"
+  dict for {key row} [dicorel::sigma::read_settled $path] {
+    append text [join [lmap column $columns {dict get $row $column}] \t] "\n"
+  }
+  foreach row $rows {
+    append text [join [lmap column $columns {dict get $row $column}] \t] "\n"
+  }
+  return $text
 }
 
 # A row of lib/settled.tsv names its figure by cell, arc (CORNER/RELATED-PIN/
@@ -670,7 +960,9 @@ proc dicorel::montecarlo::build_counts_text {} {
   set text "Sigma comes from [count full] mismatch samples at every grid point of the CLK to Q group and of\n"
   append text "the setup and hold tables, and [count reference] at the reference points and the four grid points\n"
   append text "around each off-grid CI figure, seed base [dict get $dicorel::seed_bases full] (sample k has seed base + k).\n"
-  append text "The CI check then ran [count ci] samples a corner, seed base [dict get $dicorel::seed_bases ci].\n"
+  append text "The CI check then ran [count ci] samples a corner, seed base [dict get $dicorel::seed_bases ci], and the\n"
+  append text "seed rule of make lib as many at the reference point of every other sigma table, one deck a cell\n"
+  append text "and sample on the same seed base.\n"
   return $text
 }
 

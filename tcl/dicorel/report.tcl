@@ -111,6 +111,9 @@ proc dicorel::report::build_text {note corners cells written seconds workers sta
     set total [expr {$total + $value}]
   }
   append text "| ngspice time, all runs (s) | [format %.0f $total] |\n\n"
+  if {[dict get $stats cached] > 0} {
+    append text "Runs taken from the cache are not timed again, so the times below are those of the runs simulated.\n\n"
+  }
   if {$counts ne ""} {
     append text "$counts\n"
   }

@@ -217,6 +217,13 @@ proc dicorel::run::batch {jobs_list} {
   return $state(results)
 }
 
+# Counts and run times of two batches together
+proc dicorel::run::add_stats {first second} {
+  return [dict create cached [expr {[dict get $first cached] + [dict get $second cached]}] \
+            simulated [expr {[dict get $first simulated] + [dict get $second simulated]}] \
+            seconds [dict merge [dict get $first seconds] [dict get $second seconds]]]
+}
+
 proc dicorel::run::fill_pool {} {
   variable state
   while {$state(running) < [jobs] && [llength $state(queue)] > 0} {

@@ -1,6 +1,7 @@
 namespace eval dicorel::sigma {
   variable coverage {0.025 0.975}  ;# chi-square 95% interval
   variable floor 0.0005            ;# ns, closeness that passes whatever the interval
+  variable mean_floor 0.002        ;# ns, added to 3 standard errors of a sample mean
   variable columns {cell arc edge table sigma_type index_1 index_2 ci_value ci_n
                     settlement_value settlement_n seed_base committed low high}
   variable key_columns {cell arc edge table sigma_type index_1 index_2}
@@ -152,6 +153,26 @@ proc dicorel::sigma::judge {committed value n} {
   }
   set pass [expr {($value >= $low && $value <= $high) || abs($value - $committed) <= $floor}]
   return [dict create pass $pass low $low high $high committed $committed value $value n $n]
+}
+
+################################################################
+# MEAN AGAINST NOMINAL
+
+# The samples of a constraint point must centre on the committed nominal
+# value, within 3 standard errors plus 2 ps. A mean that close to a nominal
+# value farther than that from zero has its sign, so negated samples, which
+# also swap early and late, fail wherever the nominal value lies more than
+# half the tolerance from zero.
+proc dicorel::sigma::mean_agrees {nominal samples} {
+  variable mean_floor
+  check_samples $samples
+  if {![finite $nominal]} {
+    dicorel::fail 1717 "nominal value to check a sample mean against is not a number: '$nominal'"
+  }
+  set mean [mean $samples]
+  set tolerance [expr {3*[standard_deviation $samples]/sqrt([llength $samples]) + $mean_floor}]
+  return [dict create pass [expr {abs($mean - $nominal) <= $tolerance}] mean $mean nominal $nominal \
+            tolerance $tolerance n [llength $samples]]
 }
 
 ################################################################

@@ -38,7 +38,7 @@ proc dicorel::study::entries {ctx committed rows variants load_pf extra} {
         whole { set entry [dict replace $entry mode 0 start 0 probe_step 0] }
         load { set entry [dict replace $entry load [expr {$load_pf*1e-12}]] }
         reference { set entry [long_reference $entry $extra] }
-        default { dicorel::fail 1801 "unknown study variant '$variant' (known: ci whole load reference)" }
+        default { dicorel::fail 1931 "unknown study variant '$variant' (known: ci whole load reference)" }
       }
       lappend entries [dict replace $entry variant $variant]
     }
@@ -73,12 +73,17 @@ proc dicorel::study::values {jobs results} {
 # FIGURES
 
 # Ratio of early to late sigma, with a percentile bootstrap interval of
-# 95% from draws resamples on a fixed seed
+# 95% from draws resamples on a fixed seed (none for 0 draws). The bootstrap
+# wants 20 samples, so a resample seldom lacks a side; one that does stops
+# the run.
 proc dicorel::study::lean {values draws} {
   set sides [dicorel::sigma::semi_deviations $values]
   set ratio [expr {[dict get $sides early]/[dict get $sides late]}]
-  expr {srand(1)}
   set count [llength $values]
+  if {$draws > 0 && $count < 20} {
+    dicorel::fail 1935 "a bootstrap of the early to late ratio wants 20 samples, not $count"
+  }
+  expr {srand(1)}
   set ratios {}
   for {set draw 0} {$draw < $draws} {incr draw} {
     set resample {}
@@ -89,9 +94,14 @@ proc dicorel::study::lean {values draws} {
     lappend ratios [expr {[dict get $resampled early]/[dict get $resampled late]}]
   }
   set ratios [lsort -real $ratios]
+  set low ""
+  set high ""
+  if {$draws > 0} {
+    set low [lindex $ratios [expr {int(0.025*$draws)}]]
+    set high [lindex $ratios [expr {int(0.975*$draws) - 1}]]
+  }
   return [dict create early [dict get $sides early] late [dict get $sides late] \
-            early_n [dict get $sides early_n] late_n [dict get $sides late_n] ratio $ratio \
-            low [lindex $ratios [expr {int(0.025*$draws)}]] high [lindex $ratios [expr {int(0.975*$draws) - 1}]] \
+            early_n [dict get $sides early_n] late_n [dict get $sides late_n] ratio $ratio low $low high $high \
             mean [dicorel::sigma::mean $values] sigma [dicorel::sigma::standard_deviation $values] \
             skew [skewness $values]]
 }
@@ -166,7 +176,7 @@ proc dicorel_early_late_study {args} {
     keys {-corner -out -variants -samples -load -extra -lib_dir -jobs -note} flags {} 1
   foreach key {-corner -out} {
     if {![info exists keys($key)]} {
-      dicorel::fail 1802 "dicorel_early_late_study: $key is required"
+      dicorel::fail 1932 "dicorel_early_late_study: $key is required"
     }
   }
   dicorel::corner $keys(-corner)
@@ -176,11 +186,11 @@ proc dicorel_early_late_study {args} {
   set extra [expr {[info exists keys(-extra)] ? $keys(-extra) : 2000}]
   foreach {name value} [list -samples $samples -extra $extra] {
     if {![string is integer -strict $value] || $value < 1} {
-      dicorel::fail 1803 "dicorel_early_late_study: $name wants a positive whole number, not '$value'"
+      dicorel::fail 1933 "dicorel_early_late_study: $name wants a positive whole number, not '$value'"
     }
   }
   if {![string is double -strict $load_pf] || $load_pf <= 0} {
-    dicorel::fail 1804 "dicorel_early_late_study: -load wants a capacitance in pF, not '$load_pf'"
+    dicorel::fail 1934 "dicorel_early_late_study: -load wants a capacitance in pF, not '$load_pf'"
   }
   set lib_dir [expr {[info exists keys(-lib_dir)] ? $keys(-lib_dir) : [file join $dicorel::root lib]}]
   if {[info exists keys(-jobs)]} {

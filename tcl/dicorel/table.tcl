@@ -19,7 +19,7 @@ proc dicorel::table::segment {index x} {
   }
   set x0 [lindex $index $i]
   set x1 [lindex $index $i+1]
-  return [list $i [expr {($x - $x0)/($x1 - $x0)}]]
+  return [list $i [expr {double($x - $x0)/($x1 - $x0)}]]
 }
 
 proc dicorel::table::lookup {table x {y ""}} {

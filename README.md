@@ -47,9 +47,12 @@ also checks every written sigma table against those statistics
 (`make check-lvf`) and runs the CI Monte Carlo against them
 (`make check-sigma`). Other targets: `make lib` rebuilds `lib/` with full
 searches and the full Monte Carlo (about 1.5 hours on 6 cores), runs the CI
-Monte Carlo and writes a `signoff/pending` row for each sigma that misses
-the seed rule, and writes `reports/lib_build.md`; `make settle` runs one
-settlement for each such row; `make report` writes `reports/between_points.md`,
+Monte Carlo and the seed rule of every other sigma table, writes a
+`signoff/pending` row for each sigma that misses the seed rule unsettled,
+and writes `reports/lib_build.md`; `make settle` runs one settlement for
+each such row, after which `make lib` writes the settled tables back;
+`make second-source` runs the second simulation of constraint sigma;
+`make report` writes `reports/between_points.md`,
 `make signoff-report` runs signoff and writes its arcs figures to
 `reports/signoff_arcs.md`, `make correlate` writes the c17 per-arc table
 with `build/lib` to `build/per_arc.md`, `make per-arc` writes it with `lib/`
@@ -100,18 +103,22 @@ both corners (`reports/signoff_arcs.md`).
 
 Sigma at the reference points from `lib/*.sigma.tsv`, made by `make lib`
 (ps, samples in parentheses; constraint sigma is early below the sample
-mean and late above it):
+mean and late above it). The reference points are index positions, so
+their values differ by corner:
 
-| figure | hot | cold |
-|---|---|---|
-| CLK to Q cell_rise, CLK 0.0531 ns, 3.5 fF | 8.54 (200) | 23.24 (200) |
-| CLK to Q cell_fall | 6.81 (200) | 17.70 (200) |
-| CLK to Q rise_transition | 0.76 (200) | 4.34 (200) |
-| CLK to Q fall_transition | 0.84 (200) | 1.43 (200) |
-| setup of D rising, CLK 0.01 ns, D 0.5 ns, early | 28.85 (95) | 161.50 (94) |
-| setup of D rising, late | 26.59 (105) | 145.58 (106) |
-| hold of D rising, early | 25.63 (105) | 143.72 (107) |
-| hold of D rising, late | 27.74 (95) | 161.00 (93) |
+| figure | hot point | hot | cold point | cold |
+|---|---|---|---|---|
+| CLK to Q cell_rise | CLK 0.0531 ns, 3.50 fF | 8.54 (200) | CLK 0.0794 ns, 4.04 fF | 23.24 (200) |
+| CLK to Q cell_fall | same | 6.81 (200) | same | 17.70 (200) |
+| CLK to Q rise_transition | same | 0.76 (200) | same | 4.34 (200) |
+| CLK to Q fall_transition | same | 0.84 (200) | same | 1.43 (200) |
+| setup of D rising, early | CLK 0.01 ns, D 0.5 ns | 28.85 (95) | CLK 0.01 ns, D 2.5 ns | 161.50 (94) |
+| setup of D rising, late | same | 26.59 (105) | same | 145.58 (106) |
+| hold of D rising, early | same | 25.63 (105) | same | 143.72 (107) |
+| hold of D rising, late | same | 27.74 (95) | same | 161.00 (93) |
+
+The constraint searches load Q with 0.5 fF, the first load index of the
+kit's CLK to Q table, at both corners.
 
 A Monte Carlo sample of a cell is one deck with one instance of the cell.
 In the full build that deck holds one table, in CI every CI figure of the
@@ -121,13 +128,28 @@ reference point. A search inside a sample is a short search from the
 committed value, with probes one and two committed late sigmas out and
 guesses from the clock to Q growth (`doc/method.rst`, "Short search").
 
-The CI Monte Carlo of that `make lib` (50 samples a corner, seed base 5000)
-found CLK to Q cell_rise 20 to 22% above the committed value at both corners and
-at both CI points, just past the 0.80 to 1.20 interval, so the CLK to Q
-sigma tables are left out of `lib/` at both corners and the four figures
-stand in `signoff/pending` with both values. The one-deck samples gave
-these four CI values again to the last written digit, as the three decks a
-sample before them had. No settlement has been run.
+The CI Monte Carlo (50 samples a corner, seed base 5000) finds CLK to Q
+cell_rise 20 to 22% above the committed value at both corners and at both
+CI points, just past the 0.80 to 1.20 interval. `make settle` settled all
+four with 1000 samples each on seed base 9000: 9.22 and 9.81 ps at the hot
+reference and off-grid points against 8.54 and 9.19 ps committed, and
+24.31 and 25.41 ps at the cold ones against 23.24 and 24.61 ps, each inside
+the interval of the CI run (`lib/settled.tsv`). The CLK to Q sigma tables
+are in `lib/` at both corners, and CI prints the four figures as misses
+settled by their settlement runs. `make lib` gives the tables that CI does
+not check (setup and hold of D falling) a second seed at their reference
+points, 50 samples on CI's seed base, and all eight figures pass
+(`reports/lib_build.md`).
+
+The committed early and late sigma of setup and hold at the cold
+reference point differ by about 10%. 1000 fresh samples there give a
+symmetric spread (early to late 0.973 for setup and 1.026 for hold,
+`reports/early_late_cold_1000.md`), so that difference is the scatter of
+a 200-sample split. The sample mean of every constraint point is checked
+against the committed nominal value, which catches samples of the wrong
+sign, and `make second-source` checks early and late at both reference
+points with a deck and a bisection of its own
+(`reports/second_constraint_hot.md`, `reports/second_constraint_cold.md`).
 In CI (`make check-sigma`, 8 workers on a fresh clone) the 100 sample
 decks took 114 s, 6.3 s of ngspice a deck at the hot corner and 9.6 s at
 the cold, and a short search took 6.1 transients on average for setup and
