@@ -150,13 +150,14 @@ against the committed nominal value, which catches samples of the wrong
 sign, and `make second-source` checks early and late at both reference
 points with a deck and a bisection of its own
 (`reports/second_constraint_hot.md`, `reports/second_constraint_cold.md`).
-In CI (`make check-sigma`, 8 workers on a fresh clone) the 100 sample
-decks took 114 s, 6.3 s of ngspice a deck at the hot corner and 9.6 s at
-the cold, and a short search took 6.1 transients on average for setup and
-8.4 for hold at the hot reference point, 7.7 and 10.4 at the cold one.
-The three decks a sample before them took 214 s run the same way. On 2
-cores (`taskset -c 0,1`, in `.ci/run`) the CI Monte Carlo took 252 s.
-The setup and hold sigma is in `lib/`. signoff's own 50 mismatch samples
+
+In CI (`make check-sigma`, 8 workers, `.ci/run` on a fresh clone) the
+sample decks took 87 s, 5.1 s of ngspice a deck at the hot corner and
+7.6 s at the cold, and a short search took 6.1 transients on average for
+setup and 8.4 for hold at the hot reference point, 7.7 and 10.4 at the
+cold one. Under `taskset -c 0,1` the CI Monte Carlo took 261 s and the
+whole `.ci/run` 1194 s (570 s on 8 cores).
+Every sigma table of dfxtp_1 is in `lib/`. signoff's own 50 mismatch samples
 give 8.91 ps (rise) and 6.93 ps (fall) at the hot reference point, inside
 the seed rule's bounds around ours (`signoff run`, spec check).
 
