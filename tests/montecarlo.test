@@ -180,12 +180,7 @@ test mc-5.1 {the bounds of signoff's sigma rows are the seed rule's interval aro
 # ONE DECK A SAMPLE
 
 proc mc_committed {corner} {
-  set ctx [dicorel::char::cell_context [dicorel::char::context $corner] sky130_fd_sc_hd__dfxtp_1]
-  set lib [file join $dicorel::root lib]
-  set committed [dicorel::char::committed_cell [file join $lib [dicorel::char::library_file_name $ctx]] \
-                   sky130_fd_sc_hd__dfxtp_1]
-  set rows [dicorel::lvf::read_statistics [dicorel::montecarlo::statistics_file $lib $ctx]]
-  return [list $ctx $committed $rows]
+  dicorel::montecarlo::committed_set $corner sky130_fd_sc_hd__dfxtp_1 [file join $dicorel::root lib]
 }
 
 test mc-6.1 {a CI sample is one deck with one instance of the cell that holds every CI figure} -body {

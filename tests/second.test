@@ -26,7 +26,7 @@ proc negated {values} {
 ################################################################
 # VERDICT
 
-test second-1.1 {early, late, their counts, the mean check and the seed rule of a short list by hand} -body {
+test second-1.1 {early, late, their counts, the mean check and the seed rule of a short list against values worked from the definitions} -body {
   set verdict [dicorel::second::verdict $second_committed $second_short 6]
   second_figures $verdict {mean standard_error mean_bound mean_pass early early_n late late_n
                            early_low early_high early_pass late_low late_high late_pass pass}

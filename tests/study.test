@@ -1,12 +1,7 @@
 source [file join [file dirname [info script]] common.tcl]
 
 proc study_committed {corner} {
-  set ctx [dicorel::char::cell_context [dicorel::char::context $corner] sky130_fd_sc_hd__dfxtp_1]
-  set lib [file join $dicorel::root lib]
-  set committed [dicorel::char::committed_cell [file join $lib [dicorel::char::library_file_name $ctx]] \
-                   sky130_fd_sc_hd__dfxtp_1]
-  set rows [dicorel::lvf::read_statistics [dicorel::montecarlo::statistics_file $lib $ctx]]
-  return [list $ctx $committed $rows]
+  dicorel::montecarlo::committed_set $corner sky130_fd_sc_hd__dfxtp_1 [file join $dicorel::root lib]
 }
 
 ################################################################
@@ -60,7 +55,7 @@ for {set k 0} {$k < 40} {incr k} {
   lappend study_long [expr {-log(1 - ($k + 0.5)/40.0)}]
 }
 
-test study-2.1 {the lean of a fixed list: early and late, their ratio and the skewness by hand} -body {
+test study-2.1 {the lean of a fixed list: early and late, their ratio and the skewness against values worked from the definitions} -body {
   set lean [dicorel::study::lean $study_list 0]
   list [format %.4f [dict get $lean early]] [dict get $lean early_n] [format %.4f [dict get $lean late]] \
     [dict get $lean late_n] [format %.4f [dict get $lean ratio]] [format %.4f [dict get $lean skew]] \

@@ -334,12 +334,8 @@ proc dicorel_settle {args} {
     if {[dict exists $settled $key]} {
       dicorel::fail 916 "settle: $key was settled once and reopened; it stays listed"
     }
-    set ctx [dicorel::char::cell_context [dicorel::char::context [dict get $result corner]] [dict get $result cell]]
-    set file [file join $lib_dir [dicorel::char::library_file_name $ctx]]
-    set rows [dicorel::lvf::read_statistics [dicorel::montecarlo::statistics_file $lib_dir $ctx]]
-    set rows [lmap row $rows {expr {[dict get $row cell] eq [dict get $result cell] ? $row : [continue]}}]
-    set figure_jobs [dicorel::montecarlo::settlement_jobs $ctx \
-                       [dicorel::char::committed_cell $file [dict get $result cell]] $rows $result]
+    lassign [dicorel::montecarlo::committed_set [dict get $result corner] [dict get $result cell] $lib_dir] ctx committed rows
+    set figure_jobs [dicorel::montecarlo::settlement_jobs $ctx $committed $rows $result]
     lappend plan [list $key $result $ctx $figure_jobs]
     set jobs [concat $jobs $figure_jobs]
   }
@@ -404,12 +400,7 @@ proc dicorel_compare_searches {args} {
   }
   dicorel::run::set_progress 1
 
-  set ctx [dicorel::char::context $keys(-corner)]
-  set cell sky130_fd_sc_hd__dfxtp_1
-  set cell_ctx [dicorel::char::cell_context $ctx $cell]
-  set committed [dicorel::char::committed_cell [file join $lib_dir [dicorel::char::library_file_name $ctx]] $cell]
-  set rows [dicorel::lvf::read_statistics [dicorel::montecarlo::statistics_file $lib_dir $ctx]]
-  set rows [lmap row $rows {expr {[dict get $row cell] eq $cell ? $row : [continue]}}]
+  lassign [dicorel::montecarlo::committed_set $keys(-corner) sky130_fd_sc_hd__dfxtp_1 $lib_dir] cell_ctx committed rows
   set jobs [dicorel::montecarlo::comparison_jobs $cell_ctx $committed $rows $set $keys(-points) $samples]
   set results [dicorel::run::batch $jobs]
   set compared [dicorel::montecarlo::comparison_rows $jobs $results]

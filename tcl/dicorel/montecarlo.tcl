@@ -193,6 +193,15 @@ proc dicorel::montecarlo::statistics_file {lib_dir ctx} {
   return [file join $lib_dir [dicorel::writer::library_name [dict get $ctx header]].sigma.tsv]
 }
 
+# A cell at a corner with its committed library node and statistics rows
+# in lib_dir: {context committed rows}
+proc dicorel::montecarlo::committed_set {corner cell lib_dir} {
+  set ctx [dicorel::char::cell_context [dicorel::char::context $corner] $cell]
+  set committed [dicorel::char::committed_cell [file join $lib_dir [dicorel::char::library_file_name $ctx]] $cell]
+  set rows [dicorel::lvf::read_statistics [statistics_file $lib_dir $ctx]]
+  return [list $ctx $committed [lmap row $rows {expr {[dict get $row cell] eq $cell ? $row : [continue]}}]]
+}
+
 ################################################################
 # CI MONTE CARLO
 
@@ -429,16 +438,27 @@ proc dicorel::montecarlo::open_misses {results settled} {
     if {[dict get $result pass]} { continue }
     set key [miss_key $result]
     set reason [miss_reason $result]
-    if {[dict exists $settled $key]
-        && [dicorel::sigma::settled_status [dict get $settled $key] [dict get $result value]] eq "settled"} {
-      if {[dicorel::sigma::settlement_passes [dict get $settled $key]]} {
-        continue
-      }
-      append reason "; [failed_text [dict get $settled $key]]"
+    switch -- [settlement_state $settled $result] {
+      settled { continue }
+      failed { append reason "; [failed_text [dict get $settled [miss_key $result]]]" }
     }
     dict set out $key $reason
   }
   return $out
+}
+
+# none, settled, failed or reopened: a settlement holds while the CI value
+# it settled is unchanged
+proc dicorel::montecarlo::settlement_state {settled result} {
+  set key [miss_key $result]
+  if {![dict exists $settled $key]} {
+    return none
+  }
+  set settlement [dict get $settled $key]
+  if {[dicorel::sigma::settled_status $settlement [dict get $result value]] eq "reopened"} {
+    return reopened
+  }
+  return [expr {[dicorel::sigma::settlement_passes $settlement] ? "settled" : "failed"}]
 }
 
 proc dicorel::montecarlo::failed_text {settlement} {
@@ -537,16 +557,13 @@ proc dicorel::montecarlo::ci_verdict {results misses settled} {
     set arc [list [dict get $result corner] [dict get $result cell] [dict get $result pin] \
                [dict get $result related_pin] [dict get $result timing_type]]
     set text [result_text $result]
-    if {[dict exists $settled $key]} {
-      set settlement [dict get $settled $key]
-      if {[dicorel::sigma::settled_status $settlement [dict get $result value]] eq "reopened"} {
-        append text ", settlement reopened by a changed CI value"
-      } elseif {[dicorel::sigma::settlement_passes $settlement]} {
+    switch -- [settlement_state $settled $result] {
+      reopened { append text ", settlement reopened by a changed CI value" }
+      failed { append text ", [failed_text [dict get $settled $key]]" }
+      settled {
         append text ", a miss settled by its settlement run"
         lappend lines $text
         continue
-      } else {
-        append text ", [failed_text $settlement]"
       }
     }
     if {[dict exists $misses $key]} {

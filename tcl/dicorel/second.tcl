@@ -240,9 +240,9 @@ proc dicorel::second::verdict {committed samples count} {
     dicorel::fail 1909 "[llength $samples] sample values where $count samples were run"
   }
   set sides [dicorel::sigma::semi_deviations $samples]
-  set mean [dicorel::sigma::mean $samples]
-  set standard_error [expr {[dicorel::sigma::standard_deviation $samples]/sqrt($count)}]
   set check [dicorel::sigma::mean_agrees [dict get $committed nominal] $samples]
+  set mean [dict get $check mean]
+  set standard_error [expr {[dicorel::sigma::standard_deviation $samples]/sqrt($count)}]
   set out [dict create nominal [dict get $committed nominal] mean $mean standard_error $standard_error \
              mean_bound [dict get $check tolerance] mean_pass [dict get $check pass]]
   foreach side {early late} {
@@ -385,12 +385,9 @@ proc dicorel::second::check_tables {searches} {
 # Verdicts of one corner: {verdicts transients stats point context}
 proc dicorel::second::corner_run {corner searches samples lib_dir} {
   variable cell
-  set ctx [dicorel::char::cell_context [dicorel::char::context $corner] $cell]
+  lassign [dicorel::montecarlo::committed_set $corner $cell $lib_dir] ctx committed_cell rows
   set pins [dicorel::char::flop_pins $ctx]
   set point [point $ctx $searches]
-  set committed_cell [dicorel::char::committed_cell [file join $lib_dir [dicorel::char::library_file_name $ctx]] $cell]
-  set rows [dicorel::lvf::read_statistics [dicorel::montecarlo::statistics_file $lib_dir $ctx]]
-  set rows [lmap entry $rows {expr {[dict get $entry cell] eq $cell ? $entry : [continue]}}]
   set figures [dict create]
   foreach {timing_type table} $searches {
     dict set figures [list $timing_type $table] [committed $committed_cell $rows $pins $timing_type $table $point]

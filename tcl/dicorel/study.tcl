@@ -198,12 +198,7 @@ proc dicorel_early_late_study {args} {
   }
   dicorel::run::set_progress 1
 
-  set ctx [dicorel::char::context $keys(-corner)]
-  set cell sky130_fd_sc_hd__dfxtp_1
-  set cell_ctx [dicorel::char::cell_context $ctx $cell]
-  set committed [dicorel::char::committed_cell [file join $lib_dir [dicorel::char::library_file_name $ctx]] $cell]
-  set rows [dicorel::lvf::read_statistics [dicorel::montecarlo::statistics_file $lib_dir $ctx]]
-  set rows [lmap row $rows {expr {[dict get $row cell] eq $cell ? $row : [continue]}}]
+  lassign [dicorel::montecarlo::committed_set $keys(-corner) sky130_fd_sc_hd__dfxtp_1 $lib_dir] cell_ctx committed rows
   set entries [dicorel::study::entries $cell_ctx $committed $rows $variants $load_pf $extra]
   set jobs [dicorel::study::jobs $cell_ctx $committed $rows $entries $samples]
   set values [dicorel::study::values $jobs [dicorel::run::batch $jobs]]
