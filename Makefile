@@ -13,11 +13,13 @@ all: setup
 setup:
 	@scripts/setup
 
-# Full characterisation, committed
+# Full Monte Carlo of CELLS (every cell with LVF when empty), then the
+# nominal tables, CI check and seed rule of every built cell, committed
+CELLS ?=
 lib: setup
-	$(DICOREL) scripts/write_lib.tcl -out_dir lib -sigma full -jobs $(JOBS) \
-	  -note "made by make lib (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full)" \
-	  -report reports/lib_build.md
+	$(DICOREL) scripts/write_lib.tcl -out_dir lib -sigma full -jobs $(JOBS) $(if $(strip $(CELLS)),-cells "$(strip $(CELLS))") \
+	  -note "made by make lib$(if $(strip $(CELLS)), CELLS=\"$(strip $(CELLS))\") (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full$(if $(strip $(CELLS)), -cells \"$(strip $(CELLS))\"))" \
+	  -report reports/lib_build.md -cell_reports reports/lib_build
 
 unit: setup
 	$(DICOREL) tests/all.tcl

@@ -5,8 +5,9 @@ The table keeps every finding against the plan with the case that showed it,
 how it was met and what covers it now. Findings DR-1 to DR-9 came from the
 first review of the plan, DR-10 to DR-21 from its second and third rounds,
 DR-22 to DR-26 from its fourth, on one deck a sample and short searches,
-and DR-27 to DR-30 from its fifth, on early and late sigma, second seeds
-and settlements.
+DR-27 to DR-30 from its fifth, on early and late sigma, second seeds and
+settlements, and DR-31 to DR-36 from its sixth, on the full build cell by
+cell.
 SR-1 to SR-3 came from a second review, which was done by reading the plan
 and was checked here by running the parts that exist. R-2 to R-9 came from
 a review of the first cell, which measured dfxtp_1 again with decks of its
@@ -79,8 +80,9 @@ own. A finding whose part is not built yet points at its row in
      - serious
      - Bracketed search, include-list load, 200 samples only at reference
        points.
-     - ``reports/lib_build.md`` records the full build, nominal and Monte
-       Carlo, with its sample counts and time.
+     - ``reports/lib_build/sky130_fd_sc_hd__dfxtp_1.md`` records
+       dfxtp_1's full Monte Carlo with its sample counts and time, and
+       ``reports/lib_build.md`` every ``make lib``.
    * - SR-1
      - The CI Monte Carlo holds all 38 constraint reference points of a
        corner, about 60 s a deck, so 50 samples at two corners take 50
@@ -381,7 +383,8 @@ own. A finding whose part is not built yet points at its row in
        from 200 samples. With the grid points of one sample drawn in one
        deck their errors are shared, which is the case DR-12 worked; drawn
        independently, as in sigma-4.1, the rate is lower (5.65%).
-     - the full build's sample counts in ``reports/lib_build.md``;
+     - the full build's sample counts in
+       ``reports/lib_build/sky130_fd_sc_hd__dfxtp_1.md``;
        ``tests/sigma.test`` sigma-4.1.
    * - DR-15
      - A clamped lookup is caught by the off-grid figure only where
@@ -436,7 +439,7 @@ own. A finding whose part is not built yet points at its row in
        miss search-1.9, a fail island at a probe); mc-6.3 (short search and
        whole-range bisection agree in the same deck, setup and hold, 5
        samples a corner); the full build with the short search
-       (``make lib``, ``reports/lib_build.md``), which moved the cold
+       (``make lib`` at commit 7dda261), which moved the cold
        statistics at five points by 0.05% at most (R-17).
    * - DR-26
      - CI reached 73 min on 2 cores with a setup and a hold table on six
@@ -493,7 +496,8 @@ own. A finding whose part is not built yet points at its row in
        mc-9.1 to 9.5 (committed early and late swapped miss, negated
        samples fail), ``tests/second.test`` second-1.2 and 1.3;
        ``reports/second_constraint_hot.md`` and ``_cold.md``; the mean
-       lines of ``reports/lib_build.md`` and of every CI run.
+       lines of ``reports/lib_build/sky130_fd_sc_hd__dfxtp_1.md`` and of
+       every CI run.
    * - DR-29
      - The sigma tables outside the CI list (dfxtp_1 setup and hold of D
        falling) went into the library on one seed.
@@ -523,6 +527,97 @@ own. A finding whose part is not built yet points at its row in
      - ``lib/settled.tsv``; ``make check-sigma`` in every CI run (settled
        figures printed as such); mc-9.9 (reopened by a change in the last
        written digit), mc-9.10 and 9.13 (a failed settlement stays listed).
+   * - DR-31
+     - nand2_1 joins our Liberty at build step 3 with nominal tables only,
+       with its LVF due at step 5. A writer that fails on every built cell
+       without statistics would fail CI from that landing on.
+     - serious
+     - ``lvf_cells`` in ``config.tcl`` lists the cells that carry LVF,
+       beside ``built_cells`` (today dfxtp_1 only). A listed cell without
+       rows in the statistics file stops the LVF writer by name
+       (dicorel-1815). A built cell that is not listed is written with
+       nominal tables only, and the cell table of ``reports/lib_build.md``
+       says so. A listed cell that is not built stops every command
+       (dicorel-5).
+     - ``tests/build.test`` build-3.1 (the unlisted cell is written without
+       ``ocv_sigma`` groups), build-3.2 (the listed cell without statistics
+       fails by name), build-2.3, build-6.1.
+   * - DR-32
+     - The sdfxtp_1 item changes the shared deck template and runs
+       ``make lib`` for sdfxtp_1 only. The older cells keep their pending and
+       settled rows byte for byte while CI draws their samples anew, so
+       settled misses reopen and a listed miss that now passes fails CI.
+       Only a full Monte Carlo of every cell, about 9 h, rewrote those rows.
+     - serious
+     - ``make lib CELLS="..."`` runs the full Monte Carlo of the named
+       cells only, replaces their rows in the statistics files and keeps
+       every other cell's rows, sorted by cell and key. Every ``make lib``
+       rebuilds the nominal tables of every built cell, runs the CI check
+       and its seed rule for every cell with LVF whose fingerprint holds,
+       rewrites every ``sigma:`` and ``fingerprint:`` row of
+       ``signoff/pending`` and decides again on every settlement.
+     - ``tests/build.test`` build-1.1 and 1.2 (a by-name build of the
+       stand-in ``standin_flop`` leaves dfxtp_1's statistics lines and
+       ``lib/settled.tsv`` byte for byte, removes the stand-in's old rows
+       and rewrites or removes dfxtp_1's pending row), build-1.3 and 1.4
+       (sort order), build-2.1 and 2.2 (CELLS errors 903, 917, 918 and 919
+       before any run).
+   * - DR-33
+     - The dlclkp_2 item changes the glitch rule that removal, latch hold
+       and clock gating hold share, and rebuilds dlclkp_2 only. dfrtp_4's
+       removal and dlxtp_1's latch hold get new nominal values and keep
+       sigma measured under the old rule. No CI figure uses that rule, so
+       CI passes.
+     - serious
+     - Each cell's statistics carry a fingerprint at each corner in
+       ``lib/fingerprints.tsv``: the SHA-256 of its full-build decks of one
+       sample without seed, search starts and comments, with every include
+       replaced by its file's hash (``doc/method.rst``, "Fingerprint").
+       ``make lib``, ``make`` and ``make check-sigma`` compute it again
+       without simulating. A cell whose fingerprint differs has its sigma
+       left out at that corner and its CI figures not judged, and
+       ``make lib`` lists it with both fingerprints. ``make check-sigma``
+       fails on a stale cell without a row and on a row whose fingerprint
+       holds.
+     - ``tests/build.test`` build-4.1 to 4.10, in particular build-4.3 (push-out
+       1.1 to 1.12 in a copy of the package, in a child ``sta``, leaves
+       dfxtp_1 stale at both corners with both fingerprints in its pending
+       rows) and build-4.4 (a comment changed in the deck template of a
+       copy changes nothing).
+   * - DR-34
+     - dfxtp_1's 33,620 s of ngspice split into about 3,550 s of CLK to Q
+       and 7,500 s a constraint table. sdfxtp_1 has 12 of the 38
+       constraint tables, so its build takes about 3.3 h on 8 cores, and
+       all seven cells about 11 h. A first build has no committed late
+       sigma for its short searches and costs more.
+     - minor
+     - The budget of the full build is set by constraint table. Each
+       cell's first build is timed in its closing note and in its report
+       ``reports/lib_build/CELL.md``.
+     - The build times in ``reports/lib_build/CELL.md``. The cell issues of
+       dfrtp_4, sdfxtp_1 and edfxtp_1, dlxtp_1 and dlclkp_2 meet it.
+   * - DR-35
+     - After a by-name build of another cell, dfxtp_1's nominal tables in
+       ``lib/`` come from that run and its statistics from an earlier one,
+       and its own report names only the earlier one.
+     - minor
+     - ``reports/lib_build.md``, written by every ``make lib``, says that
+       every built cell's nominal tables come from that build, and gives
+       for every built cell the run that made its statistics (from
+       ``lib/fingerprints.tsv``) and where its LVF is written or left out.
+     - ``tests/build.test`` build-6.1 (the cell table).
+   * - DR-36
+     - dfrtp_4's CLK to Q arc has four CI figures a corner, so a correct
+       table loses its sigma to a false miss about 28% of the time, mostly
+       at both corners together because seeds are shared. The swap patch
+       then changes nothing and its ``[[fault]]`` entry fails.
+     - minor
+     - Not built yet. The swap fault on dfrtp_4 stands in
+       ``signoff/pending`` as ``plan:fault:rise_fall_swap_dfrtp_4``, and
+       the dfrtp_4 cell issue settles a miss on that arc before the fault
+       lands.
+     - The ``[[fault]]`` entry itself once it lands, which fails while its
+       target tables are absent.
    * - R-15
      - ``dicorel_settle`` reused the loop variable of its settlement key in
        the loop over collected samples, so a settled miss kept its pending
@@ -612,3 +707,43 @@ own. A finding whose part is not built yet points at its row in
      - The report adds the counts and times of every batch, and says that
        runs from the cache are not timed again.
      - ``tests/run.test`` run-2.6; ``reports/lib_build.md``.
+   * - R-25
+     - lvf-3.12 let the verdict lines that
+       ``dicorel::lvf::check_directory`` prints (``cold
+       dicorel_ss_n40C_1v60: FAIL, dicorel-1807 ...``) reach CI's output,
+       where they read like a failing check.
+     - minor
+     - The test captures the lines and matches them. No other test prints
+       such lines. sigma-4.1 prints a false-miss rate line, which is not a
+       verdict.
+     - ``tests/lvf.test`` lvf-3.12.
+   * - R-26
+     - The mutant ``< 0`` to ``<= 0`` in the load check of
+       ``tcl/dicorel/arcs.tcl`` survived, because no test read a row of
+       0 fF.
+     - minor
+     - Test added. With the mutant in a copy of the package,
+       ``tests/arcs.test`` gave 26 passed and 1 failed.
+     - ``tests/arcs.test`` arcs-2.7 (the 0 fF rows of
+       ``tests/cases/arcs/zero_load.tsv`` are read, and the negative load
+       of ``negative_load.tsv`` fails with error 1214 naming line 3).
+   * - R-27
+     - The pending row ``listed:lvf-4.3`` named an issue number where it
+       should name the test and what it gives.
+     - minor
+     - The row names ``tests/lvf.test`` lvf-4.3 and what it gives
+       (dicorel-1403, a child ``sta`` killed by SIGSEGV, where the slack
+       report is expected).
+     - ``tests/lvf.test`` lvf-4.3, which prints what the child gave on
+       every test run.
+   * - R-28
+     - A settlement held while its CI value was unchanged, whatever the
+       committed value. A full build by name changes a cell's committed
+       values but need not move its CI values, so the cell could keep a
+       settlement judged against its old committed value.
+     - serious
+     - A settlement holds only while its CI value and the committed value
+       it was judged against are both unchanged at ``%.6g``. CI prints a
+       reopened one as reopened by a changed CI or committed value.
+     - ``tests/build.test`` build-5.1 (a committed value moved in its sixth
+       digit reopens the settlement, one moved in its seventh does not).

@@ -519,8 +519,8 @@ takes in the first probe is taken for the crossing (search-1.9). The
 bisection does not see such an island either when none of its tries lands
 on it.
 
-The full build uses the short search too. A run of it (``make lib``,
-``reports/lib_build.md``) gave the statistics committed before it again at
+The full build uses the short search too. A run of it (``make lib`` at
+commit 7dda261) gave the statistics committed before it again at
 the hot corner to the last digit, and at the cold corner at all but five
 points, where they moved by 0.05% at most. At those five points
 ``dicorel_compare_searches`` (``scripts/compare_searches.tcl``) ran the
@@ -553,7 +553,8 @@ SIGMA_TYPE/POINT`` with both values and the interval. ``make lib`` runs the
 check and writes those rows itself. CI fails when a figure whose arc is in
 the library misses and when a listed miss passes. ``make settle`` runs the
 settlement of each listed miss and commits it in ``lib/settled.tsv``; CI
-accepts a passing settlement while the figure's CI value is unchanged.
+accepts a passing settlement while the figure's CI value and its committed
+value are unchanged.
 
 ``make lib`` also gives every other sigma table a second seed. At the
 reference point of each table the CI list leaves out (for dfxtp_1 the
@@ -562,8 +563,8 @@ samples on CI's seed base, one deck a cell and sample holding one short
 search a table. A miss there is listed and left out like a CI miss and is
 settled the same way. CI cannot run it again, so it stays listed until it
 is settled. ``make lib`` reads ``lib/settled.tsv`` too, so that it and CI
-leave out the same arcs: a settled figure whose value is unchanged is not
-listed, and a failed settlement stays listed with its value in the reason.
+leave out the same arcs: a settled figure whose CI and committed values
+are unchanged is not listed, and a failed settlement stays listed with its value in the reason.
 A figure is settled once, and ``make settle`` refuses one that
 ``lib/settled.tsv`` already holds. After ``make settle``, ``make lib``
 (every run then comes from the cache) writes the settled tables back.
@@ -577,9 +578,178 @@ value lies more than half the tolerance from zero. ``make lib`` checks
 every grid point of the full build and writes no statistics when one
 fails; the CI check and the seed rule of ``make lib`` check their own
 points and fail on a miss, whether or not the figure is listed. In the
-full build (``make lib``, ``reports/lib_build.md``) the largest distance
+full build of dfxtp_1 (``reports/lib_build/sky130_fd_sc_hd__dfxtp_1.md``)
+the largest distance
 was 0.53 of the tolerance at the hot corner (setup of D falling at CLK
 0.01 ns, D 1.5 ns) and 0.29 at the cold corner, over 36 points a corner.
+
+Full build by cell
+~~~~~~~~~~~~~~~~~~
+
+The full build runs one cell at a time, because it is long (dfxtp_1's took
+33,620 s of ngspice, 5911 s on 6 workers) and a new machine has no run
+cache. ``make lib CELLS="..."`` (``dicorel_write_lib -sigma full -cells
+...``) runs the full Monte Carlo of the named cells only. Without CELLS it
+runs it for every cell that carries LVF. The named cells' rows in
+``lib/dicorel_*.sigma.tsv`` are replaced and every other cell's rows are
+kept as read. The rows are sorted by cell and then by pin, related_pin,
+timing_type, table, index_1, index_2 and sigma_type, so a rebuild of one
+cell never moves the rows of another. The committed files were already in
+that order (test build-1.4).
+
+Every ``make lib``, with or without CELLS, then works on all cells:
+
+- the nominal tables of every built cell (``dicorel::built_cells``) are
+  rebuilt with full searches;
+- the CI check and the seed rule of ``make lib`` run at the reference
+  points of every cell with LVF whose fingerprint holds (below);
+- every ``sigma:`` and ``fingerprint:`` row of ``signoff/pending`` is
+  written again, and rows of other kinds are kept;
+- every settlement in ``lib/settled.tsv`` is decided again;
+- the Liberty of every built cell is written from the rebuilt tables and
+  all committed statistics, so ``[[rebuilt]]`` still holds.
+
+A change to the shared deck template or to a measurement rule therefore
+shows in the CI figures of every cell at the next ``make lib``, whichever
+cell was named, and a cell whose figures it moves is listed, settled or
+rebuilt by name like any other miss. A settlement holds only while both its
+CI value and the committed value it was judged against are unchanged
+(see Settlements), so a cell rebuilt by name does not keep a settlement
+judged against its old statistics.
+
+Tests build-1.1 and 1.2 run the merge and the verdict step of a by-name
+build of a stand-in cell (``standin_flop``). dfxtp_1's statistics lines and
+``lib/settled.tsv`` stay byte for byte, the stand-in's old rows go,
+including those of the point 1.5 that its new grid no longer has, and
+dfxtp_1's pending row is written again when its CI figure moves and removed
+when the figure now passes. Test build-1.3 sorts the rows the same way
+from either input order.
+
+``make lib`` writes two kinds of report:
+
+- ``reports/lib_build/CELL.md`` for each named cell: the run, the
+  fingerprint of each corner, the runs of that cell with their ngspice
+  time, the mean checks, and the CI and seed-rule lines of that run;
+- ``reports/lib_build.md`` on every run: the build, a note that every
+  built cell's nominal tables come from it, a table of every built cell
+  with the run that made its statistics (from ``lib/fingerprints.tsv``) and
+  where its LVF is written or left out, then the run figures, the CI and
+  seed-rule lines and the runs by corner and kind.
+
+The arguments are checked before any run:
+
+.. list-table:: Errors of make lib CELLS
+   :header-rows: 1
+
+   * - error
+     - case
+   * - dicorel-903
+     - CELLS names a cell outside the plan, or no cell. The message lists
+       the plan's cells.
+   * - dicorel-917
+     - a cell of the plan that is not built yet
+   * - dicorel-918
+     - a built cell without LVF
+   * - dicorel-919
+     - ``-cells`` without ``-sigma full``
+
+Cells with LVF
+~~~~~~~~~~~~~~
+
+``tcl/dicorel/config.tcl`` lists the cells that carry LVF in ``lvf_cells``,
+beside ``built_cells``. Today both hold dfxtp_1 alone. A cell can join the
+library with nominal tables ahead of its LVF (nand2_1 is planned that way).
+A built cell that is not listed is written with nominal tables only, and
+the cell table of ``reports/lib_build.md`` says so ("none, as the cell is
+not listed in dicorel::lvf_cells"). A listed cell with no rows in the
+statistics file stops the LVF writer with the cell's name (dicorel-1815).
+No listed cell can therefore enter the written library without its own
+full build. A listed cell that is not built stops every command (dicorel-5). Tests
+build-3.1 and 3.2 cover the unlisted and the listed case, and build-2.3 the
+cell that is not built.
+
+Fingerprint
+~~~~~~~~~~~
+
+A change that no CI figure exercises, such as the glitch rule of removal
+and latch hold, would leave sigma in the library that was measured under
+the old rule. Each cell's statistics therefore carry a fingerprint of the
+measurement that made them, one for each corner.
+
+The fingerprint is the SHA-256 of the full build's decks of one sample
+(for dfxtp_1 the CLK to Q grid deck and the four constraint-table decks).
+They are expanded with the corner's mismatch models, without the seed
+option and without search starts, so every search is in mode 0 over its
+whole range. Comment and blank lines are dropped, and every ``.include`` is
+replaced by the hash of its file, taken the same way and recursively: the
+model include list, the kit's model files and the C-extracted netlist. The
+fingerprint therefore covers:
+
+- the deck template and the schedules;
+- the measurement constants: push-out, growth floor, guess and widen
+  limits, thresholds, VDD, temperature and the kit's index values;
+- the cell netlist and the model files.
+
+Seeds, search starts and comments are left out, and no path enters it. A
+new committed nominal value moves only the search starts and keeps the
+fingerprint, as it keeps the draw. The fingerprint takes about 0.1 s a cell
+and corner once the model files are hashed, and 1.7 s the first time.
+
+The full build takes the fingerprint of each named cell before its runs and
+writes it with the run to ``lib/fingerprints.tsv``, tab separated, with a
+header line of these columns in this order and one row a cell and corner,
+sorted by cell and corner:
+
+.. list-table:: Columns of lib/fingerprints.tsv
+   :header-rows: 1
+
+   * - column
+     - contents
+   * - ``cell``, ``corner``
+     - the cell and the corner name (``hot``, ``cold``)
+   * - ``fingerprint``
+     - SHA-256 in lower-case hex
+   * - ``run``
+     - the note of the ``make lib`` that made the statistics and its
+       commit, for example ``made by make lib CELLS="..." (...), at commit
+       abc1234``
+
+A missing, garbled or doubled record fails (dicorel-2102 to 2107).
+
+``make lib``, ``make`` and ``make check-sigma`` compute the fingerprint
+again, which needs no simulation. Where it differs from the committed one,
+at that corner:
+
+- the cell's sigma is left out of the written library;
+- its CI figures and the seed rule of ``make lib`` are not run or judged;
+- ``make lib`` writes the row ``fingerprint:CORNER/CELL  statistics made
+  under fingerprint OLD, the tree gives NEW; sigma left out until make lib
+  CELLS=CELL runs again`` in ``signoff/pending``;
+- ``make check-lvf`` takes the listed rows as left out.
+
+``make check-sigma`` fails when a cell's fingerprint differs and no row
+lists it, and when a row lists a cell whose fingerprint holds. Test
+build-4.3 changes the push-out from 1.1 to 1.12 in a copy of the package
+and computes the fingerprint in a child ``sta``. dfxtp_1 is then stale at
+both corners, with both fingerprints in its pending rows. A changed comment
+in the deck template of a copy changes nothing (build-4.4), and seeds,
+starts and comment lines leave the fingerprint as it is (build-4.2). Tests
+build-4.5 to 4.10 cover the left-out sigma, bad records, the sort order,
+the verdict of ``make check-sigma`` and the pending rows of other kinds.
+
+dfxtp_1's statistics were made before the fingerprint existed. Their
+records were given the fingerprint of the tree at commit a9245d8, hot
+``12a16be588fcd11550aa69c0cb757a0b95116ba53e1deebc8d85552e7ec13b63`` and
+cold ``3f08a4bb8d0eb08e2fb73781f9b63212e5049eed402f88b93249304f5266bd63``,
+computed by running the fingerprint code against the package and the deck
+templates of that commit. Today's tree gives the same two values
+(build-4.1). We take these values to stand for the decks that made the
+statistics. At a9245d8 ``make lib`` took all 2,220 of its runs from the run cache of
+the full build, and a cache key is the SHA-256 of the whole expanded deck
+with every include replaced by its file's content hash. Every full-build
+deck that tree expanded was therefore byte for byte the deck that had been
+simulated, and the fingerprint decks are those decks less the seed and the
+starts.
 
 Second source of constraint sigma
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -720,9 +890,12 @@ fields, a value that is not a number or not in its list, a repeated key and
 ``low`` or ``high`` that is not the interval of ``committed`` at ``ci_n``. A
 missing file holds no settlement.
 
-A settled figure stays settled while its CI value, written with ``%.6g``,
-equals the settled ``ci_value``. Any change that moves the written CI value
-reopens the miss.
+A settled figure stays settled while its CI value and the committed value
+it was judged against, both written with ``%.6g``, equal the settled
+``ci_value`` and ``committed``. Any change that moves either reopens the
+miss, and CI prints it as reopened by a changed CI or committed value. A
+committed value 0.00250001 ns against a settled 0.0025 ns reopens it, and
+0.002500001 ns does not (build-5.1).
 
 LVF
 ---

@@ -15,13 +15,14 @@ set leave_out {}
 if {[info exists keys(-leave_out)]} {
   set leave_out $keys(-leave_out)
 }
-# arcs whose sigma misses the seed rule, from their rows in signoff/pending
+# Arcs of listed sigma misses and cells of listed stale statistics
 set pending [file join $dicorel::root signoff pending]
 if {[info exists keys(-pending)]} {
   set pending $keys(-pending)
 }
 set by_corner [dict create]
-foreach arc [dicorel::montecarlo::left_out [dicorel::montecarlo::listed_misses $pending]] {
+foreach arc [concat [dicorel::montecarlo::left_out [dicorel::montecarlo::listed_misses $pending]] \
+               [dict values [dicorel::fingerprint::listed $pending]]] {
   dict lappend by_corner [lindex $arc 0] [lrange $arc 1 end]
 }
 dicorel::lvf::check_directory $keys(-lib_dir) $statistics_dir $leave_out $by_corner

@@ -146,6 +146,16 @@ test arcs-2.6 {a bad edge is named in its message, after the row's place when th
   list $bare $placed
 } -result {{dicorel-1213: edge 'up' is neither rise nor fall} {dicorel-1213: rows.tsv line 4: edge 'up' is neither rise nor fall}}
 
+test arcs-2.7 {a load of 0 fF is read and a negative load fails with its line} -body {
+  set out {}
+  foreach row [dicorel::arcs::read_rows [arcs_case zero_load.tsv]] {
+    lappend out [dict get $row load_ff] [format %.2f [dict get $row error_pct]]
+  }
+  catch {dicorel::arcs::read_rows [arcs_case negative_load.tsv]} msg
+  lappend out [error_code {dicorel::arcs::read_rows [arcs_case negative_load.tsv]}] \
+    [regexp -inline {negative_load.tsv line .*} $msg]
+} -result {0.0 -4.00 0.0 4.00 1214 {{negative_load.tsv line 3: ngspice delay must be positive and load not negative (50.0 ps, -0.01 fF)}}}
+
 ################################################################
 # HISTOGRAMS, MISSES, MEDIANS
 

@@ -1,6 +1,6 @@
 source [file join [file dirname [info script]] common.tcl]
 
-# Child sta runs write under build/test/lvf.
+# Build folder of child runs
 set lvf_saved_build [expr {[info exists ::env(DICOREL_BUILD)] ? $::env(DICOREL_BUILD) : ""}]
 set lvf_dir [test_build_dir lvf]
 set ::env(DICOREL_BUILD) $lvf_dir
@@ -21,7 +21,7 @@ proc lvf_rows {} {
   dicorel::lvf::read_statistics $::lvf_statistics
 }
 
-# Cells of the committed hot library, with LVF from ROWS
+# Committed cells with LVF
 proc lvf_write {path rows {leave_out {}}} {
   set cells [dicorel::lvf::without_sigma [lindex [dicorel::writer::read_back $::lvf_committed] 1]]
   set header [dicorel::liberty::read_header [dicorel::kit_liberty hot]]
@@ -43,8 +43,7 @@ proc lvf_group {path pin timing_type} {
   error "no $timing_type group on $pin in $path"
 }
 
-# A copy of the fresh library with its text passed through SCRIPT, which
-# reads and sets the variable text.
+# Edited copy of fresh library
 proc lvf_edited {name script} {
   set text [dicorel::read_file $::lvf_fresh]
   eval $script
@@ -53,7 +52,7 @@ proc lvf_edited {name script} {
   return $path
 }
 
-# Offset of the last of PATTERNS, each found after the one before
+# Chained pattern search
 proc lvf_find {text patterns} {
   set at -1
   foreach pattern $patterns {
@@ -65,13 +64,13 @@ proc lvf_find {text patterns} {
   return $at
 }
 
-# TEXT with OLD, found as the last of PATTERNS, replaced by NEW
+# Replace after chained patterns
 proc lvf_replace {text patterns old new} {
   set at [lvf_find $text [concat $patterns [list $old]]]
   return [string replace $text $at [expr {$at + [string length $old] - 1}] $new]
 }
 
-# The check's result, or its error number and message
+# Check result or failure
 proc lvf_check {liberty {statistics ""} {leave_out {}}} {
   if {$statistics eq ""} {
     set statistics $::lvf_statistics
@@ -162,7 +161,7 @@ test lvf-2.2 {every table gets its sigma groups under Liberty names only} -body 
     early [regexp -all {sigma_type : "early"} $text] late [regexp -all {sigma_type : "late"} $text]
 } -result {ocv_sigma_cell_rise 1 ocv_sigma_cell_fall 1 ocv_sigma_rise_transition 1 ocv_sigma_fall_transition 1 ocv_sigma_rise_constraint 4 ocv_sigma_fall_constraint 4 constraiint 0 early_and_late 4 early 4 late 4}
 
-# Line continuations of the values are joined, as braces in Tcl would.
+# Continuations joined
 test lvf-2.3 {one sigma group as written} -body {
   set text [dicorel::read_file $lvf_fresh]
   set at [lvf_find $text {{timing_type : "hold_rising"} ocv_sigma_fall_constraint ocv_sigma_fall_constraint}]
@@ -316,7 +315,7 @@ test lvf-3.5 {a table that the statistics lack fails} -body {
   lvf_check $lvf_fresh $statistics
 } -match glob -result {1811 {*.sigma.tsv: sky130_fd_sc_hd__dfxtp_1 Q from CLK (rising_edge) ocv_sigma_cell_rise early_and_late is written but not in the statistics (1 difference in all)}}
 
-# The hold sigma at the first grid point is 0.0021; the written precision is %.6g.
+# The hold sigma at the first grid point is 0.0021 and is written at %.6g.
 foreach {case value result} {
   seventh_digit 0.002100001 {tables 12 left_out 0}
   sixth_digit 0.00210001 {1811 {*.sigma.tsv: sky130_fd_sc_hd__dfxtp_1 D from CLK (hold_rising) ocv_sigma_rise_constraint early at 0.01, 0.01: written 0.00210001, statistics 0.0021 (1 difference in all)}}
@@ -358,7 +357,8 @@ test lvf-3.10 {a missing or garbled Liberty fails} -body {
     [lindex [lvf_check $lvf_fresh [file join $lvf_cases garbled_value.sigma.tsv]] 0]
 } -result {4 103 1803}
 
-# A command in DIR, with the build folder of its own package
+# Command run in DIR. DICOREL_BUILD is unset to keep the build files of
+# the child under its own package.
 proc lvf_run {dir args} {
   set status [catch {exec env -u DICOREL_BUILD sh -c {cd "$1" && shift && exec "$@"} sh $dir {*}$args 2>@1} output]
   return [list $status $output]
@@ -386,7 +386,9 @@ test lvf-3.12 {a Liberty without statistics, and statistics without a Liberty, f
   file mkdir $dir
   file copy -force $lvf_fresh [file join $dir dicorel_ss_n40C_1v60.lib]
   lvf_failure {dicorel::lvf::check_directory $dir $lvf_cases}
-} -match glob -result {1813 {*2 of 2 corners fail}}
+} -match glob -result {1813 {*2 of 2 corners fail}} -output {cold dicorel_ss_n40C_1v60: FAIL, dicorel-1807: no statistics file */dicorel_ss_n40C_1v60.sigma.tsv
+hot dicorel_tt_100C_1v80: FAIL, */dicorel_tt_100C_1v80.sigma.tsv has no Liberty in */script_other
+}
 
 ################################################################
 # OPENSTA
@@ -475,8 +477,7 @@ test lvf-4.4 {switching from normal to scalar after a timing update prints nothi
 ################################################################
 # PLANTED FAULT
 
-# A scratch copy of the package, the committed libraries and the fixture
-# statistics; the patch, when given, goes into the copy only.
+# Scratch copy, optionally patched
 proc lvf_scratch {name {patch ""}} {
   set dir [file join $::lvf_dir $name]
   file delete -force $dir

@@ -72,14 +72,14 @@ test report-4.1 {the build report sums runs by corner and kind and lists the slo
   for {set k 1} {$k <= 12} {incr k} {
     dict set seconds hot/c/leakage.$k [expr {0.1*$k}]
   }
-  set text [dicorel::report::build_text "made here" {hot cold} {c} {a.lib} 10 2 \
-              [dict create simulated 16 cached 0 seconds $seconds]]
+  set text [dicorel::report::build_text "made here" {hot cold} {{c none none}} {a.lib} 10 2 \
+              [dict create simulated 16 cached 0 seconds $seconds] "commit 0000000"]
   set reversed [dict create]
   foreach name [lreverse [dict keys $seconds]] {
     dict set reversed $name [dict get $seconds $name]
   }
-  set again [dicorel::report::build_text "made here" {hot cold} {c} {a.lib} 10 2 \
-               [dict create simulated 16 cached 0 seconds $reversed]]
+  set again [dicorel::report::build_text "made here" {hot cold} {{c none none}} {a.lib} 10 2 \
+               [dict create simulated 16 cached 0 seconds $reversed] "commit 0000000"]
   list [regexp -line {^\| hot \| clk_to_q \| 2 \| 6 \| 3.00 \| 4.0 \|$} $text] \
     [regexp -line {^\| cold \| clk_to_q \| 1 \| 9 \| 9.00 \| 9.0 \|$} $text] \
     [llength [regexp -all -inline -line {^\| [a-z]+/c/\S+ \| [0-9.]+ \|$} $text]] \

@@ -21,7 +21,7 @@ proc dicorel::char::context {corner} {
   return $ctx
 }
 
-# Tables are measured in seconds and farads and written in ns and pF.
+# Only ns, pF and V units
 proc dicorel::char::check_units {header} {
   set file [dict get $header file]
   if {[dict get $header time_unit] ne "1ns"} {
@@ -36,8 +36,7 @@ proc dicorel::char::check_units {header} {
   }
 }
 
-# Share of the slew index that the full rail-to-rail ramp takes, from the
-# kit's driver waveform, which must be a straight ramp.
+# Slew to full-ramp ratio
 proc dicorel::char::ramp_share {header} {
   set wave [dict get $header driver_waveform]
   set file [dict get $header file]
@@ -86,7 +85,7 @@ proc dicorel::char::ramp_share {header} {
   return $share
 }
 
-# Net of each subckt port: signal pins by their own name, supplies on two rails.
+# Subckt port nets
 proc dicorel::char::pin_nodes {ports} {
   set out {}
   foreach port $ports {
@@ -125,7 +124,7 @@ proc dicorel::char::job_name {ctx what} {
   return "[dict get $ctx corner]/[dict get $ctx cell]/$what"
 }
 
-# Extra .option words: the seed of a Monte Carlo sample
+# Extra .option words
 proc dicorel::char::options {ctx} {
   if {[dict exists $ctx options]} {
     return [dict get $ctx options]
@@ -133,9 +132,9 @@ proc dicorel::char::options {ctx} {
   return ""
 }
 
-# Schedule times go to ngspice through vectors, which print six digits, so
-# they are kept to whole ps. A stop time on a whole 10 ps also avoids an
-# ngspice "Timestep too small" at the very end of some runs.
+# Schedule times are rounded up to whole ps, because ngspice vectors print
+# only six digits. Stop times on a whole 10 ps also avoid an ngspice
+# "Timestep too small" at the very end of some runs.
 proc dicorel::char::whole_ps {seconds {grain 1}} {
   return [expr {$grain*ceil($seconds/($grain*1e-12) - 1e-6)*1e-12}]
 }
@@ -158,8 +157,8 @@ namespace eval dicorel::char {
   variable growth_floor 0.005 ;# clock to Q growth below this is noise to a guess
 }
 
-# Edge times reach the circuit through alterparam, which prints six
-# digits, so one that needs more stops the deck.
+# An edge time that needs more than six digits stops the deck, because
+# alterparam prints only six.
 proc dicorel::char::check_six_digits {value what} {
   if {$value != 0 && abs([format %.6g $value] - $value) > 1e-9*abs($value)} {
     dicorel::fail 612 "$what [format %.12g $value] s does not pass through six digits"
@@ -232,10 +231,9 @@ proc dicorel::char::blank_entry {label kind} {
 ################################################################
 # CLOCK TO Q
 
-# Clock period, stop time and time step of one grid point. D moves 0.3
-# periods ahead of each clock edge, and the 2 ns floor of the period keeps
-# that above the setup time of mismatch samples at the cold corner. The
-# largest step shrinks with the load, so a 20 ps output edge gets a few ps.
+# The period has a 2 ns floor to keep D's lead of 0.3 periods above the
+# setup time of mismatch samples at the cold corner. The largest time step
+# shrinks with the load so that a 20 ps output edge gets a few ps.
 proc dicorel::char::clk_to_q_schedule {slew load share} {
   variable tstep
   set ramp [expr {$slew*1e-9/$share}]
@@ -246,8 +244,7 @@ proc dicorel::char::clk_to_q_schedule {slew load share} {
             time_step [expr {min(1e-12 + $capacitance*2e3, $tstep)}]]
 }
 
-# Clock edges at 1, 1.5, 2, 2.5 and 3 periods; D rises at 1.7 and falls at
-# 2.7 periods, the fall set through the offset x from the second edge
+# D high from 1.7 to 2.7 periods
 proc dicorel::char::delay_entry {ctx pins label slew load} {
   lassign $pins clock data out
   set point [clk_to_q_schedule $slew $load [dict get $ctx ramp_share]]
@@ -361,9 +358,9 @@ proc dicorel::char::search_kind {timing_type table} {
   dicorel::fail 620 "no constraint search for $timing_type $table"
 }
 
-# Edge times, stop time, time step and offset range of one grid point, from
-# its two slews alone, so that every search judges an offset the same way.
-# reach is the largest offset tried, in ps, either side of zero.
+# The schedule depends on the two slews alone, so every search judges an
+# offset the same way. reach is the largest offset tried either side of
+# zero, in ps.
 proc dicorel::char::constraint_schedule {clock_slew data_slew share} {
   set clock_ramp [expr {$clock_slew*1e-9/$share}]
   set data_ramp [expr {$data_slew*1e-9/$share}]
@@ -378,8 +375,8 @@ proc dicorel::char::constraint_schedule {clock_slew data_slew share} {
             reach $reach halving_limit [steps_for [expr {2*$reach*1e-12}]]]
 }
 
-# One search; start and probe (committed value and late sigma, ns) make
-# it a short search. The third clock edge lies past the stop time.
+# A start and a probe (committed value and late sigma, ns) make a short
+# search. The third clock edge is placed past the stop time.
 proc dicorel::char::search_entry {ctx pins label timing_type table clock_slew data_slew load {start ""} {probe ""}} {
   lassign $pins clock pin out
   set kind [search_kind $timing_type $table]
@@ -422,7 +419,7 @@ proc dicorel::char::search_entry {ctx pins label timing_type table clock_slew da
     clock_slew $clock_slew data_slew $data_slew]
 }
 
-# Tables of starts and probes are optional; only lists labels (100 row + column)
+# Point labels, 100 row + column
 proc dicorel::char::constraint_job {ctx pins load timing_type table {committed ""} {only ""} {probes ""}} {
   lassign $pins clock pin out
   set grid [dicorel::liberty::find_table [dict get $ctx kit_cell] $pin $clock $timing_type $table]
@@ -483,8 +480,8 @@ proc dicorel::char::constraint_table {job results} {
 ################################################################
 # MINIMUM PULSE WIDTH
 
-# Edge times, stop time and width range of one clock slew. Widths run from
-# the shortest pulse that still swings rail to rail to 1 ns past the ramp.
+# Widths run from the shortest pulse that still swings rail to rail to
+# 1 ns past the ramp.
 proc dicorel::char::pulse_width_schedule {clock_slew data_slew share} {
   set clock_ramp [expr {$clock_slew*1e-9/$share}]
   set data_ramp [expr {$data_slew*1e-9/$share}]
@@ -637,7 +634,8 @@ proc dicorel::char::capacitance_job {ctx pin} {
             section [dict get $ctx section] expect {rise_charge fall_charge} pin $pin]
 }
 
-# Capacitances in pF: the source delivers negative current into the pin.
+# The rise charge is negated because the source delivers negative current
+# into the pin.
 proc dicorel::char::capacitance {ctx job results} {
   set vdd [dict get $ctx vdd]
   foreach name {rise_charge fall_charge} {
@@ -685,8 +683,7 @@ proc dicorel::char::state_levels {when names} {
   return $levels
 }
 
-# Nodes of the cell's subckt that are not its ports, which seed the
-# operating point of the leakage deck.
+# Inner nodes for nodesets
 proc dicorel::char::inner_nodes {netlist ports} {
   set nodes {}
   foreach device [dicorel::netlist::devices $netlist] {
@@ -756,7 +753,7 @@ proc dicorel::char::leakage_job {ctx clock data out} {
             states $states q_levels $q_levels]
 }
 
-# Words joined into SPICE lines of at most four words, continued with "+".
+# SPICE continuation lines
 proc dicorel::char::continued {words} {
   set lines {}
   for {set i 0} {$i < [llength $words]} {incr i 4} {
@@ -765,7 +762,7 @@ proc dicorel::char::continued {words} {
   return [join $lines "\n+ "]
 }
 
-# Leakage power in the header's unit (nW): supply current times VDD.
+# Leakage in the header unit
 proc dicorel::char::leakage {ctx job results} {
   set vdd [dict get $ctx vdd]
   set unit [dict get $ctx header leakage_power_unit]
@@ -793,7 +790,7 @@ proc dicorel::char::leakage {ctx job results} {
 ################################################################
 # WHOLE CELL
 
-# Pins that the searches need, from the cell view's ff group and functions.
+# Clock, D and Q pins
 proc dicorel::char::flop_pins {ctx} {
   set view [dict get $ctx view]
   if {![dict exists $view ff]} {
@@ -841,7 +838,7 @@ proc dicorel::char::cell_jobs {ctx {committed ""}} {
   return $jobs
 }
 
-# The cell dict that the writer takes, from the finished jobs.
+# Cell dict for the writer
 proc dicorel::char::cell_result {ctx jobs results} {
   lassign [flop_pins $ctx] clock data out
   set view [dict get $ctx view]
@@ -917,12 +914,7 @@ proc dicorel::char::cell_result {ctx jobs results} {
 ################################################################
 # LIBRARY BUILD
 
-# Characterise cells at corners and write one Liberty file a corner into
-# out_dir. committed_dir, when given, holds our committed library, whose
-# constraint values start the bracketed searches.
-# sigma, when given, is a dict with statistics_dir (the statistics files
-# of the LVF tables) and leave_out ({corner cell pin related_pin
-# timing_type} of the arcs whose sigma is not written).
+# One Liberty file a corner
 proc dicorel::char::build_library {corners cells out_dir {committed_dir ""} {note ""} {sigma ""}} {
   set all_jobs {}
   set plan {}
@@ -965,7 +957,8 @@ proc dicorel::char::build_library {corners cells out_dir {committed_dir ""} {not
           lappend leave_out [lrange $arc 1 end]
         }
       }
-      set cell_dicts [dicorel::lvf::attach $cell_dicts [dicorel::lvf::read_statistics $statistics] $leave_out]
+      set cell_dicts [dicorel::lvf::attach_listed $cell_dicts [dicorel::lvf::read_statistics $statistics] \
+                        $dicorel::lvf_cells $leave_out $statistics]
     }
     dicorel::writer::write $path $header $cell_dicts $note
     lappend written $path

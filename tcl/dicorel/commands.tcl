@@ -1,7 +1,7 @@
 ################################################################
 # USER COMMANDS
 
-# Corners named by a -corners option, each checked, or all of the plan
+# Checked corners, default all
 proc dicorel::option_corners {keys_name} {
   upvar 1 $keys_name keys
   if {![info exists keys(-corners)]} {
@@ -21,11 +21,14 @@ sta::define_cmd_args "dicorel_write_lib" {-out_dir dir\
                                           [-cells cells]\
                                           [-jobs count]\
                                           [-note text]\
-                                          [-report file]}
+                                          [-report file]\
+                                          [-cell_reports dir]}
 
+# -cells limits only the full Monte Carlo. The CI check and the seed rule
+# still run for every cell with LVF.
 proc dicorel_write_lib {args} {
   sta::parse_key_args "dicorel_write_lib" args \
-    keys {-out_dir -committed_dir -sigma -pending -corners -cells -jobs -note -report} flags {} 1
+    keys {-out_dir -committed_dir -sigma -pending -corners -cells -jobs -note -report -cell_reports} flags {} 1
   if {$args ne ""} {
     dicorel::fail 901 "dicorel_write_lib: unexpected argument '$args'"
   }
@@ -33,13 +36,33 @@ proc dicorel_write_lib {args} {
     dicorel::fail 902 "dicorel_write_lib: -out_dir is required"
   }
   set corners [dicorel::option_corners keys]
-  set cells $dicorel::built_cells
+  set mode none
+  if {[info exists keys(-sigma)]} {
+    set mode $keys(-sigma)
+    if {$mode ni {none committed full}} {
+      dicorel::fail 907 "dicorel_write_lib: -sigma is none, committed or full, not '$mode'"
+    }
+  }
+  set sigma_cells [dicorel::sigma_cells]
+  set named $sigma_cells
   if {[info exists keys(-cells)]} {
-    set cells $keys(-cells)
-    foreach cell $cells {
+    set named $keys(-cells)
+    if {$named eq ""} {
+      dicorel::fail 903 "dicorel_write_lib: -cells names no cell"
+    }
+    foreach cell $named {
       if {$cell ni $dicorel::cells} {
-        dicorel::fail 903 "dicorel_write_lib: $cell is not one of the cells of the plan"
+        dicorel::fail 903 "dicorel_write_lib: $cell is not one of the cells of the plan ([join $dicorel::cells {, }])"
       }
+      if {$cell ni $dicorel::built_cells} {
+        dicorel::fail 917 "dicorel_write_lib: $cell is not built yet (dicorel::built_cells)"
+      }
+      if {$cell ni $sigma_cells} {
+        dicorel::fail 918 "dicorel_write_lib: $cell carries no LVF (dicorel::lvf_cells), so it has no full Monte Carlo"
+      }
+    }
+    if {$mode ne "full"} {
+      dicorel::fail 919 "dicorel_write_lib: -cells names the cells of a full build and needs -sigma full"
     }
   }
   if {[info exists keys(-jobs)]} {
@@ -54,56 +77,52 @@ proc dicorel_write_lib {args} {
   if {[info exists keys(-note)]} {
     set note $keys(-note)
   }
-  set mode none
-  if {[info exists keys(-sigma)]} {
-    set mode $keys(-sigma)
-    if {$mode ni {none committed full}} {
-      dicorel::fail 907 "dicorel_write_lib: -sigma is none, committed or full, not '$mode'"
-    }
-  }
   set pending [file join $dicorel::root signoff pending]
   if {[info exists keys(-pending)]} {
     set pending $keys(-pending)
   }
+  set run "$note, at [dicorel::report::tree_state]"
   set start [clock seconds]
   set sigma_lines {}
+  set cells $dicorel::built_cells
   set written [dicorel::char::build_library $corners $cells $keys(-out_dir) $committed $note]
   set stats $dicorel::run::last_stats
   set statistics_dir [file join $dicorel::root lib]
+  set full_seconds 0
   if {$mode eq "full"} {
-    # NOMINAL, THEN SAMPLES, THE CI CHECK AND THE LIBRARY WITH ITS SIGMA
-    lassign [dicorel::montecarlo::full_build $corners $cells $keys(-out_dir) $keys(-out_dir)] files full_stats
+    # FULL MONTE CARLO OF THE NAMED CELLS
+    set full_start [clock seconds]
+    lassign [dicorel::montecarlo::full_build $corners $named $keys(-out_dir) $keys(-out_dir) $run] files full_stats
+    set full_seconds [expr {[clock seconds] - $full_start}]
     foreach path $files {
       puts "wrote $path"
     }
     set statistics_dir $keys(-out_dir)
-    set judged [dicorel::montecarlo::ci_run $corners $cells $keys(-out_dir)]
+
+    # CI CHECK AND SEED RULE OF EVERY CELL WITH LVF
+    set stale [dicorel::fingerprint::stale $corners $sigma_cells $statistics_dir]
+    set skip [dicorel::fingerprint::left_out $stale]
+    set judged [dicorel::montecarlo::ci_run $corners $sigma_cells $keys(-out_dir) $skip]
     set ci_stats $dicorel::run::last_stats
-    set judged [concat $judged [dicorel::montecarlo::seed_rule_run $corners $cells $keys(-out_dir)]]
-    foreach more [list $ci_stats $dicorel::run::last_stats] {
-      set full_stats [dicorel::run::add_stats $full_stats $more]
-    }
+    set judged [concat $judged [dicorel::montecarlo::seed_rule_run $corners $sigma_cells $keys(-out_dir) $skip]]
+    set check_stats [dicorel::run::add_stats $ci_stats $dicorel::run::last_stats]
     set problems [dicorel::montecarlo::mean_problems $judged]
     if {$problems ne ""} {
       dicorel::fail 914 "dicorel_write_lib: constraint samples off their nominal values:\n[join $problems \n]"
     }
-    set settled [dicorel::montecarlo::settled_misses [file join $keys(-out_dir) settled.tsv]]
-    set misses [dicorel::montecarlo::open_misses $judged $settled]
-    foreach result $judged {
-      set line [dicorel::montecarlo::result_text $result]
-      set key [dicorel::montecarlo::miss_key $result]
-      if {![dict get $result pass] && ![dict exists $misses $key]} {
-        append line ", a miss settled by its settlement run"
-      }
-      lappend sigma_lines $line
+    lassign [dicorel::montecarlo::record_verdicts $judged $stale [file join $keys(-out_dir) settled.tsv] $pending] \
+      misses sigma_lines
+    foreach line $sigma_lines {
       puts "sigma: $line"
     }
-    dicorel::write_file $pending [dicorel::montecarlo::pending_with $pending $misses]
-    puts "[dict size $misses] sigma figures miss the seed rule unsettled; their rows are in $pending"
-    set stats [dicorel::run::add_stats $stats $full_stats]
+    puts "[dict size $misses] sigma figures miss the seed rule unsettled and [llength $stale] statistics\
+      are stale; their rows are in $pending"
+    set stats [dicorel::run::add_stats $stats [dicorel::run::add_stats $full_stats $check_stats]]
   }
+  set leave_out {}
   if {$mode ne "none"} {
-    set leave_out [dicorel::montecarlo::left_out [dicorel::montecarlo::listed_misses $pending]]
+    set leave_out [concat [dicorel::montecarlo::left_out [dicorel::montecarlo::listed_misses $pending]] \
+                     [dicorel::fingerprint::left_out [dicorel::fingerprint::stale $corners $sigma_cells $statistics_dir]]]
     set written [dicorel::char::build_library $corners $cells $keys(-out_dir) $committed $note \
                    [dict create statistics_dir $statistics_dir leave_out $leave_out]]
   }
@@ -112,20 +131,27 @@ proc dicorel_write_lib {args} {
   }
   set seconds [expr {[clock seconds] - $start}]
   puts "library build took $seconds s on [dicorel::run::jobs] workers"
+
+  # REPORTS
+  set cell_rows [dicorel::report::cell_rows $cells $sigma_cells $mode $statistics_dir $corners $leave_out]
+  if {$mode eq "full" && [info exists keys(-cell_reports)]} {
+    foreach cell $named {
+      set path [file join $keys(-cell_reports) $cell.md]
+      dicorel::write_file $path [dicorel::report::cell_build_text $cell $run $corners $statistics_dir \
+                                    $full_seconds [dicorel::run::jobs] $full_stats $sigma_lines]
+      puts "wrote $path"
+    }
+  }
   if {[info exists keys(-report)]} {
     set counts ""
     if {$mode eq "full"} {
-      set counts [dicorel::montecarlo::build_counts_text]
-      append counts "\nSample means of every constraint point against the nominal tables:\n\n"
-      foreach line $dicorel::montecarlo::last_mean_lines {
-        append counts "- $line\n"
-      }
-      append counts "\nCI figures and make lib's seed rule:\n\n"
+      append counts "CI figures and make lib's seed rule:\n\n"
       foreach line $sigma_lines {
         append counts "- $line\n"
       }
     }
-    set text [dicorel::report::build_text $note $corners $cells $written $seconds [dicorel::run::jobs] $stats $counts]
+    set text [dicorel::report::build_text $note $corners $cell_rows $written $seconds [dicorel::run::jobs] $stats \
+                [dicorel::report::tree_state] $counts]
     dicorel::write_file $keys(-report) $text
     puts "wrote $keys(-report)"
   }
@@ -235,8 +261,8 @@ sta::define_cmd_args "dicorel_check_sigma" {[-lib_dir dir]\
                                             [-jobs count]\
                                             [-report file]}
 
-# The CI Monte Carlo against the committed statistics. Fails when a figure
-# whose arc's sigma is in the library misses, or a listed miss passes.
+# Fails on a miss whose sigma is in the library, and also on a listed miss
+# that now passes.
 proc dicorel_check_sigma {args} {
   sta::parse_key_args "dicorel_check_sigma" args \
     keys {-lib_dir -pending -settled -corners -jobs -report} flags {} 1
@@ -258,13 +284,18 @@ proc dicorel_check_sigma {args} {
   }
   dicorel::run::set_progress 1
   set settled [dicorel::montecarlo::settled_misses $settled_file]
+  set sigma_cells [dicorel::sigma_cells]
+  set stale [dicorel::fingerprint::stale $corners $sigma_cells $lib_dir]
+  lassign [dicorel::fingerprint::verdict $corners $sigma_cells $stale [dicorel::fingerprint::listed $pending]] \
+    problems fingerprint_lines
   set start [clock seconds]
-  set judged [dicorel::montecarlo::ci_run $corners $dicorel::built_cells $lib_dir]
+  set judged [dicorel::montecarlo::ci_run $corners $sigma_cells $lib_dir [dicorel::fingerprint::left_out $stale]]
   set seconds [expr {[clock seconds] - $start}]
   set stats $dicorel::run::last_stats
-  lassign [dicorel::montecarlo::ci_verdict $judged [dicorel::montecarlo::listed_misses $pending] $settled] problems lines
+  lassign [dicorel::montecarlo::ci_verdict $judged [dicorel::montecarlo::listed_misses $pending] $settled] figure_problems lines
+  set problems [concat $problems $figure_problems]
   set text "# CI Monte Carlo\n\n[dicorel::montecarlo::count ci] samples a corner, seed base [dict get $dicorel::seed_bases ci].\n\n"
-  foreach line $lines {
+  foreach line [concat $fingerprint_lines $lines] {
     append text "- $line\n"
     puts "sigma: $line"
   }
@@ -292,11 +323,9 @@ sta::define_cmd_args "dicorel_settle" {[-lib_dir dir]\
                                        [-pending file]\
                                        [-jobs count]}
 
-# One settlement run for each listed miss: fresh samples at the figure's
-# point with the settlement seed base, judged against the committed value
-# by the interval of the run that missed. Every settlement goes into
-# lib/settled.tsv with the value it settles; a pass takes its pending row
-# away.
+# A settlement is judged with the interval of the run that missed. Every
+# settlement is written to lib/settled.tsv, failed or not, and only a pass
+# removes its pending row.
 proc dicorel_settle {args} {
   sta::parse_key_args "dicorel_settle" args keys {-lib_dir -pending -jobs} flags {} 1
   set lib_dir [file join $dicorel::root lib]
@@ -319,8 +348,10 @@ proc dicorel_settle {args} {
   set settled_file [file join $lib_dir settled.tsv]
   set settled [dicorel::montecarlo::settled_misses $settled_file]
   set corners [dict keys $dicorel::corners]
-  set judged [concat [dicorel::montecarlo::ci_run $corners $dicorel::built_cells $lib_dir] \
-                [dicorel::montecarlo::seed_rule_run $corners $dicorel::built_cells $lib_dir]]
+  set sigma_cells [dicorel::sigma_cells]
+  set skip [dicorel::fingerprint::left_out [dicorel::fingerprint::stale $corners $sigma_cells $lib_dir]]
+  set judged [concat [dicorel::montecarlo::ci_run $corners $sigma_cells $lib_dir $skip] \
+                [dicorel::montecarlo::seed_rule_run $corners $sigma_cells $lib_dir $skip]]
   set found {}
   set jobs {}
   set plan {}
@@ -375,7 +406,7 @@ sta::define_cmd_args "dicorel_compare_searches" {-corner corner\
                                                  [-lib_dir dir]\
                                                  [-jobs count]}
 
-# Short, bracketed and whole-range searches of the same samples in one deck
+# Short, bracketed and whole-range searches
 proc dicorel_compare_searches {args} {
   sta::parse_key_args "dicorel_compare_searches" args \
     keys {-corner -points -samples -set -lib_dir -jobs} flags {} 1

@@ -1,5 +1,5 @@
 namespace eval dicorel {
-  # Corners of the plan: name, kit Liberty corner, model section, mismatch section
+  # Corners of the plan
   variable corners {
     hot  {kit tt_100C_1v80 section tt mismatch tt_mm}
     cold {kit ss_n40C_1v60 section ss mismatch ss_mm}
@@ -13,19 +13,20 @@ namespace eval dicorel {
     sky130_fd_sc_hd__edfxtp_1
     sky130_fd_sc_hd__dlclkp_2
   }
-  # Cells that the library holds today
+  # Built cells and LVF cells
   variable built_cells {sky130_fd_sc_hd__dfxtp_1}
+  variable lvf_cells {sky130_fd_sc_hd__dfxtp_1}
 
   # MONTE CARLO
-  # Sample k of a run set uses seed base + k, the bases fixed here before
-  # any run of the set.
+  # Sample k of a set is seeded with its base + k. The bases were fixed
+  # before any run of their set.
   variable seed_bases {full 1000 ci 5000 settlement 9000 path 13000 study 17000 second 21000}
   variable sample_counts {full 50 reference 200 ci 50 settlement 1000}
 
-  # CI figures of each cell, printed by every run. Points are index
-  # positions counted from 1; an off-grid position lies at the geometric
-  # mean of its two neighbours. The four grid points around the off-grid
-  # point and the reference points get the reference sample count.
+  # Points are index positions counted from 1, and an off-grid position
+  # lies at the geometric mean of its two neighbours. The reference points
+  # and the four grid points around the off-grid point take the reference
+  # sample count.
   variable ci_figures {
     sky130_fd_sc_hd__dfxtp_1 {
       delay {pin Q related_pin CLK timing_type rising_edge reference {3 3} off_grid {3.5 3.5}}
@@ -33,6 +34,18 @@ namespace eval dicorel {
       hold {pin D related_pin CLK timing_type hold_rising table rise_constraint reference {1 2}}
     }
   }
+}
+
+# LVF cells, all built
+proc dicorel::sigma_cells {} {
+  variable built_cells
+  variable lvf_cells
+  foreach cell $lvf_cells {
+    if {$cell ni $built_cells} {
+      dicorel::fail 5 "$cell carries LVF (lvf_cells) but is not built (built_cells)"
+    }
+  }
+  return $lvf_cells
 }
 
 proc dicorel::pdk_root {} {

@@ -11,7 +11,7 @@ proc dicorel::lvf::statistics_file {dir library} {
   return [file join $dir $library.sigma.tsv]
 }
 
-# Sigma types and tables that a timing type may carry, from the writer's kinds
+# Allowed tables and sigma types
 proc dicorel::lvf::allowed {timing_type} {
   set kind [expr {[dict exists $dicorel::writer::kinds $timing_type] ? [dict get $dicorel::writer::kinds $timing_type] : ""}]
   if {![dict exists $dicorel::writer::sigma_types $kind]} {
@@ -41,7 +41,7 @@ proc dicorel::lvf::positive {value kind where} {
   return $value
 }
 
-# Rows of a statistics text, checked, in file order
+# Checked rows in file order
 proc dicorel::lvf::parse_statistics {text path} {
   variable columns
   variable table_keys
@@ -155,8 +155,7 @@ proc dicorel::lvf::read_statistics {path} {
   return [parse_statistics [dicorel::read_file $path] $path]
 }
 
-# The text is read back before it is written, so a file that is written
-# can always be read.
+# The text is parsed before it is written, so every file written can be read back.
 proc dicorel::lvf::write_statistics {path rows} {
   variable columns
   set lines [list [join $columns \t]]
@@ -196,10 +195,21 @@ proc dicorel::lvf::write_statistics {path rows} {
   dicorel::write_file $path $text
 }
 
+# By cell and key, sigma_type last
+proc dicorel::lvf::sorted_rows {rows} {
+  set keyed {}
+  foreach row $rows {
+    lappend keyed [list [list [dict get $row cell] [dict get $row pin] [dict get $row related_pin] \
+                           [dict get $row timing_type] [dict get $row table] [index_text [dict get $row index_1]] \
+                           [index_text [dict get $row index_2]] [dict get $row sigma_type]] $row]
+  }
+  return [lmap entry [lsort -index 0 $keyed] {lindex $entry 1}]
+}
+
 ################################################################
 # ATTACH
 
-# Rows by table key, each a dict of point to value
+# Points by table key
 proc dicorel::lvf::statistics_tables {rows} {
   variable table_keys
   set out [dict create]
@@ -210,8 +220,7 @@ proc dicorel::lvf::statistics_tables {rows} {
   return $out
 }
 
-# An entry of a leave-out list names a cell, an arc {cell pin related_pin
-# timing_type} or a table {cell pin related_pin timing_type table}.
+# Cell, arc or table entries
 proc dicorel::lvf::check_leave_out {leave_out} {
   foreach entry $leave_out {
     if {[llength $entry] ni {1 4 5}} {
@@ -230,8 +239,7 @@ proc dicorel::lvf::left_out {table leave_out} {
   return 0
 }
 
-# The sigma table on the grid of a nominal table, or "" when a grid point
-# has no row.
+# Sigma on the nominal grid
 proc dicorel::lvf::grid_table {nominal points} {
   set index_1 [dict get $nominal index_1]
   set index_2 [expr {[dict exists $nominal index_2] ? [dict get $nominal index_2] : ""}]
@@ -253,7 +261,7 @@ proc dicorel::lvf::grid_table {nominal points} {
   return [dict create index_1 $index_1 index_2 $index_2 values $values]
 }
 
-# Cell dicts with every sigma table taken off, as written without LVF
+# Cells as written without LVF
 proc dicorel::lvf::without_sigma {cells} {
   set out {}
   foreach cell $cells {
@@ -266,6 +274,20 @@ proc dicorel::lvf::without_sigma {cells} {
     lappend out $cell
   }
   return $out
+}
+
+# Sigma of the lvf_cells only
+proc dicorel::lvf::attach_listed {cells rows listed leave_out where} {
+  set with_rows [lsort -unique [lmap row $rows {dict get $row cell}]]
+  foreach cell $cells {
+    set name [dict get $cell name]
+    if {$name ni $listed} {
+      lappend leave_out [list $name]
+    } elseif {$name ni $with_rows} {
+      dicorel::fail 1815 "$where holds no statistics of $name, which carries LVF (dicorel::lvf_cells)"
+    }
+  }
+  return [attach $cells $rows $leave_out]
 }
 
 proc dicorel::lvf::attach {cells rows {leave_out {}}} {
@@ -314,7 +336,7 @@ proc dicorel::lvf::arc_text {table} {
   return "$cell $pin from $related ($type) ocv_sigma_$name $sigma_type"
 }
 
-# Every ocv_sigma table of a written library by table key
+# Written ocv_sigma tables by key
 proc dicorel::lvf::written_tables {liberty_file} {
   set out [dict create]
   foreach cell [lindex [dicorel::writer::read_back $liberty_file] 1] {
@@ -339,7 +361,7 @@ proc dicorel::lvf::written_tables {liberty_file} {
   return $out
 }
 
-# Points of a written table that differ from the statistics, as text
+# Differences from the statistics
 proc dicorel::lvf::table_differences {key table points} {
   set out {}
   if {![dict exists $table index_2]} {
@@ -372,8 +394,7 @@ proc dicorel::lvf::table_differences {key table points} {
   return $out
 }
 
-# Every ocv_sigma table of LIBERTY_FILE against STATISTICS_FILE. Returns
-# {tables N left_out M} or fails naming the first differences.
+# Read-back of one library
 proc dicorel::lvf::check_readback {liberty_file statistics_file {leave_out {}}} {
   variable shown
   check_leave_out $leave_out
@@ -407,9 +428,7 @@ proc dicorel::lvf::check_readback {liberty_file statistics_file {leave_out {}}} 
   return [dict create tables [dict size $written] left_out $skipped]
 }
 
-# Every dicorel_*.lib in LIB_DIR against its statistics file in
-# STATISTICS_DIR; one line a corner, and a failure when any fails.
-# by_corner: arcs left out at one corner only, corner -> leave-out list
+# Read-back of every corner
 proc dicorel::lvf::check_directory {lib_dir statistics_dir {leave_out {}} {by_corner {}}} {
   if {![file isdirectory $lib_dir]} {
     dicorel::fail 1812 "no Liberty folder $lib_dir"

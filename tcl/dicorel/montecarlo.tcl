@@ -1,6 +1,7 @@
 namespace eval dicorel::montecarlo {
   variable last_transients {}
   variable last_mean_lines {}
+  variable last_cell_jobs {}
 }
 
 ################################################################
@@ -17,7 +18,7 @@ proc dicorel::montecarlo::count {set} {
   return [dict get $dicorel::sample_counts $set]
 }
 
-# Sample k: mismatch section and seed
+# Context of sample k
 proc dicorel::montecarlo::sample_context {ctx set k} {
   set section [dicorel::corner [dict get $ctx corner] mismatch]
   dict set ctx section $section
@@ -27,7 +28,7 @@ proc dicorel::montecarlo::sample_context {ctx set k} {
   return $ctx
 }
 
-# Position counted from 1; a half position takes the geometric mean
+# Positions count from 1, and a half position takes the geometric mean.
 proc dicorel::montecarlo::index_value {index position} {
   set low [expr {int(floor($position))}]
   if {$low == $position} {
@@ -36,7 +37,7 @@ proc dicorel::montecarlo::index_value {index position} {
   return [expr {sqrt([lindex $index [expr {$low - 1}]]*[lindex $index $low])}]
 }
 
-# Positions of the four grid points around a position
+# Grid points around a position
 proc dicorel::montecarlo::around {position} {
   lassign $position row column
   set rows [lsort -unique -integer [list [expr {int(floor($row))}] [expr {int(ceil($row))}]]]
@@ -47,7 +48,7 @@ proc dicorel::montecarlo::around {position} {
 ################################################################
 # COMMITTED SIGMA AS PROBE STEPS
 
-# Late sigma table (ns), or "" with a point missing
+# Late sigma table in ns
 proc dicorel::montecarlo::late_sigma_table {rows pins timing_type table grid} {
   lassign $pins clock data out
   set values {}
@@ -86,8 +87,33 @@ proc dicorel::montecarlo::search_tables {ctx committed rows timing_type table} {
 ################################################################
 # FULL BUILD
 
-# Full build of one cell at one corner. The reference points and the grid
-# points around the off-grid CI figure go on to the reference count.
+# Full-build constraint tables
+proc dicorel::montecarlo::full_searches {cell} {
+  set figures [dict get $dicorel::ci_figures $cell]
+  set out {}
+  foreach group {setup hold} {
+    foreach table {rise_constraint fall_constraint} {
+      lappend out [dict get $figures $group timing_type] $table
+    }
+  }
+  return $out
+}
+
+# Full-build decks without search starts
+proc dicorel::montecarlo::measurement_jobs {sample} {
+  set pins [dicorel::char::flop_pins $sample]
+  lassign $pins clock data out
+  set delay_grid [dicorel::liberty::find_table [dict get $sample kit_cell] $out $clock rising_edge cell_rise]
+  set load [lindex [dict get $delay_grid index_2] 0]
+  set jobs [list [dicorel::char::clk_to_q_job $sample $pins]]
+  foreach {timing_type table} [full_searches [dict get $sample cell]] {
+    lappend jobs [dicorel::char::constraint_job $sample $pins $load $timing_type $table]
+  }
+  return $jobs
+}
+
+# Samples past the full count run only at the reference points and the
+# grid points around the off-grid CI figure.
 proc dicorel::montecarlo::full_jobs {ctx committed rows} {
   set cell [dict get $ctx cell]
   set figures [dict get $dicorel::ci_figures $cell]
@@ -100,12 +126,9 @@ proc dicorel::montecarlo::full_jobs {ctx committed rows} {
   set near_loads [lmap column $columns_around {lindex [dict get $delay_grid index_2] [expr {$column - 1}]}]
 
   set searches {}
-  foreach group {setup hold} {
-    set figure [dict get $figures $group]
-    foreach table {rise_constraint fall_constraint} {
-      lappend searches [dict get $figure timing_type] $table [dict get $figure reference] \
-        [search_tables $ctx $committed $rows [dict get $figure timing_type] $table]
-    }
+  foreach {timing_type table} [full_searches $cell] {
+    lappend searches $timing_type $table [reference_position $cell $timing_type] \
+      [search_tables $ctx $committed $rows $timing_type $table]
   }
 
   set jobs {}
@@ -126,7 +149,7 @@ proc dicorel::montecarlo::full_jobs {ctx committed rows} {
   return $jobs
 }
 
-# Samples (ns) by {pin related_pin timing_type table index_1 index_2}
+# Samples (ns) by table point
 proc dicorel::montecarlo::collect {ctx jobs results} {
   set samples [dict create]
   foreach job $jobs {
@@ -193,8 +216,7 @@ proc dicorel::montecarlo::statistics_file {lib_dir ctx} {
   return [file join $lib_dir [dicorel::writer::library_name [dict get $ctx header]].sigma.tsv]
 }
 
-# A cell at a corner with its committed library node and statistics rows
-# in lib_dir: {context committed rows}
+# Committed cell and its statistics
 proc dicorel::montecarlo::committed_set {corner cell lib_dir} {
   set ctx [dicorel::char::cell_context [dicorel::char::context $corner] $cell]
   set committed [dicorel::char::committed_cell [file join $lib_dir [dicorel::char::library_file_name $ctx]] $cell]
@@ -205,7 +227,6 @@ proc dicorel::montecarlo::committed_set {corner cell lib_dir} {
 ################################################################
 # CI MONTE CARLO
 
-# CI figures of a cell at a corner
 proc dicorel::montecarlo::ci_figure_list {ctx} {
   set cell [dict get $ctx cell]
   set figures [dict get $dicorel::ci_figures $cell]
@@ -369,8 +390,7 @@ proc dicorel::montecarlo::nominal_value {committed figure} {
   return [dicorel::table::lookup $table [dict get $figure index_1] [dict get $figure index_2]]
 }
 
-# Figures against the committed statistics by the seed rule; constraint
-# figures also against the committed nominal value by their sample mean
+# Seed rule and mean check
 proc dicorel::montecarlo::judge_figures {ctx rows committed figures samples} {
   set out {}
   foreach figure $figures {
@@ -424,14 +444,14 @@ proc dicorel::montecarlo::miss_reason {result} {
     [dict get $result committed] [dict get $result low] [dict get $result high]
 }
 
-# A constraint figure whose samples do not centre on the nominal value
+# Off-nominal sample mean
 proc dicorel::montecarlo::mean_reason {result} {
   format "%s at %s: sample mean %s ns of %d samples lies off the committed nominal %s ns by more than %s ns, or on the other side of zero" \
     [dict get $result name] [dict get $result corner] [dict get $result mean] [dict get $result samples] \
     [dict get $result nominal] [dict get $result tolerance]
 }
 
-# Misses of judged figures that no passing settlement holds: key -> reason
+# Misses without a passing settlement
 proc dicorel::montecarlo::open_misses {results settled} {
   set out [dict create]
   foreach result $results {
@@ -447,15 +467,16 @@ proc dicorel::montecarlo::open_misses {results settled} {
   return $out
 }
 
-# none, settled, failed or reopened: a settlement holds while the CI value
-# it settled is unchanged
+# A settlement holds only while both its CI value and the committed value
+# it was judged against are unchanged.
 proc dicorel::montecarlo::settlement_state {settled result} {
   set key [miss_key $result]
   if {![dict exists $settled $key]} {
     return none
   }
   set settlement [dict get $settled $key]
-  if {[dicorel::sigma::settled_status $settlement [dict get $result value]] eq "reopened"} {
+  if {[dicorel::sigma::settled_status $settlement [dict get $result value]] eq "reopened"
+      || [format %.6g [dict get $settlement committed]] ne [format %.6g [dict get $result committed]]} {
     return reopened
   }
   return [expr {[dicorel::sigma::settlement_passes $settlement] ? "settled" : "failed"}]
@@ -498,11 +519,12 @@ proc dicorel::montecarlo::left_out {misses} {
   return $out
 }
 
-# Pending text with new sigma rows
-proc dicorel::montecarlo::pending_with {pending misses} {
+# Pending text with rows replaced
+proc dicorel::montecarlo::pending_with {pending misses {kinds sigma}} {
   set lines {}
   foreach line [split [string trimright [dicorel::read_file $pending] "\n"] "\n"] {
-    if {![string match sigma:* $line]} {
+    set kind [lindex [split $line :] 0]
+    if {$kind ni $kinds || ![string match *:* $line]} {
       lappend lines $line
     }
   }
@@ -512,7 +534,7 @@ proc dicorel::montecarlo::pending_with {pending misses} {
   return "[join $lines \n]\n"
 }
 
-# Settlements of lib/settled.tsv by the key of their pending row
+# Settlements by pending key
 proc dicorel::montecarlo::settled_misses {path} {
   set out [dict create]
   dict for {key settlement} [dicorel::sigma::read_settled $path] {
@@ -521,10 +543,31 @@ proc dicorel::montecarlo::settled_misses {path} {
   return $out
 }
 
+# Pending sigma and fingerprint rows
+proc dicorel::montecarlo::record_verdicts {judged stale settled_file pending} {
+  set misses [open_misses $judged [settled_misses $settled_file]]
+  set lines {}
+  foreach result $judged {
+    set line [result_text $result]
+    if {![dict get $result pass] && ![dict exists $misses [miss_key $result]]} {
+      append line ", a miss settled by its settlement run"
+    }
+    lappend lines $line
+  }
+  foreach entry $stale {
+    lassign $entry corner cell committed current
+    lappend lines "$corner $cell: statistics made under fingerprint $committed, the tree gives $current;\
+      sigma left out and not judged"
+  }
+  set rows [dict merge $misses [dicorel::fingerprint::pending_rows $stale]]
+  dicorel::write_file $pending [pending_with $pending $rows {sigma fingerprint}]
+  return [list $misses $lines]
+}
+
 proc dicorel::montecarlo::result_text {result} {
   set run [expr {[dict exists $result run] && [dict get $result run] eq "seed_rule" ? "seed rule" : "CI"}]
-  set text [format "%s %s: %s %s ns (n = %d), committed %.6g ns, interval %.6g to %.6g ns, %s" \
-              [dict get $result corner] [dict get $result name] $run [dict get $result value] \
+  set text [format "%s %s %s: %s %s ns (n = %d), committed %.6g ns, interval %.6g to %.6g ns, %s" \
+              [dict get $result corner] [dict get $result cell] [dict get $result name] $run [dict get $result value] \
               [dict get $result n] [dict get $result committed] [dict get $result low] \
               [dict get $result high] [expr {[dict get $result pass] ? "pass" : "miss"}]]
   if {[dict exists $result mean]} {
@@ -545,9 +588,7 @@ proc dicorel::montecarlo::mean_problems {results} {
   return $out
 }
 
-# Verdict of the CI check: {problems lines}. A problem is a figure whose
-# arc is in the library and misses, a listed miss that passes, or
-# constraint samples off their nominal value.
+# Problems and report lines
 proc dicorel::montecarlo::ci_verdict {results misses settled} {
   set problems [mean_problems $results]
   set lines {}
@@ -558,7 +599,7 @@ proc dicorel::montecarlo::ci_verdict {results misses settled} {
                [dict get $result related_pin] [dict get $result timing_type]]
     set text [result_text $result]
     switch -- [settlement_state $settled $result] {
-      reopened { append text ", settlement reopened by a changed CI value" }
+      reopened { append text ", settlement reopened by a changed CI or committed value" }
       failed { append text ", [failed_text [dict get $settled $key]]" }
       settled {
         append text ", a miss settled by its settlement run"
@@ -587,9 +628,8 @@ proc dicorel::montecarlo::ci_verdict {results misses settled} {
 ################################################################
 # RUN SETS
 
-# Run set of every cell at each corner: {plan jobs}, with
-# {corner context jobs rows committed} a cell in plan
-proc dicorel::montecarlo::run_set {corners cells lib_dir maker} {
+# Jobs by corner and cell
+proc dicorel::montecarlo::run_set {corners cells lib_dir maker {skip {}}} {
   set jobs {}
   set plan {}
   foreach corner $corners {
@@ -601,6 +641,7 @@ proc dicorel::montecarlo::run_set {corners cells lib_dir maker} {
       set rows [dicorel::lvf::read_statistics $statistics]
     }
     foreach cell $cells {
+      if {[list $corner $cell] in $skip} { continue }
       set cell_ctx [dicorel::char::cell_context $ctx $cell]
       set cell_rows [lmap row $rows {expr {[dict get $row cell] eq $cell ? $row : [continue]}}]
       set committed [dicorel::char::committed_cell $file $cell]
@@ -612,28 +653,44 @@ proc dicorel::montecarlo::run_set {corners cells lib_dir maker} {
   return [list $plan $jobs]
 }
 
-proc dicorel::montecarlo::full_build {corners cells out_dir committed_dir} {
+# Full build of named cells
+proc dicorel::montecarlo::full_build {corners cells out_dir committed_dir run} {
   variable last_mean_lines
+  variable last_cell_jobs
+  set last_mean_lines {}
+  set last_cell_jobs [dict create]
+  if {$cells eq ""} {
+    return [list {} [dict create cached 0 simulated 0 seconds {}]]
+  }
   lassign [run_set $corners $cells $committed_dir dicorel::montecarlo::full_jobs] plan jobs
+  set fingerprint_file [dicorel::fingerprint::file_of $out_dir]
+  set fingerprints [dicorel::fingerprint::read_records $fingerprint_file]
+  foreach entry $plan {
+    lassign $entry corner cell_ctx
+    dict set fingerprints [list [dict get $cell_ctx cell] $corner] \
+      [list [dicorel::fingerprint::of_cell $cell_ctx] $run]
+  }
+
   set results [dicorel::run::batch $jobs]
   set stats $dicorel::run::last_stats
-  set last_mean_lines {}
   set off {}
   set files [dict create]
   foreach corner $corners {
     set rows {}
-    set ctx ""
+    set path ""
     foreach entry $plan {
       lassign $entry entry_corner cell_ctx cell_jobs cell_rows committed
       if {$entry_corner ne $corner} { continue }
-      set ctx $cell_ctx
+      set path [statistics_file $out_dir $cell_ctx]
+      set cell [dict get $cell_ctx cell]
+      dict lappend last_cell_jobs $cell {*}[lmap job $cell_jobs {dict get $job name}]
       set samples [collect $cell_ctx $cell_jobs $results]
       lassign [mean_check $cell_ctx $committed $samples] line failures
       lappend last_mean_lines $line
       set off [concat $off $failures]
-      set rows [concat $rows [statistics [dict get $cell_ctx cell] $samples full]]
+      set rows [concat $rows [statistics $cell $samples full]]
     }
-    dict set files [statistics_file $out_dir $ctx] $rows
+    dict set files $path [merged_statistics $path $cells $rows]
   }
   if {$off ne ""} {
     dicorel::fail 1515 "constraint samples off their nominal values, so no statistics were written:\n[join $off \n]"
@@ -641,11 +698,24 @@ proc dicorel::montecarlo::full_build {corners cells out_dir committed_dir} {
   dict for {path rows} $files {
     dicorel::lvf::write_statistics $path $rows
   }
+  dicorel::fingerprint::write_records $fingerprint_file $fingerprints
   return [list [dict keys $files] $stats]
 }
 
-# Every constraint point of a cell's samples against its committed
-# nominal value: {summary failures}
+# Named cells' rows replaced, others kept
+proc dicorel::montecarlo::merged_statistics {path cells rows} {
+  set kept {}
+  if {[file exists $path]} {
+    foreach row [dicorel::lvf::read_statistics $path] {
+      if {[dict get $row cell] ni $cells} {
+        lappend kept $row
+      }
+    }
+  }
+  return [dicorel::lvf::sorted_rows [concat $kept $rows]]
+}
+
+# Sample means against nominal
 proc dicorel::montecarlo::mean_check {ctx committed samples} {
   set failures {}
   set points 0
@@ -674,10 +744,10 @@ proc dicorel::montecarlo::mean_check {ctx committed samples} {
   return [list $line $failures]
 }
 
-# CI Monte Carlo against the statistics in lib_dir
-proc dicorel::montecarlo::ci_run {corners cells lib_dir} {
+# CI Monte Carlo against lib_dir
+proc dicorel::montecarlo::ci_run {corners cells lib_dir {skip {}}} {
   variable last_transients
-  lassign [run_set $corners $cells $lib_dir dicorel::montecarlo::ci_jobs] plan jobs
+  lassign [run_set $corners $cells $lib_dir dicorel::montecarlo::ci_jobs $skip] plan jobs
   set results [dicorel::run::batch $jobs]
   set judged {}
   set last_transients {}
@@ -705,8 +775,7 @@ proc dicorel::montecarlo::reference_position {cell timing_type} {
   dicorel::fail 1516 "$cell has no reference point for $timing_type among its CI figures"
 }
 
-# Every sigma table of the statistics that the CI list leaves out, at the
-# reference point of its timing type. Delay tables are all CI figures.
+# Tables outside the CI list
 proc dicorel::montecarlo::seed_rule_figure_list {ctx rows} {
   set cell [dict get $ctx cell]
   set checked {}
@@ -738,7 +807,7 @@ proc dicorel::montecarlo::seed_rule_figure_list {ctx rows} {
   return $out
 }
 
-# One deck a sample with CI's seed base, each table searched once
+# The seed rule runs on the CI seed base, one deck a sample.
 proc dicorel::montecarlo::seed_rule_jobs {ctx committed rows} {
   set pins [dicorel::char::flop_pins $ctx]
   lassign $pins clock data out
@@ -763,8 +832,8 @@ proc dicorel::montecarlo::seed_rule_jobs {ctx committed rows} {
   return $jobs
 }
 
-proc dicorel::montecarlo::seed_rule_run {corners cells lib_dir} {
-  lassign [run_set $corners $cells $lib_dir dicorel::montecarlo::seed_rule_jobs] plan jobs
+proc dicorel::montecarlo::seed_rule_run {corners cells lib_dir {skip {}}} {
+  lassign [run_set $corners $cells $lib_dir dicorel::montecarlo::seed_rule_jobs $skip] plan jobs
   set results [dicorel::run::batch $jobs]
   set judged {}
   foreach entry $plan {
@@ -777,7 +846,7 @@ proc dicorel::montecarlo::seed_rule_run {corners cells lib_dir} {
   return $judged
 }
 
-# ngspice time of sample decks by corner and cell
+# ngspice time by cell
 proc dicorel::montecarlo::deck_times_text {stats} {
   set times [dict create]
   dict for {name seconds} [dict get $stats seconds] {
@@ -799,7 +868,7 @@ proc dicorel::montecarlo::deck_times_text {stats} {
   return $lines
 }
 
-# Transients of the last CI run's searches
+# Transients of the last CI run
 proc dicorel::montecarlo::transients_text {} {
   variable last_transients
   set lines {}
@@ -817,9 +886,7 @@ proc dicorel::montecarlo::transients_text {} {
 ################################################################
 # SEARCH COMPARISON
 
-# Decks of one run set, one a sample: each point {timing_type table row
-# column} searched short, bracketed from the committed value and over the
-# whole range, in that order
+# Three searches of each point
 proc dicorel::montecarlo::comparison_jobs {ctx committed rows set points samples} {
   set pins [dicorel::char::flop_pins $ctx]
   lassign $pins clock data out
@@ -844,7 +911,7 @@ proc dicorel::montecarlo::comparison_jobs {ctx committed rows set points samples
   return $jobs
 }
 
-# Values (ns) of the three searches of each point and sample
+# Values of the three searches
 proc dicorel::montecarlo::comparison_rows {jobs results} {
   set out {}
   set sample 0
@@ -865,8 +932,8 @@ proc dicorel::montecarlo::comparison_rows {jobs results} {
 ################################################################
 # SETTLEMENT
 
-# Settlement decks: the figure's point alone, named by its point so that
-# two figures of a cell never share a run folder
+# Decks are named by their point to keep figures of one cell at different
+# points out of the same run folder.
 proc dicorel::montecarlo::settlement_jobs {ctx committed rows figure} {
   set pins [dicorel::char::flop_pins $ctx]
   lassign $pins clock data out
@@ -909,9 +976,9 @@ proc dicorel::montecarlo::unique_jobs {jobs} {
   return $out
 }
 
-# Row of lib/settled.tsv for a settlement run of a missed figure. The
-# interval is taken around the committed value as written, which the reader
-# checks; off the grid that value is interpolated and has more digits.
+# The interval is taken around the committed value as written, because the
+# reader checks it against that value. Off the grid the interpolated value
+# has more digits than the written one.
 proc dicorel::montecarlo::settlement_row {result value n} {
   set committed [format %.6g [dict get $result committed]]
   lassign [dicorel::sigma::interval $committed [dict get $result n]] low high
@@ -927,10 +994,8 @@ proc dicorel::montecarlo::settlement_row {result value n} {
     low [format %.6g $low] high [format %.6g $high]]
 }
 
-# Outcomes {key row ...}: a passing settlement leaves the listed misses, a
-# failing one stays with its arc left out and the settlement in its reason.
-# Both are kept in lib/settled.tsv, as a figure is settled once. Returns
-# {misses rows}.
+# Failed settlements are kept in lib/settled.tsv as well, because a figure
+# is settled only once.
 proc dicorel::montecarlo::apply_settlements {misses outcomes} {
   set rows {}
   foreach {key row} $outcomes {
@@ -947,7 +1012,7 @@ proc dicorel::montecarlo::apply_settlements {misses outcomes} {
   return [list $misses $rows]
 }
 
-# lib/settled.tsv with new rows after the ones it holds
+# Settled rows, new ones last
 proc dicorel::montecarlo::settled_text {path rows} {
   set columns $dicorel::sigma::columns
   set text "[join $columns \t]\n"
@@ -960,9 +1025,7 @@ proc dicorel::montecarlo::settled_text {path rows} {
   return $text
 }
 
-# A row of lib/settled.tsv names its figure by cell, arc (CORNER/RELATED-PIN/
-# TIMING_TYPE/POINT, the point reference or off_grid), edge, table and
-# sigma_type; this is the key of the figure's pending row.
+# Pending key of a settlement
 proc dicorel::montecarlo::settlement_miss_key {settlement} {
   set parts [split [dict get $settlement arc] /]
   if {[llength $parts] != 4} {
@@ -972,7 +1035,7 @@ proc dicorel::montecarlo::settlement_miss_key {settlement} {
   return "sigma:$corner/[dict get $settlement cell]/$pins/$timing_type/[dict get $settlement table]/[dict get $settlement sigma_type]/$point"
 }
 
-# Counts and seed bases for the build report
+# Sample counts for the report
 proc dicorel::montecarlo::build_counts_text {} {
   set text "Sigma comes from [count full] mismatch samples at every grid point of the CLK to Q group and of\n"
   append text "the setup and hold tables, and [count reference] at the reference points and the four grid points\n"
@@ -986,10 +1049,8 @@ proc dicorel::montecarlo::build_counts_text {} {
 ################################################################
 # SIGMA BENCH OF SIGNOFF
 
-# Bounds of the signoff [[spec]] rows that take the sigma of dfxtp_1 CLK
-# to Q at the reference point from signoff's own samples: the seed rule's
-# interval for that sample count around the committed value, or 0.5 ps
-# either side where that is wider. Returns {table {min max}} per table.
+# The seed rule's interval is widened to 0.5 ps either side of the
+# committed sigma where it is narrower.
 proc dicorel::montecarlo::bench_bounds {rows samples} {
   set ctx [dicorel::char::cell_context [dicorel::char::context hot] sky130_fd_sc_hd__dfxtp_1]
   set out [dict create]

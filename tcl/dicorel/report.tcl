@@ -3,9 +3,7 @@ namespace eval dicorel::report {}
 ################################################################
 # BETWEEN-POINT ERROR
 
-# Simulate the CLK to Q group at the midpoints between index points and
-# compare with the written table, interpolated as STA does. Returns one
-# dict per corner and table with the worst error in % and ps and where.
+# Error between grid points
 proc dicorel::report::between_points {lib_dir corners cell} {
   set jobs {}
   set plan {}
@@ -50,8 +48,7 @@ proc dicorel::report::between_points {lib_dir corners cell} {
   return $rows
 }
 
-# points: {simulated table_value where} in ns; the largest error in %, with
-# its error in ps and where it lies
+# Largest error in %
 proc dicorel::report::worst_point {points} {
   if {[llength $points] == 0} {
     dicorel::fail 1101 "no between points to judge"
@@ -70,7 +67,7 @@ proc dicorel::report::worst_point {points} {
   return $worst
 }
 
-# The command that is running, as bin/dicorel was given it
+# Command as bin/dicorel got it
 proc dicorel::report::command_line {} {
   if {![info exists ::argv0]} {
     return "dicorel inside sta"
@@ -97,34 +94,66 @@ proc dicorel::report::between_text {rows command} {
 ################################################################
 # LIBRARY BUILD
 
-proc dicorel::report::build_text {note corners cells written seconds workers stats {counts ""}} {
-  set text "# Library build\n\n"
-  append text "The library was $note.\n"
-  append text "Corners [join $corners {, }], cells [join $cells {, }], written to [join $written {, }].\n\n"
-  append text "| figure | value |\n|---|---|\n"
-  append text "| wall time (s) | $seconds |\n"
-  append text "| workers | $workers |\n"
-  append text "| runs simulated | [dict get $stats simulated] |\n"
-  append text "| runs taken from the cache | [dict get $stats cached] |\n"
-  set total 0.0
-  dict for {name value} [dict get $stats seconds] {
-    set total [expr {$total + $value}]
+# Commit and tracked changes
+proc dicorel::report::tree_state {} {
+  if {[catch {exec git -C $dicorel::root rev-parse --short HEAD} commit]} {
+    return "a tree outside git"
   }
-  append text "| ngspice time, all runs (s) | [format %.0f $total] |\n\n"
-  if {[dict get $stats cached] > 0} {
-    append text "Runs taken from the cache are not timed again, so the times below are those of the runs simulated.\n\n"
+  if {[catch {exec git -C $dicorel::root status --porcelain --untracked-files=no} changes]} {
+    return "commit $commit"
   }
-  if {$counts ne ""} {
-    append text "$counts\n"
-  }
+  return [expr {$changes eq "" ? "commit $commit" : "commit $commit with uncommitted changes"}]
+}
 
-  # BY CORNER AND KIND OF RUN
+# Build report cell table
+proc dicorel::report::cell_rows {cells sigma_cells mode statistics_dir corners leave_out} {
+  set records [dicorel::fingerprint::read_records [dicorel::fingerprint::file_of $statistics_dir]]
+  set rows {}
+  foreach cell $cells {
+    if {$cell ni $sigma_cells} {
+      lappend rows [list $cell none "none, as the cell is not listed in dicorel::lvf_cells; nominal tables only"]
+      continue
+    }
+    set runs {}
+    foreach corner $corners {
+      if {[dict exists $records [list $cell $corner]]} {
+        set run [lindex [dict get $records [list $cell $corner]] 1]
+        if {$run ni $runs} {
+          lappend runs $run
+        }
+      }
+    }
+    set statistics [expr {$runs eq "" ? "no fingerprint record" : [join $runs "; "]}]
+    if {$mode eq "none"} {
+      lappend rows [list $cell $statistics "not written (-sigma none)"]
+      continue
+    }
+    set notes {}
+    foreach corner $corners {
+      if {[list $corner $cell] in $leave_out} {
+        lappend notes "left out at $corner, where its fingerprint differs"
+        continue
+      }
+      set arcs [llength [lmap entry $leave_out {expr {[llength $entry] > 2 && [lrange $entry 0 1] eq [list $corner $cell] ? 1 : [continue]}}]]
+      if {$arcs > 0} {
+        lappend notes "written at $corner with $arcs [expr {$arcs == 1 ? "arc" : "arcs"}] left out by listed misses"
+      } else {
+        lappend notes "written at $corner"
+      }
+    }
+    lappend rows [list $cell $statistics [join $notes ", "]]
+  }
+  return $rows
+}
+
+# Runs by corner and kind, and the slowest twenty
+proc dicorel::report::runs_text {stats} {
   set kinds [dict create]
   dict for {name value} [dict get $stats seconds] {
     set parts [split $name /]
     dict lappend kinds [list [lindex $parts 0] [lindex $parts end]] $value
   }
-  append text "| corner | run | runs | ngspice (s) | mean (s) | longest (s) |\n|---|---|---|---|---|---|\n"
+  set text "| corner | run | runs | ngspice (s) | mean (s) | longest (s) |\n|---|---|---|---|---|---|\n"
   foreach key [lsort [dict keys $kinds]] {
     set values [dict get $kinds $key]
     set sum 0.0
@@ -143,13 +172,87 @@ proc dicorel::report::build_text {note corners cells written seconds workers sta
   return $text
 }
 
+proc dicorel::report::ngspice_seconds {stats} {
+  set total 0.0
+  dict for {name value} [dict get $stats seconds] {
+    set total [expr {$total + $value}]
+  }
+  return $total
+}
+
+proc dicorel::report::build_text {note corners cell_rows written seconds workers stats tree {counts ""}} {
+  set text "# Library build\n\n"
+  append text "The library was $note, at $tree.\n"
+  append text "Corners [join $corners {, }], written to [join $written {, }].\n"
+  append text "Every built cell's nominal tables come from this build.\n\n"
+  append text "| cell | statistics made by | LVF |\n|---|---|---|\n"
+  foreach row $cell_rows {
+    append text "| [join $row { | }] |\n"
+  }
+  append text "\n| figure | value |\n|---|---|\n"
+  append text "| wall time (s) | $seconds |\n"
+  append text "| workers | $workers |\n"
+  append text "| runs simulated | [dict get $stats simulated] |\n"
+  append text "| runs taken from the cache | [dict get $stats cached] |\n"
+  append text "| ngspice time, all runs (s) | [format %.0f [ngspice_seconds $stats]] |\n\n"
+  if {[dict get $stats cached] > 0} {
+    append text "Runs taken from the cache are not timed again, so the times below are those of the runs simulated.\n\n"
+  }
+  if {$counts ne ""} {
+    append text "$counts\n"
+  }
+  append text [runs_text $stats]
+  return $text
+}
+
+proc dicorel::report::cell_build_text {cell run corners statistics_dir seconds workers stats sigma_lines} {
+  set names [expr {[dict exists $dicorel::montecarlo::last_cell_jobs $cell] ? [dict get $dicorel::montecarlo::last_cell_jobs $cell] : {}}]
+  set own [dict create]
+  dict for {name value} [dict get $stats seconds] {
+    if {$name in $names} {
+      dict set own $name $value
+    }
+  }
+  set records [dicorel::fingerprint::read_records [dicorel::fingerprint::file_of $statistics_dir]]
+  set text "# Full build of $cell\n\n"
+  append text "The statistics were $run.\n\n"
+  append text "| figure | value |\n|---|---|\n"
+  append text "| wall time of the full Monte Carlo (s) | $seconds |\n"
+  append text "| workers | $workers |\n"
+  append text "| runs of this cell | [llength $names] |\n"
+  append text "| runs simulated | [dict size $own] |\n"
+  append text "| runs taken from the cache | [expr {[llength $names] - [dict size $own]}] |\n"
+  append text "| ngspice time, runs simulated (s) | [format %.0f [ngspice_seconds [dict create seconds $own]]] |\n\n"
+  append text "| corner | fingerprint |\n|---|---|\n"
+  foreach corner $corners {
+    if {[dict exists $records [list $cell $corner]]} {
+      append text "| $corner | [lindex [dict get $records [list $cell $corner]] 0] |\n"
+    }
+  }
+  append text "\n[dicorel::montecarlo::build_counts_text]\n"
+  append text "Sample means of every constraint point against the nominal tables:\n\n"
+  foreach line $dicorel::montecarlo::last_mean_lines {
+    if {[string match "* $cell: *" $line]} {
+      append text "- $line\n"
+    }
+  }
+  append text "\nCI figures and make lib's seed rule in the same run:\n\n"
+  foreach line $sigma_lines {
+    if {[string match "* $cell *" $line]} {
+      append text "- $line\n"
+    }
+  }
+  if {[dict size $own] > 0} {
+    append text "\n[runs_text [dict create seconds $own]]"
+  }
+  return $text
+}
+
 ################################################################
 # SIGNOFF FIGURES
 
-# The arcs and reference figures of a signoff report.json: a dict with the
-# verdict, the kit medians, one row per delay or slew item and the text of
-# every other arcs item. The error is the table's less ngspice's, at the
-# ngspice value that lies furthest from the table.
+# The error is the table value less ngspice's, taken at the ngspice value
+# furthest from the table.
 proc dicorel::report::signoff_figures {path} {
   package require json
   set text [dicorel::read_file $path]
@@ -224,7 +327,7 @@ proc dicorel::report::signoff_figures {path} {
   return [dict create verdict [dict get $report verdict] medians $medians rows $rows others $others]
 }
 
-# Row of the largest error in %, over rows of one corner and kind of point
+# Largest error by point kind
 proc dicorel::report::worst_row {rows corner point} {
   set worst ""
   foreach row $rows {

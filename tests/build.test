@@ -1,0 +1,314 @@
+source [file join [file dirname [info script]] common.tcl]
+
+set build_dir [test_build_dir build]
+set build_lib [file join $dicorel::root lib]
+set build_cell sky130_fd_sc_hd__dfxtp_1
+set build_statistics [file join $build_lib dicorel_tt_100C_1v80.sigma.tsv]
+
+# Stand-in cell rows on a 2 by 2 grid, or 2 by 3 with the point 1.5 that
+# the rebuilt grid no longer has
+proc standin_rows {scale {columns {0.01 0.5}}} {
+  set rows {}
+  foreach x {0.01 0.5} i {1 2} {
+    set j 0
+    foreach y $columns {
+      incr j
+      foreach side {early late} {
+        lappend rows [dict create cell standin_flop pin D related_pin CLK timing_type setup_rising \
+                        table rise_constraint sigma_type $side index_1 $x index_2 $y n 25 \
+                        value [format %.6g [expr {$scale*(1 + $i + 2*$j)*1e-3}]] seed_base 1000]
+      }
+    }
+  }
+  return $rows
+}
+
+proc cell_lines {path cell} {
+  lsearch -all -inline [split [dicorel::read_file $path] \n] "$cell\t*"
+}
+
+# Judged CI figure of dfxtp_1 at hot
+proc build_judged {pass value} {
+  dict create corner hot cell sky130_fd_sc_hd__dfxtp_1 name "CLK to Q cell_fall, reference" pin Q related_pin CLK \
+    timing_type rising_edge table cell_fall sigma_type early_and_late index_1 0.0531 index_2 0.0035 off_grid 0 \
+    committed 0.0025 value $value n 50 low 0.002 high 0.003 pass $pass mean_pass 1
+}
+
+set build_key sigma:hot/sky130_fd_sc_hd__dfxtp_1/CLK-Q/rising_edge/cell_fall/early_and_late/reference
+
+################################################################
+# BUILD BY CELL
+
+proc by_name_build {judged} {
+  set dir [test_build_dir build/by_name]
+  set statistics [file join $dir dicorel_tt_100C_1v80.sigma.tsv]
+  dicorel::lvf::write_statistics $statistics \
+    [dicorel::lvf::sorted_rows [concat [dicorel::lvf::read_statistics $::build_statistics] [standin_rows 1 {0.01 0.5 1.5}]]]
+  file copy [file join $::build_lib settled.tsv] [file join $dir settled.tsv]
+  set pending [file join $dir pending]
+  dicorel::write_file $pending "plan:x  not built\n$::build_key  old reason\n"
+  set before [cell_lines $statistics $::build_cell]
+
+  dicorel::lvf::write_statistics $statistics \
+    [dicorel::montecarlo::merged_statistics $statistics standin_flop [standin_rows 2]]
+  lassign [dicorel::montecarlo::record_verdicts [list $judged] {} [file join $dir settled.tsv] $pending] misses
+  return [list [expr {[cell_lines $statistics $::build_cell] eq $before}] \
+            [expr {[dicorel::read_file [file join $dir settled.tsv]] eq [dicorel::read_file [file join $::build_lib settled.tsv]]}] \
+            [llength [cell_lines $statistics standin_flop]] [llength [lsearch -all [cell_lines $statistics standin_flop] "*\t1.5\t*"]] \
+            [string trim [dicorel::read_file $pending]]]
+}
+
+test build-1.1 {a by-name build leaves the other cell's rows and the settlements byte for byte and rewrites its pending row} -body {
+  by_name_build [build_judged 0 0.0019]
+} -result [list 1 1 8 0 "plan:x  not built\n[format %-40s $build_key] seed-rule miss of CLK to Q cell_fall, reference at hot: CI sigma 0.0019 ns (n = 50) against committed 0.0025 ns, interval 0.002 to 0.003 ns"]
+
+test build-1.2 {the other cell's row goes when its CI figure now passes} -body {
+  lindex [by_name_build [build_judged 1 0.0026]] end
+} -result {plan:x  not built}
+
+test build-1.3 {statistics rows are sorted by cell and key whatever their order} -body {
+  set rows [concat [standin_rows 1] [lrange [dicorel::lvf::read_statistics $build_statistics] 0 3]]
+  set forward [lmap row [dicorel::lvf::sorted_rows $rows] {list [dict get $row cell] [dict get $row index_2] [dict get $row sigma_type]}]
+  set backward [lmap row [dicorel::lvf::sorted_rows [lreverse $rows]] {list [dict get $row cell] [dict get $row index_2] [dict get $row sigma_type]}]
+  list [expr {$forward eq $backward}] [lindex $forward 0] [lindex $forward 4] [lindex $forward end]
+} -result {1 {sky130_fd_sc_hd__dfxtp_1 0.01 early} {standin_flop 0.01 early} {standin_flop 0.5 late}}
+
+test build-1.4 {the committed statistics are in that order already} -body {
+  set rows [dicorel::lvf::read_statistics $build_statistics]
+  expr {[dicorel::lvf::sorted_rows $rows] eq $rows}
+} -result 1
+
+test build-2.1 {cells outside the plan, not built, without LVF or without a full build stop make lib before any run} -setup {
+  set saved $dicorel::lvf_cells
+} -body {
+  set out [file join $build_dir never]
+  set codes [list [error_code {dicorel_write_lib -out_dir $out -sigma full -cells nokit_dff}] \
+               [error_code {dicorel_write_lib -out_dir $out -sigma full -cells sky130_fd_sc_hd__dfrtp_4}] \
+               [error_code {dicorel_write_lib -out_dir $out -sigma committed -cells $build_cell}] \
+               [error_code {dicorel_write_lib -out_dir $out -sigma full -cells {}}]]
+  set dicorel::lvf_cells {}
+  lappend codes [error_code {dicorel_write_lib -out_dir $out -sigma full -cells $build_cell}]
+  list $codes [file exists $out]
+} -cleanup {
+  set dicorel::lvf_cells $saved
+} -result {{903 917 919 903 918} 0}
+
+test build-2.2 {the CELLS error names the cell and the plan's cells} -body {
+  catch {dicorel_write_lib -out_dir [file join $build_dir never] -sigma full -cells nokit_dff} message
+  string match "*nokit_dff is not one of the cells of the plan (sky130_fd_sc_hd__dfxtp_1, *dlclkp_2)" $message
+} -result 1
+
+test build-2.3 {a cell with LVF that is not built stops every command} -setup {
+  set saved $dicorel::lvf_cells
+} -body {
+  set dicorel::lvf_cells [list $build_cell sky130_fd_sc_hd__dfrtp_4]
+  error_code dicorel::sigma_cells
+} -cleanup {
+  set dicorel::lvf_cells $saved
+} -result 5
+
+################################################################
+# CELLS WITH LVF
+
+proc build_cells {} {
+  dicorel::lvf::without_sigma [lindex [dicorel::writer::read_back [file join $::build_lib dicorel_tt_100C_1v80.lib]] 1]
+}
+
+proc sigma_groups {cells} {
+  set count 0
+  foreach cell $cells {
+    foreach pin [dict get $cell pins] {
+      foreach group [dict get $pin timing] {
+        incr count [dict exists $group sigma]
+      }
+    }
+  }
+  return $count
+}
+
+test build-3.1 {a listed cell gets its sigma, an unlisted one is written without ocv_sigma groups} -body {
+  set rows [dicorel::lvf::read_statistics $build_statistics]
+  set listed [dicorel::lvf::attach_listed [build_cells] $rows [list $build_cell] {} statistics]
+  set unlisted [dicorel::lvf::attach_listed [build_cells] $rows {} {} statistics]
+  set path [file join $build_dir unlisted.lib]
+  dicorel::writer::write $path [dicorel::liberty::read_header [dicorel::kit_liberty hot]] $unlisted build.test
+  list [sigma_groups $listed] [sigma_groups $unlisted] [regexp -all ocv_sigma [dicorel::read_file $path]]
+} -result {3 0 0}
+
+test build-3.2 {a listed cell without statistics fails by name} -body {
+  set standin [dict replace [lindex [build_cells] 0] name standin_flop]
+  set rows [dicorel::lvf::read_statistics $build_statistics]
+  catch {dicorel::lvf::attach_listed [list [lindex [build_cells] 0] $standin] $rows [list $build_cell standin_flop] {} \
+           statistics.tsv} message
+  list [error_code {dicorel::lvf::attach_listed [list $standin] $rows standin_flop {} statistics.tsv}] $message
+} -result {1815 {dicorel-1815: statistics.tsv holds no statistics of standin_flop, which carries LVF (dicorel::lvf_cells)}}
+
+################################################################
+# FINGERPRINTS
+
+set build_ctx [dicorel::char::cell_context [dicorel::char::context hot] $build_cell]
+
+test build-4.1 {the tree gives the committed fingerprints at both corners} -body {
+  dicorel::fingerprint::stale {hot cold} [list $build_cell] $build_lib
+} -result {}
+
+test build-4.2 {seeds, search starts and comment lines leave the fingerprint as it is} -setup {
+  set saved $dicorel::seed_bases
+} -body {
+  set first [dicorel::fingerprint::of_cell $build_ctx]
+  dict set dicorel::seed_bases full 4321
+  set reseeded [dicorel::fingerprint::of_cell $build_ctx]
+  set sample [dicorel::montecarlo::sample_context $build_ctx full 1]
+  set deck [dict get [lindex [dicorel::montecarlo::measurement_jobs $sample] 1] deck]
+  set commented [string map [list ".control\n" ".control\n* a comment\n\n"] $deck]
+  list [expr {$first eq $reseeded}] [regexp -line {^\.option noinit seed=} $deck] \
+    [expr {[dicorel::fingerprint::stripped $deck [pwd] deck {}] eq [dicorel::fingerprint::stripped $commented [pwd] deck {}]}] \
+    [regexp {compose starts values 0 0 0} $deck]
+} -cleanup {
+  set dicorel::seed_bases $saved
+} -result {1 1 1 1}
+
+# Stale statistics of a copy of the package, templates and lib/ with one
+# edit, from a child sta
+proc fingerprint_copy {name file edit} {
+  set root [file join $::build_dir copy_$name]
+  file delete -force $root
+  file mkdir $root
+  foreach part {bin tcl decks lib signoff} {
+    file copy [file join $dicorel::root $part] $root
+  }
+  set path [file join $root $file]
+  set text [dicorel::read_file $path]
+  set changed [string map $edit $text]
+  if {$changed eq $text} {
+    error "edit $edit changed nothing"
+  }
+  dicorel::write_file $path $changed
+  set script [file join $root fingerprint.tcl]
+  dicorel::write_file $script {package require dicorel
+    set stale [dicorel::fingerprint::stale {hot cold} sky130_fd_sc_hd__dfxtp_1 [file join $dicorel::root lib]]
+    puts [list $stale [dicorel::fingerprint::pending_rows $stale]]
+  }
+  set saved [expr {[info exists ::env(DICOREL_BUILD)] ? $::env(DICOREL_BUILD) : ""}]
+  set ::env(DICOREL_BUILD) [dicorel::build_dir]
+  set status [catch {exec [file join $root bin dicorel] $script 2>@1} out]
+  set ::env(DICOREL_BUILD) $saved
+  if {$status} {
+    error "child failed: $out"
+  }
+  return [lindex [split [string trim $out] \n] end]
+}
+
+test build-4.3 {a measurement constant changed on a copy leaves the cell out and lists both fingerprints} -body {
+  lassign [fingerprint_copy pushout tcl/dicorel/characterise.tcl {"variable pushout 1.1 " "variable pushout 1.12 "}] stale rows
+  set records [dicorel::fingerprint::read_records [dicorel::fingerprint::file_of $build_lib]]
+  set hot [lindex [dict get $records [list $build_cell hot]] 0]
+  lassign [lindex $stale 0] corner cell committed current
+  list [llength $stale] [dicorel::fingerprint::left_out $stale] [expr {$committed eq $hot}] [expr {$current ne $hot}] \
+    [string match "statistics made under fingerprint $hot, the tree gives $current;*make lib CELLS=$build_cell*" \
+       [dict get $rows fingerprint:hot/$build_cell]]
+} -result [list 2 [list [list hot $build_cell] [list cold $build_cell]] 1 1 1]
+
+test build-4.4 {a comment changed in the deck template on a copy leaves the fingerprint as it is} -body {
+  lindex [fingerprint_copy comment decks/timing.sp {"* SCHEDULE, ONE ENTRY" "* SCHEDULE OF THE ENTRIES, ONE ENTRY"}] 0
+} -result {}
+
+test build-4.5 {a stale cell's sigma is left out of the written library} -body {
+  set stale [list [list hot $build_cell aa bb]]
+  set leave_out [lmap entry [dicorel::fingerprint::left_out $stale] {lrange $entry 1 end}]
+  sigma_groups [dicorel::lvf::attach_listed [build_cells] [dicorel::lvf::read_statistics $build_statistics] \
+                  [list $build_cell] $leave_out statistics]
+} -result 0
+
+proc fingerprint_file {name text} {
+  set path [file join $::build_dir fingerprints_$name.tsv]
+  dicorel::write_file $path $text
+  return $path
+}
+
+set build_hash [string repeat 0a 32]
+
+test build-4.6 {a garbled, doubled or missing fingerprint fails} -body {
+  set head "cell\tcorner\tfingerprint\trun\n"
+  set good "$build_cell\thot\t$build_hash\tmake lib\n"
+  list [error_code {dicorel::fingerprint::read_records [fingerprint_file columns "cell\tcorner\tfingerprint\n"]}] \
+    [error_code {dicorel::fingerprint::read_records [fingerprint_file short "$head$build_cell\thot\t$build_hash\n"]}] \
+    [error_code {dicorel::fingerprint::read_records [fingerprint_file hex "$head$build_cell\thot\t[string repeat 0A 32]\tmake lib\n"]}] \
+    [error_code {dicorel::fingerprint::read_records [fingerprint_file length "$head$build_cell\thot\t[string range $build_hash 1 end]\tmake lib\n"]}] \
+    [error_code {dicorel::fingerprint::read_records [fingerprint_file corner "$head$build_cell\tnokit\t$build_hash\tmake lib\n"]}] \
+    [error_code {dicorel::fingerprint::read_records [fingerprint_file run "$head$build_cell\thot\t$build_hash\t \n"]}] \
+    [error_code {dicorel::fingerprint::read_records [fingerprint_file twice "$head$good$good"]}] \
+    [error_code {dicorel::fingerprint::stale hot [list $build_cell] [file join $::build_dir nowhere]}] \
+    [dict size [dicorel::fingerprint::read_records [fingerprint_file good "$head$good"]]]
+} -result {2102 2103 2104 2104 2103 2103 2105 2107 1}
+
+test build-4.7 {fingerprint records are written sorted, whatever their order, and read back} -body {
+  set records [dict create [list standin_flop hot] [list $build_hash b] [list $build_cell hot] [list $build_hash a] \
+                 [list $build_cell cold] [list $build_hash a]]
+  set path [file join $build_dir fingerprints_sorted.tsv]
+  dicorel::fingerprint::write_records $path $records
+  set forward [dicorel::read_file $path]
+  set reversed [dict create]
+  foreach key [lreverse [dict keys $records]] {
+    dict set reversed $key [dict get $records $key]
+  }
+  dicorel::fingerprint::write_records $path $reversed
+  list [expr {[dicorel::read_file $path] eq $forward}] \
+    [lmap line [lrange [split [string trim $forward] \n] 1 end] {join [lrange [split $line \t] 0 1] /}] \
+    [error_code {dicorel::fingerprint::write_records $path [dict create [list $build_cell hot] [list $build_hash "a\tb"]]}]
+} -result [list 1 [list $build_cell/cold $build_cell/hot standin_flop/hot] 2106]
+
+test build-4.8 {stale statistics against the pending rows: listed is fine, unlisted or listed while fresh fails} -body {
+  set stale [list [list hot $build_cell aa bb]]
+  set listed [dict create fingerprint:hot/$build_cell [list hot $build_cell]]
+  set extra [dict create fingerprint:cold/$build_cell [list cold $build_cell]]
+  list [llength [lindex [dicorel::fingerprint::verdict {hot cold} [list $build_cell] $stale $listed] 0]] \
+    [llength [lindex [dicorel::fingerprint::verdict {hot cold} [list $build_cell] $stale {}] 0]] \
+    [llength [lindex [dicorel::fingerprint::verdict {hot cold} [list $build_cell] {} $extra] 0]] \
+    [lindex [dicorel::fingerprint::verdict {hot cold} [list $build_cell] $stale $listed] 1]
+} -result [list 0 1 1 [list "hot $build_cell: fingerprint bb differs from the statistics' aa, listed; sigma left out and not judged" \
+                           "cold $build_cell: fingerprint of the statistics holds"]]
+
+test build-4.9 {fingerprint rows of a pending file are read, and a garbled one fails} -body {
+  set path [file join $build_dir pending_fingerprint]
+  dicorel::write_file $path "plan:x  not built\nfingerprint:hot/$build_cell  made under aa\n"
+  set good [dicorel::fingerprint::listed $path]
+  dicorel::write_file $path "fingerprint:hot  made under aa\n"
+  set garbled [error_code {dicorel::fingerprint::listed $path}]
+  dicorel::write_file $path "fingerprint:nokit/$build_cell  made under aa\n"
+  set corner [error_code {dicorel::fingerprint::listed $path}]
+  dicorel::write_file $path "fingerprint:hot/$build_cell  a\nfingerprint:hot/$build_cell  b\n"
+  list $good $garbled $corner [error_code {dicorel::fingerprint::listed $path}]
+} -result [list [dict create fingerprint:hot/$build_cell [list hot $build_cell]] 2108 3 2108]
+
+test build-4.10 {make lib keeps the other kinds of pending rows when it writes sigma and fingerprint rows} -body {
+  set path [file join $build_dir pending_kinds]
+  dicorel::write_file $path "plan:x  not built\nlisted:y  a miss\nfingerprint:hot/$build_cell  old\nsigma:old  old\n"
+  set rows [dict create fingerprint:cold/$build_cell new]
+  list [dicorel::montecarlo::pending_with $path $rows {sigma fingerprint}] [dicorel::montecarlo::pending_with $path {}]
+} -result [list "plan:x  not built\nlisted:y  a miss\n[format %-40s fingerprint:cold/$build_cell] new\n" \
+             "plan:x  not built\nlisted:y  a miss\nfingerprint:hot/$build_cell  old\n"]
+
+################################################################
+# SETTLEMENTS AFTER A REBUILD
+
+test build-5.1 {a settlement reopens when the committed value it was judged against moves in its written digits} -body {
+  lassign [dicorel::sigma::interval 0.0025 50] low high
+  set settlement [dict create cell $build_cell arc hot/CLK-Q/rising_edge/reference edge fall table cell_fall \
+    sigma_type early_and_late index_1 0.0531 index_2 0.0035 ci_value 0.0019 ci_n 50 settlement_value 0.0026 \
+    settlement_n 1000 seed_base 9000 committed 0.0025 low [format %.6g $low] high [format %.6g $high]]
+  set settled [dict create $build_key $settlement]
+  list [dicorel::montecarlo::settlement_state $settled [build_judged 0 0.0019]] \
+    [dicorel::montecarlo::settlement_state $settled [dict replace [build_judged 0 0.0019] committed 0.00250001]] \
+    [dicorel::montecarlo::settlement_state $settled [dict replace [build_judged 0 0.0019] committed 0.002500001]]
+} -result {settled reopened settled}
+
+################################################################
+# REPORTS
+
+test build-6.1 {the cell table names the statistics run and where LVF is written or left out} -body {
+  set rows [dicorel::report::cell_rows [list $build_cell standin_flop] [list $build_cell] committed $build_lib {hot cold} \
+              [list [list hot $build_cell] [list cold $build_cell Q CLK rising_edge]]]
+  list [lindex $rows 0 2] [string match "made by make lib*" [lindex $rows 0 1]] [lrange [lindex $rows 1] 1 end]
+} -result [list "left out at hot, where its fingerprint differs, written at cold with 1 arc left out by listed misses" 1 \
+             {none {none, as the cell is not listed in dicorel::lvf_cells; nominal tables only}}]

@@ -45,12 +45,35 @@ that `make lib` searches, and writes the LVF tables from the committed
 statistics `lib/*.sigma.tsv`, so `build/lib` equals `lib/`. `make test`
 also checks every written sigma table against those statistics
 (`make check-lvf`) and runs the CI Monte Carlo against them
-(`make check-sigma`). Other targets: `make lib` rebuilds `lib/` with full
-searches and the full Monte Carlo (about 1.5 hours on 6 cores), runs the CI
-Monte Carlo and the seed rule of every other sigma table, writes a
-`signoff/pending` row for each sigma that misses the seed rule unsettled,
-and writes `reports/lib_build.md`; `make settle` runs one settlement for
-each such row, after which `make lib` writes the settled tables back;
+(`make check-sigma`).
+
+The full Monte Carlo runs outside CI, one cell at a time, because it is
+long (5911 s on 6 workers for dfxtp_1):
+
+```
+make lib CELLS=sky130_fd_sc_hd__dfxtp_1
+```
+
+This replaces the cell's rows in `lib/*.sigma.tsv` and its fingerprint in
+`lib/fingerprints.tsv`, and writes its report to
+`reports/lib_build/sky130_fd_sc_hd__dfxtp_1.md`. Rows of other cells are
+kept as they are, and the files stay sorted by cell. Without CELLS,
+`make lib` runs the full Monte Carlo for every cell with LVF.
+
+Every `make lib`, with or without CELLS, then re-runs the cheaper steps
+for all cells. It rebuilds the nominal tables of every built cell with full
+searches, runs the CI Monte Carlo and the seed rule of every other sigma
+table for every cell with LVF whose fingerprint holds, rewrites the
+`sigma:` and `fingerprint:` rows of `signoff/pending`, decides again on
+every settlement in `lib/settled.tsv`, and writes `lib/` and
+`reports/lib_build.md`. `make`,
+`make lib` and `make check-sigma` also compute each cell's fingerprint
+again, which takes no simulation. A cell whose fingerprint no longer
+matches the tree has its sigma left out and listed in `signoff/pending`
+until it is built again by name (`doc/method.rst`, "Fingerprint").
+
+Other targets: `make settle` runs one settlement for each listed sigma
+miss, after which `make lib` writes the settled tables back;
 `make second-source` runs the second simulation of constraint sigma;
 `make report` writes `reports/between_points.md`,
 `make signoff-report` runs signoff and writes its arcs figures to
@@ -80,7 +103,7 @@ sky130_fd_sc_hd__dfxtp_1, committed library `lib/` made by `make lib`.
 | worst grid-point error, delay and slew | 0.43% (0.10 ps) | -0.25% (-3.52 ps) | same |
 | worst between-point error, signoff's point | -1.43% (-6.96 ps) | -1.35% (-13.98 ps) | same |
 | worst between-point error in size, all 36 midpoints | 1.53% (7.29 ps) | 1.97% (26.80 ps) | `make report`, `reports/between_points.md` |
-| full build with the short search, 6 workers | 5911 s wall, 2010 runs, 33,620 s of ngspice at both corners together, 35 min of it beside a 2-worker comparison run | | `make lib`, `reports/lib_build.md` |
+| full build with the short search, 6 workers | 5911 s wall, 2010 runs, 33,620 s of ngspice at both corners together, 35 min of it beside a 2-worker comparison run | | `make lib` at commit 7dda261, `reports/lib_build/sky130_fd_sc_hd__dfxtp_1.md` |
 
 Errors are the table's value less ngspice's. The arcs limit is 5% or 2 ps,
 whichever is larger, so no index point was added to the kit's grids.
@@ -139,7 +162,7 @@ are in `lib/` at both corners, and CI prints the four figures as misses
 settled by their settlement runs. `make lib` gives the tables that CI does
 not check (setup and hold of D falling) a second seed at their reference
 points, 50 samples on CI's seed base, and all eight figures pass
-(`reports/lib_build.md`).
+(`reports/lib_build/sky130_fd_sc_hd__dfxtp_1.md`).
 
 The committed early and late sigma of setup and hold at the cold
 reference point differ by about 10%. 1000 fresh samples there give a
@@ -189,7 +212,7 @@ dfxtp_1 only, has no miss.
 | `decks/` | ngspice deck templates, parameters written `%{name}` |
 | `scripts/` | entry scripts for `make`, and `setup` |
 | `tests/` | tcltest files; `cases/` holds inputs we write, `cases/c17/` the test design |
-| `lib/` | committed Liberty, one file a corner |
-| `reports/` | short committed reports, each naming the command that made it |
+| `lib/` | committed Liberty, one file a corner, with its statistics, settlements and fingerprints |
+| `reports/` | short committed reports, each naming the command that made it; `lib_build/` holds one a cell's full build |
 | `signoff/` | `dicorel.toml`, the locked limits, `pending` |
 | `doc/` | method notes and `design_review.rst` |
