@@ -747,3 +747,15 @@ own. A finding whose part is not built yet points at its row in
        reopened one as reopened by a changed CI or committed value.
      - ``tests/build.test`` build-5.1 (a committed value moved in its sixth
        digit reopens the settlement, one moved in its seventh does not).
+   * - R-29
+     - The first by-name build (``make lib CELLS=sky130_fd_sc_hd__dfxtp_1``
+       at 2a20534) read the state of the tree again when it wrote
+       ``reports/lib_build.md``, after it had written ``lib/``, so the
+       report says "at commit 2a20534 with uncommitted changes" where the
+       run started on a clean tree. Its fingerprint rows and cell report
+       took the state at the start and say "at commit 2a20534".
+     - minor
+     - ``dicorel_write_lib`` reads the state once, before it writes
+       anything, and both reports take that. The report of that run is
+       kept as it was written.
+     - No test; the next ``make lib`` writes the corrected line.

@@ -587,7 +587,7 @@ Full build by cell
 ~~~~~~~~~~~~~~~~~~
 
 The full build runs one cell at a time, because it is long (dfxtp_1's took
-33,620 s of ngspice, 5911 s on 6 workers) and a new machine has no run
+24,680 s of ngspice, 3662 s on 7 workers) and a new machine has no run
 cache. ``make lib CELLS="..."`` (``dicorel_write_lib -sigma full -cells
 ...``) runs the full Monte Carlo of the named cells only. Without CELLS it
 runs it for every cell that carries LVF. The named cells' rows in
@@ -624,6 +624,16 @@ including those of the point 1.5 that its new grid no longer has, and
 dfxtp_1's pending row is written again when its CI figure moves and removed
 when the figure now passes. Test build-1.3 sorts the rows the same way
 from either input order.
+
+``make lib CELLS=sky130_fd_sc_hd__dfxtp_1`` at commit 2a20534 ran on an
+empty run cache with 7 workers. It took 3662 s and simulated 2220 runs
+with 24,680 s of ngspice, of which the full Monte Carlo took 3366 s for
+2000 runs and 22,886 s. The statistics files, ``lib/settled.tsv`` and
+``signoff/pending`` came back byte for byte, and so did the two Liberty
+files but for their first line, which names the command. The fingerprints
+came back equal, with the new run named beside them, and every CI and
+seed-rule figure equal to the last digit written, so the four settled
+misses stay settled.
 
 ``make lib`` writes two kinds of report:
 

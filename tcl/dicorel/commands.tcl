@@ -81,7 +81,9 @@ proc dicorel_write_lib {args} {
   if {[info exists keys(-pending)]} {
     set pending $keys(-pending)
   }
-  set run "$note, at [dicorel::report::tree_state]"
+  # Tree state before the build writes lib/
+  set tree [dicorel::report::tree_state]
+  set run "$note, at $tree"
   set start [clock seconds]
   set sigma_lines {}
   set cells $dicorel::built_cells
@@ -151,7 +153,7 @@ proc dicorel_write_lib {args} {
       }
     }
     set text [dicorel::report::build_text $note $corners $cell_rows $written $seconds [dicorel::run::jobs] $stats \
-                [dicorel::report::tree_state] $counts]
+                $tree $counts]
     dicorel::write_file $keys(-report) $text
     puts "wrote $keys(-report)"
   }

@@ -48,7 +48,7 @@ also checks every written sigma table against those statistics
 (`make check-sigma`).
 
 The full Monte Carlo runs outside CI, one cell at a time, because it is
-long (5911 s on 6 workers for dfxtp_1):
+long (about an hour on 7 workers for dfxtp_1 from an empty run cache):
 
 ```
 make lib CELLS=sky130_fd_sc_hd__dfxtp_1
@@ -103,7 +103,7 @@ sky130_fd_sc_hd__dfxtp_1, committed library `lib/` made by `make lib`.
 | worst grid-point error, delay and slew | 0.43% (0.10 ps) | -0.25% (-3.52 ps) | same |
 | worst between-point error, signoff's point | -1.43% (-6.96 ps) | -1.35% (-13.98 ps) | same |
 | worst between-point error in size, all 36 midpoints | 1.53% (7.29 ps) | 1.97% (26.80 ps) | `make report`, `reports/between_points.md` |
-| full build with the short search, 6 workers | 5911 s wall, 2010 runs, 33,620 s of ngspice at both corners together, 35 min of it beside a 2-worker comparison run | | `make lib` at commit 7dda261, `reports/lib_build/sky130_fd_sc_hd__dfxtp_1.md` |
+| full build of dfxtp_1 by name, 7 workers, empty run cache | 3662 s wall, 2220 runs, 24,680 s of ngspice at both corners together, of which the full Monte Carlo 3366 s wall, 2000 runs, 22,886 s of ngspice | | `make lib CELLS=sky130_fd_sc_hd__dfxtp_1` at commit 2a20534, `reports/lib_build.md` and `reports/lib_build/sky130_fd_sc_hd__dfxtp_1.md` |
 
 Errors are the table's value less ngspice's. The arcs limit is 5% or 2 ps,
 whichever is larger, so no index point was added to the kit's grids.

@@ -1,17 +1,20 @@
-# Library build
+# Full build of sky130_fd_sc_hd__dfxtp_1
 
-The library was made by make lib (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full).
-Corners hot, cold, cells sky130_fd_sc_hd__dfxtp_1, written to lib/dicorel_tt_100C_1v80.lib, lib/dicorel_ss_n40C_1v60.lib.
+The statistics were made by make lib CELLS="sky130_fd_sc_hd__dfxtp_1" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__dfxtp_1"), at commit 2a20534.
 
 | figure | value |
 |---|---|
-| wall time (s) | 86 |
-| workers | 6 |
-| runs simulated | 0 |
-| runs taken from the cache | 2220 |
-| ngspice time, all runs (s) | 0 |
+| wall time of the full Monte Carlo (s) | 3366 |
+| workers | 7 |
+| runs of this cell | 2000 |
+| runs simulated | 2000 |
+| runs taken from the cache | 0 |
+| ngspice time, runs simulated (s) | 22886 |
 
-Runs taken from the cache are not timed again, so the times below are those of the runs simulated.
+| corner | fingerprint |
+|---|---|
+| hot | 12a16be588fcd11550aa69c0cb757a0b95116ba53e1deebc8d85552e7ec13b63 |
+| cold | 3f08a4bb8d0eb08e2fb73781f9b63212e5049eed402f88b93249304f5266bd63 |
 
 Sigma comes from 50 mismatch samples at every grid point of the CLK to Q group and of
 the setup and hold tables, and 200 at the reference points and the four grid points
@@ -25,43 +28,63 @@ Sample means of every constraint point against the nominal tables:
 - hot sky130_fd_sc_hd__dfxtp_1: 36 constraint points, 0 off their nominal value; largest distance 0.53 of the tolerance, hot sky130_fd_sc_hd__dfxtp_1 setup_rising D fall_constraint at 0.01, 1.5
 - cold sky130_fd_sc_hd__dfxtp_1: 36 constraint points, 0 off their nominal value; largest distance 0.29 of the tolerance, cold sky130_fd_sc_hd__dfxtp_1 setup_rising D fall_constraint at 0.01, 0.01
 
-CI figures and make lib's seed rule:
+CI figures and make lib's seed rule in the same run:
 
-- hot CLK to Q cell_rise, reference: CI 0.0103859 ns (n = 50), committed 0.00854012 ns, interval 0.0068533 to 0.0102236 ns, miss, a miss settled by its settlement run
-- hot CLK to Q cell_fall, reference: CI 0.00768718 ns (n = 50), committed 0.00680745 ns, interval 0.00546286 to 0.00814937 ns, pass
-- hot CLK to Q rise_transition, reference: CI 0.000870953 ns (n = 50), committed 0.000760269 ns, interval 0.000610102 to 0.000910138 ns, pass
-- hot CLK to Q fall_transition, reference: CI 0.000868563 ns (n = 50), committed 0.000838356 ns, interval 0.000672766 to 0.00100362 ns, pass
-- hot CLK to Q cell_rise, off_grid: CI 0.0111443 ns (n = 50), committed 0.00919459 ns, interval 0.00737849 to 0.0110071 ns, miss, a miss settled by its settlement run
-- hot CLK to Q cell_fall, off_grid: CI 0.00839107 ns (n = 50), committed 0.0075777 ns, interval 0.00608097 to 0.00907146 ns, pass
-- hot CLK to Q rise_transition, off_grid: CI 0.00128886 ns (n = 50), committed 0.00114862 ns, interval 0.000921749 to 0.00137505 ns, pass
-- hot CLK to Q fall_transition, off_grid: CI 0.00131002 ns (n = 50), committed 0.00127773 ns, interval 0.00102536 to 0.00152961 ns, pass
-- hot setup_rising D rise_constraint early: CI 0.0319094 ns (n = 24), committed 0.0288491 ns, interval 0.0205659 to 0.0371186 ns, pass, sample mean 0.1736 ns against nominal 0.174 ns within 0.0151916 ns, pass
-- hot setup_rising D rise_constraint late: CI 0.0309536 ns (n = 26), committed 0.026587 ns, interval 0.0192602 to 0.0339009 ns, pass, sample mean 0.1736 ns against nominal 0.174 ns within 0.0151916 ns, pass
-- hot hold_rising D rise_constraint early: CI 0.029715 ns (n = 26), committed 0.0256254 ns, interval 0.0185636 to 0.0326747 ns, pass, sample mean -0.11802 ns against nominal -0.118 ns within 0.0146557 ns, pass
-- hot hold_rising D rise_constraint late: CI 0.030593 ns (n = 24), committed 0.027736 ns, interval 0.0197724 to 0.0356865 ns, pass, sample mean -0.11802 ns against nominal -0.118 ns within 0.0146557 ns, pass
-- cold CLK to Q cell_rise, reference: CI 0.0278215 ns (n = 50), committed 0.0232372 ns, interval 0.0186474 to 0.0278179 ns, miss, a miss settled by its settlement run
-- cold CLK to Q cell_fall, reference: CI 0.0200299 ns (n = 50), committed 0.0177016 ns, interval 0.0142052 to 0.021191 ns, pass
-- cold CLK to Q rise_transition, reference: CI 0.00494653 ns (n = 50), committed 0.00433751 ns, interval 0.00348078 to 0.00519255 ns, pass
-- cold CLK to Q fall_transition, reference: CI 0.00139656 ns (n = 50), committed 0.00143421 ns, interval 0.00115093 to 0.00171693 ns, pass
-- cold CLK to Q cell_rise, off_grid: CI 0.02967 ns (n = 50), committed 0.0246136 ns, interval 0.0197519 to 0.0294655 ns, miss, a miss settled by its settlement run
-- cold CLK to Q cell_fall, off_grid: CI 0.0211806 ns (n = 50), committed 0.0188136 ns, interval 0.0150976 to 0.0225223 ns, pass
-- cold CLK to Q rise_transition, off_grid: CI 0.00748969 ns (n = 50), committed 0.00657859 ns, interval 0.0052792 to 0.00787539 ns, pass
-- cold CLK to Q fall_transition, off_grid: CI 0.0021528 ns (n = 50), committed 0.00224162 ns, interval 0.00179886 to 0.00268351 ns, pass
-- cold setup_rising D rise_constraint early: CI 0.176818 ns (n = 24), committed 0.161501 ns, interval 0.115131 to 0.207795 ns, pass, sample mean 0.85812 ns against nominal 0.863 ns within 0.0742733 ns, pass
-- cold setup_rising D rise_constraint late: CI 0.167672 ns (n = 26), committed 0.145575 ns, interval 0.105458 to 0.185621 ns, pass, sample mean 0.85812 ns against nominal 0.863 ns within 0.0742733 ns, pass
-- cold hold_rising D rise_constraint early: CI 0.166052 ns (n = 26), committed 0.143719 ns, interval 0.104113 to 0.183255 ns, pass, sample mean -0.68314 ns against nominal -0.688 ns within 0.0738515 ns, pass
-- cold hold_rising D rise_constraint late: CI 0.176445 ns (n = 24), committed 0.161 ns, interval 0.114774 to 0.20715 ns, pass, sample mean -0.68314 ns against nominal -0.688 ns within 0.0738515 ns, pass
-- hot hold_rising D fall_constraint early: seed rule 0.00988037 ns (n = 22), committed 0.00786048 ns, interval 0.00550044 to 0.010217 ns, pass, sample mean -0.20838 ns against nominal -0.209 ns within 0.00569755 ns, pass
-- hot hold_rising D fall_constraint late: seed rule 0.00786865 ns (n = 28), committed 0.00834069 ns, interval 0.00612774 to 0.0105496 ns, pass, sample mean -0.20838 ns against nominal -0.209 ns within 0.00569755 ns, pass
-- hot setup_rising D fall_constraint early: seed rule 0.0114743 ns (n = 27), committed 0.0102136 ns, interval 0.00745283 to 0.0129694 ns, pass, sample mean 0.30146 ns against nominal 0.302 ns within 0.00698855 ns, pass
-- hot setup_rising D fall_constraint late: seed rule 0.0123422 ns (n = 23), committed 0.0113997 ns, interval 0.00805432 to 0.0147398 ns, pass, sample mean 0.30146 ns against nominal 0.302 ns within 0.00698855 ns, pass
-- cold hold_rising D fall_constraint early: seed rule 0.0637863 ns (n = 21), committed 0.0497563 ns, interval 0.0344556 to 0.0650359 ns, pass, sample mean -1.25728 ns against nominal -1.264 ns within 0.024971 ns, pass
-- cold hold_rising D fall_constraint late: seed rule 0.0471579 ns (n = 29), committed 0.0527228 ns, interval 0.0389831 to 0.0664367 ns, pass, sample mean -1.25728 ns against nominal -1.264 ns within 0.024971 ns, pass
-- cold setup_rising D fall_constraint early: seed rule 0.048283 ns (n = 30), committed 0.0565464 ns, interval 0.0420634 to 0.0710019 ns, pass, sample mean 1.68418 ns against nominal 1.692 ns within 0.0260123 ns, pass
-- cold setup_rising D fall_constraint late: seed rule 0.0685777 ns (n = 20), committed 0.0528034 ns, interval 0.0361526 to 0.0694334 ns, pass, sample mean 1.68418 ns against nominal 1.692 ns within 0.0260123 ns, pass
+- hot sky130_fd_sc_hd__dfxtp_1 CLK to Q cell_rise, reference: CI 0.0103859 ns (n = 50), committed 0.00854012 ns, interval 0.0068533 to 0.0102236 ns, miss, a miss settled by its settlement run
+- hot sky130_fd_sc_hd__dfxtp_1 CLK to Q cell_fall, reference: CI 0.00768718 ns (n = 50), committed 0.00680745 ns, interval 0.00546286 to 0.00814937 ns, pass
+- hot sky130_fd_sc_hd__dfxtp_1 CLK to Q rise_transition, reference: CI 0.000870953 ns (n = 50), committed 0.000760269 ns, interval 0.000610102 to 0.000910138 ns, pass
+- hot sky130_fd_sc_hd__dfxtp_1 CLK to Q fall_transition, reference: CI 0.000868563 ns (n = 50), committed 0.000838356 ns, interval 0.000672766 to 0.00100362 ns, pass
+- hot sky130_fd_sc_hd__dfxtp_1 CLK to Q cell_rise, off_grid: CI 0.0111443 ns (n = 50), committed 0.00919459 ns, interval 0.00737849 to 0.0110071 ns, miss, a miss settled by its settlement run
+- hot sky130_fd_sc_hd__dfxtp_1 CLK to Q cell_fall, off_grid: CI 0.00839107 ns (n = 50), committed 0.0075777 ns, interval 0.00608097 to 0.00907146 ns, pass
+- hot sky130_fd_sc_hd__dfxtp_1 CLK to Q rise_transition, off_grid: CI 0.00128886 ns (n = 50), committed 0.00114862 ns, interval 0.000921749 to 0.00137505 ns, pass
+- hot sky130_fd_sc_hd__dfxtp_1 CLK to Q fall_transition, off_grid: CI 0.00131002 ns (n = 50), committed 0.00127773 ns, interval 0.00102536 to 0.00152961 ns, pass
+- hot sky130_fd_sc_hd__dfxtp_1 setup_rising D rise_constraint early: CI 0.0319094 ns (n = 24), committed 0.0288491 ns, interval 0.0205659 to 0.0371186 ns, pass, sample mean 0.1736 ns against nominal 0.174 ns within 0.0151916 ns, pass
+- hot sky130_fd_sc_hd__dfxtp_1 setup_rising D rise_constraint late: CI 0.0309536 ns (n = 26), committed 0.026587 ns, interval 0.0192602 to 0.0339009 ns, pass, sample mean 0.1736 ns against nominal 0.174 ns within 0.0151916 ns, pass
+- hot sky130_fd_sc_hd__dfxtp_1 hold_rising D rise_constraint early: CI 0.029715 ns (n = 26), committed 0.0256254 ns, interval 0.0185636 to 0.0326747 ns, pass, sample mean -0.11802 ns against nominal -0.118 ns within 0.0146557 ns, pass
+- hot sky130_fd_sc_hd__dfxtp_1 hold_rising D rise_constraint late: CI 0.030593 ns (n = 24), committed 0.027736 ns, interval 0.0197724 to 0.0356865 ns, pass, sample mean -0.11802 ns against nominal -0.118 ns within 0.0146557 ns, pass
+- cold sky130_fd_sc_hd__dfxtp_1 CLK to Q cell_rise, reference: CI 0.0278215 ns (n = 50), committed 0.0232372 ns, interval 0.0186474 to 0.0278179 ns, miss, a miss settled by its settlement run
+- cold sky130_fd_sc_hd__dfxtp_1 CLK to Q cell_fall, reference: CI 0.0200299 ns (n = 50), committed 0.0177016 ns, interval 0.0142052 to 0.021191 ns, pass
+- cold sky130_fd_sc_hd__dfxtp_1 CLK to Q rise_transition, reference: CI 0.00494653 ns (n = 50), committed 0.00433751 ns, interval 0.00348078 to 0.00519255 ns, pass
+- cold sky130_fd_sc_hd__dfxtp_1 CLK to Q fall_transition, reference: CI 0.00139656 ns (n = 50), committed 0.00143421 ns, interval 0.00115093 to 0.00171693 ns, pass
+- cold sky130_fd_sc_hd__dfxtp_1 CLK to Q cell_rise, off_grid: CI 0.02967 ns (n = 50), committed 0.0246136 ns, interval 0.0197519 to 0.0294655 ns, miss, a miss settled by its settlement run
+- cold sky130_fd_sc_hd__dfxtp_1 CLK to Q cell_fall, off_grid: CI 0.0211806 ns (n = 50), committed 0.0188136 ns, interval 0.0150976 to 0.0225223 ns, pass
+- cold sky130_fd_sc_hd__dfxtp_1 CLK to Q rise_transition, off_grid: CI 0.00748969 ns (n = 50), committed 0.00657859 ns, interval 0.0052792 to 0.00787539 ns, pass
+- cold sky130_fd_sc_hd__dfxtp_1 CLK to Q fall_transition, off_grid: CI 0.0021528 ns (n = 50), committed 0.00224162 ns, interval 0.00179886 to 0.00268351 ns, pass
+- cold sky130_fd_sc_hd__dfxtp_1 setup_rising D rise_constraint early: CI 0.176818 ns (n = 24), committed 0.161501 ns, interval 0.115131 to 0.207795 ns, pass, sample mean 0.85812 ns against nominal 0.863 ns within 0.0742733 ns, pass
+- cold sky130_fd_sc_hd__dfxtp_1 setup_rising D rise_constraint late: CI 0.167672 ns (n = 26), committed 0.145575 ns, interval 0.105458 to 0.185621 ns, pass, sample mean 0.85812 ns against nominal 0.863 ns within 0.0742733 ns, pass
+- cold sky130_fd_sc_hd__dfxtp_1 hold_rising D rise_constraint early: CI 0.166052 ns (n = 26), committed 0.143719 ns, interval 0.104113 to 0.183255 ns, pass, sample mean -0.68314 ns against nominal -0.688 ns within 0.0738515 ns, pass
+- cold sky130_fd_sc_hd__dfxtp_1 hold_rising D rise_constraint late: CI 0.176445 ns (n = 24), committed 0.161 ns, interval 0.114774 to 0.20715 ns, pass, sample mean -0.68314 ns against nominal -0.688 ns within 0.0738515 ns, pass
+- hot sky130_fd_sc_hd__dfxtp_1 hold_rising D fall_constraint early: seed rule 0.00988037 ns (n = 22), committed 0.00786048 ns, interval 0.00550044 to 0.010217 ns, pass, sample mean -0.20838 ns against nominal -0.209 ns within 0.00569755 ns, pass
+- hot sky130_fd_sc_hd__dfxtp_1 hold_rising D fall_constraint late: seed rule 0.00786865 ns (n = 28), committed 0.00834069 ns, interval 0.00612774 to 0.0105496 ns, pass, sample mean -0.20838 ns against nominal -0.209 ns within 0.00569755 ns, pass
+- hot sky130_fd_sc_hd__dfxtp_1 setup_rising D fall_constraint early: seed rule 0.0114743 ns (n = 27), committed 0.0102136 ns, interval 0.00745283 to 0.0129694 ns, pass, sample mean 0.30146 ns against nominal 0.302 ns within 0.00698855 ns, pass
+- hot sky130_fd_sc_hd__dfxtp_1 setup_rising D fall_constraint late: seed rule 0.0123422 ns (n = 23), committed 0.0113997 ns, interval 0.00805432 to 0.0147398 ns, pass, sample mean 0.30146 ns against nominal 0.302 ns within 0.00698855 ns, pass
+- cold sky130_fd_sc_hd__dfxtp_1 hold_rising D fall_constraint early: seed rule 0.0637863 ns (n = 21), committed 0.0497563 ns, interval 0.0344556 to 0.0650359 ns, pass, sample mean -1.25728 ns against nominal -1.264 ns within 0.024971 ns, pass
+- cold sky130_fd_sc_hd__dfxtp_1 hold_rising D fall_constraint late: seed rule 0.0471579 ns (n = 29), committed 0.0527228 ns, interval 0.0389831 to 0.0664367 ns, pass, sample mean -1.25728 ns against nominal -1.264 ns within 0.024971 ns, pass
+- cold sky130_fd_sc_hd__dfxtp_1 setup_rising D fall_constraint early: seed rule 0.048283 ns (n = 30), committed 0.0565464 ns, interval 0.0420634 to 0.0710019 ns, pass, sample mean 1.68418 ns against nominal 1.692 ns within 0.0260123 ns, pass
+- cold sky130_fd_sc_hd__dfxtp_1 setup_rising D fall_constraint late: seed rule 0.0685777 ns (n = 20), committed 0.0528034 ns, interval 0.0361526 to 0.0694334 ns, pass, sample mean 1.68418 ns against nominal 1.692 ns within 0.0260123 ns, pass
 
 | corner | run | runs | ngspice (s) | mean (s) | longest (s) |
 |---|---|---|---|---|---|
+| cold | clk_to_q | 200 | 4073 | 20.37 | 89.1 |
+| cold | hold_rising.fall_constraint | 200 | 2062 | 10.31 | 41.0 |
+| cold | hold_rising.rise_constraint | 200 | 2771 | 13.85 | 55.9 |
+| cold | setup_rising.fall_constraint | 200 | 2373 | 11.87 | 47.9 |
+| cold | setup_rising.rise_constraint | 200 | 2325 | 11.63 | 49.2 |
+| hot | clk_to_q | 200 | 2584 | 12.92 | 55.9 |
+| hot | hold_rising.fall_constraint | 200 | 1501 | 7.50 | 30.7 |
+| hot | hold_rising.rise_constraint | 200 | 2015 | 10.07 | 39.2 |
+| hot | setup_rising.fall_constraint | 200 | 1567 | 7.83 | 33.2 |
+| hot | setup_rising.rise_constraint | 200 | 1615 | 8.08 | 33.4 |
 
 | slowest runs | seconds |
 |---|---|
+| cold/sky130_fd_sc_hd__dfxtp_1/full/0009/clk_to_q | 89.1 |
+| cold/sky130_fd_sc_hd__dfxtp_1/full/0012/clk_to_q | 87.6 |
+| cold/sky130_fd_sc_hd__dfxtp_1/full/0010/clk_to_q | 86.1 |
+| cold/sky130_fd_sc_hd__dfxtp_1/full/0020/clk_to_q | 86.0 |
+| cold/sky130_fd_sc_hd__dfxtp_1/full/0011/clk_to_q | 83.9 |
+| cold/sky130_fd_sc_hd__dfxtp_1/full/0013/clk_to_q | 82.7 |
+| cold/sky130_fd_sc_hd__dfxtp_1/full/0019/clk_to_q | 82.6 |
+| cold/sky130_fd_sc_hd__dfxtp_1/full/0022/clk_to_q | 82.3 |
+| cold/sky130_fd_sc_hd__dfxtp_1/full/0023/clk_to_q | 82.0 |
+| cold/sky130_fd_sc_hd__dfxtp_1/full/0021/clk_to_q | 81.8 |
