@@ -560,7 +560,7 @@ own. A finding whose part is not built yet points at its row in
        stand-in ``standin_flop`` leaves dfxtp_1's statistics lines and
        ``lib/settled.tsv`` byte for byte, removes the stand-in's old rows
        and rewrites or removes dfxtp_1's pending row), build-1.3 and 1.4
-       (sort order), build-2.1 and 2.2 (CELLS errors 903, 917, 918 and 919
+       (sort order), build-2.1 and 2.2 (CELLS errors 903, 917 and 919
        before any run).
    * - DR-33
      - The dlclkp_2 item changes the glitch rule that removal, latch hold

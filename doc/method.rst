@@ -658,10 +658,13 @@ The arguments are checked before any run:
        the plan's cells.
    * - dicorel-917
      - a cell of the plan that is not built yet
-   * - dicorel-918
-     - a built cell without LVF
    * - dicorel-919
      - ``-cells`` without ``-sigma full``
+
+A named cell without LVF gets no full Monte Carlo, as every ``make lib``
+rebuilds its nominal tables anyway, so ``make lib CELLS=`` with such a cell
+alone rebuilds the library without running any cell's full Monte Carlo
+again (build-2.4).
 
 Cells with LVF
 ~~~~~~~~~~~~~~

@@ -78,20 +78,20 @@ test build-1.4 {the committed statistics are in that order already} -body {
   expr {[dicorel::lvf::sorted_rows $rows] eq $rows}
 } -result 1
 
-test build-2.1 {cells outside the plan, not built, without LVF or without a full build stop make lib before any run} -setup {
-  set saved $dicorel::lvf_cells
-} -body {
+test build-2.1 {cells outside the plan, not built or without a full build stop make lib before any run} -body {
   set out [file join $build_dir never]
   set codes [list [error_code {dicorel_write_lib -out_dir $out -sigma full -cells nokit_dff}] \
                [error_code {dicorel_write_lib -out_dir $out -sigma full -cells sky130_fd_sc_hd__dfrtp_4}] \
                [error_code {dicorel_write_lib -out_dir $out -sigma committed -cells $build_cell}] \
                [error_code {dicorel_write_lib -out_dir $out -sigma full -cells {}}]]
-  set dicorel::lvf_cells {}
-  lappend codes [error_code {dicorel_write_lib -out_dir $out -sigma full -cells $build_cell}]
   list $codes [file exists $out]
-} -cleanup {
-  set dicorel::lvf_cells $saved
-} -result {{903 917 919 903 918} 0}
+} -result {{903 917 919 903} 0}
+
+test build-2.4 {a named cell with nominal tables only gets no full Monte Carlo, in either order} -body {
+  list [dicorel::montecarlo::full_build_cells [list nominal_only $build_cell] [list $build_cell]] \
+    [dicorel::montecarlo::full_build_cells [list $build_cell nominal_only] [list $build_cell]] \
+    [dicorel::montecarlo::full_build_cells nominal_only [list $build_cell]]
+} -result [list $build_cell $build_cell {}]
 
 test build-2.2 {the CELLS error names the cell and the plan's cells} -body {
   catch {dicorel_write_lib -out_dir [file join $build_dir never] -sigma full -cells nokit_dff} message

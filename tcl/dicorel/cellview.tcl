@@ -363,13 +363,18 @@ proc dicorel::cellview::supply_pins {cell module supplies verilog lef} {
 ################################################################
 # FUNCTION
 
-# Flip-flop and output functions from the model without supply ports. A
-# rising-edge flip-flop and outputs through buf or not are read today.
+# Flip-flop and output functions from the model without supply ports: a
+# rising-edge flip-flop and the gate primitives, through internal nets
+namespace eval dicorel::cellview {
+  variable gates {buf not and nand or nor xor xnor}
+}
+
 proc dicorel::cellview::logic {cell module verilog} {
+  variable gates
   set flop ${dicorel::library}__udp_dff\$P
   foreach instance [dict get $module instances] {
     set type [dict get $instance type]
-    if {$type ni [list $flop buf not]} {
+    if {$type ni [concat [list $flop] $gates]} {
       dicorel::fail 709 "$verilog line [dict get $instance line]: primitive $type of cell $cell is not supported yet"
     }
   }
@@ -407,36 +412,63 @@ proc dicorel::cellview::logic {cell module verilog} {
     dict set logic ff [dict create state IQ state_n IQ_N clocked_on $clock next_state $data]
   }
 
-  # OUTPUTS
+  # GATES BY THE NET THEY DRIVE
+  set drivers [dict create]
   foreach instance [dict get $module instances] {
     set type [dict get $instance type]
-    if {$type ni {buf not}} {
+    if {$type ni $gates} {
       continue
     }
     set where "$verilog line [dict get $instance line]"
-    if {[llength [dict get $instance nets]] != 2} {
-      dicorel::fail 708 "$where: $type of $cell needs (out, in), found ([join [dict get $instance nets] {, }])"
+    set nets [dict get $instance nets]
+    set least [expr {$type in {buf not} ? 2 : 3}]
+    if {[llength $nets] < $least || ($type in {buf not} && [llength $nets] != 2)} {
+      dicorel::fail 708 "$where: $type of $cell needs (out, in[expr {$least == 3 ? ", in ..." : ""}]), found ([join $nets {, }])"
     }
-    lassign [dict get $instance nets] out in
-    if {$out ni $outputs} {
-      dicorel::fail 709 "$where: $type of $cell driving internal net $out is not supported yet"
+    set out [lindex $nets 0]
+    if {[dict exists $drivers $out] || $out eq $state || $out in $inputs} {
+      dicorel::fail 712 "$where: [expr {$out in $outputs ? "output" : "net"}] $out of $cell is driven twice"
     }
-    if {[dict exists $logic functions $out]} {
-      dicorel::fail 712 "$where: output $out of $cell is driven twice"
-    }
-    if {$state ne "" && $in eq $state} {
-      set source IQ
-    } elseif {$in in $inputs} {
-      set source $in
-    } else {
-      dicorel::fail 709 "$where: $type of $cell reading internal net $in is not supported yet"
-    }
-    dict set logic functions $out [expr {$type eq "not" ? "!$source" : $source}]
+    dict set drivers $out [dict create type $type ins [lrange $nets 1 end] where $where]
   }
+
   foreach out $outputs {
-    if {![dict exists $logic functions $out]} {
-      dicorel::fail 712 "$verilog line [dict get $module line]: output $out of $cell is not driven by a buf or not"
+    if {![dict exists $drivers $out]} {
+      dicorel::fail 712 "$verilog line [dict get $module line]: output $out of $cell is not driven by a gate"
     }
+    dict set logic functions $out [expression $cell $out $drivers $inputs $state {}]
   }
   return $logic
+}
+
+# Liberty expression of a net, the flip-flop state named IQ
+proc dicorel::cellview::expression {cell net drivers inputs state seen} {
+  if {$state ne "" && $net eq $state} {
+    return IQ
+  }
+  if {$net in $inputs} {
+    return $net
+  }
+  if {![dict exists $drivers $net]} {
+    dicorel::fail 709 "cell $cell reads internal net $net, which no gate drives"
+  }
+  set gate [dict get $drivers $net]
+  if {$net in $seen} {
+    dicorel::fail 709 "[dict get $gate where]: net $net of $cell feeds back on itself"
+  }
+  set terms {}
+  foreach in [dict get $gate ins] {
+    lappend terms [expression $cell $in $drivers $inputs $state [concat $seen [list $net]]]
+  }
+  set type [dict get $gate type]
+  switch -- $type {
+    buf { return [lindex $terms 0] }
+    not {
+      set term [lindex $terms 0]
+      return [expr {[regexp {^!?\w+$|^\(.*\)$} $term] && ![regexp {^!} $term] ? "!$term" : "!($term)"}]
+    }
+  }
+  set operator [dict get {and & nand & or | nor | xor ^ xnor ^} $type]
+  set joined "([join $terms $operator])"
+  return [expr {$type in {nand nor xnor} ? "!$joined" : $joined}]
 }

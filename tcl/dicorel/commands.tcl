@@ -57,10 +57,8 @@ proc dicorel_write_lib {args} {
       if {$cell ni $dicorel::built_cells} {
         dicorel::fail 917 "dicorel_write_lib: $cell is not built yet (dicorel::built_cells)"
       }
-      if {$cell ni $sigma_cells} {
-        dicorel::fail 918 "dicorel_write_lib: $cell carries no LVF (dicorel::lvf_cells), so it has no full Monte Carlo"
-      }
     }
+    set named [dicorel::montecarlo::full_build_cells $named $sigma_cells]
     if {$mode ne "full"} {
       dicorel::fail 919 "dicorel_write_lib: -cells names the cells of a full build and needs -sigma full"
     }

@@ -702,6 +702,12 @@ proc dicorel::montecarlo::full_build {corners cells out_dir committed_dir run} {
   return [list [dict keys $files] $stats]
 }
 
+# Named cells that get a full Monte Carlo: those with LVF. A cell with
+# nominal tables only is built by every make lib anyway.
+proc dicorel::montecarlo::full_build_cells {named sigma_cells} {
+  return [lmap cell $named {expr {$cell in $sigma_cells ? $cell : [continue]}}]
+}
+
 # Named cells' rows replaced, others kept
 proc dicorel::montecarlo::merged_statistics {path cells rows} {
   set kept {}
