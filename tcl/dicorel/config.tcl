@@ -12,9 +12,10 @@ namespace eval dicorel {
     sky130_fd_sc_hd__sdfxtp_1
     sky130_fd_sc_hd__edfxtp_1
     sky130_fd_sc_hd__dlclkp_2
+    sky130_fd_sc_hd__nand2_1
   }
   # Built cells and LVF cells
-  variable built_cells {sky130_fd_sc_hd__dfxtp_1}
+  variable built_cells {sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__nand2_1}
   variable lvf_cells {sky130_fd_sc_hd__dfxtp_1}
 
   # MONTE CARLO
