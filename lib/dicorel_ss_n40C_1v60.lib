@@ -1,4 +1,4 @@
-/* made by make lib CELLS="sky130_fd_sc_hd__dfxtp_1" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__dfxtp_1") */
+/* made by make lib CELLS="sky130_fd_sc_hd__nand2_1" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__nand2_1") */
 library ("dicorel_ss_n40C_1v60") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -89,6 +89,13 @@ library ("dicorel_ss_n40C_1v60") {
     variable_2 : "total_output_net_capacitance";
     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
     index_2 ("0.0005, 0.00142079, 0.00403728, 0.0114722, 0.0325992, 0.0926331, 0.263224");
+  }
+
+  lu_table_template ("dicorel_delay_7x7_2") {
+    variable_1 : "input_net_transition";
+    variable_2 : "total_output_net_capacitance";
+    index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
+    index_2 ("0.0005, 0.00143024, 0.00409116, 0.0117027, 0.0334752, 0.0957551, 0.273905");
   }
 
   cell ("sky130_fd_sc_hd__dfxtp_1") {
@@ -377,6 +384,166 @@ library ("dicorel_ss_n40C_1v60") {
                   "0.00078021, 0.000922218, 0.00150266, 0.00367847, 0.0105903, 0.0301806, 0.084846", \
                   "0.000782116, 0.000930282, 0.00151213, 0.00366536, 0.0105886, 0.03018, 0.0848466", \
                   "0.000782322, 0.00093352, 0.00149647, 0.00365595, 0.0105903, 0.0301798, 0.0848473");
+        }
+      }
+    }
+  }
+
+  cell ("sky130_fd_sc_hd__nand2_1") {
+    area : 3.7536;
+    cell_leakage_power : 0.00019808586;
+    leakage_power () {
+      when : "!A&B";
+      value : 4.773952e-07;
+    }
+    leakage_power () {
+      when : "!A&!B";
+      value : 3.885776e-07;
+    }
+    leakage_power () {
+      when : "A&B";
+      value : 0.0007906448;
+    }
+    leakage_power () {
+      when : "A&!B";
+      value : 8.326672e-07;
+    }
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      voltage_name : "VGND";
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      voltage_name : "VNB";
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell";
+      voltage_name : "VPB";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      voltage_name : "VPWR";
+    }
+    pin ("A") {
+      direction : "input";
+      clock : "false";
+      capacitance : 0.001994175312;
+      rise_capacitance : 0.00206365625;
+      fall_capacitance : 0.001924694375;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+    pin ("B") {
+      direction : "input";
+      clock : "false";
+      capacitance : 0.002016745312;
+      rise_capacitance : 0.00210784375;
+      fall_capacitance : 0.001925646875;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+    pin ("Y") {
+      direction : "output";
+      clock : "false";
+      function : "!(B&A)";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      timing () {
+        related_pin : "A";
+        timing_type : "combinational";
+        timing_sense : "negative_unate";
+        cell_rise ("dicorel_delay_7x7_2") {
+          index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
+          index_2 ("0.0005, 0.00143024, 0.00409116, 0.0117027, 0.0334752, 0.0957551, 0.273905");
+          values ("0.05189519, 0.06582926, 0.1038447, 0.210793, 0.5158117, 1.38707, 3.878768", \
+                  "0.0610113, 0.07511162, 0.1137205, 0.2216463, 0.5270586, 1.398579, 3.89028", \
+                  "0.09025428, 0.1039814, 0.1426236, 0.2513065, 0.5576907, 1.429702, 3.92172", \
+                  "0.1757998, 0.1903286, 0.2282393, 0.3363845, 0.643399, 1.516408, 4.009", \
+                  "0.378284, 0.4065016, 0.4662829, 0.5813847, 0.8873858, 1.760949, 4.254527", \
+                  "0.844623, 0.901852, 1.020255, 1.23097, 1.581252, 2.453015, 4.94689", \
+                  "1.932315, 2.055205, 2.301967, 2.724276, 3.384872, 4.411354, 6.901452");
+        }
+        cell_fall ("dicorel_delay_7x7_2") {
+          index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
+          index_2 ("0.0005, 0.00143024, 0.00409116, 0.0117027, 0.0334752, 0.0957551, 0.273905");
+          values ("0.02818319, 0.03477236, 0.0529546, 0.1056113, 0.2561491, 0.6866474, 1.91803", \
+                  "0.03572738, 0.04247282, 0.0610104, 0.1138377, 0.2644417, 0.6949652, 1.926357", \
+                  "0.05656549, 0.06433527, 0.08330543, 0.1363305, 0.2870619, 0.7176427, 1.949055", \
+                  "0.0957269, 0.1094879, 0.1398732, 0.1997772, 0.3504714, 0.7810842, 2.012517", \
+                  "0.1618729, 0.1873678, 0.2423148, 0.3464296, 0.5304403, 0.9601473, 2.191286", \
+                  "0.2579818, 0.3085552, 0.4140453, 0.6054541, 0.9282943, 1.468452, 2.696281", \
+                  "0.328266, 0.436844, 0.6552858, 1.030701, 1.628389, 2.577229, 4.129552");
+        }
+        rise_transition ("dicorel_delay_7x7_2") {
+          index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
+          index_2 ("0.0005, 0.00143024, 0.00409116, 0.0117027, 0.0334752, 0.0957551, 0.273905");
+          values ("0.04401935, 0.06173446, 0.112474, 0.2572609, 0.6716158, 1.856996, 5.247778", \
+                  "0.04404407, 0.06176122, 0.1123617, 0.2572663, 0.6716254, 1.856992, 5.247782", \
+                  "0.04406474, 0.06172193, 0.1124806, 0.2572191, 0.6716221, 1.856989, 5.247781", \
+                  "0.05554443, 0.06887105, 0.1135558, 0.2572736, 0.6716173, 1.856996, 5.247781", \
+                  "0.1096748, 0.1250443, 0.1589757, 0.2694959, 0.6716243, 1.856992, 5.24778", \
+                  "0.2329068, 0.2589033, 0.3155309, 0.4245242, 0.7192166, 1.856987, 5.247779", \
+                  "0.5330696, 0.5754665, 0.6692901, 0.8515998, 1.176896, 2.003094, 5.247782");
+        }
+        fall_transition ("dicorel_delay_7x7_2") {
+          index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
+          index_2 ("0.0005, 0.00143024, 0.00409116, 0.0117027, 0.0334752, 0.0957551, 0.273905");
+          values ("0.02188943, 0.0301927, 0.05444403, 0.1226096, 0.3181247, 0.8776011, 2.478081", \
+                  "0.02199375, 0.03030652, 0.05435742, 0.1225579, 0.3181454, 0.8776117, 2.478088", \
+                  "0.0275562, 0.0339715, 0.05541891, 0.1225491, 0.3181455, 0.8776117, 2.478088", \
+                  "0.04922581, 0.05796165, 0.07868673, 0.1314945, 0.3181212, 0.8776167, 2.478088", \
+                  "0.09767409, 0.1116557, 0.1429857, 0.2065349, 0.3517336, 0.8776161, 2.478088", \
+                  "0.212327, 0.2350218, 0.284983, 0.3840265, 0.5711325, 0.9811494, 2.478087", \
+                  "0.4999456, 0.538125, 0.6188335, 0.7755675, 1.068038, 1.606303, 2.774235");
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_type : "combinational";
+        timing_sense : "negative_unate";
+        cell_rise ("dicorel_delay_7x7_2") {
+          index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
+          index_2 ("0.0005, 0.00143024, 0.00409116, 0.0117027, 0.0334752, 0.0957551, 0.273905");
+          values ("0.06751904, 0.08105113, 0.1183813, 0.2252485, 0.5305397, 1.40222, 3.894319", \
+                  "0.07751585, 0.09119095, 0.1291207, 0.2365814, 0.5420427, 1.413863, 3.905934", \
+                  "0.1071593, 0.1208334, 0.1591142, 0.2671206, 0.5730369, 1.44506, 3.937308", \
+                  "0.1938375, 0.2073471, 0.2454715, 0.3534064, 0.6597125, 1.53221, 4.024731", \
+                  "0.4148068, 0.4372851, 0.4886671, 0.5991329, 0.904983, 1.777761, 4.270737", \
+                  "0.9212369, 0.9655513, 1.065542, 1.258791, 1.59958, 2.471137, 4.96412", \
+                  "2.100753, 2.192846, 2.397059, 2.780755, 3.415837, 4.430224, 6.919998");
+        }
+        cell_fall ("dicorel_delay_7x7_2") {
+          index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
+          index_2 ("0.0005, 0.00143024, 0.00409116, 0.0117027, 0.0334752, 0.0957551, 0.273905");
+          values ("0.03272468, 0.03925134, 0.05733228, 0.1099846, 0.2605054, 0.6909967, 1.922377", \
+                  "0.04087308, 0.04751819, 0.06591368, 0.1185588, 0.2691358, 0.6996474, 1.931035", \
+                  "0.06094015, 0.06814237, 0.08702956, 0.139999, 0.2906881, 0.7212511, 1.952658", \
+                  "0.103508, 0.1144274, 0.1400277, 0.1978648, 0.3490777, 0.7798786, 2.011377", \
+                  "0.1837319, 0.2039341, 0.2488261, 0.3372292, 0.5118215, 0.9443157, 2.176396", \
+                  "0.3197726, 0.361001, 0.4493343, 0.6126727, 0.8917465, 1.402349, 2.639779", \
+                  "0.4951417, 0.5876351, 0.7780341, 1.109136, 1.633451, 2.461658, 3.930253");
+        }
+        rise_transition ("dicorel_delay_7x7_2") {
+          index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
+          index_2 ("0.0005, 0.00143024, 0.00409116, 0.0117027, 0.0334752, 0.0957551, 0.273905");
+          values ("0.05530343, 0.07309233, 0.1240946, 0.269287, 0.6841538, 1.870045, 5.261321", \
+                  "0.05530594, 0.07309187, 0.1240056, 0.2692384, 0.6841379, 1.870047, 5.261329", \
+                  "0.05520882, 0.07310724, 0.1241036, 0.269265, 0.6841297, 1.87005, 5.261328", \
+                  "0.06034281, 0.07596438, 0.1241572, 0.2692871, 0.68415, 1.870051, 5.261329", \
+                  "0.1091315, 0.1245734, 0.1600177, 0.2781915, 0.6841473, 1.870047, 5.261328", \
+                  "0.2256395, 0.2530415, 0.3119954, 0.4234195, 0.7272667, 1.870045, 5.261328", \
+                  "0.5007093, 0.550238, 0.6543538, 0.8454366, 1.175544, 2.011284, 5.261329");
+        }
+        fall_transition ("dicorel_delay_7x7_2") {
+          index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
+          index_2 ("0.0005, 0.00143024, 0.00409116, 0.0117027, 0.0334752, 0.0957551, 0.273905");
+          values ("0.02194184, 0.03017126, 0.05417346, 0.1226217, 0.3181423, 0.8776154, 2.478089", \
+                  "0.02202136, 0.03030893, 0.05440687, 0.1226592, 0.31809, 0.8776134, 2.478087", \
+                  "0.0244539, 0.03207265, 0.05473851, 0.1226629, 0.3181137, 0.8776162, 2.478088", \
+                  "0.038992, 0.04698373, 0.0683786, 0.1277822, 0.3181381, 0.8776168, 2.478089", \
+                  "0.07567348, 0.08728385, 0.1144571, 0.1755045, 0.3388109, 0.8775997, 2.478085", \
+                  "0.1632259, 0.1820539, 0.2241941, 0.3088179, 0.4839609, 0.942829, 2.478094", \
+                  "0.3871483, 0.4178703, 0.4853196, 0.6170252, 0.8637878, 1.362165, 2.666384");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* made by make lib CELLS="sky130_fd_sc_hd__dfxtp_1" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__dfxtp_1") */
+/* made by make lib CELLS="sky130_fd_sc_hd__nand2_1" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__nand2_1") */
 library ("dicorel_tt_100C_1v80") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -86,6 +86,13 @@ library ("dicorel_tt_100C_1v80") {
     variable_2 : "total_output_net_capacitance";
     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
     index_2 ("0.0005, 0.00132251, 0.00349805, 0.00925239, 0.0244727, 0.0647307, 0.171214");
+  }
+
+  lu_table_template ("dicorel_delay_7x7_2") {
+    variable_1 : "input_net_transition";
+    variable_2 : "total_output_net_capacitance";
+    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+    index_2 ("0.0005, 0.00132485, 0.00351048, 0.00930174, 0.0246469, 0.0653071, 0.173045");
   }
 
   cell ("sky130_fd_sc_hd__dfxtp_1") {
@@ -374,6 +381,166 @@ library ("dicorel_tt_100C_1v80") {
                   "0.000341984, 0.000471981, 0.00084499, 0.00200777, 0.00540985, 0.0143381, 0.0374878", \
                   "0.000346092, 0.000473289, 0.000857811, 0.0020155, 0.00541984, 0.0143352, 0.0374865", \
                   "0.000345105, 0.000467448, 0.000844803, 0.00202048, 0.00541644, 0.0143406, 0.0374871");
+        }
+      }
+    }
+  }
+
+  cell ("sky130_fd_sc_hd__nand2_1") {
+    area : 3.7536;
+    cell_leakage_power : 0.016320987;
+    leakage_power () {
+      when : "!A&B";
+      value : 0.017516646;
+    }
+    leakage_power () {
+      when : "!A&!B";
+      value : 0.005080788;
+    }
+    leakage_power () {
+      when : "A&B";
+      value : 0.026856;
+    }
+    leakage_power () {
+      when : "A&!B";
+      value : 0.015830514;
+    }
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      voltage_name : "VGND";
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      voltage_name : "VNB";
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell";
+      voltage_name : "VPB";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      voltage_name : "VPWR";
+    }
+    pin ("A") {
+      direction : "input";
+      clock : "false";
+      capacitance : 0.002379715;
+      rise_capacitance : 0.002421238889;
+      fall_capacitance : 0.002338191111;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+    pin ("B") {
+      direction : "input";
+      clock : "false";
+      capacitance : 0.002323384444;
+      rise_capacitance : 0.002423838889;
+      fall_capacitance : 0.00222293;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+    pin ("Y") {
+      direction : "output";
+      clock : "false";
+      function : "!(B&A)";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      timing () {
+        related_pin : "A";
+        timing_type : "combinational";
+        timing_sense : "negative_unate";
+        cell_rise ("dicorel_delay_7x7_2") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00132485, 0.00351048, 0.00930174, 0.0246469, 0.0653071, 0.173045");
+          values ("0.02685459, 0.03299268, 0.04838928, 0.08782123, 0.1916498, 0.4660055, 1.19267", \
+                  "0.03133085, 0.03748118, 0.05306938, 0.0929404, 0.1970067, 0.4714625, 1.198068", \
+                  "0.04330135, 0.04931173, 0.06471607, 0.1048979, 0.2093235, 0.4840796, 1.210819", \
+                  "0.06278195, 0.07233602, 0.09239831, 0.1331041, 0.2376301, 0.5127239, 1.239694", \
+                  "0.09205212, 0.1066619, 0.1377232, 0.1959713, 0.3040424, 0.5789806, 1.30615", \
+                  "0.138521, 0.1597775, 0.2060217, 0.2956632, 0.4511711, 0.7334558, 1.459923", \
+                  "0.2182941, 0.2485879, 0.3149198, 0.4467798, 0.6853997, 1.081517, 1.81721");
+        }
+        cell_fall ("dicorel_delay_7x7_2") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00132485, 0.00351048, 0.00930174, 0.0246469, 0.0653071, 0.173045");
+          values ("0.02516667, 0.03051296, 0.04410653, 0.07981087, 0.1735702, 0.4217766, 1.079205", \
+                  "0.02874088, 0.03416856, 0.04799919, 0.08383317, 0.1778125, 0.4260609, 1.083526", \
+                  "0.03727716, 0.04349384, 0.05749675, 0.09359142, 0.1877877, 0.4361953, 1.093728", \
+                  "0.04819474, 0.05750249, 0.07747005, 0.1165034, 0.2108169, 0.4593856, 1.117018", \
+                  "0.05884538, 0.07262995, 0.1024276, 0.160347, 0.264839, 0.5130981, 1.170698", \
+                  "0.06372036, 0.08373702, 0.1273495, 0.2131945, 0.3678635, 0.6386614, 1.295101", \
+                  "0.04772665, 0.07661625, 0.1396797, 0.264508, 0.4933747, 0.8891349, 1.58518");
+        }
+        rise_transition ("dicorel_delay_7x7_2") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00132485, 0.00351048, 0.00930174, 0.0246469, 0.0653071, 0.173045");
+          values ("0.02279323, 0.03080032, 0.05229136, 0.1087557, 0.2583649, 0.6549682, 1.705945", \
+                  "0.02293854, 0.03088394, 0.05236644, 0.1086825, 0.258311, 0.6549488, 1.705955", \
+                  "0.02677771, 0.03317152, 0.05254018, 0.1087314, 0.258353, 0.6549557, 1.705953", \
+                  "0.0422051, 0.04886346, 0.06372931, 0.1112346, 0.2583474, 0.6549481, 1.705955", \
+                  "0.06646763, 0.0768716, 0.09876895, 0.1404454, 0.2646565, 0.6549613, 1.70595", \
+                  "0.1058627, 0.121648, 0.1556427, 0.2189817, 0.3310557, 0.6660366, 1.705955", \
+                  "0.1757537, 0.1979635, 0.2473207, 0.3449643, 0.514133, 0.8084277, 1.720819");
+        }
+        fall_transition ("dicorel_delay_7x7_2") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00132485, 0.00351048, 0.00930174, 0.0246469, 0.0653071, 0.173045");
+          values ("0.02057879, 0.02731085, 0.04561662, 0.09364358, 0.2210208, 0.5585935, 1.45317", \
+                  "0.02052105, 0.02741304, 0.04569526, 0.09368729, 0.2210337, 0.5585636, 1.453159", \
+                  "0.02535265, 0.03059509, 0.04680318, 0.09374579, 0.220984, 0.5585964, 1.453172", \
+                  "0.03759571, 0.04464433, 0.0599406, 0.09876592, 0.2210353, 0.5585696, 1.453162", \
+                  "0.05935478, 0.06895834, 0.09022259, 0.1327369, 0.2340242, 0.5585753, 1.453164", \
+                  "0.09826565, 0.1120679, 0.1420998, 0.2013741, 0.3132121, 0.5845685, 1.453165", \
+                  "0.1706707, 0.1907278, 0.2339748, 0.3188108, 0.4755701, 0.7622197, 1.497841");
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_type : "combinational";
+        timing_sense : "negative_unate";
+        cell_rise ("dicorel_delay_7x7_2") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00132485, 0.00351048, 0.00930174, 0.0246469, 0.0653071, 0.173045");
+          values ("0.03475725, 0.04065571, 0.05573225, 0.09485896, 0.1986716, 0.4730211, 1.199997", \
+                  "0.03957505, 0.04555615, 0.06074279, 0.1003409, 0.2042269, 0.4786528, 1.205252", \
+                  "0.05164155, 0.05755208, 0.072874, 0.112657, 0.216755, 0.4912966, 1.217961", \
+                  "0.07657227, 0.08435825, 0.1017339, 0.1413614, 0.2454723, 0.5201489, 1.246902", \
+                  "0.1144283, 0.1263916, 0.1531333, 0.206478, 0.3124114, 0.5868229, 1.313561", \
+                  "0.1730912, 0.1906993, 0.2309215, 0.3131163, 0.4619662, 0.7418665, 1.467725", \
+                  "0.2721459, 0.2970067, 0.3544809, 0.4754904, 0.7036414, 1.092068, 1.825609");
+        }
+        cell_fall ("dicorel_delay_7x7_2") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00132485, 0.00351048, 0.00930174, 0.0246469, 0.0653071, 0.173045");
+          values ("0.0296714, 0.03493445, 0.04844178, 0.08400947, 0.1778977, 0.4259295, 1.083486", \
+                  "0.03349491, 0.03885751, 0.05271266, 0.08816104, 0.1820252, 0.4302419, 1.087691", \
+                  "0.04076328, 0.04653456, 0.06062167, 0.09666499, 0.1907803, 0.4391284, 1.096639", \
+                  "0.05144372, 0.0590859, 0.07648352, 0.1149339, 0.2094888, 0.4581236, 1.115773", \
+                  "0.06236572, 0.07401311, 0.09928938, 0.1496667, 0.2522699, 0.5016231, 1.159638", \
+                  "0.06530692, 0.08330585, 0.122044, 0.1970228, 0.3332928, 0.601207, 1.260423", \
+                  "0.04516724, 0.07188476, 0.1298555, 0.242677, 0.4444639, 0.7962815, 1.49129");
+        }
+        rise_transition ("dicorel_delay_7x7_2") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00132485, 0.00351048, 0.00930174, 0.0246469, 0.0653071, 0.173045");
+          values ("0.03042329, 0.03846998, 0.06007616, 0.1166029, 0.2663891, 0.6632435, 1.714499", \
+                  "0.0305317, 0.03851983, 0.06000781, 0.1164778, 0.2663167, 0.6632214, 1.714504", \
+                  "0.03218971, 0.03940636, 0.05994643, 0.1165453, 0.2663736, 0.6632329, 1.714504", \
+                  "0.04600358, 0.05207333, 0.06850705, 0.1183035, 0.2663565, 0.6632246, 1.714505", \
+                  "0.07224354, 0.08180697, 0.1025967, 0.1444916, 0.2717696, 0.6632407, 1.714499", \
+                  "0.1134864, 0.1285616, 0.1612117, 0.2229249, 0.3353286, 0.6735741, 1.714505", \
+                  "0.1800042, 0.2025344, 0.2522791, 0.3496418, 0.5177284, 0.8131588, 1.728847");
+        }
+        fall_transition ("dicorel_delay_7x7_2") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00132485, 0.00351048, 0.00930174, 0.0246469, 0.0653071, 0.173045");
+          values ("0.02052119, 0.02729089, 0.04569833, 0.09373453, 0.2210243, 0.5585728, 1.453163", \
+                  "0.02061017, 0.02743199, 0.04556762, 0.09374719, 0.22096, 0.5585954, 1.453172", \
+                  "0.02288886, 0.02885133, 0.04616228, 0.09359097, 0.2210341, 0.5585853, 1.453167", \
+                  "0.03214376, 0.03822463, 0.05398649, 0.09668292, 0.2210409, 0.558573, 1.453161", \
+                  "0.05158653, 0.05898787, 0.07674164, 0.1182093, 0.2293183, 0.5585691, 1.453159", \
+                  "0.08973783, 0.09932258, 0.1219041, 0.1711733, 0.2808098, 0.5757574, 1.453172", \
+                  "0.1604956, 0.1739966, 0.2052792, 0.2710668, 0.4039145, 0.6916635, 1.484125");
         }
       }
     }

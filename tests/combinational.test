@@ -157,3 +157,27 @@ test comb-4.4 {the leakage deck holds each state, and both inputs low leak least
   set states [dicorel::char::static_leakage $comb_ctx $job [dict get [dicorel::run::batch [list $job]] test/comb/leakage]]
   dict get [lindex [lsort -real -index 3 $states] 0] when
 } -result {!A&!B}
+
+# A deck of our own for one state, outside the characteriser, at the
+# characteriser's gmin and at signoff's lowest
+proc comb_leakage_op {gmin} {
+  set ctx [dicorel::char::cell_context [dicorel::char::context cold] $::comb_cell]
+  set deck [string map [list MODELS [dict get $ctx models] NETLIST [dict get $ctx netlist] GMIN $gmin] \
+              [dicorel::read_file [file join $::cases combinational nand2_leakage_op.sp]]]
+  set name test/comb/leakage_op_$gmin
+  set results [dicorel::run::batch [list [dict create name $name deck $deck section ss expect supply]]]
+  expr {[lindex [dict get $results $name supply] end]*1.6*1e12}
+}
+
+test comb-4.5 {cold leakage with both inputs low equals a separate deck at the same gmin within 1.35, and gmin sets it} -body {
+  set ctx [dicorel::char::cell_context [dicorel::char::context cold] $comb_cell]
+  set job [dict replace [dicorel::char::static_leakage_job $ctx] name test/comb/leakage_cold]
+  set ours ""
+  foreach state [dicorel::char::static_leakage $ctx $job [dict get [dicorel::run::batch [list $job]] test/comb/leakage_cold]] {
+    if {[dict get $state when] eq "!A&!B"} {
+      set ours [expr {[dict get $state value]*1e3}]
+    }
+  }
+  set separate [comb_leakage_op 1e-16]
+  list [expr {max($ours, $separate)/min($ours, $separate) <= 1.35}] [expr {[comb_leakage_op 1e-15] > 5*$separate}]
+} -result {1 1}

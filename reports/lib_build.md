@@ -1,20 +1,23 @@
 # Library build
 
-The library was made by make lib CELLS="sky130_fd_sc_hd__dfxtp_1" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__dfxtp_1"), at commit 2a20534 with uncommitted changes.
+The library was made by make lib CELLS="sky130_fd_sc_hd__nand2_1" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__nand2_1"), at commit 22232ec.
 Corners hot, cold, written to lib/dicorel_tt_100C_1v80.lib, lib/dicorel_ss_n40C_1v60.lib.
 Every built cell's nominal tables come from this build.
 
 | cell | statistics made by | LVF |
 |---|---|---|
 | sky130_fd_sc_hd__dfxtp_1 | made by make lib CELLS="sky130_fd_sc_hd__dfxtp_1" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__dfxtp_1"), at commit 2a20534 | written at hot, written at cold |
+| sky130_fd_sc_hd__nand2_1 | none | none, as the cell is not listed in dicorel::lvf_cells; nominal tables only |
 
 | figure | value |
 |---|---|
-| wall time (s) | 3662 |
-| workers | 7 |
-| runs simulated | 2220 |
-| runs taken from the cache | 0 |
-| ngspice time, all runs (s) | 24680 |
+| wall time (s) | 26 |
+| workers | 6 |
+| runs simulated | 10 |
+| runs taken from the cache | 220 |
+| ngspice time, all runs (s) | 35 |
+
+Runs taken from the cache are not timed again, so the times below are those of the runs simulated.
 
 CI figures and make lib's seed rule:
 
@@ -53,40 +56,26 @@ CI figures and make lib's seed rule:
 
 | corner | run | runs | ngspice (s) | mean (s) | longest (s) |
 |---|---|---|---|---|---|
-| cold | capacitance.CLK | 1 | 2 | 1.83 | 1.8 |
-| cold | capacitance.D | 1 | 2 | 1.67 | 1.7 |
-| cold | clk_to_q | 201 | 4154 | 20.67 | 89.1 |
-| cold | hold_rising.fall_constraint | 201 | 2126 | 10.58 | 63.8 |
-| cold | hold_rising.rise_constraint | 201 | 2832 | 14.09 | 62.0 |
-| cold | leakage | 1 | 4 | 3.75 | 3.8 |
-| cold | min_pulse_width.fall_constraint | 1 | 19 | 19.27 | 19.3 |
-| cold | min_pulse_width.rise_constraint | 1 | 19 | 18.95 | 18.9 |
-| cold | sample | 50 | 388 | 7.76 | 10.4 |
-| cold | seed_rule | 50 | 269 | 5.38 | 8.4 |
-| cold | setup_rising.fall_constraint | 201 | 2435 | 12.11 | 61.7 |
-| cold | setup_rising.rise_constraint | 201 | 2386 | 11.87 | 60.8 |
-| hot | capacitance.CLK | 1 | 2 | 1.97 | 2.0 |
-| hot | capacitance.D | 1 | 2 | 1.70 | 1.7 |
-| hot | clk_to_q | 201 | 2633 | 13.10 | 55.9 |
-| hot | hold_rising.fall_constraint | 201 | 1552 | 7.72 | 50.8 |
-| hot | hold_rising.rise_constraint | 201 | 2063 | 10.26 | 48.2 |
-| hot | leakage | 1 | 4 | 3.58 | 3.6 |
-| hot | min_pulse_width.fall_constraint | 1 | 12 | 12.18 | 12.2 |
-| hot | min_pulse_width.rise_constraint | 1 | 13 | 12.67 | 12.7 |
-| hot | sample | 50 | 293 | 5.85 | 8.2 |
-| hot | seed_rule | 50 | 195 | 3.91 | 5.6 |
-| hot | setup_rising.fall_constraint | 201 | 1613 | 8.02 | 46.1 |
-| hot | setup_rising.rise_constraint | 201 | 1664 | 8.28 | 48.6 |
+| cold | A.Y | 1 | 9 | 8.99 | 9.0 |
+| cold | B.Y | 1 | 11 | 10.55 | 10.6 |
+| cold | capacitance.A | 1 | 1 | 0.63 | 0.6 |
+| cold | capacitance.B | 1 | 1 | 0.78 | 0.8 |
+| cold | leakage | 1 | 0 | 0.50 | 0.5 |
+| hot | A.Y | 1 | 6 | 6.00 | 6.0 |
+| hot | B.Y | 1 | 6 | 5.61 | 5.6 |
+| hot | capacitance.A | 1 | 1 | 0.75 | 0.8 |
+| hot | capacitance.B | 1 | 1 | 0.51 | 0.5 |
+| hot | leakage | 1 | 0 | 0.50 | 0.5 |
 
 | slowest runs | seconds |
 |---|---|
-| cold/sky130_fd_sc_hd__dfxtp_1/full/0009/clk_to_q | 89.1 |
-| cold/sky130_fd_sc_hd__dfxtp_1/full/0012/clk_to_q | 87.6 |
-| cold/sky130_fd_sc_hd__dfxtp_1/full/0010/clk_to_q | 86.1 |
-| cold/sky130_fd_sc_hd__dfxtp_1/full/0020/clk_to_q | 86.0 |
-| cold/sky130_fd_sc_hd__dfxtp_1/full/0011/clk_to_q | 83.9 |
-| cold/sky130_fd_sc_hd__dfxtp_1/full/0013/clk_to_q | 82.7 |
-| cold/sky130_fd_sc_hd__dfxtp_1/full/0019/clk_to_q | 82.6 |
-| cold/sky130_fd_sc_hd__dfxtp_1/full/0022/clk_to_q | 82.3 |
-| cold/sky130_fd_sc_hd__dfxtp_1/full/0023/clk_to_q | 82.0 |
-| cold/sky130_fd_sc_hd__dfxtp_1/full/0021/clk_to_q | 81.8 |
+| cold/sky130_fd_sc_hd__nand2_1/B.Y | 10.6 |
+| cold/sky130_fd_sc_hd__nand2_1/A.Y | 9.0 |
+| hot/sky130_fd_sc_hd__nand2_1/A.Y | 6.0 |
+| hot/sky130_fd_sc_hd__nand2_1/B.Y | 5.6 |
+| cold/sky130_fd_sc_hd__nand2_1/capacitance.B | 0.8 |
+| hot/sky130_fd_sc_hd__nand2_1/capacitance.A | 0.8 |
+| cold/sky130_fd_sc_hd__nand2_1/capacitance.A | 0.6 |
+| hot/sky130_fd_sc_hd__nand2_1/capacitance.B | 0.5 |
+| cold/sky130_fd_sc_hd__nand2_1/leakage | 0.5 |
+| hot/sky130_fd_sc_hd__nand2_1/leakage | 0.5 |
