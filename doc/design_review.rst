@@ -759,3 +759,34 @@ own. A finding whose part is not built yet points at its row in
        anything, and both reports take that. The report of that run is
        kept as it was written.
      - No test; the next ``make lib`` writes the corrected line.
+   * - R-30
+     - The first nand2_1 decks let ngspice take steps of up to ten time
+       steps (and at least a fiftieth of the input ramp). Slews came out 15
+       to 38% high at small loads, which signoff's arcs check found, and
+       nand2_1 sat 13.1% from the kit's tables at the hot corner.
+     - serious
+     - The largest step is the point's time step, at least 5 ps. nand2_1
+       then sits 8.60% (hot) and 7.52% (cold) from the kit's tables alone,
+       and every arcs item of nand2_1 passes but the leakage row of R-32.
+     - signoff's arcs and reference checks in every CI run;
+       ``tests/combinational.test`` comb-3.2 and 3.3.
+   * - R-31
+     - With a 2 ps largest step, ngspice stopped with "Timestep too small"
+       at the foot of the falling ramp of a 1.5 ns input after its long flat
+       stretch (nand2_1 A to Y, hot, 0.5 fF). 5 ps and 10 ps runs passed;
+       reltol, gmin, gear integration and a resistor in series with the
+       side source did not help.
+     - minor
+     - The largest step has a floor of 5 ps, which moves the fall slew at
+       23 ps and 3.51 fF from 45.39 ps (1 ps steps) to 45.52 ps.
+     - The nominal build of nand2_1 at both corners in every CI run.
+   * - R-32
+     - signoff's arcs check fails nand2_1's cold leakage with A and B low:
+       our 0.00039 pW against its 0.00264 pW at gmin 1e-15, its lowest. That
+       figure is the current of that gmin at 1.6 V; the state's own leakage
+       lies below what ngspice resolves (0.000067 pW at gmin 1e-18).
+     - minor
+     - A tool row in ``signoff/pending``. Our own check compares the
+       Liberty value with a separate operating-point deck at the same gmin
+       within 1.35.
+     - ``tests/combinational.test`` comb-4.5.

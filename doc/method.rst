@@ -107,7 +107,51 @@ Tables
   the hot corner, and its answer moved with the time step. A 10 ms gear
   transient agrees with the operating point to within 1% in that state.
 - Function, pins, ``ff`` group, supply pins and area come from the kit's
-  Verilog model and LEF.
+  Verilog model and LEF. An output's function is built through the model's
+  internal nets from its gate primitives (buf, not, and, nand, or, nor,
+  xor, xnor) and the flip-flop state, so nand2_1 reads ``!(B&A)``. A net
+  driven twice, an undriven or looping net and a gate short of inputs stop
+  the build with the model's line.
+
+Combinational cells
+~~~~~~~~~~~~~~~~~~~
+
+nand2_1 is characterised by the same chain with decks of its own.
+
+- Each input that an output follows is one arc. The side inputs are held at
+  the first levels that make the output follow it (B high for A to Y of
+  nand2_1), and the sense comes from the function at those levels. An arc
+  that is not unate stops the build, because only unate arcs are
+  characterised so far.
+- One deck an arc (``decks/combinational.sp``) runs the kit's grid of that
+  arc. The input ramps up at one period and down at two, with the period,
+  stop time and time step of the CLK to Q schedule, and the output is
+  timed at the header's thresholds from the input edge that moves it
+  (a fall from the input rise on a negative-unate arc).
+- The largest step of each transient is the point's time step, but at
+  least 5 ps. With 2 ps, ngspice stopped with "Timestep too small" at
+  the foot of the falling ramp of a 1.5 ns input after its long flat
+  stretch (A to Y at the hot corner, 0.5 fF). A first version that allowed
+  ten time steps wrote slews 15 to 38% high at small loads, which signoff's
+  arcs check found, and put nand2_1 13.1% from the kit's tables at the hot
+  corner. At the 23 ps slew and 3.51 fF point the fall slew is 45.39 ps with
+  1 ps steps and 45.52 ps with 5 ps.
+- Pin capacitance is taken as for the flip-flop, with the side inputs at
+  the arc's levels.
+- Leakage is one DC operating point per state of the kit's list, the inputs
+  at the state's levels, with every output checked against its function.
+  With A and B low at the cold corner the leakage lies below what ngspice
+  resolves: 0.00039 pW at our gmin of 1e-16, 0.000078 pW at 1e-17 and
+  0.000067 pW at 1e-18, a few double-precision steps of the supply
+  current. signoff's reference for that state stops at gmin 1e-15, where it
+  reads 0.00264 pW, the current of that gmin at 1.6 V, so it stands in
+  ``signoff/pending`` as a tool row. Test comb-4.5 compares our value with
+  a separate operating-point deck at the same gmin (within 1.35, as signoff
+  allows) and shows that gmin 1e-15 raises it more than five times.
+
+``make lib CELLS=sky130_fd_sc_hd__nand2_1`` put nand2_1 into ``lib/`` at
+both corners with 10 runs simulated and 35 s of ngspice, every other run
+taken from the cache of dfxtp_1's by-name build.
 
 Test design
 -----------
@@ -234,7 +278,7 @@ reading ours and then the whole kit file links dfxtp_1 to ours and times it
 with the kit's figures. We therefore read ours and then a copy of the kit's
 file without the cells that ours holds (``build/design/liberty/``). The
 library report fails if any cell of the design is held by two libraries.
-Today dfxtp_1 comes from ours and every other cell from the kit.
+Today dfxtp_1 and nand2_1 come from ours and every other cell from the kit.
 
 STA work on the design runs in a child ``sta`` of its own, because the unit
 tests share one ``sta``. A run fails on a non-zero exit or on any line of

@@ -95,7 +95,7 @@ test build-2.4 {a named cell with nominal tables only gets no full Monte Carlo, 
 
 test build-2.2 {the CELLS error names the cell and the plan's cells} -body {
   catch {dicorel_write_lib -out_dir [file join $build_dir never] -sigma full -cells nokit_dff} message
-  string match "*nokit_dff is not one of the cells of the plan (sky130_fd_sc_hd__dfxtp_1, *dlclkp_2)" $message
+  string match "*nokit_dff is not one of the cells of the plan (sky130_fd_sc_hd__dfxtp_1, *dlclkp_2, sky130_fd_sc_hd__nand2_1)" $message
 } -result 1
 
 test build-2.3 {a cell with LVF that is not built stops every command} -setup {

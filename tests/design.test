@@ -292,11 +292,11 @@ foreach corner [dict keys $dicorel::corners] {
     dict keys [design_library_rows $corner ""]
   } -result kit
 
-  test design-6.2-$corner "dfxtp_1 comes from ours and every other cell from the kit when ours is read first ($corner)" -body {
+  test design-6.2-$corner "dfxtp_1 and nand2_1 come from ours and every other cell from the kit when ours is read first ($corner)" -body {
     set rows [design_library_rows $corner $design_ours]
     list [dict get $rows dicorel_[dicorel::corner $corner kit]] [llength [dict get $rows kit]] \
-      [expr {"sky130_fd_sc_hd__dfxtp_1" in [dict get $rows kit]}]
-  } -result {sky130_fd_sc_hd__dfxtp_1 7 0}
+      [expr {"sky130_fd_sc_hd__dfxtp_1" in [dict get $rows kit]}] [expr {"sky130_fd_sc_hd__nand2_1" in [dict get $rows kit]}]
+  } -result {{sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__nand2_1} 6 0 0}
 }
 
 # Reading ours first and then the whole kit links dfxtp_1 to ours, while the
@@ -318,7 +318,7 @@ dicorel::design::emit [list [[[[get_cells u_n1] liberty_cell] liberty_library] n
   list $library [expr {$seen eq [lmap value [lsort -real $kit_pin] {format %.6f $value}]}] \
     [expr {$seen eq [lmap value [lsort -real $our_pin] {format %.6f $value}]}] \
     [design_failure {dicorel::design::sta_run whole_kit_check "${script}dicorel::design::linked_libraries\n"}]
-} -match glob -result {dicorel_tt_100C_1v80 1 0 {1403 {*u_direct_launch: 2 libraries hold its cell (dicorel_tt_100C_1v80/sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__tt_100C_1v80/sky130_fd_sc_hd__dfxtp_1)*}}}
+} -match glob -result {dicorel_tt_100C_1v80 1 0 {1403 {*: 2 libraries hold its cell (dicorel_tt_100C_1v80/sky130_fd_sc_hd__*, sky130_fd_sc_hd__tt_100C_1v80/sky130_fd_sc_hd__*)*}}}
 
 test design-6.4 {the kit remainder lacks exactly the cells that ours holds} -body {
   set ours [dicorel::design::our_liberty hot $design_ours]
@@ -332,7 +332,7 @@ test design-6.4 {the kit remainder lacks exactly the cells that ours holds} -bod
     }
   }
   list $gone [expr {[llength $kit_cells] - [llength $rest]}] [dicorel::design::liberty_cells [dicorel::read_file $ours]]
-} -result {sky130_fd_sc_hd__dfxtp_1 1 sky130_fd_sc_hd__dfxtp_1}
+} -result {{sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__nand2_1} 2 {sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__nand2_1}}
 
 test design-6.5 {a library of ours with no cell, and a cell group left open, fail} -body {
   list [design_failure {dicorel::design::kit_remainder hot [file join $design_cases no_cells.lib]}] \

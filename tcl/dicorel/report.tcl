@@ -11,22 +11,34 @@ proc dicorel::report::between_points {lib_dir corners cell} {
     set ctx [dicorel::char::cell_context [dicorel::char::context $corner] $cell]
     set file [file join $lib_dir [dicorel::char::library_file_name $ctx]]
     set ours [dicorel::char::committed_cell $file $cell]
-    lassign [dicorel::char::flop_pins $ctx] clock data out
-    set grid [dicorel::liberty::find_table $ours $out $clock rising_edge cell_rise]
-    set slews [dicorel::table::between [dict get $grid index_1]]
-    set loads [dicorel::table::between [dict get $grid index_2]]
-    set job [dicorel::char::clk_to_q_job $ctx [list $clock $data $out] [list $slews $loads] clk_to_q_between]
-    lappend jobs $job
-    lappend plan [list $corner $ctx $ours $job $clock $out $file]
+    if {[dicorel::char::is_flop $ctx]} {
+      lassign [dicorel::char::flop_pins $ctx] clock data out
+      set arcs [list [list $clock $out rising_edge]]
+    } else {
+      set arcs [lmap arc [dicorel::char::combinational_arcs $ctx] {list {*}[lrange $arc 0 1] combinational $arc}]
+    }
+    foreach arc $arcs {
+      lassign $arc related out timing_type combinational
+      set grid [dicorel::liberty::find_table $ours $out $related $timing_type cell_rise]
+      set points [list [dicorel::table::between [dict get $grid index_1]] [dicorel::table::between [dict get $grid index_2]]]
+      if {$timing_type eq "rising_edge"} {
+        set job [dicorel::char::clk_to_q_job $ctx [list $clock $data $out] $points clk_to_q_between]
+      } else {
+        set job [dicorel::char::combinational_job $ctx $combinational $points]
+        set job [dict replace $job name [dict get $job name]_between]
+      }
+      lappend jobs $job
+      lappend plan [list $corner $ctx $ours $job $related $out $timing_type $file]
+    }
   }
   set results [dicorel::run::batch $jobs]
 
   set rows {}
   foreach entry $plan {
-    lassign $entry corner ctx ours job clock out file
+    lassign $entry corner ctx ours job related out timing_type file
     set measured [dicorel::char::grid_tables $ctx $job [dict get $results [dict get $job name]]]
     foreach table {cell_rise cell_fall rise_transition fall_transition} {
-      set written [dicorel::liberty::find_table $ours $out $clock rising_edge $table]
+      set written [dicorel::liberty::find_table $ours $out $related $timing_type $table]
       set points {}
       set i 0
       foreach slew [dict get $job index_1] {
@@ -40,7 +52,7 @@ proc dicorel::report::between_points {lib_dir corners cell} {
         incr i
       }
       lassign [worst_point $points] worst_pct worst_ps where
-      lappend rows [dict create cell $cell corner $corner table $table file $file \
+      lappend rows [dict create cell $cell corner $corner table $table file $file arc $related-$out \
                       points [expr {[llength [dict get $job index_1]]*[llength [dict get $job index_2]]}] \
                       worst_pct $worst_pct worst_ps $worst_ps where $where]
     }
@@ -76,16 +88,16 @@ proc dicorel::report::command_line {} {
 }
 
 proc dicorel::report::between_text {rows command} {
-  set text "# Between-point error of the CLK to Q tables\n\n"
+  set text "# Between-point error of the delay tables\n\n"
   append text "Made by `$command`.\n\n"
   append text "Each table was simulated at the geometric midpoints between its index points\n"
   append text "and compared with bilinear interpolation in the written table. The limit of\n"
   append text "signoff's arcs check is 5% or 2 ps, whichever is larger.\n\n"
-  append text "| cell | corner | table | points | worst error (%) | there (ps) | at |\n"
-  append text "|---|---|---|---|---|---|---|\n"
+  append text "| cell | corner | arc | table | points | worst error (%) | there (ps) | at |\n"
+  append text "|---|---|---|---|---|---|---|---|\n"
   foreach row $rows {
-    append text [format "| %s | %s | %s | %d | %.2f | %.2f | %s |\n" [dict get $row cell] [dict get $row corner] \
-      [dict get $row table] [dict get $row points] [dict get $row worst_pct] \
+    append text [format "| %s | %s | %s | %s | %d | %.2f | %.2f | %s |\n" [dict get $row cell] [dict get $row corner] \
+      [dict get $row arc] [dict get $row table] [dict get $row points] [dict get $row worst_pct] \
       [dict get $row worst_ps] [dict get $row where]]
   }
   return $text

@@ -13,8 +13,10 @@ Today the characteriser covers sky130_fd_sc_hd__dfxtp_1 at both corners:
 CLK to Q delay and slew on the kit's 7x7 indices, setup and hold of D on the
 kit's 3x3 indices, minimum pulse width of CLK, pin capacitances and leakage
 in the kit's listed states, and LVF sigma of the CLK to Q, setup and hold
-tables from mismatch Monte Carlo. Everything else of the plan stands in
-`signoff/pending`.
+tables from mismatch Monte Carlo. sky130_fd_sc_hd__nand2_1, the gate of
+c17, is in our Liberty too with nominal tables only: A to Y and B to Y on
+the kit's 7x7 indices, pin capacitance by edge and leakage in the kit's
+four states. Everything else of the plan stands in `signoff/pending`.
 
 | corner | kit Liberty | models | VDD (V) | temperature (C) |
 |---|---|---|---|---|
@@ -95,18 +97,26 @@ after `package require dicorel`).
 
 ## Results
 
-sky130_fd_sc_hd__dfxtp_1, committed library `lib/` made by `make lib`.
+Committed library `lib/` made by `make lib`. The medians are signoff's,
+over every delay and slew entry of the library at that corner; the other
+rows are by cell.
 
 | figure | hot | cold | run |
 |---|---|---|---|
-| median error against the kit's delay and slew tables | 4.28% | 6.16% | `make signoff-report`, `reports/signoff_arcs.md` |
-| worst grid-point error, delay and slew | 0.43% (0.10 ps) | -0.25% (-3.52 ps) | same |
-| worst between-point error, signoff's point | -1.43% (-6.96 ps) | -1.35% (-13.98 ps) | same |
-| worst between-point error in size, all 36 midpoints | 1.53% (7.29 ps) | 1.97% (26.80 ps) | `make report`, `reports/between_points.md` |
+| median error against the kit's delay and slew tables, dfxtp_1 and nand2_1 | 6.19% | 7.36% | `make signoff-report`, `reports/signoff_arcs.md` |
+| dfxtp_1, worst grid-point error, delay and slew | 0.43% (0.10 ps) | -0.25% (-3.52 ps) | same |
+| dfxtp_1, worst between-point error, signoff's point | -1.43% (-6.96 ps) | -1.35% (-13.98 ps) | same |
+| dfxtp_1, worst between-point error in size, all 36 midpoints | 1.53% (7.29 ps) | 1.97% (26.80 ps) | `make report`, `reports/between_points.md` |
+| nand2_1, worst grid-point error, delay and slew | -0.41% (-0.27 ps) | -0.45% (-8.33 ps) | `make signoff-report`, `reports/signoff_arcs.md` |
+| nand2_1, worst between-point error, signoff's points | -3.73% (-12.07 ps) | -3.78% (-22.19 ps) | same |
+| nand2_1, worst between-point error in size, all 36 midpoints of both arcs | 5.49% (17.63 ps), cell_fall of A to Y | 7.17% (24.02 ps), cell_fall of A to Y | `make report`, `reports/between_points.md` |
 | full build of dfxtp_1 by name, 7 workers, empty run cache | 3662 s wall, 2220 runs, 24,680 s of ngspice at both corners together, of which the full Monte Carlo 3366 s wall, 2000 runs, 22,886 s of ngspice | | `make lib CELLS=sky130_fd_sc_hd__dfxtp_1` at commit 2a20534, `reports/lib_build.md` and `reports/lib_build/sky130_fd_sc_hd__dfxtp_1.md` |
 
 Errors are the table's value less ngspice's. The arcs limit is 5% or 2 ps,
-whichever is larger, so no index point was added to the kit's grids.
+whichever is larger. signoff's points pass, so no index point was added to
+the kit's grids. Our own midpoints find nand2_1 past that limit between the
+two slowest input slews (cell_fall of A to Y 5.49% at hot, 7.17% at cold),
+where the kit's 7x7 grid is kept as the plan asks.
 
 Setup, hold and pulse width are 11 to 12% from the kit's at the median,
 which signoff reports and does not judge, because definitions differ (ours
@@ -188,20 +198,25 @@ the seed rule's bounds around ours (`signoff run`, spec check).
 
 The test design in `tests/cases/c17/` puts c17 between launch, latch, clock
 gate and capture registers. Its 56 arcs and edges are measured in 36 decks a
-corner (28 from `write_path_spice`, 8 of our own template), which took 148 s
-of ngspice at hot and 153 s at cold in `make per-arc` from an empty build folder.
+corner (28 from `write_path_spice`, 8 of our own template), which took 243 s
+of ngspice at hot and 227 s at cold in `make per-arc`, nearly all simulated
+in that run (33 and 34 decks) on 6 workers.
 Errors are report_dcalc less ngspice, medians and worst over each class
 and edge (`reports/per_arc.md`, same run):
 
 | class | hot, kit | cold, kit | hot, ours | cold, ours |
 |---|---|---|---|---|
-| combinational, rise | -14.6%, worst -21.2% | -4.8%, worst -12.8% | | |
-| combinational, fall | -6.2%, worst -12.8% | 15.7%, worst 24.2% | | |
-| clock to Q, rise | -1.4%, worst -5.2% | 18.7%, worst 21.8% | 0.5%, worst 0.9% | 0.5%, worst 1.0% |
-| clock to Q, fall | -3.8%, worst -5.6% | -1.2%, worst 18.4% | 0.4%, worst 1.2% | 0.2%, worst 0.6% |
+| combinational, rise | -14.6%, worst -21.2% | -4.8%, worst -12.8% | -4.7%, worst -7.8% | -5.9%, worst -12.2% |
+| combinational, fall | -6.2%, worst -12.8% | 15.7%, worst 24.2% | -0.3%, worst -4.4% | -1.1%, worst -6.1% |
+| clock to Q, rise | -1.4%, worst -5.2% | 18.7%, worst 21.8% | 0.5%, worst 0.9% | 0.2%, worst 0.3% |
+| clock to Q, fall | -3.8%, worst -5.6% | -1.2%, worst 18.4% | 0.4%, worst 1.2% | 0.0%, worst 0.4% |
 
-The kit's misses are findings and stand in the report. Ours, which holds
-dfxtp_1 only, has no miss.
+The kit's misses are findings and stand in the report. Ours holds dfxtp_1
+and nand2_1. Its misses are rising outputs of nand2_1 in the circuit, up
+to -7.8% at hot and -12.2% at cold, where ngspice is slower than our table.
+The input of such a gate in the circuit is another gate's output, not the
+straight ramp of characterisation. The per-path results, which are not
+built yet, judge whole paths against the 10% path gate.
 
 ## Layout
 

@@ -87,7 +87,7 @@ Arcs per error bin (%).
 | clock gate | rise | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 |
 | clock gate | fall | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 0 |
 
-Plots: `build/fresh/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_combinational_rise.png` `build/fresh/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_combinational_fall.png` `build/fresh/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_clock_to_q_rise.png` `build/fresh/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_clock_to_q_fall.png` `build/fresh/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_reset_fall.png` `build/fresh/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_latch_d_to_q_rise.png` `build/fresh/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_latch_d_to_q_fall.png` `build/fresh/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_latch_gate_to_q_rise.png` `build/fresh/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_latch_gate_to_q_fall.png` `build/fresh/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_clock_gate_rise.png` `build/fresh/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_clock_gate_fall.png`
+Plots: `build/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_combinational_rise.png` `build/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_combinational_fall.png` `build/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_clock_to_q_rise.png` `build/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_clock_to_q_fall.png` `build/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_reset_fall.png` `build/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_latch_d_to_q_rise.png` `build/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_latch_d_to_q_fall.png` `build/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_latch_gate_to_q_rise.png` `build/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_latch_gate_to_q_fall.png` `build/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_clock_gate_rise.png` `build/correlate/plots/hot_sky130_fd_sc_hd__tt_100C_1v80_clock_gate_fall.png`
 
 ### Misses
 
@@ -144,12 +144,36 @@ Misses of the kit's Liberty are findings. They are listed here and fail nothing.
 
 | instance | load (fF) | arc | edge | report_dcalc (ps) | ngspice (ps) | error (%) |
 |---|---|---|---|---|---|---|
-| u_n3 (dfxtp_1) | 6.84 | CLK to Q | rise | 349.0 | 345.9 | 0.90 |
-| u_n3 (dfxtp_1) | 6.65 | CLK to Q | fall | 346.7 | 342.6 | 1.20 |
-| u_n1 (dfxtp_1) | 3.99 | CLK to Q | rise | 329.0 | 327.4 | 0.49 |
-| u_n1 (dfxtp_1) | 3.79 | CLK to Q | fall | 334.1 | 333.1 | 0.30 |
+| u_n3 (dfxtp_1) | 6.84 | CLK to Q | rise | 349.0 | 345.9 | 0.91 |
+| g10 (nand2_1) | 3.84 | A to Y | fall | 68.6 | 68.8 | -0.34 |
+| g22 (nand2_1) | 3.31 | A to Y | rise | 64.1 | 68.8 | -6.91 |
+| u_n3 (dfxtp_1) | 6.68 | CLK to Q | fall | 346.8 | 342.6 | 1.24 |
+| g10 (nand2_1) | 3.92 | A to Y | rise | 65.6 | 67.3 | -2.45 |
+| g22 (nand2_1) | 3.15 | A to Y | fall | 58.2 | 60.0 | -3.05 |
+| u_n1 (dfxtp_1) | 3.92 | CLK to Q | rise | 328.5 | 327.4 | 0.35 |
+| g10 (nand2_1) | 3.84 | B to Y | fall | 63.6 | 63.8 | -0.45 |
+| u_n1 (dfxtp_1) | 3.72 | CLK to Q | fall | 333.8 | 333.1 | 0.22 |
+| g10 (nand2_1) | 3.92 | B to Y | rise | 68.5 | 69.5 | -1.46 |
+| g11 (nand2_1) | 6.45 | A to Y | fall | 85.4 | 87.8 | -2.70 |
+| g16 (nand2_1) | 6.85 | B to Y | rise | 104.7 | 113.5 | -7.75 |
+| g23 (nand2_1) | 3.27 | A to Y | fall | 67.3 | 69.4 | -2.92 |
+| g11 (nand2_1) | 6.85 | A to Y | rise | 85.9 | 87.7 | -2.07 |
+| g16 (nand2_1) | 6.56 | B to Y | fall | 89.4 | 88.2 | 1.40 |
+| g23 (nand2_1) | 3.38 | A to Y | rise | 72.2 | 78.1 | -7.56 |
+| g11 (nand2_1) | 6.45 | B to Y | fall | 78.9 | 77.3 | 2.11 |
+| g11 (nand2_1) | 6.85 | B to Y | rise | 97.1 | 97.6 | -0.50 |
+| g16 (nand2_1) | 6.56 | A to Y | fall | 76.5 | 76.1 | 0.57 |
+| g16 (nand2_1) | 6.85 | A to Y | rise | 89.3 | 89.0 | 0.34 |
 | u_n7 (dfxtp_1) | 3.92 | CLK to Q | rise | 328.5 | 327.0 | 0.46 |
-| u_n7 (dfxtp_1) | 3.82 | CLK to Q | fall | 334.3 | 332.8 | 0.43 |
+| g19 (nand2_1) | 3.72 | A to Y | fall | 59.9 | 62.7 | -4.36 |
+| g23 (nand2_1) | 3.38 | B to Y | rise | 71.6 | 77.3 | -7.31 |
+| u_n7 (dfxtp_1) | 3.84 | CLK to Q | fall | 334.3 | 332.8 | 0.45 |
+| g19 (nand2_1) | 3.92 | A to Y | rise | 60.9 | 61.9 | -1.71 |
+| g23 (nand2_1) | 3.27 | B to Y | fall | 62.1 | 60.8 | 1.99 |
+| g19 (nand2_1) | 3.72 | B to Y | fall | 71.1 | 71.3 | -0.31 |
+| g19 (nand2_1) | 3.92 | B to Y | rise | 84.7 | 91.6 | -7.56 |
+| g22 (nand2_1) | 3.15 | B to Y | fall | 67.4 | 66.7 | 1.02 |
+| g22 (nand2_1) | 3.31 | B to Y | rise | 80.1 | 86.9 | -7.81 |
 | u_direct_launch (dfxtp_1) | 3.27 | CLK to Q | fall | 331.5 | 330.6 | 0.28 |
 | u_direct_launch (dfxtp_1) | 3.38 | CLK to Q | rise | 324.6 | 323.0 | 0.50 |
 
@@ -159,21 +183,32 @@ Arcs per error bin (%).
 
 | class | edge | < -10 | -10 to -5 | -5 to -2 | -2 to 0 | 0 to 2 | 2 to 5 | 5 to 10 | >= 10 |
 |---|---|---|---|---|---|---|---|---|---|
+| combinational | rise | 0 | 6 | 2 | 3 | 1 | 0 | 0 | 0 |
+| combinational | fall | 0 | 0 | 4 | 3 | 4 | 1 | 0 | 0 |
 | clock to Q | rise | 0 | 0 | 0 | 0 | 4 | 0 | 0 | 0 |
 | clock to Q | fall | 0 | 0 | 0 | 0 | 4 | 0 | 0 | 0 |
 
-Plots: `build/fresh/correlate/plots/hot_dicorel_tt_100C_1v80_clock_to_q_rise.png` `build/fresh/correlate/plots/hot_dicorel_tt_100C_1v80_clock_to_q_fall.png`
+Plots: `build/correlate/plots/hot_dicorel_tt_100C_1v80_combinational_rise.png` `build/correlate/plots/hot_dicorel_tt_100C_1v80_combinational_fall.png` `build/correlate/plots/hot_dicorel_tt_100C_1v80_clock_to_q_rise.png` `build/correlate/plots/hot_dicorel_tt_100C_1v80_clock_to_q_fall.png`
 
 ### Misses
 
-No arc misses.
+| instance | arc | edge | error (%) | error (ps) |
+|---|---|---|---|---|
+| g22 (nand2_1) | A to Y | rise | -6.91 | -4.8 |
+| g16 (nand2_1) | B to Y | rise | -7.75 | -8.8 |
+| g23 (nand2_1) | A to Y | rise | -7.56 | -5.9 |
+| g23 (nand2_1) | B to Y | rise | -7.31 | -5.6 |
+| g19 (nand2_1) | B to Y | rise | -7.56 | -6.9 |
+| g22 (nand2_1) | B to Y | rise | -7.81 | -6.8 |
 
 ### Medians and worst errors
 
 | class | edge | arcs | median (%) | worst (%) | worst (ps) | worst arc |
 |---|---|---|---|---|---|---|
-| clock to Q | rise | 4 | 0.49 | 0.90 | 3.1 | u_n3 CLK to Q |
-| clock to Q | fall | 4 | 0.37 | 1.20 | 4.1 | u_n3 CLK to Q |
+| combinational | rise | 12 | -4.68 | -7.81 | -6.8 | g22 B to Y |
+| combinational | fall | 12 | -0.33 | -4.36 | -2.7 | g19 A to Y |
+| clock to Q | rise | 4 | 0.48 | 0.91 | 3.1 | u_n3 CLK to Q |
+| clock to Q | fall | 4 | 0.37 | 1.24 | 4.2 | u_n3 CLK to Q |
 
 ## cold, sky130_fd_sc_hd__ss_n40C_1v60 (kit)
 
@@ -254,7 +289,7 @@ Arcs per error bin (%).
 | clock gate | rise | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 |
 | clock gate | fall | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 |
 
-Plots: `build/fresh/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_combinational_rise.png` `build/fresh/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_combinational_fall.png` `build/fresh/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_clock_to_q_rise.png` `build/fresh/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_clock_to_q_fall.png` `build/fresh/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_reset_fall.png` `build/fresh/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_latch_d_to_q_rise.png` `build/fresh/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_latch_d_to_q_fall.png` `build/fresh/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_latch_gate_to_q_rise.png` `build/fresh/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_latch_gate_to_q_fall.png` `build/fresh/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_clock_gate_rise.png` `build/fresh/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_clock_gate_fall.png`
+Plots: `build/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_combinational_rise.png` `build/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_combinational_fall.png` `build/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_clock_to_q_rise.png` `build/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_clock_to_q_fall.png` `build/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_reset_fall.png` `build/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_latch_d_to_q_rise.png` `build/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_latch_d_to_q_fall.png` `build/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_latch_gate_to_q_rise.png` `build/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_latch_gate_to_q_fall.png` `build/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_clock_gate_rise.png` `build/correlate/plots/cold_sky130_fd_sc_hd__ss_n40C_1v60_clock_gate_fall.png`
 
 ### Misses
 
@@ -321,12 +356,36 @@ Misses of the kit's Liberty are findings. They are listed here and fail nothing.
 
 | instance | load (fF) | arc | edge | report_dcalc (ps) | ngspice (ps) | error (%) |
 |---|---|---|---|---|---|---|
-| u_n3 (dfxtp_1) | 6.44 | CLK to Q | rise | 621.8 | 615.7 | 0.98 |
-| u_n3 (dfxtp_1) | 6.17 | CLK to Q | fall | 632.1 | 628.1 | 0.64 |
-| u_n1 (dfxtp_1) | 3.75 | CLK to Q | rise | 583.2 | 580.0 | 0.55 |
-| u_n1 (dfxtp_1) | 3.57 | CLK to Q | fall | 618.2 | 617.4 | 0.13 |
-| u_n7 (dfxtp_1) | 3.72 | CLK to Q | rise | 582.8 | 579.8 | 0.52 |
-| u_n7 (dfxtp_1) | 3.59 | CLK to Q | fall | 618.3 | 617.1 | 0.19 |
+| u_n3 (dfxtp_1) | 6.13 | CLK to Q | rise | 617.2 | 615.7 | 0.25 |
+| g10 (nand2_1) | 3.43 | A to Y | fall | 103.7 | 105.4 | -1.62 |
+| g22 (nand2_1) | 3.09 | A to Y | rise | 117.7 | 129.7 | -9.21 |
+| u_n3 (dfxtp_1) | 5.85 | CLK to Q | fall | 630.4 | 628.1 | 0.38 |
+| g10 (nand2_1) | 3.56 | A to Y | rise | 120.6 | 125.8 | -4.11 |
+| g22 (nand2_1) | 2.95 | A to Y | fall | 87.6 | 90.3 | -2.98 |
+| u_n1 (dfxtp_1) | 3.61 | CLK to Q | rise | 581.1 | 580.0 | 0.19 |
+| g10 (nand2_1) | 3.43 | B to Y | fall | 89.4 | 93.6 | -4.49 |
+| u_n1 (dfxtp_1) | 3.43 | CLK to Q | fall | 617.2 | 617.4 | -0.02 |
+| g10 (nand2_1) | 3.56 | B to Y | rise | 129.7 | 132.6 | -2.18 |
+| g11 (nand2_1) | 5.85 | A to Y | fall | 122.8 | 126.1 | -2.62 |
+| g16 (nand2_1) | 6.17 | B to Y | rise | 189.2 | 206.6 | -8.42 |
+| g23 (nand2_1) | 2.94 | A to Y | fall | 105.3 | 108.8 | -3.19 |
+| g11 (nand2_1) | 6.22 | A to Y | rise | 158.5 | 163.4 | -2.99 |
+| g16 (nand2_1) | 5.85 | B to Y | fall | 131.3 | 130.8 | 0.33 |
+| g23 (nand2_1) | 3.06 | A to Y | rise | 126.5 | 144.1 | -12.21 |
+| g11 (nand2_1) | 5.85 | B to Y | fall | 100.5 | 97.1 | 3.53 |
+| g11 (nand2_1) | 6.22 | B to Y | rise | 205.2 | 199.9 | 2.67 |
+| g16 (nand2_1) | 5.85 | A to Y | fall | 96.8 | 95.2 | 1.65 |
+| g16 (nand2_1) | 6.17 | A to Y | rise | 188.1 | 183.1 | 2.73 |
+| u_n7 (dfxtp_1) | 3.56 | CLK to Q | rise | 580.5 | 579.8 | 0.12 |
+| g19 (nand2_1) | 3.43 | A to Y | fall | 85.7 | 91.3 | -6.12 |
+| g23 (nand2_1) | 3.06 | B to Y | rise | 131.4 | 143.5 | -8.40 |
+| u_n7 (dfxtp_1) | 3.43 | CLK to Q | fall | 617.2 | 617.1 | 0.01 |
+| g19 (nand2_1) | 3.61 | A to Y | rise | 114.6 | 117.2 | -2.24 |
+| g23 (nand2_1) | 2.94 | B to Y | fall | 91.2 | 91.8 | -0.62 |
+| g19 (nand2_1) | 3.43 | B to Y | fall | 112.6 | 112.8 | -0.12 |
+| g19 (nand2_1) | 3.61 | B to Y | rise | 152.7 | 165.4 | -7.67 |
+| g22 (nand2_1) | 2.95 | B to Y | fall | 108.3 | 104.8 | 3.34 |
+| g22 (nand2_1) | 3.09 | B to Y | rise | 143.5 | 161.2 | -10.98 |
 | u_direct_launch (dfxtp_1) | 2.94 | CLK to Q | fall | 614.0 | 614.6 | -0.09 |
 | u_direct_launch (dfxtp_1) | 3.06 | CLK to Q | rise | 573.1 | 572.4 | 0.13 |
 
@@ -336,23 +395,35 @@ Arcs per error bin (%).
 
 | class | edge | < -10 | -10 to -5 | -5 to -2 | -2 to 0 | 0 to 2 | 2 to 5 | 5 to 10 | >= 10 |
 |---|---|---|---|---|---|---|---|---|---|
+| combinational | rise | 2 | 4 | 4 | 0 | 0 | 2 | 0 | 0 |
+| combinational | fall | 0 | 1 | 4 | 3 | 2 | 2 | 0 | 0 |
 | clock to Q | rise | 0 | 0 | 0 | 0 | 4 | 0 | 0 | 0 |
-| clock to Q | fall | 0 | 0 | 0 | 1 | 3 | 0 | 0 | 0 |
+| clock to Q | fall | 0 | 0 | 0 | 2 | 2 | 0 | 0 | 0 |
 
-Plots: `build/fresh/correlate/plots/cold_dicorel_ss_n40C_1v60_clock_to_q_rise.png` `build/fresh/correlate/plots/cold_dicorel_ss_n40C_1v60_clock_to_q_fall.png`
+Plots: `build/correlate/plots/cold_dicorel_ss_n40C_1v60_combinational_rise.png` `build/correlate/plots/cold_dicorel_ss_n40C_1v60_combinational_fall.png` `build/correlate/plots/cold_dicorel_ss_n40C_1v60_clock_to_q_rise.png` `build/correlate/plots/cold_dicorel_ss_n40C_1v60_clock_to_q_fall.png`
 
 ### Misses
 
-No arc misses.
+| instance | arc | edge | error (%) | error (ps) |
+|---|---|---|---|---|
+| g22 (nand2_1) | A to Y | rise | -9.21 | -11.9 |
+| g16 (nand2_1) | B to Y | rise | -8.42 | -17.4 |
+| g23 (nand2_1) | A to Y | rise | -12.21 | -17.6 |
+| g19 (nand2_1) | A to Y | fall | -6.12 | -5.6 |
+| g23 (nand2_1) | B to Y | rise | -8.40 | -12.0 |
+| g19 (nand2_1) | B to Y | rise | -7.67 | -12.7 |
+| g22 (nand2_1) | B to Y | rise | -10.98 | -17.7 |
 
 ### Medians and worst errors
 
 | class | edge | arcs | median (%) | worst (%) | worst (ps) | worst arc |
 |---|---|---|---|---|---|---|
-| clock to Q | rise | 4 | 0.54 | 0.98 | 6.0 | u_n3 CLK to Q |
-| clock to Q | fall | 4 | 0.16 | 0.64 | 4.0 | u_n3 CLK to Q |
+| combinational | rise | 12 | -5.89 | -12.21 | -17.6 | g23 A to Y |
+| combinational | fall | 12 | -1.12 | -6.12 | -5.6 | g19 A to Y |
+| clock to Q | rise | 4 | 0.16 | 0.25 | 1.5 | u_n3 CLK to Q |
+| clock to Q | fall | 4 | -0.00 | 0.38 | 2.4 | u_n3 CLK to Q |
 
 ## Decks
 
-- hot: 36 decks (28 from write_path_spice, 8 of our own), 36 simulated in this run with 148 s of ngspice, 0 taken from the cache
-- cold: 36 decks (28 from write_path_spice, 8 of our own), 36 simulated in this run with 153 s of ngspice, 0 taken from the cache
+- hot: 36 decks (28 from write_path_spice, 8 of our own), 33 simulated in this run with 243 s of ngspice, 3 taken from the cache
+- cold: 36 decks (28 from write_path_spice, 8 of our own), 34 simulated in this run with 227 s of ngspice, 2 taken from the cache

@@ -6,8 +6,8 @@ grid points. The error is the table's value less ngspice's.
 
 | corner | grid point, worst | between points, worst | kit median, delay and slew | kit median, constraints |
 |---|---|---|---|---|
-| hot | 0.43% (0.10 ps) | -1.43% (-6.96 ps) | 4.28% | 12.28% |
-| cold | -0.25% (-3.52 ps) | -1.35% (-13.98 ps) | 6.16% | 11.43% |
+| hot | 0.43% (0.10 ps) | -3.73% (-12.07 ps) | 6.19% | 12.28% |
+| cold | -0.45% (-8.33 ps) | -3.78% (-22.19 ps) | 7.36% | 11.43% |
 
 | cell | corner | figure | arc | edge | point | table (ps) | ngspice (ps) | error (%) | error (ps) | status |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -27,6 +27,38 @@ grid points. The error is the table's value less ngspice's.
 | sky130_fd_sc_hd__dfxtp_1 | cold | slew | CLK-Q | rise | grid | 649.36 | 650.80 | -0.22 | -1.44 | pass |
 | sky130_fd_sc_hd__dfxtp_1 | cold | delay | CLK-Q | rise | between | 1024.78 | 1038.76 | -1.35 | -13.98 | pass |
 | sky130_fd_sc_hd__dfxtp_1 | cold | slew | CLK-Q | rise | between | 177.64 | 177.88 | -0.13 | -0.24 | pass |
+| sky130_fd_sc_hd__nand2_1 | hot | delay | A-Y | fall | grid | 367.86 | 367.56 | 0.08 | 0.30 | pass |
+| sky130_fd_sc_hd__nand2_1 | hot | slew | A-Y | fall | grid | 313.21 | 314.40 | -0.38 | -1.18 | pass |
+| sky130_fd_sc_hd__nand2_1 | hot | delay | A-Y | fall | between | 362.03 | 361.94 | 0.03 | 0.09 | pass |
+| sky130_fd_sc_hd__nand2_1 | hot | slew | A-Y | fall | between | 393.05 | 390.27 | 0.71 | 2.78 | pass |
+| sky130_fd_sc_hd__nand2_1 | hot | delay | A-Y | rise | grid | 92.05 | 92.05 | 0.00 | 0.00 | pass |
+| sky130_fd_sc_hd__nand2_1 | hot | slew | A-Y | rise | grid | 66.47 | 66.74 | -0.41 | -0.27 | pass |
+| sky130_fd_sc_hd__nand2_1 | hot | delay | A-Y | rise | between | 311.71 | 323.78 | -3.73 | -12.07 | pass |
+| sky130_fd_sc_hd__nand2_1 | hot | slew | A-Y | rise | between | 238.78 | 237.23 | 0.66 | 1.55 | pass |
+| sky130_fd_sc_hd__nand2_1 | hot | delay | B-Y | fall | grid | 209.49 | 209.64 | -0.07 | -0.15 | pass |
+| sky130_fd_sc_hd__nand2_1 | hot | slew | B-Y | fall | grid | 221.04 | 221.28 | -0.11 | -0.24 | pass |
+| sky130_fd_sc_hd__nand2_1 | hot | delay | B-Y | fall | between | 94.66 | 98.31 | -3.71 | -3.65 | pass |
+| sky130_fd_sc_hd__nand2_1 | hot | slew | B-Y | fall | between | 89.24 | 90.73 | -1.65 | -1.49 | pass |
+| sky130_fd_sc_hd__nand2_1 | hot | delay | B-Y | rise | grid | 478.65 | 479.44 | -0.16 | -0.79 | pass |
+| sky130_fd_sc_hd__nand2_1 | hot | slew | B-Y | rise | grid | 663.22 | 664.29 | -0.16 | -1.07 | pass |
+| sky130_fd_sc_hd__nand2_1 | hot | delay | B-Y | rise | between | 347.73 | 348.24 | -0.14 | -0.50 | pass |
+| sky130_fd_sc_hd__nand2_1 | hot | slew | B-Y | rise | between | 464.79 | 465.48 | -0.15 | -0.70 | pass |
+| sky130_fd_sc_hd__nand2_1 | cold | delay | A-Y | fall | grid | 139.87 | 139.72 | 0.11 | 0.15 | pass |
+| sky130_fd_sc_hd__nand2_1 | cold | slew | A-Y | fall | grid | 78.69 | 78.55 | 0.17 | 0.14 | pass |
+| sky130_fd_sc_hd__nand2_1 | cold | delay | A-Y | fall | between | 185.01 | 185.65 | -0.35 | -0.64 | pass |
+| sky130_fd_sc_hd__nand2_1 | cold | slew | A-Y | fall | between | 220.36 | 220.56 | -0.09 | -0.20 | pass |
+| sky130_fd_sc_hd__nand2_1 | cold | delay | A-Y | rise | grid | 1429.70 | 1433.09 | -0.24 | -3.39 | pass |
+| sky130_fd_sc_hd__nand2_1 | cold | slew | A-Y | rise | grid | 1856.99 | 1865.31 | -0.45 | -8.33 | pass |
+| sky130_fd_sc_hd__nand2_1 | cold | delay | A-Y | rise | between | 1819.37 | 1873.10 | -2.87 | -53.73 | pass |
+| sky130_fd_sc_hd__nand2_1 | cold | slew | A-Y | rise | between | 565.24 | 587.43 | -3.78 | -22.19 | pass |
+| sky130_fd_sc_hd__nand2_1 | cold | delay | B-Y | fall | grid | 2176.40 | 2179.34 | -0.13 | -2.94 | pass |
+| sky130_fd_sc_hd__nand2_1 | cold | slew | B-Y | fall | grid | 2478.09 | 2485.47 | -0.30 | -7.39 | pass |
+| sky130_fd_sc_hd__nand2_1 | cold | delay | B-Y | fall | between | 230.99 | 239.03 | -3.36 | -8.04 | pass |
+| sky130_fd_sc_hd__nand2_1 | cold | slew | B-Y | fall | between | 121.53 | 121.99 | -0.37 | -0.46 | pass |
+| sky130_fd_sc_hd__nand2_1 | cold | delay | B-Y | rise | grid | 1402.22 | 1404.17 | -0.14 | -1.95 | pass |
+| sky130_fd_sc_hd__nand2_1 | cold | slew | B-Y | rise | grid | 1870.05 | 1872.85 | -0.15 | -2.81 | pass |
+| sky130_fd_sc_hd__nand2_1 | cold | delay | B-Y | rise | between | 1655.25 | 1689.58 | -2.03 | -34.33 | pass |
+| sky130_fd_sc_hd__nand2_1 | cold | slew | B-Y | rise | between | 442.41 | 454.71 | -2.70 | -12.30 | pass |
 
 Other items of the arcs check, as signoff words them:
 
@@ -55,3 +87,13 @@ Other items of the arcs check, as signoff words them:
 | sky130_fd_sc_hd__dfxtp_1/cold/setup/CLK-D/rise | pass | the table gives 863 ps at slews CLK 10 ps, D 2500 ps; the cell works at 906.1 ps and is disturbed at 604.1 ps |
 | sky130_fd_sc_hd__dfxtp_1/cold/hold/CLK-D/fall | pass | the table gives -1264 ps at slews CLK 10 ps, D 2500 ps; the cell works at -1201 ps and is disturbed at -1643 ps |
 | sky130_fd_sc_hd__dfxtp_1/cold/hold/CLK-D/rise | pass | the table gives 348 ps at slews CLK 2500 ps, D 10 ps; the cell works at 365.4 ps and is disturbed at 139.7 ps |
+| sky130_fd_sc_hd__nand2_1/hot/leakage/mean | pass | the cell's figure is 16.32 pW, and its states' are 5.081 to 26.86 pW |
+| sky130_fd_sc_hd__nand2_1/hot/capacitance/A | pass | capacitance is 2.38 fF; charge over swing in ngspice is 1.819 to 2.549 fF |
+| sky130_fd_sc_hd__nand2_1/hot/capacitance/B | pass | capacitance is 2.323 fF; charge over swing in ngspice is 2.22 to 2.499 fF |
+| sky130_fd_sc_hd__nand2_1/hot/leakage/!A&!B | pass | Liberty gives 5.081 pW; all sources in ngspice give 8.497 pW at the configured gmin and 5.084 pW at 1e-15 |
+| sky130_fd_sc_hd__nand2_1/hot/leakage/A&B | pass | Liberty gives 26.86 pW; all sources in ngspice give 33.34 pW at the configured gmin and 26.86 pW at 1e-15 |
+| sky130_fd_sc_hd__nand2_1/cold/leakage/mean | pass | the cell's figure is 0.1981 pW, and its states' are 0.0003886 to 0.7906 pW |
+| sky130_fd_sc_hd__nand2_1/cold/capacitance/A | pass | capacitance is 1.994 fF; charge over swing in ngspice is 1.65 to 2.303 fF |
+| sky130_fd_sc_hd__nand2_1/cold/capacitance/B | pass | capacitance is 2.017 fF; charge over swing in ngspice is 1.983 to 2.23 fF |
+| sky130_fd_sc_hd__nand2_1/cold/leakage/!A&!B | fail | Liberty gives 0.0003886 pW; all sources in ngspice give 2.56 pW at the configured gmin and 0.00264 pW at 1e-15 |
+| sky130_fd_sc_hd__nand2_1/cold/leakage/A&B | pass | Liberty gives 0.7906 pW; all sources in ngspice give 5.91 pW at the configured gmin and 0.7951 pW at 1e-15 |
