@@ -790,3 +790,13 @@ own. A finding whose part is not built yet points at its row in
        Liberty value with a separate operating-point deck at the same gmin
        within 1.35.
      - ``tests/combinational.test`` comb-4.5.
+   * - R-33
+     - The planned fault on the launch ramp of path decks had no patch, so
+       nothing showed that the deck check of the launch ramp catches it.
+     - minor
+     - ``tests/faults/launch_ramp.patch`` drives every launch pin with a
+       fixed 0.01 ns ramp, and its ``[[fault]]`` entry runs paths-3.4 alone
+       through ``DICOREL_MATCH``, a test name pattern that ``tests/all.tcl``
+       passes to tcltest.
+     - signoff's faults check in every CI run (paths-3.4 gives 1 2 2 1 2 on
+       the patched copy against 0 1 1 1 1).

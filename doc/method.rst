@@ -371,7 +371,11 @@ Each arc and output edge of the test design gets one row, with the delay
 that OpenSTA's ``report_dcalc`` gives and the delay that ngspice measures
 on the same stage. The error is STA less ngspice, in % of the ngspice
 delay and in ps, so a slower ngspice gives a negative error. We keep this
-sign in every table, histogram and list of misses.
+sign in every table, histogram and list of misses. The rows are also
+written to ``build/correlate/per_arc.csv``, one a line, under a header that
+names each column with its unit (``load_fF``, ``report_dcalc_ps``,
+``ngspice_ps``, ``error_pct``, ``error_ps``), for a spreadsheet or a
+script (arcs-5.1 and 5.2).
 
 The parser reads the whole text of one or more ``report_dcalc -digits N``
 commands and gives one record per arc and edge. A line must be one of the
@@ -1076,6 +1080,14 @@ and the ``clamped_lookup`` entry in ``signoff/dicorel.toml`` runs them. The
 off-grid CI figure is not credited with it, because at the midpoint of
 neighbours 40% apart the clamped value still lies inside 0.80 to 1.20 of the
 interpolated one.
+
+``tests/faults/launch_ramp.patch`` makes the post-processor drive the
+launch pin of every path deck with a ramp of a fixed 0.01 ns slew in place
+of the slew that ``report_checks`` shows at the path's first pin (0.1 ns at
+the clock port). The deck check of the launch ramp then finds the clean
+deck of paths-3.4 wrong as well, so that test fails; the ``launch_ramp``
+entry runs it alone (``DICOREL_MATCH=paths-3.4``, 21 s). The path gate,
+when it is built, is not credited with this fault.
 
 ``tests/faults/early_into_late.patch`` makes the writer put the early hold
 sigma into the late table. Its ``[[fault]]`` entry rebuilds ``build/lib``

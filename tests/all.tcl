@@ -4,6 +4,9 @@ package require dicorel
 set here [file dirname [file normalize [info script]]]
 set pattern [expr {[info exists ::env(DICOREL_TESTS)] ? $::env(DICOREL_TESTS) : "*.test"}]
 tcltest::configure -verbose {body error}
+if {[info exists ::env(DICOREL_MATCH)]} {
+  tcltest::configure -match $::env(DICOREL_MATCH)
+}
 set broken {}
 foreach file [lsort [glob -directory $here $pattern]] {
   if {[catch {source $file} msg]} {

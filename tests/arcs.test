@@ -296,3 +296,15 @@ test arcs-4.7 {a gnuplot that warns on stderr and writes its PNG passes} -body {
 } -cleanup {
   set ::env(PATH) $arcs_path
 } -result 1
+
+################################################################
+# CSV
+
+test arcs-5.1 {the CSV has a header with units and one line a row, values as the report gives them} -body {
+  set text [dicorel::arcs::csv_text [list [row_of 102.0 100.0] [row_of 95.0 100.0 fall]]]
+  split [string trimright $text \n] \n
+} -result {corner,library,instance,cell,from_pin,to_pin,edge,class,load_fF,report_dcalc_ps,ngspice_ps,error_pct,error_ps hot,sky130_fd_sc_hd__tt_100C_1v80,flop,sky130_fd_sc_hd__dfxtp_1,CLK,Q,rise,clock_to_q,3.2000,102.0000,100.0000,2.0000,2.0000 hot,sky130_fd_sc_hd__tt_100C_1v80,flop,sky130_fd_sc_hd__dfxtp_1,CLK,Q,fall,clock_to_q,3.2000,95.0000,100.0000,-5.0000,-5.0000}
+
+test arcs-5.2 {a field with a comma fails by name} -body {
+  error_code {dicorel::arcs::csv_text [list [dict replace [row_of 102.0 100.0] instance "a,b"]]}
+} -result 1218

@@ -644,6 +644,27 @@ proc dicorel::arcs::sections {rows} {
 }
 
 # plots: optional dict "corner library" -> PNG files
+# One row a line, for a spreadsheet; a field never holds a comma
+proc dicorel::arcs::csv_text {rows} {
+  set columns {corner library instance cell from_pin to_pin edge class load_ff sta_ps ngspice_ps error_pct error_ps}
+  set text "corner,library,instance,cell,from_pin,to_pin,edge,class,load_fF,report_dcalc_ps,ngspice_ps,error_pct,error_ps\n"
+  foreach row $rows {
+    set fields {}
+    foreach column $columns {
+      set value [dict get $row $column]
+      if {[regexp {[,"\n]} $value]} {
+        dicorel::fail 1218 "arc row of [dict get $row instance]: $column '$value' holds a comma, quote or line break"
+      }
+      if {$column in {load_ff sta_ps ngspice_ps error_pct error_ps}} {
+        set value [format %.4f $value]
+      }
+      lappend fields $value
+    }
+    append text [join $fields ,] \n
+  }
+  return $text
+}
+
 proc dicorel::arcs::report_text {rows command {plots {}}} {
   variable miss_pct
   variable miss_ps

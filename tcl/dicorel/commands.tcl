@@ -251,6 +251,9 @@ proc dicorel_correlate {args} {
   }
   dicorel::write_file $keys(-out) $text
   puts "wrote $keys(-out)"
+  set csv [file join $dir per_arc.csv]
+  dicorel::write_file $csv [dicorel::arcs::csv_text $rows]
+  puts "wrote $csv"
   return $rows
 }
 
