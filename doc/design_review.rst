@@ -779,7 +779,9 @@ own. A finding whose part is not built yet points at its row in
      - minor
      - The largest step has a floor of 5 ps, which moves the fall slew at
        23 ps and 3.51 fF from 45.39 ps (1 ps steps) to 45.52 ps.
-     - The nominal build of nand2_1 at both corners in every CI run.
+     - ``tests/combinational.test`` comb-3.4 (a 2 ps step stops the deck,
+       the deck's own step runs it); the nominal build of nand2_1 at both
+       corners in every CI run.
    * - R-32
      - signoff's arcs check fails nand2_1's cold leakage with A and B low:
        our 0.00039 pW against its 0.00264 pW at gmin 1e-15, its lowest. That

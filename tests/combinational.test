@@ -181,3 +181,17 @@ test comb-4.5 {cold leakage with both inputs low equals a separate deck at the s
   set separate [comb_leakage_op 1e-16]
   list [expr {max($ours, $separate)/min($ours, $separate) <= 1.35}] [expr {[comb_leakage_op 1e-15] > 5*$separate}]
 } -result {1 1}
+
+# ngspice 45 stops with "Timestep too small" where a 1.5 ns input ramp of
+# nand2_1 leaves its long flat stretch, at 0.5 fF and the hot corner, when
+# the largest step is 2 ps. The decks take at least 5 ps.
+test comb-3.4 {a 2 ps largest step stops the slowest ramp at the hot corner, the deck's own step runs it} -body {
+  set job [dicorel::char::combinational_job $comb_ctx {A Y negative_unate {B 1}} {{1.5} {0.0005 0.00132485}}]
+  set short [dict replace $job name test/comb/step_2ps \
+               deck [regsub -line {^compose max_steps values .*$} [dict get $job deck] "compose max_steps values 2e-12 2e-12"]]
+  set failed [catch {dicorel::run::batch [list $short]} message]
+  set log [dicorel::read_file [file join [dicorel::run::run_dir test/comb/step_2ps] run.log]]
+  set results [dicorel::run::batch [list [dict replace $job name test/comb/step_own]]]
+  list $failed [regexp {Timestep too small} $log] [regexp -line {^compose max_steps values 5e-12 5e-12$} [dict get $job deck]] \
+    [expr {[lindex [dict get $results test/comb/step_own cell_fall_101] end] > 0}]
+} -result {1 1 1 1}
