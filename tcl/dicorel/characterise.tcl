@@ -260,11 +260,11 @@ proc dicorel::char::delay_entry {ctx pins label slew load} {
     pin $out related_pin $clock slew $slew load_index $load]
 }
 
-proc dicorel::char::check_delay_indices {ctx clock out} {
+proc dicorel::char::check_delay_indices {ctx clock out {timing_type rising_edge}} {
   set kit [dict get $ctx kit_cell]
-  set rise [dicorel::liberty::find_table $kit $out $clock rising_edge cell_rise]
+  set rise [dicorel::liberty::find_table $kit $out $clock $timing_type cell_rise]
   foreach table {cell_fall rise_transition fall_transition} {
-    set t [dicorel::liberty::find_table $kit $out $clock rising_edge $table]
+    set t [dicorel::liberty::find_table $kit $out $clock $timing_type $table]
     if {[dict get $t index_1] ne [dict get $rise index_1] || [dict get $t index_2] ne [dict get $rise index_2]} {
       dicorel::fail 610 "[dict get $ctx cell]: $table of $out has other indices than cell_rise"
     }
@@ -762,14 +762,22 @@ proc dicorel::char::continued {words} {
   return [join $lines "\n+ "]
 }
 
-# Leakage in the header unit
-proc dicorel::char::leakage {ctx job results} {
-  set vdd [dict get $ctx vdd]
+# Power of state n from its supply current, in the header's leakage unit
+proc dicorel::char::state_power {ctx job results n when} {
   set unit [dict get $ctx header leakage_power_unit]
   if {![regexp {^1(nW|pW|uW|mW)$} $unit -> prefix]} {
     dicorel::fail 653 "[dict get $ctx kit_file]: leakage_power_unit '$unit' is not handled"
   }
-  set scale [dict get {pW 1e12 nW 1e9 uW 1e6 mW 1e3} $prefix]
+  set current [expr {-[lindex [dict get $results supply_current_$n] end]}]
+  if {$current <= 0} {
+    dicorel::fail 655 "[dict get $job name]: supply current in state '$when' is not positive ($current A)"
+  }
+  return [dict create when $when value [expr {$current*[dict get $ctx vdd]*[dict get {pW 1e12 nW 1e9 uW 1e6 mW 1e3} $prefix]}]]
+}
+
+# Leakage in the header unit
+proc dicorel::char::leakage {ctx job results} {
+  set vdd [dict get $ctx vdd]
   set out {}
   set n 0
   foreach when [dict get $job states] q [dict get $job q_levels] {
@@ -778,11 +786,7 @@ proc dicorel::char::leakage {ctx job results} {
     if {abs($qv - $q*$vdd) > 0.1*$vdd} {
       dicorel::fail 654 "[dict get $job name]: state '$when' did not hold Q at $q (Q = $qv V)"
     }
-    set current [expr {-[lindex [dict get $results supply_current_$n] end]}]
-    if {$current <= 0} {
-      dicorel::fail 655 "[dict get $job name]: supply current in state '$when' is not positive ($current A)"
-    }
-    lappend out [dict create when $when value [expr {$current*$vdd*$scale}]]
+    lappend out [state_power $ctx $job $results $n $when]
   }
   return $out
 }
@@ -832,14 +836,7 @@ proc dicorel::char::combinational_arcs {ctx} {
 # Input ramp up at one period and down at two, on the kit's grid of the arc
 proc dicorel::char::combinational_job {ctx arc {points ""}} {
   lassign $arc input out sense levels
-  set kit [dict get $ctx kit_cell]
-  set rise [dicorel::liberty::find_table $kit $out $input combinational cell_rise]
-  foreach table {cell_fall rise_transition fall_transition} {
-    set other [dicorel::liberty::find_table $kit $out $input combinational $table]
-    if {[dict get $other index_1] ne [dict get $rise index_1] || [dict get $other index_2] ne [dict get $rise index_2]} {
-      dicorel::fail 610 "[dict get $ctx cell]: $table of $out from $input has other indices than cell_rise"
-    }
-  }
+  set rise [check_delay_indices $ctx $input $out combinational]
   set slews [dict get $rise index_1]
   set loads [dict get $rise index_2]
   if {$points ne ""} {
@@ -950,11 +947,6 @@ proc dicorel::char::static_leakage_job {ctx} {
 # Leakage in the header unit; every output must sit at its function's level
 proc dicorel::char::static_leakage {ctx job results} {
   set vdd [dict get $ctx vdd]
-  set unit [dict get $ctx header leakage_power_unit]
-  if {![regexp {^1(nW|pW|uW|mW)$} $unit -> prefix]} {
-    dicorel::fail 653 "[dict get $ctx kit_file]: leakage_power_unit '$unit' is not handled"
-  }
-  set scale [dict get {pW 1e12 nW 1e9 uW 1e6 mW 1e3} $prefix]
   set out {}
   set n 0
   foreach when [dict get $job states] {
@@ -967,11 +959,7 @@ proc dicorel::char::static_leakage {ctx job results} {
         dicorel::fail 654 "[dict get $job name]: state '$when' did not hold $pin at $expected ($pin = $volts V)"
       }
     }
-    set current [expr {-[lindex [dict get $results supply_current_$n] end]}]
-    if {$current <= 0} {
-      dicorel::fail 655 "[dict get $job name]: supply current in state '$when' is not positive ($current A)"
-    }
-    lappend out [dict create when $when value [expr {$current*$vdd*$scale}]]
+    lappend out [state_power $ctx $job $results $n $when]
   }
   return $out
 }
