@@ -1023,6 +1023,12 @@ proc dicorel::char::cell_jobs {ctx {committed ""}} {
 }
 
 # Cell dict for the writer
+# Writer's pin dict before its capacitance, function and timing
+proc dicorel::char::pin_entry {pin} {
+  return [dict create name [dict get $pin name] direction [dict get $pin direction] \
+            clock [dict get $pin clock] related_power_pin VPWR related_ground_pin VGND timing {}]
+}
+
 proc dicorel::char::combinational_jobs {ctx} {
   set jobs {}
   foreach arc [combinational_arcs $ctx] {
@@ -1061,8 +1067,7 @@ proc dicorel::char::combinational_result {ctx jobs results} {
   set pins {}
   foreach pin [dict get $view pins] {
     set name [dict get $pin name]
-    set entry [dict create name $name direction [dict get $pin direction] \
-                 clock [dict get $pin clock] related_power_pin VPWR related_ground_pin VGND timing {}]
+    set entry [pin_entry $pin]
     if {[dict get $pin direction] eq "input"} {
       if {![dict exists $capacitances $name]} {
         dicorel::fail 664 "[dict get $ctx cell]: input $name drives no output, so its capacitance is not measured"
@@ -1127,8 +1132,7 @@ proc dicorel::char::cell_result {ctx jobs results} {
   set pins {}
   foreach pin [dict get $view pins] {
     set name [dict get $pin name]
-    set entry [dict create name $name direction [dict get $pin direction] \
-                 clock [dict get $pin clock] related_power_pin VPWR related_ground_pin VGND timing {}]
+    set entry [pin_entry $pin]
     if {[dict get $pin direction] eq "input"} {
       lassign [apply $get capacitance.$name] job res
       set entry [dict merge $entry [capacitance $ctx $job $res]]
