@@ -4,7 +4,7 @@ SIGNOFF = signoff run signoff/dicorel.toml
 
 .PHONY: all setup lib unit correlate per-arc check-sigma check-lvf settle second-source test bench report signoff-report clean
 
-# Main job: dfxtp_1 at both corners into build/lib, each search confirming lib/
+# Main job: every built cell at both corners into build/lib, each search confirming lib/
 all: setup
 	$(DICOREL) scripts/write_lib.tcl -out_dir build/lib -committed_dir lib -sigma committed -jobs $(JOBS) \
 	  -note "made by make (bin/dicorel scripts/write_lib.tcl -out_dir build/lib -committed_dir lib -sigma committed)" \

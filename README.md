@@ -26,7 +26,7 @@ four states. Everything else of the plan stands in `signoff/pending`.
 ## Commands
 
 ```
-make          # main job: dfxtp_1 at both corners into build/lib
+make          # main job: dfxtp_1 and nand2_1 at both corners into build/lib
 make test     # unit tests, main job, c17 per-arc table, signoff on build/lib
 ```
 
@@ -60,7 +60,10 @@ This replaces the cell's rows in `lib/*.sigma.tsv` and its fingerprint in
 `lib/fingerprints.tsv`, and writes its report to
 `reports/lib_build/sky130_fd_sc_hd__dfxtp_1.md`. Rows of other cells are
 kept as they are, and the files stay sorted by cell. Without CELLS,
-`make lib` runs the full Monte Carlo for every cell with LVF.
+`make lib` runs the full Monte Carlo for every cell with LVF. A cell
+without LVF, such as nand2_1, can be named too: `make lib
+CELLS=sky130_fd_sc_hd__nand2_1` rebuilds the library and runs no cell's
+full Monte Carlo.
 
 Every `make lib`, with or without CELLS, then re-runs the cheaper steps
 for all cells. It rebuilds the nominal tables of every built cell with full
