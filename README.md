@@ -113,7 +113,7 @@ rows are by cell.
 | nand2_1, worst grid-point error, delay and slew | -0.41% (-0.27 ps) | -0.45% (-8.33 ps) | `make signoff-report`, `reports/signoff_arcs.md` |
 | nand2_1, worst between-point error, signoff's points | -3.73% (-12.07 ps) | -3.78% (-22.19 ps) | same |
 | nand2_1, worst between-point error in size, all 36 midpoints of both arcs | 5.49% (17.63 ps), cell_fall of A to Y | 7.17% (24.02 ps), cell_fall of A to Y | `make report`, `reports/between_points.md` |
-| full build of dfxtp_1 by name, 7 workers, empty run cache | 3662 s wall, 2220 runs, 24,680 s of ngspice at both corners together, of which the full Monte Carlo 3366 s wall, 2000 runs, 22,886 s of ngspice | | `make lib CELLS=sky130_fd_sc_hd__dfxtp_1` at commit 2a20534, `reports/lib_build.md` and `reports/lib_build/sky130_fd_sc_hd__dfxtp_1.md` |
+| full build of dfxtp_1 by name, 7 workers, empty run cache | 3662 s wall, 2220 runs, 24,680 s of ngspice at both corners together, of which the full Monte Carlo 3366 s wall, 2000 runs, 22,886 s of ngspice | | `make lib CELLS=sky130_fd_sc_hd__dfxtp_1` at commit 2a20534, `reports/lib_build/sky130_fd_sc_hd__dfxtp_1.md`, and `reports/lib_build.md` as committed at 1b7901c (later builds rewrite it) |
 
 Errors are the table's value less ngspice's. The arcs limit is 5% or 2 ps,
 whichever is larger. signoff's points pass, so no index point was added to
