@@ -121,8 +121,11 @@ proc dicorel_write_lib {args} {
   }
   set leave_out {}
   if {$mode ne "none"} {
+    if {$mode eq "committed"} {
+      set stale [dicorel::fingerprint::stale $corners $sigma_cells $statistics_dir]
+    }
     set leave_out [concat [dicorel::montecarlo::left_out [dicorel::montecarlo::listed_misses $pending]] \
-                     [dicorel::fingerprint::left_out [dicorel::fingerprint::stale $corners $sigma_cells $statistics_dir]]]
+                     [dicorel::fingerprint::left_out $stale]]
     set written [dicorel::char::build_library $corners $cells $keys(-out_dir) $committed $note \
                    [dict create statistics_dir $statistics_dir leave_out $leave_out]]
   }
