@@ -2,7 +2,7 @@ DICOREL = bin/dicorel
 JOBS ?= $(shell nproc)
 SIGNOFF = signoff run signoff/dicorel.toml
 
-.PHONY: all setup lib unit correlate per-arc check-sigma check-lvf settle second-source test bench report signoff-report clean
+.PHONY: all setup lib unit correlate per-arc per-path check-sigma check-lvf settle second-source test bench report signoff-report clean
 
 # Main job: every built cell at both corners into build/lib, each search confirming lib/
 all: setup
@@ -24,15 +24,22 @@ lib: setup
 unit: setup
 	$(DICOREL) tests/all.tcl
 
-# c17 per-arc table with the kit's Liberty and with build/lib
+# c17 per-arc and per-path tables with the kit's Liberty and with
+# build/lib; the per-path run fails on a path gate miss
 correlate: all
 	$(DICOREL) scripts/correlate.tcl -lib_dir build/lib -out build/per_arc.md -jobs $(JOBS) \
 	  -note "make correlate (bin/dicorel scripts/correlate.tcl -lib_dir build/lib -out build/per_arc.md)"
+	$(DICOREL) scripts/correlate_paths.tcl -lib_dir build/lib -out build/per_path.md -jobs $(JOBS) \
+	  -note "make correlate (bin/dicorel scripts/correlate_paths.tcl -lib_dir build/lib -out build/per_path.md)"
 
 # The same with lib/, committed
 per-arc: setup
 	$(DICOREL) scripts/correlate.tcl -lib_dir lib -out reports/per_arc.md -jobs $(JOBS) \
 	  -note "make per-arc (bin/dicorel scripts/correlate.tcl -lib_dir lib -out reports/per_arc.md)"
+
+per-path: setup
+	$(DICOREL) scripts/correlate_paths.tcl -lib_dir lib -out reports/per_path.md -jobs $(JOBS) \
+	  -note "make per-path (bin/dicorel scripts/correlate_paths.tcl -lib_dir lib -out reports/per_path.md)"
 
 # CI Monte Carlo against the committed statistics
 check-sigma: setup

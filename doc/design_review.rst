@@ -11,7 +11,8 @@ cell.
 SR-1 to SR-3 came from a second review, which was done by reading the plan
 and was checked here by running the parts that exist. R-2 to R-9 came from
 a review of the first cell, which measured dfxtp_1 again with decks of its
-own. A finding whose part is not built yet points at its row in
+own. R-34 to R-38 came from the per-path results, which met no new OpenSTA
+or ngspice defect. A finding whose part is not built yet points at its row in
 ``signoff/pending``.
 
 .. list-table::
@@ -802,3 +803,58 @@ own. A finding whose part is not built yet points at its row in
        passes to tcltest.
      - signoff's faults check in every CI run (paths-3.4 gives 1 2 2 1 2 on
        the patched copy against 0 1 1 1 1).
+
+   * - R-34
+     - Nothing showed whether our Liberty times whole paths within 10%. In
+       the circuit, rising nand2_1 outputs ran up to 12.2% slower in
+       ngspice than our tables at cold, the input waveform risk of the
+       plan.
+     - serious
+     - Per-path results and the path gate: every path of our Liberty whose
+       arrival runs only through our cells (14 a corner, setup and hold)
+       must be within 10% on the path delay, or ``make correlate`` fails.
+       The worst is -2.33% at hot and -3.18% at cold, so the normalised
+       driver waveform is not needed and is not built.
+     - ``make correlate`` in every CI run; ``tests/perpath.test``
+       perpath-3.1 (9.99% passes, 10.01% of either sign fails).
+   * - R-35
+     - An ngspice required time built from STA's clock arrival and STA's
+       constraint would compare the Liberty with itself on the capture side.
+     - serious
+     - The capture clock gets a deck of its own (clock port, clock inverter
+       or dlclkp_2 with GATE high, SPEF wire and every receiver), and the
+       constraint is looked up in the Liberty under correlation at the
+       endpoint slew of the path deck and the capture pin slew of the clock
+       deck. The same lookup at the report's slews must give the report's
+       term, which holds the table, edge and sense to STA's.
+     - ``tests/perpath.test`` perpath-4.1 (hand calculation of a setup and
+       a hold required time), 4.3 (the other edge's table and a term one
+       digit off fail), 5.2 (clock deck loads and arrival).
+   * - R-36
+     - The first form of the lookup check compared our term at the printed
+       slews with the printed term to half a digit, and stopped on dlxtp_1's
+       hold at hot: -0.02194 ns against -0.0220 ns. ``report_checks``
+       rounds the slews to 0.1 ps too, which moves the term by more than
+       its last digit.
+     - minor
+     - The printed term must lie within the lookup's range over the rounded
+       slews' intervals, widened by half a digit.
+     - ``tests/perpath.test`` perpath-4.3; every per-path run.
+   * - R-37
+     - For setup, the worst path into u_n22/D and into u_latch/D is
+       launched by dfrtp_4 at both corners, so the worst three of the
+       rising edge, one an endpoint, hold none of the twelve setup paths
+       through c17 made of our cells. For setup the gate would have held
+       the direct path's first part alone.
+     - serious
+     - With our Liberty every path whose arrival runs only through our
+       cells is selected besides the worst three and the direct path.
+     - ``tests/perpath.test`` perpath-2.3; ``reports/per_path.md`` (56
+       gated rows).
+   * - R-38
+     - tcltest runs test bodies at global level, so a test variable named
+       ``broken`` replaced the list of broken test files in
+       ``tests/all.tcl`` and a run of 16 passing tests printed 250 failed.
+     - minor
+     - ``tests/all.tcl`` keeps its state in a namespace of its own.
+     - Every unit test run (the count matches tcltest's own).

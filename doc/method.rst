@@ -463,6 +463,114 @@ the kit's tt_100C_1v80 Liberty on a small design of one nand2_1, dfxtp_1,
 dfrtp_4, dlxtp_1 and dlclkp_2, with and without a SPEF. ``generate.tcl``
 in that folder made them.
 
+Per-path results
+----------------
+
+Each register-to-register path of the test design is timed by
+``report_checks`` and simulated whole in its ``write_path_spice`` deck, at
+each corner, with the kit's Liberty and with ours read first (the kit's for
+the cells ours lacks). ``tcl/dicorel/perpath.tcl`` holds the code, and
+``make per-path`` writes ``reports/per_path.md`` from ``lib/``. In CI
+``make correlate`` writes ``build/per_path.md`` from ``build/lib`` and
+fails on a path gate miss, after the report and
+``build/correlate/per_path.csv`` are written.
+
+Selection
+~~~~~~~~~
+
+A child ``sta`` lists every path from a register clock pin to a register
+data pin with ``report_checks -path_delay max`` (setup) and ``min`` (hold),
+``-group_path_count`` and ``-endpoint_path_count`` 1000, in the
+``full_clock_expanded`` form. A run that lists 1000 paths stops, because
+the list may be cut. The parser reads the whole text: the data arrival
+points, the launch and capture clock edges, the capture clock points, each
+term of the required time, the summary and the time borrowing block. A
+line it does not know, or a path that ends before its slack, stops the
+run.
+
+For each corner, Liberty, launch edge and check we keep:
+
+- the worst three paths by slack, taking the worst path of each endpoint
+  first, as ``report_checks -group_path_count 3`` does. Equal slacks are
+  ordered by startpoint, endpoint and path arguments;
+- every path between consecutive instances of the direct path
+  (``direct_path`` in ``tcl/dicorel/config.tcl``). STA splits it at the
+  latch, so it appears as two paths, one from each launch edge;
+- with our Liberty, every path whose arrival runs only through cells that
+  our Liberty holds. The endpoint's own cell does not count, and the clock
+  network before the launch register does.
+
+The launch edge is the edge of the clock port at the head of the data
+arrival, so a path launched by a latch behind the clock inverter is a
+falling-edge path.
+
+Path decks and capture clock decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A path's deck is written and post-processed as for the per-arc table
+(Path decks above), once for every distinct set of path arguments, and
+passes the same deck check. Besides the stage measures, the
+post-processor measures the arrival from the source's crossing at its
+launch edge to the endpoint pin's crossing, both at the Liberty's input
+threshold, and the endpoint's slew between the Liberty's slew thresholds
+(divided by ``slew_derate_from_library``). The arrival must equal the sum
+of the deck's stage delays within 1 ps; the nets between stages are
+0.001 ohm, so the two agree to well under 1 fs in practice, and a deck
+that breaks this stops the run.
+
+The capture clock of each path gets a deck of its own
+(``decks/clock_path.sp``). An ideal source drives the clock port with a
+ramp of the port's slew, and the cells of the capture clock network (the
+clock inverter or dlclkp_2) follow the capture points of the report. A
+clock gate's enable pin is high and an inverter has no side pin. Every
+net that such a cell drives carries its SPEF wire capacitance, its port
+loads and every receiver from the netlist copy, each with its other inputs
+low. The deck measures the arrival at the capture clock pin from the
+port's crossing, and that pin's slew, on the third edge of the port in
+the capture direction. A capture pin on the port's own net arrives with
+the port.
+
+Required time and slack
+~~~~~~~~~~~~~~~~~~~~~~~
+
+STA's three figures are those ``report_checks`` prints. The ngspice ones
+are:
+
+- arrival = launch edge time + path deck arrival;
+- required = capture edge time + clock deck arrival + term;
+- slack = required - arrival for setup, arrival - required for hold.
+
+The term is minus the setup or plus the hold of the capture cell's
+``rise_constraint`` or ``fall_constraint`` (by the data edge) for
+``setup_rising``, ``hold_rising``, ``setup_falling`` or ``hold_falling``
+(by the capture clock pin's edge), from the Liberty that STA linked for the
+capture cell. It is looked up at the endpoint slew of the path deck
+(``constrained_pin_transition``) and the capture pin slew of the clock deck
+(``related_pin_transition``), so both slews are simulated ones. A latch's
+setup has no constraint term, as STA times it to the opening edge with
+the time borrowed, so the term is the report's time borrowed from
+endpoint (0 on every path of the test design). The same lookup at the
+report's own slews must give the report's printed term. The report rounds
+slews and term to 0.1 ps, so the term must lie within the lookup's range
+over the rounded slews, widened by half a digit. A clock reconvergence
+pessimism or source latency other than 0 and any other term of the
+required time stop the run.
+
+Path error and path gate
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The path delay is the arrival less the ideal launch edge time, in STA and
+in ngspice alike. The error is STA less ngspice, in % of the ngspice path
+delay and in ps. A setup and a hold row of one path share its deck, so
+they show the same error. With our Liberty every row whose arrival runs
+only through our cells must be within 10%, and ``make correlate`` fails
+otherwise. Rows of the kit's Liberty, and rows of ours through a cell that
+ours does not hold yet, are reported, and those past 10% are listed as
+path misses, which fail nothing. The CSV has one row a line with
+``sta_arrival_ns``, ``ngspice_required_ns``, ``error_pct``, ``error_ps``
+and the other columns of the table, the deck slews and the constraint
+term.
+
 Monte Carlo
 -----------
 

@@ -260,6 +260,47 @@ proc dicorel_correlate {args} {
   return $rows
 }
 
+sta::define_cmd_args "dicorel_correlate_paths" {-out file\
+                                                [-lib_dir dir]\
+                                                [-corners corners]\
+                                                [-jobs count]\
+                                                [-note command]}
+
+# Writes the report and the CSV before it fails on a path gate miss.
+proc dicorel_correlate_paths {args} {
+  sta::parse_key_args "dicorel_correlate_paths" args \
+    keys {-out -lib_dir -corners -jobs -note} flags {} 1
+  if {![info exists keys(-out)]} {
+    dicorel::fail 920 "dicorel_correlate_paths: -out is required"
+  }
+  set corners [dicorel::option_corners keys]
+  if {[info exists keys(-jobs)]} {
+    dicorel::run::set_jobs $keys(-jobs)
+  }
+  set lib_dir [file join $dicorel::root lib]
+  if {[info exists keys(-lib_dir)]} {
+    set lib_dir [file normalize $keys(-lib_dir)]
+  }
+  set command [dicorel::report::command_line]
+  if {[info exists keys(-note)]} {
+    set command $keys(-note)
+  }
+  set dir [file join [dicorel::build_dir] correlate_paths]
+  lassign [dicorel::perpath::correlate $corners $lib_dir $dir [dicorel::run::jobs] $dicorel::direct_path] rows notes
+  dicorel::write_file $keys(-out) [dicorel::perpath::report_text $rows $notes $command]
+  puts "wrote $keys(-out)"
+  set csv [file join [dicorel::build_dir] correlate per_path.csv]
+  dicorel::write_file $csv [dicorel::perpath::csv_text $rows]
+  puts "wrote $csv"
+  set missed [dicorel::perpath::gate_misses $rows]
+  if {[llength $missed] > 0} {
+    dicorel::fail 921 "[llength $missed] paths of our cells miss the $dicorel::perpath::gate_pct% path gate:\n[join [lmap row $missed {
+      format "%s %s %s: %.2f%% (%.1f ps)" [dict get $row corner] [dict get $row check] [dicorel::perpath::path_name $row] \
+        [dict get $row error_pct] [dict get $row error_ps]}] \n]"
+  }
+  return $rows
+}
+
 sta::define_cmd_args "dicorel_check_sigma" {[-lib_dir dir]\
                                             [-pending file]\
                                             [-settled file]\

@@ -18,6 +18,9 @@ namespace eval dicorel {
   variable built_cells {sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__nand2_1}
   variable lvf_cells {sky130_fd_sc_hd__dfxtp_1}
 
+  # Instances of the test design's direct path, launch to capture
+  variable direct_path {u_direct_launch u_direct_latch u_direct_capture}
+
   # MONTE CARLO
   # Sample k of a set is seeded with its base + k. The bases were fixed
   # before any run of their set.

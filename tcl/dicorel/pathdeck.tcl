@@ -529,6 +529,16 @@ proc dicorel::paths::post_process {deck path setting} {
   if {!$launch_done} {
     dicorel::fail 1333 "path [dict get $path args]: no sequential stage launches it"
   }
+
+  # ARRIVAL AND SLEW AT THE ENDPOINT
+  set td [format %.6g [expr {$launch - $ramp}]]
+  set source_node [dict get $deck source node]
+  set first_edge [dict get $first edge]
+  set endpoint [lindex $points end]
+  set end_pin [dict get $endpoint pin]
+  set end_edge [dict get $endpoint edge]
+  lappend measures [endpoint_measures $source_node $first_edge $end_pin $end_edge $td $vdd [dict get $setting thresholds]]
+  lappend expect arrival endpoint_slew
   set stop [lindex $new_points end-1]
   set params [dict create title [dict get $deck title] models [dict get $setting models] \
     subckts_file [lindex [dict get $deck includes] end] temp [dict get $setting temp] \
@@ -537,6 +547,24 @@ proc dicorel::paths::post_process {deck path setting} {
   return [dict create text [dicorel::deck::expand path_deck $params] expect $expect \
             stages $measured checks [dict create ramp $ramp receivers $receivers \
                                        capacitors $capacitors launch $launch]]
+}
+
+# Measures of the path delay from the source's crossing at the launch edge
+# to the endpoint's crossing (Liberty input thresholds), and of the slew
+# at the endpoint between the Liberty's slew thresholds. The slew measure
+# gives the threshold time, which is the Liberty slew times the derate.
+proc dicorel::paths::endpoint_measures {source source_edge endpoint edge td vdd thresholds} {
+  set source_level [expr {$vdd*[dict get $thresholds input_$source_edge]/100.0}]
+  set level [expr {$vdd*[dict get $thresholds input_$edge]/100.0}]
+  set lower [expr {$vdd*[dict get $thresholds slew_lower_$edge]/100.0}]
+  set upper [expr {$vdd*[dict get $thresholds slew_upper_$edge]/100.0}]
+  if {$edge eq "fall"} {
+    lassign [list $upper $lower] lower upper
+  }
+  set lines {}
+  lappend lines "meas tran arrival trig v($source) val=[format %.6g $source_level] td=$td $source_edge=1 targ v($endpoint) val=[format %.6g $level] td=$td $edge=1"
+  lappend lines "meas tran endpoint_slew trig v($endpoint) val=[format %.6g $lower] td=$td $edge=1 targ v($endpoint) val=[format %.6g $upper] td=$td $edge=1"
+  return [join $lines \n]
 }
 
 ################################################################

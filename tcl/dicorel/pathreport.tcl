@@ -6,11 +6,21 @@ namespace eval dicorel::paths {
 ################################################################
 # PATH REPORT
 
-# Data arrival points of each path in the text of report_checks -format
-# full_clock_expanded -fields {slew cap input_pins}: a list of dicts with
-# startpoint, endpoint and points {pin cell edge slew time}. Every line of
-# the report must be one the parser knows.
+# Paths in the text of report_checks -format full_clock_expanded -fields
+# {slew cap input_pins}: a list of dicts with startpoint, endpoint, type
+# (max or min), launch and capture {clock edge time}, points (data arrival)
+# and capture_points (capture clock), each {pin cell edge slew time},
+# arrival, adjustments (name -> ns: library setup time, time borrowed from
+# endpoint and the like), required, slack and status. Every line of the
+# report must be one the parser knows, and every path must end in its slack.
 proc dicorel::paths::parse_checks {text where} {
+  set point_pattern {^(?:(-?[0-9.]+)\s+)?(-?[0-9.]+)\s+(-?[0-9.]+)\s+(-?[0-9.]+)\s+([\^v])\s+(\S+)\s+\((\S+)\)$}
+  set clock_pattern {^(-?[0-9.]+)\s+(-?[0-9.]+)\s+clock (\S+) \((rise|fall) edge\)$}
+  set adjustments {{clock source latency} {clock network delay (propagated)} {clock network delay (ideal)}
+                   {clock reconvergence pessimism} {library setup time} {library hold time}
+                   {time borrowed from endpoint} {output external delay}}
+  set borrow_lines {{nominal pulse width} {clock latency difference} {library setup time}
+                    {max time borrow} {actual time borrow} {CRPR difference}}
   set paths {}
   set number 0
   set state idle
@@ -18,11 +28,16 @@ proc dicorel::paths::parse_checks {text where} {
     incr number
     set trimmed [string trim $line]
     switch -- $state {
-      idle {
-        if {$trimmed eq "" || [regexp {^(No paths found\.)$} $trimmed]} { continue }
+      idle - after {
+        if {$trimmed eq "" || ($state eq "idle" && $trimmed eq "No paths found.")} { continue }
         if {[regexp {^Startpoint: (\S+)} $trimmed -> start]} {
-          set path [dict create startpoint $start endpoint "" points {} line $number]
+          set path [dict create startpoint $start endpoint "" type "" points {} capture_points {} \
+                      adjustments {} line $number]
           set state header
+          continue
+        }
+        if {$state eq "after" && $trimmed eq "Time Borrowing Information"} {
+          set state borrow
           continue
         }
       }
@@ -31,42 +46,89 @@ proc dicorel::paths::parse_checks {text where} {
           dict set path endpoint $end
           continue
         }
-        if {[regexp {^(Path Group|Path Type): } $trimmed]} { continue }
-        if {$trimmed eq ""} { continue }
+        if {[regexp {^Path Type: (max|min)$} $trimmed -> type]} {
+          dict set path type $type
+          continue
+        }
+        if {[regexp {^Path Group: } $trimmed] || $trimmed eq ""} { continue }
         if {[regexp {^Cap\s+Slew\s+Delay\s+Time\s+Description$} $trimmed]} { continue }
         if {[regexp {^-+$} $trimmed]} {
           set state arrival
           continue
         }
       }
-      arrival {
-        if {[regexp {^[-0-9.]+\s+[-0-9.]+\s+(clock \S+ \((rise|fall) edge\)|clock source latency|clock network delay \(propagated\))$} $trimmed]} {
+      arrival - required {
+        set key [expr {$state eq "arrival" ? "launch" : "capture"}]
+        if {[regexp $clock_pattern $trimmed -> delay time clock edge]} {
+          if {[dict exists $path $key]} {
+            dicorel::fail 1301 "$where line $number: a second launch or capture clock in one path: $trimmed"
+          }
+          dict set path $key [dict create clock $clock edge $edge time $time]
           continue
         }
-        if {[regexp {^(?:([-0-9.]+)\s+)?([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([\^v])\s+(\S+)\s+\((\S+)\)$} $trimmed -> cap slew delay time edge pin cell]} {
-          dict lappend path points [dict create pin $pin cell $cell \
-            edge [expr {$edge eq "^" ? "rise" : "fall"}] slew $slew time $time]
+        if {[regexp $point_pattern $trimmed -> cap slew delay time edge pin cell]} {
+          dict lappend path [expr {$state eq "arrival" ? "points" : "capture_points"}] \
+            [dict create pin $pin cell $cell edge [expr {$edge eq "^" ? "rise" : "fall"}] slew $slew time $time]
           continue
         }
-        if {[regexp {^[-0-9.]+\s+data arrival time$} $trimmed]} {
-          lappend paths $path
-          set state tail
+        if {[regexp {^(-?[0-9.]+)\s+(-?[0-9.]+)\s+(\S.*)$} $trimmed -> delay time name] && $name in $adjustments} {
+          dict set path adjustments "$key $name" $delay
+          continue
+        }
+        if {$state eq "arrival" && [regexp {^(-?[0-9.]+)\s+data arrival time$} $trimmed -> time]} {
+          dict set path arrival $time
+          set state required
+          continue
+        }
+        if {$state eq "required" && $trimmed eq ""} { continue }
+        if {$state eq "required" && [regexp {^(-?[0-9.]+)\s+data required time$} $trimmed -> time]} {
+          dict set path required $time
+          set state summary
           continue
         }
       }
-      tail {
-        if {[regexp {^Startpoint: (\S+)} $trimmed -> start]} {
-          set path [dict create startpoint $start endpoint "" points {} line $number]
-          set state header
+      summary {
+        if {[regexp {^-+$} $trimmed]} { continue }
+        if {[regexp {^(-?[0-9.]+)\s+data (required|arrival) time$} $trimmed -> time kind]} {
+          set want [dict get $path [expr {$kind eq "required" ? "required" : "arrival"}]]
+          if {abs(abs($time) - abs($want)) > 1e-9} {
+            dicorel::fail 1301 "$where line $number: summary $kind time $time differs from the path's $want"
+          }
           continue
         }
-        # required time and slack, which the decks do not use
-        continue
+        if {[regexp {^(-?[0-9.]+)\s+slack \((MET|VIOLATED)\)$} $trimmed -> slack status]} {
+          foreach key {type launch capture} {
+            if {![dict exists $path $key] || [dict get $path $key] eq ""} {
+              dicorel::fail 1307 "$where line [dict get $path line]: path to [dict get $path endpoint] has no $key"
+            }
+          }
+          dict set path slack $slack
+          dict set path status $status
+          lappend paths $path
+          set state after
+          continue
+        }
+      }
+      borrow {
+        if {[regexp {^-+$} $trimmed]} { continue }
+        if {$trimmed eq ""} {
+          set state after
+          continue
+        }
+        if {[regexp {^(.*\S)\s+(-?[0-9.]+)$} $trimmed -> name value]} {
+          regsub {^\S+ nominal pulse width$} $name {nominal pulse width} name
+          if {$name in $borrow_lines} {
+            set last [lindex $paths end]
+            dict set last borrowing $name $value
+            lset paths end $last
+            continue
+          }
+        }
       }
     }
     dicorel::fail 1301 "$where line $number: line of unknown form in a path report: $trimmed"
   }
-  if {$state ni {idle tail}} {
+  if {$state ni {idle after borrow}} {
     dicorel::fail 1302 "$where: path report ends inside a path (line $number)"
   }
   return $paths
@@ -258,23 +320,26 @@ proc dicorel::paths::dcalc_text {instance from to} {
 ################################################################
 # PLAN OF A CORNER, INSIDE STA
 
-# Everything the decks and the table need from STA, as one dict.
-proc dicorel::paths::plan_design {} {
-  set arcs [design_arcs]
-  lassign [cover_paths $arcs] paths left
-
+# Instances, input pins by cell, port loads (pF) and the nets that
+# instance outputs drive, as the decks need them.
+proc dicorel::paths::design_facts {} {
   set instances [dict create]
   set inputs [dict create]
+  set nets [dict create]
   foreach instance [get_cells *] {
     set cell [get_property $instance ref_name]
     dict set instances [get_full_name $instance] $cell
-    if {![dict exists $inputs $cell]} {
-      set pins {}
-      foreach pin [get_pins -of_objects $instance] {
-        if {[get_property $pin direction] eq "input"} {
-          lappend pins [file tail [get_full_name $pin]]
-        }
+    set pins {}
+    foreach pin [get_pins -of_objects $instance] {
+      set direction [get_property $pin direction]
+      if {$direction eq "input"} {
+        lappend pins [file tail [get_full_name $pin]]
+      } elseif {$direction eq "output"} {
+        set info [net_info [get_full_name $pin]]
+        dict set nets [dict get $info net] $info
       }
+    }
+    if {![dict exists $inputs $cell]} {
       dict set inputs $cell $pins
     }
   }
@@ -283,18 +348,22 @@ proc dicorel::paths::plan_design {} {
   foreach port [all_outputs] {
     dict set port_loads [get_full_name $port] [expr {[sta::port_ext_pin_cap $port max]*1e12}]
   }
+  return [dict create instances $instances inputs $inputs port_loads $port_loads nets $nets]
+}
 
-  set nets [dict create]
+# Everything the decks and the table need from STA, as one dict.
+proc dicorel::paths::plan_design {} {
+  set arcs [design_arcs]
+  lassign [cover_paths $arcs] paths left
+  set facts [design_facts]
+
   set dcalc [dict create]
   foreach arc [dict keys $arcs] {
     lassign $arc instance from to edge
-    set info [net_info $instance/$to]
-    dict set nets [dict get $info net] $info
     set key [list $instance $from $to]
     if {![dict exists $dcalc $key]} {
       dict set dcalc $key [dcalc_text $instance $from $to]
     }
   }
-  return [dict create arcs $arcs paths $paths uncovered $left instances $instances \
-            inputs $inputs port_loads $port_loads nets $nets dcalc $dcalc]
+  return [dict merge $facts [dict create arcs $arcs paths $paths uncovered $left dcalc $dcalc]]
 }

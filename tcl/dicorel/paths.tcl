@@ -63,7 +63,10 @@ proc dicorel::paths::setting {corner plan cells} {
   set header [dict get $context header]
   set thresholds [dict create]
   foreach {key name} {input_rise input_threshold_pct_rise input_fall input_threshold_pct_fall
-                      output_rise output_threshold_pct_rise output_fall output_threshold_pct_fall} {
+                      output_rise output_threshold_pct_rise output_fall output_threshold_pct_fall
+                      slew_lower_rise slew_lower_threshold_pct_rise slew_upper_rise slew_upper_threshold_pct_rise
+                      slew_lower_fall slew_lower_threshold_pct_fall slew_upper_fall slew_upper_threshold_pct_fall
+                      slew_derate slew_derate_from_library} {
     dict set thresholds $key [dict get $header $name]
   }
   return [dict create corner $corner vdd [dict get $context vdd] temp [dict get $context temp] \
@@ -103,16 +106,32 @@ proc dicorel::paths::corner_decks {corner setup dir jobs} {
 
   set cells [cells_file [dict get $plan instances] $dir]
   set setting [setting $corner $plan $cells]
+  set decks [path_decks $corner paths [dict get $plan paths] $setup $dir $setting $jobs]
+  foreach arc [dict get $plan uncovered] {
+    set name "arc_[join $arc _]"
+    set processed [arc_deck $arc $plan $setting receivers]
+    lappend decks [dict create name $name arc $arc processed $processed \
+      job [dict create name $corner/paths/$name deck [dict get $processed text] \
+             section [dict get $setting section] expect [dict get $processed expect]]]
+  }
+  return [dict create plan $plan setting $setting decks $decks]
+}
+
+# Path decks of parsed paths, each written by write_path_spice in an sta of
+# its own from the path's explicit arguments (key args), then read back and
+# post-processed. Jobs are named CORNER/KIND/path_N. A deck that
+# write_path_spice did not write carries the reason in place of its job.
+proc dicorel::paths::path_decks {corner kind paths setup dir setting jobs} {
   set scripts [dict create]
   set index 0
-  foreach path [dict get $plan paths] {
+  foreach path $paths {
     incr index
     set path_dir [file join $dir path_$index]
     file delete -force $path_dir
     file mkdir $path_dir
     set script [file join $path_dir write.tcl]
     dicorel::write_file $script "$setup\nwrite_path_spice -path_args [list [dict get $path args]] \
-      -spice_file [list [file join $path_dir deck.sp]] -lib_subckt_file [list $cells] \
+      -spice_file [list [file join $path_dir deck.sp]] -lib_subckt_file [list [dict get $setting cells]] \
       -model_file [list [dict get $setting models]] -power VPWR -ground VGND -simulator ngspice\n"
     dict set scripts path_$index $script
   }
@@ -120,7 +139,7 @@ proc dicorel::paths::corner_decks {corner setup dir jobs} {
 
   set decks {}
   set index 0
-  foreach path [dict get $plan paths] {
+  foreach path $paths {
     incr index
     set name path_$index
     lassign [dict get $written $name] status output
@@ -140,17 +159,10 @@ proc dicorel::paths::corner_decks {corner setup dir jobs} {
     dict set deck includes $includes
     set processed [post_process $deck $path $setting]
     lappend decks [dict create name $name path $path processed $processed \
-      job [dict create name $corner/paths/$name deck [dict get $processed text] \
+      job [dict create name $corner/$kind/$name deck [dict get $processed text] \
              section [dict get $setting section] expect [dict get $processed expect]]]
   }
-  foreach arc [dict get $plan uncovered] {
-    set name "arc_[join $arc _]"
-    set processed [arc_deck $arc $plan $setting receivers]
-    lappend decks [dict create name $name arc $arc processed $processed \
-      job [dict create name $corner/paths/$name deck [dict get $processed text] \
-             section [dict get $setting section] expect [dict get $processed expect]]]
-  }
-  return [dict create plan $plan setting $setting decks $decks]
+  return $decks
 }
 
 ################################################################

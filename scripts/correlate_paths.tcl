@@ -1,0 +1,2 @@
+package require dicorel
+dicorel_correlate_paths {*}$argv

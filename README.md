@@ -6,8 +6,7 @@ corner. It is a Tcl package that runs inside OpenSTA (`sta`) and drives
 ngspice 45 in batch mode. The characteriser writes our own Liberty for the
 sequential cells of a small test design from ngspice runs on the kit's
 C-extracted cell netlists; the correlator times that design with the kit's
-Liberty and with ours and compares arc by arc (path by path is not built
-yet).
+Liberty and with ours and compares arc by arc and path by path.
 
 Today the characteriser covers sky130_fd_sc_hd__dfxtp_1 at both corners:
 CLK to Q delay and slew on the kit's 7x7 indices, setup and hold of D on the
@@ -27,7 +26,7 @@ four states. Everything else of the plan stands in `signoff/pending`.
 
 ```
 make          # main job: dfxtp_1 and nand2_1 at both corners into build/lib
-make test     # unit tests, main job, c17 per-arc table, signoff on build/lib
+make test     # unit tests, main job, c17 per-arc and per-path tables, signoff on build/lib
 ```
 
 Both commands first run `scripts/setup`, which installs the Debian packages
@@ -82,9 +81,11 @@ miss, after which `make lib` writes the settled tables back;
 `make second-source` runs the second simulation of constraint sigma;
 `make report` writes `reports/between_points.md`,
 `make signoff-report` runs signoff and writes its arcs figures to
-`reports/signoff_arcs.md`, `make correlate` writes the c17 per-arc table
-with `build/lib` to `build/per_arc.md`, `make per-arc` writes it with `lib/`
-to `reports/per_arc.md`, and `make bench` times one 7x7 grid. Inside
+`reports/signoff_arcs.md`, `make correlate` writes the c17 per-arc and
+per-path tables with `build/lib` to `build/per_arc.md` and
+`build/per_path.md` (and fails on a path gate miss), `make per-arc` and
+`make per-path` write them with `lib/` to `reports/`, and `make bench`
+times one 7x7 grid. Inside
 `sta`, the same work is `dicorel_write_lib` (see `help dicorel_write_lib`
 after `package require dicorel`).
 
