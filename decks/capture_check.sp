@@ -10,7 +10,8 @@
 VVPWR vpwr 0 %{vdd}
 VVGND vgnd 0 0
 VCLK clk 0 PWL(%{clock_pwl})
-VDATA d 0 PWL(%{data_pwl})
+VDATA %{data_node} 0 PWL(%{data_pwl})
+%{side_sources}
 X1 %{pins} %{cell}
 CLOAD q 0 %{load}
 

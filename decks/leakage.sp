@@ -8,6 +8,7 @@
 .temp %{temp}
 
 .param vdd=%{vdd} clk_level=0 d_level=0 q_level=0 held=0
+%{side_params}
 
 * The operating point takes each source at time zero, so held=1 starts the
 * sources at the state's levels.
@@ -23,6 +24,7 @@ VVPWR vpwr 0 {vdd}
 VVGND vgnd 0 0
 VCLK %{clock_node} 0 PWL(0 {clk_start} 1n {clk_start} 1.05n {vdd} 5n {vdd} 5.05n {clk_level*vdd})
 VDATA %{data_node} 0 PWL(0 {data_start} 3n {data_start} 3.05n {d_level*vdd})
+%{side_sources}
 X1 %{pins} %{cell}
 
 .control
@@ -30,6 +32,7 @@ set num_threads=1
 compose clk_levels values %{clk_levels}
 compose d_levels values %{d_levels}
 compose q_levels values %{q_levels}
+%{side_vectors}
 let k = 0
 while k < length(clk_levels)
   let c = clk_levels[k]
@@ -38,6 +41,7 @@ while k < length(clk_levels)
   alterparam clk_level = $&c
   alterparam d_level = $&dv
   alterparam q_level = $&qv
+%{side_alters}
 
   * store
   alterparam held = 0

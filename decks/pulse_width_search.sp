@@ -13,6 +13,7 @@ VVPWR vpwr 0 {vdd}
 VVGND vgnd 0 0
 VCLK %{clock_node} 0 PWL(%{clock_pwl})
 VDATA %{data_node} 0 PWL(0 {qinit*vdd} {tdc} {qinit*vdd} {tdc+rd} {(1-qinit)*vdd})
+%{side_sources}
 X1 %{pins} %{cell}
 CLOAD %{out_node} 0 %{load}
 

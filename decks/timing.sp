@@ -14,8 +14,7 @@
 
 VVPWR vpwr 0 {vdd}
 VVGND vgnd 0 0
-VCLK %{clock_node} 0 PWL(0 0 {t1s} 0 {t1s+rc} {vdd} {t1f} {vdd} {t1f+rc} 0 {t2s} 0 {t2s+rc} {vdd}
-+ {t2f} {vdd} {t2f+rc} 0 {t3s} 0 {t3s+rc} {vdd})
+%{clock_source}
 VDATA %{data_node} 0 PWL(0 {v0} {ta} {v0} {ta+rd} {v1} {tb} {v1} {tb+rd} {v2})
 %{side_sources}
 X1 %{pins} %{cell}
@@ -54,8 +53,10 @@ compose starts values %{starts}
 compose modes values %{modes}
 compose probe_steps values %{probe_steps}
 compose halving_limits values %{halving_limits}
+%{rule_vectors}
 
 let vclock = %{vdd}*%{clock_pct}/100
+%{clear_levels}
 let vrise_out = %{vdd}*%{output_rise_pct}/100
 let vfall_out = %{vdd}*%{output_fall_pct}/100
 let vlow_rise = %{vdd}*%{slew_lower_rise_pct}/100
@@ -102,6 +103,7 @@ let pass = 0
 let growth = 0
 let guess = 0
 let target = 0
+%{rule_state}
 
 let i = 0
 while i < %{count}
@@ -153,6 +155,7 @@ while i < %{count}
     meas tran fall_transition_$&k trig v(%{out_node}) val=$&vhigh_fall fall=last targ v(%{out_node}) val=$&vlow_fall fall=last
     destroy all
   end
+%{clear_points}
 
   * CONSTRAINT SEARCH
   * offsets in whole ps; phases: 0 reference, 1 start, 2 below start,
@@ -301,9 +304,10 @@ while i < %{count}
         meas tran qend find v(%{out_node}) at=$&tmeas
         let pass = 0
         let growth = 0
+%{still_rule}
         if abs(qpre - qinit*%{vdd}) lt band
           if abs(qend - (1 - qinit)*%{vdd}) lt band
-            meas tran delay trig v(%{clock_node}) val=$&vclock rise=2 targ v(%{out_node}) val=$&vout cross=LAST
+            meas tran delay trig v(%{clock_node}) val=$&vclock rise=%{edge_rise} targ v(%{out_node}) val=$&vout cross=LAST
             if phase eq 0
               let refdelay = delay
             end

@@ -12,7 +12,7 @@ SR-1 to SR-3 came from a second review, which was done by reading the plan
 and was checked here by running the parts that exist. R-2 to R-9 came from
 a review of the first cell, which measured dfxtp_1 again with decks of its
 own. R-34 to R-38 came from the per-path results, which met no new OpenSTA
-or ngspice defect. A finding whose part is not built yet points at its row in
+or ngspice defect, and R-39 to R-45 from dfrtp_4's nominal tables. A finding whose part is not built yet points at its row in
 ``signoff/pending``.
 
 .. list-table::
@@ -858,3 +858,80 @@ or ngspice defect. A finding whose part is not built yet points at its row in
      - minor
      - ``tests/all.tcl`` keeps its state in a namespace of its own.
      - Every unit test run (the count matches tcltest's own).
+   * - R-39
+     - dfrtp_4's recovery of RESET_B against CLK had no search. With D
+       low, a release before the edge leaves Q low whether it is taken or
+       not, so no rule could tell the two apart.
+     - serious
+     - D is held high whenever RESET_B is searched. RESET_B is low from the
+       start and rises before edge 2, and the point passes by the setup
+       rule: Q takes the high within 1.1 times the reference clock to Q
+       delay.
+     - ``tests/reset.test`` reset-1.1 (side levels), reset-2.1 (5 ps on
+       the safe side of the hot table value passes, 30 ps on the other
+       fails); ``tests/characterise.test`` char-4.4.
+   * - R-40
+     - The timing deck passes a point only when Q moves to the new level,
+       so it cannot judge a removal, whose pass is Q staying cleared. With
+       no delay at the reference offset, the growth guess of the short
+       search would also divide by a zero reference delay.
+     - serious
+     - A second rule in the timing deck (``decks/timing_still.sp``): Q
+       must stay within 10% of VDD of its level from the data start to the
+       end of the run. The block expands only for such searches, and a
+       search under it never takes probes, so it brackets and halves.
+     - ``tests/reset.test`` reset-1.3 (no probes), reset-1.4 (the block
+       appears only where used), reset-2.2 (5 ps late keeps Q cleared, 30
+       ps early does not).
+   * - R-41
+     - ngspice 45 ends dfrtp_4's slowest CLK to Q and RESET_B to Q point
+       (hot, 1.5 ns, 0.58137 pF) with "Timestep too small" exactly at a
+       stop anywhere from 119.0 to 119.5 ns; 120, 121, 125 and 130 ns run.
+       A maximum step of 100 ps also runs but moves the fall transition by
+       0.3%.
+     - serious
+     - dfrtp_4's delay points take periods and stop times on a whole ns
+       (``schedule_grains`` in ``config.tcl``). Other cells keep their
+       schedules, so their decks and fingerprints are unchanged.
+     - ``tests/reset.test`` reset-3.1 (the 119.4 ns stop fails, the 121 ns
+       stop runs); the nominal build of dfrtp_4 at both corners.
+   * - R-42
+     - dfrtp_4's cold CLK to Q point at 1.5 ns and 0.58137 pF puts D's
+       change at 1.7 periods of a whole-ps period, 106.1854 ns, which
+       ``alterparam`` cannot pass in six digits. The schedule check stopped
+       the build before any run.
+     - minor
+     - The whole ns periods of R-41.
+     - ``tests/reset.test`` reset-1.5 (every dfrtp_4 delay point at both
+       corners on whole ns).
+   * - R-43
+     - The statistics reader took a clear group's tables from the delay
+       kind, so it read a ``cell_rise`` sigma row of RESET_B to Q, which the
+       writer has no table for and would have dropped without a word.
+     - minor
+     - The reader takes a clear or preset group's tables from the
+       writer's one-way list.
+     - ``tests/lvf.test`` lvf-1.4-clear_rise.
+   * - R-44
+     - signoff's arcs check failed dfrtp_4's removal at both corners: at
+       1.05 times our hot value (CLK 500 ps, RESET_B 10 ps) Q still took
+       the clocked high. Our search had clocked the cell once under clear
+       before the measured edge, which leaves inner stack nodes charged
+       near 1.06 V; from the operating point they sit at 0 V and the edge
+       captures until 360 ps after it.
+     - serious
+     - Searches of a clear pin start from the operating point in clear,
+       with no clock pulse before the measured edge, as signoff's do.
+     - ``tests/reset.test`` reset-2.2 (from the operating point, 5 ps late
+       keeps Q cleared, 30 ps early does not); signoff's arcs check at both
+       corners in every CI run.
+   * - R-45
+     - dfrtp_4 sits 13.4% from the kit's cold delay and slew tables at the
+       median, and took the cold median of all cells to 11.06%, over the
+       10% bound. Its own six tables lie 9 to 20% below the kit's, while
+       signoff's arcs check passes each of them against ngspice.
+     - serious
+     - dfrtp_4 is left out of the cold library (``left_out`` in
+       ``config.tcl``) and stands in ``signoff/pending`` with that figure.
+     - signoff's reference check at cold in every CI run.
+

@@ -113,6 +113,57 @@ Tables
   driven twice, an undriven or looping net and a gate short of inputs stop
   the build with the model's line.
 
+Flip-flops with a clear pin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+dfrtp_4's ``ff`` group has ``clear : "!RESET_B"``, read from the kit's
+``udp_dff$PR`` primitive and the inverter in front of it. Every deck of the
+cell ties the inputs it does not drive: RESET_B high in the CLK to Q, setup,
+hold, clock pulse width and CLK and D capacitance decks, and D high in the
+decks that drive RESET_B, so that the clocked value (1) differs from the
+cleared one (0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - RESET_B
+     - pass rule
+   * - ``clear`` (RESET_B to Q)
+     - falls a quarter period after edge 2, Q high since edge 1
+     - ``cell_fall`` and ``fall_transition`` at the header's thresholds
+   * - ``recovery_rising``
+     - low from the start, rises before edge 2
+     - Q takes the clocked high and its clock to Q delay is at most 1.1
+       times the delay at the reference offset, as for setup
+   * - ``removal_rising``
+     - low from the start, rises after edge 2
+     - Q stays within 10% of VDD of low from the data start to the end of
+       the run; there is no delay, so the search brackets and halves and
+       never guesses from growth
+   * - ``min_pulse_width`` of RESET_B
+     - a low pulse after edge 1 stored a high
+     - Q falls and stays low, its RESET_B to Q delay at most 1.1 times that
+       of the longest pulse; the shortest full-swing pulse is tried first
+       as for the clock
+
+The recovery and removal searches start from the operating point in clear
+with the clock low: their deck has no clock pulse before the measured edge,
+which is the first. A pulse under clear leaves charge on inner stack nodes
+of the cell (``a_639_47`` and ``a_805_47`` near 1.06 V, where the operating
+point holds them at 0 V), and that moved the hot removal at CLK 500 ps from
+328 ps to between 360 and 400 ps. signoff's check starts from the operating
+point too.
+
+The clear points and the removal rule are blocks of ``decks/timing.sp``
+(``timing_clear.sp`` and ``timing_still.sp``) that expand to nothing for a
+cell without a clear pin, so dfxtp_1's decks and fingerprint are unchanged.
+dfrtp_4's delay points take periods and stop times on a whole ns
+(``schedule_grains`` in ``config.tcl``): at its slowest point ngspice 45
+stops with "Timestep too small" at a hot stop anywhere from 119.0 to
+119.5 ns and runs at 120 ns and later, and the cold period on a whole ps
+gives edge times of more digits than ``alterparam`` passes.
+
 Combinational cells
 ~~~~~~~~~~~~~~~~~~~
 

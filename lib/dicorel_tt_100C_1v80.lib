@@ -1,4 +1,4 @@
-/* made by make lib CELLS="sky130_fd_sc_hd__nand2_1" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__nand2_1") */
+/* made by make lib CELLS="sky130_fd_sc_hd__dfrtp_4" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__dfrtp_4") */
 library ("dicorel_tt_100C_1v80") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -93,6 +93,13 @@ library ("dicorel_tt_100C_1v80") {
     variable_2 : "total_output_net_capacitance";
     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
     index_2 ("0.0005, 0.00132485, 0.00351048, 0.00930174, 0.0246469, 0.0653071, 0.173045");
+  }
+
+  lu_table_template ("dicorel_delay_7x7_3") {
+    variable_1 : "input_net_transition";
+    variable_2 : "total_output_net_capacitance";
+    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+    index_2 ("0.0005, 0.00162138, 0.00525772, 0.0170495, 0.0552872, 0.179283, 0.58137");
   }
 
   cell ("sky130_fd_sc_hd__dfxtp_1") {
@@ -541,6 +548,268 @@ library ("dicorel_tt_100C_1v80") {
                   "0.05158653, 0.05898787, 0.07674164, 0.1182093, 0.2293183, 0.5585691, 1.453159", \
                   "0.08973783, 0.09932258, 0.1219041, 0.1711733, 0.2808098, 0.5757574, 1.453172", \
                   "0.1604956, 0.1739966, 0.2052792, 0.2710668, 0.4039145, 0.6916635, 1.484125");
+        }
+      }
+    }
+  }
+
+  cell ("sky130_fd_sc_hd__dfrtp_4") {
+    area : 28.7776;
+    cell_leakage_power : 0.132744105;
+    leakage_power () {
+      when : "RESET_B&CLK&D&!Q";
+      value : 0.13556448;
+    }
+    leakage_power () {
+      when : "RESET_B&!CLK&!D&!Q";
+      value : 0.1218618;
+    }
+    leakage_power () {
+      when : "!RESET_B&CLK&!D&!Q";
+      value : 0.11303838;
+    }
+    leakage_power () {
+      when : "RESET_B&CLK&!D&Q";
+      value : 0.15304698;
+    }
+    leakage_power () {
+      when : "RESET_B&!CLK&D&Q";
+      value : 0.14083758;
+    }
+    leakage_power () {
+      when : "!RESET_B&CLK&D&!Q";
+      value : 0.12829968;
+    }
+    leakage_power () {
+      when : "RESET_B&!CLK&D&!Q";
+      value : 0.1343538;
+    }
+    leakage_power () {
+      when : "RESET_B&CLK&!D&!Q";
+      value : 0.12030282;
+    }
+    leakage_power () {
+      when : "!RESET_B&!CLK&!D&!Q";
+      value : 0.11768904;
+    }
+    leakage_power () {
+      when : "RESET_B&CLK&D&Q";
+      value : 0.14800482;
+    }
+    leakage_power () {
+      when : "RESET_B&!CLK&!D&Q";
+      value : 0.14865426;
+    }
+    leakage_power () {
+      when : "!RESET_B&!CLK&D&!Q";
+      value : 0.13127562;
+    }
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      voltage_name : "VGND";
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      voltage_name : "VNB";
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell";
+      voltage_name : "VPB";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      voltage_name : "VPWR";
+    }
+    ff ("IQ", "IQ_N") {
+      clocked_on : "CLK";
+      next_state : "D";
+      clear : "!RESET_B";
+    }
+    pin ("CLK") {
+      direction : "input";
+      clock : "true";
+      capacitance : 0.001745658333;
+      rise_capacitance : 0.001808511111;
+      fall_capacitance : 0.001682805556;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      timing () {
+        related_pin : "CLK";
+        timing_type : "min_pulse_width";
+        rise_constraint ("dicorel_mpw_3_1") {
+          index_1 ("0.01, 0.5, 1.5");
+          values ("0.206, 0.834, 2.501");
+        }
+        fall_constraint ("dicorel_mpw_3_1") {
+          index_1 ("0.01, 0.5, 1.5");
+          values ("0.224, 0.834, 2.501");
+        }
+      }
+    }
+    pin ("D") {
+      direction : "input";
+      clock : "false";
+      capacitance : 0.001959595278;
+      rise_capacitance : 0.002060677778;
+      fall_capacitance : 0.001858512778;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      timing () {
+        related_pin : "CLK";
+        timing_type : "setup_rising";
+        rise_constraint ("dicorel_constraint_3x3_1") {
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("0.072, 0.176, 0.235", \
+                  "0.007, 0.1, 0.146", \
+                  "-0.001, 0.089, 0.131");
+        }
+        fall_constraint ("dicorel_constraint_3x3_1") {
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("0.101, 0.299, 0.568", \
+                  "0.005, 0.197, 0.461", \
+                  "-0.054, 0.133, 0.394");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : "hold_rising";
+        rise_constraint ("dicorel_constraint_3x3_1") {
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("-0.04, -0.132, -0.168", \
+                  "0.015, -0.072, -0.105", \
+                  "0.02, -0.066, -0.099");
+        }
+        fall_constraint ("dicorel_constraint_3x3_1") {
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("-0.025, -0.201, -0.412", \
+                  "0.071, -0.105, -0.328", \
+                  "0.124, -0.046, -0.27");
+        }
+      }
+    }
+    pin ("RESET_B") {
+      direction : "input";
+      clock : "false";
+      capacitance : 0.003793003889;
+      rise_capacitance : 0.003809877778;
+      fall_capacitance : 0.00377613;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      timing () {
+        related_pin : "CLK";
+        timing_type : "recovery_rising";
+        rise_constraint ("dicorel_constraint_3x3_1") {
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("-0.203, -0.061, 0.344", \
+                  "-0.334, -0.209, 0.149", \
+                  "-0.427, -0.309, 0.022");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : "removal_rising";
+        rise_constraint ("dicorel_constraint_3x3_1") {
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("0.273, 0.399, 0.63", \
+                  "0.391, 0.515, 0.74", \
+                  "0.481, 0.599, 0.818");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : "min_pulse_width";
+        fall_constraint ("dicorel_mpw_3_1") {
+          index_1 ("0.01, 0.5, 1.5");
+          values ("0.321, 0.834, 2.501");
+        }
+      }
+    }
+    pin ("Q") {
+      direction : "output";
+      clock : "false";
+      function : "IQ";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      timing () {
+        related_pin : "CLK";
+        timing_type : "rising_edge";
+        timing_sense : "non_unate";
+        cell_rise ("dicorel_delay_7x7_3") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00162138, 0.00525772, 0.0170495, 0.0552872, 0.179283, 0.58137");
+          values ("0.375066, 0.3804148, 0.3952939, 0.431035, 0.5128469, 0.7300696, 1.409472", \
+                  "0.3795079, 0.3849092, 0.3997348, 0.4355085, 0.5173184, 0.734523, 1.413927", \
+                  "0.3899028, 0.3953353, 0.4103146, 0.4460389, 0.5278555, 0.7450749, 1.424476", \
+                  "0.4138854, 0.4193283, 0.4343218, 0.4701275, 0.5518975, 0.7691032, 1.448503", \
+                  "0.45756, 0.463011, 0.4780646, 0.5138501, 0.5956144, 0.8128118, 1.492223", \
+                  "0.515429, 0.5208927, 0.5359365, 0.5716936, 0.6534802, 0.8706763, 1.550109", \
+                  "0.581201, 0.5866698, 0.6017087, 0.6375101, 0.7192711, 0.9364497, 1.615901");
+        }
+        cell_fall ("dicorel_delay_7x7_3") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00162138, 0.00525772, 0.0170495, 0.0552872, 0.179283, 0.58137");
+          values ("0.4579564, 0.4628383, 0.4763817, 0.5086708, 0.5768149, 0.7204271, 1.091545", \
+                  "0.4623587, 0.4673061, 0.4807871, 0.5131153, 0.5812286, 0.7248417, 1.095957", \
+                  "0.4726101, 0.4775789, 0.4912272, 0.523503, 0.5916493, 0.7352552, 1.106373", \
+                  "0.4961736, 0.5011521, 0.5148468, 0.5471978, 0.6152791, 0.758883, 1.129999", \
+                  "0.5384019, 0.5433941, 0.5571113, 0.5894598, 0.6575483, 0.801151, 1.17226", \
+                  "0.5936048, 0.5985973, 0.6123191, 0.6446402, 0.7127569, 0.8563571, 1.227457", \
+                  "0.6543107, 0.6593009, 0.6730231, 0.7053692, 0.7734578, 0.9170392, 1.288136");
+        }
+        rise_transition ("dicorel_delay_7x7_3") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00162138, 0.00525772, 0.0170495, 0.0552872, 0.179283, 0.58137");
+          values ("0.04249453, 0.04681663, 0.05863303, 0.08857415, 0.1737172, 0.4622287, 1.438337", \
+                  "0.04250363, 0.04668457, 0.05913746, 0.08872221, 0.1737569, 0.462209, 1.438327", \
+                  "0.04251498, 0.04681654, 0.05866433, 0.08846428, 0.1736975, 0.4622346, 1.438339", \
+                  "0.04251783, 0.04681612, 0.05911841, 0.0886425, 0.1737615, 0.4622243, 1.438327", \
+                  "0.042508, 0.04682152, 0.05908305, 0.08860354, 0.1737568, 0.4622293, 1.438331", \
+                  "0.04253454, 0.04673224, 0.05903952, 0.08864207, 0.1737556, 0.4622394, 1.438336", \
+                  "0.04257844, 0.04687, 0.05922277, 0.08876055, 0.1738115, 0.4622294, 1.438328");
+        }
+        fall_transition ("dicorel_delay_7x7_3") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00162138, 0.00525772, 0.0170495, 0.0552872, 0.179283, 0.58137");
+          values ("0.05294482, 0.05585336, 0.06437631, 0.08507314, 0.1342545, 0.2683112, 0.7212973", \
+                  "0.05294307, 0.05581022, 0.0643123, 0.08506239, 0.1341993, 0.2683716, 0.7212991", \
+                  "0.05294664, 0.05585387, 0.06437172, 0.08511325, 0.1342305, 0.2682844, 0.7212898", \
+                  "0.05294701, 0.0558552, 0.06433436, 0.08505929, 0.1341897, 0.2683647, 0.7212922", \
+                  "0.05295399, 0.05582331, 0.06432999, 0.0850748, 0.1341897, 0.2683719, 0.721298", \
+                  "0.05296453, 0.05586625, 0.06426453, 0.08505679, 0.1342514, 0.2683614, 0.7213026", \
+                  "0.05299316, 0.05590197, 0.06437992, 0.08508038, 0.1342129, 0.2683662, 0.7212919");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : "clear";
+        timing_sense : "positive_unate";
+        cell_fall ("dicorel_delay_7x7_3") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00162138, 0.00525772, 0.0170495, 0.0552872, 0.179283, 0.58137");
+          values ("0.2679326, 0.2729562, 0.2862928, 0.3197327, 0.3908351, 0.5252764, 0.8853955", \
+                  "0.2728683, 0.2779704, 0.2917758, 0.3252546, 0.3963427, 0.5306565, 0.8907776", \
+                  "0.2848037, 0.2899467, 0.303917, 0.3373938, 0.4085245, 0.5424639, 0.9025933", \
+                  "0.3134378, 0.3186015, 0.3326692, 0.3661596, 0.437193, 0.5700084, 0.9301797", \
+                  "0.3822294, 0.387397, 0.4015141, 0.4349627, 0.5047687, 0.634507, 0.9947354", \
+                  "0.544778, 0.5499388, 0.5641678, 0.5972844, 0.6569759, 0.7816433, 1.142035", \
+                  "0.823444, 0.8275862, 0.8387429, 0.8652961, 0.9203364, 1.045209, 1.406255");
+        }
+        fall_transition ("dicorel_delay_7x7_3") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00162138, 0.00525772, 0.0170495, 0.0552872, 0.179283, 0.58137");
+          values ("0.05579749, 0.05881187, 0.06764439, 0.08902898, 0.1354231, 0.2500778, 0.706431", \
+                  "0.05583754, 0.05879808, 0.06742112, 0.08905945, 0.1353503, 0.2498628, 0.7064275", \
+                  "0.05589629, 0.05886863, 0.06764225, 0.08899829, 0.1350239, 0.2495519, 0.7064155", \
+                  "0.05610354, 0.05904381, 0.06771849, 0.08920837, 0.1340715, 0.2484429, 0.7063616", \
+                  "0.05659712, 0.0595135, 0.06822344, 0.09005013, 0.1303452, 0.2453115, 0.7062058", \
+                  "0.06050365, 0.06330872, 0.07086133, 0.08547058, 0.1168795, 0.2399955, 0.7059312", \
+                  "0.05316875, 0.0547612, 0.05995762, 0.07347136, 0.1119453, 0.2412759, 0.7066498");
         }
       }
     }

@@ -81,7 +81,7 @@ test build-1.4 {the committed statistics are in that order already} -body {
 test build-2.1 {cells outside the plan, not built or without a full build stop make lib before any run} -body {
   set out [file join $build_dir never]
   set codes [list [error_code {dicorel_write_lib -out_dir $out -sigma full -cells nokit_dff}] \
-               [error_code {dicorel_write_lib -out_dir $out -sigma full -cells sky130_fd_sc_hd__dfrtp_4}] \
+               [error_code {dicorel_write_lib -out_dir $out -sigma full -cells sky130_fd_sc_hd__dlxtp_1}] \
                [error_code {dicorel_write_lib -out_dir $out -sigma committed -cells $build_cell}] \
                [error_code {dicorel_write_lib -out_dir $out -sigma full -cells {}}]]
   list $codes [file exists $out]
@@ -101,7 +101,7 @@ test build-2.2 {the CELLS error names the cell and the plan's cells} -body {
 test build-2.3 {a cell with LVF that is not built stops every command} -setup {
   set saved $dicorel::lvf_cells
 } -body {
-  set dicorel::lvf_cells [list $build_cell sky130_fd_sc_hd__dfrtp_4]
+  set dicorel::lvf_cells [list $build_cell sky130_fd_sc_hd__dlxtp_1]
   error_code dicorel::sigma_cells
 } -cleanup {
   set dicorel::lvf_cells $saved

@@ -58,9 +58,16 @@ test cellview-kit-unknown {a cell missing from the kit names the LEF} -body {
   failure {dicorel::cellview::read sky130_fd_sc_hd__dicorel_unknown_1}
 } -match glob -result {703 {*sky130_fd_sc_hd.lef has no MACRO sky130_fd_sc_hd__dicorel_unknown_1}}
 
-test cellview-kit-unsupported {the reset flip-flop primitive is not read yet} -body {
-  failure {dicorel::cellview::read sky130_fd_sc_hd__dfrtp_4}
-} -match glob -result {709 {*sky130_fd_sc_hd.v line *: primitive sky130_fd_sc_hd__udp_dff$PR of cell sky130_fd_sc_hd__dfrtp_4 is not supported yet}}
+test cellview-kit-clear {dfrtp_4 clears while RESET_B is low} -body {
+  set view [dicorel::cellview::read sky130_fd_sc_hd__dfrtp_4]
+  list [dict get $view ff] [dict get $view functions]
+} -result {{state IQ state_n IQ_N clocked_on CLK next_state D clear !RESET_B} {Q IQ}}
+
+test cellview-kit-unsupported {the set and the set-reset flip-flop primitives are not read yet} -body {
+  lmap cell {dfstp_1 dfbbp_1} {
+    failure {dicorel::cellview::read sky130_fd_sc_hd__$cell}
+  }
+} -match glob -result {{709 {*sky130_fd_sc_hd.v line *: primitive sky130_fd_sc_hd__udp_dff$PS of cell sky130_fd_sc_hd__dfstp_1 is not supported yet}} {709 {*sky130_fd_sc_hd.v line *: primitive sky130_fd_sc_hd__udp_dff$NSR of cell sky130_fd_sc_hd__dfbbp_1 is not supported yet}}}
 
 test cellview-kit-cached {a second read comes from the cache} -body {
   dicorel::cellview::read sky130_fd_sc_hd__dfxtp_1
@@ -124,3 +131,45 @@ test cellview-case-open {a macro that is not closed fails} -body {
 test cellview-case-missing-file {a missing Verilog file fails naming it} -body {
   failure {dicorel::cellview::read case_flop [file join $::cases cellview none.v] $::case_lef}
 } -match glob -result {4 {*cannot read *cellview/none.v}}
+
+################################################################
+# RESET CASES
+
+set reset_verilog [file join $::cases cellview reset.v]
+set reset_lef [file join $::cases cellview reset.lef]
+
+proc reset_view {cell} {
+  dicorel::cellview::read $cell $::reset_verilog $::reset_lef
+}
+
+test cellview-reset-input {a reset input is the clear itself} -body {
+  set view [reset_view case_reset]
+  list [pin_summary $view] [dict get $view ff] [dict get $view functions]
+} -result {{CLK input true D input false RESET input false Q output false} {state IQ state_n IQ_N clocked_on CLK next_state D clear RESET} {Q IQ}}
+
+test cellview-reset-gated {a reset from a gate on two inputs} -body {
+  set view [reset_view case_reset_gated]
+  list [dict get $view ff] [dict get $view functions]
+} -result {{state IQ state_n IQ_N clocked_on CLK next_state D clear !(RESET_B&CLEAR_B)} {Q IQ Q_N !IQ}}
+
+test cellview-reset-nets {a reset flip-flop one net short or one net long fails} -body {
+  lmap cell {case_reset_short case_reset_long} {
+    failure {reset_view $cell}
+  }
+} -match glob -result {{708 {*reset.v line 117: flip-flop of case_reset_short needs (Q, D, CLK, RESET), found (buf_Q, D, CLK)}} {708 {*reset.v line 163: flip-flop of case_reset_long needs (Q, D, CLK, RESET), found (buf_Q, D, CLK, RESET, RESET_B)}}}
+
+test cellview-reset-open {a reset left unconnected fails} -body {
+  failure {reset_view case_reset_open}
+} -match glob -result {708 {*reset.v line 209: flip-flop of case_reset_open leaves RESET unconnected}}
+
+test cellview-reset-undriven {a reset net that no gate drives fails} -body {
+  failure {reset_view case_reset_undriven}
+} -result {709 {dicorel-709: cell case_reset_undriven reads internal net RESET, which no gate drives}}
+
+test cellview-reset-state {a reset taken from the state fails} -body {
+  failure {reset_view case_reset_state}
+} -match glob -result {709 {*reset.v line 297: reset of the flip-flop of case_reset_state follows its own state, which is not supported yet}}
+
+test cellview-reset-twice {a reset net driven twice fails} -body {
+  failure {reset_view case_reset_twice}
+} -match glob -result {712 {*reset.v line 341: net RESET of case_reset_twice is driven twice}}

@@ -186,5 +186,11 @@ test char-4.2 {a state naming another pin, or leaving one out, fails} -body {
 test char-4.3 {setup takes D before the clock, hold after it, each from the other start} -body {
   list [dicorel::char::search_kind setup_rising rise_constraint] \
     [dicorel::char::search_kind hold_rising rise_constraint] \
-    [error_code {dicorel::char::search_kind recovery_rising rise_constraint}]
-} -result {{sense -1 qinit 0 v0 0 v1 0 v2 1} {sense 1 qinit 1 v0 1 v1 0 v2 1} 620}
+    [error_code {dicorel::char::search_kind nochange_high_high rise_constraint}] \
+    [error_code {dicorel::char::search_kind removal_rising fall_constraint}]
+} -result {{sense -1 qinit 0 v0 0 v1 0 v2 1} {sense 1 qinit 1 v0 1 v1 0 v2 1} 620 620}
+
+test char-4.4 {recovery releases the clear before the clock and must capture; removal releases it after and must hold Q still} -body {
+  list [dicorel::char::search_kind recovery_rising rise_constraint] \
+    [dicorel::char::search_kind removal_rising rise_constraint]
+} -result {{sense -1 qinit 0 v0 0 v1 0 v2 1} {sense 1 qinit 0 v0 0 v1 0 v2 1 rule 1}}

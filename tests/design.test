@@ -292,11 +292,14 @@ foreach corner [dict keys $dicorel::corners] {
     dict keys [design_library_rows $corner ""]
   } -result kit
 
-  test design-6.2-$corner "dfxtp_1 and nand2_1 come from ours and every other cell from the kit when ours is read first ($corner)" -body {
+  test design-6.2-$corner "the cells written at $corner come from ours and every other cell from the kit when ours is read first" -body {
     set rows [design_library_rows $corner $design_ours]
     list [dict get $rows dicorel_[dicorel::corner $corner kit]] [llength [dict get $rows kit]] \
-      [expr {"sky130_fd_sc_hd__dfxtp_1" in [dict get $rows kit]}] [expr {"sky130_fd_sc_hd__nand2_1" in [dict get $rows kit]}]
-  } -result {{sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__nand2_1} 6 0 0}
+      [expr {"sky130_fd_sc_hd__dfxtp_1" in [dict get $rows kit]}] [expr {"sky130_fd_sc_hd__dfrtp_4" in [dict get $rows kit]}]
+  } -result [dict get {
+    hot {{sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__nand2_1} 5 0 0}
+    cold {{sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__nand2_1} 6 0 1}
+  } $corner]
 }
 
 # Reading ours first and then the whole kit links dfxtp_1 to ours, while the
@@ -332,7 +335,7 @@ test design-6.4 {the kit remainder lacks exactly the cells that ours holds} -bod
     }
   }
   list $gone [expr {[llength $kit_cells] - [llength $rest]}] [dicorel::design::liberty_cells [dicorel::read_file $ours]]
-} -result {{sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__nand2_1} 2 {sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__nand2_1}}
+} -result {{sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__nand2_1} 3 {sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__dfrtp_4}}
 
 test design-6.5 {a library of ours with no cell, and a cell group left open, fail} -body {
   list [design_failure {dicorel::design::kit_remainder hot [file join $design_cases no_cells.lib]}] \

@@ -116,6 +116,7 @@ foreach {case code message} {
   short_grid 1806 {*short_grid.sigma.tsv line 6: table sky130_fd_sc_hd__dfxtp_1 D CLK hold_rising rise_constraint late has no row at 0.5, 0.01 (3 of 4 grid points)}
   short_row 1802 {*short_row.sigma.tsv line 5 has 10 fields where the columns need 11}
   wrong_sigma_type 1804 {*wrong_sigma_type.sigma.tsv line 2: sigma_type early_and_late is not early or late as a hold_rising table needs}
+  clear_rise 1804 {*clear_rise.sigma.tsv line 2: table cell_rise does not belong to a clear group}
 } {
   test lvf-1.4-$case "statistics with $case fail with file and line" -body {
     lvf_failure {dicorel::lvf::read_statistics [file join $lvf_cases $case.sigma.tsv]}
@@ -350,8 +351,9 @@ test lvf-3.9 {left-out arcs pass only when the check is told} -body {
 } -match glob -result {{tables 8 left_out 4} 1811 {1811 {*.sigma.tsv: sky130_fd_sc_hd__dfxtp_1 D from CLK (hold_rising) ocv_sigma_rise_constraint early is written although it is left out;* (4 differences in all)}}}
 
 test lvf-3.10 {a missing or garbled Liberty fails} -body {
+  # cut after the first cell's opening brace, so the file ends inside a statement
   set garbled [lvf_edited garbled {
-    set text [string range $text 0 [expr {[string length $text]/2}]]
+    set text [string range $text 0 [string first "\{" $text [string first "cell (" $text]]]
   }]
   list [lindex [lvf_check [file join $lvf_dir nokit.lib]] 0] [lindex [lvf_check $garbled] 0] \
     [lindex [lvf_check $lvf_fresh [file join $lvf_cases garbled_value.sigma.tsv]] 0]

@@ -55,6 +55,7 @@ proc capture_run {ctx name qinit new d_mid d_first cslew dslew} {
   lappend data $start [expr {(1 - $new)*$vdd}] [expr {$start + $rd}] [expr {$new*$vdd}]
   set params [dict create cell [dict get $ctx cell] corner hot models [dict get $ctx models] \
     netlist [dict get $ctx netlist] temp [dict get $ctx temp] vdd $vdd pins [dict get $ctx pins] \
+    data_node d side_sources "" \
     clock_pwl [join $clock " "] data_pwl [join $data " "] load 0.5f tstep 2p tstop 16n \
     t_end 15.9n t_edge [format %g $edge] t_check [format %g [expr {$edge + $rc/2 + [dict get $ctx check_delay]}]]]
   return [dict create name test/simulate/$name section tt expect {q_end q_before q_after} \

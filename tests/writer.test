@@ -121,6 +121,56 @@ proc without_pin_key {cell pin key} {
   return $cell
 }
 
+# RESET CELL
+
+# dfrtp_4 on the tables of synthetic_cell, with a RESET_B input and a clear
+# arc to Q that carries sigma for both of its tables
+proc synthetic_reset_cell {} {
+  set view [dicorel::cellview::read sky130_fd_sc_hd__dfrtp_4]
+  set cell [synthetic_cell]
+  set slews {0.02 0.15 0.9}
+  set loads {0.002 0.02 0.12}
+  set reset [dict create name RESET_B direction input clock false related_power_pin VPWR related_ground_pin VGND \
+    capacitance 0.00164 rise_capacitance 0.00169 fall_capacitance 0.00158 \
+    timing [list [dict create related_pin CLK timing_type recovery_rising tables [dict create \
+      rise_constraint [synthetic_table $slews $slews 0.21]]]]]
+  set clear [dict create related_pin RESET_B timing_type clear timing_sense positive_unate \
+    tables [dict create cell_fall [synthetic_table $slews $loads 0.29] fall_transition [synthetic_table $slews $loads 0.06]] \
+    sigma [dict create cell_fall [dict create early_and_late [synthetic_table $slews $loads 0.012]] \
+             fall_transition [dict create early_and_late [synthetic_table $slews $loads 0.004]]]]
+
+  set pins [dict get $cell pins]
+  set q [pin_index $cell Q]
+  set entry [lindex $pins $q]
+  dict lappend entry timing $clear
+  lset pins $q $entry
+  dict set cell pins [linsert $pins $q $reset]
+  dict set cell name [dict get $view name]
+  dict set cell area [dict get $view area]
+  dict set cell ff [dict get $view ff]
+  return $cell
+}
+
+proc with_ff {cell key value} {
+  dict set cell ff $key $value
+  return $cell
+}
+
+# SCRIPT edits the clear group of Q, held in the variable group.
+proc with_clear_group {cell script} {
+  set pins [dict get $cell pins]
+  set q [pin_index $cell Q]
+  set entry [lindex $pins $q]
+  set timing [dict get $entry timing]
+  set group [lindex $timing end]
+  eval $script
+  lset timing end $group
+  dict set entry timing $timing
+  lset pins $q $entry
+  dict set cell pins $pins
+  return $cell
+}
+
 ################################################################
 # HEADER
 
@@ -375,6 +425,118 @@ test writer-read-back-number {a garbled table value fails with the line of its t
 } -result {107 1}
 
 ################################################################
+# RESET FLIP-FLOP
+
+test writer-clear-round-trip {a clear flip-flop with LVF on its clear arc reads back equal} -body {
+  set cell [synthetic_reset_cell]
+  set path [file join $writer_dir reset.lib]
+  dicorel::writer::write $path [kit_header hot] [list $cell] "writer.test reset"
+  set back [lindex [dicorel::writer::read_back $path] 1]
+  list [llength $back] [expr {[dicorel::writer::canonical_cell [lindex $back 0]] eq [dicorel::writer::canonical_cell $cell]}]
+} -result {1 1}
+
+test writer-clear-text {clear is written inside ff after next_state} -body {
+  set text [dicorel::read_file [file join $writer_dir reset.lib]]
+  regexp {\n( *ff \([^\}]*\})} $text - group
+  set group
+} -result {    ff ("IQ", "IQ_N") {
+      clocked_on : "CLK";
+      next_state : "D";
+      clear : "!RESET_B";
+    }}
+
+test writer-clear-parts {the clear arc keeps its two tables and their sigma} -body {
+  set cell [lindex [dicorel::writer::read_back [file join $writer_dir reset.lib]] 1 0]
+  set q [lindex [dict get $cell pins] [pin_index $cell Q]]
+  set group [lindex [dict get $q timing] end]
+  list [dict get $cell ff] [dict get $group timing_type] [dict get $group timing_sense] \
+    [dict keys [dict get $group tables]] [dict keys [dict get $group sigma]] \
+    [dict keys [dict get $group sigma cell_fall]] \
+    [lindex [dict get $group sigma fall_transition early_and_late values] 2 2]
+} -result {{state IQ state_n IQ_N clocked_on CLK next_state D clear !RESET_B} clear positive_unate {cell_fall fall_transition} {cell_fall fall_transition} early_and_late 0.836}
+
+test writer-clear-names {a clear on an input is written, on an output or an unknown pin it fails} -body {
+  set cell [synthetic_reset_cell]
+  list [lindex [failure {dicorel::writer::library [kit_header hot] [list [with_ff $cell clear RESET_B]]}] 0] \
+    [failure {dicorel::writer::library [kit_header hot] [list [with_ff $cell clear !Q]]}] \
+    [lindex [failure {dicorel::writer::library [kit_header hot] [list [with_ff $cell clear !RESET]]}] 0]
+} -match glob -result {ok {804 {*cell sky130_fd_sc_hd__dfrtp_4 ff clear names Q, which is not a pin of the cell (known: CLK, D, RESET_B)}} 804}
+
+test writer-clear-garbled {an empty or quoted clear fails} -body {
+  set cell [synthetic_reset_cell]
+  list [failure {dicorel::writer::library [kit_header hot] [list [with_ff $cell clear ""]]}] \
+    [lindex [failure {dicorel::writer::library [kit_header hot] [list [with_ff $cell clear {!"RESET_B}]]}] 0]
+} -match glob -result {{804 {*cell sky130_fd_sc_hd__dfrtp_4 ff clear is not a usable expression: ''}} 804}
+
+test writer-preset-round-trip {a preset in place of the clear is written and reads back} -body {
+  set cell [synthetic_reset_cell]
+  dict set cell ff [dict remove [dict get $cell ff] clear]
+  set cell [with_ff $cell preset !RESET_B]
+  set cell [with_clear_group $cell {
+    dict set group timing_type preset
+    dict set group timing_sense negative_unate
+    dict set group tables [dict create cell_rise [dict get $group tables cell_fall]]
+    dict set group sigma [dict create cell_rise [dict get $group sigma cell_fall]]
+  }]
+  set path [file join $writer_dir preset.lib]
+  dicorel::writer::write $path [kit_header hot] [list $cell] "writer.test preset"
+  set back [lindex [dicorel::writer::read_back $path] 1 0]
+  list [dict get $back ff] [expr {[dicorel::writer::canonical_cell $back] eq [dicorel::writer::canonical_cell $cell]}] \
+    [regexp {next_state : "D";\n *preset : "!RESET_B";\n *\}} [dicorel::read_file $path]]
+} -result {{state IQ state_n IQ_N clocked_on CLK next_state D preset !RESET_B} 1 1}
+
+test writer-clear-and-preset {a flip-flop with both clear and preset fails} -body {
+  failure {dicorel::writer::library [kit_header hot] [list [with_ff [synthetic_reset_cell] preset !D]]}
+} -match glob -result {808 {*cell sky130_fd_sc_hd__dfrtp_4 ff: clear and preset together are not written yet}}
+
+test writer-clear-ff-unknown-key {an ff key beyond clear and preset fails} -body {
+  failure {dicorel::writer::library [kit_header hot] [list [with_ff [synthetic_reset_cell] clear_preset_var1 L]]}
+} -match glob -result {808 {*cell sky130_fd_sc_hd__dfrtp_4 ff: clear_preset_var1 is not written yet}}
+
+test writer-clear-one-way {a clear arc with a rise table or a preset arc with a fall table fails} -body {
+  set cell [synthetic_reset_cell]
+  set rise [with_clear_group $cell {dict set group tables cell_rise [dict get $group tables cell_fall]}]
+  set preset [with_clear_group $cell {dict set group timing_type preset}]
+  list [failure {dicorel::writer::library [kit_header hot] [list $rise]}] \
+    [lindex [failure {dicorel::writer::library [kit_header hot] [list $preset]}] 1]
+} -match glob -result {{808 {*pin Q timing from RESET_B (clear): table cell_rise does not belong to a clear group}} {*pin Q timing from RESET_B (preset): table cell_fall does not belong to a preset group}}
+
+test writer-clear-fall-only {a clear arc with cell_fall alone is written} -body {
+  set cell [with_clear_group [synthetic_reset_cell] {
+    dict set group tables [dict remove [dict get $group tables] fall_transition]
+    dict set group sigma [dict remove [dict get $group sigma] fall_transition]
+  }]
+  set text [dicorel::writer::library [kit_header hot] [list $cell]]
+  regexp -all {timing_type : "clear";\n *timing_sense : "positive_unate";\n *cell_fall \(} $text
+} -result 1
+
+test writer-clear-no-tables {a clear arc without tables fails} -body {
+  failure {dicorel::writer::library [kit_header hot] [list [with_clear_group [synthetic_reset_cell] {
+    dict set group tables {}
+    dict unset group sigma
+  }]]}
+} -match glob -result {802 {*pin Q timing from RESET_B (clear) has no tables}}
+
+test writer-clear-sigma {clear sigma for a table the arc lacks, or of the wrong sigma_type, fails} -body {
+  set cell [synthetic_reset_cell]
+  set other [with_clear_group $cell {dict set group sigma cell_rise [dict get $group sigma cell_fall]}]
+  set early [with_clear_group $cell {dict set group sigma cell_fall [dict create early [dict get $group sigma cell_fall early_and_late]]}]
+  list [failure {dicorel::writer::library [kit_header hot] [list $other]}] \
+    [failure {dicorel::writer::library [kit_header hot] [list $early]}]
+} -match glob -result {{811 {*(clear): ocv_sigma_cell_rise has no cell_rise table beside it}} {811 {*(clear): ocv_sigma_cell_fall has sigma_type early, where a delay table takes early_and_late}}}
+
+test writer-clear-read-back-garbled {a clear without its colon fails to read, one without a value fails its check} -body {
+  set text [dicorel::read_file [file join $writer_dir reset.lib]]
+  set path [file join $writer_dir no_colon.lib]
+  dicorel::write_file $path [string map {{clear : "!RESET_B";} {clear "!RESET_B";}} $text]
+  set colon [lindex [failure {dicorel::writer::read_back $path}] 0]
+  set path [file join $writer_dir no_value.lib]
+  dicorel::write_file $path [string map {{clear : "!RESET_B";} {clear : ;}} $text]
+  set cell [lindex [dicorel::writer::read_back $path] 1 0]
+  list $colon [lindex [failure {dicorel::writer::canonical_cell $cell}] 0]
+} -result {106 804}
+
+################################################################
 # OPENSTA
 
 # Warnings reach the report, so a string redirect catches them. The case
@@ -423,3 +585,17 @@ test writer-sta-arcs {OpenSTA sees the register, its checks and the pulse width}
   }
   set found
 } -result {1 1 1 1 1 1 1}
+
+# In an sta of its own, because a kit library read earlier in this one
+# makes OpenSTA compare the cell's timing groups with the kit's.
+test writer-sta-clear {OpenSTA reads a written clear flip-flop without a warning and sees its clear arc} -body {
+  set header [kit_header hot]
+  dict set header library [dict get $header library]_reset
+  set path [file join $writer_dir synthetic_reset.lib]
+  dicorel::writer::write $path $header [list [synthetic_reset_cell]] "writer.test reset library"
+  set script "sta::redirect_string_begin\nread_liberty [list $path]\nset warnings \[sta::redirect_string_end\]\n"
+  append script "sta::redirect_string_begin\nreport_lib_cell dicorel_tt_100C_1v80_reset/sky130_fd_sc_hd__dfrtp_4\n"
+  append script "dicorel::design::emit \[list \$warnings \[sta::redirect_string_end\]\]\n"
+  lassign [dicorel::design::sta_result writer_sta_clear $script] warnings report
+  list $warnings [regexp {RESET_B -> Q\n\s+Reg Set/Clr\n\s+v -> v\n} $report] [regexp {CLK -> RESET_B\n\s+recovery\n} $report]
+} -result {{} 1 1}

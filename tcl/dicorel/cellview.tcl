@@ -364,17 +364,26 @@ proc dicorel::cellview::supply_pins {cell module supplies verilog lef} {
 # FUNCTION
 
 # Flip-flop and output functions from the model without supply ports: a
-# rising-edge flip-flop and the gate primitives, through internal nets
+# rising-edge flip-flop, with or without an active-high reset, and the gate
+# primitives, through internal nets
 namespace eval dicorel::cellview {
   variable gates {buf not and nand or nor xor xnor}
+  variable flops {
+    udp_dff$P  {Q D CLK}
+    udp_dff$PR {Q D CLK RESET}
+  }
 }
 
 proc dicorel::cellview::logic {cell module verilog} {
   variable gates
-  set flop ${dicorel::library}__udp_dff\$P
+  variable flops
+  set ports [dict create]
+  dict for {primitive nets} $flops {
+    dict set ports ${dicorel::library}__$primitive $nets
+  }
   foreach instance [dict get $module instances] {
     set type [dict get $instance type]
-    if {$type ni [concat [list $flop] $gates]} {
+    if {$type ni [concat [dict keys $ports] $gates]} {
       dicorel::fail 709 "$verilog line [dict get $instance line]: primitive $type of cell $cell is not supported yet"
     }
   }
@@ -391,19 +400,29 @@ proc dicorel::cellview::logic {cell module verilog} {
 
   # FLIP-FLOP
   set state ""
+  set reset ""
   set logic [dict create functions {}]
   foreach instance [dict get $module instances] {
-    if {[dict get $instance type] ne $flop} {
+    set type [dict get $instance type]
+    if {![dict exists $ports $type]} {
       continue
     }
     set where "$verilog line [dict get $instance line]"
     if {$state ne ""} {
       dicorel::fail 709 "$where: a second flip-flop in cell $cell is not supported yet"
     }
-    if {[llength [dict get $instance nets]] != 3} {
-      dicorel::fail 708 "$where: flip-flop of $cell needs (Q, D, CLK), found ([join [dict get $instance nets] {, }])"
+    set nets [dict get $instance nets]
+    set names [dict get $ports $type]
+    if {[llength $nets] != [llength $names]} {
+      dicorel::fail 708 "$where: flip-flop of $cell needs ([join $names {, }]), found ([join $nets {, }])"
     }
-    lassign [dict get $instance nets] state data clock
+    foreach net $nets name $names {
+      if {$net eq ""} {
+        dicorel::fail 708 "$where: flip-flop of $cell leaves $name unconnected"
+      }
+    }
+    lassign $nets state data clock reset
+    set flop_where $where
     foreach net [list $data $clock] {
       if {$net ni $inputs} {
         dicorel::fail 709 "$where: flip-flop of $cell driven from internal net $net is not supported yet"
@@ -430,6 +449,17 @@ proc dicorel::cellview::logic {cell module verilog} {
       dicorel::fail 712 "$where: [expr {$out in $outputs ? "output" : "net"}] $out of $cell is driven twice"
     }
     dict set drivers $out [dict create type $type ins [lrange $nets 1 end] where $where]
+  }
+
+  # ASYNCHRONOUS RESET
+  if {$reset ne ""} {
+    set clear [expression $cell $reset $drivers $inputs $state {}]
+    foreach name [regexp -all -inline {\w+} $clear] {
+      if {$name ni $inputs} {
+        dicorel::fail 709 "$flop_where: reset of the flip-flop of $cell follows its own state, which is not supported yet"
+      }
+    }
+    dict set logic ff clear $clear
   }
 
   foreach out $outputs {

@@ -191,6 +191,8 @@ proc dicorel::char::timing_job {ctx pins entries what} {
       foreach table {cell_rise cell_fall rise_transition fall_transition} {
         lappend expect ${table}_$label
       }
+    } elseif {[dict get $entry kind] == 2} {
+      lappend expect cell_fall_$label fall_transition_$label
     } else {
       lappend expect lo_$label hi_$label reference_$label transients_$label
     }
@@ -202,7 +204,7 @@ proc dicorel::char::timing_job {ctx pins entries what} {
     models [dict get $ctx models] netlist [dict get $ctx netlist] options [options $ctx] \
     temp [dict get $ctx temp] vdd $vdd pins [dict get $ctx pins] \
     clock_node [string tolower $clock] data_node [string tolower $data] out_node [string tolower $out] \
-    side_sources "" count [llength $entries] \
+    side_sources [flop_side_lines $ctx $pins] count [llength $entries] \
     clock_pct [pct $ctx input_threshold_pct_rise] \
     output_rise_pct [pct $ctx output_threshold_pct_rise] \
     output_fall_pct [pct $ctx output_threshold_pct_fall] \
@@ -214,9 +216,51 @@ proc dicorel::char::timing_job {ctx pins entries what} {
   foreach vector [array names column] {
     dict set params $vector [dicorel::deck::vector $column($vector)]
   }
+  dict for {name text} [timing_blocks $ctx $entries $data $out] {
+    dict set params $name $text
+  }
+  lassign [clock_source $ctx $clock $data $entries] source edge_rise
+  dict set params clock_source $source
+  dict set params edge_rise $edge_rise
   return [dict create name [job_name $ctx $what] \
             deck [dicorel::deck::expand timing $params] \
             section [dict get $ctx section] expect $expect entries $entries]
+}
+
+# Blocks of the timing deck that only clear points and searches under
+# rule 1 use. They expand to nothing for other jobs, so the decks of a
+# cell that needs neither keep their text and fingerprint.
+proc dicorel::char::timing_blocks {ctx entries data out} {
+  set out_node [string tolower $out]
+  set vdd [dict get $ctx vdd]
+  set blocks [dict create rule_vectors "" clear_levels "" rule_state "" clear_points "" still_rule ""]
+  set kinds [lmap entry $entries {dict get $entry kind}]
+  set rules [lmap entry $entries {dict get $entry rule}]
+  if {2 in $kinds} {
+    dict set blocks clear_levels "let vdata_fall = $vdd*[pct $ctx input_threshold_pct_fall]/100"
+    dict set blocks clear_points [dicorel::deck::expand timing_clear \
+                                    [dict create data_node [string tolower $data] out_node $out_node]]
+  }
+  if {1 in $rules} {
+    dict set blocks rule_vectors "compose rules values [dicorel::deck::vector $rules]"
+    dict set blocks rule_state "let tfrom = 0\nlet qmax = 0\nlet qmin = 0"
+    dict set blocks still_rule [dicorel::deck::expand timing_still [dict create out_node $out_node vdd $vdd]]
+  }
+  return $blocks
+}
+
+# The clock of a timing deck and the count of the measured rising edge.
+# Searches of a clear pin start from the operating point in clear, with no
+# clock pulse before the measured edge, because a pulse under clear leaves
+# charge on inner stack nodes that the operating point holds at 0 V.
+# dfrtp_4's hot removal at CLK 500 ps moved from 328 ps to between 360 and
+# 400 ps without that pulse, and signoff starts from the operating point.
+proc dicorel::char::clock_source {ctx clock data entries} {
+  set node [string tolower $clock]
+  if {[is_flop $ctx] && $data eq [clear_pin $ctx] && 1 in [lmap entry $entries {dict get $entry kind}]} {
+    return [list "VCLK $node 0 PWL(0 0 {t2s} 0 {t2s+rc} {vdd} {t2f} {vdd} {t2f+rc} 0 {t3s} 0 {t3s+rc} {vdd})" 1]
+  }
+  return [list "VCLK $node 0 PWL(0 0 {t1s} 0 {t1s+rc} {vdd} {t1f} {vdd} {t1f+rc} 0 {t2s} 0 {t2s+rc} {vdd}\n+ {t2f} {vdd} {t2f+rc} 0 {t3s} 0 {t3s+rc} {vdd})" 2]
 }
 
 proc dicorel::char::blank_entry {label kind} {
@@ -225,7 +269,56 @@ proc dicorel::char::blank_entry {label kind} {
   foreach {key vector} $entry_vectors {
     dict set entry $key 0
   }
-  return [dict replace $entry label $label kind $kind]
+  return [dict replace $entry label $label kind $kind rule 0]
+}
+
+################################################################
+# SIDE PINS OF A FLOP
+
+# Levels of the inputs other than the clock and the pin under test: a
+# clear or preset pin inactive, and the data pin, when the clear or preset
+# pin is under test, at the level that differs from the one it forces.
+proc dicorel::char::flop_side_levels {ctx clock pin} {
+  set levels [dict create]
+  if {![dict exists $ctx view ff]} {
+    return $levels
+  }
+  set view [dict get $ctx view]
+  set ff [dict get $view ff]
+  set forced [dict create]
+  foreach {key value} {clear 0 preset 1} {
+    if {![dict exists $ff $key]} { continue }
+    set expression [dict get $ff $key]
+    if {![regexp {^(!?)([A-Za-z_][A-Za-z0-9_]*)$} $expression -> bar name]} {
+      dicorel::fail 662 "[dict get $ctx cell]: $key '$expression' is not one pin or its inverse"
+    }
+    dict set levels $name [expr {$bar eq "!" ? 1 : 0}]
+    dict set forced $name $value
+  }
+  set data [dict get $ff next_state]
+  if {[dict exists $forced $pin]} {
+    dict set levels $data [expr {1 - [dict get $forced $pin]}]
+  }
+  dict unset levels $clock
+  dict unset levels $pin
+  return $levels
+}
+
+# Sources of every other input of a timing deck, at its side level or low
+proc dicorel::char::flop_side_lines {ctx pins} {
+  lassign $pins clock pin out
+  if {![dict exists $ctx view]} {
+    return ""
+  }
+  set levels [flop_side_levels $ctx $clock $pin]
+  set lines {}
+  foreach port [dict get $ctx ports] {
+    if {$port in [list $clock $pin] || $port in {VGND VNB VPWR VPB}} { continue }
+    if {[pin_direction $ctx $port] ne "input"} { continue }
+    set level [expr {[dict exists $levels $port] ? [dict get $levels $port] : 0}]
+    lappend lines "VSIDE_[string tolower $port] [string tolower $port] 0 [expr {$level*[dict get $ctx vdd]}]"
+  }
+  return [join $lines \n]
 }
 
 ################################################################
@@ -234,20 +327,29 @@ proc dicorel::char::blank_entry {label kind} {
 # The period has a 2 ns floor to keep D's lead of 0.3 periods above the
 # setup time of mismatch samples at the cold corner. The largest time step
 # shrinks with the load so that a 20 ps output edge gets a few ps.
-proc dicorel::char::clk_to_q_schedule {slew load share} {
+proc dicorel::char::clk_to_q_schedule {slew load share {grain 1}} {
   variable tstep
   set ramp [expr {$slew*1e-9/$share}]
   set capacitance [expr {$load*1e-12}]
-  set period [whole_ps [expr {2e-9 + 3*$ramp + $capacitance*4e4}]]
+  set period [whole_ps [expr {2e-9 + 3*$ramp + $capacitance*4e4}] $grain]
   return [dict create ramp $ramp load $capacitance period $period \
-            stop [whole_ps [expr {3*$period + 3*$ramp + 2e-9 + $capacitance*2e4}] 10] \
+            stop [whole_ps [expr {3*$period + 3*$ramp + 2e-9 + $capacitance*2e4}] [expr {max(10, $grain)}]] \
             time_step [expr {min(1e-12 + $capacitance*2e3, $tstep)}]]
+}
+
+# Grain of a cell's delay point schedule, in ps
+proc dicorel::char::schedule_grain {ctx} {
+  set cell [dict get $ctx cell]
+  if {[dict exists $dicorel::schedule_grains $cell]} {
+    return [dict get $dicorel::schedule_grains $cell]
+  }
+  return 1
 }
 
 # D high from 1.7 to 2.7 periods
 proc dicorel::char::delay_entry {ctx pins label slew load} {
   lassign $pins clock data out
-  set point [clk_to_q_schedule $slew $load [dict get $ctx ramp_share]]
+  set point [clk_to_q_schedule $slew $load [dict get $ctx ramp_share] [schedule_grain $ctx]]
   set period [dict get $point period]
   set vdd [dict get $ctx vdd]
   return [dict replace [blank_entry $label 0] \
@@ -332,6 +434,70 @@ proc dicorel::char::grid_tables {ctx job results} {
 }
 
 ################################################################
+# CLEAR TO Q
+
+# Q is clocked high at the first edge, and the clear pin falls a quarter
+# period after the second, so its last fall clears Q.
+proc dicorel::char::clear_entry {ctx pins label slew load} {
+  lassign $pins clock pin out
+  set point [clk_to_q_schedule $slew $load [dict get $ctx ramp_share] [schedule_grain $ctx]]
+  set period [dict get $point period]
+  set vdd [dict get $ctx vdd]
+  return [dict replace [blank_entry $label 2] \
+    clock_ramp [dict get $point ramp] data_ramp [dict get $point ramp] load [dict get $point load] \
+    first_rise $period first_fall [expr {1.5*$period}] second_rise [expr {2*$period}] \
+    second_fall [expr {2.5*$period}] third_rise [expr {3*$period}] \
+    data_start [expr {0.5*$period}] first_level $vdd middle_level $vdd last_level 0 \
+    sense 1 clock_frac 0 data_frac 0 offset [expr {0.25*$period}] \
+    stop [dict get $point stop] time_step [dict get $point time_step] \
+    pin $out related_pin $pin slew $slew load_index $load]
+}
+
+proc dicorel::char::clear_job {ctx pins} {
+  lassign $pins clock pin out
+  set kit [dict get $ctx kit_cell]
+  set fall [dicorel::liberty::find_table $kit $out $pin clear cell_fall]
+  set other [dicorel::liberty::find_table $kit $out $pin clear fall_transition]
+  if {[dict get $other index_1] ne [dict get $fall index_1] || [dict get $other index_2] ne [dict get $fall index_2]} {
+    dicorel::fail 610 "[dict get $ctx cell]: fall_transition of $out from $pin has other indices than cell_fall"
+  }
+  set entries {}
+  set row 0
+  foreach slew [dict get $fall index_1] {
+    incr row
+    set column 0
+    foreach load [dict get $fall index_2] {
+      incr column
+      lappend entries [clear_entry $ctx $pins [expr {100*$row + $column}] $slew $load]
+    }
+  }
+  set job [timing_job $ctx $pins $entries clear.$pin]
+  return [dict replace $job index_1 [dict get $fall index_1] index_2 [dict get $fall index_2]]
+}
+
+proc dicorel::char::clear_tables {ctx job results} {
+  set derate [dict get $ctx header slew_derate_from_library]
+  set tables {}
+  foreach table {cell_fall fall_transition} {
+    set scale [expr {$table eq "fall_transition" ? 1e9/$derate : 1e9}]
+    set values {}
+    for {set i 1} {$i <= [llength [dict get $job index_1]]} {incr i} {
+      set row {}
+      for {set j 1} {$j <= [llength [dict get $job index_2]]} {incr j} {
+        set v [lindex [dict get $results ${table}_[expr {100*$i + $j}]] end]
+        if {$v <= 0} {
+          dicorel::fail 611 "[dict get $job name]: $table at point [expr {100*$i + $j}] is not positive ($v)"
+        }
+        lappend row [expr {$v*$scale}]
+      }
+      lappend values $row
+    }
+    dict set tables $table [dict create index_1 [dict get $job index_1] index_2 [dict get $job index_2] values $values]
+  }
+  return $tables
+}
+
+################################################################
 # CONSTRAINT SEARCH
 
 proc dicorel::char::steps_for {width} {
@@ -354,6 +520,8 @@ proc dicorel::char::search_kind {timing_type table} {
     setup_rising/fall_constraint { return {sense -1 qinit 1 v0 1 v1 1 v2 0} }
     hold_rising/rise_constraint  { return {sense 1 qinit 1 v0 1 v1 0 v2 1} }
     hold_rising/fall_constraint  { return {sense 1 qinit 0 v0 0 v1 1 v2 0} }
+    recovery_rising/rise_constraint { return {sense -1 qinit 0 v0 0 v1 0 v2 1} }
+    removal_rising/rise_constraint  { return {sense 1 qinit 0 v0 0 v1 0 v2 1 rule 1} }
   }
   dicorel::fail 620 "no constraint search for $timing_type $table"
 }
@@ -390,6 +558,8 @@ proc dicorel::char::search_entry {ctx pins label timing_type table clock_slew da
   set out_pct [pct $ctx [expr {[dict get $kind qinit] ? "output_threshold_pct_fall" : "output_threshold_pct_rise"}]]
   set reach [dict get $point reach]
 
+  # a rule without a delay has no growth to guess from, so it brackets
+  set rule [expr {[dict exists $kind rule] ? [dict get $kind rule] : 0}]
   set mode 0
   set start_ps 0
   set probe_ps 0
@@ -397,7 +567,7 @@ proc dicorel::char::search_entry {ctx pins label timing_type table clock_slew da
     set start_ps [expr {round($start*1000)}]
     if {abs($start_ps) < $reach} {
       set mode 1
-      if {$probe ne ""} {
+      if {$probe ne "" && $rule == 0} {
         set mode 2
         set probe_ps [expr {max(1, round($probe*1000))}]
       }
@@ -414,7 +584,7 @@ proc dicorel::char::search_entry {ctx pins label timing_type table clock_slew da
     data_frac $data_frac stop [dict get $point stop] time_step [dict get $point time_step] \
     initial_q [dict get $kind qinit] out_level [expr {$vdd*$out_pct/100.0}] \
     reach $reach start $start_ps mode $mode probe_step $probe_ps \
-    halving_limit [dict get $point halving_limit] \
+    halving_limit [dict get $point halving_limit] rule $rule \
     pin $pin related_pin $clock timing_type $timing_type table $table \
     clock_slew $clock_slew data_slew $data_slew]
 }
@@ -543,6 +713,7 @@ proc dicorel::char::pulse_width_job {ctx clock data out load table} {
     temp [dict get $ctx temp] vdd [dict get $ctx vdd] \
     clock_node [string tolower $clock] data_node [string tolower $data] \
     out_node [string tolower $out] clock_pwl $pwl \
+    side_sources [flop_side_lines $ctx [list $clock $data $out]] \
     pins [dict get $ctx pins] load ${load}p \
     clock_pct [pct $ctx input_threshold_pct_rise] \
     out_rise_pct [pct $ctx output_threshold_pct_rise] \
@@ -583,6 +754,66 @@ proc dicorel::char::pulse_width_table {job results} {
       }
     }
     lappend values [expr {round($worst)/1000.0}]
+  }
+  return [dict create index_1 [dict get $job index_1] values [list $values]]
+}
+
+# A low pulse of a clear pin after Q was clocked high, one search a slew
+proc dicorel::char::clear_pulse_width_job {ctx clock pin out load} {
+  variable tstep
+  variable pushout
+  set kit [dict get $ctx kit_cell]
+  set grid [dicorel::liberty::find_table $kit $pin $pin min_pulse_width fall_constraint]
+  set slews [dict get $grid index_1]
+  set share [dict get $ctx ramp_share]
+  set vectors {clock_ramp pulse_ramps first_fall first_falls edge edges stop stops
+    shortest shortest longest longest halving_limit halving_limits}
+  foreach vector [dict values $vectors] {
+    set column($vector) {}
+  }
+  set points {}
+  foreach slew $slews {
+    set point [pulse_width_schedule $slew $slew $share]
+    dict for {name vector} $vectors {
+      lappend column($vector) [format %.10g [dict get $point $name]]
+    }
+    lappend points $point
+  }
+  set first [lindex $points 0]
+  set params [dict create \
+    cell [dict get $ctx cell] corner [dict get $ctx corner] pin $pin \
+    models [dict get $ctx models] netlist [dict get $ctx netlist] \
+    temp [dict get $ctx temp] vdd [dict get $ctx vdd] \
+    clock_node [string tolower $clock] pin_node [string tolower $pin] out_node [string tolower $out] \
+    side_sources [flop_side_lines $ctx [list $clock $pin $out]] \
+    pins [dict get $ctx pins] load ${load}p \
+    pulse_pct [pct $ctx input_threshold_pct_fall] out_fall_pct [pct $ctx output_threshold_pct_fall] \
+    pushout $pushout time_step [format %g $tstep] \
+    pulse_ramp [format %.10g [dict get $first clock_ramp]] first_fall [format %.10g [dict get $first first_fall]] \
+    edge [format %.10g [dict get $first edge]]]
+  foreach vector [array names column] {
+    dict set params $vector [dicorel::deck::vector $column($vector)]
+  }
+  set expect {}
+  for {set i 1} {$i <= [llength $slews]} {incr i} {
+    set k [expr {100*$i + 1}]
+    lappend expect lo_$k hi_$k reference_$k transients_$k
+  }
+  return [dict create name [job_name $ctx min_pulse_width.$pin.fall_constraint] \
+            deck [dicorel::deck::expand clear_pulse_width $params] \
+            section [dict get $ctx section] expect $expect index_1 $slews points $points]
+}
+
+proc dicorel::char::clear_pulse_width_table {job results} {
+  set values {}
+  for {set i 1} {$i <= [llength [dict get $job index_1]]} {incr i} {
+    set k [expr {100*$i + 1}]
+    set lo [lindex [dict get $results lo_$k] end]
+    set hi [lindex [dict get $results hi_$k] end]
+    if {$hi != round($hi) || $lo != round($lo) || ![search_closed $lo $hi]} {
+      dicorel::fail 632 "[dict get $job name]: search at row $i did not close on the lattice (lo $lo ps, hi $hi ps)"
+    }
+    lappend values [expr {round($hi)/1000.0}]
   }
   return [dict create index_1 [dict get $job index_1] values [list $values]]
 }
@@ -715,14 +946,36 @@ proc dicorel::char::leakage_job {ctx clock data out} {
   if {[llength $states] == 0} {
     dicorel::fail 652 "[dict get $ctx kit_file]: [dict get $ctx cell] lists no leakage states"
   }
+  # other inputs (a clear pin) hold the state's level through store and hold
+  set sides {}
+  foreach port [dict get $ctx ports] {
+    if {$port ni [list $clock $data] && $port ni {VGND VNB VPWR VPB} && [pin_direction $ctx $port] eq "input"} {
+      lappend sides $port
+    }
+  }
   set clk_levels {}
   set d_levels {}
   set q_levels {}
+  set side_levels [dict create]
   foreach when $states {
-    set levels [state_levels $when [list $clock $data $out]]
+    set levels [state_levels $when [concat [list $clock $data $out] $sides]]
     lappend clk_levels [dict get $levels $clock]
     lappend d_levels [dict get $levels $data]
     lappend q_levels [dict get $levels $out]
+    foreach side $sides {
+      dict lappend side_levels $side [dict get $levels $side]
+    }
+  }
+  set side_params {}
+  set side_sources {}
+  set side_vectors {}
+  set side_alters {}
+  foreach side $sides {
+    set name [string tolower $side]
+    lappend side_params ".param ${name}_level=0"
+    lappend side_sources "VSIDE_$name $name 0 \{${name}_level*vdd\}"
+    lappend side_vectors "compose ${name}_levels values [dict get $side_levels $side]"
+    lappend side_alters "  let side = ${name}_levels\[k\]" "  alterparam ${name}_level = \$&side"
   }
 
   set nodes [inner_nodes [dict get $ctx netlist] [dict get $ctx ports]]
@@ -741,6 +994,8 @@ proc dicorel::char::leakage_job {ctx clock data out} {
     temp [dict get $ctx temp] vdd [dict get $ctx vdd] \
     clock_node [string tolower $clock] data_node [string tolower $data] out_node [string tolower $out] \
     pins [dict get $ctx pins] clk_levels $clk_levels d_levels $d_levels q_levels $q_levels \
+    side_params [join $side_params \n] side_sources [join $side_sources \n] \
+    side_vectors [join $side_vectors \n] side_alters [join $side_alters \n] \
     seed_params [continued $seed_params] nodesets [continued $nodesets] inner_nodes $nodes \
     tstep [format %g $tstep] store_time 10n]
   set expect {}
@@ -1013,13 +1268,61 @@ proc dicorel::char::cell_jobs {ctx {committed ""}} {
   foreach table {rise_constraint fall_constraint} {
     lappend jobs [pulse_width_job $ctx $clock $data $out $load $table]
   }
+
+  # CLEAR PIN
+  set clear [clear_pin $ctx]
+  if {$clear ne ""} {
+    set clear_pins [list $clock $clear $out]
+    lappend jobs [clear_job $ctx $clear_pins]
+    foreach {timing_type table} [clear_checks $ctx $clock $clear] {
+      set start ""
+      if {$committed ne ""} {
+        set start [dict get [dicorel::liberty::find_table $committed $clear $clock $timing_type $table] values]
+      }
+      lappend jobs [constraint_job $ctx $clear_pins $load $timing_type $table $start]
+    }
+    lappend jobs [clear_pulse_width_job $ctx $clock $clear $out $load]
+  }
+
   foreach pin [dict get $ctx view pins] {
     if {[dict get $pin direction] eq "input"} {
-      lappend jobs [capacitance_job $ctx [dict get $pin name]]
+      set name [dict get $pin name]
+      lappend jobs [capacitance_job $ctx $name [flop_side_levels $ctx $clock $name]]
     }
   }
   lappend jobs [leakage_job $ctx $clock $data $out]
   return $jobs
+}
+
+# The pin of the ff group's clear, or "" for none
+proc dicorel::char::clear_pin {ctx} {
+  set ff [dict get $ctx view ff]
+  if {![dict exists $ff clear]} {
+    return ""
+  }
+  if {![regexp {^!?([A-Za-z_][A-Za-z0-9_]*)$} [dict get $ff clear] -> pin]} {
+    dicorel::fail 662 "[dict get $ctx cell]: clear '[dict get $ff clear]' is not one pin or its inverse"
+  }
+  return $pin
+}
+
+# Recovery and removal tables of the clear pin, as the kit's cell lists
+# them: {timing_type table ...}
+proc dicorel::char::clear_checks {ctx clock clear} {
+  set out {}
+  foreach group [dicorel::liberty::timing_groups [dict get $ctx kit_cell] $clear] {
+    set timing_type [dict get $group timing_type]
+    if {[dict get $group related_pin] ne $clock || $timing_type ni {recovery_rising removal_rising}} { continue }
+    foreach table {rise_constraint fall_constraint} {
+      if {[dict exists $group tables $table]} {
+        lappend out $timing_type $table
+      }
+    }
+  }
+  if {[llength $out] == 0} {
+    dicorel::fail 663 "[dict get $ctx kit_file]: [dict get $ctx cell] lists no recovery or removal of $clear"
+  }
+  return $out
 }
 
 # Cell dict for the writer
@@ -1129,6 +1432,27 @@ proc dicorel::char::cell_result {ctx jobs results} {
   }
   set pulse [dict create related_pin $clock timing_type min_pulse_width tables $tables]
 
+  # CLEAR PIN
+  set clear [clear_pin $ctx]
+  set delays [list $delay]
+  set clear_timing {}
+  if {$clear ne ""} {
+    lassign [apply $get clear.$clear] job res
+    lappend delays [dict create related_pin $clear timing_type clear timing_sense positive_unate \
+                      tables [clear_tables $ctx $job $res]]
+    set groups [dict create]
+    foreach {timing_type table} [clear_checks $ctx $clock $clear] {
+      lassign [apply $get $timing_type.$table] job res
+      dict set groups $timing_type $table [constraint_table $job $res]
+    }
+    dict for {timing_type tables} $groups {
+      lappend clear_timing [dict create related_pin $clock timing_type $timing_type tables $tables]
+    }
+    lassign [apply $get min_pulse_width.$clear.fall_constraint] job res
+    lappend clear_timing [dict create related_pin $clear timing_type min_pulse_width \
+                            tables [dict create fall_constraint [clear_pulse_width_table $job $res]]]
+  }
+
   set pins {}
   foreach pin [dict get $view pins] {
     set name [dict get $pin name]
@@ -1140,11 +1464,13 @@ proc dicorel::char::cell_result {ctx jobs results} {
         dict set entry timing [list $pulse]
       } elseif {$name eq $data} {
         dict set entry timing $constraints
+      } elseif {$name eq $clear} {
+        dict set entry timing $clear_timing
       }
     } else {
       dict set entry function [dict get $view functions $name]
       if {$name eq $out} {
-        dict set entry timing [list $delay]
+        dict set entry timing $delays
       }
     }
     lappend pins $entry
@@ -1180,6 +1506,7 @@ proc dicorel::char::build_library {corners cells out_dir {committed_dir ""} {not
       set committed_file [file join $committed_dir [library_file_name $ctx]]
     }
     foreach cell $cells {
+      if {$cell ni [dicorel::written_cells $corner]} { continue }
       set cell_ctx [cell_context $ctx $cell]
       set committed ""
       if {$committed_file ne ""} {

@@ -181,7 +181,10 @@ proc dicorel_report_between {args} {
   }
   set rows {}
   foreach cell $dicorel::built_cells {
-    set rows [concat $rows [dicorel::report::between_points $keys(-lib_dir) $corners $cell]]
+    set written [lmap corner $corners {expr {$cell in [dicorel::written_cells $corner] ? $corner : [continue]}}]
+    if {$written ne ""} {
+      set rows [concat $rows [dicorel::report::between_points $keys(-lib_dir) $written $cell]]
+    }
   }
   set command [dicorel::report::command_line]
   if {[info exists keys(-note)]} {

@@ -15,8 +15,20 @@ namespace eval dicorel {
     sky130_fd_sc_hd__nand2_1
   }
   # Built cells and LVF cells
-  variable built_cells {sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__nand2_1}
+  variable built_cells {sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__dfrtp_4}
   variable lvf_cells {sky130_fd_sc_hd__dfxtp_1}
+
+  # Built cells left out of a corner's library (cell, then corners). Each
+  # stands in signoff/pending with its measured figure until it passes.
+  variable left_out {sky130_fd_sc_hd__dfrtp_4 cold}
+
+  # Delay points take periods on a whole ps and stop times on a whole 10 ps,
+  # and both on a whole ns for these cells (grain in ps). At dfrtp_4's
+  # slowest point (1.5 ns, 0.58 pF) ngspice 45 stops with "Timestep too
+  # small" exactly at a hot stop anywhere from 119.0 to 119.5 ns, where 120,
+  # 121, 125 and 130 ns run, and the cold period gives edge times of more
+  # digits than alterparam prints.
+  variable schedule_grains {sky130_fd_sc_hd__dfrtp_4 1000}
 
   # Instances of the test design's direct path, launch to capture
   variable direct_path {u_direct_launch u_direct_latch u_direct_capture}
@@ -38,6 +50,18 @@ namespace eval dicorel {
       hold {pin D related_pin CLK timing_type hold_rising table rise_constraint reference {1 2}}
     }
   }
+}
+
+# Built cells written at a corner
+proc dicorel::written_cells {corner} {
+  variable built_cells
+  variable left_out
+  set out {}
+  foreach cell $built_cells {
+    if {[dict exists $left_out $cell] && $corner in [dict get $left_out $cell]} { continue }
+    lappend out $cell
+  }
+  return $out
 }
 
 # LVF cells, all built

@@ -17,7 +17,11 @@ proc dicorel::lvf::allowed {timing_type} {
   if {![dict exists $dicorel::writer::sigma_types $kind]} {
     return {}
   }
-  return [list [dict get $dicorel::writer::tables $kind] [dict get $dicorel::writer::sigma_types $kind]]
+  set tables [dict get $dicorel::writer::tables $kind]
+  if {[dict exists $dicorel::writer::one_way_tables $timing_type]} {
+    set tables [dict get $dicorel::writer::one_way_tables $timing_type]
+  }
+  return [list $tables [dict get $dicorel::writer::sigma_types $kind]]
 }
 
 # Plain decimal numbers only, so hex, padding and NaN count as garbled

@@ -15,6 +15,7 @@ namespace eval dicorel::writer {
   # Table kind of each timing type
   variable kinds {
     combinational delay rising_edge delay falling_edge delay
+    clear delay preset delay
     setup_rising constraint setup_falling constraint
     hold_rising constraint hold_falling constraint
     recovery_rising constraint recovery_falling constraint
@@ -25,6 +26,11 @@ namespace eval dicorel::writer {
     delay {cell_rise cell_fall rise_transition fall_transition}
     constraint {rise_constraint fall_constraint}
     mpw {rise_constraint fall_constraint}
+  }
+  # Timing types whose output moves one way only
+  variable one_way_tables {
+    clear {cell_fall fall_transition}
+    preset {cell_rise rise_transition}
   }
   variable variables {
     delay {input_net_transition total_output_net_capacitance}
@@ -212,6 +218,7 @@ proc dicorel::writer::canonical_table {table dims where} {
 proc dicorel::writer::canonical_timing {timing cell pin names} {
   variable kinds
   variable tables
+  variable one_way_tables
   set related [need $timing related_pin "cell $cell pin $pin timing"]
   set type [need $timing timing_type "cell $cell pin $pin timing"]
   set where "cell $cell pin $pin timing from $related ($type)"
@@ -233,8 +240,12 @@ proc dicorel::writer::canonical_timing {timing cell pin names} {
   }
 
   set given [need $timing tables $where]
+  set allowed [dict get $tables $kind]
+  if {[dict exists $one_way_tables $type]} {
+    set allowed [dict get $one_way_tables $type]
+  }
   foreach name [dict keys $given] {
-    if {$name ni [dict get $tables $kind]} {
+    if {$name ni $allowed} {
       dicorel::fail 808 "$where: table $name does not belong to a $type group"
     }
   }
@@ -377,9 +388,19 @@ proc dicorel::writer::canonical_cell {cell} {
     foreach key {clocked_on next_state} {
       check_names [need $ff $key "$where ff"] $inputs "$where ff $key"
     }
-    known_keys $ff {state state_n clocked_on next_state} "$where ff"
-    dict set out ff [dict create state $state state_n $state_n \
+    known_keys $ff {state state_n clocked_on next_state clear preset} "$where ff"
+    set canonical_ff [dict create state $state state_n $state_n \
       clocked_on [dict get $ff clocked_on] next_state [dict get $ff next_state]]
+    foreach key {clear preset} {
+      if {[dict exists $ff $key]} {
+        dict set canonical_ff $key [check_names [dict get $ff $key] $inputs "$where ff $key"]
+      }
+    }
+    # Liberty wants clear_preset_var1 and clear_preset_var2 beside both.
+    if {[dict exists $canonical_ff clear] && [dict exists $canonical_ff preset]} {
+      dicorel::fail 808 "$where ff: clear and preset together are not written yet"
+    }
+    dict set out ff $canonical_ff
   }
 
   set canonical_pins {}
@@ -580,6 +601,11 @@ proc dicorel::writer::cell_text {cell templates} {
     append text "    ff (\"[dict get $ff state]\", \"[dict get $ff state_n]\") \{\n"
     append text "      clocked_on : \"[dict get $ff clocked_on]\";\n"
     append text "      next_state : \"[dict get $ff next_state]\";\n"
+    foreach key {clear preset} {
+      if {[dict exists $ff $key]} {
+        append text "      $key : \"[dict get $ff $key]\";\n"
+      }
+    }
     append text "    \}\n"
   }
 
@@ -769,8 +795,15 @@ proc dicorel::writer::read_back {path} {
     }
     dict set cell pg_pins $pg_pins
     foreach ff [dicorel::liberty::children $node group ff] {
-      dict set cell ff [dict create state [lindex $ff 2 0] state_n [lindex $ff 2 1] \
+      set flop [dict create state [lindex $ff 2 0] state_n [lindex $ff 2 1] \
         clocked_on [simple $ff clocked_on $path] next_state [simple $ff next_state $path]]
+      foreach key {clear preset} {
+        set value [dicorel::liberty::attr $ff $key]
+        if {$value ne "\x00"} {
+          dict set flop $key $value
+        }
+      }
+      dict set cell ff $flop
     }
 
     set pins {}

@@ -1,0 +1,156 @@
+source [file join [file dirname [info script]] common.tcl]
+
+set reset_cell sky130_fd_sc_hd__dfrtp_4
+set reset_ctx [dicorel::char::cell_context [dicorel::char::context hot] $reset_cell]
+set plain_ctx [dicorel::char::cell_context [dicorel::char::context hot] sky130_fd_sc_hd__dfxtp_1]
+
+################################################################
+# SIDE PINS AND SEARCH KINDS
+
+test reset-1.1 {the clear pin is held inactive, and D opposes the cleared level when the clear pin is searched} -body {
+  list [dicorel::char::flop_side_levels $reset_ctx CLK D] \
+    [dicorel::char::flop_side_levels $reset_ctx CLK RESET_B] \
+    [dicorel::char::flop_side_levels $plain_ctx CLK D] \
+    [dicorel::char::flop_side_lines $reset_ctx {CLK RESET_B Q}]
+} -result {{RESET_B 1} {D 1} {} {VSIDE_d d 0 1.8}}
+
+test reset-1.2 {a clear that is not one pin or its inverse fails, as does a cell whose kit lists no recovery} -body {
+  set ctx $reset_ctx
+  dict set ctx view ff clear {!(RESET_B&D)}
+  list [error_code {dicorel::char::flop_side_levels $ctx CLK D}] [error_code {dicorel::char::clear_pin $ctx}] \
+    [error_code {dicorel::char::clear_checks $plain_ctx CLK D}] \
+    [dicorel::char::clear_checks $reset_ctx CLK RESET_B]
+} -result {662 662 663 {recovery_rising rise_constraint removal_rising rise_constraint}}
+
+test reset-1.3 {a removal search never takes probes, as its rule has no delay to guess from; recovery does} -body {
+  set removal [dicorel::char::search_entry $reset_ctx {CLK RESET_B Q} 101 removal_rising rise_constraint 0.01 0.01 0.0005 0.2 0.01]
+  set recovery [dicorel::char::search_entry $reset_ctx {CLK RESET_B Q} 101 recovery_rising rise_constraint 0.01 0.01 0.0005 -0.2 0.01]
+  list [dict get $removal mode] [dict get $removal rule] [dict get $recovery mode] [dict get $recovery rule]
+} -result {1 1 2 0}
+
+test reset-1.4 {the clear and rule 1 blocks appear only in the decks that use them} -body {
+  set plain [dicorel::char::constraint_job $plain_ctx {CLK D Q} 0.0005 hold_rising rise_constraint]
+  set removal [dicorel::char::constraint_job $reset_ctx {CLK RESET_B Q} 0.0005 removal_rising rise_constraint]
+  set clear [dicorel::char::clear_job $reset_ctx {CLK RESET_B Q}]
+  set out {}
+  foreach job [list $plain $removal $clear] {
+    lappend out [regexp -line {^compose rules values} [dict get $job deck]] \
+      [regexp {CLEAR POINT} [dict get $job deck]]
+  }
+  set out
+} -result {0 0 1 0 0 1}
+
+test reset-1.5 {dfrtp_4's delay points take whole ns periods and stops, and every edge passes six digits at both corners} -body {
+  set bad {}
+  foreach corner {hot cold} {
+    set ctx [dicorel::char::cell_context [dicorel::char::context $corner] $reset_cell]
+    foreach job [list [dicorel::char::clk_to_q_job $ctx {CLK D Q}] [dicorel::char::clear_job $ctx {CLK RESET_B Q}]] {
+      foreach entry [dict get $job entries] {
+        foreach key {first_rise stop} {
+          set ns [expr {[dict get $entry $key]/1e-9}]
+          if {abs($ns - round($ns)) > 1e-6} {
+            lappend bad "$corner [dict get $entry label] $key"
+          }
+        }
+      }
+    }
+  }
+  set first [lindex [dict get [dicorel::char::clk_to_q_job $plain_ctx {CLK D Q}] entries] 0]
+  list $bad [expr {abs([dict get $first first_rise]/1e-9 - round([dict get $first first_rise]/1e-9)) > 1e-6}]
+} -result {{} 1}
+
+################################################################
+# COMMITTED TABLES AGAINST PLAIN WAVEFORMS
+
+proc committed_reset_table {pin related timing_type table} {
+  set file [file join $dicorel::root lib dicorel_tt_100C_1v80.lib]
+  set cell [dicorel::char::committed_cell $file sky130_fd_sc_hd__dfrtp_4]
+  dict get [dicorel::liberty::find_table $cell $pin $related $timing_type $table] values
+}
+
+# One transient with plain waveforms from the operating point in clear: D
+# high, RESET_B rises with its 50% point at release, and the one clock edge
+# starts at 10 ns. Q is read at the end and 1.1 clock to Q delays after the
+# edge.
+proc reset_run {name release cslew rslew check_delay} {
+  set ctx $::reset_ctx
+  set share [dict get $ctx ramp_share]
+  set vdd [dict get $ctx vdd]
+  set rc [expr {$cslew*1e-9/$share}]
+  set rr [expr {$rslew*1e-9/$share}]
+  set edge 10e-9
+  set clock [list 0 0 $edge 0 [expr {$edge + $rc}] $vdd]
+  set start [expr {$release - $rr/2}]
+  set reset [list 0 0 $start 0 [expr {$start + $rr}] $vdd]
+  set params [dict create cell [dict get $ctx cell] corner hot models [dict get $ctx models] \
+    netlist [dict get $ctx netlist] temp [dict get $ctx temp] vdd $vdd pins [dict get $ctx pins] \
+    data_node reset_b side_sources "VSIDE_d d 0 $vdd" \
+    clock_pwl [join $clock " "] data_pwl [join $reset " "] load 0.5f tstep 2p tstop 16n \
+    t_end 15.9n t_edge [format %g $edge] t_check [format %g [expr {$edge + $rc/2 + $check_delay}]]]
+  return [dict create name test/reset/$name section tt expect {q_end q_before q_after} \
+            deck [dicorel::deck::expand capture_check $params]]
+}
+
+proc reset_levels {results name} {
+  set r [dict get $results test/reset/$name]
+  list [expr {[lindex [dict get $r q_end] 0] > 0.9}] [expr {[lindex [dict get $r q_after] 0] > 0.9}]
+}
+
+# At CLK 10 ps and RESET_B 10 ps from the committed hot tables
+set reset_edge_mid [expr {10e-9 + 0.01e-9/0.6/2}]
+set reset_check [expr {1.1*[lindex [committed_reset_table Q CLK rising_edge cell_rise] 0 0]*1e-9}]
+
+test reset-2.1 {recovery: RESET_B released 5 ps before the table's time lets Q take D, 30 ps after it does not} -body {
+  set recovery [expr {[lindex [committed_reset_table RESET_B CLK recovery_rising rise_constraint] 0 0]*1e-9}]
+  set jobs [list [reset_run recovery_pass [expr {$reset_edge_mid - $recovery - 5e-12}] 0.01 0.01 $reset_check] \
+                 [reset_run recovery_fail [expr {$reset_edge_mid - $recovery + 30e-12}] 0.01 0.01 $reset_check]]
+  set results [dicorel::run::batch $jobs]
+  list [reset_levels $results recovery_pass] [expr {[reset_levels $results recovery_fail] ne "1 1"}]
+} -result {{1 1} 1}
+
+test reset-2.2 {removal: RESET_B released 5 ps after the table's time keeps Q cleared, 30 ps before it does not} -body {
+  set removal [expr {[lindex [committed_reset_table RESET_B CLK removal_rising rise_constraint] 0 0]*1e-9}]
+  set jobs [list [reset_run removal_pass [expr {$reset_edge_mid + $removal + 5e-12}] 0.01 0.01 $reset_check] \
+                 [reset_run removal_fail [expr {$reset_edge_mid + $removal - 30e-12}] 0.01 0.01 $reset_check]]
+  set results [dicorel::run::batch $jobs]
+  list [reset_levels $results removal_pass] [expr {[reset_levels $results removal_fail] ne "0 0"}]
+} -result {{0 0} 1}
+
+# Grid point 4,4 of the clear arc: RESET_B 0.1225 ns, 0.01705 pF on the
+# kit's indices
+test reset-2.3 {RESET_B to Q from a deck of its own agrees within 2% with the table, and not with CLK to Q fall} -body {
+  set ctx $reset_ctx
+  set slew [lindex [dict get [dicorel::liberty::find_table [dict get $ctx kit_cell] Q RESET_B clear cell_fall] index_1] 3]
+  set load [lindex [dict get [dicorel::liberty::find_table [dict get $ctx kit_cell] Q RESET_B clear cell_fall] index_2] 3]
+  set text [string map [list %{models} [dict get $ctx models] %{netlist} [dict get $ctx netlist] \
+                          %{temp} [dict get $ctx temp] %{vdd} [dict get $ctx vdd] \
+                          %{ramp} [format %g [expr {$slew*1e-9/[dict get $ctx ramp_share]}]] \
+                          %{load} [format %g [expr {$load*1e-12}]] %{pins} [dict get $ctx pins]] \
+             [dicorel::read_file [file join $::cases reset clear_point.sp]]]
+  set job [dict create name test/reset/clear_point section tt expect {clear_fall q_before} deck $text]
+  set values [dict get [dicorel::run::batch [list $job]] test/reset/clear_point]
+  set own [expr {[lindex [dict get $values clear_fall] 0]*1e9}]
+  set table [lindex [committed_reset_table Q RESET_B clear cell_fall] 3 3]
+  set clock [lindex [committed_reset_table Q CLK rising_edge cell_fall] 3 3]
+  list [expr {[lindex [dict get $values q_before] 0] > 0.9*[dict get $ctx vdd]}] \
+    [expr {abs($own - $table) < 0.02*$table}] [expr {abs($own - $clock) > 0.02*$own}]
+} -result {1 1 1}
+
+################################################################
+# NGSPICE DEFECT KEPT REPRODUCED
+
+# dfrtp_4's slowest CLK to Q point (hot, 1.5 ns, 0.58137 pF) on a whole ps
+# period stops at 119.4 ns, where ngspice 45 ends the run with "Timestep
+# too small" at the stop time itself; the whole ns schedule runs. A fixed
+# ngspice passes the first job, and this test then fails.
+test reset-3.1 {ngspice stops at a 119.4 ns stop of the slowest point and runs at the whole ns one} -body {
+  set points {{1.5} {0.58137}}
+  set grains $dicorel::schedule_grains
+  dict set dicorel::schedule_grains $reset_cell 1
+  set fine [dicorel::char::clk_to_q_job $reset_ctx {CLK D Q} $points clk_to_q_whole_ps]
+  set dicorel::schedule_grains $grains
+  set whole [dicorel::char::clk_to_q_job $reset_ctx {CLK D Q} $points clk_to_q_whole_ns]
+  set stops [list [dict get [lindex [dict get $fine entries] 0] stop] [dict get [lindex [dict get $whole entries] 0] stop]]
+  list [format %.4g [lindex $stops 0]] [error_code {dicorel::run::batch [list $fine]}] \
+    [format %.4g [lindex $stops 1]] [error_code {dicorel::run::batch [list $whole]}]
+} -result {1.194e-07 505 1.21e-07 ok}

@@ -15,7 +15,12 @@ in the kit's listed states, and LVF sigma of the CLK to Q, setup and hold
 tables from mismatch Monte Carlo. sky130_fd_sc_hd__nand2_1, the gate of
 c17, is in our Liberty too with nominal tables only: A to Y and B to Y on
 the kit's 7x7 indices, pin capacitance by edge and leakage in the kit's
-four states. Everything else of the plan stands in `signoff/pending`.
+four states. sky130_fd_sc_hd__dfrtp_4 is in our hot Liberty with nominal
+tables only: CLK to Q, RESET_B to Q (`clear`), setup and hold of D,
+recovery and removal of RESET_B, minimum pulse width of CLK and of RESET_B,
+pin capacitances and leakage. It is left out of the cold Liberty, where its
+tables sit 13.4% from the kit's at the median. Everything else of the plan
+stands in `signoff/pending`.
 
 | corner | kit Liberty | models | VDD (V) | temperature (C) |
 |---|---|---|---|---|
@@ -25,7 +30,7 @@ four states. Everything else of the plan stands in `signoff/pending`.
 ## Commands
 
 ```
-make          # main job: dfxtp_1 and nand2_1 at both corners into build/lib
+make          # main job: dfxtp_1, nand2_1 and dfrtp_4 into build/lib
 make test     # unit tests, main job, c17 per-arc and per-path tables, signoff on build/lib
 ```
 
@@ -107,13 +112,16 @@ rows are by cell.
 
 | figure | hot | cold | run |
 |---|---|---|---|
-| median error against the kit's delay and slew tables, dfxtp_1 and nand2_1 | 6.19% | 7.36% | `make signoff-report`, `reports/signoff_arcs.md` |
+| median error against the kit's delay and slew tables, every cell of the corner | 4.88% | 7.36% | `make signoff-report`, `reports/signoff_arcs.md` |
 | dfxtp_1, worst grid-point error, delay and slew | 0.43% (0.10 ps) | -0.25% (-3.52 ps) | same |
 | dfxtp_1, worst between-point error, signoff's point | -1.43% (-6.96 ps) | -1.35% (-13.98 ps) | same |
 | dfxtp_1, worst between-point error in size, all 36 midpoints | 1.53% (7.29 ps) | 1.97% (26.80 ps) | `make report`, `reports/between_points.md` |
 | nand2_1, worst grid-point error, delay and slew | -0.41% (-0.27 ps) | -0.45% (-8.33 ps) | `make signoff-report`, `reports/signoff_arcs.md` |
 | nand2_1, worst between-point error, signoff's points | -3.73% (-12.07 ps) | -3.78% (-22.19 ps) | same |
 | nand2_1, worst between-point error in size, all 36 midpoints of both arcs | 5.49% (17.63 ps), cell_fall of A to Y | 7.17% (24.02 ps), cell_fall of A to Y | `make report`, `reports/between_points.md` |
+| dfrtp_4 (hot only), median error against the kit's delay and slew tables | 3.10% | left out at 13.4% | signoff's `models/reference.CORNER.csv` of the same run |
+| dfrtp_4, worst grid-point error, delay and slew | 2.18% (1.20 ps), slew of RESET_B to Q | | `make signoff-report`, `reports/signoff_arcs.md` |
+| dfrtp_4, worst between-point error, signoff's points | 3.54% (6.59 ps), slew of RESET_B to Q | | same |
 | full build of dfxtp_1 by name, 7 workers, empty run cache | 3662 s wall, 2220 runs, 24,680 s of ngspice at both corners together, of which the full Monte Carlo 3366 s wall, 2000 runs, 22,886 s of ngspice | | `make lib CELLS=sky130_fd_sc_hd__dfxtp_1` at commit 2a20534, `reports/lib_build/sky130_fd_sc_hd__dfxtp_1.md`, and `reports/lib_build.md` as committed at 1b7901c (later builds rewrite it) |
 
 Errors are the table's value less ngspice's. The arcs limit is 5% or 2 ps,
@@ -203,24 +211,38 @@ the seed rule's bounds around ours (`signoff run`, spec check).
 The test design in `tests/cases/c17/` puts c17 between launch, latch, clock
 gate and capture registers. Its 56 arcs and edges are measured in 36 decks a
 corner (28 from `write_path_spice`, 8 of our own template), which took 243 s
-of ngspice at hot and 227 s at cold in `make per-arc`, nearly all simulated
-in that run (33 and 34 decks) on 6 workers.
+of ngspice at hot and 227 s at cold in an earlier `make per-arc`, nearly all
+simulated in that run (33 and 34 decks) on 6 workers.
 Errors are report_dcalc less ngspice, medians and worst over each class
-and edge (`reports/per_arc.md`, same run):
+and edge (`reports/per_arc.md`, made again with dfrtp_4 in our hot Liberty):
 
 | class | hot, kit | cold, kit | hot, ours | cold, ours |
 |---|---|---|---|---|
 | combinational, rise | -14.6%, worst -21.2% | -4.8%, worst -12.8% | -4.7%, worst -7.8% | -5.9%, worst -12.2% |
 | combinational, fall | -6.2%, worst -12.8% | 15.7%, worst 24.2% | -0.3%, worst -4.4% | -1.1%, worst -6.1% |
-| clock to Q, rise | -1.4%, worst -5.2% | 18.7%, worst 21.8% | 0.5%, worst 0.9% | 0.2%, worst 0.3% |
-| clock to Q, fall | -3.8%, worst -5.6% | -1.2%, worst 18.4% | 0.4%, worst 1.2% | 0.0%, worst 0.4% |
+| clock to Q, rise | -1.4%, worst -5.2% | 18.7%, worst 21.8% | 0.4%, worst 0.9% | 0.2%, worst 0.3% |
+| clock to Q, fall | -3.8%, worst -5.6% | -1.2%, worst 18.4% | 0.3%, worst 1.2% | 0.0%, worst 0.4% |
+| reset, fall | 0.4%, worst 0.7% | 28.3%, worst 28.6% | 0.6%, worst 1.0% | (kit's) |
 
-The kit's misses are findings and stand in the report. Ours holds dfxtp_1
-and nand2_1. Its misses are rising outputs of nand2_1 in the circuit, up
-to -7.8% at hot and -12.2% at cold, where ngspice is slower than our table.
-The input of such a gate in the circuit is another gate's output, not the
-straight ramp of characterisation. The per-path results, which are not
-built yet, judge whole paths against the 10% path gate.
+The kit's misses are findings and stand in the report. Ours holds dfxtp_1,
+nand2_1 and, at hot, dfrtp_4. Its misses are rising outputs of nand2_1 in
+the circuit, up to -7.8% at hot and -12.2% at cold, where ngspice is slower
+than our table. The input of such a gate in the circuit is another gate's
+output, not the straight ramp of characterisation.
+
+### Per-path results of c17
+
+`make per-path` writes `reports/per_path.md`: every register-to-register
+path chosen (the worst three of each launch edge and check, the direct path
+and, with our Liberty, every path that runs only through our cells) with
+STA's arrival, required time and slack beside ngspice's, and the error on
+the path delay. With our Liberty, 76 rows run only through our cells (48 at
+hot, where dfrtp_4 is ours, and 28 at cold). The worst is -3.18% (cold,
+hold, u_n3 to u_latch/D), within the 10% path gate, so the normalised
+driver waveform was not needed. The kit's worst is 21.65% (cold, u_direct_launch
+to u_direct_latch/D rising, the kit's dfxtp_1). A first full run with
+an empty cache simulated 40 path decks and 14 capture clock decks in 297 s
+of ngspice on 6 workers.
 
 ## Layout
 

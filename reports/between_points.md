@@ -32,3 +32,7 @@ signoff's arcs check is 5% or 2 ps, whichever is larger.
 | sky130_fd_sc_hd__nand2_1 | cold | B-Y | cell_fall | 36 | 5.90 | 41.15 | slew 2.979 ns, load 0.006919 pF |
 | sky130_fd_sc_hd__nand2_1 | cold | B-Y | rise_transition | 36 | 5.97 | 71.87 | slew 2.979 ns, load 0.05662 pF |
 | sky130_fd_sc_hd__nand2_1 | cold | B-Y | fall_transition | 36 | 3.41 | 54.00 | slew 2.979 ns, load 0.1619 pF |
+| sky130_fd_sc_hd__dfrtp_4 | hot | CLK-Q | cell_rise | 36 | 1.51 | 9.63 | slew 0.988 ns, load 0.0307 pF |
+| sky130_fd_sc_hd__dfrtp_4 | hot | CLK-Q | cell_fall | 36 | 1.61 | 12.89 | slew 0.988 ns, load 0.09956 pF |
+| sky130_fd_sc_hd__dfrtp_4 | hot | CLK-Q | rise_transition | 36 | 1.45 | 1.02 | slew 0.08067 ns, load 0.009468 pF |
+| sky130_fd_sc_hd__dfrtp_4 | hot | CLK-Q | fall_transition | 36 | 1.69 | 1.77 | slew 0.1859 ns, load 0.0307 pF |

@@ -1,6 +1,6 @@
 # Library build
 
-The library was made by make lib CELLS="sky130_fd_sc_hd__nand2_1" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__nand2_1"), at commit 22232ec.
+The library was made by make lib CELLS="sky130_fd_sc_hd__dfrtp_4" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__dfrtp_4"), at commit 9e81634 with uncommitted changes.
 Corners hot, cold, written to lib/dicorel_tt_100C_1v80.lib, lib/dicorel_ss_n40C_1v60.lib.
 Every built cell's nominal tables come from this build.
 
@@ -8,14 +8,15 @@ Every built cell's nominal tables come from this build.
 |---|---|---|
 | sky130_fd_sc_hd__dfxtp_1 | made by make lib CELLS="sky130_fd_sc_hd__dfxtp_1" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__dfxtp_1"), at commit 2a20534 | written at hot, written at cold |
 | sky130_fd_sc_hd__nand2_1 | none | none, as the cell is not listed in dicorel::lvf_cells; nominal tables only |
+| sky130_fd_sc_hd__dfrtp_4 | none | none, as the cell is not listed in dicorel::lvf_cells; nominal tables only |
 
 | figure | value |
 |---|---|
-| wall time (s) | 26 |
-| workers | 6 |
-| runs simulated | 10 |
-| runs taken from the cache | 220 |
-| ngspice time, all runs (s) | 35 |
+| wall time (s) | 76 |
+| workers | 8 |
+| runs simulated | 2 |
+| runs taken from the cache | 243 |
+| ngspice time, all runs (s) | 111 |
 
 Runs taken from the cache are not timed again, so the times below are those of the runs simulated.
 
@@ -56,26 +57,10 @@ CI figures and make lib's seed rule:
 
 | corner | run | runs | ngspice (s) | mean (s) | longest (s) |
 |---|---|---|---|---|---|
-| cold | A.Y | 1 | 9 | 8.99 | 9.0 |
-| cold | B.Y | 1 | 11 | 10.55 | 10.6 |
-| cold | capacitance.A | 1 | 1 | 0.63 | 0.6 |
-| cold | capacitance.B | 1 | 1 | 0.78 | 0.8 |
-| cold | leakage | 1 | 0 | 0.50 | 0.5 |
-| hot | A.Y | 1 | 6 | 6.00 | 6.0 |
-| hot | B.Y | 1 | 6 | 5.61 | 5.6 |
-| hot | capacitance.A | 1 | 1 | 0.75 | 0.8 |
-| hot | capacitance.B | 1 | 1 | 0.51 | 0.5 |
-| hot | leakage | 1 | 0 | 0.50 | 0.5 |
+| hot | recovery_rising.rise_constraint | 1 | 53 | 52.86 | 52.9 |
+| hot | removal_rising.rise_constraint | 1 | 58 | 57.97 | 58.0 |
 
 | slowest runs | seconds |
 |---|---|
-| cold/sky130_fd_sc_hd__nand2_1/B.Y | 10.6 |
-| cold/sky130_fd_sc_hd__nand2_1/A.Y | 9.0 |
-| hot/sky130_fd_sc_hd__nand2_1/A.Y | 6.0 |
-| hot/sky130_fd_sc_hd__nand2_1/B.Y | 5.6 |
-| cold/sky130_fd_sc_hd__nand2_1/capacitance.B | 0.8 |
-| hot/sky130_fd_sc_hd__nand2_1/capacitance.A | 0.8 |
-| cold/sky130_fd_sc_hd__nand2_1/capacitance.A | 0.6 |
-| hot/sky130_fd_sc_hd__nand2_1/capacitance.B | 0.5 |
-| cold/sky130_fd_sc_hd__nand2_1/leakage | 0.5 |
-| hot/sky130_fd_sc_hd__nand2_1/leakage | 0.5 |
+| hot/sky130_fd_sc_hd__dfrtp_4/removal_rising.rise_constraint | 58.0 |
+| hot/sky130_fd_sc_hd__dfrtp_4/recovery_rising.rise_constraint | 52.9 |

@@ -158,24 +158,30 @@ Misses of the kit's Liberty are findings. They are listed here and fail nothing.
 | g16 (nand2_1) | 6.85 | B to Y | rise | 104.7 | 113.5 | -7.75 |
 | g23 (nand2_1) | 3.27 | A to Y | fall | 67.3 | 69.4 | -2.92 |
 | g11 (nand2_1) | 6.85 | A to Y | rise | 85.9 | 87.7 | -2.07 |
-| g16 (nand2_1) | 6.56 | B to Y | fall | 89.4 | 88.2 | 1.40 |
-| g23 (nand2_1) | 3.38 | A to Y | rise | 72.2 | 78.1 | -7.56 |
-| g11 (nand2_1) | 6.45 | B to Y | fall | 78.9 | 77.3 | 2.11 |
-| g11 (nand2_1) | 6.85 | B to Y | rise | 97.1 | 97.6 | -0.50 |
-| g16 (nand2_1) | 6.56 | A to Y | fall | 76.5 | 76.1 | 0.57 |
-| g16 (nand2_1) | 6.85 | A to Y | rise | 89.3 | 89.0 | 0.34 |
+| g16 (nand2_1) | 6.56 | B to Y | fall | 89.5 | 88.2 | 1.48 |
+| g23 (nand2_1) | 3.38 | A to Y | rise | 72.2 | 78.1 | -7.55 |
+| u_n6 (dfrtp_4) | 3.92 | CLK to Q | rise | 421.0 | 421.0 | 0.00 |
+| g11 (nand2_1) | 6.45 | B to Y | fall | 79.2 | 77.3 | 2.55 |
+| u_n6 (dfrtp_4) | 3.72 | CLK to Q | fall | 501.4 | 501.5 | -0.01 |
+| g11 (nand2_1) | 6.85 | B to Y | rise | 99.0 | 97.6 | 1.37 |
+| u_n2 (dfrtp_4) | 3.92 | CLK to Q | rise | 421.0 | 420.8 | 0.05 |
+| g16 (nand2_1) | 6.56 | A to Y | fall | 76.9 | 76.1 | 1.15 |
+| u_n2 (dfrtp_4) | 3.84 | CLK to Q | fall | 501.9 | 501.4 | 0.10 |
+| g16 (nand2_1) | 6.85 | A to Y | rise | 91.0 | 89.0 | 2.34 |
 | u_n7 (dfxtp_1) | 3.92 | CLK to Q | rise | 328.5 | 327.0 | 0.46 |
 | g19 (nand2_1) | 3.72 | A to Y | fall | 59.9 | 62.7 | -4.36 |
-| g23 (nand2_1) | 3.38 | B to Y | rise | 71.6 | 77.3 | -7.31 |
+| g23 (nand2_1) | 3.38 | B to Y | rise | 71.7 | 77.3 | -7.29 |
 | u_n7 (dfxtp_1) | 3.84 | CLK to Q | fall | 334.3 | 332.8 | 0.45 |
 | g19 (nand2_1) | 3.92 | A to Y | rise | 60.9 | 61.9 | -1.71 |
 | g23 (nand2_1) | 3.27 | B to Y | fall | 62.1 | 60.8 | 1.99 |
-| g19 (nand2_1) | 3.72 | B to Y | fall | 71.1 | 71.3 | -0.31 |
+| g19 (nand2_1) | 3.72 | B to Y | fall | 71.1 | 71.3 | -0.22 |
 | g19 (nand2_1) | 3.92 | B to Y | rise | 84.7 | 91.6 | -7.56 |
 | g22 (nand2_1) | 3.15 | B to Y | fall | 67.4 | 66.7 | 1.02 |
-| g22 (nand2_1) | 3.31 | B to Y | rise | 80.1 | 86.9 | -7.81 |
+| g22 (nand2_1) | 3.31 | B to Y | rise | 80.2 | 86.9 | -7.80 |
 | u_direct_launch (dfxtp_1) | 3.27 | CLK to Q | fall | 331.5 | 330.6 | 0.28 |
 | u_direct_launch (dfxtp_1) | 3.38 | CLK to Q | rise | 324.6 | 323.0 | 0.50 |
+| u_n2 (dfrtp_4) | 3.84 | RESET_B to Q | fall | 317.9 | 314.9 | 0.95 |
+| u_n6 (dfrtp_4) | 3.72 | RESET_B to Q | fall | 317.4 | 316.9 | 0.17 |
 
 ### Histograms
 
@@ -183,12 +189,13 @@ Arcs per error bin (%).
 
 | class | edge | < -10 | -10 to -5 | -5 to -2 | -2 to 0 | 0 to 2 | 2 to 5 | 5 to 10 | >= 10 |
 |---|---|---|---|---|---|---|---|---|---|
-| combinational | rise | 0 | 6 | 2 | 3 | 1 | 0 | 0 | 0 |
+| combinational | rise | 0 | 6 | 2 | 2 | 1 | 1 | 0 | 0 |
 | combinational | fall | 0 | 0 | 4 | 3 | 4 | 1 | 0 | 0 |
-| clock to Q | rise | 0 | 0 | 0 | 0 | 4 | 0 | 0 | 0 |
-| clock to Q | fall | 0 | 0 | 0 | 0 | 4 | 0 | 0 | 0 |
+| clock to Q | rise | 0 | 0 | 0 | 0 | 6 | 0 | 0 | 0 |
+| clock to Q | fall | 0 | 0 | 0 | 1 | 5 | 0 | 0 | 0 |
+| reset | fall | 0 | 0 | 0 | 0 | 2 | 0 | 0 | 0 |
 
-Plots: `build/correlate/plots/hot_dicorel_tt_100C_1v80_combinational_rise.png` `build/correlate/plots/hot_dicorel_tt_100C_1v80_combinational_fall.png` `build/correlate/plots/hot_dicorel_tt_100C_1v80_clock_to_q_rise.png` `build/correlate/plots/hot_dicorel_tt_100C_1v80_clock_to_q_fall.png`
+Plots: `build/correlate/plots/hot_dicorel_tt_100C_1v80_combinational_rise.png` `build/correlate/plots/hot_dicorel_tt_100C_1v80_combinational_fall.png` `build/correlate/plots/hot_dicorel_tt_100C_1v80_clock_to_q_rise.png` `build/correlate/plots/hot_dicorel_tt_100C_1v80_clock_to_q_fall.png` `build/correlate/plots/hot_dicorel_tt_100C_1v80_reset_fall.png`
 
 ### Misses
 
@@ -196,19 +203,20 @@ Plots: `build/correlate/plots/hot_dicorel_tt_100C_1v80_combinational_rise.png` `
 |---|---|---|---|---|
 | g22 (nand2_1) | A to Y | rise | -6.91 | -4.8 |
 | g16 (nand2_1) | B to Y | rise | -7.75 | -8.8 |
-| g23 (nand2_1) | A to Y | rise | -7.56 | -5.9 |
-| g23 (nand2_1) | B to Y | rise | -7.31 | -5.6 |
+| g23 (nand2_1) | A to Y | rise | -7.55 | -5.9 |
+| g23 (nand2_1) | B to Y | rise | -7.29 | -5.6 |
 | g19 (nand2_1) | B to Y | rise | -7.56 | -6.9 |
-| g22 (nand2_1) | B to Y | rise | -7.81 | -6.8 |
+| g22 (nand2_1) | B to Y | rise | -7.80 | -6.8 |
 
 ### Medians and worst errors
 
 | class | edge | arcs | median (%) | worst (%) | worst (ps) | worst arc |
 |---|---|---|---|---|---|---|
-| combinational | rise | 12 | -4.68 | -7.81 | -6.8 | g22 B to Y |
-| combinational | fall | 12 | -0.33 | -4.36 | -2.7 | g19 A to Y |
-| clock to Q | rise | 4 | 0.48 | 0.91 | 3.1 | u_n3 CLK to Q |
-| clock to Q | fall | 4 | 0.37 | 1.24 | 4.2 | u_n3 CLK to Q |
+| combinational | rise | 12 | -4.68 | -7.80 | -6.8 | g22 B to Y |
+| combinational | fall | 12 | -0.28 | -4.36 | -2.7 | g19 A to Y |
+| clock to Q | rise | 6 | 0.40 | 0.91 | 3.1 | u_n3 CLK to Q |
+| clock to Q | fall | 6 | 0.25 | 1.24 | 4.2 | u_n3 CLK to Q |
+| reset | fall | 2 | 0.56 | 0.95 | 3.0 | u_n2 RESET_B to Q |
 
 ## cold, sky130_fd_sc_hd__ss_n40C_1v60 (kit)
 
@@ -425,5 +433,5 @@ Plots: `build/correlate/plots/cold_dicorel_ss_n40C_1v60_combinational_rise.png` 
 
 ## Decks
 
-- hot: 36 decks (28 from write_path_spice, 8 of our own), 33 simulated in this run with 243 s of ngspice, 3 taken from the cache
-- cold: 36 decks (28 from write_path_spice, 8 of our own), 34 simulated in this run with 227 s of ngspice, 2 taken from the cache
+- hot: 36 decks (28 from write_path_spice, 8 of our own), 4 simulated in this run with 35 s of ngspice, 32 taken from the cache
+- cold: 36 decks (28 from write_path_spice, 8 of our own), 19 simulated in this run with 113 s of ngspice, 17 taken from the cache

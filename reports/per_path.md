@@ -21,8 +21,8 @@ our cells, which the path gate holds to 10%. Times are in ns.
 | hot | kit | rise | hold | 4 | -5.70 | -26.0 | u_n7 to u_latch/D fall |
 | hot | kit | fall | setup | 3 | -5.23 | -19.3 | u_direct_latch to u_direct_capture/D fall |
 | hot | kit | fall | hold | 3 | -5.23 | -19.3 | u_direct_latch to u_direct_capture/D fall |
-| hot | ours | rise | setup | 16 | -4.20 | -32.1 | u_n6 to u_latch/D rise |
-| hot | ours | rise | hold | 14 | -2.33 | -14.4 | u_n3 to u_latch/D fall |
+| hot | ours | rise | setup | 24 | -1.64 | -10.1 | u_n3 to u_latch/D fall |
+| hot | ours | rise | hold | 24 | -2.30 | -14.2 | u_n3 to u_latch/D fall |
 | hot | ours | fall | setup | 3 | -5.23 | -19.3 | u_direct_latch to u_direct_capture/D fall |
 | hot | ours | fall | hold | 3 | -5.23 | -19.3 | u_direct_latch to u_direct_capture/D fall |
 | cold | kit | rise | setup | 4 | 21.65 | 123.9 | u_direct_launch to u_direct_latch/D rise |
@@ -57,18 +57,26 @@ our cells, which the path gate holds to 10%. Times are in ns.
 
 | check | launch | startpoint | endpoint | chosen as | STA arrival | STA required | STA slack | ngspice arrival | ngspice required | ngspice slack | STA delay | ngspice delay | error (%) | error (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| setup | rise | u_n6 | u_latch/D rise | worst | 0.7341 | 2.5697 | 1.8356 | 0.7662 | 2.5730 | 1.8068 | 0.7341 | 0.7662 | -4.20 | -32.1 |
+| setup | rise | u_n6 | u_latch/D rise | worst, our cells | 0.7620 | 2.5697 | 1.8077 | 0.7662 | 2.5730 | 1.8068 | 0.7620 | 0.7662 | -0.55 | -4.2 |
+| setup | rise | u_n6 | u_latch/D rise | our cells | 0.7432 | 2.5697 | 1.8265 | 0.7483 | 2.5730 | 1.8248 | 0.7432 | 0.7483 | -0.68 | -5.1 |
+| setup | rise | u_n6 | u_latch/D fall | our cells | 0.6723 | 2.5697 | 1.8974 | 0.6796 | 2.5730 | 1.8934 | 0.6723 | 0.6796 | -1.07 | -7.3 |
+| setup | rise | u_n2 | u_latch/D fall | our cells | 0.6602 | 2.5697 | 1.9095 | 0.6582 | 2.5730 | 1.9148 | 0.6602 | 0.6582 | 0.30 | 2.0 |
+| setup | rise | u_n6 | u_latch/D fall | our cells | 0.6470 | 2.5697 | 1.9227 | 0.6522 | 2.5730 | 1.9208 | 0.6470 | 0.6522 | -0.80 | -5.2 |
 | setup | rise | u_n3 | u_latch/D fall | our cells | 0.6065 | 2.5697 | 1.9632 | 0.6166 | 2.5730 | 1.9564 | 0.6065 | 0.6166 | -1.64 | -10.1 |
-| setup | rise | u_n3 | u_latch/D rise | our cells | 0.5943 | 2.5697 | 1.9754 | 0.5966 | 2.5730 | 1.9765 | 0.5943 | 0.5966 | -0.38 | -2.3 |
+| setup | rise | u_n3 | u_latch/D rise | our cells | 0.5944 | 2.5697 | 1.9753 | 0.5966 | 2.5730 | 1.9765 | 0.5944 | 0.5966 | -0.36 | -2.2 |
 | setup | rise | u_n3 | u_latch/D fall | our cells | 0.5812 | 2.5697 | 1.9885 | 0.5898 | 2.5730 | 1.9832 | 0.5812 | 0.5898 | -1.47 | -8.6 |
-| setup | rise | u_n3 | u_latch/D rise | our cells | 0.5754 | 2.5697 | 1.9943 | 0.5786 | 2.5730 | 1.9944 | 0.5754 | 0.5786 | -0.56 | -3.2 |
+| setup | rise | u_n3 | u_latch/D rise | our cells | 0.5755 | 2.5697 | 1.9942 | 0.5786 | 2.5730 | 1.9944 | 0.5755 | 0.5786 | -0.54 | -3.1 |
+| setup | rise | u_n2 | u_latch/D rise | our cells | 0.5701 | 2.5697 | 1.9995 | 0.5743 | 2.5730 | 1.9987 | 0.5701 | 0.5743 | -0.74 | -4.2 |
 | setup | rise | u_n7 | u_latch/D rise | our cells | 0.4601 | 2.5697 | 2.1096 | 0.4670 | 2.5730 | 2.1061 | 0.4601 | 0.4670 | -1.47 | -6.9 |
 | setup | rise | u_n7 | u_latch/D fall | our cells | 0.4572 | 2.5697 | 2.1124 | 0.4556 | 2.5730 | 2.1174 | 0.4572 | 0.4556 | 0.36 | 1.6 |
 | setup | rise | u_direct_launch | u_direct_latch/D fall | worst, direct, our cells | 0.3315 | 2.5697 | 2.2381 | 0.3306 | 2.5730 | 2.2424 | 0.3315 | 0.3306 | 0.27 | 0.9 |
 | setup | rise | u_direct_launch | u_direct_latch/D rise | direct, our cells | 0.3246 | 2.5697 | 2.2450 | 0.3230 | 2.5730 | 2.2500 | 0.3246 | 0.3230 | 0.49 | 1.6 |
-| setup | rise | u_n6 | u_n22/D fall | worst | 0.6659 | 4.9744 | 4.3084 | 0.6763 | 4.9719 | 4.2956 | 0.6659 | 0.6763 | -1.53 | -10.4 |
+| setup | rise | u_n6 | u_n22/D rise | worst, our cells | 0.7700 | 5.0525 | 4.2825 | 0.7718 | 5.0487 | 4.2769 | 0.7700 | 0.7718 | -0.23 | -1.8 |
+| setup | rise | u_n6 | u_n22/D fall | our cells | 0.6723 | 4.9744 | 4.3020 | 0.6763 | 4.9719 | 4.2956 | 0.6723 | 0.6763 | -0.59 | -4.0 |
+| setup | rise | u_n2 | u_n22/D fall | our cells | 0.6602 | 4.9744 | 4.3141 | 0.6549 | 4.9721 | 4.3172 | 0.6602 | 0.6549 | 0.81 | 5.3 |
 | setup | rise | u_n3 | u_n22/D fall | our cells | 0.6065 | 4.9744 | 4.3678 | 0.6143 | 4.9720 | 4.3577 | 0.6065 | 0.6143 | -1.27 | -7.8 |
-| setup | rise | u_n3 | u_n22/D rise | our cells | 0.6023 | 5.0525 | 4.4502 | 0.6021 | 5.0487 | 4.4466 | 0.6023 | 0.6021 | 0.04 | 0.2 |
+| setup | rise | u_n3 | u_n22/D rise | our cells | 0.6023 | 5.0525 | 4.4501 | 0.6021 | 5.0487 | 4.4466 | 0.6023 | 0.6021 | 0.04 | 0.2 |
+| setup | rise | u_n2 | u_n22/D rise | our cells | 0.5781 | 5.0525 | 4.4743 | 0.5799 | 5.0487 | 4.4689 | 0.5781 | 0.5799 | -0.30 | -1.8 |
 | setup | rise | u_n3 | u_n22/D fall | our cells | 0.4706 | 4.9744 | 4.5037 | 0.4699 | 4.9719 | 4.5020 | 0.4706 | 0.4699 | 0.16 | 0.7 |
 | setup | rise | u_n1 | u_n22/D fall | our cells | 0.4605 | 4.9744 | 4.5138 | 0.4634 | 4.9717 | 4.5084 | 0.4605 | 0.4634 | -0.62 | -2.9 |
 | setup | rise | u_n3 | u_n22/D rise | our cells | 0.4817 | 5.0525 | 4.5708 | 0.4835 | 5.0513 | 4.5677 | 0.4817 | 0.4835 | -0.38 | -1.8 |
@@ -83,13 +91,23 @@ our cells, which the path gate holds to 10%. Times are in ns.
 | hold | rise | u_n1 | u_n22/D fall | our cells | 0.4585 | 0.0473 | 0.4112 | 0.4634 | 0.0434 | 0.4199 | 0.4585 | 0.4634 | -1.05 | -4.9 |
 | hold | rise | u_direct_launch | u_direct_latch/D rise | direct, our cells | 0.3246 | -0.0960 | 0.4207 | 0.3230 | -0.1052 | 0.4282 | 0.3246 | 0.3230 | 0.49 | 1.6 |
 | hold | rise | u_n3 | u_n22/D fall | our cells | 0.4686 | 0.0473 | 0.4213 | 0.4699 | 0.0436 | 0.4262 | 0.4686 | 0.4699 | -0.27 | -1.3 |
-| hold | rise | u_n3 | u_latch/D fall | our cells | 0.5771 | 0.0661 | 0.5110 | 0.5898 | 0.0554 | 0.5344 | 0.5771 | 0.5898 | -2.16 | -12.7 |
-| hold | rise | u_n3 | u_n22/D rise | our cells | 0.5992 | 0.0844 | 0.5148 | 0.6021 | 0.0784 | 0.5237 | 0.5992 | 0.6021 | -0.48 | -2.9 |
-| hold | rise | u_n3 | u_latch/D fall | our cells | 0.6022 | 0.0661 | 0.5361 | 0.6166 | 0.0530 | 0.5636 | 0.6022 | 0.6166 | -2.33 | -14.4 |
+| hold | rise | u_n2 | u_n22/D rise | our cells | 0.5771 | 0.0844 | 0.4927 | 0.5799 | 0.0784 | 0.5015 | 0.5771 | 0.5799 | -0.48 | -2.8 |
+| hold | rise | u_n3 | u_latch/D fall | our cells | 0.5771 | 0.0661 | 0.5111 | 0.5898 | 0.0554 | 0.5344 | 0.5771 | 0.5898 | -2.16 | -12.7 |
+| hold | rise | u_n3 | u_n22/D rise | our cells | 0.5993 | 0.0844 | 0.5149 | 0.6021 | 0.0784 | 0.5237 | 0.5993 | 0.6021 | -0.46 | -2.8 |
+| hold | rise | u_n3 | u_latch/D fall | our cells | 0.6024 | 0.0661 | 0.5363 | 0.6166 | 0.0530 | 0.5636 | 0.6024 | 0.6166 | -2.30 | -14.2 |
 | hold | rise | u_n7 | u_latch/D rise | our cells | 0.4589 | -0.0964 | 0.5553 | 0.4670 | -0.1072 | 0.5742 | 0.4589 | 0.4670 | -1.73 | -8.1 |
-| hold | rise | u_n3 | u_n22/D fall | our cells | 0.6027 | 0.0473 | 0.5555 | 0.6143 | 0.0437 | 0.5705 | 0.6027 | 0.6143 | -1.89 | -11.6 |
+| hold | rise | u_n3 | u_n22/D fall | our cells | 0.6029 | 0.0473 | 0.5556 | 0.6143 | 0.0437 | 0.5705 | 0.6029 | 0.6143 | -1.85 | -11.4 |
+| hold | rise | u_n6 | u_latch/D fall | our cells | 0.6429 | 0.0661 | 0.5769 | 0.6522 | 0.0554 | 0.5968 | 0.6429 | 0.6522 | -1.43 | -9.3 |
+| hold | rise | u_n2 | u_latch/D fall | our cells | 0.6579 | 0.0661 | 0.5918 | 0.6582 | 0.0533 | 0.6049 | 0.6579 | 0.6582 | -0.04 | -0.3 |
+| hold | rise | u_n6 | u_latch/D fall | our cells | 0.6682 | 0.0661 | 0.6021 | 0.6796 | 0.0530 | 0.6266 | 0.6682 | 0.6796 | -1.68 | -11.4 |
+| hold | rise | u_n2 | u_n22/D fall | our cells | 0.6584 | 0.0473 | 0.6111 | 0.6549 | 0.0439 | 0.6110 | 0.6584 | 0.6549 | 0.53 | 3.5 |
+| hold | rise | u_n6 | u_n22/D fall | our cells | 0.6687 | 0.0473 | 0.6214 | 0.6763 | 0.0436 | 0.6326 | 0.6687 | 0.6763 | -1.12 | -7.6 |
+| hold | rise | u_n2 | u_latch/D rise | our cells | 0.5691 | -0.0964 | 0.6656 | 0.5743 | -0.1070 | 0.6813 | 0.5691 | 0.5743 | -0.91 | -5.2 |
 | hold | rise | u_n3 | u_latch/D rise | our cells | 0.5724 | -0.0964 | 0.6688 | 0.5786 | -0.1073 | 0.6859 | 0.5724 | 0.5786 | -1.07 | -6.2 |
-| hold | rise | u_n3 | u_latch/D rise | our cells | 0.5913 | -0.0964 | 0.6877 | 0.5966 | -0.1070 | 0.7036 | 0.5913 | 0.5966 | -0.88 | -5.3 |
+| hold | rise | u_n6 | u_n22/D rise | our cells | 0.7670 | 0.0844 | 0.6826 | 0.7718 | 0.0783 | 0.6934 | 0.7670 | 0.7718 | -0.62 | -4.8 |
+| hold | rise | u_n3 | u_latch/D rise | our cells | 0.5913 | -0.0964 | 0.6878 | 0.5966 | -0.1070 | 0.7036 | 0.5913 | 0.5966 | -0.88 | -5.3 |
+| hold | rise | u_n6 | u_latch/D rise | our cells | 0.7401 | -0.0964 | 0.8365 | 0.7483 | -0.1073 | 0.8555 | 0.7401 | 0.7483 | -1.09 | -8.2 |
+| hold | rise | u_n6 | u_latch/D rise | our cells | 0.7590 | -0.0964 | 0.8554 | 0.7662 | -0.1070 | 0.8733 | 0.7590 | 0.7662 | -0.95 | -7.2 |
 | hold | fall | u_direct_latch | u_direct_capture/D rise | worst, direct | 2.8780 | 0.0852 | 2.7928 | 2.8902 | 0.0823 | 2.8079 | 0.3780 | 0.3902 | -3.12 | -12.2 |
 | hold | fall | u_direct_latch | u_direct_capture/D fall | direct | 2.8489 | 0.0519 | 2.7970 | 2.8682 | 0.0498 | 2.8183 | 0.3489 | 0.3682 | -5.23 | -19.3 |
 | hold | fall | u_latch | u_latch_capture/D rise | worst | 2.8788 | -0.1137 | 2.9924 | 2.8869 | -0.1135 | 3.0004 | 0.3788 | 0.3869 | -2.08 | -8.1 |
@@ -156,7 +174,7 @@ our cells, which the path gate holds to 10%. Times are in ns.
 
 ## Path gate
 
-56 rows of our Liberty run only through our cells. The worst is -3.18% (-32.0 ps), hold u_n3 to u_latch/D fall at cold.
+76 rows of our Liberty run only through our cells. The worst is -3.18% (-32.0 ps), hold u_n3 to u_latch/D fall at cold.
 Every one is within 10%.
 
 ## Paths not gated
@@ -164,10 +182,8 @@ Every one is within 10%.
 Paths of our Liberty that pass a cell our Liberty does not hold yet are reported
 and not gated, because their arrival takes the kit's tables for that cell.
 
-- hot setup u_n6 to u_latch/D rise: through dfrtp_4
 - hot setup u_latch to u_latch_capture/D fall: through clkinv_1, dlxtp_1
 - hot setup u_direct_latch to u_direct_capture/D fall: through clkinv_1, dlxtp_1
-- hot setup u_n6 to u_n22/D fall: through dfrtp_4
 - hot setup u_direct_latch to u_direct_capture/D rise: through clkinv_1, dlxtp_1
 - hot hold u_direct_latch to u_direct_capture/D rise: through clkinv_1, dlxtp_1
 - hot hold u_latch to u_latch_capture/D rise: through clkinv_1, dlxtp_1
@@ -196,7 +212,7 @@ findings and fail nothing.
 
 ## Decks
 
-- hot: 20 path decks and 7 capture clock decks, 27 simulated in this run with 150 s of ngspice, 0 taken from the cache
-- hot: arrival less the sum of its stage delays, worst over the path decks: 0.000 ps
-- cold: 20 path decks and 7 capture clock decks, 27 simulated in this run with 147 s of ngspice, 0 taken from the cache
-- cold: arrival less the sum of its stage delays, worst over the path decks: 0.000 ps
+- hot: 28 path decks and 7 capture clock decks, 7 simulated in this run with 55 s of ngspice, 28 taken from the cache
+- hot: arrival less the sum of its stage delays, worst over the path decks: 0.0001 ps
+- cold: 20 path decks and 7 capture clock decks, 0 simulated in this run with 0 s of ngspice, 27 taken from the cache
+- cold: arrival less the sum of its stage delays, worst over the path decks: 0.0003 ps

@@ -6,7 +6,7 @@ grid points. The error is the table's value less ngspice's.
 
 | corner | grid point, worst | between points, worst | kit median, delay and slew | kit median, constraints |
 |---|---|---|---|---|
-| hot | 0.43% (0.10 ps) | -3.73% (-12.07 ps) | 6.19% | 12.28% |
+| hot | 2.18% (1.20 ps) | -3.73% (-12.07 ps) | 4.88% | 8.95% |
 | cold | -0.45% (-8.33 ps) | -3.78% (-22.19 ps) | 7.36% | 11.43% |
 
 | cell | corner | figure | arc | edge | point | table (ps) | ngspice (ps) | error (%) | error (ps) | status |
@@ -27,6 +27,18 @@ grid points. The error is the table's value less ngspice's.
 | sky130_fd_sc_hd__dfxtp_1 | cold | slew | CLK-Q | rise | grid | 649.36 | 650.80 | -0.22 | -1.44 | pass |
 | sky130_fd_sc_hd__dfxtp_1 | cold | delay | CLK-Q | rise | between | 1024.78 | 1038.76 | -1.35 | -13.98 | pass |
 | sky130_fd_sc_hd__dfxtp_1 | cold | slew | CLK-Q | rise | between | 177.64 | 177.88 | -0.13 | -0.24 | pass |
+| sky130_fd_sc_hd__dfrtp_4 | hot | delay | CLK-Q | fall | grid | 538.40 | 538.42 | -0.00 | -0.01 | pass |
+| sky130_fd_sc_hd__dfrtp_4 | hot | slew | CLK-Q | fall | grid | 52.95 | 53.08 | -0.23 | -0.12 | pass |
+| sky130_fd_sc_hd__dfrtp_4 | hot | delay | CLK-Q | fall | between | 965.57 | 972.56 | -0.72 | -6.99 | pass |
+| sky130_fd_sc_hd__dfrtp_4 | hot | slew | CLK-Q | fall | between | 494.83 | 491.72 | 0.63 | 3.11 | pass |
+| sky130_fd_sc_hd__dfrtp_4 | hot | delay | CLK-Q | rise | grid | 515.43 | 515.50 | -0.01 | -0.07 | pass |
+| sky130_fd_sc_hd__dfrtp_4 | hot | slew | CLK-Q | rise | grid | 42.53 | 42.61 | -0.18 | -0.08 | pass |
+| sky130_fd_sc_hd__dfrtp_4 | hot | delay | CLK-Q | rise | between | 489.22 | 493.73 | -0.91 | -4.50 | pass |
+| sky130_fd_sc_hd__dfrtp_4 | hot | slew | CLK-Q | rise | between | 44.65 | 44.74 | -0.19 | -0.09 | pass |
+| sky130_fd_sc_hd__dfrtp_4 | hot | delay | RESET_B-Q | fall | grid | 313.44 | 311.75 | 0.54 | 1.69 | pass |
+| sky130_fd_sc_hd__dfrtp_4 | hot | slew | RESET_B-Q | fall | grid | 56.10 | 54.91 | 2.18 | 1.20 | pass |
+| sky130_fd_sc_hd__dfrtp_4 | hot | delay | RESET_B-Q | fall | between | 460.78 | 467.01 | -1.33 | -6.23 | pass |
+| sky130_fd_sc_hd__dfrtp_4 | hot | slew | RESET_B-Q | fall | between | 192.68 | 186.09 | 3.54 | 6.59 | pass |
 | sky130_fd_sc_hd__nand2_1 | hot | delay | A-Y | fall | grid | 367.86 | 367.56 | 0.08 | 0.30 | pass |
 | sky130_fd_sc_hd__nand2_1 | hot | slew | A-Y | fall | grid | 313.21 | 314.40 | -0.38 | -1.18 | pass |
 | sky130_fd_sc_hd__nand2_1 | hot | delay | A-Y | fall | between | 362.03 | 361.94 | 0.03 | 0.09 | pass |
@@ -87,6 +99,22 @@ Other items of the arcs check, as signoff words them:
 | sky130_fd_sc_hd__dfxtp_1/cold/setup/CLK-D/rise | pass | the table gives 863 ps at slews CLK 10 ps, D 2500 ps; the cell works at 906.1 ps and is disturbed at 604.1 ps |
 | sky130_fd_sc_hd__dfxtp_1/cold/hold/CLK-D/fall | pass | the table gives -1264 ps at slews CLK 10 ps, D 2500 ps; the cell works at -1201 ps and is disturbed at -1643 ps |
 | sky130_fd_sc_hd__dfxtp_1/cold/hold/CLK-D/rise | pass | the table gives 348 ps at slews CLK 2500 ps, D 10 ps; the cell works at 365.4 ps and is disturbed at 139.7 ps |
+| sky130_fd_sc_hd__dfrtp_4/hot/leakage/mean | pass | the cell's figure is 132.7 pW, and its states' are 113 to 153 pW |
+| sky130_fd_sc_hd__dfrtp_4/hot/capacitance/CLK | pass | capacitance is 1.746 fF; charge over swing in ngspice is 2.111 to 2.112 fF |
+| sky130_fd_sc_hd__dfrtp_4/hot/capacitance/D | pass | capacitance is 1.96 fF; charge over swing in ngspice is 2.177 fF |
+| sky130_fd_sc_hd__dfrtp_4/hot/capacitance/RESET_B | pass | capacitance is 3.793 fF; charge over swing in ngspice is 3.814 to 3.982 fF |
+| sky130_fd_sc_hd__dfrtp_4/hot/leakage/!RESET_B&CLK&!D&!Q | pass | Liberty gives 113 pW; all sources in ngspice give 167.3 pW at the configured gmin and 113.1 pW at 1e-15 |
+| sky130_fd_sc_hd__dfrtp_4/hot/leakage/RESET_B&CLK&!D&Q | pass | Liberty gives 153 pW; all sources in ngspice give 212.6 pW at the configured gmin and 153.1 pW at 1e-15 |
+| sky130_fd_sc_hd__dfrtp_4/hot/leakage/RESET_B&CLK&!D&!Q | pass | Liberty gives 120.3 pW; all sources in ngspice give 174.2 pW at the configured gmin and 120.3 pW at 1e-15 |
+| sky130_fd_sc_hd__dfrtp_4/hot/pulse/CLK-CLK/fall | pass | the table gives 224 ps at slews CLK 10 ps; the cell works at 237.7 ps and is disturbed at 156.8 ps |
+| sky130_fd_sc_hd__dfrtp_4/hot/pulse/CLK-CLK/rise | pass | the table gives 206 ps at slews CLK 10 ps; the cell works at 219.7 ps and is disturbed at 144.2 ps |
+| sky130_fd_sc_hd__dfrtp_4/hot/setup/CLK-D/fall | pass | the table gives 299 ps at slews CLK 10 ps, D 500 ps; the cell works at 313.9 ps and is disturbed at 209.3 ps |
+| sky130_fd_sc_hd__dfrtp_4/hot/setup/CLK-D/rise | pass | the table gives 176 ps at slews CLK 10 ps, D 500 ps; the cell works at 189.7 ps and is disturbed at 123.2 ps |
+| sky130_fd_sc_hd__dfrtp_4/hot/hold/CLK-D/fall | pass | the table gives -201 ps at slews CLK 10 ps, D 500 ps; the cell works at -187.3 ps and is disturbed at -261.3 ps |
+| sky130_fd_sc_hd__dfrtp_4/hot/hold/CLK-D/rise | pass | the table gives -132 ps at slews CLK 10 ps, D 500 ps; the cell works at -118.3 ps and is disturbed at -177.8 ps |
+| sky130_fd_sc_hd__dfrtp_4/hot/recovery/CLK-RESET_B/rise | pass | the table gives -334 ps at slews CLK 500 ps, RESET_B 10 ps; the cell works at -317.3 ps and is disturbed at -434.2 ps |
+| sky130_fd_sc_hd__dfrtp_4/hot/removal/CLK-RESET_B/rise | pass | the table gives 399 ps at slews CLK 10 ps, RESET_B 500 ps; the cell works at 419 ps and is disturbed at 279.3 ps |
+| sky130_fd_sc_hd__dfrtp_4/hot/pulse/RESET_B-RESET_B/fall | pass | the table gives 321 ps at slews RESET_B 10 ps; the cell works at 337.1 ps and is disturbed at 224.7 ps |
 | sky130_fd_sc_hd__nand2_1/hot/leakage/mean | pass | the cell's figure is 16.32 pW, and its states' are 5.081 to 26.86 pW |
 | sky130_fd_sc_hd__nand2_1/hot/capacitance/A | pass | capacitance is 2.38 fF; charge over swing in ngspice is 1.819 to 2.549 fF |
 | sky130_fd_sc_hd__nand2_1/hot/capacitance/B | pass | capacitance is 2.323 fF; charge over swing in ngspice is 2.22 to 2.499 fF |
