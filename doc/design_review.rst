@@ -12,7 +12,8 @@ SR-1 to SR-3 came from a second review, which was done by reading the plan
 and was checked here by running the parts that exist. R-2 to R-9 came from
 a review of the first cell, which measured dfxtp_1 again with decks of its
 own. R-34 to R-38 came from the per-path results, which met no new OpenSTA
-or ngspice defect, and R-39 to R-45 from dfrtp_4's nominal tables. A finding whose part is not built yet points at its row in
+or ngspice defect, and R-39 to R-46 from dfrtp_4's nominal tables. A
+finding whose part is not built yet points at its row in
 ``signoff/pending``.
 
 .. list-table::
@@ -882,7 +883,9 @@ or ngspice defect, and R-39 to R-45 from dfrtp_4's nominal tables. A finding who
        search under it never takes probes, so it brackets and halves.
      - ``tests/reset.test`` reset-1.3 (no probes), reset-1.4 (the block
        appears only where used), reset-2.2 (5 ps late keeps Q cleared, 30
-       ps early does not).
+       ps early does not); ``tests/search.test`` search-3.1 (on a
+       behavioural stand-in, a glitch of 9% of VDD passes and the search
+       closes on the crossing, 11% fails from the reference run on).
    * - R-41
      - ngspice 45 ends dfrtp_4's slowest CLK to Q and RESET_B to Q point
        (hot, 1.5 ns, 0.58137 pF) with "Timestep too small" exactly at a
@@ -934,4 +937,15 @@ or ngspice defect, and R-39 to R-45 from dfrtp_4's nominal tables. A finding who
      - dfrtp_4 is left out of the cold library (``left_out`` in
        ``config.tcl``) and stands in ``signoff/pending`` with that figure.
      - signoff's reference check at cold in every CI run.
+   * - R-46
+     - dfrtp_4's CI figures are to run in one deck a sample, but a timing
+       deck holds one set of side sources and one clock: its CLK to Q and
+       setup entries need RESET_B high and a clock pulse before the edge,
+       its recovery entries D high and no such pulse (R-44).
+     - minor
+     - Not built yet. The side levels and the first clock pulse must
+       become per-entry settings of the timing deck before dfrtp_4 gets
+       its Monte Carlo; until then it has nominal tables only and stands in
+       ``signoff/pending`` as ``plan:lvf:sky130_fd_sc_hd__dfrtp_4``.
+     - The row in ``signoff/pending``.
 

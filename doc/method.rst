@@ -1245,16 +1245,15 @@ launch pin of every path deck with a ramp of a fixed 0.01 ns slew in place
 of the slew that ``report_checks`` shows at the path's first pin (0.1 ns at
 the clock port). The deck check of the launch ramp then finds the clean
 deck of paths-3.4 wrong as well, so that test fails; the ``launch_ramp``
-entry runs it alone (``DICOREL_MATCH=paths-3.4``, 21 s). The path gate,
-when it is built, is not credited with this fault.
+entry runs it alone (``DICOREL_MATCH=paths-3.4``, 21 s). The path gate is
+not credited with this fault.
 
 ``tests/faults/early_into_late.patch`` makes the writer put the early hold
 sigma into the late table. Its ``[[fault]]`` entry rebuilds ``build/lib``
 with ``make`` and runs ``scripts/check_lvf.tcl -lib_dir build/lib``, which
-prints ``ocv_sigma read-back differs from`` on the patched copy. Until
-``lib/*.sigma.tsv`` is committed and ``make`` writes the LVF, the check
-fails on a clean copy too, so the entry catches nothing yet. Test
-``lvf-5.1`` applies the patch to a scratch copy with the fixture
+prints ``ocv_sigma read-back differs from`` on the patched copy, while the
+clean copy, whose ``build/lib`` carries dfxtp_1's committed LVF, passes.
+Test ``lvf-5.1`` applies the patch to a scratch copy with the fixture
 statistics, where the clean copy passes and the patched one fails on the
 late hold table.
 

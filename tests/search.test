@@ -120,3 +120,21 @@ proc bracket_pair {corner sample timing_type table row column first second} {
 listed_miss_run search-2.1 "the 10% rule changes sense twice within 3 ps at the cold corner, CLK 0.01 ns, D 5 ns, setup of D rising, full-build sample 24" {
   bracket_pair cold 24 setup_rising rise_constraint 1 3 1.849 1.847
 } {1.849 1.849}
+
+################################################################
+# REMOVAL RULE
+
+# Whole-range search of a removal point on tests/cases/search/synthetic_still.spice
+proc still_search {name glitch} {
+  set netlist [file join $::search_dir $name.spice]
+  dicorel::write_file $netlist ".include [file join $::cases search synthetic_still.spice]\n.param crossing=150.4p glitch=$glitch\n"
+  set ctx [dict replace $::search_ctx netlist $netlist pins "clk d vgnd vgnd vpwr vpwr q" cell synthetic_still]
+  set entry [dicorel::char::search_entry $ctx {CLK D Q} 1 removal_rising rise_constraint 0.01 0.5 0.0005]
+  set job [dicorel::char::timing_job $ctx {CLK D Q} [list $entry] test/$name]
+  set results [dict get [dicorel::run::batch [list $job]] [dict get $job name]]
+  dicorel::char::constraint_value $job $results 1
+}
+
+test search-3.1 {removal: a glitch of 9% of VDD passes and the search closes on the crossing; 11% fails from the reference run on} -body {
+  list [still_search still_inside 0.09] [error_code {still_search still_past 0.11}]
+} -result {0.151 505}

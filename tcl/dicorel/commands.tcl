@@ -215,17 +215,12 @@ proc dicorel_signoff_figures {args} {
   puts "wrote $keys(-out)"
 }
 
-sta::define_cmd_args "dicorel_correlate" {-out file\
-                                          [-lib_dir dir]\
-                                          [-corners corners]\
-                                          [-jobs count]\
-                                          [-note command]}
-
-proc dicorel_correlate {args} {
-  sta::parse_key_args "dicorel_correlate" args \
-    keys {-out -lib_dir -corners -jobs -note} flags {} 1
+# Options of the correlation commands: {corners lib_dir command}. -out is
+# required, -jobs sets the pool and -lib_dir defaults to lib/.
+proc dicorel::correlation_options {command_name code keys_name} {
+  upvar $keys_name keys
   if {![info exists keys(-out)]} {
-    dicorel::fail 906 "dicorel_correlate: -out is required"
+    dicorel::fail $code "$command_name: -out is required"
   }
   set corners [dicorel::option_corners keys]
   if {[info exists keys(-jobs)]} {
@@ -239,6 +234,19 @@ proc dicorel_correlate {args} {
   if {[info exists keys(-note)]} {
     set command $keys(-note)
   }
+  return [list $corners $lib_dir $command]
+}
+
+sta::define_cmd_args "dicorel_correlate" {-out file\
+                                          [-lib_dir dir]\
+                                          [-corners corners]\
+                                          [-jobs count]\
+                                          [-note command]}
+
+proc dicorel_correlate {args} {
+  sta::parse_key_args "dicorel_correlate" args \
+    keys {-out -lib_dir -corners -jobs -note} flags {} 1
+  lassign [dicorel::correlation_options dicorel_correlate 906 keys] corners lib_dir command
   set dir [file join [dicorel::build_dir] correlate]
   lassign [dicorel::paths::correlate $corners $lib_dir $dir [dicorel::run::jobs]] rows notes
   set plots [dict create]
@@ -273,21 +281,7 @@ sta::define_cmd_args "dicorel_correlate_paths" {-out file\
 proc dicorel_correlate_paths {args} {
   sta::parse_key_args "dicorel_correlate_paths" args \
     keys {-out -lib_dir -corners -jobs -note} flags {} 1
-  if {![info exists keys(-out)]} {
-    dicorel::fail 920 "dicorel_correlate_paths: -out is required"
-  }
-  set corners [dicorel::option_corners keys]
-  if {[info exists keys(-jobs)]} {
-    dicorel::run::set_jobs $keys(-jobs)
-  }
-  set lib_dir [file join $dicorel::root lib]
-  if {[info exists keys(-lib_dir)]} {
-    set lib_dir [file normalize $keys(-lib_dir)]
-  }
-  set command [dicorel::report::command_line]
-  if {[info exists keys(-note)]} {
-    set command $keys(-note)
-  }
+  lassign [dicorel::correlation_options dicorel_correlate_paths 920 keys] corners lib_dir command
   set dir [file join [dicorel::build_dir] correlate_paths]
   lassign [dicorel::perpath::correlate $corners $lib_dir $dir [dicorel::run::jobs] $dicorel::direct_path] rows notes
   dicorel::write_file $keys(-out) [dicorel::perpath::report_text $rows $notes $command]

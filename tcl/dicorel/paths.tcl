@@ -281,10 +281,7 @@ proc dicorel::paths::correlate {corners lib_dir dir jobs} {
       }
     }
     set results [dicorel::run::batch $jobs_list]
-    set seconds 0.0
-    dict for {name value} [dict get $dicorel::run::last_stats seconds] {
-      set seconds [expr {$seconds + $value}]
-    }
+    set seconds [dicorel::report::ngspice_seconds $dicorel::run::last_stats]
     set path_count [llength [lsearch -all -glob [lmap deck $all {dict exists $deck path}] 1]]
     lappend notes [format "%s: %d decks (%d from write_path_spice, %d of our own), %d simulated in this run with %.0f s of ngspice, %d taken from the cache" \
                      $corner [llength $jobs_list] [expr {[llength [dict get $plan paths]] - [llength $failed]}] \

@@ -552,10 +552,7 @@ proc dicorel::perpath::correlate {corners lib_dir dir jobs direct} {
 
     # RUN
     set measured [dicorel::run::batch $jobs_list]
-    set seconds 0.0
-    dict for {name value} [dict get $dicorel::run::last_stats seconds] {
-      set seconds [expr {$seconds + $value}]
-    }
+    set seconds [dicorel::report::ngspice_seconds $dicorel::run::last_stats]
     lappend notes [format "%s: %d path decks and %d capture clock decks, %d simulated in this run with %.0f s of ngspice, %d taken from the cache" \
                      $corner [dict size $deck_of] [dict size $clock_of] [dict get $dicorel::run::last_stats simulated] \
                      $seconds [dict get $dicorel::run::last_stats cached]]
