@@ -130,9 +130,11 @@ the kit's grids. Our own midpoints find nand2_1 past that limit between the
 two slowest input slews (cell_fall of A to Y 5.49% at hot, 7.17% at cold),
 where the kit's 7x7 grid is kept as the plan asks.
 
-Setup, hold and pulse width are 11 to 12% from the kit's at the median,
-which signoff reports and does not judge, because definitions differ (ours
-allow 10% clock to Q push-out). Minimum pulse width at slews of 0.5 ns and
+Setup, hold, recovery, removal and pulse width are 9% (hot) and 11% (cold)
+from the kit's at the median (same signoff run), which signoff reports and
+does not judge, because definitions differ (ours allow 10% clock to Q
+push-out). dfrtp_4's hot removal lies 1 to 11% below the kit's and its
+recovery within 35 ps of the kit's. Minimum pulse width at slews of 0.5 ns and
 above is the clock ramp time rounded up to the next ps, because the search
 starts at the shortest pulse that reaches the rail and that pulse already
 works, as in the kit's tables.
