@@ -15,7 +15,7 @@
 VVPWR vpwr 0 {vdd}
 VVGND vgnd 0 0
 %{clock_source}
-VDATA %{data_node} 0 PWL(0 {v0} {ta} {v0} {ta+rd} {v1} {tb} {v1} {tb+rd} {v2})
+%{data_source}
 %{side_sources}
 X1 %{pins} %{cell}
 CLOAD %{out_node} 0 {load}
@@ -132,6 +132,7 @@ while i < %{count}
   alterparam v1 = $&value
   let value = last_levels[i]
   alterparam v2 = $&value
+%{entry_settings}
   let value = senses[i]
   alterparam sense = $&value
   let value = clock_fracs[i]

@@ -943,9 +943,16 @@ finding whose part is not built yet points at its row in
        setup entries need RESET_B high and a clock pulse before the edge,
        its recovery entries D high and no such pulse (R-44).
      - minor
-     - Not built yet. The side levels and the first clock pulse must
-       become per-entry settings of the timing deck before dfrtp_4 gets
-       its Monte Carlo; until then it has nominal tables only and stands in
-       ``signoff/pending`` as ``plan:lvf:sky130_fd_sc_hd__dfrtp_4``.
-     - The row in ``signoff/pending``.
+     - Each entry names the input it drives. A deck whose entries drive
+       different inputs, or need different clock histories, gives every
+       driven input a source that follows the data levels when its entry
+       drives it and holds its side level otherwise, and sets the first
+       clock pulse and the count of the measured edge by entry. Decks of
+       one driven input keep their text, so dfxtp_1's fingerprints hold.
+       The Monte Carlo code still takes its figures from D only, so
+       dfrtp_4 stands in ``signoff/pending`` as
+       ``plan:lvf:sky130_fd_sc_hd__dfrtp_4``.
+     - ``tests/reset.test`` reset-4.1 (a CLK to Q point, a clear point and
+       a recovery search in one deck give exactly what each gives in a
+       deck of its own), reset-4.2 (an input that no entry drives fails).
 

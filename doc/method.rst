@@ -133,11 +133,11 @@ cleared one (0).
      - falls a quarter period after edge 2, Q high since edge 1
      - ``cell_fall`` and ``fall_transition`` at the header's thresholds
    * - ``recovery_rising``
-     - low from the start, rises before edge 2
+     - low from the start, rises before the measured clock edge
      - Q takes the clocked high and its clock to Q delay is at most 1.1
        times the delay at the reference offset, as for setup
    * - ``removal_rising``
-     - low from the start, rises after edge 2
+     - low from the start, rises after the measured clock edge
      - Q stays within 10% of VDD of low from the data start to the end of
        the run; there is no delay, so the search brackets and halves and
        never guesses from growth
@@ -155,6 +155,14 @@ point holds them at 0 V), and that moved the hot removal at CLK 500 ps from
 328 ps to between 360 and 400 ps. signoff's check starts from the operating
 point too.
 
+A deck may hold entries that drive different inputs, such as a CLK to Q
+point (D driven, RESET_B high, a clock pulse first) and a recovery search
+(RESET_B driven, D high, no pulse). Every driven input then gets a source
+that follows the data levels in its own entries and holds its side level
+in the others, and the height of the first clock pulse and the count of
+the measured clock edge are set by entry. Such a deck gives the same
+figures as a deck of each entry's own.
+
 The clear points and the removal rule are blocks of ``decks/timing.sp``
 (``timing_clear.sp`` and ``timing_still.sp``) that expand to nothing for a
 cell without a clear pin, so dfxtp_1's decks and fingerprint are unchanged.
@@ -163,6 +171,11 @@ dfrtp_4's delay points take periods and stop times on a whole ns
 stops with "Timestep too small" at a hot stop anywhere from 119.0 to
 119.5 ns and runs at 120 ns and later, and the cold period on a whole ps
 gives edge times of more digits than ``alterparam`` passes.
+
+dfrtp_4 is written at hot only. At cold its delay and slew tables sit 13.4%
+from the kit's at the median, over the 10% bound, so ``left_out`` in
+``config.tcl`` keeps it out of the cold library, and it stands in
+``signoff/pending`` with that figure.
 
 Combinational cells
 ~~~~~~~~~~~~~~~~~~~

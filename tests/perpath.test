@@ -255,6 +255,8 @@ test perpath-5.2 {the capture clock deck of the direct latch loads the inverter'
   set values [dict get [dicorel::run::batch [list [dict create name hot/perpath_test/clock deck $text \
                                                       section [dict get $perpath_setting section] expect [dict get $deck expect]]]] \
                 hot/perpath_test/clock]
-  # STA gives the inverter 69.7 ps on this net
-  lappend out [expr {abs([lindex [dict get $values arrival] end]*1e12 - 69.7) < 0.15*69.7}]
-} -result {1 1 1 1}
+  # against the clock network delay that report_checks prints for the path
+  set points [dict get $path capture_points]
+  set sta_ps [expr {([dict get [lindex $points end] time] - [dict get [lindex $points 0] time])*1000.0}]
+  lappend out [expr {abs([lindex [dict get $values arrival] end]*1e12 - $sta_ps) < 0.15*$sta_ps}] [expr {$sta_ps > 10}]
+} -result {1 1 1 1 1}

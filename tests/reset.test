@@ -154,3 +154,41 @@ test reset-3.1 {ngspice stops at a 119.4 ns stop of the slowest point and runs a
   list [format %.4g [lindex $stops 0]] [error_code {dicorel::run::batch [list $fine]}] \
     [format %.4g [lindex $stops 1]] [error_code {dicorel::run::batch [list $whole]}]
 } -result {1.194e-07 505 1.21e-07 ok}
+
+################################################################
+# ONE DECK FOR ENTRIES OF SEVERAL DRIVEN PINS
+
+# A CLK to Q point (D driven, RESET_B high, a clock pulse first), a clear
+# point (RESET_B driven, D high) and a recovery search (RESET_B driven, D
+# high, no clock pulse before its edge) in one deck must give what each
+# gives in a deck of its own.
+test reset-4.1 {a deck of entries that drive D and RESET_B gives each entry's own figures} -body {
+  set kit [dict get $reset_ctx kit_cell]
+  set grid [dicorel::liberty::find_table $kit Q CLK rising_edge cell_rise]
+  set slew [lindex [dict get $grid index_1] 2]
+  set load [lindex [dict get $grid index_2] 2]
+  set start [lindex [committed_reset_table RESET_B CLK recovery_rising rise_constraint] 0 1]
+  set recovery_grid [dicorel::liberty::find_table $kit RESET_B CLK recovery_rising rise_constraint]
+  set delay [dicorel::char::delay_entry $reset_ctx {CLK D Q} 1 $slew $load]
+  set clear [dicorel::char::clear_entry $reset_ctx {CLK RESET_B Q} 2 $slew $load]
+  set search [dicorel::char::search_entry $reset_ctx {CLK RESET_B Q} 3 recovery_rising rise_constraint \
+                [lindex [dict get $recovery_grid index_1] 0] [lindex [dict get $recovery_grid index_2] 1] 0.0005 $start 0.01]
+  set mixed [dicorel::char::timing_job $reset_ctx {CLK D Q} [list $delay $clear $search] mixed]
+  set alone [list [dicorel::char::timing_job $reset_ctx {CLK D Q} [list $delay] alone_delay] \
+                  [dicorel::char::timing_job $reset_ctx {CLK RESET_B Q} [list $clear] alone_clear] \
+                  [dicorel::char::timing_job $reset_ctx {CLK RESET_B Q} [list $search] alone_search]]
+  set results [dicorel::run::batch [concat [list $mixed] $alone]]
+  set together [dict get $results [dict get $mixed name]]
+  set out {}
+  foreach job $alone name {cell_rise_1 cell_fall_2 hi_3} {
+    lappend out [expr {[lindex [dict get $together $name] end] == [lindex [dict get $results [dict get $job name] $name] end]}]
+  }
+  lappend out [regexp -line {^compose c1s values 1 1 0$} [dict get $mixed deck]]
+} -result {1 1 1 1}
+
+test reset-4.2 {a deck whose entries differ only in clock history and leave D undriven fails} -body {
+  set grid [dicorel::liberty::find_table [dict get $reset_ctx kit_cell] RESET_B CLK recovery_rising rise_constraint]
+  set clear [dicorel::char::clear_entry $reset_ctx {CLK RESET_B Q} 1 0.01 0.0005]
+  set search [dicorel::char::search_entry $reset_ctx {CLK RESET_B Q} 2 recovery_rising rise_constraint 0.01 0.01 0.0005]
+  error_code {dicorel::char::timing_job $reset_ctx {CLK RESET_B Q} [list $clear $search] undriven}
+} -result 665

@@ -203,7 +203,7 @@ proc dicorel::char::timing_job {ctx pins entries what} {
     cell [dict get $ctx cell] corner [dict get $ctx corner] \
     models [dict get $ctx models] netlist [dict get $ctx netlist] options [options $ctx] \
     temp [dict get $ctx temp] vdd $vdd pins [dict get $ctx pins] \
-    clock_node [string tolower $clock] data_node [string tolower $data] out_node [string tolower $out] \
+    clock_node [string tolower $clock] out_node [string tolower $out] \
     side_sources [flop_side_lines $ctx $pins] count [llength $entries] \
     clock_pct [pct $ctx input_threshold_pct_rise] \
     output_rise_pct [pct $ctx output_threshold_pct_rise] \
@@ -222,6 +222,11 @@ proc dicorel::char::timing_job {ctx pins entries what} {
   lassign [clock_source $ctx $clock $data $entries] source edge_rise
   dict set params clock_source $source
   dict set params edge_rise $edge_rise
+  dict set params data_source "VDATA [string tolower $data] 0 PWL(0 {v0} {ta} {v0} {ta+rd} {v1} {tb} {v1} {tb+rd} {v2})"
+  dict set params entry_settings ""
+  if {[mixed $ctx $clock $data $entries]} {
+    set params [mixed_params $ctx $clock $data $entries $params]
+  }
   return [dict create name [job_name $ctx $what] \
             deck [dicorel::deck::expand timing $params] \
             section [dict get $ctx section] expect $expect entries $entries]
@@ -238,8 +243,10 @@ proc dicorel::char::timing_blocks {ctx entries data out} {
   set rules [lmap entry $entries {dict get $entry rule}]
   if {2 in $kinds} {
     dict set blocks clear_levels "let vdata_fall = $vdd*[pct $ctx input_threshold_pct_fall]/100"
+    # clear points always drive the clear pin
+    set clear [expr {[is_flop $ctx] && [clear_pin $ctx] ne "" ? [clear_pin $ctx] : $data}]
     dict set blocks clear_points [dicorel::deck::expand timing_clear \
-                                    [dict create data_node [string tolower $data] out_node $out_node]]
+                                    [dict create data_node [string tolower $clear] out_node $out_node]]
   }
   if {1 in $rules} {
     dict set blocks rule_vectors "compose rules values [dicorel::deck::vector $rules]"
@@ -261,6 +268,91 @@ proc dicorel::char::clock_source {ctx clock data entries} {
     return [list "VCLK $node 0 PWL(0 0 {t2s} 0 {t2s+rc} {vdd} {t2f} {vdd} {t2f+rc} 0 {t3s} 0 {t3s+rc} {vdd})" 1]
   }
   return [list "VCLK $node 0 PWL(0 0 {t1s} 0 {t1s+rc} {vdd} {t1f} {vdd} {t1f+rc} 0 {t2s} 0 {t2s+rc} {vdd}\n+ {t2f} {vdd} {t2f+rc} 0 {t3s} 0 {t3s+rc} {vdd})" 2]
+}
+
+################################################################
+# ENTRIES OF SEVERAL DRIVEN PINS
+
+# Each entry drives one input: its own drive key, or the job's data pin.
+# A clear pin's search wants no clock pulse before its edge (clock_source).
+proc dicorel::char::entry_drive {entry data} {
+  if {[dict exists $entry drive] && [dict get $entry drive] ne ""} {
+    return [dict get $entry drive]
+  }
+  return $data
+}
+
+proc dicorel::char::entry_pulse {ctx entry data} {
+  expr {!([is_flop $ctx] && [entry_drive $entry $data] eq [clear_pin $ctx] && [dict get $entry kind] == 1)}
+}
+
+proc dicorel::char::mixed {ctx clock data entries} {
+  set drives [lsort -unique [lmap entry $entries {entry_drive $entry $data}]]
+  set pulses [lsort -unique [lmap entry $entries {entry_pulse $ctx $entry $data}]]
+  expr {[llength $drives] > 1 || [llength $pulses] > 1}
+}
+
+# A deck whose entries drive different inputs or need different clock
+# histories: every driven input gets a source that follows the data
+# levels when its entry drives it and holds its side level otherwise, the
+# first clock pulse has a height set by entry, and so does the count of
+# the measured clock edge.
+proc dicorel::char::mixed_params {ctx clock data entries params} {
+  set vdd [dict get $ctx vdd]
+  set drives [lsort -unique [lmap entry $entries {entry_drive $entry $data}]]
+  set inputs [lmap port [dict get $ctx ports] {
+    expr {$port ne $clock && $port ni {VGND VNB VPWR VPB} && [pin_direction $ctx $port] eq "input" ? $port : [continue]}
+  }]
+  foreach port $inputs {
+    if {$port ni $drives} {
+      dicorel::fail 665 "[dict get $ctx cell]: input $port is driven by no entry of a deck that mixes driven pins"
+    }
+  }
+
+  # SOURCES
+  set lines [list ".param c1=1"]
+  foreach pin $drives {
+    set name [string tolower $pin]
+    lappend lines ".param on_$name=0 side_$name=0"
+    set levels {}
+    foreach level {v0 v1 v2} {
+      lappend levels "{on_$name*$level + (1 - on_$name)*side_$name}"
+    }
+    lassign $levels first middle last
+    lappend lines "VDATA_$name $name 0 PWL(0 $first {ta} $first {ta+rd} $middle {tb} $middle {tb+rd} $last)"
+  }
+  dict set params data_source [join $lines \n]
+  dict set params side_sources ""
+  set node [string tolower $clock]
+  dict set params clock_source "VCLK $node 0 PWL(0 0 {t1s} 0 {t1s+rc} {c1*vdd} {t1f} {c1*vdd} {t1f+rc} 0 {t2s} 0 {t2s+rc} {vdd}\n+ {t2f} {vdd} {t2f+rc} 0 {t3s} 0 {t3s+rc} {vdd})"
+  dict set params edge_rise {$&edge_rise}
+
+  # VECTORS AND SETTINGS BY ENTRY
+  set columns [dict create c1s {} edge_rises {}]
+  foreach entry $entries {
+    set drive [entry_drive $entry $data]
+    set pulse [entry_pulse $ctx $entry $data]
+    dict lappend columns c1s $pulse
+    dict lappend columns edge_rises [expr {$pulse ? 2 : 1}]
+    set sides [flop_side_levels $ctx $clock $drive]
+    foreach pin $drives {
+      set name [string tolower $pin]
+      dict lappend columns on_${name}s [expr {$pin eq $drive}]
+      dict lappend columns side_${name}s [expr {[dict exists $sides $pin] ? [dict get $sides $pin]*$vdd : 0}]
+    }
+  }
+  set vectors {}
+  set settings [list "  let edge_rise = edge_rises\[i\]" "  let value = c1s\[i\]" "  alterparam c1 = \$&value"]
+  dict for {vector values} $columns {
+    lappend vectors "compose $vector values [dicorel::deck::vector $values]"
+    if {$vector in {c1s edge_rises}} { continue }
+    set parameter [string range $vector 0 end-1]
+    lappend settings "  let value = $vector\[i\]" "  alterparam $parameter = \$&value"
+  }
+  dict set params rule_vectors [string trim "[dict get $params rule_vectors]\n[join $vectors \n]"]
+  dict set params rule_state [string trim "[dict get $params rule_state]\nlet edge_rise = 0"]
+  dict set params entry_settings [join $settings \n]
+  return $params
 }
 
 proc dicorel::char::blank_entry {label kind} {
@@ -359,7 +451,7 @@ proc dicorel::char::delay_entry {ctx pins label slew load} {
     data_start [expr {1.7*$period}] first_level 0 middle_level $vdd last_level 0 \
     sense 1 clock_frac 0 data_frac 0 offset [expr {0.7*$period}] \
     stop [dict get $point stop] time_step [dict get $point time_step] \
-    pin $out related_pin $clock slew $slew load_index $load]
+    pin $out related_pin $clock slew $slew load_index $load drive $data]
 }
 
 proc dicorel::char::check_delay_indices {ctx clock out {timing_type rising_edge}} {
@@ -450,7 +542,7 @@ proc dicorel::char::clear_entry {ctx pins label slew load} {
     data_start [expr {0.5*$period}] first_level $vdd middle_level $vdd last_level 0 \
     sense 1 clock_frac 0 data_frac 0 offset [expr {0.25*$period}] \
     stop [dict get $point stop] time_step [dict get $point time_step] \
-    pin $out related_pin $pin slew $slew load_index $load]
+    pin $out related_pin $pin slew $slew load_index $load drive $pin]
 }
 
 proc dicorel::char::clear_job {ctx pins} {
@@ -586,7 +678,7 @@ proc dicorel::char::search_entry {ctx pins label timing_type table clock_slew da
     reach $reach start $start_ps mode $mode probe_step $probe_ps \
     halving_limit [dict get $point halving_limit] rule $rule \
     pin $pin related_pin $clock timing_type $timing_type table $table \
-    clock_slew $clock_slew data_slew $data_slew]
+    clock_slew $clock_slew data_slew $data_slew drive $pin]
 }
 
 # Point labels, 100 row + column
