@@ -949,10 +949,17 @@ finding whose part is not built yet points at its row in
        drives it and holds its side level otherwise, and sets the first
        clock pulse and the count of the measured edge by entry. Decks of
        one driven input keep their text, so dfxtp_1's fingerprints hold.
-       The Monte Carlo code still takes its figures from D only, so
-       dfrtp_4 stands in ``signoff/pending`` as
+       The Monte Carlo code takes its groups from ``ci_figures`` (the clear
+       arc and the RESET_B checks included, and ``ci 0`` for groups that
+       only the full build and the seed rule run). dfrtp_4's full build has
+       not run, so it stands in ``signoff/pending`` as
        ``plan:lvf:sky130_fd_sc_hd__dfrtp_4``.
      - ``tests/reset.test`` reset-4.1 (a CLK to Q point, a clear point and
        a recovery search in one deck give exactly what each gives in a
-       deck of its own), reset-4.2 (an input that no entry drives fails).
+       deck of its own), reset-4.2 (an input that no entry drives fails),
+       reset-5.1 to 5.4 (dfrtp_4's searches, driven pins, CI figures and
+       full-build decks). A trial full build at hot with 6 and 8 samples
+       measured every table of dfrtp_4 and put no constraint mean off its
+       nominal value (0.71 of the tolerance at most); 6 samples are too
+       few for the semi-deviations, so it wrote no statistics.
 

@@ -192,3 +192,25 @@ test reset-4.2 {a deck whose entries differ only in clock history and leave D un
   set search [dicorel::char::search_entry $reset_ctx {CLK RESET_B Q} 2 recovery_rising rise_constraint 0.01 0.01 0.0005]
   error_code {dicorel::char::timing_job $reset_ctx {CLK RESET_B Q} [list $clear $search] undriven}
 } -result 665
+
+################################################################
+# MONTE CARLO GROUPS
+
+test reset-5.1 {dfrtp_4's full build searches every constraint table the kit lists, recovery first} -body {
+  dicorel::montecarlo::full_searches $reset_ctx
+} -result {recovery_rising rise_constraint setup_rising rise_constraint setup_rising fall_constraint hold_rising rise_constraint hold_rising fall_constraint removal_rising rise_constraint}
+
+test reset-5.2 {each group's decks drive D, or RESET_B for the clear arc and the RESET_B checks} -body {
+  lmap timing_type {rising_edge clear recovery_rising removal_rising setup_rising} {
+    dicorel::montecarlo::group_pins $reset_ctx $timing_type
+  }
+} -result {{CLK D Q} {CLK RESET_B Q} {CLK RESET_B Q} {CLK RESET_B Q} {CLK D Q}}
+
+test reset-5.3 {dfrtp_4's CI figures are CLK to Q and RESET_B to Q at their reference points and recovery, early and late} -body {
+  lmap figure [dicorel::montecarlo::ci_figure_list $reset_ctx] {dict get $figure name}
+} -result {{CLK to Q cell_rise, reference} {CLK to Q cell_fall, reference} {CLK to Q rise_transition, reference} {CLK to Q fall_transition, reference} {RESET_B to Q cell_fall, reference} {RESET_B to Q fall_transition, reference} {recovery_rising RESET_B rise_constraint early} {recovery_rising RESET_B rise_constraint late}}
+
+test reset-5.4 {a full-build sample of dfrtp_4 measures both delay arcs and each search in a deck of its own} -body {
+  set sample [dicorel::montecarlo::sample_context $reset_ctx full 1]
+  lmap job [dicorel::montecarlo::measurement_jobs $sample] {file tail [dict get $job name]}
+} -result {clk_to_q clear.RESET_B recovery_rising.rise_constraint setup_rising.rise_constraint setup_rising.fall_constraint hold_rising.rise_constraint hold_rising.fall_constraint removal_rising.rise_constraint}

@@ -174,6 +174,13 @@ proc dicorel::char::timing_job {ctx pins entries what} {
   variable guess_limit
   variable growth_floor
   lassign $pins clock data out
+
+  # entries that all drive one input make it the deck's data pin
+  set drives [lsort -unique [lmap entry $entries {entry_drive $entry $data}]]
+  if {[llength $drives] == 1} {
+    set data [lindex $drives 0]
+    set pins [list $clock $data $out]
+  }
   foreach {key vector} $entry_vectors {
     set column($vector) {}
   }
@@ -545,7 +552,8 @@ proc dicorel::char::clear_entry {ctx pins label slew load} {
     pin $out related_pin $pin slew $slew load_index $load drive $pin]
 }
 
-proc dicorel::char::clear_job {ctx pins} {
+# points: optional {slews loads} in place of the kit's indices
+proc dicorel::char::clear_job {ctx pins {points ""}} {
   lassign $pins clock pin out
   set kit [dict get $ctx kit_cell]
   set fall [dicorel::liberty::find_table $kit $out $pin clear cell_fall]
@@ -553,34 +561,48 @@ proc dicorel::char::clear_job {ctx pins} {
   if {[dict get $other index_1] ne [dict get $fall index_1] || [dict get $other index_2] ne [dict get $fall index_2]} {
     dicorel::fail 610 "[dict get $ctx cell]: fall_transition of $out from $pin has other indices than cell_fall"
   }
+  set slews [dict get $fall index_1]
+  set loads [dict get $fall index_2]
+  if {$points ne ""} {
+    lassign $points slews loads
+  }
   set entries {}
   set row 0
-  foreach slew [dict get $fall index_1] {
+  foreach slew $slews {
     incr row
     set column 0
-    foreach load [dict get $fall index_2] {
+    foreach load $loads {
       incr column
       lappend entries [clear_entry $ctx $pins [expr {100*$row + $column}] $slew $load]
     }
   }
   set job [timing_job $ctx $pins $entries clear.$pin]
-  return [dict replace $job index_1 [dict get $fall index_1] index_2 [dict get $fall index_2]]
+  return [dict replace $job index_1 $slews index_2 $loads]
+}
+
+# One clear point in ns, the transition derated
+proc dicorel::char::clear_values {ctx job results label} {
+  set derate [dict get $ctx header slew_derate_from_library]
+  set values [dict create]
+  foreach table {cell_fall fall_transition} {
+    set scale [expr {$table eq "fall_transition" ? 1e9/$derate : 1e9}]
+    set v [lindex [dict get $results ${table}_$label] end]
+    if {$v <= 0} {
+      dicorel::fail 611 "[dict get $job name]: $table at point $label is not positive ($v)"
+    }
+    dict set values $table [expr {$v*$scale}]
+  }
+  return $values
 }
 
 proc dicorel::char::clear_tables {ctx job results} {
-  set derate [dict get $ctx header slew_derate_from_library]
   set tables {}
   foreach table {cell_fall fall_transition} {
-    set scale [expr {$table eq "fall_transition" ? 1e9/$derate : 1e9}]
     set values {}
     for {set i 1} {$i <= [llength [dict get $job index_1]]} {incr i} {
       set row {}
       for {set j 1} {$j <= [llength [dict get $job index_2]]} {incr j} {
-        set v [lindex [dict get $results ${table}_[expr {100*$i + $j}]] end]
-        if {$v <= 0} {
-          dicorel::fail 611 "[dict get $job name]: $table at point [expr {100*$i + $j}] is not positive ($v)"
-        }
-        lappend row [expr {$v*$scale}]
+        lappend row [dict get [clear_values $ctx $job $results [expr {100*$i + $j}]] $table]
       }
       lappend values $row
     }

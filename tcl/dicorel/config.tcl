@@ -42,12 +42,21 @@ namespace eval dicorel {
   # Points are index positions counted from 1, and an off-grid position
   # lies at the geometric mean of its two neighbours. The reference points
   # and the four grid points around the off-grid point take the reference
-  # sample count.
+  # sample count. A group marked ci 0 runs in the full build and make lib's
+  # seed rule only.
   variable ci_figures {
     sky130_fd_sc_hd__dfxtp_1 {
       delay {pin Q related_pin CLK timing_type rising_edge reference {3 3} off_grid {3.5 3.5}}
       setup {pin D related_pin CLK timing_type setup_rising table rise_constraint reference {1 2}}
       hold {pin D related_pin CLK timing_type hold_rising table rise_constraint reference {1 2}}
+    }
+    sky130_fd_sc_hd__dfrtp_4 {
+      delay {pin Q related_pin CLK timing_type rising_edge reference {3 3}}
+      clear {pin Q related_pin RESET_B timing_type clear reference {3 3}}
+      recovery {pin RESET_B related_pin CLK timing_type recovery_rising table rise_constraint reference {1 2}}
+      setup {pin D related_pin CLK timing_type setup_rising table rise_constraint reference {1 2} ci 0}
+      hold {pin D related_pin CLK timing_type hold_rising table rise_constraint reference {1 2} ci 0}
+      removal {pin RESET_B related_pin CLK timing_type removal_rising table rise_constraint reference {1 2} ci 0}
     }
   }
 }

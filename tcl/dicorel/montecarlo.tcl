@@ -77,7 +77,7 @@ proc dicorel::montecarlo::late_sigma_table {rows pins timing_type table grid} {
 
 # Committed value and late sigma tables
 proc dicorel::montecarlo::search_tables {ctx committed rows timing_type table} {
-  set pins [dicorel::char::flop_pins $ctx]
+  set pins [group_pins $ctx $timing_type]
   lassign $pins clock data out
   set start [dict get [dicorel::liberty::find_table $committed $data $clock $timing_type $table] values]
   set grid [dicorel::liberty::find_table [dict get $ctx kit_cell] $data $clock $timing_type $table]
@@ -85,15 +85,78 @@ proc dicorel::montecarlo::search_tables {ctx committed rows timing_type table} {
 }
 
 ################################################################
+# FIGURE GROUPS
+
+# The figure group of a cell with a timing type. A group is CI's unless
+# it says ci 0; every group of a cell gives make lib a reference point.
+proc dicorel::montecarlo::group_of {cell timing_type} {
+  dict for {name group} [dict get $dicorel::ci_figures $cell] {
+    if {[dict get $group timing_type] eq $timing_type} {
+      return $group
+    }
+  }
+  dicorel::fail 1516 "$cell has no reference point for $timing_type among its CI figures"
+}
+
+proc dicorel::montecarlo::ci_groups {cell} {
+  set out {}
+  dict for {name group} [dict get $dicorel::ci_figures $cell] {
+    if {![dict exists $group ci] || [dict get $group ci]} {
+      lappend out $group
+    }
+  }
+  return $out
+}
+
+# {clock pin out} of a timing type, the pin being the one its decks drive:
+# a constraint's own pin, the clear pin of a clear arc, D otherwise
+proc dicorel::montecarlo::group_pins {ctx timing_type} {
+  lassign [dicorel::char::flop_pins $ctx] clock data out
+  set group [group_of [dict get $ctx cell] $timing_type]
+  if {[dict exists $group table]} {
+    return [list $clock [dict get $group pin] $out]
+  }
+  if {$timing_type eq "clear"} {
+    return [list $clock [dict get $group related_pin] $out]
+  }
+  return [list $clock $data $out]
+}
+
+proc dicorel::montecarlo::is_delay_group {group} {
+  expr {[dict get $group timing_type] in {rising_edge clear}}
+}
+
+proc dicorel::montecarlo::delay_tables {timing_type} {
+  if {$timing_type eq "clear"} {
+    return {cell_fall fall_transition}
+  }
+  return {cell_rise cell_fall rise_transition fall_transition}
+}
+
+# Delay entry of a group at a slew and load
+proc dicorel::montecarlo::delay_entry {ctx group label slew load} {
+  set pins [group_pins $ctx [dict get $group timing_type]]
+  if {[dict get $group timing_type] eq "clear"} {
+    return [dicorel::char::clear_entry $ctx $pins $label $slew $load]
+  }
+  return [dicorel::char::delay_entry $ctx $pins $label $slew $load]
+}
+
+################################################################
 # FULL BUILD
 
-# Full-build constraint tables
-proc dicorel::montecarlo::full_searches {cell} {
-  set figures [dict get $dicorel::ci_figures $cell]
+# Full-build constraint tables: every constraint group, its tables as the
+# kit's cell lists them
+proc dicorel::montecarlo::full_searches {ctx} {
+  set cell [dict get $ctx cell]
   set out {}
-  foreach group {setup hold} {
+  dict for {name group} [dict get $dicorel::ci_figures $cell] {
+    if {![dict exists $group table]} { continue }
     foreach table {rise_constraint fall_constraint} {
-      lappend out [dict get $figures $group timing_type] $table
+      if {![catch {dicorel::liberty::find_table [dict get $ctx kit_cell] [dict get $group pin] \
+                     [dict get $group related_pin] [dict get $group timing_type] $table}]} {
+        lappend out [dict get $group timing_type] $table
+      }
     }
   }
   return $out
@@ -106,27 +169,45 @@ proc dicorel::montecarlo::measurement_jobs {sample} {
   set delay_grid [dicorel::liberty::find_table [dict get $sample kit_cell] $out $clock rising_edge cell_rise]
   set load [lindex [dict get $delay_grid index_2] 0]
   set jobs [list [dicorel::char::clk_to_q_job $sample $pins]]
-  foreach {timing_type table} [full_searches [dict get $sample cell]] {
-    lappend jobs [dicorel::char::constraint_job $sample $pins $load $timing_type $table]
+  set clear [dicorel::char::clear_pin $sample]
+  if {$clear ne "" && [has_group [dict get $sample cell] clear]} {
+    lappend jobs [dicorel::char::clear_job $sample [list $clock $clear $out]]
+  }
+  foreach {timing_type table} [full_searches $sample] {
+    lappend jobs [dicorel::char::constraint_job $sample [group_pins $sample $timing_type] $load $timing_type $table]
   }
   return $jobs
 }
 
+proc dicorel::montecarlo::has_group {cell timing_type} {
+  expr {![catch {group_of $cell $timing_type}]}
+}
+
 # Samples past the full count run only at the reference points and the
-# grid points around the off-grid CI figure.
+# grid points around an off-grid CI figure.
 proc dicorel::montecarlo::full_jobs {ctx committed rows} {
   set cell [dict get $ctx cell]
-  set figures [dict get $dicorel::ci_figures $cell]
   set pins [dicorel::char::flop_pins $ctx]
   lassign $pins clock data out
   set delay_grid [dicorel::liberty::find_table [dict get $ctx kit_cell] $out $clock rising_edge cell_rise]
   set load [lindex [dict get $delay_grid index_2] 0]
-  lassign [around [dict get $figures delay off_grid]] rows_around columns_around
-  set near_slews [lmap row $rows_around {lindex [dict get $delay_grid index_1] [expr {$row - 1}]}]
-  set near_loads [lmap column $columns_around {lindex [dict get $delay_grid index_2] [expr {$column - 1}]}]
+
+  # delay groups: their reference points and the points around an off-grid one
+  set delays {}
+  foreach timing_type {rising_edge clear} {
+    if {![has_group $cell $timing_type]} { continue }
+    set group [group_of $cell $timing_type]
+    set group_pins [group_pins $ctx $timing_type]
+    set grid [dicorel::liberty::find_table [dict get $ctx kit_cell] $out [dict get $group related_pin] $timing_type cell_fall]
+    set position [expr {[dict exists $group off_grid] ? [dict get $group off_grid] : [dict get $group reference]}]
+    lassign [around $position] rows_around columns_around
+    set near_slews [lmap row $rows_around {lindex [dict get $grid index_1] [expr {$row - 1}]}]
+    set near_loads [lmap column $columns_around {lindex [dict get $grid index_2] [expr {$column - 1}]}]
+    lappend delays $timing_type $group_pins [list $near_slews $near_loads]
+  }
 
   set searches {}
-  foreach {timing_type table} [full_searches $cell] {
+  foreach {timing_type table} [full_searches $ctx] {
     lappend searches $timing_type $table [reference_position $cell $timing_type] \
       [search_tables $ctx $committed $rows $timing_type $table]
   }
@@ -134,16 +215,20 @@ proc dicorel::montecarlo::full_jobs {ctx committed rows} {
   set jobs {}
   for {set k 1} {$k <= [count reference]} {incr k} {
     set sample [sample_context $ctx full $k]
-    if {$k <= [count full]} {
-      lappend jobs [dicorel::char::clk_to_q_job $sample $pins]
-    } else {
-      lappend jobs [dicorel::char::clk_to_q_job $sample $pins [list $near_slews $near_loads]]
+    foreach {timing_type group_pins near} $delays {
+      set points [expr {$k <= [count full] ? "" : $near}]
+      if {$timing_type eq "clear"} {
+        lappend jobs [dicorel::char::clear_job $sample $group_pins $points]
+      } else {
+        lappend jobs [dicorel::char::clk_to_q_job $sample $group_pins $points]
+      }
     }
     foreach {timing_type table reference tables} $searches {
       lassign $reference row column
       set only [expr {$k <= [count full] ? "" : [expr {100*$row + $column}]}]
       lassign $tables start probes
-      lappend jobs [dicorel::char::constraint_job $sample $pins $load $timing_type $table $start $only $probes]
+      lappend jobs [dicorel::char::constraint_job $sample [group_pins $ctx $timing_type] $load $timing_type $table \
+                      $start $only $probes]
     }
   }
   return $jobs
@@ -159,6 +244,11 @@ proc dicorel::montecarlo::collect {ctx jobs results} {
       if {[dict get $entry kind] == 0} {
         dict for {table value} [dicorel::char::delay_values $ctx $job $measures $label] {
           dict lappend samples [list [dict get $entry pin] [dict get $entry related_pin] rising_edge $table \
+                                  [dict get $entry slew] [dict get $entry load_index]] $value
+        }
+      } elseif {[dict get $entry kind] == 2} {
+        dict for {table value} [dicorel::char::clear_values $ctx $job $measures $label] {
+          dict lappend samples [list [dict get $entry pin] [dict get $entry related_pin] clear $table \
                                   [dict get $entry slew] [dict get $entry load_index]] $value
         }
       } else {
@@ -229,33 +319,35 @@ proc dicorel::montecarlo::committed_set {corner cell lib_dir} {
 
 proc dicorel::montecarlo::ci_figure_list {ctx} {
   set cell [dict get $ctx cell]
-  set figures [dict get $dicorel::ci_figures $cell]
-  lassign [dicorel::char::flop_pins $ctx] clock data out
   set kit [dict get $ctx kit_cell]
   set out_list {}
-  set delay [dict get $figures delay]
-  set grid [dicorel::liberty::find_table $kit [dict get $delay pin] [dict get $delay related_pin] \
-              [dict get $delay timing_type] cell_rise]
-  foreach where {reference off_grid} {
-    lassign [dict get $delay $where] row column
-    set slew [index_value [dict get $grid index_1] $row]
-    set load [index_value [dict get $grid index_2] $column]
-    foreach table {cell_rise cell_fall rise_transition fall_transition} {
-      lappend out_list [dict create name "[dict get $delay related_pin] to [dict get $delay pin] $table, $where" \
-        pin [dict get $delay pin] related_pin [dict get $delay related_pin] timing_type [dict get $delay timing_type] \
-        table $table sigma_type early_and_late index_1 $slew index_2 $load \
-        off_grid [expr {$where eq "off_grid"}]]
+  foreach group [ci_groups $cell] {
+    set timing_type [dict get $group timing_type]
+    if {[is_delay_group $group]} {
+      set tables [delay_tables $timing_type]
+      set grid [dicorel::liberty::find_table $kit [dict get $group pin] [dict get $group related_pin] \
+                  $timing_type [lindex $tables 0]]
+      foreach where {reference off_grid} {
+        if {![dict exists $group $where]} { continue }
+        lassign [dict get $group $where] row column
+        set slew [index_value [dict get $grid index_1] $row]
+        set load [index_value [dict get $grid index_2] $column]
+        foreach table $tables {
+          lappend out_list [dict create name "[dict get $group related_pin] to [dict get $group pin] $table, $where" \
+            pin [dict get $group pin] related_pin [dict get $group related_pin] timing_type $timing_type \
+            table $table sigma_type early_and_late index_1 $slew index_2 $load \
+            off_grid [expr {$where eq "off_grid"}]]
+        }
+      }
+      continue
     }
-  }
-  foreach group {setup hold} {
-    set figure [dict get $figures $group]
-    set grid [dicorel::liberty::find_table $kit [dict get $figure pin] [dict get $figure related_pin] \
-                [dict get $figure timing_type] [dict get $figure table]]
-    lassign [dict get $figure reference] row column
+    set grid [dicorel::liberty::find_table $kit [dict get $group pin] [dict get $group related_pin] \
+                $timing_type [dict get $group table]]
+    lassign [dict get $group reference] row column
     foreach side {early late} {
-      lappend out_list [dict create name "[dict get $figure timing_type] [dict get $figure pin] [dict get $figure table] $side" \
-        pin [dict get $figure pin] related_pin [dict get $figure related_pin] \
-        timing_type [dict get $figure timing_type] table [dict get $figure table] sigma_type $side \
+      lappend out_list [dict create name "$timing_type [dict get $group pin] [dict get $group table] $side" \
+        pin [dict get $group pin] related_pin [dict get $group related_pin] \
+        timing_type $timing_type table [dict get $group table] sigma_type $side \
         index_1 [index_value [dict get $grid index_1] $row] index_2 [index_value [dict get $grid index_2] $column] \
         off_grid 0]
     }
@@ -263,34 +355,35 @@ proc dicorel::montecarlo::ci_figure_list {ctx} {
   return $out_list
 }
 
-# Entries of a cell's CI deck, delay points first
+# Entries of a cell's CI deck, in the order of its groups
 proc dicorel::montecarlo::ci_entries {ctx committed rows} {
-  set figures [dict get $dicorel::ci_figures [dict get $ctx cell]]
-  set pins [dicorel::char::flop_pins $ctx]
-  lassign $pins clock data out
+  set cell [dict get $ctx cell]
+  lassign [dicorel::char::flop_pins $ctx] clock data out
   set kit [dict get $ctx kit_cell]
-  set delay [dict get $figures delay]
-  set grid [dicorel::liberty::find_table $kit $out $clock rising_edge cell_rise]
-  set load [lindex [dict get $grid index_2] 0]
+  set load [lindex [dict get [dicorel::liberty::find_table $kit $out $clock rising_edge cell_rise] index_2] 0]
   set entries {}
   set label 0
-  foreach where {reference off_grid} {
-    lassign [dict get $delay $where] row column
-    lappend entries [dicorel::char::delay_entry $ctx $pins [incr label] \
-                       [index_value [dict get $grid index_1] $row] [index_value [dict get $grid index_2] $column]]
-  }
-  foreach group {setup hold} {
-    set figure [dict get $figures $group]
-    set timing_type [dict get $figure timing_type]
-    set table [dict get $figure table]
-    lappend entries [search_point $ctx $committed $rows [incr label] $timing_type $table [dict get $figure reference] $load]
+  foreach group [ci_groups $cell] {
+    if {[is_delay_group $group]} {
+      set grid [dicorel::liberty::find_table $kit [dict get $group pin] [dict get $group related_pin] \
+                  [dict get $group timing_type] cell_fall]
+      foreach where {reference off_grid} {
+        if {![dict exists $group $where]} { continue }
+        lassign [dict get $group $where] row column
+        lappend entries [delay_entry $ctx $group [incr label] \
+                           [index_value [dict get $grid index_1] $row] [index_value [dict get $grid index_2] $column]]
+      }
+      continue
+    }
+    lappend entries [search_point $ctx $committed $rows [incr label] [dict get $group timing_type] \
+                       [dict get $group table] [dict get $group reference] $load]
   }
   return $entries
 }
 
 # Short search at a grid position {row column}
 proc dicorel::montecarlo::search_point {ctx committed rows label timing_type table position load} {
-  set pins [dicorel::char::flop_pins $ctx]
+  set pins [group_pins $ctx $timing_type]
   lassign $pins clock data out
   set grid [dicorel::liberty::find_table [dict get $ctx kit_cell] $data $clock $timing_type $table]
   lassign $position row column
@@ -773,12 +866,7 @@ proc dicorel::montecarlo::ci_run {corners cells lib_dir {skip {}}} {
 # SEED RULE OF MAKE LIB
 
 proc dicorel::montecarlo::reference_position {cell timing_type} {
-  dict for {group figure} [dict get $dicorel::ci_figures $cell] {
-    if {[dict get $figure timing_type] eq $timing_type} {
-      return [dict get $figure reference]
-    }
-  }
-  dicorel::fail 1516 "$cell has no reference point for $timing_type among its CI figures"
+  return [dict get [group_of $cell $timing_type] reference]
 }
 
 # Tables outside the CI list
@@ -945,9 +1033,11 @@ proc dicorel::montecarlo::settlement_jobs {ctx committed rows figure} {
   lassign $pins clock data out
   set kit [dict get $ctx kit_cell]
   set grid [dicorel::liberty::find_table $kit $out $clock rising_edge cell_rise]
+  set group [group_of [dict get $ctx cell] [dict get $figure timing_type]]
   if {[dict get $figure sigma_type] eq "early_and_late"} {
-    set entry [dicorel::char::delay_entry $ctx $pins 1 [dict get $figure index_1] [dict get $figure index_2]]
+    set entry [delay_entry $ctx $group 1 [dict get $figure index_1] [dict get $figure index_2]]
   } else {
+    lassign [group_pins $ctx [dict get $figure timing_type]] clock data out
     set constraint [dicorel::liberty::find_table $kit $data $clock [dict get $figure timing_type] [dict get $figure table]]
     set row [expr {[lsearch -real [dict get $constraint index_1] [dict get $figure index_1]] + 1}]
     set column [expr {[lsearch -real [dict get $constraint index_2] [dict get $figure index_2]] + 1}]
@@ -955,7 +1045,8 @@ proc dicorel::montecarlo::settlement_jobs {ctx committed rows figure} {
                  [list $row $column] [lindex [dict get $grid index_2] 0]]
   }
   set point [expr {[dict get $figure off_grid] ? "off_grid" : "reference"}]
-  set what [expr {[dict get $figure sigma_type] eq "early_and_late" ? "delay.$point"
+  set delay_name [expr {[dict get $figure timing_type] eq "clear" ? "clear" : "delay"}]
+  set what [expr {[dict get $figure sigma_type] eq "early_and_late" ? "$delay_name.$point"
                   : "[dict get $figure timing_type].[dict get $figure table].$point"}]
   set jobs {}
   for {set k 1} {$k <= [count settlement]} {incr k} {
