@@ -239,9 +239,7 @@ proc dicorel::char::timing_job {ctx pins entries what} {
             section [dict get $ctx section] expect $expect entries $entries]
 }
 
-# Blocks of the timing deck that only clear points and searches under
-# rule 1 use. They expand to nothing for other jobs, so the decks of a
-# cell that needs neither keep their text and fingerprint.
+# Optional deck blocks; empty ones keep older decks' fingerprints
 proc dicorel::char::timing_blocks {ctx entries data out} {
   set out_node [string tolower $out]
   set vdd [dict get $ctx vdd]
@@ -299,11 +297,7 @@ proc dicorel::char::mixed {ctx clock data entries} {
   expr {[llength $drives] > 1 || [llength $pulses] > 1}
 }
 
-# A deck whose entries drive different inputs or need different clock
-# histories: every driven input gets a source that follows the data
-# levels when its entry drives it and holds its side level otherwise, the
-# first clock pulse has a height set by entry, and so does the count of
-# the measured clock edge.
+# Sources and clock set by entry
 proc dicorel::char::mixed_params {ctx clock data entries params} {
   set vdd [dict get $ctx vdd]
   set drives [lsort -unique [lmap entry $entries {entry_drive $entry $data}]]
@@ -374,9 +368,7 @@ proc dicorel::char::blank_entry {label kind} {
 ################################################################
 # SIDE PINS OF A FLOP
 
-# Levels of the inputs other than the clock and the pin under test: a
-# clear or preset pin inactive, and the data pin, when the clear or preset
-# pin is under test, at the level that differs from the one it forces.
+# Side levels: clear and preset off, D opposing a searched clear
 proc dicorel::char::flop_side_levels {ctx clock pin} {
   set levels [dict create]
   if {![dict exists $ctx view ff]} {
@@ -409,15 +401,7 @@ proc dicorel::char::flop_side_lines {ctx pins} {
   if {![dict exists $ctx view]} {
     return ""
   }
-  set levels [flop_side_levels $ctx $clock $pin]
-  set lines {}
-  foreach port [dict get $ctx ports] {
-    if {$port in [list $clock $pin] || $port in {VGND VNB VPWR VPB}} { continue }
-    if {[pin_direction $ctx $port] ne "input"} { continue }
-    set level [expr {[dict exists $levels $port] ? [dict get $levels $port] : 0}]
-    lappend lines "VSIDE_[string tolower $port] [string tolower $port] 0 [expr {$level*[dict get $ctx vdd]}]"
-  }
-  return [join $lines \n]
+  side_sources $ctx [list $clock $pin] [flop_side_levels $ctx $clock $pin]
 }
 
 ################################################################
@@ -463,22 +447,29 @@ proc dicorel::char::delay_entry {ctx pins label slew load} {
 
 proc dicorel::char::check_delay_indices {ctx clock out {timing_type rising_edge}} {
   set kit [dict get $ctx kit_cell]
-  set rise [dicorel::liberty::find_table $kit $out $clock $timing_type cell_rise]
-  foreach table {cell_fall rise_transition fall_transition} {
+  set tables [dicorel::writer::delay_tables $timing_type]
+  set first [dicorel::liberty::find_table $kit $out $clock $timing_type [lindex $tables 0]]
+  foreach table [lrange $tables 1 end] {
     set t [dicorel::liberty::find_table $kit $out $clock $timing_type $table]
-    if {[dict get $t index_1] ne [dict get $rise index_1] || [dict get $t index_2] ne [dict get $rise index_2]} {
-      dicorel::fail 610 "[dict get $ctx cell]: $table of $out has other indices than cell_rise"
+    if {[dict get $t index_1] ne [dict get $first index_1] || [dict get $t index_2] ne [dict get $first index_2]} {
+      dicorel::fail 610 "[dict get $ctx cell]: $table of $out has other indices than [lindex $tables 0]"
     }
   }
-  return $rise
+  return $first
 }
 
 # points: optional {slews loads} in place of the kit's indices
 proc dicorel::char::clk_to_q_job {ctx pins {points ""} {what clk_to_q}} {
   lassign $pins clock data out
-  set rise [check_delay_indices $ctx $clock $out]
-  set slews [dict get $rise index_1]
-  set loads [dict get $rise index_2]
+  grid_job $ctx $pins $clock rising_edge delay_entry $points $what
+}
+
+# A delay arc over its grid, entries made by maker; the job keeps its tables
+proc dicorel::char::grid_job {ctx pins related timing_type maker points what} {
+  lassign $pins clock pin out
+  set grid [check_delay_indices $ctx $related $out $timing_type]
+  set slews [dict get $grid index_1]
+  set loads [dict get $grid index_2]
   if {$points ne ""} {
     lassign $points slews loads
   }
@@ -489,18 +480,25 @@ proc dicorel::char::clk_to_q_job {ctx pins {points ""} {what clk_to_q}} {
     set column 0
     foreach load $loads {
       incr column
-      lappend entries [delay_entry $ctx $pins [expr {100*$row + $column}] $slew $load]
+      lappend entries [$maker $ctx $pins [expr {100*$row + $column}] $slew $load]
     }
   }
   set job [timing_job $ctx $pins $entries $what]
-  return [dict replace $job index_1 $slews index_2 $loads]
+  return [dict replace $job index_1 $slews index_2 $loads tables [dicorel::writer::delay_tables $timing_type]]
+}
+
+proc dicorel::char::job_tables {job} {
+  if {[dict exists $job tables]} {
+    return [dict get $job tables]
+  }
+  return [dicorel::writer::delay_tables combinational]
 }
 
 # One point in ns, transitions derated
 proc dicorel::char::delay_values {ctx job results label} {
   set derate [dict get $ctx header slew_derate_from_library]
   set values [dict create]
-  foreach table {cell_rise cell_fall rise_transition fall_transition} {
+  foreach table [job_tables $job] {
     set scale [expr {[string match *transition $table] ? 1e9/$derate : 1e9}]
     set v [lindex [dict get $results ${table}_$label] end]
     if {$v <= 0} {
@@ -521,7 +519,7 @@ proc dicorel::char::grid_tables {ctx job results} {
     }
   }
   set tables {}
-  foreach table {cell_rise cell_fall rise_transition fall_transition} {
+  foreach table [job_tables $job] {
     set values {}
     for {set i 1} {$i <= [llength [dict get $job index_1]]} {incr i} {
       lappend values [dict get $rows $table,$i]
@@ -555,61 +553,10 @@ proc dicorel::char::clear_entry {ctx pins label slew load} {
 # points: optional {slews loads} in place of the kit's indices
 proc dicorel::char::clear_job {ctx pins {points ""}} {
   lassign $pins clock pin out
-  set kit [dict get $ctx kit_cell]
-  set fall [dicorel::liberty::find_table $kit $out $pin clear cell_fall]
-  set other [dicorel::liberty::find_table $kit $out $pin clear fall_transition]
-  if {[dict get $other index_1] ne [dict get $fall index_1] || [dict get $other index_2] ne [dict get $fall index_2]} {
-    dicorel::fail 610 "[dict get $ctx cell]: fall_transition of $out from $pin has other indices than cell_fall"
-  }
-  set slews [dict get $fall index_1]
-  set loads [dict get $fall index_2]
-  if {$points ne ""} {
-    lassign $points slews loads
-  }
-  set entries {}
-  set row 0
-  foreach slew $slews {
-    incr row
-    set column 0
-    foreach load $loads {
-      incr column
-      lappend entries [clear_entry $ctx $pins [expr {100*$row + $column}] $slew $load]
-    }
-  }
-  set job [timing_job $ctx $pins $entries clear.$pin]
-  return [dict replace $job index_1 $slews index_2 $loads]
+  grid_job $ctx $pins $pin clear clear_entry $points clear.$pin
 }
 
-# One clear point in ns, the transition derated
-proc dicorel::char::clear_values {ctx job results label} {
-  set derate [dict get $ctx header slew_derate_from_library]
-  set values [dict create]
-  foreach table {cell_fall fall_transition} {
-    set scale [expr {$table eq "fall_transition" ? 1e9/$derate : 1e9}]
-    set v [lindex [dict get $results ${table}_$label] end]
-    if {$v <= 0} {
-      dicorel::fail 611 "[dict get $job name]: $table at point $label is not positive ($v)"
-    }
-    dict set values $table [expr {$v*$scale}]
-  }
-  return $values
-}
 
-proc dicorel::char::clear_tables {ctx job results} {
-  set tables {}
-  foreach table {cell_fall fall_transition} {
-    set values {}
-    for {set i 1} {$i <= [llength [dict get $job index_1]]} {incr i} {
-      set row {}
-      for {set j 1} {$j <= [llength [dict get $job index_2]]} {incr j} {
-        lappend row [dict get [clear_values $ctx $job $results [expr {100*$i + $j}]] $table]
-      }
-      lappend values $row
-    }
-    dict set tables $table [dict create index_1 [dict get $job index_1] index_2 [dict get $job index_2] values $values]
-  }
-  return $tables
-}
 
 ################################################################
 # CONSTRAINT SEARCH
@@ -935,10 +882,11 @@ proc dicorel::char::clear_pulse_width_table {job results} {
 ################################################################
 # PIN CAPACITANCE
 
-proc dicorel::char::side_sources {ctx pin levels} {
+# pins: the inputs that the deck drives itself
+proc dicorel::char::side_sources {ctx pins levels} {
   set lines {}
   foreach port [dict get $ctx ports] {
-    if {$port eq $pin || $port in {VGND VNB VPWR VPB}} { continue }
+    if {$port in $pins || $port in {VGND VNB VPWR VPB}} { continue }
     set direction [pin_direction $ctx $port]
     if {$direction ne "input"} { continue }
     set level 0
@@ -1553,7 +1501,7 @@ proc dicorel::char::cell_result {ctx jobs results} {
   if {$clear ne ""} {
     lassign [apply $get clear.$clear] job res
     lappend delays [dict create related_pin $clear timing_type clear timing_sense positive_unate \
-                      tables [clear_tables $ctx $job $res]]
+                      tables [grid_tables $ctx $job $res]]
     set groups [dict create]
     foreach {timing_type table} [clear_checks $ctx $clock $clear] {
       lassign [apply $get $timing_type.$table] job res

@@ -18,8 +18,8 @@ proc dicorel::lvf::allowed {timing_type} {
     return {}
   }
   set tables [dict get $dicorel::writer::tables $kind]
-  if {[dict exists $dicorel::writer::one_way_tables $timing_type]} {
-    set tables [dict get $dicorel::writer::one_way_tables $timing_type]
+  if {$kind eq "delay"} {
+    set tables [dicorel::writer::delay_tables $timing_type]
   }
   return [list $tables [dict get $dicorel::writer::sigma_types $kind]]
 }

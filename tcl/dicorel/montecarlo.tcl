@@ -126,12 +126,6 @@ proc dicorel::montecarlo::is_delay_group {group} {
   expr {[dict get $group timing_type] in {rising_edge clear}}
 }
 
-proc dicorel::montecarlo::delay_tables {timing_type} {
-  if {$timing_type eq "clear"} {
-    return {cell_fall fall_transition}
-  }
-  return {cell_rise cell_fall rise_transition fall_transition}
-}
 
 # Delay entry of a group at a slew and load
 proc dicorel::montecarlo::delay_entry {ctx group label slew load} {
@@ -247,7 +241,7 @@ proc dicorel::montecarlo::collect {ctx jobs results} {
                                   [dict get $entry slew] [dict get $entry load_index]] $value
         }
       } elseif {[dict get $entry kind] == 2} {
-        dict for {table value} [dicorel::char::clear_values $ctx $job $measures $label] {
+        dict for {table value} [dicorel::char::delay_values $ctx $job $measures $label] {
           dict lappend samples [list [dict get $entry pin] [dict get $entry related_pin] clear $table \
                                   [dict get $entry slew] [dict get $entry load_index]] $value
         }
@@ -324,7 +318,7 @@ proc dicorel::montecarlo::ci_figure_list {ctx} {
   foreach group [ci_groups $cell] {
     set timing_type [dict get $group timing_type]
     if {[is_delay_group $group]} {
-      set tables [delay_tables $timing_type]
+      set tables [dicorel::writer::delay_tables $timing_type]
       set grid [dicorel::liberty::find_table $kit [dict get $group pin] [dict get $group related_pin] \
                   $timing_type [lindex $tables 0]]
       foreach where {reference off_grid} {

@@ -549,10 +549,7 @@ proc dicorel::paths::post_process {deck path setting} {
                                        capacitors $capacitors launch $launch]]
 }
 
-# Measures of the path delay from the source's crossing at the launch edge
-# to the endpoint's crossing (Liberty input thresholds), and of the slew
-# at the endpoint between the Liberty's slew thresholds. The slew measure
-# gives the threshold time, which is the Liberty slew times the derate.
+# Path delay and endpoint slew measures; the slew comes out times the derate
 proc dicorel::paths::endpoint_measures {source source_edge endpoint edge td vdd thresholds} {
   set source_level [expr {$vdd*[dict get $thresholds input_$source_edge]/100.0}]
   set level [expr {$vdd*[dict get $thresholds input_$edge]/100.0}]

@@ -6,13 +6,8 @@ namespace eval dicorel::paths {
 ################################################################
 # PATH REPORT
 
-# Paths in the text of report_checks -format full_clock_expanded -fields
-# {slew cap input_pins}: a list of dicts with startpoint, endpoint, type
-# (max or min), launch and capture {clock edge time}, points (data arrival)
-# and capture_points (capture clock), each {pin cell edge slew time},
-# arrival, adjustments (name -> ns: library setup time, time borrowed from
-# endpoint and the like), required, slack and status. Every line of the
-# report must be one the parser knows, and every path must end in its slack.
+# Paths of a full_clock_expanded report_checks text, as dicts. An unknown
+# line, or a path that ends before its slack, stops the run.
 proc dicorel::paths::parse_checks {text where} {
   set point_pattern {^(?:(-?[0-9.]+)\s+)?(-?[0-9.]+)\s+(-?[0-9.]+)\s+(-?[0-9.]+)\s+([\^v])\s+(\S+)\s+\((\S+)\)$}
   set clock_pattern {^(-?[0-9.]+)\s+(-?[0-9.]+)\s+clock (\S+) \((rise|fall) edge\)$}

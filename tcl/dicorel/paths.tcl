@@ -117,10 +117,7 @@ proc dicorel::paths::corner_decks {corner setup dir jobs} {
   return [dict create plan $plan setting $setting decks $decks]
 }
 
-# Path decks of parsed paths, each written by write_path_spice in an sta of
-# its own from the path's explicit arguments (key args), then read back and
-# post-processed. Jobs are named CORNER/KIND/path_N. A deck that
-# write_path_spice did not write carries the reason in place of its job.
+# Path decks, one sta each; a crash leaves the reason in place of the job
 proc dicorel::paths::path_decks {corner kind paths setup dir setting jobs} {
   set scripts [dict create]
   set index 0

@@ -46,6 +46,16 @@ namespace eval dicorel::writer {
   }
 }
 
+# Tables of a delay group: one edge for clear and preset, all four otherwise
+proc dicorel::writer::delay_tables {timing_type} {
+  variable one_way_tables
+  variable tables
+  if {[dict exists $one_way_tables $timing_type]} {
+    return [dict get $one_way_tables $timing_type]
+  }
+  return [dict get $tables delay]
+}
+
 ################################################################
 # NUMBERS AND KEYS
 

@@ -1,4 +1,4 @@
-* dfrtp_4 RESET_B to Q at one slew and one load, written by hand
+* dfrtp_4 RESET_B to Q at one slew and one load, a deck of its own
 * D is high, edge 1 stores it, and RESET_B falls at 5 ns.
 
 .include %{models}
