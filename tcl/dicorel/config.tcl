@@ -16,7 +16,7 @@ namespace eval dicorel {
   }
   # Built cells and LVF cells
   variable built_cells {sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__dfrtp_4}
-  variable lvf_cells {sky130_fd_sc_hd__dfxtp_1}
+  variable lvf_cells {sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4}
 
   # Built cells left out of a corner's library (cell, then corners). Each
   # stands in signoff/pending with its measured figure until it passes.

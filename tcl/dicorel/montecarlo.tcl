@@ -728,7 +728,8 @@ proc dicorel::montecarlo::run_set {corners cells lib_dir maker {skip {}}} {
       set rows [dicorel::lvf::read_statistics $statistics]
     }
     foreach cell $cells {
-      if {[list $corner $cell] in $skip} { continue }
+      # A cell left out at a corner has no table there to vary
+      if {[list $corner $cell] in $skip || $cell ni [dicorel::written_cells $corner]} { continue }
       set cell_ctx [dicorel::char::cell_context $ctx $cell]
       set cell_rows [lmap row $rows {expr {[dict get $row cell] eq $cell ? $row : [continue]}}]
       set committed [dicorel::char::committed_cell $file $cell]

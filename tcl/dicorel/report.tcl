@@ -142,6 +142,10 @@ proc dicorel::report::cell_rows {cells sigma_cells mode statistics_dir corners l
     }
     set notes {}
     foreach corner $corners {
+      if {$cell ni [dicorel::written_cells $corner]} {
+        lappend notes "not written at $corner, where the cell is left out (dicorel::left_out)"
+        continue
+      }
       if {[list $corner $cell] in $leave_out} {
         lappend notes "left out at $corner, where its fingerprint differs"
         continue
