@@ -102,6 +102,13 @@ library ("dicorel_tt_100C_1v80") {
     index_2 ("0.0005, 0.00162138, 0.00525772, 0.0170495, 0.0552872, 0.179283, 0.58137");
   }
 
+  lu_table_template ("dicorel_sigma_delay_7x7_2") {
+    variable_1 : "input_net_transition";
+    variable_2 : "total_output_net_capacitance";
+    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+    index_2 ("0.0005, 0.00162138, 0.00525772, 0.0170495, 0.0552872, 0.179283, 0.58137");
+  }
+
   cell ("sky130_fd_sc_hd__dfxtp_1") {
     area : 20.0192;
     cell_leakage_power : 0.0994450275;
@@ -671,6 +678,38 @@ library ("dicorel_tt_100C_1v80") {
                   "0.005, 0.197, 0.461", \
                   "-0.054, 0.133, 0.394");
         }
+        ocv_sigma_rise_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "early";
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("0.00559598, 0.0269596, 0.0729817", \
+                  "0.0236644, 0.0389454, 0.0800488", \
+                  "0.0637286, 0.0704983, 0.105247");
+        }
+        ocv_sigma_rise_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "late";
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("0.00648447, 0.0270271, 0.10335", \
+                  "0.0219849, 0.0383096, 0.0973688", \
+                  "0.0569724, 0.065796, 0.103616");
+        }
+        ocv_sigma_fall_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "early";
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("0.00748296, 0.0114994, 0.0301814", \
+                  "0.0226132, 0.0248104, 0.0350799", \
+                  "0.0588575, 0.0638906, 0.0687965");
+        }
+        ocv_sigma_fall_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "late";
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("0.00728297, 0.0113291, 0.0257874", \
+                  "0.0224745, 0.0234889, 0.0355274", \
+                  "0.0584038, 0.055735, 0.0618762");
+        }
       }
       timing () {
         related_pin : "CLK";
@@ -688,6 +727,38 @@ library ("dicorel_tt_100C_1v80") {
           values ("-0.025, -0.201, -0.412", \
                   "0.071, -0.105, -0.328", \
                   "0.124, -0.046, -0.27");
+        }
+        ocv_sigma_rise_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "early";
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("0.00516998, 0.0261089, 0.101015", \
+                  "0.0215489, 0.0385005, 0.0957166", \
+                  "0.0550843, 0.0626142, 0.101613");
+        }
+        ocv_sigma_rise_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "late";
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("0.00411923, 0.0262061, 0.0724014", \
+                  "0.0235541, 0.0377637, 0.0793416", \
+                  "0.0620277, 0.0701154, 0.103043");
+        }
+        ocv_sigma_fall_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "early";
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("0.00404011, 0.00872858, 0.0272849", \
+                  "0.0209667, 0.0201997, 0.0344002", \
+                  "0.0552968, 0.0506323, 0.0567638");
+        }
+        ocv_sigma_fall_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "late";
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("0.00424448, 0.010379, 0.0329429", \
+                  "0.021303, 0.0244697, 0.0356176", \
+                  "0.0565418, 0.0617348, 0.0646361");
         }
       }
     }
@@ -709,6 +780,22 @@ library ("dicorel_tt_100C_1v80") {
                   "-0.334, -0.209, 0.149", \
                   "-0.427, -0.309, 0.022");
         }
+        ocv_sigma_rise_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "early";
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("0.00700323, 0.0243608, 0.0698903", \
+                  "0.0276045, 0.0407293, 0.085207", \
+                  "0.069719, 0.0769522, 0.124945");
+        }
+        ocv_sigma_rise_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "late";
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("0.00523817, 0.0264126, 0.0828318", \
+                  "0.0232049, 0.0332013, 0.0848453", \
+                  "0.0612459, 0.0705649, 0.106778");
+        }
       }
       timing () {
         related_pin : "CLK";
@@ -719,6 +806,22 @@ library ("dicorel_tt_100C_1v80") {
           values ("0.273, 0.399, 0.63", \
                   "0.391, 0.515, 0.74", \
                   "0.481, 0.599, 0.818");
+        }
+        ocv_sigma_rise_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "early";
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("0.0112148, 0.0151431, 0.0391715", \
+                  "0.0249621, 0.0280994, 0.0495802", \
+                  "0.0622057, 0.0642819, 0.0766211");
+        }
+        ocv_sigma_rise_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "late";
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("0.0134654, 0.015428, 0.0452476", \
+                  "0.0304405, 0.0362728, 0.0574102", \
+                  "0.0660674, 0.0711675, 0.0932129");
         }
       }
       timing () {
@@ -784,6 +887,54 @@ library ("dicorel_tt_100C_1v80") {
                   "0.05296453, 0.05586625, 0.06426453, 0.08505679, 0.1342514, 0.2683614, 0.7213026", \
                   "0.05299316, 0.05590197, 0.06437992, 0.08508038, 0.1342129, 0.2683662, 0.7212919");
         }
+        ocv_sigma_cell_rise ("dicorel_sigma_delay_7x7_2") {
+          sigma_type : "early_and_late";
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00162138, 0.00525772, 0.0170495, 0.0552872, 0.179283, 0.58137");
+          values ("0.0159517, 0.0160882, 0.0164604, 0.0172739, 0.0184222, 0.019461, 0.0216271", \
+                  "0.0159605, 0.0160969, 0.0164653, 0.0172757, 0.0184209, 0.0194544, 0.0216133", \
+                  "0.0159987, 0.0161345, 0.0163184, 0.0173083, 0.0184422, 0.0194641, 0.0215997", \
+                  "0.0162212, 0.0163528, 0.0167223, 0.0175, 0.018596, 0.0195818, 0.0216469", \
+                  "0.018594, 0.0187041, 0.0190125, 0.019649, 0.0205576, 0.0213562, 0.0230646", \
+                  "0.029209, 0.0292707, 0.0294275, 0.0297807, 0.0302802, 0.0306826, 0.0315819", \
+                  "0.0574094, 0.0574324, 0.0574897, 0.0575971, 0.0577394, 0.0578014, 0.0579458");
+        }
+        ocv_sigma_cell_fall ("dicorel_sigma_delay_7x7_2") {
+          sigma_type : "early_and_late";
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00162138, 0.00525772, 0.0170495, 0.0552872, 0.179283, 0.58137");
+          values ("0.0101377, 0.0102062, 0.0104013, 0.010922, 0.0119453, 0.0138182, 0.0194589", \
+                  "0.0102531, 0.010328, 0.0105248, 0.0110367, 0.0120513, 0.0139183, 0.0195449", \
+                  "0.0105512, 0.0106237, 0.0103181, 0.0113331, 0.0123305, 0.0141731, 0.0197599", \
+                  "0.0115596, 0.0116289, 0.0118152, 0.012289, 0.0132315, 0.0150047, 0.0204518", \
+                  "0.0164206, 0.0164735, 0.0166139, 0.0169699, 0.0177076, 0.0191686, 0.0239384", \
+                  "0.0296876, 0.029722, 0.0298126, 0.030041, 0.0305128, 0.03151, 0.0350035", \
+                  "0.0591655, 0.0591884, 0.0592406, 0.0593799, 0.0596688, 0.060315, 0.0626356");
+        }
+        ocv_sigma_rise_transition ("dicorel_sigma_delay_7x7_2") {
+          sigma_type : "early_and_late";
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00162138, 0.00525772, 0.0170495, 0.0552872, 0.179283, 0.58137");
+          values ("0.00192497, 0.00197806, 0.00214512, 0.00240448, 0.00243131, 0.00353688, 0.0107475", \
+                  "0.00192478, 0.00198777, 0.00214237, 0.00240324, 0.0024355, 0.00353622, 0.0107478", \
+                  "0.00192519, 0.00198066, 0.00185147, 0.00240312, 0.0024358, 0.00353877, 0.0107492", \
+                  "0.00192343, 0.00198653, 0.00212211, 0.00241014, 0.00243057, 0.00353587, 0.0107484", \
+                  "0.00192415, 0.0019845, 0.0021316, 0.00239348, 0.00244239, 0.00353733, 0.0107488", \
+                  "0.00192284, 0.00198496, 0.00214963, 0.00240085, 0.00244413, 0.0035384, 0.0107495", \
+                  "0.00191184, 0.0019772, 0.00213295, 0.00239588, 0.00242978, 0.00353892, 0.0107484");
+        }
+        ocv_sigma_fall_transition ("dicorel_sigma_delay_7x7_2") {
+          sigma_type : "early_and_late";
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00162138, 0.00525772, 0.0170495, 0.0552872, 0.179283, 0.58137");
+          values ("0.0015942, 0.00160844, 0.00165979, 0.00190402, 0.00246466, 0.00501097, 0.0168113", \
+                  "0.00159559, 0.00160882, 0.00168424, 0.00193307, 0.00246519, 0.00500825, 0.0168125", \
+                  "0.00159485, 0.00160911, 0.00143367, 0.00190042, 0.00245621, 0.00500941, 0.0168092", \
+                  "0.00159462, 0.00160848, 0.00168915, 0.00193584, 0.00245763, 0.00501151, 0.0168094", \
+                  "0.00159583, 0.0016051, 0.00168523, 0.00192693, 0.00245408, 0.00501186, 0.0168123", \
+                  "0.00159555, 0.00160736, 0.0016914, 0.00191945, 0.00246262, 0.0050076, 0.01681", \
+                  "0.00159707, 0.0016126, 0.00166739, 0.00190948, 0.00245507, 0.0050156, 0.0168101");
+        }
       }
       timing () {
         related_pin : "RESET_B";
@@ -810,6 +961,30 @@ library ("dicorel_tt_100C_1v80") {
                   "0.05659712, 0.0595135, 0.06822344, 0.09005013, 0.1303452, 0.2453115, 0.7062058", \
                   "0.06050365, 0.06330872, 0.07086133, 0.08547058, 0.1168795, 0.2399955, 0.7059312", \
                   "0.05316875, 0.0547612, 0.05995762, 0.07347136, 0.1119453, 0.2412759, 0.7066498");
+        }
+        ocv_sigma_cell_fall ("dicorel_sigma_delay_7x7_2") {
+          sigma_type : "early_and_late";
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00162138, 0.00525772, 0.0170495, 0.0552872, 0.179283, 0.58137");
+          values ("0.00813631, 0.00822317, 0.00844466, 0.00900991, 0.0100129, 0.00996796, 0.0164338", \
+                  "0.00819097, 0.00827969, 0.00851064, 0.00908219, 0.0100712, 0.00999153, 0.0164453", \
+                  "0.0083223, 0.00841013, 0.00890969, 0.00921163, 0.0101518, 0.0100635, 0.0164793", \
+                  "0.00864684, 0.00873252, 0.00896124, 0.00952296, 0.0102999, 0.0102371, 0.0165679", \
+                  "0.00944983, 0.00952413, 0.00973425, 0.0103321, 0.010471, 0.0106355, 0.0167538", \
+                  "0.0121491, 0.0121923, 0.0122676, 0.0120587, 0.0114928, 0.0122545, 0.0176584", \
+                  "0.022687, 0.0226738, 0.0227235, 0.0229716, 0.023295, 0.023652, 0.0265848");
+        }
+        ocv_sigma_fall_transition ("dicorel_sigma_delay_7x7_2") {
+          sigma_type : "early_and_late";
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00162138, 0.00525772, 0.0170495, 0.0552872, 0.179283, 0.58137");
+          values ("0.00169677, 0.00170622, 0.00174476, 0.00208527, 0.00171953, 0.00423856, 0.0169678", \
+                  "0.00170286, 0.00170833, 0.00175788, 0.00206262, 0.00169995, 0.00423747, 0.0169694", \
+                  "0.00171255, 0.00171478, 0.00179563, 0.00208196, 0.00171759, 0.00423689, 0.01697", \
+                  "0.00173326, 0.00173516, 0.00179031, 0.00206207, 0.0018383, 0.00426653, 0.0169776", \
+                  "0.00175743, 0.00175866, 0.00182032, 0.00179947, 0.0024692, 0.0043591, 0.0170027", \
+                  "0.000942348, 0.000968501, 0.00149574, 0.00374274, 0.00469204, 0.00461264, 0.0170438", \
+                  "0.0151514, 0.0146451, 0.0131516, 0.00957158, 0.00397155, 0.00477248, 0.0170364");
         }
       }
     }

@@ -281,6 +281,26 @@ test build-4.9 {fingerprint rows of a pending file are read, and a garbled one f
   list $good $garbled $corner [error_code {dicorel::fingerprint::listed $path}]
 } -result [list [dict create fingerprint:hot/$build_cell [list hot $build_cell]] 2108 3 2108]
 
+# A cell left out of a corner's library has no statistics there: no
+# fingerprint is asked for and no sample is planned at that corner
+proc build_no_jobs {ctx committed rows} { return {} }
+test build-4.11 {a cell left out at cold needs no cold fingerprint, gets no cold sample and no cold verdict line} -setup {
+  set saved $dicorel::left_out
+  set dir [test_build_dir build/left_out]
+  set records [dicorel::fingerprint::read_records [dicorel::fingerprint::file_of $build_lib]]
+  dicorel::fingerprint::write_records [dicorel::fingerprint::file_of $dir] \
+    [dict create [list $build_cell hot] [dict get $records [list $build_cell hot]]]
+} -body {
+  set without [error_code {dicorel::fingerprint::stale {hot cold} [list $build_cell] $dir}]
+  set dicorel::left_out [list $build_cell cold]
+  lassign [dicorel::montecarlo::run_set {hot cold} [list $build_cell] $build_lib build_no_jobs] plan
+  list $without [dicorel::fingerprint::stale {hot cold} [list $build_cell] $dir] \
+    [lmap entry $plan {lindex $entry 0}] \
+    [lindex [dicorel::fingerprint::verdict {hot cold} [list $build_cell] {} {}] 1]
+} -cleanup {
+  set dicorel::left_out $saved
+} -result [list 2107 {} hot [list "hot $build_cell: fingerprint of the statistics holds"]]
+
 test build-4.10 {make lib keeps the other kinds of pending rows when it writes sigma and fingerprint rows} -body {
   set path [file join $build_dir pending_kinds]
   dicorel::write_file $path "plan:x  not built\nlisted:y  a miss\nfingerprint:hot/$build_cell  old\nsigma:old  old\n"
@@ -312,3 +332,12 @@ test build-6.1 {the cell table names the statistics run and where LVF is written
   list [lindex $rows 0 2] [string match "made by make lib*" [lindex $rows 0 1]] [lrange [lindex $rows 1] 1 end]
 } -result [list "left out at hot, where its fingerprint differs, written at cold with 1 arc left out by listed misses" 1 \
              {none {none, as the cell is not listed in dicorel::lvf_cells; nominal tables only}}]
+
+test build-6.2 {a cell left out of a corner's library is named as not written there} -setup {
+  set saved $dicorel::left_out
+  set dicorel::left_out [list $build_cell cold]
+} -body {
+  lindex [dicorel::report::cell_rows [list $build_cell] [list $build_cell] committed $build_lib {hot cold} {}] 0 2
+} -cleanup {
+  set dicorel::left_out $saved
+} -result "written at hot, not written at cold, where the cell is left out (dicorel::left_out)"

@@ -214,3 +214,41 @@ test reset-5.4 {a full-build sample of dfrtp_4 measures both delay arcs and each
   set sample [dicorel::montecarlo::sample_context $reset_ctx full 1]
   lmap job [dicorel::montecarlo::measurement_jobs $sample] {file tail [dict get $job name]}
 } -result {clk_to_q clear.RESET_B recovery_rising.rise_constraint setup_rising.rise_constraint setup_rising.fall_constraint hold_rising.rise_constraint hold_rising.fall_constraint removal_rising.rise_constraint}
+
+# A CI sample of dfrtp_4 holds CLK to Q and RESET_B to Q entries in one
+# deck; each entry is read with its own tables, and a measure missing
+# from the run stops the read
+test reset-5.5 {a mixed CI sample is read by entry: four CLK to Q tables, two clear tables, unequal in both orders} -body {
+  set delay [dicorel::char::delay_entry $reset_ctx {CLK D Q} 1 0.01 0.0005]
+  set clear [dicorel::char::clear_entry $reset_ctx {CLK RESET_B Q} 2 0.01 0.0005]
+  set job [dicorel::char::timing_job $reset_ctx {CLK D Q} [list $delay $clear] mixed_read]
+  set measures [dict create cell_rise_1 2e-10 cell_fall_1 3e-10 rise_transition_1 1e-10 fall_transition_1 0.5e-10 \
+                  cell_fall_2 4e-10 fall_transition_2 0.25e-10]
+  set swapped [dict replace $measures cell_rise_1 3e-10 cell_fall_1 2e-10]
+  set out {}
+  foreach m [list $measures $swapped] {
+    set samples [dicorel::montecarlo::collect $reset_ctx [list $job] [dict create [dict get $job name] $m]]
+    lappend out [lmap key [dict keys $samples] {lrange $key 1 3}] \
+      [format %.3f [lindex [dict get $samples [list Q CLK rising_edge cell_rise 0.01 0.0005]] 0]] \
+      [format %.3f [lindex [dict get $samples [list Q RESET_B clear cell_fall 0.01 0.0005]] 0]]
+  }
+  lappend out [error_code {dicorel::montecarlo::collect $reset_ctx [list $job] \
+                             [dict create [dict get $job name] [dict remove $measures fall_transition_2]]}]
+} -result {{{CLK rising_edge cell_rise} {CLK rising_edge cell_fall} {CLK rising_edge rise_transition} {CLK rising_edge fall_transition} {RESET_B clear cell_fall} {RESET_B clear fall_transition}} 0.200 0.400 {{CLK rising_edge cell_rise} {CLK rising_edge cell_fall} {CLK rising_edge rise_transition} {CLK rising_edge fall_transition} {RESET_B clear cell_fall} {RESET_B clear fall_transition}} 0.300 0.400 614}
+
+# The table of the rise_fall_swap fault: at dfrtp_4's hot reference point
+# the committed CLK to Q cell_rise sigma lies outside the seed rule's
+# 50-sample interval around cell_fall, and cell_fall outside the one around
+# cell_rise, so a swap of the two is not within sampling scatter
+test reset-5.6 {committed CLK to Q cell_rise and cell_fall sigma of dfrtp_4 each lie outside the other's seed-rule interval} -body {
+  lassign [dicorel::montecarlo::committed_set hot $reset_cell [file join $dicorel::root lib]] ctx committed rows
+  set figures [dicorel::montecarlo::ci_figure_list $ctx]
+  foreach figure $figures {
+    set sigma([dict get $figure table],[dict get $figure timing_type]) [dicorel::montecarlo::committed_sigma $rows $figure]
+  }
+  set rise $sigma(cell_rise,rising_edge)
+  set fall $sigma(cell_fall,rising_edge)
+  list [expr {$rise > $fall}] \
+    [dict get [dicorel::sigma::judge $fall $rise 50] pass] [dict get [dicorel::sigma::judge $rise $fall 50] pass] \
+    [dict get [dicorel::sigma::judge $rise $rise 50] pass]
+} -result {1 0 0 1}

@@ -500,6 +500,9 @@ proc dicorel::char::delay_values {ctx job results label} {
   set values [dict create]
   foreach table [job_tables $job] {
     set scale [expr {[string match *transition $table] ? 1e9/$derate : 1e9}]
+    if {![dict exists $results ${table}_$label]} {
+      dicorel::fail 614 "[dict get $job name]: no $table measured at point $label"
+    }
     set v [lindex [dict get $results ${table}_$label] end]
     if {$v <= 0} {
       dicorel::fail 611 "[dict get $job name]: $table at point $label is not positive ($v)"

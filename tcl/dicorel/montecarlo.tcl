@@ -235,14 +235,12 @@ proc dicorel::montecarlo::collect {ctx jobs results} {
     set measures [dict get $results [dict get $job name]]
     foreach entry [dict get $job entries] {
       set label [dict get $entry label]
-      if {[dict get $entry kind] == 0} {
-        dict for {table value} [dicorel::char::delay_values $ctx $job $measures $label] {
-          dict lappend samples [list [dict get $entry pin] [dict get $entry related_pin] rising_edge $table \
-                                  [dict get $entry slew] [dict get $entry load_index]] $value
-        }
-      } elseif {[dict get $entry kind] == 2} {
-        dict for {table value} [dicorel::char::delay_values $ctx $job $measures $label] {
-          dict lappend samples [list [dict get $entry pin] [dict get $entry related_pin] clear $table \
+      if {[dict get $entry kind] in {0 2}} {
+        # A CI deck mixes CLK to Q and clear entries: each entry's own tables
+        set timing_type [expr {[dict get $entry kind] == 0 ? "rising_edge" : "clear"}]
+        set entry_job [dict replace $job tables [dicorel::writer::delay_tables $timing_type]]
+        dict for {table value} [dicorel::char::delay_values $ctx $entry_job $measures $label] {
+          dict lappend samples [list [dict get $entry pin] [dict get $entry related_pin] $timing_type $table \
                                   [dict get $entry slew] [dict get $entry load_index]] $value
         }
       } else {
@@ -778,6 +776,8 @@ proc dicorel::montecarlo::full_build {corners cells out_dir committed_dir run} {
       set off [concat $off $failures]
       set rows [concat $rows [statistics $cell $samples full]]
     }
+    # No named cell is written at this corner: its statistics stay as they are
+    if {$path eq ""} { continue }
     dict set files $path [merged_statistics $path $cells $rows]
   }
   if {$off ne ""} {
