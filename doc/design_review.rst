@@ -12,7 +12,8 @@ SR-1 to SR-3 came from a second review, which was done by reading the plan
 and was checked here by running the parts that exist. R-2 to R-9 came from
 a review of the first cell, which measured dfxtp_1 again with decks of its
 own. R-34 to R-38 came from the per-path results, which met no new OpenSTA
-or ngspice defect, and R-39 to R-46 from dfrtp_4's nominal tables. A
+or ngspice defect, R-39 to R-46 from dfrtp_4's nominal tables and R-47
+to R-49 from its LVF. A
 finding whose part is not built yet points at its row in
 ``signoff/pending``.
 
@@ -951,9 +952,9 @@ finding whose part is not built yet points at its row in
        one driven input keep their text, so dfxtp_1's fingerprints hold.
        The Monte Carlo code takes its groups from ``ci_figures`` (the clear
        arc and the RESET_B checks included, and ``ci 0`` for groups that
-       only the full build and the seed rule run). dfrtp_4's full build has
-       not run, so it stands in ``signoff/pending`` as
-       ``plan:lvf:sky130_fd_sc_hd__dfrtp_4``.
+       only the full build and the seed rule run). dfrtp_4's full build
+       ran on d3a08c0 with the fixes of R-47 and R-48, committed in
+       72cfc9b.
      - ``tests/reset.test`` reset-4.1 (a CLK to Q point, a clear point and
        a recovery search in one deck give exactly what each gives in a
        deck of its own), reset-4.2 (an input that no entry drives fails),
@@ -962,4 +963,48 @@ finding whose part is not built yet points at its row in
        measured every table of dfrtp_4 and put no constraint mean off its
        nominal value (0.71 of the tolerance at most); 6 samples are too
        few for the semi-deviations, so it wrote no statistics.
-
+   * - R-47
+     - The first ``make lib CELLS=sky130_fd_sc_hd__dfrtp_4`` with the cell
+       in ``lvf_cells`` ran its 1600 hot samples and then stopped with
+       dicorel-1806 (a statistics file of no name holds no rows): dfrtp_4
+       is left out at cold, so the cold corner had no sample and no file
+       to write. The fingerprint check would also have asked for a cold
+       fingerprint of the cell and stopped with dicorel-2107.
+     - serious
+     - The Monte Carlo plans no sample, and the fingerprint check and its
+       verdict ask for no fingerprint, of a cell at a corner where it is
+       left out. The full build leaves such a corner's statistics as they
+       are. The build report names the corner as not written.
+     - ``tests/build.test`` build-4.11 (no cold fingerprint needed, no cold
+       sample, no cold verdict line), build-6.2 (the report row); the
+       ``make lib CELLS=sky130_fd_sc_hd__dfrtp_4`` that wrote the committed
+       statistics.
+   * - R-48
+     - The CI check of dfrtp_4 stopped with a Tcl error (key
+       ``cell_rise_2`` not known): its CI sample holds CLK to Q and RESET_B
+       to Q entries in one deck, and the reader took the job's four CLK to
+       Q tables for the clear entry, which measures only ``cell_fall`` and
+       ``fall_transition``.
+     - serious
+     - Each delay entry of a sample is read with its own timing type's
+       tables. A measure missing from a run stops the read by name
+       (dicorel-614).
+     - ``tests/reset.test`` reset-5.5 (a mixed sample read by entry, rise
+       and fall values unequal in both orders, a missing measure fails);
+       the CI check of every CI run.
+   * - R-49
+     - A writer that swaps the rise and fall sigma of an arc is not seen by
+       the seed rule: the rule judges fresh samples against the committed
+       statistics, which the swap leaves as they are. On dfrtp_4's hot CLK
+       to Q arc the committed cell_rise sigma at the reference point (16.32
+       ps) lies outside the 50-sample interval around cell_fall (8.28 to
+       12.35 ps) and cell_fall (10.32 ps) outside that around cell_rise
+       (13.10 to 19.54 ps).
+     - serious
+     - None needed in the seed rule: ``make check-lvf`` reads every written
+       ``ocv_sigma`` table back against the statistics and fails on the
+       swap. The planted fault ``rise_fall_swap`` keeps it so.
+     - ``[[fault]]`` rise_fall_swap (``tests/faults/rise_fall_swap.patch``,
+       check_lvf names 98 differences on a patched copy);
+       ``tests/reset.test`` reset-5.6 (the two committed values lie outside
+       each other's interval).

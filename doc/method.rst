@@ -762,11 +762,17 @@ count. The full build writes the statistics next to the Liberty as
 ``lib/dicorel_KITCORNER.sigma.tsv``, and every build, ``make lib`` and
 ``make`` alike, writes the LVF tables from that file alone.
 
-The CI check judges the CI figures of ``config.tcl`` (CLK to Q at the
-reference point (3, 3) and the off-grid point (3.5, 3.5), both edges,
-delay and transition, and setup and hold of D rising at (1, 2), early and
-late) against the committed statistics by the seed rule, off the grid
-against the committed table interpolated. A figure that misses takes its
+The CI check judges the CI figures of ``config.tcl`` against the
+committed statistics: for dfxtp_1 CLK to Q at the reference point (3, 3)
+and the off-grid point (3.5, 3.5), both edges, delay and transition, and
+setup and hold of D rising at (1, 2), early and late; for dfrtp_4, at hot
+only, CLK to Q at (3, 3), both edges, RESET_B to Q (Q falling) at (3, 3),
+delay and transition, and recovery of RESET_B rising at (1, 2), early and
+late. A dfrtp_4 sample deck holds entries that drive D and entries that
+drive RESET_B, and each delay entry is read with its own arc's tables
+(four for CLK to Q, two for the clear arc). Each figure is judged by
+the seed rule, off the grid against the committed table interpolated. A
+figure that misses takes its
 arc's sigma tables out of the written library and stands in
 ``signoff/pending`` as ``sigma:CORNER/CELL/RELATED-PIN/TIMING_TYPE/TABLE/
 SIGMA_TYPE/POINT`` with both values and the interval. ``make lib`` runs the
@@ -778,7 +784,8 @@ value are unchanged.
 
 ``make lib`` also gives every other sigma table a second seed. At the
 reference point of each table the CI list leaves out (for dfxtp_1 the
-``fall_constraint`` tables of setup and hold, early and late) it runs 50
+``fall_constraint`` tables of setup and hold, for dfrtp_4 setup and hold
+of D, both edges, and removal of RESET_B, early and late) it runs 50
 samples on CI's seed base, one deck a cell and sample holding one short
 search a table. A miss there is listed and left out like a CI miss and is
 settled the same way. CI cannot run it again, so it stays listed until it

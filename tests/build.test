@@ -67,7 +67,8 @@ test build-1.2 {the other cell's row goes when its CI figure now passes} -body {
 } -result {plan:x  not built}
 
 test build-1.3 {statistics rows are sorted by cell and key whatever their order} -body {
-  set rows [concat [standin_rows 1] [lrange [dicorel::lvf::read_statistics $build_statistics] 0 3]]
+  set rows [concat [standin_rows 1] [lrange [lmap row [dicorel::lvf::read_statistics $build_statistics] {
+    expr {[dict get $row cell] eq $build_cell ? $row : [continue]}}] 0 3]]
   set forward [lmap row [dicorel::lvf::sorted_rows $rows] {list [dict get $row cell] [dict get $row index_2] [dict get $row sigma_type]}]
   set backward [lmap row [dicorel::lvf::sorted_rows [lreverse $rows]] {list [dict get $row cell] [dict get $row index_2] [dict get $row sigma_type]}]
   list [expr {$forward eq $backward}] [lindex $forward 0] [lindex $forward 4] [lindex $forward end]

@@ -243,11 +243,13 @@ test reset-5.5 {a mixed CI sample is read by entry: four CLK to Q tables, two cl
 test reset-5.6 {committed CLK to Q cell_rise and cell_fall sigma of dfrtp_4 each lie outside the other's seed-rule interval} -body {
   lassign [dicorel::montecarlo::committed_set hot $reset_cell [file join $dicorel::root lib]] ctx committed rows
   set figures [dicorel::montecarlo::ci_figure_list $ctx]
+  set swap_sigma [dict create]
   foreach figure $figures {
-    set sigma([dict get $figure table],[dict get $figure timing_type]) [dicorel::montecarlo::committed_sigma $rows $figure]
+    dict set swap_sigma [dict get $figure table],[dict get $figure timing_type] \
+      [dicorel::montecarlo::committed_sigma $rows $figure]
   }
-  set rise $sigma(cell_rise,rising_edge)
-  set fall $sigma(cell_fall,rising_edge)
+  set rise [dict get $swap_sigma cell_rise,rising_edge]
+  set fall [dict get $swap_sigma cell_fall,rising_edge]
   list [expr {$rise > $fall}] \
     [dict get [dicorel::sigma::judge $fall $rise 50] pass] [dict get [dicorel::sigma::judge $rise $fall 50] pass] \
     [dict get [dicorel::sigma::judge $rise $rise 50] pass]

@@ -15,11 +15,12 @@ in the kit's listed states, and LVF sigma of the CLK to Q, setup and hold
 tables from mismatch Monte Carlo. sky130_fd_sc_hd__nand2_1, the gate of
 c17, is in our Liberty too with nominal tables only: A to Y and B to Y on
 the kit's 7x7 indices, pin capacitance by edge and leakage in the kit's
-four states. sky130_fd_sc_hd__dfrtp_4 is in our hot Liberty with nominal
-tables only: CLK to Q, RESET_B to Q (`clear`), setup and hold of D,
-recovery and removal of RESET_B, minimum pulse width of CLK and of RESET_B,
-pin capacitances and leakage. It is left out of the cold Liberty, where its
-tables sit 13.4% from the kit's at the median. Everything else of the plan
+four states. sky130_fd_sc_hd__dfrtp_4 is in our hot Liberty: CLK to Q,
+RESET_B to Q (`clear`), setup and hold of D, recovery and removal of
+RESET_B, minimum pulse width of CLK and of RESET_B, pin capacitances,
+leakage, and LVF sigma of every delay and constraint table. It is left out
+of the cold Liberty, where its tables sit 13.4% from the kit's at the
+median. Everything else of the plan
 stands in `signoff/pending`.
 
 | corner | kit Liberty | models | VDD (V) | temperature (C) |
@@ -207,6 +208,53 @@ whole `.ci/run` 1194 s (570 s on 8 cores).
 Every sigma table of dfxtp_1 is in `lib/`. signoff's own 50 mismatch samples
 give 8.91 ps (rise) and 6.93 ps (fall) at the hot reference point, inside
 the seed rule's bounds around ours (`signoff run`, spec check).
+
+### Sigma of dfrtp_4
+
+dfrtp_4 has LVF at hot only, as it is left out of the cold Liberty. Sigma
+at the reference points from `lib/dicorel_tt_100C_1v80.sigma.tsv` (ps,
+samples in parentheses), made by `make lib CELLS=sky130_fd_sc_hd__dfrtp_4`
+on d3a08c0 with the fixes committed in 72cfc9b (design review R-47, R-48):
+
+| figure | point | early | late |
+|---|---|---|---|
+| CLK to Q cell_rise | CLK 0.0531 ns, 5.26 fF | 16.32 (200) | same |
+| CLK to Q cell_fall | same | 10.32 (200) | same |
+| CLK to Q rise_transition | same | 1.85 (200) | same |
+| CLK to Q fall_transition | same | 1.43 (200) | same |
+| RESET_B to Q cell_fall | RESET_B 0.0531 ns, 5.26 fF | 8.91 (200) | same |
+| RESET_B to Q fall_transition | same | 1.80 (200) | same |
+| recovery of RESET_B rising | CLK 0.01 ns, RESET_B 0.5 ns | 24.36 (105) | 26.41 (95) |
+| removal of RESET_B rising | same | 15.14 (99) | 15.43 (101) |
+| setup of D rising | CLK 0.01 ns, D 0.5 ns | 26.96 (95) | 27.03 (105) |
+| setup of D falling | same | 11.50 (102) | 11.33 (98) |
+| hold of D rising | same | 26.11 (106) | 26.21 (94) |
+| hold of D falling | same | 8.73 (109) | 10.38 (91) |
+
+The full build ran 1600 sample decks at hot (50 samples of every table and
+200 at the reference points). 1525 ran in 2539 s of wall time on 8 workers;
+the other 75 came from the cache of an earlier trial. The run folders of
+all 1600 decks give 24621 s of ngspice in all, 15.4 s a deck on average
+and 135 s at most (a 7x7 CLK to Q or RESET_B to Q table). No constraint
+sample mean was off its nominal value (0.57 of the tolerance at most).
+
+The CI check runs dfrtp_4's CI figures in one deck a sample: CLK to Q at
+the reference point, both edges, delay and transition, RESET_B to Q
+(Q falling) and the recovery search of RESET_B rising, early and late. In
+that `make lib` all eight passed the seed rule (50 samples, seed base 5000),
+and the seed rule's second seed of the other ten tables (setup and hold of
+D, both edges, and removal) passed as well
+(`reports/lib_build/sky130_fd_sc_hd__dfrtp_4.md`, whose own time lines are
+those of a later `make lib` that took every sample from the cache). No
+dfrtp_4 figure missed, so none was settled.
+
+The planted fault `rise_fall_swap` swaps the writer's cell_rise and
+cell_fall sigma of dfrtp_4's CLK to Q arc. The committed values at the
+reference point, 16.32 and 10.32 ps, each lie outside the other's seed-rule
+interval (13.10 to 19.54 ps and 8.28 to 12.35 ps; test reset-5.6), so the
+swap is no sampling scatter. `make check-lvf` fails on it; the seed rule
+does not, as it judges fresh samples against `lib/*.sigma.tsv`, which the
+swap leaves as it is (design review R-49).
 
 ### Per-arc correlation of c17
 
