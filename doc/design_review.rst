@@ -12,8 +12,9 @@ SR-1 to SR-3 came from a second review, which was done by reading the plan
 and was checked here by running the parts that exist. R-2 to R-9 came from
 a review of the first cell, which measured dfxtp_1 again with decks of its
 own. R-34 to R-38 came from the per-path results, which met no new OpenSTA
-or ngspice defect, R-39 to R-46 from dfrtp_4's nominal tables and R-47
-to R-49 from its LVF. A
+or ngspice defect, R-39 to R-46 from dfrtp_4's nominal tables, R-47
+to R-49 from its LVF and R-50 to R-54 from the nominal tables of sdfxtp_1
+and edfxtp_1. A
 finding whose part is not built yet points at its row in
 ``signoff/pending``.
 
@@ -1008,3 +1009,73 @@ finding whose part is not built yet points at its row in
        check_lvf names 98 differences on a patched copy);
        ``tests/reset.test`` reset-5.6 (the two committed values lie outside
        each other's interval).
+   * - R-50
+     - A scan pin's side levels were to come from the cell's function, and
+       SCE can store either level: with D low and SCD high Q follows SCE,
+       with D high and SCD low it follows SCE's inverse. Our first sdfxtp_1
+       table searched only the first, and signoff's arcs check failed SCE
+       setup (rise) at both corners: 293 ps at CLK 10 ps and SCE 500 ps at
+       hot, where the cell still fails at 307.7 ps from D high and SCD low.
+     - serious
+     - The side levels of a searched pin are the first levels, counting up
+       from all low, under which the next state follows the pin whatever
+       the state, one set for each sense that exists. Each set is searched
+       in a job of its own, and the written table is the larger value of
+       the two at each point. D, SCD and DE's D have one sense, SCE and DE
+       two. The method notes list the levels.
+     - ``tests/scan.test`` scan-1.1 to 1.5 (levels of both kit cells and of
+       made-up functions, both senses, no passing level, garbled names),
+       scan-2.5 (the worse of two tables in either order), scan-4.1 (each
+       search fails with its side level inverted); signoff's arcs check at
+       both corners in every CI run.
+   * - R-51
+     - No level of D lets DE pass whatever the state: with DE low the flop
+       keeps its state. A DE search needs a known stored level and D
+       opposite to it at the measured edge.
+     - serious
+     - The first clock edge loads the stored level with DE high and D at
+       that level; D then moves to the other level after DE's first ramp.
+       DE rising before the measured edge (setup) or staying high through
+       it (hold) must make Q take D, with the clock to Q push-out rule. DE
+       low at the edge (setup of DE falling, hold of DE rising) must keep
+       Q within 10% of the swing, the rule of removal. Both stored levels
+       are searched (R-50); signoff's arcs check had failed DE setup
+       (fall) at cold from the stored high, where Q moved by its whole
+       swing, before the second level was searched.
+     - ``tests/scan.test`` scan-1.2, scan-2.1 and 2.2 (sources and rules of
+       both levels), scan-2.4 (a D and a DE search in one deck give what
+       each gives alone), scan-3.2 (DE hold with plain waveforms, 5 ps
+       safe passes, 30 ps the other way fails).
+   * - R-52
+     - The cell view stopped on sdfxtp_1 and edfxtp_1: it read no
+       ``udp_mux_2to1`` and took a flop's data only from an input. The
+       writer then stopped on edfxtp_1's next state, which reads the stored
+       state (dicorel-804).
+     - minor
+     - The mux is read as a gate, ``(A0&!S)|(A1&S)``, and a flop's data net
+       is followed through gates to the inputs and the state. The writer
+       takes the state's names in the next state.
+     - ``tests/cellview.test`` cellview-kit-scan, cellview-kit-enable,
+       cellview-mux-cases (a mux one net short fails);
+       ``tests/writer.test`` writer-next-state-reads-state.
+   * - R-53
+     - Leakage states store Q through D at a clock edge, and every other
+       input held the state's level. In a state with SCE high (or DE low)
+       D does not reach the flop, and the first sdfxtp_1 build stopped on
+       ``CLK&D&!SCD&SCE&Q`` with Q at 0 V.
+     - serious
+     - While Q is stored, scan and enable pins take the levels that pass D,
+       and move to the state's levels together with D. A clear pin keeps
+       the state's level throughout, so dfrtp_4's leakage decks are
+       unchanged.
+     - ``tests/scan.test`` scan-2.6; the leakage run of each cell in every
+       build, which fails when Q does not hold its level.
+   * - R-54
+     - ngspice 45 ended edfxtp_1's slowest CLK to Q point at hot (1.5 ns,
+       largest load) with "Timestep too small" exactly at its 63.26 ns stop,
+       the defect of R-41.
+     - serious
+     - edfxtp_1 takes the whole ns schedule of R-41.
+     - ``tests/scan.test`` scan-5.1 (the 63.26 ns stop fails, the 65 ns
+       stop runs), scan-5.2 (every delay point on whole ns at both
+       corners).

@@ -177,6 +177,79 @@ from the kit's at the median, over the 10% bound, so ``left_out`` in
 ``config.tcl`` keeps it out of the cold library, and it stands in
 ``signoff/pending`` with that figure.
 
+Scan and enable flip-flops
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cell view reads the kit's ``udp_mux_2to1`` as ``(A0&!S)|(A1&S)``, so
+sdfxtp_1's next state is ``((D&!SCE)|(SCD&SCE))`` and edfxtp_1's, whose mux
+feeds the state back, ``((IQ&!DE)|(D&DE))``. The data pin is the first
+input of the next state that passes whatever the state (D in both).
+
+Every deck ties the inputs it does not drive at levels taken from the next
+state. For a searched pin these are the first levels, counting up from all
+low, under which the next state follows the pin, or its inverse, whatever
+the state. Where both senses exist each is searched in a job of its own,
+and the written table takes the larger value at each point, because a
+limit must hold for storing either level.
+
+.. list-table:: Side levels of the constraint searches
+   :header-rows: 1
+
+   * - cell
+     - searched pin
+     - side levels
+     - Q follows
+   * - sdfxtp_1
+     - D
+     - SCE low, SCD low
+     - D
+   * - sdfxtp_1
+     - SCD
+     - SCE high, D low
+     - SCD
+   * - sdfxtp_1
+     - SCE
+     - D low, SCD high; and D high, SCD low
+     - SCE; its inverse
+   * - edfxtp_1
+     - D
+     - DE high
+     - D
+   * - edfxtp_1
+     - DE
+     - stored low, D high; and stored high, D low
+     - DE; its inverse
+
+No level of D lets DE pass whatever the state. A DE search loads the stored
+level at the first clock edge with DE high and D at that level, and D moves
+to the other level after DE's first ramp. DE then decides at the measured
+edge whether Q takes D:
+
+.. list-table:: DE searches
+   :header-rows: 1
+
+   * - table
+     - DE at the first edge, then
+     - pass rule
+   * - setup, DE rising
+     - high, falls, rises before the edge
+     - Q takes D, clock to Q push-out at most 10%
+   * - setup, DE falling
+     - high, falls before the edge
+     - Q stays within 10% of VDD of the stored level
+   * - hold, DE rising
+     - high, falls, rises after the edge
+     - Q stays within 10% of VDD of the stored level
+   * - hold, DE falling
+     - high, falls after the edge
+     - Q takes D, clock to Q push-out at most 10%
+
+Leakage states store Q through D at a clock edge. Scan and enable pins
+pass D while Q is stored and move to the state's levels together with D;
+a clear pin holds the state's level throughout. edfxtp_1's delay points
+take the whole ns schedule of dfrtp_4, because ngspice 45 stopped its
+slowest hot point with "Timestep too small" at the 63.26 ns stop.
+
 Combinational cells
 ~~~~~~~~~~~~~~~~~~~
 

@@ -1,4 +1,4 @@
-/* made by make lib CELLS="sky130_fd_sc_hd__dfrtp_4" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__dfrtp_4") */
+/* made by make lib CELLS="sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__edfxtp_1" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__edfxtp_1") */
 library ("dicorel_ss_n40C_1v60") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -96,6 +96,20 @@ library ("dicorel_ss_n40C_1v60") {
     variable_2 : "total_output_net_capacitance";
     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
     index_2 ("0.0005, 0.00143024, 0.00409116, 0.0117027, 0.0334752, 0.0957551, 0.273905");
+  }
+
+  lu_table_template ("dicorel_delay_7x7_3") {
+    variable_1 : "input_net_transition";
+    variable_2 : "total_output_net_capacitance";
+    index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
+    index_2 ("0.0005, 0.0014201, 0.00403337, 0.0114556, 0.0325362, 0.0924093, 0.262461");
+  }
+
+  lu_table_template ("dicorel_delay_7x7_4") {
+    variable_1 : "input_net_transition";
+    variable_2 : "total_output_net_capacitance";
+    index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
+    index_2 ("0.0005, 0.00143288, 0.0041063, 0.0117677, 0.0337234, 0.0966433, 0.276957");
   }
 
   cell ("sky130_fd_sc_hd__dfxtp_1") {
@@ -544,6 +558,627 @@ library ("dicorel_ss_n40C_1v60") {
                   "0.07567348, 0.08728385, 0.1144571, 0.1755045, 0.3388109, 0.8775997, 2.478085", \
                   "0.1632259, 0.1820539, 0.2241941, 0.3088179, 0.4839609, 0.942829, 2.478094", \
                   "0.3871483, 0.4178703, 0.4853196, 0.6170252, 0.8637878, 1.362165, 2.666384");
+        }
+      }
+    }
+  }
+
+  cell ("sky130_fd_sc_hd__sdfxtp_1") {
+    area : 26.2752;
+    cell_leakage_power : 0.0032313325;
+    leakage_power () {
+      when : "CLK&D&!SCD&!SCE&!Q";
+      value : 0.004431904;
+    }
+    leakage_power () {
+      when : "CLK&!D&!SCD&SCE&!Q";
+      value : 0.002937488;
+    }
+    leakage_power () {
+      when : "CLK&!D&SCD&!SCE&!Q";
+      value : 0.002392512;
+    }
+    leakage_power () {
+      when : "!CLK&!D&!SCD&!SCE&!Q";
+      value : 0.0033436;
+    }
+    leakage_power () {
+      when : "CLK&!D&!SCD&!SCE&Q";
+      value : 0.001893568;
+    }
+    leakage_power () {
+      when : "CLK&D&!SCD&SCE&Q";
+      value : 0.00243856;
+    }
+    leakage_power () {
+      when : "CLK&D&SCD&!SCE&Q";
+      value : 0.003931856;
+    }
+    leakage_power () {
+      when : "!CLK&D&!SCD&!SCE&Q";
+      value : 0.00298184;
+    }
+    leakage_power () {
+      when : "CLK&D&!SCD&SCE&!Q";
+      value : 0.002937856;
+    }
+    leakage_power () {
+      when : "CLK&!D&!SCD&!SCE&!Q";
+      value : 0.002392512;
+    }
+    leakage_power () {
+      when : "CLK&!D&SCD&SCE&!Q";
+      value : 0.00389056;
+    }
+    leakage_power () {
+      when : "!CLK&!D&!SCD&SCE&!Q";
+      value : 0.003887872;
+    }
+    leakage_power () {
+      when : "CLK&D&SCD&SCE&!Q";
+      value : 0.00443288;
+    }
+    leakage_power () {
+      when : "!CLK&D&!SCD&SCE&!Q";
+      value : 0.003888224;
+    }
+    leakage_power () {
+      when : "CLK&D&SCD&!SCE&!Q";
+      value : 0.004431904;
+    }
+    leakage_power () {
+      when : "!CLK&!D&SCD&!SCE&!Q";
+      value : 0.0033436;
+    }
+    leakage_power () {
+      when : "CLK&!D&SCD&!SCE&Q";
+      value : 0.001893568;
+    }
+    leakage_power () {
+      when : "CLK&D&SCD&SCE&Q";
+      value : 0.003933008;
+    }
+    leakage_power () {
+      when : "CLK&D&!SCD&!SCE&Q";
+      value : 0.003931856;
+    }
+    leakage_power () {
+      when : "!CLK&D&SCD&!SCE&Q";
+      value : 0.00298184;
+    }
+    leakage_power () {
+      when : "CLK&!D&!SCD&SCE&Q";
+      value : 0.002438208;
+    }
+    leakage_power () {
+      when : "!CLK&!D&SCD&SCE&Q";
+      value : 0.002440848;
+    }
+    leakage_power () {
+      when : "CLK&!D&SCD&SCE&Q";
+      value : 0.003390688;
+    }
+    leakage_power () {
+      when : "!CLK&D&SCD&SCE&Q";
+      value : 0.002982992;
+    }
+    leakage_power () {
+      when : "!CLK&D&!SCD&!SCE&!Q";
+      value : 0.003932496;
+    }
+    leakage_power () {
+      when : "!CLK&!D&!SCD&SCE&Q";
+      value : 0.002938096;
+    }
+    leakage_power () {
+      when : "!CLK&!D&SCD&!SCE&Q";
+      value : 0.002393104;
+    }
+    leakage_power () {
+      when : "!CLK&!D&!SCD&!SCE&Q";
+      value : 0.002393104;
+    }
+    leakage_power () {
+      when : "!CLK&D&SCD&!SCE&!Q";
+      value : 0.003932496;
+    }
+    leakage_power () {
+      when : "!CLK&!D&SCD&SCE&!Q";
+      value : 0.003391504;
+    }
+    leakage_power () {
+      when : "!CLK&D&!SCD&SCE&Q";
+      value : 0.002938448;
+    }
+    leakage_power () {
+      when : "!CLK&D&SCD&SCE&!Q";
+      value : 0.003933648;
+    }
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      voltage_name : "VGND";
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      voltage_name : "VNB";
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell";
+      voltage_name : "VPB";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      voltage_name : "VPWR";
+    }
+    ff ("IQ", "IQ_N") {
+      clocked_on : "CLK";
+      next_state : "((D&!SCE)|(SCD&SCE))";
+    }
+    pin ("CLK") {
+      direction : "input";
+      clock : "true";
+      capacitance : 0.001527787187;
+      rise_capacitance : 0.001570675;
+      fall_capacitance : 0.001484899375;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      timing () {
+        related_pin : "CLK";
+        timing_type : "min_pulse_width";
+        rise_constraint ("dicorel_mpw_3_1") {
+          index_1 ("0.01, 2.5, 5");
+          values ("0.314, 4.167, 8.334");
+        }
+        fall_constraint ("dicorel_mpw_3_1") {
+          index_1 ("0.01, 2.5, 5");
+          values ("0.594, 4.167, 8.334");
+        }
+      }
+    }
+    pin ("D") {
+      direction : "input";
+      clock : "false";
+      capacitance : 0.001426060312;
+      rise_capacitance : 0.00145339375;
+      fall_capacitance : 0.001398726875;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      timing () {
+        related_pin : "CLK";
+        timing_type : "setup_rising";
+        rise_constraint ("dicorel_constraint_3x3_1") {
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("0.264, 1.058, 1.572", \
+                  "-0.208, 0.542, 1.027", \
+                  "-0.437, 0.298, 0.776");
+        }
+        fall_constraint ("dicorel_constraint_3x3_1") {
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("0.542, 1.908, 3.123", \
+                  "-0.174, 1.178, 2.383", \
+                  "-0.603, 0.75, 1.945");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : "hold_rising";
+        rise_constraint ("dicorel_constraint_3x3_1") {
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("-0.132, -0.862, -1.297", \
+                  "0.265, -0.455, -0.908", \
+                  "0.49, -0.222, -0.674");
+        }
+        fall_constraint ("dicorel_constraint_3x3_1") {
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("-0.135, -1.273, -2.163", \
+                  "0.412, -0.908, -2.006", \
+                  "0.807, -0.528, -1.648");
+        }
+      }
+    }
+    pin ("SCD") {
+      direction : "input";
+      clock : "false";
+      capacitance : 0.00156201625;
+      rise_capacitance : 0.00160679375;
+      fall_capacitance : 0.00151723875;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      timing () {
+        related_pin : "CLK";
+        timing_type : "setup_rising";
+        rise_constraint ("dicorel_constraint_3x3_1") {
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("0.296, 1.104, 1.666", \
+                  "-0.18, 0.609, 1.149", \
+                  "-0.41, 0.374, 0.91");
+        }
+        fall_constraint ("dicorel_constraint_3x3_1") {
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("0.671, 2.002, 3.223", \
+                  "-0.047, 1.276, 2.488", \
+                  "-0.473, 0.854, 2.059");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : "hold_rising";
+        rise_constraint ("dicorel_constraint_3x3_1") {
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("-0.161, -0.931, -1.443", \
+                  "0.238, -0.536, -1.056", \
+                  "0.465, -0.308, -0.829");
+        }
+        fall_constraint ("dicorel_constraint_3x3_1") {
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("-0.18, -1.381, -2.375", \
+                  "0.31, -0.989, -2.125", \
+                  "0.692, -0.622, -1.776");
+        }
+      }
+    }
+    pin ("SCE") {
+      direction : "input";
+      clock : "false";
+      capacitance : 0.003196522812;
+      rise_capacitance : 0.00329369375;
+      fall_capacitance : 0.003099351875;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      timing () {
+        related_pin : "CLK";
+        timing_type : "setup_rising";
+        rise_constraint ("dicorel_constraint_3x3_1") {
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("0.662, 1.256, 1.617", \
+                  "-0.055, 0.584, 1.084", \
+                  "-0.413, 0.345, 0.84");
+        }
+        fall_constraint ("dicorel_constraint_3x3_1") {
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("0.559, 1.879, 3.067", \
+                  "-0.048, 1.23, 2.326", \
+                  "-0.279, 0.998, 2.013");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : "hold_rising";
+        rise_constraint ("dicorel_constraint_3x3_1") {
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("-0.142, -0.807, -1.162", \
+                  "0.31, -0.305, -0.66", \
+                  "0.699, 0.083, -0.27");
+        }
+        fall_constraint ("dicorel_constraint_3x3_1") {
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("-0.145, -1.316, -2.277", \
+                  "0.402, -0.881, -1.989", \
+                  "0.79, -0.5, -1.614");
+        }
+      }
+    }
+    pin ("Q") {
+      direction : "output";
+      clock : "false";
+      function : "IQ";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      timing () {
+        related_pin : "CLK";
+        timing_type : "rising_edge";
+        timing_sense : "non_unate";
+        cell_rise ("dicorel_delay_7x7_3") {
+          index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
+          index_2 ("0.0005, 0.0014201, 0.00403337, 0.0114556, 0.0325362, 0.0924093, 0.262461");
+          values ("0.4920337, 0.5061009, 0.5437866, 0.6495954, 0.9464467, 1.784921, 4.163591", \
+                  "0.5006435, 0.5147841, 0.552792, 0.6586829, 0.9555476, 1.794024, 4.172613", \
+                  "0.524693, 0.5388631, 0.5770854, 0.6829657, 0.9798209, 1.818299, 4.196969", \
+                  "0.5930686, 0.6072451, 0.6455359, 0.7514416, 1.048308, 1.886786, 4.265458", \
+                  "0.7562262, 0.7704079, 0.808754, 0.9146778, 1.211525, 2.050007, 4.428684", \
+                  "1.082806, 1.096973, 1.135301, 1.241214, 1.538061, 2.376559, 4.755249", \
+                  "1.730993, 1.745194, 1.783492, 1.889367, 2.186197, 3.024733, 5.403463");
+        }
+        cell_fall ("dicorel_delay_7x7_3") {
+          index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
+          index_2 ("0.0005, 0.0014201, 0.00403337, 0.0114556, 0.0325362, 0.0924093, 0.262461");
+          values ("0.5529724, 0.5594984, 0.5731816, 0.607687, 0.7003244, 0.9431571, 1.617638", \
+                  "0.5582167, 0.5651566, 0.5803394, 0.617281, 0.7097056, 0.9523085, 1.627253", \
+                  "0.5774155, 0.5853477, 0.6031853, 0.642974, 0.7342891, 0.976387, 1.652832", \
+                  "0.6483056, 0.6566347, 0.6747922, 0.7131946, 0.802313, 1.043785, 1.72328", \
+                  "0.813229, 0.8212582, 0.8387809, 0.8757854, 0.9637882, 1.205017, 1.888394", \
+                  "1.1349, 1.142945, 1.160472, 1.197697, 1.285994, 1.527356, 2.212119", \
+                  "1.775174, 1.783267, 1.800806, 1.838035, 1.92637, 2.16773, 2.852528");
+        }
+        rise_transition ("dicorel_delay_7x7_3") {
+          index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
+          index_2 ("0.0005, 0.0014201, 0.00403337, 0.0114556, 0.0325362, 0.0924093, 0.262461");
+          values ("0.04148162, 0.05823796, 0.1068568, 0.2472799, 0.6478367, 1.787117, 5.024081", \
+                  "0.04146371, 0.05826354, 0.1069443, 0.2473306, 0.6478141, 1.787114, 5.024036", \
+                  "0.04147887, 0.05825786, 0.1069367, 0.2473288, 0.6478219, 1.787109, 5.023778", \
+                  "0.04148067, 0.05824081, 0.1069737, 0.2473315, 0.6478196, 1.787115, 5.023854", \
+                  "0.04147897, 0.05827285, 0.1069233, 0.2472868, 0.6478388, 1.787115, 5.02376", \
+                  "0.04153309, 0.05829605, 0.1069528, 0.2472819, 0.6478464, 1.787118, 5.023759", \
+                  "0.04163181, 0.05836479, 0.1069774, 0.2472933, 0.6478206, 1.787107, 5.023759");
+        }
+        fall_transition ("dicorel_delay_7x7_3") {
+          index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
+          index_2 ("0.0005, 0.0014201, 0.00403337, 0.0114556, 0.0325362, 0.0924093, 0.262461");
+          values ("0.02598277, 0.03144556, 0.04525195, 0.08066262, 0.1841304, 0.4942317, 1.38422", \
+                  "0.02596153, 0.03145075, 0.04538488, 0.08052463, 0.1841375, 0.4942528, 1.384221", \
+                  "0.02595907, 0.03145868, 0.04514172, 0.08051185, 0.1841054, 0.4942489, 1.384231", \
+                  "0.02597303, 0.03144067, 0.04532194, 0.08051569, 0.1841402, 0.4942491, 1.384218", \
+                  "0.02598065, 0.03147343, 0.04547619, 0.08067544, 0.1840884, 0.4942485, 1.38422", \
+                  "0.02599955, 0.03142059, 0.04502979, 0.08050649, 0.1841454, 0.4942512, 1.384213", \
+                  "0.02602037, 0.03150466, 0.04543121, 0.08067444, 0.1841361, 0.4942251, 1.38422");
+        }
+      }
+    }
+  }
+
+  cell ("sky130_fd_sc_hd__edfxtp_1") {
+    area : 30.0288;
+    cell_leakage_power : 0.0031364;
+    leakage_power () {
+      when : "CLK&!D&DE&Q";
+      value : 0.002994768;
+    }
+    leakage_power () {
+      when : "CLK&D&!DE&Q";
+      value : 0.004487776;
+    }
+    leakage_power () {
+      when : "!CLK&D&DE&Q";
+      value : 0.004081184;
+    }
+    leakage_power () {
+      when : "CLK&D&DE&!Q";
+      value : 0.004028592;
+    }
+    leakage_power () {
+      when : "CLK&!D&!DE&!Q";
+      value : 0.001987056;
+    }
+    leakage_power () {
+      when : "!CLK&!D&DE&!Q";
+      value : 0.002531456;
+    }
+    leakage_power () {
+      when : "CLK&D&!DE&!Q";
+      value : 0.001987408;
+    }
+    leakage_power () {
+      when : "CLK&!D&DE&!Q";
+      value : 0.002531952;
+    }
+    leakage_power () {
+      when : "!CLK&!D&!DE&!Q";
+      value : 0.001986608;
+    }
+    leakage_power () {
+      when : "!CLK&D&!DE&!Q";
+      value : 0.00198696;
+    }
+    leakage_power () {
+      when : "!CLK&!D&!DE&Q";
+      value : 0.002993968;
+    }
+    leakage_power () {
+      when : "CLK&!D&!DE&Q";
+      value : 0.003945536;
+    }
+    leakage_power () {
+      when : "CLK&D&DE&Q";
+      value : 0.005032672;
+    }
+    leakage_power () {
+      when : "!CLK&D&!DE&Q";
+      value : 0.003536112;
+    }
+    leakage_power () {
+      when : "!CLK&!D&DE&Q";
+      value : 0.002543136;
+    }
+    leakage_power () {
+      when : "!CLK&D&DE&!Q";
+      value : 0.003527216;
+    }
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      voltage_name : "VGND";
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      voltage_name : "VNB";
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell";
+      voltage_name : "VPB";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      voltage_name : "VPWR";
+    }
+    ff ("IQ", "IQ_N") {
+      clocked_on : "CLK";
+      next_state : "((IQ&!DE)|(D&DE))";
+    }
+    pin ("CLK") {
+      direction : "input";
+      clock : "true";
+      capacitance : 0.00152805125;
+      rise_capacitance : 0.00156965625;
+      fall_capacitance : 0.00148644625;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      timing () {
+        related_pin : "CLK";
+        timing_type : "min_pulse_width";
+        rise_constraint ("dicorel_mpw_3_1") {
+          index_1 ("0.01, 2.5, 5");
+          values ("0.588, 4.167, 8.334");
+        }
+        fall_constraint ("dicorel_mpw_3_1") {
+          index_1 ("0.01, 2.5, 5");
+          values ("0.753, 4.167, 8.334");
+        }
+      }
+    }
+    pin ("D") {
+      direction : "input";
+      clock : "false";
+      capacitance : 0.001497534062;
+      rise_capacitance : 0.00152944375;
+      fall_capacitance : 0.001465624375;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      timing () {
+        related_pin : "CLK";
+        timing_type : "setup_rising";
+        rise_constraint ("dicorel_constraint_3x3_1") {
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("0.208, 1.034, 1.563", \
+                  "-0.203, 0.598, 1.114", \
+                  "-0.437, 0.357, 0.87");
+        }
+        fall_constraint ("dicorel_constraint_3x3_1") {
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("0.81, 2.187, 3.459", \
+                  "-0.004, 1.367, 2.643", \
+                  "-0.479, 0.895, 2.159");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : "hold_rising";
+        rise_constraint ("dicorel_constraint_3x3_1") {
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("-0.178, -0.972, -1.464", \
+                  "0.233, -0.562, -1.072", \
+                  "0.474, -0.317, -0.828");
+        }
+        fall_constraint ("dicorel_constraint_3x3_1") {
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("-0.533, -1.913, -3.168", \
+                  "0.155, -1.21, -2.454", \
+                  "0.591, -0.778, -2.018");
+        }
+      }
+    }
+    pin ("DE") {
+      direction : "input";
+      clock : "false";
+      capacitance : 0.002979283125;
+      rise_capacitance : 0.00309993125;
+      fall_capacitance : 0.002858635;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      timing () {
+        related_pin : "CLK";
+        timing_type : "setup_rising";
+        rise_constraint ("dicorel_constraint_3x3_1") {
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("0.857, 1.439, 1.776", \
+                  "0.045, 0.627, 1.134", \
+                  "-0.424, 0.363, 0.901");
+        }
+        fall_constraint ("dicorel_constraint_3x3_1") {
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("0.579, 1.918, 3.146", \
+                  "-0.078, 1.201, 2.419", \
+                  "-0.319, 0.935, 1.977");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : "hold_rising";
+        rise_constraint ("dicorel_constraint_3x3_1") {
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("-0.196, -0.987, -1.53", \
+                  "0.205, -0.524, -0.86", \
+                  "0.501, -0.084, -0.423");
+        }
+        fall_constraint ("dicorel_constraint_3x3_1") {
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("-0.324, -1.58, -2.57", \
+                  "0.143, -1.166, -2.157", \
+                  "0.585, -0.753, -1.914");
+        }
+      }
+    }
+    pin ("Q") {
+      direction : "output";
+      clock : "false";
+      function : "IQ";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      timing () {
+        related_pin : "CLK";
+        timing_type : "rising_edge";
+        timing_sense : "non_unate";
+        cell_rise ("dicorel_delay_7x7_4") {
+          index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
+          index_2 ("0.0005, 0.00143288, 0.0041063, 0.0117677, 0.0337234, 0.0966433, 0.276957");
+          values ("0.5877067, 0.6044184, 0.6470405, 0.7617365, 1.075942, 1.95759, 4.480383", \
+                  "0.5963191, 0.6131397, 0.6560674, 0.7708308, 1.085036, 1.966685, 4.489478", \
+                  "0.6201412, 0.6369919, 0.680127, 0.7948705, 1.10907, 1.990719, 4.513514", \
+                  "0.6868566, 0.7037212, 0.7469562, 0.8617099, 1.1759, 2.057542, 4.580331", \
+                  "0.8520893, 0.8689602, 0.912271, 1.027045, 1.341218, 2.222859, 4.745633", \
+                  "1.186945, 1.203813, 1.247117, 1.361886, 1.676059, 2.557728, 5.080496", \
+                  "1.855757, 1.872661, 1.915968, 2.03072, 2.344896, 3.226617, 5.749408");
+        }
+        cell_fall ("dicorel_delay_7x7_4") {
+          index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
+          index_2 ("0.0005, 0.00143288, 0.0041063, 0.0117677, 0.0337234, 0.0966433, 0.276957");
+          values ("0.6299496, 0.650562, 0.6942816, 0.7807879, 0.9418606, 1.236581, 1.963535", \
+                  "0.6384874, 0.6592512, 0.7032398, 0.7898373, 0.9511143, 1.246692, 1.972747", \
+                  "0.6620864, 0.6828843, 0.7270568, 0.8136048, 0.9752828, 1.270677, 1.996712", \
+                  "0.7304477, 0.7512524, 0.7955018, 0.8820781, 1.041862, 1.337431, 2.067543", \
+                  "0.8936662, 0.9144692, 0.9587587, 1.045316, 1.205181, 1.50108, 2.234125", \
+                  "1.226829, 1.247628, 1.291898, 1.378539, 1.539088, 1.835034, 2.569253", \
+                  "1.896043, 1.916991, 1.961436, 2.048134, 2.208622, 2.504568, 3.238785");
+        }
+        rise_transition ("dicorel_delay_7x7_4") {
+          index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
+          index_2 ("0.0005, 0.00143288, 0.0041063, 0.0117677, 0.0337234, 0.0966433, 0.276957");
+          values ("0.05238751, 0.06994362, 0.1203559, 0.2662584, 0.6790254, 1.871665, 5.30365", \
+                  "0.05237717, 0.06997854, 0.1202479, 0.2662818, 0.6790457, 1.871668, 5.303704", \
+                  "0.05238695, 0.06998765, 0.1202412, 0.2662718, 0.6790344, 1.871662, 5.303929", \
+                  "0.05237662, 0.06998979, 0.1203428, 0.266277, 0.6790353, 1.871689, 5.303556", \
+                  "0.05238756, 0.0699809, 0.1203868, 0.266221, 0.6790365, 1.871686, 5.303593", \
+                  "0.05241955, 0.07000684, 0.1203804, 0.2662314, 0.6790279, 1.871681, 5.303577", \
+                  "0.0525012, 0.07006477, 0.1204607, 0.2662771, 0.6790461, 1.871678, 5.303577");
+        }
+        fall_transition ("dicorel_delay_7x7_4") {
+          index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
+          index_2 ("0.0005, 0.00143288, 0.0041063, 0.0117677, 0.0337234, 0.0966433, 0.276957");
+          values ("0.08354093, 0.09539543, 0.1234617, 0.1853224, 0.2965939, 0.5733078, 1.47764", \
+                  "0.0835403, 0.09540241, 0.1234156, 0.1852935, 0.2966303, 0.5730657, 1.477632", \
+                  "0.08353877, 0.09540284, 0.1234248, 0.1853062, 0.2966173, 0.5730756, 1.477633", \
+                  "0.08352322, 0.09537897, 0.1234601, 0.1852728, 0.2966279, 0.5730719, 1.477473", \
+                  "0.08355802, 0.09541566, 0.1234946, 0.1853397, 0.2966205, 0.5730526, 1.477319", \
+                  "0.08386448, 0.09572003, 0.1237516, 0.1856233, 0.2968323, 0.5731262, 1.477287", \
+                  "0.08474254, 0.09651927, 0.124418, 0.1859136, 0.2968119, 0.5731665, 1.477316");
         }
       }
     }

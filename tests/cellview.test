@@ -173,3 +173,26 @@ test cellview-reset-state {a reset taken from the state fails} -body {
 test cellview-reset-twice {a reset net driven twice fails} -body {
   failure {reset_view case_reset_twice}
 } -match glob -result {712 {*reset.v line 341: net RESET of case_reset_twice is driven twice}}
+
+################################################################
+# SCAN AND ENABLE FLIP-FLOPS
+
+set mux_verilog [file join $::cases cellview mux.v]
+set mux_lef [file join $::cases cellview mux.lef]
+
+proc mux_view {cell} {
+  dicorel::cellview::read $cell $::mux_verilog $::mux_lef
+}
+
+test cellview-kit-scan {sdfxtp_1 takes D with SCE low and SCD with SCE high} -body {
+  dict get [dicorel::cellview::read sky130_fd_sc_hd__sdfxtp_1] ff
+} -result {state IQ state_n IQ_N clocked_on CLK next_state ((D&!SCE)|(SCD&SCE))}
+
+test cellview-kit-enable {edfxtp_1 keeps its state with DE low} -body {
+  dict get [dicorel::cellview::read sky130_fd_sc_hd__edfxtp_1] ff
+} -result {state IQ state_n IQ_N clocked_on CLK next_state ((IQ&!DE)|(D&DE))}
+
+test cellview-mux-cases {a mux before the flip-flop is read, with the state fed back, and a mux one net short fails} -body {
+  list [dict get [mux_view case_scan] ff next_state] [dict get [mux_view case_enable] ff next_state] \
+    [failure {mux_view case_mux_short}]
+} -match glob -result {((D&!SCE)|(SCD&SCE)) ((IQ&!DE)|(D&DE)) {708 {*mux.v line * udp_mux_2to1 of case_mux_short needs (X, A0, A1, S), found (mux_out, D, SCD)}}}

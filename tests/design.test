@@ -297,8 +297,8 @@ foreach corner [dict keys $dicorel::corners] {
     list [dict get $rows dicorel_[dicorel::corner $corner kit]] [llength [dict get $rows kit]] \
       [expr {"sky130_fd_sc_hd__dfxtp_1" in [dict get $rows kit]}] [expr {"sky130_fd_sc_hd__dfrtp_4" in [dict get $rows kit]}]
   } -result [dict get {
-    hot {{sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__nand2_1} 5 0 0}
-    cold {{sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__nand2_1} 6 0 1}
+    hot {{sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__sdfxtp_1} 3 0 0}
+    cold {{sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__sdfxtp_1} 4 0 1}
   } $corner]
 }
 
@@ -335,7 +335,7 @@ test design-6.4 {the kit remainder lacks exactly the cells that ours holds} -bod
     }
   }
   list $gone [expr {[llength $kit_cells] - [llength $rest]}] [dicorel::design::liberty_cells [dicorel::read_file $ours]]
-} -result {{sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__nand2_1} 3 {sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__dfrtp_4}}
+} -result {{sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__sdfxtp_1} 5 {sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__edfxtp_1}}
 
 test design-6.5 {a library of ours with no cell, and a cell group left open, fail} -body {
   list [design_failure {dicorel::design::kit_remainder hot [file join $design_cases no_cells.lib]}] \

@@ -198,7 +198,7 @@ test reset-4.2 {a deck whose entries differ only in clock history and leave D un
 
 test reset-5.1 {dfrtp_4's full build searches every constraint table the kit lists, recovery first} -body {
   dicorel::montecarlo::full_searches $reset_ctx
-} -result {recovery_rising rise_constraint setup_rising rise_constraint setup_rising fall_constraint hold_rising rise_constraint hold_rising fall_constraint removal_rising rise_constraint}
+} -result {RESET_B recovery_rising rise_constraint D setup_rising rise_constraint D setup_rising fall_constraint D hold_rising rise_constraint D hold_rising fall_constraint RESET_B removal_rising rise_constraint}
 
 test reset-5.2 {each group's decks drive D, or RESET_B for the clear arc and the RESET_B checks} -body {
   lmap timing_type {rising_edge clear recovery_rising removal_rising setup_rising} {

@@ -599,3 +599,12 @@ test writer-sta-clear {OpenSTA reads a written clear flip-flop without a warning
   lassign [dicorel::design::sta_result writer_sta_clear $script] warnings report
   list $warnings [regexp {RESET_B -> Q\n\s+Reg Set/Clr\n\s+v -> v\n} $report] [regexp {CLK -> RESET_B\n\s+recovery\n} $report]
 } -result {{} 1 1}
+
+test writer-next-state-reads-state {a next state that reads the stored state is written and reads back; a name beyond the pins and state fails} -body {
+  set cell [with_ff [synthetic_reset_cell] next_state {((IQ&!RESET_B)|(D&RESET_B))}]
+  set path [file join $writer_dir enable_state.lib]
+  dicorel::writer::write $path [kit_header hot] [list $cell] "writer.test enable state"
+  set back [lindex [dicorel::writer::read_back $path] 1 0]
+  list [dict get $back ff next_state] \
+    [lindex [failure {dicorel::writer::library [kit_header hot] [list [with_ff $cell next_state {((IQX&!RESET_B)|D)}]]}] 0]
+} -result {((IQ&!RESET_B)|(D&RESET_B)) 804}

@@ -368,6 +368,10 @@ proc dicorel::cellview::supply_pins {cell module supplies verilog lef} {
 # primitives, through internal nets
 namespace eval dicorel::cellview {
   variable gates {buf not and nand or nor xor xnor}
+  # User primitives read as gates: output first, then inputs
+  variable udp_gates {
+    udp_mux_2to1 {X A0 A1 S}
+  }
   variable flops {
     udp_dff$P  {Q D CLK}
     udp_dff$PR {Q D CLK RESET}
@@ -377,13 +381,18 @@ namespace eval dicorel::cellview {
 proc dicorel::cellview::logic {cell module verilog} {
   variable gates
   variable flops
+  variable udp_gates
   set ports [dict create]
   dict for {primitive nets} $flops {
     dict set ports ${dicorel::library}__$primitive $nets
   }
+  set udps [dict create]
+  dict for {primitive nets} $udp_gates {
+    dict set udps ${dicorel::library}__$primitive $primitive
+  }
   foreach instance [dict get $module instances] {
     set type [dict get $instance type]
-    if {$type ni [concat [dict keys $ports] $gates]} {
+    if {$type ni [concat [dict keys $ports] [dict keys $udps] $gates]} {
       dicorel::fail 709 "$verilog line [dict get $instance line]: primitive $type of cell $cell is not supported yet"
     }
   }
@@ -423,10 +432,8 @@ proc dicorel::cellview::logic {cell module verilog} {
     }
     lassign $nets state data clock reset
     set flop_where $where
-    foreach net [list $data $clock] {
-      if {$net ni $inputs} {
-        dicorel::fail 709 "$where: flip-flop of $cell driven from internal net $net is not supported yet"
-      }
+    if {$clock ni $inputs} {
+      dicorel::fail 709 "$where: flip-flop of $cell clocked from internal net $clock is not supported yet"
     }
     dict set logic ff [dict create state IQ state_n IQ_N clocked_on $clock next_state $data]
   }
@@ -435,11 +442,18 @@ proc dicorel::cellview::logic {cell module verilog} {
   set drivers [dict create]
   foreach instance [dict get $module instances] {
     set type [dict get $instance type]
-    if {$type ni $gates} {
+    if {$type ni $gates && ![dict exists $udps $type]} {
       continue
     }
     set where "$verilog line [dict get $instance line]"
     set nets [dict get $instance nets]
+    if {[dict exists $udps $type]} {
+      set type [dict get $udps $type]
+      set names [dict get $udp_gates $type]
+      if {[llength $nets] != [llength $names] || "" in $nets} {
+        dicorel::fail 708 "$where: $type of $cell needs ([join $names {, }]), found ([join $nets {, }])"
+      }
+    }
     set least [expr {$type in {buf not} ? 2 : 3}]
     if {[llength $nets] < $least || ($type in {buf not} && [llength $nets] != 2)} {
       dicorel::fail 708 "$where: $type of $cell needs (out, in[expr {$least == 3 ? ", in ..." : ""}]), found ([join $nets {, }])"
@@ -449,6 +463,14 @@ proc dicorel::cellview::logic {cell module verilog} {
       dicorel::fail 712 "$where: [expr {$out in $outputs ? "output" : "net"}] $out of $cell is driven twice"
     }
     dict set drivers $out [dict create type $type ins [lrange $nets 1 end] where $where]
+  }
+
+  # NEXT STATE THROUGH GATES
+  if {$state ne ""} {
+    set data [dict get $logic ff next_state]
+    if {$data ni $inputs} {
+      dict set logic ff next_state [expression $cell $data $drivers $inputs $state {}]
+    }
   }
 
   # ASYNCHRONOUS RESET
@@ -493,6 +515,10 @@ proc dicorel::cellview::expression {cell net drivers inputs state seen} {
   set type [dict get $gate type]
   switch -- $type {
     buf { return [lindex $terms 0] }
+    udp_mux_2to1 {
+      lassign $terms zero one select
+      return "(($zero&![parenthesised $select])|($one&[parenthesised $select]))"
+    }
     not {
       set term [lindex $terms 0]
       return [expr {[regexp {^!?\w+$|^\(.*\)$} $term] && ![regexp {^!} $term] ? "!$term" : "!($term)"}]
@@ -501,4 +527,8 @@ proc dicorel::cellview::expression {cell net drivers inputs state seen} {
   set operator [dict get {and & nand & or | nor | xor ^ xnor ^} $type]
   set joined "([join $terms $operator])"
   return [expr {$type in {nand nor xnor} ? "!$joined" : $joined}]
+}
+
+proc dicorel::cellview::parenthesised {term} {
+  expr {[regexp {^!?\w+$|^\(.*\)$} $term] ? $term : "($term)"}
 }

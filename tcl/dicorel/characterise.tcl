@@ -211,7 +211,7 @@ proc dicorel::char::timing_job {ctx pins entries what} {
     models [dict get $ctx models] netlist [dict get $ctx netlist] options [options $ctx] \
     temp [dict get $ctx temp] vdd $vdd pins [dict get $ctx pins] \
     clock_node [string tolower $clock] out_node [string tolower $out] \
-    side_sources [flop_side_lines $ctx $pins] count [llength $entries] \
+    side_sources [flop_side_lines $ctx $pins [entry_vector [lindex $entries 0]]] count [llength $entries] \
     clock_pct [pct $ctx input_threshold_pct_rise] \
     output_rise_pct [pct $ctx output_threshold_pct_rise] \
     output_fall_pct [pct $ctx output_threshold_pct_fall] \
@@ -287,6 +287,10 @@ proc dicorel::char::entry_drive {entry data} {
   return $data
 }
 
+proc dicorel::char::entry_vector {entry} {
+  expr {[dict exists $entry vector] ? [dict get $entry vector] : 0}
+}
+
 proc dicorel::char::entry_pulse {ctx entry data} {
   expr {!([is_flop $ctx] && [entry_drive $entry $data] eq [clear_pin $ctx] && [dict get $entry kind] == 1)}
 }
@@ -294,7 +298,8 @@ proc dicorel::char::entry_pulse {ctx entry data} {
 proc dicorel::char::mixed {ctx clock data entries} {
   set drives [lsort -unique [lmap entry $entries {entry_drive $entry $data}]]
   set pulses [lsort -unique [lmap entry $entries {entry_pulse $ctx $entry $data}]]
-  expr {[llength $drives] > 1 || [llength $pulses] > 1}
+  set vectors [lsort -unique [lmap entry $entries {entry_vector $entry}]]
+  expr {[llength $drives] > 1 || [llength $pulses] > 1 || [llength $vectors] > 1}
 }
 
 # Sources and clock set by entry
@@ -310,6 +315,23 @@ proc dicorel::char::mixed_params {ctx clock data entries params} {
     }
   }
 
+  # Side pins of an enable search that move after the first edge
+  set plans [dict create]
+  set toggled {}
+  foreach entry $entries {
+    set drive [entry_drive $entry $data]
+    set key [list $drive [entry_vector $entry]]
+    if {[dict exists $plans $key]} { continue }
+    set plan [flop_side_plan $ctx $clock $drive [entry_vector $entry]]
+    dict set plans $key $plan
+    if {![dict exists $plan load]} { continue }
+    dict for {pin level} [dict get $plan load] {
+      if {$level != [dict get $plan levels $pin] && $pin ni $toggled} {
+        lappend toggled $pin
+      }
+    }
+  }
+
   # SOURCES
   set lines [list ".param c1=1"]
   foreach pin $drives {
@@ -320,7 +342,13 @@ proc dicorel::char::mixed_params {ctx clock data entries params} {
       lappend levels "{on_$name*$level + (1 - on_$name)*side_$name}"
     }
     lassign $levels first middle last
-    lappend lines "VDATA_$name $name 0 PWL(0 $first {ta} $first {ta+rd} $middle {tb} $middle {tb+rd} $last)"
+    if {$pin in $toggled} {
+      lappend lines ".param toggle_$name=0"
+      lappend lines "VDATA_$name ${name}_base 0 PWL(0 $first {ta} $first {ta+rd} $middle {tb} $middle {tb+rd} $last)"
+      lappend lines "VTOGGLE_$name $name ${name}_base PWL(0 0 {ta+rd} 0 {ta+2*rd} {toggle_$name})"
+    } else {
+      lappend lines "VDATA_$name $name 0 PWL(0 $first {ta} $first {ta+rd} $middle {tb} $middle {tb+rd} $last)"
+    }
   }
   dict set params data_source [join $lines \n]
   dict set params side_sources ""
@@ -335,11 +363,18 @@ proc dicorel::char::mixed_params {ctx clock data entries params} {
     set pulse [entry_pulse $ctx $entry $data]
     dict lappend columns c1s $pulse
     dict lappend columns edge_rises [expr {$pulse ? 2 : 1}]
-    set sides [flop_side_levels $ctx $clock $drive]
+    set plan [dict get $plans [list $drive [entry_vector $entry]]]
+    set sides [dict get $plan levels]
+    set load [expr {[dict exists $plan load] ? [dict get $plan load] : $sides}]
     foreach pin $drives {
       set name [string tolower $pin]
+      set after [expr {[dict exists $sides $pin] ? [dict get $sides $pin] : 0}]
+      set before [expr {[dict exists $load $pin] ? [dict get $load $pin] : $after}]
       dict lappend columns on_${name}s [expr {$pin eq $drive}]
-      dict lappend columns side_${name}s [expr {[dict exists $sides $pin] ? [dict get $sides $pin]*$vdd : 0}]
+      dict lappend columns side_${name}s [expr {$before*$vdd}]
+      if {$pin in $toggled} {
+        dict lappend columns toggle_${name}s [expr {$pin eq $drive ? 0 : ($after - $before)*$vdd}]
+      }
     }
   }
   set vectors {}
@@ -368,40 +403,135 @@ proc dicorel::char::blank_entry {label kind} {
 ################################################################
 # SIDE PINS OF A FLOP
 
-# Side levels: clear and preset off, D opposing a searched clear
+# Side levels of a deck that drives pin: those of its first side plan
 proc dicorel::char::flop_side_levels {ctx clock pin} {
-  set levels [dict create]
   if {![dict exists $ctx view ff]} {
-    return $levels
+    return [dict create]
   }
-  set view [dict get $ctx view]
-  set ff [dict get $view ff]
+  set plan [flop_side_plan $ctx $clock $pin]
+  return [dict get $plan levels]
+}
+
+proc dicorel::char::flop_side_plan {ctx clock pin {vector 0}} {
+  set plans [flop_side_plans $ctx $clock $pin]
+  if {$vector < 0 || $vector >= [llength $plans]} {
+    dicorel::fail 667 "[dict get $ctx cell]: $pin has no side vector $vector"
+  }
+  lindex $plans $vector
+}
+
+# Side plans of a deck that drives pin, from the ff group, clear and preset
+# off. Each plan holds levels (the other inputs at the measured edge) and
+# sense (1 when Q follows pin, -1 when it follows its inverse). A pin that
+# can store either level through the other inputs gets a plan for each
+# sense, the first levels found counting up from all low, so that a table
+# is the worse of the two. An enable pin, which passes only over one
+# stored level, also gets stored and load (levels at the first edge, which
+# load the stored level with pin high). A searched clear pin takes the
+# levels under which the next state opposes the cleared level.
+proc dicorel::char::flop_side_plans {ctx clock pin} {
+  set cell [dict get $ctx cell]
+  set ff [dict get $ctx view ff]
   set forced [dict create]
   foreach {key value} {clear 0 preset 1} {
     if {![dict exists $ff $key]} { continue }
     set expression [dict get $ff $key]
     if {![regexp {^(!?)([A-Za-z_][A-Za-z0-9_]*)$} $expression -> bar name]} {
-      dicorel::fail 662 "[dict get $ctx cell]: $key '$expression' is not one pin or its inverse"
+      dicorel::fail 662 "$cell: $key '$expression' is not one pin or its inverse"
     }
-    dict set levels $name [expr {$bar eq "!" ? 1 : 0}]
-    dict set forced $name $value
+    dict set forced $name [list [expr {$bar eq "!" ? 1 : 0}] $value]
   }
-  set data [dict get $ff next_state]
+  set inactive [dict create]
+  dict for {name entry} $forced {
+    dict set inactive $name [lindex $entry 0]
+  }
+  set next [dict get $ff next_state]
+  set state [dict get $ff state]
+  set where "cell $cell next_state"
+  set free {}
+  foreach port [dict get $ctx ports] {
+    if {$port in [list $clock $pin] || $port in {VGND VNB VPWR VPB} || [dict exists $forced $port]} { continue }
+    if {[pin_direction $ctx $port] eq "input"} {
+      lappend free $port
+    }
+  }
+
+  # CLOCK DRIVEN: THE OTHER INPUTS STAY LOW
+  if {$pin eq $clock} {
+    return [list [dict create levels $inactive sense 1]]
+  }
+
+  # CLEAR OR PRESET SEARCHED: NEXT STATE OPPOSES THE FORCED LEVEL
   if {[dict exists $forced $pin]} {
-    dict set levels $data [expr {1 - [dict get $forced $pin]}]
+    set wanted [expr {1 - [lindex [dict get $forced $pin] 1]}]
+    foreach levels [dicorel::paths::assignments $free] {
+      set all [dict merge $inactive $levels]
+      dict unset all $pin
+      if {[next_for_states $next $state $all $where] eq [list $wanted $wanted]} {
+        return [list [dict create levels $all sense 1]]
+      }
+    }
+    dicorel::fail 666 "$cell: no levels of [join $free {, }] set the next state against $pin"
   }
-  dict unset levels $clock
-  dict unset levels $pin
-  return $levels
+
+  # PIN PASSES WHATEVER THE STATE, EACH SENSE
+  set plans [dict create]
+  foreach levels [dicorel::paths::assignments $free] {
+    set all [dict merge $inactive $levels]
+    set low [next_for_states $next $state [dict merge $all [list $pin 0]] $where]
+    set high [next_for_states $next $state [dict merge $all [list $pin 1]] $where]
+    foreach {sense wanted_low wanted_high} {1 {0 0} {1 1} -1 {1 1} {0 0}} {
+      if {$low eq $wanted_low && $high eq $wanted_high && ![dict exists $plans $sense]} {
+        dict set plans $sense [dict create levels $all sense $sense]
+      }
+    }
+  }
+  if {[dict size $plans] > 0} {
+    return [lmap sense {1 -1} {expr {[dict exists $plans $sense] ? [dict get $plans $sense] : [continue]}}]
+  }
+
+  # ENABLE PIN: PASSES OVER ONE STORED LEVEL, LOADED AT THE FIRST EDGE
+  set out {}
+  foreach stored {0 1} {
+    set found 0
+    foreach levels [dicorel::paths::assignments $free] {
+      set all [dict merge $inactive $levels]
+      if {[dicorel::paths::evaluate $next [dict merge $all [list $pin 0 $state $stored]] $where] != $stored
+          || [dicorel::paths::evaluate $next [dict merge $all [list $pin 1 $state $stored]] $where] == $stored} {
+        continue
+      }
+      foreach load [dicorel::paths::assignments $free] {
+        set first [dict merge $inactive $load [list $pin 1]]
+        if {[next_for_states $next $state $first $where] eq [list $stored $stored]} {
+          lappend out [dict create levels $all sense [expr {$stored ? -1 : 1}] stored $stored \
+                         load [dict merge $inactive $load]]
+          set found 1
+          break
+        }
+      }
+      if {$found} { break }
+    }
+  }
+  if {$out eq ""} {
+    dicorel::fail 666 "$cell: no levels of [join $free {, }] make the next state follow $pin"
+  }
+  return $out
+}
+
+# Next state with the stored state low, then high
+proc dicorel::char::next_for_states {next state levels where} {
+  lmap stored {0 1} {dicorel::paths::evaluate $next [dict merge $levels [list $state $stored]] $where}
 }
 
 # Sources of every other input of a timing deck, at its side level or low
-proc dicorel::char::flop_side_lines {ctx pins} {
+proc dicorel::char::flop_side_lines {ctx pins {vector 0}} {
   lassign $pins clock pin out
   if {![dict exists $ctx view]} {
     return ""
   }
-  side_sources $ctx [list $clock $pin] [flop_side_levels $ctx $clock $pin]
+  set plan [flop_side_plan $ctx $clock $pin $vector]
+  set load [expr {[dict exists $plan load] ? [dict get $plan load] : {}}]
+  side_sources $ctx [list $clock $pin] [dict get $plan levels] $load
 }
 
 ################################################################
@@ -590,6 +720,20 @@ proc dicorel::char::search_kind {timing_type table} {
   dicorel::fail 620 "no constraint search for $timing_type $table"
 }
 
+# An enable pin loads the stored low level with the pin high at the first
+# edge, then the other side pin moves to its passing level (flop_side_lines).
+# A low enable at the measured edge keeps Q low, so those checks take the
+# still rule: Q must stay within the band.
+proc dicorel::char::enable_search_kind {timing_type table} {
+  switch -- $timing_type/$table {
+    setup_rising/rise_constraint { return {sense -1 qinit 0 v0 1 v1 0 v2 1} }
+    setup_rising/fall_constraint { return {sense -1 qinit 0 v0 1 v1 1 v2 0 rule 1} }
+    hold_rising/rise_constraint  { return {sense 1 qinit 0 v0 1 v1 0 v2 1 rule 1} }
+    hold_rising/fall_constraint  { return {sense 1 qinit 0 v0 1 v1 1 v2 0} }
+  }
+  dicorel::fail 620 "no enable pin search for $timing_type $table"
+}
+
 # The schedule depends on the two slews alone, so every search judges an
 # offset the same way. reach is the largest offset tried either side of
 # zero, in ps.
@@ -609,9 +753,17 @@ proc dicorel::char::constraint_schedule {clock_slew data_slew share} {
 
 # A start and a probe (committed value and late sigma, ns) make a short
 # search. The third clock edge is placed past the stop time.
-proc dicorel::char::search_entry {ctx pins label timing_type table clock_slew data_slew load {start ""} {probe ""}} {
+proc dicorel::char::search_entry {ctx pins label timing_type table clock_slew data_slew load {start ""} {probe ""} {vector 0}} {
   lassign $pins clock pin out
   set kind [search_kind $timing_type $table]
+  if {[is_flop $ctx]} {
+    set plan [flop_side_plan $ctx $clock $pin $vector]
+    if {[dict exists $plan stored]} {
+      set kind [dict replace [enable_search_kind $timing_type $table] qinit [dict get $plan stored]]
+    } elseif {[dict get $plan sense] < 0} {
+      dict set kind qinit [expr {1 - [dict get $kind qinit]}]
+    }
+  }
   set point [constraint_schedule $clock_slew $data_slew [dict get $ctx ramp_share]]
   set vdd [dict get $ctx vdd]
   if {[dict get $kind v2] == 1} {
@@ -650,11 +802,11 @@ proc dicorel::char::search_entry {ctx pins label timing_type table clock_slew da
     reach $reach start $start_ps mode $mode probe_step $probe_ps \
     halving_limit [dict get $point halving_limit] rule $rule \
     pin $pin related_pin $clock timing_type $timing_type table $table \
-    clock_slew $clock_slew data_slew $data_slew drive $pin]
+    clock_slew $clock_slew data_slew $data_slew drive $pin vector $vector]
 }
 
 # Point labels, 100 row + column
-proc dicorel::char::constraint_job {ctx pins load timing_type table {committed ""} {only ""} {probes ""}} {
+proc dicorel::char::constraint_job {ctx pins load timing_type table {committed ""} {only ""} {probes ""} {vector 0}} {
   lassign $pins clock pin out
   set grid [dicorel::liberty::find_table [dict get $ctx kit_cell] $pin $clock $timing_type $table]
   set entries {}
@@ -675,7 +827,7 @@ proc dicorel::char::constraint_job {ctx pins load timing_type table {committed "
       if {$probes ne ""} {
         set probe [lindex $probes $row-1 $column-1]
       }
-      set entry [search_entry $ctx $pins $label $timing_type $table $clock_slew $data_slew $load $start $probe]
+      set entry [search_entry $ctx $pins $label $timing_type $table $clock_slew $data_slew $load $start $probe $vector]
       lappend entries $entry
       lappend points $label [constraint_schedule $clock_slew $data_slew [dict get $ctx ramp_share]]
       if {[dict get $entry mode] > 0} {
@@ -685,8 +837,59 @@ proc dicorel::char::constraint_job {ctx pins load timing_type table {committed "
       }
     }
   }
-  set job [timing_job $ctx $pins $entries $timing_type.$table]
+  set job [timing_job $ctx $pins $entries [constraint_name $ctx $pin $timing_type $table $vector]]
   return [dict replace $job index_1 [dict get $grid index_1] index_2 [dict get $grid index_2] points $points]
+}
+
+# Job name of a constraint table: the pin is named unless it is the data
+# or the clear pin, whose names stand as they were
+proc dicorel::char::constraint_name {ctx pin timing_type table {vector 0}} {
+  set name $timing_type.$table
+  if {[is_flop $ctx]} {
+    lassign [flop_pins $ctx] clock data
+    if {$pin ne $data && $pin ne [clear_pin $ctx]} {
+      append name .$pin
+    }
+  }
+  if {$vector > 0} {
+    append name .vector[expr {$vector + 1}]
+  }
+  return $name
+}
+
+# Point by point the larger of two constraint tables on one grid: the side
+# vectors of a pin each give a table, and the written one must serve both
+proc dicorel::char::worse_table {first second} {
+  if {$first eq ""} {
+    return $second
+  }
+  foreach key {index_1 index_2} {
+    if {[dict get $first $key] ne [dict get $second $key]} {
+      dicorel::fail 668 "constraint tables of one pin on different grids ($key [dict get $first $key] and [dict get $second $key])"
+    }
+  }
+  set values {}
+  foreach row_a [dict get $first values] row_b [dict get $second values] {
+    lappend values [lmap a $row_a b $row_b {expr {max($a, $b)}}]
+  }
+  dict replace $first values $values
+}
+
+# Inputs with setup and hold against the clock in the kit's cell, the data
+# pin first
+proc dicorel::char::constrained_pins {ctx clock data} {
+  set out [list $data]
+  foreach pin [dict get $ctx view pins] {
+    set name [dict get $pin name]
+    if {[dict get $pin direction] ne "input" || $name in [list $clock $data [clear_pin $ctx]]} { continue }
+    foreach group [dicorel::liberty::timing_groups [dict get $ctx kit_cell] $name] {
+      if {[dict get $group related_pin] eq $clock && [dict get $group timing_type] eq "setup_rising"} {
+        lappend out $name
+        break
+      }
+    }
+  }
+  return $out
 }
 
 # Passing end of a closed bracket, ns
@@ -885,8 +1088,11 @@ proc dicorel::char::clear_pulse_width_table {job results} {
 ################################################################
 # PIN CAPACITANCE
 
-# pins: the inputs that the deck drives itself
-proc dicorel::char::side_sources {ctx pins levels} {
+# pins: the inputs that the deck drives itself. A pin whose load level
+# differs moves to its level after the first clock edge (an enable pin's
+# search, flop_side_plan).
+proc dicorel::char::side_sources {ctx pins levels {load {}}} {
+  set vdd [dict get $ctx vdd]
   set lines {}
   foreach port [dict get $ctx ports] {
     if {$port in $pins || $port in {VGND VNB VPWR VPB}} { continue }
@@ -896,7 +1102,13 @@ proc dicorel::char::side_sources {ctx pins levels} {
     if {[dict exists $levels $port]} {
       set level [dict get $levels $port]
     }
-    lappend lines "VSIDE_[string tolower $port] [string tolower $port] 0 [expr {$level*[dict get $ctx vdd]}]"
+    set node [string tolower $port]
+    if {[dict exists $load $port] && [dict get $load $port] != $level} {
+      set before [expr {[dict get $load $port]*$vdd}]
+      lappend lines "VSIDE_$node $node 0 PWL(0 $before {ta+rd} $before {ta+2*rd} [expr {$level*$vdd}])"
+    } else {
+      lappend lines "VSIDE_$node $node 0 [expr {$level*$vdd}]"
+    }
   }
   return [join $lines \n]
 }
@@ -1031,14 +1243,30 @@ proc dicorel::char::leakage_job {ctx clock data out} {
       dict lappend side_levels $side [dict get $levels $side]
     }
   }
+  # A scan or enable pin takes the level that passes D while Q is stored,
+  # and moves to the state's level with D. A clear pin holds its level.
+  set store [flop_side_levels $ctx $clock $data]
+  set forced {}
+  foreach key {clear preset} {
+    if {[dict exists $ctx view ff $key]} {
+      lappend forced [string trimleft [dict get $ctx view ff $key] !]
+    }
+  }
   set side_params {}
   set side_sources {}
   set side_vectors {}
   set side_alters {}
   foreach side $sides {
     set name [string tolower $side]
-    lappend side_params ".param ${name}_level=0"
-    lappend side_sources "VSIDE_$name $name 0 \{${name}_level*vdd\}"
+    if {$side in $forced} {
+      lappend side_params ".param ${name}_level=0"
+      lappend side_sources "VSIDE_$name $name 0 \{${name}_level*vdd\}"
+    } else {
+      set level [expr {[dict exists $store $side] ? [dict get $store $side] : 0}]
+      lappend side_params ".param ${name}_level=0 ${name}_store=$level" \
+        ".param ${name}_start=\{held ? ${name}_level*vdd : ${name}_store*vdd\}"
+      lappend side_sources "VSIDE_$name $name 0 PWL(0 \{${name}_start\} 3n \{${name}_start\} 3.05n \{${name}_level*vdd\})"
+    }
     lappend side_vectors "compose ${name}_levels values [dict get $side_levels $side]"
     lappend side_alters "  let side = ${name}_levels\[k\]" "  alterparam ${name}_level = \$&side"
   }
@@ -1294,14 +1522,23 @@ proc dicorel::char::flop_pins {ctx} {
     dicorel::fail 660 "[dict get $ctx cell]: only flip-flops are characterised so far"
   }
   set clock [dict get $view ff clocked_on]
-  set data [dict get $view ff next_state]
   set out ""
   dict for {pin function} [dict get $view functions] {
     if {$function eq [dict get $view ff state]} {
       set out $pin
     }
   }
-  if {$out eq "" || ![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $data]} {
+
+  # data pin: the first input of the next state that passes whatever the state
+  set data ""
+  foreach name [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} [dict get $view ff next_state]] {
+    if {$name eq [dict get $view ff state] || $name eq $clock} { continue }
+    if {![catch {flop_side_plan $ctx $clock $name} plan] && ![dict exists $plan stored]} {
+      set data $name
+      break
+    }
+  }
+  if {$out eq "" || $data eq ""} {
     dicorel::fail 661 "[dict get $ctx cell]: no plain D to Q flop in its cell view"
   }
   return [list $clock $data $out]
@@ -1321,13 +1558,18 @@ proc dicorel::char::cell_jobs {ctx {committed ""}} {
   set load [lindex [dict get [dicorel::liberty::find_table $kit $out $clock rising_edge cell_rise] index_2] 0]
   set pins [list $clock $data $out]
   set jobs [list [clk_to_q_job $ctx $pins]]
-  foreach timing_type {setup_rising hold_rising} {
-    foreach table {rise_constraint fall_constraint} {
-      set start ""
-      if {$committed ne ""} {
-        set start [dict get [dicorel::liberty::find_table $committed $data $clock $timing_type $table] values]
+  foreach pin [constrained_pins $ctx $clock $data] {
+    set vectors [llength [flop_side_plans $ctx $clock $pin]]
+    foreach timing_type {setup_rising hold_rising} {
+      foreach table {rise_constraint fall_constraint} {
+        set start ""
+        if {$committed ne ""} {
+          set start [dict get [dicorel::liberty::find_table $committed $pin $clock $timing_type $table] values]
+        }
+        for {set vector 0} {$vector < $vectors} {incr vector} {
+          lappend jobs [constraint_job $ctx [list $clock $pin $out] $load $timing_type $table $start "" "" $vector]
+        }
       }
-      lappend jobs [constraint_job $ctx $pins $load $timing_type $table $start]
     }
   }
   foreach table {rise_constraint fall_constraint} {
@@ -1480,14 +1722,22 @@ proc dicorel::char::cell_result {ctx jobs results} {
   set delay [dict create related_pin $clock timing_type rising_edge timing_sense non_unate \
                tables [grid_tables $ctx $job $res]]
 
-  set constraints {}
-  foreach timing_type {setup_rising hold_rising} {
-    set tables [dict create]
-    foreach table {rise_constraint fall_constraint} {
-      lassign [apply $get $timing_type.$table] job res
-      dict set tables $table [constraint_table $job $res]
+  set constraints [dict create]
+  foreach pin [constrained_pins $ctx $clock $data] {
+    dict set constraints $pin {}
+    set vectors [llength [flop_side_plans $ctx $clock $pin]]
+    foreach timing_type {setup_rising hold_rising} {
+      set tables [dict create]
+      foreach table {rise_constraint fall_constraint} {
+        set worst {}
+        for {set vector 0} {$vector < $vectors} {incr vector} {
+          lassign [apply $get [constraint_name $ctx $pin $timing_type $table $vector]] job res
+          set worst [worse_table $worst [constraint_table $job $res]]
+        }
+        dict set tables $table $worst
+      }
+      dict lappend constraints $pin [dict create related_pin $clock timing_type $timing_type tables $tables]
     }
-    lappend constraints [dict create related_pin $clock timing_type $timing_type tables $tables]
   }
 
   set tables [dict create]
@@ -1527,8 +1777,8 @@ proc dicorel::char::cell_result {ctx jobs results} {
       set entry [dict merge $entry [capacitance $ctx $job $res]]
       if {$name eq $clock} {
         dict set entry timing [list $pulse]
-      } elseif {$name eq $data} {
-        dict set entry timing $constraints
+      } elseif {[dict exists $constraints $name]} {
+        dict set entry timing [dict get $constraints $name]
       } elseif {$name eq $clear} {
         dict set entry timing $clear_timing
       }

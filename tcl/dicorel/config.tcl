@@ -15,7 +15,7 @@ namespace eval dicorel {
     sky130_fd_sc_hd__nand2_1
   }
   # Built cells and LVF cells
-  variable built_cells {sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__dfrtp_4}
+  variable built_cells {sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__edfxtp_1}
   variable lvf_cells {sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4}
 
   # Built cells left out of a corner's library (cell, then corners). Each
@@ -27,8 +27,9 @@ namespace eval dicorel {
   # slowest point (1.5 ns, 0.58 pF) ngspice 45 stops with "Timestep too
   # small" exactly at a hot stop anywhere from 119.0 to 119.5 ns, where 120,
   # 121, 125 and 130 ns run, and the cold period gives edge times of more
-  # digits than alterparam prints.
-  variable schedule_grains {sky130_fd_sc_hd__dfrtp_4 1000}
+  # digits than alterparam prints. edfxtp_1's slowest hot point stopped the
+  # same way at its 63.26 ns stop.
+  variable schedule_grains {sky130_fd_sc_hd__dfrtp_4 1000 sky130_fd_sc_hd__edfxtp_1 1000}
 
   # Instances of the test design's direct path, launch to capture
   variable direct_path {u_direct_launch u_direct_latch u_direct_capture}

@@ -76,8 +76,8 @@ proc dicorel::montecarlo::late_sigma_table {rows pins timing_type table grid} {
 }
 
 # Committed value and late sigma tables
-proc dicorel::montecarlo::search_tables {ctx committed rows timing_type table} {
-  set pins [group_pins $ctx $timing_type]
+proc dicorel::montecarlo::search_tables {ctx committed rows pin timing_type table} {
+  set pins [group_pins $ctx $timing_type $pin]
   lassign $pins clock data out
   set start [dict get [dicorel::liberty::find_table $committed $data $clock $timing_type $table] values]
   set grid [dicorel::liberty::find_table [dict get $ctx kit_cell] $data $clock $timing_type $table]
@@ -87,15 +87,16 @@ proc dicorel::montecarlo::search_tables {ctx committed rows timing_type table} {
 ################################################################
 # FIGURE GROUPS
 
-# The figure group of a cell with a timing type. A group is CI's unless
-# it says ci 0; every group of a cell gives make lib a reference point.
-proc dicorel::montecarlo::group_of {cell timing_type} {
+# The figure group of a cell with a timing type, and a pin where several
+# pins share it. A group is CI's unless it says ci 0; every group of a cell
+# gives make lib a reference point.
+proc dicorel::montecarlo::group_of {cell timing_type {pin ""}} {
   dict for {name group} [dict get $dicorel::ci_figures $cell] {
-    if {[dict get $group timing_type] eq $timing_type} {
+    if {[dict get $group timing_type] eq $timing_type && ($pin eq "" || [dict get $group pin] eq $pin)} {
       return $group
     }
   }
-  dicorel::fail 1516 "$cell has no reference point for $timing_type among its CI figures"
+  dicorel::fail 1516 "$cell has no reference point for $timing_type[expr {$pin eq "" ? "" : " of $pin"}] among its CI figures"
 }
 
 proc dicorel::montecarlo::ci_groups {cell} {
@@ -110,9 +111,9 @@ proc dicorel::montecarlo::ci_groups {cell} {
 
 # {clock pin out} of a timing type, the pin being the one its decks drive:
 # a constraint's own pin, the clear pin of a clear arc, D otherwise
-proc dicorel::montecarlo::group_pins {ctx timing_type} {
+proc dicorel::montecarlo::group_pins {ctx timing_type {pin ""}} {
   lassign [dicorel::char::flop_pins $ctx] clock data out
-  set group [group_of [dict get $ctx cell] $timing_type]
+  set group [group_of [dict get $ctx cell] $timing_type $pin]
   if {[dict exists $group table]} {
     return [list $clock [dict get $group pin] $out]
   }
@@ -139,8 +140,8 @@ proc dicorel::montecarlo::delay_entry {ctx group label slew load} {
 ################################################################
 # FULL BUILD
 
-# Full-build constraint tables: every constraint group, its tables as the
-# kit's cell lists them
+# Full-build constraint tables {pin timing_type table ...}: every
+# constraint group, its tables as the kit's cell lists them
 proc dicorel::montecarlo::full_searches {ctx} {
   set cell [dict get $ctx cell]
   set out {}
@@ -149,7 +150,7 @@ proc dicorel::montecarlo::full_searches {ctx} {
     foreach table {rise_constraint fall_constraint} {
       if {![catch {dicorel::liberty::find_table [dict get $ctx kit_cell] [dict get $group pin] \
                      [dict get $group related_pin] [dict get $group timing_type] $table}]} {
-        lappend out [dict get $group timing_type] $table
+        lappend out [dict get $group pin] [dict get $group timing_type] $table
       }
     }
   }
@@ -167,8 +168,8 @@ proc dicorel::montecarlo::measurement_jobs {sample} {
   if {$clear ne "" && [has_group [dict get $sample cell] clear]} {
     lappend jobs [dicorel::char::clear_job $sample [list $clock $clear $out]]
   }
-  foreach {timing_type table} [full_searches $sample] {
-    lappend jobs [dicorel::char::constraint_job $sample [group_pins $sample $timing_type] $load $timing_type $table]
+  foreach {pin timing_type table} [full_searches $sample] {
+    lappend jobs [dicorel::char::constraint_job $sample [group_pins $sample $timing_type $pin] $load $timing_type $table]
   }
   return $jobs
 }
@@ -201,9 +202,9 @@ proc dicorel::montecarlo::full_jobs {ctx committed rows} {
   }
 
   set searches {}
-  foreach {timing_type table} [full_searches $ctx] {
-    lappend searches $timing_type $table [reference_position $cell $timing_type] \
-      [search_tables $ctx $committed $rows $timing_type $table]
+  foreach {pin timing_type table} [full_searches $ctx] {
+    lappend searches $pin $timing_type $table [reference_position $cell $timing_type $pin] \
+      [search_tables $ctx $committed $rows $pin $timing_type $table]
   }
 
   set jobs {}
@@ -217,11 +218,11 @@ proc dicorel::montecarlo::full_jobs {ctx committed rows} {
         lappend jobs [dicorel::char::clk_to_q_job $sample $group_pins $points]
       }
     }
-    foreach {timing_type table reference tables} $searches {
+    foreach {pin timing_type table reference tables} $searches {
       lassign $reference row column
       set only [expr {$k <= [count full] ? "" : [expr {100*$row + $column}]}]
       lassign $tables start probes
-      lappend jobs [dicorel::char::constraint_job $sample [group_pins $ctx $timing_type] $load $timing_type $table \
+      lappend jobs [dicorel::char::constraint_job $sample [group_pins $ctx $timing_type $pin] $load $timing_type $table \
                       $start $only $probes]
     }
   }
@@ -367,21 +368,21 @@ proc dicorel::montecarlo::ci_entries {ctx committed rows} {
       }
       continue
     }
-    lappend entries [search_point $ctx $committed $rows [incr label] [dict get $group timing_type] \
-                       [dict get $group table] [dict get $group reference] $load]
+    lappend entries [search_point $ctx $committed $rows [incr label] [dict get $group pin] \
+                       [dict get $group timing_type] [dict get $group table] [dict get $group reference] $load]
   }
   return $entries
 }
 
 # Short search at a grid position {row column}
-proc dicorel::montecarlo::search_point {ctx committed rows label timing_type table position load} {
-  set pins [group_pins $ctx $timing_type]
+proc dicorel::montecarlo::search_point {ctx committed rows label pin timing_type table position load} {
+  set pins [group_pins $ctx $timing_type $pin]
   lassign $pins clock data out
   set grid [dicorel::liberty::find_table [dict get $ctx kit_cell] $data $clock $timing_type $table]
   lassign $position row column
-  lassign [search_tables $ctx $committed $rows $timing_type $table] start probes
+  lassign [search_tables $ctx $committed $rows $data $timing_type $table] start probes
   if {$probes eq ""} {
-    dicorel::fail 1513 "[dict get $ctx cell] at [dict get $ctx corner]: the committed statistics lack a late sigma of $timing_type $table"
+    dicorel::fail 1513 "[dict get $ctx cell] at [dict get $ctx corner]: the committed statistics lack a late sigma of $timing_type $data $table"
   }
   return [dicorel::char::search_entry $ctx $pins $label $timing_type $table \
             [lindex [dict get $grid index_1] $row-1] [lindex [dict get $grid index_2] $column-1] $load \
@@ -860,8 +861,8 @@ proc dicorel::montecarlo::ci_run {corners cells lib_dir {skip {}}} {
 ################################################################
 # SEED RULE OF MAKE LIB
 
-proc dicorel::montecarlo::reference_position {cell timing_type} {
-  return [dict get [group_of $cell $timing_type] reference]
+proc dicorel::montecarlo::reference_position {cell timing_type {pin ""}} {
+  return [dict get [group_of $cell $timing_type $pin] reference]
 }
 
 # Tables outside the CI list
@@ -886,7 +887,7 @@ proc dicorel::montecarlo::seed_rule_figure_list {ctx rows} {
     if {$sigma_type eq "early_and_late"} {
       dicorel::fail 1517 "$cell $related to $pin $table has sigma but is no CI figure"
     }
-    lassign [reference_position $cell $timing_type] row column
+    lassign [reference_position $cell $timing_type $pin] row column
     set grid [dicorel::liberty::find_table [dict get $ctx kit_cell] $pin $related $timing_type $table]
     lappend out [dict create name "$timing_type $pin $table $sigma_type" pin $pin related_pin $related \
       timing_type $timing_type table $table sigma_type $sigma_type \
@@ -905,11 +906,11 @@ proc dicorel::montecarlo::seed_rule_jobs {ctx committed rows} {
   set searched {}
   set label 0
   foreach figure [seed_rule_figure_list $ctx $rows] {
-    set search [list [dict get $figure timing_type] [dict get $figure table]]
+    set search [list [dict get $figure pin] [dict get $figure timing_type] [dict get $figure table]]
     if {$search in $searched} { continue }
     lappend searched $search
     lappend entries [search_point $ctx $committed $rows [incr label] {*}$search \
-                       [reference_position [dict get $ctx cell] [dict get $figure timing_type]] $load]
+                       [reference_position [dict get $ctx cell] [dict get $figure timing_type] [dict get $figure pin]] $load]
   }
   if {$entries eq ""} {
     return {}
@@ -989,7 +990,7 @@ proc dicorel::montecarlo::comparison_jobs {ctx committed rows set points samples
         || $column > [llength [dict get $grid index_2]]} {
       dicorel::fail 1514 "$timing_type $table has no grid point at row $row, column $column"
     }
-    set short [search_point $ctx $committed $rows [incr label] $timing_type $table [list $row $column] $load]
+    set short [search_point $ctx $committed $rows [incr label] $data $timing_type $table [list $row $column] $load]
     lappend entries $short [dict replace $short label [incr label] mode 1 probe_step 0] \
       [dict replace $short label [incr label] mode 0 start 0 probe_step 0]
   }
@@ -1028,15 +1029,15 @@ proc dicorel::montecarlo::settlement_jobs {ctx committed rows figure} {
   lassign $pins clock data out
   set kit [dict get $ctx kit_cell]
   set grid [dicorel::liberty::find_table $kit $out $clock rising_edge cell_rise]
-  set group [group_of [dict get $ctx cell] [dict get $figure timing_type]]
+  set group [group_of [dict get $ctx cell] [dict get $figure timing_type] [dict get $figure pin]]
   if {[dict get $figure sigma_type] eq "early_and_late"} {
     set entry [delay_entry $ctx $group 1 [dict get $figure index_1] [dict get $figure index_2]]
   } else {
-    lassign [group_pins $ctx [dict get $figure timing_type]] clock data out
+    lassign [group_pins $ctx [dict get $figure timing_type] [dict get $figure pin]] clock data out
     set constraint [dicorel::liberty::find_table $kit $data $clock [dict get $figure timing_type] [dict get $figure table]]
     set row [expr {[lsearch -real [dict get $constraint index_1] [dict get $figure index_1]] + 1}]
     set column [expr {[lsearch -real [dict get $constraint index_2] [dict get $figure index_2]] + 1}]
-    set entry [search_point $ctx $committed $rows 1 [dict get $figure timing_type] [dict get $figure table] \
+    set entry [search_point $ctx $committed $rows 1 $data [dict get $figure timing_type] [dict get $figure table] \
                  [list $row $column] [lindex [dict get $grid index_2] 0]]
   }
   set point [expr {[dict get $figure off_grid] ? "off_grid" : "reference"}]

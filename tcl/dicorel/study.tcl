@@ -31,7 +31,7 @@ proc dicorel::study::entries {ctx committed rows variants load_pf extra} {
   foreach variant $variants {
     foreach group {setup hold} {
       set figure [dict get $figures $group]
-      set entry [dicorel::montecarlo::search_point $ctx $committed $rows [incr label] \
+      set entry [dicorel::montecarlo::search_point $ctx $committed $rows [incr label] [dict get $figure pin] \
                    [dict get $figure timing_type] [dict get $figure table] [dict get $figure reference] $load]
       switch -- $variant {
         ci {}

@@ -395,9 +395,9 @@ proc dicorel::writer::canonical_cell {cell} {
     set state [name_of [need $ff state "$where ff"] "$where ff state"]
     set state_n [name_of [need $ff state_n "$where ff"] "$where ff state_n"]
     set states [list $state $state_n]
-    foreach key {clocked_on next_state} {
-      check_names [need $ff $key "$where ff"] $inputs "$where ff $key"
-    }
+    check_names [need $ff clocked_on "$where ff"] $inputs "$where ff clocked_on"
+    # an enable flop's next state reads its own state
+    check_names [need $ff next_state "$where ff"] [concat $inputs $states] "$where ff next_state"
     known_keys $ff {state state_n clocked_on next_state clear preset} "$where ff"
     set canonical_ff [dict create state $state state_n $state_n \
       clocked_on [dict get $ff clocked_on] next_state [dict get $ff next_state]]

@@ -20,8 +20,11 @@ RESET_B to Q (`clear`), setup and hold of D, recovery and removal of
 RESET_B, minimum pulse width of CLK and of RESET_B, pin capacitances,
 leakage, and LVF sigma of every delay and constraint table. It is left out
 of the cold Liberty, where its tables sit 13.4% from the kit's at the
-median. Everything else of the plan
-stands in `signoff/pending`.
+median. The scan flop sky130_fd_sc_hd__sdfxtp_1 and the enable flop
+sky130_fd_sc_hd__edfxtp_1 are in our Liberty at both corners with nominal
+tables only: CLK to Q, setup and hold of D, SCD and SCE (sdfxtp_1) or of D
+and DE (edfxtp_1), minimum pulse width of CLK, pin capacitances and
+leakage. Everything else of the plan stands in `signoff/pending`.
 
 | corner | kit Liberty | models | VDD (V) | temperature (C) |
 |---|---|---|---|---|
@@ -31,7 +34,7 @@ stands in `signoff/pending`.
 ## Commands
 
 ```
-make          # main job: dfxtp_1, nand2_1 and dfrtp_4 into build/lib
+make          # main job: dfxtp_1, nand2_1, dfrtp_4, sdfxtp_1 and edfxtp_1 into build/lib
 make test     # unit tests, main job, c17 per-arc and per-path tables, signoff on build/lib
 ```
 
@@ -113,7 +116,7 @@ rows are by cell.
 
 | figure | hot | cold | run |
 |---|---|---|---|
-| median error against the kit's delay and slew tables, every cell of the corner | 4.88% | 7.36% | `make signoff-report`, `reports/signoff_arcs.md` |
+| median error against the kit's delay and slew tables, every cell of the corner | 4.63% | 7.44% | `make signoff-report`, `reports/signoff_arcs.md` |
 | dfxtp_1, worst grid-point error, delay and slew | 0.43% (0.10 ps) | -0.25% (-3.52 ps) | same |
 | dfxtp_1, worst between-point error, signoff's point | -1.43% (-6.96 ps) | -1.35% (-13.98 ps) | same |
 | dfxtp_1, worst between-point error in size, all 36 midpoints | 1.53% (7.29 ps) | 1.97% (26.80 ps) | `make report`, `reports/between_points.md` |
@@ -123,6 +126,12 @@ rows are by cell.
 | dfrtp_4 (hot only), median error against the kit's delay and slew tables | 3.10% | left out at 13.4% | signoff's `models/reference.CORNER.csv` of the same run |
 | dfrtp_4, worst grid-point error, delay and slew | 2.18% (1.20 ps), slew of RESET_B to Q | | `make signoff-report`, `reports/signoff_arcs.md` |
 | dfrtp_4, worst between-point error, signoff's points | 3.54% (6.59 ps), slew of RESET_B to Q | | same |
+| sdfxtp_1, median error against the kit's delay and slew tables | 3.61% | 7.32% | signoff's `models/reference.CORNER.csv` of the `make signoff-report` run |
+| sdfxtp_1, worst grid-point error, delay and slew | 0.56% (0.13 ps), slew of CLK to Q fall | -0.83% (-13.49 ps), CLK to Q fall | `make signoff-report`, `reports/signoff_arcs.md` |
+| sdfxtp_1, worst between-point error, signoff's points | 0.14% (0.31 ps) | -1.04% (-7.70 ps) | same |
+| edfxtp_1, median error against the kit's delay and slew tables | 4.62% | 9.81% | signoff's `models/reference.CORNER.csv` of the `make signoff-report` run |
+| edfxtp_1, worst grid-point error, delay and slew | -0.41% (-0.14 ps), slew of CLK to Q rise | -0.49% (-3.37 ps), CLK to Q fall | `make signoff-report`, `reports/signoff_arcs.md` |
+| edfxtp_1, worst between-point error, signoff's points | -1.34% (-6.73 ps) | -1.15% (-12.93 ps) | same |
 | full build of dfxtp_1 by name, 7 workers, empty run cache | 3662 s wall, 2220 runs, 24,680 s of ngspice at both corners together, of which the full Monte Carlo 3366 s wall, 2000 runs, 22,886 s of ngspice | | `make lib CELLS=sky130_fd_sc_hd__dfxtp_1` at commit 2a20534, `reports/lib_build/sky130_fd_sc_hd__dfxtp_1.md`, and `reports/lib_build.md` as committed at 1b7901c (later builds rewrite it) |
 
 Errors are the table's value less ngspice's. The arcs limit is 5% or 2 ps,
@@ -131,10 +140,12 @@ the kit's grids. Our own midpoints find nand2_1 past that limit between the
 two slowest input slews (cell_fall of A to Y 5.49% at hot, 7.17% at cold),
 where the kit's 7x7 grid is kept as the plan asks.
 
-Setup, hold, recovery, removal and pulse width are 9% (hot) and 11% (cold)
+Setup, hold, recovery, removal and pulse width are 12% (hot) and 15% (cold)
 from the kit's at the median (same signoff run), which signoff reports and
 does not judge, because definitions differ (ours allow 10% clock to Q
-push-out). dfrtp_4's hot removal lies 1 to 11% below the kit's and its
+push-out, and the SCE and DE tables take the worse of both stored levels).
+signoff's arcs check passes every setup and hold item of sdfxtp_1 and
+edfxtp_1 at both corners. dfrtp_4's hot removal lies 1 to 11% below the kit's and its
 recovery within 35 ps of the kit's. Minimum pulse width at slews of 0.5 ns and
 above is the clock ramp time rounded up to the next ps, because the search
 starts at the shortest pulse that reaches the rail and that pulse already
@@ -252,7 +263,8 @@ With both cells the CI Monte Carlo (`make check-sigma` in `.ci/run` on a
 fresh clone of 430e2bf, 8 workers) took 115 s: 150 sample decks, 6.2 s of
 ngspice each for dfxtp_1 at hot, 7.0 s at cold and 3.6 s for dfrtp_4 at
 hot, whose recovery search took 5.42 transients on average. The whole
-`.ci/run` took 1083 s there.
+`.ci/run` took 1083 s there. Under `taskset -c 0,1` (fresh clone of
+387b822) the CI Monte Carlo took 369 s and the whole `.ci/run` 1538 s.
 
 The planted fault `rise_fall_swap` swaps the writer's cell_rise and
 cell_fall sigma of dfrtp_4's CLK to Q arc. The committed values at the
@@ -270,21 +282,29 @@ corner (28 from `write_path_spice`, 8 of our own template), which took 243 s
 of ngspice at hot and 227 s at cold in an earlier `make per-arc`, nearly all
 simulated in that run (33 and 34 decks) on 6 workers.
 Errors are report_dcalc less ngspice, medians and worst over each class
-and edge (`reports/per_arc.md`, made again with dfrtp_4 in our hot Liberty):
+and edge (`reports/per_arc.md`, made again with dfrtp_4 in our hot Liberty
+and sdfxtp_1 and edfxtp_1 in ours at both corners):
 
 | class | hot, kit | cold, kit | hot, ours | cold, ours |
 |---|---|---|---|---|
-| combinational, rise | -14.6%, worst -21.2% | -4.8%, worst -12.8% | -4.7%, worst -7.8% | -5.9%, worst -12.2% |
-| combinational, fall | -6.2%, worst -12.8% | 15.7%, worst 24.2% | -0.3%, worst -4.4% | -1.1%, worst -6.1% |
-| clock to Q, rise | -1.4%, worst -5.2% | 18.7%, worst 21.8% | 0.4%, worst 0.9% | 0.2%, worst 0.3% |
-| clock to Q, fall | -3.8%, worst -5.6% | -1.2%, worst 18.4% | 0.3%, worst 1.2% | 0.0%, worst 0.4% |
+| combinational, rise | -14.6%, worst -21.2% | -4.8%, worst -12.8% | -4.9%, worst -9.5% | -5.9%, worst -12.2% |
+| combinational, fall | -6.2%, worst -12.8% | 15.7%, worst 24.2% | -0.4%, worst -4.9% | -1.1%, worst -6.1% |
+| clock to Q, rise | -1.4%, worst -5.2% | 18.7%, worst 21.8% | 0.1%, worst -1.8% | 0.1%, worst -1.3% |
+| clock to Q, fall | -3.8%, worst -5.6% | -1.2%, worst 18.4% | 0.1%, worst -2.0% | -0.1%, worst -2.3% |
 | reset, fall | 0.4%, worst 0.7% | 28.3%, worst 28.6% | 0.6%, worst 1.0% | (kit's) |
 
+With our Liberty the CLK to Q rows of the capture registers are -1.79%
+(rise) and -1.98% (fall) for u_n22 and u_direct_capture (sdfxtp_1) and
+-0.20% and -0.66% for u_latch_capture (edfxtp_1) at hot, and -1.34%,
+-2.25%, -0.10% and -1.03% at cold. With the kit's Liberty the same rows are
+up to -5.59% at hot and 18.70% at cold.
+
 The kit's misses are findings and stand in the report. Ours holds dfxtp_1,
-nand2_1 and, at hot, dfrtp_4. Its misses are rising outputs of nand2_1 in
-the circuit, up to -7.8% at hot and -12.2% at cold, where ngspice is slower
-than our table. The input of such a gate in the circuit is another gate's
-output, not the straight ramp of characterisation.
+nand2_1, sdfxtp_1, edfxtp_1 and, at hot, dfrtp_4. Its misses are rising
+outputs of nand2_1 in the circuit, up to -9.5% at hot and -12.2% at cold,
+where ngspice is slower than our table. The input of such a gate in the
+circuit is another gate's output, not the straight ramp of
+characterisation.
 
 ### Per-path results of c17
 
@@ -295,7 +315,11 @@ STA's arrival, required time and slack beside ngspice's, and the error on
 the path delay. With our Liberty, 76 rows run only through our cells (48 at
 hot, where dfrtp_4 is ours, and 28 at cold). The worst is -3.18% (cold,
 hold, u_n3 to u_latch/D), within the 10% path gate, so the normalised
-driver waveform was not needed. The kit's worst is 21.65% (cold, u_direct_launch
+driver waveform was not needed. Since sdfxtp_1 and edfxtp_1 are ours, the
+required times of paths into u_n22, u_direct_capture and u_latch_capture
+take their setup and hold from our tables; the worst of those paths is
+10.40% (cold, hold, u_latch to u_latch_capture/D), launched by the kit's
+latch and so not gated. The kit's worst is 21.65% (cold, u_direct_launch
 to u_direct_latch/D rising, the kit's dfxtp_1). A first full run with
 an empty cache simulated 40 path decks and 14 capture clock decks in 297 s
 of ngspice on 6 workers.

@@ -1,6 +1,6 @@
 # Library build
 
-The library was made by make lib CELLS="sky130_fd_sc_hd__dfrtp_4" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__dfrtp_4"), at commit d3a08c0 with uncommitted changes.
+The library was made by make lib CELLS="sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__edfxtp_1" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__edfxtp_1"), at commit 387b822 with uncommitted changes.
 Corners hot, cold, written to lib/dicorel_tt_100C_1v80.lib, lib/dicorel_ss_n40C_1v60.lib.
 Every built cell's nominal tables come from this build.
 
@@ -9,14 +9,16 @@ Every built cell's nominal tables come from this build.
 | sky130_fd_sc_hd__dfxtp_1 | made by make lib CELLS="sky130_fd_sc_hd__dfxtp_1" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__dfxtp_1"), at commit 2a20534 | written at hot, written at cold |
 | sky130_fd_sc_hd__nand2_1 | none | none, as the cell is not listed in dicorel::lvf_cells; nominal tables only |
 | sky130_fd_sc_hd__dfrtp_4 | made by make lib CELLS="sky130_fd_sc_hd__dfrtp_4" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__dfrtp_4"), at commit d3a08c0 with uncommitted changes | written at hot, not written at cold, where the cell is left out (dicorel::left_out) |
+| sky130_fd_sc_hd__sdfxtp_1 | none | none, as the cell is not listed in dicorel::lvf_cells; nominal tables only |
+| sky130_fd_sc_hd__edfxtp_1 | none | none, as the cell is not listed in dicorel::lvf_cells; nominal tables only |
 
 | figure | value |
 |---|---|
-| wall time (s) | 273 |
+| wall time (s) | 178 |
 | workers | 8 |
-| runs simulated | 150 |
-| runs taken from the cache | 1795 |
-| ngspice time, all runs (s) | 1415 |
+| runs simulated | 16 |
+| runs taken from the cache | 415 |
+| ngspice time, all runs (s) | 1086 |
 
 Runs taken from the cache are not timed again, so the times below are those of the runs simulated.
 
@@ -75,18 +77,32 @@ CI figures and make lib's seed rule:
 
 | corner | run | runs | ngspice (s) | mean (s) | longest (s) |
 |---|---|---|---|---|---|
-| cold | seed_rule | 50 | 342 | 6.84 | 8.6 |
-| hot | seed_rule | 100 | 1073 | 10.73 | 20.9 |
+| cold | hold_rising.fall_constraint.DE.vector2 | 1 | 69 | 69.31 | 69.3 |
+| cold | hold_rising.fall_constraint.SCE.vector2 | 1 | 65 | 65.44 | 65.4 |
+| cold | hold_rising.rise_constraint.DE.vector2 | 1 | 79 | 79.30 | 79.3 |
+| cold | hold_rising.rise_constraint.SCE.vector2 | 1 | 71 | 70.63 | 70.6 |
+| cold | setup_rising.fall_constraint.DE.vector2 | 1 | 70 | 69.99 | 70.0 |
+| cold | setup_rising.fall_constraint.SCE.vector2 | 1 | 72 | 71.68 | 71.7 |
+| cold | setup_rising.rise_constraint.DE.vector2 | 1 | 74 | 74.34 | 74.3 |
+| cold | setup_rising.rise_constraint.SCE.vector2 | 1 | 65 | 65.14 | 65.1 |
+| hot | hold_rising.fall_constraint.DE.vector2 | 1 | 69 | 68.76 | 68.8 |
+| hot | hold_rising.fall_constraint.SCE.vector2 | 1 | 65 | 65.14 | 65.1 |
+| hot | hold_rising.rise_constraint.DE.vector2 | 1 | 69 | 68.87 | 68.9 |
+| hot | hold_rising.rise_constraint.SCE.vector2 | 1 | 65 | 65.31 | 65.3 |
+| hot | setup_rising.fall_constraint.DE.vector2 | 1 | 67 | 67.40 | 67.4 |
+| hot | setup_rising.fall_constraint.SCE.vector2 | 1 | 60 | 60.02 | 60.0 |
+| hot | setup_rising.rise_constraint.DE.vector2 | 1 | 64 | 63.79 | 63.8 |
+| hot | setup_rising.rise_constraint.SCE.vector2 | 1 | 61 | 60.53 | 60.5 |
 
 | slowest runs | seconds |
 |---|---|
-| hot/sky130_fd_sc_hd__dfrtp_4/ci/0024/seed_rule | 20.9 |
-| hot/sky130_fd_sc_hd__dfrtp_4/ci/0018/seed_rule | 20.4 |
-| hot/sky130_fd_sc_hd__dfrtp_4/ci/0002/seed_rule | 20.3 |
-| hot/sky130_fd_sc_hd__dfrtp_4/ci/0048/seed_rule | 19.6 |
-| hot/sky130_fd_sc_hd__dfrtp_4/ci/0049/seed_rule | 19.6 |
-| hot/sky130_fd_sc_hd__dfrtp_4/ci/0044/seed_rule | 19.5 |
-| hot/sky130_fd_sc_hd__dfrtp_4/ci/0050/seed_rule | 19.4 |
-| hot/sky130_fd_sc_hd__dfrtp_4/ci/0012/seed_rule | 19.1 |
-| hot/sky130_fd_sc_hd__dfrtp_4/ci/0005/seed_rule | 19.0 |
-| hot/sky130_fd_sc_hd__dfrtp_4/ci/0047/seed_rule | 19.0 |
+| cold/sky130_fd_sc_hd__edfxtp_1/hold_rising.rise_constraint.DE.vector2 | 79.3 |
+| cold/sky130_fd_sc_hd__edfxtp_1/setup_rising.rise_constraint.DE.vector2 | 74.3 |
+| cold/sky130_fd_sc_hd__sdfxtp_1/setup_rising.fall_constraint.SCE.vector2 | 71.7 |
+| cold/sky130_fd_sc_hd__sdfxtp_1/hold_rising.rise_constraint.SCE.vector2 | 70.6 |
+| cold/sky130_fd_sc_hd__edfxtp_1/setup_rising.fall_constraint.DE.vector2 | 70.0 |
+| cold/sky130_fd_sc_hd__edfxtp_1/hold_rising.fall_constraint.DE.vector2 | 69.3 |
+| hot/sky130_fd_sc_hd__edfxtp_1/hold_rising.rise_constraint.DE.vector2 | 68.9 |
+| hot/sky130_fd_sc_hd__edfxtp_1/hold_rising.fall_constraint.DE.vector2 | 68.8 |
+| hot/sky130_fd_sc_hd__edfxtp_1/setup_rising.fall_constraint.DE.vector2 | 67.4 |
+| cold/sky130_fd_sc_hd__sdfxtp_1/hold_rising.fall_constraint.SCE.vector2 | 65.4 |

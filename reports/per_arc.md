@@ -146,10 +146,10 @@ Misses of the kit's Liberty are findings. They are listed here and fail nothing.
 |---|---|---|---|---|---|---|
 | u_n3 (dfxtp_1) | 6.84 | CLK to Q | rise | 349.0 | 345.9 | 0.91 |
 | g10 (nand2_1) | 3.84 | A to Y | fall | 68.6 | 68.8 | -0.34 |
-| g22 (nand2_1) | 3.31 | A to Y | rise | 64.1 | 68.8 | -6.91 |
+| g22 (nand2_1) | 3.11 | A to Y | rise | 62.7 | 68.8 | -8.94 |
 | u_n3 (dfxtp_1) | 6.68 | CLK to Q | fall | 346.8 | 342.6 | 1.24 |
 | g10 (nand2_1) | 3.92 | A to Y | rise | 65.6 | 67.3 | -2.45 |
-| g22 (nand2_1) | 3.15 | A to Y | fall | 58.2 | 60.0 | -3.05 |
+| g22 (nand2_1) | 2.99 | A to Y | fall | 57.1 | 60.0 | -4.88 |
 | u_n1 (dfxtp_1) | 3.92 | CLK to Q | rise | 328.5 | 327.4 | 0.35 |
 | g10 (nand2_1) | 3.84 | B to Y | fall | 63.6 | 63.8 | -0.45 |
 | u_n1 (dfxtp_1) | 3.72 | CLK to Q | fall | 333.8 | 333.1 | 0.22 |
@@ -176,10 +176,16 @@ Misses of the kit's Liberty are findings. They are listed here and fail nothing.
 | g23 (nand2_1) | 3.27 | B to Y | fall | 62.1 | 60.8 | 1.99 |
 | g19 (nand2_1) | 3.72 | B to Y | fall | 71.1 | 71.3 | -0.22 |
 | g19 (nand2_1) | 3.92 | B to Y | rise | 84.7 | 91.6 | -7.56 |
-| g22 (nand2_1) | 3.15 | B to Y | fall | 67.4 | 66.7 | 1.02 |
-| g22 (nand2_1) | 3.31 | B to Y | rise | 80.2 | 86.9 | -7.80 |
+| g22 (nand2_1) | 2.99 | B to Y | fall | 66.2 | 66.7 | -0.76 |
+| g22 (nand2_1) | 3.11 | B to Y | rise | 78.7 | 86.9 | -9.45 |
+| u_direct_capture (sdfxtp_1) | 6.50 | CLK to Q | fall | 328.5 | 335.1 | -1.98 |
+| u_direct_capture (sdfxtp_1) | 6.50 | CLK to Q | rise | 329.2 | 335.3 | -1.79 |
 | u_direct_launch (dfxtp_1) | 3.27 | CLK to Q | fall | 331.5 | 330.6 | 0.28 |
 | u_direct_launch (dfxtp_1) | 3.38 | CLK to Q | rise | 324.6 | 323.0 | 0.50 |
+| u_latch_capture (edfxtp_1) | 6.50 | CLK to Q | fall | 414.8 | 417.5 | -0.66 |
+| u_latch_capture (edfxtp_1) | 6.50 | CLK to Q | rise | 387.9 | 388.7 | -0.20 |
+| u_n22 (sdfxtp_1) | 6.50 | CLK to Q | fall | 328.5 | 335.1 | -1.98 |
+| u_n22 (sdfxtp_1) | 6.50 | CLK to Q | rise | 329.2 | 335.3 | -1.79 |
 | u_n2 (dfrtp_4) | 3.84 | RESET_B to Q | fall | 317.9 | 314.9 | 0.95 |
 | u_n6 (dfrtp_4) | 3.72 | RESET_B to Q | fall | 317.4 | 316.9 | 0.17 |
 
@@ -190,9 +196,9 @@ Arcs per error bin (%).
 | class | edge | < -10 | -10 to -5 | -5 to -2 | -2 to 0 | 0 to 2 | 2 to 5 | 5 to 10 | >= 10 |
 |---|---|---|---|---|---|---|---|---|---|
 | combinational | rise | 0 | 6 | 2 | 2 | 1 | 1 | 0 | 0 |
-| combinational | fall | 0 | 0 | 4 | 3 | 4 | 1 | 0 | 0 |
-| clock to Q | rise | 0 | 0 | 0 | 0 | 6 | 0 | 0 | 0 |
-| clock to Q | fall | 0 | 0 | 0 | 1 | 5 | 0 | 0 | 0 |
+| combinational | fall | 0 | 0 | 4 | 4 | 3 | 1 | 0 | 0 |
+| clock to Q | rise | 0 | 0 | 0 | 3 | 6 | 0 | 0 | 0 |
+| clock to Q | fall | 0 | 0 | 0 | 4 | 5 | 0 | 0 | 0 |
 | reset | fall | 0 | 0 | 0 | 0 | 2 | 0 | 0 | 0 |
 
 Plots: `build/correlate/plots/hot_dicorel_tt_100C_1v80_combinational_rise.png` `build/correlate/plots/hot_dicorel_tt_100C_1v80_combinational_fall.png` `build/correlate/plots/hot_dicorel_tt_100C_1v80_clock_to_q_rise.png` `build/correlate/plots/hot_dicorel_tt_100C_1v80_clock_to_q_fall.png` `build/correlate/plots/hot_dicorel_tt_100C_1v80_reset_fall.png`
@@ -201,21 +207,21 @@ Plots: `build/correlate/plots/hot_dicorel_tt_100C_1v80_combinational_rise.png` `
 
 | instance | arc | edge | error (%) | error (ps) |
 |---|---|---|---|---|
-| g22 (nand2_1) | A to Y | rise | -6.91 | -4.8 |
+| g22 (nand2_1) | A to Y | rise | -8.94 | -6.2 |
 | g16 (nand2_1) | B to Y | rise | -7.75 | -8.8 |
 | g23 (nand2_1) | A to Y | rise | -7.55 | -5.9 |
 | g23 (nand2_1) | B to Y | rise | -7.29 | -5.6 |
 | g19 (nand2_1) | B to Y | rise | -7.56 | -6.9 |
-| g22 (nand2_1) | B to Y | rise | -7.80 | -6.8 |
+| g22 (nand2_1) | B to Y | rise | -9.45 | -8.2 |
 
 ### Medians and worst errors
 
 | class | edge | arcs | median (%) | worst (%) | worst (ps) | worst arc |
 |---|---|---|---|---|---|---|
-| combinational | rise | 12 | -4.68 | -7.80 | -6.8 | g22 B to Y |
-| combinational | fall | 12 | -0.28 | -4.36 | -2.7 | g19 A to Y |
-| clock to Q | rise | 6 | 0.40 | 0.91 | 3.1 | u_n3 CLK to Q |
-| clock to Q | fall | 6 | 0.25 | 1.24 | 4.2 | u_n3 CLK to Q |
+| combinational | rise | 12 | -4.87 | -9.45 | -8.2 | g22 B to Y |
+| combinational | fall | 12 | -0.39 | -4.88 | -2.9 | g22 A to Y |
+| clock to Q | rise | 9 | 0.05 | -1.79 | -6.0 | u_direct_capture CLK to Q |
+| clock to Q | fall | 9 | 0.10 | -1.98 | -6.6 | u_direct_capture CLK to Q |
 | reset | fall | 2 | 0.56 | 0.95 | 3.0 | u_n2 RESET_B to Q |
 
 ## cold, sky130_fd_sc_hd__ss_n40C_1v60 (kit)
@@ -366,10 +372,10 @@ Misses of the kit's Liberty are findings. They are listed here and fail nothing.
 |---|---|---|---|---|---|---|
 | u_n3 (dfxtp_1) | 6.13 | CLK to Q | rise | 617.2 | 615.7 | 0.25 |
 | g10 (nand2_1) | 3.43 | A to Y | fall | 103.7 | 105.4 | -1.62 |
-| g22 (nand2_1) | 3.09 | A to Y | rise | 117.7 | 129.7 | -9.21 |
+| g22 (nand2_1) | 2.95 | A to Y | rise | 115.8 | 129.7 | -10.74 |
 | u_n3 (dfxtp_1) | 5.85 | CLK to Q | fall | 630.4 | 628.1 | 0.38 |
 | g10 (nand2_1) | 3.56 | A to Y | rise | 120.6 | 125.8 | -4.11 |
-| g22 (nand2_1) | 2.95 | A to Y | fall | 87.6 | 90.3 | -2.98 |
+| g22 (nand2_1) | 2.90 | A to Y | fall | 87.1 | 90.3 | -3.45 |
 | u_n1 (dfxtp_1) | 3.61 | CLK to Q | rise | 581.1 | 580.0 | 0.19 |
 | g10 (nand2_1) | 3.43 | B to Y | fall | 89.4 | 93.6 | -4.49 |
 | u_n1 (dfxtp_1) | 3.43 | CLK to Q | fall | 617.2 | 617.4 | -0.02 |
@@ -392,10 +398,16 @@ Misses of the kit's Liberty are findings. They are listed here and fail nothing.
 | g23 (nand2_1) | 2.94 | B to Y | fall | 91.2 | 91.8 | -0.62 |
 | g19 (nand2_1) | 3.43 | B to Y | fall | 112.6 | 112.8 | -0.12 |
 | g19 (nand2_1) | 3.61 | B to Y | rise | 152.7 | 165.4 | -7.67 |
-| g22 (nand2_1) | 2.95 | B to Y | fall | 108.3 | 104.8 | 3.34 |
-| g22 (nand2_1) | 3.09 | B to Y | rise | 143.5 | 161.2 | -10.98 |
+| g22 (nand2_1) | 2.90 | B to Y | fall | 107.8 | 104.8 | 2.91 |
+| g22 (nand2_1) | 2.95 | B to Y | rise | 141.6 | 161.2 | -12.20 |
+| u_direct_capture (sdfxtp_1) | 6.50 | CLK to Q | fall | 621.8 | 636.1 | -2.25 |
+| u_direct_capture (sdfxtp_1) | 6.50 | CLK to Q | rise | 617.4 | 625.8 | -1.34 |
 | u_direct_launch (dfxtp_1) | 2.94 | CLK to Q | fall | 614.0 | 614.6 | -0.09 |
 | u_direct_launch (dfxtp_1) | 3.06 | CLK to Q | rise | 573.1 | 572.4 | 0.13 |
+| u_latch_capture (edfxtp_1) | 6.50 | CLK to Q | fall | 763.9 | 771.8 | -1.03 |
+| u_latch_capture (edfxtp_1) | 6.50 | CLK to Q | rise | 725.5 | 726.3 | -0.10 |
+| u_n22 (sdfxtp_1) | 6.50 | CLK to Q | fall | 621.8 | 636.1 | -2.25 |
+| u_n22 (sdfxtp_1) | 6.50 | CLK to Q | rise | 617.4 | 625.8 | -1.34 |
 
 ### Histograms
 
@@ -403,10 +415,10 @@ Arcs per error bin (%).
 
 | class | edge | < -10 | -10 to -5 | -5 to -2 | -2 to 0 | 0 to 2 | 2 to 5 | 5 to 10 | >= 10 |
 |---|---|---|---|---|---|---|---|---|---|
-| combinational | rise | 2 | 4 | 4 | 0 | 0 | 2 | 0 | 0 |
+| combinational | rise | 3 | 3 | 4 | 0 | 0 | 2 | 0 | 0 |
 | combinational | fall | 0 | 1 | 4 | 3 | 2 | 2 | 0 | 0 |
-| clock to Q | rise | 0 | 0 | 0 | 0 | 4 | 0 | 0 | 0 |
-| clock to Q | fall | 0 | 0 | 0 | 2 | 2 | 0 | 0 | 0 |
+| clock to Q | rise | 0 | 0 | 0 | 3 | 4 | 0 | 0 | 0 |
+| clock to Q | fall | 0 | 0 | 2 | 3 | 2 | 0 | 0 | 0 |
 
 Plots: `build/correlate/plots/cold_dicorel_ss_n40C_1v60_combinational_rise.png` `build/correlate/plots/cold_dicorel_ss_n40C_1v60_combinational_fall.png` `build/correlate/plots/cold_dicorel_ss_n40C_1v60_clock_to_q_rise.png` `build/correlate/plots/cold_dicorel_ss_n40C_1v60_clock_to_q_fall.png`
 
@@ -414,13 +426,13 @@ Plots: `build/correlate/plots/cold_dicorel_ss_n40C_1v60_combinational_rise.png` 
 
 | instance | arc | edge | error (%) | error (ps) |
 |---|---|---|---|---|
-| g22 (nand2_1) | A to Y | rise | -9.21 | -11.9 |
+| g22 (nand2_1) | A to Y | rise | -10.74 | -13.9 |
 | g16 (nand2_1) | B to Y | rise | -8.42 | -17.4 |
 | g23 (nand2_1) | A to Y | rise | -12.21 | -17.6 |
 | g19 (nand2_1) | A to Y | fall | -6.12 | -5.6 |
 | g23 (nand2_1) | B to Y | rise | -8.40 | -12.0 |
 | g19 (nand2_1) | B to Y | rise | -7.67 | -12.7 |
-| g22 (nand2_1) | B to Y | rise | -10.98 | -17.7 |
+| g22 (nand2_1) | B to Y | rise | -12.20 | -19.7 |
 
 ### Medians and worst errors
 
@@ -428,10 +440,10 @@ Plots: `build/correlate/plots/cold_dicorel_ss_n40C_1v60_combinational_rise.png` 
 |---|---|---|---|---|---|---|
 | combinational | rise | 12 | -5.89 | -12.21 | -17.6 | g23 A to Y |
 | combinational | fall | 12 | -1.12 | -6.12 | -5.6 | g19 A to Y |
-| clock to Q | rise | 4 | 0.16 | 0.25 | 1.5 | u_n3 CLK to Q |
-| clock to Q | fall | 4 | -0.00 | 0.38 | 2.4 | u_n3 CLK to Q |
+| clock to Q | rise | 7 | 0.12 | -1.34 | -8.4 | u_direct_capture CLK to Q |
+| clock to Q | fall | 7 | -0.09 | -2.25 | -14.3 | u_direct_capture CLK to Q |
 
 ## Decks
 
-- hot: 36 decks (28 from write_path_spice, 8 of our own), 4 simulated in this run with 35 s of ngspice, 32 taken from the cache
-- cold: 36 decks (28 from write_path_spice, 8 of our own), 19 simulated in this run with 113 s of ngspice, 17 taken from the cache
+- hot: 36 decks (28 from write_path_spice, 8 of our own), 0 simulated in this run with 0 s of ngspice, 36 taken from the cache
+- cold: 36 decks (28 from write_path_spice, 8 of our own), 0 simulated in this run with 0 s of ngspice, 36 taken from the cache

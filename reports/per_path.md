@@ -23,16 +23,16 @@ our cells, which the path gate holds to 10%. Times are in ns.
 | hot | kit | fall | hold | 3 | -5.23 | -19.3 | u_direct_latch to u_direct_capture/D fall |
 | hot | ours | rise | setup | 24 | -1.64 | -10.1 | u_n3 to u_latch/D fall |
 | hot | ours | rise | hold | 24 | -2.30 | -14.2 | u_n3 to u_latch/D fall |
-| hot | ours | fall | setup | 3 | -5.23 | -19.3 | u_direct_latch to u_direct_capture/D fall |
-| hot | ours | fall | hold | 3 | -5.23 | -19.3 | u_direct_latch to u_direct_capture/D fall |
+| hot | ours | fall | setup | 3 | -5.48 | -20.2 | u_direct_latch to u_direct_capture/D fall |
+| hot | ours | fall | hold | 3 | -5.48 | -20.2 | u_direct_latch to u_direct_capture/D fall |
 | cold | kit | rise | setup | 4 | 21.65 | 123.9 | u_direct_launch to u_direct_latch/D rise |
 | cold | kit | rise | hold | 4 | 21.65 | 123.9 | u_direct_launch to u_direct_latch/D rise |
 | cold | kit | fall | setup | 3 | 9.72 | 72.8 | u_direct_latch to u_direct_capture/D rise |
 | cold | kit | fall | hold | 3 | 10.85 | 80.7 | u_latch to u_latch_capture/D rise |
-| cold | ours | rise | setup | 16 | 6.54 | 82.2 | u_n2 to u_n22/D fall |
+| cold | ours | rise | setup | 16 | 6.51 | 81.8 | u_n2 to u_n22/D fall |
 | cold | ours | rise | hold | 14 | -3.18 | -32.0 | u_n3 to u_latch/D fall |
-| cold | ours | fall | setup | 3 | 9.72 | 72.8 | u_direct_latch to u_direct_capture/D rise |
-| cold | ours | fall | hold | 3 | 10.85 | 80.7 | u_latch to u_latch_capture/D rise |
+| cold | ours | fall | setup | 3 | 9.45 | 70.8 | u_direct_latch to u_direct_capture/D rise |
+| cold | ours | fall | hold | 3 | 10.40 | 77.4 | u_latch to u_latch_capture/D rise |
 
 ## hot, kit's Liberty
 
@@ -71,46 +71,46 @@ our cells, which the path gate holds to 10%. Times are in ns.
 | setup | rise | u_n7 | u_latch/D fall | our cells | 0.4572 | 2.5697 | 2.1124 | 0.4556 | 2.5730 | 2.1174 | 0.4572 | 0.4556 | 0.36 | 1.6 |
 | setup | rise | u_direct_launch | u_direct_latch/D fall | worst, direct, our cells | 0.3315 | 2.5697 | 2.2381 | 0.3306 | 2.5730 | 2.2424 | 0.3315 | 0.3306 | 0.27 | 0.9 |
 | setup | rise | u_direct_launch | u_direct_latch/D rise | direct, our cells | 0.3246 | 2.5697 | 2.2450 | 0.3230 | 2.5730 | 2.2500 | 0.3246 | 0.3230 | 0.49 | 1.6 |
-| setup | rise | u_n6 | u_n22/D rise | worst, our cells | 0.7700 | 5.0525 | 4.2825 | 0.7718 | 5.0487 | 4.2769 | 0.7700 | 0.7718 | -0.23 | -1.8 |
-| setup | rise | u_n6 | u_n22/D fall | our cells | 0.6723 | 4.9744 | 4.3020 | 0.6763 | 4.9719 | 4.2956 | 0.6723 | 0.6763 | -0.59 | -4.0 |
-| setup | rise | u_n2 | u_n22/D fall | our cells | 0.6602 | 4.9744 | 4.3141 | 0.6549 | 4.9721 | 4.3172 | 0.6602 | 0.6549 | 0.81 | 5.3 |
-| setup | rise | u_n3 | u_n22/D fall | our cells | 0.6065 | 4.9744 | 4.3678 | 0.6143 | 4.9720 | 4.3577 | 0.6065 | 0.6143 | -1.27 | -7.8 |
-| setup | rise | u_n3 | u_n22/D rise | our cells | 0.6023 | 5.0525 | 4.4501 | 0.6021 | 5.0487 | 4.4466 | 0.6023 | 0.6021 | 0.04 | 0.2 |
-| setup | rise | u_n2 | u_n22/D rise | our cells | 0.5781 | 5.0525 | 4.4743 | 0.5799 | 5.0487 | 4.4689 | 0.5781 | 0.5799 | -0.30 | -1.8 |
-| setup | rise | u_n3 | u_n22/D fall | our cells | 0.4706 | 4.9744 | 4.5037 | 0.4699 | 4.9719 | 4.5020 | 0.4706 | 0.4699 | 0.16 | 0.7 |
-| setup | rise | u_n1 | u_n22/D fall | our cells | 0.4605 | 4.9744 | 4.5138 | 0.4634 | 4.9717 | 4.5084 | 0.4605 | 0.4634 | -0.62 | -2.9 |
-| setup | rise | u_n3 | u_n22/D rise | our cells | 0.4817 | 5.0525 | 4.5708 | 0.4835 | 5.0513 | 4.5677 | 0.4817 | 0.4835 | -0.38 | -1.8 |
-| setup | rise | u_n1 | u_n22/D rise | our cells | 0.4561 | 5.0525 | 4.5963 | 0.4590 | 5.0514 | 4.5924 | 0.4561 | 0.4590 | -0.63 | -2.9 |
-| setup | fall | u_latch | u_latch_capture/D fall | worst | 2.8495 | 4.7847 | 1.9352 | 2.8669 | 4.7851 | 1.9183 | 0.3495 | 0.3669 | -4.73 | -17.4 |
-| setup | fall | u_direct_latch | u_direct_capture/D fall | worst, direct | 2.8489 | 4.9803 | 2.1314 | 2.8682 | 4.9782 | 2.1101 | 0.3489 | 0.3682 | -5.23 | -19.3 |
-| setup | fall | u_direct_latch | u_direct_capture/D rise | direct | 2.8780 | 5.0559 | 2.1779 | 2.8902 | 5.0529 | 2.1627 | 0.3780 | 0.3902 | -3.12 | -12.2 |
+| setup | rise | u_n6 | u_n22/D rise | worst, our cells | 0.7686 | 5.0169 | 4.2483 | 0.7718 | 5.0137 | 4.2419 | 0.7686 | 0.7718 | -0.41 | -3.2 |
+| setup | rise | u_n6 | u_n22/D fall | our cells | 0.6712 | 4.9748 | 4.3036 | 0.6763 | 4.9730 | 4.2967 | 0.6712 | 0.6763 | -0.75 | -5.1 |
+| setup | rise | u_n2 | u_n22/D fall | our cells | 0.6591 | 4.9748 | 4.3157 | 0.6549 | 4.9733 | 4.3183 | 0.6591 | 0.6549 | 0.64 | 4.2 |
+| setup | rise | u_n3 | u_n22/D fall | our cells | 0.6053 | 4.9748 | 4.3694 | 0.6143 | 4.9731 | 4.3588 | 0.6053 | 0.6143 | -1.46 | -9.0 |
+| setup | rise | u_n3 | u_n22/D rise | our cells | 0.6009 | 5.0169 | 4.4160 | 0.6021 | 5.0137 | 4.4116 | 0.6009 | 0.6021 | -0.20 | -1.2 |
+| setup | rise | u_n2 | u_n22/D rise | our cells | 0.5767 | 5.0169 | 4.4402 | 0.5799 | 5.0137 | 4.4339 | 0.5767 | 0.5799 | -0.55 | -3.2 |
+| setup | rise | u_n3 | u_n22/D fall | our cells | 0.4695 | 4.9748 | 4.5053 | 0.4699 | 4.9730 | 4.5031 | 0.4695 | 0.4699 | -0.08 | -0.4 |
+| setup | rise | u_n1 | u_n22/D fall | our cells | 0.4594 | 4.9748 | 4.5154 | 0.4634 | 4.9728 | 4.5095 | 0.4594 | 0.4634 | -0.85 | -4.0 |
+| setup | rise | u_n3 | u_n22/D rise | our cells | 0.4803 | 5.0169 | 4.5366 | 0.4835 | 5.0164 | 4.5329 | 0.4803 | 0.4835 | -0.67 | -3.2 |
+| setup | rise | u_n1 | u_n22/D rise | our cells | 0.4547 | 5.0169 | 4.5622 | 0.4590 | 5.0165 | 4.5575 | 0.4547 | 0.4590 | -0.94 | -4.3 |
+| setup | fall | u_latch | u_latch_capture/D fall | worst | 2.8484 | 4.7307 | 1.8823 | 2.8669 | 4.7308 | 1.8639 | 0.3484 | 0.3669 | -5.03 | -18.5 |
+| setup | fall | u_direct_latch | u_direct_capture/D fall | worst, direct | 2.8480 | 4.9804 | 2.1324 | 2.8682 | 4.9792 | 2.1111 | 0.3480 | 0.3682 | -5.48 | -20.2 |
+| setup | fall | u_direct_latch | u_direct_capture/D rise | direct | 2.8766 | 5.0205 | 2.1439 | 2.8902 | 5.0181 | 2.1279 | 0.3766 | 0.3902 | -3.48 | -13.6 |
 | hold | rise | u_direct_launch | u_direct_latch/D fall | worst, direct, our cells | 0.3315 | 0.0692 | 0.2624 | 0.3306 | 0.0596 | 0.2711 | 0.3315 | 0.3306 | 0.27 | 0.9 |
-| hold | rise | u_n1 | u_n22/D rise | worst, our cells | 0.4538 | 0.0844 | 0.3695 | 0.4590 | 0.0809 | 0.3781 | 0.4538 | 0.4590 | -1.14 | -5.2 |
+| hold | rise | u_n1 | u_n22/D rise | worst, our cells | 0.4525 | 0.0756 | 0.3768 | 0.4590 | 0.0726 | 0.3864 | 0.4525 | 0.4590 | -1.42 | -6.5 |
+| hold | rise | u_n1 | u_n22/D fall | our cells | 0.4574 | 0.0753 | 0.3821 | 0.4634 | 0.0723 | 0.3911 | 0.4574 | 0.4634 | -1.28 | -6.0 |
 | hold | rise | u_n7 | u_latch/D fall | worst, our cells | 0.4550 | 0.0661 | 0.3889 | 0.4556 | 0.0556 | 0.4000 | 0.4550 | 0.4556 | -0.13 | -0.6 |
-| hold | rise | u_n3 | u_n22/D rise | our cells | 0.4794 | 0.0844 | 0.3950 | 0.4835 | 0.0808 | 0.4028 | 0.4794 | 0.4835 | -0.86 | -4.1 |
-| hold | rise | u_n1 | u_n22/D fall | our cells | 0.4585 | 0.0473 | 0.4112 | 0.4634 | 0.0434 | 0.4199 | 0.4585 | 0.4634 | -1.05 | -4.9 |
+| hold | rise | u_n3 | u_n22/D fall | our cells | 0.4675 | 0.0753 | 0.3922 | 0.4699 | 0.0724 | 0.3974 | 0.4675 | 0.4699 | -0.50 | -2.4 |
+| hold | rise | u_n3 | u_n22/D rise | our cells | 0.4780 | 0.0756 | 0.4024 | 0.4835 | 0.0725 | 0.4110 | 0.4780 | 0.4835 | -1.14 | -5.5 |
 | hold | rise | u_direct_launch | u_direct_latch/D rise | direct, our cells | 0.3246 | -0.0960 | 0.4207 | 0.3230 | -0.1052 | 0.4282 | 0.3246 | 0.3230 | 0.49 | 1.6 |
-| hold | rise | u_n3 | u_n22/D fall | our cells | 0.4686 | 0.0473 | 0.4213 | 0.4699 | 0.0436 | 0.4262 | 0.4686 | 0.4699 | -0.27 | -1.3 |
-| hold | rise | u_n2 | u_n22/D rise | our cells | 0.5771 | 0.0844 | 0.4927 | 0.5799 | 0.0784 | 0.5015 | 0.5771 | 0.5799 | -0.48 | -2.8 |
+| hold | rise | u_n2 | u_n22/D rise | our cells | 0.5757 | 0.0756 | 0.5000 | 0.5799 | 0.0700 | 0.5098 | 0.5757 | 0.5799 | -0.72 | -4.2 |
 | hold | rise | u_n3 | u_latch/D fall | our cells | 0.5771 | 0.0661 | 0.5111 | 0.5898 | 0.0554 | 0.5344 | 0.5771 | 0.5898 | -2.16 | -12.7 |
-| hold | rise | u_n3 | u_n22/D rise | our cells | 0.5993 | 0.0844 | 0.5149 | 0.6021 | 0.0784 | 0.5237 | 0.5993 | 0.6021 | -0.46 | -2.8 |
+| hold | rise | u_n3 | u_n22/D rise | our cells | 0.5979 | 0.0756 | 0.5222 | 0.6021 | 0.0700 | 0.5321 | 0.5979 | 0.6021 | -0.70 | -4.2 |
+| hold | rise | u_n3 | u_n22/D fall | our cells | 0.6017 | 0.0753 | 0.5264 | 0.6143 | 0.0726 | 0.5417 | 0.6017 | 0.6143 | -2.05 | -12.6 |
 | hold | rise | u_n3 | u_latch/D fall | our cells | 0.6024 | 0.0661 | 0.5363 | 0.6166 | 0.0530 | 0.5636 | 0.6024 | 0.6166 | -2.30 | -14.2 |
 | hold | rise | u_n7 | u_latch/D rise | our cells | 0.4589 | -0.0964 | 0.5553 | 0.4670 | -0.1072 | 0.5742 | 0.4589 | 0.4670 | -1.73 | -8.1 |
-| hold | rise | u_n3 | u_n22/D fall | our cells | 0.6029 | 0.0473 | 0.5556 | 0.6143 | 0.0437 | 0.5705 | 0.6029 | 0.6143 | -1.85 | -11.4 |
 | hold | rise | u_n6 | u_latch/D fall | our cells | 0.6429 | 0.0661 | 0.5769 | 0.6522 | 0.0554 | 0.5968 | 0.6429 | 0.6522 | -1.43 | -9.3 |
+| hold | rise | u_n2 | u_n22/D fall | our cells | 0.6572 | 0.0753 | 0.5819 | 0.6549 | 0.0727 | 0.5822 | 0.6572 | 0.6549 | 0.35 | 2.3 |
 | hold | rise | u_n2 | u_latch/D fall | our cells | 0.6579 | 0.0661 | 0.5918 | 0.6582 | 0.0533 | 0.6049 | 0.6579 | 0.6582 | -0.04 | -0.3 |
+| hold | rise | u_n6 | u_n22/D fall | our cells | 0.6675 | 0.0753 | 0.5922 | 0.6763 | 0.0725 | 0.6038 | 0.6675 | 0.6763 | -1.30 | -8.8 |
 | hold | rise | u_n6 | u_latch/D fall | our cells | 0.6682 | 0.0661 | 0.6021 | 0.6796 | 0.0530 | 0.6266 | 0.6682 | 0.6796 | -1.68 | -11.4 |
-| hold | rise | u_n2 | u_n22/D fall | our cells | 0.6584 | 0.0473 | 0.6111 | 0.6549 | 0.0439 | 0.6110 | 0.6584 | 0.6549 | 0.53 | 3.5 |
-| hold | rise | u_n6 | u_n22/D fall | our cells | 0.6687 | 0.0473 | 0.6214 | 0.6763 | 0.0436 | 0.6326 | 0.6687 | 0.6763 | -1.12 | -7.6 |
 | hold | rise | u_n2 | u_latch/D rise | our cells | 0.5691 | -0.0964 | 0.6656 | 0.5743 | -0.1070 | 0.6813 | 0.5691 | 0.5743 | -0.91 | -5.2 |
 | hold | rise | u_n3 | u_latch/D rise | our cells | 0.5724 | -0.0964 | 0.6688 | 0.5786 | -0.1073 | 0.6859 | 0.5724 | 0.5786 | -1.07 | -6.2 |
-| hold | rise | u_n6 | u_n22/D rise | our cells | 0.7670 | 0.0844 | 0.6826 | 0.7718 | 0.0783 | 0.6934 | 0.7670 | 0.7718 | -0.62 | -4.8 |
 | hold | rise | u_n3 | u_latch/D rise | our cells | 0.5913 | -0.0964 | 0.6878 | 0.5966 | -0.1070 | 0.7036 | 0.5913 | 0.5966 | -0.88 | -5.3 |
+| hold | rise | u_n6 | u_n22/D rise | our cells | 0.7655 | 0.0756 | 0.6899 | 0.7718 | 0.0699 | 0.7018 | 0.7655 | 0.7718 | -0.81 | -6.3 |
 | hold | rise | u_n6 | u_latch/D rise | our cells | 0.7401 | -0.0964 | 0.8365 | 0.7483 | -0.1073 | 0.8555 | 0.7401 | 0.7483 | -1.09 | -8.2 |
 | hold | rise | u_n6 | u_latch/D rise | our cells | 0.7590 | -0.0964 | 0.8554 | 0.7662 | -0.1070 | 0.8733 | 0.7590 | 0.7662 | -0.95 | -7.2 |
-| hold | fall | u_direct_latch | u_direct_capture/D rise | worst, direct | 2.8780 | 0.0852 | 2.7928 | 2.8902 | 0.0823 | 2.8079 | 0.3780 | 0.3902 | -3.12 | -12.2 |
-| hold | fall | u_direct_latch | u_direct_capture/D fall | direct | 2.8489 | 0.0519 | 2.7970 | 2.8682 | 0.0498 | 2.8183 | 0.3489 | 0.3682 | -5.23 | -19.3 |
-| hold | fall | u_latch | u_latch_capture/D rise | worst | 2.8788 | -0.1137 | 2.9924 | 2.8869 | -0.1135 | 3.0004 | 0.3788 | 0.3869 | -2.08 | -8.1 |
+| hold | fall | u_direct_latch | u_direct_capture/D fall | worst, direct | 2.8480 | 0.0795 | 2.7685 | 2.8682 | 0.0782 | 2.7899 | 0.3480 | 0.3682 | -5.48 | -20.2 |
+| hold | fall | u_direct_latch | u_direct_capture/D rise | direct | 2.8766 | 0.0765 | 2.8001 | 2.8902 | 0.0741 | 2.8161 | 0.3766 | 0.3902 | -3.48 | -13.6 |
+| hold | fall | u_latch | u_latch_capture/D rise | worst | 2.8772 | -0.1128 | 2.9900 | 2.8869 | -0.1131 | 3.0000 | 0.3772 | 0.3869 | -2.50 | -9.7 |
 
 ## cold, kit's Liberty
 
@@ -144,33 +144,33 @@ our cells, which the path gate holds to 10%. Times are in ns.
 | setup | rise | u_n7 | u_latch/D rise | our cells | 0.7976 | 2.6248 | 1.8272 | 0.8145 | 2.6247 | 1.8102 | 0.7976 | 0.8145 | -2.08 | -16.9 |
 | setup | rise | u_direct_launch | u_direct_latch/D fall | worst, direct, our cells | 0.6140 | 2.6248 | 2.0108 | 0.6146 | 2.6247 | 2.0102 | 0.6140 | 0.6146 | -0.09 | -0.6 |
 | setup | rise | u_direct_launch | u_direct_latch/D rise | direct, our cells | 0.5731 | 2.6248 | 2.0517 | 0.5724 | 2.6247 | 2.0524 | 0.5731 | 0.5724 | 0.13 | 0.7 |
-| setup | rise | u_n2 | u_n22/D fall | worst | 1.3394 | 4.7065 | 3.3671 | 1.2572 | 4.6713 | 3.4141 | 1.3394 | 1.2572 | 6.54 | 82.2 |
-| setup | rise | u_n3 | u_n22/D fall | our cells | 1.0375 | 4.7065 | 3.6691 | 1.0556 | 4.6713 | 3.6157 | 1.0375 | 1.0556 | -1.71 | -18.1 |
-| setup | rise | u_n3 | u_n22/D fall | our cells | 0.8386 | 4.7065 | 3.8679 | 0.8441 | 4.6702 | 3.8260 | 0.8386 | 0.8441 | -0.65 | -5.5 |
-| setup | rise | u_n1 | u_n22/D fall | our cells | 0.8345 | 4.7065 | 3.8720 | 0.8412 | 4.6699 | 3.8287 | 0.8345 | 0.8412 | -0.80 | -6.7 |
-| setup | rise | u_n3 | u_n22/D rise | our cells | 1.0637 | 5.0630 | 3.9992 | 1.0798 | 5.0284 | 3.9486 | 1.0637 | 1.0798 | -1.49 | -16.1 |
-| setup | rise | u_n3 | u_n22/D rise | our cells | 0.8387 | 5.0630 | 4.2243 | 0.8508 | 5.0325 | 4.1817 | 0.8387 | 0.8508 | -1.42 | -12.1 |
-| setup | rise | u_n1 | u_n22/D rise | our cells | 0.7883 | 5.0630 | 4.2747 | 0.7998 | 5.0327 | 4.2329 | 0.7883 | 0.7998 | -1.43 | -11.5 |
-| setup | fall | u_latch | u_latch_capture/D fall | worst | 3.1566 | 4.3462 | 1.1897 | 3.1672 | 4.3490 | 1.1818 | 0.6566 | 0.6672 | -1.59 | -10.6 |
-| setup | fall | u_direct_latch | u_direct_capture/D fall | worst, direct | 3.1559 | 4.7121 | 1.5562 | 3.1670 | 4.6798 | 1.5128 | 0.6559 | 0.6670 | -1.67 | -11.1 |
-| setup | fall | u_direct_latch | u_direct_capture/D rise | direct | 3.3224 | 5.0684 | 1.7461 | 3.2496 | 5.0356 | 1.7860 | 0.8224 | 0.7496 | 9.72 | 72.8 |
+| setup | rise | u_n2 | u_n22/D fall | worst | 1.3390 | 4.7498 | 3.4108 | 1.2572 | 4.7145 | 3.4574 | 1.3390 | 1.2572 | 6.51 | 81.8 |
+| setup | rise | u_n3 | u_n22/D fall | our cells | 1.0370 | 4.7498 | 3.7128 | 1.0556 | 4.7145 | 3.6590 | 1.0370 | 1.0556 | -1.76 | -18.6 |
+| setup | rise | u_n3 | u_n22/D fall | our cells | 0.8382 | 4.7498 | 3.9116 | 0.8441 | 4.7134 | 3.8693 | 0.8382 | 0.8441 | -0.70 | -5.9 |
+| setup | rise | u_n1 | u_n22/D fall | our cells | 0.8341 | 4.7498 | 3.9157 | 0.8412 | 4.7131 | 3.8719 | 0.8341 | 0.8412 | -0.84 | -7.1 |
+| setup | rise | u_n3 | u_n22/D rise | our cells | 1.0618 | 5.0141 | 3.9523 | 1.0798 | 4.9788 | 3.8990 | 1.0618 | 1.0798 | -1.67 | -18.0 |
+| setup | rise | u_n3 | u_n22/D rise | our cells | 0.8367 | 5.0141 | 4.1774 | 0.8508 | 4.9825 | 4.1317 | 0.8367 | 0.8508 | -1.66 | -14.1 |
+| setup | rise | u_n1 | u_n22/D rise | our cells | 0.7863 | 5.0141 | 4.2278 | 0.7998 | 4.9827 | 4.1829 | 0.7863 | 0.7998 | -1.68 | -13.5 |
+| setup | fall | u_latch | u_latch_capture/D fall | worst | 3.1560 | 4.2010 | 1.0450 | 3.1672 | 4.2036 | 1.0364 | 0.6560 | 0.6672 | -1.68 | -11.2 |
+| setup | fall | u_direct_latch | u_direct_capture/D fall | worst, direct | 3.1555 | 4.7553 | 1.5998 | 3.1670 | 4.7231 | 1.5560 | 0.6555 | 0.6670 | -1.73 | -11.5 |
+| setup | fall | u_direct_latch | u_direct_capture/D rise | direct | 3.3204 | 5.0190 | 1.6987 | 3.2496 | 4.9853 | 1.7358 | 0.8204 | 0.7496 | 9.45 | 70.8 |
 | hold | rise | u_direct_launch | u_direct_latch/D fall | worst, direct, our cells | 0.6140 | 0.0996 | 0.5144 | 0.6146 | 0.0798 | 0.5348 | 0.6140 | 0.6146 | -0.09 | -0.6 |
-| hold | rise | u_n1 | u_n22/D rise | worst, our cells | 0.7826 | 0.1564 | 0.6262 | 0.7998 | 0.1222 | 0.6776 | 0.7826 | 0.7998 | -2.15 | -17.2 |
-| hold | rise | u_n3 | u_n22/D rise | our cells | 0.8330 | 0.1564 | 0.6766 | 0.8508 | 0.1220 | 0.7288 | 0.8330 | 0.8508 | -2.09 | -17.8 |
+| hold | rise | u_n1 | u_n22/D rise | worst, our cells | 0.7806 | 0.1494 | 0.6313 | 0.7998 | 0.1147 | 0.6851 | 0.7806 | 0.7998 | -2.40 | -19.2 |
+| hold | rise | u_n1 | u_n22/D fall | our cells | 0.8300 | 0.1567 | 0.6733 | 0.8412 | 0.1194 | 0.7218 | 0.8300 | 0.8412 | -1.33 | -11.2 |
+| hold | rise | u_n3 | u_n22/D fall | our cells | 0.8341 | 0.1567 | 0.6774 | 0.8441 | 0.1196 | 0.7245 | 0.8341 | 0.8441 | -1.19 | -10.0 |
+| hold | rise | u_n3 | u_n22/D rise | our cells | 0.8310 | 0.1494 | 0.6816 | 0.8508 | 0.1145 | 0.7363 | 0.8310 | 0.8508 | -2.33 | -19.8 |
 | hold | rise | u_n7 | u_latch/D fall | worst, our cells | 0.8190 | 0.0961 | 0.7229 | 0.8261 | 0.0746 | 0.7516 | 0.8190 | 0.8261 | -0.86 | -7.1 |
-| hold | rise | u_n1 | u_n22/D fall | our cells | 0.8304 | 0.0264 | 0.8040 | 0.8412 | -0.0112 | 0.8524 | 0.8304 | 0.8412 | -1.28 | -10.8 |
-| hold | rise | u_n3 | u_n22/D fall | our cells | 0.8345 | 0.0264 | 0.8081 | 0.8441 | -0.0109 | 0.8550 | 0.8345 | 0.8441 | -1.14 | -9.6 |
+| hold | rise | u_n3 | u_n22/D fall | our cells | 1.0274 | 0.1567 | 0.8707 | 1.0556 | 0.1206 | 0.9350 | 1.0274 | 1.0556 | -2.67 | -28.2 |
 | hold | rise | u_n3 | u_latch/D fall | our cells | 0.9743 | 0.0961 | 0.8782 | 1.0063 | 0.0745 | 0.9319 | 0.9743 | 1.0063 | -3.18 | -32.0 |
 | hold | rise | u_direct_launch | u_direct_latch/D rise | direct, our cells | 0.5731 | -0.3151 | 0.8882 | 0.5724 | -0.3341 | 0.9065 | 0.5731 | 0.5724 | 0.13 | 0.7 |
-| hold | rise | u_n3 | u_n22/D rise | our cells | 1.0558 | 0.1564 | 0.8994 | 1.0798 | 0.1183 | 0.9615 | 1.0558 | 1.0798 | -2.22 | -24.0 |
+| hold | rise | u_n3 | u_n22/D rise | our cells | 1.0539 | 0.1494 | 0.9045 | 1.0798 | 0.1111 | 0.9687 | 1.0539 | 1.0798 | -2.40 | -25.9 |
 | hold | rise | u_n3 | u_latch/D fall | our cells | 1.0248 | 0.0961 | 0.9287 | 1.0574 | 0.0680 | 0.9895 | 1.0248 | 1.0574 | -3.09 | -32.6 |
-| hold | rise | u_n3 | u_n22/D fall | our cells | 1.0278 | 0.0264 | 1.0014 | 1.0556 | -0.0099 | 1.0654 | 1.0278 | 1.0556 | -2.63 | -27.8 |
 | hold | rise | u_n7 | u_latch/D rise | our cells | 0.7952 | -0.3162 | 1.1113 | 0.8145 | -0.3394 | 1.1539 | 0.7952 | 0.8145 | -2.37 | -19.3 |
 | hold | rise | u_n3 | u_latch/D rise | our cells | 1.0264 | -0.3162 | 1.3426 | 1.0472 | -0.3394 | 1.3866 | 1.0264 | 1.0472 | -1.98 | -20.8 |
 | hold | rise | u_n3 | u_latch/D rise | our cells | 1.0389 | -0.3162 | 1.3551 | 1.0664 | -0.3372 | 1.4037 | 1.0389 | 1.0664 | -2.58 | -27.5 |
-| hold | fall | u_direct_latch | u_direct_capture/D fall | worst, direct | 3.1559 | 0.0299 | 3.1260 | 3.1670 | -0.0020 | 3.1690 | 0.6559 | 0.6670 | -1.67 | -11.1 |
-| hold | fall | u_direct_latch | u_direct_capture/D rise | direct | 3.3224 | 0.1577 | 3.1647 | 3.2496 | 0.1249 | 3.1247 | 0.8224 | 0.7496 | 9.72 | 72.8 |
-| hold | fall | u_latch | u_latch_capture/D rise | worst | 3.3248 | -0.2045 | 3.5293 | 3.2441 | -0.2016 | 3.4457 | 0.8248 | 0.7441 | 10.85 | 80.7 |
+| hold | fall | u_direct_latch | u_direct_capture/D fall | worst, direct | 3.1555 | 0.1598 | 2.9957 | 3.1670 | 0.1277 | 3.0393 | 0.6555 | 0.6670 | -1.73 | -11.5 |
+| hold | fall | u_direct_latch | u_direct_capture/D rise | direct | 3.3204 | 0.1506 | 3.1698 | 3.2496 | 0.1171 | 3.1325 | 0.8204 | 0.7496 | 9.45 | 70.8 |
+| hold | fall | u_latch | u_latch_capture/D rise | worst | 3.3215 | -0.1880 | 3.5095 | 3.2441 | -0.1869 | 3.4310 | 0.8215 | 0.7441 | 10.40 | 77.4 |
 
 ## Path gate
 
@@ -185,11 +185,11 @@ and not gated, because their arrival takes the kit's tables for that cell.
 - hot setup u_latch to u_latch_capture/D fall: through clkinv_1, dlxtp_1
 - hot setup u_direct_latch to u_direct_capture/D fall: through clkinv_1, dlxtp_1
 - hot setup u_direct_latch to u_direct_capture/D rise: through clkinv_1, dlxtp_1
-- hot hold u_direct_latch to u_direct_capture/D rise: through clkinv_1, dlxtp_1
-- hot hold u_latch to u_latch_capture/D rise: through clkinv_1, dlxtp_1
 - hot hold u_direct_latch to u_direct_capture/D fall: through clkinv_1, dlxtp_1
-- cold setup u_n6 to u_latch/D rise: through dfrtp_4
+- hot hold u_latch to u_latch_capture/D rise: through clkinv_1, dlxtp_1
+- hot hold u_direct_latch to u_direct_capture/D rise: through clkinv_1, dlxtp_1
 - cold setup u_latch to u_latch_capture/D fall: through clkinv_1, dlxtp_1
+- cold setup u_n6 to u_latch/D rise: through dfrtp_4
 - cold setup u_direct_latch to u_direct_capture/D fall: through clkinv_1, dlxtp_1
 - cold setup u_n2 to u_n22/D fall: through dfrtp_4
 - cold setup u_direct_latch to u_direct_capture/D rise: through clkinv_1, dlxtp_1
@@ -208,11 +208,11 @@ findings and fail nothing.
 | cold | kit | hold | u_n1 to u_n22/D rise | 15.38 | 123.0 |
 | cold | kit | hold | u_latch to u_latch_capture/D rise | 10.85 | 80.7 |
 | cold | kit | hold | u_direct_launch to u_direct_latch/D rise | 21.65 | 123.9 |
-| cold | ours | hold | u_latch to u_latch_capture/D rise | 10.85 | 80.7 |
+| cold | ours | hold | u_latch to u_latch_capture/D rise | 10.40 | 77.4 |
 
 ## Decks
 
-- hot: 28 path decks and 7 capture clock decks, 7 simulated in this run with 55 s of ngspice, 28 taken from the cache
+- hot: 28 path decks and 7 capture clock decks, 0 simulated in this run with 0 s of ngspice, 35 taken from the cache
 - hot: arrival less the sum of its stage delays, worst over the path decks: 0.0001 ps
 - cold: 20 path decks and 7 capture clock decks, 0 simulated in this run with 0 s of ngspice, 27 taken from the cache
 - cold: arrival less the sum of its stage delays, worst over the path decks: 0.0003 ps

@@ -6,8 +6,8 @@ grid points. The error is the table's value less ngspice's.
 
 | corner | grid point, worst | between points, worst | kit median, delay and slew | kit median, constraints |
 |---|---|---|---|---|
-| hot | 2.18% (1.20 ps) | -3.73% (-12.07 ps) | 4.88% | 8.95% |
-| cold | -0.45% (-8.33 ps) | -3.78% (-22.19 ps) | 7.36% | 11.43% |
+| hot | 2.18% (1.20 ps) | -3.73% (-12.07 ps) | 4.63% | 12.13% |
+| cold | -0.83% (-13.49 ps) | -3.78% (-22.19 ps) | 7.44% | 14.51% |
 
 | cell | corner | figure | arc | edge | point | table (ps) | ngspice (ps) | error (%) | error (ps) | status |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -39,6 +39,38 @@ grid points. The error is the table's value less ngspice's.
 | sky130_fd_sc_hd__dfrtp_4 | hot | slew | RESET_B-Q | fall | grid | 56.10 | 54.91 | 2.18 | 1.20 | pass |
 | sky130_fd_sc_hd__dfrtp_4 | hot | delay | RESET_B-Q | fall | between | 460.78 | 467.01 | -1.33 | -6.23 | pass |
 | sky130_fd_sc_hd__dfrtp_4 | hot | slew | RESET_B-Q | fall | between | 192.68 | 186.09 | 3.54 | 6.59 | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | hot | delay | CLK-Q | fall | grid | 369.09 | 369.16 | -0.02 | -0.07 | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | hot | slew | CLK-Q | fall | grid | 23.54 | 23.41 | 0.56 | 0.13 | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | hot | delay | CLK-Q | fall | between | 481.48 | 481.80 | -0.07 | -0.33 | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | hot | slew | CLK-Q | fall | between | 221.99 | 221.68 | 0.14 | 0.31 | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | hot | delay | CLK-Q | rise | grid | 1510.32 | 1514.31 | -0.26 | -3.99 | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | hot | slew | CLK-Q | rise | grid | 1685.03 | 1690.79 | -0.34 | -5.76 | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | hot | delay | CLK-Q | rise | between | 299.98 | 300.24 | -0.09 | -0.26 | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | hot | slew | CLK-Q | rise | between | 29.79 | 29.77 | 0.08 | 0.02 | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | cold | delay | CLK-Q | fall | grid | 1617.64 | 1631.13 | -0.83 | -13.49 | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | cold | slew | CLK-Q | fall | grid | 1384.22 | 1388.57 | -0.31 | -4.35 | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | cold | delay | CLK-Q | fall | between | 734.86 | 742.56 | -1.04 | -7.70 | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | cold | slew | CLK-Q | fall | between | 28.72 | 28.80 | -0.28 | -0.08 | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | cold | delay | CLK-Q | rise | grid | 645.54 | 644.87 | 0.10 | 0.67 | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | cold | slew | CLK-Q | rise | grid | 106.97 | 107.12 | -0.14 | -0.15 | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | cold | delay | CLK-Q | rise | between | 1549.16 | 1556.59 | -0.48 | -7.44 | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | cold | slew | CLK-Q | rise | between | 1217.47 | 1221.80 | -0.35 | -4.32 | pass |
+| sky130_fd_sc_hd__edfxtp_1 | hot | delay | CLK-Q | fall | grid | 545.24 | 545.60 | -0.06 | -0.35 | pass |
+| sky130_fd_sc_hd__edfxtp_1 | hot | slew | CLK-Q | fall | grid | 195.38 | 195.52 | -0.08 | -0.15 | pass |
+| sky130_fd_sc_hd__edfxtp_1 | hot | delay | CLK-Q | fall | between | 496.33 | 503.06 | -1.34 | -6.73 | pass |
+| sky130_fd_sc_hd__edfxtp_1 | hot | slew | CLK-Q | fall | between | 101.18 | 102.11 | -0.92 | -0.94 | pass |
+| sky130_fd_sc_hd__edfxtp_1 | hot | delay | CLK-Q | rise | grid | 386.71 | 386.81 | -0.03 | -0.11 | pass |
+| sky130_fd_sc_hd__edfxtp_1 | hot | slew | CLK-Q | rise | grid | 34.49 | 34.63 | -0.41 | -0.14 | pass |
+| sky130_fd_sc_hd__edfxtp_1 | hot | delay | CLK-Q | rise | between | 1272.36 | 1279.86 | -0.59 | -7.50 | pass |
+| sky130_fd_sc_hd__edfxtp_1 | hot | slew | CLK-Q | rise | between | 1226.59 | 1230.20 | -0.29 | -3.61 | pass |
+| sky130_fd_sc_hd__edfxtp_1 | cold | delay | CLK-Q | fall | grid | 682.88 | 686.26 | -0.49 | -3.37 | pass |
+| sky130_fd_sc_hd__edfxtp_1 | cold | slew | CLK-Q | fall | grid | 95.40 | 95.66 | -0.27 | -0.26 | pass |
+| sky130_fd_sc_hd__edfxtp_1 | cold | delay | CLK-Q | fall | between | 1110.94 | 1123.87 | -1.15 | -12.93 | pass |
+| sky130_fd_sc_hd__edfxtp_1 | cold | slew | CLK-Q | fall | between | 434.85 | 431.37 | 0.81 | 3.47 | pass |
+| sky130_fd_sc_hd__edfxtp_1 | cold | delay | CLK-Q | rise | grid | 1361.89 | 1361.92 | -0.00 | -0.03 | pass |
+| sky130_fd_sc_hd__edfxtp_1 | cold | slew | CLK-Q | rise | grid | 266.23 | 266.38 | -0.05 | -0.14 | pass |
+| sky130_fd_sc_hd__edfxtp_1 | cold | delay | CLK-Q | rise | between | 616.65 | 617.17 | -0.09 | -0.52 | pass |
+| sky130_fd_sc_hd__edfxtp_1 | cold | slew | CLK-Q | rise | between | 61.18 | 61.41 | -0.37 | -0.23 | pass |
 | sky130_fd_sc_hd__nand2_1 | hot | delay | A-Y | fall | grid | 367.86 | 367.56 | 0.08 | 0.30 | pass |
 | sky130_fd_sc_hd__nand2_1 | hot | slew | A-Y | fall | grid | 313.21 | 314.40 | -0.38 | -1.18 | pass |
 | sky130_fd_sc_hd__nand2_1 | hot | delay | A-Y | fall | between | 362.03 | 361.94 | 0.03 | 0.09 | pass |
@@ -115,6 +147,83 @@ Other items of the arcs check, as signoff words them:
 | sky130_fd_sc_hd__dfrtp_4/hot/recovery/CLK-RESET_B/rise | pass | the table gives -334 ps at slews CLK 500 ps, RESET_B 10 ps; the cell works at -317.3 ps and is disturbed at -434.2 ps |
 | sky130_fd_sc_hd__dfrtp_4/hot/removal/CLK-RESET_B/rise | pass | the table gives 399 ps at slews CLK 10 ps, RESET_B 500 ps; the cell works at 419 ps and is disturbed at 279.3 ps |
 | sky130_fd_sc_hd__dfrtp_4/hot/pulse/RESET_B-RESET_B/fall | pass | the table gives 321 ps at slews RESET_B 10 ps; the cell works at 337.1 ps and is disturbed at 224.7 ps |
+| sky130_fd_sc_hd__sdfxtp_1/hot/leakage/mean | pass | the cell's figure is 119.5 pW, and its states' are 101.2 to 135 pW |
+| sky130_fd_sc_hd__sdfxtp_1/hot/capacitance/CLK | pass | capacitance is 1.726 fF; charge over swing in ngspice is 2.078 fF |
+| sky130_fd_sc_hd__sdfxtp_1/hot/capacitance/D | pass | capacitance is 1.552 fF; charge over swing in ngspice is 1.394 to 1.839 fF |
+| sky130_fd_sc_hd__sdfxtp_1/hot/capacitance/SCD | pass | capacitance is 1.743 fF; charge over swing in ngspice is 1.724 to 2.008 fF |
+| sky130_fd_sc_hd__sdfxtp_1/hot/capacitance/SCE | pass | capacitance is 3.671 fF; charge over swing in ngspice is 3.594 to 4.074 fF |
+| sky130_fd_sc_hd__sdfxtp_1/hot/leakage/CLK&!D&!SCD&!SCE&!Q | pass | Liberty gives 101.2 pW; all sources in ngspice give 152 pW at the configured gmin and 101.3 pW at 1e-15 |
+| sky130_fd_sc_hd__sdfxtp_1/hot/leakage/!CLK&!D&SCD&SCE&!Q | pass | Liberty gives 135 pW; all sources in ngspice give 196 pW at the configured gmin and 135.1 pW at 1e-15 |
+| sky130_fd_sc_hd__sdfxtp_1/hot/leakage/!CLK&D&!SCD&SCE&!Q | pass | Liberty gives 115.3 pW; all sources in ngspice give 176.3 pW at the configured gmin and 115.4 pW at 1e-15 |
+| sky130_fd_sc_hd__sdfxtp_1/hot/pulse/CLK-CLK/fall | pass | the table gives 245 ps at slews CLK 10 ps; the cell works at 257.2 ps and is disturbed at 171.5 ps |
+| sky130_fd_sc_hd__sdfxtp_1/hot/pulse/CLK-CLK/rise | pass | the table gives 160 ps at slews CLK 10 ps; the cell works at 168.5 ps and is disturbed at 112 ps |
+| sky130_fd_sc_hd__sdfxtp_1/hot/setup/CLK-D/fall | pass | the table gives 360 ps at slews CLK 10 ps, D 500 ps; the cell works at 378 ps and is disturbed at 252 ps |
+| sky130_fd_sc_hd__sdfxtp_1/hot/setup/CLK-D/rise | pass | the table gives 270 ps at slews CLK 10 ps, D 500 ps; the cell works at 283.5 ps and is disturbed at 189 ps |
+| sky130_fd_sc_hd__sdfxtp_1/hot/hold/CLK-D/fall | pass | the table gives -247 ps at slews CLK 10 ps, D 500 ps; the cell works at -234.7 ps and is disturbed at -321.1 ps |
+| sky130_fd_sc_hd__sdfxtp_1/hot/hold/CLK-D/rise | pass | the table gives -204 ps at slews CLK 10 ps, D 500 ps; the cell works at -193.8 ps and is disturbed at -265.2 ps |
+| sky130_fd_sc_hd__sdfxtp_1/hot/setup/CLK-SCD/fall | pass | the table gives 151 ps at slews CLK 500 ps, SCD 10 ps; the cell works at 159.5 ps and is disturbed at 105.7 ps |
+| sky130_fd_sc_hd__sdfxtp_1/hot/setup/CLK-SCD/rise | pass | the table gives 289 ps at slews CLK 10 ps, SCD 500 ps; the cell works at 303.4 ps and is disturbed at 202.3 ps |
+| sky130_fd_sc_hd__sdfxtp_1/hot/hold/CLK-SCD/rise | pass | the table gives -71 ps at slews CLK 500 ps, SCD 10 ps; the cell works at -62.51 ps and is disturbed at -112.7 ps |
+| sky130_fd_sc_hd__sdfxtp_1/hot/hold/CLK-SCD/fall | pass | the table gives -261 ps at slews CLK 10 ps, SCD 500 ps; the cell works at -248 ps and is disturbed at -339.3 ps |
+| sky130_fd_sc_hd__sdfxtp_1/hot/setup/CLK-SCE/fall | pass | the table gives 364 ps at slews CLK 10 ps, SCE 500 ps; the cell works at 382.2 ps and is disturbed at 254.8 ps |
+| sky130_fd_sc_hd__sdfxtp_1/hot/setup/CLK-SCE/rise | pass | the table gives 330 ps at slews CLK 10 ps, SCE 500 ps; the cell works at 346.5 ps and is disturbed at 231 ps |
+| sky130_fd_sc_hd__sdfxtp_1/hot/hold/CLK-SCE/rise | pass | the table gives -52 ps at slews CLK 500 ps, SCE 10 ps; the cell works at -43.51 ps and is disturbed at -93.67 ps |
+| sky130_fd_sc_hd__sdfxtp_1/hot/hold/CLK-SCE/fall | pass | the table gives -11 ps at slews CLK 500 ps, SCE 10 ps; the cell works at -2.511 ps and is disturbed at -52.67 ps |
+| sky130_fd_sc_hd__sdfxtp_1/cold/leakage/mean | pass | the cell's figure is 3.231 pW, and its states' are 1.894 to 4.433 pW |
+| sky130_fd_sc_hd__sdfxtp_1/cold/capacitance/CLK | pass | capacitance is 1.528 fF; charge over swing in ngspice is 1.909 to 1.91 fF |
+| sky130_fd_sc_hd__sdfxtp_1/cold/capacitance/D | pass | capacitance is 1.426 fF; charge over swing in ngspice is 1.671 fF |
+| sky130_fd_sc_hd__sdfxtp_1/cold/capacitance/SCD | pass | capacitance is 1.562 fF; charge over swing in ngspice is 1.559 to 1.566 fF |
+| sky130_fd_sc_hd__sdfxtp_1/cold/capacitance/SCE | pass | capacitance is 3.197 fF; charge over swing in ngspice is 3.537 to 3.964 fF |
+| sky130_fd_sc_hd__sdfxtp_1/cold/leakage/CLK&!D&!SCD&!SCE&Q | pass | Liberty gives 1.894 pW; all sources in ngspice give 40.56 pW at the configured gmin and 1.928 pW at 1e-15 |
+| sky130_fd_sc_hd__sdfxtp_1/cold/leakage/CLK&D&SCD&SCE&!Q | pass | Liberty gives 4.433 pW; all sources in ngspice give 46.34 pW at the configured gmin and 4.47 pW at 1e-15 |
+| sky130_fd_sc_hd__sdfxtp_1/cold/leakage/CLK&D&!SCD&SCE&Q | pass | Liberty gives 2.439 pW; all sources in ngspice give 47.51 pW at the configured gmin and 2.479 pW at 1e-15 |
+| sky130_fd_sc_hd__sdfxtp_1/cold/pulse/CLK-CLK/rise | pass | the table gives 314 ps at slews CLK 10 ps; the cell works at 330.6 ps and is disturbed at 219.8 ps |
+| sky130_fd_sc_hd__sdfxtp_1/cold/setup/CLK-D/fall | pass | the table gives 1908 ps at slews CLK 10 ps, D 2500 ps; the cell works at 2003 ps and is disturbed at 1336 ps |
+| sky130_fd_sc_hd__sdfxtp_1/cold/setup/CLK-D/rise | pass | the table gives 1058 ps at slews CLK 10 ps, D 2500 ps; the cell works at 1111 ps and is disturbed at 740.6 ps |
+| sky130_fd_sc_hd__sdfxtp_1/cold/hold/CLK-D/fall | pass | the table gives 412 ps at slews CLK 2500 ps, D 10 ps; the cell works at 432.6 ps and is disturbed at 203.7 ps |
+| sky130_fd_sc_hd__sdfxtp_1/cold/hold/CLK-D/rise | pass | the table gives -862 ps at slews CLK 10 ps, D 2500 ps; the cell works at -818.9 ps and is disturbed at -1121 ps |
+| sky130_fd_sc_hd__sdfxtp_1/cold/setup/CLK-SCD/fall | pass | the table gives 2002 ps at slews CLK 10 ps, SCD 2500 ps; the cell works at 2102 ps and is disturbed at 1401 ps |
+| sky130_fd_sc_hd__sdfxtp_1/cold/setup/CLK-SCD/rise | pass | the table gives 1104 ps at slews CLK 10 ps, SCD 2500 ps; the cell works at 1159 ps and is disturbed at 772.8 ps |
+| sky130_fd_sc_hd__sdfxtp_1/cold/hold/CLK-SCD/rise | pass | the table gives -931 ps at slews CLK 10 ps, SCD 2500 ps; the cell works at -884.4 ps and is disturbed at -1210 ps |
+| sky130_fd_sc_hd__sdfxtp_1/cold/pulse/CLK-CLK/fall | pass | the table gives 594 ps at slews CLK 10 ps; the cell works at 623.7 ps and is disturbed at 415.8 ps |
+| sky130_fd_sc_hd__sdfxtp_1/cold/hold/CLK-SCD/fall | pass | the table gives -1381 ps at slews CLK 10 ps, SCD 2500 ps; the cell works at -1312 ps and is disturbed at -1795 ps |
+| sky130_fd_sc_hd__sdfxtp_1/cold/setup/CLK-SCE/fall | pass | the table gives 1879 ps at slews CLK 10 ps, SCE 2500 ps; the cell works at 1973 ps and is disturbed at 1315 ps |
+| sky130_fd_sc_hd__sdfxtp_1/cold/setup/CLK-SCE/rise | pass | the table gives 1256 ps at slews CLK 10 ps, SCE 2500 ps; the cell works at 1319 ps and is disturbed at 879.2 ps |
+| sky130_fd_sc_hd__sdfxtp_1/cold/hold/CLK-SCE/fall | pass | the table gives -1316 ps at slews CLK 10 ps, SCE 2500 ps; the cell works at -1250 ps and is disturbed at -1711 ps |
+| sky130_fd_sc_hd__sdfxtp_1/cold/hold/CLK-SCE/rise | pass | the table gives -807 ps at slews CLK 10 ps, SCE 2500 ps; the cell works at -766.7 ps and is disturbed at -1049 ps |
+| sky130_fd_sc_hd__edfxtp_1/hot/leakage/mean | pass | the cell's figure is 115.4 pW, and its states' are 99.18 to 140.4 pW |
+| sky130_fd_sc_hd__edfxtp_1/hot/capacitance/CLK | pass | capacitance is 1.72 fF; charge over swing in ngspice is 2.077 to 2.078 fF |
+| sky130_fd_sc_hd__edfxtp_1/hot/capacitance/D | pass | capacitance is 1.629 fF; charge over swing in ngspice is 2.029 to 2.03 fF |
+| sky130_fd_sc_hd__edfxtp_1/hot/capacitance/DE | pass | capacitance is 3.39 fF; charge over swing in ngspice is 3.664 to 3.665 fF |
+| sky130_fd_sc_hd__edfxtp_1/hot/leakage/!CLK&!D&!DE&!Q | pass | Liberty gives 99.18 pW; all sources in ngspice give 147 pW at the configured gmin and 99.22 pW at 1e-15 |
+| sky130_fd_sc_hd__edfxtp_1/hot/leakage/CLK&D&DE&!Q | pass | Liberty gives 140.4 pW; all sources in ngspice give 198.5 pW at the configured gmin and 140.5 pW at 1e-15 |
+| sky130_fd_sc_hd__edfxtp_1/hot/leakage/!CLK&!D&!DE&Q | pass | Liberty gives 114.7 pW; all sources in ngspice give 167.3 pW at the configured gmin and 114.8 pW at 1e-15 |
+| sky130_fd_sc_hd__edfxtp_1/hot/pulse/CLK-CLK/rise | pass | the table gives 299 ps at slews CLK 10 ps; the cell works at 313.9 ps and is disturbed at 209.3 ps |
+| sky130_fd_sc_hd__edfxtp_1/hot/setup/CLK-D/fall | pass | the table gives 456 ps at slews CLK 10 ps, D 500 ps; the cell works at 478.8 ps and is disturbed at 319.2 ps |
+| sky130_fd_sc_hd__edfxtp_1/hot/setup/CLK-D/rise | pass | the table gives 270 ps at slews CLK 10 ps, D 500 ps; the cell works at 283.5 ps and is disturbed at 189 ps |
+| sky130_fd_sc_hd__edfxtp_1/hot/hold/CLK-D/fall | pass | the table gives -357 ps at slews CLK 10 ps, D 500 ps; the cell works at -339.2 ps and is disturbed at -464.1 ps |
+| sky130_fd_sc_hd__edfxtp_1/hot/hold/CLK-D/rise | pass | the table gives -243 ps at slews CLK 10 ps, D 500 ps; the cell works at -230.8 ps and is disturbed at -315.9 ps |
+| sky130_fd_sc_hd__edfxtp_1/hot/setup/CLK-DE/fall | pass | the table gives 355 ps at slews CLK 10 ps, DE 500 ps; the cell works at 372.8 ps and is disturbed at 248.5 ps |
+| sky130_fd_sc_hd__edfxtp_1/hot/hold/CLK-DE/fall | pass | the table gives -326 ps at slews CLK 10 ps, DE 500 ps; the cell works at -309.7 ps and is disturbed at -423.8 ps |
+| sky130_fd_sc_hd__edfxtp_1/hot/hold/CLK-DE/rise | pass | the table gives -236 ps at slews CLK 10 ps, DE 500 ps; the cell works at -224.2 ps and is disturbed at -306.8 ps |
+| sky130_fd_sc_hd__edfxtp_1/hot/pulse/CLK-CLK/fall | pass | the table gives 308 ps at slews CLK 10 ps; the cell works at 323.4 ps and is disturbed at 215.6 ps |
+| sky130_fd_sc_hd__edfxtp_1/hot/setup/CLK-DE/rise | pass | the table gives 390 ps at slews CLK 10 ps, DE 500 ps; the cell works at 409.5 ps and is disturbed at 273 ps |
+| sky130_fd_sc_hd__edfxtp_1/cold/leakage/mean | pass | the cell's figure is 3.136 pW, and its states' are 1.987 to 5.033 pW |
+| sky130_fd_sc_hd__edfxtp_1/cold/capacitance/CLK | pass | capacitance is 1.528 fF; charge over swing in ngspice is 1.909 to 1.91 fF |
+| sky130_fd_sc_hd__edfxtp_1/cold/capacitance/D | pass | capacitance is 1.498 fF; charge over swing in ngspice is 1.861 to 1.862 fF |
+| sky130_fd_sc_hd__edfxtp_1/cold/capacitance/DE | pass | capacitance is 2.979 fF; charge over swing in ngspice is 3.334 fF |
+| sky130_fd_sc_hd__edfxtp_1/cold/leakage/!CLK&!D&!DE&!Q | pass | Liberty gives 1.987 pW; all sources in ngspice give 38.42 pW at the configured gmin and 2.021 pW at 1e-15 |
+| sky130_fd_sc_hd__edfxtp_1/cold/leakage/CLK&D&DE&Q | pass | Liberty gives 5.033 pW; all sources in ngspice give 43.97 pW at the configured gmin and 5.069 pW at 1e-15 |
+| sky130_fd_sc_hd__edfxtp_1/cold/pulse/CLK-CLK/fall | pass | the table gives 753 ps at slews CLK 10 ps; the cell works at 790.7 ps and is disturbed at 527.1 ps |
+| sky130_fd_sc_hd__edfxtp_1/cold/setup/CLK-D/fall | pass | the table gives 2187 ps at slews CLK 10 ps, D 2500 ps; the cell works at 2296 ps and is disturbed at 1531 ps |
+| sky130_fd_sc_hd__edfxtp_1/cold/setup/CLK-D/rise | pass | the table gives -203 ps at slews CLK 2500 ps, D 10 ps; the cell works at -184.1 ps and is disturbed at -411.3 ps |
+| sky130_fd_sc_hd__edfxtp_1/cold/hold/CLK-D/fall | pass | the table gives -1913 ps at slews CLK 10 ps, D 2500 ps; the cell works at -1817 ps and is disturbed at -2487 ps |
+| sky130_fd_sc_hd__edfxtp_1/cold/hold/CLK-D/rise | pass | the table gives -972 ps at slews CLK 10 ps, D 2500 ps; the cell works at -923.4 ps and is disturbed at -1264 ps |
+| sky130_fd_sc_hd__edfxtp_1/cold/setup/CLK-DE/fall | pass | the table gives -78 ps at slews CLK 2500 ps, DE 10 ps; the cell works at -59.1 ps and is disturbed at -286.3 ps |
+| sky130_fd_sc_hd__edfxtp_1/cold/hold/CLK-DE/fall | pass | the table gives -1580 ps at slews CLK 10 ps, DE 2500 ps; the cell works at -1501 ps and is disturbed at -2054 ps |
+| sky130_fd_sc_hd__edfxtp_1/cold/hold/CLK-DE/rise | pass | the table gives -987 ps at slews CLK 10 ps, DE 2500 ps; the cell works at -937.6 ps and is disturbed at -1283 ps |
+| sky130_fd_sc_hd__edfxtp_1/cold/pulse/CLK-CLK/rise | pass | the table gives 588 ps at slews CLK 10 ps; the cell works at 617.4 ps and is disturbed at 411.6 ps |
+| sky130_fd_sc_hd__edfxtp_1/cold/setup/CLK-DE/rise | pass | the table gives 1439 ps at slews CLK 10 ps, DE 2500 ps; the cell works at 1511 ps and is disturbed at 1007 ps |
 | sky130_fd_sc_hd__nand2_1/hot/leakage/mean | pass | the cell's figure is 16.32 pW, and its states' are 5.081 to 26.86 pW |
 | sky130_fd_sc_hd__nand2_1/hot/capacitance/A | pass | capacitance is 2.38 fF; charge over swing in ngspice is 1.819 to 2.549 fF |
 | sky130_fd_sc_hd__nand2_1/hot/capacitance/B | pass | capacitance is 2.323 fF; charge over swing in ngspice is 2.22 to 2.499 fF |
