@@ -13,8 +13,8 @@ and was checked here by running the parts that exist. R-2 to R-9 came from
 a review of the first cell, which measured dfxtp_1 again with decks of its
 own. R-34 to R-38 came from the per-path results, which met no new OpenSTA
 or ngspice defect, R-39 to R-46 from dfrtp_4's nominal tables, R-47
-to R-49 from its LVF and R-50 to R-54 from the nominal tables of sdfxtp_1
-and edfxtp_1. A
+to R-49 from its LVF, R-50 to R-54 from the nominal tables of sdfxtp_1
+and edfxtp_1 and R-55 from the Monte Carlo of their two-vector tables. A
 finding whose part is not built yet points at its row in
 ``signoff/pending``.
 
@@ -1079,3 +1079,22 @@ finding whose part is not built yet points at its row in
      - ``tests/scan.test`` scan-5.1 (the 63.26 ns stop fails, the 65 ns
        stop runs), scan-5.2 (every delay point on whole ns at both
        corners).
+   * - R-55
+     - A table written as the larger of two side vectors (R-50) has no one
+       deck whose samples give its sigma. Taking each sample's larger value
+       would bias the sample mean above the nominal value wherever the two
+       vectors lie within a sigma of each other, and the mean check would
+       fail there.
+     - minor
+     - Each point is sampled in the vector that gives its nominal value
+       (the first on a tie), found from the nominal searches of both
+       vectors, which ``make lib`` leaves in the run cache. A full-build
+       sample splits such a table between one deck a vector, and every
+       short search (CI, seed rule, settlement) takes the governing vector
+       of its point. Cells of one vector make no extra runs.
+     - ``tests/scan.test`` scan-6.1 (the governing vectors of SCE's setup
+       table at hot, and none for D), scan-6.2 (the split decks of a
+       full-build sample and the one deck of a reference sample). The
+       full builds of sdfxtp_1 and edfxtp_1 have not run
+       (``plan:lvf:sky130_fd_sc_hd__sdfxtp_1``,
+       ``plan:lvf:sky130_fd_sc_hd__edfxtp_1``).

@@ -828,6 +828,14 @@ crossings. The new statistics are committed, and the disagreement stands
 in ``signoff/pending`` (``plan:lvf:short_search_equals_bisection``, listed
 miss search-2.1).
 
+A constraint table written as the larger of two side vectors (SCE of
+sdfxtp_1, DE of edfxtp_1) is sampled point by point in the vector that
+gives the nominal value there, the first on a tie. The nominal searches of
+both vectors come from the run cache that ``make lib`` leaves. A
+full-build sample runs such a table as one deck a vector, each holding the
+points that vector governs, and a short search at one point takes the
+point's vector.
+
 Delay and transition sigma is the sample standard deviation. Constraint
 sigma is written twice, early as the semi-deviation of the samples below
 the sample mean and late as that of the samples above it, each with its own

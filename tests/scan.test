@@ -256,3 +256,29 @@ test scan-5.2 {edfxtp_1's delay points take whole ns periods and stops at both c
   }
   set bad
 } -result {}
+
+################################################################
+# MONTE CARLO OVER TWO SIDE VECTORS
+
+# Nominal SCE setup (rise) at hot, ns, from the two vectors' own searches:
+# D low and SCD high {0.158 0.293 0.42} {0.085 0.213 0.327} {0.082 0.208 0.315},
+# D high and SCD low {0.254 0.33 0.356} {0.155 0.231 0.257} {0.096 0.173 0.198}
+test scan-6.1 {each point of a two-vector table is sampled in the vector that governs it nominally} -body {
+  list [dicorel::montecarlo::governing_vectors $scan_ctx SCE setup_rising rise_constraint] \
+    [dicorel::montecarlo::governing_vectors $scan_ctx D setup_rising rise_constraint]
+} -result {{101 1 102 1 103 0 201 1 202 1 203 0 301 1 302 0 303 0} {}}
+
+test scan-6.2 {a full-build sample splits SCE's table between two decks; a reference-only sample runs the governing one} -body {
+  lassign [dicorel::montecarlo::committed_set hot sky130_fd_sc_hd__sdfxtp_1 [file join $dicorel::root lib]] ctx committed rows
+  set jobs [dicorel::montecarlo::full_jobs $ctx $committed $rows]
+  set out {}
+  foreach k {0001 0200} {
+    foreach job $jobs {
+      if {[string match "*/full/$k/setup_rising.rise_constraint.SCE*" [dict get $job name]]} {
+        lappend out [file tail [dict get $job name]] [lmap entry [dict get $job entries] {dict get $entry label}] \
+          [lsort -unique [lmap entry [dict get $job entries] {dict get $entry vector}]]
+      }
+    }
+  }
+  set out
+} -result {setup_rising.rise_constraint.SCE {103 203 302 303} 0 setup_rising.rise_constraint.SCE.vector2 {101 102 201 202 301} 1 setup_rising.rise_constraint.SCE.vector2 102 1}

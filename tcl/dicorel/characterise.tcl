@@ -720,10 +720,11 @@ proc dicorel::char::search_kind {timing_type table} {
   dicorel::fail 620 "no constraint search for $timing_type $table"
 }
 
-# An enable pin loads the stored low level with the pin high at the first
-# edge, then the other side pin moves to its passing level (flop_side_lines).
-# A low enable at the measured edge keeps Q low, so those checks take the
-# still rule: Q must stay within the band.
+# An enable pin loads the stored level with the pin high at the first edge,
+# then the other side pin moves to the opposite level (flop_side_lines).
+# A low enable at the measured edge keeps the stored level, so those checks
+# take the still rule: Q must stay within the band. qinit, the stored
+# level, comes from the side plan.
 proc dicorel::char::enable_search_kind {timing_type table} {
   switch -- $timing_type/$table {
     setup_rising/rise_constraint { return {sense -1 qinit 0 v0 1 v1 0 v2 1} }

@@ -59,6 +59,22 @@ namespace eval dicorel {
       hold {pin D related_pin CLK timing_type hold_rising table rise_constraint reference {1 2} ci 0}
       removal {pin RESET_B related_pin CLK timing_type removal_rising table rise_constraint reference {1 2} ci 0}
     }
+    sky130_fd_sc_hd__sdfxtp_1 {
+      delay {pin Q related_pin CLK timing_type rising_edge reference {3 3}}
+      setup {pin D related_pin CLK timing_type setup_rising table rise_constraint reference {1 2} ci 0}
+      hold {pin D related_pin CLK timing_type hold_rising table rise_constraint reference {1 2} ci 0}
+      scan_data_setup {pin SCD related_pin CLK timing_type setup_rising table rise_constraint reference {1 2} ci 0}
+      scan_data_hold {pin SCD related_pin CLK timing_type hold_rising table rise_constraint reference {1 2} ci 0}
+      scan_enable_setup {pin SCE related_pin CLK timing_type setup_rising table rise_constraint reference {1 2} ci 0}
+      scan_enable_hold {pin SCE related_pin CLK timing_type hold_rising table rise_constraint reference {1 2} ci 0}
+    }
+    sky130_fd_sc_hd__edfxtp_1 {
+      delay {pin Q related_pin CLK timing_type rising_edge reference {3 3}}
+      setup {pin D related_pin CLK timing_type setup_rising table rise_constraint reference {1 2} ci 0}
+      hold {pin D related_pin CLK timing_type hold_rising table rise_constraint reference {1 2} ci 0}
+      enable_setup {pin DE related_pin CLK timing_type setup_rising table rise_constraint reference {1 2} ci 0}
+      enable_hold {pin DE related_pin CLK timing_type hold_rising table rise_constraint reference {1 2} ci 0}
+    }
   }
 }
 

@@ -157,6 +157,49 @@ proc dicorel::montecarlo::full_searches {ctx} {
   return $out
 }
 
+# A pin searched over two side vectors has a written table that is their
+# larger value at each point. A sample at a point runs the vector that
+# gives that value nominally (the first on a tie): label -> vector, empty
+# for a pin of one vector. The nominal searches come from the run cache
+# after make lib.
+proc dicorel::montecarlo::governing_vectors {ctx pin timing_type table} {
+  variable governing
+  lassign [dicorel::char::flop_pins $ctx] clock data out
+  set count [llength [dicorel::char::flop_side_plans $ctx $clock $pin]]
+  if {$count < 2} {
+    return {}
+  }
+  set key [list [dict get $ctx corner] [dict get $ctx cell] $pin $timing_type $table]
+  if {[info exists governing($key)]} {
+    return $governing($key)
+  }
+  set load [lindex [dict get [dicorel::liberty::find_table [dict get $ctx kit_cell] $out $clock rising_edge cell_rise] index_2] 0]
+  set jobs {}
+  for {set vector 0} {$vector < $count} {incr vector} {
+    lappend jobs [dicorel::char::constraint_job $ctx [list $clock $pin $out] $load $timing_type $table "" "" "" $vector]
+  }
+  set results [dicorel::run::batch $jobs]
+  set map [dict create]
+  set vector 0
+  foreach job $jobs {
+    set values [dict get $results [dict get $job name]]
+    foreach {label point} [dict get $job points] {
+      set value [dicorel::char::constraint_value $job $values $label]
+      if {![dict exists $map $label] || $value > [lindex [dict get $map $label] 1]} {
+        dict set map $label [list $vector $value]
+      }
+    }
+    incr vector
+  }
+  set governing($key) [dict map {label entry} $map {lindex $entry 0}]
+  return $governing($key)
+}
+
+proc dicorel::montecarlo::governing_vector {ctx pin timing_type table label} {
+  set map [governing_vectors $ctx $pin $timing_type $table]
+  expr {[dict exists $map $label] ? [dict get $map $label] : 0}
+}
+
 # Full-build decks without search starts
 proc dicorel::montecarlo::measurement_jobs {sample} {
   set pins [dicorel::char::flop_pins $sample]
@@ -204,7 +247,8 @@ proc dicorel::montecarlo::full_jobs {ctx committed rows} {
   set searches {}
   foreach {pin timing_type table} [full_searches $ctx] {
     lappend searches $pin $timing_type $table [reference_position $cell $timing_type $pin] \
-      [search_tables $ctx $committed $rows $pin $timing_type $table]
+      [search_tables $ctx $committed $rows $pin $timing_type $table] \
+      [governing_vectors $ctx $pin $timing_type $table]
   }
 
   set jobs {}
@@ -218,12 +262,26 @@ proc dicorel::montecarlo::full_jobs {ctx committed rows} {
         lappend jobs [dicorel::char::clk_to_q_job $sample $group_pins $points]
       }
     }
-    foreach {pin timing_type table reference tables} $searches {
+    foreach {pin timing_type table reference tables vectors} $searches {
       lassign $reference row column
       set only [expr {$k <= [count full] ? "" : [expr {100*$row + $column}]}]
       lassign $tables start probes
-      lappend jobs [dicorel::char::constraint_job $sample [group_pins $ctx $timing_type $pin] $load $timing_type $table \
-                      $start $only $probes]
+      set group_pins [group_pins $ctx $timing_type $pin]
+      if {[dict size $vectors] == 0} {
+        lappend jobs [dicorel::char::constraint_job $sample $group_pins $load $timing_type $table $start $only $probes]
+        continue
+      }
+
+      # each point in the job of its governing vector
+      foreach vector [lsort -integer -unique [dict values $vectors]] {
+        set labels [dict keys [dict filter $vectors value $vector]]
+        if {$only ne ""} {
+          set labels [expr {$only in $labels ? $only : ""}]
+        }
+        if {$labels eq ""} { continue }
+        lappend jobs [dicorel::char::constraint_job $sample $group_pins $load $timing_type $table \
+                        $start $labels $probes $vector]
+      }
     }
   }
   return $jobs
@@ -384,9 +442,10 @@ proc dicorel::montecarlo::search_point {ctx committed rows label pin timing_type
   if {$probes eq ""} {
     dicorel::fail 1513 "[dict get $ctx cell] at [dict get $ctx corner]: the committed statistics lack a late sigma of $timing_type $data $table"
   }
+  set vector [governing_vector $ctx $data $timing_type $table [expr {100*$row + $column}]]
   return [dicorel::char::search_entry $ctx $pins $label $timing_type $table \
             [lindex [dict get $grid index_1] $row-1] [lindex [dict get $grid index_2] $column-1] $load \
-            [lindex $start $row-1 $column-1] [lindex $probes $row-1 $column-1]]
+            [lindex $start $row-1 $column-1] [lindex $probes $row-1 $column-1] $vector]
 }
 
 # One deck a sample
