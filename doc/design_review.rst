@@ -1021,8 +1021,8 @@ finding whose part is not built yet points at its row in
        from all low, under which the next state follows the pin whatever
        the state, one set for each sense that exists. Each set is searched
        in a job of its own, and the written table is the larger value of
-       the two at each point. D, SCD and DE's D have one sense, SCE and DE
-       two. The method notes list the levels.
+       the two at each point. D of both cells and SCD have one sense, SCE
+       and DE two. The method notes list the levels.
      - ``tests/scan.test`` scan-1.1 to 1.5 (levels of both kit cells and of
        made-up functions, both senses, no passing level, garbled names),
        scan-2.5 (the worse of two tables in either order), scan-4.1 (each

@@ -265,6 +265,9 @@ ngspice each for dfxtp_1 at hot, 7.0 s at cold and 3.6 s for dfrtp_4 at
 hot, whose recovery search took 5.42 transients on average. The whole
 `.ci/run` took 1083 s there. Under `taskset -c 0,1` (fresh clone of
 387b822) the CI Monte Carlo took 369 s and the whole `.ci/run` 1538 s.
+With sdfxtp_1 and edfxtp_1 in the nominal build (fresh clone of 3af6437),
+`.ci/run` took 1426 s under `taskset -c 2-7` and 2848 s under
+`taskset -c 0,1`, of which the nominal build stage took 452 s and 1165 s.
 
 The planted fault `rise_fall_swap` swaps the writer's cell_rise and
 cell_fall sigma of dfrtp_4's CLK to Q arc. The committed values at the
