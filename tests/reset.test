@@ -215,9 +215,6 @@ test reset-5.4 {a full-build sample of dfrtp_4 measures both delay arcs and each
   lmap job [dicorel::montecarlo::measurement_jobs $sample] {file tail [dict get $job name]}
 } -result {clk_to_q clear.RESET_B recovery_rising.rise_constraint setup_rising.rise_constraint setup_rising.fall_constraint hold_rising.rise_constraint hold_rising.fall_constraint removal_rising.rise_constraint}
 
-# A CI sample of dfrtp_4 holds CLK to Q and RESET_B to Q entries in one
-# deck; each entry is read with its own tables, and a measure missing
-# from the run stops the read
 test reset-5.5 {a mixed CI sample is read by entry: four CLK to Q tables, two clear tables, unequal in both orders} -body {
   set delay [dicorel::char::delay_entry $reset_ctx {CLK D Q} 1 0.01 0.0005]
   set clear [dicorel::char::clear_entry $reset_ctx {CLK RESET_B Q} 2 0.01 0.0005]
@@ -236,10 +233,7 @@ test reset-5.5 {a mixed CI sample is read by entry: four CLK to Q tables, two cl
                              [dict create [dict get $job name] [dict remove $measures fall_transition_2]]}]
 } -result {{{CLK rising_edge cell_rise} {CLK rising_edge cell_fall} {CLK rising_edge rise_transition} {CLK rising_edge fall_transition} {RESET_B clear cell_fall} {RESET_B clear fall_transition}} 0.200 0.400 {{CLK rising_edge cell_rise} {CLK rising_edge cell_fall} {CLK rising_edge rise_transition} {CLK rising_edge fall_transition} {RESET_B clear cell_fall} {RESET_B clear fall_transition}} 0.300 0.400 614}
 
-# The table of the rise_fall_swap fault: at dfrtp_4's hot reference point
-# the committed CLK to Q cell_rise sigma lies outside the seed rule's
-# 50-sample interval around cell_fall, and cell_fall outside the one around
-# cell_rise, so a swap of the two is not within sampling scatter
+# The table of the rise_fall_swap fault
 test reset-5.6 {committed CLK to Q cell_rise and cell_fall sigma of dfrtp_4 each lie outside the other's seed-rule interval} -body {
   lassign [dicorel::montecarlo::committed_set hot $reset_cell [file join $dicorel::root lib]] ctx committed rows
   set figures [dicorel::montecarlo::ci_figure_list $ctx]

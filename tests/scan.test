@@ -104,9 +104,6 @@ test scan-2.4 {a deck of a D search and a DE search gives each the value of its 
   lappend out [regexp -line {^compose toggle_ds values 0 1.8$} [dict get $mixed deck]]
 } -result {1 1 1}
 
-# Leakage states store Q through D at the first clock edge: a scan or
-# enable pin passes D until the state's levels take over, a clear pin
-# holds its level throughout
 test scan-2.6 {leakage decks store through D with SCE and SCD low or DE high; dfrtp_4's RESET_B holds its level} -body {
   set lines {}
   foreach {ctx cell} [list $scan_ctx sdfxtp_1 $enable_ctx edfxtp_1 \
@@ -269,15 +266,13 @@ test scan-6.1 {each point of a two-vector table is sampled in the vector that go
 } -result {{101 1 102 1 103 0 201 1 202 1 203 0 301 1 302 0 303 0} {}}
 
 test scan-6.2 {a full-build sample splits SCE's table between two decks; a reference-only sample runs the governing one} -body {
-  lassign [dicorel::montecarlo::committed_set hot sky130_fd_sc_hd__sdfxtp_1 [file join $dicorel::root lib]] ctx committed rows
-  set jobs [dicorel::montecarlo::full_jobs $ctx $committed $rows]
+  set vectors [dicorel::montecarlo::governing_vectors $scan_ctx SCE setup_rising rise_constraint]
   set out {}
-  foreach k {0001 0200} {
-    foreach job $jobs {
-      if {[string match "*/full/$k/setup_rising.rise_constraint.SCE*" [dict get $job name]]} {
-        lappend out [file tail [dict get $job name]] [lmap entry [dict get $job entries] {dict get $entry label}] \
-          [lsort -unique [lmap entry [dict get $job entries] {dict get $entry vector}]]
-      }
+  foreach {k only} {1 {} 200 102} {
+    set sample [dicorel::montecarlo::sample_context $scan_ctx full $k]
+    foreach job [dicorel::montecarlo::search_jobs $sample {CLK SCE Q} 0.0005 setup_rising rise_constraint {} $only $vectors] {
+      lappend out [file tail [dict get $job name]] [lmap entry [dict get $job entries] {dict get $entry label}] \
+        [lsort -unique [lmap entry [dict get $job entries] {dict get $entry vector}]]
     }
   }
   set out

@@ -420,27 +420,12 @@ proc dicorel::char::flop_side_plan {ctx clock pin {vector 0}} {
   lindex $plans $vector
 }
 
-# Side plans of a deck that drives pin, from the ff group, clear and preset
-# off. Each plan holds levels (the other inputs at the measured edge) and
-# sense (1 when Q follows pin, -1 when it follows its inverse). A pin that
-# can store either level through the other inputs gets a plan for each
-# sense, the first levels found counting up from all low, so that a table
-# is the worse of the two. An enable pin, which passes only over one
-# stored level, also gets stored and load (levels at the first edge, which
-# load the stored level with pin high). A searched clear pin takes the
-# levels under which the next state opposes the cleared level.
+# Side plans {levels sense ?stored load?}, one for each sense in which Q
+# can follow pin, so that a table is the worse of the two
 proc dicorel::char::flop_side_plans {ctx clock pin} {
   set cell [dict get $ctx cell]
   set ff [dict get $ctx view ff]
-  set forced [dict create]
-  foreach {key value} {clear 0 preset 1} {
-    if {![dict exists $ff $key]} { continue }
-    set expression [dict get $ff $key]
-    if {![regexp {^(!?)([A-Za-z_][A-Za-z0-9_]*)$} $expression -> bar name]} {
-      dicorel::fail 662 "$cell: $key '$expression' is not one pin or its inverse"
-    }
-    dict set forced $name [list [expr {$bar eq "!" ? 1 : 0}] $value]
-  }
+  set forced [flop_forced $ctx]
   set inactive [dict create]
   dict for {name entry} $forced {
     dict set inactive $name [lindex $entry 0]
@@ -516,6 +501,20 @@ proc dicorel::char::flop_side_plans {ctx clock pin} {
     dicorel::fail 666 "$cell: no levels of [join $free {, }] make the next state follow $pin"
   }
   return $out
+}
+
+# Clear and preset pins: pin -> {inactive level, forced state}
+proc dicorel::char::flop_forced {ctx} {
+  set forced [dict create]
+  foreach {key value} {clear 0 preset 1} {
+    if {![dict exists $ctx view ff $key]} { continue }
+    set expression [dict get $ctx view ff $key]
+    if {![regexp {^(!?)([A-Za-z_][A-Za-z0-9_]*)$} $expression -> bar name]} {
+      dicorel::fail 662 "[dict get $ctx cell]: $key '$expression' is not one pin or its inverse"
+    }
+    dict set forced $name [list [expr {$bar eq "!" ? 1 : 0}] $value]
+  }
+  return $forced
 }
 
 # Next state with the stored state low, then high
@@ -720,17 +719,14 @@ proc dicorel::char::search_kind {timing_type table} {
   dicorel::fail 620 "no constraint search for $timing_type $table"
 }
 
-# An enable pin loads the stored level with the pin high at the first edge,
-# then the other side pin moves to the opposite level (flop_side_lines).
-# A low enable at the measured edge keeps the stored level, so those checks
-# take the still rule: Q must stay within the band. qinit, the stored
-# level, comes from the side plan.
+# A low enable at the measured edge keeps the stored level, so those
+# checks take the still rule; qinit is the plan's stored level
 proc dicorel::char::enable_search_kind {timing_type table} {
   switch -- $timing_type/$table {
-    setup_rising/rise_constraint { return {sense -1 qinit 0 v0 1 v1 0 v2 1} }
-    setup_rising/fall_constraint { return {sense -1 qinit 0 v0 1 v1 1 v2 0 rule 1} }
-    hold_rising/rise_constraint  { return {sense 1 qinit 0 v0 1 v1 0 v2 1 rule 1} }
-    hold_rising/fall_constraint  { return {sense 1 qinit 0 v0 1 v1 1 v2 0} }
+    setup_rising/rise_constraint { return {sense -1 v0 1 v1 0 v2 1} }
+    setup_rising/fall_constraint { return {sense -1 v0 1 v1 1 v2 0 rule 1} }
+    hold_rising/rise_constraint  { return {sense 1 v0 1 v1 0 v2 1 rule 1} }
+    hold_rising/fall_constraint  { return {sense 1 v0 1 v1 1 v2 0} }
   }
   dicorel::fail 620 "no enable pin search for $timing_type $table"
 }
@@ -1089,9 +1085,8 @@ proc dicorel::char::clear_pulse_width_table {job results} {
 ################################################################
 # PIN CAPACITANCE
 
-# pins: the inputs that the deck drives itself. A pin whose load level
-# differs moves to its level after the first clock edge (an enable pin's
-# search, flop_side_plan).
+# pins: the inputs that the deck drives itself; a pin whose load level
+# differs moves to its level after the first clock edge
 proc dicorel::char::side_sources {ctx pins levels {load {}}} {
   set vdd [dict get $ctx vdd]
   set lines {}
@@ -1247,12 +1242,7 @@ proc dicorel::char::leakage_job {ctx clock data out} {
   # A scan or enable pin takes the level that passes D while Q is stored,
   # and moves to the state's level with D. A clear pin holds its level.
   set store [flop_side_levels $ctx $clock $data]
-  set forced {}
-  foreach key {clear preset} {
-    if {[dict exists $ctx view ff $key]} {
-      lappend forced [string trimleft [dict get $ctx view ff $key] !]
-    }
-  }
+  set forced [dict keys [flop_forced $ctx]]
   set side_params {}
   set side_sources {}
   set side_vectors {}
@@ -1534,7 +1524,7 @@ proc dicorel::char::flop_pins {ctx} {
   set data ""
   foreach name [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} [dict get $view ff next_state]] {
     if {$name eq [dict get $view ff state] || $name eq $clock} { continue }
-    if {![catch {flop_side_plan $ctx $clock $name} plan] && ![dict exists $plan stored]} {
+    if {![dict exists [flop_side_plan $ctx $clock $name] stored]} {
       set data $name
       break
     }

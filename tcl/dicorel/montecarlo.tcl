@@ -87,9 +87,7 @@ proc dicorel::montecarlo::search_tables {ctx committed rows pin timing_type tabl
 ################################################################
 # FIGURE GROUPS
 
-# The figure group of a cell with a timing type, and a pin where several
-# pins share it. A group is CI's unless it says ci 0; every group of a cell
-# gives make lib a reference point.
+# Figure group of a timing type, and of a pin where pins share it
 proc dicorel::montecarlo::group_of {cell timing_type {pin ""}} {
   dict for {name group} [dict get $dicorel::ci_figures $cell] {
     if {[dict get $group timing_type] eq $timing_type && ($pin eq "" || [dict get $group pin] eq $pin)} {
@@ -157,11 +155,8 @@ proc dicorel::montecarlo::full_searches {ctx} {
   return $out
 }
 
-# A pin searched over two side vectors has a written table that is their
-# larger value at each point. A sample at a point runs the vector that
-# gives that value nominally (the first on a tie): label -> vector, empty
-# for a pin of one vector. The nominal searches come from the run cache
-# after make lib.
+# Label -> side vector that gives a two-vector table's nominal value (the
+# first on a tie), empty for one vector; make lib leaves the runs in cache
 proc dicorel::montecarlo::governing_vectors {ctx pin timing_type table} {
   variable governing
   lassign [dicorel::char::flop_pins $ctx] clock data out
@@ -265,24 +260,27 @@ proc dicorel::montecarlo::full_jobs {ctx committed rows} {
     foreach {pin timing_type table reference tables vectors} $searches {
       lassign $reference row column
       set only [expr {$k <= [count full] ? "" : [expr {100*$row + $column}]}]
-      lassign $tables start probes
-      set group_pins [group_pins $ctx $timing_type $pin]
-      if {[dict size $vectors] == 0} {
-        lappend jobs [dicorel::char::constraint_job $sample $group_pins $load $timing_type $table $start $only $probes]
-        continue
-      }
-
-      # each point in the job of its governing vector
-      foreach vector [lsort -integer -unique [dict values $vectors]] {
-        set labels [dict keys [dict filter $vectors value $vector]]
-        if {$only ne ""} {
-          set labels [expr {$only in $labels ? $only : ""}]
-        }
-        if {$labels eq ""} { continue }
-        lappend jobs [dicorel::char::constraint_job $sample $group_pins $load $timing_type $table \
-                        $start $labels $probes $vector]
-      }
+      set jobs [concat $jobs [search_jobs $sample [group_pins $ctx $timing_type $pin] $load $timing_type $table \
+                                $tables $only $vectors]]
     }
+  }
+  return $jobs
+}
+
+# One table's decks in a sample, one a governing vector
+proc dicorel::montecarlo::search_jobs {sample pins load timing_type table tables only vectors} {
+  lassign $tables start probes
+  if {[dict size $vectors] == 0} {
+    return [list [dicorel::char::constraint_job $sample $pins $load $timing_type $table $start $only $probes]]
+  }
+  set jobs {}
+  foreach vector [lsort -integer -unique [dict values $vectors]] {
+    set labels [dict keys [dict filter $vectors value $vector]]
+    if {$only ne ""} {
+      set labels [expr {$only in $labels ? $only : ""}]
+    }
+    if {$labels eq ""} { continue }
+    lappend jobs [dicorel::char::constraint_job $sample $pins $load $timing_type $table $start $labels $probes $vector]
   }
   return $jobs
 }
