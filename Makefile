@@ -13,12 +13,16 @@ all: setup
 setup:
 	@scripts/setup
 
-# Full Monte Carlo of CELLS (every cell with LVF when empty), then the
-# nominal tables, CI check and seed rule of every built cell, committed
+# Full Monte Carlo of CELLS at CORNERS (every cell with LVF, both corners
+# when empty), then the nominal tables, CI check and seed rule of every
+# built cell, committed
 CELLS ?=
+CORNERS ?=
+LIB_OPTIONS = $(if $(strip $(CELLS)), -cells "$(strip $(CELLS))")$(if $(strip $(CORNERS)), -full_corners "$(strip $(CORNERS))")
+LIB_VARS = $(if $(strip $(CELLS)), CELLS="$(strip $(CELLS))")$(if $(strip $(CORNERS)), CORNERS="$(strip $(CORNERS))")
 lib: setup
-	$(DICOREL) scripts/write_lib.tcl -out_dir lib -sigma full -jobs $(JOBS) $(if $(strip $(CELLS)),-cells "$(strip $(CELLS))") \
-	  -note "made by make lib$(if $(strip $(CELLS)), CELLS=\"$(strip $(CELLS))\") (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full$(if $(strip $(CELLS)), -cells \"$(strip $(CELLS))\"))" \
+	$(DICOREL) scripts/write_lib.tcl -out_dir lib -sigma full -jobs $(JOBS)$(LIB_OPTIONS) \
+	  -note 'made by make lib$(LIB_VARS) (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full$(LIB_OPTIONS))' \
 	  -report reports/lib_build.md -cell_reports reports/lib_build
 
 unit: setup

@@ -99,14 +99,19 @@ test build-2.2 {the CELLS error names the cell and the plan's cells} -body {
   string match "*nokit_dff is not one of the cells of the plan (sky130_fd_sc_hd__dfxtp_1, *dlclkp_2, sky130_fd_sc_hd__nand2_1)" $message
 } -result 1
 
-test build-2.3 {a cell with LVF that is not built stops every command} -setup {
-  set saved $dicorel::lvf_cells
+test build-2.3 {a cell with LVF that is not built, or listed with no corner or an unknown one, stops every command} -setup {
+  set saved $dicorel::lvf_corners
 } -body {
-  set dicorel::lvf_cells [list $build_cell sky130_fd_sc_hd__dlxtp_1]
-  error_code dicorel::sigma_cells
+  set codes {}
+  foreach corners [list [list $build_cell {hot cold} sky130_fd_sc_hd__dlxtp_1 hot] [list $build_cell {}] \
+                     [list $build_cell {hot nokit}] [list $build_cell]] {
+    set dicorel::lvf_corners $corners
+    lappend codes [error_code dicorel::sigma_cells]
+  }
+  set codes
 } -cleanup {
-  set dicorel::lvf_cells $saved
-} -result 5
+  set dicorel::lvf_corners $saved
+} -result {5 5 3 5}
 
 ################################################################
 # CELLS WITH LVF
@@ -142,7 +147,7 @@ test build-3.2 {a listed cell without statistics fails by name} -body {
   catch {dicorel::lvf::attach_listed [list [lindex [build_cells] 0] $standin] $rows [list $build_cell standin_flop] {} \
            statistics.tsv} message
   list [error_code {dicorel::lvf::attach_listed [list $standin] $rows standin_flop {} statistics.tsv}] $message
-} -result {1815 {dicorel-1815: statistics.tsv holds no statistics of standin_flop, which carries LVF (dicorel::lvf_cells)}}
+} -result {1815 {dicorel-1815: statistics.tsv holds no statistics of standin_flop, which carries LVF there (dicorel::lvf_corners)}}
 
 ################################################################
 # FINGERPRINTS
@@ -332,7 +337,7 @@ test build-6.1 {the cell table names the statistics run and where LVF is written
               [list [list hot $build_cell] [list cold $build_cell Q CLK rising_edge]]]
   list [lindex $rows 0 2] [string match "made by make lib*" [lindex $rows 0 1]] [lrange [lindex $rows 1] 1 end]
 } -result [list "left out at hot, where its fingerprint differs, written at cold with 1 arc left out by listed misses" 1 \
-             {none {none, as the cell is not listed in dicorel::lvf_cells; nominal tables only}}]
+             {none {none, as the cell is not listed in dicorel::lvf_corners; nominal tables only}}]
 
 test build-6.2 {a cell left out of a corner's library is named as not written there} -setup {
   set saved $dicorel::left_out
@@ -342,3 +347,154 @@ test build-6.2 {a cell left out of a corner's library is named as not written th
 } -cleanup {
   set dicorel::left_out $saved
 } -result "written at hot, not written at cold, where the cell is left out (dicorel::left_out)"
+
+################################################################
+# FULL BUILD BY CORNER
+
+test build-7.1 {a named cell runs at its listed corners only and fails at a written corner it is not listed for, an unlisted one never runs} -setup {
+  set saved $dicorel::lvf_corners
+} -body {
+  set dicorel::lvf_corners [list $build_cell {hot cold} sky130_fd_sc_hd__sdfxtp_1 hot]
+  list [dicorel::montecarlo::full_build_plan [list sky130_fd_sc_hd__sdfxtp_1 $build_cell] hot 1] \
+    [dicorel::montecarlo::full_build_plan [list $build_cell sky130_fd_sc_hd__sdfxtp_1] {hot cold} 0] \
+    [error_code {dicorel::montecarlo::full_build_plan sky130_fd_sc_hd__sdfxtp_1 {hot cold} 1}] \
+    [dicorel::montecarlo::full_build_plan sky130_fd_sc_hd__dfrtp_4 {hot cold} 0]
+} -cleanup {
+  set dicorel::lvf_corners $saved
+} -result [list [list {hot sky130_fd_sc_hd__sdfxtp_1} [list hot $build_cell]] \
+             [list [list hot $build_cell] {hot sky130_fd_sc_hd__sdfxtp_1} [list cold $build_cell]] 918 {}]
+
+test build-7.2 {a corner where the cell is left out carries no LVF whatever the list says} -setup {
+  set saved $dicorel::lvf_corners
+} -body {
+  set dicorel::lvf_corners {sky130_fd_sc_hd__dfrtp_4 {hot cold}}
+  list [dicorel::carries_lvf sky130_fd_sc_hd__dfrtp_4 hot] [dicorel::carries_lvf sky130_fd_sc_hd__dfrtp_4 cold] \
+    [dicorel::montecarlo::full_build_plan sky130_fd_sc_hd__dfrtp_4 {hot cold} 1] [dicorel::lvf_cells_at cold]
+} -cleanup {
+  set dicorel::lvf_corners $saved
+} -result {1 0 {{hot sky130_fd_sc_hd__dfrtp_4}} {}}
+
+test build-7.3 {-full_corners needs -sigma full, a corner, only corners that -corners builds and the named cell listed there} -setup {
+  set saved $dicorel::lvf_corners
+  set dicorel::lvf_corners [list $build_cell {hot cold} sky130_fd_sc_hd__sdfxtp_1 cold]
+} -body {
+  set out [file join $build_dir never]
+  set codes [list [error_code {dicorel_write_lib -out_dir $out -sigma committed -full_corners hot}] \
+               [error_code {dicorel_write_lib -out_dir $out -sigma full -full_corners {}}] \
+               [error_code {dicorel_write_lib -out_dir $out -sigma full -corners hot -full_corners cold}] \
+               [error_code {dicorel_write_lib -out_dir $out -sigma full -full_corners nokit}] \
+               [error_code {dicorel_write_lib -out_dir $out -sigma full -cells sky130_fd_sc_hd__sdfxtp_1 -full_corners hot}]]
+  list $codes [file exists $out]
+} -cleanup {
+  set dicorel::lvf_corners $saved
+} -result {{919 920 920 3 918} 0}
+
+proc build_record {cell corner decks} {
+  dict create cell $cell corner $corner run "made by build.test" corners_of_run $corner wall_seconds 10 workers 2 \
+    sample_decks $decks simulated $decks ngspice_seconds 20
+}
+
+test build-7.4 {a corner's record replaces its own row and leaves the others byte for byte} -body {
+  set path [dicorel::montecarlo::full_builds_file [test_build_dir build/records]]
+  dicorel::montecarlo::write_full_builds $path [dict create [list b hot] [build_record b hot 5] [list a cold] [build_record a cold 3]]
+  set before [split [dicorel::read_file $path] \n]
+  set records [dicorel::montecarlo::read_full_builds $path]
+  dict set records [list b cold] [build_record b cold 7]
+  dicorel::montecarlo::write_full_builds $path $records
+  set after [split [dicorel::read_file $path] \n]
+  list [lindex $after 1] [lindex $after 2] [expr {[lindex $after 3] eq [lindex $before 2]}] [lindex $before 0]
+} -result [list "a\tcold\tmade by build.test\tcold\t10\t2\t3\t3\t20" "b\tcold\tmade by build.test\tcold\t10\t2\t7\t7\t20" 1 \
+             "cell\tcorner\trun\tcorners_of_run\twall_seconds\tworkers\tsample_decks\tsimulated\tngspice_seconds"]
+
+test build-7.5 {garbled, short, repeated or impossible records fail by line, and a bad write leaves the file} -body {
+  set path [file join [test_build_dir build/garbled] full_builds.tsv]
+  set head "[join $dicorel::montecarlo::build_columns \t]\n"
+  set good "a\thot\trun\thot\t10\t2\t3\t3\t20\n"
+  set codes {}
+  foreach text [list "cell\tcorner\n" "$head${good}a\thot\trun\n" "$head${good}b\thot\trun\thot\tten\t2\t3\t3\t20\n" \
+                  "$head${good}b\thot\trun\thot\t10\t2\t3\t4\t20\n" "$head${good}b\tcold\trun\thot\t10\t2\t3\t3\t20\n" \
+                  "$head$good$good" "$head${good}b\tnokit\trun\tnokit\t10\t2\t3\t3\t20\n"] {
+    dicorel::write_file $path $text
+    lappend codes [error_code {dicorel::montecarlo::read_full_builds $path}]
+  }
+  dicorel::write_file $path $head$good
+  set bad [dict create {b hot} [dict replace [build_record b hot 1] simulated 2]]
+  lappend codes [error_code {dicorel::montecarlo::write_full_builds $path $bad}]
+  list $codes [expr {[dicorel::read_file $path] eq "$head$good"}] [file exists $path.check]
+} -result {{1533 1534 1534 1534 1534 1535 3 1534} 1 0}
+
+test build-7.6 {the committed records hold every cell and corner with LVF} -body {
+  set records [dicorel::montecarlo::read_full_builds [dicorel::montecarlo::full_builds_file $build_lib]]
+  set missing {}
+  foreach corner {hot cold} {
+    foreach cell [dicorel::lvf_cells_at $corner] {
+      if {![dict exists $records [list $cell $corner]]} {
+        lappend missing "$cell $corner"
+      }
+    }
+  }
+  set missing
+} -result {}
+
+################################################################
+# PENDING ROWS OF CORNERS WITHOUT LVF
+
+proc corner_rows {text} {
+  set path [file join [test_build_dir build/corner_rows] pending]
+  dicorel::write_file $path $text
+  dicorel::lvf::corner_rows_verdict {hot cold} $path
+}
+
+test build-8.1 {the committed pending file lists every written corner without LVF and no other} -body {
+  lindex [dicorel::lvf::corner_rows_verdict {hot cold} [file join $dicorel::root signoff pending]] 0
+} -result {}
+
+test build-8.2 {a written corner without LVF and without a row is a problem, and so is a row for a corner with LVF} -setup {
+  set saved $dicorel::lvf_corners
+} -body {
+  set dicorel::lvf_corners [list $build_cell hot]
+  set text ""
+  foreach corner {hot cold} {
+    foreach cell [dicorel::written_cells $corner] {
+      if {$cell ne $build_cell} {
+        append text "plan:lvf:$cell/$corner  not built\n"
+      }
+    }
+  }
+  lassign [corner_rows $text] missing
+  lassign [corner_rows "${text}plan:lvf:$build_cell/cold  not built\nplan:lvf:$build_cell/hot  not built\n"] extra
+  list $missing [llength $extra] [string match "*plan:lvf:$build_cell/hot is listed, but the cell carries LVF there*" $extra]
+} -cleanup {
+  set dicorel::lvf_corners $saved
+} -result [list [list "$build_cell is written at cold without LVF and no plan:lvf:$build_cell/cold row lists it"] 1 1]
+
+test build-8.3 {a row naming no cell of the plan, no known corner or no reason fails, and so does a missing file} -body {
+  list [error_code {corner_rows "plan:lvf:nokit_dff/hot  not built\n"}] \
+    [error_code {corner_rows "plan:lvf:$build_cell/nokit  not built\n"}] \
+    [error_code {corner_rows "plan:lvf:$build_cell/hot\n"}] \
+    [error_code {dicorel::lvf::corner_rows_verdict hot [file join $build_dir nowhere]}]
+} -result {1816 3 1816 1816}
+
+test build-7.7 {a full build records each corner's decks and ngspice time, and the cell report shows every recorded corner} -setup {
+  set saved_jobs $dicorel::montecarlo::last_cell_jobs
+  set saved_means $dicorel::montecarlo::last_mean_lines
+} -body {
+  set dir [test_build_dir build/record_run]
+  set path [dicorel::montecarlo::full_builds_file $dir]
+  dicorel::montecarlo::write_full_builds $path [dict create [list standin_flop cold] [build_record standin_flop cold 4]]
+  set dicorel::montecarlo::last_cell_jobs [dict create {standin_flop hot} {hot/standin_flop/full/0001/a hot/standin_flop/full/0002/a} \
+                                             {other_flop hot} {hot/other_flop/full/0001/a}]
+  set dicorel::montecarlo::last_mean_lines {}
+  set stats [dict create cached 1 simulated 2 seconds {hot/standin_flop/full/0001/a 12.4 hot/other_flop/full/0001/a 30.0}]
+  dicorel::montecarlo::record_full_builds $dir {{hot standin_flop} {hot other_flop}} "made by build.test" 55 3 $stats
+  set records [dicorel::montecarlo::read_full_builds $path]
+  set text [dicorel::report::cell_build_text standin_flop "made by build.test" {hot cold} $dir $stats {}]
+  list [dict get $records {standin_flop hot}] [dict get $records {other_flop hot} ngspice_seconds] \
+    [dict get $records {standin_flop cold} sample_decks] \
+    [regexp -line {^\| hot \| made by build\.test \| hot \| 55 \| 3 \| 2 \| 1 \| 12 \| none \|$} $text] \
+    [regexp -line {^\| cold \| made by build\.test \| cold \| 10 \| 2 \| 4 \| 4 \| 20 \| none \|$} $text]
+} -cleanup {
+  set dicorel::montecarlo::last_cell_jobs $saved_jobs
+  set dicorel::montecarlo::last_mean_lines $saved_means
+} -result [list [dict create cell standin_flop corner hot run "made by build.test" corners_of_run {hot} wall_seconds 55 workers 3 \
+                   sample_decks 2 simulated 1 ngspice_seconds 12] 30 4 1 1]

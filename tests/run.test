@@ -38,6 +38,23 @@ test run-1.3 {the key follows the section name and the deck text} -body {
   list [expr {$a ne $b}] [expr {$a ne $c}]
 } -result {1 1}
 
+test run-1.7 {a parser change makes a cached deck run again, and a removed chatter pattern fails it} -setup {
+  set saved $dicorel::measure::chatter
+} -body {
+  set job [dict create name rc/parser deck [rc_deck $run_include] section tt expect t50]
+  dicorel::run::batch [list $job]
+  dicorel::run::batch [list $job]
+  set cached [dict get $dicorel::run::last_stats cached]
+  lappend dicorel::measure::chatter {^never printed$}
+  dicorel::run::batch [list $job]
+  set simulated [dict get $dicorel::run::last_stats simulated]
+  set dicorel::measure::chatter [lrange $saved 1 end]
+  catch {dicorel::run::batch [list $job]} message
+  list $cached $simulated [string match "*rc/parser: dicorel-404: *line of unknown form*" $message]
+} -cleanup {
+  set dicorel::measure::chatter $saved
+} -result {1 1 1}
+
 test run-1.4 {a failed run is reported and never cached} -body {
   set deck [rc_deck $run_include "meas tran t50 when v(out)=5 rise=1"]
   set code [error_code {dicorel::run::batch [list [dict create name rc/c deck $deck section tt expect t50]]}]

@@ -1846,7 +1846,7 @@ proc dicorel::char::build_library {corners cells out_dir {committed_dir ""} {not
         }
       }
       set cell_dicts [dicorel::lvf::attach_listed $cell_dicts [dicorel::lvf::read_statistics $statistics] \
-                        $dicorel::lvf_cells $leave_out $statistics]
+                        [dicorel::lvf_cells_at $corner] $leave_out "$statistics at $corner"]
     }
     dicorel::writer::write $path $header $cell_dicts $note
     lappend written $path

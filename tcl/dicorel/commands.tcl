@@ -19,16 +19,18 @@ sta::define_cmd_args "dicorel_write_lib" {-out_dir dir\
                                           [-pending file]\
                                           [-corners corners]\
                                           [-cells cells]\
+                                          [-full_corners corners]\
                                           [-jobs count]\
                                           [-note text]\
                                           [-report file]\
                                           [-cell_reports dir]}
 
-# -cells limits only the full Monte Carlo. The CI check and the seed rule
-# still run for every cell with LVF.
+# -cells and -full_corners limit only the full Monte Carlo. The CI check
+# and the seed rule still run for every cell and corner with LVF.
 proc dicorel_write_lib {args} {
   sta::parse_key_args "dicorel_write_lib" args \
-    keys {-out_dir -committed_dir -sigma -pending -corners -cells -jobs -note -report -cell_reports} flags {} 1
+    keys {-out_dir -committed_dir -sigma -pending -corners -cells -full_corners -jobs -note -report -cell_reports} \
+    flags {} 1
   if {$args ne ""} {
     dicorel::fail 901 "dicorel_write_lib: unexpected argument '$args'"
   }
@@ -63,6 +65,23 @@ proc dicorel_write_lib {args} {
       dicorel::fail 919 "dicorel_write_lib: -cells names the cells of a full build and needs -sigma full"
     }
   }
+  set full_corners $corners
+  if {[info exists keys(-full_corners)]} {
+    if {$mode ne "full"} {
+      dicorel::fail 919 "dicorel_write_lib: -full_corners names the corners of a full build and needs -sigma full"
+    }
+    if {$keys(-full_corners) eq ""} {
+      dicorel::fail 920 "dicorel_write_lib: -full_corners names no corner"
+    }
+    foreach corner $keys(-full_corners) {
+      dicorel::corner $corner
+      if {$corner ni $corners} {
+        dicorel::fail 920 "dicorel_write_lib: -full_corners names $corner, which -corners leaves out"
+      }
+    }
+    set full_corners $keys(-full_corners)
+  }
+  set full_plan [dicorel::montecarlo::full_build_plan $named $full_corners [info exists keys(-cells)]]
   if {[info exists keys(-jobs)]} {
     dicorel::run::set_jobs $keys(-jobs)
   }
@@ -92,8 +111,12 @@ proc dicorel_write_lib {args} {
   if {$mode eq "full"} {
     # FULL MONTE CARLO OF THE NAMED CELLS
     set full_start [clock seconds]
-    lassign [dicorel::montecarlo::full_build $corners $named $keys(-out_dir) $keys(-out_dir) $run] files full_stats
+    lassign [dicorel::montecarlo::full_build $full_plan $keys(-out_dir) $keys(-out_dir) $run] files full_stats
     set full_seconds [expr {[clock seconds] - $full_start}]
+    if {$full_plan ne ""} {
+      lappend files [dicorel::montecarlo::record_full_builds $keys(-out_dir) $full_plan $run $full_seconds \
+                       [dicorel::run::jobs] $full_stats]
+    }
     foreach path $files {
       puts "wrote $path"
     }
@@ -138,10 +161,10 @@ proc dicorel_write_lib {args} {
   # REPORTS
   set cell_rows [dicorel::report::cell_rows $cells $sigma_cells $mode $statistics_dir $corners $leave_out]
   if {$mode eq "full" && [info exists keys(-cell_reports)]} {
-    foreach cell $named {
+    foreach cell [lsort -unique [lmap entry $full_plan {lindex $entry 1}]] {
       set path [file join $keys(-cell_reports) $cell.md]
       dicorel::write_file $path [dicorel::report::cell_build_text $cell $run $corners $statistics_dir \
-                                    $full_seconds [dicorel::run::jobs] $full_stats $sigma_lines]
+                                    $full_stats $sigma_lines]
       puts "wrote $path"
     }
   }
@@ -332,6 +355,9 @@ proc dicorel_check_sigma {args} {
   set stale [dicorel::fingerprint::stale $corners $sigma_cells $lib_dir]
   lassign [dicorel::fingerprint::verdict $corners $sigma_cells $stale [dicorel::fingerprint::listed $pending]] \
     problems fingerprint_lines
+  lassign [dicorel::lvf::corner_rows_verdict $corners $pending] corner_problems corner_lines
+  set problems [concat $problems $corner_problems]
+  set fingerprint_lines [concat $fingerprint_lines $corner_lines]
   set start [clock seconds]
   set judged [dicorel::montecarlo::ci_run $corners $sigma_cells $lib_dir [dicorel::fingerprint::left_out $stale]]
   set seconds [expr {[clock seconds] - $start}]

@@ -14,9 +14,15 @@ namespace eval dicorel {
     sky130_fd_sc_hd__dlclkp_2
     sky130_fd_sc_hd__nand2_1
   }
-  # Built cells and LVF cells
   variable built_cells {sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__edfxtp_1}
-  variable lvf_cells {sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4}
+
+  # Cells with LVF and the corners whose full build has landed. Every other
+  # corner where the cell is written stands in signoff/pending as
+  # plan:lvf:CELL/CORNER.
+  variable lvf_corners {
+    sky130_fd_sc_hd__dfxtp_1 {hot cold}
+    sky130_fd_sc_hd__dfrtp_4 {hot}
+  }
 
   # Built cells left out of a corner's library (cell, then corners). Each
   # stands in signoff/pending with its measured figure until it passes.
@@ -90,16 +96,37 @@ proc dicorel::written_cells {corner} {
   return $out
 }
 
-# LVF cells, all built
+# Cells with LVF at some corner, all built
 proc dicorel::sigma_cells {} {
   variable built_cells
-  variable lvf_cells
-  foreach cell $lvf_cells {
+  variable lvf_corners
+  if {[llength $lvf_corners] % 2} {
+    dicorel::fail 5 "lvf_corners is not a list of cells and corners"
+  }
+  dict for {cell corners} $lvf_corners {
     if {$cell ni $built_cells} {
-      dicorel::fail 5 "$cell carries LVF (lvf_cells) but is not built (built_cells)"
+      dicorel::fail 5 "$cell carries LVF (lvf_corners) but is not built (built_cells)"
+    }
+    if {$corners eq ""} {
+      dicorel::fail 5 "$cell is listed in lvf_corners with no corner"
+    }
+    foreach corner $corners {
+      corner $corner
     }
   }
-  return $lvf_cells
+  return [dict keys $lvf_corners]
+}
+
+# Does the cell carry LVF at the corner, where it is written
+proc dicorel::carries_lvf {cell corner} {
+  variable lvf_corners
+  sigma_cells
+  return [expr {[dict exists $lvf_corners $cell] && $corner in [dict get $lvf_corners $cell]
+                && $cell in [written_cells $corner]}]
+}
+
+proc dicorel::lvf_cells_at {corner} {
+  return [lmap cell [sigma_cells] {expr {[carries_lvf $cell $corner] ? $cell : [continue]}}]
 }
 
 proc dicorel::pdk_root {} {

@@ -128,7 +128,7 @@ proc dicorel::fingerprint::stale {corners cells dir} {
   foreach corner $corners {
     set ctx [dicorel::char::context $corner]
     foreach cell $cells {
-      if {$cell ni [dicorel::written_cells $corner]} { continue }
+      if {![dicorel::carries_lvf $cell $corner]} { continue }
       if {![dict exists $records [list $cell $corner]]} {
         dicorel::fail 2107 "$path has no fingerprint of $cell at $corner, whose statistics the library carries"
       }
@@ -202,7 +202,7 @@ proc dicorel::fingerprint::verdict {corners cells stale listed} {
   }
   foreach corner $corners {
     foreach cell $cells {
-      if {$cell ni [dicorel::written_cells $corner]} { continue }
+      if {![dicorel::carries_lvf $cell $corner]} { continue }
       set key [key $corner $cell]
       if {$key ni $stale_keys} {
         lappend lines "$corner $cell: fingerprint of the statistics holds"

@@ -280,7 +280,7 @@ proc dicorel::lvf::without_sigma {cells} {
   return $out
 }
 
-# Sigma of the lvf_cells only
+# Sigma of the listed cells only
 proc dicorel::lvf::attach_listed {cells rows listed leave_out where} {
   set with_rows [lsort -unique [lmap row $rows {dict get $row cell}]]
   foreach cell $cells {
@@ -288,7 +288,7 @@ proc dicorel::lvf::attach_listed {cells rows listed leave_out where} {
     if {$name ni $listed} {
       lappend leave_out [list $name]
     } elseif {$name ni $with_rows} {
-      dicorel::fail 1815 "$where holds no statistics of $name, which carries LVF (dicorel::lvf_cells)"
+      dicorel::fail 1815 "$where holds no statistics of $name, which carries LVF there (dicorel::lvf_corners)"
     }
   }
   return [attach $cells $rows $leave_out]
@@ -478,4 +478,47 @@ proc dicorel::lvf::check_directory {lib_dir statistics_dir {leave_out {}} {by_co
     dicorel::fail 1813 "LVF read-back check: $failed of $checked corners fail"
   }
   return $checked
+}
+
+################################################################
+# CORNERS WITHOUT LVF
+
+# Every written cell and corner without LVF has its plan:lvf:CELL/CORNER
+# row, and no such row names a corner that carries LVF.
+proc dicorel::lvf::corner_rows_verdict {corners pending} {
+  set listed [dict create]
+  if {![file exists $pending]} {
+    dicorel::fail 1816 "no pending file $pending to list the corners without LVF"
+  }
+  set number 0
+  foreach line [split [dicorel::read_file $pending] \n] {
+    incr number
+    if {![regexp {^plan:lvf:(\S+)/(\S+)(\s+\S.*)?$} $line -> cell corner reason]} { continue }
+    if {$cell ni $dicorel::cells} {
+      dicorel::fail 1816 "$pending line $number: $cell is not one of the cells of the plan"
+    }
+    dicorel::corner $corner
+    if {[string trim $reason] eq ""} {
+      dicorel::fail 1816 "$pending line $number: plan:lvf:$cell/$corner gives no reason"
+    }
+    dict set listed [list $cell $corner] $number
+  }
+  set problems {}
+  set lines {}
+  foreach corner $corners {
+    foreach cell [dicorel::written_cells $corner] {
+      set key [list $cell $corner]
+      if {[dicorel::carries_lvf $cell $corner]} {
+        if {[dict exists $listed $key]} {
+          lappend problems "$pending line [dict get $listed $key]: plan:lvf:$cell/$corner is listed, but the cell\
+            carries LVF there: remove the row"
+        }
+      } elseif {[dict exists $listed $key]} {
+        lappend lines "$corner $cell: no LVF, listed as plan:lvf:$cell/$corner"
+      } else {
+        lappend problems "$cell is written at $corner without LVF and no plan:lvf:$cell/$corner row lists it"
+      }
+    }
+  }
+  return [list $problems $lines]
 }

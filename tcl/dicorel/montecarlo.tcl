@@ -784,8 +784,8 @@ proc dicorel::montecarlo::run_set {corners cells lib_dir maker {skip {}}} {
       set rows [dicorel::lvf::read_statistics $statistics]
     }
     foreach cell $cells {
-      # A cell left out at a corner has no table there to vary
-      if {[list $corner $cell] in $skip || $cell ni [dicorel::written_cells $corner]} { continue }
+      # Only a written cell with LVF at this corner has tables to vary
+      if {[list $corner $cell] in $skip || ![dicorel::carries_lvf $cell $corner]} { continue }
       set cell_ctx [dicorel::char::cell_context $ctx $cell]
       set cell_rows [lmap row $rows {expr {[dict get $row cell] eq $cell ? $row : [continue]}}]
       set committed [dicorel::char::committed_cell $file $cell]
@@ -797,16 +797,23 @@ proc dicorel::montecarlo::run_set {corners cells lib_dir maker {skip {}}} {
   return [list $plan $jobs]
 }
 
-# Full build of named cells
-proc dicorel::montecarlo::full_build {corners cells out_dir committed_dir run} {
+# Full build of a plan of corners and cells
+proc dicorel::montecarlo::full_build {full_plan out_dir committed_dir run} {
   variable last_mean_lines
   variable last_cell_jobs
   set last_mean_lines {}
   set last_cell_jobs [dict create]
-  if {$cells eq ""} {
+  if {$full_plan eq ""} {
     return [list {} [dict create cached 0 simulated 0 seconds {}]]
   }
-  lassign [run_set $corners $cells $committed_dir dicorel::montecarlo::full_jobs] plan jobs
+  set plan {}
+  set jobs {}
+  foreach corner [lsort -unique [lmap entry $full_plan {lindex $entry 0}]] {
+    set cells [lmap entry $full_plan {expr {[lindex $entry 0] eq $corner ? [lindex $entry 1] : [continue]}}]
+    lassign [run_set [list $corner] $cells $committed_dir dicorel::montecarlo::full_jobs] corner_plan corner_jobs
+    set plan [concat $plan $corner_plan]
+    set jobs [concat $jobs $corner_jobs]
+  }
   set fingerprint_file [dicorel::fingerprint::file_of $out_dir]
   set fingerprints [dicorel::fingerprint::read_records $fingerprint_file]
   foreach entry $plan {
@@ -819,23 +826,23 @@ proc dicorel::montecarlo::full_build {corners cells out_dir committed_dir run} {
   set stats $dicorel::run::last_stats
   set off {}
   set files [dict create]
-  foreach corner $corners {
+  foreach corner [lsort -unique [lmap entry $plan {lindex $entry 0}]] {
     set rows {}
+    set cells {}
     set path ""
     foreach entry $plan {
       lassign $entry entry_corner cell_ctx cell_jobs cell_rows committed
       if {$entry_corner ne $corner} { continue }
       set path [statistics_file $out_dir $cell_ctx]
       set cell [dict get $cell_ctx cell]
-      dict lappend last_cell_jobs $cell {*}[lmap job $cell_jobs {dict get $job name}]
+      lappend cells $cell
+      dict set last_cell_jobs [list $cell $corner] [lmap job $cell_jobs {dict get $job name}]
       set samples [collect $cell_ctx $cell_jobs $results]
       lassign [mean_check $cell_ctx $committed $samples] line failures
       lappend last_mean_lines $line
       set off [concat $off $failures]
       set rows [concat $rows [statistics $cell $samples full]]
     }
-    # No named cell is written at this corner: its statistics stay as they are
-    if {$path eq ""} { continue }
     dict set files $path [merged_statistics $path $cells $rows]
   }
   if {$off ne ""} {
@@ -846,6 +853,122 @@ proc dicorel::montecarlo::full_build {corners cells out_dir committed_dir run} {
   }
   dicorel::fingerprint::write_records $fingerprint_file $fingerprints
   return [list [dict keys $files] $stats]
+}
+
+# Corners and cells of a full build. A named cell must carry LVF at every
+# named corner where it is written.
+proc dicorel::montecarlo::full_build_plan {cells corners named} {
+  set plan {}
+  foreach corner $corners {
+    foreach cell $cells {
+      if {[dicorel::carries_lvf $cell $corner]} {
+        lappend plan [list $corner $cell]
+      } elseif {$named && $cell in [dicorel::written_cells $corner]} {
+        dicorel::fail 918 "dicorel_write_lib: $cell carries no LVF at $corner: list the corner in dicorel::lvf_corners\
+          for its full build, or leave the corner out of -full_corners"
+      }
+    }
+  }
+  return $plan
+}
+
+################################################################
+# FULL BUILD RECORDS
+
+namespace eval dicorel::montecarlo {
+  variable build_columns {cell corner run corners_of_run wall_seconds workers sample_decks simulated ngspice_seconds}
+}
+
+proc dicorel::montecarlo::full_builds_file {dir} {
+  return [file join $dir full_builds.tsv]
+}
+
+proc dicorel::montecarlo::read_full_builds {path} {
+  variable build_columns
+  set out [dict create]
+  if {![file exists $path]} {
+    return $out
+  }
+  set lines [split [string trimright [dicorel::read_file $path] \n] \n]
+  if {[lindex $lines 0] ne [join $build_columns \t]} {
+    dicorel::fail 1533 "$path line 1: columns are not [join $build_columns {, }]"
+  }
+  set number 1
+  foreach line [lrange $lines 1 end] {
+    incr number
+    set fields [split $line \t]
+    if {[llength $fields] != [llength $build_columns]} {
+      dicorel::fail 1534 "$path line $number has [llength $fields] fields where the columns need [llength $build_columns]"
+    }
+    set record [dict create]
+    foreach column $build_columns value $fields {
+      dict set record $column $value
+    }
+    dict with record {
+      dicorel::corner $corner
+      foreach column {wall_seconds workers sample_decks simulated ngspice_seconds} {
+        if {![string is integer -strict [set $column]] || [set $column] < 0} {
+          dicorel::fail 1534 "$path line $number: $column '[set $column]' is not a whole number"
+        }
+      }
+      if {$simulated > $sample_decks} {
+        dicorel::fail 1534 "$path line $number: $simulated decks simulated of $sample_decks"
+      }
+      if {$corner ni $corners_of_run || [string trim $run] eq ""} {
+        dicorel::fail 1534 "$path line $number: no run, or a run whose corners ($corners_of_run) leave out $corner"
+      }
+    }
+    if {[dict exists $out [list $cell $corner]]} {
+      dicorel::fail 1535 "$path line $number: $cell at $corner again"
+    }
+    dict set out [list $cell $corner] $record
+  }
+  return $out
+}
+
+proc dicorel::montecarlo::write_full_builds {path records} {
+  variable build_columns
+  set text "[join $build_columns \t]\n"
+  foreach key [lsort [dict keys $records]] {
+    set record [dict get $records $key]
+    set fields [lmap column $build_columns {dict get $record $column}]
+    if {[regexp {[\t\n]} [join $fields ""]]} {
+      dicorel::fail 1536 "full build record of [join $key { at }] holds a tab or a line break"
+    }
+    append text [join $fields \t] \n
+  }
+  dicorel::write_file $path.check $text
+  if {[catch {read_full_builds $path.check} message options]} {
+    file delete $path.check
+    return -options $options $message
+  }
+  file rename -force $path.check $path
+}
+
+# One record a cell and corner of the plan. The wall time is that of the
+# whole full Monte Carlo, so corners_of_run says what it covers.
+proc dicorel::montecarlo::record_full_builds {dir full_plan run seconds workers stats} {
+  variable last_cell_jobs
+  set path [full_builds_file $dir]
+  set records [read_full_builds $path]
+  set corners [lsort -unique [lmap entry $full_plan {lindex $entry 0}]]
+  foreach entry $full_plan {
+    lassign $entry corner cell
+    set names [expr {[dict exists $last_cell_jobs [list $cell $corner]] ? [dict get $last_cell_jobs [list $cell $corner]] : {}}]
+    set simulated 0
+    set ngspice 0.0
+    foreach name $names {
+      if {[dict exists $stats seconds $name]} {
+        incr simulated
+        set ngspice [expr {$ngspice + [dict get $stats seconds $name]}]
+      }
+    }
+    dict set records [list $cell $corner] [dict create cell $cell corner $corner run $run corners_of_run $corners \
+      wall_seconds $seconds workers $workers sample_decks [llength $names] simulated $simulated \
+      ngspice_seconds [expr {round($ngspice)}]]
+  }
+  write_full_builds $path $records
+  return $path
 }
 
 # Named cells that get a full Monte Carlo: those with LVF. A cell with

@@ -123,7 +123,7 @@ proc dicorel::report::cell_rows {cells sigma_cells mode statistics_dir corners l
   set rows {}
   foreach cell $cells {
     if {$cell ni $sigma_cells} {
-      lappend rows [list $cell none "none, as the cell is not listed in dicorel::lvf_cells; nominal tables only"]
+      lappend rows [list $cell none "none, as the cell is not listed in dicorel::lvf_corners; nominal tables only"]
       continue
     }
     set runs {}
@@ -144,6 +144,10 @@ proc dicorel::report::cell_rows {cells sigma_cells mode statistics_dir corners l
     foreach corner $corners {
       if {$cell ni [dicorel::written_cells $corner]} {
         lappend notes "not written at $corner, where the cell is left out (dicorel::left_out)"
+        continue
+      }
+      if {![dicorel::carries_lvf $cell $corner]} {
+        lappend notes "nominal tables only at $corner, where no full build has landed"
         continue
       }
       if {[list $corner $cell] in $leave_out} {
@@ -221,8 +225,13 @@ proc dicorel::report::build_text {note corners cell_rows written seconds workers
   return $text
 }
 
-proc dicorel::report::cell_build_text {cell run corners statistics_dir seconds workers stats sigma_lines} {
-  set names [expr {[dict exists $dicorel::montecarlo::last_cell_jobs $cell] ? [dict get $dicorel::montecarlo::last_cell_jobs $cell] : {}}]
+proc dicorel::report::cell_build_text {cell run corners statistics_dir stats sigma_lines} {
+  set names {}
+  dict for {key jobs} $dicorel::montecarlo::last_cell_jobs {
+    if {[lindex $key 0] eq $cell} {
+      set names [concat $names $jobs]
+    }
+  }
   set own [dict create]
   dict for {name value} [dict get $stats seconds] {
     if {$name in $names} {
@@ -230,23 +239,23 @@ proc dicorel::report::cell_build_text {cell run corners statistics_dir seconds w
     }
   }
   set records [dicorel::fingerprint::read_records [dicorel::fingerprint::file_of $statistics_dir]]
+  set builds [dicorel::montecarlo::read_full_builds [dicorel::montecarlo::full_builds_file $statistics_dir]]
   set text "# Full build of $cell\n\n"
-  append text "The statistics were $run.\n\n"
-  append text "| figure | value |\n|---|---|\n"
-  append text "| wall time of the full Monte Carlo (s) | $seconds |\n"
-  append text "| workers | $workers |\n"
-  append text "| runs of this cell | [llength $names] |\n"
-  append text "| runs simulated | [dict size $own] |\n"
-  append text "| runs taken from the cache | [expr {[llength $names] - [dict size $own]}] |\n"
-  append text "| ngspice time, runs simulated (s) | [format %.0f [ngspice_seconds [dict create seconds $own]]] |\n\n"
-  append text "| corner | fingerprint |\n|---|---|\n"
+  append text "The last full build of this cell was $run.\n"
+  append text "Each corner's statistics come from the run named in its row. Wall time is that of the run's\n"
+  append text "whole full Monte Carlo, over the corners of that run.\n\n"
+  append text "| corner | statistics made by | corners of the run | wall time (s) | workers | sample decks |\
+    simulated | ngspice time, simulated (s) | fingerprint |\n|---|---|---|---|---|---|---|---|---|\n"
   foreach corner $corners {
-    if {[dict exists $records [list $cell $corner]]} {
-      append text "| $corner | [lindex [dict get $records [list $cell $corner]] 0] |\n"
-    }
+    if {![dict exists $builds [list $cell $corner]]} { continue }
+    set build [dict get $builds [list $cell $corner]]
+    set fingerprint [expr {[dict exists $records [list $cell $corner]] ? [lindex [dict get $records [list $cell $corner]] 0] : "none"}]
+    append text "| $corner | [dict get $build run] | [dict get $build corners_of_run] | [dict get $build wall_seconds] |\
+      [dict get $build workers] | [dict get $build sample_decks] | [dict get $build simulated] |\
+      [dict get $build ngspice_seconds] | $fingerprint |\n"
   }
   append text "\n[dicorel::montecarlo::build_counts_text]\n"
-  append text "Sample means of every constraint point against the nominal tables:\n\n"
+  append text "Sample means of every constraint point against the nominal tables, in the last build:\n\n"
   foreach line $dicorel::montecarlo::last_mean_lines {
     if {[string match "* $cell: *" $line]} {
       append text "- $line\n"

@@ -52,8 +52,21 @@ proc dicorel::run::ngspice_version {} {
 # hash of its file, whose own includes are replaced the same way, so a
 # copied project and build folder find their runs in the copied cache.
 proc dicorel::run::cache_key {deck section {where deck}} {
-  set parts [list deck [text_hash [hashed_text $deck [pwd] $where {}]] section $section ngspice [ngspice_version]]
+  set parts [list deck [text_hash [hashed_text $deck [pwd] $where {}]] section $section ngspice [ngspice_version] \
+               parser [parser_hash]]
   return [text_hash [join $parts "\n"]]
+}
+
+# The parser as it runs, with its chatter and warnings, so a changed rule
+# reads no stored result
+proc dicorel::run::parser_hash {} {
+  variable parser_memo
+  set text [list [info args dicorel::measure::parse] [info body dicorel::measure::parse] \
+              $dicorel::measure::chatter $dicorel::measure::warnings]
+  if {![info exists parser_memo] || [lindex $parser_memo 0] ne $text} {
+    set parser_memo [list $text [text_hash $text]]
+  }
+  return [lindex $parser_memo 1]
 }
 
 proc dicorel::run::text_hash {text} {
