@@ -1,6 +1,6 @@
 * %{cell} leakage in each listed state, %{corner}
 * Tight abstol and gmin, because leakage at the cold corner is a few
-* picoamperes.
+* picoamperes. Each state is solved a decade of gmin lower until two readings agree.
 
 .include %{models}
 .include %{netlist}
@@ -32,6 +32,7 @@ set num_threads=1
 compose clk_levels values %{clk_levels}
 compose d_levels values %{d_levels}
 compose q_levels values %{q_levels}
+compose gmins values %{gmins}
 %{side_vectors}
 let k = 0
 while k < length(clk_levels)
@@ -54,15 +55,32 @@ while k < length(clk_levels)
     alterparam seed_$&seed_index = $&seed
   end
 
-  * hold at the state's levels
+  * hold at the state's levels, one operating point a gmin until two agree
   alterparam held = 1
-  reset
-  op
-  let n = k + 1
-  let supply_current_$&n = i(vvpwr)
-  let q_$&n = v(%{out_node})
-  print supply_current_$&n q_$&n
   destroy all
+  let g = 0
+  set previous = 0
+  while g < length(gmins)
+    let gmin_value = gmins[g]
+    reset
+    option gmin=$&gmin_value
+    op
+    let reading = 100*(k + 1) + g + 1
+    let supply_current_$&reading = i(vvpwr)
+    let q_$&reading = v(%{out_node})
+    print supply_current_$&reading q_$&reading
+    if g > 0
+      let change = abs(i(vvpwr) - ($previous))
+      if change <= %{agreement}*abs(i(vvpwr))
+        destroy all
+        break
+      end
+    end
+    let present = i(vvpwr)
+    set previous = "$&present"
+    destroy all
+    let g = g + 1
+  end
   let k = k + 1
 end
 .endc

@@ -6,15 +6,17 @@ how it was met and what covers it now. Findings DR-1 to DR-9 came from the
 first review of the plan, DR-10 to DR-21 from its second and third rounds,
 DR-22 to DR-26 from its fourth, on one deck a sample and short searches,
 DR-27 to DR-30 from its fifth, on early and late sigma, second seeds and
-settlements, and DR-31 to DR-36 from its sixth, on the full build cell by
-cell.
+settlements, DR-31 to DR-36 from its sixth, on the full build cell by
+cell, and DR-37 to DR-41 from its seventh, on budgets, between points,
+LVF by corner and the cache key.
 SR-1 to SR-3 came from a second review, which was done by reading the plan
 and was checked here by running the parts that exist. R-2 to R-9 came from
 a review of the first cell, which measured dfxtp_1 again with decks of its
 own. R-34 to R-38 came from the per-path results, which met no new OpenSTA
 or ngspice defect, R-39 to R-46 from dfrtp_4's nominal tables, R-47
 to R-49 from its LVF, R-50 to R-54 from the nominal tables of sdfxtp_1
-and edfxtp_1 and R-55 from the Monte Carlo of their two-vector tables. A
+and edfxtp_1, R-55 from the Monte Carlo of their two-vector tables and
+R-56 to R-58 from leakage solved over gmin. A
 finding whose part is not built yet points at its row in
 ``signoff/pending``.
 
@@ -622,6 +624,65 @@ finding whose part is not built yet points at its row in
        lands.
      - The ``[[fault]]`` entry itself once it lands, which fails while its
        target tables are absent.
+   * - DR-37
+     - With seven cells and path sigma, CI on 2 cores comes to about 66 min
+       against 60, and the fallback that shrank the gated path list would
+       have eased a gate to save time.
+     - serious
+     - The budget rows are set from measured figures (57 min on 2 cores in
+       all). Path sigma lands only once CI measures under 45 min on 2 cores
+       with seven cells. Where a row runs over, its runs get cheaper and no
+       check leaves CI.
+     - CI times under ``taskset -c 0,1`` in each closing note, stage by
+       stage. The CI scope issue (findings outside CI) builds the cut.
+   * - DR-38
+     - The between-point check covered delay and slew tables only. A setup
+       table that bends in its last slew interval is never simulated there,
+       and signoff checks constraints at one grid point. At cold, searches
+       of our own at 0.5 ns slews put sdfxtp_1's SCE, SCD and D setup and
+       edfxtp_1's DE setup 12 to 18% below our interpolated tables, and SCE
+       rise at 0.01 and 1.5 ns 6% above.
+     - serious
+     - Not built yet. Setup, hold, recovery and removal tables are checked
+       at their midpoints too, a full search each, to 5% or 2 ps.
+     - The between-point gate issue, which builds the check inside
+       ``make lib`` with a test on a stand-in table that bends in its last
+       interval.
+   * - DR-39
+     - A table left out between points drops out of a report run on the
+       written Liberty, the next ``make lib`` writes it back, and CI swings
+       between a stale report and a library that holds a missing table.
+     - serious
+     - Not built yet. ``make lib`` runs the check on the tables it has just
+       built, before the writer, and the writer takes its verdicts.
+     - The between-point gate issue, with a build test in which a stand-in
+       table misses, is left out and listed, and stays out on the next
+       build.
+   * - DR-40
+     - Once path sigma lands, a cell whose LVF lands at one corner only
+       would leave a gated path at the other corner through a cell without
+       LVF, and the gate would either drop the path or fail on OpenSTA's
+       near-zero sigma.
+     - serious
+     - LVF is listed by cell and corner in ``dicorel::lvf_corners``. A
+       written cell and corner without LVF must stand in
+       ``signoff/pending`` as ``plan:lvf:CELL/CORNER``, and a listed cell
+       and corner without statistics fails the writer (dicorel-1815). The
+       path gate's own rule (a cell on a gated path lands both corners
+       together, a gated path through a cell without LVF fails by name) is
+       not built yet (``plan:path_sigma``).
+     - ``tests/build.test`` build-7.1 to 7.3 (corners of a full build),
+       build-8.1 to 8.3 (the pending rows of corners without LVF, checked
+       by ``make check-sigma``), build-3.2. The path sigma issue adds the
+       stand-in gated path test.
+   * - DR-41
+     - The cache key left out the ``.measure`` parser, so a chatter pattern
+       removed because it hid a truncated run never met the stored results.
+     - serious
+     - The key holds the parser's arguments and body with its chatter and
+       warning lists, as they stand when the batch runs.
+     - ``tests/run.test`` run-1.7 (an added pattern makes a cached deck run
+       again, and a removed one fails it).
    * - R-15
      - ``dicorel_settle`` reused the loop variable of its settlement key in
        the loop over collected samples, so a settled miss kept its pending
@@ -1098,3 +1159,38 @@ finding whose part is not built yet points at its row in
        full builds of sdfxtp_1 and edfxtp_1 have not run
        (``plan:lvf:sky130_fd_sc_hd__sdfxtp_1``,
        ``plan:lvf:sky130_fd_sc_hd__edfxtp_1``).
+   * - R-56
+     - Solved again below gmin 1e-16 at the cold corner, dfxtp_1's leakage
+       operating point does not converge from its seeds: dynamic and true
+       gmin stepping and source stepping fail, the transient operating
+       point takes over, and Q comes out at the other level (state
+       CLK&D&!Q at 1e-17). At 1e-15 every flop state converges as at 1e-16.
+     - serious
+     - The gmin list starts at 1e-15, a decade above the decks' own, and
+       the deck stops a state at the first two readings that agree. Every
+       flop state agrees at 1e-15 and 1e-16 and is written at 1e-16, as
+       before. Q is checked at every reading, and a line that says a
+       stepping failed fails the run.
+     - The leakage run of every cell in each build; ``tests/cell_figures.test``
+       figure-2.3 (Q off its level at the second gmin only fails).
+   * - R-57
+     - ``option gmin`` given before ``reset`` is undone by the reset, which
+       reads the deck's ``.option`` card again, so every reading of a state
+       came out equal.
+     - serious
+     - Each reading runs ``reset``, then ``option gmin``, then ``op``.
+     - ``tests/combinational.test`` comb-4.5 (each reading of nand2_1's
+       A and B low equals a separate deck at that gmin).
+   * - R-58
+     - Below about 1e-17 the cold readings of nand2_1 are whole multiples
+       of 6.9e-18 A, the supply current's resolution in double precision.
+       A&!B reads 0.000122 pW at 1e-18 and at 1e-19 and is written, while
+       A and B low reads 0.0000666, 0.0000555 pW there and never settles.
+     - minor
+     - The list stops at 1e-19, where gmin's own current per node is far
+       below that resolution. A and B low is left out of the cold library
+       and listed as ``leakage:cold/sky130_fd_sc_hd__nand2_1/!A&!B`` with
+       its readings. signoff's lowest gmin, 1e-15, cannot resolve A&!B,
+       which stands in ``signoff/pending`` as a ``tool:`` row.
+     - ``tests/combinational.test`` comb-4.5; ``tests/characterise.test``
+       char-3.4 to 3.7.

@@ -15,7 +15,10 @@ folder under ``build/runs/``, and the pool runs ``nproc`` of them, or
 the model load is paid once a table.
 
 A finished run is cached under ``build/cache/`` by the SHA-256 of the deck,
-of the model section and of ``ngspice --version``. Before the deck is
+of the model section, of ``ngspice --version`` and of the log parser (the
+arguments and body of ``dicorel::measure::parse`` with its chatter and
+warning lists as they stand), so a parser change reads no stored result
+(run-1.7). Before the deck is
 hashed, each include path in it is replaced by the hash of the file it
 names, whose own include paths are replaced the same way, so the key holds
 content and no path: a copy of the project and its build folder, such as
@@ -98,8 +101,17 @@ Tables
   is stored by a clock edge in a 10 ns transient. We then take the DC
   operating point with the inputs at the state's levels, with a
   ``.nodeset`` on every inner node of the cell at its voltage at the end of
-  that transient, and write the VPWR current times VDD. Q must lie within
-  10% of VDD of the state's level. The seeds are needed because the
+  that transient, and read the VPWR current times VDD. Q must lie within
+  10% of VDD of the state's level at every reading. The operating point is
+  solved at gmin 1e-15 and 1e-16 and, until two neighbouring readings agree
+  within 5%, a decade lower each time down to 1e-19. The lower gmin's
+  reading of the first agreeing pair is written. A state that never
+  settles is left out of the written library and listed in
+  ``signoff/pending`` as ``leakage:CORNER/CELL/WHEN`` with its readings,
+  which ``make lib`` writes and ``make`` checks (dicorel-922). Every flop
+  state settles at 1e-15 and 1e-16. Below 1e-16 the cold operating points
+  of dfxtp_1 do not converge from their seeds and land in the other latch
+  state, which is why the list starts above the decks' own gmin. The seeds are needed because the
   operating point may otherwise settle either latch in either state, and a
   seed on Q alone does not reach the latches behind the output inverter.
   The operating point is the settled value, which a transient reaches only
@@ -276,15 +288,60 @@ nand2_1 is characterised by the same chain with decks of its own.
 - Pin capacitance is taken as for the flip-flop, with the side inputs at
   the arc's levels.
 - Leakage is one DC operating point per state of the kit's list, the inputs
-  at the state's levels, with every output checked against its function.
-  With A and B low at the cold corner the leakage lies below what ngspice
-  resolves: 0.00039 pW at our gmin of 1e-16, 0.000078 pW at 1e-17 and
-  0.000067 pW at 1e-18, a few double-precision steps of the supply
-  current. signoff's reference for that state stops at gmin 1e-15, where it
-  reads 0.00264 pW, the current of that gmin at 1.6 V, so it stands in
-  ``signoff/pending`` as a tool row. Test comb-4.5 compares our value with
-  a separate operating-point deck at the same gmin (within 1.35, as signoff
-  allows) and shows that gmin 1e-15 raises it more than five times.
+  at the state's levels, with every output checked against its function at
+  every reading, stepped over gmin as for the flip-flop. Every hot state
+  settles at 1e-15 and 1e-16. At the cold corner three states leak less
+  than gmin 1e-16 draws, and their readings fall to whole multiples of
+  6.9e-18 A, the supply current's resolution in double precision:
+
+  .. list-table:: nand2_1 leakage at the cold corner (pW)
+     :header-rows: 1
+
+     * - state
+       - 1e-15
+       - 1e-16
+       - 1e-17
+       - 1e-18
+       - 1e-19
+       - written
+     * - !A&B
+       - 0.00272
+       - 0.000477
+       - 0.000144
+       - 0.000144
+       -
+       - 0.000144 at 1e-18
+     * - !A&!B
+       - 0.00271
+       - 0.000389
+       - 0.0000777
+       - 0.0000666
+       - 0.0000555
+       - left out, never settled
+     * - A&!B
+       - 0.00665
+       - 0.000833
+       - 0.000167
+       - 0.000122
+       - 0.000122
+       - 0.000122 at 1e-19
+     * - A&B
+       - 0.795
+       - 0.791
+       -
+       -
+       -
+       - 0.791 at 1e-16
+
+  We stop at 1e-19 because there gmin's own current per node is far below
+  that resolution, so lower decades compare roundoff with roundoff.
+  signoff's reference stops at gmin 1e-15, where it reads A&!B at
+  0.00655 pW, so that state stands in ``signoff/pending`` as a tool row.
+  Test comb-4.5 stands in for it. It compares the written A&!B value with a
+  separate operating-point deck a decade of gmin below the one it was taken
+  at (within 5%), shows that gmin 1e-15 raises it more than five times, and
+  checks that A and B low is left out with readings that equal the
+  separate deck's at every gmin.
 
 ``make lib CELLS=sky130_fd_sc_hd__nand2_1`` put nand2_1 into ``lib/`` at
 both corners with 10 runs simulated and 35 s of ngspice, every other run
@@ -894,12 +951,14 @@ was 0.53 of the tolerance at the hot corner (setup of D falling at CLK
 Full build by cell
 ~~~~~~~~~~~~~~~~~~
 
-The full build runs one cell at a time, because it is long (dfxtp_1's took
-24,680 s of ngspice, 3662 s on 7 workers) and a new machine has no run
-cache. ``make lib CELLS="..."`` (``dicorel_write_lib -sigma full -cells
-...``) runs the full Monte Carlo of the named cells only. Without CELLS it
-runs it for every cell that carries LVF. The named cells' rows in
-``lib/dicorel_*.sigma.tsv`` are replaced and every other cell's rows are
+The full build runs one cell and one corner at a time, because it is long
+(dfxtp_1's took 24,680 s of ngspice, 3662 s on 7 workers, at both corners)
+and a new machine has no run cache. ``make lib CELLS="..." CORNERS="..."``
+(``dicorel_write_lib -sigma full -cells ... -full_corners ...``) runs the
+full Monte Carlo of the named cells at the named corners only, both
+corners when CORNERS is empty. Without CELLS it runs it for every cell at
+every corner where it carries LVF. The named cells' rows in the named
+corners' ``lib/dicorel_*.sigma.tsv`` are replaced and every other row is
 kept as read. The rows are sorted by cell and then by pin, related_pin,
 timing_type, table, index_1, index_2 and sigma_type, so a rebuild of one
 cell never moves the rows of another. The committed files were already in
@@ -945,9 +1004,14 @@ misses stay settled.
 
 ``make lib`` writes two kinds of report:
 
-- ``reports/lib_build/CELL.md`` for each named cell: the run, the
-  fingerprint of each corner, the runs of that cell with their ngspice
-  time, the mean checks, and the CI and seed-rule lines of that run;
+- ``reports/lib_build/CELL.md`` for each named cell: for each corner the
+  run that made its statistics, that run's wall time, workers, sample
+  decks, decks simulated, ngspice time and the fingerprint, then the mean
+  checks, the CI and seed-rule lines and the runs of the last build. The
+  corner figures come from ``lib/full_builds.tsv``, one row a cell and
+  corner, which a full build rewrites for its own cells and corners only.
+  Its wall time is that of the run's whole full Monte Carlo, and the row
+  names the corners that run covered;
 - ``reports/lib_build.md`` on every run: the build, a note that every
   built cell's nominal tables come from it, a table of every built cell
   with the run that made its statistics (from ``lib/fingerprints.tsv``) and
@@ -967,7 +1031,13 @@ The arguments are checked before any run:
    * - dicorel-917
      - a cell of the plan that is not built yet
    * - dicorel-919
-     - ``-cells`` without ``-sigma full``
+     - ``-cells`` or ``-full_corners`` without ``-sigma full``
+   * - dicorel-920
+     - ``-full_corners`` empty, or naming a corner that ``-corners``
+       leaves out
+   * - dicorel-918
+     - a named cell at a named corner where it is written but not listed
+       with LVF
 
 A named cell without LVF gets no full Monte Carlo, as every ``make lib``
 rebuilds its nominal tables anyway, so ``make lib CELLS=`` with such a cell
@@ -977,12 +1047,17 @@ again (build-2.4).
 Cells with LVF
 ~~~~~~~~~~~~~~
 
-``tcl/dicorel/config.tcl`` lists the cells that carry LVF in ``lvf_cells``,
-beside ``built_cells``. Today both hold dfxtp_1 alone. A cell can join the
+``tcl/dicorel/config.tcl`` lists the cells that carry LVF, and the corners
+where each carries it, in ``lvf_corners``, beside ``built_cells``. A
+corner joins the list when its full build lands. A cell can join the
 library with nominal tables ahead of its LVF (nand2_1 is planned that way).
 A built cell that is not listed is written with nominal tables only, and
 the cell table of ``reports/lib_build.md`` says so ("none, as the cell is
-not listed in dicorel::lvf_cells"). A listed cell with no rows in the
+not listed in dicorel::lvf_corners"), and so is a listed cell at a corner
+that is not listed. Every written cell and corner without LVF stands in
+``signoff/pending`` as ``plan:lvf:CELL/CORNER``, and ``make check-sigma``
+fails on a missing row, and on a row whose cell carries LVF there
+(build-8.1 to 8.3). A listed cell and corner with no rows in the
 statistics file stops the LVF writer with the cell's name (dicorel-1815).
 No listed cell can therefore enter the written library without its own
 full build. A listed cell that is not built stops every command (dicorel-5). Tests
@@ -1330,8 +1405,8 @@ Switching the mode after a timing update:
 - from ``normal`` to ``scalar`` prints nothing, and the next report gives
   the slack without sigma (``lvf-4.4``).
 
-Planted fault
-~~~~~~~~~~~~~
+Planted faults
+~~~~~~~~~~~~~~
 
 ``tests/faults/clamped_lookup.patch`` makes ``dicorel::table::lookup``
 return the nearest grid point instead of interpolating. The interpolation
@@ -1350,13 +1425,24 @@ entry runs it alone (``DICOREL_MATCH=paths-3.4``, 21 s). The path gate is
 not credited with this fault.
 
 ``tests/faults/early_into_late.patch`` makes the writer put the early hold
-sigma into the late table. Its ``[[fault]]`` entry rebuilds ``build/lib``
-with ``make`` and runs ``scripts/check_lvf.tcl -lib_dir build/lib``, which
-prints ``ocv_sigma read-back differs from`` on the patched copy, while the
-clean copy, whose ``build/lib`` carries dfxtp_1's committed LVF, passes.
-Test ``lvf-5.1`` applies the patch to a scratch copy with the fixture
-statistics, where the clean copy passes and the patched one fails on the
-late hold table.
+sigma into the late ``ocv_sigma`` table of every hold group. The statistics
+are committed in ``lib/*.sigma.tsv``, so ``make`` writes LVF into
+``build/lib`` for dfxtp_1 at both corners and for dfrtp_4 at hot. The
+``early_into_late`` entry rebuilds ``build/lib`` with ``make`` on the patched
+copy and runs ``bin/dicorel scripts/check_lvf.tcl -lib_dir build/lib``. This
+read-back check compares every written ``ocv_sigma`` table with the
+statistics it came from, and on the patched copy it prints
+``ocv_sigma read-back differs from``. Test ``lvf-5.1`` applies the patch to
+a scratch copy with the fixture statistics, where the clean copy passes and
+the patched one fails on the late hold table.
+
+``tests/faults/rise_fall_swap.patch`` makes the writer put the cell_rise
+sigma of dfrtp_4's CLK to Q arc into its ``ocv_sigma_cell_fall`` table and
+the cell_fall sigma into its ``ocv_sigma_cell_rise`` table. The
+``rise_fall_swap`` entry rebuilds ``build/lib`` with ``make`` and runs the
+same read-back check, which names the ``ocv_sigma_cell_fall early_and_late``
+table. The seed rule does not catch this fault. It judges fresh samples
+against ``lib/*.sigma.tsv``, and the swap leaves that file as it is.
 
 The fixture ``tests/cases/lvf/dicorel_tt_100C_1v80.sigma.tsv`` is written
 by ``generate.tcl`` in that folder on the grids of ``lib/``. Its sigmas

@@ -10,7 +10,8 @@ set assemble_jobs [dicorel::char::cell_jobs $assemble_context]
 # times 1e-17, so no two measures of the cell are equal. Bracket ends are
 # whole ps at 1000 n + m, and each hi follows its lo, so every bracket is
 # closed. Charge and supply current are drawn from their sources, so those
-# are negative, and Q holds the level of its leakage state.
+# are negative, and Q holds the level of its leakage state at every
+# reading (state times 100 plus the gmin's place).
 proc synthetic_value {job number place name vdd} {
   set value [expr {(1000*$number + $place)*1e-17}]
   switch -glob -- $name {
@@ -21,7 +22,7 @@ proc synthetic_value {job number place name vdd} {
       return [expr {-$value}]
     }
     q_* {
-      set state [string range $name 2 end]
+      set state [expr {[string range $name 2 end]/100}]
       return [expr {[lindex [dict get $job q_levels] [expr {$state - 1}]]*$vdd}]
     }
   }

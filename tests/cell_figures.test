@@ -87,10 +87,14 @@ test figure-2.2 {a netlist with no inner node, an odd node name or no devices fa
 test figure-2.3 {Q 1 mV inside 10% of VDD from its level passes, 1 mV outside fails} -body {
   set context [dict create vdd 1.8 header [dict create leakage_power_unit 1nW] kit_file nokit.lib]
   set job [dict create name leak states {!CLK&!D&Q !CLK&!D&!Q} q_levels {1 0}]
-  list [error_code {dicorel::char::leakage $context $job {supply_current_1 -1e-10 q_1 1.621 supply_current_2 -1e-10 q_2 0.179}}] \
-    [error_code {dicorel::char::leakage $context $job {supply_current_1 -1e-10 q_1 1.619 supply_current_2 -1e-10 q_2 0}}] \
-    [error_code {dicorel::char::leakage $context $job {supply_current_1 -1e-10 q_1 1.8 supply_current_2 -1e-10 q_2 0.181}}]
-} -result {ok 654 654}
+  set results {}
+  foreach {one two} {1.621 0.179 1.619 0 1.8 0.181} {
+    lappend results [dict merge [leakage_readings 1 {1e-10 1e-10} [list q $one]] [leakage_readings 2 {1e-10 1e-10} [list q $two]]]
+  }
+  # Q off its level at the second gmin only
+  lappend results [dict merge [leakage_readings 1 {1e-10 1e-10} {q 1.8}] [leakage_readings 2 {1e-10 1e-10} {q 0}] {q_202 0.181}]
+  lmap result $results {error_code {dicorel::char::leakage $context $job $result}}
+} -result {ok 654 654 654}
 
 # The tests below run ngspice at the hot corner, and their runs are cached with the build's.
 set figure_context [dicorel::char::cell_context [dicorel::char::context hot] sky130_fd_sc_hd__dfxtp_1]

@@ -116,7 +116,7 @@ proc synthetic_ctx {vdd unit} {
 
 test char-3.1 {leakage is supply current times VDD in the header's unit} -body {
   set job [dict create name leak states {{CLK&D&Q} {!CLK&!D&!Q}} q_levels {1 0}]
-  set results [dict create supply_current_1 -1e-9 q_1 1.8 supply_current_2 -2e-12 q_2 0.001]
+  set results [dict merge [leakage_readings 1 {1e-9 1e-9} {q 1.8}] [leakage_readings 2 {2.1e-12 2e-12} {q 0.001}]]
   set out {}
   foreach state [dicorel::char::leakage [synthetic_ctx 1.8 1nW] $job $results] {
     lappend out [format %.6g [dict get $state value]]
@@ -126,10 +126,57 @@ test char-3.1 {leakage is supply current times VDD in the header's unit} -body {
 
 test char-3.2 {leakage whose Q did not hold, or whose current is not drawn, fails} -body {
   set job [dict create name leak states {CLK&D&Q} q_levels 1]
-  list [error_code {dicorel::char::leakage [synthetic_ctx 1.8 1nW] $job {supply_current_1 -1e-9 q_1 0.5}}] \
-    [error_code {dicorel::char::leakage [synthetic_ctx 1.8 1nW] $job {supply_current_1 1e-9 q_1 1.8}}] \
-    [error_code {dicorel::char::leakage [synthetic_ctx 1.8 1mJ] $job {supply_current_1 -1e-9 q_1 1.8}}]
-} -result {654 655 653}
+  list [error_code {dicorel::char::leakage [synthetic_ctx 1.8 1nW] $job [leakage_readings 1 {1e-9 1e-9} {q 0.5}]}] \
+    [error_code {dicorel::char::leakage [synthetic_ctx 1.8 1nW] $job [leakage_readings 1 {1e-9 -1e-9} {q 1.8}]}] \
+    [error_code {dicorel::char::leakage [synthetic_ctx 1.8 1mJ] $job [leakage_readings 1 {1e-9 1e-9} {q 1.8}]}] \
+    [error_code {dicorel::char::leakage [synthetic_ctx 1.8 1nW] $job [leakage_readings 1 {1e-9} {q 1.8}]}]
+} -result {654 655 653 658}
+
+# GMIN STEPS
+test char-3.4 {a reading that moves 6% over a decade of gmin is not written there, one that moves 4% is} -body {
+  list [dicorel::char::settled_reading {1.06e-12 1e-12 1e-12}] [dicorel::char::settled_reading {1.04e-12 1e-12}] \
+    [dicorel::char::settled_reading {0.94e-12 1e-12 1e-12}] [dicorel::char::settled_reading {0.96e-12 1e-12}]
+} -result {{settled 1 current 1e-12 gmin 1e-17} {settled 1 current 1e-12 gmin 1e-16} {settled 1 current 1e-12 gmin 1e-17} {settled 1 current 1e-12 gmin 1e-16}}
+
+test char-3.5 {a state that never settles within the count is left out with its readings and listed by name} -setup {
+  set saved $dicorel::char::unsettled_leakage
+  set dicorel::char::unsettled_leakage {}
+} -body {
+  set job [dict create name leak states {CLK&D&Q !CLK&!D&!Q} q_levels {1 0}]
+  set results [dict merge [leakage_readings 1 {2e-12 1.5e-12 1.2e-12 1e-12 0.9e-12} {q 1.8}] \
+                 [leakage_readings 2 {1.02e-12 1e-12} {q 0}]]
+  set context [dict merge [synthetic_ctx 1.8 1nW] {corner cold cell standin_flop}]
+  set states [dicorel::char::leakage $context $job $results]
+  lassign [dicorel::char::written_leakage $context $states] written mean
+  set rows [dicorel::char::leakage_rows $dicorel::char::unsettled_leakage]
+  list [dict get [lindex $states 0] settled] $written [format %.4g $mean] $rows
+} -cleanup {
+  set dicorel::char::unsettled_leakage $saved
+} -result [list 0 {{when !CLK&!D&!Q value 0.0018}} 0.0018 \
+             [dict create {leakage:cold/standin_flop/CLK&D&Q} "left out: its reading never settled within 5% over a decade of gmin (in nW, 0.0036 at 1e-15, 0.0027 at 1e-16, 0.00216 at 1e-17, 0.0018 at 1e-18, 0.00162 at 1e-19)"]]
+
+test char-3.6 {readings cut short without agreeing, going on past an agreeing pair, or a cell with no settled state fail} -body {
+  set context [dict merge [synthetic_ctx 1.8 1nW] {corner cold cell standin_flop}]
+  set unsettled [dict create when CLK&D&Q readings {1 2} gmins {1e-15 1e-16} settled 0]
+  list [error_code {dicorel::char::settled_reading {2e-12 1e-12 0.5e-12}}] \
+    [error_code {dicorel::char::settled_reading {1e-12 1e-12 1e-12}}] \
+    [error_code {dicorel::char::settled_reading {6e-12 5e-12 4e-12 3e-12 2e-12 1e-12}}] \
+    [error_code {dicorel::char::written_leakage $context [list $unsettled]}]
+} -result {658 658 658 659}
+
+test char-3.7 {leakage rows listed as built pass, and a missing, changed or extra row is named} -body {
+  set path [file join [test_build_dir char/leakage_rows] pending]
+  set rows [dict create leakage:cold/a/X "left out: r1" leakage:cold/b/Y "left out: r2"]
+  dicorel::write_file $path "plan:x  not built\n[format %-40s leakage:cold/a/X] left out: r1\nleakage:cold/b/Y  left out: r2\n"
+  set same [dicorel::char::leakage_row_problems $path $rows]
+  set missing [dicorel::char::leakage_row_problems $path [dict merge $rows {leakage:cold/c/Z {left out: r3}}]]
+  set changed [dicorel::char::leakage_row_problems $path [dict replace $rows leakage:cold/b/Y "left out: r9"]]
+  set extra [dicorel::char::leakage_row_problems $path [dict remove $rows leakage:cold/a/X]]
+  dicorel::write_file $path "leakage:cold/a/X\n"
+  list $same [llength $missing] [string match "leakage:cold/c/Z: *" [lindex $missing 0]] [llength $changed] \
+    [string match "leakage:cold/a/X is listed, but the state now settles*" [lindex $extra 0]] \
+    [error_code {dicorel::char::leakage_row_problems $path $rows}]
+} -result {{} 1 1 1 1 1817}
 
 test char-3.3 {capacitance is charge over swing, rise and fall apart} -body {
   set c [dicorel::char::capacitance [synthetic_ctx 1.8 1nW] {name cap} {rise_charge -3.6e-15 fall_charge 4.5e-15}]

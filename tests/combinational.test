@@ -140,14 +140,13 @@ test comb-4.3 {leakage of each state is supply current times VDD, and an output 
   set job [dicorel::char::static_leakage_job $comb_ctx]
   set results [dict create]
   foreach n {1 2 3 4} y {1.8 1.8 0.0 1.8} {
-    dict set results supply_current_$n [expr {-1e-12*$n}]
-    dict set results out_y_$n $y
+    set results [dict merge $results [leakage_readings $n [list [expr {1e-12*$n}] [expr {1e-12*$n}]] [list out_y $y]]]
   }
   set values [lmap state [dicorel::char::static_leakage $comb_ctx $job $results] {format %.4g [dict get $state value]}]
-  dict set results out_y_3 1.8
+  dict set results out_y_302 1.8
   set wrong [error_code {dicorel::char::static_leakage $comb_ctx $job $results}]
-  dict set results out_y_3 0.0
-  dict set results supply_current_2 1e-12
+  dict set results out_y_302 0.0
+  dict set results supply_current_202 1e-12
   list $values $wrong [error_code {dicorel::char::static_leakage $comb_ctx $job $results}]
 } -result {{0.0018 0.0036 0.0054 0.0072} 654 655}
 
@@ -155,32 +154,42 @@ test comb-4.3 {leakage of each state is supply current times VDD, and an output 
 test comb-4.4 {the leakage deck holds each state, and both inputs low leak least} -body {
   set job [dict replace [dicorel::char::static_leakage_job $comb_ctx] name test/comb/leakage]
   set states [dicorel::char::static_leakage $comb_ctx $job [dict get [dicorel::run::batch [list $job]] test/comb/leakage]]
-  dict get [lindex [lsort -real -index 3 $states] 0] when
+  set at_deck_gmin [lmap state $states {list [dict get $state when] [lindex [dict get $state readings] 1]}]
+  lindex [lsort -real -index 1 $at_deck_gmin] 0 0
 } -result {!A&!B}
 
-# A deck of our own for one state, outside the characteriser, at the
-# characteriser's gmin and at signoff's lowest
-proc comb_leakage_op {gmin} {
+# A deck of our own for one state, outside the characteriser, with B low
+# and A at the given level
+proc comb_leakage_op {gmin {a_level 0}} {
   set ctx [dicorel::char::cell_context [dicorel::char::context cold] $::comb_cell]
-  set deck [string map [list MODELS [dict get $ctx models] NETLIST [dict get $ctx netlist] GMIN $gmin] \
+  set deck [string map [list MODELS [dict get $ctx models] NETLIST [dict get $ctx netlist] GMIN $gmin ALEVEL $a_level] \
               [dicorel::read_file [file join $::cases combinational nand2_leakage_op.sp]]]
-  set name test/comb/leakage_op_$gmin
+  set name test/comb/leakage_op_${a_level}_$gmin
   set results [dicorel::run::batch [list [dict create name $name deck $deck section ss expect supply]]]
   expr {[lindex [dict get $results $name supply] end]*1.6*1e12}
 }
 
-test comb-4.5 {cold leakage with both inputs low equals a separate deck at the same gmin within 1.35, and gmin sets it} -body {
+# signoff judges A&!B at cold and cannot resolve it, so this stands in
+test comb-4.5 {cold A&!B leakage equals a separate deck a decade of gmin below its own within 5%, signoff's lowest gmin is 5 times it, and !A&!B never settles and is left out} -body {
   set ctx [dicorel::char::cell_context [dicorel::char::context cold] $comb_cell]
   set job [dict replace [dicorel::char::static_leakage_job $ctx] name test/comb/leakage_cold]
-  set ours ""
-  foreach state [dicorel::char::static_leakage $ctx $job [dict get [dicorel::run::batch [list $job]] test/comb/leakage_cold]] {
-    if {[dict get $state when] eq "!A&!B"} {
-      set ours [expr {[dict get $state value]*1e3}]
-    }
+  set states [dicorel::char::static_leakage $ctx $job [dict get [dicorel::run::batch [list $job]] test/comb/leakage_cold]]
+  set saved $dicorel::char::unsettled_leakage
+  lassign [dicorel::char::written_leakage $ctx $states] written
+  set dicorel::char::unsettled_leakage $saved
+  foreach state $states {
+    dict set by_when [dict get $state when] $state
   }
-  set separate [comb_leakage_op 1e-16]
-  list [expr {max($ours, $separate)/min($ours, $separate) <= 1.35}] [expr {[comb_leakage_op 1e-15] > 5*$separate}]
-} -result {1 1}
+  set ours [expr {[dict get $by_when A&!B value]*1e3}]
+  set below [format %g [expr {[dict get $by_when A&!B gmin]/10}]]
+  set separate [comb_leakage_op $below 1.6]
+  set left [dict get $by_when !A&!B]
+  set same_readings [lmap gmin [dict get $left gmins] reading [dict get $left readings] {
+    expr {abs($reading*1e3 - [comb_leakage_op $gmin 0]) <= 1e-3*$reading*1e3}
+  }]
+  list [expr {abs($ours - $separate) <= 0.05*$separate}] [expr {[comb_leakage_op 1e-15 1.6] > 5*$separate}] \
+    [dict get $left settled] [lsort -unique $same_readings] [lsort [lmap state $written {dict get $state when}]]
+} -result {1 1 0 1 {!A&B A&!B A&B}}
 
 # ngspice 45 stops with "Timestep too small" where a 1.5 ns input ramp of
 # nand2_1 leaves its long flat stretch, at 0.5 fF and the hot corner, when

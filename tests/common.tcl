@@ -31,3 +31,19 @@ proc listed_miss_run {name reason script expected} {
   }
   lappend ::listed_misses [list $name "ran: $reason; $outcome"]
 }
+
+# Leakage results of state n read at the first gmins, one a current in
+# amperes drawn from the supply, with each output's voltage
+proc leakage_readings {n currents outputs} {
+  set results [dict create]
+  set g 0
+  foreach current $currents {
+    incr g
+    set reading [expr {100*$n + $g}]
+    dict set results supply_current_$reading [expr {-$current}]
+    dict for {name volts} $outputs {
+      dict set results ${name}_$reading $volts
+    }
+  }
+  return $results
+}

@@ -260,3 +260,24 @@ test perpath-5.2 {the capture clock deck of the direct latch loads the inverter'
   set sta_ps [expr {([dict get [lindex $points end] time] - [dict get [lindex $points 0] time])*1000.0}]
   lappend out [expr {abs([lindex [dict get $values arrival] end]*1e12 - $sta_ps) < 0.15*$sta_ps}] [expr {$sta_ps > 10}]
 } -result {1 1 1 1 1}
+
+################################################################
+# REPORT
+
+test perpath-6.1 {each corner's table heading names its kit corner's Liberty, kit before ours} -body {
+  set rows {}
+  foreach {corner which} {hot kit hot ours cold kit} {
+    lappend rows [dicorel::perpath::row [setup_path 0 0.3 0.3] worst $corner $which {} \
+                    [capture_case setup rise_constraint] {483.5 0.3} {163.8 0.3}]
+  }
+  regexp -all -inline -line {^## (?:hot|cold), .*$} [dicorel::perpath::report_text $rows {} "make case"]
+} -result {{## hot, sky130_fd_sc_hd__tt_100C_1v80 (kit)} {## hot, dicorel_tt_100C_1v80 (ours, with the kit's for the rest)} {## cold, sky130_fd_sc_hd__ss_n40C_1v60 (kit)}}
+
+test perpath-6.2 {the heading follows the kit corner of dicorel::corners} -setup {
+  set saved $dicorel::corners
+  dict set dicorel::corners hot kit ff_n40C_1v95
+} -body {
+  list [dicorel::perpath::heading hot kit] [dicorel::perpath::heading hot ours]
+} -cleanup {
+  set dicorel::corners $saved
+} -result {{hot, sky130_fd_sc_hd__ff_n40C_1v95 (kit)} {hot, dicorel_ff_n40C_1v95 (ours, with the kit's for the rest)}}

@@ -69,6 +69,30 @@ test second-1.5 {a search that does not close, or prints a bracket that is not a
     [error_code {dicorel::second::search_result $job [dict replace $closed pass_1 nan] 1}]
 } -result {{0.174 14} {-0.118 13} 1907 1907 1908 1908 1911 1911}
 
+# Rows at the hot reference point, a clock slew of 0.01 ns and a data slew
+# of 0.5 ns, among rows at other slews. One clock slew lies 2e-11 ns off,
+# twice the reader's match of 1e-9 of the slew.
+proc second_row {side clock_slew data_slew value n} {
+  dict create pin D related_pin CLK timing_type setup_rising table rise_constraint sigma_type $side \
+    index_1 $clock_slew index_2 $data_slew value $value n $n
+}
+
+test second-1.6 {committed early and late come from the rows at the point's slews, whether these come first or last} -body {
+  set committed [dicorel::char::committed_cell [file join $dicorel::root lib dicorel_tt_100C_1v80.lib] sky130_fd_sc_hd__dfxtp_1]
+  set point {clock_slew 0.01 data_slew 0.5 load 0.0005 row 1 column 2}
+  set wanted [list [second_row early 0.01 0.5 0.0111 11] [second_row late 0.01 0.5 0.0122 12]]
+  set others {}
+  set count 0
+  foreach {clock_slew data_slew} {0.01000000002 0.5 0.5 0.5 1.5 0.5 0.01 0.01 0.01 1.5} {
+    incr count
+    lappend others [second_row early $clock_slew $data_slew 0.0${count}211 2$count] \
+      [second_row late $clock_slew $data_slew 0.0${count}222 3$count]
+  }
+  lmap rows [list [concat $wanted $others] [concat $others $wanted]] {
+    dict values [dicorel::second::committed $committed $rows {CLK D Q} setup_rising rise_constraint $point]
+  }
+} -result {{0.174 0.0111 11 0.0122 12} {0.174 0.0111 11 0.0122 12}}
+
 ################################################################
 # SEARCHES AND DECK
 
@@ -105,6 +129,24 @@ test second-2.4 {-tables wants known pairs, each once} -body {
     [error_code {dicorel::second::check_tables {hold_rising cell_rise}}] \
     [error_code {dicorel::second::check_tables {setup_rising fall_constraint hold_rising rise_constraint}}]
 } -result {1903 1903 1903 1903 ok}
+
+# At the kit's ramp share of 0.59999999 the step of 5 ps plus a thousandth
+# of the ramps reaches 10 ps where the slews add to 3 ns. The kit's slowest
+# constraint point, 1.5 ns on both pins, lies just past that; 5 ns lies
+# beyond the kit's index.
+test second-2.5 {the time step is 5 ps plus a thousandth of the ramps, at most 10 ps} -body {
+  set share [dict get $second_ctx ramp_share]
+  set slow [lmap {clock_slew data_slew} {5 5 1.5 1.5} {
+    set step [dict get [dicorel::second::schedule $clock_slew $data_slew $share] time_step]
+    list [format %.6g [expr {$step*1e12}]] [expr {$step <= 10e-12}]
+  }]
+  set fast [lmap {clock_slew data_slew} {0.01 0.5 1.5 1.49} {
+    set step [dict get [dicorel::second::schedule $clock_slew $data_slew $share] time_step]
+    set ramps [expr {($clock_slew + $data_slew)*1e-9/$share}]
+    list [format %.6g [expr {$step*1e12}]] [expr {abs($step - (5e-12 + $ramps/1000)) <= 1e-9*$step}]
+  }]
+  list $slow $fast
+} -result {{{10 1} {10 1}} {{5.85 1} {9.98333 1}}}
 
 ################################################################
 # REAL RUN
@@ -169,3 +211,26 @@ test second-3.2 {the deck at nominal models gives the committed setup and hold v
   }
   set out
 } -result {174 174 -118 -118}
+
+################################################################
+# CONSOLE LINE
+
+# corner_run stands in for the run, so the line is built from fixed
+# verdicts and nothing is simulated.
+test second-4.1 {the console line puts each side's sigma, n, interval and seed rule in its own place} -setup {
+  set second_progress $dicorel::run::progress
+  rename dicorel::second::corner_run ::second_corner_run
+  proc dicorel::second::corner_run {corner searches samples lib_dir} {
+    set verdict {timing_type setup_rising table rise_constraint mean 0.171 nominal 0.17 mean_pass 1
+                 early 0.0644205 early_n 3 early_low 0.0101834 early_high 0.122921 early_pass 1
+                 late 0.0751665 late_n 5 late_low 0.0119337 late_high 0.144048 late_pass 0 pass 0}
+    return [list [list $verdict] {} {seconds {} cached 0} {} {}]
+  }
+} -body {
+  llength [dicorel_second_constraint -corner hot]
+} -cleanup {
+  rename dicorel::second::corner_run {}
+  rename ::second_corner_run dicorel::second::corner_run
+  set dicorel::run::progress $second_progress
+} -result 1 -output "hot setup_rising rise_constraint: mean 171.00 ps against 170 ps (pass),\
+  early 64.4205 ps n 3 in 10.1834 to 122.921 (pass), late 75.1665 ps n 5 in 11.9337 to 144.048 (miss)\n\n"

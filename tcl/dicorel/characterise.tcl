@@ -319,14 +319,9 @@ proc dicorel::char::combinational_result {ctx jobs results} {
     lappend pins $entry
   }
   set job [dict get $by_name leakage]
-  set leakage [static_leakage $ctx $job [dict get $results [dict get $job name]]]
-  set total 0.0
-  foreach state $leakage {
-    set total [expr {$total + [dict get $state value]}]
-  }
+  lassign [written_leakage $ctx [static_leakage $ctx $job [dict get $results [dict get $job name]]]] leakage mean
   return [dict create name [dict get $ctx cell] area [dict get $view area] \
-            pg_pins [dict get $view pg_pins] pins $pins leakage $leakage \
-            cell_leakage_power [expr {$total/[llength $leakage]}]]
+            pg_pins [dict get $view pg_pins] pins $pins leakage $leakage cell_leakage_power $mean]
 }
 
 proc dicorel::char::cell_result {ctx jobs results} {
@@ -419,15 +414,10 @@ proc dicorel::char::cell_result {ctx jobs results} {
   }
 
   lassign [apply $get leakage] job res
-  set leakage [leakage $ctx $job $res]
-  set total 0.0
-  foreach state $leakage {
-    set total [expr {$total + [dict get $state value]}]
-  }
+  lassign [written_leakage $ctx [leakage $ctx $job $res]] leakage mean
 
   set cell [dict create name [dict get $ctx cell] area [dict get $view area] \
-              pg_pins [dict get $view pg_pins] pins $pins leakage $leakage \
-              cell_leakage_power [expr {$total/[llength $leakage]}]]
+              pg_pins [dict get $view pg_pins] pins $pins leakage $leakage cell_leakage_power $mean]
   if {[dict exists $view ff]} {
     dict set cell ff [dict get $view ff]
   }
@@ -439,6 +429,8 @@ proc dicorel::char::cell_result {ctx jobs results} {
 
 # One Liberty file a corner
 proc dicorel::char::build_library {corners cells out_dir {committed_dir ""} {note ""} {sigma ""}} {
+  variable unsettled_leakage
+  set unsettled_leakage {}
   set all_jobs {}
   set plan {}
   foreach corner $corners {

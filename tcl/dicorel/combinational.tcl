@@ -127,17 +127,16 @@ proc dicorel::char::static_leakage_job {ctx} {
     lappend alters "  let value = levels_$node\[k\]" "  alterparam level_$node = \$&value"
   }
   set lets {}
-  set printed {}
   set expect {}
-  for {set n 1} {$n <= [llength $states]} {incr n} {
-    lappend expect supply_current_$n
+  foreach reading [reading_indices [llength $states] 1 2] {
+    lappend expect supply_current_$reading
     foreach out $outputs {
-      lappend expect out_[string tolower $out]_$n
+      lappend expect out_[string tolower $out]_$reading
     }
   }
   foreach out $outputs {
     set node [string tolower $out]
-    lappend lets "  let out_${node}_\$&n = v($node)" "  print out_${node}_\$&n"
+    lappend lets "    let out_${node}_\$&reading = v($node)" "    print out_${node}_\$&reading"
   }
   set params [dict create \
     cell [dict get $ctx cell] corner [dict get $ctx corner] \
@@ -145,7 +144,7 @@ proc dicorel::char::static_leakage_job {ctx} {
     temp [dict get $ctx temp] vdd [dict get $ctx vdd] pins [dict get $ctx pins] \
     level_params [join $params " "] input_sources [join $sources \n] \
     level_vectors [join $vectors \n] level_alters [join $alters \n] output_lets [join $lets \n] \
-    count [llength $states]]
+    count [llength $states] gmins [join $dicorel::char::leakage_gmins " "] agreement $dicorel::char::leakage_agreement]
   return [dict create name [job_name $ctx leakage] \
             deck [dicorel::deck::expand static_leakage $params] \
             section [dict get $ctx section] expect $expect states $states inputs $inputs outputs $outputs]
@@ -161,9 +160,12 @@ proc dicorel::char::static_leakage {ctx job results} {
     set levels [state_levels $when [dict get $job inputs]]
     foreach pin [dict get $job outputs] {
       set expected [dicorel::paths::evaluate [dict get $ctx view functions $pin] $levels "[dict get $ctx cell] pin $pin"]
-      set volts [lindex [dict get $results out_[string tolower $pin]_$n] end]
-      if {abs($volts - $expected*$vdd) > 0.1*$vdd} {
-        dicorel::fail 654 "[dict get $job name]: state '$when' did not hold $pin at $expected ($pin = $volts V)"
+      foreach reading [reading_indices $n $n] gmin $dicorel::char::leakage_gmins {
+        if {![dict exists $results out_[string tolower $pin]_$reading]} { break }
+        set volts [lindex [dict get $results out_[string tolower $pin]_$reading] end]
+        if {abs($volts - $expected*$vdd) > 0.1*$vdd} {
+          dicorel::fail 654 "[dict get $job name]: state '$when' did not hold $pin at $expected at gmin $gmin ($pin = $volts V)"
+        }
       }
     }
     lappend out [state_power $ctx $job $results $n $when]

@@ -106,6 +106,20 @@ proc dicorel_write_lib {args} {
   set cells $dicorel::built_cells
   set written [dicorel::char::build_library $corners $cells $keys(-out_dir) $committed $note]
   set stats $dicorel::run::last_stats
+
+  # LEAKAGE STATES LEFT OUT
+  set leakage_rows [dicorel::char::leakage_rows $dicorel::char::unsettled_leakage]
+  if {$mode eq "full"} {
+    dicorel::write_file $pending [dicorel::montecarlo::pending_with $pending $leakage_rows leakage]
+  } else {
+    set problems [dicorel::char::leakage_row_problems $pending $leakage_rows]
+    if {$problems ne ""} {
+      dicorel::fail 922 "dicorel_write_lib: leakage states left out differ from signoff/pending:\n[join $problems \n]"
+    }
+  }
+  dict for {key reason} $leakage_rows {
+    puts "leakage: $key $reason"
+  }
   set statistics_dir [file join $dicorel::root lib]
   set full_seconds 0
   if {$mode eq "full"} {

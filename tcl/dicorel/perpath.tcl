@@ -654,6 +654,15 @@ proc dicorel::perpath::path_name {row} {
   return "[dict get $row startpoint] to [dict get $row endpoint] [dict get $row endpoint_edge]"
 }
 
+# Corner and Liberty heading
+proc dicorel::perpath::heading {corner which} {
+  set kit ${dicorel::library}__[dicorel::corner $corner kit]
+  if {$which eq "kit"} {
+    return "$corner, $kit (kit)"
+  }
+  return "$corner, [dicorel::writer::library_name [dict create library $kit]] (ours, with the kit's for the rest)"
+}
+
 proc dicorel::perpath::report_text {rows notes command} {
   variable gate_pct
   set text "# Per-path results\n\n"
@@ -682,7 +691,7 @@ proc dicorel::perpath::report_text {rows notes command} {
     foreach which {kit ours} {
       set members [ordered $rows $corner $which]
       if {[llength $members] == 0} { continue }
-      append text "\n## $corner, [expr {$which eq "kit" ? "kit's Liberty" : "our Liberty with the kit's for the rest"}]\n\n"
+      append text "\n## [heading $corner $which]\n\n"
       append text "| check | launch | startpoint | endpoint | chosen as | STA arrival | STA required | STA slack | ngspice arrival | ngspice required | ngspice slack | STA delay | ngspice delay | error (%) | error (ps) |\n"
       append text "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
       foreach row $members {

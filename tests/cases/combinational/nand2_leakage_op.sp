@@ -1,4 +1,4 @@
-* nand2_1 supply current with A and B low, cold, one operating point
+* nand2_1 supply current with A at ALEVEL V and B low, cold, one operating point
 
 .include MODELS
 .include NETLIST
@@ -7,7 +7,7 @@
 
 VVPWR vpwr 0 1.6
 VVGND vgnd 0 0
-VA a 0 0
+VA a 0 ALEVEL
 VB b 0 0
 X1 a b vgnd vgnd vpwr vpwr y sky130_fd_sc_hd__nand2_1
 

@@ -57,18 +57,24 @@ also checks every written sigma table against those statistics
 (`make check-lvf`) and runs the CI Monte Carlo against them
 (`make check-sigma`).
 
-The full Monte Carlo runs outside CI, one cell at a time, because it is
-long (about an hour on 7 workers for dfxtp_1 from an empty run cache):
+The full Monte Carlo runs outside CI, one cell and one corner at a time,
+because it is long (about an hour on 7 workers for dfxtp_1 at both corners
+from an empty run cache):
 
 ```
-make lib CELLS=sky130_fd_sc_hd__dfxtp_1
+make lib CELLS=sky130_fd_sc_hd__dfxtp_1 CORNERS=hot
 ```
 
-This replaces the cell's rows in `lib/*.sigma.tsv` and its fingerprint in
-`lib/fingerprints.tsv`, and writes its report to
-`reports/lib_build/sky130_fd_sc_hd__dfxtp_1.md`. Rows of other cells are
-kept as they are, and the files stay sorted by cell. Without CELLS,
-`make lib` runs the full Monte Carlo for every cell with LVF. A cell
+This replaces the cell's rows in that corner's `lib/*.sigma.tsv`, its
+fingerprint in `lib/fingerprints.tsv` and its row in `lib/full_builds.tsv`
+(run, wall time, workers, sample decks and ngspice time), and writes its
+report to `reports/lib_build/sky130_fd_sc_hd__dfxtp_1.md`. Every other row
+is kept as it is, and the files stay sorted by cell. Without CORNERS the
+named cells run at both corners, and without CELLS every cell runs at every
+corner where it carries LVF. `tcl/dicorel/config.tcl` lists those corners
+(`lvf_corners`). A corner must be listed there before its full build, and
+every written cell and corner without LVF stands in `signoff/pending` as
+`plan:lvf:CELL/CORNER`. A cell
 without LVF, such as nand2_1, can be named too: `make lib
 CELLS=sky130_fd_sc_hd__nand2_1` rebuilds the library and runs no cell's
 full Monte Carlo.

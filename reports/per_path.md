@@ -34,7 +34,7 @@ our cells, which the path gate holds to 10%. Times are in ns.
 | cold | ours | fall | setup | 3 | 9.45 | 70.8 | u_direct_latch to u_direct_capture/D rise |
 | cold | ours | fall | hold | 3 | 10.40 | 77.4 | u_latch to u_latch_capture/D rise |
 
-## hot, kit's Liberty
+## hot, sky130_fd_sc_hd__tt_100C_1v80 (kit)
 
 | check | launch | startpoint | endpoint | chosen as | STA arrival | STA required | STA slack | ngspice arrival | ngspice required | ngspice slack | STA delay | ngspice delay | error (%) | error (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -53,7 +53,7 @@ our cells, which the path gate holds to 10%. Times are in ns.
 | hold | fall | u_direct_latch | u_direct_capture/D fall | direct | 2.8489 | 0.0519 | 2.7970 | 2.8682 | 0.0498 | 2.8183 | 0.3489 | 0.3682 | -5.23 | -19.3 |
 | hold | fall | u_latch | u_latch_capture/D rise | worst | 2.8788 | -0.1137 | 2.9924 | 2.8869 | -0.1135 | 3.0004 | 0.3788 | 0.3869 | -2.08 | -8.1 |
 
-## hot, our Liberty with the kit's for the rest
+## hot, dicorel_tt_100C_1v80 (ours, with the kit's for the rest)
 
 | check | launch | startpoint | endpoint | chosen as | STA arrival | STA required | STA slack | ngspice arrival | ngspice required | ngspice slack | STA delay | ngspice delay | error (%) | error (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -112,7 +112,7 @@ our cells, which the path gate holds to 10%. Times are in ns.
 | hold | fall | u_direct_latch | u_direct_capture/D rise | direct | 2.8766 | 0.0765 | 2.8001 | 2.8902 | 0.0741 | 2.8161 | 0.3766 | 0.3902 | -3.48 | -13.6 |
 | hold | fall | u_latch | u_latch_capture/D rise | worst | 2.8772 | -0.1128 | 2.9900 | 2.8869 | -0.1131 | 3.0000 | 0.3772 | 0.3869 | -2.50 | -9.7 |
 
-## cold, kit's Liberty
+## cold, sky130_fd_sc_hd__ss_n40C_1v60 (kit)
 
 | check | launch | startpoint | endpoint | chosen as | STA arrival | STA required | STA slack | ngspice arrival | ngspice required | ngspice slack | STA delay | ngspice delay | error (%) | error (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -131,7 +131,7 @@ our cells, which the path gate holds to 10%. Times are in ns.
 | hold | fall | u_direct_latch | u_direct_capture/D rise | direct | 3.3224 | 0.1577 | 3.1647 | 3.2496 | 0.1249 | 3.1247 | 0.8224 | 0.7496 | 9.72 | 72.8 |
 | hold | fall | u_latch | u_latch_capture/D rise | worst | 3.3248 | -0.2045 | 3.5293 | 3.2441 | -0.2016 | 3.4457 | 0.8248 | 0.7441 | 10.85 | 80.7 |
 
-## cold, our Liberty with the kit's for the rest
+## cold, dicorel_ss_n40C_1v60 (ours, with the kit's for the rest)
 
 | check | launch | startpoint | endpoint | chosen as | STA arrival | STA required | STA slack | ngspice arrival | ngspice required | ngspice slack | STA delay | ngspice delay | error (%) | error (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -212,7 +212,7 @@ findings and fail nothing.
 
 ## Decks
 
-- hot: 28 path decks and 7 capture clock decks, 0 simulated in this run with 0 s of ngspice, 35 taken from the cache
+- hot: 28 path decks and 7 capture clock decks, 33 simulated in this run with 339 s of ngspice, 2 taken from the cache
 - hot: arrival less the sum of its stage delays, worst over the path decks: 0.0001 ps
-- cold: 20 path decks and 7 capture clock decks, 0 simulated in this run with 0 s of ngspice, 27 taken from the cache
+- cold: 20 path decks and 7 capture clock decks, 27 simulated in this run with 254 s of ngspice, 0 taken from the cache
 - cold: arrival less the sum of its stage delays, worst over the path decks: 0.0003 ps
