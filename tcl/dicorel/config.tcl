@@ -181,6 +181,30 @@ proc dicorel::read_file {path} {
   return $text
 }
 
+# Rows of a tab-separated file under a fixed header, each as its line
+# number and a dict by column
+proc dicorel::tsv_records {text path columns header_code row_code} {
+  set lines [split [string trimright $text \n] \n]
+  if {[lindex $lines 0] ne [join $columns \t]} {
+    dicorel::fail $header_code "$path line 1: columns are not [join $columns {, }]"
+  }
+  set out {}
+  set number 1
+  foreach line [lrange $lines 1 end] {
+    incr number
+    set fields [split $line \t]
+    if {[llength $fields] != [llength $columns]} {
+      dicorel::fail $row_code "$path line $number has [llength $fields] fields where the columns need [llength $columns]"
+    }
+    set record [dict create]
+    foreach column $columns value $fields {
+      dict set record $column $value
+    }
+    lappend out $number $record
+  }
+  return $out
+}
+
 # Written under a temporary name and renamed, so a killed run leaves no part file.
 proc dicorel::write_file {path text} {
   file mkdir [file dirname $path]

@@ -68,17 +68,8 @@ proc dicorel::fingerprint::read_records {path} {
 proc dicorel::fingerprint::parse {text path} {
   variable columns
   set out [dict create]
-  set lines [split [string trimright $text \n] \n]
-  if {[lindex $lines 0] ne [join $columns \t]} {
-    dicorel::fail 2102 "$path line 1: columns are not [join $columns {, }]"
-  }
-  set number 1
-  foreach line [lrange $lines 1 end] {
-    incr number
-    set fields [split $line \t]
-    if {[llength $fields] != [llength $columns]} {
-      dicorel::fail 2103 "$path line $number has [llength $fields] fields where the columns need [llength $columns]"
-    }
+  foreach {number record} [dicorel::tsv_records $text $path $columns 2102 2103] {
+    set fields [dict values $record]
     lassign $fields cell corner fingerprint run
     if {![regexp {^\S+$} $cell]} {
       dicorel::fail 2103 "$path line $number: cell '$cell' is empty or holds spaces"

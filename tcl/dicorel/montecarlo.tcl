@@ -889,21 +889,7 @@ proc dicorel::montecarlo::read_full_builds {path} {
   if {![file exists $path]} {
     return $out
   }
-  set lines [split [string trimright [dicorel::read_file $path] \n] \n]
-  if {[lindex $lines 0] ne [join $build_columns \t]} {
-    dicorel::fail 1533 "$path line 1: columns are not [join $build_columns {, }]"
-  }
-  set number 1
-  foreach line [lrange $lines 1 end] {
-    incr number
-    set fields [split $line \t]
-    if {[llength $fields] != [llength $build_columns]} {
-      dicorel::fail 1534 "$path line $number has [llength $fields] fields where the columns need [llength $build_columns]"
-    }
-    set record [dict create]
-    foreach column $build_columns value $fields {
-      dict set record $column $value
-    }
+  foreach {number record} [dicorel::tsv_records [dicorel::read_file $path] $path $build_columns 1533 1534] {
     dict with record {
       dicorel::corner $corner
       foreach column {wall_seconds workers sample_decks simulated ngspice_seconds} {
