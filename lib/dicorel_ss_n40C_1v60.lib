@@ -70,7 +70,21 @@ library ("dicorel_ss_n40C_1v60") {
     index_2 ("0.01, 2.5, 5");
   }
 
+  lu_table_template ("dicorel_sigma_constraint_3x3_1") {
+    variable_1 : "related_pin_transition";
+    variable_2 : "constrained_pin_transition";
+    index_1 ("0.01, 2.5, 5");
+    index_2 ("0.01, 2.5, 5");
+  }
+
   lu_table_template ("dicorel_delay_7x7_1") {
+    variable_1 : "input_net_transition";
+    variable_2 : "total_output_net_capacitance";
+    index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
+    index_2 ("0.0005, 0.00142079, 0.00403728, 0.0114722, 0.0325992, 0.0926331, 0.263224");
+  }
+
+  lu_table_template ("dicorel_sigma_delay_7x7_1") {
     variable_1 : "input_net_transition";
     variable_2 : "total_output_net_capacitance";
     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
@@ -199,6 +213,38 @@ library ("dicorel_ss_n40C_1v60") {
                   "-0.436, 0.957, 2.159", \
                   "-0.862, 0.522, 1.713");
         }
+        ocv_sigma_rise_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "early";
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("0.0126931, 0.161501, 0.378378", \
+                  "0.151131, 0.255372, 0.421585", \
+                  "0.303247, 0.350595, 0.509173");
+        }
+        ocv_sigma_rise_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "late";
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("0.0117752, 0.145575, 0.317452", \
+                  "0.14472, 0.196661, 0.324736", \
+                  "0.289353, 0.327391, 0.393603");
+        }
+        ocv_sigma_fall_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "early";
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("0.0264751, 0.0565464, 0.10413", \
+                  "0.156203, 0.166564, 0.177253", \
+                  "0.31065, 0.30916, 0.325789");
+        }
+        ocv_sigma_fall_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "late";
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("0.0252855, 0.0528034, 0.0969958", \
+                  "0.142623, 0.135678, 0.154173", \
+                  "0.281058, 0.27193, 0.266439");
+        }
       }
       timing () {
         related_pin : "CLK";
@@ -216,6 +262,38 @@ library ("dicorel_ss_n40C_1v60") {
           values ("-0.045, -1.264, -2.207", \
                   "0.633, -0.725, -1.819", \
                   "1.055, -0.33, -1.434");
+        }
+        ocv_sigma_rise_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "early";
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("0.0062565, 0.143719, 0.316081", \
+                  "0.141371, 0.197109, 0.32236", \
+                  "0.275366, 0.316832, 0.391598");
+        }
+        ocv_sigma_rise_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "late";
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("0.0069133, 0.161, 0.375616", \
+                  "0.150089, 0.247443, 0.418471", \
+                  "0.30371, 0.343437, 0.489556");
+        }
+        ocv_sigma_fall_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "early";
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("0.00866713, 0.0497563, 0.10082", \
+                  "0.129755, 0.120061, 0.140964", \
+                  "0.24948, 0.236939, 0.228769");
+        }
+        ocv_sigma_fall_constraint ("dicorel_sigma_constraint_3x3_1") {
+          sigma_type : "late";
+          index_1 ("0.01, 2.5, 5");
+          index_2 ("0.01, 2.5, 5");
+          values ("0.0111247, 0.0527228, 0.104911", \
+                  "0.147446, 0.159459, 0.16184", \
+                  "0.289501, 0.285511, 0.284702");
         }
       }
     }
@@ -272,6 +350,54 @@ library ("dicorel_ss_n40C_1v60") {
                   "0.0262274, 0.03172256, 0.04574078, 0.0809885, 0.1846117, 0.4955264, 1.38834", \
                   "0.02625108, 0.0317141, 0.04561906, 0.08085209, 0.1846366, 0.4955426, 1.388333", \
                   "0.02626311, 0.03170359, 0.04558221, 0.08101471, 0.18465, 0.4955386, 1.38834");
+        }
+        ocv_sigma_cell_rise ("dicorel_sigma_delay_7x7_1") {
+          sigma_type : "early_and_late";
+          index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
+          index_2 ("0.0005, 0.00142079, 0.00403728, 0.0114722, 0.0325992, 0.0926331, 0.263224");
+          values ("0.0202627, 0.0203107, 0.0204469, 0.0215027, 0.0284365, 0.0592384, 0.158242", \
+                  "0.0204984, 0.0205436, 0.020682, 0.0217432, 0.0285722, 0.0592425, 0.158181", \
+                  "0.0212069, 0.0212451, 0.0232372, 0.0245818, 0.0289275, 0.0592643, 0.15803", \
+                  "0.0237148, 0.0237308, 0.0256197, 0.0268651, 0.0303488, 0.0595336, 0.157665", \
+                  "0.0418861, 0.0418472, 0.0417455, 0.0417798, 0.0443999, 0.0658077, 0.157785", \
+                  "0.105851, 0.105779, 0.105572, 0.105123, 0.104883, 0.112133, 0.175794", \
+                  "0.290036, 0.289952, 0.289711, 0.289072, 0.287649, 0.286568, 0.306922");
+        }
+        ocv_sigma_cell_fall ("dicorel_sigma_delay_7x7_1") {
+          sigma_type : "early_and_late";
+          index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
+          index_2 ("0.0005, 0.00142079, 0.00403728, 0.0114722, 0.0325992, 0.0926331, 0.263224");
+          values ("0.0151938, 0.0152484, 0.0153838, 0.0158082, 0.017842, 0.0283251, 0.0668122", \
+                  "0.0154272, 0.0154851, 0.0156304, 0.0160476, 0.0180114, 0.0283586, 0.0667624", \
+                  "0.0162262, 0.016277, 0.0177016, 0.0181019, 0.0185509, 0.0285112, 0.0666534", \
+                  "0.0189787, 0.0190122, 0.0203131, 0.020627, 0.0206406, 0.0293799, 0.0664863", \
+                  "0.0380704, 0.0380673, 0.0380583, 0.0379696, 0.0379812, 0.0415185, 0.0696996", \
+                  "0.102903, 0.102877, 0.102813, 0.102559, 0.101838, 0.101025, 0.10986", \
+                  "0.286973, 0.286939, 0.286855, 0.286547, 0.285568, 0.283097, 0.280124");
+        }
+        ocv_sigma_rise_transition ("dicorel_sigma_delay_7x7_1") {
+          sigma_type : "early_and_late";
+          index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
+          index_2 ("0.0005, 0.00142079, 0.00403728, 0.0114722, 0.0325992, 0.0926331, 0.263224");
+          values ("0.00141556, 0.00215585, 0.00428628, 0.0101973, 0.0269081, 0.0744718, 0.209533", \
+                  "0.0014141, 0.00215286, 0.00427736, 0.0102019, 0.0269072, 0.0744437, 0.209522", \
+                  "0.00141394, 0.0021547, 0.00433751, 0.0103551, 0.0269067, 0.0744351, 0.209511", \
+                  "0.00141353, 0.00214775, 0.0043379, 0.0103578, 0.0269067, 0.0744361, 0.209556", \
+                  "0.00141343, 0.00215165, 0.00427436, 0.0102012, 0.0269071, 0.0744354, 0.209448", \
+                  "0.00141172, 0.00215041, 0.00428213, 0.0101973, 0.0269113, 0.0744362, 0.209447", \
+                  "0.00140225, 0.00214672, 0.00427876, 0.0102024, 0.0269102, 0.0744349, 0.209447");
+        }
+        ocv_sigma_fall_transition ("dicorel_sigma_delay_7x7_1") {
+          sigma_type : "early_and_late";
+          index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
+          index_2 ("0.0005, 0.00142079, 0.00403728, 0.0114722, 0.0325992, 0.0926331, 0.263224");
+          values ("0.000775747, 0.000930299, 0.00151606, 0.00367102, 0.0105923, 0.0301812, 0.084846", \
+                  "0.000777517, 0.000920343, 0.00152003, 0.00367071, 0.0105948, 0.030176, 0.0848463", \
+                  "0.000777191, 0.000921674, 0.00143421, 0.00359008, 0.0105973, 0.0301767, 0.0848462", \
+                  "0.000778896, 0.000930793, 0.0014548, 0.00358912, 0.010591, 0.0301786, 0.0848445", \
+                  "0.00078021, 0.000922218, 0.00150266, 0.00367847, 0.0105903, 0.0301806, 0.084846", \
+                  "0.000782116, 0.000930282, 0.00151213, 0.00366536, 0.0105886, 0.03018, 0.0848466", \
+                  "0.000782322, 0.00093352, 0.00149647, 0.00365595, 0.0105903, 0.0301798, 0.0848473");
         }
       }
     }

@@ -157,12 +157,22 @@ above is the clock ramp time rounded up to the next ps, because the search
 starts at the shortest pulse that reaches the rail and that pulse already
 works, as in the kit's tables.
 
-Our leakage is the DC operating point in each of the kit's eight states.
-The kit's leakage of dfxtp_1 is about 27 times ours at the hot corner (24
-to 31 times by state) and 2 to 3 times lower than ours at the cold corner
-(0.32 to 0.75 of ours by state). Ours comes from `make lib` above, and
-signoff's arcs check, which simulates three states itself, passes it at
-both corners (`reports/signoff_arcs.md`).
+Our leakage is the DC operating point in each of the kit's states, solved
+at gmin 1e-15 and 1e-16 and a decade lower each time, down to 1e-19, until
+two readings agree within 5%. The lower gmin's reading is written. Every
+flop state, and every nand2_1 state at hot, agrees at 1e-15 and 1e-16, so
+those values are the ones written before at 1e-16. At cold nand2_1's !A&B
+is written at 1e-18 (0.000144 pW) and A&!B at 1e-19 (0.000122 pW), and
+!A&!B never settles (0.0000666 and 0.0000555 pW at 1e-18 and 1e-19). It is
+left out of our cold Liberty and listed in `signoff/pending` with its
+readings (`make lib CELLS=sky130_fd_sc_hd__nand2_1` at 25d9732,
+`doc/method.rst`, "Combinational cells"). signoff cannot resolve A&!B below
+its lowest gmin, 1e-15, so that state is a `tool:` row with a check of our
+own. The kit's leakage of dfxtp_1 is about 27 times ours at the hot corner
+(24 to 31 times by state) and 2 to 3 times lower than ours at the cold
+corner (0.32 to 0.75 of ours by state). signoff's arcs check, which
+simulates three states of each cell itself, passes every other state it
+picks at both corners (`reports/signoff_arcs.md`).
 
 ### Sigma of dfxtp_1
 

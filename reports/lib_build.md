@@ -1,24 +1,24 @@
 # Library build
 
-The library was made by make lib CELLS="sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__edfxtp_1" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__edfxtp_1"), at commit 387b822 with uncommitted changes.
+The library was made by make lib CELLS="sky130_fd_sc_hd__nand2_1" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__nand2_1"), at commit 25d9732.
 Corners hot, cold, written to lib/dicorel_tt_100C_1v80.lib, lib/dicorel_ss_n40C_1v60.lib.
 Every built cell's nominal tables come from this build.
 
 | cell | statistics made by | LVF |
 |---|---|---|
 | sky130_fd_sc_hd__dfxtp_1 | made by make lib CELLS="sky130_fd_sc_hd__dfxtp_1" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__dfxtp_1"), at commit 2a20534 | written at hot, written at cold |
-| sky130_fd_sc_hd__nand2_1 | none | none, as the cell is not listed in dicorel::lvf_cells; nominal tables only |
+| sky130_fd_sc_hd__nand2_1 | none | none, as the cell is not listed in dicorel::lvf_corners; nominal tables only |
 | sky130_fd_sc_hd__dfrtp_4 | made by make lib CELLS="sky130_fd_sc_hd__dfrtp_4" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__dfrtp_4"), at commit d3a08c0 with uncommitted changes | written at hot, not written at cold, where the cell is left out (dicorel::left_out) |
-| sky130_fd_sc_hd__sdfxtp_1 | none | none, as the cell is not listed in dicorel::lvf_cells; nominal tables only |
-| sky130_fd_sc_hd__edfxtp_1 | none | none, as the cell is not listed in dicorel::lvf_cells; nominal tables only |
+| sky130_fd_sc_hd__sdfxtp_1 | none | none, as the cell is not listed in dicorel::lvf_corners; nominal tables only |
+| sky130_fd_sc_hd__edfxtp_1 | none | none, as the cell is not listed in dicorel::lvf_corners; nominal tables only |
 
 | figure | value |
 |---|---|
-| wall time (s) | 178 |
-| workers | 8 |
-| runs simulated | 16 |
-| runs taken from the cache | 415 |
-| ngspice time, all runs (s) | 1086 |
+| wall time (s) | 1361 |
+| workers | 2 |
+| runs simulated | 302 |
+| runs taken from the cache | 129 |
+| ngspice time, all runs (s) | 2616 |
 
 Runs taken from the cache are not timed again, so the times below are those of the runs simulated.
 
@@ -77,32 +77,21 @@ CI figures and make lib's seed rule:
 
 | corner | run | runs | ngspice (s) | mean (s) | longest (s) |
 |---|---|---|---|---|---|
-| cold | hold_rising.fall_constraint.DE.vector2 | 1 | 69 | 69.31 | 69.3 |
-| cold | hold_rising.fall_constraint.SCE.vector2 | 1 | 65 | 65.44 | 65.4 |
-| cold | hold_rising.rise_constraint.DE.vector2 | 1 | 79 | 79.30 | 79.3 |
-| cold | hold_rising.rise_constraint.SCE.vector2 | 1 | 71 | 70.63 | 70.6 |
-| cold | setup_rising.fall_constraint.DE.vector2 | 1 | 70 | 69.99 | 70.0 |
-| cold | setup_rising.fall_constraint.SCE.vector2 | 1 | 72 | 71.68 | 71.7 |
-| cold | setup_rising.rise_constraint.DE.vector2 | 1 | 74 | 74.34 | 74.3 |
-| cold | setup_rising.rise_constraint.SCE.vector2 | 1 | 65 | 65.14 | 65.1 |
-| hot | hold_rising.fall_constraint.DE.vector2 | 1 | 69 | 68.76 | 68.8 |
-| hot | hold_rising.fall_constraint.SCE.vector2 | 1 | 65 | 65.14 | 65.1 |
-| hot | hold_rising.rise_constraint.DE.vector2 | 1 | 69 | 68.87 | 68.9 |
-| hot | hold_rising.rise_constraint.SCE.vector2 | 1 | 65 | 65.31 | 65.3 |
-| hot | setup_rising.fall_constraint.DE.vector2 | 1 | 67 | 67.40 | 67.4 |
-| hot | setup_rising.fall_constraint.SCE.vector2 | 1 | 60 | 60.02 | 60.0 |
-| hot | setup_rising.rise_constraint.DE.vector2 | 1 | 64 | 63.79 | 63.8 |
-| hot | setup_rising.rise_constraint.SCE.vector2 | 1 | 61 | 60.53 | 60.5 |
+| cold | sample | 50 | 481 | 9.63 | 13.2 |
+| cold | seed_rule | 50 | 348 | 6.97 | 7.9 |
+| hot | leakage | 3 | 43 | 14.44 | 21.6 |
+| hot | sample | 99 | 595 | 6.01 | 11.2 |
+| hot | seed_rule | 100 | 1148 | 11.48 | 22.2 |
 
 | slowest runs | seconds |
 |---|---|
-| cold/sky130_fd_sc_hd__edfxtp_1/hold_rising.rise_constraint.DE.vector2 | 79.3 |
-| cold/sky130_fd_sc_hd__edfxtp_1/setup_rising.rise_constraint.DE.vector2 | 74.3 |
-| cold/sky130_fd_sc_hd__sdfxtp_1/setup_rising.fall_constraint.SCE.vector2 | 71.7 |
-| cold/sky130_fd_sc_hd__sdfxtp_1/hold_rising.rise_constraint.SCE.vector2 | 70.6 |
-| cold/sky130_fd_sc_hd__edfxtp_1/setup_rising.fall_constraint.DE.vector2 | 70.0 |
-| cold/sky130_fd_sc_hd__edfxtp_1/hold_rising.fall_constraint.DE.vector2 | 69.3 |
-| hot/sky130_fd_sc_hd__edfxtp_1/hold_rising.rise_constraint.DE.vector2 | 68.9 |
-| hot/sky130_fd_sc_hd__edfxtp_1/hold_rising.fall_constraint.DE.vector2 | 68.8 |
-| hot/sky130_fd_sc_hd__edfxtp_1/setup_rising.fall_constraint.DE.vector2 | 67.4 |
-| cold/sky130_fd_sc_hd__sdfxtp_1/hold_rising.fall_constraint.SCE.vector2 | 65.4 |
+| hot/sky130_fd_sc_hd__dfrtp_4/ci/0018/seed_rule | 22.2 |
+| hot/sky130_fd_sc_hd__dfrtp_4/ci/0024/seed_rule | 21.8 |
+| hot/sky130_fd_sc_hd__sdfxtp_1/leakage | 21.6 |
+| hot/sky130_fd_sc_hd__dfrtp_4/ci/0002/seed_rule | 21.1 |
+| hot/sky130_fd_sc_hd__dfrtp_4/ci/0049/seed_rule | 20.9 |
+| hot/sky130_fd_sc_hd__dfrtp_4/ci/0031/seed_rule | 20.5 |
+| hot/sky130_fd_sc_hd__dfrtp_4/ci/0030/seed_rule | 20.3 |
+| hot/sky130_fd_sc_hd__dfrtp_4/ci/0039/seed_rule | 20.2 |
+| hot/sky130_fd_sc_hd__dfrtp_4/ci/0012/seed_rule | 19.9 |
+| hot/sky130_fd_sc_hd__dfrtp_4/ci/0041/seed_rule | 19.8 |
