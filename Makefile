@@ -2,7 +2,7 @@ DICOREL = bin/dicorel
 JOBS ?= $(shell nproc)
 SIGNOFF = signoff run signoff/dicorel.toml
 
-.PHONY: all setup lib unit correlate per-arc per-path check-sigma check-lvf settle second-source test bench report signoff-report clean
+.PHONY: all setup lib unit correlate path-gate per-arc per-path check-sigma check-lvf settle second-source test bench report signoff-report clean
 
 # Main job: every built cell at both corners into build/lib, each search confirming lib/
 all: setup
@@ -35,6 +35,11 @@ correlate: all
 	  -note "make correlate (bin/dicorel scripts/correlate.tcl -lib_dir build/lib -out build/per_arc.md)"
 	$(DICOREL) scripts/correlate_paths.tcl -lib_dir build/lib -out build/per_path.md -jobs $(JOBS) \
 	  -note "make correlate (bin/dicorel scripts/correlate_paths.tcl -lib_dir build/lib -out build/per_path.md)"
+
+# The path gate alone: our Liberty in build/lib, paths through our cells
+path-gate: all
+	$(DICOREL) scripts/correlate_paths.tcl -lib_dir build/lib -gated_only -out build/path_gate.md -jobs $(JOBS) \
+	  -note "make path-gate (bin/dicorel scripts/correlate_paths.tcl -lib_dir build/lib -gated_only -out build/path_gate.md)"
 
 # The same with lib/, committed
 per-arc: setup

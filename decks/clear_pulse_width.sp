@@ -28,6 +28,7 @@ compose stops values %{stops}
 compose shortest values %{shortest}
 compose longest values %{longest}
 compose halving_limits values %{halving_limits}
+compose starts values %{starts}
 
 let band = 0.1*%{vdd}
 let vpulse = %{vdd}*%{pulse_pct}/100
@@ -45,7 +46,7 @@ while i < length(edges)
   let k = 100*(i + 1) + 1
 
   * widths in whole ps; phases: 0 reference, 1 shortest full-swing
-  * pulse, 6 halve, 8 done, 9 failed
+  * pulse, 2 committed width, 3 one below it, 6 halve, 8 done, 9 failed
   let lo = shortest[i]
   let hi = longest[i]
   let halvings = 0
@@ -59,6 +60,17 @@ while i < length(edges)
     end
     if phase eq 1
       let wps = lo
+    end
+    if phase eq 2
+      let wps = starts[i]
+    end
+    if phase eq 3
+      let wps = starts[i] - 1
+      if wps lt shortest[i]
+        let lo = wps
+        let run = 0
+        let phase = 8
+      end
     end
     if phase eq 6
       let run = 0
@@ -103,6 +115,9 @@ while i < length(edges)
       if was eq 0
         if pass eq 1
           let phase = 1
+          if starts[i] gt 0
+            let phase = 2
+          end
         else
           echo search failed: point $&k does not clear at the longest pulse $&wps ps
           let phase = 9
@@ -116,6 +131,23 @@ while i < length(edges)
         else
           let phase = 6
         end
+      end
+      if was eq 2
+        if pass eq 1
+          let hi = wps
+          let phase = 3
+        else
+          let lo = wps
+          let phase = 8
+        end
+      end
+      if was eq 3
+        if pass eq 1
+          let hi = wps
+        else
+          let lo = wps
+        end
+        let phase = 8
       end
       if was eq 6
         if pass eq 1

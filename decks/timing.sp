@@ -45,7 +45,8 @@ compose offsets values %{offsets}
 compose stops values %{stops}
 compose time_steps values %{time_steps}
 
-* SEARCHES, MODE 0 WHOLE RANGE, 1 BRACKET FROM START, 2 PROBES FROM START
+* SEARCHES, MODE 0 WHOLE RANGE, 1 BRACKET FROM START, 2 PROBES FROM START,
+* 3 START AND ONE STEP BELOW ONLY
 compose initial_q values %{initial_q}
 compose out_levels values %{out_levels}
 compose reaches values %{reaches}
@@ -354,6 +355,7 @@ while i < %{count}
             let phase = 6
           end
         end
+%{confirm_stop}
         if was eq 3
           if pass eq 1
             echo search failed: point $&k passes at the range end $&xps ps

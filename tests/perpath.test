@@ -281,3 +281,11 @@ test perpath-6.2 {the heading follows the kit corner of dicorel::corners} -setup
 } -cleanup {
   set dicorel::corners $saved
 } -result {{hot, sky130_fd_sc_hd__ff_n40C_1v95 (kit)} {hot, dicorel_ff_n40C_1v95 (ours, with the kit's for the rest)}}
+
+test perpath-7.1 {the path gate alone keeps the paths of our Liberty through our cells only, in any order} -body {
+  set a [list pathA [list worst "our cells"]]
+  set b [list pathB [list worst direct]]
+  set c [list pathC [list "our cells"]]
+  list [dicorel::perpath::gated_entries [list $a $b $c] ours] [dicorel::perpath::gated_entries [list $c $b $a] ours] \
+    [dicorel::perpath::gated_entries [list $a $b $c] kit]
+} -result {{{pathA {worst {our cells}}} {pathC {{our cells}}}} {{pathC {{our cells}}} {pathA {worst {our cells}}}} {}}

@@ -86,3 +86,16 @@ test report-4.1 {the build report sums runs by corner and kind and lists the slo
     [regexp {slowest runs \| seconds \|\n\|---\|---\|\n\| cold/c/full/0001/clk_to_q \| 9.0 \|\n\| hot/c/full/0001/clk_to_q \| 4.0 \|} $text] \
     [expr {$text eq $again}]
 } -result {1 1 10 1 1}
+
+test report-4.2 {a rerun from the cache keeps the report of the build that simulated, of the same note and tree only} -body {
+  set dir [test_build_dir report_keep]
+  set path [file join $dir build.md]
+  set cached {cached 131 simulated 0 seconds {}}
+  set simulated {cached 130 simulated 1 seconds {}}
+  set missing [dicorel::report::keeps_build_report $path $cached "made by make" "commit abc"]
+  dicorel::write_file $path [dicorel::report::build_text "made by make" {hot} {} {x.lib} 10 2 $simulated "commit abc"]
+  list $missing [dicorel::report::keeps_build_report $path $cached "made by make" "commit abc"] \
+    [dicorel::report::keeps_build_report $path $simulated "made by make" "commit abc"] \
+    [dicorel::report::keeps_build_report $path $cached "made by make" "commit abd"] \
+    [dicorel::report::keeps_build_report $path $cached "made by make lib" "commit abc"]
+} -result {0 1 0 0 0}

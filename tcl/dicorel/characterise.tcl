@@ -193,14 +193,19 @@ proc dicorel::char::cell_jobs {ctx {committed ""}} {
         if {$committed ne ""} {
           set start [dict get [dicorel::liberty::find_table $committed $pin $clock $timing_type $table] values]
         }
+        set confirm [expr {$vectors > 1 && $start ne ""}]
         for {set vector 0} {$vector < $vectors} {incr vector} {
-          lappend jobs [constraint_job $ctx [list $clock $pin $out] $load $timing_type $table $start "" "" $vector]
+          lappend jobs [constraint_job $ctx [list $clock $pin $out] $load $timing_type $table $start "" "" $vector $confirm]
         }
       }
     }
   }
   foreach table {rise_constraint fall_constraint} {
-    lappend jobs [pulse_width_job $ctx $clock $data $out $load $table]
+    set start ""
+    if {$committed ne ""} {
+      set start [dict get [dicorel::liberty::find_table $committed $clock $clock min_pulse_width $table] values]
+    }
+    lappend jobs [pulse_width_job $ctx $clock $data $out $load $table $start]
   }
 
   # CLEAR PIN
@@ -215,7 +220,11 @@ proc dicorel::char::cell_jobs {ctx {committed ""}} {
       }
       lappend jobs [constraint_job $ctx $clear_pins $load $timing_type $table $start]
     }
-    lappend jobs [clear_pulse_width_job $ctx $clock $clear $out $load]
+    set start ""
+    if {$committed ne ""} {
+      set start [dict get [dicorel::liberty::find_table $committed $clear $clear min_pulse_width fall_constraint] values]
+    }
+    lappend jobs [clear_pulse_width_job $ctx $clock $clear $out $load $start]
   }
 
   foreach pin [dict get $ctx view pins] {
@@ -340,6 +349,15 @@ proc dicorel::char::cell_result {ctx jobs results} {
     return [list $job [dict get $results [dict get $job name]]]
   }}
 
+  set get_search {{name} {
+    upvar by_name by_name results results
+    if {![dict exists $by_name $name]} {
+      return {}
+    }
+    set job [dict get $by_name $name]
+    return [list $job [dict get $results [dict get $job name]]]
+  }}
+
   lassign [apply $get clk_to_q] job res
   set delay [dict create related_pin $clock timing_type rising_edge timing_sense non_unate \
                tables [grid_tables $ctx $job $res]]
@@ -351,12 +369,16 @@ proc dicorel::char::cell_result {ctx jobs results} {
     foreach timing_type {setup_rising hold_rising} {
       set tables [dict create]
       foreach table {rise_constraint fall_constraint} {
-        set worst {}
+        set searches {}
+        set fallbacks {}
         for {set vector 0} {$vector < $vectors} {incr vector} {
-          lassign [apply $get [constraint_name $ctx $pin $timing_type $table $vector]] job res
-          set worst [worse_table $worst [constraint_table $job $res]]
+          set name [constraint_name $ctx $pin $timing_type $table $vector]
+          lappend searches [apply $get $name]
+          if {[dict exists $by_name $name.search]} {
+            lappend fallbacks [apply $get $name.search]
+          }
         }
-        dict set tables $table $worst
+        dict set tables $table [vector_table $searches $fallbacks]
       }
       dict lappend constraints $pin [dict create related_pin $clock timing_type $timing_type tables $tables]
     }
@@ -364,8 +386,8 @@ proc dicorel::char::cell_result {ctx jobs results} {
 
   set tables [dict create]
   foreach table {rise_constraint fall_constraint} {
-    lassign [apply $get min_pulse_width.$table] job res
-    dict set tables $table [pulse_width_table $job $res]
+    dict set tables $table [pulse_width_table {*}[apply $get min_pulse_width.$table] \
+                              {*}[apply $get_search min_pulse_width.$table.search]]
   }
   set pulse [dict create related_pin $clock timing_type min_pulse_width tables $tables]
 
@@ -385,9 +407,10 @@ proc dicorel::char::cell_result {ctx jobs results} {
     dict for {timing_type tables} $groups {
       lappend clear_timing [dict create related_pin $clock timing_type $timing_type tables $tables]
     }
-    lassign [apply $get min_pulse_width.$clear.fall_constraint] job res
+    set name min_pulse_width.$clear.fall_constraint
     lappend clear_timing [dict create related_pin $clear timing_type min_pulse_width \
-                            tables [dict create fall_constraint [clear_pulse_width_table $job $res]]]
+                            tables [dict create fall_constraint [pulse_width_table {*}[apply $get $name] \
+                                                                   {*}[apply $get_search $name.search]]]]
   }
 
   set pins {}
@@ -453,6 +476,22 @@ proc dicorel::char::build_library {corners cells out_dir {committed_dir ""} {not
   }
 
   set results [dicorel::run::batch $all_jobs]
+
+  # searches where a confirmation failed
+  set searches {}
+  set confirmed_plan {}
+  foreach entry $plan {
+    lassign $entry corner cell_ctx jobs
+    set more [concat [unconfirmed_searches $cell_ctx $jobs $results] [unconfirmed_pulse_widths $cell_ctx $jobs $results]]
+    lappend confirmed_plan [list $corner $cell_ctx [concat $jobs $more]]
+    set searches [concat $searches $more]
+  }
+  set plan $confirmed_plan
+  if {$searches ne ""} {
+    set first_stats $dicorel::run::last_stats
+    set results [dict merge $results [dicorel::run::batch $searches]]
+    set dicorel::run::last_stats [dicorel::run::add_stats $first_stats $dicorel::run::last_stats]
+  }
 
   set written {}
   foreach corner $corners {

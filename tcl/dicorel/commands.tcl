@@ -190,10 +190,14 @@ proc dicorel_write_lib {args} {
         append counts "- $line\n"
       }
     }
-    set text [dicorel::report::build_text $note $corners $cell_rows $written $seconds [dicorel::run::jobs] $stats \
-                $tree $counts]
-    dicorel::write_file $keys(-report) $text
-    puts "wrote $keys(-report)"
+    if {[dicorel::report::keeps_build_report $keys(-report) $stats $note $tree]} {
+      puts "kept $keys(-report): every run came from the cache, and it holds the times of the build that simulated"
+    } else {
+      set text [dicorel::report::build_text $note $corners $cell_rows $written $seconds [dicorel::run::jobs] $stats \
+                  $tree $counts]
+      dicorel::write_file $keys(-report) $text
+      puts "wrote $keys(-report)"
+    }
   }
   return $written
 }
@@ -312,15 +316,19 @@ sta::define_cmd_args "dicorel_correlate_paths" {-out file\
                                                 [-lib_dir dir]\
                                                 [-corners corners]\
                                                 [-jobs count]\
-                                                [-note command]}
+                                                [-note command]\
+                                                [-gated_only]}
 
 # Writes the report and the CSV before it fails on a path gate miss.
+# -gated_only simulates the gated paths alone: those of our Liberty whose
+# arrival runs only through our cells.
 proc dicorel_correlate_paths {args} {
   sta::parse_key_args "dicorel_correlate_paths" args \
-    keys {-out -lib_dir -corners -jobs -note} flags {} 1
+    keys {-out -lib_dir -corners -jobs -note} flags {-gated_only} 1
   lassign [dicorel::correlation_options dicorel_correlate_paths 920 keys] corners lib_dir command
   set dir [file join [dicorel::build_dir] correlate_paths]
-  lassign [dicorel::perpath::correlate $corners $lib_dir $dir [dicorel::run::jobs] $dicorel::direct_path] rows notes
+  lassign [dicorel::perpath::correlate $corners $lib_dir $dir [dicorel::run::jobs] $dicorel::direct_path \
+             [info exists flags(-gated_only)]] rows notes
   dicorel::write_file $keys(-out) [dicorel::perpath::report_text $rows $notes $command]
   puts "wrote $keys(-out)"
   set csv [file join [dicorel::build_dir] correlate per_path.csv]

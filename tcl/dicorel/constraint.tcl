@@ -57,8 +57,9 @@ proc dicorel::char::constraint_schedule {clock_slew data_slew share} {
 }
 
 # A start and a probe (committed value and late sigma, ns) make a short
-# search. The third clock edge is placed past the stop time.
-proc dicorel::char::search_entry {ctx pins label timing_type table clock_slew data_slew load {start ""} {probe ""} {vector 0}} {
+# search, and confirm with a start tries only the start and one step below.
+# The third clock edge is placed past the stop time.
+proc dicorel::char::search_entry {ctx pins label timing_type table clock_slew data_slew load {start ""} {probe ""} {vector 0} {confirm 0}} {
   lassign $pins clock pin out
   set kind [search_kind $timing_type $table]
   if {[is_flop $ctx]} {
@@ -88,7 +89,9 @@ proc dicorel::char::search_entry {ctx pins label timing_type table clock_slew da
     set start_ps [expr {round($start*1000)}]
     if {abs($start_ps) < $reach} {
       set mode 1
-      if {$probe ne "" && $rule == 0} {
+      if {$confirm} {
+        set mode 3
+      } elseif {$probe ne "" && $rule == 0} {
         set mode 2
         set probe_ps [expr {max(1, round($probe*1000))}]
       }
@@ -111,7 +114,7 @@ proc dicorel::char::search_entry {ctx pins label timing_type table clock_slew da
 }
 
 # Point labels, 100 row + column
-proc dicorel::char::constraint_job {ctx pins load timing_type table {committed ""} {only ""} {probes ""} {vector 0}} {
+proc dicorel::char::constraint_job {ctx pins load timing_type table {committed ""} {only ""} {probes ""} {vector 0} {confirm 0}} {
   lassign $pins clock pin out
   set grid [dicorel::liberty::find_table [dict get $ctx kit_cell] $pin $clock $timing_type $table]
   set entries {}
@@ -132,7 +135,7 @@ proc dicorel::char::constraint_job {ctx pins load timing_type table {committed "
       if {$probes ne ""} {
         set probe [lindex $probes $row-1 $column-1]
       }
-      set entry [search_entry $ctx $pins $label $timing_type $table $clock_slew $data_slew $load $start $probe $vector]
+      set entry [search_entry $ctx $pins $label $timing_type $table $clock_slew $data_slew $load $start $probe $vector $confirm]
       lappend entries $entry
       lappend points $label [constraint_schedule $clock_slew $data_slew [dict get $ctx ramp_share]]
       if {[dict get $entry mode] > 0} {
@@ -143,7 +146,11 @@ proc dicorel::char::constraint_job {ctx pins load timing_type table {committed "
     }
   }
   set job [timing_job $ctx $pins $entries [constraint_name $ctx $pin $timing_type $table $vector]]
-  return [dict replace $job index_1 [dict get $grid index_1] index_2 [dict get $grid index_2] points $points]
+  set job [dict replace $job index_1 [dict get $grid index_1] index_2 [dict get $grid index_2] points $points]
+  if {$confirm} {
+    dict set job confirm [list $pins $load $timing_type $table $committed $vector]
+  }
+  return $job
 }
 
 # Job name of a constraint table: the pin is named unless it is the data
@@ -217,4 +224,99 @@ proc dicorel::char::constraint_table {job results} {
     lappend values $row
   }
   return [dict create index_1 [dict get $job index_1] index_2 [dict get $job index_2] values $values]
+}
+
+################################################################
+# CONFIRMATION OF TWO-VECTOR TABLES
+
+# searches: {job results} of each side vector, all started at the
+# committed value (ps). Every vector must pass there and one must fail one
+# step below.
+proc dicorel::char::point_confirmed {searches label start} {
+  set closes 0
+  foreach search $searches {
+    lassign $search job results
+    set lo [lindex [dict get $results lo_$label] end]
+    set hi [lindex [dict get $results hi_$label] end]
+    if {$hi > $start} {
+      return 0
+    }
+    if {$hi == $start && $lo == $start - 1} {
+      set closes 1
+    }
+  }
+  return $closes
+}
+
+proc dicorel::char::unconfirmed_labels {searches} {
+  set labels {}
+  dict for {label point} [dict get [lindex $searches 0 0] points] {
+    set start [dict get $point start]
+    if {$start ne "" && ![point_confirmed $searches $label $start]} {
+      lappend labels $label
+    }
+  }
+  return $labels
+}
+
+# The written table of a pin's side vectors: the committed value where it
+# is confirmed, else the larger of the vectors' own searches (fallbacks
+# holds the searches run where confirmation failed)
+proc dicorel::char::vector_table {searches {fallbacks ""}} {
+  lassign [lindex $searches 0] first
+  if {![dict exists $first confirm]} {
+    set worst {}
+    foreach search $searches {
+      set worst [worse_table $worst [constraint_table {*}$search]]
+    }
+    return $worst
+  }
+  set values {}
+  for {set i 1} {$i <= [llength [dict get $first index_1]]} {incr i} {
+    set row {}
+    for {set j 1} {$j <= [llength [dict get $first index_2]]} {incr j} {
+      set label [expr {100*$i + $j}]
+      set start [dict get $first points $label start]
+      if {$start ne "" && [point_confirmed $searches $label $start]} {
+        lappend row [expr {$start/1000.0}]
+        continue
+      }
+      set pool [expr {$start eq "" ? $searches : $fallbacks}]
+      if {$pool eq ""} {
+        dicorel::fail 669 "[dict get $first name]: point $label is not confirmed at $start ps and was not searched"
+      }
+      set worst ""
+      foreach search $pool {
+        set value [constraint_value {*}$search $label]
+        if {$worst eq "" || $value > $worst} {
+          set worst $value
+        }
+      }
+      lappend row $worst
+    }
+    lappend values $row
+  }
+  return [dict create index_1 [dict get $first index_1] index_2 [dict get $first index_2] values $values]
+}
+
+# Searches from the committed value at the points of a cell's two-vector
+# tables that did not confirm, one job a vector named NAME.search
+proc dicorel::char::unconfirmed_searches {ctx jobs results} {
+  set groups [dict create]
+  foreach job $jobs {
+    if {![dict exists $job confirm]} { continue }
+    lassign [dict get $job confirm] pins load timing_type table
+    dict lappend groups [list $pins $timing_type $table] [list $job [dict get $results [dict get $job name]]]
+  }
+  set out {}
+  dict for {key searches} $groups {
+    set labels [unconfirmed_labels $searches]
+    if {$labels eq ""} { continue }
+    foreach search $searches {
+      lassign [dict get [lindex $search 0] confirm] pins load timing_type table committed vector
+      set job [constraint_job $ctx $pins $load $timing_type $table $committed $labels "" $vector]
+      lappend out [dict set job name "[dict get $job name].search"]
+    }
+  }
+  return $out
 }

@@ -102,7 +102,7 @@ proc dicorel::char::timing_job {ctx pins entries what} {
 proc dicorel::char::timing_blocks {ctx entries data out} {
   set out_node [string tolower $out]
   set vdd [dict get $ctx vdd]
-  set blocks [dict create rule_vectors "" clear_levels "" rule_state "" clear_points "" still_rule ""]
+  set blocks [dict create rule_vectors "" clear_levels "" rule_state "" clear_points "" still_rule "" confirm_stop ""]
   set kinds [lmap entry $entries {dict get $entry kind}]
   set rules [lmap entry $entries {dict get $entry rule}]
   if {2 in $kinds} {
@@ -111,6 +111,9 @@ proc dicorel::char::timing_blocks {ctx entries data out} {
     set clear [expr {[is_flop $ctx] && [clear_pin $ctx] ne "" ? [clear_pin $ctx] : $data}]
     dict set blocks clear_points [dicorel::deck::expand timing_clear \
                                     [dict create data_node [string tolower $clear] out_node $out_node]]
+  }
+  if {3 in [lmap entry $entries {dict get $entry mode}]} {
+    dict set blocks confirm_stop [string trimright [dicorel::deck::read_template timing_confirm]]
   }
   if {1 in $rules} {
     dict set blocks rule_vectors "compose rules values [dicorel::deck::vector $rules]"

@@ -133,6 +133,14 @@ proc dicorel::perpath::select {paths libraries which direct} {
   return $out
 }
 
+# Selected paths that the gate judges
+proc dicorel::perpath::gated_entries {chosen which} {
+  if {$which ne "ours"} {
+    return {}
+  }
+  lmap entry $chosen {expr {"our cells" in [lindex $entry 1] ? $entry : [continue]}}
+}
+
 ################################################################
 # CAPTURE CLOCK DECKS
 
@@ -457,7 +465,7 @@ proc dicorel::perpath::enumerate_script {setup result} {
 
 # Rows of every selected path at each corner, with the kit's Liberty and
 # with ours from lib_dir read first. Returns {rows notes}.
-proc dicorel::perpath::correlate {corners lib_dir dir jobs direct} {
+proc dicorel::perpath::correlate {corners lib_dir dir jobs direct {gated_only 0}} {
   file mkdir $dir
   set spef [dicorel::design::make_spef [file join $dir c17_top.spef]]
   set rows {}
@@ -498,6 +506,9 @@ proc dicorel::perpath::correlate {corners lib_dir dir jobs direct} {
           dicorel::fail 2241 "$corner $which $type: report_checks gave $dicorel::perpath::report_limit paths, so the list may be cut"
         }
         set chosen [select $paths [dict get $listing libraries] $which $direct]
+        if {$gated_only} {
+          set chosen [gated_entries $chosen $which]
+        }
         dict set selected $which $type $chosen
         foreach entry $chosen {
           set path [lindex $entry 0]

@@ -18,7 +18,9 @@ proc dicorel::char::pulse_width_schedule {clock_slew data_slew share} {
             halving_limit [steps_for [expr {($longest - $shortest)*1e-12}]]]
 }
 
-proc dicorel::char::pulse_width_job {ctx clock data out load table} {
+# committed: the committed table's values (ns), whose widths are then
+# confirmed, or "" for full searches
+proc dicorel::char::pulse_width_job {ctx clock data out load table {committed ""}} {
   variable tstep
   variable pushout
   foreach name {input_threshold_pct_rise input_threshold_pct_fall} {
@@ -76,6 +78,7 @@ proc dicorel::char::pulse_width_job {ctx clock data out load table} {
   foreach vector [array names column] {
     dict set params $vector [dicorel::deck::vector $column($vector)]
   }
+  dict set params starts [dicorel::deck::vector [pulse_width_starts $points $committed]]
   set expect {}
   for {set i 1} {$i <= [llength $clock_slews]} {incr i} {
     foreach q {1 2} {
@@ -83,22 +86,109 @@ proc dicorel::char::pulse_width_job {ctx clock data out load table} {
       lappend expect lo_$k hi_$k reference_$k transients_$k
     }
   }
-  return [dict create name [job_name $ctx min_pulse_width.$table] \
+  set job [dict create name [job_name $ctx min_pulse_width.$table] \
             deck [dicorel::deck::expand pulse_width_search $params] \
             section [dict get $ctx section] expect $expect index_1 $clock_slews points $points]
+  if {$committed ne ""} {
+    dict set job confirm_width [list pulse_width_job $clock $data $out $load $table]
+    dict set job committed $committed
+  }
+  return $job
 }
 
-# The wider of the two Q directions at each slew
-proc dicorel::char::pulse_width_table {job results} {
+# Committed widths in ps inside each slew's lattice, -1 for a full search
+proc dicorel::char::pulse_width_starts {points committed} {
+  set starts {}
+  foreach point $points value [lindex $committed 0] {
+    set start -1
+    if {$value ne ""} {
+      set width [expr {round($value*1000)}]
+      if {$width >= [dict get $point shortest] && $width <= [dict get $point longest]} {
+        set start $width
+      }
+    }
+    lappend starts $start
+  }
+  return $starts
+}
+
+# Row i confirms when every Q direction passes at the committed width and
+# one fails one step below. Returns the width in ps, or "".
+proc dicorel::char::pulse_width_confirmed {job results i directions} {
+  if {![dict exists $job confirm_width]} {
+    return ""
+  }
+  set start [lindex [pulse_width_starts [dict get $job points] [dict get $job committed]] $i-1]
+  if {$start < 0} {
+    return ""
+  }
+  set closes 0
+  foreach q $directions {
+    set k [expr {100*$i + $q}]
+    set lo [lindex [dict get $results lo_$k] end]
+    set hi [lindex [dict get $results hi_$k] end]
+    if {$hi > $start} {
+      return ""
+    }
+    if {$hi == $start && $lo == $start - 1} {
+      set closes 1
+    }
+  }
+  expr {$closes ? $start : ""}
+}
+
+# Full searches of a cell's pulse width tables where a row did not confirm
+proc dicorel::char::unconfirmed_pulse_widths {ctx jobs results} {
+  set out {}
+  foreach job $jobs {
+    if {![dict exists $job confirm_width]} { continue }
+    set arguments [lassign [dict get $job confirm_width] maker]
+    set res [dict get $results [dict get $job name]]
+    for {set i 1} {$i <= [llength [dict get $job index_1]]} {incr i} {
+      if {[pulse_width_confirmed $job $res $i [pulse_width_directions $job]] eq ""} {
+        set search [$maker $ctx {*}$arguments]
+        lappend out [dict set search name "[dict get $job name].search"]
+        break
+      }
+    }
+  }
+  return $out
+}
+
+# Q directions searched at each slew: both for the clock, Q falling for a
+# clear pin
+proc dicorel::char::pulse_width_directions {job} {
+  expr {[dict exists $job directions] ? [dict get $job directions] : {1 2}}
+}
+
+# At each slew the committed width where it confirms, else the wider of
+# the searched Q directions (search and search_results: the full search
+# run where a row did not confirm)
+proc dicorel::char::pulse_width_table {job results {search ""} {search_results ""}} {
+  set directions [pulse_width_directions $job]
   set values {}
   for {set i 1} {$i <= [llength [dict get $job index_1]]} {incr i} {
+    set width [pulse_width_confirmed $job $results $i $directions]
+    if {$width ne ""} {
+      lappend values [expr {$width/1000.0}]
+      continue
+    }
+    set from $job
+    set from_results $results
+    if {[dict exists $job confirm_width] && [lindex [pulse_width_starts [dict get $job points] [dict get $job committed]] $i-1] >= 0} {
+      if {$search eq ""} {
+        dicorel::fail 633 "[dict get $job name]: row $i is not confirmed and was not searched"
+      }
+      set from $search
+      set from_results $search_results
+    }
     set worst ""
-    foreach q {1 2} {
+    foreach q $directions {
       set k [expr {100*$i + $q}]
-      set lo [lindex [dict get $results lo_$k] end]
-      set hi [lindex [dict get $results hi_$k] end]
+      set lo [lindex [dict get $from_results lo_$k] end]
+      set hi [lindex [dict get $from_results hi_$k] end]
       if {$hi != round($hi) || $lo != round($lo) || ![search_closed $lo $hi]} {
-        dicorel::fail 632 "[dict get $job name]: search at row $i did not close on the lattice (lo $lo ps, hi $hi ps)"
+        dicorel::fail 632 "[dict get $from name]: search at row $i did not close on the lattice (lo $lo ps, hi $hi ps)"
       }
       if {$worst eq "" || $hi > $worst} {
         set worst $hi
@@ -110,7 +200,7 @@ proc dicorel::char::pulse_width_table {job results} {
 }
 
 # A low pulse of a clear pin after Q was clocked high, one search a slew
-proc dicorel::char::clear_pulse_width_job {ctx clock pin out load} {
+proc dicorel::char::clear_pulse_width_job {ctx clock pin out load {committed ""}} {
   variable tstep
   variable pushout
   set kit [dict get $ctx kit_cell]
@@ -145,26 +235,18 @@ proc dicorel::char::clear_pulse_width_job {ctx clock pin out load} {
   foreach vector [array names column] {
     dict set params $vector [dicorel::deck::vector $column($vector)]
   }
+  dict set params starts [dicorel::deck::vector [pulse_width_starts $points $committed]]
   set expect {}
   for {set i 1} {$i <= [llength $slews]} {incr i} {
     set k [expr {100*$i + 1}]
     lappend expect lo_$k hi_$k reference_$k transients_$k
   }
-  return [dict create name [job_name $ctx min_pulse_width.$pin.fall_constraint] \
-            deck [dicorel::deck::expand clear_pulse_width $params] \
-            section [dict get $ctx section] expect $expect index_1 $slews points $points]
-}
-
-proc dicorel::char::clear_pulse_width_table {job results} {
-  set values {}
-  for {set i 1} {$i <= [llength [dict get $job index_1]]} {incr i} {
-    set k [expr {100*$i + 1}]
-    set lo [lindex [dict get $results lo_$k] end]
-    set hi [lindex [dict get $results hi_$k] end]
-    if {$hi != round($hi) || $lo != round($lo) || ![search_closed $lo $hi]} {
-      dicorel::fail 632 "[dict get $job name]: search at row $i did not close on the lattice (lo $lo ps, hi $hi ps)"
-    }
-    lappend values [expr {round($hi)/1000.0}]
+  set job [dict create name [job_name $ctx min_pulse_width.$pin.fall_constraint] \
+             deck [dicorel::deck::expand clear_pulse_width $params] \
+             section [dict get $ctx section] expect $expect index_1 $slews points $points directions {1}]
+  if {$committed ne ""} {
+    dict set job confirm_width [list clear_pulse_width_job $clock $pin $out $load]
+    dict set job committed $committed
   }
-  return [dict create index_1 [dict get $job index_1] values [list $values]]
+  return $job
 }

@@ -200,6 +200,16 @@ proc dicorel::report::ngspice_seconds {stats} {
   return $total
 }
 
+# A rerun that took every run from the cache keeps the report of the
+# build that simulated, when that build had the same note and tree
+proc dicorel::report::keeps_build_report {path stats note tree} {
+  if {[dict get $stats simulated] > 0 || ![file exists $path]} {
+    return 0
+  }
+  set lines [split [dicorel::read_file $path] \n]
+  expr {[lindex $lines 2] eq "The library was $note, at $tree."}
+}
+
 proc dicorel::report::build_text {note corners cell_rows written seconds workers stats tree {counts ""}} {
   set text "# Library build\n\n"
   append text "The library was $note, at $tree.\n"
