@@ -2,7 +2,7 @@ DICOREL = bin/dicorel
 JOBS ?= $(shell nproc)
 SIGNOFF = signoff run signoff/dicorel.toml
 
-.PHONY: all setup lib unit correlate per-arc per-path check-sigma check-lvf settle second-source test bench report signoff-report clean
+.PHONY: all setup lib unit correlate per-arc per-path check-reports check-sigma check-lvf settle second-source test bench report signoff-report clean
 
 # Main job: every built cell at both corners into build/lib, each search confirming lib/
 all: setup
@@ -44,6 +44,10 @@ per-arc: setup
 per-path: setup
 	$(DICOREL) scripts/correlate_paths.tcl -lib_dir lib -out reports/per_path.md -jobs $(JOBS) \
 	  -note "make per-path (bin/dicorel scripts/correlate_paths.tcl -lib_dir lib -out reports/per_path.md)"
+
+# Fingerprints of the committed finding reports against the tree, without simulation
+check-reports: setup
+	$(DICOREL) scripts/check_reports.tcl
 
 # CI Monte Carlo against the committed statistics
 check-sigma: setup

@@ -765,6 +765,103 @@ path misses, which fail nothing. The CSV has one row a line with
 and the other columns of the table, the deck slews and the constraint
 term.
 
+Fingerprints of the finding reports
+-----------------------------------
+
+The per-arc and per-path reports in ``reports/`` are made by ``make
+per-arc`` and ``make per-path`` outside CI, so CI cannot see whether they
+still describe the tree. Each therefore carries a fingerprint of every
+file its runs read, and ``make check-reports`` takes the fingerprint again
+without simulating. A stale, missing or garbled line fails the check, with
+the ``make`` target that renews the report.
+
+``finding_reports`` in ``tcl/dicorel/config.tcl`` lists each committed
+report with its target, script, Liberty folder and the deck templates its
+runs expand. The writer and the check both build the report's inputs from
+that entry, so the two cannot disagree on what is hashed.
+
+.. list-table:: Inputs of a finding report
+   :header-rows: 1
+
+   * - group
+     - inputs
+     - taken as
+   * - ``sources``
+     - every ``tcl/dicorel/*.tcl``, the report's script, ``bin/dicorel``
+     - Tcl without comments, the launcher whole
+   * - ``decks``
+     - the templates of the report (``path_deck`` and ``arc_stage`` per
+       arc, ``path_deck`` and ``clock_path`` per path)
+     - without comment and blank lines
+   * - ``netlists``
+     - the netlist copy of every kit cell that the design's Verilog
+       instantiates, as the decks include it
+     - without comments, includes replaced by their hashes
+   * - ``models``
+     - the include list of each corner's section of ``sky130.lib.spice``
+     - the run cache's hash, every include followed
+   * - ``liberty``
+     - the kit's Liberty of each corner and ours from the report's folder
+     - the kit's whole, ours without comments
+   * - ``design``
+     - ``c17_top_mapped.v`` and ``c17_top.sdc``
+     - whole
+   * - ``tools``
+     - ``ngspice --version`` and OpenSTA's version and commit
+     - as printed
+
+The SPEF is written by the run from the linked design, so the Verilog and
+the package cover it. Labels name files by their place in the project or
+by cell and corner, never by path, so a clone anywhere gives the same
+fingerprint. A comment in Tcl is a command that starts with ``#`` in a
+script or in a braced word that spans lines. A braced word on one line is
+kept whole, because it is as often a list or a pattern (``{## hot}``) as a
+body, and a ``#`` inside quotes is kept too. Comments are left out of our
+Liberty because ``make lib`` rewrites its header line on every run.
+
+Each line of a group holds its label and its SHA-256, the group's hash is
+that of its lines, and the fingerprint is the SHA-256 of the seven group
+hashes in the order of the table. The report carries it in one line after
+the paragraph that names the run, with the first 12 hex digits of each
+group so that the check can name the groups that changed::
+
+   Fingerprint: 64 hex digits (sources 12 hex digits, decks ..., tools ...).
+
+The writer takes the fingerprint before its runs and again after them, and
+stops (dicorel-2310) if an input changed on the way, since no fingerprint
+then fits the report. The run cache gives back every deck that did not
+change, so a second run is short. The check reads each report and fails
+on:
+
+.. list-table:: Check of a committed report
+   :header-rows: 1
+
+   * - code
+     - fault
+   * - 2301
+     - the report is missing
+   * - 2302
+     - no line starts with ``Fingerprint``
+   * - 2303
+     - the line does not read as above (named by file and line)
+   * - 2304
+     - more than one fingerprint line
+   * - 2305
+     - the fingerprint differs from the tree's, with the groups that changed
+   * - 2306
+     - no ``Made by`` line names the report's own target
+   * - 2307
+     - an input cannot be read
+
+Every message names the target that renews the report, for example
+``reports/per_path.md is stale: renew it with make per-path``. Reports of
+``make correlate``, made in CI from ``build/lib``, carry a fingerprint line
+as well, and are not checked. ``tests/findings.test`` runs both report
+writers on a small case (``tests/cases/findings/nand_pair.v``, two launch
+registers into one capture register through a nand2_1, at the hot corner
+with the kit's Liberty and ours), so a change that breaks a report fails
+CI before the report is renewed.
+
 Monte Carlo
 -----------
 

@@ -280,12 +280,13 @@ sta::define_cmd_args "dicorel_correlate" {-out file\
                                           [-jobs count]\
                                           [-note command]}
 
-proc dicorel_correlate {args} {
-  sta::parse_key_args "dicorel_correlate" args \
-    keys {-out -lib_dir -corners -jobs -note} flags {} 1
-  lassign [dicorel::correlation_options dicorel_correlate 906 keys] corners lib_dir command
-  set dir [file join [dicorel::build_dir] correlate]
-  lassign [dicorel::paths::correlate $corners $lib_dir $dir [dicorel::run::jobs]] rows notes
+# Per-arc report with the fingerprint of what its runs read, taken before
+# the runs and again after them. design as for dicorel::paths::correlate.
+# Returns {text rows}.
+proc dicorel::per_arc_report {corners lib_dir dir command {design {}}} {
+  set inputs [dicorel::fingerprint::report_inputs per_arc $lib_dir $corners $design]
+  set fingerprint [dicorel::fingerprint::of_inputs $inputs]
+  lassign [dicorel::paths::correlate $corners $lib_dir $dir [dicorel::run::jobs] $design] rows notes
   set plots [dict create]
   foreach corner $corners {
     foreach library [lsort -unique [lmap row $rows {expr {[dict get $row corner] eq $corner ? [dict get $row library] : ""}}]] {
@@ -300,6 +301,26 @@ proc dicorel_correlate {args} {
   foreach note $notes {
     append text "- $note\n"
   }
+  set line [dicorel::fingerprint::report_line [dicorel::fingerprint::held $inputs $fingerprint]]
+  return [list [dicorel::fingerprint::stamped $text $line "per-arc report"] $rows]
+}
+
+# Per-path report, fingerprinted the same way. Returns {text rows}.
+proc dicorel::per_path_report {corners lib_dir dir command {design {}}} {
+  set inputs [dicorel::fingerprint::report_inputs per_path $lib_dir $corners $design]
+  set fingerprint [dicorel::fingerprint::of_inputs $inputs]
+  lassign [dicorel::perpath::correlate $corners $lib_dir $dir [dicorel::run::jobs] $dicorel::direct_path $design] rows notes
+  set text [dicorel::perpath::report_text $rows $notes $command]
+  set line [dicorel::fingerprint::report_line [dicorel::fingerprint::held $inputs $fingerprint]]
+  return [list [dicorel::fingerprint::stamped $text $line "per-path report"] $rows]
+}
+
+proc dicorel_correlate {args} {
+  sta::parse_key_args "dicorel_correlate" args \
+    keys {-out -lib_dir -corners -jobs -note} flags {} 1
+  lassign [dicorel::correlation_options dicorel_correlate 906 keys] corners lib_dir command
+  set dir [file join [dicorel::build_dir] correlate]
+  lassign [dicorel::per_arc_report $corners $lib_dir $dir $command] text rows
   dicorel::write_file $keys(-out) $text
   puts "wrote $keys(-out)"
   set csv [file join $dir per_arc.csv]
@@ -320,8 +341,8 @@ proc dicorel_correlate_paths {args} {
     keys {-out -lib_dir -corners -jobs -note} flags {} 1
   lassign [dicorel::correlation_options dicorel_correlate_paths 920 keys] corners lib_dir command
   set dir [file join [dicorel::build_dir] correlate_paths]
-  lassign [dicorel::perpath::correlate $corners $lib_dir $dir [dicorel::run::jobs] $dicorel::direct_path] rows notes
-  dicorel::write_file $keys(-out) [dicorel::perpath::report_text $rows $notes $command]
+  lassign [dicorel::per_path_report $corners $lib_dir $dir $command] text rows
+  dicorel::write_file $keys(-out) $text
   puts "wrote $keys(-out)"
   set csv [file join [dicorel::build_dir] correlate per_path.csv]
   dicorel::write_file $csv [dicorel::perpath::csv_text $rows]
@@ -333,6 +354,22 @@ proc dicorel_correlate_paths {args} {
         [dict get $row error_pct] [dict get $row error_ps]}] \n]"
   }
   return $rows
+}
+
+sta::define_cmd_args "dicorel_check_reports" {}
+
+# Every committed finding report against the tree, without simulating
+proc dicorel_check_reports {args} {
+  if {$args ne ""} {
+    dicorel::fail 2311 "dicorel_check_reports: unexpected argument '$args'"
+  }
+  lassign [dicorel::fingerprint::check_reports] problems lines
+  foreach line $lines {
+    puts "reports: $line"
+  }
+  if {$problems ne ""} {
+    dicorel::fail [lindex $problems 0 0] "[llength $problems] committed reports fail their fingerprint check:\n[join [lmap problem $problems {lindex $problem 1}] \n]"
+  }
 }
 
 sta::define_cmd_args "dicorel_check_sigma" {[-lib_dir dir]\

@@ -40,6 +40,18 @@ namespace eval dicorel {
   # Instances of the test design's direct path, launch to capture
   variable direct_path {u_direct_launch u_direct_latch u_direct_capture}
 
+  # FINDING REPORTS
+  # Committed reports made outside CI, by kind: the report, the make target
+  # that renews it, that target's script and Liberty folder, and the deck
+  # templates its runs expand. The writer and make check-reports both take
+  # a report's inputs from here.
+  variable finding_reports {
+    per_arc {report reports/per_arc.md target per-arc script scripts/correlate.tcl lib_dir lib
+             templates {path_deck arc_stage}}
+    per_path {report reports/per_path.md target per-path script scripts/correlate_paths.tcl lib_dir lib
+              templates {path_deck clock_path}}
+  }
+
   # MONTE CARLO
   # Sample k of a set is seeded with its base + k. The bases were fixed
   # before any run of their set.

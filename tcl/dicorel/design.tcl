@@ -9,8 +9,14 @@ namespace eval dicorel::design {
 ################################################################
 # DESIGN FILES
 
-proc dicorel::design::case_file {name} {
-  return [file join $dicorel::root tests cases c17 $name]
+# Verilog and SDC of the test design under a project root, as options of
+# link_script
+proc dicorel::design::default_files {{root ""}} {
+  if {$root eq ""} {
+    set root $dicorel::root
+  }
+  set dir [file join $root tests cases c17]
+  return [dict create -netlist [file join $dir c17_top_mapped.v] -sdc [file join $dir c17_top.sdc]]
 }
 
 proc dicorel::design::readable {path what} {
@@ -88,8 +94,7 @@ proc dicorel::design::kit_remainder {corner ours} {
 # an empty -sdc or -spef is not read.
 proc dicorel::design::link_script {corner args} {
   variable top
-  set options [dict create -lib_dir "" -netlist [case_file c17_top_mapped.v] \
-                 -sdc [case_file c17_top.sdc] -spef ""]
+  set options [dict merge [dict create -lib_dir ""] [default_files] [dict create -spef ""]]
   if {[llength $args] % 2} {
     dicorel::fail 1402 "link_script: options come in pairs ($args)"
   }

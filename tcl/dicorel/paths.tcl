@@ -223,17 +223,19 @@ proc dicorel::paths::plan_only {setup dir name} {
   return [dicorel::read_file $plan_file]
 }
 
-# Per-arc rows of the c17 design at each corner, with the kit's Liberty
-# and with ours from lib_dir. Returns {rows notes}; notes hold the deck
-# counts, ngspice time and any deck that write_path_spice did not write.
-proc dicorel::paths::correlate {corners lib_dir dir jobs} {
+# Per-arc rows of the test design at each corner, with the kit's Liberty
+# and with ours from lib_dir. design: -netlist and -sdc in place of c17's.
+# Returns {rows notes}; notes hold the deck counts, ngspice time and any
+# deck that write_path_spice did not write.
+proc dicorel::paths::correlate {corners lib_dir dir jobs {design {}}} {
   file mkdir $dir
-  set spef [dicorel::design::make_spef [file join $dir c17_top.spef]]
+  set design [dict merge [dicorel::design::default_files] $design]
+  set spef [dicorel::design::make_spef [file join $dir c17_top.spef] -netlist [dict get $design -netlist]]
   set rows {}
   set notes {}
   foreach corner $corners {
     set corner_dir [file join $dir $corner]
-    set setup "package require dicorel\n[dicorel::design::link_script $corner -spef $spef]"
+    set setup "package require dicorel\n[dicorel::design::link_script $corner -spef $spef {*}$design]"
     set decks [corner_decks $corner $setup $corner_dir $jobs]
     set plan [dict get $decks plan]
     set setting [dict get $decks setting]
@@ -300,7 +302,7 @@ proc dicorel::paths::correlate {corners lib_dir dir jobs} {
 
     set our_plan ""
     if {$lib_dir ne ""} {
-      set our_setup "package require dicorel\n[dicorel::design::link_script $corner -lib_dir $lib_dir -spef $spef]"
+      set our_setup "package require dicorel\n[dicorel::design::link_script $corner -lib_dir $lib_dir -spef $spef {*}$design]"
       set our_plan [plan_only $our_setup $corner_dir ours]
     }
     set rows [concat $rows [corner_rows $corner $delays $plan $our_plan]]

@@ -456,10 +456,12 @@ proc dicorel::perpath::enumerate_script {setup result} {
 }
 
 # Rows of every selected path at each corner, with the kit's Liberty and
-# with ours from lib_dir read first. Returns {rows notes}.
-proc dicorel::perpath::correlate {corners lib_dir dir jobs direct} {
+# with ours from lib_dir read first. design: -netlist and -sdc in place of
+# c17's. Returns {rows notes}.
+proc dicorel::perpath::correlate {corners lib_dir dir jobs direct {design {}}} {
   file mkdir $dir
-  set spef [dicorel::design::make_spef [file join $dir c17_top.spef]]
+  set design [dict merge [dicorel::design::default_files] $design]
+  set spef [dicorel::design::make_spef [file join $dir c17_top.spef] -netlist [dict get $design -netlist]]
   set rows {}
   set notes {}
   foreach corner $corners {
@@ -470,7 +472,7 @@ proc dicorel::perpath::correlate {corners lib_dir dir jobs direct} {
     set scripts [dict create]
     set setups [dict create]
     foreach which {kit ours} {
-      set options [list -spef $spef]
+      set options [list -spef $spef {*}$design]
       if {$which eq "ours"} {
         lappend options -lib_dir $lib_dir
       }

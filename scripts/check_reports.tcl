@@ -1,0 +1,2 @@
+package require dicorel
+dicorel_check_reports {*}$argv

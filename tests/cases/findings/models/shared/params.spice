@@ -1,0 +1,2 @@
+* Shared parameters
+.param width_scale=1.0

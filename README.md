@@ -104,6 +104,16 @@ times one 7x7 grid. Inside
 `sta`, the same work is `dicorel_write_lib` (see `help dicorel_write_lib`
 after `package require dicorel`).
 
+`reports/per_arc.md` and `reports/per_path.md` are findings, made outside
+CI, and each carries a fingerprint line of what its runs read: the package
+and the script with comments left out, the deck templates, the netlist
+copies of the design's cells, each corner's model section followed through
+its includes, the kit's Liberty and ours, the Verilog and SDC of
+`tests/cases/c17/`, and the ngspice and OpenSTA versions.
+`make check-reports` computes each fingerprint again without simulating and
+fails on a stale, missing or garbled line, naming the target that renews
+the report (Characterisation method, "Fingerprints of the finding reports").
+
 ## Required tools
 
 - OpenSTA 3.1.0 (`sta`), ngspice 45, tcllib, Magic and Netgen.
@@ -353,6 +363,6 @@ of ngspice on 6 workers.
 | `scripts/` | entry scripts for `make`, and `setup` |
 | `tests/` | tcltest files; `cases/` holds inputs we write, `cases/c17/` the test design |
 | `lib/` | committed Liberty, one file a corner, with its statistics, settlements and fingerprints |
-| `reports/` | short committed reports, each naming the command that made it; `lib_build/` holds one a cell's full build |
+| `reports/` | short committed reports, each naming the command that made it; `lib_build/` holds one a cell's full build; `per_arc.md` and `per_path.md` carry a fingerprint line |
 | `signoff/` | `dicorel.toml`, the locked limits, `pending` |
 | `doc/` | method notes and `design_review.rst` |

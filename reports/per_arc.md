@@ -2,6 +2,8 @@
 
 Made by `make per-arc (bin/dicorel scripts/correlate.tcl -lib_dir lib -out reports/per_arc.md)`.
 
+Fingerprint: 1176794894e32c8f443b8e8ad069750d0da98e45df771ae7251bf569e884addb (sources 18e99f112d72, decks 96be44258189, netlists fc5c192c2cdc, models 1d426804a057, liberty 7efcd5350ab0, design c2a4080ce946, tools 901ff6caa986).
+
 Each arc and output edge is timed by report_dcalc and measured by ngspice in
 its circuit. The error is report_dcalc less ngspice, in % of ngspice and in
 ps, so a slower ngspice gives a negative error. An arc misses when its error

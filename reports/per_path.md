@@ -2,6 +2,8 @@
 
 Made by `make per-path (bin/dicorel scripts/correlate_paths.tcl -lib_dir lib -out reports/per_path.md)`.
 
+Fingerprint: 0000acaf79f233b68650a1098fd7c666d2dd2eee4ec4ca610355549321373d46 (sources 788ca6c7799b, decks 4e35755d4a0c, netlists fc5c192c2cdc, models 1d426804a057, liberty 7efcd5350ab0, design c2a4080ce946, tools 901ff6caa986).
+
 Each register-to-register path is timed by report_checks and simulated whole in
 its write_path_spice deck. The path delay is the arrival less the ideal launch
 edge, and the error is STA less ngspice in % of the ngspice path delay and in
