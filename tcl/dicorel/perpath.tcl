@@ -464,10 +464,12 @@ proc dicorel::perpath::enumerate_script {setup result} {
 }
 
 # Rows of every selected path at each corner, with the kit's Liberty and
-# with ours from lib_dir read first. Returns {rows notes}.
-proc dicorel::perpath::correlate {corners lib_dir dir jobs direct {gated_only 0}} {
+# with ours from lib_dir read first. design: -netlist and -sdc in place of
+# c17's. gated_only keeps the gated paths alone. Returns {rows notes}.
+proc dicorel::perpath::correlate {corners lib_dir dir jobs direct {design {}} {gated_only 0}} {
   file mkdir $dir
-  set spef [dicorel::design::make_spef [file join $dir c17_top.spef]]
+  set design [dict merge [dicorel::design::default_files] $design]
+  set spef [dicorel::design::make_spef [file join $dir c17_top.spef] -netlist [dict get $design -netlist]]
   set rows {}
   set notes {}
   foreach corner $corners {
@@ -478,7 +480,7 @@ proc dicorel::perpath::correlate {corners lib_dir dir jobs direct {gated_only 0}
     set scripts [dict create]
     set setups [dict create]
     foreach which {kit ours} {
-      set options [list -spef $spef]
+      set options [list -spef $spef {*}$design]
       if {$which eq "ours"} {
         lappend options -lib_dir $lib_dir
       }
