@@ -67,6 +67,16 @@ Tables
   the value passing and the step below failing, besides the reference run.
   If that fails it widens 16, 128, 1024 and 8192 ps away, then to the range
   end, and halves from there. A search that does not close fails the build.
+- A table written as the larger of two side vectors (SCE, DE) is confirmed
+  in both vectors at once. Each vector runs the reference, the committed
+  value and the step below it and stops there (mode 3 of
+  ``decks/timing.sp``). The point confirms when both vectors pass at the
+  committed value and at least one fails one step below, which is the
+  larger of two searches closing there. Where that fails, both vectors are
+  searched from the committed value at that point alone in a second round
+  of runs. Pulse widths are confirmed the same way, over their two Q
+  directions (one for a clear pin), and a table with a row that does not
+  confirm is searched again in full.
 - A short search (Monte Carlo samples) starts from the committed value too,
   with the committed late sigma of its point as the probe step, rounded to
   a whole ps. It is described under Monte Carlo below.
