@@ -2,7 +2,7 @@ DICOREL = bin/dicorel
 JOBS ?= $(shell nproc)
 SIGNOFF = signoff run signoff/dicorel.toml
 
-.PHONY: all setup lib unit correlate per-arc per-path check-sigma check-lvf settle second-source test bench report signoff-report clean
+.PHONY: all setup lib unit unit-before-nominal unit-after-nominal correlate per-arc per-path check-sigma check-lvf settle second-source test bench report signoff-report clean
 
 # Main job: every built cell at both corners into build/lib, each search confirming lib/
 all: setup
@@ -27,6 +27,14 @@ lib: setup
 
 unit: setup
 	$(DICOREL) tests/all.tcl
+
+# The unit test files listed in tests/after_nominal.txt simulate decks of
+# the main job, so they run after it and take its runs from the cache
+unit-before-nominal: setup
+	$(DICOREL) tests/all.tcl -only before_nominal
+
+unit-after-nominal: setup
+	$(DICOREL) tests/all.tcl -only after_nominal
 
 # c17 per-arc and per-path tables with the kit's Liberty and with
 # build/lib; the per-path run fails on a path gate miss

@@ -80,14 +80,23 @@ proc dicorel::netlist::extracted {cell} {
   if {[file exists $path]} {
     return $path
   }
+
+  # Unit test files run side by side and share this folder, so each process
+  # extracts into a folder of its own and moves the netlist in whole.
+  set scratch [file join $dir extracting.[pid]]
+  file delete -force $scratch
   set config [file join $dicorel::root signoff dicorel.toml]
   set here [pwd]
   cd $dicorel::root
-  set status [catch {exec signoff extract $config $cell --to $dir 2>@1} out]
+  set status [catch {exec signoff extract $config $cell --to $scratch 2>@1} out]
   cd $here
-  if {$status || ![file exists $path]} {
+  set written [file join $scratch $cell.spice]
+  if {$status || ![file exists $written]} {
+    file delete -force $scratch
     dicorel::fail 305 "signoff extract did not write $path: $out"
   }
+  file rename -force $written $path
+  file delete -force $scratch
   return $path
 }
 

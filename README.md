@@ -104,6 +104,39 @@ times one 7x7 grid. Inside
 `sta`, the same work is `dicorel_write_lib` (see `help dicorel_write_lib`
 after `package require dicorel`).
 
+## Unit tests
+
+`make unit` runs `bin/dicorel tests/all.tcl`, which starts every
+`tests/*.test` file in an `sta` of its own (`bin/dicorel tests/one.tcl`).
+As many files run at once as the process has cores (`nproc`, so `taskset`
+is honoured), or `DICOREL_JOBS` when it is set. The longest files start
+first, by the seconds that `tests/seconds.tsv` holds for each, and a file
+missing from that table starts ahead of all of them. The output of each file
+is held until it ends and is printed whole, in name order, under a line
+`== FILE (S s): passed P, failed F`.
+
+The last line, `tests: P passed, F failed`, counts the tests of every file.
+A file that fails while it is sourced, or stops before it writes its own
+count (a crash, a kill or an `exit`), adds one failure and is named on a
+`failed file` line above it, next to the `listed miss` lines of every file.
+The exit status is 1 when anything failed or no test ran.
+
+| setting | effect |
+|---|---|
+| `DICOREL_TESTS` | glob of the test files to run, `*.test` when unset |
+| `DICOREL_MATCH` | tcltest `-match` pattern of the tests to run |
+| `DICOREL_JOBS` | test files run at once |
+| `-only before_nominal` | only the files that `tests/after_nominal.txt` does not list |
+| `-only after_nominal` | only the files that it lists |
+
+Each file runs in a build folder of its own, `build/unit/FILE/`, so that
+two files never share a run folder. Its `cache` and `extracted` are links
+to `build/cache` and `build/extracted`, so every file and the main job use
+one run cache. The files in `tests/after_nominal.txt` simulate decks that
+the main job simulates too. After `make`, they take those runs from the
+cache, so CI can run `make unit-before-nominal`, `make` and
+`make unit-after-nominal` in that order.
+
 ## Required tools
 
 - OpenSTA 3.1.0 (`sta`), ngspice 45, tcllib, Magic and Netgen.
