@@ -2,7 +2,7 @@ DICOREL = bin/dicorel
 JOBS ?= $(shell nproc)
 SIGNOFF = signoff run signoff/dicorel.toml
 
-.PHONY: all setup lib unit correlate path-gate per-arc per-path check-reports check-sigma check-lvf settle second-source test bench report signoff-report clean
+.PHONY: all setup lib unit unit-before-nominal unit-after-nominal correlate path-gate per-arc per-path check-reports check-sigma check-lvf settle second-source test bench report signoff-report clean
 
 # Main job: every built cell at both corners into build/lib, each search confirming lib/
 all: setup
@@ -27,6 +27,14 @@ lib: setup
 
 unit: setup
 	$(DICOREL) tests/all.tcl
+
+# The unit test files listed in tests/after_nominal.txt simulate decks of
+# the main job, so they run after it and take its runs from the cache
+unit-before-nominal: setup
+	$(DICOREL) tests/all.tcl -only before_nominal
+
+unit-after-nominal: setup
+	$(DICOREL) tests/all.tcl -only after_nominal
 
 # c17 per-arc and per-path tables with the kit's Liberty and with
 # build/lib; the per-path run fails on a path gate miss
@@ -78,12 +86,16 @@ second-source: setup
 	done; \
 	exit $$status
 
-# Each stage prints its time. signoff judges build/lib, and its [[rebuilt]]
-# check holds lib/ equal to it.
+# The gates and the rebuild, each stage with its time. The kit's
+# correlation and the per-arc table are findings (make per-arc, make
+# per-path) whose fingerprints check-reports holds. signoff judges
+# build/lib, and its [[rebuilt]] check holds lib/ equal to it.
 test: setup
-	@scripts/stage "unit tests" $(MAKE) unit
+	@scripts/stage "unit tests" $(MAKE) unit-before-nominal
 	@scripts/stage "nominal build" $(MAKE) all
-	@scripts/stage correlation $(MAKE) correlate
+	@scripts/stage "unit tests after the build" $(MAKE) unit-after-nominal
+	@scripts/stage "path gate" $(MAKE) path-gate
+	@scripts/stage "report fingerprints" $(MAKE) check-reports
 	@scripts/stage "sigma checks" $(MAKE) check-lvf check-sigma
 	@status=0; \
 	scripts/stage signoff $(SIGNOFF) || status=1; \
