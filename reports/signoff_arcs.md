@@ -1,6 +1,6 @@
 # Arcs figures of signoff
 
-Made by `make signoff-report (signoff run signoff/dicorel.toml, then bin/dicorel scripts/signoff_figures.tcl)` from `build/signoff/dicorel-ci/report.json`, whose verdict was OPEN.
+Made by `signoff run signoff/dicorel.toml in .ci/run on a fresh clone of 4d72547, then bin/dicorel scripts/signoff_figures.tcl` from that clone's `build/signoff/dicorel-ci/report.json`, whose verdict was OPEN.
 signoff simulates each table at one grid point and at one point between
 grid points. The error is the table's value less ngspice's.
 
@@ -229,8 +229,8 @@ Other items of the arcs check, as signoff words them:
 | sky130_fd_sc_hd__nand2_1/hot/capacitance/B | pass | capacitance is 2.323 fF; charge over swing in ngspice is 2.22 to 2.499 fF |
 | sky130_fd_sc_hd__nand2_1/hot/leakage/!A&!B | pass | Liberty gives 5.081 pW; all sources in ngspice give 8.497 pW at the configured gmin and 5.084 pW at 1e-15 |
 | sky130_fd_sc_hd__nand2_1/hot/leakage/A&B | pass | Liberty gives 26.86 pW; all sources in ngspice give 33.34 pW at the configured gmin and 26.86 pW at 1e-15 |
-| sky130_fd_sc_hd__nand2_1/cold/leakage/mean | pass | the cell's figure is 0.1981 pW, and its states' are 0.0003886 to 0.7906 pW |
+| sky130_fd_sc_hd__nand2_1/cold/leakage/mean | pass | the cell's figure is 0.2636 pW, and its states' are 0.0001221 to 0.7906 pW |
 | sky130_fd_sc_hd__nand2_1/cold/capacitance/A | pass | capacitance is 1.994 fF; charge over swing in ngspice is 1.65 to 2.303 fF |
 | sky130_fd_sc_hd__nand2_1/cold/capacitance/B | pass | capacitance is 2.017 fF; charge over swing in ngspice is 1.983 to 2.23 fF |
-| sky130_fd_sc_hd__nand2_1/cold/leakage/!A&!B | fail | Liberty gives 0.0003886 pW; all sources in ngspice give 2.56 pW at the configured gmin and 0.00264 pW at 1e-15 |
+| sky130_fd_sc_hd__nand2_1/cold/leakage/A&!B | fail | Liberty gives 0.0001221 pW; all sources in ngspice give 6.004 pW at the configured gmin and 0.006552 pW at 1e-15 |
 | sky130_fd_sc_hd__nand2_1/cold/leakage/A&B | pass | Liberty gives 0.7906 pW; all sources in ngspice give 5.91 pW at the configured gmin and 0.7951 pW at 1e-15 |
