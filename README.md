@@ -35,7 +35,7 @@ leakage. Everything else of the plan stands in `signoff/pending`.
 
 ```
 make          # main job: dfxtp_1, nand2_1, dfrtp_4, sdfxtp_1 and edfxtp_1 into build/lib
-make test     # unit tests, main job, c17 per-arc and per-path tables, signoff on build/lib
+make test     # unit tests, main job, path gate, report fingerprints, sigma checks, signoff on build/lib
 ```
 
 Both commands first run `scripts/setup`, which installs the Debian packages
@@ -43,15 +43,16 @@ that are missing (make, tcllib, gnuplot-nox) and stops with a message if
 `sta`, ngspice, `signoff`, Magic, Netgen, Yosys or the kit under
 `$PDK_ROOT` is not there. `.ci/run` calls the same script and prints the
 time of the set-up, and `make test` prints that of each of its stages (unit
-tests, nominal build, correlation, sigma checks, signoff) as
-`stage NAME: N s`. `make`, `make lib`, `make settle` and `make check-sigma`
+tests, nominal build, unit tests after the build, path gate, report
+fingerprints, sigma checks, signoff) as `stage NAME: N s`. `make`, `make lib`, `make settle` and `make check-sigma`
 print a line to stderr as runs finish, once 30 s or 5% of the runs have
 passed since the last one, and a last line for each batch: runs done, cache
 hits, the time so far and an estimate of the time left.
 
 `make` starts each constraint search from the value in the committed
 library `lib/` and confirms it with two transients on the same 1 ps lattice
-that `make lib` searches, and writes the LVF tables from the committed
+that `make lib` searches (both side vectors of an SCE or DE table at once,
+and both Q directions of a pulse width), searching only where that fails, and writes the LVF tables from the committed
 statistics `lib/*.sigma.tsv`, so `build/lib` equals `lib/`. `make test`
 also checks every written sigma table against those statistics
 (`make check-lvf`) and runs the CI Monte Carlo against them
@@ -96,11 +97,12 @@ miss, after which `make lib` writes the settled tables back;
 `make second-source` runs the second simulation of constraint sigma;
 `make report` writes `reports/between_points.md`,
 `make signoff-report` runs signoff and writes its arcs figures to
-`reports/signoff_arcs.md`, `make correlate` writes the c17 per-arc and
-per-path tables with `build/lib` to `build/per_arc.md` and
-`build/per_path.md` (and fails on a path gate miss), `make per-arc` and
-`make per-path` write them with `lib/` to `reports/`, and `make bench`
-times one 7x7 grid. Inside
+`reports/signoff_arcs.md`, `make path-gate` simulates the paths of our
+Liberty in `build/lib` whose arrival runs only through our cells and fails
+on a path gate miss (the CI stage), `make correlate` writes the c17 per-arc
+and per-path tables of both Liberties with `build/lib` to `build/per_arc.md`
+and `build/per_path.md`, `make per-arc` and `make per-path` write them with
+`lib/` to `reports/`, and `make bench` times one 7x7 grid. Inside
 `sta`, the same work is `dicorel_write_lib` (see `help dicorel_write_lib`
 after `package require dicorel`).
 
