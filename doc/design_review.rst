@@ -16,7 +16,8 @@ own. R-34 to R-38 came from the per-path results, which met no new OpenSTA
 or ngspice defect, R-39 to R-46 from dfrtp_4's nominal tables, R-47
 to R-49 from its LVF, R-50 to R-54 from the nominal tables of sdfxtp_1
 and edfxtp_1, R-55 from the Monte Carlo of their two-vector tables and
-R-56 to R-58 from leakage solved over gmin. A
+R-56 to R-58 from leakage solved over gmin and R-59 to R-61 from the
+cut of CI to its gates. A
 finding whose part is not built yet points at its row in
 ``signoff/pending``.
 
@@ -1194,3 +1195,30 @@ finding whose part is not built yet points at its row in
        which stands in ``signoff/pending`` as a ``tool:`` row.
      - ``tests/combinational.test`` comb-4.5; ``tests/characterise.test``
        char-3.4 to 3.7.
+   * - R-59
+     - CI's rerun of ``make`` from the run cache (``make check-lvf`` and the
+       path gate depend on it) wrote ``build/lib/build.md`` again, with 0
+       runs simulated, so the times of the build that simulated were lost.
+     - minor
+     - A rerun that simulates nothing keeps the report when that report
+       names the same command and tree.
+     - ``tests/report.test`` report-4.2.
+   * - R-60
+     - With the unit tests in a pool, two test files could run
+       ``signoff extract`` of one cell into the shared ``build/extracted``
+       at once, and one could read the other's half-written netlist.
+     - serious
+     - Each process extracts into a folder of its own and moves the
+       netlist into place whole.
+     - Every ``make unit`` in CI runs the files side by side; no test
+       forces the race.
+   * - R-61
+     - The nominal rebuild confirmed the governing vector of a two-vector
+       table in three transients and searched the other vector in full
+       from the committed value (682 s of the 3,070 s of ngspice at
+       8b76bb2), and searched every pulse width in full.
+     - minor
+     - Both vectors are confirmed at once, and pulse widths over their Q
+       directions, with a search only where that fails.
+     - ``tests/confirm.test`` confirm-1.1 to 4.1; ``[[rebuilt]]`` in every
+       CI run.
