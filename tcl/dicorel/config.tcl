@@ -22,6 +22,7 @@ namespace eval dicorel {
   variable lvf_corners {
     sky130_fd_sc_hd__dfxtp_1 {hot cold}
     sky130_fd_sc_hd__dfrtp_4 {hot}
+    sky130_fd_sc_hd__sdfxtp_1 {hot}
   }
 
   # Built cells left out of a corner's library (cell, then corners). Each
