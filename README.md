@@ -338,6 +338,55 @@ swap is no sampling scatter. `make check-lvf` fails on it; the seed rule
 does not, as it judges fresh samples against `lib/*.sigma.tsv`, which the
 swap leaves as it is (design review R-49).
 
+### Sigma of sdfxtp_1
+
+sdfxtp_1 has LVF at hot. Its cold full build has not run yet and stands in
+`signoff/pending` as `plan:lvf:sky130_fd_sc_hd__sdfxtp_1/cold`. Sigma at
+the reference points from `lib/dicorel_tt_100C_1v80.sigma.tsv` (ps,
+samples in parentheses), made by
+`make lib CELLS=sky130_fd_sc_hd__sdfxtp_1 CORNERS=hot JOBS=6` at 93c3d10.
+Every constraint point is CLK 0.01 ns and the constrained pin 0.5 ns, and
+the CLK to Q point is CLK 0.0531 ns and 3.50 fF.
+
+| figure | early | late |
+|---|---|---|
+| CLK to Q cell_rise | 8.60 (200) | same |
+| CLK to Q cell_fall | 6.72 (200) | same |
+| CLK to Q rise_transition | 0.78 (200) | same |
+| CLK to Q fall_transition | 0.78 (200) | same |
+| setup of D rising | 26.95 (100) | 26.93 (100) |
+| setup of D falling | 10.33 (105) | 11.41 (95) |
+| hold of D rising | 25.72 (102) | 26.42 (98) |
+| hold of D falling | 7.80 (100) | 7.48 (100) |
+| setup of SCD rising | 29.15 (110) | 34.30 (90) |
+| setup of SCD falling | 13.59 (95) | 12.48 (105) |
+| hold of SCD rising | 33.16 (92) | 28.56 (108) |
+| hold of SCD falling | 7.94 (97) | 7.39 (103) |
+| setup of SCE rising | 25.89 (103) | 26.45 (97) |
+| setup of SCE falling | 12.53 (94) | 11.72 (106) |
+| hold of SCE rising | 28.42 (89) | 22.34 (111) |
+| hold of SCE falling | 8.39 (89) | 6.88 (111) |
+
+The full build ran 2750 sample decks at hot (50 samples of the CLK to Q
+grid and of every constraint table, 200 at the reference points), all
+simulated, in 5978 s of wall time on 6 workers and 35011 s of ngspice
+(`lib/full_builds.tsv`). The whole `make lib` took 7516 s, with the
+nominal build of every cell and the CI check and seed rule of every cell
+with LVF. No constraint sample mean was off its nominal value (0.48 of the
+tolerance at most, setup of D rising at CLK 0.01 ns and D 1.5 ns).
+
+Its four CI figures (CLK to Q at the reference point, both edges, delay
+and transition) passed the seed rule, as did 23 of the 24 constraint
+figures that the seed rule seeds a second time
+(`reports/lib_build/sky130_fd_sc_hd__sdfxtp_1.md`). The early sigma of
+hold of SCE falling missed: 5.55 ps from 26 samples against 8.39 ps
+committed, below the interval of 6.08 to 10.70 ps.
+`make settle` then ran its settlement, 1000 samples at that point with seed
+base 9000 in 1140 s on 6 workers. Its early sigma came to 7.21 ps from 504
+samples, inside the interval, so the miss is settled (`lib/settled.tsv`)
+and `make lib CELLS=sky130_fd_sc_hd__nand2_1` wrote the committed table
+back.
+
 ### Per-arc correlation of c17
 
 The test design in `tests/cases/c17/` puts c17 between launch, latch, clock

@@ -1,6 +1,6 @@
 # Library build
 
-The library was made by make lib CELLS="sky130_fd_sc_hd__sdfxtp_1" CORNERS="hot" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__sdfxtp_1" -full_corners "hot"), at commit 93c3d10.
+The library was made by make lib CELLS="sky130_fd_sc_hd__nand2_1" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__nand2_1"), at commit 1d56d9c with uncommitted changes.
 Corners hot, cold, written to lib/dicorel_tt_100C_1v80.lib, lib/dicorel_ss_n40C_1v60.lib.
 Every built cell's nominal tables come from this build.
 
@@ -9,16 +9,18 @@ Every built cell's nominal tables come from this build.
 | sky130_fd_sc_hd__dfxtp_1 | made by make lib CELLS="sky130_fd_sc_hd__dfxtp_1" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__dfxtp_1"), at commit 2a20534 | written at hot, written at cold |
 | sky130_fd_sc_hd__nand2_1 | none | none, as the cell is not listed in dicorel::lvf_corners; nominal tables only |
 | sky130_fd_sc_hd__dfrtp_4 | made by make lib CELLS="sky130_fd_sc_hd__dfrtp_4" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__dfrtp_4"), at commit d3a08c0 with uncommitted changes | written at hot, not written at cold, where the cell is left out (dicorel::left_out) |
-| sky130_fd_sc_hd__sdfxtp_1 | made by make lib CELLS="sky130_fd_sc_hd__sdfxtp_1" CORNERS="hot" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__sdfxtp_1" -full_corners "hot"), at commit 93c3d10 | written at hot with 1 arc left out by listed misses, nominal tables only at cold, where no full build has landed |
+| sky130_fd_sc_hd__sdfxtp_1 | made by make lib CELLS="sky130_fd_sc_hd__sdfxtp_1" CORNERS="hot" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__sdfxtp_1" -full_corners "hot"), at commit 93c3d10 | written at hot, nominal tables only at cold, where no full build has landed |
 | sky130_fd_sc_hd__edfxtp_1 | none | none, as the cell is not listed in dicorel::lvf_corners; nominal tables only |
 
 | figure | value |
 |---|---|
-| wall time (s) | 7516 |
+| wall time (s) | 949 |
 | workers | 6 |
-| runs simulated | 3281 |
-| runs taken from the cache | 0 |
-| ngspice time, all runs (s) | 43610 |
+| runs simulated | 111 |
+| runs taken from the cache | 420 |
+| ngspice time, all runs (s) | 5128 |
+
+Runs taken from the cache are not timed again, so the times below are those of the runs simulated.
 
 CI figures and make lib's seed rule:
 
@@ -88,7 +90,7 @@ CI figures and make lib's seed rule:
 - hot sky130_fd_sc_hd__sdfxtp_1 setup_rising SCD fall_constraint late: seed rule 0.00954635 ns (n = 26), committed 0.0124799 ns, interval 0.00904073 to 0.015913 ns, pass, sample mean 0.39174 ns against nominal 0.394 ns within 0.0062199 ns, pass
 - hot sky130_fd_sc_hd__sdfxtp_1 setup_rising SCD rise_constraint early: seed rule 0.0312051 ns (n = 26), committed 0.0291491 ns, interval 0.0211163 to 0.0371678 ns, pass, sample mean 0.29346 ns against nominal 0.289 ns within 0.0153137 ns, pass
 - hot sky130_fd_sc_hd__sdfxtp_1 setup_rising SCD rise_constraint late: seed rule 0.0322413 ns (n = 24), committed 0.0343018 ns, interval 0.0244531 to 0.0441343 ns, pass, sample mean 0.29346 ns against nominal 0.289 ns within 0.0153137 ns, pass
-- hot sky130_fd_sc_hd__sdfxtp_1 hold_rising SCE fall_constraint early: seed rule 0.00555475 ns (n = 26), committed 0.00838847 ns, interval 0.0060768 to 0.0106961 ns, miss, sample mean -0.22768 ns against nominal -0.228 ns within 0.0044022 ns, pass
+- hot sky130_fd_sc_hd__sdfxtp_1 hold_rising SCE fall_constraint early: seed rule 0.00555475 ns (n = 26), committed 0.00838847 ns, interval 0.0060768 to 0.0106961 ns, miss, sample mean -0.22768 ns against nominal -0.228 ns within 0.0044022 ns, pass, a miss settled by its settlement run
 - hot sky130_fd_sc_hd__sdfxtp_1 hold_rising SCE fall_constraint late: seed rule 0.00589583 ns (n = 24), committed 0.0068832 ns, interval 0.0049069 to 0.00885625 ns, pass, sample mean -0.22768 ns against nominal -0.228 ns within 0.0044022 ns, pass
 - hot sky130_fd_sc_hd__sdfxtp_1 hold_rising SCE rise_constraint early: seed rule 0.0262858 ns (n = 25), committed 0.0284215 ns, interval 0.0204302 to 0.0363992 ns, pass, sample mean -0.2208 ns against nominal -0.219 ns within 0.0127229 ns, pass
 - hot sky130_fd_sc_hd__sdfxtp_1 hold_rising SCE rise_constraint late: seed rule 0.0247634 ns (n = 25), committed 0.0223448 ns, interval 0.0160621 to 0.0286168 ns, pass, sample mean -0.2208 ns against nominal -0.219 ns within 0.0127229 ns, pass
@@ -103,99 +105,83 @@ CI figures and make lib's seed rule:
 
 | corner | run | runs | ngspice (s) | mean (s) | longest (s) |
 |---|---|---|---|---|---|
-| cold | A.Y | 1 | 10 | 10.00 | 10.0 |
-| cold | B.Y | 1 | 13 | 12.75 | 12.8 |
-| cold | capacitance.A | 1 | 1 | 0.58 | 0.6 |
-| cold | capacitance.B | 1 | 1 | 0.56 | 0.6 |
-| cold | capacitance.CLK | 3 | 5 | 1.61 | 2.4 |
-| cold | capacitance.D | 3 | 5 | 1.59 | 2.3 |
-| cold | capacitance.DE | 1 | 1 | 1.45 | 1.5 |
-| cold | capacitance.SCD | 1 | 2 | 2.35 | 2.3 |
-| cold | capacitance.SCE | 1 | 2 | 2.33 | 2.3 |
-| cold | clk_to_q | 3 | 270 | 90.04 | 111.5 |
-| cold | hold_rising.fall_constraint | 3 | 207 | 68.84 | 80.7 |
-| cold | hold_rising.fall_constraint.DE | 1 | 80 | 79.54 | 79.5 |
-| cold | hold_rising.fall_constraint.DE.vector2 | 1 | 78 | 77.64 | 77.6 |
-| cold | hold_rising.fall_constraint.SCD | 1 | 74 | 74.46 | 74.5 |
-| cold | hold_rising.fall_constraint.SCE | 1 | 74 | 73.70 | 73.7 |
-| cold | hold_rising.fall_constraint.SCE.vector2 | 1 | 77 | 77.44 | 77.4 |
-| cold | hold_rising.rise_constraint | 3 | 205 | 68.47 | 82.0 |
-| cold | hold_rising.rise_constraint.DE | 1 | 72 | 71.68 | 71.7 |
-| cold | hold_rising.rise_constraint.DE.vector2 | 1 | 70 | 70.18 | 70.2 |
-| cold | hold_rising.rise_constraint.SCD | 1 | 71 | 71.03 | 71.0 |
-| cold | hold_rising.rise_constraint.SCE | 1 | 77 | 77.20 | 77.2 |
-| cold | hold_rising.rise_constraint.SCE.vector2 | 1 | 78 | 78.28 | 78.3 |
-| cold | leakage | 4 | 33 | 8.27 | 19.5 |
-| cold | min_pulse_width.fall_constraint | 3 | 60 | 20.17 | 22.1 |
-| cold | min_pulse_width.rise_constraint | 3 | 56 | 18.79 | 24.1 |
-| cold | sample | 50 | 366 | 7.33 | 10.4 |
-| cold | seed_rule | 50 | 236 | 4.73 | 6.4 |
-| cold | setup_rising.fall_constraint | 3 | 199 | 66.46 | 78.9 |
-| cold | setup_rising.fall_constraint.DE | 1 | 76 | 75.88 | 75.9 |
-| cold | setup_rising.fall_constraint.DE.vector2 | 1 | 72 | 72.26 | 72.3 |
-| cold | setup_rising.fall_constraint.SCD | 1 | 71 | 71.38 | 71.4 |
-| cold | setup_rising.fall_constraint.SCE | 1 | 72 | 72.23 | 72.2 |
-| cold | setup_rising.fall_constraint.SCE.vector2 | 1 | 77 | 77.15 | 77.2 |
-| cold | setup_rising.rise_constraint | 3 | 202 | 67.34 | 79.9 |
-| cold | setup_rising.rise_constraint.DE | 1 | 86 | 85.69 | 85.7 |
-| cold | setup_rising.rise_constraint.DE.vector2 | 1 | 79 | 79.41 | 79.4 |
-| cold | setup_rising.rise_constraint.SCD | 1 | 79 | 78.53 | 78.5 |
-| cold | setup_rising.rise_constraint.SCE | 1 | 73 | 73.44 | 73.4 |
-| cold | setup_rising.rise_constraint.SCE.vector2 | 1 | 68 | 67.98 | 68.0 |
-| hot | A.Y | 1 | 8 | 7.71 | 7.7 |
-| hot | B.Y | 1 | 8 | 8.26 | 8.3 |
-| hot | capacitance.A | 1 | 0 | 0.48 | 0.5 |
-| hot | capacitance.B | 1 | 0 | 0.48 | 0.5 |
-| hot | capacitance.CLK | 4 | 8 | 2.03 | 2.5 |
-| hot | capacitance.D | 4 | 8 | 2.08 | 2.6 |
-| hot | capacitance.DE | 1 | 2 | 1.70 | 1.7 |
-| hot | capacitance.RESET_B | 1 | 2 | 2.18 | 2.2 |
-| hot | capacitance.SCD | 1 | 2 | 1.62 | 1.6 |
-| hot | capacitance.SCE | 1 | 2 | 1.66 | 1.7 |
-| hot | clear.RESET_B | 1 | 76 | 75.57 | 75.6 |
-| hot | clk_to_q | 204 | 3236 | 15.86 | 81.1 |
-| hot | hold_rising.fall_constraint | 204 | 2713 | 13.30 | 57.4 |
-| hot | hold_rising.fall_constraint.DE | 1 | 48 | 48.33 | 48.3 |
-| hot | hold_rising.fall_constraint.DE.vector2 | 1 | 49 | 48.73 | 48.7 |
-| hot | hold_rising.fall_constraint.SCD | 201 | 2622 | 13.04 | 53.8 |
-| hot | hold_rising.fall_constraint.SCE | 201 | 2605 | 12.96 | 51.5 |
-| hot | hold_rising.fall_constraint.SCE.vector2 | 1 | 56 | 55.55 | 55.6 |
-| hot | hold_rising.rise_constraint | 204 | 2896 | 14.20 | 58.2 |
-| hot | hold_rising.rise_constraint.DE | 1 | 55 | 55.34 | 55.3 |
-| hot | hold_rising.rise_constraint.DE.vector2 | 1 | 51 | 50.61 | 50.6 |
-| hot | hold_rising.rise_constraint.SCD | 201 | 2892 | 14.39 | 61.4 |
-| hot | hold_rising.rise_constraint.SCE | 201 | 1332 | 6.63 | 54.4 |
-| hot | hold_rising.rise_constraint.SCE.vector2 | 51 | 1664 | 32.64 | 57.2 |
-| hot | leakage | 5 | 39 | 7.83 | 15.2 |
-| hot | min_pulse_width.RESET_B.fall_constraint | 1 | 8 | 7.98 | 8.0 |
-| hot | min_pulse_width.fall_constraint | 4 | 53 | 13.33 | 15.7 |
-| hot | min_pulse_width.rise_constraint | 4 | 52 | 12.88 | 15.2 |
-| hot | recovery_rising.rise_constraint | 1 | 56 | 56.30 | 56.3 |
-| hot | removal_rising.rise_constraint | 1 | 48 | 48.38 | 48.4 |
-| hot | sample | 150 | 515 | 3.43 | 9.0 |
-| hot | seed_rule | 150 | 2264 | 15.10 | 33.0 |
-| hot | setup_rising.fall_constraint | 204 | 2745 | 13.46 | 57.7 |
-| hot | setup_rising.fall_constraint.DE | 1 | 52 | 52.29 | 52.3 |
-| hot | setup_rising.fall_constraint.DE.vector2 | 1 | 48 | 48.25 | 48.2 |
-| hot | setup_rising.fall_constraint.SCD | 201 | 2576 | 12.82 | 55.4 |
-| hot | setup_rising.fall_constraint.SCE | 51 | 506 | 9.93 | 52.9 |
-| hot | setup_rising.fall_constraint.SCE.vector2 | 201 | 2223 | 11.06 | 52.3 |
-| hot | setup_rising.rise_constraint | 204 | 2984 | 14.63 | 61.2 |
-| hot | setup_rising.rise_constraint.DE | 1 | 55 | 54.93 | 54.9 |
-| hot | setup_rising.rise_constraint.DE.vector2 | 1 | 48 | 48.46 | 48.5 |
-| hot | setup_rising.rise_constraint.SCD | 201 | 2795 | 13.91 | 57.2 |
-| hot | setup_rising.rise_constraint.SCE | 51 | 1067 | 20.92 | 42.6 |
-| hot | setup_rising.rise_constraint.SCE.vector2 | 201 | 1757 | 8.74 | 53.3 |
+| cold | A.Y | 1 | 9 | 9.15 | 9.1 |
+| cold | B.Y | 1 | 11 | 10.61 | 10.6 |
+| cold | capacitance.A | 1 | 1 | 0.57 | 0.6 |
+| cold | capacitance.B | 1 | 0 | 0.46 | 0.5 |
+| cold | capacitance.CLK | 3 | 6 | 1.95 | 2.6 |
+| cold | capacitance.D | 3 | 6 | 1.93 | 2.4 |
+| cold | capacitance.DE | 1 | 3 | 2.77 | 2.8 |
+| cold | capacitance.SCD | 1 | 2 | 2.25 | 2.2 |
+| cold | capacitance.SCE | 1 | 2 | 2.15 | 2.2 |
+| cold | clk_to_q | 3 | 275 | 91.72 | 118.4 |
+| cold | hold_rising.fall_constraint | 3 | 193 | 64.28 | 79.8 |
+| cold | hold_rising.fall_constraint.DE | 1 | 92 | 91.81 | 91.8 |
+| cold | hold_rising.fall_constraint.DE.vector2 | 1 | 90 | 90.03 | 90.0 |
+| cold | hold_rising.fall_constraint.SCD | 1 | 73 | 72.53 | 72.5 |
+| cold | hold_rising.fall_constraint.SCE | 1 | 77 | 77.41 | 77.4 |
+| cold | hold_rising.fall_constraint.SCE.vector2 | 1 | 76 | 76.26 | 76.3 |
+| cold | hold_rising.rise_constraint | 3 | 195 | 65.08 | 80.4 |
+| cold | hold_rising.rise_constraint.DE | 1 | 88 | 88.22 | 88.2 |
+| cold | hold_rising.rise_constraint.DE.vector2 | 1 | 87 | 87.42 | 87.4 |
+| cold | hold_rising.rise_constraint.SCD | 1 | 71 | 70.71 | 70.7 |
+| cold | hold_rising.rise_constraint.SCE | 1 | 78 | 77.95 | 77.9 |
+| cold | hold_rising.rise_constraint.SCE.vector2 | 1 | 81 | 81.26 | 81.3 |
+| cold | leakage | 4 | 33 | 8.25 | 16.5 |
+| cold | min_pulse_width.fall_constraint | 3 | 67 | 22.38 | 26.9 |
+| cold | min_pulse_width.rise_constraint | 3 | 75 | 25.11 | 28.7 |
+| cold | setup_rising.fall_constraint | 3 | 202 | 67.38 | 82.7 |
+| cold | setup_rising.fall_constraint.DE | 1 | 93 | 93.13 | 93.1 |
+| cold | setup_rising.fall_constraint.DE.vector2 | 1 | 87 | 87.27 | 87.3 |
+| cold | setup_rising.fall_constraint.SCD | 1 | 70 | 70.06 | 70.1 |
+| cold | setup_rising.fall_constraint.SCE | 1 | 70 | 70.22 | 70.2 |
+| cold | setup_rising.fall_constraint.SCE.vector2 | 1 | 79 | 79.21 | 79.2 |
+| cold | setup_rising.rise_constraint | 3 | 196 | 65.32 | 78.7 |
+| cold | setup_rising.rise_constraint.DE | 1 | 86 | 86.46 | 86.5 |
+| cold | setup_rising.rise_constraint.DE.vector2 | 1 | 89 | 88.94 | 88.9 |
+| cold | setup_rising.rise_constraint.SCD | 1 | 64 | 64.18 | 64.2 |
+| cold | setup_rising.rise_constraint.SCE | 1 | 68 | 67.71 | 67.7 |
+| cold | setup_rising.rise_constraint.SCE.vector2 | 1 | 68 | 68.45 | 68.5 |
+| hot | A.Y | 1 | 8 | 8.42 | 8.4 |
+| hot | B.Y | 1 | 8 | 8.05 | 8.1 |
+| hot | capacitance.A | 1 | 1 | 0.72 | 0.7 |
+| hot | capacitance.B | 1 | 1 | 0.72 | 0.7 |
+| hot | capacitance.CLK | 2 | 4 | 1.92 | 2.5 |
+| hot | capacitance.D | 2 | 4 | 1.98 | 2.3 |
+| hot | capacitance.DE | 1 | 2 | 2.16 | 2.2 |
+| hot | clk_to_q | 2 | 130 | 65.13 | 80.4 |
+| hot | hold_rising.fall_constraint | 4 | 253 | 63.33 | 70.9 |
+| hot | hold_rising.fall_constraint.DE | 1 | 70 | 70.22 | 70.2 |
+| hot | hold_rising.fall_constraint.DE.vector2 | 1 | 70 | 70.18 | 70.2 |
+| hot | hold_rising.fall_constraint.SCD | 1 | 67 | 66.64 | 66.6 |
+| hot | hold_rising.rise_constraint | 4 | 249 | 62.35 | 69.8 |
+| hot | hold_rising.rise_constraint.DE | 1 | 68 | 68.44 | 68.4 |
+| hot | hold_rising.rise_constraint.DE.vector2 | 1 | 70 | 69.94 | 69.9 |
+| hot | hold_rising.rise_constraint.SCD | 1 | 69 | 68.64 | 68.6 |
+| hot | leakage | 3 | 15 | 4.86 | 10.0 |
+| hot | min_pulse_width.RESET_B.fall_constraint | 1 | 10 | 10.20 | 10.2 |
+| hot | min_pulse_width.fall_constraint | 4 | 65 | 16.34 | 19.0 |
+| hot | min_pulse_width.rise_constraint | 4 | 68 | 16.88 | 20.1 |
+| hot | recovery_rising.rise_constraint | 1 | 64 | 63.59 | 63.6 |
+| hot | removal_rising.rise_constraint | 1 | 63 | 63.35 | 63.3 |
+| hot | setup_rising.fall_constraint | 4 | 251 | 62.87 | 73.5 |
+| hot | setup_rising.fall_constraint.DE | 1 | 66 | 66.12 | 66.1 |
+| hot | setup_rising.fall_constraint.DE.vector2 | 1 | 63 | 63.24 | 63.2 |
+| hot | setup_rising.fall_constraint.SCD | 1 | 74 | 74.14 | 74.1 |
+| hot | setup_rising.rise_constraint | 4 | 244 | 60.95 | 71.8 |
+| hot | setup_rising.rise_constraint.DE | 1 | 63 | 62.91 | 62.9 |
+| hot | setup_rising.rise_constraint.DE.vector2 | 1 | 69 | 68.92 | 68.9 |
+| hot | setup_rising.rise_constraint.SCD | 1 | 72 | 71.85 | 71.8 |
 
 | slowest runs | seconds |
 |---|---|
-| cold/sky130_fd_sc_hd__edfxtp_1/clk_to_q | 111.5 |
-| cold/sky130_fd_sc_hd__sdfxtp_1/clk_to_q | 102.5 |
-| cold/sky130_fd_sc_hd__edfxtp_1/setup_rising.rise_constraint.DE | 85.7 |
-| cold/sky130_fd_sc_hd__sdfxtp_1/hold_rising.rise_constraint | 82.0 |
-| hot/sky130_fd_sc_hd__dfrtp_4/clk_to_q | 81.1 |
-| cold/sky130_fd_sc_hd__sdfxtp_1/hold_rising.fall_constraint | 80.7 |
-| cold/sky130_fd_sc_hd__edfxtp_1/setup_rising.rise_constraint | 79.9 |
-| cold/sky130_fd_sc_hd__edfxtp_1/hold_rising.fall_constraint.DE | 79.5 |
-| cold/sky130_fd_sc_hd__edfxtp_1/hold_rising.fall_constraint | 79.5 |
-| cold/sky130_fd_sc_hd__edfxtp_1/setup_rising.rise_constraint.DE.vector2 | 79.4 |
+| cold/sky130_fd_sc_hd__edfxtp_1/clk_to_q | 118.4 |
+| cold/sky130_fd_sc_hd__edfxtp_1/setup_rising.fall_constraint.DE | 93.1 |
+| cold/sky130_fd_sc_hd__edfxtp_1/hold_rising.fall_constraint.DE | 91.8 |
+| cold/sky130_fd_sc_hd__edfxtp_1/hold_rising.fall_constraint.DE.vector2 | 90.0 |
+| cold/sky130_fd_sc_hd__edfxtp_1/setup_rising.rise_constraint.DE.vector2 | 88.9 |
+| cold/sky130_fd_sc_hd__edfxtp_1/hold_rising.rise_constraint.DE | 88.2 |
+| cold/sky130_fd_sc_hd__edfxtp_1/hold_rising.rise_constraint.DE.vector2 | 87.4 |
+| cold/sky130_fd_sc_hd__edfxtp_1/setup_rising.fall_constraint.DE.vector2 | 87.3 |
+| cold/sky130_fd_sc_hd__edfxtp_1/setup_rising.rise_constraint.DE | 86.5 |
+| cold/sky130_fd_sc_hd__edfxtp_1/setup_rising.fall_constraint | 82.7 |
