@@ -2,6 +2,10 @@ DICOREL = bin/dicorel
 JOBS ?= $(shell nproc)
 SIGNOFF = signoff run signoff/dicorel.toml
 
+# Targets that read build/lib make it first. make test has made it in its
+# nominal build stage, so it passes BUILT= to the stages after that one.
+BUILT ?= all
+
 .PHONY: all setup lib unit unit-before-nominal unit-after-nominal correlate path-gate per-arc per-path check-reports check-sigma check-lvf settle second-source test bench report signoff-report clean
 
 # Main job: every built cell at both corners into build/lib, each search confirming lib/
@@ -45,7 +49,7 @@ correlate: all
 	  -note "make correlate (bin/dicorel scripts/correlate_paths.tcl -lib_dir build/lib -out build/per_path.md)"
 
 # The path gate alone: our Liberty in build/lib, paths through our cells
-path-gate: all
+path-gate: $(BUILT)
 	$(DICOREL) scripts/correlate_paths.tcl -lib_dir build/lib -gated_only -out build/path_gate.md -jobs $(JOBS) \
 	  -note "make path-gate (bin/dicorel scripts/correlate_paths.tcl -lib_dir build/lib -gated_only -out build/path_gate.md)"
 
@@ -67,7 +71,7 @@ check-sigma: setup
 	$(DICOREL) scripts/check_sigma.tcl -lib_dir lib -jobs $(JOBS) -report build/sigma_ci.md
 
 # Every written sigma table of build/lib against the statistics in lib/
-check-lvf: all
+check-lvf: $(BUILT)
 	$(DICOREL) scripts/check_lvf.tcl -lib_dir build/lib
 
 # One settlement run for each listed sigma miss
@@ -94,9 +98,9 @@ test: setup
 	@scripts/stage "unit tests" $(MAKE) unit-before-nominal
 	@scripts/stage "nominal build" $(MAKE) all
 	@scripts/stage "unit tests after the build" $(MAKE) unit-after-nominal
-	@scripts/stage "path gate" $(MAKE) path-gate
+	@scripts/stage "path gate" $(MAKE) path-gate BUILT=
 	@scripts/stage "report fingerprints" $(MAKE) check-reports
-	@scripts/stage "sigma checks" $(MAKE) check-lvf check-sigma
+	@scripts/stage "sigma checks" $(MAKE) check-lvf check-sigma BUILT=
 	@status=0; \
 	scripts/stage signoff $(SIGNOFF) || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
