@@ -2,7 +2,7 @@
 
 Made by `make per-arc (bin/dicorel scripts/correlate.tcl -lib_dir lib -out reports/per_arc.md)`.
 
-Fingerprint: 4ff917cbaba2a78f3f91f17e1c67f225ebb9a72936cfda10ff0f220203fb4a3f (sources f2c7dacf39a3, decks 96be44258189, netlists fc5c192c2cdc, models 1d426804a057, liberty 7efcd5350ab0, design c2a4080ce946, tools 901ff6caa986).
+Fingerprint: ece93062f2b8821c59efd6b02df4af47e9a919fb2c93bde921e994796d006fdd (sources 3159cea292bc, decks 96be44258189, netlists fc5c192c2cdc, models 1d426804a057, liberty dd13b88cf928, design c2a4080ce946, tools 901ff6caa986).
 
 Each arc and output edge is timed by report_dcalc and measured by ngspice in
 its circuit. The error is report_dcalc less ngspice, in % of ngspice and in
@@ -447,5 +447,5 @@ Plots: `build/correlate/plots/cold_dicorel_ss_n40C_1v60_combinational_rise.png` 
 
 ## Decks
 
-- hot: 36 decks (28 from write_path_spice, 8 of our own), 35 simulated in this run with 226 s of ngspice, 1 taken from the cache
-- cold: 36 decks (28 from write_path_spice, 8 of our own), 36 simulated in this run with 231 s of ngspice, 0 taken from the cache
+- hot: 36 decks (28 from write_path_spice, 8 of our own), 0 simulated in this run with 0 s of ngspice, 36 taken from the cache
+- cold: 36 decks (28 from write_path_spice, 8 of our own), 0 simulated in this run with 0 s of ngspice, 36 taken from the cache

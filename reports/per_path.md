@@ -2,7 +2,7 @@
 
 Made by `make per-path (bin/dicorel scripts/correlate_paths.tcl -lib_dir lib -out reports/per_path.md)`.
 
-Fingerprint: 2fc62b088b8ada0b488b681e5ae2be20732e2d80d440dc576bf42441f2747ea8 (sources 9214e372ecd5, decks 4e35755d4a0c, netlists fc5c192c2cdc, models 1d426804a057, liberty 7efcd5350ab0, design c2a4080ce946, tools 901ff6caa986).
+Fingerprint: 824facf0abe3fa91eaf7efc2597adabec2751d248a67e2973007779d63f5d572 (sources 6972a40d5f89, decks 4e35755d4a0c, netlists fc5c192c2cdc, models 1d426804a057, liberty dd13b88cf928, design c2a4080ce946, tools 901ff6caa986).
 
 Each register-to-register path is timed by report_checks and simulated whole in
 its write_path_spice deck. The path delay is the arrival less the ideal launch
@@ -214,7 +214,7 @@ findings and fail nothing.
 
 ## Decks
 
-- hot: 28 path decks and 7 capture clock decks, 12 simulated in this run with 92 s of ngspice, 23 taken from the cache
+- hot: 28 path decks and 7 capture clock decks, 0 simulated in this run with 0 s of ngspice, 35 taken from the cache
 - hot: arrival less the sum of its stage delays, worst over the path decks: 0.0001 ps
-- cold: 20 path decks and 7 capture clock decks, 11 simulated in this run with 71 s of ngspice, 16 taken from the cache
+- cold: 20 path decks and 7 capture clock decks, 0 simulated in this run with 0 s of ngspice, 27 taken from the cache
 - cold: arrival less the sum of its stage delays, worst over the path decks: 0.0003 ps
