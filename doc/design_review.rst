@@ -16,8 +16,8 @@ own. R-34 to R-38 came from the per-path results, which met no new OpenSTA
 or ngspice defect, R-39 to R-46 from dfrtp_4's nominal tables, R-47
 to R-49 from its LVF, R-50 to R-54 from the nominal tables of sdfxtp_1
 and edfxtp_1, R-55 from the Monte Carlo of their two-vector tables and
-R-56 to R-58 from leakage solved over gmin and R-59 to R-61 from the
-cut of CI to its gates. A
+R-56 to R-58 from leakage solved over gmin and R-59 to R-62 from the
+cut of CI to its gates and sdfxtp_1's hot LVF. A
 finding whose part is not built yet points at its row in
 ``signoff/pending``.
 
@@ -1206,12 +1206,14 @@ finding whose part is not built yet points at its row in
    * - R-60
      - With the unit tests in a pool, two test files could run
        ``signoff extract`` of one cell into the shared ``build/extracted``
-       at once, and one could read the other's half-written netlist.
+       at once. One could read the other's half-written netlist, and
+       signoff refuses a second run on the same log folder, which failed
+       four test files in a 6-core CI run.
      - serious
-     - Each process extracts into a folder of its own and moves the
-       netlist into place whole.
-     - Every ``make unit`` in CI runs the files side by side; no test
-       forces the race.
+     - Each process extracts into a netlist folder and a log folder
+       (``--out``) of its own and moves the netlist into place whole.
+     - ``tests/netlist.test`` netlist-5.1 (two extractions of one cell at
+       once; it fails without the log folder).
    * - R-61
      - The nominal rebuild confirmed the governing vector of a two-vector
        table in three transients and searched the other vector in full
@@ -1222,3 +1224,14 @@ finding whose part is not built yet points at its row in
        directions, with a search only where that fails.
      - ``tests/confirm.test`` confirm-1.1 to 4.1; ``[[rebuilt]]`` in every
        CI run.
+   * - R-62
+     - ``committed_sigma`` took every row of a corner's statistics that
+       matched pin, arc, table and sigma type, whatever the cell. Once
+       sdfxtp_1 had LVF at hot, its CLK to Q rows at dfxtp_1's reference
+       point replaced dfxtp_1's in the sigma bench bounds (mc-5.1 failed).
+       The CI check and the seed rule were not hit, as they pass one
+       cell's rows.
+     - serious
+     - Rows of two cells at one figure fail (dicorel-1518), and the bench
+       bounds read dfxtp_1's rows alone.
+     - ``tests/montecarlo.test`` mc-2.4 and mc-5.1.

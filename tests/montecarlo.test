@@ -90,6 +90,21 @@ test mc-2.3 {a committed sigma is the row at a grid point and the interpolated t
     [error_code {dicorel::montecarlo::committed_sigma [sigma_rows] [dict replace $figure table cell_fall index_1 0.04 index_2 0.004]}]
 } -result {0.006 0.0035 0.0085 1511 1510}
 
+test mc-2.4 {statistics of two cells at one point fail, in either order, and the sigma bench reads dfxtp_1's rows alone} -body {
+  set figure [dict create name case pin Q related_pin CLK timing_type rising_edge table cell_rise sigma_type early_and_late \
+                index_1 0.04 index_2 0.004]
+  set first [lmap row [sigma_rows] {dict set row cell sky130_fd_sc_hd__dfxtp_1}]
+  set second [lmap row [sigma_rows] {dict set row value [expr {2*[dict get $row value]}]; dict set row cell sky130_fd_sc_hd__sdfxtp_1}]
+  set ctx [dicorel::char::cell_context [dicorel::char::context hot] sky130_fd_sc_hd__dfxtp_1]
+  set file [dicorel::lvf::read_statistics [dicorel::montecarlo::statistics_file [file join $dicorel::root lib] $ctx]]
+  set own [lmap row $file {expr {[dict get $row cell] eq "sky130_fd_sc_hd__dfxtp_1" ? $row : [continue]}}]
+  set other [lmap row $file {expr {[dict get $row cell] eq "sky130_fd_sc_hd__dfxtp_1" ? [continue] : $row}}]
+  list [error_code {dicorel::montecarlo::committed_sigma [concat $first $second] $figure}] \
+    [error_code {dicorel::montecarlo::committed_sigma [concat $second $first] $figure}] \
+    [format %.6g [dicorel::montecarlo::committed_sigma $second $figure]] \
+    [expr {[dicorel::montecarlo::bench_bounds [concat $other $own] 50] eq [dicorel::montecarlo::bench_bounds $own 50]}]
+} -result {1518 1518 0.012 1}
+
 ################################################################
 # LISTED MISSES AND THE CI VERDICT
 

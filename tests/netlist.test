@@ -420,3 +420,24 @@ test netlist-4.7 {.lib and the include list give the same CLK to Q} -body {
   }
   set out
 } -result {1 1 1 1 1 1 1 1}
+
+# Two processes extract one cell into one empty build folder at once, as
+# test files of the pool can
+test netlist-5.1 {two extractions of one cell side by side both give the netlist} -body {
+  set build [file join [dicorel::build_dir] test netlist_side_by_side]
+  file delete -force $build
+  file mkdir $build
+  set script [file join $build extract.tcl]
+  dicorel::write_file $script "package require dicorel\nputs \[dicorel::netlist::extracted sky130_fd_sc_hd__dfxtp_1\]\n"
+  set dicorel [file join $dicorel::root bin dicorel]
+  set pipes {}
+  foreach side {a b} {
+    lappend pipes [open "|env DICOREL_BUILD=$build $dicorel $script 2>@1" r]
+  }
+  set out {}
+  foreach pipe $pipes {
+    set text [string trim [read $pipe]]
+    lappend out [expr {[catch {close $pipe}] ? "failed: $text" : [file tail $text]}]
+  }
+  lappend out [lsort [glob -nocomplain -tails -directory [file join $build extracted] *]]
+} -result {sky130_fd_sc_hd__dfxtp_1.spice sky130_fd_sc_hd__dfxtp_1.spice sky130_fd_sc_hd__dfxtp_1.spice}

@@ -462,6 +462,7 @@ proc dicorel::montecarlo::committed_sigma {rows figure} {
   set index_1 {}
   set index_2 {}
   set values [dict create]
+  set cells {}
   foreach row $rows {
     set same 1
     foreach key {pin related_pin timing_type table sigma_type} {
@@ -470,6 +471,12 @@ proc dicorel::montecarlo::committed_sigma {rows figure} {
       }
     }
     if {!$same} { continue }
+    if {[dict exists $row cell] && [dict get $row cell] ni $cells} {
+      lappend cells [dict get $row cell]
+    }
+    if {[llength $cells] > 1} {
+      dicorel::fail 1518 "the statistics given for [dict get $figure name] hold the tables of [join $cells { and }]"
+    }
     lappend index_1 [dict get $row index_1]
     lappend index_2 [dict get $row index_2]
     dict set values [list [dict get $row index_1] [dict get $row index_2]] [dict get $row value]
@@ -1312,6 +1319,7 @@ proc dicorel::montecarlo::build_counts_text {} {
 # committed sigma where it is narrower.
 proc dicorel::montecarlo::bench_bounds {rows samples} {
   set ctx [dicorel::char::cell_context [dicorel::char::context hot] sky130_fd_sc_hd__dfxtp_1]
+  set rows [lmap row $rows {expr {[dict get $row cell] eq [dict get $ctx cell] ? $row : [continue]}}]
   set out [dict create]
   foreach figure [ci_figure_list $ctx] {
     if {[dict get $figure off_grid] || [dict get $figure table] ni {cell_rise cell_fall}} { continue }

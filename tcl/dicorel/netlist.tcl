@@ -82,13 +82,14 @@ proc dicorel::netlist::extracted {cell} {
   }
 
   # Unit test files run side by side and share this folder, so each process
-  # extracts into a folder of its own and moves the netlist in whole.
+  # extracts into a folder of its own, logs included (signoff refuses a log
+  # folder that another run holds), and moves the netlist in whole.
   set scratch [file join $dir extracting.[pid]]
   file delete -force $scratch
   set config [file join $dicorel::root signoff dicorel.toml]
   set here [pwd]
   cd $dicorel::root
-  set status [catch {exec signoff extract $config $cell --to $scratch 2>@1} out]
+  set status [catch {exec signoff extract $config $cell --to $scratch --out [file join $scratch logs] 2>@1} out]
   cd $here
   set written [file join $scratch $cell.spice]
   if {$status || ![file exists $written]} {

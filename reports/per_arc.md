@@ -2,7 +2,7 @@
 
 Made by `make per-arc (bin/dicorel scripts/correlate.tcl -lib_dir lib -out reports/per_arc.md)`.
 
-Fingerprint: ece93062f2b8821c59efd6b02df4af47e9a919fb2c93bde921e994796d006fdd (sources 3159cea292bc, decks 96be44258189, netlists fc5c192c2cdc, models 1d426804a057, liberty dd13b88cf928, design c2a4080ce946, tools 901ff6caa986).
+Fingerprint: b2e97dd8849082c38a69d7dde56829595ac7fcf3a3682dddd3b7f552f64483b6 (sources ffc9c076ff27, decks 96be44258189, netlists fc5c192c2cdc, models 1d426804a057, liberty dd13b88cf928, design c2a4080ce946, tools 901ff6caa986).
 
 Each arc and output edge is timed by report_dcalc and measured by ngspice in
 its circuit. The error is report_dcalc less ngspice, in % of ngspice and in
