@@ -635,7 +635,13 @@ finding whose part is not built yet points at its row in
        with seven cells. Where a row runs over, its runs get cheaper and no
        check leaves CI.
      - CI times under ``taskset -c 0,1`` in each closing note, stage by
-       stage. The CI scope issue (findings outside CI) builds the cut.
+       stage. With findings outside CI, unit tests in a pool and two-vector
+       tables and pulse widths confirmed, ``.ci/run`` on a fresh clone of
+       2f1710d took 2070 s under ``taskset -c 0,1`` (unit tests 365 s,
+       nominal build 836 s, unit tests after the build 107 s, path gate
+       184 s, report fingerprints 3 s, sigma checks 414 s, signoff 160 s),
+       against 3342 s at 8b76bb2. Seven cells are projected at about 48
+       minutes, so path sigma still waits.
    * - DR-38
      - The between-point check covered delay and slew tables only. A setup
        table that bends in its last slew interval is never simulated there,

@@ -387,6 +387,45 @@ samples, inside the interval, so the miss is settled (`lib/settled.tsv`)
 and `make lib CELLS=sky130_fd_sc_hd__nand2_1` wrote the committed table
 back.
 
+### CI time
+
+CI keeps the gates and the rebuild (`make test`, stage by stage), and the
+findings are made outside it. `.ci/run` on fresh clones of 2f1710d with an
+empty HOME, the two runs side by side, one under `taskset -c 0,1` and one
+under `taskset -c 2-7`:
+
+| stage | 2 cores | 6 cores |
+|---|---|---|
+| unit tests (pool) | 365 s | 174 s |
+| nominal build | 836 s | 295 s |
+| unit tests after the build | 107 s | 91 s |
+| path gate | 184 s | 78 s |
+| report fingerprints | 3 s | 3 s |
+| sigma checks | 414 s | 136 s |
+| signoff | 160 s | 106 s |
+| whole `.ci/run` | 2070 s | 883 s |
+
+The same run under `taskset -c 0,1` took 3342 s at 8b76bb2, with the
+kit's per-arc and per-path correlation in CI, the unit tests one file
+after another and the second vector of every SCE and DE table searched in
+full: unit tests 714 s, nominal build 1518 s, correlation 378 s, sigma
+checks 468 s and signoff 248 s.
+
+The nominal build of 2f1710d ran 131 decks with 1617 s of ngspice on 2
+workers: CLK to Q grids 448 s (7 decks), two-vector tables 430 s (32 decks,
+both vectors confirmed), one-vector constraint tables 406 s (38 decks),
+pulse widths 144 s (15 decks), the clear arc 61 s, leakage 60 s,
+capacitance 38 s and nand2_1's arcs 30 s. The CI Monte Carlo ran 199
+sample decks in 409 s on 2 workers: dfxtp_1 5.2 s a deck at hot and 6.7 s
+at cold, dfrtp_4 3.2 s and sdfxtp_1 0.9 s (CLK to Q alone).
+
+With seven cells we expect about 48 minutes on 2 cores: dlxtp_1 and
+dlclkp_2 add about 300 s to the nominal build, the CI Monte Carlo of
+sdfxtp_1 at cold, edfxtp_1, dlxtp_1 and dlclkp_2 about 400 s (dlclkp_2's
+deck holds a clock gating search), and the path gate and signoff about
+60 s each. Path sigma adds about 10 minutes, so it does not yet fit under
+the 45 minutes it waits for.
+
 ### Per-arc correlation of c17
 
 The test design in `tests/cases/c17/` puts c17 between launch, latch, clock
