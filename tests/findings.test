@@ -429,3 +429,12 @@ test findings-6.3 {each arc's ngspice delay is the same in the kit's table and i
   list [dict size $by] $pairs
 } -result {10 1}
 
+
+# A braced list that is data, not a body, holds a line that starts with #:
+# the walk reads every braced word as a body and cuts that line as a
+# comment, so a change in it leaves the fingerprint as it is
+listed_miss_run findings-7.1 "a data line that starts with # inside a braced list is cut as a comment" {
+  set first "variable rows {\n  a 1\n  # b 2\n}\n"
+  set second "variable rows {\n  a 1\n  # b 3\n}\n"
+  expr {[dicorel::fingerprint::tcl_code $first] ne [dicorel::fingerprint::tcl_code $second]}
+} 1
