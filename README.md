@@ -390,20 +390,25 @@ back.
 ### CI time
 
 CI keeps the gates and the rebuild (`make test`, stage by stage), and the
-findings are made outside it. `.ci/run` on fresh clones of 2f1710d with an
-empty HOME, the two runs side by side, one under `taskset -c 0,1` and one
-under `taskset -c 2-7`:
+findings are made outside it. `.ci/run` on fresh clones with an empty
+HOME: of 2f1710d, two runs side by side, one under `taskset -c 0,1` and
+one under `taskset -c 2-7`, and of 7c19e4b, which differs from it in
+documents only, alone on all 8 cores:
 
-| stage | 2 cores | 6 cores |
-|---|---|---|
-| unit tests (pool) | 365 s | 174 s |
-| nominal build | 836 s | 295 s |
-| unit tests after the build | 107 s | 91 s |
-| path gate | 184 s | 78 s |
-| report fingerprints | 3 s | 3 s |
-| sigma checks | 414 s | 136 s |
-| signoff | 160 s | 106 s |
-| whole `.ci/run` | 2070 s | 883 s |
+| stage | 2 cores | 6 cores | 8 cores |
+|---|---|---|---|
+| unit tests (pool) | 365 s | 174 s | 167 s |
+| nominal build | 836 s | 295 s | 314 s |
+| unit tests after the build | 107 s | 91 s | 113 s |
+| path gate | 184 s | 78 s | 73 s |
+| report fingerprints | 3 s | 3 s | 2 s |
+| sigma checks | 414 s | 136 s | 123 s |
+| signoff | 160 s | 106 s | 110 s |
+| whole `.ci/run` | 2070 s | 883 s | 903 s |
+
+On 8 cores the longest single decks (a CLK to Q grid of about 80 s, the
+longest unit test files) set the time of each stage, so it is no shorter
+than on 6.
 
 The same run under `taskset -c 0,1` took 3342 s at 8b76bb2, with the
 kit's per-arc and per-path correlation in CI, the unit tests one file
