@@ -284,9 +284,7 @@ sta::define_cmd_args "dicorel_correlate" {-out file\
                                           [-jobs count]\
                                           [-note command]}
 
-# Per-arc report with the fingerprint of what its runs read, taken before
-# the runs and again after them. design as for dicorel::paths::correlate.
-# Returns {text rows}.
+# An input that changes while the runs go fails the stamp
 proc dicorel::per_arc_report {corners lib_dir dir command {design {}}} {
   set inputs [dicorel::fingerprint::report_inputs per_arc $lib_dir $corners $design]
   set fingerprint [dicorel::fingerprint::of_inputs $inputs]

@@ -42,10 +42,7 @@ namespace eval dicorel {
   variable direct_path {u_direct_launch u_direct_latch u_direct_capture}
 
   # FINDING REPORTS
-  # Committed reports made outside CI, by kind: the report, the make target
-  # that renews it, that target's script and Liberty folder, and the deck
-  # templates its runs expand. The writer and make check-reports both take
-  # a report's inputs from here.
+  # Read by the report writers and by make check-reports
   variable finding_reports {
     per_arc {report reports/per_arc.md target per-arc script scripts/correlate.tcl lib_dir lib
              templates {path_deck arc_stage}}

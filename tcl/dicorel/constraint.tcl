@@ -229,15 +229,12 @@ proc dicorel::char::constraint_table {job results} {
 ################################################################
 # CONFIRMATION OF TWO-VECTOR TABLES
 
-# searches: {job results} of each side vector, all started at the
-# committed value (ps). Every vector must pass there and one must fail one
-# step below.
-proc dicorel::char::point_confirmed {searches label start} {
+# Brackets {lo hi} in ps of searches started at one committed value:
+# every one passes there and one fails a step below
+proc dicorel::char::confirms {brackets start} {
   set closes 0
-  foreach search $searches {
-    lassign $search job results
-    set lo [lindex [dict get $results lo_$label] end]
-    set hi [lindex [dict get $results hi_$label] end]
+  foreach bracket $brackets {
+    lassign $bracket lo hi
     if {$hi > $start} {
       return 0
     }
@@ -246,6 +243,14 @@ proc dicorel::char::point_confirmed {searches label start} {
     }
   }
   return $closes
+}
+
+proc dicorel::char::point_confirmed {searches label start} {
+  set brackets [lmap search $searches {
+    lassign $search job results
+    list [lindex [dict get $results lo_$label] end] [lindex [dict get $results hi_$label] end]
+  }]
+  confirms $brackets $start
 }
 
 proc dicorel::char::unconfirmed_labels {searches} {
@@ -259,9 +264,7 @@ proc dicorel::char::unconfirmed_labels {searches} {
   return $labels
 }
 
-# The written table of a pin's side vectors: the committed value where it
-# is confirmed, else the larger of the vectors' own searches (fallbacks
-# holds the searches run where confirmation failed)
+# Committed value where confirmed, else the larger search
 proc dicorel::char::vector_table {searches {fallbacks ""}} {
   lassign [lindex $searches 0] first
   if {![dict exists $first confirm]} {

@@ -223,10 +223,7 @@ proc dicorel::paths::plan_only {setup dir name} {
   return [dicorel::read_file $plan_file]
 }
 
-# Per-arc rows of the test design at each corner, with the kit's Liberty
-# and with ours from lib_dir. design: -netlist and -sdc in place of c17's.
-# Returns {rows notes}; notes hold the deck counts, ngspice time and any
-# deck that write_path_spice did not write.
+# Per-arc rows, kit Liberty and ours; returns {rows notes}
 proc dicorel::paths::correlate {corners lib_dir dir jobs {design {}}} {
   file mkdir $dir
   set design [dict merge [dicorel::design::default_files] $design]

@@ -122,19 +122,11 @@ proc dicorel::char::pulse_width_confirmed {job results i directions} {
   if {$start < 0} {
     return ""
   }
-  set closes 0
-  foreach q $directions {
+  set brackets [lmap q $directions {
     set k [expr {100*$i + $q}]
-    set lo [lindex [dict get $results lo_$k] end]
-    set hi [lindex [dict get $results hi_$k] end]
-    if {$hi > $start} {
-      return ""
-    }
-    if {$hi == $start && $lo == $start - 1} {
-      set closes 1
-    }
-  }
-  expr {$closes ? $start : ""}
+    list [lindex [dict get $results lo_$k] end] [lindex [dict get $results hi_$k] end]
+  }]
+  expr {[confirms $brackets $start] ? $start : ""}
 }
 
 # Full searches of a cell's pulse width tables where a row did not confirm

@@ -2,7 +2,7 @@
 
 Made by `make per-arc (bin/dicorel scripts/correlate.tcl -lib_dir lib -out reports/per_arc.md)`.
 
-Fingerprint: b2e97dd8849082c38a69d7dde56829595ac7fcf3a3682dddd3b7f552f64483b6 (sources ffc9c076ff27, decks 96be44258189, netlists fc5c192c2cdc, models 1d426804a057, liberty dd13b88cf928, design c2a4080ce946, tools 901ff6caa986).
+Fingerprint: 12b7e8c83655b54632edf1cffcc7b6c27fe8335565e2ea0eee09ad70471c5960 (sources 8477ae69ff7e, decks 96be44258189, netlists fc5c192c2cdc, models 1d426804a057, liberty dd13b88cf928, design c2a4080ce946, tools 901ff6caa986).
 
 Each arc and output edge is timed by report_dcalc and measured by ngspice in
 its circuit. The error is report_dcalc less ngspice, in % of ngspice and in

@@ -2,7 +2,7 @@
 
 Made by `make per-path (bin/dicorel scripts/correlate_paths.tcl -lib_dir lib -out reports/per_path.md)`.
 
-Fingerprint: d73f5415dacf2bebc2d6a222273ad57c929ce87fcdaae71147d645bedf4a92a7 (sources 0ed534d7ef02, decks 4e35755d4a0c, netlists fc5c192c2cdc, models 1d426804a057, liberty dd13b88cf928, design c2a4080ce946, tools 901ff6caa986).
+Fingerprint: 32b6f98a6f2f2d50c9e69e0ca7969acd2601377a698d0706271707b35c6e8844 (sources 85dd24694038, decks 4e35755d4a0c, netlists fc5c192c2cdc, models 1d426804a057, liberty dd13b88cf928, design c2a4080ce946, tools 901ff6caa986).
 
 Each register-to-register path is timed by report_checks and simulated whole in
 its write_path_spice deck. The path delay is the arrival less the ideal launch
