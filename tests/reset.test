@@ -116,25 +116,56 @@ test reset-2.2 {removal: RESET_B released 5 ps after the table's time keeps Q cl
   list [reset_levels $results removal_pass] [expr {[reset_levels $results removal_fail] ne "0 0"}]
 } -result {{0 0} 1}
 
-# Grid point 4,4 of the clear arc: RESET_B 0.1225 ns, 0.01705 pF on the
-# kit's indices
-test reset-2.3 {RESET_B to Q from a deck of its own agrees within 2% with the table, and not with CLK to Q fall} -body {
-  set ctx $reset_ctx
-  set slew [lindex [dict get [dicorel::liberty::find_table [dict get $ctx kit_cell] Q RESET_B clear cell_fall] index_1] 3]
-  set load [lindex [dict get [dicorel::liberty::find_table [dict get $ctx kit_cell] Q RESET_B clear cell_fall] index_2] 3]
+# RESET_B to Q from tests/cases/reset/clear_point.sp: CLK low when
+# RESET_B falls, {q_before clear_fall clear_transition} in V and ns
+proc clear_point_run {name slew load} {
+  set ctx $::reset_ctx
   set text [string map [list %{models} [dict get $ctx models] %{netlist} [dict get $ctx netlist] \
                           %{temp} [dict get $ctx temp] %{vdd} [dict get $ctx vdd] \
                           %{ramp} [format %g [expr {$slew*1e-9/[dict get $ctx ramp_share]}]] \
-                          %{load} [format %g [expr {$load*1e-12}]] %{pins} [dict get $ctx pins]] \
+                          %{load} [format %g [expr {$load*1e-12}]] %{pins} [dict get $ctx pins] \
+                          %{slew_upper} [dicorel::char::pct $ctx slew_upper_threshold_pct_fall] \
+                          %{slew_lower} [dicorel::char::pct $ctx slew_lower_threshold_pct_fall]] \
              [dicorel::read_file [file join $::cases reset clear_point.sp]]]
-  set job [dict create name test/reset/clear_point section tt expect {clear_fall q_before} deck $text]
-  set values [dict get [dicorel::run::batch [list $job]] test/reset/clear_point]
-  set own [expr {[lindex [dict get $values clear_fall] 0]*1e9}]
+  set job [dict create name test/reset/$name section tt expect {clear_fall clear_transition q_before} deck $text]
+  set values [dict get [dicorel::run::batch [list $job]] test/reset/$name]
+  set derate [dict get $ctx header slew_derate_from_library]
+  list [lindex [dict get $values q_before] 0] [expr {[lindex [dict get $values clear_fall] 0]*1e9}] \
+    [expr {[lindex [dict get $values clear_transition] 0]*1e9/$derate}]
+}
+
+proc clear_index {axis position} {
+  lindex [dict get [dicorel::liberty::find_table [dict get $::reset_ctx kit_cell] Q RESET_B clear cell_fall] $axis] $position
+}
+
+proc within_bound {own table} {
+  expr {abs($own - $table) <= max(0.05*abs($own), 0.002)}
+}
+
+# Grid point 4,4 of the clear arc: RESET_B 0.1225 ns, 0.01705 pF on the
+# kit's indices
+test reset-2.3 {RESET_B to Q from a deck of its own agrees within 2% with the table, and not with CLK to Q fall} -body {
+  lassign [clear_point_run clear_point [clear_index index_1 3] [clear_index index_2 3]] q_before own
   set table [lindex [committed_reset_table Q RESET_B clear cell_fall] 3 3]
   set clock [lindex [committed_reset_table Q CLK rising_edge cell_fall] 3 3]
-  list [expr {[lindex [dict get $values q_before] 0] > 0.9*[dict get $ctx vdd]}] \
+  list [expr {$q_before > 0.9*[dict get $reset_ctx vdd]}] \
     [expr {abs($own - $table) < 0.02*$table}] [expr {abs($own - $clock) > 0.02*$own}]
 } -result {1 1 1}
+
+# Grid point 7,3: RESET_B 1.5 ns, 0.00526 pF. With CLK low Q falls slower
+# below about 60% of VDD than with CLK high, and the arc has no when.
+listed_miss_run reset-2.4 "clear arc at hot, RESET_B 1.5 ns, 0.00526 pF, CLK low: cell_fall and fall_transition within 5% or 2 ps of the table" {
+  lassign [clear_point_run clear_slow_ramp [clear_index index_1 6] [clear_index index_2 2]] q_before fall transition
+  set table_fall [lindex [committed_reset_table Q RESET_B clear cell_fall] 6 2]
+  set table_transition [lindex [committed_reset_table Q RESET_B clear fall_transition] 6 2]
+  set out [list [expr {$q_before > 0.9*[dict get $reset_ctx vdd]}] [within_bound $fall $table_fall] \
+             [within_bound $transition $table_transition]]
+  if {$out ne "1 1 1"} {
+    lappend out [format "cell_fall %.1f ps (table %.1f), fall_transition %.1f ps (table %.1f)" \
+                   [expr {1000*$fall}] [expr {1000*$table_fall}] [expr {1000*$transition}] [expr {1000*$table_transition}]]
+  }
+  set out
+} {1 1 1}
 
 ################################################################
 # NGSPICE DEFECT KEPT REPRODUCED
