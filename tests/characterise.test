@@ -189,7 +189,7 @@ test char-3.4 {a capacitance of the wrong sign fails} -body {
 } -result 641
 
 test char-3.5 {grid values go to ns and a non-positive one fails} -body {
-  set job [dict create name grid index_1 {0.01 0.5} index_2 {0.001}]
+  set job [dict create name grid index_1 {0.01 0.5} index_2 {0.001} entries {}]
   set results {}
   foreach table {cell_rise cell_fall rise_transition fall_transition} {
     dict set results ${table}_101 1e-10

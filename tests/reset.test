@@ -59,6 +59,43 @@ test reset-1.5 {dfrtp_4's delay points take whole ns periods and stops, and ever
   list $bad [expr {abs([dict get $first first_rise]/1e-9 - round([dict get $first first_rise]/1e-9)) > 1e-6}]
 } -result {{} 1}
 
+test reset-1.6 {each clear point has a CLK-low twin: RESET_B starts falling once CLK is low and Q falls before any third edge} -body {
+  set job [dicorel::char::clear_job $reset_ctx {CLK RESET_B Q}]
+  set bad {}
+  set pairs 0
+  foreach entry [dict get $job entries] {
+    if {![dict exists $entry twin]} { continue }
+    set low {}
+    foreach candidate [dict get $job entries] {
+      if {[dict get $candidate label] == [dict get $entry twin]} { set low $candidate }
+    }
+    incr pairs
+    set fall [expr {[dict get $low second_rise] + [dict get $low offset]}]
+    set high_fall [expr {[dict get $entry second_rise] + [dict get $entry offset]}]
+    if {[dict get $low twin_of] != [dict get $entry label]
+        || $fall < [dict get $low second_fall] + [dict get $low clock_ramp] - 1e-12
+        || [dict get $low third_rise] <= [dict get $low stop]
+        || $high_fall >= [dict get $entry second_fall]
+        || [dict get $entry third_rise] >= [dict get $entry stop]} {
+      lappend bad [dict get $entry label]
+    }
+  }
+  list $pairs [llength [dict get $job entries]] $bad
+} -result {49 98 {}}
+
+test reset-1.7 {a clear point is the greater of its two CLK levels in each table, unequal in both orders, and a missing twin fails} -body {
+  set job [dicorel::char::clear_job $reset_ctx {CLK RESET_B Q} {{0.01} {0.0005}}]
+  set measures [dict create cell_fall_101 3e-10 fall_transition_101 0.5e-10 cell_fall_10101 2e-10 fall_transition_10101 0.9e-10]
+  set swapped [dict create cell_fall_101 2e-10 fall_transition_101 0.9e-10 cell_fall_10101 3e-10 fall_transition_10101 0.5e-10]
+  set out {}
+  foreach m [list $measures $swapped] {
+    set tables [dicorel::char::grid_tables $reset_ctx $job $m]
+    lappend out [format %.3f [lindex [dict get $tables cell_fall values] 0 0]] \
+      [format %.3f [lindex [dict get $tables fall_transition values] 0 0]]
+  }
+  lappend out [error_code {dicorel::char::grid_tables $reset_ctx $job [dict remove $measures fall_transition_10101]}]
+} -result {0.300 0.090 0.300 0.090 614}
+
 ################################################################
 # COMMITTED TABLES AGAINST PLAIN WAVEFORMS
 
@@ -248,11 +285,11 @@ test reset-5.4 {a full-build sample of dfrtp_4 measures both delay arcs and each
 
 test reset-5.5 {a mixed CI sample is read by entry: four CLK to Q tables, two clear tables, unequal in both orders} -body {
   set delay [dicorel::char::delay_entry $reset_ctx {CLK D Q} 1 0.01 0.0005]
-  set clear [dicorel::char::clear_entry $reset_ctx {CLK RESET_B Q} 2 0.01 0.0005]
-  set job [dicorel::char::timing_job $reset_ctx {CLK D Q} [list $delay $clear] mixed_read]
+  set clear [dicorel::char::clear_entries $reset_ctx {CLK RESET_B Q} 2 0.01 0.0005]
+  set job [dicorel::char::timing_job $reset_ctx {CLK D Q} [list $delay {*}$clear] mixed_read]
   set measures [dict create cell_rise_1 2e-10 cell_fall_1 3e-10 rise_transition_1 1e-10 fall_transition_1 0.5e-10 \
-                  cell_fall_2 4e-10 fall_transition_2 0.25e-10]
-  set swapped [dict replace $measures cell_rise_1 3e-10 cell_fall_1 2e-10]
+                  cell_fall_2 4e-10 fall_transition_2 0.25e-10 cell_fall_10002 3.5e-10 fall_transition_10002 0.2e-10]
+  set swapped [dict replace $measures cell_rise_1 3e-10 cell_fall_1 2e-10 cell_fall_2 3.5e-10 cell_fall_10002 4e-10]
   set out {}
   foreach m [list $measures $swapped] {
     set samples [dicorel::montecarlo::collect $reset_ctx [list $job] [dict create [dict get $job name] $m]]
@@ -260,9 +297,12 @@ test reset-5.5 {a mixed CI sample is read by entry: four CLK to Q tables, two cl
       [format %.3f [lindex [dict get $samples [list Q CLK rising_edge cell_rise 0.01 0.0005]] 0]] \
       [format %.3f [lindex [dict get $samples [list Q RESET_B clear cell_fall 0.01 0.0005]] 0]]
   }
-  lappend out [error_code {dicorel::montecarlo::collect $reset_ctx [list $job] \
-                             [dict create [dict get $job name] [dict remove $measures fall_transition_2]]}]
-} -result {{{CLK rising_edge cell_rise} {CLK rising_edge cell_fall} {CLK rising_edge rise_transition} {CLK rising_edge fall_transition} {RESET_B clear cell_fall} {RESET_B clear fall_transition}} 0.200 0.400 {{CLK rising_edge cell_rise} {CLK rising_edge cell_fall} {CLK rising_edge rise_transition} {CLK rising_edge fall_transition} {RESET_B clear cell_fall} {RESET_B clear fall_transition}} 0.300 0.400 614}
+  foreach name {fall_transition_2 fall_transition_10002} {
+    lappend out [error_code {dicorel::montecarlo::collect $reset_ctx [list $job] \
+                               [dict create [dict get $job name] [dict remove $measures $name]]}]
+  }
+  set out
+} -result {{{CLK rising_edge cell_rise} {CLK rising_edge cell_fall} {CLK rising_edge rise_transition} {CLK rising_edge fall_transition} {RESET_B clear cell_fall} {RESET_B clear fall_transition}} 0.200 0.400 {{CLK rising_edge cell_rise} {CLK rising_edge cell_fall} {CLK rising_edge rise_transition} {CLK rising_edge fall_transition} {RESET_B clear cell_fall} {RESET_B clear fall_transition}} 0.300 0.400 614 614}
 
 # The table of the rise_fall_swap fault
 test reset-5.6 {committed CLK to Q cell_rise and cell_fall sigma of dfrtp_4 each lie outside the other's seed-rule interval} -body {

@@ -452,10 +452,15 @@ proc dicorel::char::check_delay_indices {ctx clock out {timing_type rising_edge}
 # points: optional {slews loads} in place of the kit's indices
 proc dicorel::char::clk_to_q_job {ctx pins {points ""} {what clk_to_q}} {
   lassign $pins clock data out
-  grid_job $ctx $pins $clock rising_edge delay_entry $points $what
+  grid_job $ctx $pins $clock rising_edge delay_entries $points $what
 }
 
-# A delay arc over its grid, entries made by maker; the job keeps its tables
+proc dicorel::char::delay_entries {ctx pins label slew load} {
+  list [delay_entry $ctx $pins $label $slew $load]
+}
+
+# A delay arc over its grid, a point's entries made by maker; the job keeps
+# its tables
 proc dicorel::char::grid_job {ctx pins related timing_type maker points what} {
   lassign $pins clock pin out
   set grid [check_delay_indices $ctx $related $out $timing_type]
@@ -471,7 +476,7 @@ proc dicorel::char::grid_job {ctx pins related timing_type maker points what} {
     set column 0
     foreach load $loads {
       incr column
-      lappend entries [$maker $ctx $pins [expr {100*$row + $column}] $slew $load]
+      lappend entries {*}[$maker $ctx $pins [expr {100*$row + $column}] $slew $load]
     }
   }
   set job [timing_job $ctx $pins $entries $what]
@@ -485,20 +490,31 @@ proc dicorel::char::job_tables {job} {
   return [dicorel::writer::delay_tables combinational]
 }
 
-# One point in ns, transitions derated
+# One point in ns, transitions derated; a point with a twin entry takes the
+# greater of the two in each table
 proc dicorel::char::delay_values {ctx job results label} {
   set derate [dict get $ctx header slew_derate_from_library]
+  set labels [list $label]
+  foreach entry [dict get $job entries] {
+    if {[dict get $entry label] == $label && [dict exists $entry twin]} {
+      lappend labels [dict get $entry twin]
+    }
+  }
   set values [dict create]
   foreach table [job_tables $job] {
     set scale [expr {[string match *transition $table] ? 1e9/$derate : 1e9}]
-    if {![dict exists $results ${table}_$label]} {
-      dicorel::fail 614 "[dict get $job name]: no $table measured at point $label"
+    foreach point $labels {
+      if {![dict exists $results ${table}_$point]} {
+        dicorel::fail 614 "[dict get $job name]: no $table measured at point $point"
+      }
+      set v [lindex [dict get $results ${table}_$point] end]
+      if {$v <= 0} {
+        dicorel::fail 611 "[dict get $job name]: $table at point $point is not positive ($v)"
+      }
+      if {![dict exists $values $table] || $v*$scale > [dict get $values $table]} {
+        dict set values $table [expr {$v*$scale}]
+      }
     }
-    set v [lindex [dict get $results ${table}_$label] end]
-    if {$v <= 0} {
-      dicorel::fail 611 "[dict get $job name]: $table at point $label is not positive ($v)"
-    }
-    dict set values $table [expr {$v*$scale}]
   }
   return $values
 }
@@ -528,24 +544,36 @@ proc dicorel::char::grid_tables {ctx job results} {
 # CLEAR TO Q
 
 # Q is clocked high at the first edge, and the clear pin falls a quarter
-# period after the second, so its last fall clears Q.
-proc dicorel::char::clear_entry {ctx pins label slew load} {
+# period after the second, CLK high, so its last fall clears Q. With
+# clock_level 0 it falls a quarter period after CLK falls, and the third
+# edge lies past the stop.
+proc dicorel::char::clear_entry {ctx pins label slew load {clock_level 1}} {
   lassign $pins clock pin out
   set point [clk_to_q_schedule $slew $load [dict get $ctx ramp_share] [schedule_grain $ctx]]
   set period [dict get $point period]
+  set stop [dict get $point stop]
   set vdd [dict get $ctx vdd]
   return [dict replace [blank_entry $label 2] \
     clock_ramp [dict get $point ramp] data_ramp [dict get $point ramp] load [dict get $point load] \
     first_rise $period first_fall [expr {1.5*$period}] second_rise [expr {2*$period}] \
-    second_fall [expr {2.5*$period}] third_rise [expr {3*$period}] \
+    second_fall [expr {2.5*$period}] third_rise [expr {$clock_level ? 3*$period : $stop + $period}] \
     data_start [expr {0.5*$period}] first_level $vdd middle_level $vdd last_level 0 \
-    sense 1 clock_frac 0 data_frac 0 offset [expr {0.25*$period}] \
-    stop [dict get $point stop] time_step [dict get $point time_step] \
-    pin $out related_pin $pin slew $slew load_index $load drive $pin]
+    sense 1 clock_frac 0 data_frac 0 offset [expr {($clock_level ? 0.25 : 0.75)*$period}] \
+    stop $stop time_step [dict get $point time_step] \
+    pin $out related_pin $pin slew $slew load_index $load drive $pin clock_level $clock_level]
+}
+
+# The clear arc has no when, and STA applies it at either CLK level, so
+# each point is the slower of the two. Q falls slower below about 60% of
+# VDD with CLK low at slow clear ramps (dfrtp_4 hot, 1.5 ns: 40%).
+proc dicorel::char::clear_entries {ctx pins label slew load} {
+  set twin [expr {$label + 10000}]
+  list [dict replace [clear_entry $ctx $pins $label $slew $load 1] twin $twin] \
+    [dict replace [clear_entry $ctx $pins $twin $slew $load 0] twin_of $label]
 }
 
 # points: optional {slews loads} in place of the kit's indices
 proc dicorel::char::clear_job {ctx pins {points ""}} {
   lassign $pins clock pin out
-  grid_job $ctx $pins $pin clear clear_entry $points clear.$pin
+  grid_job $ctx $pins $pin clear clear_entries $points clear.$pin
 }

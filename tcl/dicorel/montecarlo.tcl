@@ -126,13 +126,13 @@ proc dicorel::montecarlo::is_delay_group {group} {
 }
 
 
-# Delay entry of a group at a slew and load
-proc dicorel::montecarlo::delay_entry {ctx group label slew load} {
+# Delay entries of a group at a slew and load
+proc dicorel::montecarlo::delay_entries {ctx group label slew load} {
   set pins [group_pins $ctx [dict get $group timing_type]]
   if {[dict get $group timing_type] eq "clear"} {
-    return [dicorel::char::clear_entry $ctx $pins $label $slew $load]
+    return [dicorel::char::clear_entries $ctx $pins $label $slew $load]
   }
-  return [dicorel::char::delay_entry $ctx $pins $label $slew $load]
+  return [dicorel::char::delay_entries $ctx $pins $label $slew $load]
 }
 
 ################################################################
@@ -292,6 +292,7 @@ proc dicorel::montecarlo::collect {ctx jobs results} {
     set measures [dict get $results [dict get $job name]]
     foreach entry [dict get $job entries] {
       set label [dict get $entry label]
+      if {[dict exists $entry twin_of]} { continue }
       if {[dict get $entry kind] in {0 2}} {
         # A CI deck mixes CLK to Q and clear entries: each entry's own tables
         set timing_type [expr {[dict get $entry kind] == 0 ? "rising_edge" : "clear"}]
@@ -419,7 +420,7 @@ proc dicorel::montecarlo::ci_entries {ctx committed rows} {
       foreach where {reference off_grid} {
         if {![dict exists $group $where]} { continue }
         lassign [dict get $group $where] row column
-        lappend entries [delay_entry $ctx $group [incr label] \
+        lappend entries {*}[delay_entries $ctx $group [incr label] \
                            [index_value [dict get $grid index_1] $row] [index_value [dict get $grid index_2] $column]]
       }
       continue
@@ -1204,14 +1205,14 @@ proc dicorel::montecarlo::settlement_jobs {ctx committed rows figure} {
   set grid [dicorel::liberty::find_table $kit $out $clock rising_edge cell_rise]
   set group [group_of [dict get $ctx cell] [dict get $figure timing_type] [dict get $figure pin]]
   if {[dict get $figure sigma_type] eq "early_and_late"} {
-    set entry [delay_entry $ctx $group 1 [dict get $figure index_1] [dict get $figure index_2]]
+    set entries [delay_entries $ctx $group 1 [dict get $figure index_1] [dict get $figure index_2]]
   } else {
     lassign [group_pins $ctx [dict get $figure timing_type] [dict get $figure pin]] clock data out
     set constraint [dicorel::liberty::find_table $kit $data $clock [dict get $figure timing_type] [dict get $figure table]]
     set row [expr {[lsearch -real [dict get $constraint index_1] [dict get $figure index_1]] + 1}]
     set column [expr {[lsearch -real [dict get $constraint index_2] [dict get $figure index_2]] + 1}]
-    set entry [search_point $ctx $committed $rows 1 $data [dict get $figure timing_type] [dict get $figure table] \
-                 [list $row $column] [lindex [dict get $grid index_2] 0]]
+    set entries [list [search_point $ctx $committed $rows 1 $data [dict get $figure timing_type] [dict get $figure table] \
+                         [list $row $column] [lindex [dict get $grid index_2] 0]]]
   }
   set point [expr {[dict get $figure off_grid] ? "off_grid" : "reference"}]
   set delay_name [expr {[dict get $figure timing_type] eq "clear" ? "clear" : "delay"}]
@@ -1219,7 +1220,7 @@ proc dicorel::montecarlo::settlement_jobs {ctx committed rows figure} {
                   : "[dict get $figure timing_type].[dict get $figure table].$point"}]
   set jobs {}
   for {set k 1} {$k <= [count settlement]} {incr k} {
-    lappend jobs [dicorel::char::timing_job [sample_context $ctx settlement $k] $pins [list $entry] $what]
+    lappend jobs [dicorel::char::timing_job [sample_context $ctx settlement $k] $pins $entries $what]
   }
   return $jobs
 }
