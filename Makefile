@@ -6,7 +6,7 @@ SIGNOFF = signoff run signoff/dicorel.toml
 # nominal build stage, so it passes BUILT= to the stages after that one.
 BUILT ?= all
 
-.PHONY: all setup lib unit unit-before-nominal unit-after-nominal correlate path-gate per-arc per-path check-reports check-sigma check-lvf settle second-source test bench report signoff-report clean
+.PHONY: all setup lib unit unit-before-nominal unit-after-nominal correlate path-gate per-arc per-path check-reports check-sigma check-lvf settle fresh-sigma second-source test bench report signoff-report clean
 
 # Main job: every built cell at both corners into build/lib, each search confirming lib/
 all: setup
@@ -77,6 +77,13 @@ check-lvf: $(BUILT)
 # One settlement run for each listed sigma miss
 settle: setup
 	$(DICOREL) scripts/settle.tcl -lib_dir lib -jobs $(JOBS)
+
+# Fresh samples at dfxtp_1's hot CLK to Q reference point, judged with
+# their own count
+fresh-sigma: setup
+	$(DICOREL) scripts/fresh_sigma.tcl -corner hot -cell sky130_fd_sc_hd__dfxtp_1 -jobs $(JOBS) \
+	  -out reports/fresh_sigma.md \
+	  -note "make fresh-sigma (bin/dicorel scripts/fresh_sigma.tcl -corner hot -cell sky130_fd_sc_hd__dfxtp_1 -out reports/fresh_sigma.md)"
 
 # Second source of constraint sigma at the reference point, one report a
 # corner. Both corners run before a miss fails the target.

@@ -551,3 +551,37 @@ test mc-9.14 {a settlement of an off-grid figure takes its interval around the c
   list [dict get $row committed] [dict get $row low] [dict get $row index_1] [dict get $row index_2] \
     [dict size [dicorel::sigma::read_settled $path]]
 } -result {0.00919459 0.0073785 0.0806684 0.00568905 1}
+
+################################################################
+# FRESH SAMPLES AT THE REFERENCE POINT
+
+proc fresh_row {index_1 n} {
+  dict create cell sky130_fd_sc_hd__dfxtp_1 pin Q related_pin CLK timing_type rising_edge table cell_rise \
+    sigma_type early_and_late index_1 $index_1 index_2 0.0035 n $n value 0.009
+}
+
+test mc-10.1 {the committed count is that of the row at the figure's point, rows in either order, and a point without a row fails} -body {
+  set figure {name {CLK to Q cell_rise, reference} pin Q related_pin CLK timing_type rising_edge table cell_rise
+              sigma_type early_and_late index_1 0.0531 index_2 0.0035}
+  set rows [list [fresh_row 0.0531 200] [fresh_row 0.1225 50]]
+  list [dicorel::montecarlo::committed_count $rows $figure] \
+    [dicorel::montecarlo::committed_count [lreverse $rows] $figure] \
+    [error_code {dicorel::montecarlo::committed_count [lrange $rows 1 1] $figure}] \
+    [error_code {dicorel::montecarlo::committed_count [list [dict replace [fresh_row 0.0531 200] table cell_fall]] $figure}]
+} -result {200 200 1537 1537}
+
+test mc-10.2 {fresh sigma wants its corner, cell and report, a known corner and a cell with LVF there} -body {
+  list [error_code {dicorel_fresh_sigma -cell sky130_fd_sc_hd__dfxtp_1 -out x.md}] \
+    [error_code {dicorel_fresh_sigma -corner hot -out x.md}] \
+    [error_code {dicorel_fresh_sigma -corner hot -cell sky130_fd_sc_hd__dfxtp_1}] \
+    [error_code {dicorel_fresh_sigma -corner nokit -cell sky130_fd_sc_hd__dfxtp_1 -out x.md}] \
+    [error_code {dicorel_fresh_sigma -corner hot -cell sky130_fd_sc_hd__nand2_1 -out x.md}]
+} -result {923 923 923 3 924}
+
+test mc-10.3 {the fresh report gives each table in ps with its committed count, interval and verdict} -body {
+  set base [dict create table cell_rise n 1000 committed 0.0085 committed_n 200 low 0.00812 high 0.00887]
+  set text [dicorel::montecarlo::fresh_text [dict create cell sky130_fd_sc_hd__dfxtp_1 corner hot] \
+              [list [dict merge $base {value 0.00922 pass 0 index_1 0.0531 index_2 0.0035}] \
+                 [dict merge $base {table cell_fall value 0.00886 pass 1}]] note]
+  lrange [split [string trim $text] \n] end-1 end
+} -result {{| cell_rise | 9.220 | 1000 | 8.500 | 200 | 8.120 to 8.870 | miss |} {| cell_fall | 8.860 | 1000 | 8.500 | 200 | 8.120 to 8.870 | pass |}}

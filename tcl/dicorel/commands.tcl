@@ -526,6 +526,60 @@ proc dicorel_settle {args} {
   puts "settle: $passed of [llength $rows] settled, [dict size $misses] listed; make lib writes the settled tables back"
 }
 
+sta::define_cmd_args "dicorel_fresh_sigma" {-corner corner\
+                                            -cell cell\
+                                            -out file\
+                                            [-lib_dir dir]\
+                                            [-jobs count]\
+                                            [-note text]}
+
+# Settlement-set samples at a cell's CLK to Q reference point, every delay
+# table judged against the committed sigma with the interval of this run's
+# own count. The report is written before a miss fails the command.
+proc dicorel_fresh_sigma {args} {
+  sta::parse_key_args "dicorel_fresh_sigma" args keys {-corner -cell -out -lib_dir -jobs -note} flags {} 1
+  foreach key {-corner -cell -out} {
+    if {![info exists keys($key)]} {
+      dicorel::fail 923 "dicorel_fresh_sigma: $key is required"
+    }
+  }
+  dicorel::corner $keys(-corner)
+  set lib_dir [expr {[info exists keys(-lib_dir)] ? $keys(-lib_dir) : [file join $dicorel::root lib]}]
+  if {[info exists keys(-jobs)]} {
+    dicorel::run::set_jobs $keys(-jobs)
+  }
+  dicorel::run::set_progress 1
+  if {![dicorel::carries_lvf $keys(-cell) $keys(-corner)]} {
+    dicorel::fail 924 "dicorel_fresh_sigma: $keys(-cell) carries no LVF at $keys(-corner)"
+  }
+  lassign [dicorel::montecarlo::committed_set $keys(-corner) $keys(-cell) $lib_dir] ctx committed rows
+  set figures [lmap figure [dicorel::montecarlo::ci_figure_list $ctx] {
+    expr {[dict get $figure timing_type] eq "rising_edge" && ![dict get $figure off_grid] ? $figure : [continue]}
+  }]
+  set jobs [dicorel::montecarlo::settlement_jobs $ctx $committed $rows [lindex $figures 0]]
+  set results [dicorel::run::batch $jobs]
+  set values [dicorel::montecarlo::figure_values $ctx $figures $jobs $results]
+  set verdicts {}
+  foreach figure $figures {
+    set samples [dict get $values [dict get $figure name]]
+    if {[llength $samples] != [dicorel::montecarlo::count settlement]} {
+      dicorel::fail 925 "dicorel_fresh_sigma: [dict get $figure name] has [llength $samples] samples,\
+        not [dicorel::montecarlo::count settlement]"
+    }
+    lassign [dicorel::montecarlo::figure_sigma $figure $samples] value n
+    set reference [dicorel::montecarlo::committed_sigma $rows $figure]
+    lappend verdicts [dict merge $figure [dicorel::sigma::judge $reference $value $n] \
+                        [dict create committed_n [dicorel::montecarlo::committed_count $rows $figure]]]
+  }
+  set note [expr {[info exists keys(-note)] ? $keys(-note) : "dicorel_fresh_sigma"}]
+  dicorel::write_file $keys(-out) [dicorel::montecarlo::fresh_text $ctx $verdicts $note]
+  set missed [lmap verdict $verdicts {expr {[dict get $verdict pass] ? [continue] : [dict get $verdict name]}}]
+  if {$missed ne ""} {
+    dicorel::fail 926 "dicorel_fresh_sigma: $keys(-corner) $keys(-cell) misses at [join $missed {, }]"
+  }
+  puts "fresh sigma: [llength $verdicts] figures of $keys(-cell) at $keys(-corner) pass"
+}
+
 sta::define_cmd_args "dicorel_compare_searches" {-corner corner\
                                                  -points {timing_type table row column ...}\
                                                  [-samples count]\

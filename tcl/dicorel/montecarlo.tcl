@@ -1225,6 +1225,46 @@ proc dicorel::montecarlo::settlement_jobs {ctx committed rows figure} {
   return $jobs
 }
 
+# Sample count of the committed row at a figure's grid point
+proc dicorel::montecarlo::committed_count {rows figure} {
+  foreach row $rows {
+    set same 1
+    foreach key {pin related_pin timing_type table sigma_type} {
+      if {[dict get $row $key] ne [dict get $figure $key]} {
+        set same 0
+      }
+    }
+    if {$same && abs([dict get $row index_1] - [dict get $figure index_1]) <= 1e-9*abs([dict get $figure index_1])
+        && abs([dict get $row index_2] - [dict get $figure index_2]) <= 1e-9*abs([dict get $figure index_2])} {
+      return [dict get $row n]
+    }
+  }
+  dicorel::fail 1537 "the statistics hold no grid point at [dict get $figure name]"
+}
+
+proc dicorel::montecarlo::fresh_text {ctx verdicts note} {
+  set cell [dict get $ctx cell]
+  set first [lindex $verdicts 0]
+  set text "# Fresh CLK to Q sigma, $cell, [dict get $ctx corner] corner\n\n"
+  append text "Made by `$note`.\n\n"
+  append text [format "Each of %d mismatch samples (seed base %d, sample k at seed base + k) ran one deck\n" \
+                 [count settlement] [dict get $dicorel::seed_bases settlement]]
+  append text [format "with the CLK to Q point at CLK %.6g ns and %.6g pF alone. Each table is judged\n" \
+                 [dict get $first index_1] [dict get $first index_2]]
+  append text "against the committed sigma with the chi-square 95% interval of this run's count,\n"
+  append text "or within 0.5 ps. Values are in ps.\n\n"
+  append text "| table | sigma | n | committed | committed n | interval | result |\n"
+  append text "|---|---:|---:|---:|---:|---|---|\n"
+  foreach verdict $verdicts {
+    append text [format "| %s | %.3f | %d | %.3f | %d | %.3f to %.3f | %s |\n" [dict get $verdict table] \
+                   [expr {1000*[dict get $verdict value]}] [dict get $verdict n] \
+                   [expr {1000*[dict get $verdict committed]}] [dict get $verdict committed_n] \
+                   [expr {1000*[dict get $verdict low]}] [expr {1000*[dict get $verdict high]}] \
+                   [expr {[dict get $verdict pass] ? "pass" : "miss"}]]
+  }
+  return $text
+}
+
 # Figures at one point share their settlement decks, so a name comes once
 proc dicorel::montecarlo::unique_jobs {jobs} {
   set decks [dict create]

@@ -1,0 +1,2 @@
+package require dicorel
+dicorel_fresh_sigma {*}$argv
