@@ -6,7 +6,7 @@ SIGNOFF = signoff run signoff/dicorel.toml
 # nominal build stage, so it passes BUILT= to the stages after that one.
 BUILT ?= all
 
-.PHONY: all setup lib unit unit-before-nominal unit-after-nominal correlate path-gate per-arc per-path check-reports check-sigma check-lvf settle fresh-sigma second-source test bench report signoff-report clean
+.PHONY: all setup lib reference unit unit-before-nominal unit-after-nominal correlate path-gate per-arc per-path check-reports check-sigma check-lvf settle fresh-sigma second-source test bench report signoff-report clean
 
 # Main job: every built cell at both corners into build/lib, each search confirming lib/
 all: setup
@@ -28,6 +28,13 @@ lib: setup
 	$(DICOREL) scripts/write_lib.tcl -out_dir lib -sigma full -jobs $(JOBS)$(LIB_OPTIONS) \
 	  -note 'made by make lib$(LIB_VARS) (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full$(LIB_OPTIONS))' \
 	  -report reports/lib_build.md -cell_reports reports/lib_build
+
+# The full build's reference set of CELLS at CORNERS alone, on statistics
+# made under the tree's fingerprint, then the rest of make lib
+reference: setup
+	$(DICOREL) scripts/write_lib.tcl -out_dir lib -sigma reference -jobs $(JOBS)$(LIB_OPTIONS) \
+	  -note 'made by make reference$(LIB_VARS) (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma reference$(LIB_OPTIONS))' \
+	  -report reports/lib_build.md
 
 unit: setup
 	$(DICOREL) tests/all.tcl

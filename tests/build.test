@@ -319,7 +319,7 @@ test build-4.10 {make lib keeps the other kinds of pending rows when it writes s
 # SETTLEMENTS AFTER A REBUILD
 
 test build-5.1 {a settlement reopens when the committed value it was judged against moves in its written digits} -body {
-  lassign [dicorel::sigma::interval 0.0025 50] low high
+  lassign [dicorel::sigma::interval 0.0025 1000] low high
   set settlement [dict create cell $build_cell arc hot/CLK-Q/rising_edge/reference edge fall table cell_fall \
     sigma_type early_and_late index_1 0.0531 index_2 0.0035 ci_value 0.0019 ci_n 50 settlement_value 0.0026 \
     settlement_n 1000 seed_base 9000 committed 0.0025 low [format %.6g $low] high [format %.6g $high]]
@@ -498,3 +498,69 @@ test build-7.7 {a full build records each corner's decks and ngspice time, and t
   set dicorel::montecarlo::last_mean_lines $saved_means
 } -result [list [dict create cell standin_flop corner hot run "made by build.test" corners_of_run {hot} wall_seconds 55 workers 3 \
                    sample_decks 2 simulated 1 ngspice_seconds 12] 30 4 1 1]
+
+################################################################
+# REFERENCE SET
+
+test build-8.1 {the grid set holds the full count of whole decks, the reference set the reference count of point decks} -body {
+  lassign [dicorel::montecarlo::committed_set hot $build_cell $build_lib] ctx committed rows
+  set grid [dicorel::montecarlo::full_jobs $ctx $committed $rows grid]
+  set reference [dicorel::montecarlo::reference_jobs $ctx $committed $rows]
+  set first [lindex $reference 0]
+  list [llength $grid] [llength $reference] [lsort -unique [lmap job $grid {dict get $job sample_set}]] \
+    [lsort -unique [lmap job $reference {dict get $job sample_set}]] \
+    [llength [lsearch -all -not [lmap job $reference {dict get $job name}] *.reference]] \
+    [file tail [dict get $first name]] [llength [dict get $first entries]] \
+    [llength [dict get [lindex $grid 0] entries]] [llength [dict get [lindex $reference 1] entries]] \
+    [error_code {dicorel::montecarlo::full_jobs $ctx $committed $rows nokit}]
+} -result [list [expr {5*[dicorel::montecarlo::count full]}] [expr {5*[dicorel::montecarlo::count reference]}] \
+             grid reference 0 clk_to_q.reference 4 49 1 1538]
+
+# One CLK to Q point of sample 1 as a grid job and as a reference job,
+# read from stand-in measures
+proc reference_pair {grid_rise reference_rise} {
+  set sample [dicorel::montecarlo::sample_context [dicorel::char::cell_context [dicorel::char::context hot] $::build_cell] full 1]
+  set grid [dict replace [dicorel::char::clk_to_q_job $sample {CLK D Q} {{0.0531329} {0.00349805 0.0093996}}] \
+              name grid sample_set grid]
+  set reference [dict replace [dicorel::char::clk_to_q_job $sample {CLK D Q} {{0.0531329} {0.00349805}}] \
+                   name reference sample_set reference]
+  set measures {cell_fall_101 2e-10 rise_transition_101 1e-10 fall_transition_101 1e-10}
+  set results [dict create grid [dict merge $measures [list cell_rise_101 $grid_rise cell_rise_102 3e-10 \
+                                                         cell_fall_102 2e-10 rise_transition_102 1e-10 fall_transition_102 1e-10]] \
+                 reference [dict merge $measures [list cell_rise_101 $reference_rise]]]
+  list $sample [list $grid $reference] $results
+}
+
+test build-8.2 {the reference set's samples replace the grid decks' at its points, in either order, and other points keep theirs} -body {
+  set out {}
+  foreach {grid_rise reference_rise} {4e-10 5e-10 5e-10 4e-10} {
+    lassign [reference_pair $grid_rise $reference_rise] sample jobs results
+    foreach order [list $jobs [lreverse $jobs]] {
+      set samples [dicorel::montecarlo::full_samples $sample $order $results]
+      lappend out [format %.2f [lindex [dict get $samples {Q CLK rising_edge cell_rise 0.0531329 0.00349805}] 0]] \
+        [format %.2f [lindex [dict get $samples {Q CLK rising_edge cell_rise 0.0531329 0.0093996}] 0]]
+    }
+  }
+  set out
+} -result {0.50 0.30 0.50 0.30 0.40 0.30 0.40 0.30}
+
+test build-8.3 {a reference run replaces the rows of its points alone, and a point the file lacks fails} -body {
+  set dir [test_build_dir build/reference_rows]
+  set path [file join $dir dicorel_tt_100C_1v80.sigma.tsv]
+  dicorel::lvf::write_statistics $path [dicorel::lvf::sorted_rows [standin_rows 1]]
+  set new [dict replace [lindex [standin_rows 1] 2] value 0.009 n 500]
+  set rows [dicorel::montecarlo::replaced_points $path [list $new]]
+  set changed [lmap row $rows {expr {[dict get $row value] == 0.009 ? [dict get $row n] : [continue]}}]
+  list [llength $rows] $changed \
+    [expr {[lrange $rows 0 1] eq [lrange [dicorel::lvf::sorted_rows [standin_rows 1]] 0 1]}] \
+    [error_code {dicorel::montecarlo::replaced_points $path [list [dict replace $new index_2 1.5]]}]
+} -result {8 500 1 1540}
+
+test build-8.4 {a reference run stops before any run when the statistics were made under another fingerprint, or none} -body {
+  set dir [test_build_dir build/reference_fingerprint]
+  set fingerprints [dicorel::fingerprint::file_of $dir]
+  dicorel::fingerprint::write_records $fingerprints [dict create [list $build_cell hot] [list [string repeat 0 64] "made by build.test"]]
+  set other [test_build_dir build/reference_none]
+  list [error_code {dicorel::montecarlo::full_build [list [list hot $build_cell]] $dir $build_lib "made by build.test" 1}] \
+    [error_code {dicorel::montecarlo::full_build [list [list hot $build_cell]] $other $build_lib "made by build.test" 1}]
+} -result {1539 1539}

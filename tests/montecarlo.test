@@ -481,9 +481,10 @@ test mc-9.8 {a miss of make lib's seed rule is listed by name with its run and l
     [dicorel::montecarlo::left_out $listed]
 } -result {sigma:hot/sky130_fd_sc_hd__dfxtp_1/CLK-D/setup_rising/fall_constraint/late/reference 1 {{hot sky130_fd_sc_hd__dfxtp_1 D CLK setup_rising}}}
 
-# Interval 0.00200621 to 0.00299281 ns around 0.0025 ns at n = 50
+# Interval 0.00239037 to 0.00260957 ns around 0.0025 ns at the
+# settlement's n = 1000
 proc mc_settlement {ci_value settlement_value} {
-  lassign [dicorel::sigma::interval 0.0025 50] low high
+  lassign [dicorel::sigma::interval 0.0025 1000] low high
   dict create cell sky130_fd_sc_hd__dfxtp_1 arc hot/CLK-Q/rising_edge/reference edge rise \
     table cell_rise sigma_type early_and_late index_1 0.0531 index_2 0.0035 ci_value $ci_value ci_n 50 \
     settlement_value $settlement_value settlement_n 1000 seed_base 9000 committed 0.0025 \
@@ -504,7 +505,7 @@ test mc-9.10 {a failing settlement keeps its row, its arc out and its value in t
              [list $mc_key [mc_settlement 0.0019 0.0031] $other [mc_settlement 0.0019 0.0029]]] left rows
   list [dict keys $left] [dict get $left $mc_key] [dicorel::montecarlo::left_out $left] [llength $rows] \
     [error_code {dicorel::montecarlo::apply_settlements [dict create] [list $mc_key [mc_settlement 0.0019 0.0029]]}]
-} -result [list [list $mc_key] {reason; settlement failed, 0.0031 ns (n = 1000, seed base 9000) outside 0.00200621 to 0.00299281 ns} \
+} -result [list [list $mc_key] {reason; settlement failed, 0.0031 ns (n = 1000, seed base 9000) outside 0.00239037 to 0.00260957 ns} \
              {{hot sky130_fd_sc_hd__dfxtp_1 Q CLK rising_edge}} 2 1531]
 
 test mc-9.13 {a failed settlement keeps the figure listed in make lib and in the CI verdict} -body {
@@ -516,7 +517,7 @@ test mc-9.13 {a failed settlement keeps the figure listed in make lib and in the
     [string match "*, settlement failed, 0.0031 ns*, listed" [lindex $lines 0]]
 } -result {1 1 0 1}
 
-test mc-9.11 {settlement rows carry the run that missed, and the file keeps earlier rows first} -body {
+test mc-9.11 {settlement rows carry the run that missed and the interval of their own count, and the file keeps earlier rows first} -body {
   lassign [dicorel::sigma::interval 0.0025 50] low high
   set row [dicorel::montecarlo::settlement_row [dict replace [judged 0 cell_fall] low $low high $high] 0.00261234567 1000]
   set dir [test_build_dir mc_settled]
@@ -527,7 +528,7 @@ test mc-9.11 {settlement rows carry the run that missed, and the file keeps earl
   dicorel::write_file $path $text
   list [dict get $row arc] [dict get $row edge] [dict get $row settlement_value] [dict get $row ci_value] [dict get $row low] \
     [llength [split [string trim $text] \n]] [dict size [dicorel::sigma::read_settled $path]]
-} -result {hot/CLK-Q/rising_edge/reference fall 0.00261235 0.002 0.00200621 3 2}
+} -result {hot/CLK-Q/rising_edge/reference fall 0.00261235 0.002 0.00239037 3 2}
 
 test mc-9.12 {settlements of two points of a cell run in folders of their own; equal decks run once} -body {
   lassign [mc_committed hot] ctx committed rows
@@ -550,7 +551,7 @@ test mc-9.14 {a settlement of an off-grid figure takes its interval around the c
   dicorel::write_file $path [dicorel::montecarlo::settled_text $path [list $row]]
   list [dict get $row committed] [dict get $row low] [dict get $row index_1] [dict get $row index_2] \
     [dict size [dicorel::sigma::read_settled $path]]
-} -result {0.00919459 0.0073785 0.0806684 0.00568905 1}
+} -result {0.00919459 0.00879137 0.0806684 0.00568905 1}
 
 ################################################################
 # FRESH SAMPLES AT THE REFERENCE POINT

@@ -127,12 +127,14 @@ test sigma-3.2 {an equal CI value keeps the miss settled, a changed one reopens 
   }
 } -result {settled settled reopened reopened reopened}
 
-test sigma-3.3 {a settlement passes inside its interval or within 0.5 ps, and fails outside both} -body {
+# The interval of 1000 samples around 30 ps is 28.68 to 31.31 ps, wider
+# than 0.5 ps; around 1 ps the 0.5 ps holds.
+test sigma-3.3 {a settlement passes inside the interval of its own count or within 0.5 ps, and fails outside both} -body {
   set settled [dicorel::sigma::read_settled [file join $sigma_cases settled.tsv]]
   set out [lmap row [dict values $settled] {dicorel::sigma::settlement_passes $row}]
-  set row [lindex [dict values $settled] 0]
-  foreach value {0.00818 0.00819 0.01221 0.01222} {
-    lappend out [dicorel::sigma::settlement_passes [dict replace $row settlement_value $value]]
+  set wide [dict create committed 0.03 low 0.0286844 high 0.0313148 settlement_n 1000]
+  foreach value {0.02868 0.02869 0.03131 0.03132} {
+    lappend out [dicorel::sigma::settlement_passes [dict replace $wide settlement_value $value]]
   }
   set small {committed 0.001 low 0.000802482 high 0.00119713}
   foreach value {0.00149 0.00151} {
@@ -224,9 +226,9 @@ test sigma-5.3 {a missing, garbled or non-positive committed value, value or cou
     [error_code {dicorel::sigma::chi2_quantile 0.5 0}]
 } -result {1706 1706 1706 1707 1707 1707 1707 1704 1704}
 
-test sigma-5.4 {settlements with a missing or unknown column, a garbled number, a repeated key or the wrong bounds fail} -body {
+test sigma-5.4 {settlements with a missing or unknown column, a garbled number, a repeated key or the CI run's bounds fail} -body {
   set out {}
-  foreach name {missing_column unknown_column garbled_number duplicate_key settlement_bounds} {
+  foreach name {missing_column unknown_column garbled_number duplicate_key ci_bounds} {
     catch {dicorel::sigma::read_settled [file join $sigma_cases $name.tsv]} message options
     lappend out [lindex [dict get $options -errorcode] 1] [regexp "$name.tsv line \\d+" $message]
   }

@@ -15,7 +15,7 @@ proc dicorel::option_corners {keys_name} {
 
 sta::define_cmd_args "dicorel_write_lib" {-out_dir dir\
                                           [-committed_dir dir]\
-                                          [-sigma none|committed|full]\
+                                          [-sigma none|committed|full|reference]\
                                           [-pending file]\
                                           [-corners corners]\
                                           [-cells cells]\
@@ -26,7 +26,9 @@ sta::define_cmd_args "dicorel_write_lib" {-out_dir dir\
                                           [-cell_reports dir]}
 
 # -cells and -full_corners limit only the full Monte Carlo. The CI check
-# and the seed rule still run for every cell and corner with LVF.
+# and the seed rule still run for every cell and corner with LVF. -sigma
+# reference runs the full build's reference set alone and replaces the
+# rows of its points.
 proc dicorel_write_lib {args} {
   sta::parse_key_args "dicorel_write_lib" args \
     keys {-out_dir -committed_dir -sigma -pending -corners -cells -full_corners -jobs -note -report -cell_reports} \
@@ -41,8 +43,8 @@ proc dicorel_write_lib {args} {
   set mode none
   if {[info exists keys(-sigma)]} {
     set mode $keys(-sigma)
-    if {$mode ni {none committed full}} {
-      dicorel::fail 907 "dicorel_write_lib: -sigma is none, committed or full, not '$mode'"
+    if {$mode ni {none committed full reference}} {
+      dicorel::fail 907 "dicorel_write_lib: -sigma is none, committed, full or reference, not '$mode'"
     }
   }
   set sigma_cells [dicorel::sigma_cells]
@@ -61,14 +63,14 @@ proc dicorel_write_lib {args} {
       }
     }
     set named [dicorel::montecarlo::full_build_cells $named $sigma_cells]
-    if {$mode ne "full"} {
-      dicorel::fail 919 "dicorel_write_lib: -cells names the cells of a full build and needs -sigma full"
+    if {$mode ni {full reference}} {
+      dicorel::fail 919 "dicorel_write_lib: -cells names the cells of a full build and needs -sigma full or reference"
     }
   }
   set full_corners $corners
   if {[info exists keys(-full_corners)]} {
-    if {$mode ne "full"} {
-      dicorel::fail 919 "dicorel_write_lib: -full_corners names the corners of a full build and needs -sigma full"
+    if {$mode ni {full reference}} {
+      dicorel::fail 919 "dicorel_write_lib: -full_corners names the corners of a full build and needs -sigma full or reference"
     }
     if {$keys(-full_corners) eq ""} {
       dicorel::fail 920 "dicorel_write_lib: -full_corners names no corner"
@@ -109,7 +111,7 @@ proc dicorel_write_lib {args} {
 
   # LEAKAGE STATES LEFT OUT
   set leakage_rows [dicorel::char::leakage_rows $dicorel::char::unsettled_leakage]
-  if {$mode eq "full"} {
+  if {$mode in {full reference}} {
     dicorel::write_file $pending [dicorel::montecarlo::pending_with $pending $leakage_rows leakage]
   } else {
     set problems [dicorel::char::leakage_row_problems $pending $leakage_rows]
@@ -122,14 +124,16 @@ proc dicorel_write_lib {args} {
   }
   set statistics_dir [file join $dicorel::root lib]
   set full_seconds 0
-  if {$mode eq "full"} {
+  if {$mode in {full reference}} {
     # FULL MONTE CARLO OF THE NAMED CELLS
     set full_start [clock seconds]
-    lassign [dicorel::montecarlo::full_build $full_plan $keys(-out_dir) $keys(-out_dir) $run] files full_stats
+    set only_reference [expr {$mode eq "reference"}]
+    lassign [dicorel::montecarlo::full_build $full_plan $keys(-out_dir) $keys(-out_dir) $run $only_reference] \
+      files full_stats
     set full_seconds [expr {[clock seconds] - $full_start}]
     if {$full_plan ne ""} {
       lappend files [dicorel::montecarlo::record_full_builds $keys(-out_dir) $full_plan $run $full_seconds \
-                       [dicorel::run::jobs] $full_stats]
+                       [dicorel::run::jobs] $full_stats [expr {$only_reference ? "reference_builds" : "full_builds"}]]
     }
     foreach path $files {
       puts "wrote $path"
@@ -184,7 +188,7 @@ proc dicorel_write_lib {args} {
   }
   if {[info exists keys(-report)]} {
     set counts ""
-    if {$mode eq "full"} {
+    if {$mode in {full reference}} {
       append counts "CI figures and make lib's seed rule:\n\n"
       foreach line $sigma_lines {
         append counts "- $line\n"
@@ -450,7 +454,7 @@ sta::define_cmd_args "dicorel_settle" {[-lib_dir dir]\
                                        [-pending file]\
                                        [-jobs count]}
 
-# A settlement is judged with the interval of the run that missed. Every
+# A settlement is judged with the interval of its own count. Every
 # settlement is written to lib/settled.tsv, failed or not, and only a pass
 # removes its pending row.
 proc dicorel_settle {args} {

@@ -54,7 +54,7 @@ namespace eval dicorel {
   # Sample k of a set is seeded with its base + k. The bases were fixed
   # before any run of their set.
   variable seed_bases {full 1000 ci 5000 settlement 9000 path 13000 study 17000 second 21000}
-  variable sample_counts {full 50 reference 200 ci 50 settlement 1000}
+  variable sample_counts {full 50 reference 1000 ci 50 settlement 1000}
 
   # Points are index positions counted from 1, and an off-grid position
   # lies at the geometric mean of its two neighbours. The reference points

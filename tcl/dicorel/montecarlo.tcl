@@ -216,9 +216,11 @@ proc dicorel::montecarlo::has_group {cell timing_type} {
   expr {![catch {group_of $cell $timing_type}]}
 }
 
-# Samples past the full count run only at the reference points and the
-# grid points around an off-grid CI figure.
-proc dicorel::montecarlo::full_jobs {ctx committed rows} {
+# Grid decks of samples 1 to the full count, and the reference set: point
+# decks of samples 1 to the reference count at the reference points and
+# the grid points around an off-grid CI figure, on the same seeds. The
+# reference set alone gives the statistics of its points.
+proc dicorel::montecarlo::full_jobs {ctx committed rows {sets {grid reference}}} {
   set cell [dict get $ctx cell]
   set pins [dicorel::char::flop_pins $ctx]
   lassign $pins clock data out
@@ -247,24 +249,52 @@ proc dicorel::montecarlo::full_jobs {ctx committed rows} {
   }
 
   set jobs {}
-  for {set k 1} {$k <= [count reference]} {incr k} {
-    set sample [sample_context $ctx full $k]
-    foreach {timing_type group_pins near} $delays {
-      set points [expr {$k <= [count full] ? "" : $near}]
-      if {$timing_type eq "clear"} {
-        lappend jobs [dicorel::char::clear_job $sample $group_pins $points]
-      } else {
-        lappend jobs [dicorel::char::clk_to_q_job $sample $group_pins $points]
-      }
+  foreach set $sets {
+    if {$set ni {grid reference}} {
+      dicorel::fail 1538 "full build sample set '$set' is neither grid nor reference"
     }
-    foreach {pin timing_type table reference tables vectors} $searches {
-      lassign $reference row column
-      set only [expr {$k <= [count full] ? "" : [expr {100*$row + $column}]}]
-      set jobs [concat $jobs [search_jobs $sample [group_pins $ctx $timing_type $pin] $load $timing_type $table \
-                                $tables $only $vectors]]
+    set last [count [expr {$set eq "grid" ? "full" : "reference"}]]
+    for {set k 1} {$k <= $last} {incr k} {
+      set sample [sample_context $ctx full $k]
+      set sample_jobs {}
+      foreach {timing_type group_pins near} $delays {
+        set points [expr {$set eq "grid" ? "" : $near}]
+        if {$timing_type eq "clear"} {
+          lappend sample_jobs [dicorel::char::clear_job $sample $group_pins $points]
+        } else {
+          lappend sample_jobs [dicorel::char::clk_to_q_job $sample $group_pins $points]
+        }
+      }
+      foreach {pin timing_type table reference tables vectors} $searches {
+        lassign $reference row column
+        set only [expr {$set eq "grid" ? "" : [expr {100*$row + $column}]}]
+        lappend sample_jobs {*}[search_jobs $sample [group_pins $ctx $timing_type $pin] $load $timing_type $table \
+                                  $tables $only $vectors]
+      }
+      foreach job $sample_jobs {
+        if {$set eq "reference"} {
+          dict set job name [dict get $job name].reference
+        }
+        lappend jobs [dict replace $job sample_set $set]
+      }
     }
   }
   return $jobs
+}
+
+# Samples by table point, those of the reference set in place of the grid
+# decks' at its points
+proc dicorel::montecarlo::full_samples {ctx jobs results} {
+  set grid {}
+  set reference {}
+  foreach job $jobs {
+    if {[dict get $job sample_set] eq "reference"} {
+      lappend reference $job
+    } else {
+      lappend grid $job
+    }
+  }
+  dict merge [collect $ctx $grid $results] [collect $ctx $reference $results]
 }
 
 # One table's decks in a sample, one a governing vector
@@ -805,8 +835,14 @@ proc dicorel::montecarlo::run_set {corners cells lib_dir maker {skip {}}} {
   return [list $plan $jobs]
 }
 
-# Full build of a plan of corners and cells
-proc dicorel::montecarlo::full_build {full_plan out_dir committed_dir run} {
+proc dicorel::montecarlo::reference_jobs {ctx committed rows} {
+  full_jobs $ctx $committed $rows reference
+}
+
+# Full build of a plan of corners and cells. With only_reference the
+# reference set runs alone and replaces the rows of its points, which
+# needs the statistics made under the tree's fingerprint.
+proc dicorel::montecarlo::full_build {full_plan out_dir committed_dir run {only_reference 0}} {
   variable last_mean_lines
   variable last_cell_jobs
   set last_mean_lines {}
@@ -814,20 +850,29 @@ proc dicorel::montecarlo::full_build {full_plan out_dir committed_dir run} {
   if {$full_plan eq ""} {
     return [list {} [dict create cached 0 simulated 0 seconds {}]]
   }
+  set fingerprint_file [dicorel::fingerprint::file_of $out_dir]
+  set fingerprints [dicorel::fingerprint::read_records $fingerprint_file]
+  foreach entry $full_plan {
+    lassign $entry corner cell
+    set key [list $cell $corner]
+    set current [dicorel::fingerprint::of_cell [dicorel::char::cell_context [dicorel::char::context $corner] $cell]]
+    if {$only_reference} {
+      if {![dict exists $fingerprints $key] || [lindex [dict get $fingerprints $key] 0] ne $current} {
+        dicorel::fail 1539 "the statistics of [join $key { at }] in $out_dir were not made under the tree's\
+          fingerprint $current: its reference set alone cannot renew them, run its whole full build"
+      }
+      continue
+    }
+    dict set fingerprints $key [list $current $run]
+  }
   set plan {}
   set jobs {}
   foreach corner [lsort -unique [lmap entry $full_plan {lindex $entry 0}]] {
     set cells [lmap entry $full_plan {expr {[lindex $entry 0] eq $corner ? [lindex $entry 1] : [continue]}}]
-    lassign [run_set [list $corner] $cells $committed_dir dicorel::montecarlo::full_jobs] corner_plan corner_jobs
+    set maker [expr {$only_reference ? "dicorel::montecarlo::reference_jobs" : "dicorel::montecarlo::full_jobs"}]
+    lassign [run_set [list $corner] $cells $committed_dir $maker] corner_plan corner_jobs
     set plan [concat $plan $corner_plan]
     set jobs [concat $jobs $corner_jobs]
-  }
-  set fingerprint_file [dicorel::fingerprint::file_of $out_dir]
-  set fingerprints [dicorel::fingerprint::read_records $fingerprint_file]
-  foreach entry $plan {
-    lassign $entry corner cell_ctx
-    dict set fingerprints [list [dict get $cell_ctx cell] $corner] \
-      [list [dicorel::fingerprint::of_cell $cell_ctx] $run]
   }
 
   set results [dicorel::run::batch $jobs]
@@ -845,13 +890,17 @@ proc dicorel::montecarlo::full_build {full_plan out_dir committed_dir run} {
       set cell [dict get $cell_ctx cell]
       lappend cells $cell
       dict set last_cell_jobs [list $cell $corner] [lmap job $cell_jobs {dict get $job name}]
-      set samples [collect $cell_ctx $cell_jobs $results]
+      set samples [full_samples $cell_ctx $cell_jobs $results]
       lassign [mean_check $cell_ctx $committed $samples] line failures
       lappend last_mean_lines $line
       set off [concat $off $failures]
       set rows [concat $rows [statistics $cell $samples full]]
     }
-    dict set files $path [merged_statistics $path $cells $rows]
+    if {$only_reference} {
+      dict set files $path [replaced_points $path $rows]
+    } else {
+      dict set files $path [merged_statistics $path $cells $rows]
+    }
   }
   if {$off ne ""} {
     dicorel::fail 1515 "constraint samples off their nominal values, so no statistics were written:\n[join $off \n]"
@@ -887,8 +936,8 @@ namespace eval dicorel::montecarlo {
   variable build_columns {cell corner run corners_of_run wall_seconds workers sample_decks simulated ngspice_seconds}
 }
 
-proc dicorel::montecarlo::full_builds_file {dir} {
-  return [file join $dir full_builds.tsv]
+proc dicorel::montecarlo::full_builds_file {dir {name full_builds}} {
+  return [file join $dir $name.tsv]
 }
 
 proc dicorel::montecarlo::read_full_builds {path} {
@@ -941,9 +990,9 @@ proc dicorel::montecarlo::write_full_builds {path records} {
 
 # One record a cell and corner of the plan. The wall time is that of the
 # whole full Monte Carlo, so corners_of_run says what it covers.
-proc dicorel::montecarlo::record_full_builds {dir full_plan run seconds workers stats} {
+proc dicorel::montecarlo::record_full_builds {dir full_plan run seconds workers stats {name full_builds}} {
   variable last_cell_jobs
-  set path [full_builds_file $dir]
+  set path [full_builds_file $dir $name]
   set records [read_full_builds $path]
   set corners [lsort -unique [lmap entry $full_plan {lindex $entry 0}]]
   foreach entry $full_plan {
@@ -982,6 +1031,35 @@ proc dicorel::montecarlo::merged_statistics {path cells rows} {
     }
   }
   return [dicorel::lvf::sorted_rows [concat $kept $rows]]
+}
+
+# Rows of the same cell, table, point and sigma type replaced; each new
+# row must replace one
+proc dicorel::montecarlo::replaced_points {path rows} {
+  set key_of {row {lmap column {cell pin related_pin timing_type table sigma_type index_1 index_2} {
+    expr {$column in {index_1 index_2} ? [format %.6g [dict get $row $column]] : [dict get $row $column]}
+  }}}
+  set new [dict create]
+  foreach row $rows {
+    dict set new [apply $key_of $row] $row
+  }
+  set out {}
+  set used [dict create]
+  foreach row [dicorel::lvf::read_statistics $path] {
+    set key [apply $key_of $row]
+    if {[dict exists $new $key]} {
+      lappend out [dict get $new $key]
+      dict set used $key 1
+    } else {
+      lappend out $row
+    }
+  }
+  dict for {key row} $new {
+    if {![dict exists $used $key]} {
+      dicorel::fail 1540 "$path holds no row at [join $key { }] to replace"
+    }
+  }
+  return [dicorel::lvf::sorted_rows $out]
 }
 
 # Sample means against nominal
@@ -1288,7 +1366,7 @@ proc dicorel::montecarlo::unique_jobs {jobs} {
 # has more digits than the written one.
 proc dicorel::montecarlo::settlement_row {result value n} {
   set committed [format %.6g [dict get $result committed]]
-  lassign [dicorel::sigma::interval $committed [dict get $result n]] low high
+  lassign [dicorel::sigma::interval $committed $n] low high
   set point [expr {[dict get $result off_grid] ? "off_grid" : "reference"}]
   set edge [expr {[string match *rise* [dict get $result table]] ? "rise" : "fall"}]
   return [dict create cell [dict get $result cell] \

@@ -277,12 +277,12 @@ proc dicorel::sigma::read_settled {path} {
       dicorel::fail 1712 "$where: committed [dict get $row committed] is not positive"
     }
 
-    # The bounds must be the CI run's interval, not one of the settlement's count
-    set expected [interval [dict get $row committed] [dict get $row ci_n]]
+    # The bounds are the interval of the settlement's own count
+    set expected [interval [dict get $row committed] [dict get $row settlement_n]]
     foreach name {low high} bound $expected {
       if {[format %.6g [dict get $row $name]] ne [format %.6g $bound]} {
         dicorel::fail 1715 "$where: $name [dict get $row $name] is not the interval of committed\
-          [dict get $row committed] at n = [dict get $row ci_n] ([format %.6g $bound])"
+          [dict get $row committed] at n = [dict get $row settlement_n] ([format %.6g $bound])"
       }
     }
 
