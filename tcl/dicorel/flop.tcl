@@ -495,7 +495,8 @@ proc dicorel::char::job_tables {job} {
 proc dicorel::char::delay_values {ctx job results label} {
   set derate [dict get $ctx header slew_derate_from_library]
   set labels [list $label]
-  foreach entry [dict get $job entries] {
+  set entries [expr {[dict exists $job entries] ? [dict get $job entries] : {}}]
+  foreach entry $entries {
     if {[dict get $entry label] == $label && [dict exists $entry twin]} {
       lappend labels [dict get $entry twin]
     }
