@@ -16,8 +16,9 @@ own. R-34 to R-38 came from the per-path results, which met no new OpenSTA
 or ngspice defect, R-39 to R-46 from dfrtp_4's nominal tables, R-47
 to R-49 from its LVF, R-50 to R-54 from the nominal tables of sdfxtp_1
 and edfxtp_1, R-55 from the Monte Carlo of their two-vector tables and
-R-56 to R-58 from leakage solved over gmin and R-59 to R-62 from the
-cut of CI to its gates and sdfxtp_1's hot LVF. A
+R-56 to R-58 from leakage solved over gmin, R-59 to R-62 from the
+cut of CI to its gates and sdfxtp_1's hot LVF, and R-64 from sigma
+judged against fresh samples. A
 finding whose part is not built yet points at its row in
 ``signoff/pending``.
 
@@ -1241,3 +1242,11 @@ finding whose part is not built yet points at its row in
      - Rows of two cells at one figure fail (dicorel-1518), and the bench
        bounds read dfxtp_1's rows alone.
      - ``tests/montecarlo.test`` mc-2.4 and mc-5.1.
+   * - R-64
+     - Committed CLK to Q sigma rested on 200 shared draws and sat 8 to
+       17% below 1000 fresh samples, and settlements used the 50-sample
+       interval.
+     - minor
+     - 1000 draws at reference points; settlements judged at their own
+       count.
+     - ``make fresh-sigma``; build-8.1 to 8.4, sigma-3.3.

@@ -889,8 +889,8 @@ the run set's base plus the sample number. The bases are fixed in
      - samples
    * - full build (``make lib``)
      - 1000
-     - 50 at every grid point, 200 at the reference points and the four
-       grid points around each off-grid CI figure
+     - 50 at every grid point; 1000 at the reference points and the four
+       grid points around each off-grid CI figure (the reference set)
    * - CI check (``make check-sigma``), and the seed rule of ``make lib``
      - 5000
      - 50 a corner
@@ -909,6 +909,13 @@ the run set's base plus the sample number. The bases are fixed in
 
 A sample runs the same template as the nominal tables. In the full build
 a sample is one deck a table: the CLK to Q grid, or one constraint table.
+The reference set runs point decks on the same seeds, one a table and
+sample, and its samples alone give the statistics of its points, so the
+grid decks of samples 1 to 50 do not count there. ``make reference``
+runs the reference set of the named cells by itself and replaces only
+the rows of its points. It refuses a cell whose statistics were made
+under another fingerprint, because the rows it keeps would then come
+from other decks.
 A CI sample is one deck a cell and corner that holds every CI figure of
 the cell, its delay points first and its searches behind them (for
 dfxtp_1 two delay points and two searches), and a settlement sample is one
@@ -1364,8 +1371,8 @@ Settlements
 
 A miss can be settled once by 1000 fresh samples whose seed base is fixed
 before they are run. The settlement value is judged against the committed
-value with the interval of the CI run that missed, not with the interval of
-1000 samples, or by the same 0.5 ps. Settlements are kept in
+value with the interval of its own count (for early and late, the count
+of its side), or by the same 0.5 ps. Settlements are kept in
 ``lib/settled.tsv``, tab separated, with a header line of these columns in
 any order:
 
@@ -1384,13 +1391,15 @@ any order:
    * - ``settlement_value``, ``settlement_n``, ``seed_base``
      - the settlement sigma (ns), its sample count and seed base
    * - ``committed``, ``low``, ``high``
-     - the committed sigma and the CI run's interval around it (ns)
+     - the committed sigma and the interval of ``settlement_n`` around it
+       (ns)
 
 Values are written with ``%.6g``. The first seven columns are the key, with
 index values compared as numbers. The reader stops with the file and line
 on an unknown, missing or repeated column, a row with the wrong number of
 fields, a value that is not a number or not in its list, a repeated key and
-``low`` or ``high`` that is not the interval of ``committed`` at ``ci_n``. A
+``low`` or ``high`` that is not the interval of ``committed`` at
+``settlement_n``. A
 missing file holds no settlement.
 
 A settled figure stays settled while its CI value and the committed value

@@ -92,8 +92,17 @@ again, which takes no simulation. A cell whose fingerprint no longer
 matches the tree has its sigma left out and listed in `signoff/pending`
 until it is built again by name (`doc/method.rst`, "Fingerprint").
 
+`make reference CELLS=... CORNERS=...` runs the full build's reference
+set alone (1000 samples at each reference point) for cells whose
+statistics were made under the tree's fingerprint, replaces the rows of
+those points and records its run in `lib/reference_builds.tsv`, then
+goes on as `make lib`.
+
 Other targets: `make settle` runs one settlement for each listed sigma
 miss, after which `make lib` writes the settled tables back;
+`make fresh-sigma` runs 1000 fresh samples at dfxtp_1's hot CLK to Q
+reference point and judges them with the interval of their own count
+(`reports/fresh_sigma.md`);
 `make second-source` runs the second simulation of constraint sigma;
 `make report` writes `reports/between_points.md`,
 `make signoff-report` runs signoff and writes its arcs figures to

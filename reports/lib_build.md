@@ -1,6 +1,6 @@
 # Library build
 
-The library was made by make lib CELLS="sky130_fd_sc_hd__nand2_1" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__nand2_1"), at commit 1d56d9c with uncommitted changes.
+The library was made by make reference CELLS="sky130_fd_sc_hd__dfxtp_1" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma reference -cells "sky130_fd_sc_hd__dfxtp_1"), at commit f5839ab with uncommitted changes.
 Corners hot, cold, written to lib/dicorel_tt_100C_1v80.lib, lib/dicorel_ss_n40C_1v60.lib.
 Every built cell's nominal tables come from this build.
 
@@ -8,72 +8,54 @@ Every built cell's nominal tables come from this build.
 |---|---|---|
 | sky130_fd_sc_hd__dfxtp_1 | made by make lib CELLS="sky130_fd_sc_hd__dfxtp_1" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__dfxtp_1"), at commit 2a20534 | written at hot, written at cold |
 | sky130_fd_sc_hd__nand2_1 | none | none, as the cell is not listed in dicorel::lvf_corners; nominal tables only |
-| sky130_fd_sc_hd__dfrtp_4 | made by make lib CELLS="sky130_fd_sc_hd__dfrtp_4" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__dfrtp_4"), at commit d3a08c0 with uncommitted changes | written at hot, not written at cold, where the cell is left out (dicorel::left_out) |
-| sky130_fd_sc_hd__sdfxtp_1 | made by make lib CELLS="sky130_fd_sc_hd__sdfxtp_1" CORNERS="hot" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__sdfxtp_1" -full_corners "hot"), at commit 93c3d10 | written at hot, nominal tables only at cold, where no full build has landed |
+| sky130_fd_sc_hd__dfrtp_4 | made by make lib CELLS="sky130_fd_sc_hd__dfrtp_4" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__dfrtp_4"), at commit d3a08c0 with uncommitted changes | left out at hot, where its fingerprint differs, not written at cold, where the cell is left out (dicorel::left_out) |
+| sky130_fd_sc_hd__sdfxtp_1 | made by make lib CELLS="sky130_fd_sc_hd__sdfxtp_1" CORNERS="hot" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__sdfxtp_1" -full_corners "hot"), at commit 93c3d10 | written at hot with 1 arc left out by listed misses, nominal tables only at cold, where no full build has landed |
 | sky130_fd_sc_hd__edfxtp_1 | none | none, as the cell is not listed in dicorel::lvf_corners; nominal tables only |
 
 | figure | value |
 |---|---|
-| wall time (s) | 949 |
-| workers | 6 |
-| runs simulated | 111 |
-| runs taken from the cache | 420 |
-| ngspice time, all runs (s) | 5128 |
+| wall time (s) | 2878 |
+| workers | 5 |
+| runs simulated | 7816 |
+| runs taken from the cache | 2615 |
+| ngspice time, all runs (s) | 12963 |
 
 Runs taken from the cache are not timed again, so the times below are those of the runs simulated.
 
 CI figures and make lib's seed rule:
 
-- hot sky130_fd_sc_hd__dfxtp_1 CLK to Q cell_rise, reference: CI 0.0103859 ns (n = 50), committed 0.00854012 ns, interval 0.0068533 to 0.0102236 ns, miss, a miss settled by its settlement run
-- hot sky130_fd_sc_hd__dfxtp_1 CLK to Q cell_fall, reference: CI 0.00768718 ns (n = 50), committed 0.00680745 ns, interval 0.00546286 to 0.00814937 ns, pass
-- hot sky130_fd_sc_hd__dfxtp_1 CLK to Q rise_transition, reference: CI 0.000870953 ns (n = 50), committed 0.000760269 ns, interval 0.000610102 to 0.000910138 ns, pass
-- hot sky130_fd_sc_hd__dfxtp_1 CLK to Q fall_transition, reference: CI 0.000868563 ns (n = 50), committed 0.000838356 ns, interval 0.000672766 to 0.00100362 ns, pass
-- hot sky130_fd_sc_hd__dfxtp_1 CLK to Q cell_rise, off_grid: CI 0.0111443 ns (n = 50), committed 0.00919459 ns, interval 0.00737849 to 0.0110071 ns, miss, a miss settled by its settlement run
-- hot sky130_fd_sc_hd__dfxtp_1 CLK to Q cell_fall, off_grid: CI 0.00839107 ns (n = 50), committed 0.0075777 ns, interval 0.00608097 to 0.00907146 ns, pass
-- hot sky130_fd_sc_hd__dfxtp_1 CLK to Q rise_transition, off_grid: CI 0.00128886 ns (n = 50), committed 0.00114862 ns, interval 0.000921749 to 0.00137505 ns, pass
-- hot sky130_fd_sc_hd__dfxtp_1 CLK to Q fall_transition, off_grid: CI 0.00131002 ns (n = 50), committed 0.00127773 ns, interval 0.00102536 to 0.00152961 ns, pass
-- hot sky130_fd_sc_hd__dfxtp_1 setup_rising D rise_constraint early: CI 0.0319094 ns (n = 24), committed 0.0288491 ns, interval 0.0205659 to 0.0371186 ns, pass, sample mean 0.1736 ns against nominal 0.174 ns within 0.0151916 ns, pass
-- hot sky130_fd_sc_hd__dfxtp_1 setup_rising D rise_constraint late: CI 0.0309536 ns (n = 26), committed 0.026587 ns, interval 0.0192602 to 0.0339009 ns, pass, sample mean 0.1736 ns against nominal 0.174 ns within 0.0151916 ns, pass
-- hot sky130_fd_sc_hd__dfxtp_1 hold_rising D rise_constraint early: CI 0.029715 ns (n = 26), committed 0.0256254 ns, interval 0.0185636 to 0.0326747 ns, pass, sample mean -0.11802 ns against nominal -0.118 ns within 0.0146557 ns, pass
-- hot sky130_fd_sc_hd__dfxtp_1 hold_rising D rise_constraint late: CI 0.030593 ns (n = 24), committed 0.027736 ns, interval 0.0197724 to 0.0356865 ns, pass, sample mean -0.11802 ns against nominal -0.118 ns within 0.0146557 ns, pass
-- hot sky130_fd_sc_hd__dfrtp_4 CLK to Q cell_rise, reference: CI 0.0140564 ns (n = 50), committed 0.0163184 ns, interval 0.0130952 to 0.0195352 ns, pass
-- hot sky130_fd_sc_hd__dfrtp_4 CLK to Q cell_fall, reference: CI 0.00946992 ns (n = 50), committed 0.0103181 ns, interval 0.00828009 to 0.0123521 ns, pass
-- hot sky130_fd_sc_hd__dfrtp_4 CLK to Q rise_transition, reference: CI 0.00173711 ns (n = 50), committed 0.00185147 ns, interval 0.00148577 to 0.00221644 ns, pass
-- hot sky130_fd_sc_hd__dfrtp_4 CLK to Q fall_transition, reference: CI 0.00130667 ns (n = 50), committed 0.00143367 ns, interval 0.00115049 to 0.00171628 ns, pass
-- hot sky130_fd_sc_hd__dfrtp_4 RESET_B to Q cell_fall, reference: CI 0.00963803 ns (n = 50), committed 0.00890969 ns, interval 0.00714987 to 0.010666 ns, pass
-- hot sky130_fd_sc_hd__dfrtp_4 RESET_B to Q fall_transition, reference: CI 0.00188932 ns (n = 50), committed 0.00179563 ns, interval 0.00144096 to 0.0021496 ns, pass
-- hot sky130_fd_sc_hd__dfrtp_4 recovery_rising RESET_B rise_constraint early: CI 0.0225316 ns (n = 25), committed 0.0243608 ns, interval 0.0175112 to 0.0311987 ns, pass, sample mean -0.06222 ns against nominal -0.061 ns within 0.0114096 ns, pass
-- hot sky130_fd_sc_hd__dfrtp_4 recovery_rising RESET_B rise_constraint late: CI 0.0222845 ns (n = 25), committed 0.0264126 ns, interval 0.0189861 to 0.0338264 ns, pass, sample mean -0.06222 ns against nominal -0.061 ns within 0.0114096 ns, pass
+- hot sky130_fd_sc_hd__dfxtp_1 CLK to Q cell_rise, reference: CI 0.0103859 ns (n = 50), committed 0.00901915 ns, interval 0.00723771 to 0.0107971 ns, pass
+- hot sky130_fd_sc_hd__dfxtp_1 CLK to Q cell_fall, reference: CI 0.00768718 ns (n = 50), committed 0.00717863 ns, interval 0.00576072 to 0.00859372 ns, pass
+- hot sky130_fd_sc_hd__dfxtp_1 CLK to Q rise_transition, reference: CI 0.000870953 ns (n = 50), committed 0.000760707 ns, interval 0.000610454 to 0.000910662 ns, pass
+- hot sky130_fd_sc_hd__dfxtp_1 CLK to Q fall_transition, reference: CI 0.000868563 ns (n = 50), committed 0.000784648 ns, interval 0.000629666 to 0.000939322 ns, pass
+- hot sky130_fd_sc_hd__dfxtp_1 CLK to Q cell_rise, off_grid: CI 0.0111443 ns (n = 50), committed 0.00971222 ns, interval 0.00779388 to 0.0116267 ns, pass
+- hot sky130_fd_sc_hd__dfxtp_1 CLK to Q cell_fall, off_grid: CI 0.00839107 ns (n = 50), committed 0.00800117 ns, interval 0.0064208 to 0.0095784 ns, pass
+- hot sky130_fd_sc_hd__dfxtp_1 CLK to Q rise_transition, off_grid: CI 0.00128886 ns (n = 50), committed 0.00115785 ns, interval 0.000929152 to 0.00138609 ns, pass
+- hot sky130_fd_sc_hd__dfxtp_1 CLK to Q fall_transition, off_grid: CI 0.00131002 ns (n = 50), committed 0.0011986 ns, interval 0.000961852 to 0.00143487 ns, pass
+- hot sky130_fd_sc_hd__dfxtp_1 setup_rising D rise_constraint early: CI 0.0319094 ns (n = 24), committed 0.0271849 ns, interval 0.0193796 to 0.0349774 ns, pass, sample mean 0.1736 ns against nominal 0.174 ns within 0.0151916 ns, pass
+- hot sky130_fd_sc_hd__dfxtp_1 setup_rising D rise_constraint late: CI 0.0309536 ns (n = 26), committed 0.0277086 ns, interval 0.0200727 to 0.035331 ns, pass, sample mean 0.1736 ns against nominal 0.174 ns within 0.0151916 ns, pass
+- hot sky130_fd_sc_hd__dfxtp_1 hold_rising D rise_constraint early: CI 0.029715 ns (n = 26), committed 0.0270558 ns, interval 0.0195998 to 0.0344986 ns, pass, sample mean -0.11802 ns against nominal -0.118 ns within 0.0146557 ns, pass
+- hot sky130_fd_sc_hd__dfxtp_1 hold_rising D rise_constraint late: CI 0.030593 ns (n = 24), committed 0.025957 ns, interval 0.0185042 to 0.0333975 ns, pass, sample mean -0.11802 ns against nominal -0.118 ns within 0.0146557 ns, pass
 - hot sky130_fd_sc_hd__sdfxtp_1 CLK to Q cell_rise, reference: CI 0.00889426 ns (n = 50), committed 0.00859538 ns, interval 0.00689764 to 0.0102898 ns, pass
 - hot sky130_fd_sc_hd__sdfxtp_1 CLK to Q cell_fall, reference: CI 0.00681498 ns (n = 50), committed 0.00671706 ns, interval 0.00539032 to 0.00804117 ns, pass
 - hot sky130_fd_sc_hd__sdfxtp_1 CLK to Q rise_transition, reference: CI 0.000716454 ns (n = 50), committed 0.000784091 ns, interval 0.000629219 to 0.000938656 ns, pass
 - hot sky130_fd_sc_hd__sdfxtp_1 CLK to Q fall_transition, reference: CI 0.000853069 ns (n = 50), committed 0.000775324 ns, interval 0.000622184 to 0.00092816 ns, pass
-- cold sky130_fd_sc_hd__dfxtp_1 CLK to Q cell_rise, reference: CI 0.0278215 ns (n = 50), committed 0.0232372 ns, interval 0.0186474 to 0.0278179 ns, miss, a miss settled by its settlement run
-- cold sky130_fd_sc_hd__dfxtp_1 CLK to Q cell_fall, reference: CI 0.0200299 ns (n = 50), committed 0.0177016 ns, interval 0.0142052 to 0.021191 ns, pass
-- cold sky130_fd_sc_hd__dfxtp_1 CLK to Q rise_transition, reference: CI 0.00494653 ns (n = 50), committed 0.00433751 ns, interval 0.00348078 to 0.00519255 ns, pass
-- cold sky130_fd_sc_hd__dfxtp_1 CLK to Q fall_transition, reference: CI 0.00139656 ns (n = 50), committed 0.00143421 ns, interval 0.00115093 to 0.00171693 ns, pass
-- cold sky130_fd_sc_hd__dfxtp_1 CLK to Q cell_rise, off_grid: CI 0.02967 ns (n = 50), committed 0.0246136 ns, interval 0.0197519 to 0.0294655 ns, miss, a miss settled by its settlement run
-- cold sky130_fd_sc_hd__dfxtp_1 CLK to Q cell_fall, off_grid: CI 0.0211806 ns (n = 50), committed 0.0188136 ns, interval 0.0150976 to 0.0225223 ns, pass
-- cold sky130_fd_sc_hd__dfxtp_1 CLK to Q rise_transition, off_grid: CI 0.00748969 ns (n = 50), committed 0.00657859 ns, interval 0.0052792 to 0.00787539 ns, pass
-- cold sky130_fd_sc_hd__dfxtp_1 CLK to Q fall_transition, off_grid: CI 0.0021528 ns (n = 50), committed 0.00224162 ns, interval 0.00179886 to 0.00268351 ns, pass
-- cold sky130_fd_sc_hd__dfxtp_1 setup_rising D rise_constraint early: CI 0.176818 ns (n = 24), committed 0.161501 ns, interval 0.115131 to 0.207795 ns, pass, sample mean 0.85812 ns against nominal 0.863 ns within 0.0742733 ns, pass
-- cold sky130_fd_sc_hd__dfxtp_1 setup_rising D rise_constraint late: CI 0.167672 ns (n = 26), committed 0.145575 ns, interval 0.105458 to 0.185621 ns, pass, sample mean 0.85812 ns against nominal 0.863 ns within 0.0742733 ns, pass
-- cold sky130_fd_sc_hd__dfxtp_1 hold_rising D rise_constraint early: CI 0.166052 ns (n = 26), committed 0.143719 ns, interval 0.104113 to 0.183255 ns, pass, sample mean -0.68314 ns against nominal -0.688 ns within 0.0738515 ns, pass
-- cold sky130_fd_sc_hd__dfxtp_1 hold_rising D rise_constraint late: CI 0.176445 ns (n = 24), committed 0.161 ns, interval 0.114774 to 0.20715 ns, pass, sample mean -0.68314 ns against nominal -0.688 ns within 0.0738515 ns, pass
-- hot sky130_fd_sc_hd__dfxtp_1 hold_rising D fall_constraint early: seed rule 0.00988037 ns (n = 22), committed 0.00786048 ns, interval 0.00550044 to 0.010217 ns, pass, sample mean -0.20838 ns against nominal -0.209 ns within 0.00569755 ns, pass
-- hot sky130_fd_sc_hd__dfxtp_1 hold_rising D fall_constraint late: seed rule 0.00786865 ns (n = 28), committed 0.00834069 ns, interval 0.00612774 to 0.0105496 ns, pass, sample mean -0.20838 ns against nominal -0.209 ns within 0.00569755 ns, pass
-- hot sky130_fd_sc_hd__dfxtp_1 setup_rising D fall_constraint early: seed rule 0.0114743 ns (n = 27), committed 0.0102136 ns, interval 0.00745283 to 0.0129694 ns, pass, sample mean 0.30146 ns against nominal 0.302 ns within 0.00698855 ns, pass
-- hot sky130_fd_sc_hd__dfxtp_1 setup_rising D fall_constraint late: seed rule 0.0123422 ns (n = 23), committed 0.0113997 ns, interval 0.00805432 to 0.0147398 ns, pass, sample mean 0.30146 ns against nominal 0.302 ns within 0.00698855 ns, pass
-- hot sky130_fd_sc_hd__dfrtp_4 hold_rising D fall_constraint early: seed rule 0.00794507 ns (n = 30), committed 0.00872858 ns, interval 0.00649296 to 0.0109599 ns, pass, sample mean -0.2006 ns against nominal -0.201 ns within 0.00589128 ns, pass
-- hot sky130_fd_sc_hd__dfrtp_4 hold_rising D fall_constraint late: seed rule 0.0109818 ns (n = 20), committed 0.010379 ns, interval 0.00710612 to 0.0136478 ns, pass, sample mean -0.2006 ns against nominal -0.201 ns within 0.00589128 ns, pass
-- hot sky130_fd_sc_hd__dfrtp_4 hold_rising D rise_constraint early: seed rule 0.0321852 ns (n = 22), committed 0.0261089 ns, interval 0.0182699 to 0.0339363 ns, pass, sample mean -0.13406 ns against nominal -0.132 ns within 0.0145551 ns, pass
-- hot sky130_fd_sc_hd__dfrtp_4 hold_rising D rise_constraint late: seed rule 0.0279929 ns (n = 28), committed 0.0262061 ns, interval 0.0192531 to 0.0331463 ns, pass, sample mean -0.13406 ns against nominal -0.132 ns within 0.0145551 ns, pass
-- hot sky130_fd_sc_hd__dfrtp_4 setup_rising D fall_constraint early: seed rule 0.0120861 ns (n = 21), committed 0.0114994 ns, interval 0.00796319 to 0.0150307 ns, pass, sample mean 0.2993 ns against nominal 0.299 ns within 0.0062962 ns, pass
-- hot sky130_fd_sc_hd__dfrtp_4 setup_rising D fall_constraint late: seed rule 0.00866646 ns (n = 29), committed 0.0113291 ns, interval 0.00837671 to 0.0142759 ns, pass, sample mean 0.2993 ns against nominal 0.299 ns within 0.0062962 ns, pass
-- hot sky130_fd_sc_hd__dfrtp_4 setup_rising D rise_constraint early: seed rule 0.0288885 ns (n = 27), committed 0.0269596 ns, interval 0.0196723 to 0.0342337 ns, pass, sample mean 0.1776 ns against nominal 0.176 ns within 0.0148079 ns, pass
-- hot sky130_fd_sc_hd__dfrtp_4 setup_rising D rise_constraint late: seed rule 0.0323039 ns (n = 23), committed 0.0270271 ns, interval 0.0190957 to 0.0349461 ns, pass, sample mean 0.1776 ns against nominal 0.176 ns within 0.0148079 ns, pass
-- hot sky130_fd_sc_hd__dfrtp_4 removal_rising RESET_B rise_constraint early: seed rule 0.0140626 ns (n = 27), committed 0.0151431 ns, interval 0.0110499 to 0.0192289 ns, pass, sample mean 0.40132 ns against nominal 0.399 ns within 0.00849081 ns, pass
-- hot sky130_fd_sc_hd__dfrtp_4 removal_rising RESET_B rise_constraint late: seed rule 0.0169588 ns (n = 23), committed 0.015428 ns, interval 0.0109005 to 0.0199484 ns, pass, sample mean 0.40132 ns against nominal 0.399 ns within 0.00849081 ns, pass
+- cold sky130_fd_sc_hd__dfxtp_1 CLK to Q cell_rise, reference: CI 0.0278215 ns (n = 50), committed 0.0237488 ns, interval 0.019058 to 0.0284303 ns, pass
+- cold sky130_fd_sc_hd__dfxtp_1 CLK to Q cell_fall, reference: CI 0.0200299 ns (n = 50), committed 0.0189755 ns, interval 0.0152275 to 0.0227161 ns, pass
+- cold sky130_fd_sc_hd__dfxtp_1 CLK to Q rise_transition, reference: CI 0.00494653 ns (n = 50), committed 0.00439812 ns, interval 0.00352941 to 0.0052651 ns, pass
+- cold sky130_fd_sc_hd__dfxtp_1 CLK to Q fall_transition, reference: CI 0.00139656 ns (n = 50), committed 0.00136442 ns, interval 0.00109492 to 0.00163338 ns, pass
+- cold sky130_fd_sc_hd__dfxtp_1 CLK to Q cell_rise, off_grid: CI 0.02967 ns (n = 50), committed 0.0251659 ns, interval 0.0201952 to 0.0301267 ns, pass
+- cold sky130_fd_sc_hd__dfxtp_1 CLK to Q cell_fall, off_grid: CI 0.0211806 ns (n = 50), committed 0.0202273 ns, interval 0.0162321 to 0.0242146 ns, pass
+- cold sky130_fd_sc_hd__dfxtp_1 CLK to Q rise_transition, off_grid: CI 0.00748969 ns (n = 50), committed 0.0066713 ns, interval 0.0053536 to 0.00798639 ns, pass
+- cold sky130_fd_sc_hd__dfxtp_1 CLK to Q fall_transition, off_grid: CI 0.0021528 ns (n = 50), committed 0.00211183 ns, interval 0.00169471 to 0.00252813 ns, pass
+- cold sky130_fd_sc_hd__dfxtp_1 setup_rising D rise_constraint early: CI 0.176818 ns (n = 24), committed 0.150939 ns, interval 0.107601 to 0.194205 ns, pass, sample mean 0.85812 ns against nominal 0.863 ns within 0.0742733 ns, pass
+- cold sky130_fd_sc_hd__dfxtp_1 setup_rising D rise_constraint late: CI 0.167672 ns (n = 26), committed 0.151032 ns, interval 0.109411 to 0.19258 ns, pass, sample mean 0.85812 ns against nominal 0.863 ns within 0.0742733 ns, pass
+- cold sky130_fd_sc_hd__dfxtp_1 hold_rising D rise_constraint early: CI 0.166052 ns (n = 26), committed 0.150619 ns, interval 0.109112 to 0.192053 ns, pass, sample mean -0.68314 ns against nominal -0.688 ns within 0.0738515 ns, pass
+- cold sky130_fd_sc_hd__dfxtp_1 hold_rising D rise_constraint late: CI 0.176445 ns (n = 24), committed 0.149207 ns, interval 0.106367 to 0.191977 ns, pass, sample mean -0.68314 ns against nominal -0.688 ns within 0.0738515 ns, pass
+- hot sky130_fd_sc_hd__dfxtp_1 hold_rising D fall_constraint early: seed rule 0.00988037 ns (n = 22), committed 0.00816334 ns, interval 0.00571237 to 0.0106107 ns, pass, sample mean -0.20838 ns against nominal -0.209 ns within 0.00569755 ns, pass
+- hot sky130_fd_sc_hd__dfxtp_1 hold_rising D fall_constraint late: seed rule 0.00786865 ns (n = 28), committed 0.00848969 ns, interval 0.00623721 to 0.010738 ns, pass, sample mean -0.20838 ns against nominal -0.209 ns within 0.00569755 ns, pass
+- hot sky130_fd_sc_hd__dfxtp_1 setup_rising D fall_constraint early: seed rule 0.0114743 ns (n = 27), committed 0.0107777 ns, interval 0.00786446 to 0.0136857 ns, pass, sample mean 0.30146 ns against nominal 0.302 ns within 0.00698855 ns, pass
+- hot sky130_fd_sc_hd__dfxtp_1 setup_rising D fall_constraint late: seed rule 0.0123422 ns (n = 23), committed 0.0108841 ns, interval 0.00769003 to 0.0140731 ns, pass, sample mean 0.30146 ns against nominal 0.302 ns within 0.00698855 ns, pass
 - hot sky130_fd_sc_hd__sdfxtp_1 hold_rising D fall_constraint early: seed rule 0.0087202 ns (n = 23), committed 0.00779543 ns, interval 0.00550777 to 0.0100795 ns, pass, sample mean -0.2462 ns against nominal -0.247 ns within 0.00567673 ns, pass
 - hot sky130_fd_sc_hd__sdfxtp_1 hold_rising D fall_constraint late: seed rule 0.00878609 ns (n = 27), committed 0.00748474 ns, interval 0.00546159 to 0.00950423 ns, pass, sample mean -0.2462 ns against nominal -0.247 ns within 0.00567673 ns, pass
 - hot sky130_fd_sc_hd__sdfxtp_1 hold_rising D rise_constraint early: seed rule 0.0269594 ns (n = 24), committed 0.0257245 ns, interval 0.0183385 to 0.0330984 ns, pass, sample mean -0.20166 ns against nominal -0.204 ns within 0.0129602 ns, pass
@@ -90,7 +72,7 @@ CI figures and make lib's seed rule:
 - hot sky130_fd_sc_hd__sdfxtp_1 setup_rising SCD fall_constraint late: seed rule 0.00954635 ns (n = 26), committed 0.0124799 ns, interval 0.00904073 to 0.015913 ns, pass, sample mean 0.39174 ns against nominal 0.394 ns within 0.0062199 ns, pass
 - hot sky130_fd_sc_hd__sdfxtp_1 setup_rising SCD rise_constraint early: seed rule 0.0312051 ns (n = 26), committed 0.0291491 ns, interval 0.0211163 to 0.0371678 ns, pass, sample mean 0.29346 ns against nominal 0.289 ns within 0.0153137 ns, pass
 - hot sky130_fd_sc_hd__sdfxtp_1 setup_rising SCD rise_constraint late: seed rule 0.0322413 ns (n = 24), committed 0.0343018 ns, interval 0.0244531 to 0.0441343 ns, pass, sample mean 0.29346 ns against nominal 0.289 ns within 0.0153137 ns, pass
-- hot sky130_fd_sc_hd__sdfxtp_1 hold_rising SCE fall_constraint early: seed rule 0.00555475 ns (n = 26), committed 0.00838847 ns, interval 0.0060768 to 0.0106961 ns, miss, sample mean -0.22768 ns against nominal -0.228 ns within 0.0044022 ns, pass, a miss settled by its settlement run
+- hot sky130_fd_sc_hd__sdfxtp_1 hold_rising SCE fall_constraint early: seed rule 0.00555475 ns (n = 26), committed 0.00838847 ns, interval 0.0060768 to 0.0106961 ns, miss, sample mean -0.22768 ns against nominal -0.228 ns within 0.0044022 ns, pass
 - hot sky130_fd_sc_hd__sdfxtp_1 hold_rising SCE fall_constraint late: seed rule 0.00589583 ns (n = 24), committed 0.0068832 ns, interval 0.0049069 to 0.00885625 ns, pass, sample mean -0.22768 ns against nominal -0.228 ns within 0.0044022 ns, pass
 - hot sky130_fd_sc_hd__sdfxtp_1 hold_rising SCE rise_constraint early: seed rule 0.0262858 ns (n = 25), committed 0.0284215 ns, interval 0.0204302 to 0.0363992 ns, pass, sample mean -0.2208 ns against nominal -0.219 ns within 0.0127229 ns, pass
 - hot sky130_fd_sc_hd__sdfxtp_1 hold_rising SCE rise_constraint late: seed rule 0.0247634 ns (n = 25), committed 0.0223448 ns, interval 0.0160621 to 0.0286168 ns, pass, sample mean -0.2208 ns against nominal -0.219 ns within 0.0127229 ns, pass
@@ -98,90 +80,38 @@ CI figures and make lib's seed rule:
 - hot sky130_fd_sc_hd__sdfxtp_1 setup_rising SCE fall_constraint late: seed rule 0.0145055 ns (n = 25), committed 0.0117228 ns, interval 0.00842668 to 0.0150133 ns, pass, sample mean 0.36316 ns against nominal 0.364 ns within 0.00787087 ns, pass
 - hot sky130_fd_sc_hd__sdfxtp_1 setup_rising SCE rise_constraint early: seed rule 0.0329022 ns (n = 24), committed 0.0258871 ns, interval 0.0184544 to 0.0333076 ns, pass, sample mean 0.32892 ns against nominal 0.33 ns within 0.015711 ns, pass
 - hot sky130_fd_sc_hd__sdfxtp_1 setup_rising SCE rise_constraint late: seed rule 0.0324203 ns (n = 26), committed 0.0264514 ns, interval 0.019162 to 0.033728 ns, pass, sample mean 0.32892 ns against nominal 0.33 ns within 0.015711 ns, pass
-- cold sky130_fd_sc_hd__dfxtp_1 hold_rising D fall_constraint early: seed rule 0.0637863 ns (n = 21), committed 0.0497563 ns, interval 0.0344556 to 0.0650359 ns, pass, sample mean -1.25728 ns against nominal -1.264 ns within 0.024971 ns, pass
-- cold sky130_fd_sc_hd__dfxtp_1 hold_rising D fall_constraint late: seed rule 0.0471579 ns (n = 29), committed 0.0527228 ns, interval 0.0389831 to 0.0664367 ns, pass, sample mean -1.25728 ns against nominal -1.264 ns within 0.024971 ns, pass
-- cold sky130_fd_sc_hd__dfxtp_1 setup_rising D fall_constraint early: seed rule 0.048283 ns (n = 30), committed 0.0565464 ns, interval 0.0420634 to 0.0710019 ns, pass, sample mean 1.68418 ns against nominal 1.692 ns within 0.0260123 ns, pass
-- cold sky130_fd_sc_hd__dfxtp_1 setup_rising D fall_constraint late: seed rule 0.0685777 ns (n = 20), committed 0.0528034 ns, interval 0.0361526 to 0.0694334 ns, pass, sample mean 1.68418 ns against nominal 1.692 ns within 0.0260123 ns, pass
+- cold sky130_fd_sc_hd__dfxtp_1 hold_rising D fall_constraint early: seed rule 0.0637863 ns (n = 21), committed 0.0520607 ns, interval 0.0360514 to 0.0680479 ns, pass, sample mean -1.25728 ns against nominal -1.264 ns within 0.024971 ns, pass
+- cold sky130_fd_sc_hd__dfxtp_1 hold_rising D fall_constraint late: seed rule 0.0471579 ns (n = 29), committed 0.0522975 ns, interval 0.0386687 to 0.0659008 ns, pass, sample mean -1.25728 ns against nominal -1.264 ns within 0.024971 ns, pass
+- cold sky130_fd_sc_hd__dfxtp_1 setup_rising D fall_constraint early: seed rule 0.048283 ns (n = 30), committed 0.054104 ns, interval 0.0402465 to 0.0679351 ns, pass, sample mean 1.68418 ns against nominal 1.692 ns within 0.0260123 ns, pass
+- cold sky130_fd_sc_hd__dfxtp_1 setup_rising D fall_constraint late: seed rule 0.0685777 ns (n = 20), committed 0.0554921 ns, interval 0.0379934 to 0.0729688 ns, pass, sample mean 1.68418 ns against nominal 1.692 ns within 0.0260123 ns, pass
+- hot sky130_fd_sc_hd__dfrtp_4: statistics made under fingerprint 61db05c24876d93b4bcf2b580d38e8be90fcbc8da64a42443ea0f5a07f622b67, the tree gives 60f46a216c9b4e909217d79089f40175fb5c9fa6569b6bc2aa70ecb8839e380a; sigma left out and not judged
 
 | corner | run | runs | ngspice (s) | mean (s) | longest (s) |
 |---|---|---|---|---|---|
-| cold | A.Y | 1 | 9 | 9.15 | 9.1 |
-| cold | B.Y | 1 | 11 | 10.61 | 10.6 |
-| cold | capacitance.A | 1 | 1 | 0.57 | 0.6 |
-| cold | capacitance.B | 1 | 0 | 0.46 | 0.5 |
-| cold | capacitance.CLK | 3 | 6 | 1.95 | 2.6 |
-| cold | capacitance.D | 3 | 6 | 1.93 | 2.4 |
-| cold | capacitance.DE | 1 | 3 | 2.77 | 2.8 |
-| cold | capacitance.SCD | 1 | 2 | 2.25 | 2.2 |
-| cold | capacitance.SCE | 1 | 2 | 2.15 | 2.2 |
-| cold | clk_to_q | 3 | 275 | 91.72 | 118.4 |
-| cold | hold_rising.fall_constraint | 3 | 193 | 64.28 | 79.8 |
-| cold | hold_rising.fall_constraint.DE | 1 | 92 | 91.81 | 91.8 |
-| cold | hold_rising.fall_constraint.DE.vector2 | 1 | 90 | 90.03 | 90.0 |
-| cold | hold_rising.fall_constraint.SCD | 1 | 73 | 72.53 | 72.5 |
-| cold | hold_rising.fall_constraint.SCE | 1 | 77 | 77.41 | 77.4 |
-| cold | hold_rising.fall_constraint.SCE.vector2 | 1 | 76 | 76.26 | 76.3 |
-| cold | hold_rising.rise_constraint | 3 | 195 | 65.08 | 80.4 |
-| cold | hold_rising.rise_constraint.DE | 1 | 88 | 88.22 | 88.2 |
-| cold | hold_rising.rise_constraint.DE.vector2 | 1 | 87 | 87.42 | 87.4 |
-| cold | hold_rising.rise_constraint.SCD | 1 | 71 | 70.71 | 70.7 |
-| cold | hold_rising.rise_constraint.SCE | 1 | 78 | 77.95 | 77.9 |
-| cold | hold_rising.rise_constraint.SCE.vector2 | 1 | 81 | 81.26 | 81.3 |
-| cold | leakage | 4 | 33 | 8.25 | 16.5 |
-| cold | min_pulse_width.fall_constraint | 3 | 67 | 22.38 | 26.9 |
-| cold | min_pulse_width.rise_constraint | 3 | 75 | 25.11 | 28.7 |
-| cold | setup_rising.fall_constraint | 3 | 202 | 67.38 | 82.7 |
-| cold | setup_rising.fall_constraint.DE | 1 | 93 | 93.13 | 93.1 |
-| cold | setup_rising.fall_constraint.DE.vector2 | 1 | 87 | 87.27 | 87.3 |
-| cold | setup_rising.fall_constraint.SCD | 1 | 70 | 70.06 | 70.1 |
-| cold | setup_rising.fall_constraint.SCE | 1 | 70 | 70.22 | 70.2 |
-| cold | setup_rising.fall_constraint.SCE.vector2 | 1 | 79 | 79.21 | 79.2 |
-| cold | setup_rising.rise_constraint | 3 | 196 | 65.32 | 78.7 |
-| cold | setup_rising.rise_constraint.DE | 1 | 86 | 86.46 | 86.5 |
-| cold | setup_rising.rise_constraint.DE.vector2 | 1 | 89 | 88.94 | 88.9 |
-| cold | setup_rising.rise_constraint.SCD | 1 | 64 | 64.18 | 64.2 |
-| cold | setup_rising.rise_constraint.SCE | 1 | 68 | 67.71 | 67.7 |
-| cold | setup_rising.rise_constraint.SCE.vector2 | 1 | 68 | 68.45 | 68.5 |
-| hot | A.Y | 1 | 8 | 8.42 | 8.4 |
-| hot | B.Y | 1 | 8 | 8.05 | 8.1 |
-| hot | capacitance.A | 1 | 1 | 0.72 | 0.7 |
-| hot | capacitance.B | 1 | 1 | 0.72 | 0.7 |
-| hot | capacitance.CLK | 2 | 4 | 1.92 | 2.5 |
-| hot | capacitance.D | 2 | 4 | 1.98 | 2.3 |
-| hot | capacitance.DE | 1 | 2 | 2.16 | 2.2 |
-| hot | clk_to_q | 2 | 130 | 65.13 | 80.4 |
-| hot | hold_rising.fall_constraint | 4 | 253 | 63.33 | 70.9 |
-| hot | hold_rising.fall_constraint.DE | 1 | 70 | 70.22 | 70.2 |
-| hot | hold_rising.fall_constraint.DE.vector2 | 1 | 70 | 70.18 | 70.2 |
-| hot | hold_rising.fall_constraint.SCD | 1 | 67 | 66.64 | 66.6 |
-| hot | hold_rising.rise_constraint | 4 | 249 | 62.35 | 69.8 |
-| hot | hold_rising.rise_constraint.DE | 1 | 68 | 68.44 | 68.4 |
-| hot | hold_rising.rise_constraint.DE.vector2 | 1 | 70 | 69.94 | 69.9 |
-| hot | hold_rising.rise_constraint.SCD | 1 | 69 | 68.64 | 68.6 |
-| hot | leakage | 3 | 15 | 4.86 | 10.0 |
-| hot | min_pulse_width.RESET_B.fall_constraint | 1 | 10 | 10.20 | 10.2 |
-| hot | min_pulse_width.fall_constraint | 4 | 65 | 16.34 | 19.0 |
-| hot | min_pulse_width.rise_constraint | 4 | 68 | 16.88 | 20.1 |
-| hot | recovery_rising.rise_constraint | 1 | 64 | 63.59 | 63.6 |
-| hot | removal_rising.rise_constraint | 1 | 63 | 63.35 | 63.3 |
-| hot | setup_rising.fall_constraint | 4 | 251 | 62.87 | 73.5 |
-| hot | setup_rising.fall_constraint.DE | 1 | 66 | 66.12 | 66.1 |
-| hot | setup_rising.fall_constraint.DE.vector2 | 1 | 63 | 63.24 | 63.2 |
-| hot | setup_rising.fall_constraint.SCD | 1 | 74 | 74.14 | 74.1 |
-| hot | setup_rising.rise_constraint | 4 | 244 | 60.95 | 71.8 |
-| hot | setup_rising.rise_constraint.DE | 1 | 63 | 62.91 | 62.9 |
-| hot | setup_rising.rise_constraint.DE.vector2 | 1 | 69 | 68.92 | 68.9 |
-| hot | setup_rising.rise_constraint.SCD | 1 | 72 | 71.85 | 71.8 |
+| cold | clk_to_q.reference | 503 | 593 | 1.18 | 1.9 |
+| cold | hold_rising.fall_constraint.reference | 503 | 756 | 1.50 | 3.2 |
+| cold | hold_rising.rise_constraint.reference | 504 | 1212 | 2.40 | 4.8 |
+| cold | sample | 50 | 229 | 4.59 | 7.6 |
+| cold | seed_rule | 50 | 136 | 2.73 | 3.8 |
+| cold | setup_rising.fall_constraint.reference | 503 | 975 | 1.94 | 4.2 |
+| cold | setup_rising.rise_constraint.reference | 503 | 894 | 1.78 | 3.5 |
+| hot | clk_to_q.reference | 1000 | 1210 | 1.21 | 1.9 |
+| hot | hold_rising.fall_constraint.reference | 1000 | 1307 | 1.31 | 3.1 |
+| hot | hold_rising.rise_constraint.reference | 1000 | 1789 | 1.79 | 4.2 |
+| hot | sample | 100 | 194 | 1.94 | 4.4 |
+| hot | seed_rule | 100 | 948 | 9.48 | 21.9 |
+| hot | setup_rising.fall_constraint.reference | 1000 | 1297 | 1.30 | 3.4 |
+| hot | setup_rising.rise_constraint.reference | 1000 | 1423 | 1.42 | 3.1 |
 
 | slowest runs | seconds |
 |---|---|
-| cold/sky130_fd_sc_hd__edfxtp_1/clk_to_q | 118.4 |
-| cold/sky130_fd_sc_hd__edfxtp_1/setup_rising.fall_constraint.DE | 93.1 |
-| cold/sky130_fd_sc_hd__edfxtp_1/hold_rising.fall_constraint.DE | 91.8 |
-| cold/sky130_fd_sc_hd__edfxtp_1/hold_rising.fall_constraint.DE.vector2 | 90.0 |
-| cold/sky130_fd_sc_hd__edfxtp_1/setup_rising.rise_constraint.DE.vector2 | 88.9 |
-| cold/sky130_fd_sc_hd__edfxtp_1/hold_rising.rise_constraint.DE | 88.2 |
-| cold/sky130_fd_sc_hd__edfxtp_1/hold_rising.rise_constraint.DE.vector2 | 87.4 |
-| cold/sky130_fd_sc_hd__edfxtp_1/setup_rising.fall_constraint.DE.vector2 | 87.3 |
-| cold/sky130_fd_sc_hd__edfxtp_1/setup_rising.rise_constraint.DE | 86.5 |
-| cold/sky130_fd_sc_hd__edfxtp_1/setup_rising.fall_constraint | 82.7 |
+| hot/sky130_fd_sc_hd__sdfxtp_1/ci/0020/seed_rule | 21.9 |
+| hot/sky130_fd_sc_hd__sdfxtp_1/ci/0001/seed_rule | 21.7 |
+| hot/sky130_fd_sc_hd__sdfxtp_1/ci/0039/seed_rule | 19.6 |
+| hot/sky130_fd_sc_hd__sdfxtp_1/ci/0015/seed_rule | 18.7 |
+| hot/sky130_fd_sc_hd__sdfxtp_1/ci/0011/seed_rule | 18.4 |
+| hot/sky130_fd_sc_hd__sdfxtp_1/ci/0003/seed_rule | 18.1 |
+| hot/sky130_fd_sc_hd__sdfxtp_1/ci/0048/seed_rule | 18.1 |
+| hot/sky130_fd_sc_hd__sdfxtp_1/ci/0005/seed_rule | 17.9 |
+| hot/sky130_fd_sc_hd__sdfxtp_1/ci/0008/seed_rule | 17.8 |
+| hot/sky130_fd_sc_hd__sdfxtp_1/ci/0016/seed_rule | 17.7 |
