@@ -16,8 +16,9 @@ own. R-34 to R-38 came from the per-path results, which met no new OpenSTA
 or ngspice defect, R-39 to R-46 from dfrtp_4's nominal tables, R-47
 to R-49 from its LVF, R-50 to R-54 from the nominal tables of sdfxtp_1
 and edfxtp_1, R-55 from the Monte Carlo of their two-vector tables and
-R-56 to R-58 from leakage solved over gmin and R-59 to R-62 from the
-cut of CI to its gates and sdfxtp_1's hot LVF. A
+R-56 to R-58 from leakage solved over gmin, R-59 to R-62 from the
+cut of CI to its gates and sdfxtp_1's hot LVF, and R-63 from dfrtp_4's
+clear arc at either clock level. A
 finding whose part is not built yet points at its row in
 ``signoff/pending``.
 
@@ -1241,3 +1242,10 @@ finding whose part is not built yet points at its row in
      - Rows of two cells at one figure fail (dicorel-1518), and the bench
        bounds read dfxtp_1's rows alone.
      - ``tests/montecarlo.test`` mc-2.4 and mc-5.1.
+   * - R-63
+     - dfrtp_4's clear arc, which has no ``when``, was measured with CLK
+       high only. With CLK low (hot, RESET_B 1.5 ns, 5.26 fF)
+       fall_transition is 99.7 ps against 60.0 ps in the table.
+     - serious
+     - Each point takes the slower of both CLK levels.
+     - ``tests/reset.test`` reset-1.6, 1.7, 2.4 and 5.5.

@@ -152,8 +152,11 @@ cleared one (0).
      - RESET_B
      - pass rule
    * - ``clear`` (RESET_B to Q)
-     - falls a quarter period after edge 2, Q high since edge 1
-     - ``cell_fall`` and ``fall_transition`` at the header's thresholds
+     - Q high since edge 1; falls a quarter period after edge 2 (CLK
+       high), and in a twin run a quarter period after CLK falls, with no
+       edge 3 (CLK low)
+     - ``cell_fall`` and ``fall_transition`` at the header's thresholds,
+       each the greater of the two runs
    * - ``recovery_rising``
      - low from the start, rises before the measured clock edge
      - Q takes the clocked high and its clock to Q delay is at most 1.1
@@ -168,6 +171,13 @@ cleared one (0).
      - Q falls and stays low, its RESET_B to Q delay at most 1.1 times that
        of the longest pulse; the shortest full-swing pulse is tried first
        as for the clock
+
+The clear arc carries no ``when``, so STA applies it at either clock
+level. With CLK low, Q falls slower below about 60% of VDD at slow RESET_B
+ramps: at hot, RESET_B 1.5 ns and 5.26 fF, fall_transition is 99.7 ps
+with CLK low against 60.0 ps in the table made with CLK high only
+(tests/reset.test reset-2.4). Each point of the table and of every Monte
+Carlo sample is therefore the greater of the two runs, table by table.
 
 The recovery and removal searches start from the operating point in clear
 with the clock low: their deck has no clock pulse before the measured edge,
