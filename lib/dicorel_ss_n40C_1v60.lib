@@ -1,4 +1,4 @@
-/* made by make lib CELLS="sky130_fd_sc_hd__nand2_1" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__nand2_1") */
+/* made by make lib CELLS="sky130_fd_sc_hd__dfrtp_4" CORNERS="hot" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__dfrtp_4" -full_corners "hot") */
 library ("dicorel_ss_n40C_1v60") {
   delay_model : "table_lookup";
   time_unit : "1ns";

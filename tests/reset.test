@@ -191,7 +191,7 @@ test reset-2.3 {RESET_B to Q from a deck of its own agrees within 2% with the ta
 
 # Grid point 7,3: RESET_B 1.5 ns, 0.00526 pF. With CLK low Q falls slower
 # below about 60% of VDD than with CLK high, and the arc has no when.
-listed_miss_run reset-2.4 "clear arc at hot, RESET_B 1.5 ns, 0.00526 pF, CLK low: cell_fall and fall_transition within 5% or 2 ps of the table" {
+test reset-2.4 {clear arc at hot, RESET_B 1.5 ns, 0.00526 pF, CLK low: cell_fall and fall_transition within 5% or 2 ps of the table} -body {
   lassign [clear_point_run clear_slow_ramp [clear_index index_1 6] [clear_index index_2 2]] q_before fall transition
   set table_fall [lindex [committed_reset_table Q RESET_B clear cell_fall] 6 2]
   set table_transition [lindex [committed_reset_table Q RESET_B clear fall_transition] 6 2]
@@ -202,7 +202,7 @@ listed_miss_run reset-2.4 "clear arc at hot, RESET_B 1.5 ns, 0.00526 pF, CLK low
                    [expr {1000*$fall}] [expr {1000*$table_fall}] [expr {1000*$transition}] [expr {1000*$table_transition}]]
   }
   set out
-} {1 1 1}
+} -result {1 1 1}
 
 ################################################################
 # NGSPICE DEFECT KEPT REPRODUCED

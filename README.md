@@ -167,14 +167,14 @@ rows are by cell.
 
 | figure | hot | cold | run |
 |---|---|---|---|
-| median error against the kit's delay and slew tables, every cell of the corner | 4.63% | 7.44% | `make signoff-report`, `reports/signoff_arcs.md` |
+| median error against the kit's delay and slew tables, every cell of the corner | 4.55% | 7.44% | `make signoff-report`, `reports/signoff_arcs.md` |
 | dfxtp_1, worst grid-point error, delay and slew | 0.43% (0.10 ps) | -0.25% (-3.52 ps) | same |
 | dfxtp_1, worst between-point error, signoff's point | -1.43% (-6.96 ps) | -1.35% (-13.98 ps) | same |
 | dfxtp_1, worst between-point error in size, all 36 midpoints | 1.53% (7.29 ps) | 1.97% (26.80 ps) | `make report`, `reports/between_points.md` |
 | nand2_1, worst grid-point error, delay and slew | -0.41% (-0.27 ps) | -0.45% (-8.33 ps) | `make signoff-report`, `reports/signoff_arcs.md` |
 | nand2_1, worst between-point error, signoff's points | -3.73% (-12.07 ps) | -3.78% (-22.19 ps) | same |
 | nand2_1, worst between-point error in size, all 36 midpoints of both arcs | 5.49% (17.63 ps), cell_fall of A to Y | 7.17% (24.02 ps), cell_fall of A to Y | `make report`, `reports/between_points.md` |
-| dfrtp_4 (hot only), median error against the kit's delay and slew tables | 3.10% | left out at 13.4% | signoff's `models/reference.CORNER.csv` of the same run |
+| dfrtp_4 (hot only), median error against the kit's delay and slew tables | 2.87% | left out at 13.4% | signoff's `models/reference.CORNER.csv` of the same run |
 | dfrtp_4, worst grid-point error, delay and slew | 2.18% (1.20 ps), slew of RESET_B to Q | | `make signoff-report`, `reports/signoff_arcs.md` |
 | dfrtp_4, worst between-point error, signoff's points | 3.54% (6.59 ps), slew of RESET_B to Q | | same |
 | sdfxtp_1, median error against the kit's delay and slew tables | 3.61% | 7.32% | signoff's `models/reference.CORNER.csv` of the `make signoff-report` run |
@@ -285,8 +285,10 @@ the seed rule's bounds around ours (`signoff run`, spec check).
 
 dfrtp_4 has LVF at hot only, as it is left out of the cold Liberty. Sigma
 at the reference points from `lib/dicorel_tt_100C_1v80.sigma.tsv` (ps,
-samples in parentheses), made by `make lib CELLS=sky130_fd_sc_hd__dfrtp_4`
-on d3a08c0 with the fixes committed in 72cfc9b (design review R-47, R-48):
+samples in parentheses), made by `make lib CELLS=sky130_fd_sc_hd__dfrtp_4
+CORNERS=hot` at 7653b37. The clear arc's samples are the slower of the
+two CLK levels, as its nominal table is (`doc/method.rst`, "Flip-flops with
+a clear pin"):
 
 | figure | point | early | late |
 |---|---|---|---|
@@ -294,8 +296,8 @@ on d3a08c0 with the fixes committed in 72cfc9b (design review R-47, R-48):
 | CLK to Q cell_fall | same | 10.32 (200) | same |
 | CLK to Q rise_transition | same | 1.85 (200) | same |
 | CLK to Q fall_transition | same | 1.43 (200) | same |
-| RESET_B to Q cell_fall | RESET_B 0.0531 ns, 5.26 fF | 8.91 (200) | same |
-| RESET_B to Q fall_transition | same | 1.80 (200) | same |
+| RESET_B to Q cell_fall | RESET_B 0.0531 ns, 5.26 fF | 8.89 (200) | same |
+| RESET_B to Q fall_transition | same | 1.70 (200) | same |
 | recovery of RESET_B rising | CLK 0.01 ns, RESET_B 0.5 ns | 24.36 (105) | 26.41 (95) |
 | removal of RESET_B rising | same | 15.14 (99) | 15.43 (101) |
 | setup of D rising | CLK 0.01 ns, D 0.5 ns | 26.96 (95) | 27.03 (105) |
@@ -304,11 +306,11 @@ on d3a08c0 with the fixes committed in 72cfc9b (design review R-47, R-48):
 | hold of D falling | same | 8.73 (109) | 10.38 (91) |
 
 The full build ran 1600 sample decks at hot (50 samples of every table and
-200 at the reference points). 1525 ran in 2539 s of wall time on 8 workers;
-the other 75 came from the cache of an earlier trial. The run folders of
-all 1600 decks give 24621 s of ngspice in all, 15.4 s a deck on average
-and 135 s at most (a 7x7 CLK to Q or RESET_B to Q table). No constraint
-sample mean was off its nominal value (0.57 of the tolerance at most).
+200 at the reference points), all simulated from an empty run cache, in
+2057 s of wall time on 6 workers and 12119 s of ngspice, 7.6 s a deck on
+average and 79.8 s at most (a 7x7 RESET_B to Q table at both CLK levels).
+The whole `make lib` took 2405 s. No constraint sample mean was off its
+nominal value (0.57 of the tolerance at most).
 
 The CI check runs dfrtp_4's CI figures in one deck a sample: CLK to Q at
 the reference point, both edges, delay and transition, RESET_B to Q
@@ -316,9 +318,8 @@ the reference point, both edges, delay and transition, RESET_B to Q
 that `make lib` all eight passed the seed rule (50 samples, seed base 5000),
 and the seed rule's second seed of the other ten tables (setup and hold of
 D, both edges, and removal) passed as well
-(`reports/lib_build/sky130_fd_sc_hd__dfrtp_4.md`, whose own time lines are
-those of a later `make lib` that took every sample from the cache). No
-dfrtp_4 figure missed, so none was settled.
+(`reports/lib_build/sky130_fd_sc_hd__dfrtp_4.md`). No dfrtp_4 figure
+missed, so none was settled.
 
 With both cells the CI Monte Carlo (`make check-sigma` in `.ci/run` on a
 fresh clone of 430e2bf, 8 workers) took 115 s: 150 sample decks, 6.2 s of

@@ -1,6 +1,6 @@
 # Library build
 
-The library was made by make lib CELLS="sky130_fd_sc_hd__nand2_1" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__nand2_1"), at commit 1d56d9c with uncommitted changes.
+The library was made by make lib CELLS="sky130_fd_sc_hd__dfrtp_4" CORNERS="hot" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__dfrtp_4" -full_corners "hot"), at commit 7653b37.
 Corners hot, cold, written to lib/dicorel_tt_100C_1v80.lib, lib/dicorel_ss_n40C_1v60.lib.
 Every built cell's nominal tables come from this build.
 
@@ -8,17 +8,17 @@ Every built cell's nominal tables come from this build.
 |---|---|---|
 | sky130_fd_sc_hd__dfxtp_1 | made by make lib CELLS="sky130_fd_sc_hd__dfxtp_1" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__dfxtp_1"), at commit 2a20534 | written at hot, written at cold |
 | sky130_fd_sc_hd__nand2_1 | none | none, as the cell is not listed in dicorel::lvf_corners; nominal tables only |
-| sky130_fd_sc_hd__dfrtp_4 | made by make lib CELLS="sky130_fd_sc_hd__dfrtp_4" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__dfrtp_4"), at commit d3a08c0 with uncommitted changes | written at hot, not written at cold, where the cell is left out (dicorel::left_out) |
+| sky130_fd_sc_hd__dfrtp_4 | made by make lib CELLS="sky130_fd_sc_hd__dfrtp_4" CORNERS="hot" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__dfrtp_4" -full_corners "hot"), at commit 7653b37 | written at hot, not written at cold, where the cell is left out (dicorel::left_out) |
 | sky130_fd_sc_hd__sdfxtp_1 | made by make lib CELLS="sky130_fd_sc_hd__sdfxtp_1" CORNERS="hot" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__sdfxtp_1" -full_corners "hot"), at commit 93c3d10 | written at hot, nominal tables only at cold, where no full build has landed |
 | sky130_fd_sc_hd__edfxtp_1 | none | none, as the cell is not listed in dicorel::lvf_corners; nominal tables only |
 
 | figure | value |
 |---|---|
-| wall time (s) | 949 |
+| wall time (s) | 2405 |
 | workers | 6 |
-| runs simulated | 111 |
-| runs taken from the cache | 420 |
-| ngspice time, all runs (s) | 5128 |
+| runs simulated | 2000 |
+| runs taken from the cache | 131 |
+| ngspice time, all runs (s) | 14045 |
 
 Runs taken from the cache are not timed again, so the times below are those of the runs simulated.
 
@@ -40,8 +40,8 @@ CI figures and make lib's seed rule:
 - hot sky130_fd_sc_hd__dfrtp_4 CLK to Q cell_fall, reference: CI 0.00946992 ns (n = 50), committed 0.0103181 ns, interval 0.00828009 to 0.0123521 ns, pass
 - hot sky130_fd_sc_hd__dfrtp_4 CLK to Q rise_transition, reference: CI 0.00173711 ns (n = 50), committed 0.00185147 ns, interval 0.00148577 to 0.00221644 ns, pass
 - hot sky130_fd_sc_hd__dfrtp_4 CLK to Q fall_transition, reference: CI 0.00130667 ns (n = 50), committed 0.00143367 ns, interval 0.00115049 to 0.00171628 ns, pass
-- hot sky130_fd_sc_hd__dfrtp_4 RESET_B to Q cell_fall, reference: CI 0.00963803 ns (n = 50), committed 0.00890969 ns, interval 0.00714987 to 0.010666 ns, pass
-- hot sky130_fd_sc_hd__dfrtp_4 RESET_B to Q fall_transition, reference: CI 0.00188932 ns (n = 50), committed 0.00179563 ns, interval 0.00144096 to 0.0021496 ns, pass
+- hot sky130_fd_sc_hd__dfrtp_4 RESET_B to Q cell_fall, reference: CI 0.00966264 ns (n = 50), committed 0.00888586 ns, interval 0.00713075 to 0.0106375 ns, pass
+- hot sky130_fd_sc_hd__dfrtp_4 RESET_B to Q fall_transition, reference: CI 0.00187229 ns (n = 50), committed 0.00169639 ns, interval 0.00136132 to 0.00203079 ns, pass
 - hot sky130_fd_sc_hd__dfrtp_4 recovery_rising RESET_B rise_constraint early: CI 0.0225316 ns (n = 25), committed 0.0243608 ns, interval 0.0175112 to 0.0311987 ns, pass, sample mean -0.06222 ns against nominal -0.061 ns within 0.0114096 ns, pass
 - hot sky130_fd_sc_hd__dfrtp_4 recovery_rising RESET_B rise_constraint late: CI 0.0222845 ns (n = 25), committed 0.0264126 ns, interval 0.0189861 to 0.0338264 ns, pass, sample mean -0.06222 ns against nominal -0.061 ns within 0.0114096 ns, pass
 - hot sky130_fd_sc_hd__sdfxtp_1 CLK to Q cell_rise, reference: CI 0.00889426 ns (n = 50), committed 0.00859538 ns, interval 0.00689764 to 0.0102898 ns, pass
@@ -105,83 +105,28 @@ CI figures and make lib's seed rule:
 
 | corner | run | runs | ngspice (s) | mean (s) | longest (s) |
 |---|---|---|---|---|---|
-| cold | A.Y | 1 | 9 | 9.15 | 9.1 |
-| cold | B.Y | 1 | 11 | 10.61 | 10.6 |
-| cold | capacitance.A | 1 | 1 | 0.57 | 0.6 |
-| cold | capacitance.B | 1 | 0 | 0.46 | 0.5 |
-| cold | capacitance.CLK | 3 | 6 | 1.95 | 2.6 |
-| cold | capacitance.D | 3 | 6 | 1.93 | 2.4 |
-| cold | capacitance.DE | 1 | 3 | 2.77 | 2.8 |
-| cold | capacitance.SCD | 1 | 2 | 2.25 | 2.2 |
-| cold | capacitance.SCE | 1 | 2 | 2.15 | 2.2 |
-| cold | clk_to_q | 3 | 275 | 91.72 | 118.4 |
-| cold | hold_rising.fall_constraint | 3 | 193 | 64.28 | 79.8 |
-| cold | hold_rising.fall_constraint.DE | 1 | 92 | 91.81 | 91.8 |
-| cold | hold_rising.fall_constraint.DE.vector2 | 1 | 90 | 90.03 | 90.0 |
-| cold | hold_rising.fall_constraint.SCD | 1 | 73 | 72.53 | 72.5 |
-| cold | hold_rising.fall_constraint.SCE | 1 | 77 | 77.41 | 77.4 |
-| cold | hold_rising.fall_constraint.SCE.vector2 | 1 | 76 | 76.26 | 76.3 |
-| cold | hold_rising.rise_constraint | 3 | 195 | 65.08 | 80.4 |
-| cold | hold_rising.rise_constraint.DE | 1 | 88 | 88.22 | 88.2 |
-| cold | hold_rising.rise_constraint.DE.vector2 | 1 | 87 | 87.42 | 87.4 |
-| cold | hold_rising.rise_constraint.SCD | 1 | 71 | 70.71 | 70.7 |
-| cold | hold_rising.rise_constraint.SCE | 1 | 78 | 77.95 | 77.9 |
-| cold | hold_rising.rise_constraint.SCE.vector2 | 1 | 81 | 81.26 | 81.3 |
-| cold | leakage | 4 | 33 | 8.25 | 16.5 |
-| cold | min_pulse_width.fall_constraint | 3 | 67 | 22.38 | 26.9 |
-| cold | min_pulse_width.rise_constraint | 3 | 75 | 25.11 | 28.7 |
-| cold | setup_rising.fall_constraint | 3 | 202 | 67.38 | 82.7 |
-| cold | setup_rising.fall_constraint.DE | 1 | 93 | 93.13 | 93.1 |
-| cold | setup_rising.fall_constraint.DE.vector2 | 1 | 87 | 87.27 | 87.3 |
-| cold | setup_rising.fall_constraint.SCD | 1 | 70 | 70.06 | 70.1 |
-| cold | setup_rising.fall_constraint.SCE | 1 | 70 | 70.22 | 70.2 |
-| cold | setup_rising.fall_constraint.SCE.vector2 | 1 | 79 | 79.21 | 79.2 |
-| cold | setup_rising.rise_constraint | 3 | 196 | 65.32 | 78.7 |
-| cold | setup_rising.rise_constraint.DE | 1 | 86 | 86.46 | 86.5 |
-| cold | setup_rising.rise_constraint.DE.vector2 | 1 | 89 | 88.94 | 88.9 |
-| cold | setup_rising.rise_constraint.SCD | 1 | 64 | 64.18 | 64.2 |
-| cold | setup_rising.rise_constraint.SCE | 1 | 68 | 67.71 | 67.7 |
-| cold | setup_rising.rise_constraint.SCE.vector2 | 1 | 68 | 68.45 | 68.5 |
-| hot | A.Y | 1 | 8 | 8.42 | 8.4 |
-| hot | B.Y | 1 | 8 | 8.05 | 8.1 |
-| hot | capacitance.A | 1 | 1 | 0.72 | 0.7 |
-| hot | capacitance.B | 1 | 1 | 0.72 | 0.7 |
-| hot | capacitance.CLK | 2 | 4 | 1.92 | 2.5 |
-| hot | capacitance.D | 2 | 4 | 1.98 | 2.3 |
-| hot | capacitance.DE | 1 | 2 | 2.16 | 2.2 |
-| hot | clk_to_q | 2 | 130 | 65.13 | 80.4 |
-| hot | hold_rising.fall_constraint | 4 | 253 | 63.33 | 70.9 |
-| hot | hold_rising.fall_constraint.DE | 1 | 70 | 70.22 | 70.2 |
-| hot | hold_rising.fall_constraint.DE.vector2 | 1 | 70 | 70.18 | 70.2 |
-| hot | hold_rising.fall_constraint.SCD | 1 | 67 | 66.64 | 66.6 |
-| hot | hold_rising.rise_constraint | 4 | 249 | 62.35 | 69.8 |
-| hot | hold_rising.rise_constraint.DE | 1 | 68 | 68.44 | 68.4 |
-| hot | hold_rising.rise_constraint.DE.vector2 | 1 | 70 | 69.94 | 69.9 |
-| hot | hold_rising.rise_constraint.SCD | 1 | 69 | 68.64 | 68.6 |
-| hot | leakage | 3 | 15 | 4.86 | 10.0 |
-| hot | min_pulse_width.RESET_B.fall_constraint | 1 | 10 | 10.20 | 10.2 |
-| hot | min_pulse_width.fall_constraint | 4 | 65 | 16.34 | 19.0 |
-| hot | min_pulse_width.rise_constraint | 4 | 68 | 16.88 | 20.1 |
-| hot | recovery_rising.rise_constraint | 1 | 64 | 63.59 | 63.6 |
-| hot | removal_rising.rise_constraint | 1 | 63 | 63.35 | 63.3 |
-| hot | setup_rising.fall_constraint | 4 | 251 | 62.87 | 73.5 |
-| hot | setup_rising.fall_constraint.DE | 1 | 66 | 66.12 | 66.1 |
-| hot | setup_rising.fall_constraint.DE.vector2 | 1 | 63 | 63.24 | 63.2 |
-| hot | setup_rising.fall_constraint.SCD | 1 | 74 | 74.14 | 74.1 |
-| hot | setup_rising.rise_constraint | 4 | 244 | 60.95 | 71.8 |
-| hot | setup_rising.rise_constraint.DE | 1 | 63 | 62.91 | 62.9 |
-| hot | setup_rising.rise_constraint.DE.vector2 | 1 | 69 | 68.92 | 68.9 |
-| hot | setup_rising.rise_constraint.SCD | 1 | 72 | 71.85 | 71.8 |
+| cold | sample | 50 | 195 | 3.89 | 5.7 |
+| cold | seed_rule | 50 | 143 | 2.86 | 4.0 |
+| hot | clear.RESET_B | 200 | 3864 | 19.32 | 79.8 |
+| hot | clk_to_q | 200 | 2022 | 10.11 | 43.9 |
+| hot | hold_rising.fall_constraint | 200 | 969 | 4.85 | 18.0 |
+| hot | hold_rising.rise_constraint | 200 | 1301 | 6.51 | 24.7 |
+| hot | recovery_rising.rise_constraint | 200 | 763 | 3.82 | 16.6 |
+| hot | removal_rising.rise_constraint | 200 | 1246 | 6.23 | 23.5 |
+| hot | sample | 150 | 285 | 1.90 | 3.9 |
+| hot | seed_rule | 150 | 1304 | 8.69 | 22.1 |
+| hot | setup_rising.fall_constraint | 200 | 965 | 4.83 | 25.9 |
+| hot | setup_rising.rise_constraint | 200 | 988 | 4.94 | 23.4 |
 
 | slowest runs | seconds |
 |---|---|
-| cold/sky130_fd_sc_hd__edfxtp_1/clk_to_q | 118.4 |
-| cold/sky130_fd_sc_hd__edfxtp_1/setup_rising.fall_constraint.DE | 93.1 |
-| cold/sky130_fd_sc_hd__edfxtp_1/hold_rising.fall_constraint.DE | 91.8 |
-| cold/sky130_fd_sc_hd__edfxtp_1/hold_rising.fall_constraint.DE.vector2 | 90.0 |
-| cold/sky130_fd_sc_hd__edfxtp_1/setup_rising.rise_constraint.DE.vector2 | 88.9 |
-| cold/sky130_fd_sc_hd__edfxtp_1/hold_rising.rise_constraint.DE | 88.2 |
-| cold/sky130_fd_sc_hd__edfxtp_1/hold_rising.rise_constraint.DE.vector2 | 87.4 |
-| cold/sky130_fd_sc_hd__edfxtp_1/setup_rising.fall_constraint.DE.vector2 | 87.3 |
-| cold/sky130_fd_sc_hd__edfxtp_1/setup_rising.rise_constraint.DE | 86.5 |
-| cold/sky130_fd_sc_hd__edfxtp_1/setup_rising.fall_constraint | 82.7 |
+| hot/sky130_fd_sc_hd__dfrtp_4/full/0016/clear.RESET_B | 79.8 |
+| hot/sky130_fd_sc_hd__dfrtp_4/full/0047/clear.RESET_B | 79.5 |
+| hot/sky130_fd_sc_hd__dfrtp_4/full/0040/clear.RESET_B | 79.0 |
+| hot/sky130_fd_sc_hd__dfrtp_4/full/0025/clear.RESET_B | 78.8 |
+| hot/sky130_fd_sc_hd__dfrtp_4/full/0050/clear.RESET_B | 77.8 |
+| hot/sky130_fd_sc_hd__dfrtp_4/full/0014/clear.RESET_B | 77.5 |
+| hot/sky130_fd_sc_hd__dfrtp_4/full/0046/clear.RESET_B | 77.2 |
+| hot/sky130_fd_sc_hd__dfrtp_4/full/0039/clear.RESET_B | 77.1 |
+| hot/sky130_fd_sc_hd__dfrtp_4/full/0048/clear.RESET_B | 77.0 |
+| hot/sky130_fd_sc_hd__dfrtp_4/full/0009/clear.RESET_B | 76.6 |

@@ -2,7 +2,7 @@
 
 Made by `make per-arc (bin/dicorel scripts/correlate.tcl -lib_dir lib -out reports/per_arc.md)`.
 
-Fingerprint: 12b7e8c83655b54632edf1cffcc7b6c27fe8335565e2ea0eee09ad70471c5960 (sources 8477ae69ff7e, decks 96be44258189, netlists fc5c192c2cdc, models 1d426804a057, liberty dd13b88cf928, design c2a4080ce946, tools 901ff6caa986).
+Fingerprint: 23e07362510c7d7c44f34686216eb18bdeb2aa67ee82bf80e19932d6c06b7f8b (sources cb11b7aa8105, decks 96be44258189, netlists fc5c192c2cdc, models 1d426804a057, liberty 31737f469546, design c2a4080ce946, tools 901ff6caa986).
 
 Each arc and output edge is timed by report_dcalc and measured by ngspice in
 its circuit. The error is report_dcalc less ngspice, in % of ngspice and in
@@ -447,5 +447,5 @@ Plots: `build/correlate/plots/cold_dicorel_ss_n40C_1v60_combinational_rise.png` 
 
 ## Decks
 
-- hot: 36 decks (28 from write_path_spice, 8 of our own), 0 simulated in this run with 0 s of ngspice, 36 taken from the cache
-- cold: 36 decks (28 from write_path_spice, 8 of our own), 0 simulated in this run with 0 s of ngspice, 36 taken from the cache
+- hot: 36 decks (28 from write_path_spice, 8 of our own), 36 simulated in this run with 114 s of ngspice, 0 taken from the cache
+- cold: 36 decks (28 from write_path_spice, 8 of our own), 36 simulated in this run with 132 s of ngspice, 0 taken from the cache

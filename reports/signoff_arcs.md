@@ -1,12 +1,12 @@
 # Arcs figures of signoff
 
-Made by `signoff run signoff/dicorel.toml in .ci/run on a fresh clone of 4d72547, then bin/dicorel scripts/signoff_figures.tcl` from that clone's `build/signoff/dicorel-ci/report.json`, whose verdict was OPEN.
+Made by `make signoff-report (signoff run signoff/dicorel.toml, then bin/dicorel scripts/signoff_figures.tcl)` from `build/signoff/dicorel-ci/report.json`, whose verdict was OPEN.
 signoff simulates each table at one grid point and at one point between
 grid points. The error is the table's value less ngspice's.
 
 | corner | grid point, worst | between points, worst | kit median, delay and slew | kit median, constraints |
 |---|---|---|---|---|
-| hot | 2.18% (1.20 ps) | -3.73% (-12.07 ps) | 4.63% | 12.13% |
+| hot | 2.18% (1.20 ps) | -3.73% (-12.07 ps) | 4.55% | 12.13% |
 | cold | -0.83% (-13.49 ps) | -3.78% (-22.19 ps) | 7.44% | 14.51% |
 
 | cell | corner | figure | arc | edge | point | table (ps) | ngspice (ps) | error (%) | error (ps) | status |
