@@ -1,4 +1,4 @@
-/* made by make lib CELLS="sky130_fd_sc_hd__dfrtp_4" CORNERS="hot" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma full -cells "sky130_fd_sc_hd__dfrtp_4" -full_corners "hot") */
+/* made by make reference CELLS="sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__dfrtp_4" CORNERS="hot" (bin/dicorel scripts/write_lib.tcl -out_dir lib -sigma reference -cells "sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__dfrtp_4" -full_corners "hot") */
 library ("dicorel_ss_n40C_1v60") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -217,7 +217,7 @@ library ("dicorel_ss_n40C_1v60") {
           sigma_type : "early";
           index_1 ("0.01, 2.5, 5");
           index_2 ("0.01, 2.5, 5");
-          values ("0.0126931, 0.161501, 0.378378", \
+          values ("0.0126931, 0.150939, 0.378378", \
                   "0.151131, 0.255372, 0.421585", \
                   "0.303247, 0.350595, 0.509173");
         }
@@ -225,7 +225,7 @@ library ("dicorel_ss_n40C_1v60") {
           sigma_type : "late";
           index_1 ("0.01, 2.5, 5");
           index_2 ("0.01, 2.5, 5");
-          values ("0.0117752, 0.145575, 0.317452", \
+          values ("0.0117752, 0.151032, 0.317452", \
                   "0.14472, 0.196661, 0.324736", \
                   "0.289353, 0.327391, 0.393603");
         }
@@ -233,7 +233,7 @@ library ("dicorel_ss_n40C_1v60") {
           sigma_type : "early";
           index_1 ("0.01, 2.5, 5");
           index_2 ("0.01, 2.5, 5");
-          values ("0.0264751, 0.0565464, 0.10413", \
+          values ("0.0264751, 0.054104, 0.10413", \
                   "0.156203, 0.166564, 0.177253", \
                   "0.31065, 0.30916, 0.325789");
         }
@@ -241,7 +241,7 @@ library ("dicorel_ss_n40C_1v60") {
           sigma_type : "late";
           index_1 ("0.01, 2.5, 5");
           index_2 ("0.01, 2.5, 5");
-          values ("0.0252855, 0.0528034, 0.0969958", \
+          values ("0.0252855, 0.0554921, 0.0969958", \
                   "0.142623, 0.135678, 0.154173", \
                   "0.281058, 0.27193, 0.266439");
         }
@@ -267,7 +267,7 @@ library ("dicorel_ss_n40C_1v60") {
           sigma_type : "early";
           index_1 ("0.01, 2.5, 5");
           index_2 ("0.01, 2.5, 5");
-          values ("0.0062565, 0.143719, 0.316081", \
+          values ("0.0062565, 0.150619, 0.316081", \
                   "0.141371, 0.197109, 0.32236", \
                   "0.275366, 0.316832, 0.391598");
         }
@@ -275,7 +275,7 @@ library ("dicorel_ss_n40C_1v60") {
           sigma_type : "late";
           index_1 ("0.01, 2.5, 5");
           index_2 ("0.01, 2.5, 5");
-          values ("0.0069133, 0.161, 0.375616", \
+          values ("0.0069133, 0.149207, 0.375616", \
                   "0.150089, 0.247443, 0.418471", \
                   "0.30371, 0.343437, 0.489556");
         }
@@ -283,7 +283,7 @@ library ("dicorel_ss_n40C_1v60") {
           sigma_type : "early";
           index_1 ("0.01, 2.5, 5");
           index_2 ("0.01, 2.5, 5");
-          values ("0.00866713, 0.0497563, 0.10082", \
+          values ("0.00866713, 0.0520607, 0.10082", \
                   "0.129755, 0.120061, 0.140964", \
                   "0.24948, 0.236939, 0.228769");
         }
@@ -291,7 +291,7 @@ library ("dicorel_ss_n40C_1v60") {
           sigma_type : "late";
           index_1 ("0.01, 2.5, 5");
           index_2 ("0.01, 2.5, 5");
-          values ("0.0111247, 0.0527228, 0.104911", \
+          values ("0.0111247, 0.0522975, 0.104911", \
                   "0.147446, 0.159459, 0.16184", \
                   "0.289501, 0.285511, 0.284702");
         }
@@ -357,8 +357,8 @@ library ("dicorel_ss_n40C_1v60") {
           index_2 ("0.0005, 0.00142079, 0.00403728, 0.0114722, 0.0325992, 0.0926331, 0.263224");
           values ("0.0202627, 0.0203107, 0.0204469, 0.0215027, 0.0284365, 0.0592384, 0.158242", \
                   "0.0204984, 0.0205436, 0.020682, 0.0217432, 0.0285722, 0.0592425, 0.158181", \
-                  "0.0212069, 0.0212451, 0.0232372, 0.0245818, 0.0289275, 0.0592643, 0.15803", \
-                  "0.0237148, 0.0237308, 0.0256197, 0.0268651, 0.0303488, 0.0595336, 0.157665", \
+                  "0.0212069, 0.0212451, 0.0237488, 0.024994, 0.0289275, 0.0592643, 0.15803", \
+                  "0.0237148, 0.0237308, 0.0263408, 0.0274834, 0.0303488, 0.0595336, 0.157665", \
                   "0.0418861, 0.0418472, 0.0417455, 0.0417798, 0.0443999, 0.0658077, 0.157785", \
                   "0.105851, 0.105779, 0.105572, 0.105123, 0.104883, 0.112133, 0.175794", \
                   "0.290036, 0.289952, 0.289711, 0.289072, 0.287649, 0.286568, 0.306922");
@@ -369,8 +369,8 @@ library ("dicorel_ss_n40C_1v60") {
           index_2 ("0.0005, 0.00142079, 0.00403728, 0.0114722, 0.0325992, 0.0926331, 0.263224");
           values ("0.0151938, 0.0152484, 0.0153838, 0.0158082, 0.017842, 0.0283251, 0.0668122", \
                   "0.0154272, 0.0154851, 0.0156304, 0.0160476, 0.0180114, 0.0283586, 0.0667624", \
-                  "0.0162262, 0.016277, 0.0177016, 0.0181019, 0.0185509, 0.0285112, 0.0666534", \
-                  "0.0189787, 0.0190122, 0.0203131, 0.020627, 0.0206406, 0.0293799, 0.0664863", \
+                  "0.0162262, 0.016277, 0.0189755, 0.0193605, 0.0185509, 0.0285112, 0.0666534", \
+                  "0.0189787, 0.0190122, 0.021973, 0.0222814, 0.0206406, 0.0293799, 0.0664863", \
                   "0.0380704, 0.0380673, 0.0380583, 0.0379696, 0.0379812, 0.0415185, 0.0696996", \
                   "0.102903, 0.102877, 0.102813, 0.102559, 0.101838, 0.101025, 0.10986", \
                   "0.286973, 0.286939, 0.286855, 0.286547, 0.285568, 0.283097, 0.280124");
@@ -381,8 +381,8 @@ library ("dicorel_ss_n40C_1v60") {
           index_2 ("0.0005, 0.00142079, 0.00403728, 0.0114722, 0.0325992, 0.0926331, 0.263224");
           values ("0.00141556, 0.00215585, 0.00428628, 0.0101973, 0.0269081, 0.0744718, 0.209533", \
                   "0.0014141, 0.00215286, 0.00427736, 0.0102019, 0.0269072, 0.0744437, 0.209522", \
-                  "0.00141394, 0.0021547, 0.00433751, 0.0103551, 0.0269067, 0.0744351, 0.209511", \
-                  "0.00141353, 0.00214775, 0.0043379, 0.0103578, 0.0269067, 0.0744361, 0.209556", \
+                  "0.00141394, 0.0021547, 0.00439812, 0.0105042, 0.0269067, 0.0744351, 0.209511", \
+                  "0.00141353, 0.00214775, 0.00439658, 0.0105041, 0.0269067, 0.0744361, 0.209556", \
                   "0.00141343, 0.00215165, 0.00427436, 0.0102012, 0.0269071, 0.0744354, 0.209448", \
                   "0.00141172, 0.00215041, 0.00428213, 0.0101973, 0.0269113, 0.0744362, 0.209447", \
                   "0.00140225, 0.00214672, 0.00427876, 0.0102024, 0.0269102, 0.0744349, 0.209447");
@@ -393,8 +393,8 @@ library ("dicorel_ss_n40C_1v60") {
           index_2 ("0.0005, 0.00142079, 0.00403728, 0.0114722, 0.0325992, 0.0926331, 0.263224");
           values ("0.000775747, 0.000930299, 0.00151606, 0.00367102, 0.0105923, 0.0301812, 0.084846", \
                   "0.000777517, 0.000920343, 0.00152003, 0.00367071, 0.0105948, 0.030176, 0.0848463", \
-                  "0.000777191, 0.000921674, 0.00143421, 0.00359008, 0.0105973, 0.0301767, 0.0848462", \
-                  "0.000778896, 0.000930793, 0.0014548, 0.00358912, 0.010591, 0.0301786, 0.0848445", \
+                  "0.000777191, 0.000921674, 0.00136442, 0.00336794, 0.0105973, 0.0301767, 0.0848462", \
+                  "0.000778896, 0.000930793, 0.0013721, 0.00336519, 0.010591, 0.0301786, 0.0848445", \
                   "0.00078021, 0.000922218, 0.00150266, 0.00367847, 0.0105903, 0.0301806, 0.084846", \
                   "0.000782116, 0.000930282, 0.00151213, 0.00366536, 0.0105886, 0.03018, 0.0848466", \
                   "0.000782322, 0.00093352, 0.00149647, 0.00365595, 0.0105903, 0.0301798, 0.0848473");

@@ -207,7 +207,7 @@ test mc-6.1 {a CI sample is one deck with one instance of the cell that holds ev
     [lmap entry $entries {dict get $entry kind}] [lmap entry [lrange $entries 2 end] {dict get $entry mode}] \
     [lmap entry [lrange $entries 2 end] {list [dict get $entry timing_type] [dict get $entry start] [dict get $entry probe_step]}] \
     [regexp {seed=(\d+)} [dict get $last deck] -> seed] $seed
-} -result [list 50 1 {0 0 1 1} {2 2} {{setup_rising 174 27} {hold_rising -118 28}} 1 [expr {[dict get $dicorel::seed_bases ci] + 50}]]
+} -result [list 50 1 {0 0 1 1} {2 2} {{setup_rising 174 28} {hold_rising -118 26}} 1 [expr {[dict get $dicorel::seed_bases ci] + 50}]]
 
 # The CI deck of samples 1 to 5 at each corner with a whole-range bisection
 # of each search and the reference delay point again behind it
@@ -315,7 +315,7 @@ test mc-7.3 {a late sigma table needs every grid point, and a CI search needs th
   list [format %.5f [lindex $table 0 1]] [llength $table] \
     [dicorel::montecarlo::late_sigma_table $short {CLK D Q} setup_rising rise_constraint $grid] \
     [error_code {dicorel::montecarlo::ci_entries $ctx $committed $short}]
-} -result {0.02659 3 {} 1513}
+} -result {0.02771 3 {} 1513}
 
 test mc-7.4 {an edge time that six digits cannot carry stops the deck} -body {
   list [dicorel::char::check_six_digits 3.4867e-9 edge] [error_code {dicorel::char::check_six_digits 3.486712e-9 edge}] \

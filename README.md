@@ -230,21 +230,22 @@ picks at both corners (`reports/signoff_arcs.md`).
 
 ### Sigma of dfxtp_1
 
-Sigma at the reference points from `lib/*.sigma.tsv`, made by `make lib`
-(ps, samples in parentheses; constraint sigma is early below the sample
-mean and late above it). The reference points are index positions, so
-their values differ by corner:
+Sigma at the reference points from `lib/*.sigma.tsv` (ps, samples in
+parentheses; constraint sigma is early below the sample mean and late
+above it), made by `make reference CELLS=sky130_fd_sc_hd__dfxtp_1` at
+f5839ab on the statistics of `make lib` at 2a20534. The reference points
+are index positions, so their values differ by corner:
 
 | figure | hot point | hot | cold point | cold |
 |---|---|---|---|---|
-| CLK to Q cell_rise | CLK 0.0531 ns, 3.50 fF | 8.54 (200) | CLK 0.0794 ns, 4.04 fF | 23.24 (200) |
-| CLK to Q cell_fall | same | 6.81 (200) | same | 17.70 (200) |
-| CLK to Q rise_transition | same | 0.76 (200) | same | 4.34 (200) |
-| CLK to Q fall_transition | same | 0.84 (200) | same | 1.43 (200) |
-| setup of D rising, early | CLK 0.01 ns, D 0.5 ns | 28.85 (95) | CLK 0.01 ns, D 2.5 ns | 161.50 (94) |
-| setup of D rising, late | same | 26.59 (105) | same | 145.58 (106) |
-| hold of D rising, early | same | 25.63 (105) | same | 143.72 (107) |
-| hold of D rising, late | same | 27.74 (95) | same | 161.00 (93) |
+| CLK to Q cell_rise | CLK 0.0531 ns, 3.50 fF | 9.02 (1000) | CLK 0.0794 ns, 4.04 fF | 23.75 (1000) |
+| CLK to Q cell_fall | same | 7.18 (1000) | same | 18.98 (1000) |
+| CLK to Q rise_transition | same | 0.76 (1000) | same | 4.40 (1000) |
+| CLK to Q fall_transition | same | 0.78 (1000) | same | 1.36 (1000) |
+| setup of D rising, early | CLK 0.01 ns, D 0.5 ns | 27.18 (499) | CLK 0.01 ns, D 2.5 ns | 150.94 (496) |
+| setup of D rising, late | same | 27.71 (501) | same | 151.03 (504) |
+| hold of D rising, early | same | 27.06 (493) | same | 150.62 (501) |
+| hold of D rising, late | same | 25.96 (507) | same | 149.21 (499) |
 
 The constraint searches load Q with 0.5 fF, the first load index of the
 kit's CLK to Q table, at both corners.
@@ -257,18 +258,26 @@ reference point. A search inside a sample is a short search from the
 committed value, with probes one and two committed late sigmas out and
 guesses from the clock to Q growth (`doc/method.rst`, "Short search").
 
-The CI Monte Carlo (50 samples a corner, seed base 5000) finds CLK to Q
-cell_rise 20 to 22% above the committed value at both corners and at both
-CI points, just past the 0.80 to 1.20 interval. `make settle` settled all
-four with 1000 samples each on seed base 9000: 9.22 and 9.81 ps at the hot
-reference and off-grid points against 8.54 and 9.19 ps committed, and
-24.31 and 25.41 ps at the cold ones against 23.24 and 24.61 ps, each inside
-the interval of the CI run (`lib/settled.tsv`). The CLK to Q sigma tables
-are in `lib/` at both corners, and CI prints the four figures as misses
-settled by their settlement runs. `make lib` gives the tables that CI does
-not check (setup and hold of D falling) a second seed at their reference
-points, 50 samples on CI's seed base, and all eight figures pass
-(`reports/lib_build/sky130_fd_sc_hd__dfxtp_1.md`).
+The committed sigma of each reference point, and of the four grid points
+around the off-grid CI point, comes from 1000 samples (seed base 1000),
+and that of every other grid point from 50. The reference set alone took
+5000 point decks a corner, 7025 s of ngspice at hot
+(`lib/reference_builds.tsv`). With 200 samples the committed CLK to Q
+cell_rise had been 8.54 ps at hot and 23.24 ps at cold, and the CI
+Monte Carlo (50 samples a corner, seed base 5000) found it 20 to 22% high
+at both corners and both CI points. Against the values from 1000 samples
+every CI figure of dfxtp_1 passes at both corners (10.39 ps at the hot
+reference point, interval 7.24 to 10.80 ps), and `make lib`'s second seed
+of setup and hold of D falling passes as well
+(`reports/lib_build.md`).
+
+`make fresh-sigma` runs 1000 fresh samples (seed base 9000) at the hot
+reference point and judges each CLK to Q table with the interval of 1000
+samples (`reports/fresh_sigma.md`). cell_rise gives 9.22 ps against 9.02
+ps committed, inside 8.62 to 9.41 ps. cell_fall gives 7.55 ps against
+7.18 ps, outside 6.86 to 7.49 ps and passing by the 0.5 ps of the seed
+rule. Against the earlier 200-sample values both tables missed (8.54 and
+6.81 ps).
 
 The committed early and late sigma of setup and hold at the cold
 reference point differ by about 10%. 1000 fresh samples there give a
@@ -294,41 +303,47 @@ the seed rule's bounds around ours (`signoff run`, spec check).
 
 dfrtp_4 has LVF at hot only, as it is left out of the cold Liberty. Sigma
 at the reference points from `lib/dicorel_tt_100C_1v80.sigma.tsv` (ps,
-samples in parentheses), made by `make lib CELLS=sky130_fd_sc_hd__dfrtp_4
-CORNERS=hot` at 7653b37. The clear arc's samples are the slower of the
-two CLK levels, as its nominal table is (`doc/method.rst`, "Flip-flops with
-a clear pin"):
+samples in parentheses). The reference set (1000 samples at each
+reference point) was made by `make reference
+CELLS="sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__dfrtp_4" CORNERS=hot`
+at 9ea95c3, and the rest of the tables by `make lib
+CELLS=sky130_fd_sc_hd__dfrtp_4 CORNERS=hot` at 7653b37. The clear arc's
+samples are the slower of the two CLK levels, as its nominal table is
+(`doc/method.rst`, "Flip-flops with a clear pin"):
 
 | figure | point | early | late |
 |---|---|---|---|
-| CLK to Q cell_rise | CLK 0.0531 ns, 5.26 fF | 16.32 (200) | same |
-| CLK to Q cell_fall | same | 10.32 (200) | same |
-| CLK to Q rise_transition | same | 1.85 (200) | same |
-| CLK to Q fall_transition | same | 1.43 (200) | same |
-| RESET_B to Q cell_fall | RESET_B 0.0531 ns, 5.26 fF | 8.89 (200) | same |
-| RESET_B to Q fall_transition | same | 1.70 (200) | same |
-| recovery of RESET_B rising | CLK 0.01 ns, RESET_B 0.5 ns | 24.36 (105) | 26.41 (95) |
-| removal of RESET_B rising | same | 15.14 (99) | 15.43 (101) |
-| setup of D rising | CLK 0.01 ns, D 0.5 ns | 26.96 (95) | 27.03 (105) |
-| setup of D falling | same | 11.50 (102) | 11.33 (98) |
-| hold of D rising | same | 26.11 (106) | 26.21 (94) |
-| hold of D falling | same | 8.73 (109) | 10.38 (91) |
+| CLK to Q cell_rise | CLK 0.0531 ns, 5.26 fF | 16.07 (1000) | same |
+| CLK to Q cell_fall | same | 10.78 (1000) | same |
+| CLK to Q rise_transition | same | 1.82 (1000) | same |
+| CLK to Q fall_transition | same | 1.43 (1000) | same |
+| RESET_B to Q cell_fall | RESET_B 0.0531 ns, 5.26 fF | 9.02 (1000) | same |
+| RESET_B to Q fall_transition | same | 1.76 (1000) | same |
+| recovery of RESET_B rising | CLK 0.01 ns, RESET_B 0.5 ns | 25.83 (490) | 24.98 (510) |
+| removal of RESET_B rising | same | 13.95 (487) | 13.73 (513) |
+| setup of D rising | CLK 0.01 ns, D 0.5 ns | 27.52 (506) | 28.75 (494) |
+| setup of D falling | same | 11.67 (500) | 11.49 (500) |
+| hold of D rising | same | 27.95 (497) | 26.82 (503) |
+| hold of D falling | same | 9.16 (510) | 9.77 (490) |
 
 The full build ran 1600 sample decks at hot (50 samples of every table and
-200 at the reference points), all simulated from an empty run cache, in
-2057 s of wall time on 6 workers and 12119 s of ngspice, 7.6 s a deck on
-average and 79.8 s at most (a 7x7 RESET_B to Q table at both CLK levels).
-The whole `make lib` took 2405 s. No constraint sample mean was off its
-nominal value (0.57 of the tolerance at most).
+200 at the reference points, as the rule was then), all simulated from an
+empty run cache, in 2057 s of wall time on 6 workers and 12119 s of
+ngspice, 7.6 s a deck on average and 79.8 s at most (a 7x7 RESET_B to Q
+table at both CLK levels). The whole `make lib` took 2405 s. Its
+reference set then took 8000 point decks, of which 1200 came from that
+build's run cache, in 10896 s of ngspice (`lib/reference_builds.tsv`).
+No constraint sample mean was off its nominal value (0.57 of the
+tolerance at most).
 
 The CI check runs dfrtp_4's CI figures in one deck a sample: CLK to Q at
 the reference point, both edges, delay and transition, RESET_B to Q
 (Q falling) and the recovery search of RESET_B rising, early and late. In
-that `make lib` all eight passed the seed rule (50 samples, seed base 5000),
-and the seed rule's second seed of the other ten tables (setup and hold of
-D, both edges, and removal) passed as well
-(`reports/lib_build/sky130_fd_sc_hd__dfrtp_4.md`). No dfrtp_4 figure
-missed, so none was settled.
+that `make lib` and in the `make reference` run all eight passed the seed
+rule (50 samples, seed base 5000), and the seed rule's second seed of the
+other ten tables (setup and hold of D, both edges, and removal) passed as
+well (`reports/lib_build/sky130_fd_sc_hd__dfrtp_4.md`,
+`reports/lib_build.md`). No dfrtp_4 figure missed, so none was settled.
 
 With both cells the CI Monte Carlo (`make check-sigma` in `.ci/run` on a
 fresh clone of 430e2bf, 8 workers) took 115 s: 150 sample decks, 6.2 s of
@@ -342,8 +357,8 @@ With sdfxtp_1 and edfxtp_1 in the nominal build (fresh clone of 3af6437),
 
 The planted fault `rise_fall_swap` swaps the writer's cell_rise and
 cell_fall sigma of dfrtp_4's CLK to Q arc. The committed values at the
-reference point, 16.32 and 10.32 ps, each lie outside the other's seed-rule
-interval (13.10 to 19.54 ps and 8.28 to 12.35 ps; test reset-5.6), so the
+reference point, 16.07 and 10.78 ps, each lie outside the other's seed-rule
+interval (12.90 to 19.24 ps and 8.65 to 12.90 ps; test reset-5.6), so the
 swap is no sampling scatter. `make check-lvf` fails on it; the seed rule
 does not, as it judges fresh samples against `lib/*.sigma.tsv`, which the
 swap leaves as it is (design review R-49).
@@ -353,49 +368,50 @@ swap leaves as it is (design review R-49).
 sdfxtp_1 has LVF at hot. Its cold full build has not run yet and stands in
 `signoff/pending` as `plan:lvf:sky130_fd_sc_hd__sdfxtp_1/cold`. Sigma at
 the reference points from `lib/dicorel_tt_100C_1v80.sigma.tsv` (ps,
-samples in parentheses), made by
-`make lib CELLS=sky130_fd_sc_hd__sdfxtp_1 CORNERS=hot JOBS=6` at 93c3d10.
-Every constraint point is CLK 0.01 ns and the constrained pin 0.5 ns, and
-the CLK to Q point is CLK 0.0531 ns and 3.50 fF.
+samples in parentheses). The reference set was made by `make reference
+CELLS="sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__dfrtp_4" CORNERS=hot`
+at 9ea95c3, and the rest of the tables by `make lib
+CELLS=sky130_fd_sc_hd__sdfxtp_1 CORNERS=hot JOBS=6` at 93c3d10. Every
+constraint point is CLK 0.01 ns and the constrained pin 0.5 ns, and the
+CLK to Q point is CLK 0.0531 ns and 3.50 fF.
 
 | figure | early | late |
 |---|---|---|
-| CLK to Q cell_rise | 8.60 (200) | same |
-| CLK to Q cell_fall | 6.72 (200) | same |
-| CLK to Q rise_transition | 0.78 (200) | same |
-| CLK to Q fall_transition | 0.78 (200) | same |
-| setup of D rising | 26.95 (100) | 26.93 (100) |
-| setup of D falling | 10.33 (105) | 11.41 (95) |
-| hold of D rising | 25.72 (102) | 26.42 (98) |
-| hold of D falling | 7.80 (100) | 7.48 (100) |
-| setup of SCD rising | 29.15 (110) | 34.30 (90) |
-| setup of SCD falling | 13.59 (95) | 12.48 (105) |
-| hold of SCD rising | 33.16 (92) | 28.56 (108) |
-| hold of SCD falling | 7.94 (97) | 7.39 (103) |
-| setup of SCE rising | 25.89 (103) | 26.45 (97) |
-| setup of SCE falling | 12.53 (94) | 11.72 (106) |
-| hold of SCE rising | 28.42 (89) | 22.34 (111) |
-| hold of SCE falling | 8.39 (89) | 6.88 (111) |
+| CLK to Q cell_rise | 8.92 (1000) | same |
+| CLK to Q cell_fall | 7.34 (1000) | same |
+| CLK to Q rise_transition | 0.75 (1000) | same |
+| CLK to Q fall_transition | 0.78 (1000) | same |
+| setup of D rising | 27.46 (510) | 27.58 (490) |
+| setup of D falling | 11.41 (489) | 11.07 (511) |
+| hold of D rising | 26.10 (504) | 26.81 (496) |
+| hold of D falling | 7.55 (514) | 7.88 (486) |
+| setup of SCD rising | 29.40 (505) | 29.92 (495) |
+| setup of SCD falling | 12.93 (483) | 12.31 (517) |
+| hold of SCD rising | 28.81 (500) | 28.44 (500) |
+| hold of SCD falling | 7.26 (495) | 7.17 (505) |
+| setup of SCE rising | 27.75 (493) | 27.15 (507) |
+| setup of SCE falling | 12.79 (501) | 13.35 (499) |
+| hold of SCE rising | 27.23 (497) | 25.57 (503) |
+| hold of SCE falling | 7.42 (508) | 7.42 (492) |
 
 The full build ran 2750 sample decks at hot (50 samples of the CLK to Q
-grid and of every constraint table, 200 at the reference points), all
-simulated, in 5978 s of wall time on 6 workers and 35011 s of ngspice
-(`lib/full_builds.tsv`). The whole `make lib` took 7516 s, with the
-nominal build of every cell and the CI check and seed rule of every cell
-with LVF. No constraint sample mean was off its nominal value (0.48 of the
-tolerance at most, setup of D rising at CLK 0.01 ns and D 1.5 ns).
+grid and of every constraint table, 200 at the reference points as the
+rule was then), all simulated, in 5978 s of wall time on 6 workers and
+35011 s of ngspice (`lib/full_builds.tsv`). The whole `make lib` took
+7516 s. The reference set took 13000 point decks and 22945 s of ngspice;
+with dfrtp_4's 8000 the `make reference` run took 4848 s of wall time on
+8 workers and 5092 s in all (`lib/reference_builds.tsv`). No constraint
+sample mean was off its nominal value.
 
 Its four CI figures (CLK to Q at the reference point, both edges, delay
-and transition) passed the seed rule, as did 23 of the 24 constraint
-figures that the seed rule seeds a second time
-(`reports/lib_build/sky130_fd_sc_hd__sdfxtp_1.md`). The early sigma of
-hold of SCE falling missed: 5.55 ps from 26 samples against 8.39 ps
-committed, below the interval of 6.08 to 10.70 ps.
-`make settle` then ran its settlement, 1000 samples at that point with seed
-base 9000 in 1140 s on 6 workers. Its early sigma came to 7.21 ps from 504
-samples, inside the interval, so the miss is settled (`lib/settled.tsv`)
-and `make lib CELLS=sky130_fd_sc_hd__nand2_1` wrote the committed table
-back.
+and transition) and all 24 constraint figures that the seed rule seeds a
+second time pass (`reports/lib_build.md`). With 200 samples the early
+sigma of hold of SCE falling had been 8.39 ps, and the seed rule's 5.55
+ps from 26 samples missed it. Its settlement (7.21 ps from 504 samples,
+seed base 9000) fails against 8.39 ps with the interval of its own count,
+7.87 to 8.91 ps. Against the 7.42 ps from 1000 samples the seed rule
+passes (interval 5.37 to 9.46 ps), so no settlement is needed and
+`lib/settled.tsv` holds none.
 
 ### CI time
 

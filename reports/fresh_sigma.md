@@ -9,7 +9,7 @@ or within 0.5 ps. Values are in ps.
 
 | table | sigma | n | committed | committed n | interval | result |
 |---|---:|---:|---:|---:|---|---|
-| cell_rise | 9.219 | 1000 | 8.540 | 200 | 8.166 to 8.914 | miss |
-| cell_fall | 7.554 | 1000 | 6.807 | 200 | 6.509 to 7.106 | miss |
-| rise_transition | 0.764 | 1000 | 0.760 | 200 | 0.727 to 0.794 | pass |
-| fall_transition | 0.805 | 1000 | 0.838 | 200 | 0.802 to 0.875 | pass |
+| cell_rise | 9.219 | 1000 | 9.019 | 1000 | 8.624 to 9.414 | pass |
+| cell_fall | 7.554 | 1000 | 7.179 | 1000 | 6.864 to 7.493 | pass |
+| rise_transition | 0.764 | 1000 | 0.761 | 1000 | 0.727 to 0.794 | pass |
+| fall_transition | 0.805 | 1000 | 0.785 | 1000 | 0.750 to 0.819 | pass |
