@@ -2,7 +2,7 @@
 
 Made by `make per-arc (bin/dicorel scripts/correlate.tcl -lib_dir lib -out reports/per_arc.md)`.
 
-Fingerprint: 23e07362510c7d7c44f34686216eb18bdeb2aa67ee82bf80e19932d6c06b7f8b (sources cb11b7aa8105, decks 96be44258189, netlists fc5c192c2cdc, models 1d426804a057, liberty 31737f469546, design c2a4080ce946, tools 901ff6caa986).
+Fingerprint: dffef969e9e54e1e0ad4c2fe83d608a743e79018258aba2e930fa8c362d46055 (sources ddf633ec0bdb, decks 96be44258189, netlists fc5c192c2cdc, models 1d426804a057, liberty 61fdf8b85362, design c2a4080ce946, tools 901ff6caa986).
 
 Each arc and output edge is timed by report_dcalc and measured by ngspice in
 its circuit. The error is report_dcalc less ngspice, in % of ngspice and in
@@ -447,5 +447,5 @@ Plots: `build/correlate/plots/cold_dicorel_ss_n40C_1v60_combinational_rise.png` 
 
 ## Decks
 
-- hot: 36 decks (28 from write_path_spice, 8 of our own), 36 simulated in this run with 114 s of ngspice, 0 taken from the cache
-- cold: 36 decks (28 from write_path_spice, 8 of our own), 36 simulated in this run with 132 s of ngspice, 0 taken from the cache
+- hot: 36 decks (28 from write_path_spice, 8 of our own), 0 simulated in this run with 0 s of ngspice, 36 taken from the cache
+- cold: 36 decks (28 from write_path_spice, 8 of our own), 0 simulated in this run with 0 s of ngspice, 36 taken from the cache
