@@ -18,8 +18,9 @@ to R-49 from its LVF, R-50 to R-54 from the nominal tables of sdfxtp_1
 and edfxtp_1, R-55 from the Monte Carlo of their two-vector tables and
 R-56 to R-58 from leakage solved over gmin, R-59 to R-62 from the
 cut of CI to its gates and sdfxtp_1's hot LVF, R-63 from dfrtp_4's
-clear arc at either clock level and R-64 from sigma judged against fresh
-samples. A
+clear arc at either clock level, R-64 from sigma judged against fresh
+samples and R-65 from what the documents said of misses between index
+points. A
 finding whose part is not built yet points at its row in
 ``signoff/pending``.
 
@@ -1258,3 +1259,10 @@ finding whose part is not built yet points at its row in
      - 1000 draws at reference points; settlements judged at their own
        count.
      - ``make fresh-sigma``; build-8.1 to 8.4, sigma-3.3.
+   * - R-65
+     - The README and ``signoff/pending`` placed nand2_1's between-point
+       misses at the two slowest slews only and left constraint tables
+       unmentioned, which fail there too.
+     - minor
+     - Both now name the misses seen.
+     - Documents only; ``plan:gate:between_points``.

@@ -197,7 +197,8 @@ rows are by cell.
 Errors are the table's value less ngspice's. The arcs limit is 5% or 2 ps,
 whichever is larger. signoff's points pass, so no index point was added to
 the kit's grids. Our own midpoints find nand2_1 past that limit between the
-two slowest input slews (cell_fall of A to Y 5.49% at hot, 7.17% at cold),
+two slowest input slews and, at cold, between 0.63 and 1.78 ns as well
+(cell_fall of A to Y 5.49% at hot, 7.17% at cold),
 where the kit's 7x7 grid is kept as the plan asks.
 
 Setup, hold, recovery, removal and pulse width are 12% (hot) and 15% (cold)
@@ -205,11 +206,14 @@ from the kit's at the median (same signoff run), which signoff reports and
 does not judge, because definitions differ (ours allow 10% clock to Q
 push-out, and the SCE and DE tables take the worse of both stored levels).
 signoff's arcs check passes every setup and hold item of sdfxtp_1 and
-edfxtp_1 at both corners. dfrtp_4's hot removal lies 1 to 11% below the kit's and its
-recovery within 35 ps of the kit's. Minimum pulse width at slews of 0.5 ns and
-above is the clock ramp time rounded up to the next ps, because the search
-starts at the shortest pulse that reaches the rail and that pulse already
-works, as in the kit's tables.
+edfxtp_1 at both corners. dfrtp_4's hot removal lies 1 to 11% below the
+kit's and its recovery within 35 ps of the kit's. Minimum pulse width at
+slews of 0.5 ns and above is the clock ramp time rounded up to the next ps,
+because the search starts at the shortest pulse that reaches the rail and
+that pulse already works, as in the kit's tables. Between index points
+these tables were seen failing the 5% or 2 ps bound at both corners, in the
+first interval of both slews, and hold there is optimistic (at cold
+edfxtp_1 fails to capture D falling at its table's hold value).
 
 Our leakage is the DC operating point in each of the kit's states, solved
 at gmin 1e-15 and 1e-16 and a decade lower each time, down to 1e-19, until
