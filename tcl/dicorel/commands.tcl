@@ -26,9 +26,7 @@ sta::define_cmd_args "dicorel_write_lib" {-out_dir dir\
                                           [-cell_reports dir]}
 
 # -cells and -full_corners limit only the full Monte Carlo. The CI check
-# and the seed rule still run for every cell and corner with LVF. -sigma
-# reference runs the full build's reference set alone and replaces the
-# rows of its points.
+# and the seed rule still run for every cell and corner with LVF.
 proc dicorel_write_lib {args} {
   sta::parse_key_args "dicorel_write_lib" args \
     keys {-out_dir -committed_dir -sigma -pending -corners -cells -full_corners -jobs -note -report -cell_reports} \
@@ -537,9 +535,8 @@ sta::define_cmd_args "dicorel_fresh_sigma" {-corner corner\
                                             [-jobs count]\
                                             [-note text]}
 
-# Settlement-set samples at a cell's CLK to Q reference point, every delay
-# table judged against the committed sigma with the interval of this run's
-# own count. The report is written before a miss fails the command.
+# Settlement-set samples at the CLK to Q reference point, judged at their
+# own count; the report is written before a miss fails
 proc dicorel_fresh_sigma {args} {
   sta::parse_key_args "dicorel_fresh_sigma" args keys {-corner -cell -out -lib_dir -jobs -note} flags {} 1
   foreach key {-corner -cell -out} {

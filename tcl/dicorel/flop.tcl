@@ -544,10 +544,8 @@ proc dicorel::char::grid_tables {ctx job results} {
 ################################################################
 # CLEAR TO Q
 
-# Q is clocked high at the first edge, and the clear pin falls a quarter
-# period after the second, CLK high, so its last fall clears Q. With
-# clock_level 0 it falls a quarter period after CLK falls, and the third
-# edge lies past the stop.
+# Q is clocked high at edge 1. The clear pin falls a quarter period after
+# edge 2 (CLK high), or after CLK falls with edge 3 past the stop (CLK low).
 proc dicorel::char::clear_entry {ctx pins label slew load {clock_level 1}} {
   lassign $pins clock pin out
   set point [clk_to_q_schedule $slew $load [dict get $ctx ramp_share] [schedule_grain $ctx]]
@@ -561,12 +559,11 @@ proc dicorel::char::clear_entry {ctx pins label slew load {clock_level 1}} {
     data_start [expr {0.5*$period}] first_level $vdd middle_level $vdd last_level 0 \
     sense 1 clock_frac 0 data_frac 0 offset [expr {($clock_level ? 0.25 : 0.75)*$period}] \
     stop $stop time_step [dict get $point time_step] \
-    pin $out related_pin $pin slew $slew load_index $load drive $pin clock_level $clock_level]
+    pin $out related_pin $pin slew $slew load_index $load drive $pin]
 }
 
-# The clear arc has no when, and STA applies it at either CLK level, so
-# each point is the slower of the two. Q falls slower below about 60% of
-# VDD with CLK low at slow clear ramps (dfrtp_4 hot, 1.5 ns: 40%).
+# The clear arc has no when, so each point takes the slower CLK level: at
+# slow clear ramps Q falls slower with CLK low (dfrtp_4 hot, 1.5 ns: 40%).
 proc dicorel::char::clear_entries {ctx pins label slew load} {
   set twin [expr {$label + 10000}]
   list [dict replace [clear_entry $ctx $pins $label $slew $load 1] twin $twin] \

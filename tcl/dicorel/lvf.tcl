@@ -200,12 +200,16 @@ proc dicorel::lvf::write_statistics {path rows} {
 }
 
 # By cell and key, sigma_type last
+proc dicorel::lvf::row_key {row} {
+  list [dict get $row cell] [dict get $row pin] [dict get $row related_pin] [dict get $row timing_type] \
+    [dict get $row table] [index_text [dict get $row index_1]] [index_text [dict get $row index_2]] \
+    [dict get $row sigma_type]
+}
+
 proc dicorel::lvf::sorted_rows {rows} {
   set keyed {}
   foreach row $rows {
-    lappend keyed [list [list [dict get $row cell] [dict get $row pin] [dict get $row related_pin] \
-                           [dict get $row timing_type] [dict get $row table] [index_text [dict get $row index_1]] \
-                           [index_text [dict get $row index_2]] [dict get $row sigma_type]] $row]
+    lappend keyed [list [row_key $row] $row]
   }
   return [lmap entry [lsort -index 0 $keyed] {lindex $entry 1}]
 }

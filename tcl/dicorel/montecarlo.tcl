@@ -216,10 +216,8 @@ proc dicorel::montecarlo::has_group {cell timing_type} {
   expr {![catch {group_of $cell $timing_type}]}
 }
 
-# Grid decks of samples 1 to the full count, and the reference set: point
-# decks of samples 1 to the reference count at the reference points and
-# the grid points around an off-grid CI figure, on the same seeds. The
-# reference set alone gives the statistics of its points.
+# Grid decks, and the reference set: point decks on the same seeds whose
+# samples alone give the statistics of the reference points
 proc dicorel::montecarlo::full_jobs {ctx committed rows {sets {grid reference}}} {
   set cell [dict get $ctx cell]
   set pins [dicorel::char::flop_pins $ctx]
@@ -489,19 +487,25 @@ proc dicorel::montecarlo::ci_jobs {ctx committed rows} {
 }
 
 # Committed sigma, interpolated off the grid
-proc dicorel::montecarlo::committed_sigma {rows figure} {
-  set index_1 {}
-  set index_2 {}
-  set values [dict create]
-  set cells {}
-  foreach row $rows {
+# Rows of a figure's table and sigma type
+proc dicorel::montecarlo::figure_rows {rows figure} {
+  lmap row $rows {
     set same 1
     foreach key {pin related_pin timing_type table sigma_type} {
       if {[dict get $row $key] ne [dict get $figure $key]} {
         set same 0
       }
     }
-    if {!$same} { continue }
+    expr {$same ? $row : [continue]}
+  }
+}
+
+proc dicorel::montecarlo::committed_sigma {rows figure} {
+  set index_1 {}
+  set index_2 {}
+  set values [dict create]
+  set cells {}
+  foreach row [figure_rows $rows $figure] {
     if {[dict exists $row cell] && [dict get $row cell] ni $cells} {
       lappend cells [dict get $row cell]
     }
@@ -839,9 +843,7 @@ proc dicorel::montecarlo::reference_jobs {ctx committed rows} {
   full_jobs $ctx $committed $rows reference
 }
 
-# Full build of a plan of corners and cells. With only_reference the
-# reference set runs alone and replaces the rows of its points, which
-# needs the statistics made under the tree's fingerprint.
+# Full build of a plan of corners and cells, or of its reference set alone
 proc dicorel::montecarlo::full_build {full_plan out_dir committed_dir run {only_reference 0}} {
   variable last_mean_lines
   variable last_cell_jobs
@@ -1036,17 +1038,14 @@ proc dicorel::montecarlo::merged_statistics {path cells rows} {
 # Rows of the same cell, table, point and sigma type replaced; each new
 # row must replace one
 proc dicorel::montecarlo::replaced_points {path rows} {
-  set key_of {row {lmap column {cell pin related_pin timing_type table sigma_type index_1 index_2} {
-    expr {$column in {index_1 index_2} ? [format %.6g [dict get $row $column]] : [dict get $row $column]}
-  }}}
   set new [dict create]
   foreach row $rows {
-    dict set new [apply $key_of $row] $row
+    dict set new [dicorel::lvf::row_key $row] $row
   }
   set out {}
   set used [dict create]
   foreach row [dicorel::lvf::read_statistics $path] {
-    set key [apply $key_of $row]
+    set key [dicorel::lvf::row_key $row]
     if {[dict exists $new $key]} {
       lappend out [dict get $new $key]
       dict set used $key 1
@@ -1305,14 +1304,8 @@ proc dicorel::montecarlo::settlement_jobs {ctx committed rows figure} {
 
 # Sample count of the committed row at a figure's grid point
 proc dicorel::montecarlo::committed_count {rows figure} {
-  foreach row $rows {
-    set same 1
-    foreach key {pin related_pin timing_type table sigma_type} {
-      if {[dict get $row $key] ne [dict get $figure $key]} {
-        set same 0
-      }
-    }
-    if {$same && abs([dict get $row index_1] - [dict get $figure index_1]) <= 1e-9*abs([dict get $figure index_1])
+  foreach row [figure_rows $rows $figure] {
+    if {abs([dict get $row index_1] - [dict get $figure index_1]) <= 1e-9*abs([dict get $figure index_1])
         && abs([dict get $row index_2] - [dict get $figure index_2]) <= 1e-9*abs([dict get $figure index_2])} {
       return [dict get $row n]
     }

@@ -2,7 +2,7 @@
 
 Made by `make per-arc (bin/dicorel scripts/correlate.tcl -lib_dir lib -out reports/per_arc.md)`.
 
-Fingerprint: dffef969e9e54e1e0ad4c2fe83d608a743e79018258aba2e930fa8c362d46055 (sources ddf633ec0bdb, decks 96be44258189, netlists fc5c192c2cdc, models 1d426804a057, liberty 61fdf8b85362, design c2a4080ce946, tools 901ff6caa986).
+Fingerprint: 076ef6344006e2eb416c9315eedf9252f352c624a84b2a780deef9b86378b0ba (sources 713ba96538b7, decks 96be44258189, netlists fc5c192c2cdc, models 1d426804a057, liberty 61fdf8b85362, design c2a4080ce946, tools 901ff6caa986).
 
 Each arc and output edge is timed by report_dcalc and measured by ngspice in
 its circuit. The error is report_dcalc less ngspice, in % of ngspice and in
@@ -447,5 +447,5 @@ Plots: `build/correlate/plots/cold_dicorel_ss_n40C_1v60_combinational_rise.png` 
 
 ## Decks
 
-- hot: 36 decks (28 from write_path_spice, 8 of our own), 0 simulated in this run with 0 s of ngspice, 36 taken from the cache
-- cold: 36 decks (28 from write_path_spice, 8 of our own), 0 simulated in this run with 0 s of ngspice, 36 taken from the cache
+- hot: 36 decks (28 from write_path_spice, 8 of our own), 16 simulated in this run with 38 s of ngspice, 20 taken from the cache
+- cold: 36 decks (28 from write_path_spice, 8 of our own), 24 simulated in this run with 75 s of ngspice, 12 taken from the cache

@@ -2,7 +2,7 @@
 
 Made by `make per-path (bin/dicorel scripts/correlate_paths.tcl -lib_dir lib -out reports/per_path.md)`.
 
-Fingerprint: e7e5ba273168cb735ed190b860bdf120e8866656334b8ef2ab97357b06d6679f (sources b5df14c32b90, decks 4e35755d4a0c, netlists fc5c192c2cdc, models 1d426804a057, liberty 61fdf8b85362, design c2a4080ce946, tools 901ff6caa986).
+Fingerprint: fc12b6a3cf69d3e39c61fd24598fccdcfaeddf47f6fd9310f8bde532cae7b3a9 (sources a47431c75d8e, decks 4e35755d4a0c, netlists fc5c192c2cdc, models 1d426804a057, liberty 61fdf8b85362, design c2a4080ce946, tools 901ff6caa986).
 
 Each register-to-register path is timed by report_checks and simulated whole in
 its write_path_spice deck. The path delay is the arrival less the ideal launch
@@ -214,7 +214,7 @@ findings and fail nothing.
 
 ## Decks
 
-- hot: 28 path decks and 7 capture clock decks, 0 simulated in this run with 0 s of ngspice, 35 taken from the cache
+- hot: 28 path decks and 7 capture clock decks, 2 simulated in this run with 7 s of ngspice, 33 taken from the cache
 - hot: arrival less the sum of its stage delays, worst over the path decks: 0.0001 ps
-- cold: 20 path decks and 7 capture clock decks, 0 simulated in this run with 0 s of ngspice, 27 taken from the cache
+- cold: 20 path decks and 7 capture clock decks, 2 simulated in this run with 5 s of ngspice, 25 taken from the cache
 - cold: arrival less the sum of its stage delays, worst over the path decks: 0.0003 ps
